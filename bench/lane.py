@@ -1,0 +1,210 @@
+#!/usr/bin/env python3
+"""Transistor lane bench"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+UI = 62.5e-12
+WORD = 8
+EDGE = 15e-12
+SOURCE_OHM = 50
+PAD_FARAD = 200e-15
+RECEIVER_OHM = 100
+IREF = 50e-6
+TIME_STEP = 1e-12
+START = 100e-12
+
+# Fixed codes found by sweeps at tt, used until the calibration logic finds them
+TAP_POST = 4
+ZQ_UP = 13
+ZQ_DOWN = 13
+DAC_MSB = 40
+DAC_LSB = 43
+
+WARMUP_SYMBOLS = 16
+COMPARED_SYMBOLS = 127
+SPARE_SYMBOLS = 40
+PRBS_SEED = 0x7F
+
+LEVELS = ["spice/serialiser.sp", "spice/driver.sp", "spice/transmitter.sp", "bench/channel.sp"]
+
+
+def log(text):
+    print(f"lane: {text}", file=sys.stderr, flush=True)
+
+
+def bits_of(value, width):
+    return [(value >> index) & 1 for index in range(width)]
+
+
+def clock_source(name, node, vdd, period, delay):
+    width = period / 2 - EDGE
+    return [
+        f"V{name} {node}_src 0 pulse(0 {vdd} {delay:.4e} {EDGE:.4e} {EDGE:.4e} {width:.4e} {period:.4e})",
+        f"R{name} {node}_src {node} {SOURCE_OHM}",
+    ]
+
+
+def data_source(name, node, vdd, values, first_change):
+    """PWL of one symbol input, changing WORD symbols apart, 50 ohm source"""
+    points = [(0.0, values[0] * vdd)]
+    for index in range(1, len(values)):
+        if values[index] == values[index - 1]:
+            continue
+        start = first_change + (index - 1) * WORD * UI
+        points.append((start, values[index - 1] * vdd))
+        points.append((start + EDGE, values[index] * vdd))
+    text = " ".join(f"{time:.5e} {volts:.4f}" for time, volts in points)
+    return [f"V{name} {node}_src 0 pwl({text})", f"R{name} {node}_src {node} {SOURCE_OHM}"]
+
+
+def static_source(name, node, level):
+    return f"V{name} {node} 0 {{{'vdd' if level else 0}}}"
+
+
+def lane_deck(vdd, msb_words, lsb_words, stop):
+    lines = ["* novrlm lane", f".include {os.environ['SIGNOFF_HEADER']}",
+             f".include {os.environ['SIGNOFF_NETLIST']}"]
+    lines += [f".include {ROOT / level}" for level in LEVELS]
+
+    # IP supply, kept apart from the bench sources for the energy figure
+    lines += ["Vip vdd 0 {vdd}", "Vgnd vss 0 0"]
+
+    # Clocks, 50 ohm and real edges, ck4 phase k rising k UI after ck2
+    for phase in range(4):
+        lines += clock_source(f"ck4_{phase}", f"ck4_{phase}", vdd, 4 * UI, START + phase * UI - EDGE / 2)
+    lines += clock_source("ck2", "ck2", vdd, 8 * UI, START - EDGE / 2)
+
+    # RTL symbols, launched 0.5 UI after each ck2 rising edge
+    first_change = START + (WORD + 0.5) * UI - EDGE / 2
+    for position in range(WORD):
+        lines += data_source(f"msb{position}", f"msb{position}", vdd,
+                             [word[position] for word in msb_words], first_change)
+        lines += data_source(f"lsb{position}", f"lsb{position}", vdd,
+                             [word[position] for word in lsb_words], first_change)
+
+    # Static settings
+    statics = {}
+    statics.update({f"tap_post{index}": index < TAP_POST for index in range(16)})
+    statics.update({f"zq_up{index}": bit for index, bit in enumerate(bits_of(ZQ_UP, 5))})
+    statics.update({f"zq_down{index}": bit for index, bit in enumerate(bits_of(ZQ_DOWN, 5))})
+    statics.update({f"dac_msb{index}": bit for index, bit in enumerate(bits_of(DAC_MSB, 6))})
+    statics.update({f"dac_lsb{index}": bit for index, bit in enumerate(bits_of(DAC_LSB, 6))})
+    statics.update({name: 0 for name in ["replica_state0", "replica_state1", "replica_swap",
+                                         "replica_mode0", "replica_mode1", "comparator_clock"]})
+    statics["enable"] = 1
+    lines += [static_source(name, name, level) for name, level in statics.items()]
+    lines.append(f"Iref iref 0 {IREF}")
+    lines.append("Rext rext 0 400")
+
+    # Transmitter, pads, channel and receiver
+    ports = (["ck4_0", "ck4_1", "ck4_2", "ck4_3", "ck2"]
+             + [f"msb{i}" for i in range(8)] + [f"lsb{i}" for i in range(8)] + ["iref"]
+             + [f"tap_post{i}" for i in range(16)] + [f"zq_up{i}" for i in range(5)]
+             + [f"zq_down{i}" for i in range(5)] + [f"dac_msb{i}" for i in range(6)]
+             + [f"dac_lsb{i}" for i in range(6)]
+             + ["replica_state0", "replica_state1", "replica_swap", "replica_mode0", "replica_mode1",
+                "comparator_clock", "enable", "decision", "valid", "rext", "txp", "txn", "vdd", "vss"])
+    lines.append("xtx " + " ".join(ports) + " transmitter")
+    lines += [f"Cpad_txp txp 0 {PAD_FARAD}", f"Cpad_txn txn 0 {PAD_FARAD}",
+              "xchannel txp txn rxp rxn channel",
+              f"Cpad_rxp rxp 0 {PAD_FARAD}", f"Cpad_rxn rxn 0 {PAD_FARAD}",
+              f"Rreceiver rxp rxn {RECEIVER_OHM}"]
+
+    lines += [
+        ".save v(rxp) v(rxn) v(txp) v(txn) i(vip)",
+        "* KLU, because Sparse spends most of the operating point reordering this matrix",
+        ".options klu",
+        f".tran {TIME_STEP} {stop:.4e} 0 {TIME_STEP}",
+        ".control",
+        "set num_threads=1",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata lane.dat v(rxp) v(rxn) v(txp) v(txn) i(vip)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def run_ngspice(folder, deck_text):
+    deck = folder / "lane.sp"
+    deck.write_text(deck_text)
+    logfile = folder / "lane.log"
+    log(f"ngspice {deck}")
+    with open(logfile, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT)
+    text = logfile.read_text(errors="replace")
+    # An aborted transient can still exit 0, so read the log too
+    for marker in ["aborted", "Timestep too small", "Error", "error:"]:
+        if marker in text:
+            raise SystemExit(f"lane: ngspice reported '{marker}', see {logfile}")
+    if result.returncode != 0:
+        raise SystemExit(f"lane: ngspice exited {result.returncode}, see {logfile}")
+    return folder / "lane.dat"
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/lane")).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    # PRBS7 symbols, Gray-mapped, eight to a word
+    total = WARMUP_SYMBOLS + COMPARED_SYMBOLS + SPARE_SYMBOLS
+    total += -total % WORD
+    bits = measure.prbs7(2 * total, PRBS_SEED)
+    levels = measure.gray_levels(bits)
+    msb, lsb = measure.level_digits(levels)
+    msb_words = [msb[i:i + WORD] for i in range(0, total, WORD)]
+    lsb_words = [lsb[i:i + WORD] for i in range(0, total, WORD)]
+
+    # Word 0 is sent from 4 UI after its ck2 edge, so symbol n leaves near (n + 4) UI
+    first_symbol = START + 4 * UI
+    stop = first_symbol + (WARMUP_SYMBOLS + COMPARED_SYMBOLS + 24) * UI
+    log(f"{total} symbols generated, {COMPARED_SYMBOLS} compared after {WARMUP_SYMBOLS}, "
+        f"transient to {stop * 1e9:.2f} ns")
+
+    datafile = run_ngspice(folder, lane_deck(vdd, msb_words, lsb_words, stop))
+    waves = measure.read_wrdata(datafile, ["v(rxp)", "v(rxn)", "v(txp)", "v(txn)", "i(vip)"])
+    if waves["time"][-1] < stop * 0.999:
+        raise SystemExit(f"lane: transient ended at {waves['time'][-1]:.4e} s, short of {stop:.4e} s")
+
+    # Latency, eye at one phase, slicing and bit compare at the far end
+    time = waves["time"]
+    far = waves["v(rxp)"] - waves["v(rxn)"]
+    delay = measure.latency(time, far, levels, UI, first_symbol)
+    log(f"latency {delay.symbols + delay.phase:.3f} UI, correlation {delay.correlation:.4f}")
+    eye = measure.eye(time, far, levels, delay.time, UI, WARMUP_SYMBOLS, COMPARED_SYMBOLS)
+    decided = measure.decide(eye.samples, eye.means)
+    sent = bits[2 * WARMUP_SYMBOLS:2 * (WARMUP_SYMBOLS + COMPARED_SYMBOLS)]
+    result = measure.compare(decided, sent)
+    log("eye openings " + ", ".join(f"{value * 1e3:.1f}" for value in eye.openings) + " mV, widths "
+        + ", ".join(f"{value:.3f}" for value in eye.widths) + " UI")
+
+    # Energy over the window in which the compared symbols leave the transmitter
+    window = first_symbol + WARMUP_SYMBOLS * UI
+    energy = measure.energy_pj(time, waves["i(vip)"], vdd, window, window + COMPARED_SYMBOLS * UI,
+                               2 * COMPARED_SYMBOLS)
+
+    figures = {
+        "bit_errors": result.bit_errors,
+        "symbols": result.symbols,
+        "eye_height_mv": eye.height * 1e3,
+        "eye_width_ui": eye.width,
+        "energy_pj": energy,
+        "latency_ui": delay.symbols + delay.phase,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,73 @@
+* SST driver with injection
+
+* One slice: three unit legs, two on the MSB and one on the LSB
+* The two MSB legs and their predrivers are one instance each with mult=2, which
+* simulates the same as two copies.
+.subckt driver_slice tap main_msb post_msb main_lsb post_lsb zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 pad vdd vss
+xselect tap main_msb post_msb main_lsb post_lsb select_msb select_lsb vdd vss tap_select
+xpre_msb select_msb gate_msb vdd vss predriver mult=2
+xpre_lsb select_lsb gate_lsb vdd vss predriver
+xleg_msb gate_msb zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 pad vdd vss sst_leg mult=2
+xleg_lsb gate_lsb zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 pad vdd vss sst_leg
+.ends driver_slice
+
+.subckt driver mm mmb mp mpb lm lmb lp lpb
++ tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
++ zu0 zu1 zu2 zu3 zu4 zd0 zd1 zd2 zd3 zd4
++ dm0 dm1 dm2 dm3 dm4 dm5 dl0 dl1 dl2 dl3 dl4 dl5
++ iref txp txn vdd vss
+
+* Active-low pull-up trim enables
+xcode zu0 zu1 zu2 zu3 zu4 zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 vdd vss code_buffer
+
+* Injection steering from main data only
+* The tap select and predriver invert twice, so the mm copy gives gp and the mmb copy gn.
+* The MSB switches load a gate like 17 unit legs and the LSB switches like 9.
+xsteer_p vss mm vss lm vss steer_msb_p steer_lsb_p vdd vss tap_select mult=4
+xsteer_n vss mmb vss lmb vss steer_msb_n steer_lsb_n vdd vss tap_select mult=4
+xsteer_gp_msb steer_msb_p gp_msb vdd vss predriver mult=17
+xsteer_gn_msb steer_msb_n gn_msb vdd vss predriver mult=17
+xsteer_gp_lsb steer_lsb_p gp_lsb vdd vss predriver mult=9
+xsteer_gn_lsb steer_lsb_n gn_lsb vdd vss predriver mult=9
+
+* I_MSB and I_LSB from one iref, I_MSB twice the unit
+xdac_msb iref dm0 dm1 dm2 dm3 dm4 dm5 gp_msb gn_msb txp txn vdd vss injection_dac mult=2
+xdac_lsb iref dl0 dl1 dl2 dl3 dl4 dl5 gp_lsb gn_lsb txp txn vdd vss injection_dac
+
+* txp slices, post copy inverted
+xslice_p0 tap0 mm mpb lm lpb zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txp vdd vss driver_slice
+xslice_p1 tap1 mm mpb lm lpb zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txp vdd vss driver_slice
+xslice_p2 tap2 mm mpb lm lpb zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txp vdd vss driver_slice
+xslice_p3 tap3 mm mpb lm lpb zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txp vdd vss driver_slice
+xslice_p4 tap4 mm mpb lm lpb zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txp vdd vss driver_slice
+xslice_p5 tap5 mm mpb lm lpb zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txp vdd vss driver_slice
+xslice_p6 tap6 mm mpb lm lpb zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txp vdd vss driver_slice
+xslice_p7 tap7 mm mpb lm lpb zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txp vdd vss driver_slice
+xslice_p8 tap8 mm mpb lm lpb zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txp vdd vss driver_slice
+xslice_p9 tap9 mm mpb lm lpb zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txp vdd vss driver_slice
+xslice_p10 tap10 mm mpb lm lpb zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txp vdd vss driver_slice
+xslice_p11 tap11 mm mpb lm lpb zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txp vdd vss driver_slice
+xslice_p12 tap12 mm mpb lm lpb zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txp vdd vss driver_slice
+xslice_p13 tap13 mm mpb lm lpb zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txp vdd vss driver_slice
+xslice_p14 tap14 mm mpb lm lpb zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txp vdd vss driver_slice
+xslice_p15 tap15 mm mpb lm lpb zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txp vdd vss driver_slice
+
+* txn slices on the complements
+xslice_n0 tap0 mmb mp lmb lp zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txn vdd vss driver_slice
+xslice_n1 tap1 mmb mp lmb lp zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txn vdd vss driver_slice
+xslice_n2 tap2 mmb mp lmb lp zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txn vdd vss driver_slice
+xslice_n3 tap3 mmb mp lmb lp zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txn vdd vss driver_slice
+xslice_n4 tap4 mmb mp lmb lp zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txn vdd vss driver_slice
+xslice_n5 tap5 mmb mp lmb lp zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txn vdd vss driver_slice
+xslice_n6 tap6 mmb mp lmb lp zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txn vdd vss driver_slice
+xslice_n7 tap7 mmb mp lmb lp zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txn vdd vss driver_slice
+xslice_n8 tap8 mmb mp lmb lp zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txn vdd vss driver_slice
+xslice_n9 tap9 mmb mp lmb lp zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txn vdd vss driver_slice
+xslice_n10 tap10 mmb mp lmb lp zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txn vdd vss driver_slice
+xslice_n11 tap11 mmb mp lmb lp zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txn vdd vss driver_slice
+xslice_n12 tap12 mmb mp lmb lp zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txn vdd vss driver_slice
+xslice_n13 tap13 mmb mp lmb lp zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txn vdd vss driver_slice
+xslice_n14 tap14 mmb mp lmb lp zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txn vdd vss driver_slice
+xslice_n15 tap15 mmb mp lmb lp zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txn vdd vss driver_slice
+
+.ends driver

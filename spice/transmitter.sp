@@ -1,0 +1,43 @@
+* novrlm transmitter
+
+.subckt transmitter
++ ck4_0 ck4_1 ck4_2 ck4_3 ck2
++ msb0 msb1 msb2 msb3 msb4 msb5 msb6 msb7
++ lsb0 lsb1 lsb2 lsb3 lsb4 lsb5 lsb6 lsb7
++ iref
++ tap_post0 tap_post1 tap_post2 tap_post3 tap_post4 tap_post5 tap_post6 tap_post7 tap_post8 tap_post9 tap_post10 tap_post11 tap_post12 tap_post13 tap_post14 tap_post15
++ zq_up0 zq_up1 zq_up2 zq_up3 zq_up4
++ zq_down0 zq_down1 zq_down2 zq_down3 zq_down4
++ dac_msb0 dac_msb1 dac_msb2 dac_msb3 dac_msb4 dac_msb5
++ dac_lsb0 dac_lsb1 dac_lsb2 dac_lsb3 dac_lsb4 dac_lsb5
++ replica_state0 replica_state1 replica_swap replica_mode0 replica_mode1 comparator_clock enable
++ decision valid rext txp txn vdd vss
+
+* Clock buffers
+xck4_0 ck4_0 c0 c0b vdd vss clock_buffer
+xck4_1 ck4_1 c1 c1b vdd vss clock_buffer
+xck4_2 ck4_2 c2 c2b vdd vss clock_buffer
+xck4_3 ck4_3 c3 c3b vdd vss clock_buffer
+xck2 ck2 k2 k2b vdd vss clock_buffer
+
+* Serialiser
+xserialiser msb0 msb1 msb2 msb3 msb4 msb5 msb6 msb7 lsb0 lsb1 lsb2 lsb3 lsb4 lsb5 lsb6 lsb7
++ k2 k2b c0 c1 c2 c3 ms0 ms1 ms2 ms3 ls0 ls1 ls2 ls3 vdd vss serialiser
+
+* Quarter-rate muxes, the post copies one phase later
+xmux_msb_main ms0 ms1 ms2 ms3 c0 c1 c2 c3 mm mmb vdd vss pulse_mux
+xmux_msb_post ms0 ms1 ms2 ms3 c1 c2 c3 c0 mp mpb vdd vss pulse_mux
+xmux_lsb_main ls0 ls1 ls2 ls3 c0 c1 c2 c3 lm lmb vdd vss pulse_mux
+xmux_lsb_post ls0 ls1 ls2 ls3 c1 c2 c3 c0 lp lpb vdd vss pulse_mux
+
+* Output stage with injection
+xdriver mm mmb mp mpb lm lmb lp lpb
++ tap_post0 tap_post1 tap_post2 tap_post3 tap_post4 tap_post5 tap_post6 tap_post7 tap_post8 tap_post9 tap_post10 tap_post11 tap_post12 tap_post13 tap_post14 tap_post15
++ zq_up0 zq_up1 zq_up2 zq_up3 zq_up4 zq_down0 zq_down1 zq_down2 zq_down3 zq_down4
++ dac_msb0 dac_msb1 dac_msb2 dac_msb3 dac_msb4 dac_msb5 dac_lsb0 dac_lsb1 dac_lsb2 dac_lsb3 dac_lsb4 dac_lsb5
++ iref txp txn vdd vss driver
+
+* Calibration outputs held low until the replica and comparator exist
+Rdecision decision vss {10k*rscale}
+Rvalid valid vss {10k*rscale}
+.ends transmitter
