@@ -32,3 +32,9 @@ channel-doc:
 	signoff sim $(CONFIG) channel --corner tt
 	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install matplotlib
 	python3 bench/channel_post.py --doc $(CONFIG)
+
+# Far-end eye picture of the last lane run at tt
+.PHONY: eye-doc
+eye-doc:
+	python3 bench/plot_eye.py build/signoff/novrlm/spec/lane/tt doc/eye_tt.png \
+		--label "signoff run $(CONFIG) ($$(date +%F)), lane at tt, schematic"

@@ -19,12 +19,10 @@ vgp gp 0 pwl(0 0 200p 0 210p {vdd} 400p {vdd} 410p 0)
 vgn gn 0 pwl(0 {vdd} 200p {vdd} 210p 0 400p 0 410p {vdd})
 
 * Code 42 on both cells, also the steering pair
-* The MSB cell is two unit cells in parallel, because an instance multiplier does not reach
-* the OSDI devices inside a subcircuit.
+* The MSB cell takes mult=2, as in the driver.
 iref42 iref42 0 50u
 xlsb42 iref42 vss vdd vss vdd vss vdd gp gn p42 n42 vdd vss injection_dac
-xmsb42a iref42 vss vdd vss vdd vss vdd gp gn pm42 nm42 vdd vss injection_dac
-xmsb42b iref42 vss vdd vss vdd vss vdd gp gn pm42 nm42 vdd vss injection_dac
+xmsb42 iref42 vss vdd vss vdd vss vdd gp gn pm42 nm42 vdd vss injection_dac mult=2
 vmp42 p42 pad 0
 vmn42 n42 pad 0
 vmpm42 pm42 pad 0

@@ -32,6 +32,10 @@ COMPARED_SYMBOLS = 127
 SPARE_SYMBOLS = 40
 PRBS_SEED = 0x7F
 
+# Word 0 is sent from 4 UI after its ck2 edge, so symbol n leaves near (n + 4) UI
+FIRST_SYMBOL = START + 4 * UI
+STOP = FIRST_SYMBOL + (WARMUP_SYMBOLS + COMPARED_SYMBOLS + 24) * UI
+
 LEVELS = ["spice/serialiser.sp", "spice/driver.sp", "spice/transmitter.sp", "bench/channel.sp"]
 
 
@@ -152,37 +156,43 @@ def run_ngspice(folder, deck_text):
     return folder / "lane.dat"
 
 
+def sent_symbols():
+    """PRBS7 bits and their Gray-mapped levels, padded to whole words"""
+    total = WARMUP_SYMBOLS + COMPARED_SYMBOLS + SPARE_SYMBOLS
+    total += -total % WORD
+    bits = measure.prbs7(2 * total, PRBS_SEED)
+    return bits, measure.gray_levels(bits)
+
+
+def far_end_eye(datafile, stop):
+    """Waveforms, latency and eye of one lane run"""
+    waves = measure.read_wrdata(datafile, ["v(rxp)", "v(rxn)", "v(txp)", "v(txn)", "i(vip)"])
+    if waves["time"][-1] < stop * 0.999:
+        raise SystemExit(f"lane: transient ended at {waves['time'][-1]:.4e} s, short of {stop:.4e} s")
+    bits, levels = sent_symbols()
+    far = waves["v(rxp)"] - waves["v(rxn)"]
+    delay = measure.latency(waves["time"], far, levels, UI, FIRST_SYMBOL)
+    eye = measure.eye(waves["time"], far, levels, delay.time, UI, WARMUP_SYMBOLS, COMPARED_SYMBOLS)
+    return waves, delay, eye
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/lane")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     # PRBS7 symbols, Gray-mapped, eight to a word
-    total = WARMUP_SYMBOLS + COMPARED_SYMBOLS + SPARE_SYMBOLS
-    total += -total % WORD
-    bits = measure.prbs7(2 * total, PRBS_SEED)
-    levels = measure.gray_levels(bits)
+    bits, levels = sent_symbols()
     msb, lsb = measure.level_digits(levels)
-    msb_words = [msb[i:i + WORD] for i in range(0, total, WORD)]
-    lsb_words = [lsb[i:i + WORD] for i in range(0, total, WORD)]
-
-    # Word 0 is sent from 4 UI after its ck2 edge, so symbol n leaves near (n + 4) UI
-    first_symbol = START + 4 * UI
-    stop = first_symbol + (WARMUP_SYMBOLS + COMPARED_SYMBOLS + 24) * UI
-    log(f"{total} symbols generated, {COMPARED_SYMBOLS} compared after {WARMUP_SYMBOLS}, "
-        f"transient to {stop * 1e9:.2f} ns")
-
-    datafile = run_ngspice(folder, lane_deck(vdd, msb_words, lsb_words, stop))
-    waves = measure.read_wrdata(datafile, ["v(rxp)", "v(rxn)", "v(txp)", "v(txn)", "i(vip)"])
-    if waves["time"][-1] < stop * 0.999:
-        raise SystemExit(f"lane: transient ended at {waves['time'][-1]:.4e} s, short of {stop:.4e} s")
+    msb_words = [msb[i:i + WORD] for i in range(0, len(levels), WORD)]
+    lsb_words = [lsb[i:i + WORD] for i in range(0, len(levels), WORD)]
+    log(f"{len(levels)} symbols generated, {COMPARED_SYMBOLS} compared after {WARMUP_SYMBOLS}, "
+        f"transient to {STOP * 1e9:.2f} ns")
 
     # Latency, eye at one phase, slicing and bit compare at the far end
-    time = waves["time"]
-    far = waves["v(rxp)"] - waves["v(rxn)"]
-    delay = measure.latency(time, far, levels, UI, first_symbol)
+    datafile = run_ngspice(folder, lane_deck(vdd, msb_words, lsb_words, STOP))
+    waves, delay, eye = far_end_eye(datafile, STOP)
     log(f"latency {delay.symbols + delay.phase:.3f} UI, correlation {delay.correlation:.4f}")
-    eye = measure.eye(time, far, levels, delay.time, UI, WARMUP_SYMBOLS, COMPARED_SYMBOLS)
     decided = measure.decide(eye.samples, eye.means)
     sent = bits[2 * WARMUP_SYMBOLS:2 * (WARMUP_SYMBOLS + COMPARED_SYMBOLS)]
     result = measure.compare(decided, sent)
@@ -190,9 +200,9 @@ def main():
         + ", ".join(f"{value:.3f}" for value in eye.widths) + " UI")
 
     # Energy over the window in which the compared symbols leave the transmitter
-    window = first_symbol + WARMUP_SYMBOLS * UI
-    energy = measure.energy_pj(time, waves["i(vip)"], vdd, window, window + COMPARED_SYMBOLS * UI,
-                               2 * COMPARED_SYMBOLS)
+    window = FIRST_SYMBOL + WARMUP_SYMBOLS * UI
+    energy = measure.energy_pj(waves["time"], waves["i(vip)"], vdd, window,
+                               window + COMPARED_SYMBOLS * UI, 2 * COMPARED_SYMBOLS)
 
     figures = {
         "bit_errors": result.bit_errors,

@@ -21,68 +21,70 @@ vck2 ck2_src 0 pulse(0 {vdd} 492.5p 15p 15p 235p 500p)
 rck2 ck2_src ck2 50
 
 * words from the RTL, changing 0.5 UI after each ck2 rising edge
+* data_shift moves every change, to try the earliest and latest the logic may give
+.param data_shift=0
 * W0 settles, W1 is a marker, W2 to W4 carry the position code
 * (msb bit j of k, lsb bit j of 7-k), W5 to W12 are random (seed 7)
 vmsb0 msb0_src 0 pwl(0 0 1023.75p 0 1038.75p {vdd} 1523.75p {vdd} 1538.75p 0 3023.75p 0
 + 3038.75p {vdd} 4023.75p {vdd} 4038.75p 0 5523.75p 0 5538.75p {vdd} 6023.75p {vdd}
-+ 6038.75p 0)
++ 6038.75p 0) td={data_shift}
 rmsb0 msb0_src msb0 50
 vmsb1 msb1_src 0 pwl(0 0 1523.75p 0 1538.75p {vdd} 2023.75p {vdd} 2038.75p 0 5023.75p 0
 + 5038.75p {vdd} 5523.75p {vdd} 5538.75p 0 6023.75p 0 6038.75p {vdd} 6523.75p {vdd}
-+ 6538.75p 0)
++ 6538.75p 0) td={data_shift}
 rmsb1 msb1_src msb1 50
 vmsb2 msb2_src 0 pwl(0 0 2023.75p 0 2038.75p {vdd} 2523.75p {vdd} 2538.75p 0 3023.75p 0
 + 3038.75p {vdd} 3523.75p {vdd} 3538.75p 0 4023.75p 0 4038.75p {vdd} 7023.75p {vdd}
-+ 7038.75p 0)
++ 7038.75p 0) td={data_shift}
 rmsb2 msb2_src msb2 50
 vmsb3 msb3_src 0 pwl(0 0 1523.75p 0 1538.75p {vdd} 2523.75p {vdd} 2538.75p 0 4523.75p 0
-+ 4538.75p {vdd} 6523.75p {vdd} 6538.75p 0)
++ 4538.75p {vdd} 6523.75p {vdd} 6538.75p 0) td={data_shift}
 rmsb3 msb3_src msb3 50
 vmsb4 msb4_src 0 pwl(0 0 2523.75p 0 2538.75p {vdd} 3023.75p {vdd} 3038.75p 0 4523.75p 0
 + 4538.75p {vdd} 5523.75p {vdd} 5538.75p 0 6523.75p 0 6538.75p {vdd} 7023.75p {vdd}
-+ 7038.75p 0)
++ 7038.75p 0) td={data_shift}
 rmsb4 msb4_src msb4 50
 vmsb5 msb5_src 0 pwl(0 0 1523.75p 0 1538.75p {vdd} 2023.75p {vdd} 2038.75p 0 2523.75p 0
 + 2538.75p {vdd} 3023.75p {vdd} 3038.75p 0 3523.75p 0 3538.75p {vdd} 4023.75p {vdd}
 + 4038.75p 0 4523.75p 0 4538.75p {vdd} 5523.75p {vdd} 5538.75p 0 6023.75p 0
-+ 6038.75p {vdd} 7023.75p {vdd} 7038.75p 0)
++ 6038.75p {vdd} 7023.75p {vdd} 7038.75p 0) td={data_shift}
 rmsb5 msb5_src msb5 50
 vmsb6 msb6_src 0 pwl(0 0 2023.75p 0 2038.75p {vdd} 3523.75p {vdd} 3538.75p 0 4523.75p 0
 + 4538.75p {vdd} 5023.75p {vdd} 5038.75p 0 5523.75p 0 5538.75p {vdd} 6523.75p {vdd}
-+ 6538.75p 0)
++ 6538.75p 0) td={data_shift}
 rmsb6 msb6_src msb6 50
 vmsb7 msb7_src 0 pwl(0 0 1523.75p 0 1538.75p {vdd} 3023.75p {vdd} 3038.75p 0 4023.75p 0
 + 4038.75p {vdd} 4523.75p {vdd} 4538.75p 0 6023.75p 0 6038.75p {vdd} 6523.75p {vdd}
-+ 6538.75p 0)
++ 6538.75p 0) td={data_shift}
 rmsb7 msb7_src msb7 50
 vlsb0 lsb0_src 0 pwl(0 0 1523.75p 0 1538.75p {vdd} 3023.75p {vdd} 3038.75p 0 4023.75p 0
 + 4038.75p {vdd} 4523.75p {vdd} 4538.75p 0 5023.75p 0 5038.75p {vdd} 5523.75p {vdd}
-+ 5538.75p 0 6023.75p 0 6038.75p {vdd} 7023.75p {vdd} 7038.75p 0)
++ 5538.75p 0 6023.75p 0 6038.75p {vdd} 7023.75p {vdd} 7038.75p 0) td={data_shift}
 rlsb0 lsb0_src lsb0 50
 vlsb1 lsb1_src 0 pwl(0 0 1023.75p 0 1038.75p {vdd} 1523.75p {vdd} 1538.75p 0 2023.75p 0
 + 2038.75p {vdd} 3023.75p {vdd} 3038.75p 0 4023.75p 0 4038.75p {vdd} 7023.75p {vdd}
-+ 7038.75p 0)
++ 7038.75p 0) td={data_shift}
 rlsb1 lsb1_src lsb1 50
 vlsb2 lsb2_src 0 pwl(0 0 1523.75p 0 1538.75p {vdd} 2023.75p {vdd} 2038.75p 0 2523.75p 0
 + 2538.75p {vdd} 3023.75p {vdd} 3038.75p 0 3523.75p 0 3538.75p {vdd} 4523.75p {vdd}
-+ 4538.75p 0 6523.75p 0 6538.75p {vdd} 7023.75p {vdd} 7038.75p 0)
++ 4538.75p 0 6523.75p 0 6538.75p {vdd} 7023.75p {vdd} 7038.75p 0) td={data_shift}
 rlsb2 lsb2_src lsb2 50
-vlsb3 lsb3_src 0 pwl(0 0 2523.75p 0 2538.75p {vdd} 5023.75p {vdd} 5038.75p 0)
+vlsb3 lsb3_src 0 pwl(0 0 2523.75p 0 2538.75p {vdd} 5023.75p {vdd} 5038.75p 0) td={data_shift}
 rlsb3 lsb3_src lsb3 50
 vlsb4 lsb4_src 0 pwl(0 0 1023.75p 0 1038.75p {vdd} 2523.75p {vdd} 2538.75p 0 3023.75p 0
 + 3038.75p {vdd} 3523.75p {vdd} 3538.75p 0 4023.75p 0 4038.75p {vdd} 4523.75p {vdd}
-+ 4538.75p 0 5023.75p 0 5038.75p {vdd} 6023.75p {vdd} 6038.75p 0)
++ 4538.75p 0 5023.75p 0 5038.75p {vdd} 6023.75p {vdd} 6038.75p 0) td={data_shift}
 rlsb4 lsb4_src lsb4 50
 vlsb5 lsb5_src 0 pwl(0 0 1023.75p 0 1038.75p {vdd} 1523.75p {vdd} 1538.75p 0 2023.75p 0
 + 2038.75p {vdd} 2523.75p {vdd} 2538.75p 0 4023.75p 0 4038.75p {vdd} 6023.75p {vdd}
-+ 6038.75p 0 6523.75p 0 6538.75p {vdd} 7023.75p {vdd} 7038.75p 0)
++ 6038.75p 0 6523.75p 0 6538.75p {vdd} 7023.75p {vdd} 7038.75p 0) td={data_shift}
 rlsb5 lsb5_src lsb5 50
 vlsb6 lsb6_src 0 pwl(0 0 1523.75p 0 1538.75p {vdd} 2023.75p {vdd} 2038.75p 0 3523.75p 0
 + 3538.75p {vdd} 4023.75p {vdd} 4038.75p 0 4523.75p 0 4538.75p {vdd} 6023.75p {vdd}
-+ 6038.75p 0 6523.75p 0 6538.75p {vdd} 7023.75p {vdd} 7038.75p 0)
++ 6038.75p 0 6523.75p 0 6538.75p {vdd} 7023.75p {vdd} 7038.75p 0) td={data_shift}
 rlsb6 lsb6_src lsb6 50
 vlsb7 lsb7_src 0 pwl(0 0 5023.75p 0 5038.75p {vdd} 5523.75p {vdd} 5538.75p 0 6523.75p 0
-+ 6538.75p {vdd} 7023.75p {vdd} 7038.75p 0)
++ 6538.75p {vdd} 7023.75p {vdd} 7038.75p 0) td={data_shift}
 rlsb7 lsb7_src lsb7 50
 
 * clock buffers

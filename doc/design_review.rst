@@ -19,7 +19,7 @@ Findings of the first review
      - With ck2 rising with ck4_0, stream 0 must be retimed before the ck2 edge at 4 UI and stream 3 after it, so a single select polarity sends the symbols out of order.
      - high
      - Symbols 2, 3, 6 and 7 pass latches that are transparent while ck2 is low, streams 2 and 3 select on inverted ck2 and are retimed on ck4_1 and ck4_2. Stream 1 is retimed on ck4_0, where ck2 itself changes, so it selects on ck2 resampled by ck4_2.
-     - The serialiser order deck (bench ``serialiser_order``) at tt, and the lane at tt. The ss run of the order deck is not in CI yet.
+     - The project's row ``serialiser_order``, which runs the order deck at every corner, and the lane.
    * - 2
      - At the top level the pad leaves the injection source and its switch about 91 mV at ss with I_S = 2 mA, so the pad impedance falls to about 42 ohm.
      - high
@@ -60,3 +60,36 @@ Findings of the first review
      - low
      - Training table corrected.
      - Not built yet (model, cold_training row).
+
+Cases of the second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A 20 mV comparator offset is 0.8 mA of injection, more than the range of either DAC search, so every search with swapped inputs ends on a rail and the average says nothing.
+     - high
+     - The comparator gets its own offset trim of at least 40 mV each way, nulled with equal inputs before the level searches, and swap and average remove only the residue. The logic bench trains with a 20 mV offset.
+     - Not built yet (strongarm_comparator, logic, replica bench).
+   * - R2
+     - Nothing holds the routed logic's msb and lsb outputs to the time after ck2 that the serialiser expects, so a late change sends the previous word's symbol while the flow reports positive slack.
+     - high
+     - The symbols must change between 16 ps and 131 ps after ck2 at the transmitter pins. The order deck passes at both ends of that window and at the nominal 31 ps at tt, ss and ff. At tt it fails with the change at 0 ps (48 wrong symbols) and at 181 ps (184 wrong symbols).
+     - The project's row ``serialiser_order`` (all three times, every corner). The routed logic's output constraints are not built yet (logic flow).
+   * - R3
+     - At the outer level txn sits near an NMOS threshold and txp near VDD, so a comparator pair fed with txp and txn is fully steered and has little gain at its trip point.
+     - high
+     - Average through matched resistors and compare (txp + low tap)/2 with (txn + high tap)/2 on one pair, so both inputs sit near VDD/2. The model's comparator is taken from transistor runs at these levels.
+     - Not built yet (strongarm_comparator, replica_driver, model).
+   * - R4
+     - A one-LSB step after a level search moves the level by 0.2 to 0.4 mV, below the comparator's input noise, so good parts would often fail the final check.
+     - medium
+     - Step the level checks about 16 codes each way and take a majority of three decisions. The model's comparator carries input noise and repeated cold starts must pass.
+     - Not built yet (logic, model).
