@@ -18,18 +18,32 @@ Leaf cells are xschem schematics in `cells/`, and the levels above them (`spice/
 
 ## Results
 
-Every figure below is from the schematic (transistors, no layout), simulated in ngspice 45 with the kit's BSIM-CMG models. The lane runs on fixed codes (below) because the calibration logic that will find them is not built yet.
+Every figure below is from the schematic (transistors, no layout), simulated in ngspice 45 with the kit's BSIM-CMG models and a wire load of 0.15 fF on every leaf net. The lane runs at every corner on the fixed codes below, which are the typical corner's, because the calibration logic that will find codes at each corner is not built yet.
+
+All lane figures come from one run, `signoff run signoff/novrlm.toml` on 2026-12-19. The lane prints energy and latency at every corner, and the specification binds energy at tt only.
+
+| Figure | tt | ss | ff | Specification |
+|---|---|---|---|---|
+| PRBS7 bit errors, far end | 0 | 0 | 0 | 0 |
+| Symbols compared (after 16 of warm-up) | 127 | 127 | 127 | at least 127 |
+| Smallest far-end eye height (mV) | 93.9 | 77.3 | 106.3 | at least 25 at ss |
+| Narrowest far-end eye width (UI) | 0.524 | 0.502 | 0.543 | at least 0.30 at ss |
+| Energy per bit, clock buffers in, logic out (pJ) | 0.207 | 0.164 | 0.271 | at most 0.5 at tt |
+| Latency, first symbol to far end (UI) | 14.9 | 15.3 | 14.6 | |
 
 | Figure | Value | Specification | Run |
 |---|---|---|---|
-| PRBS7 bit errors, tt | LANE_ERRORS in LANE_SYMBOLS symbols (LANE_BITS bits) | 0 | LANE_RUN |
-| Smallest far-end eye height, tt | LANE_EYE_MV mV | 25 mV at ss | LANE_RUN |
-| Narrowest far-end eye width, tt | LANE_WIDTH UI | 0.30 UI at ss | LANE_RUN |
-| Energy per bit, tt | LANE_ENERGY pJ | 0.5 pJ | LANE_RUN |
-| Channel loss at 8 GHz | 6.001 dB | 5.7 to 6.3 dB | `signoff sim signoff/novrlm.toml channel --corner tt` |
-| Channel pulse against S21 | 0.036 % | 5 % | same run |
+| Channel loss at 8 GHz | 6.001 dB | 5.7 to 6.3 dB | `signoff run signoff/novrlm.toml`, 2026-12-19 |
+| Channel pulse against S21 | 0.036 % | at most 5 % | same run |
+| Serialiser order, symbols changing 16, 31 and 131 ps after ck2 | 0 wrong at every corner | (project row) | same run |
+| Driver impedance at tt, all levels, injection on | 49.6 to 50.7 ohm | 45 to 55 ohm | `signoff sim signoff/novrlm.toml driver_zout --corner tt`, 2026-12-19 |
+| Swing and RLM at the pad at tt, FFE off | 0.745 Vppd, 0.995 | (binding at ss after trim) | same run |
 
-A short run proves no low error rate: the lane compares 127 symbols (254 bits), and ngspice's devices are silent in transient.
+The far-end eye at tt is in doc/eye_tt.png, made by `make eye-doc` from the run above. doc/blocks.rst holds the block figures and doc/channel.rst the channel and its eye budget.
+
+![Far-end eye at tt](doc/eye_tt.png)
+
+A short run proves no low error rate: the lane compares 127 symbols (254 bits) at each corner, and ngspice's devices are silent in transient, so no error rate is claimed.
 
 ### Fixed codes
 
