@@ -43,6 +43,21 @@ def log(text):
     print(f"lane: {text}", file=sys.stderr, flush=True)
 
 
+def transmitter_ports():
+    """Port names of the transmitter, in order, from its .subckt line"""
+    ports = None
+    for line in (ROOT / "spice/transmitter.sp").read_text().splitlines():
+        if line.startswith(".subckt transmitter"):
+            ports = line.split()[2:]
+        elif ports is not None and line.startswith("+"):
+            ports += line[1:].split()
+        elif ports is not None:
+            break
+    if not ports or "txp" not in ports:
+        raise SystemExit("lane: no .subckt transmitter line with ports in spice/transmitter.sp")
+    return ports
+
+
 def bits_of(value, width):
     return [(value >> index) & 1 for index in range(width)]
 
@@ -107,15 +122,8 @@ def lane_deck(vdd, msb_words, lsb_words, stop):
     lines.append(f"Iref iref 0 {IREF}")
     lines.append("Rext rext 0 400")
 
-    # Transmitter, pads, channel and receiver
-    ports = (["ck4_0", "ck4_1", "ck4_2", "ck4_3", "ck2"]
-             + [f"msb{i}" for i in range(8)] + [f"lsb{i}" for i in range(8)] + ["iref"]
-             + [f"tap_post{i}" for i in range(16)] + [f"zq_up{i}" for i in range(5)]
-             + [f"zq_down{i}" for i in range(5)] + [f"dac_msb{i}" for i in range(6)]
-             + [f"dac_lsb{i}" for i in range(6)]
-             + ["replica_state0", "replica_state1", "replica_swap", "replica_mode0", "replica_mode1",
-                "comparator_clock", "enable", "decision", "valid", "rext", "txp", "txn", "vdd", "vss"])
-    lines.append("xtx " + " ".join(ports) + " transmitter")
+    # Transmitter on nodes named as its ports, pads, channel and receiver
+    lines.append("xtx " + " ".join(transmitter_ports()) + " transmitter")
     lines += [f"Cpad_txp txp 0 {PAD_FARAD}", f"Cpad_txn txn 0 {PAD_FARAD}",
               "xchannel txp txn rxp rxn channel",
               f"Cpad_rxp rxp 0 {PAD_FARAD}", f"Cpad_rxn rxn 0 {PAD_FARAD}",

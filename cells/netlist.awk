@@ -1,13 +1,11 @@
 # Leaf netlist finishing
-# Usage: awk -f cells/netlist.awk CELL.sch CELL.spice
-# xschem leaves a top-level subcircuit's parameters off its .subckt line, so the
-# defaults in the schematic's template (K block) are added here. Every non-supply
-# net, ports included, gets {cwire*cscale} to vss, times mult for a cell that is
-# instantiated as several parallel copies.
+
 function add(net) {
     if (net != "vdd" && net != "vss" && net != "0" && !(net in seen)) { seen[net] = 1; order[++n] = net }
 }
 
+# Read the parameter defaults from the schematic's template
+# xschem leaves a top-level subcircuit's parameters off its .subckt line.
 FNR == NR {
     if ($0 ~ /^K \{/) in_k = 1
     if (in_k && match($0, /template="[^"]*"/)) {
@@ -19,6 +17,7 @@ FNR == NR {
     next
 }
 
+# Wire load on every non-supply net, ports included, times mult for parallel copies
 /^\.subckt/ {
     for (i = 3; i <= NF; i++) add($i)
     print (params != "" ? $0 " " params : $0)
