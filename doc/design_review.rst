@@ -24,7 +24,7 @@ Findings of the first review
      - At the top level the pad leaves the injection source and its switch about 91 mV at ss with I_S = 2 mA, so the pad impedance falls to about 42 ohm.
      - high
      - I_S is held at or below 1 mA at every corner.
-     - The driver deck (bench ``driver_zout``) prints the single-ended impedance at all four levels with the injection attached and on, at tt. The zout rows at every corner need the blocks bench, which is not built yet.
+     - The project's rows ``driver_zout_typical_low`` and ``driver_zout_typical_high`` hold the driver deck's single-ended impedance at all four levels, injection on, to 45 to 55 ohm at tt. The specification's zout rows at every corner need the blocks bench, which is not built yet.
    * - 3
      - A single-ended level trim follows common mode, which headroom moves between states, and costs up to 0.06 of RLM.
      - high
@@ -44,7 +44,7 @@ Findings of the first review
      - De-emphasis ignored the injection, which follows main data only, so five post slices give 6.8 dB at ss.
      - medium
      - The largest setting is six slices.
-     - The driver deck prints de-emphasis at six slices at tt. The deemphasis rows need the blocks bench, which is not built yet.
+     - A scratch transient of the driver at tt gave 9.9 dB at six slices (doc/blocks.rst). It is not in CI, and the deemphasis rows at ss need the blocks bench, which is not built yet.
    * - 7
      - The eye budget divided the ISI by three. A PAM4 eye is swing x (h0/3 - sum|hk|).
      - high
