@@ -17,15 +17,20 @@ SOURCE_OHM = 50
 PAD_FARAD = 200e-15
 RECEIVER_OHM = 100
 IREF = 50e-6
+LOGIC_INPUT_FARAD = 2e-15
 TIME_STEP = 1e-12
 START = 100e-12
 
-# Fixed codes found by sweeps at tt, used until the calibration logic finds them
+# Each corner's fixed codes, found with the driver deck at that corner, used until the
+# calibration logic's codes reach the lane
 TAP_POST = 4
-ZQ_UP = 13
-ZQ_DOWN = 13
-DAC_MSB = 40
-DAC_LSB = 43
+CODES = {
+    "tt": {"zq_up": 13, "zq_down": 13, "dac_msb": 40, "dac_lsb": 43},
+    "ss": {"zq_up": 24, "zq_down": 22, "dac_msb": 40, "dac_lsb": 43},
+    "ff": {"zq_up": 5, "zq_down": 5, "dac_msb": 40, "dac_lsb": 43},
+}
+COMPARATOR_TRIM = 32
+EYE_WIDTH_HEIGHT = 0.025
 
 WARMUP_SYMBOLS = 16
 COMPARED_SYMBOLS = 127
@@ -87,7 +92,7 @@ def static_source(name, node, level):
     return f"V{name} {node} 0 {{{'vdd' if level else 0}}}"
 
 
-def lane_deck(vdd, msb_words, lsb_words, stop):
+def lane_deck(vdd, codes, msb_words, lsb_words, stop):
     lines = ["* novrlm lane", f".include {os.environ['SIGNOFF_HEADER']}",
              f".include {os.environ['SIGNOFF_NETLIST']}"]
     lines += [f".include {ROOT / level}" for level in LEVELS]
@@ -111,20 +116,26 @@ def lane_deck(vdd, msb_words, lsb_words, stop):
     # Static settings
     statics = {}
     statics.update({f"tap_post{index}": index < TAP_POST for index in range(16)})
-    statics.update({f"zq_up{index}": bit for index, bit in enumerate(bits_of(ZQ_UP, 5))})
-    statics.update({f"zq_down{index}": bit for index, bit in enumerate(bits_of(ZQ_DOWN, 5))})
-    statics.update({f"dac_msb{index}": bit for index, bit in enumerate(bits_of(DAC_MSB, 6))})
-    statics.update({f"dac_lsb{index}": bit for index, bit in enumerate(bits_of(DAC_LSB, 6))})
+    for name, width in [("zq_up", 5), ("zq_down", 5), ("dac_msb", 6), ("dac_lsb", 6)]:
+        statics.update({f"{name}{index}": bit for index, bit in enumerate(bits_of(codes[name], width))})
+    statics.update({f"comparator_trim{index}": bit
+                    for index, bit in enumerate(bits_of(COMPARATOR_TRIM, 6))})
+
+    # Calibration off in mission, as the logic leaves it after training
     statics.update({name: 0 for name in ["replica_state0", "replica_state1", "replica_swap",
-                                         "replica_mode0", "replica_mode1", "comparator_clock"]})
-    statics["enable"] = 1
+                                         "replica_mode0", "replica_mode1", "comparator_clock",
+                                         "enable"]})
     lines += [static_source(name, name, level) for name, level in statics.items()]
     lines.append(f"Iref iref 0 {IREF}")
     lines.append("Rext rext 0 400")
 
-    # Transmitter on nodes named as its ports, pads, channel and receiver
+    # Transmitter on nodes named as its ports, the logic's inputs on decision and valid
     lines.append("xtx " + " ".join(transmitter_ports()) + " transmitter")
-    lines += [f"Cpad_txp txp 0 {PAD_FARAD}", f"Cpad_txn txn 0 {PAD_FARAD}",
+    lines += [f"Cdecision decision 0 {LOGIC_INPUT_FARAD}", f"Cvalid valid 0 {LOGIC_INPUT_FARAD}"]
+
+    # Pads, channel and receiver
+    # The near-end pads are on the die, so they follow cscale; the far-end pads are the receiver's.
+    lines += [f"Cpad_txp txp 0 {{{PAD_FARAD}*cscale}}", f"Cpad_txn txn 0 {{{PAD_FARAD}*cscale}}",
               "xchannel txp txn rxp rxn channel",
               f"Cpad_rxp rxp 0 {PAD_FARAD}", f"Cpad_rxn rxn 0 {PAD_FARAD}",
               f"Rreceiver rxp rxn {RECEIVER_OHM}"]
@@ -180,7 +191,8 @@ def far_end_eye(datafile, stop):
     bits, levels = sent_symbols()
     far = waves["v(rxp)"] - waves["v(rxn)"]
     delay = measure.latency(waves["time"], far, levels, UI, FIRST_SYMBOL)
-    eye = measure.eye(waves["time"], far, levels, delay.time, UI, WARMUP_SYMBOLS, COMPARED_SYMBOLS)
+    eye = measure.eye(waves["time"], far, levels, delay.time, UI, WARMUP_SYMBOLS, COMPARED_SYMBOLS,
+                      heights=(EYE_WIDTH_HEIGHT,))
     return waves, delay, eye
 
 
@@ -188,6 +200,11 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/lane")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     vdd = float(os.environ["SIGNOFF_VDD"])
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    if corner not in CODES:
+        raise SystemExit(f"lane: no fixed codes for corner '{corner}', only for {sorted(CODES)}")
+    codes = CODES[corner]
+    log(f"corner {corner}, codes " + ", ".join(f"{name} {value}" for name, value in codes.items()))
 
     # PRBS7 symbols, Gray-mapped, eight to a word
     bits, levels = sent_symbols()
@@ -198,7 +215,7 @@ def main():
         f"transient to {STOP * 1e9:.2f} ns")
 
     # Latency, eye at one phase, slicing and bit compare at the far end
-    datafile = run_ngspice(folder, lane_deck(vdd, msb_words, lsb_words, STOP))
+    datafile = run_ngspice(folder, lane_deck(vdd, codes, msb_words, lsb_words, STOP))
     waves, delay, eye = far_end_eye(datafile, STOP)
     log(f"latency {delay.symbols + delay.phase:.3f} UI, correlation {delay.correlation:.4f}")
     decided = measure.decide(eye.samples, eye.means)
@@ -217,6 +234,7 @@ def main():
         "symbols": result.symbols,
         "eye_height_mv": eye.height * 1e3,
         "eye_width_ui": eye.width,
+        "eye_width_25mv_ui": eye.widths_at[0],
         "energy_pj": energy,
         "latency_ui": delay.symbols + delay.phase,
     }

@@ -29,6 +29,7 @@ class Eye:
     widths: tuple
     means: tuple
     samples: np.ndarray
+    widths_at: tuple = ()
 
 
 @dataclass(frozen=True)
@@ -298,12 +299,16 @@ def _eye_span(openings, centre, start, stop, steps):
     return min((upper - lower) / steps, 1.0)
 
 
-def eye(time, voltage, levels, delay, ui, first, count, phase_step=1 / 64):
+def eye(time, voltage, levels, delay, ui, first, count, phase_step=1 / 64, heights=()):
     """Three PAM4 eyes of symbols first to first + count - 1, sampled at delay + (k + phase) * ui.
 
     delay is the expected sampling instant of symbol 0 in seconds (Latency.time), and must be
     within half a UI of the eye centre, because phases are searched one UI either side of it.
+    For each of heights (volts), widths_at holds the narrowest width at which every eye is
+    open by more than that height.
     """
+    if any(height < 0 for height in heights):
+        raise ValueError(f"eye heights for a width must not be negative, got {list(heights)}")
     time, voltage = _waveform(time, voltage)
     levels = _check_levels(levels)
     if first < 0 or count < 1 or first + count > len(levels):
@@ -340,10 +345,8 @@ def eye(time, voltage, levels, delay, ui, first, count, phase_step=1 / 64):
     chosen_openings = _openings(chosen[None, :], sent)[:, 0]
 
     # Follow each eye from its own best phase
-    widths = []
-    for eye_openings in openings:
-        centre, start, stop = _plateau_centre(eye_openings, tolerance)
-        widths.append(_eye_span(eye_openings, centre, start, stop, steps))
+    widths = _widths(openings, tolerance, steps, 0.0)
+    widths_at = tuple(min(_widths(openings, tolerance, steps, height)) for height in heights)
 
     means = tuple(float(chosen[sent == level].mean()) for level in range(LEVELS))
     return Eye(
@@ -355,7 +358,17 @@ def eye(time, voltage, levels, delay, ui, first, count, phase_step=1 / 64):
         widths=tuple(float(value) for value in widths),
         means=means,
         samples=chosen,
+        widths_at=widths_at,
     )
+
+
+def _widths(openings, tolerance, steps, height):
+    """Width of each eye where its opening exceeds height, around its own best phase."""
+    widths = []
+    for eye_openings in openings:
+        centre, start, stop = _plateau_centre(eye_openings, tolerance)
+        widths.append(_eye_span(eye_openings - height, centre, start, stop, steps))
+    return widths
 
 
 def decide(samples, means):

@@ -270,6 +270,46 @@ def test_eye_ramp(case):
     assert len(result.samples) == count
 
 
+@pytest.mark.parametrize("case", ["small top", "small bottom"])
+def test_eye_width_at_height(case):
+    # Each edge of a ramp eye closes linearly, so at height h it is rise * (step - h) / slope
+    # beyond the flat top, and the narrowest eye is the one with the smallest step.
+    volts = EYE_CASES[case]
+    rise = 0.4
+    levels = prbs_levels()
+    time, voltage = ramp_waveform(levels, volts, 23.3, rise)
+    heights = (0.0, 0.025, 0.05)
+
+    result = measure.eye(time, voltage, levels, 23.8 * UI, UI, 8, 110, heights=heights)
+
+    expected = []
+    for height in heights:
+        widths = []
+        for eye in range(3):
+            step = volts[eye + 1] - volts[eye]
+            slope = (volts[3] - volts[eye]) + (volts[eye + 1] - volts[0])
+            widths.append(1 - rise + 2 * rise * (step - height) / slope)
+        expected.append(min(widths))
+    assert result.widths_at == pytest.approx(tuple(expected), abs=1e-9)
+    assert result.widths_at[0] == pytest.approx(result.width, abs=1e-12)
+    assert result.widths_at[1] < result.widths_at[0]
+
+
+def test_eye_width_above_opening_is_zero():
+    levels = prbs_levels()
+    time, voltage = ramp_waveform(levels, EYE_CASES["small top"], 23.3, 0.4)
+    result = measure.eye(time, voltage, levels, 23.8 * UI, UI, 8, 110, heights=(0.07, 0.02))
+    assert result.widths_at[0] == 0
+    assert result.widths_at[1] > 0
+
+
+def test_eye_width_rejects_negative_height():
+    levels = prbs_levels()
+    time, voltage = ramp_waveform(levels, CENTRED, 23.3, 0.4)
+    with pytest.raises(ValueError, match="negative"):
+        measure.eye(time, voltage, levels, 23.8 * UI, UI, 8, 110, heights=(-0.01,))
+
+
 def test_eye_ramp_narrow_eye_position():
     rise = 0.4
     top = measure.eye(*ramp_waveform(prbs_levels(), EYE_CASES["small top"], 23.3, rise),
