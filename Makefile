@@ -4,27 +4,53 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 XSCHEM_HOME := $(if $(HOME),$(HOME),/tmp)
 
-.PHONY: all cells test lane clean
+.PHONY: all cells setup test lane clean rtl-lint rtl-synth
 all: cells
+
+# Install what the scripts and the netlist step need, once a machine
+setup: build/.setup
+build/.setup:
+	@mkdir -p build
+	command -v gawk >/dev/null || { apt-get update -qq && apt-get install -y -qq gawk; }
+	python3 -c "import numpy, pytest" 2>/dev/null || python3 -m pip install -q numpy pytest
+	@for tool in ngspice xschem iverilog verilator yosys signoff; do \
+		command -v $$tool >/dev/null || { echo "setup: $$tool is missing from this machine"; exit 1; }; \
+	done
+	@touch $@
 
 cells: $(NETLISTS)
 
 # Netlist a leaf and add its wire load
-build/cells/%.spice: cells/%.sch cells/xschemrc cells/netlist.awk
+build/cells/%.spice: cells/%.sch cells/xschemrc cells/netlist.awk | build/.setup
 	@mkdir -p build/cells/raw $(XSCHEM_HOME)/.xschem
 	xschem -n -s -q -x --rcfile cells/xschemrc -o build/cells/raw $<
 	awk -f cells/netlist.awk $< build/cells/raw/$*.spice > $@
 
-# Measurement and script tests
-test:
+# Measurement and script tests, logic lint and synthesis
+test: setup rtl-lint rtl-synth
 	python3 -m pytest -v tests
 
 # Whole transistor lane at tt
-lane: cells
+lane: setup cells
 	signoff sim $(CONFIG) lane --corner tt
 
 clean:
 	rm -rf build
+
+# Logic lint, where any warning fails
+RTL := $(wildcard rtl/*.sv)
+rtl-lint:
+	verilator --lint-only -Wall --top-module novrlm_logic $(RTL)
+
+# Logic synthesis, which fails on any latch and prints the cell count
+# TMPDIR is kept short because abc can hang under a long one.
+rtl-synth:
+	@mkdir -p build/rtl
+	TMPDIR=/tmp yosys -q -l build/rtl/synth.log \
+		-p 'read_slang $(RTL) --top novrlm_logic; synth -top novrlm_logic' \
+		-p 'select -assert-none t:$$dlatch* t:$$_DLATCH* t:$$sr t:$$_SR_*' \
+		-p 'tee -q -o build/rtl/synth.txt stat'
+	@grep -E '^ +[0-9]+ +cells$$' build/rtl/synth.txt | sed 's/^ */rtl-synth: /'
 
 # Channel documentation from a fresh run at tt
 .PHONY: channel-doc

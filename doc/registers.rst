@@ -1,0 +1,319 @@
+Lane logic
+==========
+
+The lane logic (``rtl/``, top ``novrlm_logic``) feeds the transmitter with Gray-coded symbols and trains its codes through the replica and comparator. It takes the 2 GHz ``clk_ser`` and divides it by four into the 500 MHz word clock ``clk_word``, on which the register bus, the data path and the sequencer run. Each word cycle a 64-bit word is chosen from PRBS7, PRBS31, the ``data_word`` input or a fixed pattern, and mapped to 32 symbols. The 4:1 stage loads that word on ``clk_ser`` and sends eight symbols a cycle.
+
+After reset the sequencer trains by itself, so you need no register write to reach calibrated codes from a cold start. It nulls the comparator offset, calibrates the impedance and then the levels, and the lane goes on to send data. You can read the codes, flags, training time and decision counts over the register bus, retrain, and put the lane in idle.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 8 14 54
+
+   * - Port
+     - Direction
+     - Clock
+     - Meaning
+   * - ``clk_ser``
+     - in
+     - 2 GHz
+     - symbol clock, from the same source as ck2
+   * - ``reset_n``
+     - in
+     - async
+     - asserted low, released on ``clk_ser`` and then on ``clk_word``
+   * - ``clk_word``
+     - out
+     - 500 MHz
+     - ``clk_ser`` divided by four, low while ``reset_n`` is low
+   * - ``psel``, ``penable``, ``pwrite``, ``paddr[7:0]``, ``pwdata[31:0]``
+     - in
+     - ``clk_word``
+     - register bus (APB style)
+   * - ``prdata[31:0]``, ``pready``
+     - out
+     - ``clk_word``
+     - read data, and ``pready`` tied high
+   * - ``data_word[63:0]``
+     - in
+     - ``clk_word``
+     - mission data, bit 0 sent first
+   * - ``msb[7:0]``, ``lsb[7:0]``
+     - out
+     - ``clk_ser``
+     - symbols, symbol 0 in bit 0
+   * - ``tap_post[5:0]``
+     - out
+     - static
+     - post-tap slices as a thermometer
+   * - ``zq_up[4:0]``, ``zq_down[4:0]``
+     - out
+     - static
+     - impedance codes
+   * - ``dac_msb[5:0]``, ``dac_lsb[5:0]``
+     - out
+     - static
+     - injection codes
+   * - ``comparator_trim[5:0]``
+     - out
+     - static
+     - comparator offset trim
+   * - ``replica_mode[1:0]``, ``replica_state[1:0]``, ``replica_swap``
+     - out
+     - ``clk_word``
+     - replica setting of the decision in progress
+   * - ``comparator_clock``
+     - out
+     - 125 MHz
+     - comparator strobe, ``clk_word`` divided by four while ``cal_enable`` is asserted, low otherwise
+   * - ``cal_enable``
+     - out
+     - ``clk_word``
+     - powers the replica, reference ladder and comparator during training
+   * - ``decision``, ``valid``
+     - in
+     - async
+     - comparator outputs, each through a two-flop synchroniser
+   * - ``cal_done``, ``cal_timeout``, ``cal_range``
+     - out
+     - ``clk_word``
+     - training result (see Failures)
+
+Data path
+---------
+
+Bit 0 of a word is sent first, and symbol k takes bits 2k (first) and 2k+1 (second). The Gray map gives ``msb = first`` and ``lsb = first ^ second``, so the level index is 2·msb + lsb. PRBS7 is x^7 + x^6 + 1 and PRBS31 is x^31 + x^28 + 1. Each register shifts left and takes in the XOR of its two tapped bits (bits 6 and 5, and bits 30 and 27), which is also the bit sent. Both start from the all-ones seed (0x7F for PRBS7), which is the seed of the lane bench's ``prbs7``, so the first PRBS7 word after training is 0x70BE57344F143040.
+
+The generators are held at their seeds outside mission and start on the first mission word, after training and after every wake. ``msb`` and ``lsb`` are held at level 0 in every other state.
+
+The 4:1 stage loads a word when its 2-bit count is 0 and ``clk_word`` rose two ``clk_ser`` cycles earlier, so the word has two ``clk_ser`` cycles of setup and two of hold. The ``msb`` and ``lsb`` ports are driven straight from flops on ``clk_ser``. The serialiser needs them to change between 16 ps and 131 ps after ck2 at its pins, and the logic flow must constrain that path, including the clock insertion delay.
+
+Register bus
+------------
+
+A transfer has a setup phase (``psel`` high, ``penable`` low) and an access phase (``penable`` high). Read data is registered in the setup phase and is valid during the access phase. A write takes effect at the end of the access phase. ``pready`` is always high, and addresses are byte addresses of 32-bit registers. Unused bits read as 0 and addresses not in the table read as 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 18 30 14 8 22
+
+   * - Address
+     - Name
+     - Fields
+     - Reset
+     - Access
+     - Notes
+   * - 0x00
+     - CONTROL
+     - [0] TRAIN, [1] IDLE, [5:4] DATA_SELECT
+     - 0x0000_0000
+     - RW
+     - Writing 1 to TRAIN starts training in mission or idle and reads back 0. DATA_SELECT is 0 for PRBS7, 1 for PRBS31, 2 for ``data_word`` and 3 for the fixed pattern.
+   * - 0x04
+     - STATUS
+     - [0] CAL_DONE, [1] CAL_TIMEOUT, [2] CAL_RANGE, [3] CHECK_FAILED, [4] OFFSET_FAILED, [5] IMPEDANCE_FAILED, [6] LEVEL_FAILED, [7] IDLE, [11:8] STATE
+     - 0x0000_0000
+     - RO
+     - Flags hold until the next training starts. STATE is numbered as in Sequencer.
+   * - 0x08
+     - TAP
+     - [2:0] POST_SLICES
+     - 4
+     - RW
+     - 0 to 6 slices on the post tap, a write above 6 gives 6
+   * - 0x0C
+     - CODES
+     - [4:0] ZQ_UP, [12:8] ZQ_DOWN, [21:16] DAC_MSB, [29:24] DAC_LSB
+     - 0x2B28_0D0D
+     - RO
+     - codes now driven
+   * - 0x10
+     - DEFAULTS
+     - same fields as CODES
+     - 0x2B28_0D0D
+     - RW
+     - codes loaded when training starts, and kept by a loop that fails
+   * - 0x14
+     - TRIM
+     - [5:0] COMPARATOR_TRIM
+     - 32
+     - RO
+     - trim now driven
+   * - 0x18
+     - TRIM_DEFAULT
+     - [5:0] COMPARATOR_TRIM
+     - 32
+     - RW
+     - trim loaded when training starts, and kept if the offset null fails
+   * - 0x1C
+     - TRAINING_TIME
+     - [15:0] CYCLES
+     - 0
+     - RO
+     - ``clk_word`` cycles from the first cycle of SETTLE to the first cycle of MISSION
+   * - 0x20
+     - DECISIONS
+     - [7:0] OFFSET, [15:8] IMPEDANCE, [23:16] LEVEL
+     - 0
+     - RO
+     - decisions taken in each loop of the last training, checks included
+   * - 0x24
+     - PATTERN_LOW
+     - [31:0] bits 31 to 0 of the fixed pattern
+     - 0
+     - RW
+     -
+   * - 0x28
+     - PATTERN_HIGH
+     - [31:0] bits 63 to 32 of the fixed pattern
+     - 0
+     - RW
+     -
+
+The reset value of DEFAULTS is zq_up 13, zq_down 13, dac_msb 40 and dac_lsb 43, which are the typical corner's codes.
+
+Sequencer
+---------
+
+The sequencer runs on ``clk_word``. Training loads every code from DEFAULTS and TRIM_DEFAULT, clears the flags and counts, and asserts ``cal_enable``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 18 56 20
+
+   * - STATE
+     - Name
+     - What it does
+     - Time-out
+   * - 0
+     - RESET
+     - one cycle after reset, then training starts
+     -
+   * - 1
+     - SETTLE
+     - waits 500 cycles (1 µs) for the replica and reference bias
+     -
+   * - 2
+     - OFFSET
+     - replica_mode 00 (equal inputs), 6-bit search of ``comparator_trim``
+     - 2,048 cycles
+   * - 3
+     - IMPEDANCE
+     - replica_mode 01, 5-bit search of ``zq_up`` without and with swap, codes averaged, then replica_mode 10, the same for ``zq_down``
+     - 2,048 cycles for states 3 and 4 together
+   * - 4
+     - IMPEDANCE_CHECK
+     - check of ``zq_up`` (mode 01) and ``zq_down`` (mode 10), 2 codes each way
+     -
+   * - 5
+     - LEVEL
+     - two passes of: replica_mode 11 and state 11, 6-bit search of ``dac_msb`` against the outer target without and with swap, averaged, then state 10, the same for ``dac_lsb`` against the inner target
+     - 2,048 cycles for states 5 and 6 together
+   * - 6
+     - LEVEL_CHECK
+     - check of ``dac_msb`` (state 11) and ``dac_lsb`` (state 10), 16 codes each way
+     -
+   * - 7
+     - MISSION
+     - sends data, ``cal_enable`` low
+     -
+   * - 8
+     - IDLE
+     - entered from MISSION while CONTROL.IDLE is set. Data is held at level 0 and every code is kept.
+     -
+   * - 9
+     - WAKE
+     - one cycle after CONTROL.IDLE is cleared, then MISSION with no training
+     -
+
+Each decision waits 16 cycles after any change of code or mode for the replica to settle, then takes the first comparator evaluation that starts after that. The synchronised ``valid`` must rise within 64 cycles of the end of settling, and the decision is captured two cycles after it rises. A repeated decision at an unchanged code does not wait to settle.
+
+A search sets one bit a decision from the top bit down. With ``replica_swap`` set the decision is inverted before it is used. The decision polarities are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Search
+     - Decision 1 means
+   * - ``comparator_trim`` (mode 00)
+     - lower the code
+   * - ``zq_up`` (mode 01)
+     - lower the code
+   * - ``zq_down`` (mode 10)
+     - raise the code
+   * - ``dac_msb`` (mode 11, state 11)
+     - lower the code
+   * - ``dac_lsb`` (mode 11, state 10)
+     - raise the code
+
+The average of the two searches of a code is rounded half up. The comparator trim is searched once, because swapping equal inputs changes nothing.
+
+Final checks
+~~~~~~~~~~~~
+
+One DAC code moves a level by only 0.2 to 0.4 mV, which is below the comparator's noise, so a one-code step cannot show that a search found its trip point. Each check therefore sets the code 16 codes below and 16 codes above the trip point (2 codes for the impedance codes, where one code moves the comparator input by several millivolts), clamped to the code range. It takes a majority of three decisions at each point, and passes only if the low point asks for a higher code and the high point for a lower one. The code then goes back to the averaged value.
+
+The check is centred on the code found by the search without swap and is decided without swap. The comparator's residual offset after the trim null then shifts the trip point and the check together. A check centred on the averaged code would lose that offset from its step, and one trim code (up to 2 mV, or 10 DAC codes) could fail a good part.
+
+Failures
+~~~~~~~~
+
+A loop that fails puts its own codes back to their defaults and training goes on with the next loop, so the lane can still be used.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failure
+     - Flags set
+   * - ``valid`` does not rise within 64 cycles of a decision's settling
+     - CAL_TIMEOUT and the loop's FAILED bit
+   * - a loop runs for 2,048 cycles
+     - CAL_TIMEOUT and the loop's FAILED bit
+   * - a search ends at code 0 or at the largest code, or the average of two searches does
+     - CAL_RANGE and the loop's FAILED bit
+   * - a final check does not see the decision change
+     - CAL_TIMEOUT, CHECK_FAILED and the loop's FAILED bit
+
+``cal_done`` is asserted on entry to MISSION when every loop passed, and stays asserted through idle and wake. A comparator whose ``valid`` never rises ends every loop with CAL_TIMEOUT. A comparator whose ``valid`` toggles but whose decision never changes ends every search on a rail, so it sets CAL_RANGE.
+
+Training time
+-------------
+
+With a working comparator a decision that follows a code change takes 24 cycles (the first of the offset null 23), and each repeated vote of a check takes 8 cycles. The counts below follow from the state machine and match the state times and the TRAINING_TIME and DECISIONS registers read in simulation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Decisions
+     - Cycles
+     - Time
+   * - Bias settle
+     -
+     - 500
+     - 1.00 µs
+   * - Offset null, one 6-bit search
+     - 6
+     - 143
+     - 0.29 µs
+   * - Impedance, four 5-bit searches, two checks of six votes
+     - 32
+     - 640
+     - 1.28 µs
+   * - Levels, eight 6-bit searches, two checks of six votes
+     - 60
+     - 1,312
+     - 2.62 µs
+   * - Training (TRAINING_TIME)
+     - 98
+     - 2,595
+     - 5.19 µs
+
+The specification's cold training row allows 10 µs. From the release of ``reset_n`` the sequencer reaches MISSION after 2,599 word cycles (5.20 µs). Because a loop never runs longer than 2,048 cycles, training ends within 500 + 3 × 2,048 = 6,644 cycles (13.3 µs) whatever the comparator does.
+
+Idle and wake
+-------------
+
+Set CONTROL.IDLE in mission to enter IDLE. Clear it to wake. WAKE lasts one cycle and restarts the generators from their seeds, so the first symbols of the first mission word reach ``msb`` and ``lsb`` 7.8 ns after the ``clk_word`` edge that ends the write. The specification's stretch row for wake allows 100 ns. No code changes over idle and wake.

@@ -1,0 +1,129 @@
+// Register block
+
+module novrlm_registers (
+  input  logic        clk,
+  input  logic        reset_n,
+  input  logic        psel,
+  input  logic        penable,
+  input  logic        pwrite,
+  input  logic [7:0]  paddr,
+  input  logic [31:0] pwdata,
+  output logic [31:0] prdata,
+  output logic        pready,
+  output logic        train_start,
+  output logic        idle_request,
+  output logic [1:0]  data_select,
+  output logic [5:0]  tap_post,
+  output logic [4:0]  zq_up_default,
+  output logic [4:0]  zq_down_default,
+  output logic [5:0]  dac_msb_default,
+  output logic [5:0]  dac_lsb_default,
+  output logic [5:0]  trim_default,
+  output logic [31:0] pattern_low,
+  output logic [31:0] pattern_high,
+  input  logic        cal_done,
+  input  logic        cal_timeout,
+  input  logic        cal_range,
+  input  logic        check_failed,
+  input  logic [2:0]  failed_loops,
+  input  logic [3:0]  state,
+  input  logic [4:0]  zq_up,
+  input  logic [4:0]  zq_down,
+  input  logic [5:0]  dac_msb,
+  input  logic [5:0]  dac_lsb,
+  input  logic [5:0]  comparator_trim,
+  input  logic [15:0] training_cycles,
+  input  logic [7:0]  offset_decisions,
+  input  logic [7:0]  impedance_decisions,
+  input  logic [7:0]  level_decisions
+);
+
+  localparam logic [7:0] CONTROL = 8'h00;
+  localparam logic [7:0] STATUS = 8'h04;
+  localparam logic [7:0] TAP = 8'h08;
+  localparam logic [7:0] CODES = 8'h0C;
+  localparam logic [7:0] DEFAULTS = 8'h10;
+  localparam logic [7:0] TRIM = 8'h14;
+  localparam logic [7:0] TRIM_DEFAULT = 8'h18;
+  localparam logic [7:0] TRAINING_TIME = 8'h1C;
+  localparam logic [7:0] DECISIONS = 8'h20;
+  localparam logic [7:0] PATTERN_LOW = 8'h24;
+  localparam logic [7:0] PATTERN_HIGH = 8'h28;
+
+  localparam logic [3:0] IDLE = 4'd8;
+  localparam int MAX_POST_SLICES = 6;
+
+  logic [2:0]  post_slices;
+  logic        write;
+  logic [31:0] read_value;
+
+  assign pready = 1'b1;
+  assign write = psel && penable && pwrite;
+
+  // Write registers
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      train_start <= 1'b0;
+      idle_request <= 1'b0;
+      data_select <= 2'd0;
+      post_slices <= 3'd4;
+      zq_up_default <= 5'd13;
+      zq_down_default <= 5'd13;
+      dac_msb_default <= 6'd40;
+      dac_lsb_default <= 6'd43;
+      trim_default <= 6'd32;
+      pattern_low <= '0;
+      pattern_high <= '0;
+    end else begin
+      train_start <= 1'b0;
+      if (write)
+        case (paddr)
+          CONTROL: begin
+            train_start <= pwdata[0];
+            idle_request <= pwdata[1];
+            data_select <= pwdata[5:4];
+          end
+          TAP: post_slices <= pwdata[2:0] > 3'(MAX_POST_SLICES) ? 3'(MAX_POST_SLICES) : pwdata[2:0];
+          DEFAULTS: begin
+            zq_up_default <= pwdata[4:0];
+            zq_down_default <= pwdata[12:8];
+            dac_msb_default <= pwdata[21:16];
+            dac_lsb_default <= pwdata[29:24];
+          end
+          TRIM_DEFAULT: trim_default <= pwdata[5:0];
+          PATTERN_LOW:  pattern_low <= pwdata;
+          PATTERN_HIGH: pattern_high <= pwdata;
+          default: ;
+        endcase
+    end
+
+  // Decode the post-tap slices
+  always_comb
+    for (int slice = 0; slice < 6; slice++)
+      tap_post[slice] = 3'(slice) < post_slices;
+
+  // Read registers
+  always_comb
+    case (paddr)
+      CONTROL:       read_value = {26'd0, data_select, 2'd0, idle_request, 1'b0};
+      STATUS:        read_value = {20'd0, state, state == IDLE, failed_loops, check_failed,
+                                   cal_range, cal_timeout, cal_done};
+      TAP:           read_value = {29'd0, post_slices};
+      CODES:         read_value = {2'd0, dac_lsb, 2'd0, dac_msb, 3'd0, zq_down, 3'd0, zq_up};
+      DEFAULTS:      read_value = {2'd0, dac_lsb_default, 2'd0, dac_msb_default, 3'd0, zq_down_default,
+                                   3'd0, zq_up_default};
+      TRIM:          read_value = {26'd0, comparator_trim};
+      TRIM_DEFAULT:  read_value = {26'd0, trim_default};
+      TRAINING_TIME: read_value = {16'd0, training_cycles};
+      DECISIONS:     read_value = {8'd0, level_decisions, impedance_decisions, offset_decisions};
+      PATTERN_LOW:   read_value = pattern_low;
+      PATTERN_HIGH:  read_value = pattern_high;
+      default:       read_value = '0;
+    endcase
+
+  // Hold read data from the setup phase through the access phase
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n)                          prdata <= '0;
+    else if (psel && !penable && !pwrite)  prdata <= read_value;
+
+endmodule
