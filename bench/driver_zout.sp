@@ -1,7 +1,10 @@
 Driver output impedance and levels, FFE off
 
-* Codes at tt: zq_up 13, zq_down 13, dac_msb 40, dac_lsb 43 (I_S 0.98 mA)
-.param zq_up=13 zq_down=13 dac_msb=40 dac_lsb=43
+* Codes of each corner, picked by rscale (1.2 at ss, 0.8 at ff)
+.param zq_up = {rscale > 1.1 ? 24 : (rscale < 0.9 ? 5 : 13)}
+.param zq_down = {rscale > 1.1 ? 22 : (rscale < 0.9 ? 5 : 13)}
+.param dac_msb = 40
+.param dac_lsb = 43
 
 * Split the codes into bits
 .func bit(code, i) {floor(code/2**i) - 2*floor(code/2**(i+1))}
@@ -13,18 +16,19 @@ Driver output impedance and levels, FFE off
 vsupply vdd 0 {vdd}
 vground vss 0 0
 
-* Select the level and the test step with two swept bench sources
-* The injection tail had not settled 130 ps after a level change in a transient
-* (26 to 49 ohm read against 50 ohm at DC), so the impedance is taken from DC
-* operating points.
-vlevel level 0 0
-vstep step 0 0
+* Select the level with a bench source, level = 2 M + L
+* A DC sweep or a transient from one level to the next fails to converge with the
+* injection cells, while source stepping from zero reaches every level, so each level
+* is an operating point of its own and the impedance is its small-signal value at
+* 1 MHz.
+vlevel level 0 pwl(0 0)
+.func data_ramp(x) {min(max(x + 0.5, 0), 1)}
 
 * Drive static data through 50 ohm
-bmsb msb_source 0 v=v(vdd)*(v(level) > 1.5)
-bmsbb msbb_source 0 v=v(vdd)*(v(level) < 1.5)
-blsb lsb_source 0 v=v(vdd)*((v(level) > 0.5 && v(level) < 1.5) || v(level) > 2.5)
-blsbb lsbb_source 0 v=v(vdd)*((v(level) < 0.5) || (v(level) > 1.5 && v(level) < 2.5))
+bmsb msb_source 0 v=v(vdd)*data_ramp(v(level) - 1.5)
+bmsbb msbb_source 0 v=v(vdd)*(1 - data_ramp(v(level) - 1.5))
+blsb lsb_source 0 v=v(vdd)*(data_ramp(v(level) - 0.5) - data_ramp(v(level) - 1.5) + data_ramp(v(level) - 2.5))
+blsbb lsbb_source 0 v=v(vdd)*(1 - data_ramp(v(level) - 0.5) + data_ramp(v(level) - 1.5) - data_ramp(v(level) - 2.5))
 rmm msb_source mm 50
 rmmb msbb_source mmb 50
 rlm lsb_source lm 50
@@ -65,36 +69,55 @@ iref_sink iref 0 50u
 xdriver mm mmb mp mpb lm lmb lp lpb
 + taps taps taps taps taps taps taps taps taps taps taps taps taps taps taps taps
 + zu0 zu1 zu2 zu3 zu4 zd0 zd1 zd2 zd3 zd4 dm0 dm1 dm2 dm3 dm4 dm5 dl0 dl1 dl2 dl3 dl4 dl5
-+ iref pin_p pin_n vdd vss driver
-
-* Sense the current into each driver pin
-vsense_p txp pin_p 0
-vsense_n txn pin_n 0
++ iref txp txn vdd vss driver
 
 * Load the pads and terminate
-cpad_p txp 0 200f
-cpad_n txn 0 200f
+cpad_p txp 0 {200f*cscale}
+cpad_n txn 0 {200f*cscale}
 rterm txp txn 100
 
-* Step 500 uA into txp at step 1 and into txn at step 2
-btest_p 0 txp i=500u*(v(step) > 0.5 && v(step) < 1.5)
-btest_n 0 txn i=500u*(v(step) > 1.5)
+* Test current into either pad, small signal only
+itest_p 0 txp dc 0 ac 0
+itest_n 0 txn dc 0 ac 0
 
 .control
-* Sweep the step inside the level, index 3*level + step
-dc vstep 0 2 1 vlevel 0 3 1
-let zout_p0 = (v(txp)[1] - v(txp)[0])/(i(vsense_p)[1] - i(vsense_p)[0])
-let zout_n0 = (v(txn)[2] - v(txn)[0])/(i(vsense_n)[2] - i(vsense_n)[0])
-let level0 = v(txp)[0] - v(txn)[0]
-let zout_p1 = (v(txp)[4] - v(txp)[3])/(i(vsense_p)[4] - i(vsense_p)[3])
-let zout_n1 = (v(txn)[5] - v(txn)[3])/(i(vsense_n)[5] - i(vsense_n)[3])
-let level1 = v(txp)[3] - v(txn)[3]
-let zout_p2 = (v(txp)[7] - v(txp)[6])/(i(vsense_p)[7] - i(vsense_p)[6])
-let zout_n2 = (v(txn)[8] - v(txn)[6])/(i(vsense_n)[8] - i(vsense_n)[6])
-let level2 = v(txp)[6] - v(txn)[6]
-let zout_p3 = (v(txp)[10] - v(txp)[9])/(i(vsense_p)[10] - i(vsense_p)[9])
-let zout_n3 = (v(txn)[11] - v(txn)[9])/(i(vsense_n)[11] - i(vsense_n)[9])
-let level3 = v(txp)[9] - v(txn)[9]
+* Solve each level, then the pad voltage for a unit current into each pad
+* The pin current is the test current less what flows into the 100 ohm between the pads.
+let hold = vector(2)*0
+let levels = vector(4)*0
+let zout_p = vector(4)*0
+let zout_n = vector(4)*0
+let level_now = 0
+while level_now < 4
+  let hold[1] = level_now
+  alter @vlevel[pwl] = hold
+  op
+  let levels[level_now] = v(txp) - v(txn)
+  alter @itest_p[acmag] = 1
+  alter @itest_n[acmag] = 0
+  ac lin 1 1meg 1meg
+  let zout_p[level_now] = real(v(txp)/(1 - (v(txp) - v(txn))/100))
+  alter @itest_p[acmag] = 0
+  alter @itest_n[acmag] = 1
+  ac lin 1 1meg 1meg
+  let zout_n[level_now] = real(v(txn)/(1 + (v(txp) - v(txn))/100))
+  alter @itest_n[acmag] = 0
+  let level_now = level_now + 1
+end
+
+* Name the figures
+let zout_p0 = zout_p[0]
+let zout_p1 = zout_p[1]
+let zout_p2 = zout_p[2]
+let zout_p3 = zout_p[3]
+let zout_n0 = zout_n[0]
+let zout_n1 = zout_n[1]
+let zout_n2 = zout_n[2]
+let zout_n3 = zout_n[3]
+let level0 = levels[0]
+let level1 = levels[1]
+let level2 = levels[2]
+let level3 = levels[3]
 
 * Pick the extremes
 let zout_min_ohm = zout_p0

@@ -1,128 +1,292 @@
 injection DAC testbench
 
-* Pad voltages
-* The typical corner keeps the 0.55 V point used across the design. The other corners put the
-* pad where it sits at the top level with 1 mA injected (0.75 VDD + 37.5 mV).
-.param vtop = {abs(vdd - 0.7) < 1m ? 0.55 : 0.75*vdd + 0.0375}
-.param vmid = 0.35
-.csparam vtop = {vtop}
-.csparam vmid = {vmid}
-.csparam supply = {vdd}
+* Step, codes and replica setting, changed from the control block
+.param level_from=3 level_to=3 code_msb=40 code_lsb=43 code_step=0 replica_enable=1
 
-* Supply and pad
+* Data edge, and the pad edge one steering chain later, as the legs switch in the lane
+.param t_data=100p chain=25p
+.param t_pad={t_data + chain}
+
+* Lane codes, the same at every corner in the driver deck
+.csparam lane_msb = 40
+.csparam lane_lsb = 43
+
+.func bit(code, i) {floor(code/2**i) - 2*floor(code/2**(i+1))}
+.func msb_of(level) {level > 1.5 ? 1 : 0}
+.func lsb_of(level) {(level > 0.5 && level < 1.5) || level > 2.5 ? 1 : 0}
+.func pad_of(level) {vdd*level/3}
+
+* KLU, and a starting guess for the pads, because gmin and source stepping fail on some levels
+.options klu noinit method=gear
+.param guess_p={vdd*(0.267 + 0.178*level_to)}
+.param guess_n={vdd*(0.267 + 0.178*(3 - level_to))}
+.nodeset v(txp)={guess_p} v(txn)={guess_n}
++ v(xdac_msb.tail)={level_to > 1.5 ? guess_p : guess_n}
++ v(xdac_lsb.tail)={lsb_of(level_to) > 0.5 ? guess_p : guess_n}
+
 vsupply vdd 0 {vdd}
 vground vss 0 0
-vpad pad 0 dc {vtop} ac 1
 
-* Steering gates, 10 ps edges
-vgp gp 0 pwl(0 0 200p 0 210p {vdd} 400p {vdd} 410p 0)
-vgn gn 0 pwl(0 {vdd} 200p {vdd} 210p 0 400p 0 410p {vdd})
+* Supply of each DAC through its own sense source
+vsupply_msb vdd vdd_msb 0
+vsupply_lsb vdd vdd_lsb 0
 
-* Code 42 on both cells, also the steering pair
-* The MSB cell takes mult=2, as in the driver.
-iref42 iref42 0 50u
-xlsb42 iref42 vss vdd vss vdd vss vdd gp gn p42 n42 vdd vss injection_dac
-xmsb42 iref42 vss vdd vss vdd vss vdd gp gn pm42 nm42 vdd vss injection_dac mult=2
-vmp42 p42 pad 0
-vmn42 n42 pad 0
-vmpm42 pm42 pad 0
-vmnm42 nm42 pad 0
+* SST levels at the pads through 50 ohm, 15 ps edges
+vsource_p source_p 0 pwl(0 {pad_of(level_from)} {t_pad} {pad_of(level_from)} {t_pad + 15p} {pad_of(level_to)})
+vsource_n source_n 0 pwl(0 {vdd - pad_of(level_from)} {t_pad} {vdd - pad_of(level_from)} {t_pad + 15p} {vdd - pad_of(level_to)})
+rsource_p source_p txp 50
+rsource_n source_n txn 50
+cpad_p txp 0 {200f*cscale}
+cpad_n txn 0 {200f*cscale}
+rterm txp txn 100
 
-* Other codes on single unit cells
-* Each sink is the unit cell's third of the 50 uA, which its diode carries in the pair above.
-iref0 iref0 0 {50u/3}
-xlsb0 iref0 vss vss vss vss vss vss vss vdd p0 pad vdd vss injection_dac
-vmp0 p0 pad 0
+* Test current for the output resistance
+itest 0 txp_test dc 0
+vtest txp_test txp 0
+itest_n 0 txn dc 0
 
-iref1 iref1 0 {50u/3}
-xlsb1 iref1 vdd vss vss vss vss vss vss vdd p1 pad vdd vss injection_dac
-vmp1 p1 pad 0
+* Main data through 50 ohm, 15 ps edges
+vmm data_mm 0 pwl(0 {vdd*msb_of(level_from)} {t_data} {vdd*msb_of(level_from)} {t_data + 15p} {vdd*msb_of(level_to)})
+vmmb data_mmb 0 pwl(0 {vdd - vdd*msb_of(level_from)} {t_data} {vdd - vdd*msb_of(level_from)} {t_data + 15p} {vdd - vdd*msb_of(level_to)})
+vlm data_lm 0 pwl(0 {vdd*lsb_of(level_from)} {t_data} {vdd*lsb_of(level_from)} {t_data + 15p} {vdd*lsb_of(level_to)})
+vlmb data_lmb 0 pwl(0 {vdd - vdd*lsb_of(level_from)} {t_data} {vdd - vdd*lsb_of(level_from)} {t_data + 15p} {vdd - vdd*lsb_of(level_to)})
+rmm data_mm mm 50
+rmmb data_mmb mmb 50
+rlm data_lm lm 50
+rlmb data_lmb lmb 50
 
-iref21 iref21 0 {50u/3}
-xlsb21 iref21 vdd vss vdd vss vdd vss vss vdd p21 pad vdd vss injection_dac
-vmp21 p21 pad 0
+* Steering chain as in the driver
+xsteer_p vss mm vss lm vss steer_msb_p steer_lsb_p vdd vss tap_select mult=4
+xsteer_n vss mmb vss lmb vss steer_msb_n steer_lsb_n vdd vss tap_select mult=4
+xsteer_gp_msb steer_msb_p gp_msb vdd vss predriver mult=17
+xsteer_gn_msb steer_msb_n gn_msb vdd vss predriver mult=17
+xsteer_gp_lsb steer_lsb_p gp_lsb vdd vss predriver mult=9
+xsteer_gn_lsb steer_lsb_n gn_lsb_drive vdd vss predriver mult=9
+vgate_lsb gn_lsb_drive gn_lsb 0
 
-iref31 iref31 0 {50u/3}
-xlsb31 iref31 vdd vdd vdd vdd vdd vss vss vdd p31 pad vdd vss injection_dac
-vmp31 p31 pad 0
+* Codes through 50 ohm; bit 5 may step from 0 to 1 at 1 ns
+.param bit5_msb={code_step > 0.5 ? 0 : bit(code_msb, 5)}
+.param bit5_lsb={code_step > 0.5 ? 0 : bit(code_lsb, 5)}
+vdm0 code_dm0 0 {bit(code_msb, 0)*vdd}
+vdm1 code_dm1 0 {bit(code_msb, 1)*vdd}
+vdm2 code_dm2 0 {bit(code_msb, 2)*vdd}
+vdm3 code_dm3 0 {bit(code_msb, 3)*vdd}
+vdm4 code_dm4 0 {bit(code_msb, 4)*vdd}
+vdm5 code_dm5 0 pwl(0 {bit5_msb*vdd} 1n {bit5_msb*vdd} 1.015n {bit(code_msb, 5)*vdd})
+vdl0 code_dl0 0 {bit(code_lsb, 0)*vdd}
+vdl1 code_dl1 0 {bit(code_lsb, 1)*vdd}
+vdl2 code_dl2 0 {bit(code_lsb, 2)*vdd}
+vdl3 code_dl3 0 {bit(code_lsb, 3)*vdd}
+vdl4 code_dl4 0 {bit(code_lsb, 4)*vdd}
+vdl5 code_dl5 0 pwl(0 {bit5_lsb*vdd} 1n {bit5_lsb*vdd} 1.015n {bit(code_lsb, 5)*vdd})
+rdm0 code_dm0 dm0 50
+rdm1 code_dm1 dm1 50
+rdm2 code_dm2 dm2 50
+rdm3 code_dm3 dm3 50
+rdm4 code_dm4 dm4 50
+rdm5 code_dm5 dm5 50
+rdl0 code_dl0 dl0 50
+rdl1 code_dl1 dl1 50
+rdl2 code_dl2 dl2 50
+rdl3 code_dl3 dl3 50
+rdl4 code_dl4 dl4 50
+rdl5 code_dl5 dl5 50
 
-iref32 iref32 0 {50u/3}
-xlsb32 iref32 vss vss vss vss vss vdd vss vdd p32 pad vdd vss injection_dac
-vmp32 p32 pad 0
+* Reference current from the bench
+iref_source iref 0 50u
 
-iref63 iref63 0 {50u/3}
-xlsb63 iref63 vdd vdd vdd vdd vdd vdd vss vdd p63 pad vdd vss injection_dac
-vmp63 p63 pad 0
+* I_MSB and I_LSB as in the driver, each output through a sense source
+xdac_msb iref dm0 dm1 dm2 dm3 dm4 dm5 gp_msb gn_msb msb_p msb_n vdd_msb vss injection_dac mult=2
+xdac_lsb iref dl0 dl1 dl2 dl3 dl4 dl5 gp_lsb gn_lsb lsb_p lsb_n vdd_lsb vss injection_dac
+vmsb_p msb_p txp 0
+vmsb_n msb_n txn 0
+vlsb_p lsb_p txp 0
+vlsb_n lsb_n txn 0
 
-* Code step from 10 to 42 on both cells at 1 ns
-vcode code 0 pwl(0 0 1n 0 1.05n {vdd})
-irefstep irefstep 0 50u
-xlsbstep irefstep vss vdd vss vdd vss code vss vdd pstep pad vdd vss injection_dac
-xmsbstepa irefstep vss vdd vss vdd vss code vss vdd pad pad vdd vss injection_dac
-xmsbstepb irefstep vss vdd vss vdd vss code vss vdd pad pad vdd vss injection_dac
-vmpstep pstep pad 0
+* Replica copies on the same bias, pads at level 3 through 400 ohm with 800 ohm between
+vreplica_enable replica_enable_source 0 {replica_enable*vdd}
+renable replica_enable_source replica_enable 50
+vreplica_gp replica_gp_source 0 0
+vreplica_gn replica_gn_source 0 {vdd}
+rreplica_gp replica_gp_source replica_gp 50
+rreplica_gn replica_gn_source replica_gn 50
+xreplica_msb iref dm0 dm1 dm2 dm3 dm4 dm5 replica_enable replica_gp replica_gn replica_msb_p replica_msb_n vdd vss replica_injection_dac mult=2
+xreplica_lsb iref dl0 dl1 dl2 dl3 dl4 dl5 replica_enable replica_gp replica_gn replica_lsb_p replica_lsb_n vdd vss replica_injection_dac
+vreplica_msb_p replica_msb_p replica_p 0
+vreplica_msb_n replica_msb_n replica_n 0
+vreplica_lsb_p replica_lsb_p replica_p 0
+vreplica_lsb_n replica_lsb_n replica_n 0
+vreplica_source_p replica_source_p 0 {vdd}
+rreplica_source_p replica_source_p replica_p 400
+rreplica_source_n replica_n 0 400
+rreplica_term replica_p replica_n 800
+creplica_p replica_p 0 {25f*cscale}
+creplica_n replica_n 0 {25f*cscale}
 
 .control
-* Sweep the pad for the static figures
-dc vpad 0.3 0.65 1.25m
-let above = vtop + 5m
-let below = vtop - 5m
-let mid_above = vmid + 5m
-let mid_below = vmid - 5m
-meas dc i0 find i(vmp0) at=$&vtop
-meas dc i1 find i(vmp1) at=$&vtop
-meas dc i21 find i(vmp21) at=$&vtop
-meas dc i42 find i(vmp42) at=$&vtop
-meas dc i31 find i(vmp31) at=$&vtop
-meas dc i32 find i(vmp32) at=$&vtop
-meas dc i63 find i(vmp63) at=$&vtop
-meas dc imsb42 find i(vmpm42) at=$&vtop
-meas dc i42_above find i(vmp42) at=$&above
-meas dc i42_below find i(vmp42) at=$&below
-meas dc i42_mid_above find i(vmp42) at=$&mid_above
-meas dc i42_mid_below find i(vmp42) at=$&mid_below
-let i_code0_ua = 1e6*i0
-let i_code1_ua = 1e6*i1
-let i_code21_ua = 1e6*i21
-let i_code42_ua = 1e6*i42
-let i_code63_ua = 1e6*i63
-let step_32_lsb = 63*(i32 - i31)/(i63 - i0)
-let ratio_msb_lsb = imsb42/i42
-let rout_top_ohm = 10m/(i42_below - i42_above)
-let rout_mid_ohm = 10m/(i42_mid_below - i42_mid_above)
-print i_code0_ua i_code1_ua i_code21_ua i_code42_ua i_code63_ua step_32_lsb ratio_msb_lsb rout_top_ohm rout_mid_ohm
+set num_threads=1
 
-* Capacitance of the unit cell's driven output at 10 GHz
-ac lin 1 10g 10g
-let cout_ff = 1e15*abs(imag(i(vmp42)))/(2*pi*10g)
-print cout_ff
+* Operating points come from the first point of a short transient, because op after
+* reset fails to converge on some levels where the transient's own op does not.
 
-* Steer to outn and back, gate crossing to 90% of the current in the new output
-tran 0.5p 600p
-let half = supply/2
-meas tran i_on find i(vmp42) at=150p
-let level = 0.9*i_on
-meas tran t_gate_out when v(gp)=$&half rise=1
-meas tran t_current_out when i(vmn42)=$&level rise=1
-meas tran t_gate_back when v(gn)=$&half rise=1 td=300p
-meas tran t_current_back when i(vmp42)=$&level rise=1 td=300p
-let steer_out = t_current_out - t_gate_out
-let steer_back = t_current_back - t_gate_back
-let steer_ps = 1e12*0.5*(steer_out + steer_back + abs(steer_out - steer_back))
+* Currents at level 3 against the LSB code, MSB at 40
+echo measuring the LSB DAC at codes 0, 1, 21, 31, 32, 42 and 63
+foreach code 0 1 21 31 32 42 63
+  alterparam code_msb=40
+  alterparam code_lsb=$code
+  reset
+  tran 0.5p 1p
+  let current = 1e6*(i(vlsb_p)[0] + i(vlsb_n)[0])
+  set current_$code = $&current
+end
+let i_code0_ua = $current_0
+let i_code1_ua = $current_1
+let i_code21_ua = $current_21
+let i_code42_ua = $current_42
+let i_code63_ua = $current_63
+let step_32_lsb = 63*($current_32 - $current_31)/($current_63 - $current_0)
+echo "i_code0_ua = $&i_code0_ua"
+echo "i_code1_ua = $&i_code1_ua"
+echo "i_code21_ua = $&i_code21_ua"
+echo "i_code42_ua = $&i_code42_ua"
+echo "i_code63_ua = $&i_code63_ua"
+echo "step_32_lsb = $&step_32_lsb"
 
-* Gate charge over the falling edge of gn, which drives three unit cells
-meas tran charge_gn integ i(vgn) from=195p to=260p
-let cgate_ff = 1e15*abs(charge_gn)/(3*supply)
-print steer_ps cgate_ff
+* Ratios at code 42 on both DACs, and output resistance at the top level
+echo measuring ratios and output resistance at code 42
+alterparam code_msb=42
+alterparam code_lsb=42
+reset
+tran 0.5p 1p
+let main_msb = i(vmsb_p)[0]
+let main_lsb = i(vlsb_p)[0]
+let replica_msb = i(vreplica_msb_p)[0] + i(vreplica_msb_n)[0]
+let replica_lsb = i(vreplica_lsb_p)[0] + i(vreplica_lsb_n)[0]
+let pad_top = v(txp)[0]
+let ratio_msb_lsb = main_msb/main_lsb
+let ratio_main_replica_msb = main_msb/replica_msb
+let ratio_main_replica_lsb = main_lsb/replica_lsb
+let ratio_main_replica = ratio_main_replica_lsb
+if abs(ratio_main_replica_msb - 8) > abs(ratio_main_replica_lsb - 8)
+  let ratio_main_replica = ratio_main_replica_msb
+end
+echo "ratio_msb_lsb = $&ratio_msb_lsb"
+echo "ratio_main_replica_msb = $&ratio_main_replica_msb"
+echo "ratio_main_replica_lsb = $&ratio_main_replica_lsb"
+echo "ratio_main_replica = $&ratio_main_replica"
+set pad_top_value = $&pad_top
+set main_lsb_value = $&main_lsb
+alter itest dc=200u
+tran 0.5p 1p
+let rout_top_ohm = (v(txp)[0] - $pad_top_value)/($main_lsb_value - i(vlsb_p)[0])
+alter itest dc=0
+echo "rout_top_ohm = $&rout_top_ohm"
 
-* Settling of the code step to within 1% of the step
-tran 50p 40n
-meas tran step_before find i(vmpstep) at=0.9n
-meas tran step_after find i(vmpstep) at=39n
-let error = abs(i(vmpstep) - step_after) - 0.01*(step_after - step_before)
-meas tran t_settled when error=0 fall=last
-let settle_ns = 1e9*(t_settled - 1n)
-print settle_ns
+* Output resistance at level 2, where the LSB current goes to the low pad
+alterparam level_from=2
+alterparam level_to=2
+reset
+tran 0.5p 1p
+let pad_low = v(txn)[0]
+let main_lsb = i(vlsb_n)[0]
+set pad_low_value = $&pad_low
+set main_lsb_value = $&main_lsb
+alter itest_n dc=200u
+tran 0.5p 1p
+let rout_mid_ohm = (v(txn)[0] - $pad_low_value)/($main_lsb_value - i(vlsb_n)[0])
+alter itest_n dc=0
+echo "rout_mid_ohm = $&rout_mid_ohm"
+
+* Replica powered down
+alterparam level_from=3
+alterparam level_to=3
+alterparam replica_enable=0
+reset
+tran 0.5p 1p
+let replica_off_ua = 1e6*(i(vreplica_msb_p)[0] + i(vreplica_msb_n)[0] + i(vreplica_lsb_p)[0] + i(vreplica_lsb_n)[0])
+echo "replica_off_ua = $&replica_off_ua"
+alterparam replica_enable=1
+
+* Level steps that move the tail, at the lane codes, and I_S at level 3
+* Each current is taken at its DAC's supply, so the charge of the DAC's own output
+* capacitance, which follows the pad, is not counted as a bias error.
+alterparam code_msb=$&lane_msb
+alterparam code_lsb=$&lane_lsb
+set worst_msb = 0
+set worst_lsb = 0
+foreach step 31 13 03 30
+  let from = floor($step/10)
+  let to = $step - 10*from
+  set from_value = $&from
+  set to_value = $&to
+  echo measuring the step from level $from_value to level $to_value
+  alterparam level_from=$to_value
+  alterparam level_to=$to_value
+  reset
+  tran 0.5p 1p
+  let msb_dc = i(vsupply_msb)[0]
+  let lsb_dc = i(vsupply_lsb)[0]
+  let msb_out = i(vmsb_p)[0] + i(vmsb_n)[0]
+  let lsb_out = i(vlsb_p)[0] + i(vlsb_n)[0]
+  set msb_dc_value = $&msb_dc
+  set lsb_dc_value = $&lsb_dc
+  set msb_out_value = $&msb_out
+  set lsb_out_value = $&lsb_out
+  if $step = 13
+    let i_msb_ua = 1e6*msb_out
+    let i_lsb_ua = 1e6*lsb_out
+    let i_s_ua = i_msb_ua + i_lsb_ua
+    echo "i_msb_ua = $&i_msb_ua"
+    echo "i_lsb_ua = $&i_lsb_ua"
+    echo "i_s_ua = $&i_s_ua"
+  end
+  alterparam level_from=$from_value
+  alterparam level_to=$to_value
+  reset
+  tran 0.5p 700p
+  let msb_error = 100*abs(i(vsupply_msb) - $msb_dc_value)/$msb_out_value
+  let lsb_error = 100*abs(i(vsupply_lsb) - $lsb_dc_value)/$lsb_out_value
+  meas tran msb_worst max msb_error from=187.5p to=625p
+  meas tran lsb_worst max lsb_error from=187.5p to=625p
+  echo "settle_msb_pct_$step = $&msb_worst"
+  echo "settle_lsb_pct_$step = $&lsb_worst"
+  if msb_worst > $worst_msb
+    set worst_msb = $&msb_worst
+  end
+  if lsb_worst > $worst_lsb
+    set worst_lsb = $&lsb_worst
+  end
+
+  * Gate charge of the LSB steering on the swap from txp to txn
+  if $step = 30
+    meas tran charge_gn integ i(vgate_lsb) from=100p to=250p
+    let cgate_ff = 1e15*abs(charge_gn)/v(vdd)[0]
+    echo "cgate_ff = $&cgate_ff"
+  end
+end
+let settle_msb_pct = $worst_msb
+let settle_lsb_pct = $worst_lsb
+let settle_max_pct = max(settle_msb_pct, settle_lsb_pct)
+echo "settle_msb_pct = $&settle_msb_pct"
+echo "settle_lsb_pct = $&settle_lsb_pct"
+echo "settle_max_pct = $&settle_max_pct"
+
+* Code step from 10 to 42 on both DACs at 1 ns, settling to 1% of the step
+echo measuring the code step
+alterparam code_msb=42
+alterparam code_lsb=42
+alterparam code_step=1
+alterparam level_from=3
+alterparam level_to=3
+reset
+tran 10p 60.5n 0 7p
+let total = i(vmsb_p) + i(vmsb_n) + i(vlsb_p) + i(vlsb_n)
+meas tran before find total at=0.9n
+meas tran after find total at=59n
+let error = abs(total - after) - 0.01*abs(after - before)
+let late = time*(error gt 0)*(time lt 59n)
+let settle_ns = 1e9*(vecmax(late) - 1n)
+echo "settle_ns = $&settle_ns"
 .endc
 
 .end

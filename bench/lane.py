@@ -41,7 +41,8 @@ PRBS_SEED = 0x7F
 FIRST_SYMBOL = START + 4 * UI
 STOP = FIRST_SYMBOL + (WARMUP_SYMBOLS + COMPARED_SYMBOLS + 24) * UI
 
-LEVELS = ["spice/serialiser.sp", "spice/driver.sp", "spice/transmitter.sp", "bench/channel.sp"]
+LEVELS = ["spice/serialiser.sp", "spice/driver.sp", "spice/replica.sp", "spice/transmitter.sp",
+          "bench/channel.sp"]
 
 
 def log(text):

@@ -18,6 +18,9 @@ Pull-up impedance low at ss
 Impedance misread in a transient
    With the injection on, a current step read 26 to 49 ohm in a transient, because the DAC tail had not settled 130 ps after the level change. The driver deck takes the impedance from DC operating points instead.
 
+Driver deck stopped converging
+   With the repaired injection cell, the driver deck's DC sweep failed going from level 0 to level 1 at tt and ff, and so did a fresh operating point with a test current, a transient through the four levels and zero-volt sense sources at the pins. Each level now gets an operating point of its own from source stepping, and the impedance is the small-signal value at 1 MHz for a unit current into either pad, less what flows into the 100 ohm between the pads.
+
 Injection
 ---------
 
@@ -26,6 +29,15 @@ Source resistance too low at ss
 
 Slow code settling
    A single NMOS pass to each bit gate took 64 ns to settle at ss after a code change, longer than a calibration decision. A PMOS pass with an inverter settles in 6.8 ns.
+
+Injection bias kicked by the pad
+   Each DAC bit's source and cascode shared a gate node that reached iref only through a 4-fin pass, so the cascode's gate-drain capacitance moved it whenever the tail followed the pad. I_LSB rose about 250% one UI after a step of txp from level 3 to level 1 and relaxed over nanoseconds, which the old deck missed because both outputs sat on one ideal pad. Every bit now sits on the iref node with a decoupling capacitor of 10 pF a unit cell and is switched at its drain by its own PMOS.
+
+Injection stack too slow after a step
+   With the shared bias but the 128-fin stack, the current was still 5 to 12% off one UI after a level step, because the stack's inner node recovers slowly at 0.06 uA a fin. A 32-fin stack brings the error under 2.2% at every corner, at the cost of output resistance at the ss top level (2257 ohm to 1657 ohm).
+
+Code settling misread
+   The decoupling capacitor's current, seen at the supply sense source under trapezoidal integration, made a code step read 41.6 ns. Measured on the output currents with Gear integration the code step settles in 0.3 to 4 ns.
 
 Leakage of unused bits
    Unused bits leaked 1.6 uA at ss with lvt sources. rvt sources bring this to 0.5 uA.
@@ -59,3 +71,69 @@ Record too short for the tail
 
 Lane run time
    The first transistor lane ran past 30 minutes at tt. Sparse spent most of the operating point reordering the matrix, and each time point loaded about 3200 BSIM-CMG devices. KLU cut the operating point from about 185 s to 33 s and the transient by a quarter, and the mult parameter cut the devices by a quarter.
+
+Calibration logic
+-----------------
+
+Final check failing good parts
+   With the level check centred on the averaged code, one cold start in 20 failed at 0.5 mV rms of comparator noise and 0.2 mV a DAC code. The offset null had ended one trim code low, and the residual offset of about 2.5 mV (12 DAC codes) used up most of the 16-code step of the unswapped check decisions. The check now steps around the code that the unswapped search found, so the residual offset moves the trip point and the check together, and the code returns to the average afterwards.
+
+Check step taken from a stale register
+   The low point of the first check went to code 0, because it was computed from a register that was loaded in the same cycle. It is now computed from the code that the check is centred on.
+
+Word-clock logic unknown after reset in Icarus
+   With reset_n low from time zero and no falling edge, the word-domain reset synchroniser never produced a known value, because clk_word does not run during reset. The word reset is now made on clk_ser, held through two clk_word rising edges and released on a clk_word falling edge, and every output is known eight word clocks after release.
+
+Comparator
+----------
+
+Trim transistors beside the input pair
+   A first offset trim made of switched devices beside the input pair was not monotonic and even inverted when driven through the 20 kohm averaging network (code 0 decided 1, and codes 31 and 32 were 80 mV apart the wrong way). The tail charges to about 0.46 V in reset through the conducting input devices, and its fall couples onto their gates, so a code that changes how many devices conduct on one side changes that side's kickback by up to 0.19 V. The trim is now binary-weighted capacitors switched between the two integrating nodes, so both inputs carry the same gates at every code.
+
+Wire load making equal trim units unequal
+   The 0.15 fF wire load on each capacitor group's node is a whole unit for bit 0 and 1/32 of a unit for bit 5, which gave 5 mV of offset at code 32 in one version. Each group's capacitor is now its units times 0.5 fF less {cwire}, so every unit is equal once the wire load is added.
+
+Valid ahead of decision
+   valid taken as the OR of the latch's set and reset came 7 ps before decision, so the synchroniser could see valid with the old decision. valid now waits for the decision pin to agree with the latch (47 ps after decision at tt, 72 ps at ss).
+
+Trip points read too early at ss
+   A fixed 200 ps readout of the latch was still inside integration at ss and moved the trip points by up to 0.4 mV. The deck now takes its readout time from a first decision at code 32 and agrees with a decision-by-decision bisection within 0.03 mV.
+
+Transient time step
+   The comparator's transients abort with "timestep too small" unless the largest step is 4 ps or less, and at ff two of about 230 short runs aborted even at 4 ps. The deck uses a 4 ps step, and ff has no valid run yet.
+
+No balanced operating point for the noise analysis
+   With the clock held high the whole cell's operating point does not converge with Sparse, KLU, a nodeset or a DC sweep of the clock. The noise figure is therefore an estimate from a copy of one input device at the start of integration, and the latch's own noise is left out.
+
+Replica
+-------
+
+Replica load sized from single devices
+   The first series transmission gates of the load (240 and 208 fins) were sized from single-device probes at fixed voltages and gave 409.9 and 396.8 ohm a side at tt, because the p half works at 0.37 to 0.55 V where the gate is weaker. At 300 and 196 fins the halves read 399.1 and 399.5 ohm. At ss the p half still reads 391 ohm.
+
+Input mux leakage
+   With lvt transmission gates, the unselected inputs held at 0 V in the level mode (rext and the pull-down node) leaked into the 100 kohm averaging nodes and moved the comparator's balance by 0.16 mV at tt. The mux uses rvt gates, whose off current is ten times lower.
+
+Replica deck convergence
+   The main driver's operating point converged under KLU only without the replica beside it, and the comparator under KLU gave NaN at its internal nodes. The replica deck therefore runs in three stages: the main driver alone with one operating point a level, the replica alone under Sparse, and the replica with the comparator for the searches.
+
+Comparator read as drawing current while disabled
+   The replica deck read 31 uA from the disabled comparator. Its operating point had settled the SR latch between its two states, where both NOR gates conduct. A disabled comparator now clears the latch through a third input of the NOR gate on q, so decision is 0 while enable is low and the deck reads 0.57 uA for replica, ladder and comparator together.
+
+Model and logic bench
+---------------------
+
+Icarus and unknown values
+   In Icarus 13, ``$isunknown`` of a concatenation inside a condition reports unknown although every bit is known, so the replica model never took a new target and the comparator saw 0 V. Every unknown check uses an XOR reduction compared with ``1'bx`` instead.
+
+Table keys read as numbers
+   Icarus's ``%d`` takes an underscore as a digit separator, so the table key ``pulse_3_14`` read as 314 and the table reader ran out of name slots. The pulse keys are split character by character.
+
+Injection above 1 mA on the first plan table
+   The first plan table aimed at 0.98 mA with an assumed 4 kohm of injection output resistance and trained to 1.02 to 1.06 mA. The plan table now aims at 0.95 mA with 10 kohm.
+
+Assertion on decisions too weak
+   The first check that no decision is taken without valid needed only one valid per code change, although the comparator clock runs free. A copy of the logic that used the late valid of an evaluation started before a code change passed it. The assertion now needs a valid from an evaluation that began after the last setting change and rose at least two word clocks before the next one.
+
+Model eye from one sampling phase
+   The channel's pulse response file holds the phase that is best with the post tap off, and with four post slices the best phase is about 15 ps earlier, so the model's eye read 66 mV against the lane's 94 mV at tt. The table now holds the pulse at 25 phases from -30 to +30 ps, and the model keeps the widest eye.

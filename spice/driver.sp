@@ -31,6 +31,8 @@ xsteer_gp_lsb steer_lsb_p gp_lsb vdd vss predriver mult=9
 xsteer_gn_lsb steer_lsb_n gn_lsb vdd vss predriver mult=9
 
 * I_MSB and I_LSB from one iref, I_MSB twice the unit
+* The iref net is the shared, decoupled gate bias of every bit, and the replica's
+* injection copies take their bias from it.
 xdac_msb iref dm0 dm1 dm2 dm3 dm4 dm5 gp_msb gn_msb txp txn vdd vss injection_dac mult=2
 xdac_lsb iref dl0 dl1 dl2 dl3 dl4 dl5 gp_lsb gn_lsb txp txn vdd vss injection_dac
 

@@ -1,0 +1,258 @@
+Real-number model
+=================
+
+The model is real-number SystemVerilog around the unchanged RTL. It stands in for the transmitter as the logic sees it: codes go in, and the comparator's ``decision`` and ``valid`` come back. It also carries the symbols from the RTL 4:1 stage through the channel, so you get the eye and the link budget from the codes that the logic found. Every value the model uses is read at run time from a parameter table, so one compiled model serves every corner.
+
+.. list-table:: Model files
+   :header-rows: 1
+
+   * - File
+     - Contents
+   * - ``model/novrlm_model_pkg.sv``
+     - table reader, parameters and the shared equations (levels, injection, replica, tail probability)
+   * - ``model/novrlm_replica.sv``
+     - comparator inputs against codes and mode, with code settling
+   * - ``model/novrlm_comparator.sv``
+     - offset, trim, input noise, resolve time, ``valid``
+   * - ``model/novrlm_driver.sv``
+     - main driver levels and leg impedance against the codes
+   * - ``model/novrlm_channel.sv``
+     - FIR channel with the post tap, eye and estimated bit error rate
+   * - ``model/novrlm_monitor.sv``
+     - assertions on the codes and the sequencer's order
+   * - ``model/novrlm_model.sv``
+     - top level, ports as the transmitter's calibration and data ports
+   * - ``model/make_table.py``
+     - writes a parameter table from the block benches' figures
+   * - ``model/tables/*.txt``
+     - parameter tables, one per corner, and ``plan.txt`` from the plan's equations
+
+Equations
+---------
+
+Levels
+~~~~~~
+
+Each pad is a Thevenin source. A slice has three unit legs, two on the MSB and one on the LSB, so at symbol (M, L) a share s = (2M + L)/3 of the legs pulls up. With pull-up and pull-down resistances R_up and R_down for all legs of one pad, the pad has conductance G = s/R_up + (1 − s)/R_down and open-circuit voltage VDD·(s/R_up)/G. The other pad takes the share 1 − s. The two pads meet across the load (100 Ω), and the injection currents enter the pad that their data bit selects: I_MSB goes to txp when M = 1, I_LSB when L = 1. The model solves the two node equations, recomputing the currents at the new pad voltages, eight passes in all.
+
+With R_up = R_down = 50 Ω and no headroom loss this gives the closed forms of the plan, outer = (VDD + 50·I_S)/2 and inner = (VDD/3 + 50·(I_MSB − I_LSB))/2, and ``tests/test_model.py`` holds the model to them.
+
+The main driver's legs are the replica's legs divided by 8 and scaled by a fitted factor for each side (``main_up_factor``, ``main_down_factor``). The replica uses its own legs, currents divided by 8 and a load of R_up + R_down on the same codes. When it loads the table, the model computes both drivers' outer and inner levels at the replica deck's codes and keeps the difference from the deck's transistor levels as a fixed error of each level, so main driver and replica agree with the transistors where the deck measured them.
+
+Injection
+~~~~~~~~~
+
+The LSB cell carries I(code) = I_zero + I_step·code at the injection deck's pad voltage V_ref, and the MSB cell carries ``injection_ratio`` times that. Headroom is a loss proportional to the pad voltage above V_ref:
+
+   I(code, V) = I(code) · (1 − (V − V_ref) / (R_out,42 · I(42)))
+
+where R_out,42 is the output resistance at code 42. The output conductance thus scales with the current, so every code loses the same fraction for the same pad voltage.
+
+Replica and comparator inputs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table:: Comparator input difference (plus minus minus) by mode
+   :header-rows: 1
+
+   * - replica_mode
+     - Difference
+   * - 00, offset null
+     - 0
+   * - 01, pull-up against rext
+     - VDD·R_ext/(R_ext + R_up,replica) − V_middle
+   * - 10, pull-down against the pull-up copy
+     - VDD·R_down,replica/(R_down,replica + R_up,replica) − V_middle
+   * - 11, levels
+     - (replica level − target)/2, target outer when replica_state[1] = replica_state[0], inner otherwise
+
+``replica_swap`` negates the difference. A change of any setting starts a first-order step towards the new difference with the time constant τ = t_1%/ln(100), where t_1% is the 1% settling time in the table. A decision taken before the replica has settled therefore sees an unsettled value.
+
+The comparator evaluates on the rising ``comparator_clock`` while ``enable`` is set. It takes
+
+   v = (plus − minus) + offset + trim_step·(trim − 32) + n
+
+where n is a Gaussian draw at the table's rms noise from the seeded ``$dist_normal``, and sets ``decision`` to v > 0 and raises ``valid`` one resolve time later, unless the clock or ``enable`` has fallen by then. ``valid`` falls with the clock. With ``enable`` low, ``decision`` and ``valid`` are low.
+
+Channel and link budget
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The channel is an FIR of the UI-spaced pulse response of driver, pads and channel (the channel bench's pulse response, normalised so that a matched load without channel sees 1). With k of 16 slices on the post tap, the level sent in UI n is
+
+   x(n) = (16 − k)/16 · SST(n) + INJ(n) − k/16 · SST(n − 1)
+
+where SST is the level with the injection off and INJ the injection's part, because the injection follows main data only. The received sample at the main cursor is Σ h_j·x(n − j).
+
+The table can hold the pulse at several sampling phases. The channel bench's pulse response file holds the phase that is best with the post tap off, and with four post slices the best phase is about 15 ps earlier, so ``make_table.py`` takes 25 phases from −30 to +30 ps around it out of the channel bench's 0.5 ps record. The model computes the eye at every phase and keeps the widest, as the lane does with its waveform. The eye is the smallest opening between adjacent levels over the compared PRBS7 symbols. The bound for any pattern subtracts, for every cursor but the main one, the spread of that cursor's contribution over the four levels, and the record's tail as one-signed.
+
+The bit error rate is an estimate. At each compared symbol the noise is 1 mV rms at the receiver plus 0.01 UI rms of jitter times the slope of the received signal, taken from the central difference of the UI-spaced pulse. The probability of crossing each adjacent threshold (midway between the level means) is summed, and the symbol error rate is halved for Gray coding.
+
+Assertions
+~~~~~~~~~~
+
+The monitor prints ``MODEL ERROR`` and counts every failure, and the testbench fails any case with one:
+
+* every calibration setting is known while the replica is enabled;
+* the pull-down search does not begin before the pull-up search has ended;
+* no level search begins before the impedance loop has ended or failed, and the impedance codes do not change during it;
+* within one search phase (mode, state and swap) the searched code changes only after a fresh ``valid``, one whose evaluation began after the settings last changed and which rose at least two word clocks (the logic's synchroniser) before the change, apart from the first change of the phase, which loads the start code;
+* at ``cal_done`` no code sits on a rail unless ``cal_range`` is set.
+
+It also prints ``MODEL WARNING`` when I_S at the top level exceeds 1 mA after training, the headroom limit of the plan's swing budget.
+
+Parameter table
+---------------
+
+A table has one ``name value`` pair a line, and ``#`` starts a comment. You name it with ``+table=FILE``. The model stops with an error on a missing name, a name given twice or a value that is not a number. A few values can be overridden for a test case with plusargs (``+target_outer_mv``, ``+target_inner_mv``, ``+noise_uv_rms``).
+
+.. list-table:: Table fields
+   :header-rows: 1
+
+   * - Field
+     - Unit
+     - Comes from
+   * - vdd
+     - V
+     - the corner
+   * - rext_ohm, load_ohm, replica_scale
+     - Ω, Ω, ratio
+     - the off-chip resistor, the bench receiver and the replica size (400, 100, 8)
+   * - trim_step_mv, offset_mid_mv, resolve_ps, noise_uv_rms
+     - mV, mV, ps, µV
+     - comparator bench, figures of the same names
+   * - injection_zero_ua, injection_step_ua
+     - µA
+     - injection bench, a line fitted through ``i_code*_ua``
+   * - injection_ratio, injection_rout_ohm
+     - ratio, Ω
+     - injection bench, ``ratio_msb_lsb`` and ``rout_top_ohm``
+   * - injection_pad_v
+     - V
+     - the injection bench's pad voltage
+   * - settle_ns
+     - ns
+     - injection bench, ``settle_ns``
+   * - replica_up_ohm_0 to _31
+     - Ω
+     - replica bench, ``up_node_mv_N``: R = R_ext·(VDD − V)/V
+   * - replica_down_ohm_0 to _31
+     - Ω
+     - replica bench, ``down_node_mv_N`` against the pull-up at ``trip_zq_up``: R = R_up·V/(VDD − V)
+   * - ladder_middle_mv, target_outer_mv, target_inner_mv
+     - mV
+     - replica bench, ``middle_mv``, ``target_outer_mv``, ``target_inner_mv``
+   * - fit_zq_up, fit_zq_down, fit_dac_msb, fit_dac_lsb
+     - code
+     - the replica deck's ``.param`` codes at the corner's rscale
+   * - fit_main_outer_mv, fit_main_inner_mv, fit_replica_outer_mv, fit_replica_inner_mv
+     - mV
+     - replica bench, ``main_level3``, ``main_level2``, ``replica_level3``, ``replica_level2``
+   * - deck_trip_zq_up, deck_trip_zq_down, deck_trip_outer_code, deck_trip_inner_code
+     - code
+     - replica bench, its trip codes, printed beside the model's ideal codes and not used by the model
+   * - main_up_factor, main_down_factor
+     - ratio
+     - driver bench, ``zout_p3`` and ``zout_n0`` (injection taken out) and ``zout_p0`` and ``zout_n3``, over the replica's legs divided by 8 at the deck's codes
+   * - pulse_first_cursor, pulse_count, pulse_phases
+     - cursor, count, count
+     - the channel bench's pulse response, from its first nonzero cursor
+   * - pulse_offset_ps_P, pulse_P_K, pulse_tail_P
+     - ps, 1, 1
+     - phase P's offset from the pulse response's phase, its cursor K (from the first), and the sum beyond the record; from the pulse response alone (one phase) or from the channel bench's ``channel_pulse.txt``
+
+``make_table.py`` writes each value with the figure it came from as a comment, and the runs it read in the first lines. It stops on a missing log, a missing or unreadable figure, a figure printed twice with two values, or a node voltage outside the supply. Run it after the block benches have run at a corner::
+
+   python3 model/make_table.py --corner tt --out model/tables/tt.txt
+
+It takes the newest ``run.log`` of each bench under ``build/signoff``, or the one you give with ``--log BENCH=PATH``, and the channel bench's record with ``--channel-record PATH``. ``--from-plan BENCH`` takes one bench's figures from the plan's equations and marks them so in the table, and ``--plan`` writes the whole table from them (``model/tables/plan.txt``).
+
+Logic bench
+-----------
+
+``bench/logic.py`` compiles ``rtl/``, ``model/`` and ``tb/`` with ``iverilog -g2012``, runs one simulation for each case below on ``model/tables/tt.txt``, and prints its figures as ``name = value``. It exits non-zero when the compile fails, a simulation ends early or a figure of a passing case is missing. Each run also counts output bits of the logic that are X or Z from the second clk_ser cycle after reset is asserted to its end (``reset_unknowns``).
+
+.. list-table:: Cases
+   :header-rows: 1
+
+   * - Case
+     - Passes when
+   * - train
+     - ``cal_done`` with no flag, impedance codes within 1 of the ideal codes, dac_msb within 4, dac_lsb within 4 of its ideal for the trained dac_msb, trim within 2; then prints the link budget
+   * - prbs
+     - msb and lsb carry PRBS7 from its seed after training, equal bit for bit to the PRBS7 and Gray map of the lane's measurement code
+   * - offset_plus, offset_minus
+     - as train, with the comparator offset at +20 mV and −20 mV
+   * - stuck
+     - with ``valid`` never rising, training ends with ``cal_timeout``, without ``cal_done``, on the default codes
+   * - range
+     - with an outer target of 700 mV, training ends with ``cal_range``, the impedance codes trained and the injection codes at their defaults
+   * - idle_wake
+     - idle keeps every code, the replica off and no data, and data resumes after wake with the same codes
+   * - cold starts
+     - 20 starts, seeds 1 to 20, with comparator noise at the table's rms; a start that misses is listed by seed
+   * - reset
+     - no output bit of the logic is X or Z after reset
+
+The ideal codes come from the same table. The impedance codes are those whose comparator input is nearest zero, and the injection codes solve both level conditions by turns as the loop does. Four codes of dac_msb move the outer level by about 1.6 mV, under 0.01 of RLM.
+
+To run it alone, or through the sign-off command::
+
+   python3 bench/logic.py [--table model/tables/plan.txt]
+   signoff sim signoff/novrlm.toml logic --corner tt
+
+Results at tt
+-------------
+
+The figures below come from ``signoff sim`` of the logic bench at tt, run on 2026-12-20 on ``model/tables/tt.txt`` with a scratch copy of ``signoff/novrlm.toml`` (``build/scratch/model.toml``) that adds the logic bench and the block benches. That table was written by::
+
+   python3 model/make_table.py --corner tt --out model/tables/tt.txt \
+       --log comparator=build/signoff/model.sim.comparator/spec/comparator/tt/run.log \
+       --log replica=build/signoff/replica.sim.replica/spec/replica/tt/run.log \
+       --log injection_dac=build/signoff/model.sim.injection_dac/spec/injection_dac/tt/run.log \
+       --log driver_zout=build/signoff/novrlm.sim.driver_zout/spec/driver_zout/tt/run.log \
+       --channel-record build/signoff/model.sim.channel/spec/channel/tt/channel_pulse.txt
+
+and its first lines name each run. The driver bench's figures are from an earlier run with the previous injection cell, because the driver deck's operating point failed on the cells built at the time of the table.
+
+.. list-table:: Logic bench at tt (model)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Cases, failures, unknown output bits after reset
+     - 9, 0, 0
+   * - Training from reset to ``cal_done``
+     - 5.20 µs
+   * - Decisions (offset, impedance, level)
+     - 98 (6, 32, 60)
+   * - Trained codes zq_up, zq_down, dac_msb, dac_lsb, trim
+     - 13, 12, 39, 41, 32
+   * - Trim with the comparator offset at +20 mV and −20 mV
+     - 19 and 45
+   * - Cold starts at 185 µV rms comparator noise reaching calibrated codes
+     - 20 of 20 (seeds 1 to 20), smallest RLM 0.989
+   * - Wake from idle to data
+     - 7.5 ns
+   * - PRBS7 bits compared with the lane's sequence
+     - 912, 0 wrong
+
+.. list-table:: Link budget at tt, trained codes, 4 post slices (model)
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - Swing at the pad, FFE off
+     - 0.736 Vppd
+   * - RLM at the pad, FFE off
+     - 0.998
+   * - Main cursor with pads and channel, best phase (−15 ps)
+     - 0.629 (−4.0 dB)
+   * - FFE
+     - main 0.75, post −0.25 of the SST part
+   * - Smallest eye over 443 PRBS7 symbols
+     - 103.6 mV
+   * - Eye bound for any pattern
+     - 66.5 mV
+   * - Estimated bit error rate, 1 mV rms noise at the receiver and 0.01 UI rms jitter
+     - 1e-147
+
+The bit error rate is an estimate from the model and proves nothing about the transistors, whose transient noise ngspice does not simulate. The training time, the wake time and the eye are figures of the model.

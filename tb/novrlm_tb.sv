@@ -1,0 +1,458 @@
+// Logic testbench around the model
+
+`timescale 1ps/1fs
+
+module novrlm_tb;
+  import novrlm_model_pkg::*;
+
+  localparam real SER_PERIOD_PS = 500.0;
+  localparam real LIMIT_US = 200.0;
+  localparam int ZQ_TOLERANCE = 1;
+  // Four codes of dac_msb move the outer level by 1.6 mV, under 0.01 of RLM. The
+  // dac_lsb code is held to its ideal for the trained dac_msb, because each dac_msb
+  // code moves it by two.
+  localparam int DAC_TOLERANCE = 4;
+  localparam int TRIM_TOLERANCE = 2;
+  localparam int CAPTURE_WORDS = 16;
+
+  // Registers
+  localparam logic [7:0] CONTROL = 8'h00;
+  localparam logic [7:0] STATUS = 8'h04;
+  localparam logic [7:0] DECISIONS = 8'h20;
+  localparam logic [3:0] STATE_MISSION = 4'd7;
+  localparam logic [3:0] STATE_IDLE = 4'd8;
+
+  // Reset defaults
+  localparam int DEFAULT_ZQ_UP = 13;
+  localparam int DEFAULT_ZQ_DOWN = 13;
+  localparam int DEFAULT_DAC_MSB = 40;
+  localparam int DEFAULT_DAC_LSB = 43;
+  localparam int DEFAULT_TRIM = 32;
+
+  logic        clk_ser = 1'b0;
+  logic        reset_n = 1'b0;
+  logic        clk_word;
+  logic        psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
+  logic [7:0]  paddr = '0;
+  logic [31:0] pwdata = '0;
+  logic [31:0] prdata;
+  logic        pready;
+  logic [63:0] data_word = '0;
+  logic [7:0]  msb, lsb;
+  logic [5:0]  tap_post;
+  logic [4:0]  zq_up, zq_down;
+  logic [5:0]  dac_msb, dac_lsb, comparator_trim;
+  logic [1:0]  replica_state, replica_mode;
+  logic        replica_swap, comparator_clock, cal_enable;
+  logic        decision, valid;
+  logic        cal_done, cal_timeout, cal_range;
+  logic        collect = 1'b0;
+
+  always #(SER_PERIOD_PS / 2) clk_ser = ~clk_ser;
+
+  novrlm_logic dut (
+    .clk_ser, .reset_n, .clk_word, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready,
+    .data_word, .msb, .lsb, .tap_post, .zq_up, .zq_down, .dac_msb, .dac_lsb, .comparator_trim,
+    .replica_state, .replica_swap, .replica_mode, .comparator_clock, .cal_enable,
+    .decision, .valid, .cal_done, .cal_timeout, .cal_range
+  );
+
+  novrlm_model model (
+    .clk_ser, .reset_n, .collect, .msb, .lsb, .tap_post, .zq_up, .zq_down, .dac_msb, .dac_lsb,
+    .comparator_trim, .replica_state, .replica_swap, .replica_mode, .comparator_clock,
+    .enable(cal_enable), .cal_done, .cal_timeout, .cal_range, .decision, .valid
+  );
+
+  // Time of calibration
+  realtime done_at;
+
+  always @(posedge cal_done) done_at = $realtime;
+
+  string case_name;
+  string dump_path;
+  int failures;
+  realtime released;
+
+  task automatic fail(input string text);
+    failures++;
+    $display("tb: FAIL %s: %s", case_name, text);
+  endtask
+
+  task automatic figure(input string name, input real value);
+    $display("figure %s = %0g", name, value);
+  endtask
+
+  // Register bus
+  task automatic write_register(input logic [7:0] address, input logic [31:0] value);
+    @(posedge clk_word);
+    psel <= 1'b1;
+    penable <= 1'b0;
+    pwrite <= 1'b1;
+    paddr <= address;
+    pwdata <= value;
+    @(posedge clk_word);
+    penable <= 1'b1;
+    @(posedge clk_word);
+    psel <= 1'b0;
+    penable <= 1'b0;
+    pwrite <= 1'b0;
+  endtask
+
+  task automatic read_register(input logic [7:0] address, output logic [31:0] value);
+    @(posedge clk_word);
+    psel <= 1'b1;
+    penable <= 1'b0;
+    pwrite <= 1'b0;
+    paddr <= address;
+    @(posedge clk_word);
+    penable <= 1'b1;
+    @(negedge clk_word);
+    value = prdata;
+    @(posedge clk_word);
+    psel <= 1'b0;
+    penable <= 1'b0;
+  endtask
+
+  // Unknown outputs after reset
+  // Every output bit is watched on each clk_ser falling edge from the second one
+  // after reset is asserted to the end of the run; a bit counts once.
+  logic [127:0] unknown_bits = '0;
+  bit watching = 0;
+
+  function automatic logic [127:0] outputs();
+    return {clk_word, prdata, pready, msb, lsb, tap_post, zq_up, zq_down, dac_msb, dac_lsb, comparator_trim,
+            replica_state, replica_swap, replica_mode, comparator_clock, cal_enable, cal_done, cal_timeout, cal_range};
+  endfunction
+
+  always @(negedge clk_ser) begin
+    if (watching) begin
+      logic [127:0] now;
+      now = outputs();
+      if (unknown(now)) for (int k = 0; k < 128; k++) if (now[k] === 1'bx || now[k] === 1'bz) unknown_bits[k] = 1'b1;
+    end
+  end
+
+  function automatic int count_unknown();
+    int count;
+    count = 0;
+    for (int k = 0; k < 128; k++) count += unknown_bits[k];
+    return count;
+  endfunction
+
+  task automatic apply_reset();
+    reset_n = 1'b0;
+    repeat (2) @(negedge clk_ser);
+    watching = 1;
+    #(20 * SER_PERIOD_PS + 125);
+    reset_n = 1'b1;
+    released = $realtime;
+    repeat (8) @(posedge clk_word);
+  endtask
+
+  // Wait for the sequencer to reach mission, polling STATUS
+  task automatic wait_mission(output logic [31:0] status);
+    do begin
+      repeat (32) @(posedge clk_word);
+      read_register(STATUS, status);
+      if ($realtime - released > LIMIT_US * 1e6) begin
+        fail($sformatf("no mission state within %.0f us (STATUS %h)", LIMIT_US, status));
+        return;
+      end
+    end while (status[11:8] != STATE_MISSION);
+  endtask
+
+  // Ideal codes from the same table
+  function automatic int ideal_zq_up();
+    int best;
+    best = 0;
+    for (int code = 1; code < ZQ_CODES; code++)
+      if ($abs(replica_difference(1, 0, code, 0, 0, 0)) < $abs(replica_difference(1, 0, best, 0, 0, 0))) best = code;
+    return best;
+  endfunction
+
+  function automatic int ideal_zq_down(input int up);
+    int best;
+    best = 0;
+    for (int code = 1; code < ZQ_CODES; code++)
+      if ($abs(replica_difference(2, 0, up, code, 0, 0)) < $abs(replica_difference(2, 0, up, best, 0, 0))) best = code;
+    return best;
+  endfunction
+
+  // Solve both level conditions by turns, as the loop does
+  task automatic ideal_dac(input int up, input int down, output int best_msb, output int best_lsb);
+    real error, best_error;
+    best_msb = DEFAULT_DAC_MSB;
+    best_lsb = DEFAULT_DAC_LSB;
+    for (int pass = 0; pass < 4; pass++) begin
+      best_error = 1e9;
+      for (int code = 0; code < DAC_CODES; code++) begin
+        error = $abs(replica_difference(3, 3, up, down, code, best_lsb));
+        if (error < best_error) begin
+          best_error = error;
+          best_msb = code;
+        end
+      end
+      best_error = 1e9;
+      for (int code = 0; code < DAC_CODES; code++) begin
+        error = $abs(replica_difference(3, 2, up, down, best_msb, code));
+        if (error < best_error) begin
+          best_error = error;
+          best_lsb = code;
+        end
+      end
+    end
+  endtask
+
+  function automatic int ideal_dac_lsb(input int up, input int down, input int msb_code);
+    int best;
+    best = 0;
+    for (int code = 1; code < DAC_CODES; code++)
+      if ($abs(replica_difference(3, 2, up, down, msb_code, code)) < $abs(replica_difference(3, 2, up, down, msb_code, best)))
+        best = code;
+    return best;
+  endfunction
+
+  function automatic int ideal_trim(input real extra_mv);
+    return DEFAULT_TRIM - $rtoi($floor((offset_mid_mv + extra_mv) / trim_step_mv + 0.5));
+  endfunction
+
+  function automatic bit near(input int value, input int ideal, input int tolerance);
+    return value >= ideal - tolerance && value <= ideal + tolerance;
+  endfunction
+
+  // Compare the trained codes with the ideal ones
+  // Returns the number of codes outside their tolerance and prints each.
+  task automatic check_codes(input real extra_mv, input bit dac_trained, output int misses);
+    int up, down, msb_code, lsb_code, trim;
+    up = ideal_zq_up();
+    down = ideal_zq_down(zq_up);
+    ideal_dac(zq_up, zq_down, msb_code, lsb_code);
+    lsb_code = ideal_dac_lsb(zq_up, zq_down, dac_msb);
+    trim = ideal_trim(extra_mv);
+    misses = 0;
+    $display("tb: codes zq_up %0d (ideal %0d), zq_down %0d (%0d), dac_msb %0d (%0d), dac_lsb %0d (%0d), trim %0d (%0d)",
+             zq_up, up, zq_down, down, dac_msb, msb_code, dac_lsb, lsb_code, comparator_trim, trim);
+    if (!near(zq_up, up, ZQ_TOLERANCE)) misses++;
+    if (!near(zq_down, down, ZQ_TOLERANCE)) misses++;
+    if (!near(comparator_trim, trim, TRIM_TOLERANCE)) misses++;
+    if (dac_trained && !near(dac_msb, msb_code, DAC_TOLERANCE)) misses++;
+    if (dac_trained && !near(dac_lsb, lsb_code, DAC_TOLERANCE)) misses++;
+    if (!dac_trained && (dac_msb != DEFAULT_DAC_MSB || dac_lsb != DEFAULT_DAC_LSB)) misses++;
+  endtask
+
+  task automatic print_codes();
+    logic [31:0] counts;
+    read_register(DECISIONS, counts);
+    figure("zq_up", zq_up);
+    figure("zq_down", zq_down);
+    figure("dac_msb", dac_msb);
+    figure("dac_lsb", dac_lsb);
+    figure("comparator_trim", comparator_trim);
+    figure("decisions", counts[7:0] + counts[15:8] + counts[23:16]);
+    $display("tb: decisions %0d offset, %0d impedance, %0d level; %0d comparator evaluations with valid",
+             counts[7:0], counts[15:8], counts[23:16], model.monitor.decisions);
+  endtask
+
+  // Train from reset and check the result
+  task automatic trained_case(input real extra_mv);
+    logic [31:0] status;
+    int misses;
+    wait_mission(status);
+    if (failures > 0) return;
+    if (status[2:0] != 3'b001)
+      fail($sformatf("flags done/timeout/range %b%b%b, expected 100", status[0], status[1], status[2]));
+    figure("train_us", (done_at - released) / 1e6);
+    print_codes();
+    check_codes(extra_mv, 1, misses);
+    if (misses > 0) fail("trained codes outside the tolerance of the ideal codes");
+  endtask
+
+  // Symbols on msb and lsb, symbol 0 first, written for the bench to compare
+  task automatic capture(input int words, output int handle_count);
+    int handle;
+    handle = 0;
+    if (dump_path != "") begin
+      handle = $fopen(dump_path, "w");
+      if (handle == 0) fail($sformatf("cannot write %s", dump_path));
+    end
+    handle_count = 0;
+    repeat (4 * words) begin
+      @(negedge clk_ser);
+      if (handle != 0) $fdisplay(handle, "%02h %02h", msb, lsb);
+      handle_count++;
+    end
+    if (handle != 0) $fclose(handle);
+  endtask
+
+  // Check x^7 + x^6 + 1 across the captured groups
+  bit stream [0:16 * 4 * CAPTURE_WORDS - 1];
+
+  task automatic check_prbs_recurrence(input int groups);
+    int errors, length;
+    length = 0;
+    repeat (groups) begin
+      @(negedge clk_ser);
+      for (int position = 0; position < 8; position++) begin
+        stream[length] = msb[position];
+        stream[length + 1] = msb[position] ^ lsb[position];
+        length += 2;
+      end
+    end
+    errors = 0;
+    for (int n = 7; n < length; n++) if (stream[n] != (stream[n - 7] ^ stream[n - 6])) errors++;
+    if (errors > 0) fail($sformatf("%0d of %0d bits break the PRBS7 recurrence", errors, length - 7));
+    else $display("tb: %0d bits follow the PRBS7 recurrence", length - 7);
+  endtask
+
+  // Cases
+  task automatic run_train();
+    real eye_mv, bound_mv, ber_log10;
+    int compared, msb_code, lsb_code;
+    trained_case(0.0);
+    if (failures > 0) return;
+    ideal_dac(zq_up, zq_down, msb_code, lsb_code);
+    $display("tb: replica deck trips zq_up %0d, zq_down %0d, dac_msb %0d, dac_lsb %0d; model ideal %0d, %0d, %0d, %0d",
+             $rtoi(table_value("deck_trip_zq_up")), $rtoi(table_value("deck_trip_zq_down")),
+             $rtoi(table_value("deck_trip_outer_code")), $rtoi(table_value("deck_trip_inner_code")),
+             ideal_zq_up(), ideal_zq_down(zq_up), msb_code, lsb_code);
+    collect = 1'b1;
+    repeat (4 * CAPTURE_WORDS) @(posedge clk_ser);
+    collect = 1'b0;
+    model.channel.report(eye_mv, bound_mv, ber_log10, compared);
+    figure("model_swing_vppd", model.level3 - model.level0);
+    figure("model_zout_up_ohm", model.up_ohm);
+    figure("model_zout_down_ohm", model.down_ohm);
+    figure("model_rlm", rlm(model.level0, model.level1, model.level2, model.level3));
+    figure("model_eye_mv", eye_mv);
+    figure("model_eye_bound_mv", bound_mv);
+    figure("model_ber_log10_estimate", ber_log10);
+    figure("model_symbols", compared);
+  endtask
+
+  task automatic run_offset(input real extra_mv);
+    trained_case(extra_mv);
+  endtask
+
+  task automatic run_stuck();
+    logic [31:0] status;
+    wait_mission(status);
+    if (failures > 0) return;
+    $display("tb: mission after %.2f us, STATUS %h", ($realtime - released) / 1e6, status);
+    if (!cal_timeout) fail("cal_timeout not set");
+    if (cal_done) fail("cal_done set");
+    if (zq_up != DEFAULT_ZQ_UP || zq_down != DEFAULT_ZQ_DOWN || dac_msb != DEFAULT_DAC_MSB
+        || dac_lsb != DEFAULT_DAC_LSB || comparator_trim != DEFAULT_TRIM)
+      fail($sformatf("codes %0d/%0d/%0d/%0d trim %0d are not the defaults", zq_up, zq_down, dac_msb, dac_lsb, comparator_trim));
+  endtask
+
+  task automatic run_range();
+    logic [31:0] status;
+    int misses;
+    wait_mission(status);
+    if (failures > 0) return;
+    $display("tb: mission after %.2f us, STATUS %h", ($realtime - released) / 1e6, status);
+    if (!cal_range) fail("cal_range not set");
+    if (cal_done) fail("cal_done set");
+    check_codes(0.0, 0, misses);
+    if (misses > 0) fail("impedance codes not trained or injection codes not at their defaults");
+  endtask
+
+  task automatic run_idle_wake();
+    logic [31:0] status;
+    logic [4:0] up, down;
+    logic [5:0] msb_code, lsb_code, trim;
+    realtime asked;
+    trained_case(0.0);
+    if (failures > 0) return;
+    {up, down, msb_code, lsb_code, trim} = {zq_up, zq_down, dac_msb, dac_lsb, comparator_trim};
+
+    // Idle for 2 us
+    write_register(CONTROL, 32'h2);
+    repeat (16) @(posedge clk_word);
+    read_register(STATUS, status);
+    if (status[11:8] != STATE_IDLE) fail($sformatf("state %0d after the idle request, expected idle", status[11:8]));
+    repeat (1000) begin
+      @(negedge clk_word);
+      if (cal_enable !== 1'b0) fail("replica enabled in idle");
+      if (msb !== 8'h00 || lsb !== 8'h00) fail("data sent in idle");
+      if (failures > 0) break;
+    end
+
+    // Wake and wait for data
+    write_register(CONTROL, 32'h0);
+    asked = $realtime;
+    fork : waiting
+      wait (msb != 8'h00 || lsb != 8'h00);
+      #(1e6) fail("no data within 1 us of wake");
+    join_any
+    disable waiting;
+    figure("wake_ns", ($realtime - asked) / 1e3);
+    if ({zq_up, zq_down, dac_msb, dac_lsb, comparator_trim} != {up, down, msb_code, lsb_code, trim})
+      fail("codes changed over idle and wake");
+    if (cal_enable) fail("replica enabled after wake");
+    check_prbs_recurrence(4 * CAPTURE_WORDS);
+  endtask
+
+  task automatic run_cold_start(input int seed);
+    logic [31:0] status;
+    int misses;
+    wait_mission(status);
+    if (failures > 0) return;
+    misses = 99;
+    if (status[2:0] == 3'b001) check_codes(0.0, 1, misses);
+    $display("cold_start seed %0d %s after %.2f us, flags done/timeout/range %b%b%b, RLM %.4f", seed,
+             misses == 0 ? "calibrated" : "missed", ($realtime - released) / 1e6, status[0], status[1], status[2],
+             rlm(model.level0, model.level1, model.level2, model.level3));
+    figure("model_rlm", rlm(model.level0, model.level1, model.level2, model.level3));
+  endtask
+
+  task automatic run_prbs();
+    int groups;
+    wait (cal_enable === 1'b1);
+    wait (cal_enable === 1'b0);
+    capture(CAPTURE_WORDS, groups);
+    check_prbs_recurrence(4 * CAPTURE_WORDS);
+  endtask
+
+  // Run one case
+  initial begin
+    int seed;
+    real extra_mv;
+    failures = 0;
+    if (!$value$plusargs("case=%s", case_name)) $fatal(1, "tb: no +case=NAME");
+    if (!$value$plusargs("dump=%s", dump_path)) dump_path = "";
+    if (!$value$plusargs("seed=%d", seed)) seed = 1;
+    if (!$value$plusargs("comparator_offset_mv=%f", extra_mv)) extra_mv = 0.0;
+    $display("tb: case %s, table %s, seed %0d", case_name, table_path, seed);
+    apply_reset();
+    if (case_name == "train") run_train();
+    else if (case_name == "offset") run_offset(extra_mv);
+    else if (case_name == "stuck") run_stuck();
+    else if (case_name == "range") run_range();
+    else if (case_name == "idle_wake") run_idle_wake();
+    else if (case_name == "cold_start") run_cold_start(seed);
+    else if (case_name == "prbs") run_prbs();
+    else fail("unknown case");
+    finish_case();
+  end
+
+  // Stop a case that runs past its limit
+  initial begin
+    #(LIMIT_US * 1e6 + 20 * SER_PERIOD_PS);
+    fail($sformatf("still running after %.0f us", LIMIT_US));
+    finish_case();
+  end
+
+  task automatic finish_case();
+    repeat (8) @(posedge clk_word);
+    figure("reset_unknowns", count_unknown());
+    figure("model_errors", model.monitor.errors);
+    figure("model_warnings", model.monitor.warnings);
+    if (count_unknown() > 0) fail($sformatf("%0d output bits unknown after reset", count_unknown()));
+    if (model.monitor.errors > 0) fail($sformatf("%0d model assertions failed", model.monitor.errors));
+    $display("tb: case %s %s", case_name, failures == 0 ? "passed" : "failed");
+    $display("tb: end");
+    $finish;
+  endtask
+
+endmodule

@@ -1,0 +1,155 @@
+# Model equation tests
+
+import shutil
+import sys
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASE = ROOT / "tests" / "cases" / "model_levels"
+VDD = 0.7
+STEP = 10e-6
+MSB_CODE, LSB_CODE = 40, 43
+
+
+def run_check(tmp_path, table):
+    binary = tmp_path / "levels.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), "-s", "levels_tb",
+                    str(ROOT / "model" / "novrlm_model_pkg.sv"), str(CASE / "levels_tb.sv")], check=True)
+    result = subprocess.run(["vvp", "-n", str(binary), f"+table={table}"], capture_output=True, text=True)
+    print(result.stdout)
+    values = {}
+    for line in result.stdout.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            values[name] = float(value)
+    return result.returncode, values, result.stdout + result.stderr
+
+
+@pytest.fixture(scope="module")
+def ideal(tmp_path_factory):
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is not installed")
+    status, values, _ = run_check(tmp_path_factory.mktemp("model"), CASE / "ideal.txt")
+    assert status == 0
+    return values
+
+
+def test_levels_match_closed_form(ideal):
+    current_msb, current_lsb = 2 * STEP * MSB_CODE, STEP * LSB_CODE
+    outer = (VDD + 50 * (current_msb + current_lsb)) / 2
+    inner = (VDD / 3 + 50 * (current_msb - current_lsb)) / 2
+    assert ideal["outer"] == pytest.approx(outer, abs=1e-9)
+    assert ideal["inner"] == pytest.approx(inner, abs=1e-9)
+    assert ideal["low_outer"] == pytest.approx(-outer, abs=1e-9)
+    assert ideal["low_inner"] == pytest.approx(-inner, abs=1e-9)
+    assert ideal["sst_outer"] == pytest.approx(VDD / 2, abs=1e-9)
+    assert ideal["replica_outer"] == pytest.approx(outer, abs=1e-9)
+
+
+def test_comparator_inputs_have_the_right_sign(ideal):
+    # A pull-up of 200 ohm against 400 ohm puts rext at two thirds of VDD
+    assert ideal["rext_match"] == pytest.approx(0.0, abs=1e-12)
+    assert ideal["rext_strong"] == pytest.approx(VDD * 2 / 3 - VDD / 2, abs=1e-9)
+    assert ideal["down_weak"] == pytest.approx(VDD * 2 / 3 - VDD / 2, abs=1e-9)
+
+    # Level mode sees half of level minus target (380 and 126 mV)
+    current_msb, current_lsb = 2 * STEP * MSB_CODE, STEP * LSB_CODE
+    outer = (VDD + 50 * (current_msb + current_lsb)) / 2
+    inner = (VDD / 3 + 50 * (current_msb - current_lsb)) / 2
+    assert ideal["outer_compare"] == pytest.approx((outer - 0.380) / 2, abs=1e-9)
+    assert ideal["inner_compare"] == pytest.approx((inner - 0.126) / 2, abs=1e-9)
+
+
+def test_tail_probability(ideal):
+    assert ideal["q3"] == pytest.approx(1.3499e-3, rel=0.003)
+    assert ideal["q7"] == pytest.approx(1.2798e-12, rel=0.003)
+
+
+def test_rlm_takes_the_smallest_step(ideal):
+    assert ideal["rlm_uneven"] == pytest.approx(0.9, abs=1e-9)
+
+
+def test_fitted_level_error_moves_the_replica(tmp_path):
+    table = tmp_path / "offset.txt"
+    table.write_text((CASE / "ideal.txt").read_text().replace("fit_replica_outer_mv 380.75", "fit_replica_outer_mv 382.75"))
+    status, values, _ = run_check(tmp_path, table)
+    assert status == 0
+    assert values["replica_outer"] == pytest.approx(0.38275, abs=1e-9)
+    assert values["outer"] == pytest.approx(0.38075, abs=1e-9)
+
+
+def test_missing_table_value_stops(tmp_path):
+    table = tmp_path / "broken.txt"
+    table.write_text("\n".join(line for line in (CASE / "ideal.txt").read_text().splitlines()
+                               if not line.startswith("settle_ns")) + "\n")
+    status, _, text = run_check(tmp_path, table)
+    assert status != 0
+    assert "has no settle_ns" in text
+
+
+def test_garbled_table_value_stops(tmp_path):
+    table = tmp_path / "garbled.txt"
+    table.write_text((CASE / "ideal.txt").read_text().replace("settle_ns 10", "settle_ns ten"))
+    status, _, text = run_check(tmp_path, table)
+    assert status != 0
+    assert "no number for settle_ns" in text
+
+
+# Channel
+
+def channel_run(tmp_path, slices):
+    binary = tmp_path / "channel.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), "-s", "channel_tb",
+                    str(ROOT / "model" / "novrlm_model_pkg.sv"), str(ROOT / "model" / "novrlm_channel.sv"),
+                    str(CASE / "channel_tb.sv")], check=True)
+    result = subprocess.run(["vvp", "-n", str(binary), f"+table={CASE / 'ideal.txt'}", f"+slices={slices}"],
+                            capture_output=True, text=True, check=True)
+    print(result.stdout)
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in result.stdout.splitlines() if " = " in line)}
+
+
+def expected_channel(slices, symbols=640, pulse=(0.75, 0.1)):
+    import math
+    sys.path.insert(0, str(ROOT / "bench"))
+    import measure
+    full = {0: -0.3, 1: -0.1, 2: 0.1, 3: 0.3}
+    sent = measure.gray_levels(measure.prbs7(2 * symbols))
+    sst = [5 / 6 * full[level] for level in sent]
+    tx = [(16 - slices) / 16 * sst[n] + full[sent[n]] / 6 - (slices / 16 * sst[n - 1] if n else 0.0)
+          for n in range(symbols)]
+    first, last = len(pulse) + 1, symbols - 1
+    received = {n: sum(pulse[k] * tx[n - k] for k in range(len(pulse))) for n in range(first, last)}
+    eye = min(min(received[n] for n in received if sent[n] == level + 1)
+              - max(received[n] for n in received if sent[n] == level) for level in range(3))
+
+    # Error rate with 1 mV and 0.01 UI of slope, thresholds midway between the means
+    mean = [sum(received[n] for n in received if sent[n] == level) / sum(sent[n] == level for n in received)
+            for level in range(4)]
+    taps = list(pulse) + [0.0]
+    ber = 0.0
+    for n, value in received.items():
+        slope = sum(0.5 * (taps[k + 1] - (taps[k - 1] if k else 0.0)) * tx[n - k] for k in range(len(pulse)))
+        sigma = math.hypot(1e-3, 0.01 * slope)
+        level = sent[n]
+        if level < 3:
+            ber += 0.5 * math.erfc(((mean[level] + mean[level + 1]) / 2 - value) / sigma / math.sqrt(2))
+        if level > 0:
+            ber += 0.5 * math.erfc((value - (mean[level] + mean[level - 1]) / 2) / sigma / math.sqrt(2))
+    return 1e3 * eye, math.log10(ber / (2 * len(received))), len(received)
+
+
+@pytest.mark.parametrize("slices, hand_mv", [(0, 90.0), (4, 60.0)])
+def test_channel_eye_and_error_rate(tmp_path, slices, hand_mv):
+    # By hand: 0.75 x 0.2 - 0.1 x 0.6 with the post tap off; with 4 slices the
+    # taps become 0.59375, -0.07708 and -0.02083 of the level
+    values = channel_run(tmp_path, slices)
+    eye_mv, ber_log10, compared = expected_channel(slices)
+    assert eye_mv == pytest.approx(hand_mv, abs=1e-6)
+    assert values["eye_mv"] == pytest.approx(hand_mv, abs=1e-6)
+    assert values["bound_mv"] == pytest.approx(hand_mv, abs=1e-6)
+    assert values["compared"] == compared
+    assert values["ber_log10"] == pytest.approx(ber_log10, abs=0.01)
