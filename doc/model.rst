@@ -202,16 +202,16 @@ To run it alone, or through the sign-off command::
 Results at tt
 -------------
 
-The figures below come from ``signoff sim`` of the logic bench at tt, run on 2026-12-20 on ``model/tables/tt.txt`` with a scratch copy of ``signoff/novrlm.toml`` (``build/scratch/model.toml``) that adds the logic bench and the block benches. That table was written by::
+The figures below come from the logic bench in ``signoff run signoff/novrlm.toml`` by ``bash .ci/run`` on a clean clone on 2026-12-20, on ``model/tables/tt.txt``. That table was written from the tt runs of the block benches of the same configuration (``signoff sim signoff/novrlm.toml BENCH --corner tt``, 2026-12-20) by::
 
    python3 model/make_table.py --corner tt --out model/tables/tt.txt \
-       --log comparator=build/signoff/model.sim.comparator/spec/comparator/tt/run.log \
-       --log replica=build/signoff/replica.sim.replica/spec/replica/tt/run.log \
-       --log injection_dac=build/signoff/model.sim.injection_dac/spec/injection_dac/tt/run.log \
+       --log comparator=build/signoff/novrlm.sim.comparator/spec/comparator/tt/run.log \
+       --log replica=build/signoff/novrlm.sim.replica_levels/spec/replica_levels/tt/run.log \
+       --log injection_dac=build/signoff/novrlm.sim.injection_dac/spec/injection_dac/tt/run.log \
        --log driver_zout=build/signoff/novrlm.sim.driver_zout/spec/driver_zout/tt/run.log \
-       --channel-record build/signoff/model.sim.channel/spec/channel/tt/channel_pulse.txt
+       --channel-record build/signoff/novrlm.sim.channel/spec/channel/tt/channel_pulse.txt
 
-and its first lines name each run. The driver bench's figures are from an earlier run with the previous injection cell, because the driver deck's operating point failed on the cells built at the time of the table.
+and its first lines name each run.
 
 .. list-table:: Logic bench at tt (model)
    :header-rows: 1
@@ -227,7 +227,7 @@ and its first lines name each run. The driver bench's figures are from an earlie
    * - Trained codes zq_up, zq_down, dac_msb, dac_lsb, trim
      - 13, 12, 39, 41, 32
    * - Trim with the comparator offset at +20 mV and −20 mV
-     - 19 and 45
+     - 19 and 44
    * - Cold starts at 185 µV rms comparator noise reaching calibrated codes
      - 20 of 20 (seeds 1 to 20), smallest RLM 0.989
    * - Wake from idle to data
@@ -244,15 +244,17 @@ and its first lines name each run. The driver bench's figures are from an earlie
      - 0.736 Vppd
    * - RLM at the pad, FFE off
      - 0.998
+   * - Single-ended impedance, pull-up and pull-down
+     - 49.0 ohm and 51.7 ohm
    * - Main cursor with pads and channel, best phase (−15 ps)
      - 0.629 (−4.0 dB)
    * - FFE
      - main 0.75, post −0.25 of the SST part
    * - Smallest eye over 443 PRBS7 symbols
-     - 103.6 mV
+     - 103.1 mV
    * - Eye bound for any pattern
-     - 66.5 mV
+     - 65.8 mV
    * - Estimated bit error rate, 1 mV rms noise at the receiver and 0.01 UI rms jitter
-     - 1e-147
+     - 3e-146
 
 The bit error rate is an estimate from the model and proves nothing about the transistors, whose transient noise ngspice does not simulate. The training time, the wake time and the eye are figures of the model.
