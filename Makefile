@@ -4,7 +4,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 XSCHEM_HOME := $(if $(HOME),$(HOME),/tmp)
 
-.PHONY: all cells setup test lane clean rtl-lint rtl-synth
+.PHONY: all cells setup test lane blocks clean rtl-lint rtl-synth
 all: cells
 
 # Install what the scripts and the netlist step need, once a machine
@@ -30,15 +30,19 @@ build/cells/%.spice: cells/%.sch cells/xschemrc cells/netlist.awk | build/.setup
 test: setup rtl-lint rtl-synth
 	python3 -m pytest -v tests
 
-# Whole transistor lane at tt
+# Whole transistor lane at tt, with its blocks stage
 lane: setup cells
 	signoff sim $(CONFIG) lane --corner tt
+
+# Blocks stage alone at tt
+blocks: setup cells
+	signoff sim $(CONFIG) blocks --corner tt
 
 clean:
 	rm -rf build
 
 # Logic lint, where any warning fails
-RTL := $(wildcard rtl/*.sv)
+RTL := $(wildcard rtl/*_pkg.sv) $(filter-out %_pkg.sv,$(wildcard rtl/*.sv))
 rtl-lint:
 	verilator --lint-only -Wall --top-module novrlm_logic $(RTL)
 
@@ -64,3 +68,20 @@ channel-doc:
 eye-doc:
 	python3 bench/plot_eye.py build/signoff/novrlm/spec/lane/tt doc/eye_tt.png \
 		--label "signoff run $(CONFIG) ($$(date +%F)), lane at tt, schematic"
+
+# Margins with every wire load doubled, against the last whole signoff run
+.PHONY: wire-load
+wire-load: setup cells
+	python3 bench/wire_load.py --config $(CONFIG)
+
+# Model tables of every corner, copied from the blocks bench of the last whole signoff run
+.PHONY: model-tables
+model-tables:
+	for corner in tt ss ff; do \
+		cp build/signoff/novrlm/spec/blocks/$$corner/table.txt model/tables/$$corner.txt || exit 1; \
+	done
+
+# Shortest block benches at the crossings of the corners' ranges, outside CI
+.PHONY: crossed-corners
+crossed-corners: setup cells
+	python3 bench/crossed_corners.py --jobs 2

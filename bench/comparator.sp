@@ -1,18 +1,31 @@
 StrongARM comparator testbench
 
-* Thevenin resistance of the replica's averaging network at each input and
-* the input common mode
-.param rsource = 20k
+* Select the checks
+* Part 1 searches codes 0, 31, 32, 33 and 63 and measures resolution and noise.
+* Part 2 searches every code and adds memory, equal inputs and power-down.
+.param part = 2
+.csparam run_part = {part}
+
+* Limit the time step
+* From 3.5 ps up, a Newton iterate at the latch's decision or a clock edge can turn
+* to NaN in the BSIM-CMG devices, and the transient then aborts however far the step
+* is cut. Such aborts are most frequent at ff, so the step is kept at 2 ps.
+.param max_step = 2p
+.csparam step_limit = {max_step}
+
+* Set the input network's impedance and common mode
+* rsource is the Thevenin resistance of two 200 kohm averaging arms.
+.param rsource = 100k
 .param vcm = {vdd/2}
 .csparam supply = {vdd}
 .csparam common = {vcm}
 
-* Supplies, the comparator's own for the energy figures
+* Supply the comparator apart from the bench, for the energy figures
 vsupply vdd 0 {vdd}
 vground vss 0 0
 vbench vdd_bench 0 {vdd}
 
-* Inputs through the averaging network
+* Drive the inputs through the averaging network
 * Each input is the mean of a replica node and a ladder tap through two
 * resistors of 2*rsource, so the replica sources carry the test differential.
 * A step at 4.6 ns, in the first reset phase, moves from the previous input.
@@ -32,11 +45,11 @@ vtap_n tap_n_src 0 dc {vcm}
 rtap_n tap_n_src tap_n 50
 ravg_tap_n tap_n inn {2*rsource*rscale} noisy=0
 
-* Clock at 125 MHz through 50 ohm, rising at 0.1 ns and 8.1 ns
+* Drive the clock at 125 MHz through 50 ohm, rising at 0.1 ns and 8.1 ns
 vclock clock_src 0 dc 0 pulse(0 {vdd} 0.1n 15p 15p 3.985n 8n)
 rclock clock_src clock 50
 
-* Enable and trim bits through 50 ohm, code 32
+* Drive enable and the trim bits through 50 ohm, code 32
 venable enable_src 0 dc {vdd} pwl(0 {vdd} 1u {vdd})
 renable enable_src enable 50
 vtrim0 trim0_src 0 dc 0
@@ -55,7 +68,7 @@ rtrim5 trim5_src trim5 50
 xdut inp inn clock enable trim0 trim1 trim2 trim3 trim4 trim5 decision valid vdd vss
 + strongarm_comparator
 
-* Synchroniser inputs of the logic, 2-fin inverters, and 10 fF of route
+* Load the outputs with the logic's synchroniser inputs and 10 fF of route
 Nsync_dp decision_b decision vdd_bench vdd_bench pmos_lvt l=20n nfin=2
 Nsync_dn decision_b decision 0 0 nmos_lvt l=20n nfin=2
 croute_d decision 0 {10f*cscale}
@@ -63,18 +76,20 @@ Nsync_vp valid_b valid vdd_bench vdd_bench pmos_lvt l=20n nfin=2
 Nsync_vn valid_b valid 0 0 nmos_lvt l=20n nfin=2
 croute_v valid 0 {10f*cscale}
 
-* Input pair replica for the noise estimate, a copy of MIP at the start of
-* the integration (gate at the common mode, drain at the supply)
+* Copy one input device for the noise estimate
+* The copy of MIP is biased as at the start of the integration, with its gate at
+* the common mode and its drain at the supply.
 vnoise_gate noise_gate 0 dc {vcm} ac 1
 vnoise_supply noise_supply 0 {vdd}
 rnoise noise_supply noise_drain 100 noisy=0
 Nnoise noise_drain noise_gate 0 0 nmos_slvt l=20n nfin=16
 
 .control
+set num_threads=1
 let half = supply/2
 let edge = 0.1n + 7.5p
 
-* Readout time
+* Find the readout time
 * The latch difference is read when it reaches 20 mV in a first decision at
 * code 32 with 1 mV at the inputs, early in the regeneration, where it is
 * still linear in the input over a few mV.
@@ -82,15 +97,19 @@ let up = common + 0.001
 let down = common - 0.001
 alter vrep_p dc = $&up
 alter vrep_n dc = $&down
-tran 2p 1.2n 0 4p
+tran 2p 1.2n 0 $&step_limit
 let difference = abs(v(xdut.ln) - v(xdut.lp))
 meas tran t_readout when difference=20m rise=1
+meas tran t_first_valid when v(valid)=$&half rise=1
 set value = "$&t_readout"
+set value_valid = "$&t_first_valid"
 setplot const
 destroy all
 alter vrep_p dc = $&common
 alter vrep_n dc = $&common
 let read_time = $value
+let settled_time = $value_valid + 150p
+let settled_stop = settled_time + 10p
 let stop_time = read_time + 10p
 let second_edge = edge + 8n
 let second_read = read_time + 8n
@@ -98,19 +117,35 @@ let second_stop = second_read + 10p
 let readout_ps = 1e12*(read_time - edge)
 print readout_ps
 
-* Trip point of every code
+* Search the trip points
 * Each run takes one decision from the reset state. The latch difference
 * v(ln) - v(lp) at the readout time is linear in the input near the trip
 * point, so a secant search on it needs about four short runs a code. An end
 * of the bracket that has saturated is halved instead.
 * Every run's figure is copied to the const plot and the run is destroyed,
 * because a later run hides the vectors of the one before.
+* The readout's trip then guides a search on the final decision, read 150 ps
+* after valid, which gives the trip figures. An offset between the latch devices
+* keeps acting after the readout, so the two trips can be millivolts apart.
+if run_part gt 1
+  let order = vector(64)
+else
+  compose order values 32 31 33 0 63
+end
 let trip = vector(64)*0
+let early = vector(64)*0
+let correction = 0
+let resolution = 10u
 let failed = 0
 let guess = 0.06
-let code = 0
+if run_part lt 2
+  let guess = 0
+end
+let width = 0.002
+let index = 0
 let runs = 0
-while code < 64
+while index < length(order)
+  let code = order[$&index]
   let level = supply*(floor(code/1) - 2*floor(code/2))
   alter vtrim0 dc = $&level
   let level = supply*(floor(code/2) - 2*floor(code/4))
@@ -130,7 +165,7 @@ while code < 64
   let down = common - x_a
   alter vrep_p dc = $&up
   alter vrep_n dc = $&down
-  tran 2p $&stop_time 0 4p
+  tran 2p $&stop_time 0 $&step_limit
   let difference = v(xdut.ln) - v(xdut.lp)
   meas tran latch find difference at=$&read_time
   set value = "$&latch"
@@ -138,10 +173,6 @@ while code < 64
   destroy all
   let d_a = $value
   let runs = runs + 1
-  let width = 0.0003
-  if code eq 0
-    let width = 0.002
-  end
   let x_b = x_a - width*(2*(d_a gt 0) - 1)
   let found = 0
   let tries = 0
@@ -150,7 +181,7 @@ while code < 64
     let down = common - x_b
     alter vrep_p dc = $&up
     alter vrep_n dc = $&down
-    tran 2p $&stop_time 0 4p
+    tran 2p $&stop_time 0 $&step_limit
     let difference = v(xdut.ln) - v(xdut.lp)
     meas tran latch find difference at=$&read_time
     set value = "$&latch"
@@ -190,7 +221,7 @@ while code < 64
     let down = common - x_c
     alter vrep_p dc = $&up
     alter vrep_n dc = $&down
-    tran 2p $&stop_time 0 4p
+    tran 2p $&stop_time 0 $&step_limit
     let difference = v(xdut.ln) - v(xdut.lp)
     meas tran latch find difference at=$&read_time
     set value = "$&latch"
@@ -219,39 +250,121 @@ while code < 64
     end
     let x_last = x_c
   end
-  let trip[$&code] = x_a - d_a*(x_b - x_a)/(d_b - d_a)
+  let early[$&code] = x_a - d_a*(x_b - x_a)/(d_b - d_a)
   if code eq 32
     let slope = (d_b - d_a)/(x_b - x_a)
   end
-  let trip_mv = 1000*trip[$&code]
-  echo "code $&code trip $&trip_mv mV"
 
-  * Guess the next code from the last step
-  if code gt 0
-    let previous = code - 1
-    let guess = 2*trip[$&code] - trip[$&previous]
-  else
-    let guess = trip[$&code] - 0.0015
+  * Bracket the final decision's trip within twice the resolution
+  * The first pair of runs sits on either side of the readout's trip, moved by
+  * the last code's correction. A pair that decides alike walks outwards in
+  * doubling steps, and the bracket is then halved.
+  let x_next = early[$&code] + correction - resolution
+  let step = 2*resolution
+  let have_low = 0
+  let have_high = 0
+  let bracketed = 0
+  let tries = 0
+  while bracketed = 0
+    let up = common + x_next
+    let down = common - x_next
+    alter vrep_p dc = $&up
+    alter vrep_n dc = $&down
+    tran 2p $&settled_stop 0 $&step_limit
+    meas tran answer find v(decision) at=$&settled_time
+    set value = "$&answer"
+    setplot const
+    destroy all
+    let runs = runs + 1
+    let tries = tries + 1
+    if $value gt half
+      let x_high = x_next
+      let have_high = 1
+    else
+      let x_low = x_next
+      let have_low = 1
+    end
+    if have_low and have_high
+      if x_high - x_low lt 2.001*resolution
+        let bracketed = 1
+      else
+        let x_next = (x_low + x_high)/2
+      end
+    else
+      if have_high
+        let x_next = x_high - step
+      else
+        let x_next = x_low + step
+      end
+      if tries gt 1
+        let step = 2*step
+      end
+    end
+    if tries gt 24
+      echo "comparator: the final decision never changed at code $&code"
+      let bracketed = 1
+      let failed = 1
+      let x_low = x_next
+      let x_high = x_next
+    end
   end
-  let code = code + 1
+  let trip[$&code] = (x_low + x_high)/2
+  let correction = trip[$&code] - early[$&code]
+  let trip_mv = 1000*trip[$&code]
+  let readout_mv = 1000*early[$&code]
+  echo "code $&code trip $&trip_mv mV, readout trip $&readout_mv mV"
+
+  * Guess the next code
+  * Part 2 extrapolates from the last step. Part 1 steps out from code 32 at the
+  * mean step of codes 31 and 33 once both are found.
+  let index = index + 1
+  if index < length(order)
+    let next = order[$&index]
+    let anchor = code
+    let step_guess = 0.0015
+    if run_part gt 1
+      if code gt 0
+        let previous = code - 1
+        let step_guess = early[$&previous] - early[$&code]
+      end
+    else
+      let anchor = 32
+      if index gt 2
+        let step_guess = (early[31] - early[33])/2
+      end
+    end
+    let guess = early[$&anchor] - step_guess*(next - anchor)
+    let width = 0.0003
+    if abs(next - anchor) gt 1
+      let width = 0.001
+    end
+  end
 end
 
-* Trim figures, code 63 acting as a positive input offset
+* Compute the trim figures
+* Code 63 acts as a positive input offset. Only part 2 steps through every code, so
+* only it gives the largest and smallest steps.
 let offset = -1000*trip
 let trim_neg_mv = offset[32] - offset[0]
 let trim_pos_mv = offset[63] - offset[32]
-let steps = offset[1,63] - offset[0,62]
-let trim_step_mv = vecmax(steps)
-let trim_step_min_mv = vecmin(steps)
+let trim_step_mean_mv = (offset[63] - offset[0])/63
+let trim_step_mid_mv = (offset[33] - offset[31])/2
 let offset_mid_mv = offset[32]
 let trim_runs = runs
+let readout_error_mv = 1000*(early[32] - trip[32])
 if failed gt 0
   echo "comparator: a trim search failed, so no trim figure is printed"
 else
-  print trim_neg_mv trim_pos_mv trim_step_mv trim_step_min_mv offset_mid_mv trim_runs
+  if run_part gt 1
+    let steps = offset[1,63] - offset[0,62]
+    let trim_step_mv = vecmax(steps)
+    let trim_step_min_mv = vecmin(steps)
+    print trim_step_mv trim_step_min_mv
+  end
+  print trim_neg_mv trim_pos_mv trim_step_mean_mv trim_step_mid_mv offset_mid_mv trim_runs readout_error_mv
 end
 
-* Code 32 for the tests below
+* Return to code 32
 alter vtrim0 dc = 0
 alter vtrim1 dc = 0
 alter vtrim2 dc = 0
@@ -259,39 +372,42 @@ alter vtrim3 dc = 0
 alter vtrim4 dc = 0
 alter vtrim5 dc = $&supply
 let centre = trip[32]
+let readout_centre = early[32]
 
-* Memory of the previous decision
+* Measure the memory of the previous decision
 * The first decision is taken 20 mV to either side and the second at the
-* trip point of code 32. The difference of the latch readouts, over the
+* readout's trip point of code 32. The difference of the latch readouts, over the
 * slope of the search at code 32, is the shift that the first decision leaves.
-let shift = 0.02
-let up = common + centre
-let down = common - centre
-alter vrep_p dc = $&up
-alter vrep_n dc = $&down
-alter @vstep_p[pwl] = [ 0 $&shift 4.6n $&shift 4.615n 0 ]
-let shift_n = -shift
-alter @vstep_n[pwl] = [ 0 $&shift_n 4.6n $&shift_n 4.615n 0 ]
-tran 2p $&second_stop 0 4p
-let difference = v(xdut.ln) - v(xdut.lp)
-meas tran latch find difference at=$&second_read
-set value = "$&latch"
-setplot const
-destroy all
-let after_high = $value
-alter @vstep_p[pwl] = [ 0 $&shift_n 4.6n $&shift_n 4.615n 0 ]
-alter @vstep_n[pwl] = [ 0 $&shift 4.6n $&shift 4.615n 0 ]
-tran 2p $&second_stop 0 4p
-let difference = v(xdut.ln) - v(xdut.lp)
-meas tran latch find difference at=$&second_read
-set value = "$&latch"
-setplot const
-destroy all
-let after_low = $value
-let memory_uv = 1e6*abs(after_high - after_low)/slope
-print memory_uv
+if run_part gt 1
+  let shift = 0.02
+  let up = common + readout_centre
+  let down = common - readout_centre
+  alter vrep_p dc = $&up
+  alter vrep_n dc = $&down
+  alter @vstep_p[pwl] = [ 0 $&shift 4.6n $&shift 4.615n 0 ]
+  let shift_n = -shift
+  alter @vstep_n[pwl] = [ 0 $&shift_n 4.6n $&shift_n 4.615n 0 ]
+  tran 2p $&second_stop 0 $&step_limit
+  let difference = v(xdut.ln) - v(xdut.lp)
+  meas tran latch find difference at=$&second_read
+  set value = "$&latch"
+  setplot const
+  destroy all
+  let after_high = $value
+  alter @vstep_p[pwl] = [ 0 $&shift_n 4.6n $&shift_n 4.615n 0 ]
+  alter @vstep_n[pwl] = [ 0 $&shift 4.6n $&shift 4.615n 0 ]
+  tran 2p $&second_stop 0 $&step_limit
+  let difference = v(xdut.ln) - v(xdut.lp)
+  meas tran latch find difference at=$&second_read
+  set value = "$&latch"
+  setplot const
+  destroy all
+  let after_low = $value
+  let memory_uv = 1e6*abs(after_high - after_low)/slope
+  print memory_uv
+end
 
-* Resolution with 1 mV beyond the trip point of code 32
+* Resolve 1 mV beyond the trip point of code 32
 * The first decision is taken 20 mV on the other side, so the SR latch flips.
 * Delays run from the clock pin to valid and from decision to valid, all at
 * half the supply. The same runs give the energy of one clock period with the
@@ -322,7 +438,7 @@ while sign gt -2
   let before = second_edge - 20p
   let late = second_edge + 3.8n
   let held = period_end - 0.1n
-  tran 2p $&stop 0 4p
+  tran 2p $&stop 0 $&step_limit
   meas tran t_clock when v(clock)=$&half rise=2
   meas tran t_valid when v(valid)=$&half rise=1 td=$&second_edge
   meas tran t_decision when v(decision)=$&half cross=1 td=$&second_edge
@@ -369,61 +485,63 @@ else
   print resolve_ps valid_after_decision_ps
 end
 
-* Equal inputs at codes 0 and 63, read from the second decision
-alter @vstep_p[pwl] = [ 0 0 4.6n 0 4.615n 0 ]
-alter @vstep_n[pwl] = [ 0 0 4.6n 0 4.615n 0 ]
-alter vrep_p dc = $&common
-alter vrep_n dc = $&common
-alter vtrim5 dc = 0
-let late = second_edge + 3.8n
-let stop = late + 10p
-tran 2p $&stop 0 4p
-meas tran answer find v(decision) at=$&late
-set value = "$&answer"
-setplot const
-destroy all
-let equal_code0_decision = $value gt half
-alter vtrim0 dc = $&supply
-alter vtrim1 dc = $&supply
-alter vtrim2 dc = $&supply
-alter vtrim3 dc = $&supply
-alter vtrim4 dc = $&supply
-alter vtrim5 dc = $&supply
-tran 2p $&stop 0 4p
-meas tran answer find v(decision) at=$&late
-set value = "$&answer"
-setplot const
-destroy all
-let equal_code63_decision = $value gt half
-print equal_code0_decision equal_code63_decision
+* Decide equal inputs at codes 0 and 63, from the second decision
+if run_part gt 1
+  alter @vstep_p[pwl] = [ 0 0 4.6n 0 4.615n 0 ]
+  alter @vstep_n[pwl] = [ 0 0 4.6n 0 4.615n 0 ]
+  alter vrep_p dc = $&common
+  alter vrep_n dc = $&common
+  alter vtrim5 dc = 0
+  let late = second_edge + 3.8n
+  let stop = late + 10p
+  tran 2p $&stop 0 $&step_limit
+  meas tran answer find v(decision) at=$&late
+  set value = "$&answer"
+  setplot const
+  destroy all
+  let equal_code0_decision = $value gt half
+  alter vtrim0 dc = $&supply
+  alter vtrim1 dc = $&supply
+  alter vtrim2 dc = $&supply
+  alter vtrim3 dc = $&supply
+  alter vtrim4 dc = $&supply
+  alter vtrim5 dc = $&supply
+  tran 2p $&stop 0 $&step_limit
+  meas tran answer find v(decision) at=$&late
+  set value = "$&answer"
+  setplot const
+  destroy all
+  let equal_code63_decision = $value gt half
+  print equal_code0_decision equal_code63_decision
 
-* Disabled after one decision, with the clock running
-* Enable falls in the first reset phase, so the SR latch holds a decision.
-* The current is averaged over the next clock period, edge included.
-alter vtrim0 dc = 0
-alter vtrim1 dc = 0
-alter vtrim2 dc = 0
-alter vtrim3 dc = 0
-alter vtrim4 dc = 0
-alter @venable[pwl] = [ 0 $&supply 4.6n $&supply 4.615n 0 ]
-let stop = second_edge + 4.6n
-let start = 4.7n
-let period_end = start + 8n
-tran 2p $&stop 0 4p
-meas tran supply_mean avg i(vsupply) from=$&start to=$&period_end
-meas tran valid_peak max v(valid) from=$&start to=$&stop
-meas tran strobe_peak max v(xdut.strobe) from=$&start to=$&stop
-set value = "$&supply_mean"
-set value_valid = "$&valid_peak"
-set value_strobe = "$&strobe_peak"
-setplot const
-destroy all
-let off_current_na = 1e9*abs($value)
-let disabled_valid_mv = 1000*$value_valid
-let disabled_strobe_mv = 1000*$value_strobe
-print off_current_na disabled_valid_mv disabled_strobe_mv
+  * Disable after one decision, with the clock running
+  * Enable falls in the first reset phase, so the SR latch holds a decision.
+  * The current is averaged over the next clock period, edge included.
+  alter vtrim0 dc = 0
+  alter vtrim1 dc = 0
+  alter vtrim2 dc = 0
+  alter vtrim3 dc = 0
+  alter vtrim4 dc = 0
+  alter @venable[pwl] = [ 0 $&supply 4.6n $&supply 4.615n 0 ]
+  let stop = second_edge + 4.6n
+  let start = 4.7n
+  let period_end = start + 8n
+  tran 2p $&stop 0 $&step_limit
+  meas tran supply_mean avg i(vsupply) from=$&start to=$&period_end
+  meas tran valid_peak max v(valid) from=$&start to=$&stop
+  meas tran strobe_peak max v(xdut.strobe) from=$&start to=$&stop
+  set value = "$&supply_mean"
+  set value_valid = "$&valid_peak"
+  set value_strobe = "$&strobe_peak"
+  setplot const
+  destroy all
+  let off_current_na = 1e9*abs($value)
+  let disabled_valid_mv = 1000*$value_valid
+  let disabled_strobe_mv = 1000*$value_strobe
+  print off_current_na disabled_valid_mv disabled_strobe_mv
+end
 
-* Input-referred noise, an estimate
+* Estimate the input-referred noise
 * The input pair's noise is taken from a copy of one input device biased as
 * at the start of the integration, doubled in power for the pair, and
 * integrated from 1 MHz to 1/(2 t_int), the noise bandwidth of an integration

@@ -1,8 +1,8 @@
 Driver output impedance and levels, FFE off
 
-* Codes of each corner, picked by rscale (1.2 at ss, 0.8 at ff)
-.param zq_up = {rscale > 1.1 ? 24 : (rscale < 0.9 ? 5 : 13)}
-.param zq_down = {rscale > 1.1 ? 22 : (rscale < 0.9 ? 5 : 13)}
+* Codes, the logic's reset values
+.param zq_up = 13
+.param zq_down = 13
 .param dac_msb = 40
 .param dac_lsb = 43
 
@@ -11,7 +11,9 @@ Driver output impedance and levels, FFE off
 
 .include $ROOT/spice/driver.sp
 * KLU, because Sparse fails gmin and source stepping on this operating point
-.options klu
+* keepopinfo keeps the operating point of each ac run as a plot of its own, so one
+* solve gives both the level and the impedance.
+.options klu keepopinfo
 
 vsupply vdd 0 {vdd}
 vground vss 0 0
@@ -67,7 +69,7 @@ vdl5 dl5 0 {bit(dac_lsb, 5)*vdd}
 iref_sink iref 0 50u
 
 xdriver mm mmb mp mpb lm lmb lp lpb
-+ taps taps taps taps taps taps taps taps taps taps taps taps taps taps taps taps
++ taps taps taps taps taps taps
 + zu0 zu1 zu2 zu3 zu4 zd0 zd1 zd2 zd3 zd4 dm0 dm1 dm2 dm3 dm4 dm5 dl0 dl1 dl2 dl3 dl4 dl5
 + iref txp txn vdd vss driver
 
@@ -77,31 +79,39 @@ cpad_n txn 0 {200f*cscale}
 rterm txp txn 100
 
 * Test current into either pad, small signal only
-itest_p 0 txp dc 0 ac 0
-itest_n 0 txn dc 0 ac 0
+* The two currents are in quadrature, so the real part of each pad voltage answers
+* the txp current and the imaginary part the txn current. The reactive parts at 1 MHz
+* move the impedance by about 0.01 ohm.
+itest_p 0 txp dc 0 ac 1
+itest_n 0 txn dc 0 ac 1 90
 
 .control
-* Solve each level, then the pad voltage for a unit current into each pad
+set num_threads=1
+
+* Solve each level, then read the pad voltages for the test currents
 * The pin current is the test current less what flows into the 100 ohm between the pads.
+* The operating point of the ac run at level k is plot op(k + 1). Each solve skips
+* plain Newton and gmin stepping and goes to source stepping straight away, which
+* gave the same figures in a fifth of the time at tt, ss and ff.
+* rshunt puts 1 Tohm from every node to ground. The off legs leave floating nodes
+* (xleg_lsb.up) that made source stepping fail on a mismatch seed, and the shunt
+* moves no figure by more than 1e-5 of its value.
 let hold = vector(2)*0
 let levels = vector(4)*0
 let zout_p = vector(4)*0
 let zout_n = vector(4)*0
 let level_now = 0
+let plot_number = 0
+option noopiter gminsteps=0 rshunt=1e12
 while level_now < 4
   let hold[1] = level_now
   alter @vlevel[pwl] = hold
-  op
+  ac lin 1 1meg 1meg
+  let zout_p[level_now] = real(v(txp))/(1 - (real(v(txp)) - real(v(txn)))/100)
+  let zout_n[level_now] = imag(v(txn))/(1 + (imag(v(txp)) - imag(v(txn)))/100)
+  let plot_number = level_now + 1
+  setplot op$&plot_number
   let levels[level_now] = v(txp) - v(txn)
-  alter @itest_p[acmag] = 1
-  alter @itest_n[acmag] = 0
-  ac lin 1 1meg 1meg
-  let zout_p[level_now] = real(v(txp)/(1 - (v(txp) - v(txn))/100))
-  alter @itest_p[acmag] = 0
-  alter @itest_n[acmag] = 1
-  ac lin 1 1meg 1meg
-  let zout_n[level_now] = real(v(txn)/(1 + (v(txp) - v(txn))/100))
-  alter @itest_n[acmag] = 0
   let level_now = level_now + 1
 end
 

@@ -7,9 +7,15 @@ injection DAC testbench
 .param t_data=100p chain=25p
 .param t_pad={t_data + chain}
 
-* Lane codes, the same at every corner in the driver deck
+* Lane codes, the logic's reset values
 .csparam lane_msb = 40
 .csparam lane_lsb = 43
+
+* Parts to run
+* Part 1 gives the currents, ratios, top output resistance and code settling, and
+* part 2 adds the rest.
+.param part = 2
+.csparam run_part = {part}
 
 .func bit(code, i) {floor(code/2**i) - 2*floor(code/2**(i+1))}
 .func msb_of(level) {level > 1.5 ? 1 : 0}
@@ -130,8 +136,12 @@ set num_threads=1
 * reset fails to converge on some levels where the transient's own op does not.
 
 * Currents at level 3 against the LSB code, MSB at 40
-echo measuring the LSB DAC at codes 0, 1, 21, 31, 32, 42 and 63
-foreach code 0 1 21 31 32 42 63
+set codes = ( 0 1 21 42 63 )
+if run_part > 1
+  set codes = ( 0 1 21 31 32 42 63 )
+end
+echo measuring the LSB DAC at codes $codes
+foreach code $codes
   alterparam code_msb=40
   alterparam code_lsb=$code
   reset
@@ -144,13 +154,15 @@ let i_code1_ua = $current_1
 let i_code21_ua = $current_21
 let i_code42_ua = $current_42
 let i_code63_ua = $current_63
-let step_32_lsb = 63*($current_32 - $current_31)/($current_63 - $current_0)
 echo "i_code0_ua = $&i_code0_ua"
 echo "i_code1_ua = $&i_code1_ua"
 echo "i_code21_ua = $&i_code21_ua"
 echo "i_code42_ua = $&i_code42_ua"
 echo "i_code63_ua = $&i_code63_ua"
-echo "step_32_lsb = $&step_32_lsb"
+if run_part > 1
+  let step_32_lsb = 63*($current_32 - $current_31)/($current_63 - $current_0)
+  echo "step_32_lsb = $&step_32_lsb"
+end
 
 * Ratios at code 42 on both DACs, and output resistance at the top level
 echo measuring ratios and output resistance at code 42
@@ -163,6 +175,8 @@ let main_lsb = i(vlsb_p)[0]
 let replica_msb = i(vreplica_msb_p)[0] + i(vreplica_msb_n)[0]
 let replica_lsb = i(vreplica_lsb_p)[0] + i(vreplica_lsb_n)[0]
 let pad_top = v(txp)[0]
+let final_total = main_msb + main_lsb + i(vmsb_n)[0] + i(vlsb_n)[0]
+set final_value = $&final_total
 let ratio_msb_lsb = main_msb/main_lsb
 let ratio_main_replica_msb = main_msb/replica_msb
 let ratio_main_replica_lsb = main_lsb/replica_lsb
@@ -182,96 +196,105 @@ let rout_top_ohm = (v(txp)[0] - $pad_top_value)/($main_lsb_value - i(vlsb_p)[0])
 alter itest dc=0
 echo "rout_top_ohm = $&rout_top_ohm"
 
-* Output resistance at level 2, where the LSB current goes to the low pad
-alterparam level_from=2
-alterparam level_to=2
-reset
-tran 0.5p 1p
-let pad_low = v(txn)[0]
-let main_lsb = i(vlsb_n)[0]
-set pad_low_value = $&pad_low
-set main_lsb_value = $&main_lsb
-alter itest_n dc=200u
-tran 0.5p 1p
-let rout_mid_ohm = (v(txn)[0] - $pad_low_value)/($main_lsb_value - i(vlsb_n)[0])
-alter itest_n dc=0
-echo "rout_mid_ohm = $&rout_mid_ohm"
+* Low pad, power-down and level steps from part 2 on
+if run_part > 1
 
-* Replica powered down
-alterparam level_from=3
-alterparam level_to=3
-alterparam replica_enable=0
-reset
-tran 0.5p 1p
-let replica_off_ua = 1e6*(i(vreplica_msb_p)[0] + i(vreplica_msb_n)[0] + i(vreplica_lsb_p)[0] + i(vreplica_lsb_n)[0])
-echo "replica_off_ua = $&replica_off_ua"
-alterparam replica_enable=1
-
-* Level steps that move the tail, at the lane codes, and I_S at level 3
-* Each current is taken at its DAC's supply, so the charge of the DAC's own output
-* capacitance, which follows the pad, is not counted as a bias error.
-alterparam code_msb=$&lane_msb
-alterparam code_lsb=$&lane_lsb
-set worst_msb = 0
-set worst_lsb = 0
-foreach step 31 13 03 30
-  let from = floor($step/10)
-  let to = $step - 10*from
-  set from_value = $&from
-  set to_value = $&to
-  echo measuring the step from level $from_value to level $to_value
-  alterparam level_from=$to_value
-  alterparam level_to=$to_value
+  * Output resistance at level 2, where the LSB current goes to the low pad
+  alterparam level_from=2
+  alterparam level_to=2
   reset
   tran 0.5p 1p
-  let msb_dc = i(vsupply_msb)[0]
-  let lsb_dc = i(vsupply_lsb)[0]
-  let msb_out = i(vmsb_p)[0] + i(vmsb_n)[0]
-  let lsb_out = i(vlsb_p)[0] + i(vlsb_n)[0]
-  set msb_dc_value = $&msb_dc
-  set lsb_dc_value = $&lsb_dc
-  set msb_out_value = $&msb_out
-  set lsb_out_value = $&lsb_out
-  if $step = 13
-    let i_msb_ua = 1e6*msb_out
-    let i_lsb_ua = 1e6*lsb_out
-    let i_s_ua = i_msb_ua + i_lsb_ua
-    echo "i_msb_ua = $&i_msb_ua"
-    echo "i_lsb_ua = $&i_lsb_ua"
-    echo "i_s_ua = $&i_s_ua"
-  end
-  alterparam level_from=$from_value
-  alterparam level_to=$to_value
-  reset
-  tran 0.5p 700p
-  let msb_error = 100*abs(i(vsupply_msb) - $msb_dc_value)/$msb_out_value
-  let lsb_error = 100*abs(i(vsupply_lsb) - $lsb_dc_value)/$lsb_out_value
-  meas tran msb_worst max msb_error from=187.5p to=625p
-  meas tran lsb_worst max lsb_error from=187.5p to=625p
-  echo "settle_msb_pct_$step = $&msb_worst"
-  echo "settle_lsb_pct_$step = $&lsb_worst"
-  if msb_worst > $worst_msb
-    set worst_msb = $&msb_worst
-  end
-  if lsb_worst > $worst_lsb
-    set worst_lsb = $&lsb_worst
-  end
+  let pad_low = v(txn)[0]
+  let main_lsb = i(vlsb_n)[0]
+  set pad_low_value = $&pad_low
+  set main_lsb_value = $&main_lsb
+  alter itest_n dc=200u
+  tran 0.5p 1p
+  let rout_mid_ohm = (v(txn)[0] - $pad_low_value)/($main_lsb_value - i(vlsb_n)[0])
+  alter itest_n dc=0
+  echo "rout_mid_ohm = $&rout_mid_ohm"
 
-  * Gate charge of the LSB steering on the swap from txp to txn
-  if $step = 30
-    meas tran charge_gn integ i(vgate_lsb) from=100p to=250p
-    let cgate_ff = 1e15*abs(charge_gn)/v(vdd)[0]
-    echo "cgate_ff = $&cgate_ff"
+  * Replica powered down
+  alterparam level_from=3
+  alterparam level_to=3
+  alterparam replica_enable=0
+  reset
+  tran 0.5p 1p
+  let replica_off_ua = 1e6*(i(vreplica_msb_p)[0] + i(vreplica_msb_n)[0] + i(vreplica_lsb_p)[0] + i(vreplica_lsb_n)[0])
+  echo "replica_off_ua = $&replica_off_ua"
+  alterparam replica_enable=1
+
+  * Level steps that move the tail, at the lane codes, and I_S at level 3
+  * Each current is taken at its DAC's supply, so the charge of the DAC's own output
+  * capacitance, which follows the pad, is not counted as a bias error.
+  alterparam code_msb=$&lane_msb
+  alterparam code_lsb=$&lane_lsb
+  set worst_msb = 0
+  set worst_lsb = 0
+  foreach step 31 13 03 30
+    let from = floor($step/10)
+    let to = $step - 10*from
+    set from_value = $&from
+    set to_value = $&to
+    echo measuring the step from level $from_value to level $to_value
+    alterparam level_from=$to_value
+    alterparam level_to=$to_value
+    reset
+    tran 0.5p 1p
+    let msb_dc = i(vsupply_msb)[0]
+    let lsb_dc = i(vsupply_lsb)[0]
+    let msb_out = i(vmsb_p)[0] + i(vmsb_n)[0]
+    let lsb_out = i(vlsb_p)[0] + i(vlsb_n)[0]
+    set msb_dc_value = $&msb_dc
+    set lsb_dc_value = $&lsb_dc
+    set msb_out_value = $&msb_out
+    set lsb_out_value = $&lsb_out
+    if $step = 13
+      let i_msb_ua = 1e6*msb_out
+      let i_lsb_ua = 1e6*lsb_out
+      let i_s_ua = i_msb_ua + i_lsb_ua
+      echo "i_msb_ua = $&i_msb_ua"
+      echo "i_lsb_ua = $&i_lsb_ua"
+      echo "i_s_ua = $&i_s_ua"
+    end
+    alterparam level_from=$from_value
+    alterparam level_to=$to_value
+    reset
+    tran 0.5p 700p
+    let msb_error = 100*abs(i(vsupply_msb) - $msb_dc_value)/$msb_out_value
+    let lsb_error = 100*abs(i(vsupply_lsb) - $lsb_dc_value)/$lsb_out_value
+    meas tran msb_worst max msb_error from=187.5p to=625p
+    meas tran lsb_worst max lsb_error from=187.5p to=625p
+    echo "settle_msb_pct_$step = $&msb_worst"
+    echo "settle_lsb_pct_$step = $&lsb_worst"
+    if msb_worst > $worst_msb
+      set worst_msb = $&msb_worst
+    end
+    if lsb_worst > $worst_lsb
+      set worst_lsb = $&lsb_worst
+    end
+
+    * Gate charge of the LSB steering on the swap from txp to txn
+    if $step = 30
+      meas tran charge_gn integ i(vgate_lsb) from=100p to=250p
+      let cgate_ff = 1e15*abs(charge_gn)/v(vdd)[0]
+      echo "cgate_ff = $&cgate_ff"
+    end
   end
+  let settle_msb_pct = $worst_msb
+  let settle_lsb_pct = $worst_lsb
+  let settle_max_pct = max(settle_msb_pct, settle_lsb_pct)
+  echo "settle_msb_pct = $&settle_msb_pct"
+  echo "settle_lsb_pct = $&settle_lsb_pct"
+  echo "settle_max_pct = $&settle_max_pct"
 end
-let settle_msb_pct = $worst_msb
-let settle_lsb_pct = $worst_lsb
-let settle_max_pct = max(settle_msb_pct, settle_lsb_pct)
-echo "settle_msb_pct = $&settle_msb_pct"
-echo "settle_lsb_pct = $&settle_lsb_pct"
-echo "settle_max_pct = $&settle_max_pct"
 
 * Code step from 10 to 42 on both DACs at 1 ns, settling to 1% of the step
+* The final value is the operating point at code 42 and level 3 from the ratios above,
+* and the run ends 32.5 ns after the step. The settling time is read at the first
+* point after the last one outside the band, so it is never early by a step, and a
+* current still outside the band at the end gives no point and reads far beyond the
+* 32 ns that a calibration decision allows.
 echo measuring the code step
 alterparam code_msb=42
 alterparam code_lsb=42
@@ -279,13 +302,13 @@ alterparam code_step=1
 alterparam level_from=3
 alterparam level_to=3
 reset
-tran 10p 60.5n 0 7p
+tran 10p 33.5n 0 50p
 let total = i(vmsb_p) + i(vmsb_n) + i(vlsb_p) + i(vlsb_n)
 meas tran before find total at=0.9n
-meas tran after find total at=59n
-let error = abs(total - after) - 0.01*abs(after - before)
-let late = time*(error gt 0)*(time lt 59n)
-let settle_ns = 1e9*(vecmax(late) - 1n)
+let error = abs(total - $final_value) - 0.01*abs($final_value - before)
+let last_outside = vecmax(time*(error gt 0))
+let settled = vecmin(time + 1*(time le last_outside))
+let settle_ns = 1e9*(settled - 1n)
 echo "settle_ns = $&settle_ns"
 .endc
 

@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import blocks  # noqa: E402
 import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -19,17 +20,11 @@ RECEIVER_OHM = 100
 IREF = 50e-6
 LOGIC_INPUT_FARAD = 2e-15
 TIME_STEP = 1e-12
+# A 2 ps largest step moved the eye at tt by 0.6 mV and its width by 0.0003 UI against
+# 1 ps, and cut the transient's CPU time by 30%
+MAX_STEP = 2e-12
 START = 100e-12
 
-# Each corner's fixed codes, found with the driver deck at that corner, used until the
-# calibration logic's codes reach the lane
-TAP_POST = 4
-CODES = {
-    "tt": {"zq_up": 13, "zq_down": 13, "dac_msb": 40, "dac_lsb": 43},
-    "ss": {"zq_up": 24, "zq_down": 22, "dac_msb": 40, "dac_lsb": 43},
-    "ff": {"zq_up": 5, "zq_down": 5, "dac_msb": 40, "dac_lsb": 43},
-}
-COMPARATOR_TRIM = 32
 EYE_WIDTH_HEIGHT = 0.025
 
 WARMUP_SYMBOLS = 16
@@ -114,13 +109,11 @@ def lane_deck(vdd, codes, msb_words, lsb_words, stop):
         lines += data_source(f"lsb{position}", f"lsb{position}", vdd,
                              [word[position] for word in lsb_words], first_change)
 
-    # Static settings
+    # Static settings, the post tap at the logic's reset setting
     statics = {}
-    statics.update({f"tap_post{index}": index < TAP_POST for index in range(16)})
-    for name, width in [("zq_up", 5), ("zq_down", 5), ("dac_msb", 6), ("dac_lsb", 6)]:
+    statics.update({f"tap_post{index}": index < codes["post_slices"] for index in range(6)})
+    for name, width in [("zq_up", 5), ("zq_down", 5), ("dac_msb", 6), ("dac_lsb", 6), ("comparator_trim", 6)]:
         statics.update({f"{name}{index}": bit for index, bit in enumerate(bits_of(codes[name], width))})
-    statics.update({f"comparator_trim{index}": bit
-                    for index, bit in enumerate(bits_of(COMPARATOR_TRIM, 6))})
 
     # Calibration off in mission, as the logic leaves it after training
     statics.update({name: 0 for name in ["replica_state0", "replica_state1", "replica_swap",
@@ -145,7 +138,7 @@ def lane_deck(vdd, codes, msb_words, lsb_words, stop):
         ".save v(rxp) v(rxn) v(txp) v(txn) i(vip)",
         "* KLU, because Sparse spends most of the operating point reordering this matrix",
         ".options klu",
-        f".tran {TIME_STEP} {stop:.4e} 0 {TIME_STEP}",
+        f".tran {TIME_STEP} {stop:.4e} 0 {MAX_STEP}",
         ".control",
         "set num_threads=1",
         "run",
@@ -198,14 +191,16 @@ def far_end_eye(datafile, stop):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "build/lane")).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    corner = os.environ.get("SIGNOFF_CORNER", "")
-    if corner not in CODES:
-        raise SystemExit(f"lane: no fixed codes for corner '{corner}', only for {sorted(CODES)}")
-    codes = CODES[corner]
-    log(f"corner {corner}, codes " + ", ".join(f"{name} {value}" for name, value in codes.items()))
+    # Blocks stage: block decks, the model table, training and the trained codes on short decks
+    try:
+        corner = blocks.corner_from_environment()
+        corner.folder.mkdir(parents=True, exist_ok=True)
+        block_figures, codes, _ = blocks.blocks(corner)
+    except (blocks.BlocksError, blocks.area.AreaError, OSError) as error:
+        raise SystemExit(f"lane: blocks stage failed, {error}")
+    codes["post_slices"] = blocks.reset_codes()["post_slices"]
+    folder = corner.folder
+    log(f"corner {corner.name}, trained codes " + ", ".join(f"{name} {value}" for name, value in codes.items()))
 
     # PRBS7 symbols, Gray-mapped, eight to a word
     bits, levels = sent_symbols()
@@ -216,7 +211,9 @@ def main():
         f"transient to {STOP * 1e9:.2f} ns")
 
     # Latency, eye at one phase, slicing and bit compare at the far end
-    datafile = run_ngspice(folder, lane_deck(vdd, codes, msb_words, lsb_words, STOP))
+    started = blocks.child_seconds()
+    datafile = run_ngspice(folder, lane_deck(corner.vdd, codes, msb_words, lsb_words, STOP))
+    lane_cpu = blocks.child_seconds() - started
     waves, delay, eye = far_end_eye(datafile, STOP)
     log(f"latency {delay.symbols + delay.phase:.3f} UI, correlation {delay.correlation:.4f}")
     decided = measure.decide(eye.samples, eye.means)
@@ -227,10 +224,11 @@ def main():
 
     # Energy over the window in which the compared symbols leave the transmitter
     window = FIRST_SYMBOL + WARMUP_SYMBOLS * UI
-    energy = measure.energy_pj(waves["time"], waves["i(vip)"], vdd, window,
+    energy = measure.energy_pj(waves["time"], waves["i(vip)"], corner.vdd, window,
                                window + COMPARED_SYMBOLS * UI, 2 * COMPARED_SYMBOLS)
 
-    figures = {
+    figures = dict(block_figures)
+    figures.update({
         "bit_errors": result.bit_errors,
         "symbols": result.symbols,
         "eye_height_mv": eye.height * 1e3,
@@ -238,9 +236,17 @@ def main():
         "eye_width_25mv_ui": eye.widths_at[0],
         "energy_pj": energy,
         "latency_ui": delay.symbols + delay.phase,
-    }
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        "lane_cpu_s": lane_cpu,
+        "lane_cpu_s_per_bit": lane_cpu / (2 * STOP / UI),
+    })
+    # A closed eye or a failed training leaves nothing to compare
+    if "model_eye_mv" not in block_figures:
+        log("no model eye, because training failed in the model, so no agreement is printed")
+    elif eye.height <= 0:
+        log(f"eye closed ({eye.height * 1e3:.1f} mV), so no agreement is printed")
+    else:
+        figures["model_agreement_pct"] = measure.agreement_pct(block_figures["model_eye_mv"], eye.height * 1e3)
+    measure.print_figures(figures)
 
 
 if __name__ == "__main__":

@@ -33,7 +33,8 @@ def log(text):
 def sources(root=ROOT):
     """Package first, then the RTL, the model and the testbench"""
     package = root / "model" / "novrlm_model_pkg.sv"
-    rtl = sorted((root / "rtl").glob("*.sv"))
+    # Packages first, because Icarus needs them before their users
+    rtl = sorted((root / "rtl").glob("*.sv"), key=lambda path: (not path.stem.endswith("_pkg"), path.name))
     model = sorted(path for path in (root / "model").glob("*.sv") if path != package)
     testbench = sorted((root / "tb").glob("*.sv"))
     if not package.is_file() or not rtl or not testbench:
@@ -212,8 +213,7 @@ def main(arguments=None):
         log(f"error: {error}")
         return 1
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    measure.print_figures(figures)
     return 0
 
 

@@ -431,3 +431,18 @@ def rlm(levels):
     if not np.all(steps > 0):
         raise ValueError(f"level voltages must increase, got {levels.tolist()}")
     return float(3 * steps.min() / (levels[-1] - levels[0]))
+
+
+def agreement_pct(model, schematic):
+    """Difference of the model's figure from the schematic's, as a share of the schematic's"""
+    if not schematic > 0:
+        raise ValueError(f"schematic figure {schematic} must be positive")
+    if not model == model:
+        raise ValueError("model figure is not a number")
+    return 100.0 * abs(model - schematic) / schematic
+
+
+def print_figures(figures):
+    """Figures as the sign-off reads them, one "name = value" a line"""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")

@@ -1,12 +1,18 @@
 Replica, comparator and main driver on one set of codes
 
-* Codes
-* The slow and fast corners take the codes that give 50 ohm in the driver deck there.
-.param zq_up_code = {rscale > 1.1 ? 24 : (rscale < 0.9 ? 5 : 13)}
-.param zq_down_code = {rscale > 1.1 ? 22 : (rscale < 0.9 ? 5 : 13)}
+* Codes, the logic's reset values
+.param zq_up_code = 13
+.param zq_down_code = 13
 .param dac_msb_code = 40
 .param dac_lsb_code = 43
 .param trim_code = 32
+
+* Parts to run
+* Part 1 gives the levels of the main driver and the replica, part 2 adds the node
+* tables against rext and the pull-up copy, and part 3 adds the disabled current and
+* the comparator searches.
+.param part = 3
+.csparam run_part = {part}
 .csparam supply = {vdd}
 .csparam resistor_scale = {rscale}
 .csparam dac_msb_start = {dac_msb_code}
@@ -45,8 +51,8 @@ vpost_lsbb lpb 0 {vdd}
 vtaps taps 0 0
 
 * Main driver, pads and termination as in the lane
-* The main driver takes its codes from sources of its own at the fixed codes, so the
-* sweeps and searches move only the replica. The deck runs in three stages, selected
+* The main driver takes its codes from sources of its own, so the sweeps and
+* searches move only the replica. The deck runs in three stages, selected
 * by the parameter stage: the main driver alone for its levels, the replica alone for
 * its levels and the DC sweeps, and the replica with the comparator for the searches.
 * The driver's operating point needs KLU and fails to converge with the replica beside
@@ -101,7 +107,7 @@ rmain_dl4 main_dl4_source main_dl4 50
 rmain_dl5 main_dl5_source main_dl5 50
 .if (stage == 1)
 xdriver mm mmb mp mpb lm lmb lp lpb
-+ taps taps taps taps taps taps taps taps taps taps taps taps taps taps taps taps
++ taps taps taps taps taps taps
 + main_zu0 main_zu1 main_zu2 main_zu3 main_zu4 main_zd0 main_zd1 main_zd2 main_zd3 main_zd4
 + main_dm0 main_dm1 main_dm2 main_dm3 main_dm4 main_dm5 main_dl0 main_dl1 main_dl2 main_dl3 main_dl4 main_dl5
 + iref txp txn vdd vss driver
@@ -222,6 +228,7 @@ cvalid valid 0 2f
 .endif
 
 .control
+set num_threads=1
 
 * Vectors made before the first analysis stay in the constant plot and are seen by all
 let high = supply
@@ -283,11 +290,14 @@ let decision_now = 0
 let decided = 0
 let swapped = 0
 
-* Levels of the main driver at the fixed codes
+* Levels of the main driver at the codes
 * Each level is an operating point of its own, because a DC sweep or a transient
 * fails to converge from one level to the next, while source stepping from zero
-* reaches each of them.
+* reaches each of them. The levels and node tables skip plain Newton and gmin
+* stepping and go to source stepping straight away, which took a quarter of the time
+* at tt.
 echo replica: main driver levels
+option noopiter gminsteps=0
 let code = 0
 while code < 4
   let hold[1] = code
@@ -313,7 +323,7 @@ echo main_level3 = $&main_level3
 echo replica: replica levels
 alterparam stage = 2
 reset
-option sparse rshunt=1e9
+option sparse rshunt=1e9 noopiter gminsteps=0
 let code = 0
 while code < 4
   let hold[1] = code
@@ -365,283 +375,295 @@ echo middle_mv = $&middle_mv
 echo load_up_ohm = $&load_up_ohm
 echo load_down_ohm = $&load_down_ohm
 
-* Averaging error
-* The comparator balances when the loaded replica level equals the loaded taps.
-* Reading both again at levels 2 and 3 with the averaging resistors raised to 1 Gohm
-* gives the shift of that balance against the unloaded replica and ladder.
-alter @r.xreplica.xinput.r1[resistance] = 1e9
-alter @r.xreplica.xinput.r2[resistance] = 1e9
-alter @r.xreplica.xinput.r3[resistance] = 1e9
-alter @r.xreplica.xinput.r4[resistance] = 1e9
-alter @r.xreplica.xinput.r5[resistance] = 1e9
-alter @r.xreplica.xinput.r6[resistance] = 1e9
-alter @r.xreplica.xinput.r7[resistance] = 1e9
-alter @r.xreplica.xinput.r8[resistance] = 1e9
-let hold[1] = 2
-alter @vlevel[pwl] = hold
-op
-let open_inner = v(xreplica.replica_p) - v(xreplica.replica_n) - v(xreplica.inner_high) + v(xreplica.inner_low)
-let hold[1] = 3
-alter @vlevel[pwl] = hold
-op
-let open_outer = v(xreplica.replica_p) - v(xreplica.replica_n) - v(xreplica.outer_high) + v(xreplica.outer_low)
-let average_error_outer_mv = 1000*(open_outer - loaded_outer)
-let average_error_inner_mv = 1000*(open_inner - loaded_inner)
-echo average_error_outer_mv = $&average_error_outer_mv
-echo average_error_inner_mv = $&average_error_inner_mv
-reset
-option sparse rshunt=1e9
+* Node tables from part 2 on
+if run_part > 1
 
-* Pull-up against rext, mode 01
-* The zq_up bits step through codes 0 to 31, 2 ns each, and each node is read at the
-* last time point 0.1 ns before the end of its step.
-echo replica: rext node against zq_up
-alter @vsrc_mode1[pwl] = low_setting
-let bit = 0
-foreach name zu0 zu1 zu2 zu3 zu4
-  let code = 1
-  while code < 32
-    let stair[4*code - 2] = code*code_step
-    let stair[4*code - 1] = high*(floor((code - 1)/weights[bit]) - 2*floor((code - 1)/(2*weights[bit])))
-    let stair[4*code] = code*code_step + edge
-    let stair[4*code + 1] = high*(floor(code/weights[bit]) - 2*floor(code/(2*weights[bit])))
-    let code = code + 1
-  end
-  alter @vsrc_{$name}[pwl] = stair
-  let bit = bit + 1
-end
-tran 1p 64n 0 20p
-let code = 0
-while code < 32
-  let read_time = (code + 1)*code_step - 0.1n
-  let before = time lt read_time
-  let index = floor(mean(before)*length(before) - 0.5)
-  let node_now = v(rext)[index]
-  let middle_now = v(xreplica.middle)[index]
-  if node_now < middle_now
-    let trip_zq_up = code
-  end
-  let value = 1000*node_now
-  echo up_node_mv_{$&code} = $&value
-  let code = code + 1
-end
-echo trip_zq_up = $&trip_zq_up
+  * Averaging error
+  * The comparator balances when the loaded replica level equals the loaded taps.
+  * Reading both again at levels 2 and 3 with the averaging resistors raised to 1 Gohm
+  * gives the shift of that balance against the unloaded replica and ladder.
+  alter @r.xreplica.xinput.r1[resistance] = 1e9
+  alter @r.xreplica.xinput.r2[resistance] = 1e9
+  alter @r.xreplica.xinput.r3[resistance] = 1e9
+  alter @r.xreplica.xinput.r4[resistance] = 1e9
+  alter @r.xreplica.xinput.r5[resistance] = 1e9
+  alter @r.xreplica.xinput.r6[resistance] = 1e9
+  alter @r.xreplica.xinput.r7[resistance] = 1e9
+  alter @r.xreplica.xinput.r8[resistance] = 1e9
+  let hold[1] = 2
+  alter @vlevel[pwl] = hold
+  op
+  let open_inner = v(xreplica.replica_p) - v(xreplica.replica_n) - v(xreplica.inner_high) + v(xreplica.inner_low)
+  let hold[1] = 3
+  alter @vlevel[pwl] = hold
+  op
+  let open_outer = v(xreplica.replica_p) - v(xreplica.replica_n) - v(xreplica.outer_high) + v(xreplica.outer_low)
+  let average_error_outer_mv = 1000*(open_outer - loaded_outer)
+  let average_error_inner_mv = 1000*(open_inner - loaded_inner)
+  echo average_error_outer_mv = $&average_error_outer_mv
+  echo average_error_inner_mv = $&average_error_inner_mv
+  reset
+  option sparse rshunt=1e9 noopiter gminsteps=0
 
-* Pull-down against the pull-up copy at the trip code, mode 10
-echo replica: pull-down node against zq_down
-reset
-option sparse rshunt=1e9
-alter @vsrc_mode0[pwl] = low_setting
-let bit = 0
-foreach name zu0 zu1 zu2 zu3 zu4
-  let hold[1] = high*(floor(trip_zq_up/weights[bit]) - 2*floor(trip_zq_up/(2*weights[bit])))
-  alter @vsrc_{$name}[pwl] = hold
-  let bit = bit + 1
-end
-let bit = 0
-foreach name zd0 zd1 zd2 zd3 zd4
-  let code = 1
-  while code < 32
-    let stair[4*code - 2] = code*code_step
-    let stair[4*code - 1] = high*(floor((code - 1)/weights[bit]) - 2*floor((code - 1)/(2*weights[bit])))
-    let stair[4*code] = code*code_step + edge
-    let stair[4*code + 1] = high*(floor(code/weights[bit]) - 2*floor(code/(2*weights[bit])))
-    let code = code + 1
-  end
-  alter @vsrc_{$name}[pwl] = stair
-  let bit = bit + 1
-end
-tran 1p 64n 0 20p
-let code = 0
-while code < 32
-  let read_time = (code + 1)*code_step - 0.1n
-  let before = time lt read_time
-  let index = floor(mean(before)*length(before) - 0.5)
-  let node_now = v(xreplica.down_node)[index]
-  let middle_now = v(xreplica.middle)[index]
-  if node_now > middle_now
-    let trip_zq_down = code
-  end
-  let value = 1000*node_now
-  echo down_node_mv_{$&code} = $&value
-  let code = code + 1
-end
-echo trip_zq_down = $&trip_zq_down
-
-* Supply current of replica, ladder and comparator while disabled
-echo replica: disabled
-alterparam stage = 3
-reset
-option sparse rshunt=1e9
-alter @vsrc_enable[pwl] = low_setting
-op
-let comparator_off_ua = -1e6*i(vsupply_comparator)
-let replica_off_ua = -1e6*i(vsupply_replica) + comparator_off_ua
-echo replica_off_ua = $&replica_off_ua
-echo comparator_off_ua = $&comparator_off_ua
-
-* Searches on the clocked comparator
-* Each slot holds one setting for one comparator cycle. The setting changes 1 ns after
-* a rising clock edge, when the previous decision is latched, and the decision of the
-* next edge is read once valid has risen. The sources are rewritten from the slot on
-* while the transient is stopped, so every change keeps its 15 ps edge. Slots 0 to 5
-* null the trim in mode 00, 6 to 11 search dac_msb at state 11, 12 and 13 read 8
-* codes below and above, 14 to 19 search dac_lsb at state 10, 20 and 21 read 8
-* codes below and above, and 22 repeats slot 13 with the inputs swapped.
-echo replica: searches on the comparator
-reset
-option sparse rshunt=1e9
-save decision valid
-let slot = 0
-while slot < slots
-
-  * Choose the slot's setting
-  let trim = trim_found
-  let msb = dac_msb_start
-  let lsb = dac_lsb_start
-  let state = 3
-  let mode = 3
-  if slot < 6
-    let trim = trim_found + weights[5 - slot]
-    let mode = 0
-  end
-  if slot >= 6 & slot < 12
-    let msb = msb_found + weights[11 - slot]
-  end
-  if slot = 12
-    let msb = msb_found - 8
-  end
-  if slot = 13
-    let msb = msb_found + 8
-  end
-  if slot >= 14
-    let msb = msb_found
-    let state = 2
-  end
-  if slot >= 14 & slot < 20
-    let lsb = lsb_found + weights[19 - slot]
-  end
-  if slot = 20
-    let lsb = lsb_found - 8
-  end
-  if slot = 21
-    let lsb = lsb_found + 8
-  end
-  let swapped = 0
-  if slot = 22
-    let msb = msb_found + 8
-    let state = 3
-    let swapped = 1
-  end
-  if msb < 0
-    let msb = 0
-  end
-  if msb > 63
-    let msb = 63
-  end
-  if lsb < 0
-    let lsb = 0
-  end
-  if lsb > 63
-    let lsb = 63
-  end
-
-  * Write it into the sources from this slot on
+  * Pull-up against rext, mode 01
+  * The zq_up bits step through codes 0 to 31, 2 ns each, and each node is read at the
+  * last time point 0.1 ns before the end of its step.
+  echo replica: rext node against zq_up
+  alter @vsrc_mode1[pwl] = low_setting
   let bit = 0
-  while bit < 6
-    let setting[bit] = floor(msb/weights[bit]) - 2*floor(msb/(2*weights[bit]))
-    let setting[6 + bit] = floor(lsb/weights[bit]) - 2*floor(lsb/(2*weights[bit]))
-    let setting[12 + bit] = floor(trim/weights[bit]) - 2*floor(trim/(2*weights[bit]))
+  foreach name zu0 zu1 zu2 zu3 zu4
+    let code = 1
+    while code < 32
+      let stair[4*code - 2] = code*code_step
+      let stair[4*code - 1] = high*(floor((code - 1)/weights[bit]) - 2*floor((code - 1)/(2*weights[bit])))
+      let stair[4*code] = code*code_step + edge
+      let stair[4*code + 1] = high*(floor(code/weights[bit]) - 2*floor(code/(2*weights[bit])))
+      let code = code + 1
+    end
+    alter @vsrc_{$name}[pwl] = stair
     let bit = bit + 1
   end
-  let setting[18] = state - 2*floor(state/2)
-  let setting[19] = floor(state/2)
-  let setting[20] = mode - 2*floor(mode/2)
-  let setting[21] = floor(mode/2)
-  let setting[22] = swapped
-  let setting[23] = 1
-  let index = 0
-  foreach name msb0 msb1 msb2 msb3 msb4 msb5 lsb0 lsb1 lsb2 lsb3 lsb4 lsb5 trim0 trim1 trim2 trim3 trim4 trim5 state0 state1 mode0 mode1 swap enable
-    let new = high*setting[index]
-    if slot = 0
-      let pwl_{$name}[1] = new
+  tran 1p 64n 0 20p
+  let code = 0
+  while code < 32
+    let read_time = (code + 1)*code_step - 0.1n
+    let before = time lt read_time
+    let index = floor(mean(before)*length(before) - 0.5)
+    let node_now = v(rext)[index]
+    let middle_now = v(xreplica.middle)[index]
+    if node_now < middle_now
+      let trip_zq_up = code
     end
-    let pwl_{$name}[3 + 4*slot] = pwl_{$name}[1 + 4*slot]
-    let later = slot
-    while later < slots
-      if later > slot
-        let pwl_{$name}[3 + 4*later] = new
+    let value = 1000*node_now
+    echo up_node_mv_{$&code} = $&value
+    let code = code + 1
+  end
+  let down_zq_up = trip_zq_up
+  echo down_zq_up = $&down_zq_up
+
+  * Pull-down against the pull-up copy at the code nearest rext, mode 10
+  echo replica: pull-down node against zq_down
+  reset
+  option sparse rshunt=1e9 noopiter gminsteps=0
+  alter @vsrc_mode0[pwl] = low_setting
+  let bit = 0
+  foreach name zu0 zu1 zu2 zu3 zu4
+    let hold[1] = high*(floor(trip_zq_up/weights[bit]) - 2*floor(trip_zq_up/(2*weights[bit])))
+    alter @vsrc_{$name}[pwl] = hold
+    let bit = bit + 1
+  end
+  let bit = 0
+  foreach name zd0 zd1 zd2 zd3 zd4
+    let code = 1
+    while code < 32
+      let stair[4*code - 2] = code*code_step
+      let stair[4*code - 1] = high*(floor((code - 1)/weights[bit]) - 2*floor((code - 1)/(2*weights[bit])))
+      let stair[4*code] = code*code_step + edge
+      let stair[4*code + 1] = high*(floor(code/weights[bit]) - 2*floor(code/(2*weights[bit])))
+      let code = code + 1
+    end
+    alter @vsrc_{$name}[pwl] = stair
+    let bit = bit + 1
+  end
+  tran 1p 64n 0 20p
+  let code = 0
+  while code < 32
+    let read_time = (code + 1)*code_step - 0.1n
+    let before = time lt read_time
+    let index = floor(mean(before)*length(before) - 0.5)
+    let node_now = v(xreplica.down_node)[index]
+    let middle_now = v(xreplica.middle)[index]
+    if node_now > middle_now
+      let trip_zq_down = code
+    end
+    let value = 1000*node_now
+    echo down_node_mv_{$&code} = $&value
+    let code = code + 1
+  end
+end
+
+* Comparator from part 3 on
+if run_part > 2
+
+  * Codes nearest rext and the pull-up copy in the node tables
+  echo trip_zq_up = $&trip_zq_up
+  echo trip_zq_down = $&trip_zq_down
+
+  * Supply current of replica, ladder and comparator while disabled
+  echo replica: disabled
+  alterparam stage = 3
+  reset
+  option sparse rshunt=1e9
+  alter @vsrc_enable[pwl] = low_setting
+  op
+  let comparator_off_ua = -1e6*i(vsupply_comparator)
+  let replica_off_ua = -1e6*i(vsupply_replica) + comparator_off_ua
+  echo replica_off_ua = $&replica_off_ua
+  echo comparator_off_ua = $&comparator_off_ua
+
+  * Searches on the clocked comparator
+  * Each slot holds one setting for one comparator cycle. The setting changes 1 ns after
+  * a rising clock edge, when the previous decision is latched, and the decision of the
+  * next edge is read once valid has risen. The sources are rewritten from the slot on
+  * while the transient is stopped, so every change keeps its 15 ps edge. Slots 0 to 5
+  * null the trim in mode 00, 6 to 11 search dac_msb at state 11, 12 and 13 read 8
+  * codes below and above, 14 to 19 search dac_lsb at state 10, 20 and 21 read 8
+  * codes below and above, and 22 repeats slot 13 with the inputs swapped.
+  echo replica: searches on the comparator
+  reset
+  option sparse rshunt=1e9
+  save decision valid
+  let slot = 0
+  while slot < slots
+
+    * Choose the slot's setting
+    let trim = trim_found
+    let msb = dac_msb_start
+    let lsb = dac_lsb_start
+    let state = 3
+    let mode = 3
+    if slot < 6
+      let trim = trim_found + weights[5 - slot]
+      let mode = 0
+    end
+    if slot >= 6 & slot < 12
+      let msb = msb_found + weights[11 - slot]
+    end
+    if slot = 12
+      let msb = msb_found - 8
+    end
+    if slot = 13
+      let msb = msb_found + 8
+    end
+    if slot >= 14
+      let msb = msb_found
+      let state = 2
+    end
+    if slot >= 14 & slot < 20
+      let lsb = lsb_found + weights[19 - slot]
+    end
+    if slot = 20
+      let lsb = lsb_found - 8
+    end
+    if slot = 21
+      let lsb = lsb_found + 8
+    end
+    let swapped = 0
+    if slot = 22
+      let msb = msb_found + 8
+      let state = 3
+      let swapped = 1
+    end
+    if msb < 0
+      let msb = 0
+    end
+    if msb > 63
+      let msb = 63
+    end
+    if lsb < 0
+      let lsb = 0
+    end
+    if lsb > 63
+      let lsb = 63
+    end
+
+    * Write it into the sources from this slot on
+    let bit = 0
+    while bit < 6
+      let setting[bit] = floor(msb/weights[bit]) - 2*floor(msb/(2*weights[bit]))
+      let setting[6 + bit] = floor(lsb/weights[bit]) - 2*floor(lsb/(2*weights[bit]))
+      let setting[12 + bit] = floor(trim/weights[bit]) - 2*floor(trim/(2*weights[bit]))
+      let bit = bit + 1
+    end
+    let setting[18] = state - 2*floor(state/2)
+    let setting[19] = floor(state/2)
+    let setting[20] = mode - 2*floor(mode/2)
+    let setting[21] = floor(mode/2)
+    let setting[22] = swapped
+    let setting[23] = 1
+    let index = 0
+    foreach name msb0 msb1 msb2 msb3 msb4 msb5 lsb0 lsb1 lsb2 lsb3 lsb4 lsb5 trim0 trim1 trim2 trim3 trim4 trim5 state0 state1 mode0 mode1 swap enable
+      let new = high*setting[index]
+      if slot = 0
+        let pwl_{$name}[1] = new
       end
-      let pwl_{$name}[5 + 4*later] = new
-      let later = later + 1
+      let pwl_{$name}[3 + 4*slot] = pwl_{$name}[1 + 4*slot]
+      let later = slot
+      while later < slots
+        if later > slot
+          let pwl_{$name}[3 + 4*later] = new
+        end
+        let pwl_{$name}[5 + 4*later] = new
+        let later = later + 1
+      end
+      alter @vsrc_{$name}[pwl] = pwl_{$name}
+      let index = index + 1
     end
-    alter @vsrc_{$name}[pwl] = pwl_{$name}
-    let index = index + 1
+
+    * Run to the end of the slot
+    let slot_end = first_change + (slot + 1)*slot_time - 0.1n
+    delete all
+    stop when time > $&slot_end
+    if slot = 0
+      tran 1p 190n 0 4p
+    else
+      resume
+    end
+
+    * Read the decision once valid has risen
+    * The run stops on the first point past the slot's end, while the clock is still
+    * high, so valid is high there only if this evaluation has resolved.
+    let last = length(time) - 1
+    let time_now = time[last]
+    let valid_now = v(valid)[last]
+    let decision_now = v(decision)[last]
+    if time_now < slot_end | valid_now < high/2
+      let valid_missing = valid_missing + 1
+    end
+    let decided = 0
+    if decision_now > high/2
+      let decided = 1
+    end
+    let decisions[slot] = decided
+
+    * Keep the trial bit where the search says so
+    if slot < 6 & decided = 0
+      let trim_found = trim
+    end
+    if slot >= 6 & slot < 12 & decided = 0
+      let msb_found = msb
+    end
+    if slot >= 14 & slot < 20 & decided = 1
+      let lsb_found = lsb
+    end
+    echo slot $&slot setting $&trim $&msb $&lsb decision $&decided
+    let slot = slot + 1
   end
 
-  * Run to the end of the slot
-  let slot_end = first_change + (slot + 1)*slot_time - 0.1n
-  delete all
-  stop when time > $&slot_end
-  if slot = 0
-    tran 1p 190n 0 4p
-  else
-    resume
+  * Outer: 0 below the trip and 1 above; inner: 1 below and 0 above; swap inverts
+  let outer_flip = 0
+  if decisions[12] = 0 & decisions[13] = 1 & valid_missing = 0
+    let outer_flip = 1
   end
-
-  * Read the decision once valid has risen
-  * The run stops on the first point past the slot's end, while the clock is still
-  * high, so valid is high there only if this evaluation has resolved.
-  let last = length(time) - 1
-  let time_now = time[last]
-  let valid_now = v(valid)[last]
-  let decision_now = v(decision)[last]
-  if time_now < slot_end | valid_now < high/2
-    let valid_missing = valid_missing + 1
+  let inner_flip = 0
+  if decisions[20] = 1 & decisions[21] = 0 & valid_missing = 0
+    let inner_flip = 1
   end
-  let decided = 0
-  if decision_now > high/2
-    let decided = 1
+  let swap_flip = 0
+  if decisions[13] = 1 & decisions[22] = 0 & valid_missing = 0
+    let swap_flip = 1
   end
-  let decisions[slot] = decided
-
-  * Keep the trial bit where the search says so
-  if slot < 6 & decided = 0
-    let trim_found = trim
-  end
-  if slot >= 6 & slot < 12 & decided = 0
-    let msb_found = msb
-  end
-  if slot >= 14 & slot < 20 & decided = 1
-    let lsb_found = lsb
-  end
-  echo slot $&slot setting $&trim $&msb $&lsb decision $&decided
-  let slot = slot + 1
+  let null_trim_code = trim_found
+  let trip_outer_code = msb_found
+  let trip_inner_code = lsb_found
+  echo valid_missing = $&valid_missing
+  echo null_trim_code = $&null_trim_code
+  echo trip_outer_code = $&trip_outer_code
+  echo trip_inner_code = $&trip_inner_code
+  echo outer_flip = $&outer_flip
+  echo inner_flip = $&inner_flip
+  echo swap_flip = $&swap_flip
 end
-
-* Outer: 0 below the trip and 1 above; inner: 1 below and 0 above; swap inverts
-let outer_flip = 0
-if decisions[12] = 0 & decisions[13] = 1 & valid_missing = 0
-  let outer_flip = 1
-end
-let inner_flip = 0
-if decisions[20] = 1 & decisions[21] = 0 & valid_missing = 0
-  let inner_flip = 1
-end
-let swap_flip = 0
-if decisions[13] = 1 & decisions[22] = 0 & valid_missing = 0
-  let swap_flip = 1
-end
-let null_trim_code = trim_found
-let trip_outer_code = msb_found
-let trip_inner_code = lsb_found
-echo valid_missing = $&valid_missing
-echo null_trim_code = $&null_trim_code
-echo trip_outer_code = $&trip_outer_code
-echo trip_inner_code = $&trip_inner_code
-echo outer_flip = $&outer_flip
-echo inner_flip = $&inner_flip
-echo swap_flip = $&swap_flip
 .endc
 
 .end

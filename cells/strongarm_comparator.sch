@@ -103,11 +103,11 @@ C {devices/lab_pin.sym} 1220 430 0 1 {name=l48 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1180 400 0 0 {name=l49 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 1220 400 0 1 {name=l50 sig_type=std_logic lab=vss}
 T {16 slvt fins, matches MIP} 1290 390 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 600 0 0 {name=CBP m=1 value="\{56*0.5f*cscale\}" footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 1200 600 0 0 {name=CBP m=1 value="\{47*0.6f*cscale\}" footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1200 570 0 1 {name=l51 sig_type=std_logic lab=dp}
 C {devices/lab_pin.sym} 1200 630 0 1 {name=l52 sig_type=std_logic lab=vss}
-T {56 units, set the trim range to about 46 mV at tt} 1290 590 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 800 0 0 {name=CBN m=1 value="\{56*0.5f*cscale\}" footprint=1206 device="ceramic capacitor"}
+T {47 units, set the trim range to about 43 mV at ss and 0 C} 1290 590 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 800 0 0 {name=CBN m=1 value="\{47*0.6f*cscale\}" footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1200 770 0 1 {name=l53 sig_type=std_logic lab=dn}
 C {devices/lab_pin.sym} 1200 830 0 1 {name=l54 sig_type=std_logic lab=vss}
 T {matches CBP} 1290 790 0 0 0.2 0.2 {}
@@ -118,140 +118,140 @@ C {devices/lab_pin.sym} 1820 30 0 1 {name=l56 sig_type=std_logic lab=cap_fixed}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l57 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1820 0 0 1 {name=l58 sig_type=std_logic lab=vdd}
 T {always on, centres code 32} 1890 -10 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1800 200 0 0 {name=CF m=1 value="\{(1*0.5f - cwire)*cscale\}" footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 1800 200 0 0 {name=CF m=1 value="\{(1*0.6f - cwire)*cscale\}" footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1800 170 0 1 {name=l59 sig_type=std_logic lab=cap_fixed}
 C {devices/lab_pin.sym} 1800 230 0 1 {name=l60 sig_type=std_logic lab=vss}
-T {0.5 fF a unit less the wire load that the netlist adds, so every unit is equal} 1890 190 0 0 0.2 0.2 {}
+T {0.6 fF a unit less the wire load that the netlist adds, so every unit is equal} 1890 190 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 1800 400 0 0 {name=MWD model=pmos_slvt w=0 l=20n extra="nfin=1" m=1}
 C {devices/lab_pin.sym} 1820 370 0 1 {name=l61 sig_type=std_logic lab=dn}
 C {devices/lab_pin.sym} 1820 430 0 1 {name=l62 sig_type=std_logic lab=cap_dummy}
 C {devices/lab_pin.sym} 1780 400 0 0 {name=l63 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1820 400 0 1 {name=l64 sig_type=std_logic lab=vdd}
 T {always off, matches the load of MWF} 1890 390 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1800 600 0 0 {name=CD m=1 value="\{(1*0.5f - cwire)*cscale\}" footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 1800 600 0 0 {name=CD m=1 value="\{(1*0.6f - cwire)*cscale\}" footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1800 570 0 1 {name=l65 sig_type=std_logic lab=cap_dummy}
 C {devices/lab_pin.sym} 1800 630 0 1 {name=l66 sig_type=std_logic lab=vss}
-T {0.5 fF a unit less the wire load that the netlist adds, so every unit is equal} 1890 590 0 0 0.2 0.2 {}
+T {0.6 fF a unit less the wire load that the netlist adds, so every unit is equal} 1890 590 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 1800 800 0 0 {name=MWP0 model=pmos_slvt w=0 l=20n extra="nfin=1" m=1}
 C {devices/lab_pin.sym} 1820 770 0 1 {name=l67 sig_type=std_logic lab=dp}
 C {devices/lab_pin.sym} 1820 830 0 1 {name=l68 sig_type=std_logic lab=cap_p0}
 C {devices/lab_pin.sym} 1780 800 0 0 {name=l69 sig_type=std_logic lab=trim0}
 C {devices/lab_pin.sym} 1820 800 0 1 {name=l70 sig_type=std_logic lab=vdd}
 T {1 slvt fin, slows dp while trim0 is clear, PMOS passes the top of the dp swing} 1890 790 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1800 1000 0 0 {name=CP0 m=1 value="\{(1*0.5f - cwire)*cscale\}" footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 1800 1000 0 0 {name=CP0 m=1 value="\{(1*0.6f - cwire)*cscale\}" footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1800 970 0 1 {name=l71 sig_type=std_logic lab=cap_p0}
 C {devices/lab_pin.sym} 1800 1030 0 1 {name=l72 sig_type=std_logic lab=vss}
-T {0.5 fF a unit less the wire load that the netlist adds, so every unit is equal} 1890 990 0 0 0.2 0.2 {}
+T {0.6 fF a unit less the wire load that the netlist adds, so every unit is equal} 1890 990 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 1800 1200 0 0 {name=MWN0 model=pmos_slvt w=0 l=20n extra="nfin=1" m=1}
 C {devices/lab_pin.sym} 1820 1170 0 1 {name=l73 sig_type=std_logic lab=dn}
 C {devices/lab_pin.sym} 1820 1230 0 1 {name=l74 sig_type=std_logic lab=cap_n0}
 C {devices/lab_pin.sym} 1780 1200 0 0 {name=l75 sig_type=std_logic lab=trim0_b}
 C {devices/lab_pin.sym} 1820 1200 0 1 {name=l76 sig_type=std_logic lab=vdd}
 T {1 slvt fin, slows dn while trim0 is set} 1890 1190 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1800 1400 0 0 {name=CN0 m=1 value="\{(1*0.5f - cwire)*cscale\}" footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 1800 1400 0 0 {name=CN0 m=1 value="\{(1*0.6f - cwire)*cscale\}" footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1800 1370 0 1 {name=l77 sig_type=std_logic lab=cap_n0}
 C {devices/lab_pin.sym} 1800 1430 0 1 {name=l78 sig_type=std_logic lab=vss}
-T {0.5 fF a unit less the wire load that the netlist adds, so every unit is equal} 1890 1390 0 0 0.2 0.2 {}
+T {0.6 fF a unit less the wire load that the netlist adds, so every unit is equal} 1890 1390 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 1800 1600 0 0 {name=MWP1 model=pmos_slvt w=0 l=20n extra="nfin=1" m=2}
 C {devices/lab_pin.sym} 1820 1570 0 1 {name=l79 sig_type=std_logic lab=dp}
 C {devices/lab_pin.sym} 1820 1630 0 1 {name=l80 sig_type=std_logic lab=cap_p1}
 C {devices/lab_pin.sym} 1780 1600 0 0 {name=l81 sig_type=std_logic lab=trim1}
 C {devices/lab_pin.sym} 1820 1600 0 1 {name=l82 sig_type=std_logic lab=vdd}
 T {2 slvt fins, slows dp while trim1 is clear, PMOS passes the top of the dp swing} 1890 1590 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1800 1800 0 0 {name=CP1 m=1 value="\{(2*0.5f - cwire)*cscale\}" footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 1800 1800 0 0 {name=CP1 m=1 value="\{(2*0.6f - cwire)*cscale\}" footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1800 1770 0 1 {name=l83 sig_type=std_logic lab=cap_p1}
 C {devices/lab_pin.sym} 1800 1830 0 1 {name=l84 sig_type=std_logic lab=vss}
-T {0.5 fF a unit less the wire load that the netlist adds, so every unit is equal} 1890 1790 0 0 0.2 0.2 {}
+T {0.6 fF a unit less the wire load that the netlist adds, so every unit is equal} 1890 1790 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 1800 2000 0 0 {name=MWN1 model=pmos_slvt w=0 l=20n extra="nfin=1" m=2}
 C {devices/lab_pin.sym} 1820 1970 0 1 {name=l85 sig_type=std_logic lab=dn}
 C {devices/lab_pin.sym} 1820 2030 0 1 {name=l86 sig_type=std_logic lab=cap_n1}
 C {devices/lab_pin.sym} 1780 2000 0 0 {name=l87 sig_type=std_logic lab=trim1_b}
 C {devices/lab_pin.sym} 1820 2000 0 1 {name=l88 sig_type=std_logic lab=vdd}
 T {2 slvt fins, slows dn while trim1 is set} 1890 1990 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1800 2200 0 0 {name=CN1 m=1 value="\{(2*0.5f - cwire)*cscale\}" footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 1800 2200 0 0 {name=CN1 m=1 value="\{(2*0.6f - cwire)*cscale\}" footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1800 2170 0 1 {name=l89 sig_type=std_logic lab=cap_n1}
 C {devices/lab_pin.sym} 1800 2230 0 1 {name=l90 sig_type=std_logic lab=vss}
-T {0.5 fF a unit less the wire load that the netlist adds, so every unit is equal} 1890 2190 0 0 0.2 0.2 {}
+T {0.6 fF a unit less the wire load that the netlist adds, so every unit is equal} 1890 2190 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 1800 2400 0 0 {name=MWP2 model=pmos_slvt w=0 l=20n extra="nfin=1" m=4}
 C {devices/lab_pin.sym} 1820 2370 0 1 {name=l91 sig_type=std_logic lab=dp}
 C {devices/lab_pin.sym} 1820 2430 0 1 {name=l92 sig_type=std_logic lab=cap_p2}
 C {devices/lab_pin.sym} 1780 2400 0 0 {name=l93 sig_type=std_logic lab=trim2}
 C {devices/lab_pin.sym} 1820 2400 0 1 {name=l94 sig_type=std_logic lab=vdd}
 T {4 slvt fins, slows dp while trim2 is clear, PMOS passes the top of the dp swing} 1890 2390 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1800 2600 0 0 {name=CP2 m=1 value="\{(4*0.5f - cwire)*cscale\}" footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 1800 2600 0 0 {name=CP2 m=1 value="\{(4*0.6f - cwire)*cscale\}" footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1800 2570 0 1 {name=l95 sig_type=std_logic lab=cap_p2}
 C {devices/lab_pin.sym} 1800 2630 0 1 {name=l96 sig_type=std_logic lab=vss}
-T {0.5 fF a unit less the wire load that the netlist adds, so every unit is equal} 1890 2590 0 0 0.2 0.2 {}
+T {0.6 fF a unit less the wire load that the netlist adds, so every unit is equal} 1890 2590 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 1800 2800 0 0 {name=MWN2 model=pmos_slvt w=0 l=20n extra="nfin=1" m=4}
 C {devices/lab_pin.sym} 1820 2770 0 1 {name=l97 sig_type=std_logic lab=dn}
 C {devices/lab_pin.sym} 1820 2830 0 1 {name=l98 sig_type=std_logic lab=cap_n2}
 C {devices/lab_pin.sym} 1780 2800 0 0 {name=l99 sig_type=std_logic lab=trim2_b}
 C {devices/lab_pin.sym} 1820 2800 0 1 {name=l100 sig_type=std_logic lab=vdd}
 T {4 slvt fins, slows dn while trim2 is set} 1890 2790 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1800 3000 0 0 {name=CN2 m=1 value="\{(4*0.5f - cwire)*cscale\}" footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 1800 3000 0 0 {name=CN2 m=1 value="\{(4*0.6f - cwire)*cscale\}" footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1800 2970 0 1 {name=l101 sig_type=std_logic lab=cap_n2}
 C {devices/lab_pin.sym} 1800 3030 0 1 {name=l102 sig_type=std_logic lab=vss}
-T {0.5 fF a unit less the wire load that the netlist adds, so every unit is equal} 1890 2990 0 0 0.2 0.2 {}
+T {0.6 fF a unit less the wire load that the netlist adds, so every unit is equal} 1890 2990 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 1800 3200 0 0 {name=MWP3 model=pmos_slvt w=0 l=20n extra="nfin=1" m=8}
 C {devices/lab_pin.sym} 1820 3170 0 1 {name=l103 sig_type=std_logic lab=dp}
 C {devices/lab_pin.sym} 1820 3230 0 1 {name=l104 sig_type=std_logic lab=cap_p3}
 C {devices/lab_pin.sym} 1780 3200 0 0 {name=l105 sig_type=std_logic lab=trim3}
 C {devices/lab_pin.sym} 1820 3200 0 1 {name=l106 sig_type=std_logic lab=vdd}
 T {8 slvt fins, slows dp while trim3 is clear, PMOS passes the top of the dp swing} 1890 3190 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1800 3400 0 0 {name=CP3 m=1 value="\{(8*0.5f - cwire)*cscale\}" footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 1800 3400 0 0 {name=CP3 m=1 value="\{(8*0.6f - cwire)*cscale\}" footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1800 3370 0 1 {name=l107 sig_type=std_logic lab=cap_p3}
 C {devices/lab_pin.sym} 1800 3430 0 1 {name=l108 sig_type=std_logic lab=vss}
-T {0.5 fF a unit less the wire load that the netlist adds, so every unit is equal} 1890 3390 0 0 0.2 0.2 {}
+T {0.6 fF a unit less the wire load that the netlist adds, so every unit is equal} 1890 3390 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 1800 3600 0 0 {name=MWN3 model=pmos_slvt w=0 l=20n extra="nfin=1" m=8}
 C {devices/lab_pin.sym} 1820 3570 0 1 {name=l109 sig_type=std_logic lab=dn}
 C {devices/lab_pin.sym} 1820 3630 0 1 {name=l110 sig_type=std_logic lab=cap_n3}
 C {devices/lab_pin.sym} 1780 3600 0 0 {name=l111 sig_type=std_logic lab=trim3_b}
 C {devices/lab_pin.sym} 1820 3600 0 1 {name=l112 sig_type=std_logic lab=vdd}
 T {8 slvt fins, slows dn while trim3 is set} 1890 3590 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1800 3800 0 0 {name=CN3 m=1 value="\{(8*0.5f - cwire)*cscale\}" footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 1800 3800 0 0 {name=CN3 m=1 value="\{(8*0.6f - cwire)*cscale\}" footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1800 3770 0 1 {name=l113 sig_type=std_logic lab=cap_n3}
 C {devices/lab_pin.sym} 1800 3830 0 1 {name=l114 sig_type=std_logic lab=vss}
-T {0.5 fF a unit less the wire load that the netlist adds, so every unit is equal} 1890 3790 0 0 0.2 0.2 {}
+T {0.6 fF a unit less the wire load that the netlist adds, so every unit is equal} 1890 3790 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 1800 4000 0 0 {name=MWP4 model=pmos_slvt w=0 l=20n extra="nfin=1" m=16}
 C {devices/lab_pin.sym} 1820 3970 0 1 {name=l115 sig_type=std_logic lab=dp}
 C {devices/lab_pin.sym} 1820 4030 0 1 {name=l116 sig_type=std_logic lab=cap_p4}
 C {devices/lab_pin.sym} 1780 4000 0 0 {name=l117 sig_type=std_logic lab=trim4}
 C {devices/lab_pin.sym} 1820 4000 0 1 {name=l118 sig_type=std_logic lab=vdd}
 T {16 slvt fins, slows dp while trim4 is clear, PMOS passes the top of the dp swing} 1890 3990 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1800 4200 0 0 {name=CP4 m=1 value="\{(16*0.5f - cwire)*cscale\}" footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 1800 4200 0 0 {name=CP4 m=1 value="\{(16*0.6f - cwire)*cscale\}" footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1800 4170 0 1 {name=l119 sig_type=std_logic lab=cap_p4}
 C {devices/lab_pin.sym} 1800 4230 0 1 {name=l120 sig_type=std_logic lab=vss}
-T {0.5 fF a unit less the wire load that the netlist adds, so every unit is equal} 1890 4190 0 0 0.2 0.2 {}
+T {0.6 fF a unit less the wire load that the netlist adds, so every unit is equal} 1890 4190 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 1800 4400 0 0 {name=MWN4 model=pmos_slvt w=0 l=20n extra="nfin=1" m=16}
 C {devices/lab_pin.sym} 1820 4370 0 1 {name=l121 sig_type=std_logic lab=dn}
 C {devices/lab_pin.sym} 1820 4430 0 1 {name=l122 sig_type=std_logic lab=cap_n4}
 C {devices/lab_pin.sym} 1780 4400 0 0 {name=l123 sig_type=std_logic lab=trim4_b}
 C {devices/lab_pin.sym} 1820 4400 0 1 {name=l124 sig_type=std_logic lab=vdd}
 T {16 slvt fins, slows dn while trim4 is set} 1890 4390 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1800 4600 0 0 {name=CN4 m=1 value="\{(16*0.5f - cwire)*cscale\}" footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 1800 4600 0 0 {name=CN4 m=1 value="\{(16*0.6f - cwire)*cscale\}" footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1800 4570 0 1 {name=l125 sig_type=std_logic lab=cap_n4}
 C {devices/lab_pin.sym} 1800 4630 0 1 {name=l126 sig_type=std_logic lab=vss}
-T {0.5 fF a unit less the wire load that the netlist adds, so every unit is equal} 1890 4590 0 0 0.2 0.2 {}
+T {0.6 fF a unit less the wire load that the netlist adds, so every unit is equal} 1890 4590 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 1800 4800 0 0 {name=MWP5 model=pmos_slvt w=0 l=20n extra="nfin=1" m=32}
 C {devices/lab_pin.sym} 1820 4770 0 1 {name=l127 sig_type=std_logic lab=dp}
 C {devices/lab_pin.sym} 1820 4830 0 1 {name=l128 sig_type=std_logic lab=cap_p5}
 C {devices/lab_pin.sym} 1780 4800 0 0 {name=l129 sig_type=std_logic lab=trim5}
 C {devices/lab_pin.sym} 1820 4800 0 1 {name=l130 sig_type=std_logic lab=vdd}
 T {32 slvt fins, slows dp while trim5 is clear, PMOS passes the top of the dp swing} 1890 4790 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1800 5000 0 0 {name=CP5 m=1 value="\{(32*0.5f - cwire)*cscale\}" footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 1800 5000 0 0 {name=CP5 m=1 value="\{(32*0.6f - cwire)*cscale\}" footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1800 4970 0 1 {name=l131 sig_type=std_logic lab=cap_p5}
 C {devices/lab_pin.sym} 1800 5030 0 1 {name=l132 sig_type=std_logic lab=vss}
-T {0.5 fF a unit less the wire load that the netlist adds, so every unit is equal} 1890 4990 0 0 0.2 0.2 {}
+T {0.6 fF a unit less the wire load that the netlist adds, so every unit is equal} 1890 4990 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 1800 5200 0 0 {name=MWN5 model=pmos_slvt w=0 l=20n extra="nfin=1" m=32}
 C {devices/lab_pin.sym} 1820 5170 0 1 {name=l133 sig_type=std_logic lab=dn}
 C {devices/lab_pin.sym} 1820 5230 0 1 {name=l134 sig_type=std_logic lab=cap_n5}
 C {devices/lab_pin.sym} 1780 5200 0 0 {name=l135 sig_type=std_logic lab=trim5_b}
 C {devices/lab_pin.sym} 1820 5200 0 1 {name=l136 sig_type=std_logic lab=vdd}
 T {32 slvt fins, slows dn while trim5 is set} 1890 5190 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1800 5400 0 0 {name=CN5 m=1 value="\{(32*0.5f - cwire)*cscale\}" footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 1800 5400 0 0 {name=CN5 m=1 value="\{(32*0.6f - cwire)*cscale\}" footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1800 5370 0 1 {name=l137 sig_type=std_logic lab=cap_n5}
 C {devices/lab_pin.sym} 1800 5430 0 1 {name=l138 sig_type=std_logic lab=vss}
-T {0.5 fF a unit less the wire load that the netlist adds, so every unit is equal} 1890 5390 0 0 0.2 0.2 {}
+T {0.6 fF a unit less the wire load that the netlist adds, so every unit is equal} 1890 5390 0 0 0.2 0.2 {}
 T {trim inverters} 2360 -160 0 0 0.3 0.3 {}
 C {devices/pmos4.sym} 2400 0 0 0 {name=MBP0 model=pmos_lvt w=0 l=20n extra="nfin=1" m=1}
 C {devices/lab_pin.sym} 2420 -30 0 1 {name=l139 sig_type=std_logic lab=vdd}

@@ -309,12 +309,13 @@ def build_table(figures, pulse, vdd, codes, rscale=1.0, replica_deck=REPLICA_DEC
             ("load_ohm", LOAD_OHM, "bench receiver"), ("replica_scale", REPLICA_SCALE, "replica size")]
 
     # Comparator
-    rows.append(("trim_step_mv", comparator("trim_step_mv"), "comparator.trim_step_mv"))
+    # The model's trim is linear, so it takes the mean step over all 64 codes
+    rows.append(("trim_step_mv", comparator("trim_step_mean_mv"), "comparator.trim_step_mean_mv"))
     rows.append(("offset_mid_mv", comparator("offset_mid_mv"), "comparator.offset_mid_mv"))
     rows.append(("resolve_ps", comparator("resolve_ps"), "comparator.resolve_ps"))
     rows.append(("noise_uv_rms", comparator("noise_uv_rms"), "comparator.noise_uv_rms"))
-    if comparator("trim_step_mv") <= 0:
-        raise TableError(f"{comparator.source}: trim_step_mv must be positive")
+    if comparator("trim_step_mean_mv") <= 0:
+        raise TableError(f"{comparator.source}: trim_step_mean_mv must be positive")
 
     # Injection
     zero, step, worst, points = fit_injection(injection_figures)
@@ -357,8 +358,10 @@ def build_table(figures, pulse, vdd, codes, rscale=1.0, replica_deck=REPLICA_DEC
     rows.append(("fit_replica_inner_mv", replica("replica_level2"), "replica.replica_level2"))
 
     # Trip codes the replica deck found on transistors, for comparison with the model's
+    # The short replica deck of the blocks stage runs no searches
     for name in ("trip_zq_up", "trip_zq_down", "trip_outer_code", "trip_inner_code"):
-        rows.append((f"deck_{name}", replica(name), f"replica.{name}, not used by the model"))
+        if replica.has(name):
+            rows.append((f"deck_{name}", replica(name), f"replica.{name}, not used by the model"))
     for name in ("main_level0", "main_level1", "replica_level0", "replica_level1"):
         replica(name)
 
@@ -413,7 +416,7 @@ def plan_figures(vdd=0.70, deck=DRIVER_DECK):
     def replica_ohm(code):
         return 8 * 50.0 / (0.75 + code / 52)
 
-    comparator = {"trim_step_mv": 1.3, "offset_mid_mv": 0.0, "resolve_ps": 1000.0, "noise_uv_rms": 400.0}
+    comparator = {"trim_step_mean_mv": 1.3, "offset_mid_mv": 0.0, "resolve_ps": 1000.0, "noise_uv_rms": 400.0}
     replica = {f"up_node_mv_{code}": 1e3 * vdd * REXT_OHM / (REXT_OHM + replica_ohm(code)) for code in range(ZQ_CODES)}
     replica.update({f"down_node_mv_{code}": 1e3 * vdd * replica_ohm(code) / (replica_ohm(code) + replica_ohm(13))
                     for code in range(ZQ_CODES)})

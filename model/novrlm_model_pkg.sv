@@ -108,6 +108,11 @@ package novrlm_model_pkg;
     return 0.0;
   endfunction
 
+  function automatic bit table_has(input string name);
+    for (int k = 0; k < name_count; k++) if (names[k] == name) return 1;
+    return 0;
+  endfunction
+
   function automatic real indexed(input string name, input int index);
     return table_value($sformatf("%s_%0d", name, index));
   endfunction

@@ -1,6 +1,8 @@
 // Register block
 
-module novrlm_registers (
+module novrlm_registers
+  import novrlm_defaults_pkg::*;
+(
   input  logic        clk,
   input  logic        reset_n,
   input  logic        psel,
@@ -66,12 +68,12 @@ module novrlm_registers (
       train_start <= 1'b0;
       idle_request <= 1'b0;
       data_select <= 2'd0;
-      post_slices <= 3'd4;
-      zq_up_default <= 5'd13;
-      zq_down_default <= 5'd13;
-      dac_msb_default <= 6'd40;
-      dac_lsb_default <= 6'd43;
-      trim_default <= 6'd32;
+      post_slices <= RESET_POST_SLICES;
+      zq_up_default <= RESET_ZQ_UP;
+      zq_down_default <= RESET_ZQ_DOWN;
+      dac_msb_default <= RESET_DAC_MSB;
+      dac_lsb_default <= RESET_DAC_LSB;
+      trim_default <= RESET_TRIM;
       pattern_low <= '0;
       pattern_high <= '0;
     end else begin

@@ -1,6 +1,8 @@
 // Bring-up sequencer and calibration loops
 
-module novrlm_sequencer (
+module novrlm_sequencer
+  import novrlm_defaults_pkg::*;
+(
   input  logic        clk,
   input  logic        reset_n,
   input  logic        train_start,
@@ -446,11 +448,11 @@ module novrlm_sequencer (
   // Drive the codes
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
-      zq_up <= 5'd13;
-      zq_down <= 5'd13;
-      dac_msb <= 6'd40;
-      dac_lsb <= 6'd43;
-      comparator_trim <= 6'd32;
+      zq_up <= RESET_ZQ_UP;
+      zq_down <= RESET_ZQ_DOWN;
+      dac_msb <= RESET_DAC_MSB;
+      dac_lsb <= RESET_DAC_LSB;
+      comparator_trim <= RESET_TRIM;
     end else if (begin_training) begin
       zq_up <= zq_up_default;
       zq_down <= zq_down_default;

@@ -11,8 +11,20 @@ xleg_msb gate_msb zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 pad vdd vss 
 xleg_lsb gate_lsb zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 pad vdd vss sst_leg
 .ends driver_slice
 
+* Main-only slices, which never take the post tap
+* A group of slices is one instance with mult, which simulates the same as that many
+* copies. The group keeps a tap select held on main data, because without it these legs
+* switch one gate ahead of slices 0 to 5 and the post tap lands off its UI.
+.subckt driver_main data_msb data_lsb zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 pad vdd vss mult=1
+xselect vss data_msb vss data_lsb vss select_msb select_lsb vdd vss tap_select mult={mult}
+xpre_msb select_msb gate_msb vdd vss predriver mult={2*mult}
+xpre_lsb select_lsb gate_lsb vdd vss predriver mult={mult}
+xleg_msb gate_msb zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 pad vdd vss sst_leg mult={2*mult}
+xleg_lsb gate_lsb zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 pad vdd vss sst_leg mult={mult}
+.ends driver_main
+
 .subckt driver mm mmb mp mpb lm lmb lp lpb
-+ tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
++ tap0 tap1 tap2 tap3 tap4 tap5
 + zu0 zu1 zu2 zu3 zu4 zd0 zd1 zd2 zd3 zd4
 + dm0 dm1 dm2 dm3 dm4 dm5 dl0 dl1 dl2 dl3 dl4 dl5
 + iref txp txn vdd vss
@@ -36,23 +48,14 @@ xsteer_gn_lsb steer_lsb_n gn_lsb vdd vss predriver mult=9
 xdac_msb iref dm0 dm1 dm2 dm3 dm4 dm5 gp_msb gn_msb txp txn vdd vss injection_dac mult=2
 xdac_lsb iref dl0 dl1 dl2 dl3 dl4 dl5 gp_lsb gn_lsb txp txn vdd vss injection_dac
 
-* txp slices, post copy inverted
+* txp slices 0 to 5, post copy inverted, and slices 6 to 15
 xslice_p0 tap0 mm mpb lm lpb zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txp vdd vss driver_slice
 xslice_p1 tap1 mm mpb lm lpb zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txp vdd vss driver_slice
 xslice_p2 tap2 mm mpb lm lpb zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txp vdd vss driver_slice
 xslice_p3 tap3 mm mpb lm lpb zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txp vdd vss driver_slice
 xslice_p4 tap4 mm mpb lm lpb zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txp vdd vss driver_slice
 xslice_p5 tap5 mm mpb lm lpb zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txp vdd vss driver_slice
-xslice_p6 tap6 mm mpb lm lpb zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txp vdd vss driver_slice
-xslice_p7 tap7 mm mpb lm lpb zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txp vdd vss driver_slice
-xslice_p8 tap8 mm mpb lm lpb zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txp vdd vss driver_slice
-xslice_p9 tap9 mm mpb lm lpb zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txp vdd vss driver_slice
-xslice_p10 tap10 mm mpb lm lpb zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txp vdd vss driver_slice
-xslice_p11 tap11 mm mpb lm lpb zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txp vdd vss driver_slice
-xslice_p12 tap12 mm mpb lm lpb zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txp vdd vss driver_slice
-xslice_p13 tap13 mm mpb lm lpb zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txp vdd vss driver_slice
-xslice_p14 tap14 mm mpb lm lpb zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txp vdd vss driver_slice
-xslice_p15 tap15 mm mpb lm lpb zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txp vdd vss driver_slice
+xmain_p mm lm zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txp vdd vss driver_main mult=10
 
 * txn slices on the complements
 xslice_n0 tap0 mmb mp lmb lp zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txn vdd vss driver_slice
@@ -61,15 +64,6 @@ xslice_n2 tap2 mmb mp lmb lp zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 t
 xslice_n3 tap3 mmb mp lmb lp zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txn vdd vss driver_slice
 xslice_n4 tap4 mmb mp lmb lp zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txn vdd vss driver_slice
 xslice_n5 tap5 mmb mp lmb lp zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txn vdd vss driver_slice
-xslice_n6 tap6 mmb mp lmb lp zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txn vdd vss driver_slice
-xslice_n7 tap7 mmb mp lmb lp zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txn vdd vss driver_slice
-xslice_n8 tap8 mmb mp lmb lp zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txn vdd vss driver_slice
-xslice_n9 tap9 mmb mp lmb lp zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txn vdd vss driver_slice
-xslice_n10 tap10 mmb mp lmb lp zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txn vdd vss driver_slice
-xslice_n11 tap11 mmb mp lmb lp zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txn vdd vss driver_slice
-xslice_n12 tap12 mmb mp lmb lp zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txn vdd vss driver_slice
-xslice_n13 tap13 mmb mp lmb lp zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txn vdd vss driver_slice
-xslice_n14 tap14 mmb mp lmb lp zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txn vdd vss driver_slice
-xslice_n15 tap15 mmb mp lmb lp zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txn vdd vss driver_slice
+xmain_n mmb lmb zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txn vdd vss driver_main mult=10
 
 .ends driver

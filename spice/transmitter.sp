@@ -5,7 +5,7 @@
 + msb0 msb1 msb2 msb3 msb4 msb5 msb6 msb7
 + lsb0 lsb1 lsb2 lsb3 lsb4 lsb5 lsb6 lsb7
 + iref
-+ tap_post0 tap_post1 tap_post2 tap_post3 tap_post4 tap_post5 tap_post6 tap_post7 tap_post8 tap_post9 tap_post10 tap_post11 tap_post12 tap_post13 tap_post14 tap_post15
++ tap_post0 tap_post1 tap_post2 tap_post3 tap_post4 tap_post5
 + zq_up0 zq_up1 zq_up2 zq_up3 zq_up4
 + zq_down0 zq_down1 zq_down2 zq_down3 zq_down4
 + dac_msb0 dac_msb1 dac_msb2 dac_msb3 dac_msb4 dac_msb5
@@ -33,7 +33,7 @@ xmux_lsb_post ls0 ls1 ls2 ls3 c1 c2 c3 c0 lp lpb vdd vss pulse_mux
 
 * Output stage with injection
 xdriver mm mmb mp mpb lm lmb lp lpb
-+ tap_post0 tap_post1 tap_post2 tap_post3 tap_post4 tap_post5 tap_post6 tap_post7 tap_post8 tap_post9 tap_post10 tap_post11 tap_post12 tap_post13 tap_post14 tap_post15
++ tap_post0 tap_post1 tap_post2 tap_post3 tap_post4 tap_post5
 + zq_up0 zq_up1 zq_up2 zq_up3 zq_up4 zq_down0 zq_down1 zq_down2 zq_down3 zq_down4
 + dac_msb0 dac_msb1 dac_msb2 dac_msb3 dac_msb4 dac_msb5 dac_lsb0 dac_lsb1 dac_lsb2 dac_lsb3 dac_lsb4 dac_lsb5
 + iref txp txn vdd vss driver

@@ -23,11 +23,11 @@ module novrlm_tb;
   localparam logic [3:0] STATE_IDLE = 4'd8;
 
   // Reset defaults
-  localparam int DEFAULT_ZQ_UP = 13;
-  localparam int DEFAULT_ZQ_DOWN = 13;
-  localparam int DEFAULT_DAC_MSB = 40;
-  localparam int DEFAULT_DAC_LSB = 43;
-  localparam int DEFAULT_TRIM = 32;
+  localparam int DEFAULT_ZQ_UP = novrlm_defaults_pkg::RESET_ZQ_UP;
+  localparam int DEFAULT_ZQ_DOWN = novrlm_defaults_pkg::RESET_ZQ_DOWN;
+  localparam int DEFAULT_DAC_MSB = novrlm_defaults_pkg::RESET_DAC_MSB;
+  localparam int DEFAULT_DAC_LSB = novrlm_defaults_pkg::RESET_DAC_LSB;
+  localparam int DEFAULT_TRIM = novrlm_defaults_pkg::RESET_TRIM;
 
   logic        clk_ser = 1'b0;
   logic        reset_n = 1'b0;
@@ -311,10 +311,14 @@ module novrlm_tb;
     trained_case(0.0);
     if (failures > 0) return;
     ideal_dac(zq_up, zq_down, msb_code, lsb_code);
-    $display("tb: replica deck trips zq_up %0d, zq_down %0d, dac_msb %0d, dac_lsb %0d; model ideal %0d, %0d, %0d, %0d",
-             $rtoi(table_value("deck_trip_zq_up")), $rtoi(table_value("deck_trip_zq_down")),
-             $rtoi(table_value("deck_trip_outer_code")), $rtoi(table_value("deck_trip_inner_code")),
-             ideal_zq_up(), ideal_zq_down(zq_up), msb_code, lsb_code);
+    // Only the full replica deck searches on transistors, so a table from the short deck has no trips
+    if (table_has("deck_trip_zq_up"))
+      $display("tb: replica deck trips zq_up %0d, zq_down %0d, dac_msb %0d, dac_lsb %0d; model ideal %0d, %0d, %0d, %0d",
+               $rtoi(table_value("deck_trip_zq_up")), $rtoi(table_value("deck_trip_zq_down")),
+               $rtoi(table_value("deck_trip_outer_code")), $rtoi(table_value("deck_trip_inner_code")),
+               ideal_zq_up(), ideal_zq_down(zq_up), msb_code, lsb_code);
+    else
+      $display("tb: model ideal codes %0d, %0d, %0d, %0d", ideal_zq_up(), ideal_zq_down(zq_up), msb_code, lsb_code);
     collect = 1'b1;
     repeat (4 * CAPTURE_WORDS) @(posedge clk_ser);
     collect = 1'b0;

@@ -85,8 +85,8 @@ def test_known_answers(tmp_path):
 
 @pytest.mark.parametrize("case, words", [
     ("comparator_missing.log", "no figure noise_uv_rms"),
-    ("comparator_garbled.log", "trim_step_mv is not a number"),
-    ("comparator_repeated.log", "printed trim_step_mv with 2 values"),
+    ("comparator_garbled.log", "trim_step_mean_mv is not a number"),
+    ("comparator_repeated.log", "printed trim_step_mean_mv with 2 values"),
     ("no_such.log", "no log for bench comparator"),
 ])
 def test_broken_comparator_log_fails(tmp_path, capsys, case, words):

@@ -472,3 +472,17 @@ def test_rlm_rejects_bad_levels():
         measure.rlm((0.0, 0.1, 0.1, 0.3))
     with pytest.raises(ValueError):
         measure.rlm((0.0, 0.1, 0.2))
+
+
+# Model against schematic
+
+def test_agreement_is_a_share_of_the_schematic():
+    assert measure.agreement_pct(80.0, 100.0) == pytest.approx(20.0)
+    assert measure.agreement_pct(120.0, 100.0) == pytest.approx(20.0)
+    assert measure.agreement_pct(100.0, 80.0) == pytest.approx(25.0)
+
+
+@pytest.mark.parametrize("model, schematic", [(50.0, 0.0), (50.0, -10.0), (float("nan"), 50.0)])
+def test_agreement_refuses_bad_figures(model, schematic):
+    with pytest.raises(ValueError):
+        measure.agreement_pct(model, schematic)

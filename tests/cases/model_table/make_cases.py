@@ -28,7 +28,7 @@ def write(name, figures, extra=""):
 
 def main():
     # Comparator
-    comparator = {"trim_step_mv": 1.5, "offset_mid_mv": -3.0, "resolve_ps": 150.0, "noise_uv_rms": 250.0}
+    comparator = {"trim_step_mean_mv": 1.5, "offset_mid_mv": -3.0, "resolve_ps": 150.0, "noise_uv_rms": 250.0}
     write("comparator.log", comparator)
 
     # Replica, the pull-down swept against the pull-up at code 13
@@ -62,9 +62,9 @@ def main():
     broken = dict(comparator)
     del broken["noise_uv_rms"]
     write("comparator_missing.log", broken)
-    write("comparator_garbled.log", {key: value for key, value in comparator.items() if key != "trim_step_mv"},
-          "trim_step_mv = 1.3.4\n")
-    write("comparator_repeated.log", comparator, "trim_step_mv = 1.6\n")
+    write("comparator_garbled.log", {key: value for key, value in comparator.items() if key != "trim_step_mean_mv"},
+          "trim_step_mean_mv = 1.3.4\n")
+    write("comparator_repeated.log", comparator, "trim_step_mean_mv = 1.6\n")
 
     # Pulse responses, two zero precursors dropped
     rows = [(-3, 0.0), (-2, 0.0), (-1, 0.01), (0, 0.6), (1, 0.1), (2, -0.02)]

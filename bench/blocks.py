@@ -1,0 +1,283 @@
+#!/usr/bin/env python3
+"""Blocks bench"""
+
+import contextlib
+import dataclasses
+import datetime
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+sys.path.insert(0, str(ROOT / "model"))
+import area  # noqa: E402
+import channel_post  # noqa: E402
+import logic  # noqa: E402
+import make_table  # noqa: E402
+import measure  # noqa: E402
+
+DEFAULTS_PACKAGE = ROOT / "rtl" / "novrlm_defaults_pkg.sv"
+DECKS = {
+    "comparator": ROOT / "bench" / "comparator.sp",
+    "replica": ROOT / "bench" / "replica.sp",
+    "injection_dac": ROOT / "bench" / "injection_dac.sp",
+    "driver_zout": ROOT / "bench" / "driver_zout.sp",
+    "deemphasis": ROOT / "bench" / "deemphasis.sp",
+    "channel": ROOT / "bench" / "channel_bench.sp",
+}
+CODE_NAMES = ("zq_up", "zq_down", "dac_msb", "dac_lsb")
+# An aborted transient can still exit 0, so the log is read too
+LOG_MARKERS = ("aborted", "Timestep too small", "Error", "error:")
+
+
+class BlocksError(Exception):
+    pass
+
+
+def log(text):
+    print(f"blocks: {text}", file=sys.stderr, flush=True)
+
+
+@dataclasses.dataclass
+class Corner:
+    name: str
+    vdd: float
+    rscale: float
+    header: Path
+    netlist: Path
+    folder: Path
+
+
+def corner_from_environment():
+    names = ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_RSCALE", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BlocksError(f"not run by signoff: {', '.join(missing)} unset")
+    return Corner(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_RSCALE"]),
+                  Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+                  Path(os.environ["SIGNOFF_DIR"]).resolve())
+
+
+def reset_codes(package=DEFAULTS_PACKAGE):
+    """The logic's reset codes, from its package of localparams"""
+    text = Path(package).read_text()
+    codes = {}
+    for name, key in (("zq_up", "RESET_ZQ_UP"), ("zq_down", "RESET_ZQ_DOWN"), ("dac_msb", "RESET_DAC_MSB"),
+                      ("dac_lsb", "RESET_DAC_LSB"), ("comparator_trim", "RESET_TRIM"),
+                      ("post_slices", "RESET_POST_SLICES")):
+        match = re.search(rf"\b{key}\s*=\s*\d+'d(\d+)\s*;", text)
+        if not match:
+            raise BlocksError(f"{package}: no {key}")
+        codes[name] = int(match.group(1))
+    return codes
+
+
+# Decks
+
+def render(deck, header, netlist, params=None, levels=None):
+    """A deck's text with the corner header, the leaf cells and its settings written in"""
+    lines = Path(deck).read_text().splitlines()
+    if not lines:
+        raise BlocksError(f"{deck}: empty deck")
+    body = "\n".join(lines[1:]).replace("$ROOT", str(ROOT))
+    for name, value in (params or {}).items():
+        pattern = re.compile(rf"^\.param\s+{re.escape(name)}\s*=.*$", re.M)
+        found = pattern.findall(body)
+        if len(found) != 1:
+            raise BlocksError(f"{deck}: {len(found)} lines '.param {name} = ...', expected one")
+        body = pattern.sub(f".param {name} = {value}", body)
+    # A deck that does not include a level is left as it is
+    for level, path in (levels or {}).items():
+        line = f".include {ROOT / level}"
+        if body.count(line) > 1:
+            raise BlocksError(f"{deck}: includes {level} more than once")
+        body = body.replace(line, f".include {path}")
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", body]) + "\n"
+
+
+def run_deck(name, deck, folder, corner, params=None, netlist=None, levels=None):
+    """Run one deck in folder/name and read its figures"""
+    work = Path(folder) / name
+    work.mkdir(parents=True, exist_ok=True)
+    text = render(deck, corner.header, netlist or corner.netlist, params, levels)
+    (work / "run.sp").write_text(text)
+    started = child_seconds()
+    with open(work / "run.log", "w") as handle:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, stdout=handle, stderr=subprocess.STDOUT)
+    output = (work / "run.log").read_text(errors="replace")
+    for marker in LOG_MARKERS:
+        if marker in output:
+            raise BlocksError(f"{name}: ngspice reported '{marker}', see {work / 'run.log'}")
+    if result.returncode != 0:
+        raise BlocksError(f"{name}: ngspice exited {result.returncode}, see {work / 'run.log'}")
+    log(f"{name}: {child_seconds() - started:.0f} CPU s, {shown(work / 'run.log')}")
+    try:
+        return make_table.read_figures(name, work / "run.log")
+    except make_table.TableError as error:
+        raise BlocksError(str(error)) from None
+
+
+def child_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def shown(path):
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if ROOT in path.parents else str(path)
+
+
+def code_params(codes, suffix=""):
+    return {f"{name}{suffix}": int(codes[name]) for name in CODE_NAMES}
+
+
+# Model table
+
+def channel_pulse(folder, corner):
+    """Channel pulse at the corner's pad capacitance, as the table wants it"""
+    run_deck("channel", DECKS["channel"], folder, corner)
+    work = Path(folder) / "channel"
+
+    # Keep the post script's figures out of this bench's own
+    try:
+        with open(work / "post.log", "w") as handle, contextlib.redirect_stdout(handle):
+            channel_post.post(work, corner.name)
+    except channel_post.ChannelDataError as error:
+        raise BlocksError(f"channel: {error}") from None
+    return work / channel_post.RESPONSE_FILE, work / channel_post.PULSE_FILE
+
+
+def characterise(folder, corner, netlist=None, levels=None, codes=None):
+    """Short block decks at the reset codes, and the model table written from them"""
+    folder = Path(folder)
+    codes = codes or reset_codes()
+    log(f"characterising at {corner.name}, codes " + "/".join(str(codes[name]) for name in CODE_NAMES))
+    figures = {
+        "comparator": run_deck("comparator", DECKS["comparator"], folder, corner, {"part": 1}, netlist, levels),
+        "replica": run_deck("replica", DECKS["replica"], folder, corner,
+                            {"part": 2, **code_params(codes, "_code"), "trim_code": codes["comparator_trim"]},
+                            netlist, levels),
+        "injection_dac": run_deck("injection_dac", DECKS["injection_dac"], folder, corner, {"part": 1}, netlist,
+                                  levels),
+        "driver_zout": run_deck("driver_zout", DECKS["driver_zout"], folder, corner, code_params(codes), netlist,
+                                levels),
+    }
+    response, record = channel_pulse(folder, corner)
+    try:
+        pulse = make_table.read_record(record, make_table.read_pulse(response))
+        rows = make_table.build_table(figures, pulse, corner.vdd, codes, corner.rscale,
+                                      folder / "replica" / "run.sp")
+    except make_table.TableError as error:
+        raise BlocksError(f"table: {error}") from None
+    stamp = datetime.datetime.now(datetime.timezone.utc)
+    heading = [f"Model parameters at {corner.name}, written by bench/blocks.py through model/make_table.py "
+               f"on {stamp:%Y-%m-%d %H:%M} UTC from the short block decks in {shown(folder)}:"]
+    heading += [f"  {bench}: {shown(folder / bench / 'run.log')}" for bench in figures]
+    heading += [f"  channel: {shown(response)} and {shown(record)}", "Do not edit; rerun the bench."]
+    table = folder / "table.txt"
+    make_table.write_table(table, rows, heading)
+    return table, figures
+
+
+# Training in the model
+
+def train(folder, table):
+    """The real logic trained on the model with this table, and its wake from idle
+
+    A calibration that ends on a flag leaves codes in place, as it would on the chip, so
+    those codes are still returned. Figures of a failed case are left out.
+    """
+    work = Path(folder) / "logic"
+    work.mkdir(parents=True, exist_ok=True)
+    try:
+        binary = logic.compile_bench(work)
+        trained = logic.simulate(binary, work, "train", table, ["+case=train", "+seed=1"])
+        wake = logic.simulate(binary, work, "idle_wake", table, ["+case=idle_wake", "+seed=6"])
+        result = {name: int(trained.figure(name)) for name in CODE_NAMES + ("comparator_trim",)}
+    except logic.BenchError as error:
+        raise BlocksError(f"logic: {error}") from None
+    result["calibrated"] = int(trained.passed)
+    if trained.passed:
+        result.update({name: trained.figure(name) for name in ("train_us", "decisions", "model_eye_mv", "model_rlm",
+                                                               "model_swing_vppd")})
+    else:
+        log(f"logic: training failed, its codes stay as the logic left them, see {work / 'train.log'}")
+    if wake.passed:
+        result["wake_ns"] = wake.figure("wake_ns")
+    else:
+        log(f"logic: idle and wake failed, see {work / 'idle_wake.log'}")
+    return result
+
+
+# Transistor decks on the trained codes
+
+def driver_figures(figures):
+    levels = [figures(f"level{level}") for level in range(4)]
+    return {"levels": levels, "swing_vppd": levels[3] - levels[0], "rlm": measure.rlm(levels),
+            "zout_min_ohm": figures("zout_min_ohm"), "zout_max_ohm": figures("zout_max_ohm")}
+
+
+def check_codes(folder, corner, codes, netlist=None, levels=None, name="driver_trained"):
+    """Levels and impedance of the main driver at the codes"""
+    return driver_figures(run_deck(name, DECKS["driver_zout"], folder, corner, code_params(codes), netlist, levels))
+
+
+def blocks(corner):
+    """Every block figure at the corner, on the codes the logic finds in the model"""
+    folder = corner.folder
+    began = child_seconds()
+    untrimmed = reset_codes()
+    table, characterised = characterise(folder, corner, codes=untrimmed)
+    before = driver_figures(characterised["driver_zout"])
+
+    trained = train(folder, table)
+    codes = {name: trained[name] for name in CODE_NAMES + ("comparator_trim",)}
+    log("trained codes " + ", ".join(f"{name} {value}" for name, value in codes.items())
+        + (f" in {trained['train_us']:.2f} us" if trained["calibrated"] else ", calibration failed"))
+    (folder / "codes.txt").write_text("".join(f"{name} {value}\n" for name, value in codes.items()))
+
+    after = check_codes(folder, corner, codes)
+    replica = run_deck("replica_trained", DECKS["replica"], folder, corner,
+                       {"part": 1, **code_params(codes, "_code"), "trim_code": codes["comparator_trim"]})
+    emphasis = run_deck("deemphasis", DECKS["deemphasis"], folder, corner, code_params(codes))
+
+    figures = {
+        "swing_vppd": after["swing_vppd"],
+        "rlm_trimmed": after["rlm"],
+        "rlm_untrimmed": before["rlm"],
+        "zout_min_ohm": after["zout_min_ohm"],
+        "zout_max_ohm": after["zout_max_ohm"],
+        "deemph_max_db": emphasis("deemph_max_db"),
+        "deemph_off_db": emphasis("deemph_off_db"),
+        "replica_level_error_mv": replica("level_error_max_mv"),
+        "model_calibrated": trained["calibrated"],
+        "area_estimate_um2": area.estimate_um2(corner.netlist),
+    }
+    # A failed case prints no model figure, so its rows read as not measured
+    for name, key in (("model_train_us", "train_us"), ("model_wake_ns", "wake_ns"), ("model_eye_mv", "model_eye_mv"),
+                      ("model_rlm", "model_rlm"), ("model_swing_vppd", "model_swing_vppd")):
+        if key in trained:
+            figures[name] = trained[key]
+    figures.update({f"trained_{name}": value for name, value in codes.items()})
+    figures["blocks_cpu_s"] = child_seconds() - began
+    return figures, codes, trained
+
+
+def main():
+    try:
+        corner = corner_from_environment()
+        corner.folder.mkdir(parents=True, exist_ok=True)
+        figures, _, _ = blocks(corner)
+    except (BlocksError, area.AreaError, OSError) as error:
+        log(f"error: {error}")
+        return 1
+    measure.print_figures(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
