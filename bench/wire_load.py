@@ -106,7 +106,7 @@ def table(rows, base, doubled):
 
 
 def number(value):
-    return "not run" if value is None else f"{value:.4g}"
+    return "no value" if value is None else f"{value:.4g}"
 
 
 def write(path, lines, base_run, doubled_run):
@@ -123,7 +123,7 @@ def write(path, lines, base_run, doubled_run):
             "Every local net of the leaf cells carries the wire load cwire. The table gives each row that the "
             "blocks and lane benches judge at the normal 0.15 fF and with every wire load doubled to 0.30 fF, "
             "and the margin to the row's limit (negative where the row is missed). Both columns are schematic "
-            "simulations.", "",
+            "simulations. A row reads no value where its bench printed none, for example a lane that stopped.", "",
             f"The 0.15 fF column comes from {base_run}. The 0.30 fF column comes from {doubled_run}.", "",
             rule, formatted(heading), rule] + [formatted(line) for line in lines] + [rule]
     Path(path).write_text("\n".join(text) + "\n")

@@ -1,12 +1,97 @@
 Block figures
 =============
 
-Every figure on this page is from the schematic (ASAP7 BSIM-CMG models in ngspice 45, wire load {cwire*cscale} on every leaf net, no layout). Each table names the run that made it. The serialiser figures come from runs of 2026-12-19 and the others from runs of 2026-12-20.
+Every transistor figure on this page is from the schematic (ASAP7 BSIM-CMG models in ngspice 45, wire load {cwire*cscale} on every leaf net, no layout), and every model figure from the real-number model around the RTL. Unless a table says otherwise, the figures come from one whole run, ``signoff run signoff/novrlm.toml``, started on 2026-12-20 at 09:27 UTC on the design as committed with this page (called the sign-off run below). In that run every row of the specification except the logic flow's was met.
+
+Blocks stage
+------------
+
+The blocks bench (``bench/blocks.py``) is what carries the logic's codes to the transistors. At the corner that signoff gives, it runs short block decks at the logic's reset codes (13, 13, 40, 43, trim 32), writes the model's parameter table from their figures, trains the real logic on that table in Icarus, and runs the driver, replica and de-emphasis decks again on the codes that the logic found. The lane bench runs the same stage first and then the whole transistor lane on those codes. The two benches share no files.
+
+.. list-table:: Short decks of the blocks stage
+   :header-rows: 1
+
+   * - Deck
+     - Part run
+     - What the stage takes from it
+   * - ``bench/comparator.sp``
+     - ``part = 1``: codes 0, 31, 32, 33 and 63, resolution and noise
+     - offset at code 32, mean trim step, resolve time, noise
+   * - ``bench/replica.sp``
+     - ``part = 2`` at the reset codes: levels, targets and the rext and pull-down node tables, no comparator
+     - replica resistance against the zq codes, targets, level fit
+   * - ``bench/injection_dac.sp``
+     - ``part = 1``: currents at five codes, ratios, output resistance, code settling
+     - the DAC line, ratios and settling
+   * - ``bench/driver_zout.sp``
+     - at the reset codes, then at the trained codes
+     - main driver against replica, RLM before trim, then swing, RLM and impedance after trim
+   * - ``bench/channel_bench.sp``
+     - whole
+     - the pulse response at 25 phases, near-end pads at the corner's cscale
+   * - ``bench/replica.sp``
+     - ``part = 1`` at the trained codes
+     - replica against main driver levels
+   * - ``bench/deemphasis.sp``
+     - at the trained codes
+     - de-emphasis with six post slices and with the post tap off
+
+You set the codes and the part of a deck with its own ``.param`` lines, which the stage rewrites in a copy. The same decks run whole as their own benches.
+
+.. list-table:: Blocks stage on the trained codes (sign-off run)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Trained codes zq_up, zq_down, dac_msb, dac_lsb, comparator trim (model)
+     - 13, 12, 40, 42, 32
+     - 25, 23, 38, 43, 31
+     - 5, 4, 44, 44, 32
+   * - Cold training and wake (model, us and ns)
+     - 5.20, 7.5
+     - 5.20, 7.5
+     - 5.20, 7.5
+   * - Swing at the pad, FFE off (Vppd)
+     - 0.737
+     - 0.711
+     - 0.774
+   * - RLM after trim, and at the reset codes
+     - 0.998, 0.996
+     - 0.995, 0.996
+     - 1.000, 0.997
+   * - Single-ended impedance, either pad, any level, injection on (ohm)
+     - 48.9 to 51.7
+     - 46.1 to 50.2
+     - 48.7 to 52.3
+   * - De-emphasis, six post slices and post tap off (dB)
+     - 9.75, -0.59
+     - 9.65, -0.62
+     - 9.76, -0.51
+   * - Replica against main driver levels (mV)
+     - 2.89
+     - 5.48
+     - 3.12
+   * - Model eye, swing and RLM (model)
+     - 103.4 mV, 0.737 Vppd, 0.998
+     - 99.5 mV, 0.711 Vppd, 0.992
+     - 109.0 mV, 0.774 Vppd, 0.999
+   * - CPU time of the stage (s)
+     - 258
+     - 245
+     - 270
+
+The stage writes its table to ``table.txt`` in its run folder, and ``make model-tables`` copies the sign-off run's three tables to ``model/tables/``.
+
+The de-emphasis is the differential level at the centre of the first UI after a full-swing edge over the level at the centre of the last UI of the run, in dB, with the injection on at the trained codes. With the post tap off the first UI sits 0.5 to 0.6 dB below the settled level, because the pad's 10 to 90% edge takes about 30 ps at tt and 40 ps at ss, so the figure is negative. The rows hold it as printed, and the tap-on figure of the same deck shows the sign.
+
+At the trained codes the replica's levels sit 2.9 to 5.5 mV from the main driver's, more than the 2.5 mV target, because the replica's load follows the legs' residual trim error (doc/failures.rst). RLM after trim stays 0.995 or better at every corner.
 
 Serialiser and mux
 ------------------
 
-The serialiser order deck sends words whose eight positions carry distinct codes over several words, and checks the symbol at the centre of every UI at the four mux outputs (MSB and LSB, main and post). The bench clocks and the RTL symbols come through 50 ohm with 15 ps edges, and each mux output is loaded with 40 fF. Run: ``signoff run signoff/novrlm.toml``, bench ``serialiser_order`` with the symbols changing 31 ps after ck2.
+The serialiser order deck sends words whose eight positions carry distinct codes over several words, and checks the symbol at the centre of every UI at the four mux outputs (MSB and LSB, main and post). The bench clocks and the RTL symbols come through 50 ohm with 15 ps edges, and each mux output is loaded with 40 fF. Run: the sign-off run, bench ``serialiser_order`` with the symbols changing 31 ps after ck2.
 
 .. list-table::
    :header-rows: 1
@@ -45,42 +130,28 @@ The same run repeats the deck with the symbols changing 16 ps and 131 ps after c
 Driver
 ------
 
-The driver deck holds static data at each level with FFE off, {200f*cscale} on each pad, a floating 100 ohm between the pads and the injection cells attached and on. Each level is an operating point of its own, and the impedance of each pad is its small-signal value at 1 MHz for a unit current into that pad, less the current that flows into the 100 ohm. A DC sweep from one level to the next does not converge with the repaired injection cells. Each corner runs on its own fixed codes, which are also the lane's. Run: ``signoff run signoff/novrlm.toml`` by ``bash .ci/run`` on a clean clone, 2026-12-20.
+The driver deck holds static data at each level with FFE off, {200f*cscale} on each pad, a floating 100 ohm between the pads and the injection cells attached and on. Each level is one small-signal solve at 1 MHz whose operating point gives the level, with a test current into each pad in quadrature, so both pads' impedance comes from one solve less the current that flows into the 100 ohm. A DC sweep from one level to the next does not converge with the injection cells. Each side has six slices with a tap select (0 to 5) and one main-only group of ten slices as one instance with mult=10, which keeps a tap select held on main data so that its legs switch with the others. The table gives the deck at the logic's reset codes, as the blocks stage runs it before training.
 
-.. list-table::
+.. list-table:: Driver at the reset codes 13, 13, 40, 43 (sign-off run, blocks stage)
    :header-rows: 1
 
    * - Figure
      - tt
      - ss
      - ff
-   * - Codes zq_up, zq_down, dac_msb, dac_lsb
-     - 13, 13, 40, 43
-     - 24, 22, 40, 43
-     - 5, 5, 40, 43
    * - Lowest and highest impedance, either pad, any level (ohm)
-     - 48.94, 50.55
-     - 46.73, 51.05
-     - 48.91, 50.57
-   * - Outer and inner differential level (mV)
-     - 371.3, 123.2
-     - 353.5, 117.8
-     - 388.7, 128.9
-   * - Swing at the pad (Vppd)
-     - 0.743
-     - 0.707
-     - 0.777
+     - 48.9, 50.6
+     - 58.5, 62.1
+     - 39.2, 40.3
    * - RLM
      - 0.996
-     - 0.999
-     - 0.995
-
-A transient of the driver alone at tt (46 symbols, 24 of them random, pads loaded) gave a leg-gate edge of 12 ps (10 to 90%), a pad edge of 12.9 ps between -0.2 V and +0.2 V differential, and 9.9 dB of de-emphasis with six slices on the post tap. It was run on 2026-12-19 from a scratch deck with the first injection cell and is not in CI. The de-emphasis rows at ss wait for the blocks bench.
+     - 0.996
+     - 0.997
 
 Injection DAC
 -------------
 
-Every bit of a DAC is a 32-fin rvt source and a 32-fin rvt stack whose gates sit on the iref node, which is the diode of the cell and a decoupling capacitor of 10 pF a unit cell. Each bit is switched at its drain by a 16-fin rvt PMOS driven from its own inverter, so no gate node is ever switched and the pad cannot kick one. The deck steers between two pads that are driven through 50 ohm from sources stepping between the SST levels with 15 ps edges, with 100 ohm between the pads and {200f*cscale} on each, and the steering gates come from the real tap select and predriver chain. The replica's copy is the same cell at one eighth of every device, on the same iref node. Run: ``signoff run signoff/novrlm.toml`` by ``bash .ci/run`` on a clean clone, 2026-12-20.
+Every bit of a DAC is a 32-fin rvt source and a 32-fin rvt stack whose gates sit on the iref node, which is the diode of the cell and a decoupling capacitor of 10 pF a unit cell. Each bit is switched at its drain by a 16-fin rvt PMOS driven from its own inverter, so no gate node is ever switched and the pad cannot kick one. The deck steers between two pads that are driven through 50 ohm from sources stepping between the SST levels with 15 ps edges, with 100 ohm between the pads and {200f*cscale} on each, and the steering gates come from the real tap select and predriver chain. The replica's copy is the same cell at one eighth of every device, on the same iref node. Run: the sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -113,10 +184,10 @@ Every bit of a DAC is a 32-fin rvt source and a 32-fin rvt stack whose gates sit
      - 1.58, 1.92
      - 1.45, 1.94
      - 2.01, 2.20
-   * - Code step 10 to 42, settling to 1% (ns)
-     - 0.56
+   * - Code step 10 to 42, settling to 1% of the step against the operating point at code 42 (ns)
+     - 0.59
      - 0.67
-     - 4.03
+     - 5.10
    * - Gate charge of one LSB unit's steering switch per volt (fF)
      - 12.7
      - 11.6
@@ -129,42 +200,66 @@ Every bit of a DAC is a 32-fin rvt source and a 32-fin rvt stack whose gates sit
 Comparator
 ----------
 
-The comparator is a StrongARM latch with an NMOS slvt input pair of 16 fins a side and an SR latch behind it. Its offset trim is a set of binary-weighted capacitors of 0.5 fF a unit that PMOS switches put on one integrating node or the other, so both inputs carry the same gates at every code. ``valid`` rises once the decision pin agrees with the latch, and a disabled comparator ignores its clock and clears its latch, so ``decision`` is 0 while ``enable`` is low. The deck drives each input through a 20 kohm Thevenin source (two 40 kohm averaging arms), the clock through 50 ohm at 125 MHz, and loads ``decision`` and ``valid`` with the logic's synchroniser inputs. Runs: ``signoff run signoff/novrlm.toml`` by ``bash .ci/run`` on a clean clone, 2026-12-20 at tt, and the same deck at ss from a scratch configuration on 2026-12-20 (before the latch clear was added).
+The comparator is a StrongARM latch with an NMOS slvt input pair of 16 fins a side and an SR latch behind it. Its offset trim is a set of binary-weighted capacitors of 0.6 fF a unit that PMOS switches put on one integrating node or the other, beside 28 fF fixed on each node, so both inputs carry the same gates at every code. ``valid`` rises once the decision pin agrees with the latch, and a disabled comparator ignores its clock and clears its latch, so ``decision`` is 0 while ``enable`` is low. The deck drives each input through a 100 kohm Thevenin source, as the replica's 200 kohm averaging arms do, the clock through 50 ohm at 125 MHz, and loads ``decision`` and ``valid`` with the logic's synchroniser inputs. Its largest time step is 2 ps. After the sign-off run the deck's trip search was changed to bracket the final decision, read 150 ps after ``valid``, because a latch offset made the readout's trip wrong on the mismatch seeds. Without mismatch the two agree within 0.04 mV at every corner, and the offset at code 32 moved by up to 0.02 mV. Two crossings of the corners' ranges are rows of their own: slow transistors at 0 C, where the trim reaches least, and fast transistors at 0.665 V and 105 C, where its step is largest.
 
-.. list-table::
+.. list-table:: Comparator (sign-off run)
    :header-rows: 1
 
    * - Figure
      - tt
-     - ss (record)
+     - ss
+     - ff
+     - ss at 0 C
+     - ff at 0.665 V, 105 C
    * - Trim range from code 32, down and up (mV)
-     - 46.63, 45.26
-     - 48.66, 47.20
+     - 50.07, 48.51
+     - 52.85, 51.22
+     - 52.00, 50.51
+     - 43.02, 41.61
+     - 56.12, 54.65
    * - Largest and smallest trim step (mV)
-     - 1.551, 1.306
-     - 1.616, 1.403
+     - 1.689, 1.427
+     - 1.783, 1.507
+     - 1.756, 1.408
+     - 1.455, 1.264
+     - 1.902, 1.442
    * - Offset at code 32 without mismatch (mV)
-     - -0.175
-     - -0.111
+     - -0.129
+     - -0.090
+     - -0.255
+     - -0.048
+     - -0.335
    * - Clock to valid with 1 mV beyond the trip point (ps)
-     - 474
-     - 673
+     - 558
+     - 773
+     - 403
+     - 807
+     - 448
    * - Input noise, estimate (uV rms)
-     - 185
-     - 200
+     - 165
+     - 183
+     - 167
+     - 136
+     - 205
    * - Energy per decision (fJ)
-     - 56.1
-     - 57.4
+     - 59.1
+     - 60.6
+     - 60.0
+     - 56.3
+     - 53.2
    * - Supply current with enable low (nA)
-     - 64
-     - 670
+     - 77
+     - 817
+     - 27
+     - 234
+     - 486
 
-The noise is an estimate. It comes from a .noise run of one input device at the start of integration, doubled for the pair and integrated up to 1/(2 t_int) (1.75 GHz at tt), because the whole cell's balanced operating point with the clock held high does not converge. The latch's own noise is left out. The ff corner has no valid run, because two of about 230 short transients aborted there at a 4 ps step.
+The noise is an estimate. It comes from a .noise run of one input device at the start of integration, doubled for the pair and integrated up to 1/(2 t_int), because the whole cell's balanced operating point with the clock held high does not converge. The latch's own noise is left out. The logic's final checks take a majority of three decisions, and the logic bench's 20 cold starts with this noise in the model all calibrate.
 
 Replica
 -------
 
-The replica has six unit legs a side (four on M, two on L) on the same zq codes as the driver, the 1/8 injection copies on the same DAC codes, and a floating load of 400 ohm a side built from one sixth of a leg's resistors, transmission-gate fingers on the zq codes and a series transmission gate in place of the data device, so that the load follows rext after calibration. A 4 kohm ladder from vdd to vss gives the outer target pair at 0.537 VDD, the inner pair at a third of it and the middle for the impedance modes. Each replica output is averaged with a ladder tap through matched 200 kohm arms before the swap and the comparator. The rext path is its own six-leg group, pulled up only in the pull-up mode, and the pull-down mode sets six pull-down legs against a copy of six pull-up legs. Run: ``signoff run signoff/novrlm.toml`` by ``bash .ci/run`` on a clean clone, 2026-12-20.
+The replica has six unit legs a side (four on M, two on L) on the same zq codes as the driver, the 1/8 injection copies on the same DAC codes, and a floating load of 400 ohm a side built from one sixth of a leg's resistors, transmission-gate fingers on the zq codes and a series transmission gate in place of the data device, so that the load follows rext after calibration. A 4 kohm ladder from vdd to vss gives the outer target pair at 0.537 VDD, the inner pair at a third of it and the middle for the impedance modes. Each replica output is averaged with a ladder tap through matched 200 kohm arms before the swap and the comparator. The rext path is its own six-leg group, pulled up only in the pull-up mode, and the pull-down mode sets six pull-down legs against a copy of six pull-up legs. Run: the sign-off run, bench ``replica_levels`` at the reset codes.
 
 .. list-table::
    :header-rows: 1
@@ -194,4 +289,4 @@ The replica has six unit legs a side (four on M, two on L) on the same zq codes 
    * - Supply current of replica, ladder and comparator with enable low (uA)
      - 0.57
 
-Runs of the same deck at ss and ff from scratch configurations on 2026-12-20 gave a level error of 2.30 mV and 1.38 mV, trip codes 34/40 and 38/41, and every decision flip as it should be. At ss the load's p half reads 391 ohm, which is the largest part of the level error there.
+The blocks stage runs the deck's DC part at every corner on the trained codes (table above). At ss the load's p half reads 384 ohm there, which is the largest part of the 5.5 mV level error.

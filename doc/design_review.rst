@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and arithmetic, without simulation, and each finding below changed the plan. A second reading of the plan later raised four more cases (R1 to R4), and a review of the first lane as built raised L1 to L5. The last column names the test or run that covers each case, or the part that will cover it when it is built. Rows whose part is not built yet are also listed in ``signoff/pending``.
+The plan was reviewed before design work by reading and arithmetic, without simulation, and each finding below changed the plan. A second reading of the plan later raised four more cases (R1 to R4), and a review of the first lane as built raised L1 to L5. The last column names the test or run that covers each case. The figures named there come from the whole sign-off run of 2026-12-20 at 09:27 UTC unless the row says otherwise.
 
 Findings of the first review
 ----------------------------
@@ -24,27 +24,27 @@ Findings of the first review
      - At the top level the pad leaves the injection source and its switch about 91 mV at ss with I_S = 2 mA, so the pad impedance falls to about 42 ohm.
      - high
      - I_S is held at or below 1 mA at every corner.
-     - The project's rows ``driver_zout_typical_low`` and ``driver_zout_typical_high`` hold the driver deck's single-ended impedance at all four levels, injection on, to 45 to 55 ohm at tt, and ``driver_zout_corner_low`` and ``driver_zout_corner_high`` at ss and ff on each corner's fixed codes. The specification's zout rows at every corner need the blocks bench, which is not built yet.
+     - The specification's rows ``zout_low`` and ``zout_high``: the blocks stage measures both pads at all four levels with the injection on, at the codes the logic trains in the model at every corner (48.9 to 51.7 ohm at tt, 46.1 to 50.2 ohm at ss, 48.7 to 52.3 ohm at ff). The replica's rext-leg fault must fail ``zout_low``.
    * - 3
      - A single-ended level trim follows common mode, which headroom moves between states, and costs up to 0.06 of RLM.
      - high
      - The replica's differential output is compared with a differential pair of ladder taps. Each replica output is averaged with one tap through matched resistors, so one comparator pair sees (txp + low tap)/2 against (txn + high tap)/2 (case R3).
-     - The project's rows ``replica_outer_flip``, ``replica_inner_flip`` and ``replica_swap_flip`` (bench ``replica_levels`` at tt): the real comparator's decision flips between DAC codes 16 apart around the trip point at the outer and the inner level, and inverts with the inputs swapped. ``rlm_trimmed`` waits for the blocks bench.
+     - The project's rows ``replica_outer_flip``, ``replica_inner_flip`` and ``replica_swap_flip`` (bench ``replica_levels`` at tt): the real comparator's decision flips between DAC codes 16 apart around the trip point at the outer and the inner level, and inverts with the inputs swapped. ``rlm_trimmed`` at every corner on the trained codes (0.998, 0.995 and 1.000 at tt, ss and ff).
    * - 4
      - A replica load made of an on-chip resistor follows rscale while the real termination does not, so trim lands on wrong currents at ss and ff.
      - high
      - The replica load is built from resistors and trim fingers on the zq codes, so it follows rext.
-     - The project's row ``replica_level_error`` (bench ``replica_levels`` at tt, 0.96 mV between the replica's and the main driver's levels, load 399.1 and 399.5 ohm a side). Runs of the same deck at ss and ff from scratch configurations gave 2.30 mV and 1.38 mV. The check at ss and ff on the logic's codes waits for the blocks bench.
+     - ``rlm_trimmed`` at every corner (0.995 or better), the project's row ``replica_level_error`` (0.96 mV at the reset codes at tt) and the stretch row ``replica_level_error_trained``, which the blocks stage prints at every corner on the trained codes: 2.9, 5.5 and 3.1 mV at tt, ss and ff, over its 2.5 mV target, because the load follows the legs' residual trim error (doc/failures.rst).
    * - 5
      - A 20 mV comparator offset moves the impedance trip point by 11% of 400 ohm, and the corner runs have no mismatch.
      - high
      - Both impedance searches run twice with the comparator inputs swapped and average the codes.
-     - The logic bench's cases with a comparator offset of +20 mV and -20 mV in the model (row ``logic_bench``): the offset null and the swapped and averaged searches keep the impedance codes within one code of the model's ideal. The replica mismatch bench over eight seeds is not built yet.
+     - The logic bench's cases with a comparator offset of +20 mV and -20 mV in the model (row ``logic_bench``): the offset null and the swapped and averaged searches keep the impedance codes within one code of the model's ideal. The replica mismatch bench (``replica``) trims over eight fixed seeds with 20 mV between every matched pair and prints each seed's impedance (rows ``zout_mismatch_low`` and ``zout_mismatch_high``, doc/mismatch.rst).
    * - 6
      - De-emphasis ignored the injection, which follows main data only, so five post slices give 6.8 dB at ss.
      - medium
      - The largest setting is six slices.
-     - A scratch transient of the driver at tt gave 9.9 dB at six slices (doc/blocks.rst). It is not in CI, and the deemphasis rows at ss need the blocks bench, which is not built yet.
+     - The specification's rows ``deemphasis_range`` and ``deemphasis_off`` at ss: the blocks stage runs the mux and driver deck with the injection on at the trained codes (9.65 dB with six slices, -0.62 dB with the tap off).
    * - 7
      - The eye budget divided the ISI by three. A PAM4 eye is swing x (h0/3 - sum|hk|).
      - high
@@ -54,12 +54,12 @@ Findings of the first review
      - The CPU budget left out the blocks stage, counted each fault once and ran too few bits.
      - medium
      - Lane about 330 bits, faults aimed at short benches.
-     - ``.ci/run`` prints its wall time. The logic fault is aimed at the logic bench, which runs once. The circuit and layout faults are not built yet.
+     - ``.ci/run`` prints its wall time. The logic fault is aimed at the logic bench, the replica fault at the blocks bench's ``zout_low`` and the serialiser fault at the order deck. The layout fault waits for the logic flow.
    * - 9
      - The level loop needs 64 decisions, not 56.
      - low
      - Training table corrected.
-     - The logic bench prints the decision count (98: 6 for the offset null, 32 for impedance, 60 for levels, because each final check takes six decisions) and the training time (5.20 us in the model at the tt table). The ``cold_training`` row itself waits for the blocks bench.
+     - The logic bench prints the decision count (98: 6 for the offset null, 32 for impedance, 60 for levels, because each final check takes six decisions) and the training time (5.20 us in the model at the tt table). The ``cold_training`` row holds the training time in the model on each corner's own table (5.20 us at tt, ss and ff).
    * - #
      - Failing case
      - Severity
@@ -69,7 +69,7 @@ Findings of the first review
      - A 20 mV comparator offset is 0.8 mA of injection, more than the range of either DAC search, so every search with swapped inputs ends on a rail and the average says nothing.
      - high
      - The comparator gets its own offset trim of at least 40 mV each way, nulled with equal inputs before the level searches, and swap and average remove only the residue. The logic bench trains with a 20 mV offset.
-     - The project's rows ``comparator_trim_range_negative`` and ``comparator_trim_range_positive`` (46.6 mV and 45.3 mV at tt), ``comparator_trim_step`` and ``comparator_trim_monotonic``, and the logic bench's cases at +20 mV and -20 mV, which null the trim to codes 19 and 45. The slow corner was run once as a record (48.7 mV and 47.2 mV).
+     - The project's rows ``comparator_trim_range_negative`` and ``comparator_trim_range_positive`` at every corner (50.1 and 48.5 mV at tt), ``comparator_trim_range_cold`` at ss and 0 C (41.6 mV), ``comparator_trim_step``, ``comparator_trim_step_hot`` and ``comparator_trim_monotonic``, and the logic bench's cases at +20 mV and -20 mV, which null the trim to codes 19 and 44.
    * - R2
      - Nothing holds the routed logic's msb and lsb outputs to the time after ck2 that the serialiser expects, so a late change sends the previous word's symbol while the flow reports positive slack.
      - high
@@ -106,8 +106,8 @@ Review of the first lane
    * - L2
      - The ss and ff lanes ran on the typical codes (zq 13 and 13), which give 58.7 ohm at ss and 39.6 ohm at ff at level 3, so the eye rows at ss were met at an operating point the design never uses.
      - medium
-     - Until the logic's codes reach the lane, every corner runs on its own codes from the driver deck at that corner (zq 24 and 22 at ss, 5 and 5 at ff, DAC 40 and 43).
-     - The driver deck at ss and ff (project rows ``driver_zout_corner_low`` and ``driver_zout_corner_high``) and the lane at every corner. The lane on the logic's codes waits for the blocks bench.
+     - Every corner runs on the codes that the real logic finds in the model, whose table comes from block runs at that corner in the same run.
+     - The lane at every corner (rows ``prbs``, ``eye_height`` and ``eye_width``) on the trained codes (25, 23, 38, 43 at ss and 5, 4, 44, 44 at ff), and the blocks stage's impedance, swing and RLM rows on the same codes.
    * - L3
      - The near-end pads were 200 fF at every corner although they are on the die.
      - low
@@ -116,8 +116,8 @@ Review of the first lane
    * - L4
      - The lane costs about 3.9 CPU s a bit, and two thirds of its devices are in the driver slices, whose tap select slices 6 to 15 never use.
      - medium
-     - Main-only slices without tap select, simulated as one instance a side.
-     - Not built yet. The replica and comparator add 413 transistors to the transmitter, and the lane's CPU time at tt is stated in the README.
+     - Slices 6 to 15 are main-only, simulated as one instance a side with mult=10. Without a tap select their legs switched one gate early and the eye at ss lost 0.1 UI of width, so the group keeps a tap select held on main data (doc/failures.rst).
+     - The README states the lane's CPU time: 14 to 15 CPU minutes a corner with the blocks stage, 2.5 to 2.6 CPU s a bit, against about 23 before.
    * - L5
      - The lane printed each eye's width at zero height only, which says nothing about the width at the height the eye row asks for.
      - low

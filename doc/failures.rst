@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each failure met while the first lane was built, with its cause and its fix.
+Each failure met while the lane was built and brought to every corner on the logic's codes, with its cause and its fix.
 
 Output stage
 ------------
@@ -20,6 +20,12 @@ Impedance misread in a transient
 
 Driver deck stopped converging
    With the repaired injection cell, the driver deck's DC sweep failed going from level 0 to level 1 at tt and ff, and so did a fresh operating point with a test current, a transient through the four levels and zero-volt sense sources at the pins. Each level now gets an operating point of its own from source stepping, and the impedance is the small-signal value at 1 MHz for a unit current into either pad, less what flows into the 100 ohm between the pads.
+
+Driver deck operating point lost on a mismatch seed
+   With the threshold offsets of one mismatch seed, source stepping hit a singular matrix at the floating inner node of an off leg (``xleg_lsb.up``), and the transient fallback failed too. 1 Tohm from every node to ground (``rshunt=1e12``) fixes it and moves no figure by more than 1e-5 of its value.
+
+Main-only slices switching early
+   Slices 6 to 15 were first made main-only with no tap select, their predrivers driven from the complement of main data. Their legs then switched one gate ahead of slices 0 to 5, so the post tap landed off its UI: in the lane the eye width fell from 0.519 to 0.457 UI at tt and from 0.498 to 0.402 UI at ss, with 13 mV less height at ss. Each side's main-only group, one instance with mult=10, now keeps a tap select held on main data, and the lane reads 0.532 UI at tt and 0.514 UI at ss.
 
 Injection
 ---------
@@ -56,6 +62,9 @@ Clock duty cycle
 
 Stream 1 select
    Stream 1 is retimed on ck4_0, whose rising edges coincide with both ck2 edges, so ck2 cannot select its symbol. It selects on ck2 resampled by ck4_2, made by one more serialiser slice.
+
+Stream 2 wrong at ss with doubled wire load
+   With every wire load doubled to 0.30 fF, the lane at ss sent 5 wrong bits in 127 symbols, all at word position 2 (stream 2, whose symbols pass the latches that are transparent while ck2 is low): level 3 read as -55 mV and level 1 as level 0, so the outer eyes closed (-59.7 and -134.1 mV) while the middle one stayed open. tt and ff carried the data. The serialiser's window for stream 2 is too tight for twice the wire load at ss. It is not mended. The serialiser order deck does not take the wire load as a row setting, so the case stands in the wire-load table (doc/wire_load.rst) from the lane.
 
 Channel and benches
 -------------------
@@ -100,13 +109,31 @@ Trip points read too early at ss
    A fixed 200 ps readout of the latch was still inside integration at ss and moved the trip points by up to 0.4 mV. The deck now takes its readout time from a first decision at code 32 and agrees with a decision-by-decision bisection within 0.03 mV.
 
 Transient time step
-   The comparator's transients abort with "timestep too small" unless the largest step is 4 ps or less, and at ff two of about 230 short runs aborted even at 4 ps. The deck uses a 4 ps step, and ff has no valid run yet.
+   With a largest step of 3.5 ps or more, a Newton iterate at a clock edge or at the latch's decision turns to NaN in the BSIM-CMG devices, and the transient then aborts however far the step is cut. At ff, 17 of 195 short runs through a decision aborted at 4 ps, 7 of 104 at 3.5 ps, and none of 195 at 3 ps or 2 ps. Gear integration, more iterations, tighter tolerances, gmin and rshunt did not remove it. The trip searches stop before the latch output flips, so a whole ff run at 4 ps could still pass. The deck uses 2 ps.
+
+Bench source weaker than the input network
+   The comparator deck drove its inputs through 20 kohm, while the replica's 200 kohm averaging arms give 100 kohm. At 100 kohm the resolution time is 13% longer (537 ps at tt, 743 ps at ss) and the trim range 1.6 mV smaller, so the deck now drives through 100 kohm.
+
+Trip point missed with the latch offset
+   With an offset only on the latch pairs, the trip found from a latch readout at a fixed time missed the final decision by 2.8 to 6.8 mV on the mismatch seeds, because the latch's own offset keeps acting after the readout. The check 1 mV past that trip then decided wrong and the run was void. The deck now brackets the decision read 150 ps after ``valid`` to within 20 uV, starting from the readout's trip. Without mismatch the two agree within 0.04 mV at every corner.
+
+Trim range short when slow and cold
+   At ss transistors and 0 C (a crossing of the corners' ranges, outside the locked corners) the trim reached only 38.6 mV at code 0 and 37.3 mV at code 63, against 40 mV each way. The same crossing at 105 C gave 47.3 and 45.9 mV, so the cold alone took about a fifth of the reach. The trim unit is now 0.6 fF instead of 0.5 fF, with the fixed capacitance on each integrating node kept at 28 fF, which gives 43.0 and 41.6 mV there. The largest step grew to 1.90 mV at ff, 0.665 V and 105 C, under 2 mV. Both crossings are rows of their own (``comparator_trim_range_cold`` and ``comparator_trim_step_hot``).
 
 No balanced operating point for the noise analysis
    With the clock held high the whole cell's operating point does not converge with Sparse, KLU, a nodeset or a DC sweep of the clock. The noise figure is therefore an estimate from a copy of one input device at the start of integration, and the latch's own noise is left out.
 
 Replica
 -------
+
+Replica off its main driver at the trained codes
+   The replica's load follows the legs' residual trim error, while the real termination is a fixed 100 ohm. At the codes the logic finds (13/12 at tt, 25/23 at ss, 5/4 at ff) the replica's levels sit 2.9, 5.5 and 3.1 mV from the main driver's, against 0.96 mV at the reset codes at tt. A zq code moves the load by about 2.5%, and at ss the load's up half reads 384 ohm against the legs' 399 ohm. The trimmed RLM stays 0.995 or better at every corner, so this is held as a target (stretch row ``replica_level_error_trained``) and not mended. A finer zq step or a load built from the legs' own structure would bring it under 2.5 mV.
+
+Injection copies far apart under mismatch
+   The rvt injection sources run deep in weak inversion, so 10 mV of threshold moves a bit's current by about 30%. Over the eight mismatch seeds the injection deck reads MSB to LSB ratios of 1.22 to 2.12 and main to replica ratios of 4.9 to 13.2, against 2 and 8. At two seeds the logic moves dac_msb from 40 to 21 to set the replica right, the main driver's inner level falls from 117.3 to 110.4 mV, and RLM after trim is 0.912, under the 0.95 target of the mismatch row. The trim cannot correct a replica that no longer copies the driver. It is not mended: sources nearer strong inversion, or degenerated, would hold the ratios at some cost in output resistance at ss.
+
+Level search on a rail after the offset null
+   The comparator's offset null leaves up to one trim step (about 1.6 mV) of offset, which is about 16 codes of the inner level search. Under mismatch the swapped search then reaches code 0 or 63, and the range flag is set in 3 of 8 seeds and 19 of 80 cold starts in the model. The defaults stay in place, as the flag intends, and the impedance is still calibrated. A finer comparator trim, or a range check on the average of the two searches, would remove it. It is not mended.
 
 Replica load sized from single devices
    The first series transmission gates of the load (240 and 208 fins) were sized from single-device probes at fixed voltages and gave 409.9 and 396.8 ohm a side at tt, because the p half works at 0.37 to 0.55 V where the gate is weaker. At 300 and 196 fins the halves read 399.1 and 399.5 ohm. At ss the p half still reads 391 ohm.

@@ -159,11 +159,13 @@ A table has one ``name value`` pair a line, and ``#`` starts a comment. You name
      - ps, 1, 1
      - phase P's offset from the pulse response's phase, its cursor K (from the first), and the sum beyond the record; from the pulse response alone (one phase) or from the channel bench's ``channel_pulse.txt``
 
-``make_table.py`` writes each value with the figure it came from as a comment, and the runs it read in the first lines. It stops on a missing log, a missing or unreadable figure, a figure printed twice with two values, or a node voltage outside the supply. Run it after the block benches have run at a corner::
+``make_table.py`` writes each value with the figure it came from as a comment, and the runs it read in the first lines. It stops on a missing log, a missing or unreadable figure, a figure printed twice with two values, or a node voltage outside the supply. In normal use the blocks stage calls it at every corner on the figures of its own short decks and writes ``table.txt`` in its run folder (doc/blocks.rst), so the model that trains the logic for the lane at a corner takes its parameters from block runs at that corner in the same run. ``make model-tables`` copies the three tables of the last whole sign-off run to ``model/tables/tt.txt``, ``ss.txt`` and ``ff.txt``, and the logic bench uses ``tt.txt``. The model's trim is linear, so the table takes the comparator's mean step over all 64 codes.
 
-   python3 model/make_table.py --corner tt --out model/tables/tt.txt
+You can also run it by hand after the block benches have run at a corner::
 
-It takes the newest ``run.log`` of each bench under ``build/signoff``, or the one you give with ``--log BENCH=PATH``, and the channel bench's record with ``--channel-record PATH``. ``--from-plan BENCH`` takes one bench's figures from the plan's equations and marks them so in the table, and ``--plan`` writes the whole table from them (``model/tables/plan.txt``).
+   python3 model/make_table.py --corner tt --out TABLE
+
+It then takes the newest ``run.log`` of each bench under ``build/signoff``, or the one you give with ``--log BENCH=PATH``, and the channel bench's record with ``--channel-record PATH``. ``--from-plan BENCH`` takes one bench's figures from the plan's equations and marks them so in the table, and ``--plan`` writes the whole table from them (``model/tables/plan.txt``).
 
 Logic bench
 -----------
@@ -202,16 +204,7 @@ To run it alone, or through the sign-off command::
 Results at tt
 -------------
 
-The figures below come from the logic bench in ``signoff run signoff/novrlm.toml`` by ``bash .ci/run`` on a clean clone on 2026-12-20, on ``model/tables/tt.txt``. That table was written from the tt runs of the block benches of the same configuration (``signoff sim signoff/novrlm.toml BENCH --corner tt``, 2026-12-20) by::
-
-   python3 model/make_table.py --corner tt --out model/tables/tt.txt \
-       --log comparator=build/signoff/novrlm.sim.comparator/spec/comparator/tt/run.log \
-       --log replica=build/signoff/novrlm.sim.replica_levels/spec/replica_levels/tt/run.log \
-       --log injection_dac=build/signoff/novrlm.sim.injection_dac/spec/injection_dac/tt/run.log \
-       --log driver_zout=build/signoff/novrlm.sim.driver_zout/spec/driver_zout/tt/run.log \
-       --channel-record build/signoff/novrlm.sim.channel/spec/channel/tt/channel_pulse.txt
-
-and its first lines name each run.
+The figures below come from ``python3 bench/logic.py`` on 2026-12-20 at 09:50 UTC, on ``model/tables/tt.txt`` as copied from the blocks stage of the sign-off run of 09:27 UTC. That table's first lines name the block runs it was written from.
 
 .. list-table:: Logic bench at tt (model)
    :header-rows: 1
@@ -225,10 +218,10 @@ and its first lines name each run.
    * - Decisions (offset, impedance, level)
      - 98 (6, 32, 60)
    * - Trained codes zq_up, zq_down, dac_msb, dac_lsb, trim
-     - 13, 12, 39, 41, 32
+     - 13, 12, 40, 42, 32
    * - Trim with the comparator offset at +20 mV and −20 mV
      - 19 and 44
-   * - Cold starts at 185 µV rms comparator noise reaching calibrated codes
+   * - Cold starts at 165 µV rms comparator noise reaching calibrated codes
      - 20 of 20 (seeds 1 to 20), smallest RLM 0.989
    * - Wake from idle to data
      - 7.5 ns
@@ -241,7 +234,7 @@ and its first lines name each run.
    * - Item
      - Value
    * - Swing at the pad, FFE off
-     - 0.736 Vppd
+     - 0.737 Vppd
    * - RLM at the pad, FFE off
      - 0.998
    * - Single-ended impedance, pull-up and pull-down
@@ -251,10 +244,10 @@ and its first lines name each run.
    * - FFE
      - main 0.75, post −0.25 of the SST part
    * - Smallest eye over 443 PRBS7 symbols
-     - 103.1 mV
+     - 103.4 mV
    * - Eye bound for any pattern
-     - 65.8 mV
+     - 66.2 mV
    * - Estimated bit error rate, 1 mV rms noise at the receiver and 0.01 UI rms jitter
-     - 3e-146
+     - 8e-147
 
 The bit error rate is an estimate from the model and proves nothing about the transistors, whose transient noise ngspice does not simulate. The training time, the wake time and the eye are figures of the model.

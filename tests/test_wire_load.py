@@ -39,7 +39,7 @@ def test_table_change_and_order(tmp_path):
     doubled = {("swing", "ss"): 0.60, ("zout_high", "ff"): 53.5}
     lines = wire_load.table([SWING, ZOUT], base, doubled)
     assert [line[:2] for line in lines] == [["swing", "tt"], ["swing", "ss"], ["zout_high", "ff"]]
-    assert lines[0][4] == "not run"
+    assert lines[0][4] == "no value"
     assert lines[1][5] == "-0.02" and lines[1][6] == "0.12" and lines[1][7] == "0.1"
     assert lines[2][5] == "1.5" and lines[2][7] == "1.5"
 

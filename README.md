@@ -9,7 +9,7 @@ novrlm is one 16 GBd PAM4 transmitter lane (32 Gb/s) for the electrical port of 
  ck4_0..3 -> clock_buffer                              |
                           pulse_mux x4 (MSB main, MSB post, LSB main, LSB post) @ 16 GBd
                                                        |
-                      per pad: 16 x driver_slice (tap_select, predriver, 3 x sst_leg)
+       per pad: slices 0 to 5 (tap_select, predriver, 3 x sst_leg) and slices 6 to 15 on main data only
                                                        |
  iref --> injection_dac x2 (steered by main data) ---> txp / txn --> pad --> channel --> pad --> 100 ohm
       \-> replica_driver (1/8 legs, 1/8 injection, zq-coded load, ladder, input select) --> strongarm_comparator
@@ -20,61 +20,48 @@ Leaf cells are xschem schematics in `cells/`, and the levels above them (`spice/
 
 ## Results
 
-Every transistor figure below is from the schematic (transistors, no layout), simulated in ngspice 45 with the kit's BSIM-CMG models and a wire load of 0.15 fF on every leaf net. Figures marked model come from the real-number model around the RTL. The lane runs each corner on that corner's own fixed codes from the driver deck, because the blocks bench that will carry the logic's codes from the model to the transistors is not built yet (see Status).
+Every transistor figure below is from the schematic (transistors, no layout), simulated in ngspice 45 with the kit's BSIM-CMG models and a wire load of 0.15 fF on every leaf net. Figures marked model come from the real-number model around the RTL. At every corner the blocks stage characterises the blocks, writes the model's table, trains the real logic on it and hands the codes it finds to the transistor decks and to the lane (doc/blocks.rst).
 
-All lane and block figures come from one run, `signoff run signoff/novrlm.toml` by `bash .ci/run` on a clean clone on 2026-12-20. The lane prints energy and latency at every corner, and the specification binds energy at tt only.
+All figures in the first two tables come from one whole run, `signoff run signoff/novrlm.toml`, started on 2026-12-20 at 09:27 UTC on the design as committed with this README (the sign-off run). It met every row of the specification except the six rows of the logic flow, which is not built yet.
 
 | Figure | tt | ss | ff | Specification |
 |---|---|---|---|---|
-| PRBS7 bit errors, far end | 0 | 0 | 0 | 0 |
-| Symbols compared (after 16 of warm-up) | 127 | 127 | 127 | at least 127 |
-| Smallest far-end eye height (mV) | 96.7 | 87.0 | 103.8 | at least 25 at ss |
-| Narrowest far-end eye width (UI) | 0.519 | 0.498 | 0.537 | at least 0.30 at ss |
-| Narrowest width at 25 mV of opening (UI) | 0.435 | 0.406 | 0.457 | (datasheet figure) |
-| Energy per bit, clock buffers in, logic out (pJ) | 0.206 | 0.183 | 0.235 | at most 0.5 at tt |
+| PRBS7 bit errors, far end (schematic) | 0 | 0 | 0 | 0 |
+| Symbols compared after 16 of warm-up | 127 | 127 | 127 | at least 127 |
+| Smallest far-end eye height (schematic, mV) | 95.4 | 85.8 | 102.3 | at least 25 at ss |
+| Narrowest far-end eye width (schematic, UI) | 0.532 | 0.514 | 0.546 | at least 0.30 at ss |
+| Narrowest width at 25 mV of opening (schematic, UI) | 0.445 | 0.422 | 0.464 | |
+| Model eye, and its difference from the schematic's | 103.4 mV, 8.5% | 99.5 mV, 15.9% | 109.0 mV, 6.5% | within 20% |
+| Energy per bit, clock buffers in, logic out (schematic, pJ) | 0.203 | 0.185 | 0.232 | at most 0.5 at tt |
+| Codes zq_up, zq_down, dac_msb, dac_lsb, trim (model) | 13, 12, 40, 42, 32 | 25, 23, 38, 43, 31 | 5, 4, 44, 44, 32 | found by the logic |
+| Cold training and wake from idle (model) | 5.20 us, 7.5 ns | 5.20 us, 7.5 ns | 5.20 us, 7.5 ns | at most 10 us and 100 ns |
+| Swing at the pad, FFE off (schematic, Vppd) | 0.737 | 0.711 | 0.774 | at least 0.50 at ss |
+| RLM after trim, and at the reset codes (schematic) | 0.998, 0.996 | 0.995, 0.996 | 1.000, 0.997 | at least 0.95 (0.97 stretch) |
+| Single-ended impedance, all levels, injection on (schematic, ohm) | 48.9 to 51.7 | 46.1 to 50.2 | 48.7 to 52.3 | 45 to 55 |
+| De-emphasis, six post slices and tap off (schematic, dB) | 9.75, -0.59 | 9.65, -0.62 | 9.76, -0.51 | 0 to at least 7 at ss |
 | Latency, first symbol to far end (UI) | 14.9 | 15.3 | 14.6 | |
-| Codes zq_up, zq_down, dac_msb, dac_lsb | 13, 13, 40, 43 | 24, 22, 40, 43 | 5, 5, 40, 43 | (fixed until the blocks bench) |
-| Driver impedance, all levels, injection on (ohm) | 48.9 to 50.6 | 46.7 to 51.1 | 48.9 to 50.6 | 45 to 55 (project rows) |
-| Swing and RLM at the pad, FFE off, driver deck | 0.743 Vppd, 0.996 | 0.707 Vppd, 0.999 | 0.777 Vppd, 0.995 | (rows at the logic's codes wait for the blocks bench) |
-| Injection, largest deviation 1 to 8 UI after a level step (%) | 1.92 | 1.94 | 2.20 | at most 5 (project row) |
 
 | Figure | Value | Specification | Run |
 |---|---|---|---|
-| Channel loss at 8 GHz | 6.001 dB | 5.7 to 6.3 dB | the CI run above |
-| Channel pulse against S21 | 0.036 % | at most 5 % | same run |
-| Serialiser order, symbols changing 16, 31 and 131 ps after ck2 | 0 wrong at every corner | (project row) | same run |
-| Comparator trim range from code 32, tt | -46.6 mV, +45.3 mV | at least 40 mV each way (project rows) | same run |
-| Comparator trim step, largest and smallest, tt | 1.55 mV, 1.31 mV | at most 2 mV, monotonic (project rows) | same run |
-| Comparator clock to valid with 1 mV, tt | 474 ps | at most 1 ns (project row) | same run |
-| Comparator input noise, tt (estimate from .noise) | 185 uV rms | | same run |
-| Replica against main driver levels, tt | 0.96 mV at worst | at most 2.5 mV (project row) | same run |
-| Decision flips 16 DAC codes apart at the outer and inner level, and with the swap, tt | all three flip | (project rows) | same run |
-| Replica, ladder and comparator supply current with enable low, tt | 0.57 uA | at most 5 uA (project row) | same run |
-| Logic bench failures, cases, outputs unknown after reset | 0, 9, 0 | 0, at least 5, 0 | same run (model) |
-| Cold training, decisions, wake | 5.20 us, 98, 7.5 ns | at most 10 us and 100 ns (rows wait for the blocks bench) | same run (model, tt table) |
-| Cold starts calibrated with 185 uV rms comparator noise | 20 of 20, smallest RLM 0.989 | (figure) | same run (model, tt table) |
-| Model eye at tt, estimated BER | 103.1 mV, 10^-145 | (estimate: 1 mV rms noise, 0.01 UI rms jitter) | same run (model, tt table) |
+| Channel loss at 8 GHz, pulse against S21 | 6.001 dB, 0.036% | 5.7 to 6.3 dB, at most 5% | the sign-off run |
+| Serialiser order, symbols changing 16, 31 and 131 ps after ck2 | 0 wrong at every corner | (project row) | the sign-off run |
+| Injection, largest deviation 1 to 8 UI after a level step, tt/ss/ff | 1.92, 1.94, 2.20% | at most 5% (project row) | the sign-off run |
+| Comparator trim range, tt and least at any corner or crossing | 50.1/48.5 mV, 43.0/41.6 mV at ss and 0 C | at least 40 mV each way (project rows) | the sign-off run |
+| Comparator clock to valid with 1 mV, slowest (ss at 0 C) | 807 ps | at most 1 ns (project row) | the sign-off run |
+| Replica against main driver at the reset codes, tt | 0.96 mV | at most 2.5 mV (project row) | the sign-off run |
+| Logic bench failures, cases, outputs unknown after reset | 0, 9, 0 | 0, at least 5, 0 | the sign-off run (model) |
+| Replica mismatch, 8 seeds at tt, 20 mV between paired devices: impedance after trim | 48.0 to 51.8 ohm | 45 to 55 ohm (project rows) | `signoff sim` of bench replica at tt, 2026-12-20 09:52 UTC |
+| Replica mismatch: worst RLM after trim, seeds ending on the range flag | 0.912, 3 of 8 | at least 0.95 and none (stretch, missed) | same run (doc/mismatch.rst) |
+| Device area estimate of the transmitter | 2615 um2 | (reported) | the sign-off run |
 | Logic cells after synthesis, no latch | 2593 | | `make rtl-synth`, yosys 0.69 |
 
-The far-end eye at tt is in doc/eye_tt.png, made by `make eye-doc` from the first lane run. doc/blocks.rst holds the block figures, doc/channel.rst the channel and its eye budget, doc/model.rst the model and its link budget, and doc/registers.rst the logic's registers and sequencer.
-
-![Far-end eye at tt](doc/eye_tt.png)
+doc/blocks.rst holds every block figure and the blocks stage, doc/wire_load.rst how every margin moves when every wire load doubles, doc/mismatch.rst the replica mismatch bench over eight seeds, doc/crossed_corners.rst the short benches at the crossings of the corners' ranges, doc/channel.rst the channel and its eye budget, doc/model.rst the model and its link budget, and doc/registers.rst the logic's registers and sequencer. The far-end eye picture doc/eye_tt.png is from the first lane run.
 
 A short run proves no low error rate: the lane compares 127 symbols (254 bits) at each corner, and ngspice's devices are silent in transient, so no error rate is claimed from the transistors. The model's bit error rate is an estimate that assumes 1 mV rms of noise at the receiver and 0.01 UI rms of jitter.
 
 ### Lane run time
 
-The lane at tt simulates 10.8 ns (345 bits). Alone on the machine it took 20.8 minutes of one core (`signoff sim` of the lane at tt from a scratch configuration on 2026-12-20), about 3.6 CPU seconds a bit. In the CI run above, with eight simulations sharing the machine, each lane corner took 28 to 30 minutes. The replica and comparator add 413 transistors and 110 resistors to the transmitter's other 2,380 transistors. They are off in mission, but ngspice evaluates them at every step, which is part of the rise from about 16 to 23 minutes a corner before they were added. The whole CI run took 2082 s of wall time on 8 cores.
-
-### Fixed codes
-
-| Setting | Code | Found by |
-|---|---|---|
-| tap_post | 4 slices (tap_post[3:0] set) | the eye budget of the channel's pulse response (doc/channel.rst) |
-| zq_up, zq_down | 13/13 at tt, 24/22 at ss, 5/5 at ff | DC sweeps of one leg, confirmed by the driver deck at each corner |
-| dac_msb, dac_lsb | 40, 43 at every corner | equal level spacing at tt (I_S about 0.92 mA), confirmed by the driver deck |
-
-The logic finds its own codes in the model (13, 12, 39 and 41 at the tt table). They reach the transistor lane with the blocks bench, which is not built yet.
+The lane simulates 10.8 ns (345 bits) at a largest step of 2 ps, which moved the eye at tt by 0.6 mV and its width by 0.0003 UI against 1 ps. In the sign-off run the transient took 626, 566 and 627 CPU seconds at tt, ss and ff (1.6 to 1.8 CPU s a bit), and the blocks stage before it 255 to 270 s, so a whole lane corner costs 14 to 15 CPU minutes, or 2.5 to 2.6 CPU s a simulated bit. A profiled lane at ss with a 1 ps step spent 90% of its transient in device evaluation, on 11,865 time points with none rejected, so the cost follows the transistor instances that ngspice evaluates at every point. Slices 6 to 15 of each pad are one instance with mult=10, which cut the instances from 2,761 to 1,861 and the lane's CPU time by about 28%.
 
 ## Using it
 
@@ -84,10 +71,13 @@ You need ngspice 45, xschem, Icarus Verilog 13, Verilator 5, Yosys with read_sla
 |---|---|
 | `make` | netlists the leaf cells into `build/cells/` and adds the wire load {cwire*cscale} to every net |
 | `make test` | lints the logic (`verilator --lint-only -Wall`), synthesises it (yosys, no latch allowed) and runs the measurement, model and script tests (pytest) |
-| `make lane` | runs the transistor lane at tt through `signoff sim` (about 21 minutes of one core) |
+| `make lane` | runs the blocks stage and the transistor lane at tt through `signoff sim` (about 15 minutes of one core) |
+| `make blocks` | runs the blocks stage alone at tt (about 4 minutes) |
+| `make wire-load` | runs blocks and lane at every corner with every wire load doubled, and writes doc/wire_load.rst against the last whole signoff run |
+| `make model-tables` | copies the model tables of the last whole signoff run to `model/tables/` |
+| `make crossed-corners` | runs the short block benches at the crossings of the corners' ranges (doc/crossed_corners.rst) |
 | `make channel-doc` | reruns the channel bench and rewrites doc/channel.rst and its plot |
 | `python3 bench/logic.py` | runs the logic bench on the model with the tt table (about a minute) |
-| `python3 model/make_table.py --corner tt --out model/tables/tt.txt` | writes the model's table from the newest block runs (doc/model.rst) |
 | `signoff run signoff/novrlm.toml` | every bench at every corner, held to the specification |
 | `bash .ci/run` | what CI runs: installs, builds, tests, signs off and prints the pending list |
 
@@ -95,15 +85,16 @@ You need ngspice 45, xschem, Icarus Verilog 13, Verilator 5, Yosys with read_sla
 
 | Bench | What it prints |
 |---|---|
-| lane | bit errors, compared symbols, eye height and width (also at 25 mV), energy per bit and latency of the whole transistor lane with PRBS7 through pads and channel |
+| blocks | the blocks stage: trained codes, swing, RLM before and after trim, impedance, de-emphasis, replica against main levels, training and wake time and the model's eye, and the area estimate |
+| lane | the blocks stage, then bit errors, compared symbols, eye height and width (also at 25 mV), energy per bit, latency and the model's agreement of the whole transistor lane with PRBS7 through pads and channel |
+| replica | the trim over eight fixed seeds with a 20 mV threshold offset between paired devices: each seed's codes, RLM and impedance, and the worst |
 | channel | insertion loss at 8 GHz, pulse error against S21, and the eye budget for post-tap settings 0 to 6 |
 | serialiser_order | symbol order at the four mux outputs for eight distinct symbols, pulse width and latency |
-| driver_zout | single-ended output impedance at all four levels with the injection on, the levels, RLM and swing, on each corner's codes |
 | injection_dac | DAC currents at five codes, MSB to LSB and main to replica ratios, output resistance, the largest current deviation 1 to 8 UI after a pad step, and code settling |
-| comparator | trim range and steps, offset at code 32, clock to valid with 1 mV, input noise (estimate), energy per decision and current with enable low |
+| comparator | trim range and steps, offset at code 32, clock to valid with 1 mV, input noise (estimate), energy per decision and current with enable low, also at two crossings of the corners |
 | replica_levels | main and replica levels at the same codes, ladder targets, trip codes with decisions 16 codes apart and with the swap, the rext and pull-down nodes against the zq codes, and the disabled current |
 | logic | the logic bench on the model: failures, cases, outputs unknown after reset, training time, decisions, wake time, cold starts calibrated, trained codes and the model's link budget |
 
 ## Status
 
-The lane is built on transistors at every block of the data path, and the replica, the comparator, the logic and the model are built and meet their project rows at tt. The logic trains itself in the model, but the codes it finds do not reach the transistor lane yet, and the model is fed from block runs at tt only. The rows and parts that are not met or not built yet are listed, with their reasons, in `signoff/pending`, which CI prints. The design review and its coverage are in doc/design_review.rst, and the failures met while building are in doc/failures.rst.
+The lane carries PRBS7 on transistors at every corner on the codes that the real logic finds in the model, and the model takes its table from block runs at the same corner in the same run. Every row of the specification is met at its corners except those of the logic's OpenROAD flow, which is not built yet, and the layout fault and the datasheet wait for it. Those items stand in `signoff/pending`, which CI prints. The design review and its coverage are in doc/design_review.rst, and the failures met while building are in doc/failures.rst.
