@@ -38,7 +38,8 @@ def rows_of(config):
         bench = entry["figure"].split(".")[0]
         if bench in BENCHES:
             rows.append({"name": entry["name"], "min": entry.get("min"), "max": entry.get("max"),
-                         "unit": entry.get("unit", ""), "stretch": entry.get("stretch", False)})
+                         "unit": entry.get("unit", ""), "stretch": entry.get("stretch", False),
+                         "corners": entry.get("corners")})
     if not rows:
         raise WireLoadError(f"{config}: no rows on the {' or '.join(BENCHES)} figures")
     return rows
@@ -92,7 +93,10 @@ def table(rows, base, doubled):
     corners = sorted({corner for _, corner in list(base) + list(doubled)}, key=["tt", "ss", "ff"].index)
     lines = []
     for row in rows:
+        # A run narrowed with --corner gives a row at corners it does not hold, which are left out
         for corner in corners:
+            if row.get("corners") and corner not in row["corners"]:
+                continue
             key = (row["name"], corner)
             if key not in base and key not in doubled:
                 continue

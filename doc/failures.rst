@@ -64,7 +64,7 @@ Stream 1 select
    Stream 1 is retimed on ck4_0, whose rising edges coincide with both ck2 edges, so ck2 cannot select its symbol. It selects on ck2 resampled by ck4_2, made by one more serialiser slice.
 
 Stream 2 wrong at ss with doubled wire load
-   With every wire load doubled to 0.30 fF, the lane at ss sent 5 wrong bits in 127 symbols, all at word position 2 (stream 2, whose symbols pass the latches that are transparent while ck2 is low): level 3 read as -55 mV and level 1 as level 0, so the outer eyes closed (-59.7 and -134.1 mV) while the middle one stayed open. tt and ff carried the data. The serialiser's window for stream 2 is too tight for twice the wire load at ss. It is not mended. The serialiser order deck does not take the wire load as a row setting, so the case stands in the wire-load table (doc/wire_load.rst) from the lane.
+   With every wire load doubled to 0.30 fF, the lane at ss sent 5 wrong bits in 127 symbols, all at word position 2 (stream 2, whose symbols pass the latches that are transparent while ck2 is low): level 3 read as -55 mV and level 1 as level 0, so the outer eyes closed (-59.7 and -134.1 mV) while the middle one stayed open. tt and ff carried the data with 92.0 and 98.6 mV of eye. The serialiser's window for stream 2 is too tight for twice the wire load at ss. It is not mended. The serialiser order deck does not take the wire load as a row setting, so the case stands in the wire-load table (doc/wire_load.rst) from the lane.
 
 Channel and benches
 -------------------

@@ -61,3 +61,9 @@ def test_missing_values_fail(tmp_path):
 def test_rows_come_from_the_configuration():
     names = {row["name"] for row in wire_load.rows_of(wire_load.CONFIG)}
     assert {"eye_height", "swing", "rlm_trimmed", "zout_low", "energy", "model_agreement"} <= names
+
+
+def test_rows_keep_to_their_corners():
+    energy = {"name": "energy", "min": None, "max": 0.5, "unit": "pJ/b", "stretch": False, "corners": ["tt"]}
+    lines = wire_load.table([energy], {("energy", "tt"): 0.20}, {("energy", "tt"): 0.22, ("energy", "ss"): 0.19})
+    assert [line[1] for line in lines] == ["tt"]

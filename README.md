@@ -57,6 +57,8 @@ All figures in the first two tables come from one whole run, `signoff run signof
 
 doc/blocks.rst holds every block figure and the blocks stage, doc/wire_load.rst how every margin moves when every wire load doubles, doc/mismatch.rst the replica mismatch bench over eight seeds, doc/crossed_corners.rst the short benches at the crossings of the corners' ranges, doc/channel.rst the channel and its eye budget, doc/model.rst the model and its link budget, and doc/registers.rst the logic's registers and sequencer. The far-end eye picture doc/eye_tt.png is from the first lane run.
 
+With every wire load doubled to 0.30 fF (`make wire-load`, doc/wire_load.rst), the lane at ss sends 5 wrong bits in 127 symbols, all on stream 2 of the serialiser, and its outer eyes close. tt and ff still carry the data with 92.0 and 98.6 mV of eye, and every row of the blocks stage keeps a margin at every corner (doc/failures.rst).
+
 A short run proves no low error rate: the lane compares 127 symbols (254 bits) at each corner, and ngspice's devices are silent in transient, so no error rate is claimed from the transistors. The model's bit error rate is an estimate that assumes 1 mV rms of noise at the receiver and 0.01 UI rms of jitter.
 
 ### Lane run time
