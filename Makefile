@@ -1,5 +1,7 @@
 # novrlm build
 CONFIG ?= signoff/novrlm.toml
+# The whole signoff run that the doc pictures name
+RUN ?= signoff run $(CONFIG)
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 XSCHEM_HOME := $(if $(HOME),$(HOME),/tmp)
@@ -13,7 +15,7 @@ build/.setup:
 	@mkdir -p build
 	command -v gawk >/dev/null || { apt-get update -qq && apt-get install -y -qq gawk; }
 	python3 -c "import numpy, pytest" 2>/dev/null || python3 -m pip install -q numpy pytest
-	@for tool in ngspice xschem iverilog verilator yosys signoff; do \
+	@for tool in ngspice xschem iverilog verilator yosys openroad signoff; do \
 		command -v $$tool >/dev/null || { echo "setup: $$tool is missing from this machine"; exit 1; }; \
 	done
 	@touch $@
@@ -67,7 +69,7 @@ channel-doc:
 .PHONY: eye-doc
 eye-doc:
 	python3 bench/plot_eye.py build/signoff/novrlm/spec/lane/tt doc/eye_tt.png \
-		--label "signoff run $(CONFIG) ($$(date +%F)), lane at tt, schematic"
+		--label "$(RUN) ($$(date +%F)), lane at tt, schematic"
 
 # Margins with every wire load doubled, against the last whole signoff run
 .PHONY: wire-load
@@ -85,3 +87,36 @@ model-tables:
 .PHONY: crossed-corners
 crossed-corners: setup cells
 	python3 bench/crossed_corners.py --jobs 2
+
+# Link budget and bathtub from the model on the committed tables
+.PHONY: link-budget training-doc datasheet-tables energy-split release
+link-budget:
+	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install matplotlib
+	python3 bench/link_budget.py --tables model/tables --out doc/link_budget.rst --plot doc/bathtub_tt.png
+
+# Training trace of one cold start at tt
+training-doc:
+	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install matplotlib
+	python3 bench/plot_training.py --table model/tables/tt.txt --seed 1 --out doc/training_tt.png
+
+# Results table of the last whole signoff run, for the datasheet
+datasheet-tables:
+	python3 bench/datasheet_tables.py --config $(CONFIG) --run build/signoff/novrlm --out doc/results.rst
+
+# Release bars: every row met or out of reach, nothing pending
+release: setup cells
+	signoff run $(CONFIG) --release
+
+# Energy split between blocks: the lane at tt with one supply source a block group
+energy-split: setup cells
+	NOVRLM_SUPPLY_SPLIT=1 signoff sim $(CONFIG) lane --corner tt --out build/signoff/energy_split
+
+# Logic layout flow alone, in build/flow
+.PHONY: flow layout-doc
+flow: setup
+	bash flow/run_flow.sh
+
+# Picture of the routed logic from the last whole signoff run
+layout-doc:
+	$(PYTHON_EXE) bench/plot_layout.py --work build/signoff/novrlm/spec/flow/tt \
+		--run "$(RUN) ($$(date +%F)), bench flow" --out doc/logic_layout.png

@@ -106,19 +106,29 @@ def run_deck(name, deck, folder, corner, params=None, netlist=None, levels=None)
     text = render(deck, corner.header, netlist or corner.netlist, params, levels)
     (work / "run.sp").write_text(text)
     started = child_seconds()
-    with open(work / "run.log", "w") as handle:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, stdout=handle, stderr=subprocess.STDOUT)
-    output = (work / "run.log").read_text(errors="replace")
-    for marker in LOG_MARKERS:
-        if marker in output:
-            raise BlocksError(f"{name}: ngspice reported '{marker}', see {work / 'run.log'}")
-    if result.returncode != 0:
-        raise BlocksError(f"{name}: ngspice exited {result.returncode}, see {work / 'run.log'}")
+    run_ngspice(name, work / "run.sp", work / "run.log")
     log(f"{name}: {child_seconds() - started:.0f} CPU s, {shown(work / 'run.log')}")
     try:
         return make_table.read_figures(name, work / "run.log")
     except make_table.TableError as error:
         raise BlocksError(str(error)) from None
+
+
+def run_ngspice(name, deck, logfile):
+    """ngspice in batch on one deck in its own folder, failing on an error in its log
+
+    An aborted transient can still exit 0, so the log is read as well as the exit code.
+    """
+    with open(logfile, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", Path(deck).name], cwd=Path(deck).parent,
+                                stdout=handle, stderr=subprocess.STDOUT)
+    output = Path(logfile).read_text(errors="replace")
+    for marker in LOG_MARKERS:
+        if marker in output:
+            raise BlocksError(f"{name}: ngspice reported '{marker}', see {logfile}")
+    if result.returncode != 0:
+        raise BlocksError(f"{name}: ngspice exited {result.returncode}, see {logfile}")
+    return output
 
 
 def child_seconds():

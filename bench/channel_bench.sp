@@ -26,6 +26,10 @@ cfarp farp 0 200f
 cfarn farn 0 200f
 rreceiver farp farn 100
 
+* Save only what the post script reads
+* With every node of the four lines saved, the runs spend more time storing vectors than solving.
+.save v(barep) v(baren) v(inp) v(inn) v(outp) v(outn) v(farp) v(farn)
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -34,6 +38,11 @@ set wr_vecnames
 ac lin 4001 0 200e9
 let s21 = v(outp) - v(outn)
 wrdata channel_s21.txt s21
+
+* Write S11 of the bare channel, far end matched
+* The differential incident wave is 1 V, so the reflected wave and S11 are v(inp) - v(inn) - 1.
+let s11 = v(inp) - v(inn) - 1
+wrdata channel_s11.txt s11
 
 * Measure the insertion loss at 8 GHz
 let insertion_loss = -db(s21)

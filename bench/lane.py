@@ -2,7 +2,6 @@
 """Transistor lane bench"""
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -39,6 +38,18 @@ STOP = FIRST_SYMBOL + (WARMUP_SYMBOLS + COMPARED_SYMBOLS + 24) * UI
 LEVELS = ["spice/serialiser.sp", "spice/driver.sp", "spice/replica.sp", "spice/transmitter.sp",
           "bench/channel.sp"]
 
+# Supply groups of the energy split, by instance name in the transmitter and the driver
+# The driver's own instance is split inside it, so it takes no supply at the top.
+SUPPLY_GROUPS = {
+    "spice/transmitter.sp": ("transmitter", [("xck", "clock"), ("xserialiser", "serialiser"),
+                                             ("xmux", "mux"), ("xdriver", None),
+                                             ("xreplica", "calibration"), ("xcomparator", "calibration")]),
+    "spice/driver.sp": ("driver", [("xcode", "driver"), ("xslice", "driver"), ("xmain", "driver"),
+                                   ("xsteer", "injection"), ("xdac", "injection")]),
+}
+SUPPLIES = {"clock": "xtx", "serialiser": "xtx", "mux": "xtx", "calibration": "xtx",
+            "driver": "xtx.xdriver", "injection": "xtx.xdriver"}
+
 
 def log(text):
     print(f"lane: {text}", file=sys.stderr, flush=True)
@@ -57,7 +68,6 @@ def transmitter_ports():
     if not ports or "txp" not in ports:
         raise SystemExit("lane: no .subckt transmitter line with ports in spice/transmitter.sp")
     return ports
-
 
 def bits_of(value, width):
     return [(value >> index) & 1 for index in range(width)]
@@ -88,10 +98,61 @@ def static_source(name, node, level):
     return f"V{name} {node} 0 {{{'vdd' if level else 0}}}"
 
 
-def lane_deck(vdd, codes, msb_words, lsb_words, stop):
+def split_supplies(text, subckt, groups):
+    """A subcircuit whose instances take their vdd from one supply source a group.
+
+    Every source is at vdd, so the circuit is unchanged, and their currents split the
+    IP's supply current between blocks. A 0 V meter in series with the shared supply was
+    tried first and broke the lane's transient at tt, so each group has its own source.
+    """
+    out, inside, group, used = [], False, None, []
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", subckt]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            out += [f"Vsupply_{name} vdd_{name} 0 {{vdd}}" for name in used]
+            inside = False
+        elif inside and line[:1].lower() == "x":
+            matches = [name for prefix, name in groups if words[0].startswith(prefix)]
+            if len(matches) != 1:
+                raise SystemExit(f"lane: instance {words[0]} of {subckt} has no single supply group")
+            group = matches[0]
+            if group and group not in used:
+                used.append(group)
+        elif inside and not line.startswith("+"):
+            group = None
+        if inside and group and (line[:1].lower() == "x" or line.startswith("+")):
+            line = " ".join(f"vdd_{group}" if word == "vdd" else word for word in words)
+        out.append(line)
+    if not used:
+        raise SystemExit(f"lane: no .subckt {subckt} with grouped instances")
+    return "\n".join(out) + "\n"
+
+
+def split_levels(folder):
+    """The level files, the transmitter and driver replaced by copies with split supplies"""
+    paths = []
+    for level in LEVELS:
+        if level in SUPPLY_GROUPS:
+            subckt, groups = SUPPLY_GROUPS[level]
+            copy = Path(folder) / f"split_{Path(level).name}"
+            copy.write_text(split_supplies((ROOT / level).read_text(), subckt, groups))
+            paths.append(copy)
+        else:
+            paths.append(ROOT / level)
+    return paths
+
+
+def supply_vector(group):
+    return f"i(v.{SUPPLIES[group]}.vsupply_{group})"
+
+
+def lane_deck(vdd, codes, msb_words, lsb_words, stop, split_folder=None):
     lines = ["* novrlm lane", f".include {os.environ['SIGNOFF_HEADER']}",
              f".include {os.environ['SIGNOFF_NETLIST']}"]
-    lines += [f".include {ROOT / level}" for level in LEVELS]
+    levels = split_levels(split_folder) if split_folder else [ROOT / level for level in LEVELS]
+    lines += [f".include {path}" for path in levels]
 
     # IP supply, kept apart from the bench sources for the energy figure
     lines += ["Vip vdd 0 {vdd}", "Vgnd vss 0 0"]
@@ -134,8 +195,9 @@ def lane_deck(vdd, codes, msb_words, lsb_words, stop):
               f"Cpad_rxp rxp 0 {PAD_FARAD}", f"Cpad_rxn rxn 0 {PAD_FARAD}",
               f"Rreceiver rxp rxn {RECEIVER_OHM}"]
 
+    vectors = " ".join(lane_vectors(split_folder is not None))
     lines += [
-        ".save v(rxp) v(rxn) v(txp) v(txn) i(vip)",
+        f".save {vectors}",
         "* KLU, because Sparse spends most of the operating point reordering this matrix",
         ".options klu",
         f".tran {TIME_STEP} {stop:.4e} 0 {MAX_STEP}",
@@ -144,7 +206,7 @@ def lane_deck(vdd, codes, msb_words, lsb_words, stop):
         "run",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata lane.dat v(rxp) v(rxn) v(txp) v(txn) i(vip)",
+        f"wrdata lane.dat {vectors}",
         ".endc",
         ".end",
     ]
@@ -154,18 +216,11 @@ def lane_deck(vdd, codes, msb_words, lsb_words, stop):
 def run_ngspice(folder, deck_text):
     deck = folder / "lane.sp"
     deck.write_text(deck_text)
-    logfile = folder / "lane.log"
     log(f"ngspice {deck}")
-    with open(logfile, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    text = logfile.read_text(errors="replace")
-    # An aborted transient can still exit 0, so read the log too
-    for marker in ["aborted", "Timestep too small", "Error", "error:"]:
-        if marker in text:
-            raise SystemExit(f"lane: ngspice reported '{marker}', see {logfile}")
-    if result.returncode != 0:
-        raise SystemExit(f"lane: ngspice exited {result.returncode}, see {logfile}")
+    try:
+        blocks.run_ngspice("lane", deck, folder / "lane.log")
+    except blocks.BlocksError as error:
+        raise SystemExit(f"lane: {error}") from None
     return folder / "lane.dat"
 
 
@@ -177,9 +232,14 @@ def sent_symbols():
     return bits, measure.gray_levels(bits)
 
 
-def far_end_eye(datafile, stop):
+def lane_vectors(split=False):
+    vectors = ["v(rxp)", "v(rxn)", "v(txp)", "v(txn)", "i(vip)"]
+    return vectors + ([supply_vector(group) for group in SUPPLIES] if split else [])
+
+
+def far_end_eye(datafile, stop, split=False):
     """Waveforms, latency and eye of one lane run"""
-    waves = measure.read_wrdata(datafile, ["v(rxp)", "v(rxn)", "v(txp)", "v(txn)", "i(vip)"])
+    waves = measure.read_wrdata(datafile, lane_vectors(split))
     if waves["time"][-1] < stop * 0.999:
         raise SystemExit(f"lane: transient ended at {waves['time'][-1]:.4e} s, short of {stop:.4e} s")
     bits, levels = sent_symbols()
@@ -212,9 +272,11 @@ def main():
 
     # Latency, eye at one phase, slicing and bit compare at the far end
     started = blocks.child_seconds()
-    datafile = run_ngspice(folder, lane_deck(corner.vdd, codes, msb_words, lsb_words, STOP))
+    split = os.environ.get("NOVRLM_SUPPLY_SPLIT") == "1"
+    deck = lane_deck(corner.vdd, codes, msb_words, lsb_words, STOP, folder if split else None)
+    datafile = run_ngspice(folder, deck)
     lane_cpu = blocks.child_seconds() - started
-    waves, delay, eye = far_end_eye(datafile, STOP)
+    waves, delay, eye = far_end_eye(datafile, STOP, split)
     log(f"latency {delay.symbols + delay.phase:.3f} UI, correlation {delay.correlation:.4f}")
     decided = measure.decide(eye.samples, eye.means)
     sent = bits[2 * WARMUP_SYMBOLS:2 * (WARMUP_SYMBOLS + COMPARED_SYMBOLS)]
@@ -224,8 +286,16 @@ def main():
 
     # Energy over the window in which the compared symbols leave the transmitter
     window = FIRST_SYMBOL + WARMUP_SYMBOLS * UI
-    energy = measure.energy_pj(waves["time"], waves["i(vip)"], corner.vdd, window,
+    supplies = ["i(vip)"] + ([supply_vector(group) for group in SUPPLIES] if split else [])
+    energy = measure.energy_pj(waves["time"], sum(waves[name] for name in supplies), corner.vdd, window,
                                window + COMPARED_SYMBOLS * UI, 2 * COMPARED_SYMBOLS)
+    blocks_energy = {}
+    if split:
+        blocks_energy = {f"energy_{group}_pj": measure.supply_energy_pj(
+                             waves["time"], -waves[supply_vector(group)], corner.vdd, window,
+                             window + COMPARED_SYMBOLS * UI, 2 * COMPARED_SYMBOLS)
+                         for group in SUPPLIES}
+        log("energy split " + ", ".join(f"{name} {value:.4f}" for name, value in blocks_energy.items()) + " pJ/b")
 
     figures = dict(block_figures)
     figures.update({
@@ -235,6 +305,7 @@ def main():
         "eye_width_ui": eye.width,
         "eye_width_25mv_ui": eye.widths_at[0],
         "energy_pj": energy,
+        **blocks_energy,
         "latency_ui": delay.symbols + delay.phase,
         "lane_cpu_s": lane_cpu,
         "lane_cpu_s_per_bit": lane_cpu / (2 * STOP / UI),

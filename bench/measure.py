@@ -400,6 +400,16 @@ def energy_pj(time, current, vdd, start, stop, bits):
     source delivers power, so the energy is the integral of -vdd * current. A window in
     which the supply absorbs energy on balance fails, because it points to a reversed source.
     """
+    energy = supply_energy_pj(time, -np.asarray(current, dtype=float), vdd, start, stop, bits)
+    if energy <= 0:
+        raise ValueError(
+            f"supply absorbs {-energy * bits * 1e-12:.6g} J over the window, so the current sign looks reversed"
+        )
+    return energy
+
+
+def supply_energy_pj(time, current, vdd, start, stop, bits):
+    """Energy drawn by a current into a block's supply pin, in pJ per bit, either sign"""
     time, current = _waveform(time, current)
     if not (time[0] <= start < stop <= time[-1]):
         raise ValueError(
@@ -414,11 +424,7 @@ def energy_pj(time, current, vdd, start, stop, bits):
     window = np.concatenate(([start], time[inside], [stop]))
     ends = np.interp([start, stop], time, current)
     values = np.concatenate(([ends[0]], current[inside], [ends[1]]))
-    energy = -vdd * float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(window)))
-    if energy <= 0:
-        raise ValueError(
-            f"supply absorbs {-energy:.6g} J over the window, so the current sign looks reversed"
-        )
+    energy = vdd * float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(window)))
     return energy / bits * 1e12
 
 

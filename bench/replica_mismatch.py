@@ -10,7 +10,6 @@ import math
 import os
 import re
 import resource
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -22,9 +21,6 @@ FET_MODELS = {"nmos_lvt", "nmos_rvt", "nmos_slvt", "nmos_sram", "pmos_lvt", "pmo
 PROOF_MODELS = ("nmos_slvt", "nmos_lvt", "pmos_lvt", "pmos_rvt", "pmos_slvt")
 PROOF_TOLERANCE_MV = 0.05
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
-LOG_FAILURES = ("aborted", "Timestep too small", "Error", "error:")
-
-
 class MismatchError(Exception):
     pass
 
@@ -440,15 +436,11 @@ def read_log_figures(text):
 def run_ngspice(folder, name, deck):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    text = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(text)
-    for marker in LOG_FAILURES:
-        if marker in text:
-            raise MismatchError(f"{name}: ngspice reported '{marker}', see {folder / (name + '.log')}")
-    if result.returncode != 0:
-        raise MismatchError(f"{name}: ngspice exited {result.returncode}, see {folder / (name + '.log')}")
-    return text
+    blocks = load_blocks()
+    try:
+        return blocks.run_ngspice(name, folder / f"{name}.sp", folder / f"{name}.log")
+    except blocks.BlocksError as error:
+        raise MismatchError(str(error)) from None
 
 
 def threshold_errors(figures):

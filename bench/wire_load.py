@@ -37,7 +37,7 @@ def rows_of(config):
     for entry in entries:
         bench = entry["figure"].split(".")[0]
         if bench in BENCHES:
-            rows.append({"name": entry["name"], "min": entry.get("min"), "max": entry.get("max"),
+            rows.append({"name": entry["name"], "figure": entry["figure"], "min": entry.get("min"), "max": entry.get("max"),
                          "unit": entry.get("unit", ""), "stretch": entry.get("stretch", False),
                          "corners": entry.get("corners")})
     if not rows:
@@ -67,6 +67,31 @@ def read_values(path):
     if not values:
         raise WireLoadError(f"{path}: no values")
     return values
+
+
+def add_printed(values, spec_folder, rows):
+    """Fill rows missing from values.csv with the figures that their benches printed.
+
+    signoff leaves a row out of values.csv when any of its corners printed nothing (a lane
+    whose eye closed prints no model agreement), so the other corners are read from the
+    benches' own logs.
+    """
+    added = 0
+    for row in rows:
+        bench, figure = row["figure"].split(".", 1)
+        for log_path in sorted(Path(spec_folder, bench).glob("*/command.log")):
+            corner = log_path.parent.name.split("_")[0]
+            if (row["name"], corner) in values:
+                continue
+            for line in log_path.read_text(errors="replace").splitlines():
+                name, _, text = line.partition(" = ")
+                if name.strip() == figure:
+                    try:
+                        values[(row["name"], corner)] = float(text)
+                    except ValueError:
+                        raise WireLoadError(f"{log_path}: {figure} = {text!r} is not a number") from None
+                    added += 1
+    return added
 
 
 def margin(row, value):
@@ -168,6 +193,9 @@ def main(arguments=None):
         doubled_values = Path(options.doubled) / "spec" / "values.csv"
         base = read_values(base_values)
         doubled = read_values(doubled_values)
+        added = add_printed(doubled, Path(options.doubled) / "spec", rows)
+        if added:
+            log(f"{added} values that values.csv left out read from the benches' logs")
         doubled_run = f"`{' '.join(command)}` ({stamp(doubled_values)})"
         for folder in options.also:
             later = Path(folder) / "spec" / "values.csv"

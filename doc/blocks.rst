@@ -1,7 +1,7 @@
 Block figures
 =============
 
-Every transistor figure on this page is from the schematic (ASAP7 BSIM-CMG models in ngspice 45, wire load {cwire*cscale} on every leaf net, no layout), and every model figure from the real-number model around the RTL. Unless a table says otherwise, the figures come from one whole run, ``signoff run signoff/novrlm.toml``, started on 2026-12-20 at 09:27 UTC on the design as committed with this page (called the sign-off run below). In that run every row of the specification except the logic flow's was met.
+Every transistor figure on this page is from the schematic (ASAP7 BSIM-CMG models in ngspice 45, wire load {cwire*cscale} on every leaf net, no layout), and every model figure from the real-number model around the RTL. Unless a table says otherwise, the figures come from one whole run, ``signoff run signoff/novrlm.toml --release``, started on 2026-12-20 at 13:46 UTC on the design as committed with this page (called the sign-off run below). In that run every row of the specification was met, the logic flow's included.
 
 Blocks stage
 ------------
@@ -46,7 +46,7 @@ You set the codes and the part of a deck with its own ``.param`` lines, which th
      - ss
      - ff
    * - Trained codes zq_up, zq_down, dac_msb, dac_lsb, comparator trim (model)
-     - 13, 12, 40, 42, 32
+     - 14, 13, 40, 43, 31
      - 25, 23, 38, 43, 31
      - 5, 4, 44, 44, 32
    * - Cold training and wake (model, us and ns)
@@ -54,39 +54,39 @@ You set the codes and the part of a deck with its own ``.param`` lines, which th
      - 5.20, 7.5
      - 5.20, 7.5
    * - Swing at the pad, FFE off (Vppd)
-     - 0.737
+     - 0.746
      - 0.711
      - 0.774
    * - RLM after trim, and at the reset codes
-     - 0.998, 0.996
+     - 0.996, 0.996
      - 0.995, 0.996
-     - 1.000, 0.997
+     - 0.998, 0.997
    * - Single-ended impedance, either pad, any level, injection on (ohm)
-     - 48.9 to 51.7
+     - 47.7 to 50.4
      - 46.1 to 50.2
      - 48.7 to 52.3
    * - De-emphasis, six post slices and post tap off (dB)
-     - 9.75, -0.59
+     - 9.80, -0.55
      - 9.65, -0.62
      - 9.76, -0.51
    * - Replica against main driver levels (mV)
-     - 2.89
+     - 3.21
      - 5.48
      - 3.12
    * - Model eye, swing and RLM (model)
-     - 103.4 mV, 0.737 Vppd, 0.998
-     - 99.5 mV, 0.711 Vppd, 0.992
-     - 109.0 mV, 0.774 Vppd, 0.999
+     - 103.1 mV, 0.746 Vppd, 0.996
+     - 98.5 mV, 0.711 Vppd, 0.992
+     - 107.9 mV, 0.774 Vppd, 0.998
    * - CPU time of the stage (s)
-     - 258
-     - 245
-     - 270
+     - 468
+     - 448
+     - 485
 
 The stage writes its table to ``table.txt`` in its run folder, and ``make model-tables`` copies the sign-off run's three tables to ``model/tables/``.
 
-The de-emphasis is the differential level at the centre of the first UI after a full-swing edge over the level at the centre of the last UI of the run, in dB, with the injection on at the trained codes. With the post tap off the first UI sits 0.5 to 0.6 dB below the settled level, because the pad's 10 to 90% edge takes about 30 ps at tt and 40 ps at ss, so the figure is negative. The rows hold it as printed, and the tap-on figure of the same deck shows the sign.
+The de-emphasis is the differential level at the centre of the first UI after a full-swing edge over the level at the centre of the last UI of the run, in dB, with the injection on at the trained codes. With the post tap off the first UI sits 0.5 to 0.6 dB below the settled level, because the pad's edge is still settling at the centre of the first UI, so the figure is negative. The rows hold it as printed, and the tap-on figure of the same deck shows the sign.
 
-At the trained codes the replica's levels sit 2.9 to 5.5 mV from the main driver's, more than the 2.5 mV target, because the replica's load follows the legs' residual trim error (doc/failures.rst). RLM after trim stays 0.995 or better at every corner.
+At the trained codes the replica's levels sit 3.1 to 5.5 mV from the main driver's, more than the 2.5 mV target, because the replica's load follows the legs' residual trim error (doc/failures.rst). RLM after trim is still 0.9949 or better at every corner.
 
 Serialiser and mux
 ------------------
@@ -200,7 +200,7 @@ Every bit of a DAC is a 32-fin rvt source and a 32-fin rvt stack whose gates sit
 Comparator
 ----------
 
-The comparator is a StrongARM latch with an NMOS slvt input pair of 16 fins a side and an SR latch behind it. Its offset trim is a set of binary-weighted capacitors of 0.6 fF a unit that PMOS switches put on one integrating node or the other, beside 28 fF fixed on each node, so both inputs carry the same gates at every code. ``valid`` rises once the decision pin agrees with the latch, and a disabled comparator ignores its clock and clears its latch, so ``decision`` is 0 while ``enable`` is low. The deck drives each input through a 100 kohm Thevenin source, as the replica's 200 kohm averaging arms do, the clock through 50 ohm at 125 MHz, and loads ``decision`` and ``valid`` with the logic's synchroniser inputs. Its largest time step is 2 ps. After the sign-off run the deck's trip search was changed to bracket the final decision, read 150 ps after ``valid``, because a latch offset made the readout's trip wrong on the mismatch seeds. Without mismatch the two agree within 0.04 mV at every corner, and the offset at code 32 moved by up to 0.02 mV. Two crossings of the corners' ranges are rows of their own: slow transistors at 0 C, where the trim reaches least, and fast transistors at 0.665 V and 105 C, where its step is largest.
+The comparator is a StrongARM latch with an NMOS slvt input pair of 16 fins a side and an SR latch behind it. Its offset trim is a set of binary-weighted capacitors of 0.6 fF a unit that PMOS switches put on one integrating node or the other, beside 28 fF fixed on each node, so both inputs carry the same gates at every code. ``valid`` rises once the decision pin agrees with the latch, and a disabled comparator ignores its clock and clears its latch, so ``decision`` is 0 while ``enable`` is low. The deck drives each input through a 100 kohm Thevenin source, as the replica's 200 kohm averaging arms do, the clock through 50 ohm at 125 MHz, and loads ``decision`` and ``valid`` with the logic's synchroniser inputs. Its largest time step is 2 ps. The trip search brackets the final decision, read 150 ps after ``valid``, and not the latch readout early in the regeneration, because a latch offset makes the readout's trip wrong on the mismatch seeds. Without mismatch the two trips agree within 0.02 mV at every corner of the sign-off run. Two crossings of the corners' ranges are rows of their own: slow transistors at 0 C, where the trim reaches least, and fast transistors at 0.665 V and 105 C, where its step is largest.
 
 .. list-table:: Comparator (sign-off run)
    :header-rows: 1
@@ -212,23 +212,23 @@ The comparator is a StrongARM latch with an NMOS slvt input pair of 16 fins a si
      - ss at 0 C
      - ff at 0.665 V, 105 C
    * - Trim range from code 32, down and up (mV)
-     - 50.07, 48.51
-     - 52.85, 51.22
-     - 52.00, 50.51
-     - 43.02, 41.61
-     - 56.12, 54.65
+     - 50.09, 48.49
+     - 52.87, 51.24
+     - 51.98, 50.47
+     - 43.00, 41.61
+     - 56.14, 54.63
    * - Largest and smallest trim step (mV)
-     - 1.689, 1.427
+     - 1.689, 1.447
      - 1.783, 1.507
-     - 1.756, 1.408
+     - 1.756, 1.428
      - 1.455, 1.264
-     - 1.902, 1.442
+     - 1.902, 1.462
    * - Offset at code 32 without mismatch (mV)
-     - -0.129
+     - -0.109
      - -0.090
-     - -0.255
+     - -0.235
      - -0.048
-     - -0.335
+     - -0.315
    * - Clock to valid with 1 mV beyond the trip point (ps)
      - 558
      - 773

@@ -54,7 +54,7 @@ Findings of the first review
      - The CPU budget left out the blocks stage, counted each fault once and ran too few bits.
      - medium
      - Lane about 330 bits, faults aimed at short benches.
-     - ``.ci/run`` prints its wall time. The logic fault is aimed at the logic bench, the replica fault at the blocks bench's ``zout_low`` and the serialiser fault at the order deck. The layout fault waits for the logic flow.
+     - ``.ci/run`` prints its wall time. The logic fault is aimed at the logic bench, the replica fault at the blocks bench's ``zout_low``, the serialiser fault at the order deck and the layout fault (regular-threshold cells) at the flow's ``setup_slow``. The layout fault reruns the whole flow (14 to 19 minutes of wall time on four threads), so CI runs over its 30-minute aim.
    * - 9
      - The level loop needs 64 decisions, not 56.
      - low
@@ -74,7 +74,7 @@ Findings of the first review
      - Nothing holds the routed logic's msb and lsb outputs to the time after ck2 that the serialiser expects, so a late change sends the previous word's symbol while the flow reports positive slack.
      - high
      - The symbols must change between 16 ps and 131 ps after ck2 at the transmitter pins. The order deck passes at both ends of that window and at the nominal 31 ps at tt, ss and ff. At tt it fails with the change at 0 ps (48 wrong symbols) and at 181 ps (184 wrong symbols).
-     - The project's row ``serialiser_order`` (all three times, every corner). The routed logic's output constraints are not built yet (logic flow).
+     - The project's row ``serialiser_order`` (all three times, every corner), and the flow's SDC, which holds ``msb`` and ``lsb`` to 16 ps and 131 ps after a virtual ck2 at the ``clk_ser`` pin at both corners with the 5% derate. The rows ``setup_slow``, ``hold_slow``, ``setup_fast`` and ``hold_fast`` judge it (doc/flow.rst).
    * - R3
      - At the outer level txn sits near an NMOS threshold and txp near VDD, so a comparator pair fed with txp and txn is fully steered and has little gain at its trip point.
      - high

@@ -78,6 +78,12 @@ Pulse compared on too coarse a grid
 Record too short for the tail
    A 5 ns record misses a slow skin-effect tail worth 0.012 of the pulse, about 8 mV of eye, which moved the best post-tap setting. The missing part is known from the DC gain of S21 and is added to the residual ISI.
 
+Channel impedance away from 8 GHz
+   The channel model put its whole loss in 24 RLGC sections that held only 60 ps of the 812.5 ps flight, with a lossless line behind them. Below their corners the skin-effect and dielectric branches added reactance that was large against so short a line, and the section L and C were corrected only at 8 GHz, so one line read 57.5 ohm near 1 GHz and its return loss stayed under 30 dB up to 4 GHz (22.7 dB at worst). The loss is now spread over 80 lumped blocks, one every 10 ps, each followed by a T line that gives up the block's reactance at 8 GHz. From 0.5 to 20 GHz the line reads within 1.3 ohm of 50 ohm with at least 35 dB of return loss. The rise to 54.7 ohm at 100 MHz is that of a uniform line with the same loss, and it is kept.
+
+Supply meters breaking the lane
+   A 0 V source in series with each block's supply, added to split the lane's energy between blocks, made gmin stepping fail at the operating point and the transient stop at 218 ps with "Timestep too small" at tt. Each block group now takes its own supply source at vdd, which gives the same far-end waveform within 0.07 mV and the same total energy, and the split is a separate run (``make energy-split``) so that the sign-off lane keeps one supply.
+
 Lane run time
    The first transistor lane ran past 30 minutes at tt. Sparse spent most of the operating point reordering the matrix, and each time point loaded about 3200 BSIM-CMG devices. KLU cut the operating point from about 185 s to 33 s and the transient by a quarter, and the mult parameter cut the devices by a quarter.
 
@@ -164,3 +170,22 @@ Assertion on decisions too weak
 
 Model eye from one sampling phase
    The channel's pulse response file holds the phase that is best with the post tap off, and with four post slices the best phase is about 15 ps earlier, so the model's eye read 66 mV against the lane's 94 mV at tt. The table now holds the pulse at 25 phases from -30 to +30 ps, and the model keeps the widest eye.
+
+Logic layout
+------------
+
+Word clock on the divider's register
+   A generated clock defined on the output of the divider's own register stopped the clock tree builder. Defined on a gate with ``ser_reset_n``, it made OpenSTA trace the word clock's latency through the ``ser_reset_n`` register, about 1.2 ns too long. ``clk_word`` is now ``phase[1] & reset_n``, which changes no function because the count is cleared while ``reset_n`` is low, and the clock is defined on that gate.
+
+Port buffer on the word clock
+   The flow's port buffering put a buffer on the ``clk_word`` output. The tree builder then skipped the word clock (CTS-0105), and hold repair ran out of buffers (RSZ-0060). Port buffers are now left out, which also saves about 20 ps on each symbol output.
+
+Symbol outputs late with regular-threshold cells
+   With the platform's regular-threshold cells the symbol flops' clock-to-output alone was about 80 ps at the slow corner, and the outputs changed up to 207 ps after ck2 against the 131 ps limit. With super-low-threshold cells and a port buffer they still missed by 7 ps. Super-low-threshold cells with no port buffer, and ``clk_ser``, ``msb`` and ``lsb`` on one edge, give 124.4 ps.
+
+Hold check on the word reset
+   The hold check of ``word_reset_n`` from ``clk_ser`` into the word domain was made at the same edge and missed by 184 ps at the fast corner. That reset changes two ``clk_ser`` cycles away from every ``clk_word`` edge, so the SDC moves its hold check one cycle, as it does for the word into the output stage.
+
+Injection just above 1 mA at ff
+   At ff the logic trains dac_msb 44 and dac_lsb 43, and the model reports I_S of 1.002 mA, just above the 1 mA that the headroom budget allows (an earlier table gave 44 and 44, and 1.010 mA). The impedance rows still hold at ff (48.7 to 52.3 ohm), because ff has the most headroom. It is not mended. The level targets, not a code limit, set I_S.
+

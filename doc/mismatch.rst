@@ -124,7 +124,7 @@ The bench is the command ``python3 bench/replica_mismatch.py --jobs 2`` of bench
 Results
 -------
 
-The figures below come from ``signoff sim build/scratch/h7_replica.toml replica --corner tt`` on 2026-12-20 (09:52 to 10:06 UTC), a copy of ``signoff/novrlm.toml`` with the bench and its rows added. All eight seeds ran through every deck. The comparator offset is the deck's ``offset_mid_mv`` at code 32, the offset that the trim must null.
+The figures below come from bench ``replica`` of the whole sign-off run, ``signoff run signoff/novrlm.toml --release``, started on 2026-12-20 at 13:46 UTC. All eight seeds ran through every deck. Every figure in the two tables is the same, to the digits shown, as in the earlier run of the bench alone, ``signoff sim build/scratch/h7_replica.toml replica --corner tt`` on 2026-12-20 (09:52 to 10:06 UTC). The comparator offset is the deck's ``offset_mid_mv`` at code 32, the offset that the trim must null.
 
 .. list-table:: Trim with a 20 mV offset between paired devices, tt, schematic
    :header-rows: 1
@@ -253,11 +253,13 @@ The impedance holds, because the swapped searches remove the comparator's offset
 
 The first reason is a design limit of the injection cell and is not something the trim can correct, because main and replica injection no longer keep their ratio. Sources with more overdrive would lower the 30%, at a cost in headroom and output resistance at ss, which is why rvt sources were chosen. The second needs a finer comparator trim or a level search that widens its window by the residual offset.
 
-The comparator deck reports where the final decision flips. It first finds where the latch readout crosses zero, at a fixed readout time early in the regeneration, and then brackets the decision read 150 ps after valid within 20 uV. With the latch pairs offset the two trips differ by 2.8 to 6.8 mV over the seeds (``readout_error_mv``), because the latch's own offset keeps acting after the readout. Without mismatch they agree within 0.04 mV at tt, ss and ff.
+The comparator deck reports where the final decision flips. It first finds where the latch readout crosses zero, at a fixed readout time early in the regeneration, and then brackets the decision read 150 ps after valid within 20 uV. With the latch pairs offset the two trips differ by 2.8 to 6.8 mV over the seeds (``readout_error_mv``), because the latch's own offset keeps acting after the readout. Without mismatch they agree within 0.02 mV at tt, ss and ff in the blocks stage of the sign-off run.
 
 The driver deck solves each level by source stepping with 1 Tohm from every node to ground. Without the shunt, source stepping failed at level 0 on seed 7's netlist, at a node of an off leg that nothing else holds.
 
 Cost
 ----
 
-The eight seeds took 1513 CPU s (189 s a seed) and 13.7 minutes of wall time with ``--jobs 2``. The comparator deck's part 1 takes 63 to 79 CPU s on a mismatched seed, against 40 to 49 s without mismatch, because the final decision needs longer runs and, with an offset, more of them. The replica deck's part 2 is the largest single cost. The channel pulse is the same at every seed and could be run once (about 13 s a seed).
+In the sign-off run the eight seeds took 3099 CPU s (387 s a seed) and 41.6 minutes of wall time with ``--jobs 2``. The earlier run of the bench alone took 1513 CPU s (189 s a seed) and 13.7 minutes.
+
+Per-deck times are given from the earlier run only. The blocks script times a deck by the CPU time of the process's children, and with ``--jobs 2`` the two seeds run as threads of one process, so in the sign-off run each deck's time also counts the other seed's decks. In the earlier run the comparator deck's part 1 took 63 to 79 CPU s on a mismatched seed, against 40 to 49 s without mismatch, because the final decision needs longer runs and, with an offset, more of them. The replica deck's part 2 was the largest single cost. The channel pulse is the same at every seed and could be run once. It took about 13 s a seed then, and now that the channel is spread over 80 sections it takes 74 CPU s at tt in the blocks stage of the sign-off run.

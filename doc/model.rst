@@ -194,7 +194,7 @@ Logic bench
    * - reset
      - no output bit of the logic is X or Z after reset
 
-The ideal codes come from the same table. The impedance codes are those whose comparator input is nearest zero, and the injection codes solve both level conditions by turns as the loop does. Four codes of dac_msb move the outer level by about 1.6 mV, under 0.01 of RLM.
+The ideal codes come from the same table. The impedance codes are those whose comparator input is nearest zero, and the injection codes solve both level conditions by turns as the loop does. Four codes of dac_msb move the outer level by about 1.5 mV (four MSB steps of 14.9 uA through the 25 ohm of the outer-level equation), under 0.01 of RLM.
 
 To run it alone, or through the sign-off command::
 
@@ -204,50 +204,72 @@ To run it alone, or through the sign-off command::
 Results at tt
 -------------
 
-The figures below come from ``python3 bench/logic.py`` on 2026-12-20 at 09:50 UTC, on ``model/tables/tt.txt`` as copied from the blocks stage of the sign-off run of 09:27 UTC. That table's first lines name the block runs it was written from.
+Two runs of the logic bench are given below. The sign-off run, ``signoff run signoff/novrlm.toml --release`` started on 2026-12-20 at 13:46 UTC, ran the logic bench on the ``model/tables/tt.txt`` that was committed before it, which the blocks stage of the whole run of 09:27 UTC had written before the channel change. The sign-off run's own tables were then copied to ``model/tables/``, and ``python3 bench/logic.py`` was run again on them (finished 14:42 UTC). The second run is what you get from the tables as committed with this page. Each table's first lines name the block runs it was written from.
 
 .. list-table:: Logic bench at tt (model)
    :header-rows: 1
 
    * - Figure
-     - Value
+     - Sign-off run, earlier tables
+     - Rerun on the sign-off run's tables
    * - Cases, failures, unknown output bits after reset
+     - 9, 0, 0
      - 9, 0, 0
    * - Training from reset to ``cal_done``
      - 5.20 µs
+     - 5.20 µs
    * - Decisions (offset, impedance, level)
+     - 98 (6, 32, 60)
      - 98 (6, 32, 60)
    * - Trained codes zq_up, zq_down, dac_msb, dac_lsb, trim
      - 13, 12, 40, 42, 32
+     - 14, 13, 40, 43, 31
    * - Trim with the comparator offset at +20 mV and −20 mV
+     - 19 and 44
      - 19 and 44
    * - Cold starts at 165 µV rms comparator noise reaching calibrated codes
      - 20 of 20 (seeds 1 to 20), smallest RLM 0.989
+     - 20 of 20 (seeds 1 to 20), smallest RLM 0.989
    * - Wake from idle to data
+     - 7.5 ns
      - 7.5 ns
    * - PRBS7 bits compared with the lane's sequence
      - 912, 0 wrong
+     - 912, 0 wrong
+
+In both runs the monitor prints one ``MODEL WARNING``, in cold start 12, where I_S at the top level reaches 1.008 mA.
 
 .. list-table:: Link budget at tt, trained codes, 4 post slices (model)
    :header-rows: 1
 
    * - Item
-     - Value
+     - Sign-off run, earlier tables
+     - Rerun on the sign-off run's tables
    * - Swing at the pad, FFE off
      - 0.737 Vppd
+     - 0.746 Vppd
    * - RLM at the pad, FFE off
      - 0.998
+     - 0.996
    * - Single-ended impedance, pull-up and pull-down
      - 49.0 ohm and 51.7 ohm
+     - 47.8 ohm and 50.4 ohm
    * - Main cursor with pads and channel, best phase (−15 ps)
+     - 0.629 (−4.0 dB)
      - 0.629 (−4.0 dB)
    * - FFE
      - main 0.75, post −0.25 of the SST part
+     - main 0.75, post −0.25 of the SST part
    * - Smallest eye over 443 PRBS7 symbols
      - 103.4 mV
+     - 103.1 mV
    * - Eye bound for any pattern
      - 66.2 mV
+     - 63.9 mV
    * - Estimated bit error rate, 1 mV rms noise at the receiver and 0.01 UI rms jitter
      - 8e-147
+     - 1e-145
+
+The rerun's codes, swing, RLM and eye are those of the blocks stage at tt in the sign-off run (doc/blocks.rst), which trains the same logic on the same table.
 
 The bit error rate is an estimate from the model and proves nothing about the transistors, whose transient noise ngspice does not simulate. The training time, the wake time and the eye are figures of the model.

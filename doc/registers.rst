@@ -27,7 +27,7 @@ Ports
    * - ``clk_word``
      - out
      - 500 MHz
-     - ``clk_ser`` divided by four, low while ``reset_n`` is low
+     - ``clk_ser`` divided by four, low while ``reset_n`` is low. The port is the root of the word clock tree, which reaches the word registers 145 to 175 ps later at the fast corner and 240 to 290 ps later at the slow corner of the routed logic, so logic that you clock from this port sees that much less hold margin on ``data_word`` and the register bus.
    * - ``psel``, ``penable``, ``pwrite``, ``paddr[7:0]``, ``pwdata[31:0]``
      - in
      - ``clk_word``
@@ -88,7 +88,7 @@ Bit 0 of a word is sent first, and symbol k takes bits 2k (first) and 2k+1 (seco
 
 The generators are held at their seeds outside mission and start on the first mission word, after training and after every wake. ``msb`` and ``lsb`` are held at level 0 in every other state.
 
-The 4:1 stage loads a word when its 2-bit count is 0 and ``clk_word`` rose two ``clk_ser`` cycles earlier, so the word has two ``clk_ser`` cycles of setup and two of hold. The ``msb`` and ``lsb`` ports are driven straight from flops on ``clk_ser``. The serialiser needs them to change between 16 ps and 131 ps after ck2 at its pins, and the logic flow must constrain that path, including the clock insertion delay.
+The 4:1 stage loads a word when its 2-bit count is 0 and ``clk_word`` rose two ``clk_ser`` cycles earlier, so the word has two ``clk_ser`` cycles of setup and two of hold. The ``msb`` and ``lsb`` ports are driven straight from flops on ``clk_ser``. The serialiser needs them to change between 16 ps and 131 ps after ck2 at its pins, and the logic flow constrains that path at both corners, including the clock insertion delay (doc/flow.rst).
 
 Register bus
 ------------

@@ -23,7 +23,10 @@ module novrlm_word_clock (
 
   // Take clk_word from the count
   // It rises as the count reaches 2, two clk_ser cycles before the output stage loads.
-  assign clk_word = phase[1];
+  // The gate with reset_n changes nothing, because the count is cleared while reset_n is
+  // low. It gives the layout flow a gate output to define clk_word on, since the clock tree
+  // builder fails on a clock defined at a register's own output.
+  assign clk_word = phase[1] & reset_n;
 
   // Release the word reset on a falling edge of clk_word
   // It is held through two rising edges of clk_word, so every word flop also sees the

@@ -70,6 +70,7 @@ module novrlm_tb;
 
   string case_name;
   string dump_path;
+  string budget_path;
   int failures;
   realtime released;
 
@@ -139,6 +140,30 @@ module novrlm_tb;
     return count;
   endfunction
 
+  // Optional code trace (+trace=FILE)
+  // One line is written at reset release and at every later change of a calibration
+  // output, with the time in ns from the release.
+  int trace_handle = 0;
+
+  initial begin
+    string trace_path;
+    if ($value$plusargs("trace=%s", trace_path)) begin
+      trace_handle = $fopen(trace_path, "w");
+      if (trace_handle == 0) $fatal(1, "tb: cannot write %s", trace_path);
+      $fdisplay(trace_handle, "time_ns zq_up zq_down dac_msb dac_lsb comparator_trim replica_mode replica_state replica_swap cal_enable cal_done cal_timeout cal_range");
+    end
+  end
+
+  function automatic void trace_codes();
+    $fdisplay(trace_handle, "%.3f %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", ($realtime - released) / 1e3,
+              zq_up, zq_down, dac_msb, dac_lsb, comparator_trim, replica_mode, replica_state, replica_swap,
+              cal_enable, cal_done, cal_timeout, cal_range);
+  endfunction
+
+  always @(zq_up, zq_down, dac_msb, dac_lsb, comparator_trim, replica_mode, replica_state, replica_swap,
+           cal_enable, cal_done, cal_timeout, cal_range)
+    if (trace_handle != 0 && reset_n === 1'b1) trace_codes();
+
   task automatic apply_reset();
     reset_n = 1'b0;
     repeat (2) @(negedge clk_ser);
@@ -146,6 +171,7 @@ module novrlm_tb;
     #(20 * SER_PERIOD_PS + 125);
     reset_n = 1'b1;
     released = $realtime;
+    if (trace_handle != 0) trace_codes();
     repeat (8) @(posedge clk_word);
   endtask
 
@@ -331,6 +357,32 @@ module novrlm_tb;
     figure("model_eye_bound_mv", bound_mv);
     figure("model_ber_log10_estimate", ber_log10);
     figure("model_symbols", compared);
+    if (budget_path != "") write_budget(eye_mv, bound_mv, ber_log10, compared);
+  endtask
+
+  // Optional budget file (+budget=FILE)
+  // Trained codes, the model's levels and figures, and every symbol the channel
+  // collected, for bench/link_budget.py.
+  task automatic write_budget(input real eye_mv, input real bound_mv, input real ber_log10, input int compared);
+    int handle, slices;
+    handle = $fopen(budget_path, "w");
+    if (handle == 0) begin
+      fail($sformatf("cannot write %s", budget_path));
+      return;
+    end
+    slices = 0;
+    for (int slice = 0; slice < 6; slice++) slices += tap_post[slice];
+    $fdisplay(handle, "table %s", table_path);
+    $fdisplay(handle, "codes %0d %0d %0d %0d %0d", zq_up, zq_down, dac_msb, dac_lsb, comparator_trim);
+    $fdisplay(handle, "post_slices %0d", slices);
+    $fdisplay(handle, "levels %.9f %.9f %.9f %.9f", model.level0, model.level1, model.level2, model.level3);
+    $fdisplay(handle, "sst %.9f %.9f %.9f %.9f", model.sst0, model.sst1, model.sst2, model.sst3);
+    $fdisplay(handle, "figures %.6f %.6f %.6f %0d", eye_mv, bound_mv, ber_log10, compared);
+    $fdisplay(handle, "train_us %.6f", (done_at - released) / 1e6);
+    $fwrite(handle, "symbols %0d", model.channel.symbols);
+    for (int n = 0; n < model.channel.symbols; n++) $fwrite(handle, " %0d", model.channel.sent[n]);
+    $fdisplay(handle, "");
+    $fclose(handle);
   endtask
 
   task automatic run_offset(input real extra_mv);
@@ -425,6 +477,7 @@ module novrlm_tb;
     failures = 0;
     if (!$value$plusargs("case=%s", case_name)) $fatal(1, "tb: no +case=NAME");
     if (!$value$plusargs("dump=%s", dump_path)) dump_path = "";
+    if (!$value$plusargs("budget=%s", budget_path)) budget_path = "";
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
     if (!$value$plusargs("comparator_offset_mv=%f", extra_mv)) extra_mv = 0.0;
     $display("tb: case %s, table %s, seed %0d", case_name, table_path, seed);

@@ -67,3 +67,18 @@ def test_rows_keep_to_their_corners():
     energy = {"name": "energy", "min": None, "max": 0.5, "unit": "pJ/b", "stretch": False, "corners": ["tt"]}
     lines = wire_load.table([energy], {("energy", "tt"): 0.20}, {("energy", "tt"): 0.22, ("energy", "ss"): 0.19})
     assert [line[1] for line in lines] == ["tt"]
+
+
+def test_printed_figures_fill_rows_left_out(tmp_path):
+    rows = [{"name": "model_agreement", "figure": "lane.model_agreement_pct", "min": None, "max": 20,
+             "unit": "%", "stretch": False, "corners": None}]
+    for corner, text in [("tt_cwire_3e-16", "model_agreement_pct = 10.3\n"), ("ss_cwire_3e-16", "eye closed\n")]:
+        folder = tmp_path / "lane" / corner
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(text)
+    values = {("model_agreement", "ff"): 8.7}
+    assert wire_load.add_printed(values, tmp_path, rows) == 1
+    assert values == {("model_agreement", "ff"): 8.7, ("model_agreement", "tt"): 10.3}
+    (tmp_path / "lane" / "ss_cwire_3e-16" / "command.log").write_text("model_agreement_pct = abc\n")
+    with pytest.raises(wire_load.WireLoadError):
+        wire_load.add_printed(values, tmp_path, rows)

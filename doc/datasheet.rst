@@ -1,0 +1,471 @@
+novrlm transmitter lane
+=======================
+
+novrlm is one 16 GBd PAM4 transmitter lane (32 Gb/s) on the ASAP7 predictive FinFET kit, for 0.70 V ±5% and 0 to 105 °C. A quarter-rate serialiser and four pulse muxes drive a mostly source-series-terminated (SST) output stage of 16 slices a pad. PMOS currents steered by the MSB and LSB are injected into the pads to raise the swing, and a 1/8-scale replica with a StrongARM comparator trims them so that the four levels stay equally spaced. The lane logic trains the output impedance and the levels by itself after reset, and sends PRBS7, PRBS31, a fixed pattern or your data.
+
+Every figure on this page names its view. Schematic figures are ngspice 45 simulations of the transistors with the kit's BSIM-CMG models and 0.15 fF of wire load on every leaf net, with no layout. Model figures come from the real-number SystemVerilog model around the RTL, on parameter tables that the block benches write at the same corner. Routed-logic figures come from the kit's stock OpenROAD flow. Unless a section names another run, the figures come from one whole run, ``signoff run signoff/novrlm.toml --release``, started on 2026-12-20 at 13:46 UTC on the design as committed with this page (called the sign-off run below).
+
+Key figures
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 12 12 12 18
+
+   * - Figure (view)
+     - tt
+     - ss
+     - ff
+     - Specification
+   * - Data rate
+     - 32 Gb/s
+     - 32 Gb/s
+     - 32 Gb/s
+     - 16 GBd PAM4
+   * - PRBS7 bit errors in 254 compared bits at the far end (schematic)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Smallest far-end eye after the 6 dB channel (schematic)
+     - 96.9 mV
+     - 86.9 mV
+     - 102.5 mV
+     - at least 25 mV at ss
+   * - Narrowest far-end eye (schematic)
+     - 0.532 UI
+     - 0.513 UI
+     - 0.543 UI
+     - at least 0.30 UI at ss
+   * - Swing at the pad, FFE off (schematic)
+     - 0.746 Vppd
+     - 0.711 Vppd
+     - 0.774 Vppd
+     - at least 0.50 Vppd at ss
+   * - RLM after training (schematic)
+     - 0.996
+     - 0.995
+     - 0.998
+     - at least 0.95
+   * - Output impedance, both pads, every level (schematic)
+     - 47.7 to 50.4 Ω
+     - 46.1 to 50.2 Ω
+     - 48.7 to 52.3 Ω
+     - 45 to 55 Ω
+   * - De-emphasis, six post slices (schematic)
+     - 9.80 dB
+     - 9.65 dB
+     - 9.77 dB
+     - 0 to at least 7 dB at ss
+   * - Energy per bit, clock buffers in, logic out (schematic)
+     - 0.207 pJ
+     - 0.185 pJ
+     - 0.232 pJ
+     - at most 0.5 pJ at tt
+   * - Training from reset, and wake from idle (model)
+     - 5.20 µs, 7.5 ns
+     - 5.20 µs, 7.5 ns
+     - 5.20 µs, 7.5 ns
+     - at most 10 µs (100 ns stretch)
+   * - Model eye against the transistors' (model and schematic)
+     - 6.5%
+     - 13.4%
+     - 5.3%
+     - within 20%
+   * - Routed logic: violations, worst setup and hold slack at the slow and fast corners with 5% derate
+     - 0, 6.6 ps, 22.1 ps, 56.2 ps, 8.0 ps
+     -
+     -
+     - 0 violations, no negative slack
+
+Ports
+-----
+
+The lane has two parts: the transmitter (transistors, ``spice/transmitter.sp``) and the lane logic (``rtl/``, top ``novrlm_logic``). You connect the logic's symbol, code and calibration outputs to the transmitter's inputs of the same names, and drive ``clk_ser`` and ``ck2`` from one 2 GHz source, so that both rise together at their pins.
+
+.. list-table:: Transmitter ports
+   :header-rows: 1
+   :widths: 30 10 60
+
+   * - Port
+     - Direction
+     - Meaning
+   * - ``vdd``, ``vss``
+     - supply
+     - 0.70 V ±5%, the transmitter alone
+   * - ``ck4_0`` to ``ck4_3``
+     - in
+     - 4 GHz phases at 0°, 90°, 180° and 270° (one UI apart)
+   * - ``ck2``
+     - in
+     - 2 GHz, rising with ``ck4_0``
+   * - ``msb[7:0]``, ``lsb[7:0]``
+     - in
+     - symbols from the logic, which must change 16 ps to 131 ps after each rising edge of ``ck2``
+   * - ``iref``
+     - in
+     - 50 µA reference current into the pin
+   * - ``tap_post[5:0]``
+     - in
+     - post-tap slices, thermometer coded
+   * - ``zq_up[4:0]``, ``zq_down[4:0]``
+     - in
+     - pull-up and pull-down impedance codes
+   * - ``dac_msb[5:0]``, ``dac_lsb[5:0]``
+     - in
+     - injection codes
+   * - ``comparator_trim[5:0]``
+     - in
+     - comparator offset trim
+   * - ``replica_state[1:0]``, ``replica_swap``, ``replica_mode[1:0]``, ``comparator_clock``, ``enable``
+     - in
+     - replica setting, comparator strobe and calibration power (``enable`` is the logic's ``cal_enable``)
+   * - ``decision``, ``valid``
+     - out
+     - comparator result
+   * - ``rext``
+     - inout
+     - 400 Ω to ground, off chip
+   * - ``txp``, ``txn``
+     - out
+     - pads, 50 Ω each to a 100 Ω differential receiver
+
+.. list-table:: Lane logic ports
+   :header-rows: 1
+   :widths: 34 8 12 46
+
+   * - Port
+     - Direction
+     - Clock
+     - Meaning
+   * - ``clk_ser``
+     - in
+     - 2 GHz
+     - symbol clock, from the source of ``ck2``
+   * - ``reset_n``
+     - in
+     - async
+     - asserted low, released on ``clk_ser`` and then on ``clk_word``
+   * - ``clk_word``
+     - out
+     - 500 MHz
+     - ``clk_ser`` divided by four
+   * - ``psel``, ``penable``, ``pwrite``, ``paddr[7:0]``, ``pwdata[31:0]``, ``prdata[31:0]``, ``pready``
+     - in, out
+     - ``clk_word``
+     - register bus (APB style), ``pready`` tied high
+   * - ``data_word[63:0]``
+     - in
+     - ``clk_word``
+     - your data, bit 0 sent first
+   * - ``msb[7:0]``, ``lsb[7:0]``
+     - out
+     - ``clk_ser``
+     - Gray-coded symbols, symbol 0 in bit 0
+   * - ``tap_post``, ``zq_up``, ``zq_down``, ``dac_msb``, ``dac_lsb``, ``comparator_trim``
+     - out
+     - static
+     - settings for the transmitter
+   * - ``replica_state``, ``replica_swap``, ``replica_mode``, ``comparator_clock``, ``cal_enable``
+     - out
+     - ``clk_word``
+     - calibration control, ``comparator_clock`` at 125 MHz during training
+   * - ``decision``, ``valid``
+     - in
+     - async
+     - comparator result, each through a two-flop synchroniser
+   * - ``cal_done``, ``cal_timeout``, ``cal_range``
+     - out
+     - ``clk_word``
+     - training result
+
+Registers
+---------
+
+Addresses are byte addresses of 32-bit registers on the register bus. Unused bits read as 0. doc/registers.rst gives every field, the sequencer and the training time in full.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 16 44 14 8
+
+   * - Address
+     - Name
+     - Fields
+     - Reset
+     - Access
+   * - 0x00
+     - CONTROL
+     - [0] TRAIN, [1] IDLE, [5:4] DATA_SELECT (PRBS7, PRBS31, ``data_word``, fixed pattern)
+     - 0x0000_0000
+     - RW
+   * - 0x04
+     - STATUS
+     - [0] CAL_DONE, [1] CAL_TIMEOUT, [2] CAL_RANGE, [3] CHECK_FAILED, [6:4] failed loops, [7] IDLE, [11:8] STATE
+     - 0x0000_0000
+     - RO
+   * - 0x08
+     - TAP
+     - [2:0] POST_SLICES, 0 to 6
+     - 4
+     - RW
+   * - 0x0C
+     - CODES
+     - [4:0] ZQ_UP, [12:8] ZQ_DOWN, [21:16] DAC_MSB, [29:24] DAC_LSB, as driven
+     - 0x2B28_0D0D
+     - RO
+   * - 0x10
+     - DEFAULTS
+     - same fields as CODES, loaded when training starts
+     - 0x2B28_0D0D
+     - RW
+   * - 0x14
+     - TRIM
+     - [5:0] COMPARATOR_TRIM, as driven
+     - 32
+     - RO
+   * - 0x18
+     - TRIM_DEFAULT
+     - [5:0] COMPARATOR_TRIM, loaded when training starts
+     - 32
+     - RW
+   * - 0x1C
+     - TRAINING_TIME
+     - [15:0] ``clk_word`` cycles of the last training
+     - 0
+     - RO
+   * - 0x20
+     - DECISIONS
+     - [7:0] OFFSET, [15:8] IMPEDANCE, [23:16] LEVEL
+     - 0
+     - RO
+   * - 0x24, 0x28
+     - PATTERN_LOW, PATTERN_HIGH
+     - the fixed 64-bit pattern
+     - 0
+     - RW
+
+Modes
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 44 40
+
+   * - Mode
+     - What the lane does
+     - How you get there
+   * - Training
+     - nulls the comparator offset, trims the pull-up and pull-down impedance, then the MSB and LSB injection, each search run with the comparator inputs swapped and the codes averaged, each ended by a check. The replica and comparator are powered only here.
+     - release ``reset_n``, or write CONTROL.TRAIN
+   * - Mission
+     - sends the source that DATA_SELECT picks, with the trained codes
+     - automatic at the end of training
+   * - Idle
+     - holds the symbols at level 0 and keeps every code
+     - set CONTROL.IDLE in mission
+   * - Wake
+     - returns to mission without training
+     - clear CONTROL.IDLE
+   * - Failed loop
+     - a loop that times out, ends a search on a rail or fails its check puts its own codes back to DEFAULTS and sets CAL_TIMEOUT or CAL_RANGE, and training goes on, so the lane can still send
+     - read STATUS after ``cal_done`` would have risen
+
+Specification results
+---------------------
+
+The table holds every row of the specification and of the project at every corner that it is judged at. The corners are tt (0.70 V, 25 °C), ss (0.665 V, 105 °C, resistors +20%, capacitors +10%) and ff (0.735 V, 0 °C, resistors −20%, capacitors −10%). A stretch row gates nothing.
+
+.. include:: results.rst
+
+Link budget and error rate
+--------------------------
+
+The budget below is the model's, at the codes that the logic trains on each corner's table. The swing and RLM are the model driver's into 100 Ω, the channel's main cursor h0 includes both pads, and the eye formula takes the post tap at its share of the swing, because the injection follows main data only and is never de-emphasised. doc/link_budget.rst gives each corner in full with its table's run, and ``make link-budget`` rebuilds it.
+
+.. list-table:: Link budget (model, four post slices)
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Item
+     - tt
+     - ss
+     - ff
+   * - Swing at the pad, FFE off
+     - 0.746 Vppd
+     - 0.711 Vppd
+     - 0.774 Vppd
+   * - RLM at the pad
+     - 0.996
+     - 0.992
+     - 0.998
+   * - Channel loss at 8 GHz, pads excluded
+     - 6.00 dB
+     - 6.00 dB
+     - 6.00 dB
+   * - Main cursor h0 with pads and channel
+     - 0.629
+     - 0.628
+     - 0.630
+   * - Main cursor and residual ISI after the post tap
+     - 0.482, 0.074
+     - 0.482, 0.072
+     - 0.482, 0.074
+   * - Eye from swing × (h0/3 − Σ|hk|)
+     - 64.5 mV
+     - 62.8 mV
+     - 66.8 mV
+   * - Smallest eye over 443 PRBS7 symbols
+     - 103.1 mV
+     - 98.5 mV
+     - 107.9 mV
+   * - Largest total noise, 1 mV rms at the receiver and 0.01 UI rms of jitter
+     - 2.10 mV rms
+     - 2.02 mV rms
+     - 2.17 mV rms
+   * - Estimated BER at the best phase, worst-case inner eye
+     - below 1e-30
+     - below 1e-30
+     - below 1e-30
+   * - Eye width at an estimated BER of 1e-12
+     - 0.49 UI
+     - 0.48 UI
+     - 0.50 UI
+
+Every error rate here is an estimate. It assumes Gaussian noise of 1 mV rms at the receiver and Gaussian jitter of 0.01 UI rms, and leaves out crosstalk, supply noise, the receiver and the transistors' own noise. The worst-case figure puts every symbol on the inner edge of the smallest eye with the largest noise of any symbol, 0.75·Q(eye/2σ).
+
+.. figure:: bathtub_tt.png
+
+   Estimated bit error rate against sampling phase at tt (model, 1 mV rms of noise and 0.01 UI rms of jitter assumed). Drawn by ``make link-budget`` from ``model/tables/tt.txt``, the table that the blocks bench of the sign-off run wrote at 13:54 UTC.
+
+.. figure:: eye_tt.png
+
+   Far-end eye of the transistor lane at tt, PRBS7 on the trained codes (schematic). Drawn by ``make eye-doc`` from the lane bench of the sign-off run.
+
+.. figure:: channel_loss.png
+
+   Insertion and return loss of the channel model. Drawn by ``make channel-doc`` from ``signoff sim signoff/novrlm.toml channel --corner tt`` on 2026-12-20, with the committed channel model. doc/channel.rst holds the model, the impedance and return loss over frequency and the pulse check.
+
+The lane compares 127 symbols (254 bits) a corner on transistors. That short run proves no low error rate, and ngspice's devices make no noise in transient, so every error rate on this page is an estimate from the model with the noise and jitter that it states.
+
+Training and wake
+-----------------
+
+After ``reset_n`` is released the sequencer waits 1 µs for the bias, nulls the comparator offset, trims the pull-up and pull-down impedance and then the MSB and LSB injection in two passes, and checks each code by stepping it each way. In the model every corner trains in 5.20 µs, against the 10 µs row, and the logic bench counts 98 decisions at tt. Idle keeps every code, so wake returns to data in 7.5 ns with no training. If a loop fails, its codes go back to DEFAULTS and the lane still sends. In the sign-off run the trained codes were:
+
+.. list-table:: Trained codes (model)
+   :header-rows: 1
+
+   * - Corner
+     - zq_up
+     - zq_down
+     - dac_msb
+     - dac_lsb
+     - comparator_trim
+   * - tt
+     - 14
+     - 13
+     - 40
+     - 43
+     - 31
+   * - ss
+     - 25
+     - 23
+     - 38
+     - 43
+     - 31
+   * - ff
+     - 5
+     - 4
+     - 44
+     - 43
+     - 32
+   * - reset (DEFAULTS, TRIM_DEFAULT)
+     - 13
+     - 13
+     - 40
+     - 43
+     - 32
+
+With eight fixed seeds of a 20 mV threshold offset between paired devices (bench ``replica`` of the sign-off run, at tt), the trained impedance stays between 48.0 and 51.8 Ω, but the worst RLM is 0.912 and 3 of the 8 seeds end training on a flag (both stretch rows, missed). doc/mismatch.rst gives each seed.
+
+.. figure:: training_tt.png
+
+   Codes against time during a cold start at tt (RTL on the model). Drawn by ``make training-doc`` from a cold start of the logic bench (case cold_start, seed 1) on ``model/tables/tt.txt`` of the sign-off run. The shaded bands are the loops.
+
+Energy
+------
+
+Energy is the IP's own supply energy over the 127 compared PRBS7 symbols of the lane, divided by the bits. The clock and data sources are bench sources on their own supplies, so the logic and the clock distribution ahead of the local buffers are not included. The replica, ladder and comparator are off in mission.
+
+.. list-table:: Energy per bit (schematic, sign-off run)
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss
+     - ff
+   * - Energy per bit
+     - 0.207 pJ
+     - 0.185 pJ
+     - 0.232 pJ
+
+The split between blocks comes from ``make energy-split``, which runs the lane at tt with one supply source a block group (``NOVRLM_SUPPLY_SPLIT=1 signoff sim signoff/novrlm.toml lane --corner tt --out build/signoff/energy_split``, 2026-12-20, 13:12 to 13:41 UTC, same design and codes as the sign-off run). Its total, 0.2067 pJ/b, equals the sign-off run's.
+
+.. list-table:: Energy split at tt (schematic)
+   :header-rows: 1
+
+   * - Block group
+     - pJ/b
+     - Share
+   * - Driver slices: pre-drivers, tap select and SST legs into the line, code buffers
+     - 0.1602
+     - 77.5%
+   * - Injection DACs and their steering pre-drivers
+     - 0.0337
+     - 16.3%
+   * - Four pulse muxes
+     - 0.0094
+     - 4.5%
+   * - Local clock buffers (five)
+     - 0.0023
+     - 1.1%
+   * - Serialiser
+     - 0.0012
+     - 0.6%
+   * - Replica, ladder and comparator, off
+     - 0.00001
+     - 0.0%
+   * - Total
+     - 0.2067
+     - 100%
+
+Area
+----
+
+.. list-table:: Area
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Part
+     - Area
+     - Source
+   * - Transmitter devices (fins and resistor estimate)
+     - 2615 µm²
+     - ``bench/area.py`` on the netlists, blocks bench of the sign-off run
+   * - Lane logic, routed core
+     - 1185 µm²
+     - bench ``flow`` of the sign-off run (ORFS asap7, 35% utilisation)
+
+The transmitter figure is an estimate from device sizes, because no block is drawn. The logic is built from the kit's super-low-threshold standard cells and routed with no violation. Its routed core and the timing at both corners are in doc/flow.rst.
+
+.. figure:: logic_layout.png
+
+   The routed lane logic. Drawn by ``make layout-doc`` with klayout from the GDS of the sign-off run's flow bench. The symbol outputs and ``clk_ser`` sit on the right edge.
+
+Doubled wire load
+-----------------
+
+Every leaf net carries 0.15 fF of wire load. The table below gives every row that the blocks and lane benches judge at 0.15 fF and with every wire load doubled to 0.30 fF (``make wire-load``). With the doubled load the lane at ss sends 5 wrong bits in 127 symbols, all on serialiser stream 2, and its outer eyes close, while tt and ff still carry the data with 93.5 and 99.3 mV of eye. Every row of the blocks stage keeps its margin at every corner. doc/failures.rst describes the stream 2 case, which is not mended.
+
+.. include:: wire_load.rst
+   :start-line: 7

@@ -1,0 +1,64 @@
+#!/usr/bin/env bash
+# Logic layout flow on asap7
+set -euo pipefail
+
+root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+work=${SIGNOFF_DIR:-$root/build/flow}
+mkdir -p "$work"
+work=$(cd "$work" && pwd)
+results=$work/results/asap7/novrlm/base
+reports=$work/reports/asap7/novrlm/base
+cores=${FLOW_CORES:-4}
+(( cores >= 1 && cores <= 4 )) || cores=4
+orfs=(make -C "$FLOW_HOME" --no-print-directory DESIGN_CONFIG="$root/flow/config.mk"
+      WORK_HOME="$work" NUM_CORES=$cores)
+export TMPDIR=/tmp
+
+fail() {
+  echo "flow: $*" >&2
+  exit 1
+}
+
+# Run the stock flow
+echo "flow: ORFS asap7 in $work"
+if ! "${orfs[@]}" > "$work/flow.log" 2>&1; then
+  tail -n 20 "$work/flow.log" >&2
+  fail "ORFS failed, see $work/flow.log"
+fi
+for file in 6_final.odb 6_final.spef 6_final.gds; do
+  [[ -s $results/$file ]] || fail "missing $results/$file"
+done
+echo "flow: ORFS done"
+
+# Count routing violations
+# The router leaves an empty report when no violation remains, so the count is read from
+# its log and must agree with the report.
+drc=$reports/5_route_drc.rpt
+[[ -f $drc ]] || fail "missing $drc"
+count=$(grep -o 'Number of violations = [0-9]*' "$work/logs/asap7/novrlm/base/5_2_route.log" | tail -n 1 | grep -o '[0-9]*$') \
+  || fail "no violation count in the detailed routing log"
+listed=$(grep -c '^ *violation type' "$drc" || true)
+[[ $listed -eq $count ]] || fail "$drc lists $listed violations, the log $count"
+echo "route_violations = $count"
+
+# Time each corner in its own session
+for corner in slow fast; do
+  key=$(echo "$corner" | tr a-z A-Z)_LIB_FILES
+  libs=$("${orfs[@]}" "print-$key" | sed -n "s/^$key: //p")
+  [[ -n $libs ]] || fail "no Liberty list for $corner"
+  echo "flow: timing $corner"
+  TIMING_CORNER=$corner TIMING_LIBS=$libs TIMING_RESULTS=$results NOVRLM_SDC=$root/flow/constraint.sdc \
+    openroad -no_init -no_splash -threads 1 -exit "$root/flow/timing.tcl" > "$work/timing_$corner.log" 2>&1 &
+done
+wait %1 || fail "slow timing failed, see $work/timing_slow.log"
+wait %2 || fail "fast timing failed, see $work/timing_fast.log"
+
+# Print the figures
+expected=(derate_pct setup_slack_slow_ns hold_slack_slow_ns output_change_latest_slow_ps core_area_um2
+          setup_slack_fast_ns hold_slack_fast_ns output_change_earliest_fast_ps)
+figures=$(cat "$work/timing_slow.log" "$work/timing_fast.log" | grep -E '^[a-z_0-9]+ = -?[0-9]+(\.[0-9]+)?$' || true)
+for name in "${expected[@]}"; do
+  line=$(grep "^$name = " <<< "$figures" | sort -u) || fail "no $name in the timing logs"
+  [[ $(wc -l <<< "$line") -eq 1 ]] || fail "the corners disagree on $name"
+  echo "$line"
+done

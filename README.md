@@ -20,54 +20,65 @@ Leaf cells are xschem schematics in `cells/`, and the levels above them (`spice/
 
 ## Results
 
-Every transistor figure below is from the schematic (transistors, no layout), simulated in ngspice 45 with the kit's BSIM-CMG models and a wire load of 0.15 fF on every leaf net. Figures marked model come from the real-number model around the RTL. At every corner the blocks stage characterises the blocks, writes the model's table, trains the real logic on it and hands the codes it finds to the transistor decks and to the lane (doc/blocks.rst).
+Every transistor figure below is from the schematic (transistors, no layout), simulated in ngspice 45 with the kit's BSIM-CMG models and a wire load of 0.15 fF on every leaf net. Figures marked model come from the real-number model around the RTL. At every corner the blocks stage characterises the blocks, writes the model's table, trains the real logic on it and hands the codes it finds to the transistor decks and to the lane (doc/blocks.rst). doc/datasheet.rst is the lane's datasheet, with every row of the specification at every corner.
 
-All figures in the first two tables come from one whole run, `signoff run signoff/novrlm.toml`, started on 2026-12-20 at 09:27 UTC on the design as committed with this README (the sign-off run). It met every row of the specification except the six rows of the logic flow, which is not built yet.
+All figures in the first two tables come from one whole run, `signoff run signoff/novrlm.toml --release`, started on 2026-12-20 at 13:46 UTC on the design as committed with this README (the sign-off run). It met every binding row of the specification at every corner, and all four faults were caught.
 
 | Figure | tt | ss | ff | Specification |
 |---|---|---|---|---|
 | PRBS7 bit errors, far end (schematic) | 0 | 0 | 0 | 0 |
 | Symbols compared after 16 of warm-up | 127 | 127 | 127 | at least 127 |
-| Smallest far-end eye height (schematic, mV) | 95.4 | 85.8 | 102.3 | at least 25 at ss |
-| Narrowest far-end eye width (schematic, UI) | 0.532 | 0.514 | 0.546 | at least 0.30 at ss |
-| Narrowest width at 25 mV of opening (schematic, UI) | 0.445 | 0.422 | 0.464 | |
-| Model eye, and its difference from the schematic's | 103.4 mV, 8.5% | 99.5 mV, 15.9% | 109.0 mV, 6.5% | within 20% |
-| Energy per bit, clock buffers in, logic out (schematic, pJ) | 0.203 | 0.185 | 0.232 | at most 0.5 at tt |
-| Codes zq_up, zq_down, dac_msb, dac_lsb, trim (model) | 13, 12, 40, 42, 32 | 25, 23, 38, 43, 31 | 5, 4, 44, 44, 32 | found by the logic |
+| Smallest far-end eye height (schematic, mV) | 96.9 | 86.9 | 102.5 | at least 25 at ss |
+| Narrowest far-end eye width (schematic, UI) | 0.532 | 0.513 | 0.543 | at least 0.30 at ss |
+| Narrowest width at 25 mV of opening (schematic, UI) | 0.447 | 0.421 | 0.461 | |
+| Model eye, and its difference from the schematic's | 103.1 mV, 6.5% | 98.5 mV, 13.4% | 107.9 mV, 5.3% | within 20% |
+| Energy per bit, clock buffers in, logic out (schematic, pJ) | 0.207 | 0.185 | 0.232 | at most 0.5 at tt |
+| Codes zq_up, zq_down, dac_msb, dac_lsb, trim (model) | 14, 13, 40, 43, 31 | 25, 23, 38, 43, 31 | 5, 4, 44, 43, 32 | found by the logic |
 | Cold training and wake from idle (model) | 5.20 us, 7.5 ns | 5.20 us, 7.5 ns | 5.20 us, 7.5 ns | at most 10 us and 100 ns |
-| Swing at the pad, FFE off (schematic, Vppd) | 0.737 | 0.711 | 0.774 | at least 0.50 at ss |
-| RLM after trim, and at the reset codes (schematic) | 0.998, 0.996 | 0.995, 0.996 | 1.000, 0.997 | at least 0.95 (0.97 stretch) |
-| Single-ended impedance, all levels, injection on (schematic, ohm) | 48.9 to 51.7 | 46.1 to 50.2 | 48.7 to 52.3 | 45 to 55 |
-| De-emphasis, six post slices and tap off (schematic, dB) | 9.75, -0.59 | 9.65, -0.62 | 9.76, -0.51 | 0 to at least 7 at ss |
+| Swing at the pad, FFE off (schematic, Vppd) | 0.746 | 0.711 | 0.774 | at least 0.50 at ss |
+| RLM after trim, and at the reset codes (schematic) | 0.996, 0.996 | 0.995, 0.996 | 0.998, 0.997 | at least 0.95 (0.97 stretch) |
+| Single-ended impedance, all levels, injection on (schematic, ohm) | 47.7 to 50.4 | 46.1 to 50.2 | 48.7 to 52.3 | 45 to 55 |
+| De-emphasis, six post slices and tap off (schematic, dB) | 9.80, -0.55 | 9.65, -0.62 | 9.77, -0.51 | 0 to at least 7 at ss |
 | Latency, first symbol to far end (UI) | 14.9 | 15.3 | 14.6 | |
 
 | Figure | Value | Specification | Run |
 |---|---|---|---|
-| Channel loss at 8 GHz, pulse against S21 | 6.001 dB, 0.036% | 5.7 to 6.3 dB, at most 5% | the sign-off run |
+| Routed logic: routing violations, derate | 0, 5% | 0, at least 5% | the sign-off run (bench flow) |
+| Routed logic: worst setup and hold slack, slow corner | 6.6 ps, 22.1 ps | no negative slack | the sign-off run |
+| Routed logic: worst setup and hold slack, fast corner | 56.2 ps, 8.0 ps | no negative slack | the sign-off run |
+| Routed logic: msb and lsb change after ck2, earliest at fast and latest at slow | 63.2 ps, 124.4 ps | 16 ps to 131 ps | the sign-off run |
+| Routed logic core area | 1185 um2 | (reported) | the sign-off run |
+| Channel loss at 8 GHz, pulse against S21 | 6.000 dB, 0.024% | 5.7 to 6.3 dB, at most 5% | the sign-off run |
+| Channel return loss 0.1 to 20 GHz, one line at 100 MHz | 26.4 dB, 54.7 ohm | (stretch rows, 25 dB, 45 to 55 ohm) | the sign-off run |
 | Serialiser order, symbols changing 16, 31 and 131 ps after ck2 | 0 wrong at every corner | (project row) | the sign-off run |
 | Injection, largest deviation 1 to 8 UI after a level step, tt/ss/ff | 1.92, 1.94, 2.20% | at most 5% (project row) | the sign-off run |
-| Comparator trim range, tt and least at any corner or crossing | 50.1/48.5 mV, 43.0/41.6 mV at ss and 0 C | at least 40 mV each way (project rows) | the sign-off run |
-| Comparator clock to valid with 1 mV, slowest (ss at 0 C) | 807 ps | at most 1 ns (project row) | the sign-off run |
+| Comparator trim range, tt and least at any corner or crossing | 50.1/48.5 mV, 41.6 mV at ss and 0 C | at least 40 mV each way (project rows) | the sign-off run |
 | Replica against main driver at the reset codes, tt | 0.96 mV | at most 2.5 mV (project row) | the sign-off run |
 | Logic bench failures, cases, outputs unknown after reset | 0, 9, 0 | 0, at least 5, 0 | the sign-off run (model) |
-| Replica mismatch, 8 seeds at tt, 20 mV between paired devices: impedance after trim | 48.0 to 51.8 ohm | 45 to 55 ohm (project rows) | `signoff sim` of bench replica at tt, 2026-12-20 09:52 UTC |
-| Replica mismatch: worst RLM after trim, seeds ending on the range flag | 0.912, 3 of 8 | at least 0.95 and none (stretch, missed) | same run (doc/mismatch.rst) |
+| Replica mismatch, 8 seeds at tt, 20 mV between paired devices: impedance after trim | 48.0 to 51.8 ohm | 45 to 55 ohm (project rows) | the sign-off run (bench replica) |
+| Replica mismatch: worst RLM after trim, seeds ending on a flag | 0.912, 3 of 8 | at least 0.95 and none (stretch, missed) | the sign-off run (doc/mismatch.rst) |
+| Replica against main driver at the trained codes, worst corner | 5.5 mV at ss | at most 2.5 mV (stretch, missed) | the sign-off run |
 | Device area estimate of the transmitter | 2615 um2 | (reported) | the sign-off run |
-| Logic cells after synthesis, no latch | 2593 | | `make rtl-synth`, yosys 0.69 |
 
-doc/blocks.rst holds every block figure and the blocks stage, doc/wire_load.rst how every margin moves when every wire load doubles, doc/mismatch.rst the replica mismatch bench over eight seeds, doc/crossed_corners.rst the short benches at the crossings of the corners' ranges, doc/channel.rst the channel and its eye budget, doc/model.rst the model and its link budget, and doc/registers.rst the logic's registers and sequencer. The far-end eye picture doc/eye_tt.png is from the first lane run.
+`make release` runs the same command. The sign-off run ended `SIGNOFF PASS` with the release bars (specification 44 of 44, faults 4 of 4, wall time 75 minutes on a machine shared with the doubled wire-load runs), so no binding row and no out-of-reach row stood open. The stretch rows that it missed gate nothing and are listed above.
 
-With every wire load doubled to 0.30 fF (`make wire-load`, doc/wire_load.rst), the lane at ss sends 5 wrong bits in 127 symbols, all on stream 2 of the serialiser, and its outer eyes close. tt and ff still carry the data with 92.0 and 98.6 mV of eye, and every row of the blocks stage keeps a margin at every corner (doc/failures.rst).
+The logic bench in the sign-off run trained on the model tables that were committed before it (13, 12, 40, 42, trim 32 at tt). `make model-tables` then copied the sign-off run's own tables to `model/tables/`, on which the logic bench trains to 14, 13, 40, 43, trim 31, the lane's codes (`python3 bench/logic.py`, 0 failures in 9 cases).
 
-A short run proves no low error rate: the lane compares 127 symbols (254 bits) at each corner, and ngspice's devices are silent in transient, so no error rate is claimed from the transistors. The model's bit error rate is an estimate that assumes 1 mV rms of noise at the receiver and 0.01 UI rms of jitter.
+The energy splits at tt into 77.5% for the driver slices (pre-drivers, tap select and the SST legs into the line), 16.3% for the injection DACs and their steering, 4.5% for the muxes, 1.1% for the local clock buffers and 0.6% for the serialiser (`make energy-split`, doc/datasheet.rst).
 
-### Lane run time
+With every wire load doubled to 0.30 fF (`make wire-load`, doc/wire_load.rst), the lane at ss sends 5 wrong bits in 127 symbols, all on stream 2 of the serialiser, and its outer eyes close. tt and ff still carry the data with 93.5 and 99.3 mV of eye, and every row of the blocks stage keeps a margin at every corner (doc/failures.rst).
 
-The lane simulates 10.8 ns (345 bits) at a largest step of 2 ps, which moved the eye at tt by 0.6 mV and its width by 0.0003 UI against 1 ps. In the sign-off run the transient took 626, 566 and 627 CPU seconds at tt, ss and ff (1.6 to 1.8 CPU s a bit), and the blocks stage before it 255 to 270 s, so a whole lane corner costs 14 to 15 CPU minutes, or 2.5 to 2.6 CPU s a simulated bit. A profiled lane at ss with a 1 ps step spent 90% of its transient in device evaluation, on 11,865 time points with none rejected, so the cost follows the transistor instances that ngspice evaluates at every point. Slices 6 to 15 of each pad are one instance with mult=10, which cut the instances from 2,761 to 1,861 and the lane's CPU time by about 28%.
+A short run proves no low error rate: the lane compares 127 symbols (254 bits) at each corner, and ngspice's devices are silent in transient, so no error rate is claimed from the transistors. The model's bit error rate is an estimate that assumes 1 mV rms of noise at the receiver and 0.01 UI rms of jitter (doc/link_budget.rst).
+
+### Run time
+
+The lane simulates 10.8 ns (345 bits) at a largest step of 2 ps, which moved the eye at tt by 0.6 mV and its width by 0.0003 UI against 1 ps. In the sign-off run, on a machine loaded with about 12 jobs on 8 cores, the transient took 752, 720 and 746 CPU seconds at tt, ss and ff (2.1 to 2.2 CPU s a bit), and the blocks stage before it 453 to 488 s. The channel model spread over the flight (80 sections, each with a T line) costs about 5% of the transient against the earlier short ladder, measured side by side at tt. Slices 6 to 15 of each pad are one instance with mult=10, which cut the transistor instances from 2,761 to 1,861 and the lane's CPU time by about 28%.
+
+The logic flow takes 14 to 19 minutes of wall time on four threads, and detailed routing takes about 30 CPU minutes of it. CI runs it twice, once in the specification checks and once under the layout fault.
 
 ## Using it
 
-You need ngspice 45, xschem, Icarus Verilog 13, Verilator 5, Yosys with read_slang, Python 3.11, and `signoff`, the project's sign-off command, installed on this machine (read `signoff help`). `make setup` installs gawk, numpy and pytest where they are missing and stops with a message when one of the EDA tools is not on the machine, and `make test` and `make lane` run it first. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`.
+You need ngspice 45, xschem, Icarus Verilog 13, Verilator 5, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, Python 3.11, and `signoff`, the project's sign-off command, installed on this machine (read `signoff help`). `make setup` installs gawk, numpy and pytest where they are missing and stops with a message when one of the EDA tools is not on the machine, and `make test` and `make lane` run it first. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
@@ -78,6 +89,10 @@ You need ngspice 45, xschem, Icarus Verilog 13, Verilator 5, Yosys with read_sla
 | `make wire-load` | runs blocks and lane at every corner with every wire load doubled, and writes doc/wire_load.rst against the last whole signoff run |
 | `make model-tables` | copies the model tables of the last whole signoff run to `model/tables/` |
 | `make crossed-corners` | runs the short block benches at the crossings of the corners' ranges (doc/crossed_corners.rst) |
+| `make flow` | runs the logic's OpenROAD flow and its slow and fast timing into `build/flow` (about 15 minutes on four threads, doc/flow.rst) |
+| `make energy-split` | runs the lane at tt with one supply source a block group, and prints the energy of each |
+| `make model-tables`, `make link-budget`, `make training-doc`, `make eye-doc`, `make layout-doc`, `make datasheet-tables` | after a whole signoff run: copy its model tables, then rewrite the link budget and bathtub, the training trace, the eye picture, the routed-logic picture and the results table of the datasheet |
+| `make release` | `signoff run signoff/novrlm.toml --release`, which fails while any item stays open |
 | `make channel-doc` | reruns the channel bench and rewrites doc/channel.rst and its plot |
 | `python3 bench/logic.py` | runs the logic bench on the model with the tt table (about a minute) |
 | `signoff run signoff/novrlm.toml` | every bench at every corner, held to the specification |
@@ -96,7 +111,8 @@ You need ngspice 45, xschem, Icarus Verilog 13, Verilator 5, Yosys with read_sla
 | comparator | trim range and steps, offset at code 32, clock to valid with 1 mV, input noise (estimate), energy per decision and current with enable low, also at two crossings of the corners |
 | replica_levels | main and replica levels at the same codes, ladder targets, trip codes with decisions 16 codes apart and with the swap, the rext and pull-down nodes against the zq codes, and the disabled current |
 | logic | the logic bench on the model: failures, cases, outputs unknown after reset, training time, decisions, wake time, cold starts calibrated, trained codes and the model's link budget |
+| flow | the logic through the stock OpenROAD flow on asap7: routing violations, the derate, setup and hold slack at the slow and fast corners, the core area and the output window of msb and lsb after ck2 |
 
 ## Status
 
-The lane carries PRBS7 on transistors at every corner on the codes that the real logic finds in the model, and the model takes its table from block runs at the same corner in the same run. Every row of the specification is met at its corners except those of the logic's OpenROAD flow, which is not built yet, and the layout fault and the datasheet wait for it. Those items stand in `signoff/pending`, which CI prints. The design review and its coverage are in doc/design_review.rst, and the failures met while building are in doc/failures.rst.
+The lane carries PRBS7 on transistors at every corner on the codes that the real logic finds in the model, the model takes its table from block runs at the same corner in the same run, and the logic goes through the stock OpenROAD flow with no violation and no negative slack at the slow and fast corners. Every binding row of the specification is met at its corners. The stretch rows that are missed (RLM and calibration flags under mismatch, replica against main driver at the trained codes) are printed and gate nothing, and `signoff/pending` lists what stays open. The design review and its coverage are in doc/design_review.rst, and the failures met while building are in doc/failures.rst.
