@@ -54,7 +54,7 @@ Findings of the first review
      - The CPU budget left out the blocks stage, counted each fault once and ran too few bits.
      - medium
      - Lane about 330 bits, faults aimed at short benches.
-     - ``.ci/run`` prints its wall time. The logic fault is aimed at the logic bench, the replica fault at the blocks bench's ``zout_low``, the serialiser fault at the order deck and the layout fault (regular-threshold cells) at the flow's ``setup_slow``. The layout fault reruns the whole flow (14 to 19 minutes of wall time on four threads), so CI runs over its 30-minute aim.
+     - ``.ci/run`` prints its wall time. The logic fault is aimed at the logic bench, the replica fault at the blocks bench's ``zout_low``, the serialiser fault at the order deck and the layout fault (regular-threshold cells) at the flow's ``setup_slow``. The layout fault reruns the whole flow (13.6 to 19.0 minutes of wall time in the flow runs of doc/flow.rst), so CI runs over its 30-minute aim.
    * - 9
      - The level loop needs 64 decisions, not 56.
      - low

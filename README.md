@@ -72,9 +72,9 @@ A short run proves no low error rate: the lane compares 127 symbols (254 bits) a
 
 ### Run time
 
-The lane simulates 10.8 ns (345 bits) at a largest step of 2 ps, which moved the eye at tt by 0.6 mV and its width by 0.0003 UI against 1 ps. In the sign-off run, on a machine loaded with about 12 jobs on 8 cores, the transient took 752, 720 and 746 CPU seconds at tt, ss and ff (2.1 to 2.2 CPU s a bit), and the blocks stage before it 453 to 488 s. The channel model spread over the flight (80 sections, each with a T line) costs about 5% of the transient against the earlier short ladder, measured side by side at tt. Slices 6 to 15 of each pad are one instance with mult=10, which cut the transistor instances from 2,761 to 1,861 and the lane's CPU time by about 28%.
+The lane simulates 10.8 ns (345 bits) at a largest step of 2 ps, which moved the eye at tt by 0.6 mV and its width by 0.0003 UI against 1 ps. In the sign-off run, on a machine loaded with about 12 jobs on 8 cores, the transient took 752, 720 and 746 CPU seconds at tt, ss and ff (2.1 to 2.2 CPU s a bit), and the blocks stage before it 453 to 488 s. The channel model spread over the flight (80 sections, each with a T line) cost 4.7% more transient CPU at tt than the earlier short ladder (594 against 567 s), in two `signoff sim ... lane --corner tt` runs of 2026-12-20 started together on exports of the same commit, one with each channel. Slices 6 to 15 of each pad are one instance with mult=10, which cut the transistor instances from 2,761 to 1,861 and the lane's CPU time by about 28%.
 
-The logic flow takes 14 to 19 minutes of wall time on four threads, and detailed routing takes about 30 CPU minutes of it. CI runs it twice, once in the specification checks and once under the layout fault.
+The logic flow took 19.0 minutes of wall time and 43.9 CPU minutes on four threads in `signoff sim` of bench flow started 2026-12-20 13:24 UTC, and 13.6 minutes with three threads in an earlier run of the same design (doc/flow.rst). Detailed routing takes most of it. CI runs it twice, once in the specification checks and once under the layout fault.
 
 ## Using it
 
