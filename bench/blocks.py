@@ -161,8 +161,12 @@ def channel_pulse(folder, corner):
     return work / channel_post.RESPONSE_FILE, work / channel_post.PULSE_FILE
 
 
-def characterise(folder, corner, netlist=None, levels=None, codes=None):
-    """Short block decks at the reset codes, and the model table written from them"""
+def characterise(folder, corner, netlist=None, levels=None, codes=None, channel=None):
+    """Short block decks at the reset codes, and the model table written from them
+
+    channel is the response and record of a channel run at this corner, which holds no
+    transistor and so serves every netlist of one corner; without it the channel is run here.
+    """
     folder = Path(folder)
     codes = codes or reset_codes()
     log(f"characterising at {corner.name}, codes " + "/".join(str(codes[name]) for name in CODE_NAMES))
@@ -176,7 +180,7 @@ def characterise(folder, corner, netlist=None, levels=None, codes=None):
         "driver_zout": run_deck("driver_zout", DECKS["driver_zout"], folder, corner, code_params(codes), netlist,
                                 levels),
     }
-    response, record = channel_pulse(folder, corner)
+    response, record = channel or channel_pulse(folder, corner)
     try:
         pulse = make_table.read_record(record, make_table.read_pulse(response))
         rows = make_table.build_table(figures, pulse, corner.vdd, codes, corner.rscale,
@@ -236,26 +240,40 @@ def check_codes(folder, corner, codes, netlist=None, levels=None, name="driver_t
     return driver_figures(run_deck(name, DECKS["driver_zout"], folder, corner, code_params(codes), netlist, levels))
 
 
-def blocks(corner):
-    """Every block figure at the corner, on the codes the logic finds in the model"""
+def calibrate(corner):
+    """Block decks at the reset codes, the model table, and the logic trained on it"""
     folder = corner.folder
-    began = child_seconds()
-    untrimmed = reset_codes()
-    table, characterised = characterise(folder, corner, codes=untrimmed)
-    before = driver_figures(characterised["driver_zout"])
-
+    table, characterised = characterise(folder, corner, codes=reset_codes())
     trained = train(folder, table)
     codes = {name: trained[name] for name in CODE_NAMES + ("comparator_trim",)}
     log("trained codes " + ", ".join(f"{name} {value}" for name, value in codes.items())
         + (f" in {trained['train_us']:.2f} us" if trained["calibrated"] else ", calibration failed"))
     (folder / "codes.txt").write_text("".join(f"{name} {value}\n" for name, value in codes.items()))
 
+    figures = {"model_calibrated": trained["calibrated"]}
+    # A failed case prints no model figure, so its rows read as not measured
+    for name, key in (("model_train_us", "train_us"), ("model_wake_ns", "wake_ns"), ("model_eye_mv", "model_eye_mv"),
+                      ("model_rlm", "model_rlm"), ("model_swing_vppd", "model_swing_vppd")):
+        if key in trained:
+            figures[name] = trained[key]
+    figures.update({f"trained_{name}": value for name, value in codes.items()})
+    return figures, codes, characterised
+
+
+def blocks(corner):
+    """Every block figure at the corner, on the codes the logic finds in the model"""
+    folder = corner.folder
+    began = child_seconds()
+    figures, codes, characterised = calibrate(corner)
+    before = driver_figures(characterised["driver_zout"])
+
+    # Transistor decks on the trained codes, which no lane row reads
     after = check_codes(folder, corner, codes)
     replica = run_deck("replica_trained", DECKS["replica"], folder, corner,
                        {"part": 1, **code_params(codes, "_code"), "trim_code": codes["comparator_trim"]})
     emphasis = run_deck("deemphasis", DECKS["deemphasis"], folder, corner, code_params(codes))
 
-    figures = {
+    figures.update({
         "swing_vppd": after["swing_vppd"],
         "rlm_trimmed": after["rlm"],
         "rlm_untrimmed": before["rlm"],
@@ -264,24 +282,17 @@ def blocks(corner):
         "deemph_max_db": emphasis("deemph_max_db"),
         "deemph_off_db": emphasis("deemph_off_db"),
         "replica_level_error_mv": replica("level_error_max_mv"),
-        "model_calibrated": trained["calibrated"],
         "area_estimate_um2": area.estimate_um2(corner.netlist),
-    }
-    # A failed case prints no model figure, so its rows read as not measured
-    for name, key in (("model_train_us", "train_us"), ("model_wake_ns", "wake_ns"), ("model_eye_mv", "model_eye_mv"),
-                      ("model_rlm", "model_rlm"), ("model_swing_vppd", "model_swing_vppd")):
-        if key in trained:
-            figures[name] = trained[key]
-    figures.update({f"trained_{name}": value for name, value in codes.items()})
+    })
     figures["blocks_cpu_s"] = child_seconds() - began
-    return figures, codes, trained
+    return figures, codes
 
 
 def main():
     try:
         corner = corner_from_environment()
         corner.folder.mkdir(parents=True, exist_ok=True)
-        figures, _, _ = blocks(corner)
+        figures, _ = blocks(corner)
     except (BlocksError, area.AreaError, OSError) as error:
         log(f"error: {error}")
         return 1

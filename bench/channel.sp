@@ -55,7 +55,8 @@
 
 * Differential channel
 * Two uncoupled 50 ohm lines carry the odd mode of the 100 ohm pair. Both are returned to the
-* global ground, so the subcircuit needs no reference port.
+* global ground, so the subcircuit needs no reference port. The channel bench relies on this
+* and runs one line alone.
 .subckt channel inp inn outp outn
 xp inp outp channel_line
 xn inn outn channel_line

@@ -1,10 +1,22 @@
 StrongARM comparator testbench
 
 * Select the checks
-* Part 1 searches codes 0, 31, 32, 33 and 63 and measures resolution and noise.
-* Part 2 searches every code and adds memory, equal inputs and power-down.
+* Part 1 searches codes 0, 32 and 63 and measures resolution and noise.
+* Part 2 searches every code and adds equal inputs, energy and power-down.
 .param part = 2
 .csparam run_part = {part}
+
+* Set the trip search's tolerances
+* The final decision's trip is bracketed within twice the resolution. Part 2 takes
+* the steps from the readout's trips, which gave every step within 0.015 mV of
+* the final decision's at tt, ff and ff at 0.665 V and 105 C (brackets of 2 uV at
+* every code). Where the final decision's trip at code 0, 32 or 63 lies farther
+* than readout_limit from the readout's, as with a latch offset, part 2 brackets
+* every code instead.
+.param resolution = 10u
+.param readout_limit = 100u
+.csparam trip_resolution = {resolution}
+.csparam trip_readout_limit = {readout_limit}
 
 * Limit the time step
 * From 3.5 ps up, a Newton iterate at the latch's decision or a clock edge can turn
@@ -19,6 +31,12 @@ StrongARM comparator testbench
 .param vcm = {vdd/2}
 .csparam supply = {vdd}
 .csparam common = {vcm}
+
+* Find each run's operating point by source stepping alone
+* Every run of the searches starts from its own operating point. Plain Newton
+* iteration fails on it, and gmin stepping then takes about 570 iterations at tt
+* against about 100 for source stepping.
+.options noopiter gminsteps=0
 
 * Supply the comparator apart from the bench, for the energy figures
 vsupply vdd 0 {vdd}
@@ -92,7 +110,8 @@ let edge = 0.1n + 7.5p
 * Find the readout time
 * The latch difference is read when it reaches 20 mV in a first decision at
 * code 32 with 1 mV at the inputs, early in the regeneration, where it is
-* still linear in the input over a few mV.
+* still linear in the input over a few mV. The signed difference then is the
+* first point of the search at code 32.
 let up = common + 0.001
 let down = common - 0.001
 alter vrep_p dc = $&up
@@ -101,50 +120,66 @@ tran 2p 1.2n 0 $&step_limit
 let difference = abs(v(xdut.ln) - v(xdut.lp))
 meas tran t_readout when difference=20m rise=1
 meas tran t_first_valid when v(valid)=$&half rise=1
+let signed = v(xdut.ln) - v(xdut.lp)
+meas tran first_latch find signed at=$&t_readout
 set value = "$&t_readout"
 set value_valid = "$&t_first_valid"
+set value_latch = "$&first_latch"
 setplot const
 destroy all
 alter vrep_p dc = $&common
 alter vrep_n dc = $&common
 let read_time = $value
+let first_latch = $value_latch
 let settled_time = $value_valid + 150p
 let settled_stop = settled_time + 10p
 let stop_time = read_time + 10p
 let second_edge = edge + 8n
-let second_read = read_time + 8n
-let second_stop = second_read + 10p
 let readout_ps = 1e12*(read_time - edge)
 print readout_ps
 
-* Search the trip points
+* Order the codes
+* Part 2 walks up from code 32 and then down from 31, so that every code but 33
+* is guessed from the two codes searched before it.
+let order = vector(64)
+if run_part gt 1
+  let position = 0
+  let code = 32
+  while code lt 64
+    let order[$&position] = code
+    let position = position + 1
+    let code = code + 1
+  end
+  let code = 31
+  while code gt -1
+    let order[$&position] = code
+    let position = position + 1
+    let code = code - 1
+  end
+else
+  compose order values 32 0 63
+end
+
+* Search the readout's trip points
 * Each run takes one decision from the reset state. The latch difference
-* v(ln) - v(lp) at the readout time is linear in the input near the trip
-* point, so a secant search on it needs about four short runs a code. An end
-* of the bracket that has saturated is halved instead.
+* v(ln) - v(lp) at the readout time is nearly linear in the input near the trip
+* point, so each code takes Newton steps on it. The slope comes from the last two
+* runs that read within 50 mV and carries over to the next code. A step below
+* accept ends the search without a run, which leaves the trip within about 2 uV,
+* so a code guessed within 20 uV of its trip takes one run. A step that leaves
+* the bracket of the runs so far is replaced by the bracket's middle.
 * Every run's figure is copied to the const plot and the run is destroyed,
 * because a later run hides the vectors of the one before.
-* The readout's trip then guides a search on the final decision, read 150 ps
-* after valid, which gives the trip figures. An offset between the latch devices
-* keeps acting after the readout, so the two trips can be millivolts apart.
-if run_part gt 1
-  let order = vector(64)
-else
-  compose order values 32 31 33 0 63
-end
-let trip = vector(64)*0
 let early = vector(64)*0
-let correction = 0
-let resolution = 10u
+let searched = vector(64)*0
+let slope = 0.02/0.001
+let have_slope = 0
+let linear = 0.05
+let accept = 20u
 let failed = 0
-let guess = 0.06
-if run_part lt 2
-  let guess = 0
-end
-let width = 0.002
-let index = 0
 let runs = 0
-while index < length(order)
+let index = 0
+while index lt length(order)
   let code = order[$&index]
   let level = supply*(floor(code/1) - 2*floor(code/2))
   alter vtrim0 dc = $&level
@@ -159,113 +194,187 @@ while index < length(order)
   let level = supply*(floor(code/32) - 2*floor(code/64))
   alter vtrim5 dc = $&level
 
-  * Walk from the guess until the latch difference changes sign
-  let x_a = guess
-  let up = common + x_a
-  let down = common - x_a
-  alter vrep_p dc = $&up
-  alter vrep_n dc = $&down
-  tran 2p $&stop_time 0 $&step_limit
-  let difference = v(xdut.ln) - v(xdut.lp)
-  meas tran latch find difference at=$&read_time
-  set value = "$&latch"
-  setplot const
-  destroy all
-  let d_a = $value
-  let runs = runs + 1
-  let x_b = x_a - width*(2*(d_a gt 0) - 1)
-  let found = 0
+  * Take the first point
+  if index eq 0
+    let x_a = 0.001
+    let d_a = first_latch
+  else
+    let x_a = guess
+    let up = common + x_a
+    let down = common - x_a
+    alter vrep_p dc = $&up
+    alter vrep_n dc = $&down
+    tran 2p $&stop_time 0 $&step_limit
+    let difference = v(xdut.ln) - v(xdut.lp)
+    meas tran latch find difference at=$&read_time
+    set value = "$&latch"
+    setplot const
+    destroy all
+    let d_a = $value
+    let runs = runs + 1
+  end
+  let have_low = 0
+  let have_high = 0
+  let x_low = 0
+  let x_high = 0
+  if d_a gt 0
+    let x_high = x_a
+    let have_high = 1
+  else
+    let x_low = x_a
+    let have_low = 1
+  end
+
+  * Step until the next step is below accept
+  let have_b = 0
+  let x_b = 0
+  let d_b = 0
   let tries = 0
-  while found = 0
-    let up = common + x_b
-    let down = common - x_b
-    alter vrep_p dc = $&up
-    alter vrep_n dc = $&down
-    tran 2p $&stop_time 0 $&step_limit
-    let difference = v(xdut.ln) - v(xdut.lp)
-    meas tran latch find difference at=$&read_time
-    set value = "$&latch"
-    setplot const
-    destroy all
-    let d_b = $value
-    let runs = runs + 1
-    let tries = tries + 1
-    if (d_b gt 0) ne (d_a gt 0)
-      let found = 1
-    else
-      let x_a = x_b
-      let d_a = d_b
-      let width = 2*width
-      let x_b = x_a - width*(2*(d_a gt 0) - 1)
-    end
-    if tries gt 7
-      echo "comparator: the latch never changed sign at code $&code"
-      let found = 1
-      let failed = 1
-    end
-  end
-
-  * Refine inside the bracket
-  * An end kept twice in a row has its readout halved (Illinois), because the
-  * growth of the latch bends the readout and plain regula falsi then creeps.
-  let pass = 0
-  let kept = 0
-  let x_last = x_b
-  while pass < 12
-    if abs(d_a) gt 0.05 or abs(d_b) gt 0.05
-      let x_c = (x_a + x_b)/2
-    else
-      let x_c = x_a - d_a*(x_b - x_a)/(d_b - d_a)
-    end
-    let up = common + x_c
-    let down = common - x_c
-    alter vrep_p dc = $&up
-    alter vrep_n dc = $&down
-    tran 2p $&stop_time 0 $&step_limit
-    let difference = v(xdut.ln) - v(xdut.lp)
-    meas tran latch find difference at=$&read_time
-    set value = "$&latch"
-    setplot const
-    destroy all
-    let d_c = $value
-    let runs = runs + 1
-    if (d_c gt 0) eq (d_a gt 0)
-      let x_a = x_c
-      let d_a = d_c
-      if kept eq 1
-        let d_b = d_b/2
+  let searching = 1
+  while searching gt 0
+    if have_b gt 0
+      if abs(d_a) lt linear and abs(d_b) lt linear
+        let secant = (d_a - d_b)/(x_a - x_b)
+        if secant gt 0
+          let slope = secant
+          let have_slope = 1
+        end
       end
-      let kept = 1
-    else
-      let x_b = x_c
-      let d_b = d_c
-      if kept eq 2
-        let d_a = d_a/2
+    end
+    let x_next = x_a - d_a/slope
+    let settled = abs(x_next - x_a) lt accept
+    if have_low and have_high
+      if x_next le x_low or x_next ge x_high
+        let x_next = (x_low + x_high)/2
+        let settled = (x_high - x_low) lt 2u
       end
-      let kept = 2
     end
-    let pass = pass + 1
-    if abs(x_c - x_last) lt 10u or abs(x_b - x_a) lt 20u
-      let pass = 12
+    if settled and have_slope gt 0
+      let early[$&code] = x_next
+      let searching = 0
+    else
+      let up = common + x_next
+      let down = common - x_next
+      alter vrep_p dc = $&up
+      alter vrep_n dc = $&down
+      tran 2p $&stop_time 0 $&step_limit
+      let difference = v(xdut.ln) - v(xdut.lp)
+      meas tran latch find difference at=$&read_time
+      set value = "$&latch"
+      setplot const
+      destroy all
+      let runs = runs + 1
+      let tries = tries + 1
+      let x_b = x_a
+      let d_b = d_a
+      let have_b = 1
+      let x_a = x_next
+      let d_a = $value
+      if d_a gt 0
+        if have_high eq 0 or x_a lt x_high
+          let x_high = x_a
+        end
+        let have_high = 1
+      else
+        if have_low eq 0 or x_a gt x_low
+          let x_low = x_a
+        end
+        let have_low = 1
+      end
+      if tries gt 24
+        echo "comparator: the readout's search did not settle at code $&code"
+        let early[$&code] = x_a
+        let searching = 0
+        let failed = 1
+      end
     end
-    let x_last = x_c
   end
-  let early[$&code] = x_a - d_a*(x_b - x_a)/(d_b - d_a)
-  if code eq 32
-    let slope = (d_b - d_a)/(x_b - x_a)
-  end
+  let searched[$&code] = 1
+  let readout_mv = 1000*early[$&code]
+  echo "code $&code readout trip $&readout_mv mV"
 
-  * Bracket the final decision's trip within twice the resolution
-  * The first pair of runs sits on either side of the readout's trip, moved by
-  * the last code's correction. A pair that decides alike walks outwards in
-  * doubling steps, and the bracket is then halved.
+  * Guess the next code
+  * Part 2 repeats the step between the two codes searched before. Part 1 steps
+  * from code 32 to code 0 at 1.55 mV a code and on to code 63 at the mean step
+  * from 0 to 32.
+  let index = index + 1
+  if index lt length(order)
+    let next = order[$&index]
+    let anchor = next - 1
+    let second = next - 2
+    if next lt 32
+      let anchor = next + 1
+      let second = next + 2
+    end
+    let step_guess = 0.00155
+    if run_part gt 1
+      if second ge 0 and second le 63
+        if searched[$&second] gt 0
+          let step_guess = (early[$&second] - early[$&anchor])/(anchor - second)
+        end
+      end
+    else
+      let anchor = 32
+      if next eq 63
+        let step_guess = (early[0] - early[32])/32
+      end
+    end
+    let guess = early[$&anchor] - step_guess*(next - anchor)
+  end
+end
+
+* Bracket the final decision's trip within twice the resolution
+* Decisions are read 150 ps after valid. The first run sits next to the readout's
+* trip, moved by the last code's correction, because an offset between the latch
+* devices keeps acting after the readout. The next runs walk outwards in doubling
+* steps until the decision changes, and the bracket is then halved. A correction
+* of millivolts (a latch offset) can change by a tenth from code 32 to code 0, so
+* the first step is an eighth of the correction where that is larger than twice
+* the resolution. Both parts bracket codes 32, 0 and 63, and part 2 brackets the
+* others only when one of these three lies farther than the limit from its
+* readout's trip.
+let final_order = vector(64)
+let final_order[0] = 32
+let final_order[1] = 0
+let final_order[2] = 63
+let position = 3
+let code = 1
+while code lt 63
+  if code ne 32
+    let final_order[$&position] = code
+    let position = position + 1
+  end
+  let code = code + 1
+end
+let trip = vector(64)*0
+let final_count = 3
+let every_code = 0
+let readout_error_max_mv = 0
+let correction = 0
+let resolution = trip_resolution
+let index = 0
+while index lt final_count
+  let code = final_order[$&index]
+  let level = supply*(floor(code/1) - 2*floor(code/2))
+  alter vtrim0 dc = $&level
+  let level = supply*(floor(code/2) - 2*floor(code/4))
+  alter vtrim1 dc = $&level
+  let level = supply*(floor(code/4) - 2*floor(code/8))
+  alter vtrim2 dc = $&level
+  let level = supply*(floor(code/8) - 2*floor(code/16))
+  alter vtrim3 dc = $&level
+  let level = supply*(floor(code/16) - 2*floor(code/32))
+  alter vtrim4 dc = $&level
+  let level = supply*(floor(code/32) - 2*floor(code/64))
+  alter vtrim5 dc = $&level
+
   let x_next = early[$&code] + correction - resolution
-  let step = 2*resolution
+  let step = max(2*resolution, abs(correction)/8)
   let have_low = 0
   let have_high = 0
   let bracketed = 0
   let tries = 0
-  while bracketed = 0
+  while bracketed eq 0
     let up = common + x_next
     let down = common - x_next
     alter vrep_p dc = $&up
@@ -310,45 +419,30 @@ while index < length(order)
   end
   let trip[$&code] = (x_low + x_high)/2
   let correction = trip[$&code] - early[$&code]
+  let readout_error_max_mv = max(readout_error_max_mv, 1000*abs(correction))
   let trip_mv = 1000*trip[$&code]
   let readout_mv = 1000*early[$&code]
   echo "code $&code trip $&trip_mv mV, readout trip $&readout_mv mV"
 
-  * Guess the next code
-  * Part 2 extrapolates from the last step. Part 1 steps out from code 32 at the
-  * mean step of codes 31 and 33 once both are found.
+  * Bracket every code when the readout strays
   let index = index + 1
-  if index < length(order)
-    let next = order[$&index]
-    let anchor = code
-    let step_guess = 0.0015
-    if run_part gt 1
-      if code gt 0
-        let previous = code - 1
-        let step_guess = early[$&previous] - early[$&code]
-      end
-    else
-      let anchor = 32
-      if index gt 2
-        let step_guess = (early[31] - early[33])/2
-      end
-    end
-    let guess = early[$&anchor] - step_guess*(next - anchor)
-    let width = 0.0003
-    if abs(next - anchor) gt 1
-      let width = 0.001
+  if run_part gt 1 and index eq 3
+    if readout_error_max_mv gt 1000*trip_readout_limit
+      echo "comparator: the readout's trip strays from the final decision's, so every code is bracketed"
+      let final_count = 64
+      let every_code = 1
     end
   end
 end
 
 * Compute the trim figures
-* Code 63 acts as a positive input offset. Only part 2 steps through every code, so
-* only it gives the largest and smallest steps.
+* Code 63 acts as a positive input offset. Only part 2 searches every code, so
+* only it gives the largest and smallest steps, from the final decision's trips
+* when every code is bracketed and from the readout's trips otherwise.
 let offset = -1000*trip
 let trim_neg_mv = offset[32] - offset[0]
 let trim_pos_mv = offset[63] - offset[32]
 let trim_step_mean_mv = (offset[63] - offset[0])/63
-let trim_step_mid_mv = (offset[33] - offset[31])/2
 let offset_mid_mv = offset[32]
 let trim_runs = runs
 let readout_error_mv = 1000*(early[32] - trip[32])
@@ -356,12 +450,17 @@ if failed gt 0
   echo "comparator: a trim search failed, so no trim figure is printed"
 else
   if run_part gt 1
-    let steps = offset[1,63] - offset[0,62]
+    let stepped = -1000*early
+    if every_code gt 0
+      let stepped = offset
+    end
+    let steps = stepped[1,63] - stepped[0,62]
     let trim_step_mv = vecmax(steps)
     let trim_step_min_mv = vecmin(steps)
-    print trim_step_mv trim_step_min_mv
+    let trim_step_mid_mv = (stepped[33] - stepped[31])/2
+    print trim_step_mv trim_step_min_mv trim_step_mid_mv readout_error_max_mv
   end
-  print trim_neg_mv trim_pos_mv trim_step_mean_mv trim_step_mid_mv offset_mid_mv trim_runs readout_error_mv
+  print trim_neg_mv trim_pos_mv trim_step_mean_mv offset_mid_mv trim_runs readout_error_mv
 end
 
 * Return to code 32
@@ -374,46 +473,15 @@ alter vtrim5 dc = $&supply
 let centre = trip[32]
 let readout_centre = early[32]
 
-* Measure the memory of the previous decision
-* The first decision is taken 20 mV to either side and the second at the
-* readout's trip point of code 32. The difference of the latch readouts, over the
-* slope of the search at code 32, is the shift that the first decision leaves.
-if run_part gt 1
-  let shift = 0.02
-  let up = common + readout_centre
-  let down = common - readout_centre
-  alter vrep_p dc = $&up
-  alter vrep_n dc = $&down
-  alter @vstep_p[pwl] = [ 0 $&shift 4.6n $&shift 4.615n 0 ]
-  let shift_n = -shift
-  alter @vstep_n[pwl] = [ 0 $&shift_n 4.6n $&shift_n 4.615n 0 ]
-  tran 2p $&second_stop 0 $&step_limit
-  let difference = v(xdut.ln) - v(xdut.lp)
-  meas tran latch find difference at=$&second_read
-  set value = "$&latch"
-  setplot const
-  destroy all
-  let after_high = $value
-  alter @vstep_p[pwl] = [ 0 $&shift_n 4.6n $&shift_n 4.615n 0 ]
-  alter @vstep_n[pwl] = [ 0 $&shift 4.6n $&shift 4.615n 0 ]
-  tran 2p $&second_stop 0 $&step_limit
-  let difference = v(xdut.ln) - v(xdut.lp)
-  meas tran latch find difference at=$&second_read
-  set value = "$&latch"
-  setplot const
-  destroy all
-  let after_low = $value
-  let memory_uv = 1e6*abs(after_high - after_low)/slope
-  print memory_uv
-end
-
 * Resolve 1 mV beyond the trip point of code 32
 * The first decision is taken 20 mV on the other side, so the SR latch flips.
 * Delays run from the clock pin to valid and from decision to valid, all at
-* half the supply. The same runs give the energy of one clock period with the
-* second decision in it, the input error just before the second edge
-* (kickback and the step, settled through the averaging network), and
-* whether decision holds and valid is low late in the reset phase.
+* half the supply. Both parts read the input error just before the second edge
+* (kickback and the step, settled through the averaging network). Part 2 runs on
+* to the end of the second clock period, for the energy of that period with the
+* second decision in it and to check that decision holds and valid is low late
+* in the reset phase. Part 1 stops 1.5 times the first decision's settling time
+* after the second edge.
 let sign = 1
 let resolve_ps = 0
 let energy_fj = 0
@@ -433,11 +501,16 @@ while sign gt -2
   alter @vstep_p[pwl] = [ 0 $&jump 4.6n $&jump 4.615n 0 ]
   alter @vstep_n[pwl] = [ 0 $&jump_n 4.6n $&jump_n 4.615n 0 ]
   let period_end = second_edge + 8n - 0.1n
-  let stop = period_end + 50p
   let start = second_edge - 0.1n
   let before = second_edge - 20p
-  let late = second_edge + 3.8n
   let held = period_end - 0.1n
+  if run_part gt 1
+    let stop = period_end + 50p
+    let late = second_edge + 3.8n
+  else
+    let stop = second_edge + 1.5*(settled_time - edge)
+    let late = stop - 10p
+  end
   tran 2p $&stop 0 $&step_limit
   meas tran t_clock when v(clock)=$&half rise=2
   meas tran t_valid when v(valid)=$&half rise=1 td=$&second_edge
@@ -445,9 +518,6 @@ while sign gt -2
   let middle = (v(xdut.dp) + v(xdut.dn))/2
   meas tran t_middle when middle=$&half fall=1 td=$&second_edge
   meas tran answer find v(decision) at=$&late
-  meas tran answer_reset find v(decision) at=$&held
-  meas tran valid_reset find v(valid) at=$&held
-  meas tran charge integ i(vsupply) from=$&start to=$&period_end
   let input_error = v(inp) - v(inn) - target
   meas tran error_before find input_error at=$&before
   set value = "$&t_valid"
@@ -455,10 +525,15 @@ while sign gt -2
   set value_decision = "$&t_decision"
   set value_middle = "$&t_middle"
   set value_answer = "$&answer"
-  set value_held = "$&answer_reset"
-  set value_valid_reset = "$&valid_reset"
-  set value_charge = "$&charge"
   set value_error = "$&error_before"
+  if run_part gt 1
+    meas tran answer_reset find v(decision) at=$&held
+    meas tran valid_reset find v(valid) at=$&held
+    meas tran charge integ i(vsupply) from=$&start to=$&period_end
+    set value_held = "$&answer_reset"
+    set value_valid_reset = "$&valid_reset"
+    set value_charge = "$&charge"
+  end
   setplot const
   destroy all
   let delay = 1e12*($value - $value_clock)
@@ -466,36 +541,40 @@ while sign gt -2
   let lead = 1e12*($value - $value_decision)
   let valid_after_decision_ps = min(valid_after_decision_ps, lead)
   let t_int = max(t_int, $value_middle - $value_clock)
-  let energy_fj = energy_fj + 0.5e15*abs($value_charge)*supply
   let kickback_uv = max(kickback_uv, 1e6*abs($value_error))
   if (($value_answer gt half) ne (sign gt 0))
     let wrong = wrong + 1
   end
-  if (($value_held gt half) ne (sign gt 0)) or ($value_valid_reset gt half)
-    let reset_errors = reset_errors + 1
+  if run_part gt 1
+    let energy_fj = energy_fj + 0.5e15*abs($value_charge)*supply
+    if (($value_held gt half) ne (sign gt 0)) or ($value_valid_reset gt half)
+      let reset_errors = reset_errors + 1
+    end
   end
   let sign = sign - 2
 end
 let resolve_errors = wrong
 let integration_ps = 1e12*t_int
-print resolve_errors reset_errors energy_fj kickback_uv integration_ps
+print resolve_errors kickback_uv integration_ps
+if run_part gt 1
+  print reset_errors energy_fj
+end
 if wrong gt 0
   echo "comparator: a 1 mV decision was wrong, so no resolution time is printed"
 else
   print resolve_ps valid_after_decision_ps
 end
 
-* Decide equal inputs at codes 0 and 63, from the second decision
+* Decide equal inputs at codes 0 and 63
+* Each is the first decision of its run, read when the searches read theirs.
 if run_part gt 1
   alter @vstep_p[pwl] = [ 0 0 4.6n 0 4.615n 0 ]
   alter @vstep_n[pwl] = [ 0 0 4.6n 0 4.615n 0 ]
   alter vrep_p dc = $&common
   alter vrep_n dc = $&common
   alter vtrim5 dc = 0
-  let late = second_edge + 3.8n
-  let stop = late + 10p
-  tran 2p $&stop 0 $&step_limit
-  meas tran answer find v(decision) at=$&late
+  tran 2p $&settled_stop 0 $&step_limit
+  meas tran answer find v(decision) at=$&settled_time
   set value = "$&answer"
   setplot const
   destroy all
@@ -506,8 +585,8 @@ if run_part gt 1
   alter vtrim3 dc = $&supply
   alter vtrim4 dc = $&supply
   alter vtrim5 dc = $&supply
-  tran 2p $&stop 0 $&step_limit
-  meas tran answer find v(decision) at=$&late
+  tran 2p $&settled_stop 0 $&step_limit
+  meas tran answer find v(decision) at=$&settled_time
   set value = "$&answer"
   setplot const
   destroy all

@@ -8,13 +8,22 @@ De-emphasis of the mux and driver with the post tap
 
 * Bench timing
 * Phase 0 rises at clock_start, and symbol n is in its main window from n UI later.
+* Level 3 first reaches the pads at symbol first_high, and the level changes every
+* run_length symbols, a multiple of 4 so that each stream holds one level a run.
+* With runs of 4 UI the last UI of a run sits 3 UI after its edge, where the swing is
+* within 0.7 mV of its value 7 UI after the edge, so deemph_max_db reads 0.015 to
+* 0.025 dB lower than with runs of 8 UI.
 .param ui = 62.5p
 .param edge = 15p
 .param clock_start = 100p
-.param tap_change = {clock_start + 26*ui}
+.param first_high = 4
+.param run_length = 4
+.param tap_change = {clock_start + (first_high + 2*run_length + 2)*ui}
 .csparam unit_interval = {ui}
 .csparam first_symbol = {clock_start}
-.csparam stop_time = {clock_start + 52*ui}
+.csparam first_high_symbol = {first_high}
+.csparam run_symbols = {run_length}
+.csparam stop_time = {clock_start + (first_high + 5*run_length + 3)*ui}
 
 .func bit(code, i) {floor(code/2**i) - 2*floor(code/2**(i+1))}
 
@@ -39,19 +48,18 @@ xck4_1 ck4_1 c1 c1b vdd vss clock_buffer
 xck4_2 ck4_2 c2 c2b vdd vss clock_buffer
 xck4_3 ck4_3 c3 c3b vdd vss clock_buffer
 
-* Data streams, runs of 8 UI at level 3 and 8 UI at level 0
+* Data streams, runs of run_length UI at level 3 and at level 0
 * Stream k carries symbols k, k + 4 and so on. As in the serialiser, each symbol
 * arrives half a UI after the phase before its main window, so it is steady from
-* about 0.75 UI before its main window until 1.25 UI after its post window. Level 3
-* first reaches the pads at symbol 8, and every stream repeats after 16 UI.
-vms0 ms0_source 0 pulse(0 {vdd} {clock_start + 7.5*ui - edge/2} {edge} {edge} {8*ui - edge} {16*ui})
-vms1 ms1_source 0 pulse(0 {vdd} {clock_start + 8.5*ui - edge/2} {edge} {edge} {8*ui - edge} {16*ui})
-vms2 ms2_source 0 pulse(0 {vdd} {clock_start + 9.5*ui - edge/2} {edge} {edge} {8*ui - edge} {16*ui})
-vms3 ms3_source 0 pulse(0 {vdd} {clock_start + 10.5*ui - edge/2} {edge} {edge} {8*ui - edge} {16*ui})
-vls0 ls0_source 0 pulse(0 {vdd} {clock_start + 7.5*ui - edge/2} {edge} {edge} {8*ui - edge} {16*ui})
-vls1 ls1_source 0 pulse(0 {vdd} {clock_start + 8.5*ui - edge/2} {edge} {edge} {8*ui - edge} {16*ui})
-vls2 ls2_source 0 pulse(0 {vdd} {clock_start + 9.5*ui - edge/2} {edge} {edge} {8*ui - edge} {16*ui})
-vls3 ls3_source 0 pulse(0 {vdd} {clock_start + 10.5*ui - edge/2} {edge} {edge} {8*ui - edge} {16*ui})
+* about 0.75 UI before its main window until 1.25 UI after its post window.
+vms0 ms0_source 0 pulse(0 {vdd} {clock_start + (first_high - 0.5)*ui - edge/2} {edge} {edge} {run_length*ui - edge} {2*run_length*ui})
+vms1 ms1_source 0 pulse(0 {vdd} {clock_start + (first_high + 0.5)*ui - edge/2} {edge} {edge} {run_length*ui - edge} {2*run_length*ui})
+vms2 ms2_source 0 pulse(0 {vdd} {clock_start + (first_high + 1.5)*ui - edge/2} {edge} {edge} {run_length*ui - edge} {2*run_length*ui})
+vms3 ms3_source 0 pulse(0 {vdd} {clock_start + (first_high + 2.5)*ui - edge/2} {edge} {edge} {run_length*ui - edge} {2*run_length*ui})
+vls0 ls0_source 0 pulse(0 {vdd} {clock_start + (first_high - 0.5)*ui - edge/2} {edge} {edge} {run_length*ui - edge} {2*run_length*ui})
+vls1 ls1_source 0 pulse(0 {vdd} {clock_start + (first_high + 0.5)*ui - edge/2} {edge} {edge} {run_length*ui - edge} {2*run_length*ui})
+vls2 ls2_source 0 pulse(0 {vdd} {clock_start + (first_high + 1.5)*ui - edge/2} {edge} {edge} {run_length*ui - edge} {2*run_length*ui})
+vls3 ls3_source 0 pulse(0 {vdd} {clock_start + (first_high + 2.5)*ui - edge/2} {edge} {edge} {run_length*ui - edge} {2*run_length*ui})
 rms0 ms0_source ms0 50
 rms1 ms1_source ms1 50
 rms2 ms2_source ms2 50
@@ -67,7 +75,7 @@ xmux_msb_post ms0 ms1 ms2 ms3 c1 c2 c3 c0 mp mpb vdd vss pulse_mux
 xmux_lsb_main ls0 ls1 ls2 ls3 c0 c1 c2 c3 lm lmb vdd vss pulse_mux
 xmux_lsb_post ls0 ls1 ls2 ls3 c1 c2 c3 c0 lp lpb vdd vss pulse_mux
 
-* Post tap on all six slices, off from UI 26
+* Post tap on all six slices, off from 2 UI into the third run at level 3
 * The taps change in the middle of a level 3 run, so every measured run holds one
 * setting throughout.
 vtaps taps_source 0 pwl(0 {vdd} {tap_change} {vdd} {tap_change + edge} 0)
@@ -148,24 +156,25 @@ if last_time < stop_time*0.999
 end
 
 * Find the full-swing transitions at the pads
-* Rising at symbol 8 and falling at 16 with the post tap on, falling at 32 and rising
-* at 40 with it off, each run ended by the next transition. Each search starts 1 UI
-* before the symbol enters its main window.
+* Rising at the first run and falling at the second with the post tap on, falling at
+* the fourth and rising at the fifth with it off, each run ended by the next transition.
+* Each search starts 1 UI before the symbol enters its main window.
 let ui = unit_interval
+let run = run_symbols*ui
 let vdiff = v(txp) - v(txn)
-let search = first_symbol + 7*ui
+let search = first_symbol + (first_high_symbol - 1)*ui
 meas tran on_rise when vdiff=0 rise=1 td=$&search
-let search = first_symbol + 15*ui
+let search = search + run
 meas tran on_fall when vdiff=0 fall=1 td=$&search
-let search = first_symbol + 23*ui
+let search = search + run
 meas tran gap_rise when vdiff=0 rise=1 td=$&search
-let search = first_symbol + 31*ui
+let search = search + run
 meas tran off_fall when vdiff=0 fall=1 td=$&search
-let search = first_symbol + 39*ui
+let search = search + run
 meas tran off_rise when vdiff=0 rise=1 td=$&search
-let search = first_symbol + 47*ui
+let search = search + run
 meas tran end_fall when vdiff=0 fall=1 td=$&search
-let latency_ps = 1e12*(on_rise - first_symbol - 8*ui)
+let latency_ps = 1e12*(on_rise - first_symbol - first_high_symbol*ui)
 echo latency_ps = $&latency_ps
 
 * Sample the first and last UI of each run at its centre

@@ -4,8 +4,14 @@ injection DAC testbench
 .param level_from=3 level_to=3 code_msb=40 code_lsb=43 code_step=0 replica_enable=1
 
 * Data edge, and the pad edge one steering chain later, as the legs switch in the lane
-.param t_data=100p chain=25p
+.param t_data=25p chain=25p
 .param t_pad={t_data + chain}
+
+* Windows of the level steps, 1 to 8 UI after the pad edge, and the steering swap
+.csparam window_start = {t_pad + 62.5p}
+.csparam window_end = {t_pad + 500p}
+.csparam swap_start = {t_data}
+.csparam swap_end = {t_data + 150p}
 
 * Lane codes, the logic's reset values
 .csparam lane_msb = 40
@@ -133,9 +139,15 @@ creplica_n replica_n 0 {25f*cscale}
 set num_threads=1
 
 * Operating points come from the first point of a short transient, because op after
-* reset fails to converge on some levels where the transient's own op does not.
+* reset fails to converge on some levels where the transient's own op does not. Its
+* largest step of 1 ps keeps the transient to about 16 points.
 
 * Currents at level 3 against the LSB code, MSB at 40
+* These operating points skip dynamic gmin stepping for source stepping, which takes
+* about a tenth of the iterations. Source stepping can stop slightly off (iref 12 uV low
+* at tt), which moves a current by less than 1e-4 of its value but shows in a small
+* difference of two operating points (output resistance) and in a transient started from
+* one (code settling), so every later operating point keeps dynamic gmin stepping.
 set codes = ( 0 1 21 42 63 )
 if run_part > 1
   set codes = ( 0 1 21 31 32 42 63 )
@@ -145,7 +157,8 @@ foreach code $codes
   alterparam code_msb=40
   alterparam code_lsb=$code
   reset
-  tran 0.5p 1p
+  option gminsteps=0
+  tran 1p 1p 0 1p
   let current = 1e6*(i(vlsb_p)[0] + i(vlsb_n)[0])
   set current_$code = $&current
 end
@@ -169,7 +182,7 @@ echo measuring ratios and output resistance at code 42
 alterparam code_msb=42
 alterparam code_lsb=42
 reset
-tran 0.5p 1p
+tran 1p 1p 0 1p
 let main_msb = i(vmsb_p)[0]
 let main_lsb = i(vlsb_p)[0]
 let replica_msb = i(vreplica_msb_p)[0] + i(vreplica_msb_n)[0]
@@ -191,7 +204,7 @@ echo "ratio_main_replica = $&ratio_main_replica"
 set pad_top_value = $&pad_top
 set main_lsb_value = $&main_lsb
 alter itest dc=200u
-tran 0.5p 1p
+tran 1p 1p 0 1p
 let rout_top_ohm = (v(txp)[0] - $pad_top_value)/($main_lsb_value - i(vlsb_p)[0])
 alter itest dc=0
 echo "rout_top_ohm = $&rout_top_ohm"
@@ -203,13 +216,13 @@ if run_part > 1
   alterparam level_from=2
   alterparam level_to=2
   reset
-  tran 0.5p 1p
+  tran 1p 1p 0 1p
   let pad_low = v(txn)[0]
   let main_lsb = i(vlsb_n)[0]
   set pad_low_value = $&pad_low
   set main_lsb_value = $&main_lsb
   alter itest_n dc=200u
-  tran 0.5p 1p
+  tran 1p 1p 0 1p
   let rout_mid_ohm = (v(txn)[0] - $pad_low_value)/($main_lsb_value - i(vlsb_n)[0])
   alter itest_n dc=0
   echo "rout_mid_ohm = $&rout_mid_ohm"
@@ -219,7 +232,7 @@ if run_part > 1
   alterparam level_to=3
   alterparam replica_enable=0
   reset
-  tran 0.5p 1p
+  tran 1p 1p 0 1p
   let replica_off_ua = 1e6*(i(vreplica_msb_p)[0] + i(vreplica_msb_n)[0] + i(vreplica_lsb_p)[0] + i(vreplica_lsb_n)[0])
   echo "replica_off_ua = $&replica_off_ua"
   alterparam replica_enable=1
@@ -240,7 +253,7 @@ if run_part > 1
     alterparam level_from=$to_value
     alterparam level_to=$to_value
     reset
-    tran 0.5p 1p
+    tran 1p 1p 0 1p
     let msb_dc = i(vsupply_msb)[0]
     let lsb_dc = i(vsupply_lsb)[0]
     let msb_out = i(vmsb_p)[0] + i(vmsb_n)[0]
@@ -260,11 +273,11 @@ if run_part > 1
     alterparam level_from=$from_value
     alterparam level_to=$to_value
     reset
-    tran 0.5p 700p
+    tran 0.5p $&window_end
     let msb_error = 100*abs(i(vsupply_msb) - $msb_dc_value)/$msb_out_value
     let lsb_error = 100*abs(i(vsupply_lsb) - $lsb_dc_value)/$lsb_out_value
-    meas tran msb_worst max msb_error from=187.5p to=625p
-    meas tran lsb_worst max lsb_error from=187.5p to=625p
+    meas tran msb_worst max msb_error from=$&window_start to=$&window_end
+    meas tran lsb_worst max lsb_error from=$&window_start to=$&window_end
     echo "settle_msb_pct_$step = $&msb_worst"
     echo "settle_lsb_pct_$step = $&lsb_worst"
     if msb_worst > $worst_msb
@@ -276,7 +289,7 @@ if run_part > 1
 
     * Gate charge of the LSB steering on the swap from txp to txn
     if $step = 30
-      meas tran charge_gn integ i(vgate_lsb) from=100p to=250p
+      meas tran charge_gn integ i(vgate_lsb) from=$&swap_start to=$&swap_end
       let cgate_ff = 1e15*abs(charge_gn)/v(vdd)[0]
       echo "cgate_ff = $&cgate_ff"
     end

@@ -251,13 +251,17 @@ def far_end_eye(datafile, stop, split=False):
 
 
 def main():
-    # Blocks stage: block decks, the model table, training and the trained codes on short decks
+    # Calibration stage: block decks, the model table and training in the model
+    # The blocks bench checks the trained codes on its own short decks, so the lane
+    # runs only what its transient and model agreement need.
     try:
         corner = blocks.corner_from_environment()
         corner.folder.mkdir(parents=True, exist_ok=True)
-        block_figures, codes, _ = blocks.blocks(corner)
-    except (blocks.BlocksError, blocks.area.AreaError, OSError) as error:
-        raise SystemExit(f"lane: blocks stage failed, {error}")
+        started = blocks.child_seconds()
+        block_figures, codes, _ = blocks.calibrate(corner)
+        block_figures["calibration_cpu_s"] = blocks.child_seconds() - started
+    except (blocks.BlocksError, OSError) as error:
+        raise SystemExit(f"lane: calibration stage failed, {error}")
     codes["post_slices"] = blocks.reset_codes()["post_slices"]
     folder = corner.folder
     log(f"corner {corner.name}, trained codes " + ", ".join(f"{name} {value}" for name, value in codes.items()))

@@ -9,23 +9,26 @@ Replica, comparator and main driver on one set of codes
 
 * Parts to run
 * Part 1 gives the levels of the main driver and the replica, part 2 adds the node
-* tables against rext and the pull-up copy, and part 3 adds the disabled current and
-* the comparator searches.
+* tables against rext and the pull-up copy, and part 3 adds the averaging error, the
+* disabled current and the decisions of the clocked comparator.
 .param part = 3
 .csparam run_part = {part}
 .csparam supply = {vdd}
 .csparam resistor_scale = {rscale}
 .csparam dac_msb_start = {dac_msb_code}
 .csparam dac_lsb_start = {dac_lsb_code}
+.csparam trim_start = {trim_code}
 .func bit(code, i) {floor(code/2**i) - 2*floor(code/2**(i+1))}
+.func code_ramp(x, i) {bit(floor(x), i) + (bit(floor(x) + 1, i) - bit(floor(x), i))*(x - floor(x))}
 
 .include $ROOT/spice/driver.sp
 .include $ROOT/spice/replica.sp
 * KLU, because Sparse fails gmin and source stepping on the driver's operating point
 .options klu
 
-* Stage of the run, set again by the control section
+* Stage of the run and source of the impedance codes, set again by the control section
 .param stage = 1
+.param zq_sweep = 0
 
 * Supplies
 vsupply vdd 0 {vdd}
@@ -124,7 +127,26 @@ rterm txp txn 100
 vsupply_replica vdd_replica 0 {vdd}
 vsupply_comparator vdd_comparator 0 {vdd}
 
-* Replica impedance codes, stepped in a transient for the node tables
+* Replica impedance codes
+* The node tables sweep a code source in DC. Each bit then moves linearly from one
+* integer code to the next, so a sweep in steps of a twentieth of a code converges
+* point by point. Source stepping scales the code sources with the supply, so the code
+* is read against vdd and stays fixed while it ramps. Every other operating point and
+* the transient keep plain sources on the bits.
+.if (zq_sweep == 1)
+vzq_up zq_up_value 0 {zq_up_code}
+vzq_down zq_down_value 0 {zq_down_code}
+bsrc_zu0 zu0_source 0 v=v(vdd)*code_ramp(v(zq_up_value)*{vdd}/max(v(vdd), 1e-3), 0)
+bsrc_zu1 zu1_source 0 v=v(vdd)*code_ramp(v(zq_up_value)*{vdd}/max(v(vdd), 1e-3), 1)
+bsrc_zu2 zu2_source 0 v=v(vdd)*code_ramp(v(zq_up_value)*{vdd}/max(v(vdd), 1e-3), 2)
+bsrc_zu3 zu3_source 0 v=v(vdd)*code_ramp(v(zq_up_value)*{vdd}/max(v(vdd), 1e-3), 3)
+bsrc_zu4 zu4_source 0 v=v(vdd)*code_ramp(v(zq_up_value)*{vdd}/max(v(vdd), 1e-3), 4)
+bsrc_zd0 zd0_source 0 v=v(vdd)*code_ramp(v(zq_down_value)*{vdd}/max(v(vdd), 1e-3), 0)
+bsrc_zd1 zd1_source 0 v=v(vdd)*code_ramp(v(zq_down_value)*{vdd}/max(v(vdd), 1e-3), 1)
+bsrc_zd2 zd2_source 0 v=v(vdd)*code_ramp(v(zq_down_value)*{vdd}/max(v(vdd), 1e-3), 2)
+bsrc_zd3 zd3_source 0 v=v(vdd)*code_ramp(v(zq_down_value)*{vdd}/max(v(vdd), 1e-3), 3)
+bsrc_zd4 zd4_source 0 v=v(vdd)*code_ramp(v(zq_down_value)*{vdd}/max(v(vdd), 1e-3), 4)
+.else
 vsrc_zu0 zu0_source 0 pwl(0 {bit(zq_up_code, 0)*vdd})
 vsrc_zu1 zu1_source 0 pwl(0 {bit(zq_up_code, 1)*vdd})
 vsrc_zu2 zu2_source 0 pwl(0 {bit(zq_up_code, 2)*vdd})
@@ -135,6 +157,7 @@ vsrc_zd1 zd1_source 0 pwl(0 {bit(zq_down_code, 1)*vdd})
 vsrc_zd2 zd2_source 0 pwl(0 {bit(zq_down_code, 2)*vdd})
 vsrc_zd3 zd3_source 0 pwl(0 {bit(zq_down_code, 3)*vdd})
 vsrc_zd4 zd4_source 0 pwl(0 {bit(zq_down_code, 4)*vdd})
+.endif
 rzu0 zu0_source zu0 50
 rzu1 zu1_source zu1 50
 rzu2 zu2_source zu2 50
@@ -244,18 +267,28 @@ let open_outer = 0
 let open_inner = 0
 let trip_zq_up = 0
 let trip_zq_down = 0
-let code_step = 2n
-let stair = vector(126)*0
+let down_zq_up = 0
 let hold = vector(2)*0
 let code = 0
-let read_time = 0
 let value = 0
 let node_now = 0
 let middle_now = 0
+let outer_input = 0
+let inner_input = 0
+let outer_input_msb = 0
+let inner_input_msb = 0
+let inner_input_lsb = 0
+let msb_other = 0
+let lsb_other = 0
+let outer_slope = 0
+let inner_msb_slope = 0
+let inner_lsb_slope = 0
 compose weights values 1 2 4 8 16 32
-let slots = 23
+let inner_steps = 12
+let slots = 6 + 2 + inner_steps + 2 + 1
 let slot_time = 8n
 let first_change = 5n
+let stop_time = first_change + slots*slot_time
 let edge = 15p
 let times = vector(2 + 4*slots)*0
 let slot = 0
@@ -267,16 +300,28 @@ end
 foreach name msb0 msb1 msb2 msb3 msb4 msb5 lsb0 lsb1 lsb2 lsb3 lsb4 lsb5 trim0 trim1 trim2 trim3 trim4 trim5 state0 state1 mode0 mode1 swap enable
   let pwl_{$name} = times + 0
 end
-let trim_found = 0
+let phase = 0
+let count = 0
 let msb_found = 0
 let lsb_found = 0
-let decisions = vector(slots)*0
+let lsb_try = 0
+let lsb_low = -1
+let lsb_high = 64
+let stepped = 0
+let inner_unresolved = 0
+let threshold = 0
+let threshold_mv = 0
+let inner_at_msb = 0
+let predicted_inner_code = 0
+let outer_below = -1
+let outer_above = -1
+let inner_below = -1
+let inner_above = -1
+let swap_decision = -1
 let valid_missing = 0
-let trim = 0
 let msb = 0
 let lsb = 0
 let state = 0
-let mode = 0
 let setting = vector(24)*0
 let bit = 0
 let index = 0
@@ -293,9 +338,8 @@ let swapped = 0
 * Levels of the main driver at the codes
 * Each level is an operating point of its own, because a DC sweep or a transient
 * fails to converge from one level to the next, while source stepping from zero
-* reaches each of them. The levels and node tables skip plain Newton and gmin
-* stepping and go to source stepping straight away, which took a quarter of the time
-* at tt.
+* reaches each of them. The levels skip plain Newton and gmin stepping and go to
+* source stepping straight away, which took a quarter of the time at tt.
 echo replica: main driver levels
 option noopiter gminsteps=0
 let code = 0
@@ -333,6 +377,10 @@ while code < 4
   if code = 2
     let target_inner_mv = 1000*(v(xreplica.inner_high) - v(xreplica.inner_low))
     let loaded_inner = v(xreplica.replica_p) - v(xreplica.replica_n) - v(xreplica.inner_high) + v(xreplica.inner_low)
+    let inner_input = v(comparator_p) - v(comparator_n)
+  end
+  if code = 3
+    let outer_input = v(comparator_p) - v(comparator_n)
   end
   let code = code + 1
 end
@@ -378,10 +426,66 @@ echo load_down_ohm = $&load_down_ohm
 * Node tables from part 2 on
 if run_part > 1
 
+  * Pull-up against rext, mode 01
+  * The sweep reads each integer code at every twentieth point. Where Newton fails from
+  * the previous point, ngspice falls back to source stepping for that point alone. Both
+  * sweeps end one step past code 31, which as the last point of a sweep read up to
+  * 0.01 mV away from its operating point.
+  echo replica: rext node against zq_up
+  alterparam zq_sweep = 1
+  reset
+  option sparse rshunt=1e9 noopiter gminsteps=0
+  alter @vsrc_mode1[pwl] = low_setting
+  dc vzq_up 0 31.05 0.05
+  let code = 0
+  while code < 32
+    let node_now = v(rext)[20*code]
+    let middle_now = v(xreplica.middle)[20*code]
+    if node_now < middle_now
+      let trip_zq_up = code
+    end
+    let value = 1000*node_now
+    echo up_node_mv_{$&code} = $&value
+    let code = code + 1
+  end
+  let down_zq_up = trip_zq_up
+  echo down_zq_up = $&down_zq_up
+
+  * Pull-down against the pull-up copy at the code nearest rext, mode 10
+  echo replica: pull-down node against zq_down
+  reset
+  option sparse rshunt=1e9 noopiter gminsteps=0
+  alter @vsrc_mode0[pwl] = low_setting
+  alter @vzq_up[dc] = trip_zq_up
+  dc vzq_down 0 31.05 0.05
+  let code = 0
+  while code < 32
+    let node_now = v(xreplica.down_node)[20*code]
+    let middle_now = v(xreplica.middle)[20*code]
+    if node_now > middle_now
+      let trip_zq_down = code
+    end
+    let value = 1000*node_now
+    echo down_node_mv_{$&code} = $&value
+    let code = code + 1
+  end
+end
+
+* Comparator from part 3 on
+if run_part > 2
+
+  * Codes nearest rext and the pull-up copy in the node tables
+  echo trip_zq_up = $&trip_zq_up
+  echo trip_zq_down = $&trip_zq_down
+
   * Averaging error
   * The comparator balances when the loaded replica level equals the loaded taps.
   * Reading both again at levels 2 and 3 with the averaging resistors raised to 1 Gohm
   * gives the shift of that balance against the unloaded replica and ladder.
+  echo replica: averaging network
+  alterparam zq_sweep = 0
+  reset
+  option sparse rshunt=1e9 noopiter gminsteps=0
   alter @r.xreplica.xinput.r1[resistance] = 1e9
   alter @r.xreplica.xinput.r2[resistance] = 1e9
   alter @r.xreplica.xinput.r3[resistance] = 1e9
@@ -402,98 +506,61 @@ if run_part > 1
   let average_error_inner_mv = 1000*(open_inner - loaded_inner)
   echo average_error_outer_mv = $&average_error_outer_mv
   echo average_error_inner_mv = $&average_error_inner_mv
+
+  * Comparator input against the DAC codes
+  * The input is linear in both codes, so three more operating points give its planes at
+  * levels 3 and 2 around the deck's codes. The inner search starts where the inner
+  * plane crosses the comparator's own threshold, which the outer search finds. That
+  * threshold was -0.83 mV at tt, worth 8 dac_lsb codes, so the balance of the DC
+  * inputs alone would miss the inner trip.
+  echo replica: comparator input against the DAC codes
   reset
   option sparse rshunt=1e9 noopiter gminsteps=0
-
-  * Pull-up against rext, mode 01
-  * The zq_up bits step through codes 0 to 31, 2 ns each, and each node is read at the
-  * last time point 0.1 ns before the end of its step.
-  echo replica: rext node against zq_up
-  alter @vsrc_mode1[pwl] = low_setting
+  let msb_other = dac_msb_start - 8
+  if msb_other < 0
+    let msb_other = dac_msb_start + 8
+  end
+  let lsb_other = dac_lsb_start - 8
+  if lsb_other < 0
+    let lsb_other = dac_lsb_start + 8
+  end
   let bit = 0
-  foreach name zu0 zu1 zu2 zu3 zu4
-    let code = 1
-    while code < 32
-      let stair[4*code - 2] = code*code_step
-      let stair[4*code - 1] = high*(floor((code - 1)/weights[bit]) - 2*floor((code - 1)/(2*weights[bit])))
-      let stair[4*code] = code*code_step + edge
-      let stair[4*code + 1] = high*(floor(code/weights[bit]) - 2*floor(code/(2*weights[bit])))
-      let code = code + 1
-    end
-    alter @vsrc_{$name}[pwl] = stair
+  foreach name msb0 msb1 msb2 msb3 msb4 msb5
+    let hold[1] = high*(floor(msb_other/weights[bit]) - 2*floor(msb_other/(2*weights[bit])))
+    alter @vsrc_{$name}[pwl] = hold
     let bit = bit + 1
   end
-  tran 1p 64n 0 20p
-  let code = 0
-  while code < 32
-    let read_time = (code + 1)*code_step - 0.1n
-    let before = time lt read_time
-    let index = floor(mean(before)*length(before) - 0.5)
-    let node_now = v(rext)[index]
-    let middle_now = v(xreplica.middle)[index]
-    if node_now < middle_now
-      let trip_zq_up = code
-    end
-    let value = 1000*node_now
-    echo up_node_mv_{$&code} = $&value
-    let code = code + 1
-  end
-  let down_zq_up = trip_zq_up
-  echo down_zq_up = $&down_zq_up
-
-  * Pull-down against the pull-up copy at the code nearest rext, mode 10
-  echo replica: pull-down node against zq_down
-  reset
-  option sparse rshunt=1e9 noopiter gminsteps=0
-  alter @vsrc_mode0[pwl] = low_setting
+  let hold[1] = 3
+  alter @vlevel[pwl] = hold
+  op
+  let outer_input_msb = v(comparator_p) - v(comparator_n)
+  let hold[1] = 2
+  alter @vlevel[pwl] = hold
+  op
+  let inner_input_msb = v(comparator_p) - v(comparator_n)
   let bit = 0
-  foreach name zu0 zu1 zu2 zu3 zu4
-    let hold[1] = high*(floor(trip_zq_up/weights[bit]) - 2*floor(trip_zq_up/(2*weights[bit])))
+  foreach name msb0 msb1 msb2 msb3 msb4 msb5
+    let hold[1] = high*(floor(dac_msb_start/weights[bit]) - 2*floor(dac_msb_start/(2*weights[bit])))
     alter @vsrc_{$name}[pwl] = hold
     let bit = bit + 1
   end
   let bit = 0
-  foreach name zd0 zd1 zd2 zd3 zd4
-    let code = 1
-    while code < 32
-      let stair[4*code - 2] = code*code_step
-      let stair[4*code - 1] = high*(floor((code - 1)/weights[bit]) - 2*floor((code - 1)/(2*weights[bit])))
-      let stair[4*code] = code*code_step + edge
-      let stair[4*code + 1] = high*(floor(code/weights[bit]) - 2*floor(code/(2*weights[bit])))
-      let code = code + 1
-    end
-    alter @vsrc_{$name}[pwl] = stair
+  foreach name lsb0 lsb1 lsb2 lsb3 lsb4 lsb5
+    let hold[1] = high*(floor(lsb_other/weights[bit]) - 2*floor(lsb_other/(2*weights[bit])))
+    alter @vsrc_{$name}[pwl] = hold
     let bit = bit + 1
   end
-  tran 1p 64n 0 20p
-  let code = 0
-  while code < 32
-    let read_time = (code + 1)*code_step - 0.1n
-    let before = time lt read_time
-    let index = floor(mean(before)*length(before) - 0.5)
-    let node_now = v(xreplica.down_node)[index]
-    let middle_now = v(xreplica.middle)[index]
-    if node_now > middle_now
-      let trip_zq_down = code
-    end
-    let value = 1000*node_now
-    echo down_node_mv_{$&code} = $&value
-    let code = code + 1
-  end
-end
-
-* Comparator from part 3 on
-if run_part > 2
-
-  * Codes nearest rext and the pull-up copy in the node tables
-  echo trip_zq_up = $&trip_zq_up
-  echo trip_zq_down = $&trip_zq_down
+  op
+  let inner_input_lsb = v(comparator_p) - v(comparator_n)
+  let outer_slope = (outer_input - outer_input_msb)/(dac_msb_start - msb_other)
+  let inner_msb_slope = (inner_input - inner_input_msb)/(dac_msb_start - msb_other)
+  let inner_lsb_slope = (inner_input - inner_input_lsb)/(dac_lsb_start - lsb_other)
 
   * Supply current of replica, ladder and comparator while disabled
   echo replica: disabled
   alterparam stage = 3
   reset
-  option sparse rshunt=1e9
+  option sparse rshunt=1e9 noopiter gminsteps=0
   alter @vsrc_enable[pwl] = low_setting
   op
   let comparator_off_ua = -1e6*i(vsupply_comparator)
@@ -501,57 +568,45 @@ if run_part > 2
   echo replica_off_ua = $&replica_off_ua
   echo comparator_off_ua = $&comparator_off_ua
 
-  * Searches on the clocked comparator
+  * Decisions of the clocked comparator
   * Each slot holds one setting for one comparator cycle. The setting changes 1 ns after
   * a rising clock edge, when the previous decision is latched, and the decision of the
   * next edge is read once valid has risen. The sources are rewritten from the slot on
-  * while the transient is stopped, so every change keeps its 15 ps edge. Slots 0 to 5
-  * null the trim in mode 00, 6 to 11 search dac_msb at state 11, 12 and 13 read 8
-  * codes below and above, 14 to 19 search dac_lsb at state 10, 20 and 21 read 8
-  * codes below and above, and 22 repeats slot 13 with the inputs swapped.
-  echo replica: searches on the comparator
+  * while the transient is stopped, so every change keeps its 15 ps edge. The trim
+  * stays at the deck's code. In phases 0 to 4 the slots search dac_msb at state 11,
+  * read 8 codes below and above its trip, step dac_lsb at state 10 from the predicted
+  * trip until the decision changes, read 8 codes below and above that trip, and repeat
+  * the outer slot above the trip with the inputs swapped.
+  echo replica: decisions of the comparator
   reset
   option sparse rshunt=1e9
   save decision valid
   let slot = 0
-  while slot < slots
+  let phase = 0
+  let count = 0
+  while phase < 5
 
     * Choose the slot's setting
-    let trim = trim_found
-    let msb = dac_msb_start
+    let msb = msb_found
     let lsb = dac_lsb_start
     let state = 3
-    let mode = 3
-    if slot < 6
-      let trim = trim_found + weights[5 - slot]
-      let mode = 0
+    let swapped = 0
+    if phase = 0
+      let msb = msb_found + weights[5 - count]
     end
-    if slot >= 6 & slot < 12
-      let msb = msb_found + weights[11 - slot]
+    if phase = 1
+      let msb = msb_found - 8 + 16*count
     end
-    if slot = 12
-      let msb = msb_found - 8
-    end
-    if slot = 13
-      let msb = msb_found + 8
-    end
-    if slot >= 14
-      let msb = msb_found
+    if phase = 2
+      let lsb = lsb_try
       let state = 2
     end
-    if slot >= 14 & slot < 20
-      let lsb = lsb_found + weights[19 - slot]
+    if phase = 3
+      let lsb = lsb_found - 8 + 16*count
+      let state = 2
     end
-    if slot = 20
-      let lsb = lsb_found - 8
-    end
-    if slot = 21
-      let lsb = lsb_found + 8
-    end
-    let swapped = 0
-    if slot = 22
+    if phase = 4
       let msb = msb_found + 8
-      let state = 3
       let swapped = 1
     end
     if msb < 0
@@ -572,13 +627,13 @@ if run_part > 2
     while bit < 6
       let setting[bit] = floor(msb/weights[bit]) - 2*floor(msb/(2*weights[bit]))
       let setting[6 + bit] = floor(lsb/weights[bit]) - 2*floor(lsb/(2*weights[bit]))
-      let setting[12 + bit] = floor(trim/weights[bit]) - 2*floor(trim/(2*weights[bit]))
+      let setting[12 + bit] = floor(trim_start/weights[bit]) - 2*floor(trim_start/(2*weights[bit]))
       let bit = bit + 1
     end
     let setting[18] = state - 2*floor(state/2)
     let setting[19] = floor(state/2)
-    let setting[20] = mode - 2*floor(mode/2)
-    let setting[21] = floor(mode/2)
+    let setting[20] = 1
+    let setting[21] = 1
     let setting[22] = swapped
     let setting[23] = 1
     let index = 0
@@ -605,7 +660,7 @@ if run_part > 2
     delete all
     stop when time > $&slot_end
     if slot = 0
-      tran 1p 190n 0 4p
+      tran 1p $&stop_time 0 4p
     else
       resume
     end
@@ -624,40 +679,107 @@ if run_part > 2
     if decision_now > high/2
       let decided = 1
     end
-    let decisions[slot] = decided
+    echo slot $&slot setting $&msb $&lsb $&state swap $&swapped decision $&decided
 
-    * Keep the trial bit where the search says so
-    if slot < 6 & decided = 0
-      let trim_found = trim
-    end
-    if slot >= 6 & slot < 12 & decided = 0
-      let msb_found = msb
-    end
-    if slot >= 14 & slot < 20 & decided = 1
-      let lsb_found = lsb
-    end
-    echo slot $&slot setting $&trim $&msb $&lsb decision $&decided
+    * Move to the next slot
     let slot = slot + 1
+    let count = count + 1
+    if phase = 4
+      let swap_decision = decided
+      let phase = 5
+    end
+    if phase = 3
+      if count = 1
+        let inner_below = decided
+      else
+        let inner_above = decided
+        let phase = 4
+      end
+    end
+
+    * Step dac_lsb towards the trip, the last code deciding 1
+    if phase = 2
+      if decided = 1
+        let lsb_low = lsb
+        let lsb_try = lsb + 1
+      else
+        let lsb_high = lsb
+        let lsb_try = lsb - 1
+      end
+      let stepped = 0
+      if lsb_high = lsb_low + 1 | lsb_try < 0 | lsb_try > 63
+        let lsb_found = lsb_low
+        if lsb_found < 0
+          let lsb_found = 0
+        end
+        let stepped = 1
+      end
+      if stepped = 0 & count = inner_steps
+        let inner_unresolved = 1
+        let lsb_found = lsb
+        let stepped = 1
+      end
+      if stepped = 1
+        let phase = 3
+        let count = 0
+      end
+    end
+    if phase = 1
+      if count = 1
+        let outer_below = decided
+      else
+        let outer_above = decided
+        let phase = 2
+        let count = 0
+      end
+    end
+
+    * Keep the trial bit where the search says so, and predict the inner trip
+    if phase = 0
+      if decided = 0
+        let msb_found = msb
+      end
+      if count = 6
+        let threshold = outer_input + outer_slope*(msb_found + 0.5 - dac_msb_start)
+        let inner_at_msb = inner_input + inner_msb_slope*(msb_found - dac_msb_start)
+        let lsb_try = dac_lsb_start
+        if inner_lsb_slope < 0
+          let lsb_try = floor(dac_lsb_start + (threshold - inner_at_msb)/inner_lsb_slope)
+        end
+        if lsb_try < 0
+          let lsb_try = 0
+        end
+        if lsb_try > 63
+          let lsb_try = 63
+        end
+        let predicted_inner_code = lsb_try
+        let threshold_mv = 1000*threshold
+        let phase = 1
+        let count = 0
+      end
+    end
   end
 
   * Outer: 0 below the trip and 1 above; inner: 1 below and 0 above; swap inverts
   let outer_flip = 0
-  if decisions[12] = 0 & decisions[13] = 1 & valid_missing = 0
+  if outer_below = 0 & outer_above = 1 & valid_missing = 0
     let outer_flip = 1
   end
   let inner_flip = 0
-  if decisions[20] = 1 & decisions[21] = 0 & valid_missing = 0
+  if inner_below = 1 & inner_above = 0 & valid_missing = 0 & inner_unresolved = 0
     let inner_flip = 1
   end
   let swap_flip = 0
-  if decisions[13] = 1 & decisions[22] = 0 & valid_missing = 0
+  if outer_above = 1 & swap_decision = 0 & valid_missing = 0
     let swap_flip = 1
   end
-  let null_trim_code = trim_found
   let trip_outer_code = msb_found
   let trip_inner_code = lsb_found
+  let decision_slots = slot
   echo valid_missing = $&valid_missing
-  echo null_trim_code = $&null_trim_code
+  echo decision_slots = $&decision_slots
+  echo threshold_mv = $&threshold_mv
+  echo predicted_inner_code = $&predicted_inner_code
   echo trip_outer_code = $&trip_outer_code
   echo trip_inner_code = $&trip_inner_code
   echo outer_flip = $&outer_flip

@@ -530,13 +530,13 @@ def train_logic(binary, folder, table):
     return result
 
 
-def trim_seed(folder, seed, netlist_text, binary):
+def trim_seed(folder, seed, netlist_text, binary, channel):
     """Characterise, train and check the main driver on one seed's netlist"""
     blocks = load_blocks()
     netlist, levels = write_seed(folder, seed, netlist_text)
     try:
         corner = blocks.corner_from_environment()
-        table, figures = blocks.characterise(folder, corner, netlist=netlist, levels=levels)
+        table, figures = blocks.characterise(folder, corner, netlist=netlist, levels=levels, channel=channel)
         untrimmed = blocks.driver_figures(figures["driver_zout"])
         result = train_logic(binary, folder, table)
         checked = blocks.check_codes(folder, corner, result, netlist=netlist, levels=levels)
@@ -562,9 +562,17 @@ def trim_seeds(folder, seeds, netlist_text, jobs):
         binary = logic.compile_bench(folder / "logic")
     except logic.BenchError as error:
         raise MismatchError(f"logic: {error}") from None
+    # Run the channel once, because it holds no transistor that a seed shifts
+    blocks = load_blocks()
+    try:
+        channel = blocks.channel_pulse(folder, blocks.corner_from_environment())
+    except blocks.BlocksError as error:
+        raise MismatchError(f"channel: {error}") from None
+
     results = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        running = {pool.submit(trim_seed, folder / f"seed{seed}", seed, netlist_text, binary): seed for seed in seeds}
+        running = {pool.submit(trim_seed, folder / f"seed{seed}", seed, netlist_text, binary, channel): seed
+                   for seed in seeds}
         for done in concurrent.futures.as_completed(running):
             seed = running[done]
             try:
