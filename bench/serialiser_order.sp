@@ -121,6 +121,9 @@ cl_lsb_mainb lsb_mainb 0 {40f*cscale}
 cl_lsb_post lsb_post 0 {40f*cscale}
 cl_lsb_postb lsb_postb 0 {40f*cscale}
 
+* A 2 ps largest step, against 1 ps at tt, moved the latency by 0.11 ps, the pulse
+* width by 0.006 ps, the skews by 0.03 ps, the phase error by 0.005 ps and the power
+* figures by at most 0.3%
 .tran 1p 6100p 0 2p
 
 .control

@@ -6,7 +6,7 @@ Every transistor figure on this page is from the schematic (ASAP7 BSIM-CMG model
 Blocks stage
 ------------
 
-The blocks bench (``bench/blocks.py``) is what carries the logic's codes to the transistors. At the corner that signoff gives, it runs short block decks at the logic's reset codes (13, 13, 40, 43, trim 32), writes the model's parameter table from their figures, trains the real logic on that table in Icarus, and runs the driver, replica and de-emphasis decks again on the codes that the logic found. The lane bench runs the same stage first and then the whole transistor lane on those codes. The two benches share no files.
+The blocks bench (``bench/blocks.py``) is what carries the logic's codes to the transistors. At the corner that signoff gives, it runs short block decks at the logic's reset codes (13, 13, 40, 43, trim 32), writes the model's parameter table from their figures, trains the real logic on that table in Icarus, and runs the driver, replica and de-emphasis decks again on the codes that the logic found. The lane bench runs only the calibration part of this stage (the short decks at the reset codes, the table and the training) and then the whole transistor lane on the trained codes. The decks on the trained codes run in the blocks bench alone. The two benches share no files.
 
 .. list-table:: Short decks of the blocks stage
    :header-rows: 1
@@ -15,10 +15,10 @@ The blocks bench (``bench/blocks.py``) is what carries the logic's codes to the 
      - Part run
      - What the stage takes from it
    * - ``bench/comparator.sp``
-     - ``part = 1``: codes 0, 31, 32, 33 and 63, resolution and noise
+     - ``part = 1``: codes 0, 32 and 63, resolution and noise
      - offset at code 32, mean trim step, resolve time, noise
    * - ``bench/replica.sp``
-     - ``part = 2`` at the reset codes: levels, targets and the rext and pull-down node tables, no comparator
+     - ``part = 2`` at the reset codes: levels, targets and the rext and pull-down node tables (one DC sweep of a code source each), no comparator
      - replica resistance against the zq codes, targets, level fit
    * - ``bench/injection_dac.sp``
      - ``part = 1``: currents at five codes, ratios, output resistance, code settling
@@ -66,9 +66,9 @@ You set the codes and the part of a deck with its own ``.param`` lines, which th
      - 46.1 to 50.2
      - 48.7 to 52.3
    * - De-emphasis, six post slices and post tap off (dB)
-     - 9.80, -0.55
-     - 9.65, -0.62
-     - 9.76, -0.51
+     - 9.80 FIGURE?, -0.55 FIGURE?
+     - 9.65 FIGURE?, -0.62 FIGURE?
+     - 9.76 FIGURE?, -0.51 FIGURE?
    * - Replica against main driver levels (mV)
      - 3.21
      - 5.48
@@ -78,20 +78,20 @@ You set the codes and the part of a deck with its own ``.param`` lines, which th
      - 98.5 mV, 0.711 Vppd, 0.992
      - 107.9 mV, 0.774 Vppd, 0.998
    * - CPU time of the stage (s)
-     - 468
-     - 448
-     - 485
+     - 468 FIGURE?
+     - 448 FIGURE?
+     - 485 FIGURE?
 
 The stage writes its table to ``table.txt`` in its run folder, and ``make model-tables`` copies the sign-off run's three tables to ``model/tables/``.
 
-The de-emphasis is the differential level at the centre of the first UI after a full-swing edge over the level at the centre of the last UI of the run, in dB, with the injection on at the trained codes. With the post tap off the first UI sits 0.5 to 0.6 dB below the settled level, because the pad's edge is still settling at the centre of the first UI, so the figure is negative. The rows hold it as printed, and the tap-on figure of the same deck shows the sign.
+The de-emphasis is the differential level at the centre of the first UI after a full-swing edge over the level at the centre of the last UI of the run, in dB, with the injection on at the trained codes. Each run is 4 UI long, so the last UI is read 3 UI after the edge, where the swing is within 0.7 mV of its value 7 UI after the edge. With the post tap off the first UI sits 0.5 to 0.6 dB FIGURE? below the settled level, because the pad's edge is still settling at the centre of the first UI, so the figure is negative. The rows hold it as printed, and the tap-on figure of the same deck shows the sign.
 
 At the trained codes the replica's levels sit 3.1 to 5.5 mV from the main driver's, more than the 2.5 mV target, because the replica's load follows the legs' residual trim error (doc/failures.rst). RLM after trim is still 0.9949 or better at every corner.
 
 Serialiser and mux
 ------------------
 
-The serialiser order deck sends words whose eight positions carry distinct codes over several words, and checks the symbol at the centre of every UI at the four mux outputs (MSB and LSB, main and post). The bench clocks and the RTL symbols come through 50 ohm with 15 ps edges, and each mux output is loaded with 40 fF. Run: the sign-off run, bench ``serialiser_order`` with the symbols changing 31 ps after ck2.
+The serialiser order deck sends words whose eight positions carry distinct codes over several words, and checks the symbol at the centre of every UI at the four mux outputs (MSB and LSB, main and post), 80 symbols at each. The transient runs 6.1 ns with a largest time step of 2 ps. The bench clocks and the RTL symbols come through 50 ohm with 15 ps edges, and each mux output is loaded with 40 fF. Run: the sign-off run, bench ``serialiser_order`` with the symbols changing 31 ps after ck2.
 
 .. list-table::
    :header-rows: 1
@@ -100,32 +100,32 @@ The serialiser order deck sends words whose eight positions carry distinct codes
      - tt
      - ss
      - ff
-   * - Wrong symbols (384 compared)
-     - 0
-     - 0
-     - 0
+   * - Wrong symbols (320 compared)
+     - 0 FIGURE?
+     - 0 FIGURE?
+     - 0 FIGURE?
    * - Latency, ck2 pin to first symbol (ps)
-     - 305.1
-     - 324.2
-     - 294.3
+     - 305.1 FIGURE?
+     - 324.2 FIGURE?
+     - 294.3 FIGURE?
    * - Isolated pulse width at the MSB main output (ps)
-     - 66.2
-     - 63.6
-     - 66.1
+     - 66.2 FIGURE?
+     - 63.6 FIGURE?
+     - 66.1 FIGURE?
    * - Skew of out against outb, worst edge (ps)
-     - 1.7
-     - 4.0
-     - 1.0
+     - 1.7 FIGURE?
+     - 4.0 FIGURE?
+     - 1.0 FIGURE?
    * - Spacing error of the buffered ck4 phases (ps)
-     - 0.37
-     - 0.54
-     - 0.27
-   * - Clock buffers, serialiser, muxes (mW)
-     - 0.072, 0.038, 0.745
-     - 0.062, 0.034, 0.683
-     - 0.090, 0.044, 0.796
+     - 0.37 FIGURE?
+     - 0.54 FIGURE?
+     - 0.27 FIGURE?
+   * - Clock buffers, serialiser, muxes, over six random words (mW)
+     - 0.072, 0.038, 0.745 FIGURE?
+     - 0.062, 0.034, 0.683 FIGURE?
+     - 0.090, 0.044, 0.796 FIGURE?
 
-The same run repeats the deck with the symbols changing 16 ps and 131 ps after ck2, and finds no wrong symbol at any corner. A run at tt with the change at 0 ps gave 48 wrong symbols (the latches that close on ck2 lose the old word), and one at 181 ps gave 184 (stream 0 is retimed before the new word arrives). The logic must therefore change msb and lsb between 16 ps and 131 ps after ck2 at the transmitter pins.
+The same run repeats the deck with the symbols changing 16 ps and 131 ps after ck2, and finds no wrong symbol FIGURE? at any corner. A run at tt with the change at 0 ps gave 48 FIGURE? wrong symbols (the latches that close on ck2 lose the old word), and one at 181 ps gave 184 FIGURE? (stream 0 is retimed before the new word arrives). The logic must therefore change msb and lsb between 16 ps and 131 ps after ck2 at the transmitter pins.
 
 Driver
 ------
@@ -181,9 +181,9 @@ Every bit of a DAC is a 32-fin rvt source and a 32-fin rvt stack whose gates sit
      - 1657
      - 4255
    * - Largest deviation from DC, 1 to 8 UI after a level step, I_MSB and I_LSB (%)
-     - 1.58, 1.92
-     - 1.45, 1.94
-     - 2.01, 2.20
+     - 1.58, 1.92 FIGURE?
+     - 1.45, 1.94 FIGURE?
+     - 2.01, 2.20 FIGURE?
    * - Code step 10 to 42, settling to 1% of the step against the operating point at code 42 (ns)
      - 0.59
      - 0.67
@@ -200,7 +200,7 @@ Every bit of a DAC is a 32-fin rvt source and a 32-fin rvt stack whose gates sit
 Comparator
 ----------
 
-The comparator is a StrongARM latch with an NMOS slvt input pair of 16 fins a side and an SR latch behind it. Its offset trim is a set of binary-weighted capacitors of 0.6 fF a unit that PMOS switches put on one integrating node or the other, beside 28 fF fixed on each node, so both inputs carry the same gates at every code. ``valid`` rises once the decision pin agrees with the latch, and a disabled comparator ignores its clock and clears its latch, so ``decision`` is 0 while ``enable`` is low. The deck drives each input through a 100 kohm Thevenin source, as the replica's 200 kohm averaging arms do, the clock through 50 ohm at 125 MHz, and loads ``decision`` and ``valid`` with the logic's synchroniser inputs. Its largest time step is 2 ps. The trip search brackets the final decision, read 150 ps after ``valid``, and not the latch readout early in the regeneration, because a latch offset makes the readout's trip wrong on the mismatch seeds. Without mismatch the two trips agree within 0.02 mV at every corner of the sign-off run. Two crossings of the corners' ranges are rows of their own: slow transistors at 0 C, where the trim reaches least, and fast transistors at 0.665 V and 105 C, where its step is largest.
+The comparator is a StrongARM latch with an NMOS slvt input pair of 16 fins a side and an SR latch behind it. Its offset trim is a set of binary-weighted capacitors of 0.6 fF a unit that PMOS switches put on one integrating node or the other, beside 28 fF fixed on each node, so both inputs carry the same gates at every code. ``valid`` rises once the decision pin agrees with the latch, and a disabled comparator ignores its clock and clears its latch, so ``decision`` is 0 while ``enable`` is low. The deck drives each input through a 100 kohm Thevenin source, as the replica's 200 kohm averaging arms do, the clock through 50 ohm at 125 MHz, and loads ``decision`` and ``valid`` with the logic's synchroniser inputs. Its largest time step is 2 ps. At every code the trip search takes Newton steps on the latch readout early in the regeneration, with the slope carried over from the code before. The trim range and the offset come from the final decision, read 150 ps after ``valid`` and bracketed within 20 uV at codes 0, 32 and 63, because a latch offset makes the readout's trip wrong on the mismatch seeds. The largest and smallest trim steps come from the readout's trips, which lay within 0.015 mV of the final decision's at tt, ff and ff at 0.665 V and 105 C (final decision bracketed within 2 uV at every code). When a final trip at code 0, 32 or 63 lies more than 0.1 mV from its readout trip, the deck brackets the final decision at every code and takes the steps from those trips. Two crossings of the corners' ranges are rows of their own: slow transistors at 0 C, where the trim reaches least, and fast transistors at 0.665 V and 105 C, where its step is largest.
 
 .. list-table:: Comparator (sign-off run)
    :header-rows: 1
@@ -212,23 +212,23 @@ The comparator is a StrongARM latch with an NMOS slvt input pair of 16 fins a si
      - ss at 0 C
      - ff at 0.665 V, 105 C
    * - Trim range from code 32, down and up (mV)
-     - 50.09, 48.49
-     - 52.87, 51.24
-     - 51.98, 50.47
-     - 43.00, 41.61
-     - 56.14, 54.63
+     - 50.09, 48.49 FIGURE?
+     - 52.87, 51.24 FIGURE?
+     - 51.98, 50.47 FIGURE?
+     - 43.00, 41.61 FIGURE?
+     - 56.14, 54.63 FIGURE?
    * - Largest and smallest trim step (mV)
-     - 1.689, 1.447
-     - 1.783, 1.507
-     - 1.756, 1.428
-     - 1.455, 1.264
-     - 1.902, 1.462
+     - 1.689, 1.447 FIGURE?
+     - 1.783, 1.507 FIGURE?
+     - 1.756, 1.428 FIGURE?
+     - 1.455, 1.264 FIGURE?
+     - 1.902, 1.462 FIGURE?
    * - Offset at code 32 without mismatch (mV)
-     - -0.109
-     - -0.090
-     - -0.235
-     - -0.048
-     - -0.315
+     - -0.109 FIGURE?
+     - -0.090 FIGURE?
+     - -0.235 FIGURE?
+     - -0.048 FIGURE?
+     - -0.315 FIGURE?
    * - Clock to valid with 1 mV beyond the trip point (ps)
      - 558
      - 773
@@ -259,7 +259,7 @@ The noise is an estimate. It comes from a .noise run of one input device at the 
 Replica
 -------
 
-The replica has six unit legs a side (four on M, two on L) on the same zq codes as the driver, the 1/8 injection copies on the same DAC codes, and a floating load of 400 ohm a side built from one sixth of a leg's resistors, transmission-gate fingers on the zq codes and a series transmission gate in place of the data device, so that the load follows rext after calibration. A 4 kohm ladder from vdd to vss gives the outer target pair at 0.537 VDD, the inner pair at a third of it and the middle for the impedance modes. Each replica output is averaged with a ladder tap through matched 200 kohm arms before the swap and the comparator. The rext path is its own six-leg group, pulled up only in the pull-up mode, and the pull-down mode sets six pull-down legs against a copy of six pull-up legs. Run: the sign-off run, bench ``replica_levels`` at the reset codes.
+The replica has six unit legs a side (four on M, two on L) on the same zq codes as the driver, the 1/8 injection copies on the same DAC codes, and a floating load of 400 ohm a side built from one sixth of a leg's resistors, transmission-gate fingers on the zq codes and a series transmission gate in place of the data device, so that the load follows rext after calibration. A 4 kohm ladder from vdd to vss gives the outer target pair at 0.537 VDD, the inner pair at a third of it and the middle for the impedance modes. Each replica output is averaged with a ladder tap through matched 200 kohm arms before the swap and the comparator. The rext path is its own six-leg group, pulled up only in the pull-up mode, and the pull-down mode sets six pull-down legs against a copy of six pull-up legs. In part 3 the comparator stays at the deck's trim code (32, the reset code), and no offset null is run. The dac_msb search is bit by bit, and the dac_lsb search starts at a code predicted from three operating points and steps one code at a time until the decision changes. Run: the sign-off run, bench ``replica_levels`` at the reset codes.
 
 .. list-table::
    :header-rows: 1
@@ -284,8 +284,6 @@ The replica has six unit legs a side (four on M, two on L) on the same zq codes 
      - 34, 38
    * - Decision flips 16 codes apart, outer, inner, and with the swap
      - yes, yes, yes
-   * - Trim code of the offset null
-     - 32
    * - Supply current of replica, ladder and comparator with enable low (uA)
      - 0.57
 

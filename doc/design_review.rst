@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and arithmetic, without simulation, and each finding below changed the plan. A second reading of the plan later raised four more cases (R1 to R4), and a review of the first lane as built raised L1 to L5. The last column names the test or run that covers each case. The figures named there come from the whole sign-off run of 2026-12-20 at 09:27 UTC unless the row says otherwise.
+The plan was reviewed before design work by reading and arithmetic, without simulation, and each finding below changed the plan. A second reading of the plan later raised four more cases (R1 to R4), a review of the first lane as built raised L1 to L5, and a review of the built IP raised M1 to M12. The last column names the test or run that covers each case. The figures named there come from the whole sign-off run of 2026-12-20 at 09:27 UTC unless the row says otherwise.
 
 Findings of the first review
 ----------------------------
@@ -84,7 +84,7 @@ Findings of the first review
      - A one-LSB step after a level search moves the level by 0.2 to 0.4 mV, below the comparator's input noise, so good parts would often fail the final check.
      - medium
      - Step the level checks about 16 codes each way and take a majority of three decisions. The model's comparator carries input noise and repeated cold starts must pass.
-     - The logic steps each DAC check 16 codes each way (each impedance check 2 codes) around the code that its unswapped search found, with a majority of three decisions at each end. The logic bench runs 20 cold starts with comparator noise at the measured 185 uV rms and prints how many reach calibrated codes (20 of 20 at tt).
+     - The logic steps each DAC check 16 codes each way (each impedance check 2 codes) around the code that its unswapped search found, with a majority of three decisions at each end. The logic bench runs 20 cold starts with the comparator noise of the tt table (165.3 uV rms, an estimate from one input device) and prints how many reach calibrated codes (20 of 20 at tt).
 
 Review of the first lane
 ------------------------
@@ -123,3 +123,78 @@ Review of the first lane
      - low
      - The lane also prints ``eye_width_25mv_ui``, the narrowest width at which every eye is open by more than 25 mV.
      - The lane's ``eye_width_25mv_ui`` at every corner, and the measurement tests with ramp eyes of known width at 0, 25 and 50 mV.
+
+Review of the built IP
+----------------------
+
+The IP as it stood when every row of the specification was first met was read by three reviewers, one for the data path's timing, one for the output stage and calibration, and one for the logic, model, flow and tests. Each worked concrete cases with short decks, logic-bench runs or one-flop timing checks in a copy of the project. The figures in the first column are from the sign-off run of 2026-12-20 at 13:46 UTC or from the reviewers' runs. Where a finding is still open, the last column names the part of the IP that must change and the figure that shows the fault today.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - Serialiser stream 2 at ss with every wire load at 0.30 fF. Latch a (symbol 2, enabled and selected by ck2b) opens at the edge that selects it, so the new symbol reaches the flop's master 11.3 ps before c1 (27.2 ps at 0.15 fF), and the order deck sends 12 wrong symbols in 384. The lane at ss sends 5 wrong bits. Latch a is only ever selected while it is transparent, so it adds delay and no function.
+     - high
+     - Latch a of streams 2 and 3 held transparent or removed and latch b kept (a copy reached 29.8 ps and no error at 0.30 fF). The order deck takes ``{cwire}`` so that a row can run it at 0.30 fF.
+     - Open. The serialiser slice's stream 2 and 3 latches and the order deck's wire load are still to change. ``make wire-load`` shows the fault (5 wrong bits at ss, doc/wire_load.rst).
+   * - M2
+     - The 16 ps early edge of the symbol window is a race with latch b closing. At ss the held node swings to 42% of VDD at 0.15 fF and 54% at 0.30 fF. Stream 2 tolerates only about 15 ps of ck2 lateness against the ck4 phases, and no skew between ck2, the ck4 phases and clk_ser is budgeted.
+     - medium
+     - A skew and jitter budget for ck2, ck4 and clk_ser in the datasheet, and latch b closed earlier or the window moved (the late side has about 30 ps to spare).
+     - Open. The datasheet's clock budget, the order deck's ck2 skew and the serialiser's latch b timing are still to change. The row ``serialiser_order`` runs the window's ends with no skew.
+   * - M3
+     - The logic's 16 to 131 ps window is timed against the virtual clock ck2, which carries no uncertainty, so the setup slack at slow (6.6 ps) is exactly 131 − 124.4 ps with none. With 10 ps it is −3.4 ps.
+     - high
+     - Uncertainty on ck2 from the budget of M2, and timing closed again.
+     - Open. The flow's SDC (ck2's uncertainty) and the routed logic's output timing are still to change. The rows ``setup_slow`` and ``hold_fast`` judge the window without it.
+   * - M4
+     - Mux pulse distortion. At ss an isolated 0 is 38.6 ps on msb_mainb and 49.4 ps on msb_main, 44.7 ps at a driver leg gate (0.72 UI), and 37.9 ps with 0.30 fF. The order deck prints only the first isolated 1 (63.6 ps) on equal 40 fF loads.
+     - medium
+     - The outb path and the NAND4 pull-down balanced, and the deck loads each mux output with its real next stage and prints the narrowest isolated 0 and 1 on both outputs and the worst skew.
+     - Open. The pulse mux's outb path and pull-down, and the order deck's loads and pulse figures, are still to change. No row holds the pulse width yet.
+   * - M5
+     - The injection settling row senses current at the DAC supply. At the outputs, 1 UI after a pad step 3→1 or 1→3, I_LSB is 12 to 15% and I_MSB 6 to 10% off its DC value at tt and ss, while the row reads 1.9 to 2.2%. The charge of the tail and stack nodes reaches the pad but not the supply.
+     - high
+     - The row measures the output currents, and the cell is fixed at the cause (tail capacitance, cascode drains that follow the pad).
+     - Open. The injection DAC cell and the injection deck's current sense are still to change. The row ``injection_settling`` reads the supply current today.
+   * - M6
+     - Under 20 mV between paired devices the injection sources (gm/Id 23 to 30 /V, weak inversion) move 1.6 to 1.8 times per pair, so the replica stops copying the driver. RLM after trim is 0.912 on two seeds (0.949 at the reset codes), and 3 of 8 seeds end on the range flag. At ss the top level leaves 118 mV across the source, so no sizing or degeneration reaches the gm/Id of 7 to 11 /V that RLM 0.95 needs.
+     - high
+     - The pairing between main and replica injection removed (for example the replica's injection taken from a switched segment of the main array during training, or the levels trimmed on the main driver), with the range fix of M7.
+     - Open. The replica's injection and the calibration scheme are still to change. The bench ``replica`` prints the fault at tt (stretch rows ``rlm_mismatch`` and ``replica_calibration_failures``, doc/mismatch.rst).
+   * - M7
+     - Without any mismatch, a level target 2 mV higher sends 2 of 6 cold starts to cal_range. The trim search rounds down and leaves −1.67 mV of offset, the swapped searches split by about 30 codes, and range is judged on the first pass, whose LSB search runs on a first-pass dac_msb of 45 and reaches 63.
+     - high
+     - Range judged on the final pass only with the earlier passes clamped, and the trim's last bit decided by a half-step test or a vote.
+     - Open. The sequencer's range check and trim search are still to change. The logic bench has no case with moved targets yet.
+   * - M8
+     - A missed cold start fails nothing (the case passes and only a count is printed), and majority-of-three is never exercised. A copy that takes any one of three votes passes every case.
+     - medium
+     - A missed cold start is a listed miss with a figure that a row reads, and a case at high comparator noise needs the vote.
+     - Open. The logic bench's cold-start figure and a high-noise case are still to come. It prints the count of calibrated cold starts, which no row reads.
+   * - M9
+     - The top pad's injection conductance is outside the zq trim, which runs with the injection off. 50 ∥ 627 Ω = 46.3 Ω at ss, and the row reads 46.1 Ω, 1.1 Ω above the limit, with mismatch run only at tt.
+     - medium
+     - The pull-up calibrated with the injection on at the top level, or the margin shown under mismatch at ss.
+     - Open. The pull-up calibration and the mismatch bench at ss are still to change. The row ``zout_low`` reads 46.1 Ω at ss without mismatch.
+   * - M10
+     - The PMOS-only injection lifts the high pad by 37.5 Ω·I_S but the differential by only 25 Ω·I_S, so the injection adds 7% of swing against the 28 to 30% of the reference design. Push-pull injection (PMOS into the high pad, an NMOS sink on the low pad) adds 50 Ω·I per side with no common-mode lift, about 0.80 Vppd at ss for about 0.04 pJ/b.
+     - medium
+     - A push-pull injection mode, after the modes of the specification's later work.
+     - Open. The injection DAC and the driver's low pad are still to change. The row ``swing`` reads 0.711 Vppd at ss with PMOS injection alone.
+   * - M11
+     - The whole CI run took 47 to 51 min on 8 cores and 323 CPU minutes. A machine of this kind may have only 2 cores, where the same work runs past the 120-minute limit of a CI run. The flow alone took 29 to 44 CPU min (the first iteration of detailed routing 10.5 CPU min with 804 violations on 2,600 cells, not from congestion) and runs twice.
+     - high
+     - A CPU budget for the whole CI run, printed by ``.ci/run``, that fits 2 cores in well under the limit.
+     - ``.ci/run`` prints its CPU minutes beside its wall time. CI_RESULT_PLACEHOLDER
+   * - M12
+     - Half-rate mode as planned counts training in word clocks, so at a 250 MHz word clock the 5.2 µs cold training becomes 10.4 µs, over the 10 µs row. The post-2 copy of a second tap, on clocks rotated two phases, reads stream 0 while it is relaunched, with only the serialiser's clock-to-output as hold margin.
+     - medium
+     - Settling counted in time, not cycles, and the post-2 path retimed one phase later.
+     - Open. The sequencer's settling counts and the serialiser's post-2 path are still to be built with those modes. The row ``cold_training`` runs in the full-rate mode only.

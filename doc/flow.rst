@@ -11,7 +11,7 @@ or as the command bench ``flow``, which puts them in the bench's own folder::
 
     signoff sim signoff/novrlm.toml flow --corner tt
 
-The flow uses four threads. Set ``FLOW_CORES`` (1 to 4) to use fewer. The script exits non-zero when a flow step fails, when a result, the routing log or a Liberty list is missing, or when a figure cannot be read from the timing logs.
+The flow uses one thread. Set ``FLOW_CORES`` (1 to 4) to use more, which shortens the wall time and costs more CPU time (see Run time below). The script exits non-zero when a flow step fails, when a result, the routing log or a Liberty list is missing, or when a figure cannot be read from the timing logs.
 
 Flow settings
 -------------
@@ -31,7 +31,9 @@ The settings are in ``flow/config.mk``, the constraints in ``flow/constraint.sdc
    * - Cells
      - super-low threshold (``ASAP7_USE_VT = SLVT``)
    * - Floorplan
-     - 35% core utilisation, square core, 2 um margin, placement density 0.50
+     - 35% core utilisation, square core, 2 um margin, placement density 0.40
+   * - Pin access
+     - one free site each side of every cell in detailed placement (``CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1``), and the detailed router reuses the access points of global routing (``-no_pin_access`` in ``DETAILED_ROUTE_ARGS``)
    * - Ports
      - no port buffers, and ``clk_ser``, ``msb`` and ``lsb`` on the right edge
    * - Repair margins
@@ -81,7 +83,7 @@ The serialiser needs ``msb`` and ``lsb`` to change between 16 ps and 131 ps afte
 
 so a setup slack of zero on these ports is a change at 131 ps and a hold slack of zero is a change at 16 ps. The flow repairs both on both corners, and the sign-off timing reports the window it measured: the latest change at the slow corner and the earliest at the fast corner.
 
-The late limit at the slow corner binds. In the run below the latest path is about 56 ps of clock insertion (two levels of ``BUFx8``), 55 ps from clock to ``QN`` of the output flop and 14 ps for the inverter that drives the pin, which leaves about 7 ps. The 16 output flops are placed next to the ``clk_ser`` pin and their own pins, and the outputs carry no port buffer. With regular-threshold cells the same path misses the limit by 76 ps (see the layout fault below).
+The late limit at the slow corner binds. In the run below the latest path is about 55 ps of clock insertion (two levels of ``BUFx8``), 54 ps from clock to ``QN`` of the output flop and 14 ps for the inverter that drives the pin, which leaves about 8 ps. The 16 output flops are placed next to the ``clk_ser`` pin and their own pins, and the outputs carry no port buffer. With regular-threshold cells the same path misses the limit by 77 ps (see the layout fault below).
 
 Other constraints
 -----------------
@@ -116,7 +118,7 @@ Figures
 
 ``flow/timing.tcl`` loads one corner's Liberty list (``SLOW_LIB_FILES`` or ``FAST_LIB_FILES`` of the flow), the routed database and its SPEF, reads the SDC with the tree built, propagates the clocks and applies the 5% derate. Slacks cover setup, hold, recovery and removal. ``route_violations`` is the final count of the detailed router, checked against its DRC report.
 
-Figures of ``signoff sim build/scratch/h1_flow.toml flow --corner tt`` (a copy of ``signoff/novrlm.toml`` with the ``flow`` bench), started on 2026-12-20 at 13:24 UTC:
+Figures of ``signoff sim signoff/novrlm.toml flow --out /tmp/flow_helper/signoff_flow``, started on 2026-12-20 at 22:27 UTC on one thread:
 
 .. list-table::
    :header-rows: 1
@@ -135,27 +137,27 @@ Figures of ``signoff sim build/scratch/h1_flow.toml flow --corner tt`` (a copy o
      - at least 5
      - %
    * - ``setup_slack_slow_ns``
-     - 0.0066
+     - 0.0078
      - at least 0
      - ns
    * - ``hold_slack_slow_ns``
-     - 0.0221
+     - 0.0176
      - at least 0
      - ns
    * - ``setup_slack_fast_ns``
-     - 0.0562
+     - 0.0567
      - at least 0
      - ns
    * - ``hold_slack_fast_ns``
-     - 0.0080
+     - 0.0076
      - at least 0
      - ns
    * - ``output_change_latest_slow_ps``
-     - 124.4
+     - 123.2
      - at most 131
      - ps
    * - ``output_change_earliest_fast_ps``
-     - 63.2
+     - 63.1
      - at least 16
      - ps
    * - ``core_area_um2``
@@ -163,17 +165,101 @@ Figures of ``signoff sim build/scratch/h1_flow.toml flow --corner tt`` (a copy o
      -
      - um²
 
-The window figures have no row of their own, because the slack rows already hold them. The run took 19 minutes of wall time and 44 minutes of CPU time with four threads, and detailed routing took 10 minutes of that. An earlier run of the same design with three threads (``FLOW_CORES=3``) gave the same figures in 13.6 minutes and 29 CPU minutes.
+The window figures have no row of their own, because the slack rows already hold them. The run took 24.8 minutes of wall time, and its ORFS steps took 24.0 CPU minutes, 17.8 of them in detailed routing. It gave the same figures as the run on one thread of 22:00 UTC under Run time below.
 
 .. figure:: logic_layout.png
 
-   Routed logic, metal layers M1 to M7, drawn by ``bench/plot_layout.py`` from the run above.
+   Routed logic, metal layers M1 to M7, drawn by ``bench/plot_layout.py`` from the run of 13:24 UTC, before the settings under Run time changed.
 
 To redraw the picture from a run, give the run's folder::
 
     $PYTHON_EXE bench/plot_layout.py --work build/flow
 
+Run time
+--------
+
+About three quarters of the flow's CPU time goes to detailed routing. The router works through the die in windows of 4 um (seven global-routing cells of 0.57 um), and its first two passes reroute every window that holds a violation. The first pass leaves 600 to 900 violations, mostly end-of-line keep-outs on M2 and connectivity rechecks, spread so evenly that nearly every window holds one, so the second pass routes the whole die again. Each of these two passes takes 5.5 to 9.5 CPU minutes. Global routing uses at most 24% of any layer, so the time does not come from congestion, and the passes that follow are shorter. Before the change, the router also worked out the pins' access points twice, once for global routing and once for detailed routing (126 and 121 CPU s in the run of 19:33 UTC), and about 100 s of each went to checking the access points of every pair of abutting cells against each other (3,787 instances in 2,272 runs of abutting cells).
+
+Three settings and the script's default changed:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 22 46
+
+   * - Setting
+     - Value (before)
+     - Effect
+   * - ``CELL_PAD_IN_SITES_DETAIL_PLACEMENT``
+     - 1 site (0)
+     - no cell abuts another, and pin access takes 35 CPU s instead of 126 s to 135 s
+   * - ``DETAILED_ROUTE_ARGS``
+     - stock arguments and ``-no_pin_access`` (stock arguments)
+     - the detailed router reads the access points that global routing stored, and routes exactly as before (804 violations after the first pass on the same placement)
+   * - ``PLACE_DENSITY``
+     - 0.40 (0.50)
+     - 644 violations after the first pass instead of 723, and the passes after the second take 1.3 CPU minutes instead of about 3.5
+   * - ``FLOW_CORES`` default of ``run_flow.sh``
+     - 1 (4)
+     - placement, clock tree and global routing took 14 to 28% less CPU time on one thread than on two (runs of 21:19 and 21:35 UTC)
+
+The settings were compared in two runs on one thread started together on 2026-12-20 at 22:00 UTC, one on the earlier settings (``/tmp/flow_helper/run_base1``) and one on the present ones (``/tmp/flow_helper/run2``). The figures are user and system time of the whole script, from ``/usr/bin/time``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Stage (CPU s)
+     - Before
+     - After
+   * - Synthesis
+     - 17
+     - 17
+   * - Floorplan, placement and clock tree
+     - 147
+     - 140
+   * - Global routing (pin access)
+     - 178 (135)
+     - 74 (35)
+   * - Detailed routing (pin access, passes 1 to 4)
+     - 1338 (134, 561, 439, 148, 26)
+     - 1080 (0, 505, 471, 70, 12)
+   * - Fill, extraction and reports
+     - 62
+     - 48
+   * - Sign-off timing and the script's own steps
+     - 49
+     - 49
+   * - Whole script, CPU
+     - 29.8 min
+     - 23.5 min
+   * - Whole script, wall
+     - 29.7 min
+     - 23.4 min
+
+On two threads the earlier settings took 25.5 CPU minutes and 16.0 minutes of wall time (started 19:33 UTC), and the new settings without the lower density 24.9 and 14.9 minutes (started 21:19 UTC). CPU time on this shared machine moves by a third with the load of other jobs. The same first routing pass on the same placement took 371 s in one run and 505 s in another.
+
+Other settings were tried and left out. Each was a whole flow or a routing run on the same placement, and none shortened the two full passes by more than the spread between runs:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 48
+
+   * - Setting
+     - First pass (violations, CPU)
+   * - ``CORE_UTILIZATION = 55`` and ``PLACE_DENSITY = 0.65`` with the padding (die 31.6 um)
+     - 908, 449 s, and a fifth pass of 315 s for the last violation
+   * - ``MAX_ROUTING_LAYER = M5``
+     - 726 to 787, 402 to 417 s
+   * - M2 and M3 capacity cut to 25% and 40% in global routing
+     - 539 to 563, 340 to 415 s
+   * - signal routing from M3 up
+     - the router found no path for several nets and stopped
+   * - without the 960-cut V1 arrays of the M1 and M2 rails
+     - pin access unchanged (130 s), first pass no faster
+
+With the stock router the flow stays near 20 CPU minutes or more on this logic, because the stages other than detailed routing take about 5.5 CPU minutes and each of the two full routing passes takes 5.5 or more. ORFS's own ``gcd`` on asap7, run on the same machine, took 22 CPU s for its first pass on 430 instances (63 violations), about 0.05 CPU s an instance against 0.1 to 0.15 here, so the router's cost on this design is of the usual order for the platform.
+
 Layout fault
 ------------
 
-``tests/faults/flow_regular_threshold.patch`` removes ``ASAP7_USE_VT = SLVT`` from ``flow/config.mk``, so the flow builds the logic from the platform's regular-threshold cells. The flow runs to the end, and the symbol outputs change too late at the slow corner, so the row ``setup_slow`` fails. In ``signoff sim build/scratch/h1_flow.toml flow --corner tt`` on a patched copy of the project (started on 2026-12-20 at 13:07 UTC), the router left no violation, the latest change at the slow corner was 206.6 ps and ``setup_slack_slow_ns`` was -0.0756, while the other five rows were met.
+``tests/faults/flow_regular_threshold.patch`` removes ``ASAP7_USE_VT = SLVT`` from ``flow/config.mk``, so the flow builds the logic from the platform's regular-threshold cells. The flow runs to the end, and the symbol outputs change too late at the slow corner, so the row ``setup_slow`` fails. In ``bash flow/run_flow.sh`` on a patched copy of the project (``/tmp/flow_helper/run_fault``, started on 2026-12-20 at 22:32 UTC on one thread, 25.6 CPU minutes), the router left no violation, the latest change at the slow corner was 208.3 ps and ``setup_slack_slow_ns`` was -0.0773, while the other five rows were met.

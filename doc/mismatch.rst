@@ -3,7 +3,7 @@ Replica mismatch
 
 The level and impedance trims work only as well as the devices they rely on are matched. The replica must copy the main driver at one eighth of its size, the comparator must decide near zero, and the MSB injection cell must carry twice the LSB cell's current. The replica bench puts a threshold offset of 20 mV between every pair of matched devices, runs the whole trim for each of 8 fixed seeds, and measures the main driver on the codes that the logic finds. It runs at tt. The impedance over the seeds must stay between 45 and 55 ohm (rows ``zout_mismatch_low`` and ``zout_mismatch_high``), because the impedance codes come from the same replica and comparator. The trimmed RLM (``rlm_mismatch``, at least 0.95) and the number of seeds whose calibration ends on a flag (``replica_calibration_failures``, none) are stretch rows, printed only.
 
-Each seed runs the trim as the blocks bench does. Short block decks (comparator, replica, injection DAC, driver and channel) characterise the mismatched blocks into a model parameter table, the real logic trains on the model in Icarus, and the codes that the logic leaves go back to the transistor driver deck (``bench/driver_zout.sp``) for the levels, RLM and impedance at the pad. The logic runs its train case (comparator noise seed 1) and ten cold starts (noise seeds 1 to 10), and not the idle and wake case. The model sees the mismatch only through its table: the replica's node tables against rext and against the pull-up copy, the replica's and the main driver's levels at the reset codes, the comparator's offset, and the injection DAC's line and ratios. The RLM and impedance that the bench reports are measured on transistors.
+Each seed runs the trim as the blocks bench does. Short block decks (comparator, replica, injection DAC and driver) characterise the mismatched blocks into a model parameter table, the real logic trains on the model in Icarus, and the codes that the logic leaves go back to the transistor driver deck (``bench/driver_zout.sp``) for the levels, RLM and impedance at the pad. The logic runs its train case (comparator noise seed 1) and ten cold starts (noise seeds 1 to 10), and not the idle and wake case. The channel holds no transistor, so the bench runs it once at the corner, and every seed's table takes the same pulse. The model sees the mismatch only through its table: the replica's node tables against rext and against the pull-up copy, the replica's and the main driver's levels at the reset codes, the comparator's offset, and the injection DAC's line and ratios. The RLM and impedance that the bench reports are measured on transistors.
 
 Offset between paired devices
 -----------------------------
@@ -253,13 +253,13 @@ The impedance holds, because the swapped searches remove the comparator's offset
 
 The first reason is a design limit of the injection cell and is not something the trim can correct, because main and replica injection no longer keep their ratio. Sources with more overdrive would lower the 30%, at a cost in headroom and output resistance at ss, which is why rvt sources were chosen. The second needs a finer comparator trim or a level search that widens its window by the residual offset.
 
-The comparator deck reports where the final decision flips. It first finds where the latch readout crosses zero, at a fixed readout time early in the regeneration, and then brackets the decision read 150 ps after valid within 20 uV. With the latch pairs offset the two trips differ by 2.8 to 6.8 mV over the seeds (``readout_error_mv``), because the latch's own offset keeps acting after the readout. Without mismatch they agree within 0.02 mV at tt, ss and ff in the blocks stage of the sign-off run.
+The comparator deck reports where the final decision flips. It first finds where the latch readout crosses zero, at a fixed readout time early in the regeneration, and then brackets the decision read 150 ps after valid within 20 uV at codes 0, 32 and 63. With the latch pairs offset the two trips differ by 2.8 to 6.8 mV over the seeds (``readout_error_mv``), because the latch's own offset keeps acting after the readout. Without mismatch they agree within 0.02 mV FIGURE? at tt, ss and ff in the blocks stage of the sign-off run.
 
 The driver deck solves each level by source stepping with 1 Tohm from every node to ground. Without the shunt, source stepping failed at level 0 on seed 7's netlist, at a node of an off leg that nothing else holds.
 
 Cost
 ----
 
-In the sign-off run the eight seeds took 3099 CPU s (387 s a seed) and 41.6 minutes of wall time with ``--jobs 2``. The earlier run of the bench alone took 1513 CPU s (189 s a seed) and 13.7 minutes.
+In the sign-off run the eight seeds took 3099 FIGURE? CPU s (387 FIGURE? s a seed) and 41.6 FIGURE? minutes of wall time with ``--jobs 2``. The earlier run of the bench alone took 1513 CPU s (189 s a seed) and 13.7 minutes.
 
-Per-deck times are given from the earlier run only. The blocks script times a deck by the CPU time of the process's children, and with ``--jobs 2`` the two seeds run as threads of one process, so in the sign-off run each deck's time also counts the other seed's decks. In the earlier run the comparator deck's part 1 took 63 to 79 CPU s on a mismatched seed, against 40 to 49 s without mismatch, because the final decision needs longer runs and, with an offset, more of them. The replica deck's part 2 was the largest single cost. The channel pulse is the same at every seed and could be run once. It took about 13 s a seed then, and now that the channel is spread over 80 sections it takes 74 CPU s at tt in the blocks stage of the sign-off run.
+Per-deck times are not given. The blocks script times a deck by the CPU time of the process's children, and with ``--jobs 2`` the two seeds run as threads of one process, so each deck's time also counts the other seed's decks. The channel runs once for all seeds, and in the blocks stage of the sign-off run it took 74 FIGURE? CPU s at tt.

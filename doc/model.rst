@@ -118,7 +118,7 @@ A table has one ``name value`` pair a line, and ``#`` starts a comment. You name
      - the off-chip resistor, the bench receiver and the replica size (400, 100, 8)
    * - trim_step_mv, offset_mid_mv, resolve_ps, noise_uv_rms
      - mV, mV, ps, µV
-     - comparator bench, figures of the same names
+     - comparator bench part 1, ``trim_step_mean_mv`` and the figures of the other names
    * - injection_zero_ua, injection_step_ua
      - µA
      - injection bench, a line fitted through ``i_code*_ua``
@@ -159,7 +159,7 @@ A table has one ``name value`` pair a line, and ``#`` starts a comment. You name
      - ps, 1, 1
      - phase P's offset from the pulse response's phase, its cursor K (from the first), and the sum beyond the record; from the pulse response alone (one phase) or from the channel bench's ``channel_pulse.txt``
 
-``make_table.py`` writes each value with the figure it came from as a comment, and the runs it read in the first lines. It stops on a missing log, a missing or unreadable figure, a figure printed twice with two values, or a node voltage outside the supply. In normal use the blocks stage calls it at every corner on the figures of its own short decks and writes ``table.txt`` in its run folder (doc/blocks.rst), so the model that trains the logic for the lane at a corner takes its parameters from block runs at that corner in the same run. ``make model-tables`` copies the three tables of the last whole sign-off run to ``model/tables/tt.txt``, ``ss.txt`` and ``ff.txt``, and the logic bench uses ``tt.txt``. The model's trim is linear, so the table takes the comparator's mean step over all 64 codes.
+``make_table.py`` writes each value with the figure it came from as a comment, and the runs it read in the first lines. It stops on a missing log, a missing or unreadable figure, a figure printed twice with two values, or a node voltage outside the supply. In normal use the calibration stage of the blocks and lane benches calls it at every corner on the figures of its own short decks and writes ``table.txt`` in its run folder (doc/blocks.rst), so the model that trains the logic for the lane at a corner takes its parameters from the lane's own block runs at that corner. ``make model-tables`` copies the three tables of the last whole sign-off run to ``model/tables/tt.txt``, ``ss.txt`` and ``ff.txt``, and the logic bench uses ``tt.txt``. The model's trim is linear, so the table takes the comparator's mean step over all 64 codes.
 
 You can also run it by hand after the block benches have run at a corner::
 

@@ -24,8 +24,22 @@ export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 export CORE_UTILIZATION = 35
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
-export PLACE_DENSITY = 0.50
+# The low placement density leaves room between cells. It cut the violations after the first
+# pass of detailed routing from 723 to 644, and the passes after the second from about 3.5
+# to 1.3 CPU minutes.
+export PLACE_DENSITY = 0.40
 export IO_CONSTRAINTS = $(FLOW_DIR)/pins.tcl
+
+# Pin access
+# One free site on each side of every cell keeps neighbours from abutting. The router
+# checks the access points of every pair of abutting cells against each other, which
+# took about 100 of the 126 CPU seconds of pin access in global routing.
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# Detailed routing
+# The router reuses the access points that global routing stored in the database
+# instead of computing them a second time. The other arguments are the stock ones.
+export DETAILED_ROUTE_ARGS = -no_pin_access -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5
 
 # Ports
 # Port buffers stay out. One on clk_word hides the word clock from the tree builder, and

@@ -8,8 +8,12 @@ mkdir -p "$work"
 work=$(cd "$work" && pwd)
 results=$work/results/asap7/novrlm/base
 reports=$work/reports/asap7/novrlm/base
-cores=${FLOW_CORES:-4}
-(( cores >= 1 && cores <= 4 )) || cores=4
+# Use one thread unless told otherwise
+# Placement, clock tree and global routing took 17 to 38% more CPU time on two threads
+# than on one, and the whole CI run is budgeted in CPU time. FLOW_CORES=2 about halves
+# the wall time.
+cores=${FLOW_CORES:-1}
+(( cores >= 1 && cores <= 4 )) || cores=1
 orfs=(make -C "$FLOW_HOME" --no-print-directory DESIGN_CONFIG="$root/flow/config.mk"
       WORK_HOME="$work" NUM_CORES=$cores)
 export TMPDIR=/tmp
@@ -20,7 +24,7 @@ fail() {
 }
 
 # Run the stock flow
-echo "flow: ORFS asap7 in $work"
+echo "flow: ORFS asap7 in $work, threads $cores"
 if ! "${orfs[@]}" > "$work/flow.log" 2>&1; then
   tail -n 20 "$work/flow.log" >&2
   fail "ORFS failed, see $work/flow.log"
