@@ -6,8 +6,8 @@ import collections
 import sys
 from pathlib import Path
 
-# A run folder holds the log that signoff writes for its command or deck
-RUN_MARKERS = ("command.log", "run.log")
+# A run folder holds the deck or the command line that signoff wrote for it
+RUN_MARKERS = ("run.sp", "command.log.cmd")
 
 
 def run_folders(root):
@@ -43,12 +43,12 @@ def main():
         groups[str(folder.parent.relative_to(root))].append(span_seconds(folder))
     if not groups:
         raise SystemExit(f"run_times: no run folder under {root}")
-    print(f"{'part':48} {'runs':>5} {'wall s':>8} {'wall min':>9}")
+    print(f"{'part':56} {'runs':>5} {'wall s':>8} {'wall min':>9}")
     total = 0.0
     for name, spans in sorted(groups.items(), key=lambda item: -sum(item[1])):
         total += sum(spans)
-        print(f"{name:48} {len(spans):5d} {sum(spans):8.0f} {sum(spans) / 60:9.1f}")
-    print(f"{'all runs':48} {sum(map(len, groups.values())):5d} {total:8.0f} {total / 60:9.1f}")
+        print(f"{name:56} {len(spans):5d} {sum(spans):8.0f} {sum(spans) / 60:9.1f}")
+    print(f"{'all runs':56} {sum(map(len, groups.values())):5d} {total:8.0f} {total / 60:9.1f}")
     return 0
 
 

@@ -1,7 +1,7 @@
 Block figures
 =============
 
-Every transistor figure on this page is from the schematic (ASAP7 BSIM-CMG models in ngspice 45, wire load {cwire*cscale} on every leaf net, no layout), and every model figure from the real-number model around the RTL. Unless a table says otherwise, the figures come from one whole run, ``signoff run signoff/novrlm.toml --release``, started on 2026-12-20 at 13:46 UTC on the design as committed with this page (called the sign-off run below). In that run every row of the specification was met, the logic flow's included.
+Every transistor figure on this page is from the schematic (ASAP7 BSIM-CMG models in ngspice 45, wire load {cwire*cscale} on every leaf net, no layout), and every model figure from the real-number model around the RTL. Unless a table says otherwise, the figures come from one whole run, the clean-clone CI run of 2026-12-20, started 23:03 UTC (``signoff run signoff/novrlm.toml`` in ``bash .ci/run``, on the design as committed with this page).
 
 Blocks stage
 ------------
@@ -38,7 +38,7 @@ The blocks bench (``bench/blocks.py``) is what carries the logic's codes to the 
 
 You set the codes and the part of a deck with its own ``.param`` lines, which the stage rewrites in a copy. The same decks run whole as their own benches.
 
-.. list-table:: Blocks stage on the trained codes (sign-off run)
+.. list-table:: Blocks stage on the trained codes (CI run of 23:03 UTC)
    :header-rows: 1
 
    * - Figure
@@ -48,7 +48,7 @@ You set the codes and the part of a deck with its own ``.param`` lines, which th
    * - Trained codes zq_up, zq_down, dac_msb, dac_lsb, comparator trim (model)
      - 14, 13, 40, 43, 31
      - 25, 23, 38, 43, 31
-     - 5, 4, 44, 44, 32
+     - 5, 4, 44, 43, 32
    * - Cold training and wake (model, us and ns)
      - 5.20, 7.5
      - 5.20, 7.5
@@ -66,9 +66,9 @@ You set the codes and the part of a deck with its own ``.param`` lines, which th
      - 46.1 to 50.2
      - 48.7 to 52.3
    * - De-emphasis, six post slices and post tap off (dB)
-     - 9.80 FIGURE?, -0.55 FIGURE?
-     - 9.65 FIGURE?, -0.62 FIGURE?
-     - 9.76 FIGURE?, -0.51 FIGURE?
+     - 9.78, -0.55
+     - 9.63, -0.62
+     - 9.74, -0.52
    * - Replica against main driver levels (mV)
      - 3.21
      - 5.48
@@ -78,20 +78,20 @@ You set the codes and the part of a deck with its own ``.param`` lines, which th
      - 98.5 mV, 0.711 Vppd, 0.992
      - 107.9 mV, 0.774 Vppd, 0.998
    * - CPU time of the stage (s)
-     - 468 FIGURE?
-     - 448 FIGURE?
-     - 485 FIGURE?
+     - 172
+     - 174
+     - 190
 
-The stage writes its table to ``table.txt`` in its run folder, and ``make model-tables`` copies the sign-off run's three tables to ``model/tables/``.
+The stage writes its table to ``table.txt`` in its run folder. The three tables in ``model/tables/`` are those of the CI run of 23:03 UTC, which ``make model-tables`` copies from a whole run.
 
-The de-emphasis is the differential level at the centre of the first UI after a full-swing edge over the level at the centre of the last UI of the run, in dB, with the injection on at the trained codes. Each run is 4 UI long, so the last UI is read 3 UI after the edge, where the swing is within 0.7 mV of its value 7 UI after the edge. With the post tap off the first UI sits 0.5 to 0.6 dB FIGURE? below the settled level, because the pad's edge is still settling at the centre of the first UI, so the figure is negative. The rows hold it as printed, and the tap-on figure of the same deck shows the sign.
+The de-emphasis is the differential level at the centre of the first UI after a full-swing edge over the level at the centre of the last UI of the run, in dB, with the injection on at the trained codes. Each run is 4 UI long, so the last UI is read 3 UI after the edge, where the swing is within 0.7 mV of its value 7 UI after the edge. With the post tap off the first UI sits 0.5 to 0.6 dB below the settled level, because the pad's edge is still settling at the centre of the first UI, so the figure is negative. The rows hold it as printed, and the tap-on figure of the same deck shows the sign.
 
 At the trained codes the replica's levels sit 3.1 to 5.5 mV from the main driver's, more than the 2.5 mV target, because the replica's load follows the legs' residual trim error (doc/failures.rst). RLM after trim is still 0.9949 or better at every corner.
 
 Serialiser and mux
 ------------------
 
-The serialiser order deck sends words whose eight positions carry distinct codes over several words, and checks the symbol at the centre of every UI at the four mux outputs (MSB and LSB, main and post), 80 symbols at each. The transient runs 6.1 ns with a largest time step of 2 ps. The bench clocks and the RTL symbols come through 50 ohm with 15 ps edges, and each mux output is loaded with 40 fF. Run: the sign-off run, bench ``serialiser_order`` with the symbols changing 31 ps after ck2.
+The serialiser order deck sends words whose eight positions carry distinct codes over several words, and checks the symbol at the centre of every UI at the four mux outputs (MSB and LSB, main and post), 80 symbols at each. The transient runs 6.1 ns with a largest time step of 2 ps. The bench clocks and the RTL symbols come through 50 ohm with 15 ps edges, and each mux output is loaded with 40 fF. Run: the CI run of 23:03 UTC, bench ``serialiser_order`` with the symbols changing 31 ps after ck2.
 
 .. list-table::
    :header-rows: 1
@@ -101,38 +101,38 @@ The serialiser order deck sends words whose eight positions carry distinct codes
      - ss
      - ff
    * - Wrong symbols (320 compared)
-     - 0 FIGURE?
-     - 0 FIGURE?
-     - 0 FIGURE?
+     - 0
+     - 0
+     - 0
    * - Latency, ck2 pin to first symbol (ps)
-     - 305.1 FIGURE?
-     - 324.2 FIGURE?
-     - 294.3 FIGURE?
+     - 305.2
+     - 324.3
+     - 294.4
    * - Isolated pulse width at the MSB main output (ps)
-     - 66.2 FIGURE?
-     - 63.6 FIGURE?
-     - 66.1 FIGURE?
+     - 66.2
+     - 63.6
+     - 66.1
    * - Skew of out against outb, worst edge (ps)
-     - 1.7 FIGURE?
-     - 4.0 FIGURE?
-     - 1.0 FIGURE?
+     - 1.6
+     - 4.0
+     - 1.0
    * - Spacing error of the buffered ck4 phases (ps)
-     - 0.37 FIGURE?
-     - 0.54 FIGURE?
-     - 0.27 FIGURE?
+     - 0.37
+     - 0.53
+     - 0.28
    * - Clock buffers, serialiser, muxes, over six random words (mW)
-     - 0.072, 0.038, 0.745 FIGURE?
-     - 0.062, 0.034, 0.683 FIGURE?
-     - 0.090, 0.044, 0.796 FIGURE?
+     - 0.072, 0.038, 0.746
+     - 0.062, 0.035, 0.677
+     - 0.090, 0.044, 0.804
 
-The same run repeats the deck with the symbols changing 16 ps and 131 ps after ck2, and finds no wrong symbol FIGURE? at any corner. A run at tt with the change at 0 ps gave 48 FIGURE? wrong symbols (the latches that close on ck2 lose the old word), and one at 181 ps gave 184 FIGURE? (stream 0 is retimed before the new word arrives). The logic must therefore change msb and lsb between 16 ps and 131 ps after ck2 at the transmitter pins.
+The same run repeats the deck with the symbols changing 16 ps and 131 ps after ck2, and finds no wrong symbol at any corner. On the earlier order deck, which compared 384 symbols, a run at tt with the change at 0 ps gave 48 wrong symbols (the latches that close on ck2 lose the old word), and one at 181 ps gave 184 (stream 0 is retimed before the new word arrives). The logic must therefore change msb and lsb between 16 ps and 131 ps after ck2 at the transmitter pins.
 
 Driver
 ------
 
 The driver deck holds static data at each level with FFE off, {200f*cscale} on each pad, a floating 100 ohm between the pads and the injection cells attached and on. Each level is one small-signal solve at 1 MHz whose operating point gives the level, with a test current into each pad in quadrature, so both pads' impedance comes from one solve less the current that flows into the 100 ohm. A DC sweep from one level to the next does not converge with the injection cells. Each side has six slices with a tap select (0 to 5) and one main-only group of ten slices as one instance with mult=10, which keeps a tap select held on main data so that its legs switch with the others. The table gives the deck at the logic's reset codes, as the blocks stage runs it before training.
 
-.. list-table:: Driver at the reset codes 13, 13, 40, 43 (sign-off run, blocks stage)
+.. list-table:: Driver at the reset codes 13, 13, 40, 43 (CI run of 23:03 UTC, blocks stage)
    :header-rows: 1
 
    * - Figure
@@ -151,7 +151,7 @@ The driver deck holds static data at each level with FFE off, {200f*cscale} on e
 Injection DAC
 -------------
 
-Every bit of a DAC is a 32-fin rvt source and a 32-fin rvt stack whose gates sit on the iref node, which is the diode of the cell and a decoupling capacitor of 10 pF a unit cell. Each bit is switched at its drain by a 16-fin rvt PMOS driven from its own inverter, so no gate node is ever switched and the pad cannot kick one. The deck steers between two pads that are driven through 50 ohm from sources stepping between the SST levels with 15 ps edges, with 100 ohm between the pads and {200f*cscale} on each, and the steering gates come from the real tap select and predriver chain. The replica's copy is the same cell at one eighth of every device, on the same iref node. Run: the sign-off run.
+Every bit of a DAC is a 32-fin rvt source and a 32-fin rvt stack whose gates sit on the iref node, which is the diode of the cell and a decoupling capacitor of 10 pF a unit cell. Each bit is switched at its drain by a 16-fin rvt PMOS driven from its own inverter, so no gate node is ever switched and the pad cannot kick one. The deck steers between two pads that are driven through 50 ohm from sources stepping between the SST levels with 15 ps edges, with 100 ohm between the pads and {200f*cscale} on each, and the steering gates come from the real tap select and predriver chain. The replica's copy is the same cell at one eighth of every device, on the same iref node. Run: the CI run of 23:03 UTC.
 
 .. list-table::
    :header-rows: 1
@@ -162,7 +162,7 @@ Every bit of a DAC is a 32-fin rvt source and a 32-fin rvt stack whose gates sit
      - ff
    * - Current at code 42 and 63 (uA)
      - 315.0, 467.9
-     - 309.9, 453.4
+     - 309.9, 453.5
      - 313.7, 467.4
    * - I_MSB over I_LSB at code 42
      - 2.000
@@ -181,9 +181,9 @@ Every bit of a DAC is a 32-fin rvt source and a 32-fin rvt stack whose gates sit
      - 1657
      - 4255
    * - Largest deviation from DC, 1 to 8 UI after a level step, I_MSB and I_LSB (%)
-     - 1.58, 1.92 FIGURE?
-     - 1.45, 1.94 FIGURE?
-     - 2.01, 2.20 FIGURE?
+     - 1.58, 1.92
+     - 1.45, 1.94
+     - 2.01, 2.20
    * - Code step 10 to 42, settling to 1% of the step against the operating point at code 42 (ns)
      - 0.59
      - 0.67
@@ -202,7 +202,7 @@ Comparator
 
 The comparator is a StrongARM latch with an NMOS slvt input pair of 16 fins a side and an SR latch behind it. Its offset trim is a set of binary-weighted capacitors of 0.6 fF a unit that PMOS switches put on one integrating node or the other, beside 28 fF fixed on each node, so both inputs carry the same gates at every code. ``valid`` rises once the decision pin agrees with the latch, and a disabled comparator ignores its clock and clears its latch, so ``decision`` is 0 while ``enable`` is low. The deck drives each input through a 100 kohm Thevenin source, as the replica's 200 kohm averaging arms do, the clock through 50 ohm at 125 MHz, and loads ``decision`` and ``valid`` with the logic's synchroniser inputs. Its largest time step is 2 ps. At every code the trip search takes Newton steps on the latch readout early in the regeneration, with the slope carried over from the code before. The trim range and the offset come from the final decision, read 150 ps after ``valid`` and bracketed within 20 uV at codes 0, 32 and 63, because a latch offset makes the readout's trip wrong on the mismatch seeds. The largest and smallest trim steps come from the readout's trips, which lay within 0.015 mV of the final decision's at tt, ff and ff at 0.665 V and 105 C (final decision bracketed within 2 uV at every code). When a final trip at code 0, 32 or 63 lies more than 0.1 mV from its readout trip, the deck brackets the final decision at every code and takes the steps from those trips. Two crossings of the corners' ranges are rows of their own: slow transistors at 0 C, where the trim reaches least, and fast transistors at 0.665 V and 105 C, where its step is largest.
 
-.. list-table:: Comparator (sign-off run)
+.. list-table:: Comparator (CI run of 23:03 UTC)
    :header-rows: 1
 
    * - Figure
@@ -212,23 +212,23 @@ The comparator is a StrongARM latch with an NMOS slvt input pair of 16 fins a si
      - ss at 0 C
      - ff at 0.665 V, 105 C
    * - Trim range from code 32, down and up (mV)
-     - 50.09, 48.49 FIGURE?
-     - 52.87, 51.24 FIGURE?
-     - 51.98, 50.47 FIGURE?
-     - 43.00, 41.61 FIGURE?
-     - 56.14, 54.63 FIGURE?
+     - 50.09, 48.49
+     - 52.87, 51.24
+     - 51.99, 50.47
+     - 43.00, 41.61
+     - 56.12, 54.63
    * - Largest and smallest trim step (mV)
-     - 1.689, 1.447 FIGURE?
-     - 1.783, 1.507 FIGURE?
-     - 1.756, 1.428 FIGURE?
-     - 1.455, 1.264 FIGURE?
-     - 1.902, 1.462 FIGURE?
+     - 1.690, 1.427
+     - 1.782, 1.506
+     - 1.757, 1.409
+     - 1.455, 1.263
+     - 1.902, 1.442
    * - Offset at code 32 without mismatch (mV)
-     - -0.109 FIGURE?
-     - -0.090 FIGURE?
-     - -0.235 FIGURE?
-     - -0.048 FIGURE?
-     - -0.315 FIGURE?
+     - -0.108
+     - -0.091
+     - -0.236
+     - -0.048
+     - -0.315
    * - Clock to valid with 1 mV beyond the trip point (ps)
      - 558
      - 773
@@ -259,7 +259,7 @@ The noise is an estimate. It comes from a .noise run of one input device at the 
 Replica
 -------
 
-The replica has six unit legs a side (four on M, two on L) on the same zq codes as the driver, the 1/8 injection copies on the same DAC codes, and a floating load of 400 ohm a side built from one sixth of a leg's resistors, transmission-gate fingers on the zq codes and a series transmission gate in place of the data device, so that the load follows rext after calibration. A 4 kohm ladder from vdd to vss gives the outer target pair at 0.537 VDD, the inner pair at a third of it and the middle for the impedance modes. Each replica output is averaged with a ladder tap through matched 200 kohm arms before the swap and the comparator. The rext path is its own six-leg group, pulled up only in the pull-up mode, and the pull-down mode sets six pull-down legs against a copy of six pull-up legs. In part 3 the comparator stays at the deck's trim code (32, the reset code), and no offset null is run. The dac_msb search is bit by bit, and the dac_lsb search starts at a code predicted from three operating points and steps one code at a time until the decision changes. Run: the sign-off run, bench ``replica_levels`` at the reset codes.
+The replica has six unit legs a side (four on M, two on L) on the same zq codes as the driver, the 1/8 injection copies on the same DAC codes, and a floating load of 400 ohm a side built from one sixth of a leg's resistors, transmission-gate fingers on the zq codes and a series transmission gate in place of the data device, so that the load follows rext after calibration. A 4 kohm ladder from vdd to vss gives the outer target pair at 0.537 VDD, the inner pair at a third of it and the middle for the impedance modes. Each replica output is averaged with a ladder tap through matched 200 kohm arms before the swap and the comparator. The rext path is its own six-leg group, pulled up only in the pull-up mode, and the pull-down mode sets six pull-down legs against a copy of six pull-up legs. In part 3 the comparator stays at the deck's trim code (32, the reset code), and no offset null is run. The dac_msb search is bit by bit, and the dac_lsb search starts at a code predicted from three operating points and steps one code at a time until the decision changes. Run: the CI run of 23:03 UTC, bench ``replica_levels`` at the reset codes.
 
 .. list-table::
    :header-rows: 1

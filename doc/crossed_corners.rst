@@ -75,7 +75,7 @@ The decks under ``build/crossed`` whose codes follow the crossing hold the codes
 Results
 -------
 
-Every figure is from the schematic. The runs were made on 2026-12-20 by ``python3 bench/crossed_corners.py --jobs 1`` in four batches, each narrowed with ``--bench``: the serialiser, then the driver range, injection DAC and comparator, then ``replica_dc``, then ``driver_zout_trimmed`` with ``replica_dc_trimmed``. These are runs of their own, not the sign-off run. The later change of the channel model to 80 sections does not enter them, because none of these benches includes the channel.
+Every figure is from the schematic. The runs were made on 2026-12-20 by ``python3 bench/crossed_corners.py --jobs 1`` in four batches, each narrowed with ``--bench``: the serialiser, then the driver range, injection DAC and comparator, then ``replica_dc``, then ``driver_zout_trimmed`` with ``replica_dc_trimmed``. These are runs of their own, outside CI. The figures were taken on the decks as they stood before the comparator, order, injection and replica decks were shortened for CI's CPU budget, and the crossed-corner benches were not run again since (``make crossed-corners`` reruns them). The later change of the channel model to 80 sections does not enter them, because none of these benches includes the channel.
 
 .. list-table::
    :header-rows: 1
@@ -86,18 +86,18 @@ Every figure is from the schematic. The runs were made on 2026-12-20 by ``python
      - ff_hot_low
      - ss_passive_low
      - ff_passive_high
-   * - serialiser_order, wrong symbols at -15, 0 and 100 ps (320 compared)
+   * - serialiser_order, wrong symbols at -15, 0 and 100 ps (384 compared)
      - at most 0
-     - 0, 0, 0 FIGURE?
-     - 0, 0, 0 FIGURE?
-     - 0, 0, 0 FIGURE?
-     - 0, 0, 0 FIGURE?
+     - 0, 0, 0
+     - 0, 0, 0
+     - 0, 0, 0
+     - 0, 0, 0
    * - injection_settling (%)
      - at most 5
-     - 1.97 FIGURE?
-     - 1.88 FIGURE?
-     - 1.88 FIGURE?
-     - 2.21 FIGURE?
+     - 1.97
+     - 1.88
+     - 1.88
+     - 2.21
    * - injection_replica_ratio
      - 7.84 to 8.16
      - 8.000
@@ -208,7 +208,7 @@ The driver at the searched codes gives these figures (``driver_zout_trimmed``):
      - 415.6, 389.5
      - 405.9, 398.4
 
-The serialiser's latency is 296 to 320 ps FIGURE? and its skew of out against outb at most 2.9 ps FIGURE? at every crossing. The comparator resolves every decision and resets cleanly (no resolve or reset errors) at every crossing.
+The serialiser's latency is 296 to 320 ps and its skew of out against outb at most 2.9 ps at every crossing. The comparator resolves every decision and resets cleanly (no resolve or reset errors) at every crossing.
 
 CPU time
 --------
@@ -224,20 +224,20 @@ Each run is one ``signoff sim`` command as given above, on one core. The times a
      - ss_passive_low
      - ff_passive_high
    * - serialiser_order (three transients)
-     - 607 FIGURE?
-     - 535 FIGURE?
-     - 550 FIGURE?
-     - 615 FIGURE?
+     - 607
+     - 535
+     - 550
+     - 615
    * - injection_dac
-     - 188 FIGURE?
-     - 56 FIGURE?
-     - 83 FIGURE?
-     - 100 FIGURE?
+     - 188
+     - 56
+     - 83
+     - 100
    * - comparator
-     - 325 FIGURE?
-     - 236 FIGURE?
-     - 167 FIGURE?
-     - 213 FIGURE?
+     - 325
+     - 236
+     - 167
+     - 213
    * - driver_zout_zq1
      - 10
      - 6
@@ -269,14 +269,14 @@ Each run is one ``signoff sim`` command as given above, on one core. The times a
      - 7
      - 11
 
-The four crossings take about 66 FIGURE? CPU minutes in all, of which the serialiser takes 38 FIGURE?. The probe runs under What failed are not counted.
+The four crossings take about 66 CPU minutes in all, of which the serialiser takes 38. The probe runs under What failed are not counted.
 
 What failed
 -----------
 
 The comparator's offset trim reached 38.6 mV (code 0) and 37.3 mV (code 63) at ss_cold, against 40 mV each way. The same crossing moved to 105 °C, which is the locked ss corner, gave 47.3 and 45.9 mV (``signoff sim build/crossed/crossed.toml comparator --corner ss_cold --at temp=105 -j 1 --out build/crossed/probe/ss_cold/comparator_105c``, 268 CPU seconds), so the cold temperature alone cost the trim about a fifth of its reach. The largest step at any crossing was 1.69 mV (ff_hot_low), so the strength could grow by up to 18% before a step passed 2 mV.
 
-This is mended. The trim unit is now 0.6 fF instead of 0.5 fF, with 28 fF kept fixed on each integrating node, and both crossings are rows of the project's configuration that CI runs at the locked ss and ff corners with the crossing's temperature and supply (``comparator_trim_range_cold`` at ss and 0 °C, ``comparator_trim_step_hot`` at ff, 0.665 V and 105 °C). In the whole sign-off run, ``signoff run signoff/novrlm.toml --release`` started on 2026-12-20 at 13:46 UTC, they read 43.00 FIGURE? and 41.61 FIGURE? mV at ss and 0 °C and a largest step of 1.90 FIGURE? mV at ff, 0.665 V and 105 °C. The comparator figures in the table above are from the cell before the change.
+This is mended. The trim unit is now 0.6 fF instead of 0.5 fF, with 28 fF kept fixed on each integrating node, and both crossings are rows of the project's configuration that CI runs at the locked ss and ff corners with the crossing's temperature and supply (``comparator_trim_range_cold`` at ss and 0 °C, ``comparator_trim_step_hot`` at ff, 0.665 V and 105 °C). In the clean-clone CI run of 2026-12-20, started 23:03 UTC (``signoff run signoff/novrlm.toml`` in ``bash .ci/run``), they read 43.00 and 41.61 mV at ss and 0 °C and a largest step of 1.90 mV at ff, 0.665 V and 105 °C. The comparator figures in the table above are from the cell before the change.
 
 The replica's levels miss the main driver's by more than 2.5 mV at three crossings. At the reset codes the main driver is far from 50 ohm there, and the replica, which copies the driver into a load on the same codes, sits 25 to 37 mV off. That result is expected, because the level trim runs only after the impedance calibration. At the searched codes the error is 3.0 to 3.5 mV at ss_cold, ff_hot_low and ss_passive_low. The load's up half reads 413 to 418 ohm and its down half 389 to 396 ohm there, against 400 ohm. One zq code moves the load by 9 to 14 ohm, so the error depends strongly on which code the calibration leaves:
 
@@ -328,6 +328,6 @@ The replica's levels miss the main driver's by more than 2.5 mV at three crossin
      - 0.97
      - 418.5, 381.7
 
-These runs used ``replica_dc_trimmed`` with the codes written in and ``--out build/crossed/probe/CROSSING/replica_UP_DOWN``. The codes that the logic finds against rext decide the figure. At the locked corners the blocks bench prints it on the trained codes as the stretch row ``replica_level_error_trained`` (3.2, 5.5 and 3.1 mV at tt, ss and ff in the sign-off run, over the 2.5 mV target), while RLM after trim is still 0.9949 or better. It is not mended, and it stays listed here and in doc/failures.rst: a finer zq step or a load built from the legs' own structure would be needed.
+These runs used ``replica_dc_trimmed`` with the codes written in and ``--out build/crossed/probe/CROSSING/replica_UP_DOWN``. The codes that the logic finds against rext decide the figure. At the locked corners the blocks bench prints it on the trained codes as the stretch row ``replica_level_error_trained`` (3.2, 5.5 and 3.1 mV at tt, ss and ff in the CI run of 23:03 UTC, over the 2.5 mV target), while RLM after trim is still 0.9949 or better. It is not mended, and it stays listed here and in doc/failures.rst: a finer zq step or a load built from the legs' own structure would be needed.
 
 The trim's top end is thin at ff_hot_low, where code 1 gives 55.4 ohm at its lowest level. The search there ends at codes 4 and 6, three codes from the end of the range.

@@ -3,7 +3,7 @@ novrlm transmitter lane
 
 novrlm is one 16 GBd PAM4 transmitter lane (32 Gb/s) on the ASAP7 predictive FinFET kit, for 0.70 V ±5% and 0 to 105 °C. A quarter-rate serialiser and four pulse muxes drive a mostly source-series-terminated (SST) output stage of 16 slices a pad. PMOS currents steered by the MSB and LSB are injected into the pads to raise the swing, and a 1/8-scale replica with a StrongARM comparator trims them so that the four levels stay equally spaced. The lane logic trains the output impedance and the levels by itself after reset, and sends PRBS7, PRBS31, a fixed pattern or your data.
 
-Every figure on this page names its view. Schematic figures are ngspice 45 simulations of the transistors with the kit's BSIM-CMG models and 0.15 fF of wire load on every leaf net, with no layout. Model figures come from the real-number SystemVerilog model around the RTL, on parameter tables that the block benches write at the same corner. Routed-logic figures come from the kit's stock OpenROAD flow. Unless a section names another run, the figures come from one whole run, ``signoff run signoff/novrlm.toml --release``, started on 2026-12-20 at 13:46 UTC on the design as committed with this page (called the sign-off run below).
+Every figure on this page names its view. Schematic figures are ngspice 45 simulations of the transistors with the kit's BSIM-CMG models and 0.15 fF of wire load on every leaf net, with no layout. Model figures come from the real-number SystemVerilog model around the RTL, on parameter tables that the block benches write at the same corner. Routed-logic figures come from the kit's stock OpenROAD flow. Unless a section names another run, the figures come from one whole run, ``signoff run signoff/novrlm.toml`` in ``bash .ci/run`` on a clean clone of the design as committed with this page, started on 2026-12-20 at 23:03 UTC (the CI run).
 
 Key figures
 -----------
@@ -53,9 +53,9 @@ Key figures
      - 48.7 to 52.3 Ω
      - 45 to 55 Ω
    * - De-emphasis, six post slices (schematic)
-     - 9.80 dB
-     - 9.65 dB
-     - 9.77 dB
+     - 9.78 dB
+     - 9.63 dB
+     - 9.74 dB
      - 0 to at least 7 dB at ss
    * - Energy per bit, clock buffers in, logic out (schematic)
      - 0.207 pJ
@@ -335,11 +335,11 @@ Every error rate here is an estimate. It assumes Gaussian noise of 1 mV rms at t
 
 .. figure:: bathtub_tt.png
 
-   Estimated bit error rate against sampling phase at tt (model, 1 mV rms of noise and 0.01 UI rms of jitter assumed). Drawn by ``make link-budget`` from ``model/tables/tt.txt``, the table that the blocks bench of the sign-off run wrote at 13:54 UTC.
+   Estimated bit error rate against sampling phase at tt (model, 1 mV rms of noise and 0.01 UI rms of jitter assumed). Drawn by ``make link-budget`` from ``model/tables/tt.txt``, the table that the blocks bench of the CI run wrote at 23:04 UTC.
 
 .. figure:: eye_tt.png
 
-   Far-end eye of the transistor lane at tt, PRBS7 on the trained codes (schematic). Drawn by ``make eye-doc`` from the lane bench of the sign-off run.
+   Far-end eye of the transistor lane at tt, PRBS7 on the trained codes (schematic). Drawn by ``make eye-doc`` from the lane bench of the CI run.
 
 .. figure:: channel_loss.png
 
@@ -350,7 +350,7 @@ The lane compares 127 symbols (254 bits) a corner on transistors. That short run
 Training and wake
 -----------------
 
-After ``reset_n`` is released the sequencer waits 1 µs for the bias, nulls the comparator offset, trims the pull-up and pull-down impedance and then the MSB and LSB injection in two passes, and checks each code by stepping it each way. In the model every corner trains in 5.20 µs, against the 10 µs row, and the logic bench counts 98 decisions at tt. Idle keeps every code, so wake returns to data in 7.5 ns with no training. If a loop fails, its codes go back to DEFAULTS and the lane still sends. In the sign-off run the trained codes were:
+After ``reset_n`` is released the sequencer waits 1 µs for the bias, nulls the comparator offset, trims the pull-up and pull-down impedance and then the MSB and LSB injection in two passes, and checks each code by stepping it each way. In the model every corner trains in 5.20 µs, against the 10 µs row, and the logic bench counts 98 decisions at tt. Idle keeps every code, so wake returns to data in 7.5 ns with no training. If a loop fails, its codes go back to DEFAULTS and the lane still sends. In the CI run the trained codes were:
 
 .. list-table:: Trained codes (model)
    :header-rows: 1
@@ -386,18 +386,18 @@ After ``reset_n`` is released the sequencer waits 1 µs for the bias, nulls the 
      - 43
      - 32
 
-With eight fixed seeds of a 20 mV threshold offset between paired devices (bench ``replica`` of the sign-off run, at tt), the trained impedance stays between 48.0 and 51.8 Ω, but the worst RLM is 0.912 and 3 of the 8 seeds end training on a flag (both stretch rows, missed). doc/mismatch.rst gives each seed.
+With eight fixed seeds of a 20 mV threshold offset between paired devices (bench ``replica`` of the CI run, at tt), the trained impedance stays between 48.0 and 51.8 Ω, but the worst RLM is 0.910 and 3 of the 8 seeds end training on a flag (both stretch rows, missed). doc/mismatch.rst gives each seed.
 
 .. figure:: training_tt.png
 
-   Codes against time during a cold start at tt (RTL on the model). Drawn by ``make training-doc`` from a cold start of the logic bench (case cold_start, seed 1) on ``model/tables/tt.txt`` of the sign-off run. The shaded bands are the loops.
+   Codes against time during a cold start at tt (RTL on the model). Drawn by ``make training-doc`` from a cold start of the logic bench (case cold_start, seed 1) on ``model/tables/tt.txt`` of the CI run. The shaded bands are the loops.
 
 Energy
 ------
 
 Energy is the IP's own supply energy over the 127 compared PRBS7 symbols of the lane, divided by the bits. The clock and data sources are bench sources on their own supplies, so the logic and the clock distribution ahead of the local buffers are not included. The replica, ladder and comparator are off in mission.
 
-.. list-table:: Energy per bit (schematic, sign-off run)
+.. list-table:: Energy per bit (schematic, CI run)
    :header-rows: 1
 
    * - Corner
@@ -409,7 +409,7 @@ Energy is the IP's own supply energy over the 127 compared PRBS7 symbols of the 
      - 0.185 pJ
      - 0.232 pJ
 
-The split between blocks comes from ``make energy-split``, which runs the lane at tt with one supply source a block group (``NOVRLM_SUPPLY_SPLIT=1 signoff sim signoff/novrlm.toml lane --corner tt --out build/signoff/energy_split``, 2026-12-20, 13:12 to 13:41 UTC, same design and codes as the sign-off run). Its total, 0.2067 pJ/b, equals the sign-off run's.
+The split between blocks comes from ``make energy-split``, which runs the lane at tt with one supply source a block group (``NOVRLM_SUPPLY_SPLIT=1 signoff sim signoff/novrlm.toml lane --corner tt --out build/signoff/energy_split``, 2026-12-20, 13:12 to 13:41 UTC, on the same transistors and codes as the CI run). Its total, 0.2067 pJ/b, equals the CI run's.
 
 .. list-table:: Energy split at tt (schematic)
    :header-rows: 1
@@ -451,16 +451,16 @@ Area
      - Source
    * - Transmitter devices (fins and resistor estimate)
      - 2615 µm²
-     - ``bench/area.py`` on the netlists, blocks bench of the sign-off run
+     - ``bench/area.py`` on the netlists, blocks bench of the CI run
    * - Lane logic, routed core
      - 1185 µm²
-     - bench ``flow`` of the sign-off run (ORFS asap7, 35% utilisation)
+     - bench ``flow`` of the CI run (ORFS asap7, 35% utilisation)
 
 The transmitter figure is an estimate from device sizes, because no block is drawn. The logic is built from the kit's super-low-threshold standard cells and routed with no violation. Its routed core and the timing at both corners are in doc/flow.rst.
 
 .. figure:: logic_layout.png
 
-   The routed lane logic. Drawn by ``make layout-doc`` with klayout from the GDS of the sign-off run's flow bench. The symbol outputs and ``clk_ser`` sit on the right edge.
+   The routed lane logic. Drawn by ``make layout-doc`` with klayout from the GDS of the CI run's flow bench. The symbol outputs and ``clk_ser`` sit on the right edge.
 
 Doubled wire load
 -----------------

@@ -118,7 +118,7 @@ Figures
 
 ``flow/timing.tcl`` loads one corner's Liberty list (``SLOW_LIB_FILES`` or ``FAST_LIB_FILES`` of the flow), the routed database and its SPEF, reads the SDC with the tree built, propagates the clocks and applies the 5% derate. Slacks cover setup, hold, recovery and removal. ``route_violations`` is the final count of the detailed router, checked against its DRC report.
 
-Figures of ``signoff sim signoff/novrlm.toml flow --out /tmp/flow_helper/signoff_flow``, started on 2026-12-20 at 22:27 UTC on one thread:
+Figures of the flow bench on one thread in the CI run, ``signoff run signoff/novrlm.toml`` in ``bash .ci/run`` on a clean clone of the committed design, started on 2026-12-20 at 23:03 UTC:
 
 .. list-table::
    :header-rows: 1
@@ -165,11 +165,11 @@ Figures of ``signoff sim signoff/novrlm.toml flow --out /tmp/flow_helper/signoff
      -
      - um²
 
-The window figures have no row of their own, because the slack rows already hold them. The run took 24.8 minutes of wall time, and its ORFS steps took 24.0 CPU minutes, 17.8 of them in detailed routing. It gave the same figures as the run on one thread of 22:00 UTC under Run time below.
+The window figures have no row of their own, because the slack rows already hold them. The bench took 25.1 minutes of wall time in the CI run. A run of the same bench alone at 22:27 UTC (``signoff sim signoff/novrlm.toml flow``) gave the same figures, and its ORFS steps took 24.0 CPU minutes, 17.8 of them in detailed routing.
 
 .. figure:: logic_layout.png
 
-   Routed logic, metal layers M1 to M7, drawn by ``bench/plot_layout.py`` from the run of 13:24 UTC, before the settings under Run time changed.
+   Routed logic, metal layers M1 to M7, drawn by ``bench/plot_layout.py`` from the flow bench of the CI run.
 
 To redraw the picture from a run, give the run's folder::
 

@@ -124,7 +124,7 @@ The bench is the command ``python3 bench/replica_mismatch.py --jobs 2`` of bench
 Results
 -------
 
-The figures below come from bench ``replica`` of the whole sign-off run, ``signoff run signoff/novrlm.toml --release``, started on 2026-12-20 at 13:46 UTC. All eight seeds ran through every deck. Every figure in the two tables is the same, to the digits shown, as in the earlier run of the bench alone, ``signoff sim build/scratch/h7_replica.toml replica --corner tt`` on 2026-12-20 (09:52 to 10:06 UTC). The comparator offset is the deck's ``offset_mid_mv`` at code 32, the offset that the trim must null.
+The figures below come from bench ``replica`` of the clean-clone CI run of 2026-12-20, started 23:03 UTC (``signoff run signoff/novrlm.toml`` in ``bash .ci/run``). All eight seeds ran through every deck. The earlier run of the bench alone, ``signoff sim build/scratch/h7_replica.toml replica --corner tt`` on 2026-12-20 (09:52 to 10:06 UTC), ran the block decks as they stood before they were shortened for CI, and its two tables differ from these only at seeds 4 and 7. There the comparator offset read +27.68 mV, and at seed 4 the logic trained dac_lsb to 44, with an RLM after trim of 0.9124 and a lowest impedance of 49.54 ohm, so ``rlm_mismatch`` was seed 7's 0.9123. The comparator offset is the deck's ``offset_mid_mv`` at code 32, the offset that the trim must null.
 
 .. list-table:: Trim with a 20 mV offset between paired devices, tt, schematic
    :header-rows: 1
@@ -171,13 +171,13 @@ The figures below come from bench ``replica`` of the whole sign-off run, ``signo
      - 10 of 10
    * - 4
      - 13, 12
-     - 21, 44
+     - 21, 45
      - 14
-     - +27.68
+     - +27.67
      - yes
      - 0.9481
-     - 0.9124
-     - 49.54 to 51.76
+     - 0.9102
+     - 49.51 to 51.76
      - 10 of 10
    * - 5
      - 14, 13
@@ -203,7 +203,7 @@ The figures below come from bench ``replica`` of the whole sign-off run, ``signo
      - 13, 12
      - 21, 44
      - 14
-     - +27.68
+     - +27.67
      - yes
      - 0.9488
      - 0.9123
@@ -236,7 +236,7 @@ The figures below come from bench ``replica`` of the whole sign-off run, ``signo
      - at most 55 ohm
      - met
    * - ``rlm_mismatch`` (stretch)
-     - 0.9123 (seed 7)
+     - 0.9102 (seed 4)
      - at least 0.95
      - missed
    * - ``replica_calibration_failures`` (stretch)
@@ -248,18 +248,18 @@ Where the calibration ends on its range flag, the logic keeps dac_msb 40 and dac
 
 The impedance holds, because the swapped searches remove the comparator's offset (up to 27.9 mV here) and the switches set only a small part of a leg's resistance. The levels do not hold, for two reasons.
 
-* The injection DAC's rvt sources run deep in weak inversion, so 10 mV moves a bit's current by about 30%. At code 42 the injection deck reads an MSB to LSB ratio between 1.22 and 2.12 instead of 2.00, and a main to replica ratio between 4.89 and 8.48 for the MSB cells and between 7.54 and 13.24 for the LSB cells instead of 8. At the reset codes the replica's levels then differ from the main driver's by up to 13.8 mV (seed 4). The trim sets the replica right and the main misses. At seeds 4 and 7 the replica's inner level is 13 mV off at the reset codes, the logic moves dac_msb from 40 to 21 to correct it, the main driver's inner level falls from 117.3 to 110.4 mV, and the trimmed RLM (0.912) is worse than the untrimmed one (0.949). At seed 3 the same happens with less (0.968 to 0.951).
+* The injection DAC's rvt sources run deep in weak inversion, so 10 mV moves a bit's current by about 30%. At code 42 the injection deck reads an MSB to LSB ratio between 1.22 and 2.12 instead of 2.00, and a main to replica ratio between 4.89 and 8.48 for the MSB cells and between 7.54 and 13.23 for the LSB cells instead of 8. At the reset codes the replica's levels then differ from the main driver's by up to 13.8 mV (seed 4). The trim sets the replica right and the main misses. At seeds 4 and 7 the replica's inner level is 13 mV off at the reset codes, the logic moves dac_msb from 40 to 21 to correct it, the main driver's inner level falls from 117.2 to 110.2 mV (seed 4) and from 117.3 to 110.4 mV (seed 7), and the trimmed RLM (0.910 and 0.912) is worse than the untrimmed one (0.948 and 0.949). At seed 3 the same happens with less (0.968 to 0.951).
 * The comparator's null leaves up to one trim step (1.56 mV) of offset, which is about 16 codes of the inner search (0.1 mV a code at the comparator). The swapped search then runs into code 63 or 0 and the loop sets its range flag, in 3 of the 8 train runs and in 19 of 80 cold starts. Every miss ended on the range flag. The nearer the injection mismatch puts the inner code to a rail, the more often this happens (seed 5, ideal dac_lsb 60, 1 of 10 cold starts).
 
 The first reason is a design limit of the injection cell and is not something the trim can correct, because main and replica injection no longer keep their ratio. Sources with more overdrive would lower the 30%, at a cost in headroom and output resistance at ss, which is why rvt sources were chosen. The second needs a finer comparator trim or a level search that widens its window by the residual offset.
 
-The comparator deck reports where the final decision flips. It first finds where the latch readout crosses zero, at a fixed readout time early in the regeneration, and then brackets the decision read 150 ps after valid within 20 uV at codes 0, 32 and 63. With the latch pairs offset the two trips differ by 2.8 to 6.8 mV over the seeds (``readout_error_mv``), because the latch's own offset keeps acting after the readout. Without mismatch they agree within 0.02 mV FIGURE? at tt, ss and ff in the blocks stage of the sign-off run.
+The comparator deck reports where the final decision flips. It first finds where the latch readout crosses zero, at a fixed readout time early in the regeneration, and then brackets the decision read 150 ps after valid within 20 uV at codes 0, 32 and 63. With the latch pairs offset the two trips differ by 2.8 to 6.8 mV over the seeds (``readout_error_mv``), because the latch's own offset keeps acting after the readout. Without mismatch they agree within 0.02 mV at tt, ss and ff in the blocks stage of the CI run of 23:03 UTC.
 
 The driver deck solves each level by source stepping with 1 Tohm from every node to ground. Without the shunt, source stepping failed at level 0 on seed 7's netlist, at a node of an off leg that nothing else holds.
 
 Cost
 ----
 
-In the sign-off run the eight seeds took 3099 FIGURE? CPU s (387 FIGURE? s a seed) and 41.6 FIGURE? minutes of wall time with ``--jobs 2``. The earlier run of the bench alone took 1513 CPU s (189 s a seed) and 13.7 minutes.
+In the CI run of 23:03 UTC the eight seeds took 912 CPU s (114 s a seed) and 8.8 minutes of wall time with ``--jobs 2``. The earlier run of the bench alone took 1513 CPU s (189 s a seed) and 13.7 minutes.
 
-Per-deck times are not given. The blocks script times a deck by the CPU time of the process's children, and with ``--jobs 2`` the two seeds run as threads of one process, so each deck's time also counts the other seed's decks. The channel runs once for all seeds, and in the blocks stage of the sign-off run it took 74 FIGURE? CPU s at tt.
+Per-deck times are not given. The blocks script times a deck by the CPU time of the process's children, and with ``--jobs 2`` the two seeds run as threads of one process, so each deck's time also counts the other seed's decks. The channel runs once for all seeds, and in the blocks stage of the CI run of 23:03 UTC it took 12 CPU s at tt.

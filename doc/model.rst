@@ -159,7 +159,7 @@ A table has one ``name value`` pair a line, and ``#`` starts a comment. You name
      - ps, 1, 1
      - phase P's offset from the pulse response's phase, its cursor K (from the first), and the sum beyond the record; from the pulse response alone (one phase) or from the channel bench's ``channel_pulse.txt``
 
-``make_table.py`` writes each value with the figure it came from as a comment, and the runs it read in the first lines. It stops on a missing log, a missing or unreadable figure, a figure printed twice with two values, or a node voltage outside the supply. In normal use the calibration stage of the blocks and lane benches calls it at every corner on the figures of its own short decks and writes ``table.txt`` in its run folder (doc/blocks.rst), so the model that trains the logic for the lane at a corner takes its parameters from the lane's own block runs at that corner. ``make model-tables`` copies the three tables of the last whole sign-off run to ``model/tables/tt.txt``, ``ss.txt`` and ``ff.txt``, and the logic bench uses ``tt.txt``. The model's trim is linear, so the table takes the comparator's mean step over all 64 codes.
+``make_table.py`` writes each value with the figure it came from as a comment, and the runs it read in the first lines. It stops on a missing log, a missing or unreadable figure, a figure printed twice with two values, or a node voltage outside the supply. In normal use the calibration stage of the blocks and lane benches calls it at every corner on the figures of its own short decks and writes ``table.txt`` in its run folder (doc/blocks.rst), so the model that trains the logic for the lane at a corner takes its parameters from the lane's own block runs at that corner. ``make model-tables`` copies the three tables of the last whole sign-off run to ``model/tables/tt.txt``, ``ss.txt`` and ``ff.txt``, and the logic bench uses ``tt.txt``. The tables committed with this page come from the blocks bench of the clean-clone CI run of 2026-12-20, started 23:03 UTC. The model's trim is linear, so the table takes the comparator's mean step over all 64 codes.
 
 You can also run it by hand after the block benches have run at a corner::
 
@@ -204,14 +204,14 @@ To run it alone, or through the sign-off command::
 Results at tt
 -------------
 
-Two runs of the logic bench are given below. The sign-off run, ``signoff run signoff/novrlm.toml --release`` started on 2026-12-20 at 13:46 UTC, ran the logic bench on the ``model/tables/tt.txt`` that was committed before it, which the blocks stage of the whole run of 09:27 UTC had written before the channel change. The sign-off run's own tables were then copied to ``model/tables/``, and ``python3 bench/logic.py`` was run again on them (finished 14:42 UTC). The second run is what you get from the tables as committed with this page. Each table's first lines name the block runs it was written from.
+Two runs of the logic bench on the model are given below. The CI run of 23:03 UTC (``signoff run signoff/novrlm.toml`` in ``bash .ci/run``) ran it on the ``model/tables/tt.txt`` that was committed before it, which the blocks stage of the sign-off run of 13:46 UTC had written. The blocks stage of the CI run at tt wrote its own table, now committed as ``model/tables/tt.txt``, and ``python3 bench/logic.py`` ran the same bench on it after the CI run (2026-12-20, 23:30 UTC). Each table's first lines name the block runs it was written from.
 
 .. list-table:: Logic bench at tt (model)
    :header-rows: 1
 
    * - Figure
-     - Sign-off run, earlier tables
-     - Rerun on the sign-off run's tables
+     - Logic bench, table of the 13:46 run
+     - Logic bench, the CI run's own table
    * - Cases, failures, unknown output bits after reset
      - 9, 0, 0
      - 9, 0, 0
@@ -222,7 +222,7 @@ Two runs of the logic bench are given below. The sign-off run, ``signoff run sig
      - 98 (6, 32, 60)
      - 98 (6, 32, 60)
    * - Trained codes zq_up, zq_down, dac_msb, dac_lsb, trim
-     - 13, 12, 40, 42, 32
+     - 14, 13, 40, 43, 31
      - 14, 13, 40, 43, 31
    * - Trim with the comparator offset at +20 mV and −20 mV
      - 19 and 44
@@ -237,22 +237,22 @@ Two runs of the logic bench are given below. The sign-off run, ``signoff run sig
      - 912, 0 wrong
      - 912, 0 wrong
 
-In both runs the monitor prints one ``MODEL WARNING``, in cold start 12, where I_S at the top level reaches 1.008 mA.
+On either table the monitor prints one ``MODEL WARNING``, in cold start 12, where I_S at the top level reaches 1.008 mA.
 
 .. list-table:: Link budget at tt, trained codes, 4 post slices (model)
    :header-rows: 1
 
    * - Item
-     - Sign-off run, earlier tables
-     - Rerun on the sign-off run's tables
+     - Logic bench, table of the 13:46 run
+     - Logic bench, the CI run's own table
    * - Swing at the pad, FFE off
-     - 0.737 Vppd
+     - 0.746 Vppd
      - 0.746 Vppd
    * - RLM at the pad, FFE off
-     - 0.998
+     - 0.996
      - 0.996
    * - Single-ended impedance, pull-up and pull-down
-     - 49.0 ohm and 51.7 ohm
+     - 47.8 ohm and 50.4 ohm
      - 47.8 ohm and 50.4 ohm
    * - Main cursor with pads and channel, best phase (−15 ps)
      - 0.629 (−4.0 dB)
@@ -261,15 +261,15 @@ In both runs the monitor prints one ``MODEL WARNING``, in cold start 12, where I
      - main 0.75, post −0.25 of the SST part
      - main 0.75, post −0.25 of the SST part
    * - Smallest eye over 443 PRBS7 symbols
-     - 103.4 mV
+     - 103.1 mV
      - 103.1 mV
    * - Eye bound for any pattern
-     - 66.2 mV
+     - 63.9 mV
      - 63.9 mV
    * - Estimated bit error rate, 1 mV rms noise at the receiver and 0.01 UI rms jitter
-     - 8e-147
+     - 1e-145
      - 1e-145
 
-The rerun's codes, swing, RLM and eye are those of the blocks stage at tt in the sign-off run (doc/blocks.rst), which trains the same logic on the same table.
+The two tt tables differ only in the comparator's offset (−0.107 and −0.108 mV) and beyond the third significant digit elsewhere, and both columns give the same codes, decisions, swing, RLM and eye. The blocks stage's codes, training time and model eye are also in the tt column of doc/blocks.rst. ``python3 bench/logic.py`` runs every case on the committed table.
 
 The bit error rate is an estimate from the model and proves nothing about the transistors, whose transient noise ngspice does not simulate. The training time, the wake time and the eye are figures of the model.

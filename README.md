@@ -20,9 +20,9 @@ Leaf cells are xschem schematics in `cells/`, and the levels above them (`spice/
 
 ## Results
 
-Every transistor figure below is from the schematic (transistors, no layout), simulated in ngspice 45 with the kit's BSIM-CMG models and a wire load of 0.15 fF on every leaf net. Figures marked model come from the real-number model around the RTL. At every corner the blocks stage characterises the blocks, writes the model's table, trains the real logic on it and hands the codes it finds to the transistor decks and to the lane (doc/blocks.rst). doc/datasheet.rst is the lane's datasheet, with every row of the specification at every corner.
+Every transistor figure below is from the schematic (transistors, no layout), simulated in ngspice 45 with the kit's BSIM-CMG models and a wire load of 0.15 fF on every leaf net. Figures marked model come from the real-number model around the RTL. At every corner the calibration stage characterises the blocks, writes the model's table and trains the real logic on it, and the blocks bench and the lane then run the transistor decks on the codes it finds (doc/blocks.rst). doc/datasheet.rst is the lane's datasheet, with every row of the specification at every corner.
 
-All figures in the first two tables come from one whole run, `signoff run signoff/novrlm.toml --release`, started on 2026-12-20 at 13:46 UTC on the design as committed with this README (the sign-off run). It met every binding row of the specification at every corner, and all four faults were caught.
+All figures in the first two tables come from one whole run, `signoff run signoff/novrlm.toml` in `bash .ci/run` on a clean clone of the committed design with an empty HOME, started on 2026-12-20 at 23:03 UTC (the CI run). It met every binding row of the specification at every corner, and all four faults were caught.
 
 | Figure | tt | ss | ff | Specification |
 |---|---|---|---|---|
@@ -38,43 +38,62 @@ All figures in the first two tables come from one whole run, `signoff run signof
 | Swing at the pad, FFE off (schematic, Vppd) | 0.746 | 0.711 | 0.774 | at least 0.50 at ss |
 | RLM after trim, and at the reset codes (schematic) | 0.996, 0.996 | 0.995, 0.996 | 0.998, 0.997 | at least 0.95 (0.97 stretch) |
 | Single-ended impedance, all levels, injection on (schematic, ohm) | 47.7 to 50.4 | 46.1 to 50.2 | 48.7 to 52.3 | 45 to 55 |
-| De-emphasis, six post slices and tap off (schematic, dB) | 9.80, -0.55 | 9.65, -0.62 | 9.77, -0.51 | 0 to at least 7 at ss |
+| De-emphasis, six post slices and tap off (schematic, dB) | 9.78, -0.55 | 9.63, -0.62 | 9.74, -0.52 | 0 to at least 7 at ss |
 | Latency, first symbol to far end (UI) | 14.9 | 15.3 | 14.6 | |
 
 | Figure | Value | Specification | Run |
 |---|---|---|---|
-| Routed logic: routing violations, derate | 0, 5% | 0, at least 5% | the sign-off run (bench flow) |
-| Routed logic: worst setup and hold slack, slow corner | 6.6 ps, 22.1 ps | no negative slack | the sign-off run |
-| Routed logic: worst setup and hold slack, fast corner | 56.2 ps, 8.0 ps | no negative slack | the sign-off run |
-| Routed logic: msb and lsb change after ck2, earliest at fast and latest at slow | 63.2 ps, 124.4 ps | 16 ps to 131 ps | the sign-off run |
-| Routed logic core area | 1185 um2 | (reported) | the sign-off run |
-| Channel loss at 8 GHz, pulse against S21 | 6.000 dB, 0.024% | 5.7 to 6.3 dB, at most 5% | the sign-off run |
-| Channel return loss 0.1 to 20 GHz, one line at 100 MHz | 26.4 dB, 54.7 ohm | (stretch rows, 25 dB, 45 to 55 ohm) | the sign-off run |
-| Serialiser order, symbols changing 16, 31 and 131 ps after ck2 | 0 wrong at every corner | (project row) | the sign-off run |
-| Injection, largest deviation 1 to 8 UI after a level step, tt/ss/ff | 1.92, 1.94, 2.20% | at most 5% (project row) | the sign-off run |
-| Comparator trim range, tt and least at any corner or crossing | 50.1/48.5 mV, 41.6 mV at ss and 0 C | at least 40 mV each way (project rows) | the sign-off run |
-| Replica against main driver at the reset codes, tt | 0.96 mV | at most 2.5 mV (project row) | the sign-off run |
-| Logic bench failures, cases, outputs unknown after reset | 0, 9, 0 | 0, at least 5, 0 | the sign-off run (model) |
-| Replica mismatch, 8 seeds at tt, 20 mV between paired devices: impedance after trim | 48.0 to 51.8 ohm | 45 to 55 ohm (project rows) | the sign-off run (bench replica) |
-| Replica mismatch: worst RLM after trim, seeds ending on a flag | 0.912, 3 of 8 | at least 0.95 and none (stretch, missed) | the sign-off run (doc/mismatch.rst) |
-| Replica against main driver at the trained codes, worst corner | 5.5 mV at ss | at most 2.5 mV (stretch, missed) | the sign-off run |
-| Device area estimate of the transmitter | 2615 um2 | (reported) | the sign-off run |
+| Routed logic: routing violations, derate | 0, 5% | 0, at least 5% | the CI run (bench flow) |
+| Routed logic: worst setup and hold slack, slow corner | 7.8 ps, 17.6 ps | no negative slack | the CI run |
+| Routed logic: worst setup and hold slack, fast corner | 56.7 ps, 7.6 ps | no negative slack | the CI run |
+| Routed logic: msb and lsb change after ck2, earliest at fast and latest at slow | 63.1 ps, 123.2 ps | 16 ps to 131 ps | the CI run |
+| Routed logic core area | 1185 um2 | (reported) | the CI run |
+| Channel loss at 8 GHz, pulse against S21 | 6.000 dB, 0.024% | 5.7 to 6.3 dB, at most 5% | the CI run |
+| Channel return loss 0.1 to 20 GHz, one line at 100 MHz | 26.4 dB, 54.7 ohm | (stretch rows, 25 dB, 45 to 55 ohm) | the CI run |
+| Serialiser order, symbols changing 16, 31 and 131 ps after ck2 | 0 wrong at every corner | (project row) | the CI run |
+| Injection, largest deviation 1 to 8 UI after a level step, tt/ss/ff | 1.92, 1.94, 2.20% | at most 5% (project row) | the CI run |
+| Comparator trim range, tt and least at any corner or crossing | 50.1/48.5 mV, 41.6 mV at ss and 0 C | at least 40 mV each way (project rows) | the CI run |
+| Replica against main driver at the reset codes, tt | 0.96 mV | at most 2.5 mV (project row) | the CI run |
+| Logic bench failures, cases, outputs unknown after reset | 0, 9, 0 | 0, at least 5, 0 | the CI run (model) |
+| Replica mismatch, 8 seeds at tt, 20 mV between paired devices: impedance after trim | 48.0 to 51.8 ohm | 45 to 55 ohm (project rows) | the CI run (bench replica) |
+| Replica mismatch: worst RLM after trim, seeds ending on a flag | 0.910, 3 of 8 | at least 0.95 and none (stretch, missed) | the CI run (doc/mismatch.rst) |
+| Replica against main driver at the trained codes, worst corner | 5.5 mV at ss | at most 2.5 mV (stretch, missed) | the CI run |
+| Device area estimate of the transmitter | 2615 um2 | (reported) | the CI run |
 
-`make release` runs the same command. The sign-off run ended `SIGNOFF PASS` with the release bars (specification 44 of 44, faults 4 of 4, wall time 75 minutes on a machine shared with the doubled wire-load runs), so no binding row and no out-of-reach row stood open. The stretch rows that it missed gate nothing and are listed above.
+`make release` runs the same command with the release bars, which fail while any item stays open. The CI run ended `SIGNOFF PASS` (specification 44 of 44, faults 4 of 4), so no binding row stood open. The stretch rows that it missed gate nothing and are listed above.
 
-The logic bench in the sign-off run trained on the model tables that were committed before it (13, 12, 40, 42, trim 32 at tt). `make model-tables` then copied the sign-off run's own tables to `model/tables/`, on which the logic bench trains to 14, 13, 40, 43, trim 31, the lane's codes (`python3 bench/logic.py`, 0 failures in 9 cases).
+The logic bench in the CI run trained on the model tables that were committed before it, which the sign-off run of 2026-12-20, 13:46 UTC, had written, and found 14, 13, 40, 43, trim 31 at tt, the lane's codes. `make model-tables` then copied the CI run's own tables to `model/tables/`, on which `python3 bench/logic.py` gives the same codes and 0 failures in 9 cases.
 
-The energy splits at tt into 77.5% for the driver slices (pre-drivers, tap select and the SST legs into the line), 16.3% for the injection DACs and their steering, 4.5% for the muxes, 1.1% for the local clock buffers and 0.6% for the serialiser (`make energy-split`, doc/datasheet.rst).
+In `make energy-split` (2026-12-20, 13:12 UTC, the same transistors and codes as the CI run) the energy splits at tt into 77.5% for the driver slices (pre-drivers, tap select and the SST legs into the line), 16.3% for the injection DACs and their steering, 4.5% for the muxes, 1.1% for the local clock buffers and 0.6% for the serialiser (`make energy-split`, doc/datasheet.rst).
 
-With every wire load doubled to 0.30 fF (`make wire-load`, doc/wire_load.rst), the lane at ss sends 5 wrong bits in 127 symbols, all on stream 2 of the serialiser, and its outer eyes close. tt and ff still carry the data with 93.5 and 99.3 mV of eye, and every row of the blocks stage keeps a margin at every corner (doc/failures.rst).
+With every wire load doubled to 0.30 fF (`make wire-load`, doc/wire_load.rst, run on the same transistors before the benches were cut for CI), the lane at ss sends 5 wrong bits in 127 symbols, all on stream 2 of the serialiser, and its outer eyes close. tt and ff still carry the data with 93.5 and 99.3 mV of eye, and every row of the blocks stage keeps a margin at every corner (doc/failures.rst).
 
 A short run proves no low error rate: the lane compares 127 symbols (254 bits) at each corner, and ngspice's devices are silent in transient, so no error rate is claimed from the transistors. The model's bit error rate is an estimate that assumes 1 mV rms of noise at the receiver and 0.01 UI rms of jitter (doc/link_budget.rst).
 
 ### Run time
 
-The lane simulates 10.8 ns (345 bits) at a largest step of 2 ps, which moved the eye at tt by 0.6 mV and its width by 0.0003 UI against 1 ps. In the sign-off run, on a machine loaded with about 12 jobs on 8 cores, the transient took 752, 720 and 746 CPU seconds at tt, ss and ff (2.1 to 2.2 CPU s a bit), and the blocks stage before it 453 to 488 s. The channel model spread over the flight (80 sections, each with a T line) cost 4.7% more transient CPU at tt than the earlier short ladder (594 against 567 s), in two `signoff sim ... lane --corner tt` runs of 2026-12-20 started together on exports of the same commit, one with each channel. Slices 6 to 15 of each pad are one instance with mult=10, which cut the transistor instances from 2,761 to 1,861 and the lane's CPU time by about 28%.
+`bash .ci/run` prints the CPU minutes of everything that it ran (user and system time, faults and OpenROAD's threads included) beside its wall time. The CI run took 159 CPU minutes and 47.6 minutes of wall time on 8 cores, against 323 CPU minutes before the benches were cut to what their figures need. That is over the 150 CPU minutes aimed at, by 9 minutes, because the logic flow alone costs about 24 CPU minutes and runs twice (doc/flow.rst). On a 2-core machine the same work needs about 80 minutes of wall time, inside the 120-minute limit of a CI run.
 
-The logic flow took 19.0 minutes of wall time and 43.9 CPU minutes on four threads in `signoff sim` of bench flow started 2026-12-20 13:24 UTC, and 13.6 minutes with three threads in an earlier run of the same design (doc/flow.rst). Detailed routing takes most of it. CI runs it twice, once in the specification checks and once under the layout fault.
+`python3 bench/run_times.py RUN` lists the wall time of each run in a signoff run folder. Runs on one thread read close to their CPU time, and the replica mismatch bench (two seeds at once) prints its own CPU time. From the CI run:
+
+| Part | Runs | Wall min |
+|---|---|---|
+| lane (calibration stage and transient) | 3 | 36.8 |
+| flow | 1 | 25.1 |
+| flow under the layout fault | 1 | 21.9 |
+| serialiser order deck | 9 | 15.7 |
+| serialiser order deck under its fault | 9 | 12.7 |
+| blocks bench | 3 | 9.8 |
+| replica mismatch bench, 8 seeds two at a time (912 CPU s) | 1 | 8.8 |
+| replica_levels deck | 1 | 8.7 |
+| blocks bench under the rext fault | 3 | 7.9 |
+| comparator deck, three corners and two crossings | 5 | 6.4 |
+| injection deck | 3 | 3.3 |
+| logic bench, and under its fault | 2 | 1.0 |
+| channel | 1 | 0.2 |
+| all runs | 42 | 158.2 |
+
+The lane simulates 10.8 ns (345 bits) at a largest step of 2 ps, which moved the eye at tt by 0.6 mV and its width by 0.0003 UI against 1 ps. In the CI run its transient took 600, 563 and 599 CPU seconds at tt, ss and ff (1.6 to 1.7 CPU s a bit), and the calibration stage before it 85 to 99 s. The trained-code decks run in the blocks bench only, so the lane runs just the decks that the model table and training need. Slices 6 to 15 of each pad are one instance with mult=10, which cut the transistor instances from 2,761 to 1,861 and the lane's CPU time by about 28%.
 
 ## Using it
 
@@ -84,26 +103,27 @@ You need ngspice 45, xschem, Icarus Verilog 13, Verilator 5, Yosys with read_sla
 |---|---|
 | `make` | netlists the leaf cells into `build/cells/` and adds the wire load {cwire*cscale} to every net |
 | `make test` | lints the logic (`verilator --lint-only -Wall`), synthesises it (yosys, no latch allowed) and runs the measurement, model and script tests (pytest) |
-| `make lane` | runs the blocks stage and the transistor lane at tt through `signoff sim` (about 15 minutes of one core) |
-| `make blocks` | runs the blocks stage alone at tt (about 4 minutes) |
+| `make lane` | runs the calibration stage and the transistor lane at tt through `signoff sim` (about 11 minutes of one core) |
+| `make blocks` | runs the blocks bench alone at tt (about 3 minutes) |
 | `make wire-load` | runs blocks and lane at every corner with every wire load doubled, and writes doc/wire_load.rst against the last whole signoff run |
 | `make model-tables` | copies the model tables of the last whole signoff run to `model/tables/` |
 | `make crossed-corners` | runs the short block benches at the crossings of the corners' ranges (doc/crossed_corners.rst) |
-| `make flow` | runs the logic's OpenROAD flow and its slow and fast timing into `build/flow` (about 15 minutes on four threads, doc/flow.rst) |
+| `make flow` | runs the logic's OpenROAD flow and its slow and fast timing into `build/flow` (about 25 minutes on one thread, or 15 with `FLOW_CORES=2`, doc/flow.rst) |
 | `make energy-split` | runs the lane at tt with one supply source a block group, and prints the energy of each |
 | `make model-tables`, `make link-budget`, `make training-doc`, `make eye-doc`, `make layout-doc`, `make datasheet-tables` | after a whole signoff run: copy its model tables, then rewrite the link budget and bathtub, the training trace, the eye picture, the routed-logic picture and the results table of the datasheet |
 | `make release` | `signoff run signoff/novrlm.toml --release`, which fails while any item stays open |
 | `make channel-doc` | reruns the channel bench and rewrites doc/channel.rst and its plot |
 | `python3 bench/logic.py` | runs the logic bench on the model with the tt table (about a minute) |
 | `signoff run signoff/novrlm.toml` | every bench at every corner, held to the specification |
-| `bash .ci/run` | what CI runs: installs, builds, tests, signs off and prints the pending list |
+| `bash .ci/run` | what CI runs: installs, builds, tests, signs off, prints the pending list and its CPU and wall time |
+| `python3 bench/run_times.py build/signoff/novrlm` | after a whole signoff run: the wall time of each of its runs, bench by bench |
 
 ## Benches
 
 | Bench | What it prints |
 |---|---|
-| blocks | the blocks stage: trained codes, swing, RLM before and after trim, impedance, de-emphasis, replica against main levels, training and wake time and the model's eye, and the area estimate |
-| lane | the blocks stage, then bit errors, compared symbols, eye height and width (also at 25 mV), energy per bit, latency and the model's agreement of the whole transistor lane with PRBS7 through pads and channel |
+| blocks | the calibration stage and the trained-code decks: trained codes, swing, RLM before and after trim, impedance, de-emphasis, replica against main levels, training and wake time and the model's eye, and the area estimate |
+| lane | the calibration stage, then bit errors, compared symbols, eye height and width (also at 25 mV), energy per bit, latency and the model's agreement of the whole transistor lane with PRBS7 through pads and channel |
 | replica | the trim over eight fixed seeds with a 20 mV threshold offset between paired devices: each seed's codes, RLM and impedance, and the worst |
 | channel | insertion loss at 8 GHz, pulse error against S21, and the eye budget for post-tap settings 0 to 6 |
 | serialiser_order | symbol order at the four mux outputs for eight distinct symbols, pulse width and latency |
@@ -115,4 +135,4 @@ You need ngspice 45, xschem, Icarus Verilog 13, Verilator 5, Yosys with read_sla
 
 ## Status
 
-The lane carries PRBS7 on transistors at every corner on the codes that the real logic finds in the model, the model takes its table from block runs at the same corner in the same run, and the logic goes through the stock OpenROAD flow with no violation and no negative slack at the slow and fast corners. Every binding row of the specification is met at its corners. The stretch rows that are missed (RLM and calibration flags under mismatch, replica against main driver at the trained codes) are printed and gate nothing, and `signoff/pending` lists what stays open. The design review and its coverage are in doc/design_review.rst, and the failures met while building are in doc/failures.rst.
+The lane carries PRBS7 on transistors at every corner on the codes that the real logic finds in the model, the model takes its table from block runs at the same corner in the same run, and the logic goes through the stock OpenROAD flow with no violation and no negative slack at the slow and fast corners. Every binding row of the specification is met at its corners. The stretch rows that are missed (RLM and calibration flags under mismatch, replica against main driver at the trained codes) are printed and gate nothing, and `signoff/pending` lists what stays open. The design review and its coverage are in doc/design_review.rst, and the failures met while building are in doc/failures.rst. A whole CI run costs 159 CPU minutes, over the 150 that would leave a 2-core machine room to spare, and `signoff/pending` lists it (Run time).
