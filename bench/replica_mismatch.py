@@ -556,14 +556,15 @@ def report(seed, result):
 
 def trim_seeds(folder, seeds, netlist_text, jobs):
     """Results of every seed, in seed order; the first failure stops the rest"""
-    logic = load_blocks().logic
+    blocks = load_blocks()
+    logic = blocks.logic
     try:
         (folder / "logic").mkdir(parents=True, exist_ok=True)
         binary = logic.compile_bench(folder / "logic")
     except logic.BenchError as error:
         raise MismatchError(f"logic: {error}") from None
+
     # Run the channel once, because it holds no transistor that a seed shifts
-    blocks = load_blocks()
     try:
         channel = blocks.channel_pulse(folder, blocks.corner_from_environment())
     except blocks.BlocksError as error:
