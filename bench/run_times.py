@@ -11,7 +11,7 @@ RUN_MARKERS = ("run.sp", "command.log.cmd")
 
 
 def run_folders(root):
-    """Folders of single runs: the first folder on each path that holds a run's log"""
+    """Folders of single runs: the first folder on each path that holds a run's deck or command line"""
     pending = [Path(root)]
     while pending:
         folder = pending.pop()
