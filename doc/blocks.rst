@@ -125,7 +125,7 @@ The serialiser order deck sends words whose eight positions carry distinct codes
      - 0.062, 0.035, 0.677
      - 0.090, 0.044, 0.804
 
-The same run repeats the deck with the symbols changing 16 ps and 131 ps after ck2, and finds no wrong symbol at any corner. On the earlier order deck, which compared 384 symbols, a run at tt with the change at 0 ps gave 48 wrong symbols (the latches that close on ck2 lose the old word), and one at 181 ps gave 184 (stream 0 is retimed before the new word arrives). The logic must therefore change msb and lsb between 16 ps and 131 ps after ck2 at the transmitter pins.
+The same run repeats the deck with the symbols changing 16 ps and 131 ps after ck2 (row ``serialiser_window``), and finds no wrong symbol at any corner. On the earlier order deck, which compared 384 symbols, a run at tt with the change at 0 ps gave 48 wrong symbols (the latches that close on ck2 lose the old word), and one at 181 ps gave 184 (stream 0 is retimed before the new word arrives). The logic must therefore change msb and lsb between 16 ps and 131 ps after ck2 at the transmitter pins.
 
 Driver
 ------

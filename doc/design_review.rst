@@ -19,7 +19,7 @@ Findings of the first review
      - With ck2 rising with ck4_0, stream 0 must be retimed before the ck2 edge at 4 UI and stream 3 after it, so a single select polarity sends the symbols out of order.
      - high
      - Symbols 2, 3, 6 and 7 pass latches that are transparent while ck2 is low, streams 2 and 3 select on inverted ck2 and are retimed on ck4_1 and ck4_2. Stream 1 is retimed on ck4_0, where ck2 itself changes, so it selects on ck2 resampled by ck4_2.
-     - The project's row ``serialiser_order``, which runs the order deck at every corner, and the lane.
+     - The project's rows ``serialiser_order`` and ``serialiser_window``, which run the order deck at every corner, and the lane.
    * - 2
      - At the top level the pad leaves the injection source and its switch about 91 mV at ss with I_S = 2 mA, so the pad impedance falls to about 42 ohm.
      - high
@@ -54,7 +54,7 @@ Findings of the first review
      - The CPU budget left out the blocks stage, counted each fault once and ran too few bits.
      - medium
      - Lane about 330 bits, faults aimed at short benches.
-     - ``.ci/run`` prints its CPU minutes and wall time. The logic fault is aimed at the logic bench, the replica fault at the blocks bench's ``zout_low``, the serialiser fault at the order deck and the layout fault (regular-threshold cells) at the flow's ``setup_slow``. The layout fault reruns the whole flow, about 24 CPU minutes on one thread (doc/flow.rst).
+     - ``.ci/run`` prints its CPU minutes and wall time. The logic fault is aimed at the logic bench, the replica fault at the blocks bench's ``zout_low``, the serialiser fault at the order deck's nominal row ``serialiser_order`` (three runs, one a corner) and the layout fault (regular-threshold cells) at the flow's ``setup_slow``. The layout fault reruns the whole flow, about 24 CPU minutes on one thread (doc/flow.rst).
    * - 9
      - The level loop needs 64 decisions, not 56.
      - low
@@ -74,7 +74,7 @@ Findings of the first review
      - Nothing holds the routed logic's msb and lsb outputs to the time after ck2 that the serialiser expects, so a late change sends the previous word's symbol while the flow reports positive slack.
      - high
      - The symbols must change between 16 ps and 131 ps after ck2 at the transmitter pins. The order deck passes at both ends of that window and at the nominal 31 ps at tt, ss and ff. At tt it fails with the change at 0 ps (48 wrong symbols) and at 181 ps (184 wrong symbols).
-     - The project's row ``serialiser_order`` (all three times, every corner), and the flow's SDC, which holds ``msb`` and ``lsb`` to 16 ps and 131 ps after a virtual ck2 at the ``clk_ser`` pin at both corners with the 5% derate. The rows ``setup_slow``, ``hold_slow``, ``setup_fast`` and ``hold_fast`` judge it (doc/flow.rst).
+     - The project's rows ``serialiser_order`` (31 ps) and ``serialiser_window`` (16 ps and 131 ps), at every corner, and the flow's SDC, which holds ``msb`` and ``lsb`` to 16 ps and 131 ps after a virtual ck2 at the ``clk_ser`` pin at both corners with the 5% derate. The rows ``setup_slow``, ``hold_slow``, ``setup_fast`` and ``hold_fast`` judge it (doc/flow.rst).
    * - R3
      - At the outer level txn sits near an NMOS threshold and txp near VDD, so a comparator pair fed with txp and txn is fully steered and has little gain at its trip point.
      - high
@@ -147,7 +147,7 @@ The IP as it stood when every row of the specification was first met was read by
      - The 16 ps early edge of the symbol window is a race with latch b closing. At ss the held node swings to 42% of VDD at 0.15 fF and 54% at 0.30 fF. Stream 2 tolerates only about 15 ps of ck2 lateness against the ck4 phases, and no skew between ck2, the ck4 phases and clk_ser is budgeted.
      - medium
      - A skew and jitter budget for ck2, ck4 and clk_ser in the datasheet, and latch b closed earlier or the window moved (the late side has about 30 ps to spare).
-     - Open. The datasheet's clock budget, the order deck's ck2 skew and the serialiser's latch b timing are still to change. The row ``serialiser_order`` runs the window's ends with no skew.
+     - Open. The datasheet's clock budget, the order deck's ck2 skew and the serialiser's latch b timing are still to change. The row ``serialiser_window`` runs the window's ends with no skew.
    * - M3
      - The logic's 16 to 131 ps window is timed against the virtual clock ck2, which carries no uncertainty, so the setup slack at slow (6.6 ps) is exactly 131 − 124.4 ps with none. With 10 ps it is −3.4 ps.
      - high

@@ -184,7 +184,7 @@ Symbol outputs late with regular-threshold cells
    With the platform's regular-threshold cells the symbol flops' clock-to-output alone was about 80 ps at the slow corner, and the outputs changed up to 207 ps after ck2 against the 131 ps limit. With super-low-threshold cells and a port buffer they still missed by 7 ps. Super-low-threshold cells with no port buffer, and ``clk_ser``, ``msb`` and ``lsb`` on one edge, give 124.4 ps.
 
 Detailed routing over the whole die twice
-   The logic's flow took 26 to 44 CPU minutes, nearly all of it in detailed routing. The router's first pass left about 800 violations, mostly end-of-line keep-outs on M2 and connectivity rechecks, spread over every 4 um routing window, so its second pass rerouted the whole die, and each pass took 6 to 9 CPU minutes although global routing used at most 24% of any layer. The router also found the pin access points twice, at about 2 CPU minutes each, mostly by checking abutting cells against each other. One free site beside every cell, reuse of global routing's access points, a placement density of 0.40 and one thread cut the flow from 29.8 to 23.5 CPU minutes in two runs started together. The stock router's two full passes over this much logic keep it near 20 CPU minutes, against the 8 that were aimed at.
+   The logic's flow took 26 to 44 CPU minutes, nearly all of it in detailed routing. The router's first pass left about 800 violations, mostly end-of-line keep-outs on M2 and connectivity rechecks, spread over every 4 um routing window, so its second pass rerouted the whole die, and each pass took 6 to 9 CPU minutes although global routing used at most 24% of any layer. The router also found the pin access points twice, at about 2 CPU minutes each, mostly by checking abutting cells against each other. One free site beside every cell, reuse of global routing's access points, a placement density of 0.40 and one thread cut the flow from 29.8 to 23.5 CPU minutes in two runs started together. Its second and third passes still rerouted every window that held a violation, whole. The flow now drives the router's passes itself (``flow/route_passes.tcl``): windows of ten global-routing cells, and after the first pass only the nets in violations are rerouted, which took routing on one placement from 1,055 to 707 CPU s; with signals up to M5 and no stage metrics the flow took 18.3 CPU minutes. The router's cost follows the wire it lays, about 25 ms a micrometre here and in ORFS's own ``gcd``, and this logic needs 12 to 14 mm of wire, so its first pass alone takes 5 to 7.5 CPU minutes and the 8 minutes aimed at for the whole flow are out of reach (doc/flow.rst, Run time).
 
 Hold check on the word reset
    The hold check of ``word_reset_n`` from ``clk_ser`` into the word domain was made at the same edge and missed by 184 ps at the fast corner. That reset changes two ``clk_ser`` cycles away from every ``clk_word`` edge, so the SDC moves its hold check one cycle, as it does for the word into the output stage.

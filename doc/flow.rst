@@ -34,6 +34,10 @@ The settings are in ``flow/config.mk``, the constraints in ``flow/constraint.sdc
      - 35% core utilisation, square core, 2 um margin, placement density 0.40
    * - Pin access
      - one free site each side of every cell in detailed placement (``CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1``), and the detailed router reuses the access points of global routing (``-no_pin_access`` in ``DETAILED_ROUTE_ARGS``)
+   * - Routing
+     - signals on M2 to M5 (``MAX_ROUTING_LAYER = M5``); the detailed router runs the passes of ``flow/route_passes.tcl`` (windows of ten global-routing cells, and after the first pass only the nets in violations are rerouted) before the rest of its stock table
+   * - Reports
+     - the stock metrics reports of each stage are left out (``SKIP_REPORT_METRICS = 1``); the script times the routed layout itself
    * - Ports
      - no port buffers, and ``clk_ser``, ``msb`` and ``lsb`` on the right edge
    * - Repair margins
@@ -180,7 +184,7 @@ Run time
 
 About three quarters of the flow's CPU time goes to detailed routing. The router works through the die in windows of 4 um (seven global-routing cells of 0.57 um), and its first two passes reroute every window that holds a violation. The first pass leaves 600 to 900 violations, mostly end-of-line keep-outs on M2 and connectivity rechecks, spread so evenly that nearly every window holds one, so the second pass routes the whole die again. Each of these two passes takes 5.5 to 9.5 CPU minutes. Global routing uses at most 24% of any layer, so the time does not come from congestion, and the passes that follow are shorter. Before the change, the router also worked out the pins' access points twice, once for global routing and once for detailed routing (126 and 121 CPU s in the run of 19:33 UTC), and about 100 s of each went to checking the access points of every pair of abutting cells against each other (3,787 instances in 2,272 runs of abutting cells).
 
-Three settings and the script's default changed:
+In a first round, on 2026-12-20, three settings and the script's default changed:
 
 .. list-table::
    :header-rows: 1
@@ -259,7 +263,94 @@ Other settings were tried and left out. Each was a whole flow or a routing run o
 
 With the stock router the flow stays near 20 CPU minutes or more on this logic, because the stages other than detailed routing take about 5.5 CPU minutes and each of the two full routing passes takes 5.5 or more. ORFS's own ``gcd`` on asap7, run on the same machine, took 22 CPU s for its first pass on 430 instances (63 violations), about 0.05 CPU s an instance against 0.1 to 0.15 here, so the router's cost on this design is of the usual order for the platform.
 
+Routing passes
+~~~~~~~~~~~~~~
+
+The stock router's table reroutes every window that holds a violation in its second and third passes, whole, as in the first. On this logic the first pass leaves violations in nearly every window, so those passes route the die again. ``flow/route_passes.tcl`` runs the passes itself: ``detailed_route`` is called with ``-single_step_dr``, which reads the design, assigns the tracks and stops, and the script then calls ``drt::step_dr`` once a pass with the nine fields of a line of the router's table and commits the routes with ``drt::step_end``. The first pass routes every net in windows of ten global-routing cells (5.7 um) instead of seven; the passes after it rip up only the nets in violations, with three maze passes each; the stock table's repair passes (its lines 3 to 64) follow for a layout that these leave unfinished. OpenROAD's source calls ``-single_step_dr`` an interface for developing the router's schedule and leaves it out of the command's help.
+
+Schedules were compared on one placement (the global routing of a flow with the two settings above), each a routing run on one thread, started four, four and three together at 02:34, 02:55 and 03:08 UTC on 2026-12-21 (``/tmp/drt2``). The seconds are wall seconds of each pass, whose sum is within 0.3% of the run's user and system time:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Schedule
+     - First pass (violations)
+     - Then (violations)
+     - Routed, CPU s
+   * - stock table, driven pass by pass (the same violations as the stock command at every pass)
+     - 437 (875)
+     - 436 (64), 138 (38), 44 (0)
+     - 1055
+   * - first pass stock, then rip-up of the nets in violations, windows of 7, 3 maze passes
+     - 441 (875)
+     - 300 (32), 31 (0)
+     - 772
+   * - the same with 2 maze passes
+     - 432 (875)
+     - 346 (53), 39 (6), 8 (3), 4 (3), 253 (0)
+     - 1083
+   * - the same in windows of 5
+     - 430 (875)
+     - 527 (75), 78 (2), 12 (0)
+     - 1047
+   * - first pass stock, then windows of 5 rerouted whole
+     - 434 (875)
+     - 568 (119), 143 (38), 45 (0)
+     - 1190
+   * - first pass stock, then windows of 3 rerouted whole
+     - 447 (875)
+     - 1064 (135), 145 (30), 22 (0)
+     - 1679
+   * - first pass with 1 maze pass, then as the second line
+     - 346 (1491)
+     - 366 (42), 44 (0)
+     - 756
+   * - first pass in windows of 10, then as the second line
+     - 365 (557)
+     - 334 (27), 57 (0)
+     - 756
+   * - first pass in windows of 10 with 1 maze pass, then as the second line
+     - 306 (1164)
+     - 382 (38), 43 (0)
+     - 731
+   * - first pass in windows of 14, then as the second line
+     - 454 (603)
+     - 318 (47), 32 (0)
+     - 804
+   * - windows of 10 throughout (the flow's schedule)
+     - 403 (557)
+     - 275 (27), 29 (0)
+     - 707
+
+On the flow's own run (``signoff sim signoff/novrlm.toml flow``, started 03:22 UTC) detailed routing took 770 CPU s with 557, 27 and 0 violations after its three passes, the whole bench 1,095 CPU s (18.3 minutes, user and system time from ``/usr/bin/time``), and the figures stayed within 1.1 ps of the earlier ones (hold at the slow corner 17.7 ps instead of 17.6 ps, at the fast corner 8.0 ps instead of 7.6 ps). The layout fault's flow, started beside it, took 1,047 CPU s and failed setup at the slow corner by 77.2 ps as before.
+
+The plan aims the whole flow at 8 CPU minutes, and it takes about 18. What was tried and measured, besides the schedules above:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 48
+
+   * - Trial (2026-12-21, one thread)
+     - Result
+   * - ``MAX_ROUTING_LAYER = M5`` on one placement routed for M2 to M7 (``/tmp/drt``)
+     - first pass 332 s against 429 s, the same 644 violations; kept (the first round's trial of it, in the table above, compared whole flows, each on its own placement)
+   * - ``SKIP_REPORT_METRICS = 1``
+     - the final report takes 19 to 30 s instead of 37 s, and the stages before routing a few seconds less each; kept
+   * - ``CORE_UTILIZATION`` 50 and 60 with ``PLACE_DENSITY`` 0.55 and 0.65 (dies 33.0 and 30.4 um)
+     - 12.3 and 12.0 mm of wire against 14.0 mm, first pass 304 and 309 s with 810 and 934 violations, second pass 463 s at 60%; at 70% the placement after the clock tree could not be legalised
+   * - two free sites beside every cell
+     - detailed routing 19.1 CPU minutes against 15.1 in a run started with it
+   * - every second routing track on M2 to M5
+     - pin access found no legal access for many cells (DRT-0085)
+   * - a copy of the RTL with synchronous resets (a trial only: it changes the logic's function), which maps to flops without set and reset pins and needs no tie cells
+     - first pass 335 s with 680 violations, second 345 s: the asynchronous flops and their 491 tie cells are not what makes the router slow
+   * - ORFS's own ``gcd`` on asap7 with the same tools (``/tmp/gcd``)
+     - first pass 18 s for 765 um of wire, 24 ms a micrometre, against 27 ms here
+
+The router's cost follows the wire that it lays, about 25 ms a micrometre on this platform, and this logic needs 12 to 14 mm of wire on any floorplan tried. One pass over it costs 300 to 450 CPU s, and the stages other than detailed routing take about 4.5 CPU minutes (synthesis 0.3, floorplan to clock tree 2.5, global routing 1.0, fill, extraction and report 0.8, timing 0.3). Eight minutes would leave about 3.5 minutes for detailed routing, less than its first pass, so that aim is out of reach with this router and the logic's present function. It stays open in ``signoff/pending`` with the flow's figure.
+
 Layout fault
 ------------
 
-``tests/faults/flow_regular_threshold.patch`` removes ``ASAP7_USE_VT = SLVT`` from ``flow/config.mk``, so the flow builds the logic from the platform's regular-threshold cells. The flow runs to the end, and the symbol outputs change too late at the slow corner, so the row ``setup_slow`` fails. In ``bash flow/run_flow.sh`` on a patched copy of the project (``/tmp/flow_helper/run_fault``, started on 2026-12-20 at 22:32 UTC on one thread, 25.6 CPU minutes), the router left no violation, the latest change at the slow corner was 208.3 ps and ``setup_slack_slow_ns`` was -0.0773, while the other five rows were met.
+``tests/faults/flow_regular_threshold.patch`` removes ``ASAP7_USE_VT = SLVT`` from ``flow/config.mk``, so the flow builds the logic from the platform's regular-threshold cells. The flow runs to the end, and the symbol outputs change too late at the slow corner, so the row ``setup_slow`` fails. In ``bash flow/run_flow.sh`` on a patched copy of the project (``/tmp/flow_helper/run_fault``, started on 2026-12-20 at 22:32 UTC on one thread, 25.6 CPU minutes), the router left no violation, the latest change at the slow corner was 208.3 ps and ``setup_slack_slow_ns`` was -0.0773, while the other five rows were met. With the routing passes of ``flow/route_passes.tcl`` and signals up to M5 (``/tmp/ff2``, started 2026-12-21 at 03:22 UTC, 17.4 CPU minutes) the router again left no violation, the latest change was 208.2 ps and the slack -0.0772 ns.

@@ -36,15 +36,28 @@ export IO_CONSTRAINTS = $(FLOW_DIR)/pins.tcl
 # took about 100 of the 126 CPU seconds of pin access in global routing.
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
+# Routing layers
+# Signals route on M2 to M5. Global routing used at most 27% of M2 and 5% of M4 and put
+# nothing on M6 or M7, and with two fewer layers the detailed router's grid is smaller:
+# its first pass on the same placement took 332 CPU s instead of 429 s.
+export MAX_ROUTING_LAYER = M5
+
 # Detailed routing
 # The router reuses the access points that global routing stored in the database
-# instead of computing them a second time. The other arguments are the stock ones.
-export DETAILED_ROUTE_ARGS = -no_pin_access -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5
+# instead of computing them a second time, and stops before its first pass, so that
+# route_passes.tcl can run the passes (see there).
+export DETAILED_ROUTE_ARGS = -no_pin_access -single_step_dr -verbose 1
+export POST_DETAIL_ROUTE_TCL = $(FLOW_DIR)/route_passes.tcl
 
 # Ports
 # Port buffers stay out. One on clk_word hides the word clock from the tree builder, and
 # one on each symbol output costs 20 ps of the 131 ps window.
 export DONT_BUFFER_PORTS = 1
+
+# Reports
+# The stock metrics reports of each stage are left out: the script times the routed
+# layout itself at both corners, and nothing reads those reports.
+export SKIP_REPORT_METRICS = 1
 
 # Timing repair
 export HOLD_SLACK_MARGIN = 10
