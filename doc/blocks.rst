@@ -1,7 +1,7 @@
 Block figures
 =============
 
-Every transistor figure on this page is from the schematic (ASAP7 BSIM-CMG models in ngspice 45, wire load {cwire*cscale} on every leaf net, no layout), and every model figure from the real-number model around the RTL. Unless a table says otherwise, the figures come from one whole run, the clean-clone CI run of 2026-12-20, started 23:03 UTC (``signoff run signoff/novrlm.toml`` in ``bash .ci/run``, on the design as committed with this page).
+Every transistor figure on this page is from the schematic (ASAP7 BSIM-CMG models in ngspice 45, wire load {cwire*cscale} on every leaf net, no layout), and every model figure from the real-number model around the RTL. Unless a table says otherwise, the figures come from one whole run, the clean-clone CI run of 2026-12-21, started 03:46 UTC (``signoff run signoff/novrlm.toml`` in ``bash .ci/run``, on the design as committed with this page).
 
 Blocks stage
 ------------
@@ -38,7 +38,7 @@ The blocks bench (``bench/blocks.py``) is what carries the logic's codes to the 
 
 You set the codes and the part of a deck with its own ``.param`` lines, which the stage rewrites in a copy. The same decks run whole as their own benches.
 
-.. list-table:: Blocks stage on the trained codes (CI run of 23:03 UTC)
+.. list-table:: Blocks stage on the trained codes (CI run of 03:46 UTC)
    :header-rows: 1
 
    * - Figure
@@ -82,7 +82,7 @@ You set the codes and the part of a deck with its own ``.param`` lines, which th
      - 174
      - 190
 
-The stage writes its table to ``table.txt`` in its run folder. The three tables in ``model/tables/`` are those of the CI run of 23:03 UTC, which ``make model-tables`` copies from a whole run.
+The stage writes its table to ``table.txt`` in its run folder. The three tables in ``model/tables/`` are those of the CI run of 03:46 UTC, which ``make model-tables`` copies from a whole run.
 
 The de-emphasis is the differential level at the centre of the first UI after a full-swing edge over the level at the centre of the last UI of the run, in dB, with the injection on at the trained codes. Each run is 4 UI long, so the last UI is read 3 UI after the edge, where the swing is within 0.7 mV of its value 7 UI after the edge. With the post tap off the first UI sits 0.5 to 0.6 dB below the settled level, because the pad's edge is still settling at the centre of the first UI, so the figure is negative. The rows hold it as printed, and the tap-on figure of the same deck shows the sign.
 
@@ -91,7 +91,7 @@ At the trained codes the replica's levels sit 3.1 to 5.5 mV from the main driver
 Serialiser and mux
 ------------------
 
-The serialiser order deck sends words whose eight positions carry distinct codes over several words, and checks the symbol at the centre of every UI at the four mux outputs (MSB and LSB, main and post), 80 symbols at each. The transient runs 6.1 ns with a largest time step of 2 ps. The bench clocks and the RTL symbols come through 50 ohm with 15 ps edges, and each mux output is loaded with 40 fF. Run: the CI run of 23:03 UTC, bench ``serialiser_order`` with the symbols changing 31 ps after ck2.
+The serialiser order deck sends words whose eight positions carry distinct codes over several words, and checks the symbol at the centre of every UI at the four mux outputs (MSB and LSB, main and post), 80 symbols at each. The transient runs 6.1 ns with a largest time step of 2 ps. The bench clocks and the RTL symbols come through 50 ohm with 15 ps edges, and each mux output is loaded with 40 fF. Run: the CI run of 03:46 UTC, bench ``serialiser_order`` with the symbols changing 31 ps after ck2.
 
 .. list-table::
    :header-rows: 1
@@ -132,7 +132,7 @@ Driver
 
 The driver deck holds static data at each level with FFE off, {200f*cscale} on each pad, a floating 100 ohm between the pads and the injection cells attached and on. Each level is one small-signal solve at 1 MHz whose operating point gives the level, with a test current into each pad in quadrature, so both pads' impedance comes from one solve less the current that flows into the 100 ohm. A DC sweep from one level to the next does not converge with the injection cells. Each side has six slices with a tap select (0 to 5) and one main-only group of ten slices as one instance with mult=10, which keeps a tap select held on main data so that its legs switch with the others. The table gives the deck at the logic's reset codes, as the blocks stage runs it before training.
 
-.. list-table:: Driver at the reset codes 13, 13, 40, 43 (CI run of 23:03 UTC, blocks stage)
+.. list-table:: Driver at the reset codes 13, 13, 40, 43 (CI run of 03:46 UTC, blocks stage)
    :header-rows: 1
 
    * - Figure
@@ -202,7 +202,7 @@ Comparator
 
 The comparator is a StrongARM latch with an NMOS slvt input pair of 16 fins a side and an SR latch behind it. Its offset trim is a set of binary-weighted capacitors of 0.6 fF a unit that PMOS switches put on one integrating node or the other, beside 28 fF fixed on each node, so both inputs carry the same gates at every code. ``valid`` rises once the decision pin agrees with the latch, and a disabled comparator ignores its clock and clears its latch, so ``decision`` is 0 while ``enable`` is low. The deck drives each input through a 100 kohm Thevenin source, as the replica's 200 kohm averaging arms do, the clock through 50 ohm at 125 MHz, and loads ``decision`` and ``valid`` with the logic's synchroniser inputs. Its largest time step is 2 ps. At every code the trip search takes Newton steps on the latch readout early in the regeneration, with the slope carried over from the code before. The trim range and the offset come from the final decision, read 150 ps after ``valid`` and bracketed within 20 uV at codes 0, 32 and 63, because a latch offset makes the readout's trip wrong on the mismatch seeds. The largest and smallest trim steps come from the readout's trips, which lay within 0.015 mV of the final decision's at tt, ff and ff at 0.665 V and 105 C (final decision bracketed within 2 uV at every code). When a final trip at code 0, 32 or 63 lies more than 0.1 mV from its readout trip, the deck brackets the final decision at every code and takes the steps from those trips. Two crossings of the corners' ranges are rows of their own: slow transistors at 0 C, where the trim reaches least, and fast transistors at 0.665 V and 105 C, where its step is largest.
 
-.. list-table:: Comparator (CI run of 23:03 UTC)
+.. list-table:: Comparator (CI run of 03:46 UTC)
    :header-rows: 1
 
    * - Figure
@@ -259,7 +259,7 @@ The noise is an estimate. It comes from a .noise run of one input device at the 
 Replica
 -------
 
-The replica has six unit legs a side (four on M, two on L) on the same zq codes as the driver, the 1/8 injection copies on the same DAC codes, and a floating load of 400 ohm a side built from one sixth of a leg's resistors, transmission-gate fingers on the zq codes and a series transmission gate in place of the data device, so that the load follows rext after calibration. A 4 kohm ladder from vdd to vss gives the outer target pair at 0.537 VDD, the inner pair at a third of it and the middle for the impedance modes. Each replica output is averaged with a ladder tap through matched 200 kohm arms before the swap and the comparator. The rext path is its own six-leg group, pulled up only in the pull-up mode, and the pull-down mode sets six pull-down legs against a copy of six pull-up legs. In part 3 the comparator stays at the deck's trim code (32, the reset code), and no offset null is run. The dac_msb search is bit by bit, and the dac_lsb search starts at a code predicted from three operating points and steps one code at a time until the decision changes. Run: the CI run of 23:03 UTC, bench ``replica_levels`` at the reset codes.
+The replica has six unit legs a side (four on M, two on L) on the same zq codes as the driver, the 1/8 injection copies on the same DAC codes, and a floating load of 400 ohm a side built from one sixth of a leg's resistors, transmission-gate fingers on the zq codes and a series transmission gate in place of the data device, so that the load follows rext after calibration. A 4 kohm ladder from vdd to vss gives the outer target pair at 0.537 VDD, the inner pair at a third of it and the middle for the impedance modes. Each replica output is averaged with a ladder tap through matched 200 kohm arms before the swap and the comparator. The rext path is its own six-leg group, pulled up only in the pull-up mode, and the pull-down mode sets six pull-down legs against a copy of six pull-up legs. In part 3 the comparator stays at the deck's trim code (32, the reset code), and no offset null is run. The dac_msb search is bit by bit, and the dac_lsb search starts at a code predicted from three operating points and steps one code at a time until the decision changes. Run: the CI run of 03:46 UTC, bench ``replica_levels`` at the reset codes.
 
 .. list-table::
    :header-rows: 1

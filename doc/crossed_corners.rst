@@ -276,7 +276,7 @@ What failed
 
 The comparator's offset trim reached 38.6 mV (code 0) and 37.3 mV (code 63) at ss_cold, against 40 mV each way. The same crossing moved to 105 °C, which is the locked ss corner, gave 47.3 and 45.9 mV (``signoff sim build/crossed/crossed.toml comparator --corner ss_cold --at temp=105 -j 1 --out build/crossed/probe/ss_cold/comparator_105c``, 268 CPU seconds), so the cold temperature alone cost the trim about a fifth of its reach. The largest step at any crossing was 1.69 mV (ff_hot_low), so the strength could grow by up to 18% before a step passed 2 mV.
 
-This is mended. The trim unit is now 0.6 fF instead of 0.5 fF, with 28 fF kept fixed on each integrating node, and both crossings are rows of the project's configuration that CI runs at the locked ss and ff corners with the crossing's temperature and supply (``comparator_trim_range_cold`` at ss and 0 °C, ``comparator_trim_step_hot`` at ff, 0.665 V and 105 °C). In the clean-clone CI run of 2026-12-20, started 23:03 UTC (``signoff run signoff/novrlm.toml`` in ``bash .ci/run``), they read 43.00 and 41.61 mV at ss and 0 °C and a largest step of 1.90 mV at ff, 0.665 V and 105 °C. The comparator figures in the table above are from the cell before the change.
+This is mended. The trim unit is now 0.6 fF instead of 0.5 fF, with 28 fF kept fixed on each integrating node, and both crossings are rows of the project's configuration that CI runs at the locked ss and ff corners with the crossing's temperature and supply (``comparator_trim_range_cold`` at ss and 0 °C, ``comparator_trim_step_hot`` at ff, 0.665 V and 105 °C). In the clean-clone CI run of 2026-12-21, started 03:46 UTC (``signoff run signoff/novrlm.toml`` in ``bash .ci/run``), they read 43.00 and 41.61 mV at ss and 0 °C and a largest step of 1.90 mV at ff, 0.665 V and 105 °C. The comparator figures in the table above are from the cell before the change.
 
 The replica's levels miss the main driver's by more than 2.5 mV at three crossings. At the reset codes the main driver is far from 50 ohm there, and the replica, which copies the driver into a load on the same codes, sits 25 to 37 mV off. That result is expected, because the level trim runs only after the impedance calibration. At the searched codes the error is 3.0 to 3.5 mV at ss_cold, ff_hot_low and ss_passive_low. The load's up half reads 413 to 418 ohm and its down half 389 to 396 ohm there, against 400 ohm. One zq code moves the load by 9 to 14 ohm, so the error depends strongly on which code the calibration leaves:
 
@@ -328,6 +328,6 @@ The replica's levels miss the main driver's by more than 2.5 mV at three crossin
      - 0.97
      - 418.5, 381.7
 
-These runs used ``replica_dc_trimmed`` with the codes written in and ``--out build/crossed/probe/CROSSING/replica_UP_DOWN``. The codes that the logic finds against rext decide the figure. At the locked corners the blocks bench prints it on the trained codes as the stretch row ``replica_level_error_trained`` (3.2, 5.5 and 3.1 mV at tt, ss and ff in the CI run of 23:03 UTC, over the 2.5 mV target), while RLM after trim is still 0.9949 or better. It is not mended, and it stays listed here and in doc/failures.rst: a finer zq step or a load built from the legs' own structure would be needed.
+These runs used ``replica_dc_trimmed`` with the codes written in and ``--out build/crossed/probe/CROSSING/replica_UP_DOWN``. The codes that the logic finds against rext decide the figure. At the locked corners the blocks bench prints it on the trained codes as the stretch row ``replica_level_error_trained`` (3.2, 5.5 and 3.1 mV at tt, ss and ff in the CI run of 2026-12-21, 03:46 UTC, over the 2.5 mV target), while RLM after trim is still 0.9949 or better. It is not mended, and it stays listed here and in doc/failures.rst: a finer zq step or a load built from the legs' own structure would be needed.
 
 The trim's top end is thin at ff_hot_low, where code 1 gives 55.4 ohm at its lowest level. The search there ends at codes 4 and 6, three codes from the end of the range.

@@ -3,7 +3,7 @@ novrlm transmitter lane
 
 novrlm is one 16 GBd PAM4 transmitter lane (32 Gb/s) on the ASAP7 predictive FinFET kit, for 0.70 V ±5% and 0 to 105 °C. A quarter-rate serialiser and four pulse muxes drive a mostly source-series-terminated (SST) output stage of 16 slices a pad. PMOS currents steered by the MSB and LSB are injected into the pads to raise the swing, and a 1/8-scale replica with a StrongARM comparator trims them so that the four levels stay equally spaced. The lane logic trains the output impedance and the levels by itself after reset, and sends PRBS7, PRBS31, a fixed pattern or your data.
 
-Every figure on this page names its view. Schematic figures are ngspice 45 simulations of the transistors with the kit's BSIM-CMG models and 0.15 fF of wire load on every leaf net, with no layout. Model figures come from the real-number SystemVerilog model around the RTL, on parameter tables that the block benches write at the same corner. Routed-logic figures come from the kit's stock OpenROAD flow. Unless a section names another run, the figures come from one whole run, ``signoff run signoff/novrlm.toml`` in ``bash .ci/run`` on a clean clone of the design as committed with this page, started on 2026-12-20 at 23:03 UTC (the CI run).
+Every figure on this page names its view. Schematic figures are ngspice 45 simulations of the transistors with the kit's BSIM-CMG models and 0.15 fF of wire load on every leaf net, with no layout. Model figures come from the real-number SystemVerilog model around the RTL, on parameter tables that the block benches write at the same corner. Routed-logic figures come from the kit's stock OpenROAD flow. Unless a section names another run, the figures come from one whole run, ``signoff run signoff/novrlm.toml`` in ``bash .ci/run`` on a clean clone of the design as committed with this page, started on 2026-12-21 at 03:46 UTC (the CI run).
 
 Key figures
 -----------
@@ -73,7 +73,7 @@ Key figures
      - 5.3%
      - within 20%
    * - Routed logic: violations, worst setup and hold slack at the slow and fast corners with 5% derate
-     - 0, 6.6 ps, 22.1 ps, 56.2 ps, 8.0 ps
+     - 0, 5.7 ps, 17.7 ps, 55.5 ps, 8.0 ps
      -
      -
      - 0 violations, no negative slack

@@ -54,7 +54,7 @@ Findings of the first review
      - The CPU budget left out the blocks stage, counted each fault once and ran too few bits.
      - medium
      - Lane about 330 bits, faults aimed at short benches.
-     - ``.ci/run`` prints its CPU minutes and wall time. The logic fault is aimed at the logic bench, the replica fault at the blocks bench's ``zout_low``, the serialiser fault at the order deck's nominal row ``serialiser_order`` (three runs, one a corner) and the layout fault (regular-threshold cells) at the flow's ``setup_slow``. The layout fault reruns the whole flow, about 24 CPU minutes on one thread (doc/flow.rst).
+     - ``.ci/run`` prints its CPU minutes and wall time. The logic fault is aimed at the logic bench, the replica fault at the blocks bench's ``zout_low``, the serialiser fault at the order deck's nominal row ``serialiser_order`` (three runs, one a corner) and the layout fault (regular-threshold cells) at the flow's ``setup_slow``. The layout fault reruns the whole flow, 14.0 minutes of wall time on one thread in the CI run of 2026-12-21, 03:46 UTC (doc/flow.rst).
    * - 9
      - The level loop needs 64 decisions, not 56.
      - low
@@ -117,7 +117,7 @@ Review of the first lane
      - The lane costs about 3.9 CPU s a bit, and two thirds of its devices are in the driver slices, whose tap select slices 6 to 15 never use.
      - medium
      - Slices 6 to 15 are main-only, simulated as one instance a side with mult=10. Without a tap select their legs switched one gate early and the eye at ss lost 0.1 UI of width, so the group keeps a tap select held on main data (doc/failures.rst).
-     - The README states the lane's CPU time: in the CI run of 2026-12-20, 23:03 UTC, 563 to 600 CPU s of transient a corner (1.6 to 1.7 CPU s a bit) and 85 to 99 s of calibration stage, against about 23 CPU minutes a corner before the change.
+     - The README states the lane's time: in the CI run of 2026-12-20, 23:03 UTC, 563 to 600 CPU s of transient a corner (1.6 to 1.7 CPU s a bit) and 85 to 99 s of calibration stage, against about 23 CPU minutes a corner before the change; in the CI run of 2026-12-21, 03:46 UTC, 617 to 631 s and 110 to 120 s of wall time on one thread.
    * - L5
      - The lane printed each eye's width at zero height only, which says nothing about the width at the height the eye row asks for.
      - low
@@ -192,7 +192,7 @@ The IP as it stood when every row of the specification was first met was read by
      - The whole CI run took 47 to 51 min on 8 cores and 323 CPU minutes. A machine of this kind may have only 2 cores, where the same work runs past the 120-minute limit of a CI run. The flow alone took 29 to 44 CPU min (the first iteration of detailed routing 10.5 CPU min with 804 violations on 2,600 cells, not from congestion) and runs twice.
      - high
      - A CPU budget for the whole CI run, printed by ``.ci/run``, that fits 2 cores in well under the limit.
-     - ``.ci/run`` prints its CPU minutes beside its wall time. The CI run of 2026-12-20, started 23:03 UTC on a clean clone, ended SIGNOFF PASS in 159 CPU minutes and 47.6 minutes of wall time on 8 cores, against 323 CPU minutes before. That is still 9 minutes over the 150 aimed at, so the finding stays open in ``signoff/pending``. The logic flow (about 24 CPU minutes on one thread, run again under the layout fault) and the order deck's 18 runs are still to be cut.
+     - ``.ci/run`` prints its CPU minutes beside its wall time. The CI run of 2026-12-21, started 03:46 UTC on a clean clone, ended SIGNOFF PASS in 131 CPU minutes and 31.9 minutes of wall time on 8 cores, against 159 in the CI run of 2026-12-20, 23:03 UTC, and 323 before: about 66 minutes of wall time on 2 cores. The flow drives the router's passes itself (``flow/route_passes.tcl``) and takes 16 to 18 CPU minutes, and the serialiser fault reruns three decks. The flow's own aim of 8 CPU minutes is out of reach with the stock router on this logic, whose first routing pass alone takes 5 to 7.5 CPU minutes (doc/flow.rst, Run time); ``signoff/pending`` lists it as ``flow-cpu-time``.
    * - M12
      - Half-rate mode as planned counts training in word clocks, so at a 250 MHz word clock the 5.2 µs cold training becomes 10.4 µs, over the 10 µs row. The post-2 copy of a second tap, on clocks rotated two phases, reads stream 0 while it is relaunched, with only the serialiser's clock-to-output as hold margin.
      - medium

@@ -122,7 +122,7 @@ Figures
 
 ``flow/timing.tcl`` loads one corner's Liberty list (``SLOW_LIB_FILES`` or ``FAST_LIB_FILES`` of the flow), the routed database and its SPEF, reads the SDC with the tree built, propagates the clocks and applies the 5% derate. Slacks cover setup, hold, recovery and removal. ``route_violations`` is the final count of the detailed router, checked against its DRC report.
 
-Figures of the flow bench on one thread in the CI run, ``signoff run signoff/novrlm.toml`` in ``bash .ci/run`` on a clean clone of the committed design, started on 2026-12-20 at 23:03 UTC:
+Figures of the flow bench on one thread in the CI run, ``signoff run signoff/novrlm.toml`` in ``bash .ci/run`` on a clean clone of the committed design, started on 2026-12-21 at 03:46 UTC:
 
 .. list-table::
    :header-rows: 1
@@ -141,27 +141,27 @@ Figures of the flow bench on one thread in the CI run, ``signoff run signoff/nov
      - at least 5
      - %
    * - ``setup_slack_slow_ns``
-     - 0.0078
+     - 0.0057
      - at least 0
      - ns
    * - ``hold_slack_slow_ns``
-     - 0.0176
+     - 0.0177
      - at least 0
      - ns
    * - ``setup_slack_fast_ns``
-     - 0.0567
+     - 0.0555
      - at least 0
      - ns
    * - ``hold_slack_fast_ns``
-     - 0.0076
+     - 0.0080
      - at least 0
      - ns
    * - ``output_change_latest_slow_ps``
-     - 123.2
+     - 125.3
      - at most 131
      - ps
    * - ``output_change_earliest_fast_ps``
-     - 63.1
+     - 63.0
      - at least 16
      - ps
    * - ``core_area_um2``
@@ -169,11 +169,11 @@ Figures of the flow bench on one thread in the CI run, ``signoff run signoff/nov
      -
      - um²
 
-The window figures have no row of their own, because the slack rows already hold them. The bench took 25.1 minutes of wall time in the CI run. A run of the same bench alone at 22:27 UTC (``signoff sim signoff/novrlm.toml flow``) gave the same figures, and its ORFS steps took 24.0 CPU minutes, 17.8 of them in detailed routing.
+The window figures have no row of their own, because the slack rows already hold them. The bench took 17.4 minutes of wall time in the CI run, and its ORFS steps 15.6 CPU minutes, 11.1 of them in detailed routing (557, 27 and 0 violations after the three passes). A run of the same bench at 03:22 UTC (``signoff sim signoff/novrlm.toml flow``) gave the same figures. The CI run of 2026-12-20, 23:03 UTC, on the stock router with signals up to M7, gave setup and hold slacks of 7.8 and 17.6 ps at the slow corner and 56.7 and 7.6 ps at the fast corner, and a window of 63.1 to 123.2 ps.
 
 .. figure:: logic_layout.png
 
-   Routed logic, metal layers M1 to M7, drawn by ``bench/plot_layout.py`` from the flow bench of the CI run.
+   Routed logic, metal layers M1 to M7 (signals on M2 to M5, supply stripes on M5 and M6), drawn by ``bench/plot_layout.py`` from the flow bench of the CI run.
 
 To redraw the picture from a run, give the run's folder::
 
@@ -325,7 +325,7 @@ Schedules were compared on one placement (the global routing of a flow with the 
 
 On the flow's own run (``signoff sim signoff/novrlm.toml flow``, started 03:22 UTC) detailed routing took 770 CPU s with 557, 27 and 0 violations after its three passes, the whole bench 1,095 CPU s (18.3 minutes, user and system time from ``/usr/bin/time``), and the figures stayed within 1.1 ps of the earlier ones (hold at the slow corner 17.7 ps instead of 17.6 ps, at the fast corner 8.0 ps instead of 7.6 ps). The layout fault's flow, started beside it, took 1,047 CPU s and failed setup at the slow corner by 77.2 ps as before.
 
-The plan aims the whole flow at 8 CPU minutes, and it takes about 18. What was tried and measured, besides the schedules above:
+The plan aims the whole flow at 8 CPU minutes, and it takes 16 to 18 (15.6 CPU minutes of ORFS steps in the CI run, and 18.3 for the whole bench at 03:22 UTC). What was tried and measured, besides the schedules above:
 
 .. list-table::
    :header-rows: 1

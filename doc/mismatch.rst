@@ -124,7 +124,7 @@ The bench is the command ``python3 bench/replica_mismatch.py --jobs 2`` of bench
 Results
 -------
 
-The figures below come from bench ``replica`` of the clean-clone CI run of 2026-12-20, started 23:03 UTC (``signoff run signoff/novrlm.toml`` in ``bash .ci/run``). All eight seeds ran through every deck. The earlier run of the bench alone, ``signoff sim build/scratch/h7_replica.toml replica --corner tt`` on 2026-12-20 (09:52 to 10:06 UTC), ran the block decks as they stood before they were shortened for CI, and its two tables differ from these only at seeds 4 and 7. There the comparator offset read +27.68 mV, and at seed 4 the logic trained dac_lsb to 44, with an RLM after trim of 0.9124 and a lowest impedance of 49.54 ohm, so ``rlm_mismatch`` was seed 7's 0.9123. The comparator offset is the deck's ``offset_mid_mv`` at code 32, the offset that the trim must null.
+The figures below come from bench ``replica`` of the clean-clone CI run of 2026-12-21, started 03:46 UTC (``signoff run signoff/novrlm.toml`` in ``bash .ci/run``). All eight seeds ran through every deck. The earlier run of the bench alone, ``signoff sim build/scratch/h7_replica.toml replica --corner tt`` on 2026-12-20 (09:52 to 10:06 UTC), ran the block decks as they stood before they were shortened for CI, and its two tables differ from these only at seeds 4 and 7. There the comparator offset read +27.68 mV, and at seed 4 the logic trained dac_lsb to 44, with an RLM after trim of 0.9124 and a lowest impedance of 49.54 ohm, so ``rlm_mismatch`` was seed 7's 0.9123. The comparator offset is the deck's ``offset_mid_mv`` at code 32, the offset that the trim must null.
 
 .. list-table:: Trim with a 20 mV offset between paired devices, tt, schematic
    :header-rows: 1
@@ -260,6 +260,6 @@ The driver deck solves each level by source stepping with 1 Tohm from every node
 Cost
 ----
 
-In the CI run of 23:03 UTC the eight seeds took 912 CPU s (114 s a seed) and 8.8 minutes of wall time with ``--jobs 2``. The earlier run of the bench alone took 1513 CPU s (189 s a seed) and 13.7 minutes.
+In the CI run the eight seeds took 927 CPU s (116 s a seed) and 8.9 minutes of wall time with ``--jobs 2`` (912 CPU s and 8.8 minutes in the CI run of 2026-12-20, 23:03 UTC). The earlier run of the bench alone took 1513 CPU s (189 s a seed) and 13.7 minutes.
 
-Per-deck times are not given. The blocks script times a deck by the CPU time of the process's children, and with ``--jobs 2`` the two seeds run as threads of one process, so each deck's time also counts the other seed's decks. The channel runs once for all seeds, and in the blocks stage of the CI run of 23:03 UTC it took 12 CPU s at tt.
+Per-deck times are not given. The blocks script times a deck by the CPU time of the process's children, and with ``--jobs 2`` the two seeds run as threads of one process, so each deck's time also counts the other seed's decks. The channel runs once for all seeds, and in the CI run it took 14 CPU s in this bench and 13 CPU s in the blocks stage at tt.

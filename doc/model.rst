@@ -159,7 +159,7 @@ A table has one ``name value`` pair a line, and ``#`` starts a comment. You name
      - ps, 1, 1
      - phase P's offset from the pulse response's phase, its cursor K (from the first), and the sum beyond the record; from the pulse response alone (one phase) or from the channel bench's ``channel_pulse.txt``
 
-``make_table.py`` writes each value with the figure it came from as a comment, and the runs it read in the first lines. It stops on a missing log, a missing or unreadable figure, a figure printed twice with two values, or a node voltage outside the supply. In normal use the calibration stage of the blocks and lane benches calls it at every corner on the figures of its own short decks and writes ``table.txt`` in its run folder (doc/blocks.rst), so the model that trains the logic for the lane at a corner takes its parameters from the lane's own block runs at that corner. ``make model-tables`` copies the three tables of the last whole sign-off run to ``model/tables/tt.txt``, ``ss.txt`` and ``ff.txt``, and the logic bench uses ``tt.txt``. The tables committed with this page come from the blocks bench of the clean-clone CI run of 2026-12-20, started 23:03 UTC. The model's trim is linear, so the table takes the comparator's mean step over all 64 codes.
+``make_table.py`` writes each value with the figure it came from as a comment, and the runs it read in the first lines. It stops on a missing log, a missing or unreadable figure, a figure printed twice with two values, or a node voltage outside the supply. In normal use the calibration stage of the blocks and lane benches calls it at every corner on the figures of its own short decks and writes ``table.txt`` in its run folder (doc/blocks.rst), so the model that trains the logic for the lane at a corner takes its parameters from the lane's own block runs at that corner. ``make model-tables`` copies the three tables of the last whole sign-off run to ``model/tables/tt.txt``, ``ss.txt`` and ``ff.txt``, and the logic bench uses ``tt.txt``. The tables committed with this page come from the blocks bench of the clean-clone CI run of 2026-12-21, started 03:46 UTC. The model's trim is linear, so the table takes the comparator's mean step over all 64 codes.
 
 You can also run it by hand after the block benches have run at a corner::
 
@@ -204,13 +204,13 @@ To run it alone, or through the sign-off command::
 Results at tt
 -------------
 
-Two runs of the logic bench on the model are given below. The CI run of 23:03 UTC (``signoff run signoff/novrlm.toml`` in ``bash .ci/run``) ran it on the ``model/tables/tt.txt`` that was committed before it, which the blocks stage of the sign-off run of 13:46 UTC had written. The blocks stage of the CI run at tt wrote its own table, now committed as ``model/tables/tt.txt``, and ``python3 bench/logic.py`` ran the same bench on it after the CI run (2026-12-20, 23:30 UTC). Each table's first lines name the block runs it was written from.
+Two runs of the logic bench on the model are given below. The CI run of 2026-12-21, 03:46 UTC (``signoff run signoff/novrlm.toml`` in ``bash .ci/run``) ran it on the ``model/tables/tt.txt`` that was committed before it, which the blocks stage of the CI run of 2026-12-20, 23:03 UTC had written. The blocks stage of the CI run at tt wrote its own table, now committed as ``model/tables/tt.txt`` with the same values, and ``python3 bench/logic.py`` ran the same bench on it after the CI run (2026-12-21, 04:35 UTC). Each table's first lines name the block runs it was written from.
 
 .. list-table:: Logic bench at tt (model)
    :header-rows: 1
 
    * - Figure
-     - Logic bench, table of the 13:46 run
+     - Logic bench, table of the CI run of 23:03 UTC
      - Logic bench, the CI run's own table
    * - Cases, failures, unknown output bits after reset
      - 9, 0, 0
@@ -243,7 +243,7 @@ On either table the monitor prints one ``MODEL WARNING``, in cold start 12, wher
    :header-rows: 1
 
    * - Item
-     - Logic bench, table of the 13:46 run
+     - Logic bench, table of the CI run of 23:03 UTC
      - Logic bench, the CI run's own table
    * - Swing at the pad, FFE off
      - 0.746 Vppd
@@ -270,6 +270,6 @@ On either table the monitor prints one ``MODEL WARNING``, in cold start 12, wher
      - 1e-145
      - 1e-145
 
-The two tt tables differ only in the comparator's offset (−0.107 and −0.108 mV) and beyond the third significant digit elsewhere, and both columns give the same codes, decisions, swing, RLM and eye. The blocks stage's codes, training time and model eye are also in the tt column of doc/blocks.rst. ``python3 bench/logic.py`` runs every case on the committed table.
+The two tt tables hold the same values (only their first line, which names the run, differs), and both columns give the same codes, decisions, swing, RLM and eye. The blocks stage's codes, training time and model eye are also in the tt column of doc/blocks.rst. ``python3 bench/logic.py`` runs every case on the committed table.
 
 The bit error rate is an estimate from the model and proves nothing about the transistors, whose transient noise ngspice does not simulate. The training time, the wake time and the eye are figures of the model.

@@ -22,7 +22,7 @@ Leaf cells are xschem schematics in `cells/`, and the levels above them (`spice/
 
 Every transistor figure below is from the schematic (transistors, no layout), simulated in ngspice 45 with the kit's BSIM-CMG models and a wire load of 0.15 fF on every leaf net. Figures marked model come from the real-number model around the RTL. At every corner the calibration stage characterises the blocks, writes the model's table and trains the real logic on it, and the blocks bench and the lane then run the transistor decks on the codes it finds (doc/blocks.rst). doc/datasheet.rst is the lane's datasheet, with every row of the specification at every corner.
 
-All figures in the first two tables come from one whole run, `signoff run signoff/novrlm.toml` in `bash .ci/run` on a clean clone of the committed design with an empty HOME, started on 2026-12-20 at 23:03 UTC (the CI run). It met every binding row of the specification at every corner, and all four faults were caught.
+All figures in the first two tables come from one whole run, `signoff run signoff/novrlm.toml` in `bash .ci/run` on a clean clone of the committed design with an empty HOME, started on 2026-12-21 at 03:46 UTC (the CI run). It met every binding row of the specification at every corner, and all four faults were caught.
 
 | Figure | tt | ss | ff | Specification |
 |---|---|---|---|---|
@@ -44,13 +44,13 @@ All figures in the first two tables come from one whole run, `signoff run signof
 | Figure | Value | Specification | Run |
 |---|---|---|---|
 | Routed logic: routing violations, derate | 0, 5% | 0, at least 5% | the CI run (bench flow) |
-| Routed logic: worst setup and hold slack, slow corner | 7.8 ps, 17.6 ps | no negative slack | the CI run |
-| Routed logic: worst setup and hold slack, fast corner | 56.7 ps, 7.6 ps | no negative slack | the CI run |
-| Routed logic: msb and lsb change after ck2, earliest at fast and latest at slow | 63.1 ps, 123.2 ps | 16 ps to 131 ps | the CI run |
+| Routed logic: worst setup and hold slack, slow corner | 5.7 ps, 17.7 ps | no negative slack | the CI run |
+| Routed logic: worst setup and hold slack, fast corner | 55.5 ps, 8.0 ps | no negative slack | the CI run |
+| Routed logic: msb and lsb change after ck2, earliest at fast and latest at slow | 63.0 ps, 125.3 ps | 16 ps to 131 ps | the CI run |
 | Routed logic core area | 1185 um2 | (reported) | the CI run |
 | Channel loss at 8 GHz, pulse against S21 | 6.000 dB, 0.024% | 5.7 to 6.3 dB, at most 5% | the CI run |
 | Channel return loss 0.1 to 20 GHz, one line at 100 MHz | 26.4 dB, 54.7 ohm | (stretch rows, 25 dB, 45 to 55 ohm) | the CI run |
-| Serialiser order, symbols changing 16, 31 and 131 ps after ck2 | 0 wrong at every corner | (project row) | the CI run |
+| Serialiser order, symbols changing 31 ps after ck2, and 16 and 131 ps | 0 wrong at every corner | (project rows serialiser_order and serialiser_window) | the CI run |
 | Injection, largest deviation 1 to 8 UI after a level step, tt/ss/ff | 1.92, 1.94, 2.20% | at most 5% (project row) | the CI run |
 | Comparator trim range, tt and least at any corner or crossing | 50.1/48.5 mV, 41.6 mV at ss and 0 C | at least 40 mV each way (project rows) | the CI run |
 | Replica against main driver at the reset codes, tt | 0.96 mV | at most 2.5 mV (project row) | the CI run |
@@ -60,9 +60,9 @@ All figures in the first two tables come from one whole run, `signoff run signof
 | Replica against main driver at the trained codes, worst corner | 5.5 mV at ss | at most 2.5 mV (stretch, missed) | the CI run |
 | Device area estimate of the transmitter | 2615 um2 | (reported) | the CI run |
 
-`make release` runs the same command with the release bars, which fail while any item stays open. The CI run ended `SIGNOFF PASS` (specification 44 of 44, faults 4 of 4), so no binding row stood open. The stretch rows that it missed gate nothing and are listed above.
+`make release` runs the same command with the release bars, which fail while any item stays open. The CI run ended `SIGNOFF PASS` (specification 45 of 45, faults 4 of 4), so no binding row stood open. The stretch rows that it missed gate nothing and are listed above.
 
-The logic bench in the CI run trained on the model tables that were committed before it, which the sign-off run of 2026-12-20, 13:46 UTC, had written, and found 14, 13, 40, 43, trim 31 at tt, the lane's codes. `make model-tables` then copied the CI run's own tables to `model/tables/`, on which `python3 bench/logic.py` gives the same codes and 0 failures in 9 cases.
+The logic bench in the CI run trained on the model tables that were committed before it, which the CI run of 2026-12-20, 23:03 UTC, had written, and found 14, 13, 40, 43, trim 31 at tt, the lane's codes. `make model-tables` then copied the CI run's own tables to `model/tables/`, which hold the same values, and on them `python3 bench/logic.py` gives the same codes and 0 failures in 9 cases.
 
 In `make energy-split` (2026-12-20, 13:12 UTC, the same transistors and codes as the CI run) the energy splits at tt into 77.5% for the driver slices (pre-drivers, tap select and the SST legs into the line), 16.3% for the injection DACs and their steering, 4.5% for the muxes, 1.1% for the local clock buffers and 0.6% for the serialiser (`make energy-split`, doc/datasheet.rst).
 
@@ -72,28 +72,30 @@ A short run proves no low error rate: the lane compares 127 symbols (254 bits) a
 
 ### Run time
 
-`bash .ci/run` prints the CPU minutes of everything that it ran (user and system time, faults and OpenROAD's threads included) beside its wall time. The CI run took 159 CPU minutes and 47.6 minutes of wall time on 8 cores, against 323 CPU minutes before the benches were cut to what their figures need. That is over the 150 CPU minutes aimed at, by 9 minutes, because the logic flow alone costs about 24 CPU minutes and runs twice (doc/flow.rst). On a 2-core machine the same work needs about 80 minutes of wall time, inside the 120-minute limit of a CI run.
+`bash .ci/run` prints the CPU minutes of everything that it ran (user and system time, faults and OpenROAD's threads included) beside its wall time. The CI run printed "ci: wall time 1916 s (31 min), CPU time 7876 s (131 min)": 131 CPU minutes and 31.9 minutes of wall time on 8 cores, against 159 CPU minutes in the CI run of 2026-12-20, 23:03 UTC, and 323 before the benches were cut to what their figures need. On a 2-core machine the same work needs about 66 minutes of wall time, inside the 120-minute limit of a CI run.
+
+Between the two CI runs the logic flow came down from about 24 to 16 to 18 CPU minutes (in the CI run its ORFS steps took 939 CPU s, 665 of them in detailed routing, and the whole bench 17.4 minutes of wall time): the flow drives the router's passes itself, so that after the first pass only the nets in violations are rerouted, and routes signals on M2 to M5 (doc/flow.rst, Run time). The serialiser fault is aimed at the order deck's nominal row, which runs three decks instead of nine, and the window's ends have a row of their own. The 8 CPU minutes aimed at for the flow are out of reach: the router's first pass alone takes 5 to 7.5 CPU minutes on this logic's wire, and `signoff/pending` lists it.
 
 `python3 bench/run_times.py RUN` lists the wall time of each run in a signoff run folder. Runs on one thread read close to their CPU time, and the replica mismatch bench (two seeds at once) prints its own CPU time. From the CI run:
 
 | Part | Runs | Wall min |
 |---|---|---|
-| lane (calibration stage and transient) | 3 | 36.8 |
-| flow | 1 | 25.1 |
-| flow under the layout fault | 1 | 21.9 |
-| serialiser order deck | 9 | 15.7 |
-| serialiser order deck under its fault | 9 | 12.7 |
-| blocks bench | 3 | 9.8 |
-| replica mismatch bench, 8 seeds two at a time (912 CPU s) | 1 | 8.8 |
-| replica_levels deck | 1 | 8.7 |
-| blocks bench under the rext fault | 3 | 7.9 |
-| comparator deck, three corners and two crossings | 5 | 6.4 |
-| injection deck | 3 | 3.3 |
-| logic bench, and under its fault | 2 | 1.0 |
+| lane (calibration stage and transient) | 3 | 36.9 |
+| flow | 1 | 17.4 |
+| serialiser order deck, rows serialiser_order and serialiser_window | 9 | 15.4 |
+| flow under the layout fault | 1 | 14.0 |
+| blocks bench | 3 | 10.2 |
+| replica mismatch bench, 8 seeds two at a time (927 CPU s) | 1 | 8.9 |
+| replica_levels deck | 1 | 8.3 |
+| comparator deck, three corners and two crossings | 5 | 6.7 |
+| blocks bench under the rext fault | 3 | 6.0 |
+| serialiser order deck under its fault | 3 | 3.3 |
+| injection deck | 3 | 2.7 |
+| logic bench, and under its fault | 2 | 0.8 |
 | channel | 1 | 0.2 |
-| all runs | 42 | 158.2 |
+| all runs | 36 | 130.9 |
 
-The lane simulates 10.8 ns (345 bits) at a largest step of 2 ps, which moved the eye at tt by 0.6 mV and its width by 0.0003 UI against 1 ps. In the CI run its transient took 600, 563 and 599 CPU seconds at tt, ss and ff (1.6 to 1.7 CPU s a bit), and the calibration stage before it 85 to 99 s. The trained-code decks run in the blocks bench only, so the lane runs just the decks that the model table and training need. Slices 6 to 15 of each pad are one instance with mult=10, which cut the transistor instances from 2,761 to 1,861 and the lane's CPU time by about 28%.
+The lane simulates 10.8 ns (345 bits) at a largest step of 2 ps, which moved the eye at tt by 0.6 mV and its width by 0.0003 UI against 1 ps. In the CI run its transient took 631, 617 and 627 s at tt, ss and ff (1.8 s a bit), and the calibration stage before it 110 to 120 s, wall times of runs on one thread beside the rest of CI (the CI run of 2026-12-20, 23:03 UTC, gave 563 to 600 s and 85 to 99 s). The trained-code decks run in the blocks bench only, so the lane runs just the decks that the model table and training need. Slices 6 to 15 of each pad are one instance with mult=10, which cut the transistor instances from 2,761 to 1,861 and the lane's CPU time by about 28%.
 
 ## Using it
 
@@ -135,4 +137,4 @@ You need ngspice 45, xschem, Icarus Verilog 13, Verilator 5, Yosys with read_sla
 
 ## Status
 
-The lane carries PRBS7 on transistors at every corner on the codes that the real logic finds in the model, the model takes its table from block runs at the same corner in the same run, and the logic goes through the stock OpenROAD flow with no violation and no negative slack at the slow and fast corners. Every binding row of the specification is met at its corners. The stretch rows that are missed (RLM and calibration flags under mismatch, replica against main driver at the trained codes) are printed and gate nothing, and `signoff/pending` lists what stays open. The design review and its coverage are in doc/design_review.rst, and the failures met while building are in doc/failures.rst. A whole CI run costs 159 CPU minutes, over the 150 that would leave a 2-core machine room to spare, and `signoff/pending` lists it (Run time).
+The lane carries PRBS7 on transistors at every corner on the codes that the real logic finds in the model, the model takes its table from block runs at the same corner in the same run, and the logic goes through the stock OpenROAD flow with no violation and no negative slack at the slow and fast corners. Every binding row of the specification is met at its corners. The stretch rows that are missed (RLM and calibration flags under mismatch, replica against main driver at the trained codes) are printed and gate nothing, and `signoff/pending` lists what stays open. The design review and its coverage are in doc/design_review.rst, and the failures met while building are in doc/failures.rst. A whole CI run costs 131 CPU minutes, inside the 150 that leave a 2-core machine room to spare. The logic flow takes about 16 to 18 CPU minutes against the 8 that were aimed at, which is out of reach with the stock router on this logic, and `signoff/pending` lists it (Run time, doc/flow.rst).
