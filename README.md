@@ -72,7 +72,7 @@ A short run proves no low error rate: the lane compares 127 symbols (254 bits) a
 
 ### Run time
 
-`bash .ci/run` prints the CPU minutes of everything that it ran (user and system time, faults and OpenROAD's threads included) beside its wall time. The CI run printed "ci: wall time 1916 s (31 min), CPU time 7876 s (131 min)": 131 CPU minutes and 31.9 minutes of wall time on 8 cores, against 159 CPU minutes in the CI run of 2026-12-20, 23:03 UTC, and 323 before the benches were cut to what their figures need. On a 2-core machine the same work needs about 66 minutes of wall time, inside the 120-minute limit of a CI run.
+`bash .ci/run` prints the CPU minutes of everything that it ran (user and system time, faults and OpenROAD's threads included) beside its wall time. The CI run printed "ci: wall time 1916 s (31 min), CPU time 7876 s (131 min)": 131 CPU minutes and 31.9 minutes of wall time on 8 cores, against 159 CPU minutes in the CI run of 2026-12-20, 23:03 UTC, and 323 before the benches were cut to what their figures need. On a 2-core machine the same work needs about 66 minutes of wall time, inside the 120-minute limit of a CI run. A second clean-clone run, on the commit that wrote these documents (started 04:26 UTC), printed 8026 CPU s (134 min) and 33.9 minutes of wall time, with the same figures in every row.
 
 Between the two CI runs the logic flow came down from about 24 to 16 to 18 CPU minutes (in the CI run its ORFS steps took 939 CPU s, 665 of them in detailed routing, and the whole bench 17.4 minutes of wall time): the flow drives the router's passes itself, so that after the first pass only the nets in violations are rerouted, and routes signals on M2 to M5 (doc/flow.rst, Run time). The serialiser fault is aimed at the order deck's nominal row, which runs three decks instead of nine, and the window's ends have a row of their own. The 8 CPU minutes aimed at for the flow are out of reach: the router's first pass alone takes 5 to 7.5 CPU minutes on this logic's wire, and `signoff/pending` lists it.
 
