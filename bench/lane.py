@@ -2,6 +2,7 @@
 """Transistor lane bench"""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -35,6 +36,7 @@ PRBS_SEED = 0x7F
 FIRST_SYMBOL = START + 4 * UI
 STOP = FIRST_SYMBOL + (WARMUP_SYMBOLS + COMPARED_SYMBOLS + 24) * UI
 
+SDC = ROOT / "flow" / "constraint.sdc"
 LEVELS = ["spice/serialiser.sp", "spice/driver.sp", "spice/replica.sp", "spice/transmitter.sp",
           "bench/channel.sp"]
 
@@ -148,7 +150,26 @@ def supply_vector(group):
     return f"i(v.{SUPPLIES[group]}.vsupply_{group})"
 
 
-def lane_deck(vdd, codes, msb_words, lsb_words, stop, split_folder=None):
+def symbol_window(sdc=SDC):
+    """The symbol window's ends after ck2, in seconds, as the logic's constraints hold them"""
+    text = Path(sdc).read_text()
+    ends = {}
+    for name in ("window_early", "window_late"):
+        match = re.search(rf"^set {name} (\d+(?:\.\d+)?)\s*$", text, re.MULTILINE)
+        if not match:
+            raise SystemExit(f"lane: {sdc} sets no {name}")
+        ends[name] = float(match.group(1)) * 1e-12
+    return ends["window_early"], ends["window_late"]
+
+
+def symbol_delay(corner_name, sdc=SDC):
+    """Time from ck2 to the RTL symbols' change: the window's late end at ss, where the logic
+    is slowest, its early end at ff, and half a UI at tt"""
+    early, late = symbol_window(sdc)
+    return {"ss": late, "ff": early}.get(corner_name, 0.5 * UI)
+
+
+def lane_deck(vdd, codes, msb_words, lsb_words, stop, split_folder=None, delay=0.5 * UI):
     lines = ["* novrlm lane", f".include {os.environ['SIGNOFF_HEADER']}",
              f".include {os.environ['SIGNOFF_NETLIST']}"]
     levels = split_levels(split_folder) if split_folder else [ROOT / level for level in LEVELS]
@@ -162,8 +183,8 @@ def lane_deck(vdd, codes, msb_words, lsb_words, stop, split_folder=None):
         lines += clock_source(f"ck4_{phase}", f"ck4_{phase}", vdd, 4 * UI, START + phase * UI - EDGE / 2)
     lines += clock_source("ck2", "ck2", vdd, 8 * UI, START - EDGE / 2)
 
-    # RTL symbols, launched 0.5 UI after each ck2 rising edge
-    first_change = START + (WORD + 0.5) * UI - EDGE / 2
+    # RTL symbols, changing delay after each ck2 rising edge
+    first_change = START + WORD * UI + delay - EDGE / 2
     for position in range(WORD):
         lines += data_source(f"msb{position}", f"msb{position}", vdd,
                              [word[position] for word in msb_words], first_change)
@@ -277,7 +298,9 @@ def main():
     # Latency, eye at one phase, slicing and bit compare at the far end
     started = blocks.child_seconds()
     split = os.environ.get("NOVRLM_SUPPLY_SPLIT") == "1"
-    deck = lane_deck(corner.vdd, codes, msb_words, lsb_words, STOP, folder if split else None)
+    delay = symbol_delay(corner.name)
+    log(f"symbols change {delay * 1e12:.1f} ps after ck2")
+    deck = lane_deck(corner.vdd, codes, msb_words, lsb_words, STOP, folder if split else None, delay)
     datafile = run_ngspice(folder, deck)
     lane_cpu = blocks.child_seconds() - started
     waves, delay, eye = far_end_eye(datafile, STOP, split)

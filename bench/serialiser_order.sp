@@ -1,14 +1,23 @@
 * serialiser and 4:1 mux symbol order
 
 .include $ROOT/spice/serialiser.sp
+.include $ROOT/spice/driver.sp
+* KLU, because Sparse fails gmin and source stepping on the driver's operating point
+.options klu noinit
+
+.func bit(code, i) {floor(code/2**i) - 2*floor(code/2**(i+1))}
 
 * supplies, one for each group
 vclk vdd_clk 0 {vdd}
 vser vdd_ser 0 {vdd}
 vmux vdd_mux 0 {vdd}
+vdrv vdd_drv 0 {vdd}
 vgnd vss 0 0
 
 * bench clocks, 50 ohm and 15 ps edges, ck4_k rising at k UI, ck2 first at 100 ps
+* ck2_skew moves ck2 against the ck4 phases by the clock budget's skew. The words keep their
+* time after ck2, because the logic holds its window against ck2 at these pins.
+.param ck2_skew=0
 vck4_0 ck4_0_src 0 pulse(0 {vdd} 92.5p 15p 15p 110p 250p)
 rck4_0 ck4_0_src ck4_0 50
 vck4_1 ck4_1_src 0 pulse(0 {vdd} 155p 15p 15p 110p 250p)
@@ -17,15 +26,15 @@ vck4_2 ck4_2_src 0 pulse(0 {vdd} 217.5p 15p 15p 110p 250p)
 rck4_2 ck4_2_src ck4_2 50
 vck4_3 ck4_3_src 0 pulse(0 {vdd} 280p 15p 15p 110p 250p)
 rck4_3 ck4_3_src ck4_3 50
-vck2 ck2_src 0 pulse(0 {vdd} 92.5p 15p 15p 235p 500p)
+vck2 ck2_src 0 pulse(0 {vdd} {92.5p + ck2_skew} 15p 15p 235p 500p)
 rck2 ck2_src ck2 50
 
 * words from the RTL, changing 0.5 UI after each ck2 rising edge
-* data_shift moves every change, to try the earliest and latest the logic may give
+* data_shift moves every change, to try the ends of the symbol window
 .param data_shift=0
 
 * W0 settles, W1 is a marker, W2 to W4 carry the position code (msb bit j of
-* k, lsb bit j of 7-k), W5 to W10 are random (seed 7) and W11 only follows W10
+* k, lsb bit j of 7-k), W5 to W8 are random (seed 7) and W9 only follows W8
 * word  msb       lsb       (bit j left to right)
 * W0    00000000  00000000
 * W1    10000000  01001100
@@ -36,62 +45,49 @@ rck2 ck2_src ck2 50
 * W6    10000100  00110010
 * W7    00100001  11111100
 * W8    00111110  01010110
-* W9    01111100  11001111
-* W10   10110010  01001110
-* W11   01110111  11000000
-vmsb0 msb0_src 0 pwl(0 0 623.75p 0 638.75p {vdd} 1123.75p {vdd} 1138.75p 0
-+ 2623.75p 0 2638.75p {vdd} 3623.75p {vdd} 3638.75p 0 5123.75p 0 5138.75p {vdd}
-+ 5623.75p {vdd} 5638.75p 0) td={data_shift}
+* W9    01110111  11000000
+vmsb0 msb0_src 0 pwl(0 0 623.75p 0 638.75p {vdd} 1123.75p {vdd} 1138.75p 0 2623.75p 0 2638.75p {vdd}
++ 3623.75p {vdd} 3638.75p 0) td={data_shift + ck2_skew}
 rmsb0 msb0_src msb0 50
-vmsb1 msb1_src 0 pwl(0 0 1123.75p 0 1138.75p {vdd} 1623.75p {vdd} 1638.75p 0
-+ 4623.75p 0 4638.75p {vdd} 5123.75p {vdd} 5138.75p 0 5623.75p 0 5638.75p {vdd}) td={data_shift}
+vmsb1 msb1_src 0 pwl(0 0 1123.75p 0 1138.75p {vdd} 1623.75p {vdd} 1638.75p 0 4623.75p 0 4638.75p {vdd}) td={data_shift + ck2_skew}
 rmsb1 msb1_src msb1 50
-vmsb2 msb2_src 0 pwl(0 0 1623.75p 0 1638.75p {vdd} 2123.75p {vdd} 2138.75p 0
-+ 2623.75p 0 2638.75p {vdd} 3123.75p {vdd} 3138.75p 0 3623.75p 0 3638.75p {vdd}) td={data_shift}
+vmsb2 msb2_src 0 pwl(0 0 1623.75p 0 1638.75p {vdd} 2123.75p {vdd} 2138.75p 0 2623.75p 0 2638.75p {vdd}
++ 3123.75p {vdd} 3138.75p 0 3623.75p 0 3638.75p {vdd}) td={data_shift + ck2_skew}
 rmsb2 msb2_src msb2 50
-vmsb3 msb3_src 0 pwl(0 0 1123.75p 0 1138.75p {vdd} 2123.75p {vdd} 2138.75p 0
-+ 4123.75p 0 4138.75p {vdd}) td={data_shift}
+vmsb3 msb3_src 0 pwl(0 0 1123.75p 0 1138.75p {vdd} 2123.75p {vdd} 2138.75p 0 4123.75p 0 4138.75p {vdd}) td={data_shift + ck2_skew}
 rmsb3 msb3_src msb3 50
-vmsb4 msb4_src 0 pwl(0 0 2123.75p 0 2138.75p {vdd} 2623.75p {vdd} 2638.75p 0
-+ 4123.75p 0 4138.75p {vdd} 5123.75p {vdd} 5138.75p 0) td={data_shift}
+vmsb4 msb4_src 0 pwl(0 0 2123.75p 0 2138.75p {vdd} 2623.75p {vdd} 2638.75p 0 4123.75p 0 4138.75p {vdd}
++ 4623.75p {vdd} 4638.75p 0) td={data_shift + ck2_skew}
 rmsb4 msb4_src msb4 50
-vmsb5 msb5_src 0 pwl(0 0 1123.75p 0 1138.75p {vdd} 1623.75p {vdd} 1638.75p 0
-+ 2123.75p 0 2138.75p {vdd} 2623.75p {vdd} 2638.75p 0 3123.75p 0 3138.75p {vdd}
-+ 3623.75p {vdd} 3638.75p 0 4123.75p 0 4138.75p {vdd} 5123.75p {vdd} 5138.75p 0
-+ 5623.75p 0 5638.75p {vdd}) td={data_shift}
+vmsb5 msb5_src 0 pwl(0 0 1123.75p 0 1138.75p {vdd} 1623.75p {vdd} 1638.75p 0 2123.75p 0 2138.75p {vdd}
++ 2623.75p {vdd} 2638.75p 0 3123.75p 0 3138.75p {vdd} 3623.75p {vdd} 3638.75p 0 4123.75p 0 4138.75p {vdd}) td={data_shift + ck2_skew}
 rmsb5 msb5_src msb5 50
-vmsb6 msb6_src 0 pwl(0 0 1623.75p 0 1638.75p {vdd} 3123.75p {vdd} 3138.75p 0
-+ 4123.75p 0 4138.75p {vdd} 4623.75p {vdd} 4638.75p 0 5123.75p 0 5138.75p {vdd}) td={data_shift}
+vmsb6 msb6_src 0 pwl(0 0 1623.75p 0 1638.75p {vdd} 3123.75p {vdd} 3138.75p 0 4123.75p 0 4138.75p {vdd}) td={data_shift + ck2_skew}
 rmsb6 msb6_src msb6 50
-vmsb7 msb7_src 0 pwl(0 0 1123.75p 0 1138.75p {vdd} 2623.75p {vdd} 2638.75p 0
-+ 3623.75p 0 3638.75p {vdd} 4123.75p {vdd} 4138.75p 0 5623.75p 0 5638.75p {vdd}) td={data_shift}
+vmsb7 msb7_src 0 pwl(0 0 1123.75p 0 1138.75p {vdd} 2623.75p {vdd} 2638.75p 0 3623.75p 0 3638.75p {vdd}
++ 4123.75p {vdd} 4138.75p 0 4623.75p 0 4638.75p {vdd}) td={data_shift + ck2_skew}
 rmsb7 msb7_src msb7 50
-vlsb0 lsb0_src 0 pwl(0 0 1123.75p 0 1138.75p {vdd} 2623.75p {vdd} 2638.75p 0
-+ 3623.75p 0 3638.75p {vdd} 4123.75p {vdd} 4138.75p 0 4623.75p 0 4638.75p {vdd}
-+ 5123.75p {vdd} 5138.75p 0 5623.75p 0 5638.75p {vdd}) td={data_shift}
+vlsb0 lsb0_src 0 pwl(0 0 1123.75p 0 1138.75p {vdd} 2623.75p {vdd} 2638.75p 0 3623.75p 0 3638.75p {vdd}
++ 4123.75p {vdd} 4138.75p 0 4623.75p 0 4638.75p {vdd}) td={data_shift + ck2_skew}
 rlsb0 lsb0_src lsb0 50
-vlsb1 lsb1_src 0 pwl(0 0 623.75p 0 638.75p {vdd} 1123.75p {vdd} 1138.75p 0
-+ 1623.75p 0 1638.75p {vdd} 2623.75p {vdd} 2638.75p 0 3623.75p 0 3638.75p {vdd}) td={data_shift}
+vlsb1 lsb1_src 0 pwl(0 0 623.75p 0 638.75p {vdd} 1123.75p {vdd} 1138.75p 0 1623.75p 0 1638.75p {vdd}
++ 2623.75p {vdd} 2638.75p 0 3623.75p 0 3638.75p {vdd}) td={data_shift + ck2_skew}
 rlsb1 lsb1_src lsb1 50
-vlsb2 lsb2_src 0 pwl(0 0 1123.75p 0 1138.75p {vdd} 1623.75p {vdd} 1638.75p 0
-+ 2123.75p 0 2138.75p {vdd} 2623.75p {vdd} 2638.75p 0 3123.75p 0 3138.75p {vdd}
-+ 4123.75p {vdd} 4138.75p 0) td={data_shift}
+vlsb2 lsb2_src 0 pwl(0 0 1123.75p 0 1138.75p {vdd} 1623.75p {vdd} 1638.75p 0 2123.75p 0 2138.75p {vdd}
++ 2623.75p {vdd} 2638.75p 0 3123.75p 0 3138.75p {vdd} 4123.75p {vdd} 4138.75p 0) td={data_shift + ck2_skew}
 rlsb2 lsb2_src lsb2 50
-vlsb3 lsb3_src 0 pwl(0 0 2123.75p 0 2138.75p {vdd} 4623.75p {vdd} 4638.75p 0) td={data_shift}
+vlsb3 lsb3_src 0 pwl(0 0 2123.75p 0 2138.75p {vdd} 4623.75p {vdd} 4638.75p 0) td={data_shift + ck2_skew}
 rlsb3 lsb3_src lsb3 50
-vlsb4 lsb4_src 0 pwl(0 0 623.75p 0 638.75p {vdd} 2123.75p {vdd} 2138.75p 0
-+ 2623.75p 0 2638.75p {vdd} 3123.75p {vdd} 3138.75p 0 3623.75p 0 3638.75p {vdd}
-+ 4123.75p {vdd} 4138.75p 0 4623.75p 0 4638.75p {vdd} 5623.75p {vdd} 5638.75p 0) td={data_shift}
+vlsb4 lsb4_src 0 pwl(0 0 623.75p 0 638.75p {vdd} 2123.75p {vdd} 2138.75p 0 2623.75p 0 2638.75p {vdd}
++ 3123.75p {vdd} 3138.75p 0 3623.75p 0 3638.75p {vdd} 4123.75p {vdd} 4138.75p 0) td={data_shift + ck2_skew}
 rlsb4 lsb4_src lsb4 50
-vlsb5 lsb5_src 0 pwl(0 0 623.75p 0 638.75p {vdd} 1123.75p {vdd} 1138.75p 0
-+ 1623.75p 0 1638.75p {vdd} 2123.75p {vdd} 2138.75p 0 3623.75p 0 3638.75p {vdd}
-+ 5623.75p {vdd} 5638.75p 0) td={data_shift}
+vlsb5 lsb5_src 0 pwl(0 0 623.75p 0 638.75p {vdd} 1123.75p {vdd} 1138.75p 0 1623.75p 0 1638.75p {vdd}
++ 2123.75p {vdd} 2138.75p 0 3623.75p 0 3638.75p {vdd} 4623.75p {vdd} 4638.75p 0) td={data_shift + ck2_skew}
 rlsb5 lsb5_src lsb5 50
-vlsb6 lsb6_src 0 pwl(0 0 1123.75p 0 1138.75p {vdd} 1623.75p {vdd} 1638.75p 0
-+ 3123.75p 0 3138.75p {vdd} 3623.75p {vdd} 3638.75p 0 4123.75p 0 4138.75p {vdd}
-+ 5623.75p {vdd} 5638.75p 0) td={data_shift}
+vlsb6 lsb6_src 0 pwl(0 0 1123.75p 0 1138.75p {vdd} 1623.75p {vdd} 1638.75p 0 3123.75p 0 3138.75p {vdd}
++ 3623.75p {vdd} 3638.75p 0 4123.75p 0 4138.75p {vdd} 4623.75p {vdd} 4638.75p 0) td={data_shift + ck2_skew}
 rlsb6 lsb6_src lsb6 50
-vlsb7 lsb7_src 0 pwl(0 0 4623.75p 0 4638.75p {vdd} 5123.75p {vdd} 5138.75p 0) td={data_shift}
+vlsb7 lsb7_src 0 pwl(0 0) td={data_shift + ck2_skew}
 rlsb7 lsb7_src lsb7 50
 
 * clock buffers
@@ -111,49 +107,111 @@ xmsb_post ms0 ms1 ms2 ms3 c1 c2 c3 c0 msb_post msb_postb vdd_mux vss pulse_mux
 xlsb_main ls0 ls1 ls2 ls3 c0 c1 c2 c3 lsb_main lsb_mainb vdd_mux vss pulse_mux
 xlsb_post ls0 ls1 ls2 ls3 c1 c2 c3 c0 lsb_post lsb_postb vdd_mux vss pulse_mux
 
-* tap select and predriver gates, about 40 fF on every output
-cl_msb_main msb_main 0 {40f*cscale}
-cl_msb_mainb msb_mainb 0 {40f*cscale}
-cl_msb_post msb_post 0 {40f*cscale}
-cl_msb_postb msb_postb 0 {40f*cscale}
-cl_lsb_main lsb_main 0 {40f*cscale}
-cl_lsb_mainb lsb_mainb 0 {40f*cscale}
-cl_lsb_post lsb_post 0 {40f*cscale}
-cl_lsb_postb lsb_postb 0 {40f*cscale}
+* Routes from the muxes to the driver
+* Each mux output runs past the slices that it feeds on one side of the driver, one wire
+* load for each of the seven slice groups and the steering select.
+cr_msb_main msb_main 0 {8*cwire*cscale}
+cr_msb_mainb msb_mainb 0 {8*cwire*cscale}
+cr_msb_post msb_post 0 {8*cwire*cscale}
+cr_msb_postb msb_postb 0 {8*cwire*cscale}
+cr_lsb_main lsb_main 0 {8*cwire*cscale}
+cr_lsb_mainb lsb_mainb 0 {8*cwire*cscale}
+cr_lsb_post lsb_post 0 {8*cwire*cscale}
+cr_lsb_postb lsb_postb 0 {8*cwire*cscale}
+
+* The next stage: the driver of spice/driver.sp, its slices grouped by tap setting
+* Codes at the logic's reset values and the post tap on slices 0 to 3 as at reset, with the
+* injection on, so every mux output drives the tap selects, predrivers and legs that it
+* drives in the lane. Slices that share a tap setting are one instance with mult, which
+* simulates the same as that many copies and keeps this deck near the cost of the
+* serialiser alone.
+.param zq_up = 13
+.param zq_down = 13
+.param dac_msb = 40
+.param dac_lsb = 43
+vtap_on tap_on 0 {vdd}
+vzu0 zu0 0 {bit(zq_up, 0)*vdd}
+vzu1 zu1 0 {bit(zq_up, 1)*vdd}
+vzu2 zu2 0 {bit(zq_up, 2)*vdd}
+vzu3 zu3 0 {bit(zq_up, 3)*vdd}
+vzu4 zu4 0 {bit(zq_up, 4)*vdd}
+vzd0 zd0 0 {bit(zq_down, 0)*vdd}
+vzd1 zd1 0 {bit(zq_down, 1)*vdd}
+vzd2 zd2 0 {bit(zq_down, 2)*vdd}
+vzd3 zd3 0 {bit(zq_down, 3)*vdd}
+vzd4 zd4 0 {bit(zq_down, 4)*vdd}
+vdm0 dm0 0 {bit(dac_msb, 0)*vdd}
+vdm1 dm1 0 {bit(dac_msb, 1)*vdd}
+vdm2 dm2 0 {bit(dac_msb, 2)*vdd}
+vdm3 dm3 0 {bit(dac_msb, 3)*vdd}
+vdm4 dm4 0 {bit(dac_msb, 4)*vdd}
+vdm5 dm5 0 {bit(dac_msb, 5)*vdd}
+vdl0 dl0 0 {bit(dac_lsb, 0)*vdd}
+vdl1 dl1 0 {bit(dac_lsb, 1)*vdd}
+vdl2 dl2 0 {bit(dac_lsb, 2)*vdd}
+vdl3 dl3 0 {bit(dac_lsb, 3)*vdd}
+vdl4 dl4 0 {bit(dac_lsb, 4)*vdd}
+vdl5 dl5 0 {bit(dac_lsb, 5)*vdd}
+iref_sink iref 0 50u
+xcode zu0 zu1 zu2 zu3 zu4 zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 vdd_drv vss code_buffer
+xsteer_p vss msb_main vss lsb_main vss steer_msb_p steer_lsb_p vdd_drv vss tap_select mult=4
+xsteer_n vss msb_mainb vss lsb_mainb vss steer_msb_n steer_lsb_n vdd_drv vss tap_select mult=4
+xsteer_gp_msb steer_msb_p gp_msb vdd_drv vss predriver mult=17
+xsteer_gn_msb steer_msb_n gn_msb vdd_drv vss predriver mult=17
+xsteer_gp_lsb steer_lsb_p gp_lsb vdd_drv vss predriver mult=9
+xsteer_gn_lsb steer_lsb_n gn_lsb vdd_drv vss predriver mult=9
+xdac_msb iref dm0 dm1 dm2 dm3 dm4 dm5 gp_msb gn_msb txp txn vdd_drv vss injection_dac mult=2
+xdac_lsb iref dl0 dl1 dl2 dl3 dl4 dl5 gp_lsb gn_lsb txp txn vdd_drv vss injection_dac
+* txp: slices 0 to 3 on inverted post data, slices 4 and 5 on main data, slices 6 to 15
+xpost_p tap_on msb_main msb_postb lsb_main lsb_postb zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txp vdd_drv vss driver_slice mult=4
+xtap_p vss msb_main msb_postb lsb_main lsb_postb zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txp vdd_drv vss driver_slice mult=2
+xmain_p msb_main lsb_main zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txp vdd_drv vss driver_main mult=10
+* txn on the complements
+xpost_n tap_on msb_mainb msb_post lsb_mainb lsb_post zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txn vdd_drv vss driver_slice mult=4
+xtap_n vss msb_mainb msb_post lsb_mainb lsb_post zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txn vdd_drv vss driver_slice mult=2
+xmain_n msb_mainb lsb_mainb zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txn vdd_drv vss driver_main mult=10
+
+* pads and floating termination, so the legs' gates see the pads move
+cpad_p txp 0 {200f*cscale}
+cpad_n txn 0 {200f*cscale}
+rterm txp txn 100
 
 * A 2 ps largest step, against 1 ps at tt, moved the latency by 0.11 ps, the pulse
 * width by 0.006 ps, the skews by 0.03 ps, the phase error by 0.005 ps and the power
-* figures by at most 0.3%
-.tran 1p 6100p 0 2p
+* figures by at most 0.3% (on the deck with 40 fF on each mux output)
+.tran 1p 5100p 0 2p
 
 .control
 run
 
 * refuse a transient that stopped early
 let stop_time = time[length(time) - 1]
-let transient_complete = stop_time ge 6092e-12
+let transient_complete = stop_time ge 5092e-12
 echo "transient_complete = $&transient_complete"
 let half = v(vdd_mux)[0] / 2
 let supply = v(vdd_mux)[0]
 
+* nodes for bench/serialiser_post.py: clocks at the flops, every flop's master and slave,
+* every latch b, the mux outputs and the leg gates of every slice group
+set wr_singlescale
+set wr_vecnames
+wrdata serialiser_nodes.txt v(vdd_mux) v(ck2) v(c0) v(c1) v(c2) v(c3) v(xser.ck2d)
++ v(xser.xck2d.m1) v(xser.xck2d.s1)
++ v(xser.xmsb0.m1) v(xser.xmsb0.s1) v(xser.xlsb0.m1) v(xser.xlsb0.s1)
++ v(xser.xmsb1.m1) v(xser.xmsb1.s1) v(xser.xmsb1.lb) v(xser.xlsb1.m1) v(xser.xlsb1.s1) v(xser.xlsb1.lb)
++ v(xser.xmsb2.m1) v(xser.xmsb2.s1) v(xser.xmsb2.lb) v(xser.xlsb2.m1) v(xser.xlsb2.s1) v(xser.xlsb2.lb)
++ v(xser.xmsb3.m1) v(xser.xmsb3.s1) v(xser.xmsb3.lb) v(xser.xlsb3.m1) v(xser.xlsb3.s1) v(xser.xlsb3.lb)
++ v(msb_main) v(msb_mainb) v(msb_post) v(msb_postb) v(lsb_main) v(lsb_mainb) v(lsb_post) v(lsb_postb)
++ v(xpost_p.gate_msb) v(xpost_p.gate_lsb) v(xtap_p.gate_msb) v(xtap_p.gate_lsb) v(xmain_p.gate_msb) v(xmain_p.gate_lsb)
++ v(xpost_n.gate_msb) v(xpost_n.gate_lsb) v(xtap_n.gate_msb) v(xtap_n.gate_lsb) v(xmain_n.gate_msb) v(xmain_n.gate_lsb)
+
 * latency from the ck2 edge of W1 to its first symbol
-echo measuring latency, pulse width and skew
+echo measuring latency
 meas tran ck2_edge when v(ck2)=$&half rise=2
 meas tran out_rise when v(msb_main)=$&half rise=1 td=787.5p
-meas tran out_fall when v(msb_main)=$&half fall=1 td=787.5p
-meas tran outb_fall when v(msb_mainb)=$&half fall=1 td=787.5p
-meas tran outb_rise when v(msb_mainb)=$&half rise=1 td=787.5p
 let latency = out_rise - ck2_edge
 let latency_ps = latency * 1e12
-let pulse_width_ps = (out_fall - out_rise) * 1e12
-let skew_rise_ps = (outb_fall - out_rise) * 1e12
-let skew_fall_ps = (outb_rise - out_fall) * 1e12
-let skew_ps = max(abs(skew_rise_ps), abs(skew_fall_ps))
 echo "latency_ps = $&latency_ps"
-echo "pulse_width_ps = $&pulse_width_ps"
-echo "skew_rise_ps = $&skew_rise_ps"
-echo "skew_fall_ps = $&skew_fall_ps"
-echo "skew_ps = $&skew_ps"
 
 * spacing of the buffered 4 GHz phases
 meas tran phase0 when v(c0)=$&half rise=1 td=850p
@@ -168,21 +226,23 @@ let phase_error_ps = max(phase_error_ps, abs(phase3 - phase2 - 62.5e-12) * 1e12)
 let phase_error_ps = max(phase_error_ps, abs(phase4 - phase3 - 62.5e-12) * 1e12)
 echo "phase_error_ps = $&phase_error_ps"
 
-* power over the six random words
+* power over the four random words
 echo measuring power
-meas tran i_clock avg i(vclk) from=2850p to=5850p
+meas tran i_clock avg i(vclk) from=2850p to=4850p
 let clock_mw = -i_clock * supply * 1e3
 echo "clock_mw = $&clock_mw"
-meas tran i_serialiser avg i(vser) from=2850p to=5850p
+meas tran i_serialiser avg i(vser) from=2850p to=4850p
 let serialiser_mw = -i_serialiser * supply * 1e3
 echo "serialiser_mw = $&serialiser_mw"
-meas tran i_mux avg i(vmux) from=2850p to=5850p
+meas tran i_mux avg i(vmux) from=2850p to=4850p
 let mux_mw = -i_mux * supply * 1e3
 echo "mux_mw = $&mux_mw"
 
 * sample every UI centre, main from 4 UI and post from 5 UI after each ck2 edge
+* The samples count from W1's first symbol, which the ck4 phases time, so a skewed ck2 does
+* not move them.
 echo checking symbol order
-let delay = latency - 4 * 62.5e-12
+let delay = out_rise - 850e-12
 set delay = "$&delay"
 set half = "$&half"
 set complete = "$&transient_complete"
@@ -191,8 +251,8 @@ linearize v(msb_main) v(msb_post) v(lsb_main) v(lsb_post)
 let delay = $delay
 let half = $half
 let transient_complete = $complete
-compose expect_msb values 1 0 0 0 0 0 0 0 0 1 0 1 0 1 0 1 0 0 1 1 0 0 1 1 0 0 0 0 1 1 1 1 1 0 1 0 0 0 1 0 1 0 0 0 0 1 0 0 0 0 1 0 0 0 0 1 0 0 1 1 1 1 1 0 0 1 1 1 1 1 0 0 1 0 1 1 0 0 1 0
-compose expect_lsb values 0 1 0 0 1 1 0 0 1 0 1 0 1 0 1 0 1 1 0 0 1 1 0 0 1 1 1 1 0 0 0 0 0 0 0 1 1 0 0 0 0 0 1 1 0 0 1 0 1 1 1 1 1 1 0 0 0 1 0 1 0 1 1 0 1 1 0 0 1 1 1 1 0 1 0 0 1 1 1 0
+compose expect_msb values 1 0 0 0 0 0 0 0 0 1 0 1 0 1 0 1 0 0 1 1 0 0 1 1 0 0 0 0 1 1 1 1 1 0 1 0 0 0 1 0 1 0 0 0 0 1 0 0 0 0 1 0 0 0 0 1 0 0 1 1 1 1 1 0
+compose expect_lsb values 0 1 0 0 1 1 0 0 1 0 1 0 1 0 1 0 1 1 0 0 1 1 0 0 1 1 1 1 0 0 0 0 0 0 0 1 1 0 0 0 0 0 1 1 0 0 1 0 1 1 1 1 1 1 0 0 0 1 0 1 0 1 1 0
 let lag_main = 0
 let lag_post = 1
 let order_errors = 0

@@ -35,13 +35,13 @@ C {devices/lab_pin.sym} 20 30 0 1 {name=l9 sig_type=std_logic lab=openb}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l10 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l11 sig_type=std_logic lab=open}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l12 sig_type=std_logic lab=vdd}
-T {latch enables, 1 UI of margin} 90 -10 0 0 0.2 0.2 {}
+T {latch b enable, inverted here} 90 -10 0 0 0.2 0.2 {}
 C {devices/nmos4.sym} 0 200 0 0 {name=MCON model=nmos_lvt w=0 l=20n extra="nfin=1" m=1}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l13 sig_type=std_logic lab=openb}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l14 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l15 sig_type=std_logic lab=open}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {latch enables, 1 UI of margin} 90 190 0 0 0.2 0.2 {}
+T {latch b enable, inverted here} 90 190 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 0 400 0 0 {name=MCSP model=pmos_lvt w=0 l=20n extra="nfin=1" m=1}
 C {devices/lab_pin.sym} 20 430 0 1 {name=l17 sig_type=std_logic lab=selb}
 C {devices/lab_pin.sym} 20 370 0 1 {name=l18 sig_type=std_logic lab=vdd}
@@ -66,55 +66,19 @@ C {devices/lab_pin.sym} 20 1030 0 1 {name=l30 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l31 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 20 1000 0 1 {name=l32 sig_type=std_logic lab=vss}
 T {flop clock, sets the master-slave overlap} 90 990 0 0 0.2 0.2 {}
-T {latch a} 460 -160 0 0 0.3 0.3 {}
-C {devices/nmos4.sym} 500 0 0 0 {name=MTaN model=nmos_lvt w=0 l=20n extra="nfin=2" m=1}
-C {devices/lab_pin.sym} 520 -30 0 1 {name=l33 sig_type=std_logic lab=la}
-C {devices/lab_pin.sym} 520 30 0 1 {name=l34 sig_type=std_logic lab=a}
-C {devices/lab_pin.sym} 480 0 0 0 {name=l35 sig_type=std_logic lab=open}
-C {devices/lab_pin.sym} 520 0 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {latch input, transparent while open is high} 590 -10 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 500 200 0 0 {name=MTaP model=pmos_lvt w=0 l=20n extra="nfin=2" m=1}
-C {devices/lab_pin.sym} 520 230 0 1 {name=l37 sig_type=std_logic lab=la}
-C {devices/lab_pin.sym} 520 170 0 1 {name=l38 sig_type=std_logic lab=a}
-C {devices/lab_pin.sym} 480 200 0 0 {name=l39 sig_type=std_logic lab=openb}
-C {devices/lab_pin.sym} 520 200 0 1 {name=l40 sig_type=std_logic lab=vdd}
-T {latch input, transparent while open is high} 590 190 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 500 400 0 0 {name=MIaP model=pmos_lvt w=0 l=20n extra="nfin=2" m=1}
+T {input a, an inverter: symbol a is only ever selected while it is steady} 460 -160 0 0 0.3 0.3 {}
+C {devices/pmos4.sym} 500 400 0 0 {name=MIaP model=pmos_lvt w=0 l=20n extra="nfin=3" m=1}
 C {devices/lab_pin.sym} 520 430 0 1 {name=l41 sig_type=std_logic lab=lab}
 C {devices/lab_pin.sym} 520 370 0 1 {name=l42 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 480 400 0 0 {name=l43 sig_type=std_logic lab=la}
+C {devices/lab_pin.sym} 480 400 0 0 {name=l43 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 520 400 0 1 {name=l44 sig_type=std_logic lab=vdd}
-T {latch output} 590 390 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 500 600 0 0 {name=MIaN model=nmos_lvt w=0 l=20n extra="nfin=2" m=1}
+T {3 fins, drives the 4-fin a select} 590 390 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 500 600 0 0 {name=MIaN model=nmos_lvt w=0 l=20n extra="nfin=3" m=1}
 C {devices/lab_pin.sym} 520 570 0 1 {name=l45 sig_type=std_logic lab=lab}
 C {devices/lab_pin.sym} 520 630 0 1 {name=l46 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 480 600 0 0 {name=l47 sig_type=std_logic lab=la}
+C {devices/lab_pin.sym} 480 600 0 0 {name=l47 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 520 600 0 1 {name=l48 sig_type=std_logic lab=vss}
-T {latch output} 590 590 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 500 800 0 0 {name=MFa1 model=pmos_lvt w=0 l=20n extra="nfin=1" m=1}
-C {devices/lab_pin.sym} 520 830 0 1 {name=l49 sig_type=std_logic lab=mfap}
-C {devices/lab_pin.sym} 520 770 0 1 {name=l50 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 480 800 0 0 {name=l51 sig_type=std_logic lab=lab}
-C {devices/lab_pin.sym} 520 800 0 1 {name=l52 sig_type=std_logic lab=vdd}
-T {keeper, on while open is low} 590 790 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 500 1000 0 0 {name=MFa2 model=pmos_lvt w=0 l=20n extra="nfin=1" m=1}
-C {devices/lab_pin.sym} 520 1030 0 1 {name=l53 sig_type=std_logic lab=la}
-C {devices/lab_pin.sym} 520 970 0 1 {name=l54 sig_type=std_logic lab=mfap}
-C {devices/lab_pin.sym} 480 1000 0 0 {name=l55 sig_type=std_logic lab=open}
-C {devices/lab_pin.sym} 520 1000 0 1 {name=l56 sig_type=std_logic lab=vdd}
-T {keeper, on while open is low} 590 990 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 500 1200 0 0 {name=MFa3 model=nmos_lvt w=0 l=20n extra="nfin=1" m=1}
-C {devices/lab_pin.sym} 520 1170 0 1 {name=l57 sig_type=std_logic lab=la}
-C {devices/lab_pin.sym} 520 1230 0 1 {name=l58 sig_type=std_logic lab=mfan}
-C {devices/lab_pin.sym} 480 1200 0 0 {name=l59 sig_type=std_logic lab=openb}
-C {devices/lab_pin.sym} 520 1200 0 1 {name=l60 sig_type=std_logic lab=vss}
-T {keeper, on while open is low} 590 1190 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 500 1400 0 0 {name=MFa4 model=nmos_lvt w=0 l=20n extra="nfin=1" m=1}
-C {devices/lab_pin.sym} 520 1370 0 1 {name=l61 sig_type=std_logic lab=mfan}
-C {devices/lab_pin.sym} 520 1430 0 1 {name=l62 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 480 1400 0 0 {name=l63 sig_type=std_logic lab=lab}
-C {devices/lab_pin.sym} 520 1400 0 1 {name=l64 sig_type=std_logic lab=vss}
-T {keeper, on while open is low} 590 1390 0 0 0.2 0.2 {}
+T {3 fins, drives the 4-fin a select} 590 590 0 0 0.2 0.2 {}
 T {latch b} 960 -160 0 0 0.3 0.3 {}
 C {devices/nmos4.sym} 1000 0 0 0 {name=MTbN model=nmos_lvt w=0 l=20n extra="nfin=2" m=1}
 C {devices/lab_pin.sym} 1020 -30 0 1 {name=l65 sig_type=std_logic lab=lb}
@@ -128,18 +92,18 @@ C {devices/lab_pin.sym} 1020 170 0 1 {name=l70 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 980 200 0 0 {name=l71 sig_type=std_logic lab=openb}
 C {devices/lab_pin.sym} 1020 200 0 1 {name=l72 sig_type=std_logic lab=vdd}
 T {latch input, transparent while open is high} 1090 190 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 1000 400 0 0 {name=MIbP model=pmos_lvt w=0 l=20n extra="nfin=2" m=1}
+C {devices/pmos4.sym} 1000 400 0 0 {name=MIbP model=pmos_lvt w=0 l=20n extra="nfin=3" m=1}
 C {devices/lab_pin.sym} 1020 430 0 1 {name=l73 sig_type=std_logic lab=lbb}
 C {devices/lab_pin.sym} 1020 370 0 1 {name=l74 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 980 400 0 0 {name=l75 sig_type=std_logic lab=lb}
 C {devices/lab_pin.sym} 1020 400 0 1 {name=l76 sig_type=std_logic lab=vdd}
-T {latch output} 1090 390 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 1000 600 0 0 {name=MIbN model=nmos_lvt w=0 l=20n extra="nfin=2" m=1}
+T {latch output, 3 fins, drives the 4-fin b select} 1090 390 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 1000 600 0 0 {name=MIbN model=nmos_lvt w=0 l=20n extra="nfin=3" m=1}
 C {devices/lab_pin.sym} 1020 570 0 1 {name=l77 sig_type=std_logic lab=lbb}
 C {devices/lab_pin.sym} 1020 630 0 1 {name=l78 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 980 600 0 0 {name=l79 sig_type=std_logic lab=lb}
 C {devices/lab_pin.sym} 1020 600 0 1 {name=l80 sig_type=std_logic lab=vss}
-T {latch output} 1090 590 0 0 0.2 0.2 {}
+T {latch output, 3 fins, drives the 4-fin b select} 1090 590 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 1000 800 0 0 {name=MFb1 model=pmos_lvt w=0 l=20n extra="nfin=1" m=1}
 C {devices/lab_pin.sym} 1020 830 0 1 {name=l81 sig_type=std_logic lab=mfbp}
 C {devices/lab_pin.sym} 1020 770 0 1 {name=l82 sig_type=std_logic lab=vdd}
@@ -165,54 +129,54 @@ C {devices/lab_pin.sym} 980 1400 0 0 {name=l95 sig_type=std_logic lab=lbb}
 C {devices/lab_pin.sym} 1020 1400 0 1 {name=l96 sig_type=std_logic lab=vss}
 T {keeper, on while open is low} 1090 1390 0 0 0.2 0.2 {}
 T {select} 1460 -160 0 0 0.3 0.3 {}
-C {devices/pmos4.sym} 1500 0 0 0 {name=MSA1 model=pmos_lvt w=0 l=20n extra="nfin=2" m=1}
+C {devices/pmos4.sym} 1500 0 0 0 {name=MSA1 model=pmos_lvt w=0 l=20n extra="nfin=4" m=1}
 C {devices/lab_pin.sym} 1520 30 0 1 {name=l97 sig_type=std_logic lab=msap}
 C {devices/lab_pin.sym} 1520 -30 0 1 {name=l98 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l99 sig_type=std_logic lab=lab}
 C {devices/lab_pin.sym} 1520 0 0 1 {name=l100 sig_type=std_logic lab=vdd}
-T {selects latch a while sel is high} 1590 -10 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 1500 200 0 0 {name=MSA2 model=pmos_lvt w=0 l=20n extra="nfin=2" m=1}
+T {selects input a while sel is high, 4 fins so that a symbol 152 ps after ck4_0 settles at the master by c3 at ss} 1590 -10 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 1500 200 0 0 {name=MSA2 model=pmos_lvt w=0 l=20n extra="nfin=4" m=1}
 C {devices/lab_pin.sym} 1520 230 0 1 {name=l101 sig_type=std_logic lab=mx}
 C {devices/lab_pin.sym} 1520 170 0 1 {name=l102 sig_type=std_logic lab=msap}
 C {devices/lab_pin.sym} 1480 200 0 0 {name=l103 sig_type=std_logic lab=selb}
 C {devices/lab_pin.sym} 1520 200 0 1 {name=l104 sig_type=std_logic lab=vdd}
-T {selects latch a while sel is high} 1590 190 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 1500 400 0 0 {name=MSA3 model=nmos_lvt w=0 l=20n extra="nfin=2" m=1}
+T {selects input a while sel is high, 4 fins so that a symbol 152 ps after ck4_0 settles at the master by c3 at ss} 1590 190 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 1500 400 0 0 {name=MSA3 model=nmos_lvt w=0 l=20n extra="nfin=4" m=1}
 C {devices/lab_pin.sym} 1520 370 0 1 {name=l105 sig_type=std_logic lab=mx}
 C {devices/lab_pin.sym} 1520 430 0 1 {name=l106 sig_type=std_logic lab=msan}
 C {devices/lab_pin.sym} 1480 400 0 0 {name=l107 sig_type=std_logic lab=sel}
 C {devices/lab_pin.sym} 1520 400 0 1 {name=l108 sig_type=std_logic lab=vss}
-T {selects latch a while sel is high} 1590 390 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 1500 600 0 0 {name=MSA4 model=nmos_lvt w=0 l=20n extra="nfin=2" m=1}
+T {selects input a while sel is high, 4 fins so that a symbol 152 ps after ck4_0 settles at the master by c3 at ss} 1590 390 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 1500 600 0 0 {name=MSA4 model=nmos_lvt w=0 l=20n extra="nfin=4" m=1}
 C {devices/lab_pin.sym} 1520 570 0 1 {name=l109 sig_type=std_logic lab=msan}
 C {devices/lab_pin.sym} 1520 630 0 1 {name=l110 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1480 600 0 0 {name=l111 sig_type=std_logic lab=lab}
 C {devices/lab_pin.sym} 1520 600 0 1 {name=l112 sig_type=std_logic lab=vss}
-T {selects latch a while sel is high} 1590 590 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 1500 800 0 0 {name=MSB1 model=pmos_lvt w=0 l=20n extra="nfin=2" m=1}
+T {selects input a while sel is high, 4 fins so that a symbol 152 ps after ck4_0 settles at the master by c3 at ss} 1590 590 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 1500 800 0 0 {name=MSB1 model=pmos_lvt w=0 l=20n extra="nfin=4" m=1}
 C {devices/lab_pin.sym} 1520 830 0 1 {name=l113 sig_type=std_logic lab=msbp}
 C {devices/lab_pin.sym} 1520 770 0 1 {name=l114 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1480 800 0 0 {name=l115 sig_type=std_logic lab=lbb}
 C {devices/lab_pin.sym} 1520 800 0 1 {name=l116 sig_type=std_logic lab=vdd}
-T {selects latch b while sel is low} 1590 790 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 1500 1000 0 0 {name=MSB2 model=pmos_lvt w=0 l=20n extra="nfin=2" m=1}
+T {selects latch b while sel is low, 4 fins as the a select} 1590 790 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 1500 1000 0 0 {name=MSB2 model=pmos_lvt w=0 l=20n extra="nfin=4" m=1}
 C {devices/lab_pin.sym} 1520 1030 0 1 {name=l117 sig_type=std_logic lab=mx}
 C {devices/lab_pin.sym} 1520 970 0 1 {name=l118 sig_type=std_logic lab=msbp}
 C {devices/lab_pin.sym} 1480 1000 0 0 {name=l119 sig_type=std_logic lab=sel}
 C {devices/lab_pin.sym} 1520 1000 0 1 {name=l120 sig_type=std_logic lab=vdd}
-T {selects latch b while sel is low} 1590 990 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 1500 1200 0 0 {name=MSB3 model=nmos_lvt w=0 l=20n extra="nfin=2" m=1}
+T {selects latch b while sel is low, 4 fins as the a select} 1590 990 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 1500 1200 0 0 {name=MSB3 model=nmos_lvt w=0 l=20n extra="nfin=4" m=1}
 C {devices/lab_pin.sym} 1520 1170 0 1 {name=l121 sig_type=std_logic lab=mx}
 C {devices/lab_pin.sym} 1520 1230 0 1 {name=l122 sig_type=std_logic lab=msbn}
 C {devices/lab_pin.sym} 1480 1200 0 0 {name=l123 sig_type=std_logic lab=selb}
 C {devices/lab_pin.sym} 1520 1200 0 1 {name=l124 sig_type=std_logic lab=vss}
-T {selects latch b while sel is low} 1590 1190 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 1500 1400 0 0 {name=MSB4 model=nmos_lvt w=0 l=20n extra="nfin=2" m=1}
+T {selects latch b while sel is low, 4 fins as the a select} 1590 1190 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 1500 1400 0 0 {name=MSB4 model=nmos_lvt w=0 l=20n extra="nfin=4" m=1}
 C {devices/lab_pin.sym} 1520 1370 0 1 {name=l125 sig_type=std_logic lab=msbn}
 C {devices/lab_pin.sym} 1520 1430 0 1 {name=l126 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1480 1400 0 0 {name=l127 sig_type=std_logic lab=lbb}
 C {devices/lab_pin.sym} 1520 1400 0 1 {name=l128 sig_type=std_logic lab=vss}
-T {selects latch b while sel is low} 1590 1390 0 0 0.2 0.2 {}
+T {selects latch b while sel is low, 4 fins as the a select} 1590 1390 0 0 0.2 0.2 {}
 T {master} 1960 -160 0 0 0.3 0.3 {}
 C {devices/nmos4.sym} 2000 0 0 0 {name=MTMN model=nmos_lvt w=0 l=20n extra="nfin=2" m=1}
 C {devices/lab_pin.sym} 2020 -30 0 1 {name=l129 sig_type=std_logic lab=m1}

@@ -101,7 +101,7 @@ The lane has two parts: the transmitter (transistors, ``spice/transmitter.sp``) 
      - 2 GHz, rising with ``ck4_0``
    * - ``msb[7:0]``, ``lsb[7:0]``
      - in
-     - symbols from the logic, which must change 16 ps to 131 ps after each rising edge of ``ck2``
+     - symbols from the logic, which must change 16 ps to 146 ps after each rising edge of ``ck2`` (Clock budget)
    * - ``iref``
      - in
      - 50 µA reference current into the pin
@@ -178,6 +178,38 @@ The lane has two parts: the transmitter (transistors, ``spice/transmitter.sp``) 
      - out
      - ``clk_word``
      - training result
+
+Clock budget
+------------
+
+One clock source drives the transmitter and the logic. The serialiser retimes each word on the four ``ck4`` phases and selects its symbols with ``ck2``, and the logic launches the words on ``clk_ser``. The table is the budget of skew and jitter that the source and its distribution must hold between the pins. It is an estimate for a source of this kind, one VCO and one divider chain a lane; no clock source is designed here. The four phases and ``ck2`` leave the same dividers, so the jitter between their edges is only the dividers' and buffers' own, a few hundred femtoseconds rms, and their skew is that of matched routes into one lane. ``clk_ser`` goes to the logic's clock tree, whose insertion delay the flow times itself, so its line holds only the skew and jitter between the two pins, over a longer and unmatched route with its own buffers.
+
+.. list-table:: Clock budget at the pins
+   :header-rows: 1
+   :widths: 30 12 16 12 30
+
+   * - Between
+     - Skew
+     - Jitter, edge to edge, peak
+     - Budget
+     - Held by
+   * - ``ck4_0`` to ``ck4_3``, one UI apart
+     - ±1 ps
+     - ±0.5 ps
+     - ±1.5 ps
+     - a requirement on the source; the order deck runs exact phases and prints the spacing of the buffered phases (``phase_error_ps``, under 1 ps)
+   * - ``ck2`` against ``ck4_0``
+     - ±5 ps
+     - ±1 ps
+     - ±6 ps
+     - rows ``serialiser_window_early`` and ``serialiser_window_late``: the order deck with ``ck2`` 6 ps early at the window's early end and 6 ps late at its late end, at every corner
+   * - ``clk_ser`` at the logic against ``ck2`` at the transmitter
+     - ±7 ps
+     - ±3 ps
+     - ±10 ps
+     - ``ck2``'s clock uncertainty in ``flow/constraint.sdc``; rows ``setup_slow`` and ``hold_fast``
+
+``msb`` and ``lsb`` must change between 16 ps and 146 ps after ``ck2`` at the transmitter's pins (``window_early`` and ``window_late`` in ``flow/constraint.sdc``). The logic is timed to that window less the 10 ps of ``ck2``'s uncertainty, and with ``ck2`` 6 ps off the phases the serialiser sees the symbols 10 ps to 152 ps after ``ck4_0``. The early end is no race: latch b of streams 1 to 3 closes on ``ck2`` resampled by ``ck4_2``, two UI before the next word can arrive. The late end is set by stream 0, which retimes symbol 0 on ``ck4_3``. The window was 16 ps to 131 ps while latch b closed on ``ck2`` itself (doc/failures.rst, Serialiser window without margin).
 
 Registers
 ---------

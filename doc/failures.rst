@@ -64,7 +64,16 @@ Stream 1 select
    Stream 1 is retimed on ck4_0, whose rising edges coincide with both ck2 edges, so ck2 cannot select its symbol. It selects on ck2 resampled by ck4_2, made by one more serialiser slice.
 
 Stream 2 wrong at ss with doubled wire load
-   With every wire load doubled to 0.30 fF, the lane at ss sent 5 wrong bits in 127 symbols, all at word position 2 (stream 2, whose symbols pass the latches that are transparent while ck2 is low): level 3 read as -55 mV and level 1 as level 0, so the outer eyes closed (-59.7 and -134.1 mV) while the middle one stayed open. tt and ff carried the data with 92.0 and 98.6 mV of eye. The serialiser's window for stream 2 is too tight for twice the wire load at ss. It is not mended. The serialiser order deck does not take the wire load as a row setting, so the case stands in the wire-load table (doc/wire_load.rst) from the lane.
+   With every wire load doubled to 0.30 fF, the lane at ss sent 5 wrong bits in 127 symbols, all at word position 2 (stream 2): level 3 read as -55 mV and level 1 as level 0, so the outer eyes closed (-59.7 and -134.1 mV) while the middle one stayed open. tt and ff carried the data with 92.0 and 98.6 mV of eye. Latch a of stream 2 (symbol 2) was enabled and selected by the same inverted ck2, so it opened at the edge that selected it, and the symbol crossed latch, inverter and select into the flop's master only 11.3 ps before ck4_1 (12 wrong symbols in 384 on the order deck of the time). Latch a was only ever selected while transparent, so it added delay and no function. It is removed: input a is now an inverter into the select, and latch b alone holds symbols 4 to 7. ``make wire-load`` gives the lane at ss with the doubled load (doc/wire_load.rst).
+
+Serialiser window without margin
+   Latch b of streams 2 and 3 closed on ck2 itself, the edge after which the next word arrives, so the window's early end (16 ps after ck2) was a race: at ss the held node swung to 42% of VDD, and 54% at 0.30 fF. The first mend closed latch b on ck2 resampled by ck4_3, a UI earlier. On the order deck at ss with 0.30 fF and ck2 6 ps early, that flop's output, loaded by six latches, switched 66 ps after ck4_3, so latch b still closed as an early word arrived, and a held node swung to 37% of VDD. Latch b of streams 1 to 3 now opens while ck2 resampled by ck4_2 is high (2 to 6 UI), so it closes two UI before the next word, and it opens a clock-to-output after the ck4_2 edge that retimes stream 3's symbol 7. The late end had its own case: with the symbols 152 ps after ck4_0, stream 0's master reached only 74% of VDD by ck4_3 and dipped to 62% as the clock rose (a held node 40% from its rail). The select's four devices went from 2 to 4 fins and the inverters that drive them from 2 to 3, after which the worst held node at ss with 0.30 fF is 21% of VDD and the least setup margin 26 ps (runs in /tmp/ser_work of 2026-12-21, at ss only; the CI run gives every corner). The window is now 16 ps to 146 ps after ck2, and the logic is timed to it with 10 ps of uncertainty on ck2 (datasheet, Clock budget).
+
+Mux pulses distorted on their real load
+   Loaded with the driver's tap selects, predrivers and legs instead of 40 fF, an isolated 0 on a mux output was 50 ps at ss and an isolated 1 up to 72 ps (47 and 75 ps with 0.30 fF), against the 62.5 ps UI, and the order deck had looked only at the first isolated 1. Three causes: which place in the NAND4 stack a window drives sets how many of its stack nodes the window's edge must charge or discharge, so the four windows opened and closed up to 4.5 ps apart and closed 5 to 11 ps slower than they opened; each NAND3 pulled its node up with 4 fins against about 30 fins of gate, slowly enough to carry into the next UI; and outb ran about 2 ps ahead of out. The window pull-ups and the NAND4 pull-ups are now sized by the stack nodes that each one charges, the NAND3 pull-down by its window's closing edge, and the outb path by the out path (sizes in the schematic). On the order deck every isolated pulse is then 57.3 to 65.9 ps at tt, ss and ff and with 0.30 fF at ss and ff, and out against outb within 2.2 ps (bench runs of 2026-12-21 in /tmp/mux_runs; the CI run gives the rows).
+
+Tap select and predriver widened the pulses
+   Between a mux output and the leg gates it drives, the tap select and predriver added their own distortion: at ss an isolated pulse came out 10 ps narrower or 8 ps wider at a leg gate than at the mux (21 and 15 ps with 0.30 fF). The tap select's PMOS stack made its output rise 2.7 to 4.4 ps slower than it fell, and its 1-fin tap inverter let the tap node bounce 50 to 115 mV through the enable gates, which slowed one edge on the post slices and the other on the main slices. The data PMOS is now 1.5 times the NMOS, the enable devices next to the output are wider than the data devices (they are static, so they load no mux), and the tap inverter has 5 fins; the predriver is unchanged. The chain then adds at most 1.4 ps at ss and 3.5 ps at ss with 0.30 fF, and the tap select's input capacitance grew by 15 to 19% (bench runs of 2026-12-21 in /tmp/tap_runs; the CI run gives the rows).
 
 Channel and benches
 -------------------

@@ -78,14 +78,18 @@ The clock source delivers ``clk_ser`` at the logic's pin and ck2 at the transmit
 Output window
 -------------
 
-The serialiser needs ``msb`` and ``lsb`` to change between 16 ps and 131 ps after ck2 at the transmitter pins, at every corner, clock insertion delay included. Both limits are constrained against ck2:
+The serialiser needs ``msb`` and ``lsb`` to change between 16 ps and 146 ps after ck2 at the transmitter pins, at every corner, clock insertion delay included (datasheet, Clock budget). Both limits are constrained against ck2, which carries the budget's 10 ps of uncertainty between ``clk_ser`` at this block's pin and ck2 at the transmitter's:
 
 .. code-block:: tcl
 
-    set_output_delay -clock ck2 -max [expr {500 - 131}] $symbol_ports
-    set_output_delay -clock ck2 -min -16 $symbol_ports
+    set window_early 16
+    set window_late 146
+    set ck2_uncertainty 10
+    set_clock_uncertainty $ck2_uncertainty [get_clocks ck2]
+    set_output_delay -clock ck2 -max [expr {$serial_period - $window_late}] $symbol_ports
+    set_output_delay -clock ck2 -min [expr {-$window_early}] $symbol_ports
 
-so a setup slack of zero on these ports is a change at 131 ps and a hold slack of zero is a change at 16 ps. The flow repairs both on both corners, and the sign-off timing reports the window it measured: the latest change at the slow corner and the earliest at the fast corner.
+OpenSTA takes an output's uncertainty from the capture clock, so without its own uncertainty ck2 gave these paths none. A setup slack of zero on these ports is now a change at 136 ps, and a hold slack of zero a change at 26 ps. The flow repairs both on both corners, and the sign-off timing reports the window it measured: the latest change at the slow corner and the earliest at the fast corner, and prints the window's ends and ck2's uncertainty beside them. Until the serialiser's latch b stopped closing on ck2 itself, the window was 16 ps to 131 ps and ck2 carried no uncertainty; with 10 ps the slow setup slack of that layout would have been -3.4 ps.
 
 The late limit at the slow corner binds. In the run below the latest path is about 55 ps of clock insertion (two levels of ``BUFx8``), 54 ps from clock to ``QN`` of the output flop and 14 ps for the inverter that drives the pin, which leaves about 8 ps. The 16 output flops are placed next to the ``clk_ser`` pin and their own pins, and the outputs carry no port buffer. With regular-threshold cells the same path misses the limit by 77 ps (see the layout fault below).
 

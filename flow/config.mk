@@ -51,7 +51,7 @@ export POST_DETAIL_ROUTE_TCL = $(FLOW_DIR)/route_passes.tcl
 
 # Ports
 # Port buffers stay out. One on clk_word hides the word clock from the tree builder, and
-# one on each symbol output costs 20 ps of the 131 ps window.
+# one on each symbol output costs 20 ps of the symbol window.
 export DONT_BUFFER_PORTS = 1
 
 # Reports
@@ -68,5 +68,5 @@ export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 
 # Cells
 # Super-low-threshold cells keep clock insertion, clock-to-output and the pin wire of the
-# symbol flops inside the 131 ps window at the slow corner.
+# symbol flops inside the symbol window at the slow corner.
 export ASAP7_USE_VT = SLVT

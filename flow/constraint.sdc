@@ -5,6 +5,16 @@ current_design novrlm_logic
 set serial_period 500
 set word_period [expr {4 * $serial_period}]
 
+# Symbol window and clock budget (datasheet, Clock budget)
+# msb and lsb must change between window_early and window_late after ck2 at the transmitter
+# pins. The serialiser's latch b closes about a UI before the next word, so the early end
+# is no race; the late end is where stream 0 still retimes symbol 0 with margin at ss with
+# doubled wire loads and ck2 late by its skew. ck2_uncertainty is the budget between
+# clk_ser at this block's pin and ck2 at the transmitter's pin.
+set window_early 16
+set window_late 146
+set ck2_uncertainty 10
+
 # Find the word clock gate
 # clk_word is defined on the gate that drives the clk_word port, found by walking back
 # through buffers, because its instance name changes with every synthesis run.
@@ -27,6 +37,7 @@ proc word_clock_pin {} {
 # at the transmitter's pin on the same edge, so ck2 is a virtual clock with no latency.
 create_clock -name clk_ser -period $serial_period [get_ports clk_ser]
 create_clock -name ck2 -period $serial_period
+set_clock_uncertainty $ck2_uncertainty [get_clocks ck2]
 create_generated_clock -name clk_word -source [get_ports clk_ser] -divide_by 4 [word_clock_pin]
 set_clock_uncertainty 10 [get_clocks {clk_ser clk_word}]
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
@@ -54,10 +65,10 @@ set_multicycle_path -setup -start 2 -from [get_clocks clk_ser] -to [get_clocks c
 set_multicycle_path -hold -start 2 -from [get_clocks clk_ser] -to [get_clocks clk_word]
 
 # Symbol outputs against ck2
-# msb and lsb must change 16 ps to 131 ps after ck2 at the transmitter pins.
+# OpenSTA takes an output's uncertainty from the capture clock, so ck2 carries its own.
 set symbol_ports [get_ports {msb[*] lsb[*]}]
-set_output_delay -clock ck2 -max [expr {$serial_period - 131}] $symbol_ports
-set_output_delay -clock ck2 -min -16 $symbol_ports
+set_output_delay -clock ck2 -max [expr {$serial_period - $window_late}] $symbol_ports
+set_output_delay -clock ck2 -min [expr {-$window_early}] $symbol_ports
 
 # Word inputs and register bus
 # The bus and the word source run on clk_word as their registers see it, so their budgets

@@ -58,7 +58,8 @@ wait %1 || fail "slow timing failed, see $work/timing_slow.log"
 wait %2 || fail "fast timing failed, see $work/timing_fast.log"
 
 # Print the figures
-expected=(derate_pct setup_slack_slow_ns hold_slack_slow_ns output_change_latest_slow_ps core_area_um2
+expected=(derate_pct symbol_window_early_ps symbol_window_late_ps ck2_uncertainty_ps
+          setup_slack_slow_ns hold_slack_slow_ns output_change_latest_slow_ps core_area_um2
           setup_slack_fast_ns hold_slack_fast_ns output_change_earliest_fast_ps)
 figures=$(cat "$work/timing_slow.log" "$work/timing_fast.log" | grep -E '^[a-z_0-9]+ = -?[0-9]+(\.[0-9]+)?$' || true)
 for name in "${expected[@]}"; do

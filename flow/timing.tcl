@@ -52,6 +52,9 @@ foreach slack [list $setup $hold] {
 puts [format "derate_pct = %.1f" [expr {100.0 * $derate}]]
 puts [format "setup_slack_${corner}_ns = %.4f" $setup]
 puts [format "hold_slack_${corner}_ns = %.4f" $hold]
+puts [format "symbol_window_early_ps = %.1f" $::window_early]
+puts [format "symbol_window_late_ps = %.1f" $::window_late]
+puts [format "ck2_uncertainty_ps = %.1f" $::ck2_uncertainty]
 if {$corner eq "slow"} {
   puts [format "output_change_latest_slow_ps = %.1f" [expr {[symbol_arrival max] * $to_ps}]]
   set block [ord::get_db_block]

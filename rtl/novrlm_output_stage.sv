@@ -13,8 +13,8 @@ module novrlm_output_stage (
   logic [23:0] rest_msb, rest_lsb;
 
   // Load a word at phase 0, then shift eight symbols a cycle
-  // Keep msb and lsb straight on these flops. The serialiser needs them to change 16 ps to
-  // 131 ps after ck2, and the flow holds that window only on a flop-to-pin path.
+  // Keep msb and lsb straight on these flops. The serialiser needs them to change inside
+  // the symbol window after ck2, and the flow holds that window only on a flop-to-pin path.
   always_ff @(posedge clk_ser or negedge reset_n)
     if (!reset_n) begin
       msb <= '0;

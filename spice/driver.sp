@@ -3,12 +3,13 @@
 * One slice: three unit legs, two on the MSB and one on the LSB
 * The two MSB legs and their predrivers are one instance each with mult=2, which
 * simulates the same as two copies.
-.subckt driver_slice tap main_msb post_msb main_lsb post_lsb zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 pad vdd vss
-xselect tap main_msb post_msb main_lsb post_lsb select_msb select_lsb vdd vss tap_select
-xpre_msb select_msb gate_msb vdd vss predriver mult=2
-xpre_lsb select_lsb gate_lsb vdd vss predriver
-xleg_msb gate_msb zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 pad vdd vss sst_leg mult=2
-xleg_lsb gate_lsb zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 pad vdd vss sst_leg
+* A bench may group slices that share one tap setting into one instance with mult.
+.subckt driver_slice tap main_msb post_msb main_lsb post_lsb zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 pad vdd vss mult=1
+xselect tap main_msb post_msb main_lsb post_lsb select_msb select_lsb vdd vss tap_select mult={mult}
+xpre_msb select_msb gate_msb vdd vss predriver mult={2*mult}
+xpre_lsb select_lsb gate_lsb vdd vss predriver mult={mult}
+xleg_msb gate_msb zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 pad vdd vss sst_leg mult={2*mult}
+xleg_lsb gate_lsb zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 pad vdd vss sst_leg mult={mult}
 .ends driver_slice
 
 * Main-only slices, which never take the post tap

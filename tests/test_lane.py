@@ -59,3 +59,24 @@ def test_block_energy_keeps_its_sign():
     assert returned == pytest.approx(-0.7 * 1e-6 * 1e-9 / 10 * 1e12, rel=1e-9)
     with pytest.raises(ValueError):
         measure.supply_energy_pj(time, np.full(201, 1e-3), 0.7, 0.5e-9, 2.5e-9, 10)
+
+
+def test_symbol_window_read_from_the_constraints(tmp_path):
+    sdc = tmp_path / "constraint.sdc"
+    sdc.write_text("set serial_period 500\nset window_early 16\nset window_late 146\n")
+    assert lane.symbol_window(sdc) == pytest.approx((16e-12, 146e-12))
+    assert lane.symbol_delay("ss", sdc) == pytest.approx(146e-12)
+    assert lane.symbol_delay("ff", sdc) == pytest.approx(16e-12)
+    assert lane.symbol_delay("tt", sdc) == pytest.approx(lane.UI / 2)
+
+
+def test_symbol_window_missing_end_fails(tmp_path):
+    sdc = tmp_path / "constraint.sdc"
+    sdc.write_text("set window_early 16\n")
+    with pytest.raises(SystemExit):
+        lane.symbol_window(sdc)
+
+
+def test_project_constraints_hold_a_window():
+    early, late = lane.symbol_window()
+    assert 0 < early < late < 8 * lane.UI
