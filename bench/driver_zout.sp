@@ -93,16 +93,18 @@ set num_threads=1
 * The operating point of the ac run at level k is plot op(k + 1). Each solve skips
 * plain Newton and gmin stepping and goes to source stepping straight away, which
 * gave the same figures in a fifth of the time at tt, ss and ff.
-* rshunt puts 1 Tohm from every node to ground. The off legs leave floating nodes
-* (xleg_lsb.up) that made source stepping fail on a mismatch seed, and the shunt
-* moves no figure by more than 1e-5 of its value.
+* rshunt puts 10 Gohm from every node to ground. The off legs leave floating nodes
+* (xleg_lsb.up) that made source stepping fail on a mismatch seed. 1 Tohm held until the
+* tap select's inverter grew, after which seed 4 at tt failed at level 3 again; with
+* 10 Gohm that seed converges and gives every figure of the earlier tap select at 1 Tohm
+* to six digits, and 1 Gohm moves the swing by 4 uV.
 let hold = vector(2)*0
 let levels = vector(4)*0
 let zout_p = vector(4)*0
 let zout_n = vector(4)*0
 let level_now = 0
 let plot_number = 0
-option noopiter gminsteps=0 rshunt=1e12
+option noopiter gminsteps=0 rshunt=1e10
 while level_now < 4
   let hold[1] = level_now
   alter @vlevel[pwl] = hold

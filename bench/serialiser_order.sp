@@ -14,10 +14,26 @@ vmux vdd_mux 0 {vdd}
 vdrv vdd_drv 0 {vdd}
 vgnd vss 0 0
 
-* bench clocks, 50 ohm and 15 ps edges, ck4_k rising at k UI, ck2 first at 100 ps
-* ck2_skew moves ck2 against the ck4 phases by the clock budget's skew. The words keep their
-* time after ck2, because the logic holds its window against ck2 at these pins.
-.param ck2_skew=0
+* Symbol window and clock budget (flow/constraint.sdc and the datasheet's Clock budget)
+* With window = 1, the words alternate between the window's ends: each even word changes
+* window_early after a ck2 edge that is ck2_budget early against the ck4 phases, and each
+* odd word window_late after a ck2 edge that is ck2_budget late, so a late word is followed
+* by an early one, the shortest time a word is held. With window = 0 every word changes
+* 31.25 ps after an exact ck2 edge. data_shift and ck2_skew move every word and ck2 edge
+* on top, for sweeps by hand.
+.param window = 0
+.param window_early = 16p
+.param window_late = 146p
+.param ck2_budget = 6p
+.param data_shift = 0
+.param ck2_skew = 0
+.param ck2_shift_even = {-window*ck2_budget}
+.param ck2_shift_odd = {window*ck2_budget}
+.param word_shift_even = {data_shift + ck2_skew + ck2_shift_even + window*(window_early - 31.25p)}
+.param word_shift_odd = {data_shift + ck2_skew + ck2_shift_odd + window*(window_late - 31.25p)}
+
+* bench clocks, 50 ohm and 15 ps edges, ck4_k rising at k UI, ck2 rising at 100 ps and
+* every 500 ps after, each edge moved as above
 vck4_0 ck4_0_src 0 pulse(0 {vdd} 92.5p 15p 15p 110p 250p)
 rck4_0 ck4_0_src ck4_0 50
 vck4_1 ck4_1_src 0 pulse(0 {vdd} 155p 15p 15p 110p 250p)
@@ -26,12 +42,21 @@ vck4_2 ck4_2_src 0 pulse(0 {vdd} 217.5p 15p 15p 110p 250p)
 rck4_2 ck4_2_src ck4_2 50
 vck4_3 ck4_3_src 0 pulse(0 {vdd} 280p 15p 15p 110p 250p)
 rck4_3 ck4_3_src ck4_3 50
-vck2 ck2_src 0 pulse(0 {vdd} {92.5p + ck2_skew} 15p 15p 235p 500p)
+vck2 ck2_src 0 pwl(0 0 {92.5p + ck2_skew + ck2_shift_even} 0 {107.5p + ck2_skew + ck2_shift_even} {vdd}
++ {342.5p + ck2_skew + ck2_shift_even} {vdd} {357.5p + ck2_skew + ck2_shift_even} 0 {592.5p + ck2_skew + ck2_shift_odd} 0 {607.5p + ck2_skew + ck2_shift_odd} {vdd}
++ {842.5p + ck2_skew + ck2_shift_odd} {vdd} {857.5p + ck2_skew + ck2_shift_odd} 0 {1092.5p + ck2_skew + ck2_shift_even} 0 {1107.5p + ck2_skew + ck2_shift_even} {vdd}
++ {1342.5p + ck2_skew + ck2_shift_even} {vdd} {1357.5p + ck2_skew + ck2_shift_even} 0 {1592.5p + ck2_skew + ck2_shift_odd} 0 {1607.5p + ck2_skew + ck2_shift_odd} {vdd}
++ {1842.5p + ck2_skew + ck2_shift_odd} {vdd} {1857.5p + ck2_skew + ck2_shift_odd} 0 {2092.5p + ck2_skew + ck2_shift_even} 0 {2107.5p + ck2_skew + ck2_shift_even} {vdd}
++ {2342.5p + ck2_skew + ck2_shift_even} {vdd} {2357.5p + ck2_skew + ck2_shift_even} 0 {2592.5p + ck2_skew + ck2_shift_odd} 0 {2607.5p + ck2_skew + ck2_shift_odd} {vdd}
++ {2842.5p + ck2_skew + ck2_shift_odd} {vdd} {2857.5p + ck2_skew + ck2_shift_odd} 0 {3092.5p + ck2_skew + ck2_shift_even} 0 {3107.5p + ck2_skew + ck2_shift_even} {vdd}
++ {3342.5p + ck2_skew + ck2_shift_even} {vdd} {3357.5p + ck2_skew + ck2_shift_even} 0 {3592.5p + ck2_skew + ck2_shift_odd} 0 {3607.5p + ck2_skew + ck2_shift_odd} {vdd}
++ {3842.5p + ck2_skew + ck2_shift_odd} {vdd} {3857.5p + ck2_skew + ck2_shift_odd} 0 {4092.5p + ck2_skew + ck2_shift_even} 0 {4107.5p + ck2_skew + ck2_shift_even} {vdd}
++ {4342.5p + ck2_skew + ck2_shift_even} {vdd} {4357.5p + ck2_skew + ck2_shift_even} 0 {4592.5p + ck2_skew + ck2_shift_odd} 0 {4607.5p + ck2_skew + ck2_shift_odd} {vdd}
++ {4842.5p + ck2_skew + ck2_shift_odd} {vdd} {4857.5p + ck2_skew + ck2_shift_odd} 0 {5092.5p + ck2_skew + ck2_shift_even} 0 {5107.5p + ck2_skew + ck2_shift_even} {vdd}
++ {5342.5p + ck2_skew + ck2_shift_even} {vdd} {5357.5p + ck2_skew + ck2_shift_even} 0)
 rck2 ck2_src ck2 50
 
-* words from the RTL, changing 0.5 UI after each ck2 rising edge
-* data_shift moves every change, to try the ends of the symbol window
-.param data_shift=0
+* words from the RTL, word k changing after the k-th ck2 rising edge (from 0)
 
 * W0 settles, W1 is a marker, W2 to W4 carry the position code (msb bit j of
 * k, lsb bit j of 7-k), W5 to W8 are random (seed 7) and W9 only follows W8
@@ -46,48 +71,68 @@ rck2 ck2_src ck2 50
 * W7    00100001  11111100
 * W8    00111110  01010110
 * W9    01110111  11000000
-vmsb0 msb0_src 0 pwl(0 0 623.75p 0 638.75p {vdd} 1123.75p {vdd} 1138.75p 0 2623.75p 0 2638.75p {vdd}
-+ 3623.75p {vdd} 3638.75p 0) td={data_shift + ck2_skew}
+vmsb0 msb0_src 0 pwl(0 0 {623.75p + word_shift_odd} 0 {638.75p + word_shift_odd} {vdd}
++ {1123.75p + word_shift_even} {vdd} {1138.75p + word_shift_even} 0 {2623.75p + word_shift_odd} 0 {2638.75p + word_shift_odd} {vdd}
++ {3623.75p + word_shift_odd} {vdd} {3638.75p + word_shift_odd} 0)
 rmsb0 msb0_src msb0 50
-vmsb1 msb1_src 0 pwl(0 0 1123.75p 0 1138.75p {vdd} 1623.75p {vdd} 1638.75p 0 4623.75p 0 4638.75p {vdd}) td={data_shift + ck2_skew}
+vmsb1 msb1_src 0 pwl(0 0 {1123.75p + word_shift_even} 0 {1138.75p + word_shift_even} {vdd}
++ {1623.75p + word_shift_odd} {vdd} {1638.75p + word_shift_odd} 0 {4623.75p + word_shift_odd} 0 {4638.75p + word_shift_odd} {vdd})
 rmsb1 msb1_src msb1 50
-vmsb2 msb2_src 0 pwl(0 0 1623.75p 0 1638.75p {vdd} 2123.75p {vdd} 2138.75p 0 2623.75p 0 2638.75p {vdd}
-+ 3123.75p {vdd} 3138.75p 0 3623.75p 0 3638.75p {vdd}) td={data_shift + ck2_skew}
+vmsb2 msb2_src 0 pwl(0 0 {1623.75p + word_shift_odd} 0 {1638.75p + word_shift_odd} {vdd}
++ {2123.75p + word_shift_even} {vdd} {2138.75p + word_shift_even} 0 {2623.75p + word_shift_odd} 0 {2638.75p + word_shift_odd} {vdd}
++ {3123.75p + word_shift_even} {vdd} {3138.75p + word_shift_even} 0 {3623.75p + word_shift_odd} 0 {3638.75p + word_shift_odd} {vdd})
 rmsb2 msb2_src msb2 50
-vmsb3 msb3_src 0 pwl(0 0 1123.75p 0 1138.75p {vdd} 2123.75p {vdd} 2138.75p 0 4123.75p 0 4138.75p {vdd}) td={data_shift + ck2_skew}
+vmsb3 msb3_src 0 pwl(0 0 {1123.75p + word_shift_even} 0 {1138.75p + word_shift_even} {vdd}
++ {2123.75p + word_shift_even} {vdd} {2138.75p + word_shift_even} 0 {4123.75p + word_shift_even} 0 {4138.75p + word_shift_even} {vdd})
 rmsb3 msb3_src msb3 50
-vmsb4 msb4_src 0 pwl(0 0 2123.75p 0 2138.75p {vdd} 2623.75p {vdd} 2638.75p 0 4123.75p 0 4138.75p {vdd}
-+ 4623.75p {vdd} 4638.75p 0) td={data_shift + ck2_skew}
+vmsb4 msb4_src 0 pwl(0 0 {2123.75p + word_shift_even} 0 {2138.75p + word_shift_even} {vdd}
++ {2623.75p + word_shift_odd} {vdd} {2638.75p + word_shift_odd} 0 {4123.75p + word_shift_even} 0 {4138.75p + word_shift_even} {vdd}
++ {4623.75p + word_shift_odd} {vdd} {4638.75p + word_shift_odd} 0)
 rmsb4 msb4_src msb4 50
-vmsb5 msb5_src 0 pwl(0 0 1123.75p 0 1138.75p {vdd} 1623.75p {vdd} 1638.75p 0 2123.75p 0 2138.75p {vdd}
-+ 2623.75p {vdd} 2638.75p 0 3123.75p 0 3138.75p {vdd} 3623.75p {vdd} 3638.75p 0 4123.75p 0 4138.75p {vdd}) td={data_shift + ck2_skew}
+vmsb5 msb5_src 0 pwl(0 0 {1123.75p + word_shift_even} 0 {1138.75p + word_shift_even} {vdd}
++ {1623.75p + word_shift_odd} {vdd} {1638.75p + word_shift_odd} 0 {2123.75p + word_shift_even} 0 {2138.75p + word_shift_even} {vdd}
++ {2623.75p + word_shift_odd} {vdd} {2638.75p + word_shift_odd} 0 {3123.75p + word_shift_even} 0 {3138.75p + word_shift_even} {vdd}
++ {3623.75p + word_shift_odd} {vdd} {3638.75p + word_shift_odd} 0 {4123.75p + word_shift_even} 0 {4138.75p + word_shift_even} {vdd})
 rmsb5 msb5_src msb5 50
-vmsb6 msb6_src 0 pwl(0 0 1623.75p 0 1638.75p {vdd} 3123.75p {vdd} 3138.75p 0 4123.75p 0 4138.75p {vdd}) td={data_shift + ck2_skew}
+vmsb6 msb6_src 0 pwl(0 0 {1623.75p + word_shift_odd} 0 {1638.75p + word_shift_odd} {vdd}
++ {3123.75p + word_shift_even} {vdd} {3138.75p + word_shift_even} 0 {4123.75p + word_shift_even} 0 {4138.75p + word_shift_even} {vdd})
 rmsb6 msb6_src msb6 50
-vmsb7 msb7_src 0 pwl(0 0 1123.75p 0 1138.75p {vdd} 2623.75p {vdd} 2638.75p 0 3623.75p 0 3638.75p {vdd}
-+ 4123.75p {vdd} 4138.75p 0 4623.75p 0 4638.75p {vdd}) td={data_shift + ck2_skew}
+vmsb7 msb7_src 0 pwl(0 0 {1123.75p + word_shift_even} 0 {1138.75p + word_shift_even} {vdd}
++ {2623.75p + word_shift_odd} {vdd} {2638.75p + word_shift_odd} 0 {3623.75p + word_shift_odd} 0 {3638.75p + word_shift_odd} {vdd}
++ {4123.75p + word_shift_even} {vdd} {4138.75p + word_shift_even} 0 {4623.75p + word_shift_odd} 0 {4638.75p + word_shift_odd} {vdd})
 rmsb7 msb7_src msb7 50
-vlsb0 lsb0_src 0 pwl(0 0 1123.75p 0 1138.75p {vdd} 2623.75p {vdd} 2638.75p 0 3623.75p 0 3638.75p {vdd}
-+ 4123.75p {vdd} 4138.75p 0 4623.75p 0 4638.75p {vdd}) td={data_shift + ck2_skew}
+vlsb0 lsb0_src 0 pwl(0 0 {1123.75p + word_shift_even} 0 {1138.75p + word_shift_even} {vdd}
++ {2623.75p + word_shift_odd} {vdd} {2638.75p + word_shift_odd} 0 {3623.75p + word_shift_odd} 0 {3638.75p + word_shift_odd} {vdd}
++ {4123.75p + word_shift_even} {vdd} {4138.75p + word_shift_even} 0 {4623.75p + word_shift_odd} 0 {4638.75p + word_shift_odd} {vdd})
 rlsb0 lsb0_src lsb0 50
-vlsb1 lsb1_src 0 pwl(0 0 623.75p 0 638.75p {vdd} 1123.75p {vdd} 1138.75p 0 1623.75p 0 1638.75p {vdd}
-+ 2623.75p {vdd} 2638.75p 0 3623.75p 0 3638.75p {vdd}) td={data_shift + ck2_skew}
+vlsb1 lsb1_src 0 pwl(0 0 {623.75p + word_shift_odd} 0 {638.75p + word_shift_odd} {vdd}
++ {1123.75p + word_shift_even} {vdd} {1138.75p + word_shift_even} 0 {1623.75p + word_shift_odd} 0 {1638.75p + word_shift_odd} {vdd}
++ {2623.75p + word_shift_odd} {vdd} {2638.75p + word_shift_odd} 0 {3623.75p + word_shift_odd} 0 {3638.75p + word_shift_odd} {vdd})
 rlsb1 lsb1_src lsb1 50
-vlsb2 lsb2_src 0 pwl(0 0 1123.75p 0 1138.75p {vdd} 1623.75p {vdd} 1638.75p 0 2123.75p 0 2138.75p {vdd}
-+ 2623.75p {vdd} 2638.75p 0 3123.75p 0 3138.75p {vdd} 4123.75p {vdd} 4138.75p 0) td={data_shift + ck2_skew}
+vlsb2 lsb2_src 0 pwl(0 0 {1123.75p + word_shift_even} 0 {1138.75p + word_shift_even} {vdd}
++ {1623.75p + word_shift_odd} {vdd} {1638.75p + word_shift_odd} 0 {2123.75p + word_shift_even} 0 {2138.75p + word_shift_even} {vdd}
++ {2623.75p + word_shift_odd} {vdd} {2638.75p + word_shift_odd} 0 {3123.75p + word_shift_even} 0 {3138.75p + word_shift_even} {vdd}
++ {4123.75p + word_shift_even} {vdd} {4138.75p + word_shift_even} 0)
 rlsb2 lsb2_src lsb2 50
-vlsb3 lsb3_src 0 pwl(0 0 2123.75p 0 2138.75p {vdd} 4623.75p {vdd} 4638.75p 0) td={data_shift + ck2_skew}
+vlsb3 lsb3_src 0 pwl(0 0 {2123.75p + word_shift_even} 0 {2138.75p + word_shift_even} {vdd}
++ {4623.75p + word_shift_odd} {vdd} {4638.75p + word_shift_odd} 0)
 rlsb3 lsb3_src lsb3 50
-vlsb4 lsb4_src 0 pwl(0 0 623.75p 0 638.75p {vdd} 2123.75p {vdd} 2138.75p 0 2623.75p 0 2638.75p {vdd}
-+ 3123.75p {vdd} 3138.75p 0 3623.75p 0 3638.75p {vdd} 4123.75p {vdd} 4138.75p 0) td={data_shift + ck2_skew}
+vlsb4 lsb4_src 0 pwl(0 0 {623.75p + word_shift_odd} 0 {638.75p + word_shift_odd} {vdd}
++ {2123.75p + word_shift_even} {vdd} {2138.75p + word_shift_even} 0 {2623.75p + word_shift_odd} 0 {2638.75p + word_shift_odd} {vdd}
++ {3123.75p + word_shift_even} {vdd} {3138.75p + word_shift_even} 0 {3623.75p + word_shift_odd} 0 {3638.75p + word_shift_odd} {vdd}
++ {4123.75p + word_shift_even} {vdd} {4138.75p + word_shift_even} 0)
 rlsb4 lsb4_src lsb4 50
-vlsb5 lsb5_src 0 pwl(0 0 623.75p 0 638.75p {vdd} 1123.75p {vdd} 1138.75p 0 1623.75p 0 1638.75p {vdd}
-+ 2123.75p {vdd} 2138.75p 0 3623.75p 0 3638.75p {vdd} 4623.75p {vdd} 4638.75p 0) td={data_shift + ck2_skew}
+vlsb5 lsb5_src 0 pwl(0 0 {623.75p + word_shift_odd} 0 {638.75p + word_shift_odd} {vdd}
++ {1123.75p + word_shift_even} {vdd} {1138.75p + word_shift_even} 0 {1623.75p + word_shift_odd} 0 {1638.75p + word_shift_odd} {vdd}
++ {2123.75p + word_shift_even} {vdd} {2138.75p + word_shift_even} 0 {3623.75p + word_shift_odd} 0 {3638.75p + word_shift_odd} {vdd}
++ {4623.75p + word_shift_odd} {vdd} {4638.75p + word_shift_odd} 0)
 rlsb5 lsb5_src lsb5 50
-vlsb6 lsb6_src 0 pwl(0 0 1123.75p 0 1138.75p {vdd} 1623.75p {vdd} 1638.75p 0 3123.75p 0 3138.75p {vdd}
-+ 3623.75p {vdd} 3638.75p 0 4123.75p 0 4138.75p {vdd} 4623.75p {vdd} 4638.75p 0) td={data_shift + ck2_skew}
+vlsb6 lsb6_src 0 pwl(0 0 {1123.75p + word_shift_even} 0 {1138.75p + word_shift_even} {vdd}
++ {1623.75p + word_shift_odd} {vdd} {1638.75p + word_shift_odd} 0 {3123.75p + word_shift_even} 0 {3138.75p + word_shift_even} {vdd}
++ {3623.75p + word_shift_odd} {vdd} {3638.75p + word_shift_odd} 0 {4123.75p + word_shift_even} 0 {4138.75p + word_shift_even} {vdd}
++ {4623.75p + word_shift_odd} {vdd} {4638.75p + word_shift_odd} 0)
 rlsb6 lsb6_src lsb6 50
-vlsb7 lsb7_src 0 pwl(0 0) td={data_shift + ck2_skew}
+vlsb7 lsb7_src 0 pwl(0 0)
 rlsb7 lsb7_src lsb7 50
 
 * clock buffers

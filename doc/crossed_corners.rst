@@ -62,7 +62,7 @@ The outputs are in ``build/crossed``: ``results.csv`` (every row at every crossi
 Benches
 -------
 
-``serialiser_order``, ``injection_dac`` and ``comparator`` run as the project configures them, the serialiser with the symbols changing 16, 31 and 131 ps after ck2 (``data_shift`` of -15 ps, 0 and 100 ps). The injection DAC and comparator decks run whole (``.param part = 2``).
+``serialiser_order``, ``injection_dac`` and ``comparator`` run as the project configures them, the serialiser with the symbols changing 16, 31 and 131 ps after ck2 (``data_shift`` of -15 ps, 0 and 100 ps). These runs are of the serialiser, muxes and order deck as they were before latch b moved to ``ck2`` resampled by ``ck4_2`` and the muxes were balanced on their real loads (doc/failures.rst); the crossings were not run again on the present design. The injection DAC and comparator decks run whole (``.param part = 2``).
 
 The driver's impedance range is measured on private copies of ``bench/driver_zout.sp`` (``build/crossed/driver_zout_zq1.sp`` and ``driver_zout_zq30.sp``), with zq_up and zq_down written in and the injection on at dac_msb 40 and dac_lsb 43. The sequencer flags a search that ends on code 0 or 31 as out of range, so codes 1 and 30 are the furthest that a passing calibration can leave. The trim covers 50 ohm ±10% when every level at code 1 reads at least 55 ohm (row ``zout_trim_top``) and every level at code 30 at most 45 ohm (row ``zout_trim_bottom``).
 

@@ -202,7 +202,7 @@ One clock source drives the transmitter and the logic. The serialiser retimes ea
      - ±5 ps
      - ±1 ps
      - ±6 ps
-     - rows ``serialiser_window_early`` and ``serialiser_window_late``: the order deck with ``ck2`` 6 ps early at the window's early end and 6 ps late at its late end, at every corner
+     - row ``serialiser_window``: the order deck with the words alternating between the window's early end after a ``ck2`` edge 6 ps early and its late end after one 6 ps late, at every corner, wire loads 0.30 fF
    * - ``clk_ser`` at the logic against ``ck2`` at the transmitter
      - ±7 ps
      - ±3 ps

@@ -88,7 +88,7 @@ Bit 0 of a word is sent first, and symbol k takes bits 2k (first) and 2k+1 (seco
 
 The generators are held at their seeds outside mission and start on the first mission word, after training and after every wake. ``msb`` and ``lsb`` are held at level 0 in every other state.
 
-The 4:1 stage loads a word when its 2-bit count is 0 and ``clk_word`` rose two ``clk_ser`` cycles earlier, so the word has two ``clk_ser`` cycles of setup and two of hold. The ``msb`` and ``lsb`` ports are driven straight from flops on ``clk_ser``. The serialiser needs them to change between 16 ps and 131 ps after ck2 at its pins, and the logic flow constrains that path at both corners, including the clock insertion delay (doc/flow.rst).
+The 4:1 stage loads a word when its 2-bit count is 0 and ``clk_word`` rose two ``clk_ser`` cycles earlier, so the word has two ``clk_ser`` cycles of setup and two of hold. The ``msb`` and ``lsb`` ports are driven straight from flops on ``clk_ser``. The serialiser needs them to change between 16 ps and 146 ps after ck2 at its pins, and the logic flow constrains that path at both corners, including the clock insertion delay and 10 ps of uncertainty on ck2 (doc/flow.rst, datasheet Clock budget).
 
 Register bus
 ------------
