@@ -33,6 +33,13 @@ CODE_NAMES = ("zq_up", "zq_down", "dac_msb", "dac_lsb")
 # An aborted transient can still exit 0, so the log is read too
 LOG_MARKERS = ("aborted", "Timestep too small", "Error", "error:")
 
+# Operating-point shunts of the driver impedance deck, tried in turn
+# Source stepping on the driver with its injection cells fails at one level for a few
+# settings, and which shunt converges differs between them; these shunts give the same
+# figures to six digits (bench/driver_zout.sp).
+SOURCE_STEPPING_FAILED = "source stepping failed"
+OP_SHUNTS = {DECKS["driver_zout"]: (1e12, 1e10, 1e11)}
+
 
 class BlocksError(Exception):
     pass
@@ -100,13 +107,31 @@ def render(deck, header, netlist, params=None, levels=None):
 
 
 def run_deck(name, deck, folder, corner, params=None, netlist=None, levels=None):
-    """Run one deck in folder/name and read its figures"""
+    """Run one deck in folder/name and read its figures
+
+    A deck with operating-point shunts runs again with the next shunt when source stepping
+    fails, keeping each failed log beside the run, and fails when every shunt has failed.
+    """
     work = Path(folder) / name
     work.mkdir(parents=True, exist_ok=True)
-    text = render(deck, corner.header, netlist or corner.netlist, params, levels)
-    (work / "run.sp").write_text(text)
+    shunts = OP_SHUNTS.get(Path(deck), (None,))
     started = child_seconds()
-    run_ngspice(name, work / "run.sp", work / "run.log")
+    for attempt, shunt in enumerate(shunts):
+        settings = dict(params or {})
+        if shunt is not None:
+            settings["op_shunt"] = f"{shunt:g}"
+        (work / "run.sp").write_text(render(deck, corner.header, netlist or corner.netlist, settings, levels))
+        try:
+            run_ngspice(name, work / "run.sp", work / "run.log")
+            break
+        except BlocksError:
+            output = (work / "run.log").read_text(errors="replace")
+            if attempt == len(shunts) - 1 or SOURCE_STEPPING_FAILED not in output:
+                raise
+            kept = work / f"run_shunt_{shunt:g}.log"
+            (work / "run.log").rename(kept)
+            log(f"{name}: source stepping failed with a {shunt:g} ohm shunt ({shown(kept)}), "
+                f"running again with {shunts[attempt + 1]:g} ohm")
     log(f"{name}: {child_seconds() - started:.0f} CPU s, {shown(work / 'run.log')}")
     try:
         return make_table.read_figures(name, work / "run.log")

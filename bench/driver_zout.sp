@@ -6,6 +6,10 @@ Driver output impedance and levels, FFE off
 .param dac_msb = 40
 .param dac_lsb = 43
 
+* Shunt from every node to ground for the operating points (see the solve below)
+.param op_shunt = 1e12
+.csparam op_shunt_ohm = {op_shunt}
+
 * Split the codes into bits
 .func bit(code, i) {floor(code/2**i) - 2*floor(code/2**(i+1))}
 
@@ -93,18 +97,20 @@ set num_threads=1
 * The operating point of the ac run at level k is plot op(k + 1). Each solve skips
 * plain Newton and gmin stepping and goes to source stepping straight away, which
 * gave the same figures in a fifth of the time at tt, ss and ff.
-* rshunt puts 10 Gohm from every node to ground. The off legs leave floating nodes
-* (xleg_lsb.up) that made source stepping fail on a mismatch seed. 1 Tohm held until the
-* tap select's inverter grew, after which seed 4 at tt failed at level 3 again; with
-* 10 Gohm that seed converges and gives every figure of the earlier tap select at 1 Tohm
-* to six digits, and 1 Gohm moves the swing by 4 uV.
+* rshunt puts op_shunt from every node to ground. The off legs leave floating nodes
+* (xleg_lsb.up) that made source stepping fail on a mismatch seed. Source stepping still
+* fails at one level for a few settings, and which shunt converges differs between them
+* (1 Tohm fails mismatch seed 4 at tt, 10 Gohm the trained codes at tt and ff), so
+* bench/blocks.py runs this deck again with the next shunt of its list when source
+* stepping fails. 1 Tohm and 10 Gohm give every figure of seed 4 the same to six digits,
+* and 1 Gohm moves the swing by 4 uV.
 let hold = vector(2)*0
 let levels = vector(4)*0
 let zout_p = vector(4)*0
 let zout_n = vector(4)*0
 let level_now = 0
 let plot_number = 0
-option noopiter gminsteps=0 rshunt=1e10
+option noopiter gminsteps=0 rshunt=$&op_shunt_ohm
 while level_now < 4
   let hold[1] = level_now
   alter @vlevel[pwl] = hold

@@ -91,41 +91,14 @@ At the trained codes the replica's levels sit 3.1 to 5.5 mV from the main driver
 Serialiser and mux
 ------------------
 
-The serialiser order deck sends words whose eight positions carry distinct codes over several words, and checks the symbol at the centre of every UI at the four mux outputs (MSB and LSB, main and post), 80 symbols at each. The transient runs 6.1 ns with a largest time step of 2 ps. The bench clocks and the RTL symbols come through 50 ohm with 15 ps edges, and each mux output is loaded with 40 fF. Run: the CI run of 03:46 UTC, bench ``serialiser_order`` with the symbols changing 31 ps after ck2.
+The serialiser order deck sends words whose eight positions carry distinct codes over several words, and checks the symbol at the centre of every UI at the four mux outputs (MSB and LSB, main and post), 64 symbols at each. The transient runs 5.1 ns with a largest time step of 2 ps. The bench clocks and the RTL symbols come through 50 ohm with 15 ps edges. Each mux output drives its real next stage, the driver of ``spice/driver.sp`` with its slices grouped by tap setting (one instance with ``mult`` for the four slices on post data, the two on main data and the ten main-only slices of each pad), the steering selects, predrivers and injection cells, at the logic's reset codes, into pads with 200 fF and 100 ohm between them, plus a route of eight wire loads. A post script (``bench/serialiser_post.py``) reads every edge after the first word: the least setup margin at the master of every retiming flop (clock edge less the master's last change), the largest move of every held node from its rail (masters while their clock is high, slaves while it is low, latch b while it is closed), the narrowest and widest isolated 0 and 1 on both outputs of every mux and at every leg gate, and the worst skew of out against outb.
+
+The nominal run has the words changing 31 ps after an exact ck2 on the corner's wire load. The window run has every wire load doubled to 0.30 fF and the words alternating between the window's ends: each even word 16 ps after a ck2 edge that is 6 ps early against the ck4 phases, each odd word 146 ps after one that is 6 ps late, so every late word is followed by an early one (datasheet, Clock budget). Run: the CI run of 2026-12-21, 09:20 UTC, bench ``serialiser_order``.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - tt
-     - ss
-     - ff
-   * - Wrong symbols (320 compared)
-     - 0
-     - 0
-     - 0
-   * - Latency, ck2 pin to first symbol (ps)
-     - 305.2
-     - 324.3
-     - 294.4
-   * - Isolated pulse width at the MSB main output (ps)
-     - 66.2
-     - 63.6
-     - 66.1
-   * - Skew of out against outb, worst edge (ps)
-     - 1.6
-     - 4.0
-     - 1.0
-   * - Spacing error of the buffered ck4 phases (ps)
-     - 0.37
-     - 0.53
-     - 0.28
-   * - Clock buffers, serialiser, muxes, over six random words (mW)
-     - 0.072, 0.038, 0.746
-     - 0.062, 0.035, 0.677
-     - 0.090, 0.044, 0.804
-
-The same run repeats the deck with the symbols changing 16 ps and 131 ps after ck2 (row ``serialiser_window``), and finds no wrong symbol at any corner. On the earlier order deck, which compared 384 symbols, a run at tt with the change at 0 ps gave 48 wrong symbols (the latches that close on ck2 lose the old word), and one at 181 ps gave 184 (stream 0 is retimed before the new word arrives). The logic must therefore change msb and lsb between 16 ps and 131 ps after ck2 at the transmitter pins.
+In the window run the least setup margin is stream 0's at tt and ff (32.9 and 34.4 ps), which retimes symbol 0 on ck4_3 and so sets the window's late end, and stream 1's at ss (24.6 ps), whose select, ck2 resampled by ck4_2, also opens latch b of three streams and so switches slowly. The largest held-node excursion is a flop's master that is still finishing its change as its clock rises (msb0 at tt and ff, lsb1 at ss). Latch b of streams 1 to 3 closes on ck2 resampled by ck4_2, two UI before the next word, so the early end is no race. Before the change the window was 16 ps to 131 ps with no skew and latch b closed on ck2 itself: at ss the held node then swung to 42% of VDD, 54% at 0.30 fF, and stream 2 sent 12 wrong symbols in 384 at 0.30 fF (doc/failures.rst). On an earlier order deck a run at tt with the change at 0 ps gave 48 wrong symbols and one at 181 ps gave 184; those decks are not run on the present serialiser.
 
 Driver
 ------

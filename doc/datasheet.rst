@@ -497,7 +497,7 @@ The transmitter figure is an estimate from device sizes, because no block is dra
 Doubled wire load
 -----------------
 
-Every leaf net carries 0.15 fF of wire load. The table below gives every row that the blocks and lane benches judge at 0.15 fF and with every wire load doubled to 0.30 fF (``make wire-load``). With the doubled load the lane at ss sends 5 wrong bits in 127 symbols, all on serialiser stream 2, and its outer eyes close, while tt and ff still carry the data with 93.5 and 99.3 mV of eye. Every row of the blocks stage keeps its margin at every corner. doc/failures.rst describes the stream 2 case, which is not mended.
+Every leaf net carries 0.15 fF of wire load. The table below gives every row that the blocks and lane benches judge at 0.15 fF and with every wire load doubled to 0.30 fF (``make wire-load``; its 0.30 fF runs, ``signoff sim signoff/novrlm.toml blocks lane --at cwire=0.3e-15 -j 6``, 2026-12-21, 08:23 to 08:32 UTC, on the transistors of the CI run, whose impedance deck differs from them only in its 10 Gohm node shunt). With the doubled load the lane carries PRBS7 with no error at every corner, the symbols changing 146 ps after ck2 at ss and 16 ps at ff, with 87.3, 99.4 and 104.9 mV of eye at ss, tt and ff. Every binding row of the blocks stage keeps its margin at every corner. Before the serialiser's latch a was removed, the lane at ss sent 5 wrong bits with the doubled load (doc/failures.rst). The order deck's own rows run at 0.30 fF as well (Specification results, rows ending in ``_window`` and ``_wire``).
 
 .. include:: wire_load.rst
    :start-line: 7

@@ -22,35 +22,39 @@ Leaf cells are xschem schematics in `cells/`, and the levels above them (`spice/
 
 Every transistor figure below is from the schematic (transistors, no layout), simulated in ngspice 45 with the kit's BSIM-CMG models and a wire load of 0.15 fF on every leaf net. Figures marked model come from the real-number model around the RTL. At every corner the calibration stage characterises the blocks, writes the model's table and trains the real logic on it, and the blocks bench and the lane then run the transistor decks on the codes it finds (doc/blocks.rst). doc/datasheet.rst is the lane's datasheet, with every row of the specification at every corner.
 
-All figures in the first two tables come from one whole run, `signoff run signoff/novrlm.toml` in `bash .ci/run` on a clean clone of the committed design with an empty HOME, started on 2026-12-21 at 03:46 UTC (the CI run). It met every binding row of the specification at every corner, and all four faults were caught.
+The figures in the first two tables come from one whole run, `signoff run signoff/novrlm.toml` in `bash .ci/run` on a clean clone of commit 84bffbc with an empty HOME, started on 2026-12-21 at 09:20 UTC (the CI run), except the blocks bench's figures at tt and ff. In that run the blocks bench stopped at tt and ff because source stepping failed on one level of its trained-code impedance deck (doc/failures.rst); those figures come from `signoff sim signoff/novrlm.toml blocks --corner tt` and `--corner ff` of 10:0x UTC on the next commit, which runs the deck again with another node shunt when source stepping fails. Every other row of the specification was met at every corner in the CI run. The clean-clone run that confirms the whole design as committed here is in Run time below.
 
 | Figure | tt | ss | ff | Specification |
 |---|---|---|---|---|
 | PRBS7 bit errors, far end (schematic) | 0 | 0 | 0 | 0 |
 | Symbols compared after 16 of warm-up | 127 | 127 | 127 | at least 127 |
-| Smallest far-end eye height (schematic, mV) | 96.9 | 86.9 | 102.5 | at least 25 at ss |
-| Narrowest far-end eye width (schematic, UI) | 0.532 | 0.513 | 0.543 | at least 0.30 at ss |
-| Narrowest width at 25 mV of opening (schematic, UI) | 0.447 | 0.421 | 0.461 | |
-| Model eye, and its difference from the schematic's | 103.1 mV, 6.5% | 98.5 mV, 13.4% | 107.9 mV, 5.3% | within 20% |
-| Energy per bit, clock buffers in, logic out (schematic, pJ) | 0.207 | 0.185 | 0.232 | at most 0.5 at tt |
+| Smallest far-end eye height (schematic, mV) | 104.3 | 94.8 | 107.6 | at least 25 at ss |
+| Narrowest far-end eye width (schematic, UI) | 0.594 | 0.586 | 0.590 | at least 0.30 at ss |
+| Narrowest width at 25 mV of opening (schematic, UI) | 0.508 | 0.493 | 0.508 | |
+| Model eye, and its difference from the schematic's | 103.1 mV, 1.1% | 98.5 mV, 3.9% | 107.9 mV, 0.3% | within 20% |
+| Energy per bit, clock buffers in, logic out (schematic, pJ) | 0.209 | 0.187 | 0.235 | at most 0.5 at tt |
+| Symbols change after ck2 in the lane (ps) | 31.25 | 146 (window's late end) | 16 (early end) | 16 to 146 |
 | Codes zq_up, zq_down, dac_msb, dac_lsb, trim (model) | 14, 13, 40, 43, 31 | 25, 23, 38, 43, 31 | 5, 4, 44, 43, 32 | found by the logic |
 | Cold training and wake from idle (model) | 5.20 us, 7.5 ns | 5.20 us, 7.5 ns | 5.20 us, 7.5 ns | at most 10 us and 100 ns |
 | Swing at the pad, FFE off (schematic, Vppd) | 0.746 | 0.711 | 0.774 | at least 0.50 at ss |
 | RLM after trim, and at the reset codes (schematic) | 0.996, 0.996 | 0.995, 0.996 | 0.998, 0.997 | at least 0.95 (0.97 stretch) |
 | Single-ended impedance, all levels, injection on (schematic, ohm) | 47.7 to 50.4 | 46.1 to 50.2 | 48.7 to 52.3 | 45 to 55 |
 | De-emphasis, six post slices and tap off (schematic, dB) | 9.78, -0.55 | 9.63, -0.62 | 9.74, -0.52 | 0 to at least 7 at ss |
-| Latency, first symbol to far end (UI) | 14.9 | 15.3 | 14.6 | |
+| Latency, first symbol to far end (UI) | 14.8 | 15.2 | 14.6 | |
 
 | Figure | Value | Specification | Run |
 |---|---|---|---|
 | Routed logic: routing violations, derate | 0, 5% | 0, at least 5% | the CI run (bench flow) |
-| Routed logic: worst setup and hold slack, slow corner | 5.7 ps, 17.7 ps | no negative slack | the CI run |
-| Routed logic: worst setup and hold slack, fast corner | 55.5 ps, 8.0 ps | no negative slack | the CI run |
-| Routed logic: msb and lsb change after ck2, earliest at fast and latest at slow | 63.0 ps, 125.3 ps | 16 ps to 131 ps | the CI run |
+| Routed logic: worst setup and hold slack, slow corner, ck2 uncertainty 10 ps | 11.6 ps, 19.7 ps | no negative slack | the CI run |
+| Routed logic: worst setup and hold slack, fast corner, ck2 uncertainty 10 ps | 60.6 ps, 10.1 ps | no negative slack | the CI run |
+| Routed logic: msb and lsb change after ck2, earliest at fast and latest at slow | 63.3 ps, 124.4 ps | 26 ps to 136 ps (the window 16 to 146 ps less 10 ps of uncertainty) | the CI run |
 | Routed logic core area | 1185 um2 | (reported) | the CI run |
 | Channel loss at 8 GHz, pulse against S21 | 6.000 dB, 0.024% | 5.7 to 6.3 dB, at most 5% | the CI run |
 | Channel return loss 0.1 to 20 GHz, one line at 100 MHz | 26.4 dB, 54.7 ohm | (stretch rows, 25 dB, 45 to 55 ohm) | the CI run |
-| Serialiser order, symbols changing 31 ps after ck2, and 16 and 131 ps | 0 wrong at every corner | (project rows serialiser_order and serialiser_window) | the CI run |
+| Serialiser order, symbols 31 ps after ck2, and alternating between the window's ends with ck2 6 ps off and 0.30 fF | 0 wrong at every corner | (project rows serialiser_order and serialiser_window) | the CI run |
+| Serialiser: least setup margin at a retiming flop, nominal and window | 46.1 ps, 24.6 ps at ss (worst corner) | at least 10 ps (project rows) | the CI run |
+| Serialiser: largest held-node excursion, nominal and window | 14.3%, 21.1% of VDD at ss | at most 33% (project rows) | the CI run |
+| Isolated pulses at the mux outputs and the leg gates, every corner, 0.15 and 0.30 fF | 57.6 to 65.3 ps and 56.8 to 65.8 ps | 56.5 to 68.5 ps (project rows) | the CI run |
 | Injection, largest deviation 1 to 8 UI after a level step, tt/ss/ff | 1.92, 1.94, 2.20% | at most 5% (project row) | the CI run |
 | Comparator trim range, tt and least at any corner or crossing | 50.1/48.5 mV, 41.6 mV at ss and 0 C | at least 40 mV each way (project rows) | the CI run |
 | Replica against main driver at the reset codes, tt | 0.96 mV | at most 2.5 mV (project row) | the CI run |
@@ -66,7 +70,7 @@ The logic bench in the CI run trained on the model tables that were committed be
 
 In `make energy-split` (2026-12-20, 13:12 UTC, the same transistors and codes as the CI run) the energy splits at tt into 77.5% for the driver slices (pre-drivers, tap select and the SST legs into the line), 16.3% for the injection DACs and their steering, 4.5% for the muxes, 1.1% for the local clock buffers and 0.6% for the serialiser (`make energy-split`, doc/datasheet.rst).
 
-With every wire load doubled to 0.30 fF (`make wire-load`, doc/wire_load.rst, run on the same transistors before the benches were cut for CI), the lane at ss sends 5 wrong bits in 127 symbols, all on stream 2 of the serialiser, and its outer eyes close. tt and ff still carry the data with 93.5 and 99.3 mV of eye, and every row of the blocks stage keeps a margin at every corner (doc/failures.rst).
+With every wire load doubled to 0.30 fF (`make wire-load`, doc/wire_load.rst, 0.30 fF runs of 2026-12-21, 08:23 to 08:32 UTC), the lane carries PRBS7 with no error at every corner, with 87.3, 99.4 and 104.9 mV of eye at ss, tt and ff, and every binding row of the blocks stage keeps a margin at every corner. Before the serialiser's latch a was removed the lane at ss sent 5 wrong bits there (doc/failures.rst). The serialiser order deck's window rows run at 0.30 fF in CI.
 
 A short run proves no low error rate: the lane compares 127 symbols (254 bits) at each corner, and ngspice's devices are silent in transient, so no error rate is claimed from the transistors. The model's bit error rate is an estimate that assumes 1 mV rms of noise at the receiver and 0.01 UI rms of jitter (doc/link_budget.rst).
 
@@ -128,12 +132,12 @@ You need ngspice 45, xschem, Icarus Verilog 13, Verilator 5, Yosys with read_sla
 | lane | the calibration stage, then bit errors, compared symbols, eye height and width (also at 25 mV), energy per bit, latency and the model's agreement of the whole transistor lane with PRBS7 through pads and channel |
 | replica | the trim over eight fixed seeds with a 20 mV threshold offset between paired devices: each seed's codes, RLM and impedance, and the worst |
 | channel | insertion loss at 8 GHz, pulse error against S21, and the eye budget for post-tap settings 0 to 6 |
-| serialiser_order | symbol order at the four mux outputs for eight distinct symbols, pulse width and latency |
+| serialiser_order | symbol order at the four mux outputs for eight distinct symbols into the driver's slices, the least setup margin at every retiming flop, the largest held-node excursion, the narrowest and widest isolated pulses at the mux outputs and leg gates, out-to-outb skew, and latency; nominal, and with the words alternating between the window's ends, ck2 skewed and 0.30 fF |
 | injection_dac | DAC currents at five codes, MSB to LSB and main to replica ratios, output resistance, the largest current deviation 1 to 8 UI after a pad step, and code settling |
 | comparator | trim range and steps, offset at code 32, clock to valid with 1 mV, input noise (estimate), energy per decision and current with enable low, also at two crossings of the corners |
 | replica_levels | main and replica levels at the same codes, ladder targets, trip codes with decisions 16 codes apart and with the swap, the rext and pull-down nodes against the zq codes, and the disabled current |
 | logic | the logic bench on the model: failures, cases, outputs unknown after reset, training time, decisions, wake time, cold starts calibrated, trained codes and the model's link budget |
-| flow | the logic through the stock OpenROAD flow on asap7: routing violations, the derate, setup and hold slack at the slow and fast corners, the core area and the output window of msb and lsb after ck2 |
+| flow | the logic through the stock OpenROAD flow on asap7: routing violations, the derate, the symbol window and ck2's uncertainty, setup and hold slack at the slow and fast corners, the core area and the output window of msb and lsb after ck2 |
 
 ## Status
 
