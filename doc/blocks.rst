@@ -1,7 +1,7 @@
 Block figures
 =============
 
-Every transistor figure on this page is from the schematic (ASAP7 BSIM-CMG models in ngspice 45, wire load {cwire*cscale} on every leaf net, no layout), and every model figure from the real-number model around the RTL. Unless a table says otherwise, the figures come from one whole run, the clean-clone CI run of 2026-12-21, started 03:46 UTC (``signoff run signoff/novrlm.toml`` in ``bash .ci/run``, on the design as committed with this page).
+Every transistor figure on this page is from the schematic (ASAP7 BSIM-CMG models in ngspice 45, wire load {cwire*cscale} on every leaf net, no layout), and every model figure from the real-number model around the RTL. Each table names its run. The serialiser and mux section comes from the clean-clone CI run of 2026-12-21, started 10:05 UTC (``signoff run signoff/novrlm.toml`` in ``bash .ci/run`` on commit e75360d). The other tables come from the clean-clone CI run of 2026-12-21, started 03:46 UTC, on the serialiser, muxes and tap selects before they were changed for timing margin and pulse width; those changes move no figure of the other blocks except the de-emphasis (by at most 0.05 dB) and the area estimate (by 4 um² at ss), on bench runs of the blocks bench at ss before and after the tap select's change (2026-12-21). The whole results table of the CI run of 10:05 UTC is in doc/results.rst.
 
 Blocks stage
 ------------
@@ -93,7 +93,7 @@ Serialiser and mux
 
 The serialiser order deck sends words whose eight positions carry distinct codes over several words, and checks the symbol at the centre of every UI at the four mux outputs (MSB and LSB, main and post), 64 symbols at each. The transient runs 5.1 ns with a largest time step of 2 ps. The bench clocks and the RTL symbols come through 50 ohm with 15 ps edges. Each mux output drives its real next stage, the driver of ``spice/driver.sp`` with its slices grouped by tap setting (one instance with ``mult`` for the four slices on post data, the two on main data and the ten main-only slices of each pad), the steering selects, predrivers and injection cells, at the logic's reset codes, into pads with 200 fF and 100 ohm between them, plus a route of eight wire loads. A post script (``bench/serialiser_post.py``) reads every edge after the first word: the least setup margin at the master of every retiming flop (clock edge less the master's last change), the largest move of every held node from its rail (masters while their clock is high, slaves while it is low, latch b while it is closed), the narrowest and widest isolated 0 and 1 on both outputs of every mux and at every leg gate, and the worst skew of out against outb.
 
-The nominal run has the words changing 31 ps after an exact ck2 on the corner's wire load. The window run has every wire load doubled to 0.30 fF and the words alternating between the window's ends: each even word 16 ps after a ck2 edge that is 6 ps early against the ck4 phases, each odd word 146 ps after one that is 6 ps late, so every late word is followed by an early one (datasheet, Clock budget). Run: the CI run of 2026-12-21, 09:20 UTC, bench ``serialiser_order``.
+The nominal run has the words changing 31 ps after an exact ck2 on the corner's wire load. The window run has every wire load doubled to 0.30 fF and the words alternating between the window's ends: each even word 16 ps after a ck2 edge that is 6 ps early against the ck4 phases, each odd word 146 ps after one that is 6 ps late, so every late word is followed by an early one (datasheet, Clock budget). Run: the CI run of 2026-12-21, 10:05 UTC, bench ``serialiser_order``.
 
 .. list-table::
    :header-rows: 1

@@ -3,7 +3,7 @@ novrlm transmitter lane
 
 novrlm is one 16 GBd PAM4 transmitter lane (32 Gb/s) on the ASAP7 predictive FinFET kit, for 0.70 V ±5% and 0 to 105 °C. A quarter-rate serialiser and four pulse muxes drive a mostly source-series-terminated (SST) output stage of 16 slices a pad. PMOS currents steered by the MSB and LSB are injected into the pads to raise the swing, and a 1/8-scale replica with a StrongARM comparator trims them so that the four levels stay equally spaced. The lane logic trains the output impedance and the levels by itself after reset, and sends PRBS7, PRBS31, a fixed pattern or your data.
 
-Every figure on this page names its view. Schematic figures are ngspice 45 simulations of the transistors with the kit's BSIM-CMG models and 0.15 fF of wire load on every leaf net, with no layout. Model figures come from the real-number SystemVerilog model around the RTL, on parameter tables that the block benches write at the same corner. Routed-logic figures come from the kit's stock OpenROAD flow. Unless a section names another run, the figures come from one whole run, ``signoff run signoff/novrlm.toml`` in ``bash .ci/run`` on a clean clone of the design as committed with this page, started on 2026-12-21 at 03:46 UTC (the CI run).
+Every figure on this page names its view. Schematic figures are ngspice 45 simulations of the transistors with the kit's BSIM-CMG models and 0.15 fF of wire load on every leaf net, with no layout. Model figures come from the real-number SystemVerilog model around the RTL, on parameter tables that the block benches write at the same corner. Routed-logic figures come from the kit's stock OpenROAD flow. Unless a section names another run, the figures come from one whole run, ``signoff run signoff/novrlm.toml`` in ``bash .ci/run`` on a clean clone of commit e75360d, the design as committed with this page, started on 2026-12-21 at 10:05 UTC (the CI run).
 
 Key figures
 -----------
@@ -28,14 +28,14 @@ Key figures
      - 0
      - 0
    * - Smallest far-end eye after the 6 dB channel (schematic)
-     - 96.9 mV
-     - 86.9 mV
-     - 102.5 mV
+     - 104.3 mV
+     - 94.8 mV
+     - 107.6 mV
      - at least 25 mV at ss
    * - Narrowest far-end eye (schematic)
-     - 0.532 UI
-     - 0.513 UI
-     - 0.543 UI
+     - 0.594 UI
+     - 0.586 UI
+     - 0.590 UI
      - at least 0.30 UI at ss
    * - Swing at the pad, FFE off (schematic)
      - 0.746 Vppd
@@ -53,14 +53,14 @@ Key figures
      - 48.7 to 52.3 Ω
      - 45 to 55 Ω
    * - De-emphasis, six post slices (schematic)
-     - 9.78 dB
-     - 9.63 dB
-     - 9.74 dB
+     - 9.77 dB
+     - 9.64 dB
+     - 9.73 dB
      - 0 to at least 7 dB at ss
    * - Energy per bit, clock buffers in, logic out (schematic)
-     - 0.207 pJ
-     - 0.185 pJ
-     - 0.232 pJ
+     - 0.209 pJ
+     - 0.187 pJ
+     - 0.235 pJ
      - at most 0.5 pJ at tt
    * - Training from reset, and wake from idle (model)
      - 5.20 µs, 7.5 ns
@@ -68,12 +68,12 @@ Key figures
      - 5.20 µs, 7.5 ns
      - at most 10 µs (100 ns stretch)
    * - Model eye against the transistors' (model and schematic)
-     - 6.5%
-     - 13.4%
-     - 5.3%
+     - 1.1%
+     - 3.9%
+     - 0.3%
      - within 20%
    * - Routed logic: violations, worst setup and hold slack at the slow and fast corners with 5% derate
-     - 0, 5.7 ps, 17.7 ps, 55.5 ps, 8.0 ps
+     - 0, 11.6 ps, 19.7 ps, 60.6 ps, 10.1 ps (ck2 with 10 ps of uncertainty)
      -
      -
      - 0 violations, no negative slack
@@ -367,7 +367,7 @@ Every error rate here is an estimate. It assumes Gaussian noise of 1 mV rms at t
 
 .. figure:: bathtub_tt.png
 
-   Estimated bit error rate against sampling phase at tt (model, 1 mV rms of noise and 0.01 UI rms of jitter assumed). Drawn by ``make link-budget`` from ``model/tables/tt.txt``, the table that the blocks bench of the CI run wrote at 23:04 UTC.
+   Estimated bit error rate against sampling phase at tt (model, 1 mV rms of noise and 0.01 UI rms of jitter assumed). Drawn by ``make link-budget`` from ``model/tables/tt.txt``, the committed table, which the blocks bench of the CI run of 2026-12-21, 03:46 UTC, wrote before the muxes and tap selects were balanced; this CI run's tables were not copied in.
 
 .. figure:: eye_tt.png
 
@@ -422,7 +422,7 @@ With eight fixed seeds of a 20 mV threshold offset between paired devices (bench
 
 .. figure:: training_tt.png
 
-   Codes against time during a cold start at tt (RTL on the model). Drawn by ``make training-doc`` from a cold start of the logic bench (case cold_start, seed 1) on ``model/tables/tt.txt`` of the CI run. The shaded bands are the loops.
+   Codes against time during a cold start at tt (RTL on the model). Drawn by ``make training-doc`` from a cold start of the logic bench (case cold_start, seed 1) on ``model/tables/tt.txt`` of the CI run of 2026-12-21, 03:46 UTC. The shaded bands are the loops.
 
 Energy
 ------
@@ -437,11 +437,11 @@ Energy is the IP's own supply energy over the 127 compared PRBS7 symbols of the 
      - ss
      - ff
    * - Energy per bit
-     - 0.207 pJ
-     - 0.185 pJ
-     - 0.232 pJ
+     - 0.209 pJ
+     - 0.187 pJ
+     - 0.235 pJ
 
-The split between blocks comes from ``make energy-split``, which runs the lane at tt with one supply source a block group (``NOVRLM_SUPPLY_SPLIT=1 signoff sim signoff/novrlm.toml lane --corner tt --out build/signoff/energy_split``, 2026-12-20, 13:12 to 13:41 UTC, on the same transistors and codes as the CI run). Its total, 0.2067 pJ/b, equals the CI run's.
+The split between blocks comes from ``make energy-split``, which runs the lane at tt with one supply source a block group (``NOVRLM_SUPPLY_SPLIT=1 signoff sim signoff/novrlm.toml lane --corner tt --out build/signoff/energy_split``, 2026-12-20, 13:12 to 13:41 UTC, on the same codes as the CI run but on the serialiser, muxes and tap selects before they were changed for timing margin; it was not run again). Its total, 0.2067 pJ/b, is 1.3% under the CI run's 0.2094 pJ/b.
 
 .. list-table:: Energy split at tt (schematic)
    :header-rows: 1
@@ -482,7 +482,7 @@ Area
      - Area
      - Source
    * - Transmitter devices (fins and resistor estimate)
-     - 2615 µm²
+     - 2619 µm²
      - ``bench/area.py`` on the netlists, blocks bench of the CI run
    * - Lane logic, routed core
      - 1185 µm²
@@ -497,7 +497,7 @@ The transmitter figure is an estimate from device sizes, because no block is dra
 Doubled wire load
 -----------------
 
-Every leaf net carries 0.15 fF of wire load. The table below gives every row that the blocks and lane benches judge at 0.15 fF and with every wire load doubled to 0.30 fF (``make wire-load``; its 0.30 fF runs, ``signoff sim signoff/novrlm.toml blocks lane --at cwire=0.3e-15 -j 6``, 2026-12-21, 08:23 to 08:32 UTC, on the transistors of the CI run, whose impedance deck differs from them only in its 10 Gohm node shunt). With the doubled load the lane carries PRBS7 with no error at every corner, the symbols changing 146 ps after ck2 at ss and 16 ps at ff, with 87.3, 99.4 and 104.9 mV of eye at ss, tt and ff. Every binding row of the blocks stage keeps its margin at every corner. Before the serialiser's latch a was removed, the lane at ss sent 5 wrong bits with the doubled load (doc/failures.rst). The order deck's own rows run at 0.30 fF as well (Specification results, rows ending in ``_window`` and ``_wire``).
+Every leaf net carries 0.15 fF of wire load. The table below gives every row that the blocks and lane benches judge at 0.15 fF and with every wire load doubled to 0.30 fF (``make wire-load``; its 0.30 fF runs, ``signoff sim signoff/novrlm.toml blocks lane --at cwire=0.3e-15 -j 6``, 2026-12-21, 08:23 to 08:32 UTC, on the transistors of the CI run at commit 1b6ae47, whose impedance deck then had only the first of its node shunts, 1 Tohm, which converged on every setting of that run). With the doubled load the lane carries PRBS7 with no error at every corner, the symbols changing 146 ps after ck2 at ss and 16 ps at ff, with 87.3, 99.4 and 104.9 mV of eye at ss, tt and ff. Every binding row of the blocks stage keeps its margin at every corner. Before the serialiser's latch a was removed, the lane at ss sent 5 wrong bits with the doubled load (doc/failures.rst). The order deck's own rows run at 0.30 fF as well (Specification results, rows ending in ``_window`` and ``_wire``).
 
 .. include:: wire_load.rst
    :start-line: 7

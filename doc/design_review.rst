@@ -142,22 +142,22 @@ The IP as it stood when every row of the specification was first met was read by
      - Serialiser stream 2 at ss with every wire load at 0.30 fF. Latch a (symbol 2, enabled and selected by ck2b) opens at the edge that selects it, so the new symbol reaches the flop's master 11.3 ps before c1 (27.2 ps at 0.15 fF), and the order deck sends 12 wrong symbols in 384. The lane at ss sends 5 wrong bits. Latch a is only ever selected while it is transparent, so it adds delay and no function.
      - high
      - Latch a of streams 2 and 3 held transparent or removed and latch b kept (a copy reached 29.8 ps and no error at 0.30 fF). The order deck takes ``{cwire}`` so that a row can run it at 0.30 fF.
-     - Mended. Latch a is removed (input a is an inverter into the select) and latch b alone holds symbols 4 to 7. The order deck takes ``{cwire}``, and the row ``serialiser_window`` runs it at 0.30 fF at every corner with 0 wrong symbols; ``retime_margin`` and ``retime_margin_window`` hold the least setup margin at any retiming flop to at least 10 ps (ss: 46.1 ps nominal, 24.6 ps in the window run). ``make wire-load`` gives the lane at every corner with 0.30 fF (doc/wire_load.rst). Figures: the CI run of 2026-12-21, 09:20 UTC.
+     - Mended. Latch a is removed (input a is an inverter into the select) and latch b alone holds symbols 4 to 7. The order deck takes ``{cwire}``, and the row ``serialiser_window`` runs it at 0.30 fF at every corner with 0 wrong symbols; ``retime_margin`` and ``retime_margin_window`` hold the least setup margin at any retiming flop to at least 10 ps (ss: 46.1 ps nominal, 24.6 ps in the window run). ``make wire-load`` gives the lane at every corner with 0.30 fF (doc/wire_load.rst). Figures: the CI run of 2026-12-21, 10:05 UTC.
    * - M2
      - The 16 ps early edge of the symbol window is a race with latch b closing. At ss the held node swings to 42% of VDD at 0.15 fF and 54% at 0.30 fF. Stream 2 tolerates only about 15 ps of ck2 lateness against the ck4 phases, and no skew between ck2, the ck4 phases and clk_ser is budgeted.
      - medium
      - A skew and jitter budget for ck2, ck4 and clk_ser in the datasheet, and latch b closed earlier or the window moved (the late side has about 30 ps to spare).
-     - Mended. The datasheet gives a clock budget (Clock budget: ``ck2`` ±6 ps against the phases, ``clk_ser`` ±10 ps against ``ck2``). Latch b of streams 1 to 3 closes on ``ck2`` resampled by ``ck4_2``, two UI before the next word, and the window is 16 ps to 146 ps. The row ``serialiser_window`` (words alternating between 16 ps after a ``ck2`` edge 6 ps early and 146 ps after one 6 ps late, 0.30 fF) finds no wrong symbol at any corner, and ``held_excursion`` and ``held_excursion_window`` hold every held node within 33% of VDD (worst 21.1% at ss in the window run). Figures: the CI run of 2026-12-21, 09:20 UTC.
+     - Mended. The datasheet gives a clock budget (Clock budget: ``ck2`` ±6 ps against the phases, ``clk_ser`` ±10 ps against ``ck2``). Latch b of streams 1 to 3 closes on ``ck2`` resampled by ``ck4_2``, two UI before the next word, and the window is 16 ps to 146 ps. The row ``serialiser_window`` (words alternating between 16 ps after a ``ck2`` edge 6 ps early and 146 ps after one 6 ps late, 0.30 fF) finds no wrong symbol at any corner, and ``held_excursion`` and ``held_excursion_window`` hold every held node within 33% of VDD (worst 21.1% at ss in the window run). Figures: the CI run of 2026-12-21, 10:05 UTC.
    * - M3
      - The logic's 16 to 131 ps window is timed against the virtual clock ck2, which carries no uncertainty, so the setup slack at slow (6.6 ps) is exactly 131 − 124.4 ps with none. With 10 ps it is −3.4 ps.
      - high
      - Uncertainty on ck2 from the budget of M2, and timing closed again.
-     - Mended. ``flow/constraint.sdc`` gives ck2 10 ps of uncertainty and the window 16 ps to 146 ps, and ``setup_slow`` and ``hold_fast`` are met with it (11.6 and 10.1 ps; latest change at slow 124.4 ps, earliest at fast 63.3 ps). The lane runs its symbols at the window's late end at ss and its early end at ff. Figures: the CI run of 2026-12-21, 09:20 UTC.
+     - Mended. ``flow/constraint.sdc`` gives ck2 10 ps of uncertainty and the window 16 ps to 146 ps, and ``setup_slow`` and ``hold_fast`` are met with it (11.6 and 10.1 ps; latest change at slow 124.4 ps, earliest at fast 63.3 ps). The lane runs its symbols at the window's late end at ss and its early end at ff. Figures: the CI run of 2026-12-21, 10:05 UTC.
    * - M4
      - Mux pulse distortion. At ss an isolated 0 is 38.6 ps on msb_mainb and 49.4 ps on msb_main, 44.7 ps at a driver leg gate (0.72 UI), and 37.9 ps with 0.30 fF. The order deck prints only the first isolated 1 (63.6 ps) on equal 40 fF loads.
      - medium
      - The outb path and the NAND4 pull-down balanced, and the deck loads each mux output with its real next stage and prints the narrowest isolated 0 and 1 on both outputs and the worst skew.
-     - Mended. The pulse mux and the tap select are balanced on their real loads (doc/failures.rst). The order deck loads every mux output with the driver's tap selects, predrivers and legs, and the rows ``mux_pulse_narrowest``, ``mux_pulse_widest``, ``leg_pulse_narrowest`` and ``leg_pulse_widest``, with their ``_wire`` rows at 0.30 fF, hold every isolated pulse on both outputs of every mux and at every leg gate within 62.5 ± 6 ps at every corner (worst 56.8 ps at a leg gate at ss with 0.30 fF); ``mux_skew`` and ``mux_skew_wire`` hold out against outb within 5 ps (worst 2.9 ps). Figures: the CI run of 2026-12-21, 09:20 UTC.
+     - Mended. The pulse mux and the tap select are balanced on their real loads (doc/failures.rst). The order deck loads every mux output with the driver's tap selects, predrivers and legs, and the rows ``mux_pulse_narrowest``, ``mux_pulse_widest``, ``leg_pulse_narrowest`` and ``leg_pulse_widest``, with their ``_wire`` rows at 0.30 fF, hold every isolated pulse on both outputs of every mux and at every leg gate within 62.5 ± 6 ps at every corner (worst 56.8 ps at a leg gate at ss with 0.30 fF); ``mux_skew`` and ``mux_skew_wire`` hold out against outb within 5 ps (worst 2.9 ps). Figures: the CI run of 2026-12-21, 10:05 UTC.
    * - M5
      - The injection settling row senses current at the DAC supply. At the outputs, 1 UI after a pad step 3→1 or 1→3, I_LSB is 12 to 15% and I_MSB 6 to 10% off its DC value at tt and ss, while the row reads 1.9 to 2.2%. The charge of the tail and stack nodes reaches the pad but not the supply.
      - high
@@ -192,7 +192,7 @@ The IP as it stood when every row of the specification was first met was read by
      - The whole CI run took 47 to 51 min on 8 cores and 323 CPU minutes. A machine of this kind may have only 2 cores, where the same work runs past the 120-minute limit of a CI run. The flow alone took 29 to 44 CPU min (the first iteration of detailed routing 10.5 CPU min with 804 violations on 2,600 cells, not from congestion) and runs twice.
      - high
      - A CPU budget for the whole CI run, printed by ``.ci/run``, that fits 2 cores in well under the limit.
-     - ``.ci/run`` prints its CPU minutes beside its wall time. The CI run of 2026-12-21, started 03:46 UTC on a clean clone, ended SIGNOFF PASS in 131 CPU minutes and 31.9 minutes of wall time on 8 cores, against 159 in the CI run of 2026-12-20, 23:03 UTC, and 323 before: about 66 minutes of wall time on 2 cores. The flow drives the router's passes itself (``flow/route_passes.tcl``) and takes 16 to 18 CPU minutes, and the serialiser fault reruns three decks. The flow's own aim of 8 CPU minutes is out of reach with the stock router on this logic, whose first routing pass alone takes 5 to 7.5 CPU minutes (doc/flow.rst, Run time); ``signoff/pending`` lists it as ``flow-cpu-time``.
+     - ``.ci/run`` prints its CPU minutes beside its wall time. The CI run of 2026-12-21, started 03:46 UTC on a clean clone, ended SIGNOFF PASS in 131 CPU minutes and 31.9 minutes of wall time on 8 cores, against 159 in the CI run of 2026-12-20, 23:03 UTC, and 323 before: about 66 minutes of wall time on 2 cores. The flow drives the router's passes itself (``flow/route_passes.tcl``) and takes 16 to 18 CPU minutes, and the serialiser fault reruns three decks. The flow's own aim of 8 CPU minutes is out of reach with the stock router on this logic, whose first routing pass alone takes 5 to 7.5 CPU minutes (doc/flow.rst, Run time); ``signoff/pending`` lists it as ``flow-cpu-time``. The CI run of 2026-12-21, 10:05 UTC, with the serialiser order deck on the driver's slices and its new rows, took 164 CPU minutes and 38.7 minutes of wall time, over the 150, on a machine that ran the unchanged benches 19 to 30% slower; ``signoff/pending`` lists it as ``ci-cpu-budget``.
    * - M12
      - Half-rate mode as planned counts training in word clocks, so at a 250 MHz word clock the 5.2 µs cold training becomes 10.4 µs, over the 10 µs row. The post-2 copy of a second tap, on clocks rotated two phases, reads stream 0 while it is relaunched, with only the serialiser's clock-to-output as hold margin.
      - medium

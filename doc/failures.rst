@@ -24,6 +24,9 @@ Driver deck stopped converging
 Driver deck operating point lost on a mismatch seed
    With the threshold offsets of one mismatch seed, source stepping hit a singular matrix at the floating inner node of an off leg (``xleg_lsb.up``), and the transient fallback failed too. 1 Tohm from every node to ground (``rshunt=1e12``) fixes it and moves no figure by more than 1e-5 of its value.
 
+Driver deck operating point lost again after the tap select grew
+   With the balanced tap select (a 5-fin tap inverter, wider data and enable devices), source stepping failed at level 3 of the impedance deck for mismatch seed 4 at tt with the 1 Tohm shunt, and the replica bench stopped (CI run of 2026-12-21, 08:36 UTC). 10 Gohm converged on that seed but failed the trained codes at tt and ff (CI run of 09:20 UTC), and 100 Gohm failed the reset codes at ff: which shunt converges differs from one setting to the next, while every shunt gives the same figures to six digits. ``bench/blocks.py`` now runs the deck again with the next shunt of the list (1 Tohm, 10 Gohm, 100 Gohm) when source stepping fails, keeps the failed log beside the run, and fails when all three fail. On seed 4 the second run gives 48.9639 to 50.5667 ohm and RLM 0.948121, the figures of the earlier tap select at 1 Tohm. Runs in /tmp/rs (25 decks from those two CI runs and a replica bench run, each at 1 Tohm, 10 Gohm and 100 Gohm).
+
 Main-only slices switching early
    Slices 6 to 15 were first made main-only with no tap select, their predrivers driven from the complement of main data. Their legs then switched one gate ahead of slices 0 to 5, so the post tap landed off its UI: in the lane the eye width fell from 0.519 to 0.457 UI at tt and from 0.498 to 0.402 UI at ss, with 13 mV less height at ss. Each side's main-only group, one instance with mult=10, now keeps a tap select held on main data, and the lane reads 0.532 UI at tt and 0.514 UI at ss.
 

@@ -126,7 +126,7 @@ Figures
 
 ``flow/timing.tcl`` loads one corner's Liberty list (``SLOW_LIB_FILES`` or ``FAST_LIB_FILES`` of the flow), the routed database and its SPEF, reads the SDC with the tree built, propagates the clocks and applies the 5% derate. Slacks cover setup, hold, recovery and removal. ``route_violations`` is the final count of the detailed router, checked against its DRC report.
 
-Figures of the flow bench on one thread in the CI run, ``signoff run signoff/novrlm.toml`` in ``bash .ci/run`` on a clean clone of commit 84bffbc, started on 2026-12-21 at 09:20 UTC:
+Figures of the flow bench on one thread in the CI run, ``signoff run signoff/novrlm.toml`` in ``bash .ci/run`` on a clean clone of commit e75360d, started on 2026-12-21 at 10:05 UTC:
 
 .. list-table::
    :header-rows: 1
@@ -177,7 +177,7 @@ Figures of the flow bench on one thread in the CI run, ``signoff run signoff/nov
      -
      - um²
 
-The window figures have no row of their own, because the slack rows already hold them. In the CI run the ORFS steps took 17.5 CPU minutes, 12.2 of them in detailed routing (483, 28 and 0 violations after the three passes). A bench run of the same configuration at 06:34 UTC (``signoff sim signoff/novrlm.toml flow``) gave the same figures. The CI run of 2026-12-21, 03:46 UTC, on the window of 16 to 131 ps with no uncertainty on ck2, gave setup and hold slacks of 5.7 and 17.7 ps at the slow corner and 55.5 and 8.0 ps at the fast corner, and a window of 63.0 to 125.3 ps.
+The window figures have no row of their own, because the slack rows already hold them. In the CI run the ORFS steps took 17.9 CPU minutes, 12.6 of them in detailed routing (483, 28 and 0 violations after the three passes), on a machine that ran the unchanged benches 19 to 30% slower than at 03:46 UTC. A bench run of the same configuration at 06:34 UTC (``signoff sim signoff/novrlm.toml flow``) gave the same figures in 13.8 minutes of wall time. The CI run of 2026-12-21, 03:46 UTC, on the window of 16 to 131 ps with no uncertainty on ck2, gave setup and hold slacks of 5.7 and 17.7 ps at the slow corner and 55.5 and 8.0 ps at the fast corner, and a window of 63.0 to 125.3 ps.
 
 .. figure:: logic_layout.png
 
@@ -333,7 +333,7 @@ Schedules were compared on one placement (the global routing of a flow with the 
 
 On the flow's own run (``signoff sim signoff/novrlm.toml flow``, started 03:22 UTC) detailed routing took 770 CPU s with 557, 27 and 0 violations after its three passes, the whole bench 1,095 CPU s (18.3 minutes, user and system time from ``/usr/bin/time``), and the figures stayed within 1.1 ps of the earlier ones (hold at the slow corner 17.7 ps instead of 17.6 ps, at the fast corner 8.0 ps instead of 7.6 ps). The layout fault's flow, started beside it, took 1,047 CPU s and failed setup at the slow corner by 77.2 ps as before.
 
-The plan aims the whole flow at 8 CPU minutes, and it takes 16 to 18 (17.5 CPU minutes of ORFS steps in the CI run of 09:20 UTC, 15.6 in that of 03:46 UTC, and 18.3 for the whole bench at 03:22 UTC). What was tried and measured, besides the schedules above:
+The plan aims the whole flow at 8 CPU minutes, and it takes 16 to 18 (17.9 CPU minutes of ORFS steps in the CI run of 10:05 UTC, 15.6 in that of 03:46 UTC, and 18.3 for the whole bench at 03:22 UTC). What was tried and measured, besides the schedules above:
 
 .. list-table::
    :header-rows: 1

@@ -22,7 +22,7 @@ Leaf cells are xschem schematics in `cells/`, and the levels above them (`spice/
 
 Every transistor figure below is from the schematic (transistors, no layout), simulated in ngspice 45 with the kit's BSIM-CMG models and a wire load of 0.15 fF on every leaf net. Figures marked model come from the real-number model around the RTL. At every corner the calibration stage characterises the blocks, writes the model's table and trains the real logic on it, and the blocks bench and the lane then run the transistor decks on the codes it finds (doc/blocks.rst). doc/datasheet.rst is the lane's datasheet, with every row of the specification at every corner.
 
-The figures in the first two tables come from one whole run, `signoff run signoff/novrlm.toml` in `bash .ci/run` on a clean clone of commit 84bffbc with an empty HOME, started on 2026-12-21 at 09:20 UTC (the CI run), except the blocks bench's figures at tt and ff. In that run the blocks bench stopped at tt and ff because source stepping failed on one level of its trained-code impedance deck (doc/failures.rst); those figures come from `signoff sim signoff/novrlm.toml blocks --corner tt` and `--corner ff` of 10:0x UTC on the next commit, which runs the deck again with another node shunt when source stepping fails. Every other row of the specification was met at every corner in the CI run. The clean-clone run that confirms the whole design as committed here is in Run time below.
+All figures in the first two tables come from one whole run, `signoff run signoff/novrlm.toml` in `bash .ci/run` on a clean clone of commit e75360d with an empty HOME, started on 2026-12-21 at 10:05 UTC (the CI run). It met every binding row of the specification at every corner, and all four faults were caught.
 
 | Figure | tt | ss | ff | Specification |
 |---|---|---|---|---|
@@ -39,7 +39,7 @@ The figures in the first two tables come from one whole run, `signoff run signof
 | Swing at the pad, FFE off (schematic, Vppd) | 0.746 | 0.711 | 0.774 | at least 0.50 at ss |
 | RLM after trim, and at the reset codes (schematic) | 0.996, 0.996 | 0.995, 0.996 | 0.998, 0.997 | at least 0.95 (0.97 stretch) |
 | Single-ended impedance, all levels, injection on (schematic, ohm) | 47.7 to 50.4 | 46.1 to 50.2 | 48.7 to 52.3 | 45 to 55 |
-| De-emphasis, six post slices and tap off (schematic, dB) | 9.78, -0.55 | 9.63, -0.62 | 9.74, -0.52 | 0 to at least 7 at ss |
+| De-emphasis, six post slices and tap off (schematic, dB) | 9.77, -0.59 | 9.64, -0.67 | 9.73, -0.55 | 0 to at least 7 at ss |
 | Latency, first symbol to far end (UI) | 14.8 | 15.2 | 14.6 | |
 
 | Figure | Value | Specification | Run |
@@ -55,18 +55,18 @@ The figures in the first two tables come from one whole run, `signoff run signof
 | Serialiser: least setup margin at a retiming flop, nominal and window | 46.1 ps, 24.6 ps at ss (worst corner) | at least 10 ps (project rows) | the CI run |
 | Serialiser: largest held-node excursion, nominal and window | 14.3%, 21.1% of VDD at ss | at most 33% (project rows) | the CI run |
 | Isolated pulses at the mux outputs and the leg gates, every corner, 0.15 and 0.30 fF | 57.6 to 65.3 ps and 56.8 to 65.8 ps | 56.5 to 68.5 ps (project rows) | the CI run |
-| Injection, largest deviation 1 to 8 UI after a level step, tt/ss/ff | 1.92, 1.94, 2.20% | at most 5% (project row) | the CI run |
+| Injection, largest deviation 1 to 8 UI after a level step, tt/ss/ff | 1.96, 1.86, 2.25% | at most 5% (project row) | the CI run |
 | Comparator trim range, tt and least at any corner or crossing | 50.1/48.5 mV, 41.6 mV at ss and 0 C | at least 40 mV each way (project rows) | the CI run |
 | Replica against main driver at the reset codes, tt | 0.96 mV | at most 2.5 mV (project row) | the CI run |
 | Logic bench failures, cases, outputs unknown after reset | 0, 9, 0 | 0, at least 5, 0 | the CI run (model) |
 | Replica mismatch, 8 seeds at tt, 20 mV between paired devices: impedance after trim | 48.0 to 51.8 ohm | 45 to 55 ohm (project rows) | the CI run (bench replica) |
 | Replica mismatch: worst RLM after trim, seeds ending on a flag | 0.910, 3 of 8 | at least 0.95 and none (stretch, missed) | the CI run (doc/mismatch.rst) |
 | Replica against main driver at the trained codes, worst corner | 5.5 mV at ss | at most 2.5 mV (stretch, missed) | the CI run |
-| Device area estimate of the transmitter | 2615 um2 | (reported) | the CI run |
+| Device area estimate of the transmitter | 2619 um2 | (reported) | the CI run |
 
-`make release` runs the same command with the release bars, which fail while any item stays open. The CI run ended `SIGNOFF PASS` (specification 45 of 45, faults 4 of 4), so no binding row stood open. The stretch rows that it missed gate nothing and are listed above.
+`make release` runs the same command with the release bars, which fail while any item stays open. The CI run ended `SIGNOFF PASS` (specification 59 of 59, faults 4 of 4), so no binding row stood open. The stretch rows that it missed gate nothing and are listed above.
 
-The logic bench in the CI run trained on the model tables that were committed before it, which the CI run of 2026-12-20, 23:03 UTC, had written, and found 14, 13, 40, 43, trim 31 at tt, the lane's codes. `make model-tables` then copied the CI run's own tables to `model/tables/`, which hold the same values, and on them `python3 bench/logic.py` gives the same codes and 0 failures in 9 cases.
+The logic bench in the CI run trained on the committed model tables, which the CI run of 2026-12-21, 03:46 UTC, wrote before the muxes and tap selects were balanced, and found 14, 13, 40, 43, trim 31 at tt, the lane's codes. The lane and blocks benches train on the tables of their own block runs at every corner, which gave the same codes at every corner in the CI run. The CI run's own tables were not copied to `model/tables/`.
 
 In `make energy-split` (2026-12-20, 13:12 UTC, the same transistors and codes as the CI run) the energy splits at tt into 77.5% for the driver slices (pre-drivers, tap select and the SST legs into the line), 16.3% for the injection DACs and their steering, 4.5% for the muxes, 1.1% for the local clock buffers and 0.6% for the serialiser (`make energy-split`, doc/datasheet.rst).
 
@@ -76,30 +76,32 @@ A short run proves no low error rate: the lane compares 127 symbols (254 bits) a
 
 ### Run time
 
-`bash .ci/run` prints the CPU minutes of everything that it ran (user and system time, faults and OpenROAD's threads included) beside its wall time. The CI run printed "ci: wall time 1916 s (31 min), CPU time 7876 s (131 min)": 131 CPU minutes and 31.9 minutes of wall time on 8 cores, against 159 CPU minutes in the CI run of 2026-12-20, 23:03 UTC, and 323 before the benches were cut to what their figures need. On a 2-core machine the same work needs about 66 minutes of wall time, inside the 120-minute limit of a CI run. A second clean-clone run, on the commit that wrote these documents (started 04:26 UTC), printed 8026 CPU s (134 min) and 33.9 minutes of wall time, with the same figures in every row.
+`bash .ci/run` prints the CPU minutes of everything that it ran (user and system time, faults and OpenROAD's threads included) beside its wall time. The CI run printed "ci: wall time 2324 s (38 min), CPU time 9849 s (164 min)": 164 CPU minutes and 38.7 minutes of wall time on 8 cores. That is over the 150 CPU minutes that the project allows itself, and `signoff/pending` lists it as `ci-cpu-budget`. The CI run of 2026-12-21, 03:46 UTC, took 131. Two things moved it:
 
-Between the two CI runs the logic flow came down from about 24 to 16 to 18 CPU minutes (in the CI run its ORFS steps took 939 CPU s, 665 of them in detailed routing, and the whole bench 17.4 minutes of wall time): the flow drives the router's passes itself, so that after the first pass only the nets in violations are rerouted, and routes signals on M2 to M5 (doc/flow.rst, Run time). The serialiser fault is aimed at the order deck's nominal row, which runs three decks instead of nine, and the window's ends have a row of their own. The 8 CPU minutes aimed at for the flow are out of reach: the router's first pass alone takes 5 to 7.5 CPU minutes on this logic's wire, and `signoff/pending` lists it.
+- The serialiser order deck now drives the driver's slices and runs twice at each corner (nominal, and the window's ends at 0.30 fF) and three times under its fault: 9 runs and 28.4 minutes, against 12 runs and 18.7 minutes on the lighter deck of the 03:46 run. The replica bench's seed 4 runs its impedance deck twice (doc/failures.rst).
+- Benches that did not change ran 19 to 30% longer than in the 03:46 run on this machine (comparator deck 8.6 against 6.7 minutes, replica_levels 10.8 against 8.3, flow 21.3 against 17.4, lane 45.1 against 36.9), so the same work costs more CPU time on the machine as it is now.
 
 `python3 bench/run_times.py RUN` lists the wall time of each run in a signoff run folder. Runs on one thread read close to their CPU time, and the replica mismatch bench (two seeds at once) prints its own CPU time. From the CI run:
 
 | Part | Runs | Wall min |
 |---|---|---|
-| lane (calibration stage and transient) | 3 | 36.9 |
-| flow | 1 | 17.4 |
-| serialiser order deck, rows serialiser_order and serialiser_window | 9 | 15.4 |
-| flow under the layout fault | 1 | 14.0 |
-| blocks bench | 3 | 10.2 |
-| replica mismatch bench, 8 seeds two at a time (927 CPU s) | 1 | 8.9 |
-| replica_levels deck | 1 | 8.3 |
-| comparator deck, three corners and two crossings | 5 | 6.7 |
-| blocks bench under the rext fault | 3 | 6.0 |
-| serialiser order deck under its fault | 3 | 3.3 |
-| injection deck | 3 | 2.7 |
-| logic bench, and under its fault | 2 | 0.8 |
-| channel | 1 | 0.2 |
-| all runs | 36 | 130.9 |
+| lane (calibration stage and transient) | 3 | 45.1 |
+| flow | 1 | 21.3 |
+| serialiser order deck, nominal and window runs | 6 | 20.1 |
+| flow under the layout fault | 1 | 16.7 |
+| replica mismatch bench, 8 seeds two at a time | 1 | 14.5 |
+| blocks bench | 3 | 11.2 |
+| replica_levels deck | 1 | 10.8 |
+| blocks bench under the rext fault | 3 | 9.8 |
+| comparator deck, three corners and two crossings | 5 | 8.6 |
+| serialiser order deck under its fault | 3 | 8.3 |
+| injection deck | 3 | 4.3 |
+| logic bench | 1 | 0.7 |
+| logic bench under its fault | 1 | 0.4 |
+| channel | 1 | 0.3 |
+| all runs | 33 | 172.2 |
 
-The lane simulates 10.8 ns (345 bits) at a largest step of 2 ps, which moved the eye at tt by 0.6 mV and its width by 0.0003 UI against 1 ps. In the CI run its transient took 631, 617 and 627 s at tt, ss and ff (1.8 s a bit), and the calibration stage before it 110 to 120 s, wall times of runs on one thread beside the rest of CI (the CI run of 2026-12-20, 23:03 UTC, gave 563 to 600 s and 85 to 99 s). The trained-code decks run in the blocks bench only, so the lane runs just the decks that the model table and training need. Slices 6 to 15 of each pad are one instance with mult=10, which cut the transistor instances from 2,761 to 1,861 and the lane's CPU time by about 28%.
+The lane simulates 10.8 ns (345 bits) at a largest step of 2 ps, which moved the eye at tt by 0.6 mV and its width by 0.0003 UI against 1 ps. In the CI run of 03:46 UTC its transient took 631, 617 and 627 s at tt, ss and ff (1.8 s a bit), and the calibration stage before it 110 to 120 s, wall times of runs on one thread beside the rest of CI (the CI run of 2026-12-20, 23:03 UTC, gave 563 to 600 s and 85 to 99 s). The trained-code decks run in the blocks bench only, so the lane runs just the decks that the model table and training need. Slices 6 to 15 of each pad are one instance with mult=10, which cut the transistor instances from 2,761 to 1,861 and the lane's CPU time by about 28%.
 
 ## Using it
 
@@ -141,4 +143,4 @@ You need ngspice 45, xschem, Icarus Verilog 13, Verilator 5, Yosys with read_sla
 
 ## Status
 
-The lane carries PRBS7 on transistors at every corner on the codes that the real logic finds in the model, the model takes its table from block runs at the same corner in the same run, and the logic goes through the stock OpenROAD flow with no violation and no negative slack at the slow and fast corners. Every binding row of the specification is met at its corners. The stretch rows that are missed (RLM and calibration flags under mismatch, replica against main driver at the trained codes) are printed and gate nothing, and `signoff/pending` lists what stays open. The design review and its coverage are in doc/design_review.rst, and the failures met while building are in doc/failures.rst. A whole CI run costs 131 CPU minutes, inside the 150 that leave a 2-core machine room to spare. The logic flow takes about 16 to 18 CPU minutes against the 8 that were aimed at, which is out of reach with the stock router on this logic, and `signoff/pending` lists it (Run time, doc/flow.rst).
+The lane carries PRBS7 on transistors at every corner on the codes that the real logic finds in the model, the model takes its table from block runs at the same corner in the same run, and the logic goes through the stock OpenROAD flow with no violation and no negative slack at the slow and fast corners. Every binding row of the specification is met at its corners. The stretch rows that are missed (RLM and calibration flags under mismatch, replica against main driver at the trained codes) are printed and gate nothing, and `signoff/pending` lists what stays open. The design review and its coverage are in doc/design_review.rst, and the failures met while building are in doc/failures.rst. A whole CI run cost 131 CPU minutes on 2026-12-21 at 03:46 UTC and 164 in the CI run of 10:05 UTC, with the serialiser's new rows and on a machine that ran the unchanged benches 19 to 30% slower: over the 150 that leave a 2-core machine room to spare, and `signoff/pending` lists it. The logic flow takes about 16 to 18 CPU minutes against the 8 that were aimed at, which is out of reach with the stock router on this logic, and `signoff/pending` lists it (Run time, doc/flow.rst).
