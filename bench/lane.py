@@ -298,9 +298,9 @@ def main():
     # Latency, eye at one phase, slicing and bit compare at the far end
     started = blocks.child_seconds()
     split = os.environ.get("NOVRLM_SUPPLY_SPLIT") == "1"
-    delay = symbol_delay(corner.name)
-    log(f"symbols change {delay * 1e12:.1f} ps after ck2")
-    deck = lane_deck(corner.vdd, codes, msb_words, lsb_words, STOP, folder if split else None, delay)
+    symbol_change = symbol_delay(corner.name)
+    log(f"symbols change {symbol_change * 1e12:.1f} ps after ck2")
+    deck = lane_deck(corner.vdd, codes, msb_words, lsb_words, STOP, folder if split else None, symbol_change)
     datafile = run_ngspice(folder, deck)
     lane_cpu = blocks.child_seconds() - started
     waves, delay, eye = far_end_eye(datafile, STOP, split)

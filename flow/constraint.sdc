@@ -7,7 +7,7 @@ set word_period [expr {4 * $serial_period}]
 
 # Symbol window and clock budget (datasheet, Clock budget)
 # msb and lsb must change between window_early and window_late after ck2 at the transmitter
-# pins. The serialiser's latch b closes about a UI before the next word, so the early end
+# pins. The serialiser's latch b closes two UI before the next word, so the early end
 # is no race; the late end is where stream 0 still retimes symbol 0 with margin at ss with
 # doubled wire loads and ck2 late by its skew. ck2_uncertainty is the budget between
 # clk_ser at this block's pin and ck2 at the transmitter's pin.
