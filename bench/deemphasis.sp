@@ -129,10 +129,11 @@ rdl5 dl5_source dl5 50
 iref_sink iref 0 50u
 
 * Driver with the injection on
+* Every tap input on one node, so the six selectable slices are one instance
 xdriver mm mmb mp mpb lm lmb lp lpb
 + taps taps taps taps taps taps
 + zu0 zu1 zu2 zu3 zu4 zd0 zd1 zd2 zd3 zd4 dm0 dm1 dm2 dm3 dm4 dm5 dl0 dl1 dl2 dl3 dl4 dl5
-+ iref txp txn vdd vss driver
++ iref txp txn vdd vss driver static_post=6
 
 * Pads and floating termination
 cpad_p txp 0 {200f*cscale}

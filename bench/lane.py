@@ -62,9 +62,9 @@ def transmitter_ports():
     ports = None
     for line in (ROOT / "spice/transmitter.sp").read_text().splitlines():
         if line.startswith(".subckt transmitter"):
-            ports = line.split()[2:]
+            ports = [word for word in line.split()[2:] if "=" not in word]
         elif ports is not None and line.startswith("+"):
-            ports += line[1:].split()
+            ports += [word for word in line[1:].split() if "=" not in word]
         elif ports is not None:
             break
     if not ports or "txp" not in ports:
@@ -206,7 +206,8 @@ def lane_deck(vdd, codes, msb_words, lsb_words, stop, split_folder=None, delay=0
     lines.append("Rext rext 0 400")
 
     # Transmitter on nodes named as its ports, the logic's inputs on decision and valid
-    lines.append("xtx " + " ".join(transmitter_ports()) + " transmitter")
+    # The tap inputs are static and thermometer-coded, so the driver groups its slices.
+    lines.append("xtx " + " ".join(transmitter_ports()) + f" transmitter static_post={codes['post_slices']}")
     lines += [f"Cdecision decision 0 {LOGIC_INPUT_FARAD}", f"Cvalid valid 0 {LOGIC_INPUT_FARAD}"]
 
     # Pads, channel and receiver

@@ -109,11 +109,12 @@ rmain_dl3 main_dl3_source main_dl3 50
 rmain_dl4 main_dl4_source main_dl4 50
 rmain_dl5 main_dl5_source main_dl5 50
 .if (stage == 1)
+* Every tap input on one node, so the six selectable slices are one instance
 xdriver mm mmb mp mpb lm lmb lp lpb
 + taps taps taps taps taps taps
 + main_zu0 main_zu1 main_zu2 main_zu3 main_zu4 main_zd0 main_zd1 main_zd2 main_zd3 main_zd4
 + main_dm0 main_dm1 main_dm2 main_dm3 main_dm4 main_dm5 main_dl0 main_dl1 main_dl2 main_dl3 main_dl4 main_dl5
-+ iref txp txn vdd vss driver
++ iref txp txn vdd vss driver static_post=6
 .endif
 cpad_p txp 0 {200f*cscale}
 cpad_n txn 0 {200f*cscale}

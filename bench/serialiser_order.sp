@@ -164,57 +164,77 @@ cr_lsb_mainb lsb_mainb 0 {8*cwire*cscale}
 cr_lsb_post lsb_post 0 {8*cwire*cscale}
 cr_lsb_postb lsb_postb 0 {8*cwire*cscale}
 
-* The next stage: the driver of spice/driver.sp, its slices grouped by tap setting
+* The next stage: the driver of spice/driver.sp
 * Codes at the logic's reset values and the post tap on slices 0 to 3 as at reset, with the
 * injection on, so every mux output drives the tap selects, predrivers and legs that it
-* drives in the lane. Slices that share a tap setting are one instance with mult, which
-* simulates the same as that many copies and keeps this deck near the cost of the
-* serialiser alone.
+* drives in the lane. The tap setting is static, so the driver groups the slices that share
+* it (static_post), which keeps this deck near the cost of the serialiser alone.
 .param zq_up = 13
 .param zq_down = 13
 .param dac_msb = 40
 .param dac_lsb = 43
-vtap_on tap_on 0 {vdd}
-vzu0 zu0 0 {bit(zq_up, 0)*vdd}
-vzu1 zu1 0 {bit(zq_up, 1)*vdd}
-vzu2 zu2 0 {bit(zq_up, 2)*vdd}
-vzu3 zu3 0 {bit(zq_up, 3)*vdd}
-vzu4 zu4 0 {bit(zq_up, 4)*vdd}
-vzd0 zd0 0 {bit(zq_down, 0)*vdd}
-vzd1 zd1 0 {bit(zq_down, 1)*vdd}
-vzd2 zd2 0 {bit(zq_down, 2)*vdd}
-vzd3 zd3 0 {bit(zq_down, 3)*vdd}
-vzd4 zd4 0 {bit(zq_down, 4)*vdd}
-vdm0 dm0 0 {bit(dac_msb, 0)*vdd}
-vdm1 dm1 0 {bit(dac_msb, 1)*vdd}
-vdm2 dm2 0 {bit(dac_msb, 2)*vdd}
-vdm3 dm3 0 {bit(dac_msb, 3)*vdd}
-vdm4 dm4 0 {bit(dac_msb, 4)*vdd}
-vdm5 dm5 0 {bit(dac_msb, 5)*vdd}
-vdl0 dl0 0 {bit(dac_lsb, 0)*vdd}
-vdl1 dl1 0 {bit(dac_lsb, 1)*vdd}
-vdl2 dl2 0 {bit(dac_lsb, 2)*vdd}
-vdl3 dl3 0 {bit(dac_lsb, 3)*vdd}
-vdl4 dl4 0 {bit(dac_lsb, 4)*vdd}
-vdl5 dl5 0 {bit(dac_lsb, 5)*vdd}
+.param post_slices = 4
+vtap0 tap0_src 0 {(post_slices > 0)*vdd}
+rtap0 tap0_src tap0 50
+vtap1 tap1_src 0 {(post_slices > 1)*vdd}
+rtap1 tap1_src tap1 50
+vtap2 tap2_src 0 {(post_slices > 2)*vdd}
+rtap2 tap2_src tap2 50
+vtap3 tap3_src 0 {(post_slices > 3)*vdd}
+rtap3 tap3_src tap3 50
+vtap4 tap4_src 0 {(post_slices > 4)*vdd}
+rtap4 tap4_src tap4 50
+vtap5 tap5_src 0 {(post_slices > 5)*vdd}
+rtap5 tap5_src tap5 50
+vzu0 zu0_src 0 {bit(zq_up, 0)*vdd}
+rzu0 zu0_src zu0 50
+vzu1 zu1_src 0 {bit(zq_up, 1)*vdd}
+rzu1 zu1_src zu1 50
+vzu2 zu2_src 0 {bit(zq_up, 2)*vdd}
+rzu2 zu2_src zu2 50
+vzu3 zu3_src 0 {bit(zq_up, 3)*vdd}
+rzu3 zu3_src zu3 50
+vzu4 zu4_src 0 {bit(zq_up, 4)*vdd}
+rzu4 zu4_src zu4 50
+vzd0 zd0_src 0 {bit(zq_down, 0)*vdd}
+rzd0 zd0_src zd0 50
+vzd1 zd1_src 0 {bit(zq_down, 1)*vdd}
+rzd1 zd1_src zd1 50
+vzd2 zd2_src 0 {bit(zq_down, 2)*vdd}
+rzd2 zd2_src zd2 50
+vzd3 zd3_src 0 {bit(zq_down, 3)*vdd}
+rzd3 zd3_src zd3 50
+vzd4 zd4_src 0 {bit(zq_down, 4)*vdd}
+rzd4 zd4_src zd4 50
+vdm0 dm0_src 0 {bit(dac_msb, 0)*vdd}
+rdm0 dm0_src dm0 50
+vdm1 dm1_src 0 {bit(dac_msb, 1)*vdd}
+rdm1 dm1_src dm1 50
+vdm2 dm2_src 0 {bit(dac_msb, 2)*vdd}
+rdm2 dm2_src dm2 50
+vdm3 dm3_src 0 {bit(dac_msb, 3)*vdd}
+rdm3 dm3_src dm3 50
+vdm4 dm4_src 0 {bit(dac_msb, 4)*vdd}
+rdm4 dm4_src dm4 50
+vdm5 dm5_src 0 {bit(dac_msb, 5)*vdd}
+rdm5 dm5_src dm5 50
+vdl0 dl0_src 0 {bit(dac_lsb, 0)*vdd}
+rdl0 dl0_src dl0 50
+vdl1 dl1_src 0 {bit(dac_lsb, 1)*vdd}
+rdl1 dl1_src dl1 50
+vdl2 dl2_src 0 {bit(dac_lsb, 2)*vdd}
+rdl2 dl2_src dl2 50
+vdl3 dl3_src 0 {bit(dac_lsb, 3)*vdd}
+rdl3 dl3_src dl3 50
+vdl4 dl4_src 0 {bit(dac_lsb, 4)*vdd}
+rdl4 dl4_src dl4 50
+vdl5 dl5_src 0 {bit(dac_lsb, 5)*vdd}
+rdl5 dl5_src dl5 50
 iref_sink iref 0 50u
-xcode zu0 zu1 zu2 zu3 zu4 zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 vdd_drv vss code_buffer
-xsteer_p vss msb_main vss lsb_main vss steer_msb_p steer_lsb_p vdd_drv vss tap_select mult=4
-xsteer_n vss msb_mainb vss lsb_mainb vss steer_msb_n steer_lsb_n vdd_drv vss tap_select mult=4
-xsteer_gp_msb steer_msb_p gp_msb vdd_drv vss predriver mult=17
-xsteer_gn_msb steer_msb_n gn_msb vdd_drv vss predriver mult=17
-xsteer_gp_lsb steer_lsb_p gp_lsb vdd_drv vss predriver mult=9
-xsteer_gn_lsb steer_lsb_n gn_lsb vdd_drv vss predriver mult=9
-xdac_msb iref dm0 dm1 dm2 dm3 dm4 dm5 gp_msb gn_msb txp txn vdd_drv vss injection_dac mult=2
-xdac_lsb iref dl0 dl1 dl2 dl3 dl4 dl5 gp_lsb gn_lsb txp txn vdd_drv vss injection_dac
-* txp: slices 0 to 3 on inverted post data, slices 4 and 5 on main data, slices 6 to 15
-xpost_p tap_on msb_main msb_postb lsb_main lsb_postb zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txp vdd_drv vss driver_slice mult=4
-xtap_p vss msb_main msb_postb lsb_main lsb_postb zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txp vdd_drv vss driver_slice mult=2
-xmain_p msb_main lsb_main zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txp vdd_drv vss driver_main mult=10
-* txn on the complements
-xpost_n tap_on msb_mainb msb_post lsb_mainb lsb_post zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txn vdd_drv vss driver_slice mult=4
-xtap_n vss msb_mainb msb_post lsb_mainb lsb_post zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txn vdd_drv vss driver_slice mult=2
-xmain_n msb_mainb lsb_mainb zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txn vdd_drv vss driver_main mult=10
+xdriver msb_main msb_mainb msb_post msb_postb lsb_main lsb_mainb lsb_post lsb_postb
++ tap0 tap1 tap2 tap3 tap4 tap5
++ zu0 zu1 zu2 zu3 zu4 zd0 zd1 zd2 zd3 zd4 dm0 dm1 dm2 dm3 dm4 dm5 dl0 dl1 dl2 dl3 dl4 dl5
++ iref txp txn vdd_drv vss driver static_post={post_slices}
 
 * pads and floating termination, so the legs' gates see the pads move
 cpad_p txp 0 {200f*cscale}
@@ -247,8 +267,8 @@ wrdata serialiser_nodes.txt v(vdd_mux) v(ck2) v(c0) v(c1) v(c2) v(c3) v(xser.ck2
 + v(xser.xmsb2.m1) v(xser.xmsb2.s1) v(xser.xmsb2.lb) v(xser.xlsb2.m1) v(xser.xlsb2.s1) v(xser.xlsb2.lb)
 + v(xser.xmsb3.m1) v(xser.xmsb3.s1) v(xser.xmsb3.lb) v(xser.xlsb3.m1) v(xser.xlsb3.s1) v(xser.xlsb3.lb)
 + v(msb_main) v(msb_mainb) v(msb_post) v(msb_postb) v(lsb_main) v(lsb_mainb) v(lsb_post) v(lsb_postb)
-+ v(xpost_p.gate_msb) v(xpost_p.gate_lsb) v(xtap_p.gate_msb) v(xtap_p.gate_lsb) v(xmain_p.gate_msb) v(xmain_p.gate_lsb)
-+ v(xpost_n.gate_msb) v(xpost_n.gate_lsb) v(xtap_n.gate_msb) v(xtap_n.gate_lsb) v(xmain_n.gate_msb) v(xmain_n.gate_lsb)
++ v(xdriver.xslice_first_p.gate_msb) v(xdriver.xslice_first_p.gate_lsb) v(xdriver.xslice_rest_p.gate_msb) v(xdriver.xslice_rest_p.gate_lsb) v(xdriver.xmain_p.gate_msb) v(xdriver.xmain_p.gate_lsb)
++ v(xdriver.xslice_first_n.gate_msb) v(xdriver.xslice_first_n.gate_lsb) v(xdriver.xslice_rest_n.gate_msb) v(xdriver.xslice_rest_n.gate_lsb) v(xdriver.xmain_n.gate_msb) v(xdriver.xmain_n.gate_lsb)
 
 * latency from the ck2 edge of W1 to its first symbol
 echo measuring latency

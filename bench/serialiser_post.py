@@ -37,7 +37,7 @@ LATCHES = ["msb1", "lsb1", "msb2", "lsb2", "msb3", "lsb3"]
 
 MUX_OUTPUTS = ["msb_main", "msb_post", "lsb_main", "lsb_post"]
 
-LEG_GATES = [f"x{group}_{side}.gate_{bit}" for group in ["post", "tap", "main"]
+LEG_GATES = [f"xdriver.x{group}_{side}.gate_{bit}" for group in ["slice_first", "slice_rest", "main"]
              for side in "pn" for bit in ["msb", "lsb"]]
 
 

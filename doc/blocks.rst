@@ -91,7 +91,7 @@ At the trained codes the replica's levels sit 3.1 to 5.5 mV from the main driver
 Serialiser and mux
 ------------------
 
-The serialiser order deck sends words whose eight positions carry distinct codes over several words, and checks the symbol at the centre of every UI at the four mux outputs (MSB and LSB, main and post), 64 symbols at each. The transient runs 5.1 ns with a largest time step of 2 ps. The bench clocks and the RTL symbols come through 50 ohm with 15 ps edges. Each mux output drives its real next stage, the driver of ``spice/driver.sp`` with its slices grouped by tap setting (one instance with ``mult`` for the four slices on post data, the two on main data and the ten main-only slices of each pad), the steering selects, predrivers and injection cells, at the logic's reset codes, into pads with 200 fF and 100 ohm between them, plus a route of eight wire loads. A post script (``bench/serialiser_post.py``) reads every edge after the first word: the least setup margin at the master of every retiming flop (clock edge less the master's last change), the largest move of every held node from its rail (masters while their clock is high, slaves while it is low, latch b while it is closed), the narrowest and widest isolated 0 and 1 on both outputs of every mux and at every leg gate, and the worst skew of out against outb.
+The serialiser order deck sends words whose eight positions carry distinct codes over several words, and checks the symbol at the centre of every UI at the four mux outputs (MSB and LSB, main and post), 64 symbols at each. The transient runs 5.1 ns with a largest time step of 2 ps. The bench clocks and the RTL symbols come through 50 ohm with 15 ps edges. Each mux output drives its real next stage, the driver of ``spice/driver.sp`` with its slices grouped by tap setting (``static_post=4``: one instance with ``mult`` for the four slices on post data, the two on main data and the ten main-only slices of each pad), the steering selects, predrivers and injection cells, at the logic's reset codes through 50 ohm, into pads with 200 fF and 100 ohm between them, plus a route of eight wire loads. A post script (``bench/serialiser_post.py``) reads every edge after the first word: the least setup margin at the master of every retiming flop (clock edge less the master's last change), the largest move of every held node from its rail (masters while their clock is high, slaves while it is low, latch b while it is closed), the narrowest and widest isolated 0 and 1 on both outputs of every mux and at every leg gate, and the worst skew of out against outb.
 
 The nominal run has the words changing 31 ps after an exact ck2 on the corner's wire load. The window run has every wire load doubled to 0.30 fF and the words alternating between the window's ends: each even word 16 ps after a ck2 edge that is 6 ps early against the ck4 phases, each odd word 146 ps after one that is 6 ps late, so every late word is followed by an early one (datasheet, Clock budget). Run: the CI run of 2026-12-21, 10:05 UTC, bench ``serialiser_order``.
 

@@ -1,7 +1,9 @@
 Logic layout flow
 =================
 
-The lane logic (``rtl/``, top ``novrlm_logic``) is laid out with the stock OpenROAD flow (ORFS in ``$FLOW_HOME``) on the ASAP7 platform. ``flow/run_flow.sh`` runs the whole flow from synthesis to the streamed GDS, then times the routed layout (``6_final.odb`` with its extracted ``6_final.spef``) in two OpenROAD sessions, one for the slow corner and one for the fast corner, and prints the figures that the specification's flow rows read.
+The lane logic (``rtl/``, top ``novrlm_logic``) is laid out with the stock OpenROAD flow (ORFS in ``$FLOW_HOME``) on the ASAP7 platform. ``flow/run_flow.sh`` runs the flow from synthesis to the clock tree, times the slow corner there on placement parasitics, and routes only a layout whose setup slack at that stage is no worse than -30 ps. It then runs the rest of the flow to the streamed GDS, times the routed layout (``6_final.odb`` with its extracted ``6_final.spef``) in two OpenROAD sessions, one for the slow corner and one for the fast corner, and prints the figures that the specification's flow rows read.
+
+Detailed routing takes about three quarters of the flow's CPU time, and after the repairs of ``flow/post_cts.tcl`` the slack at the clock tree lies close to the routed one: 9.8 ps against 11.6 ps routed at the slow corner in ``signoff sim signoff/novrlm.toml flow`` (started 2026-12-21 at 13:14 UTC, 658 CPU s). A layout below the gate is not routed. The script then prints the clock tree's figures of the slow corner (setup and hold slack, latest output change, core area) and exits with 0, so the setup row fails on its figure, and the routing and fast-corner rows read as not measured.
 
 You can run it by hand, which puts every output in ``build/flow``::
 
@@ -361,4 +363,4 @@ The router's cost follows the wire that it lays, about 25 ms a micrometre on thi
 Layout fault
 ------------
 
-``tests/faults/flow_regular_threshold.patch`` removes ``ASAP7_USE_VT = SLVT`` from ``flow/config.mk``, so the flow builds the logic from the platform's regular-threshold cells. The flow runs to the end, and the symbol outputs change too late at the slow corner, so the row ``setup_slow`` fails. In ``bash flow/run_flow.sh`` on a patched copy of the project (``/tmp/flow_helper/run_fault``, started on 2026-12-20 at 22:32 UTC on one thread, 25.6 CPU minutes), the router left no violation, the latest change at the slow corner was 208.3 ps and ``setup_slack_slow_ns`` was -0.0773, while the other five rows were met. With the routing passes of ``flow/route_passes.tcl`` and signals up to M5 (``/tmp/ff2``, started 2026-12-21 at 03:22 UTC, 17.4 CPU minutes) the router again left no violation, the latest change was 208.2 ps and the slack -0.0772 ns.
+``tests/faults/flow_regular_threshold.patch`` removes ``ASAP7_USE_VT = SLVT`` from ``flow/config.mk``, so the flow builds the logic from the platform's regular-threshold cells. The symbol outputs change too late at the slow corner, so the row ``setup_slow`` fails. The flow stops at the routing gate: in ``signoff sim signoff/novrlm.toml flow`` on a patched copy (started 2026-12-21 at 13:14 UTC, 135 CPU s) the slack after the clock tree was -75.3 ps and the latest change 211.3 ps. Routed to the end before the gate existed, as below, the same fault gave -77.2 ps. In ``bash flow/run_flow.sh`` on a patched copy of the project (``/tmp/flow_helper/run_fault``, started on 2026-12-20 at 22:32 UTC on one thread, 25.6 CPU minutes), the router left no violation, the latest change at the slow corner was 208.3 ps and ``setup_slack_slow_ns`` was -0.0773, while the other five rows were met. With the routing passes of ``flow/route_passes.tcl`` and signals up to M5 (``/tmp/ff2``, started 2026-12-21 at 03:22 UTC, 17.4 CPU minutes) the router again left no violation, the latest change was 208.2 ps and the slack -0.0772 ns.

@@ -23,9 +23,46 @@ fail() {
   exit 1
 }
 
-# Run the stock flow
+liberty() {
+  local key
+  key=$(echo "$1" | tr a-z A-Z)_LIB_FILES
+  "${orfs[@]}" "print-$key" | sed -n "s/^$key: //p"
+}
+
+# Run the stock flow to the clock tree
 echo "flow: ORFS asap7 in $work, threads $cores"
-if ! "${orfs[@]}" > "$work/flow.log" 2>&1; then
+if ! "${orfs[@]}" cts > "$work/flow.log" 2>&1; then
+  tail -n 20 "$work/flow.log" >&2
+  fail "ORFS failed before routing, see $work/flow.log"
+fi
+
+# Gate routing on the clock tree's setup slack at the slow corner
+# Detailed routing is three quarters of the flow's CPU time. After the repairs of
+# post_cts.tcl the slack on placement parasitics lies within about 2 ps of the routed
+# figure on this logic (9.8 against 11.6 ps), so a layout that misses setup by more than
+# route_gate_ns here is not routed. The flow then prints the clock tree's figures of the
+# slow corner instead of the routed ones, and the routing and fast-corner rows read as
+# not measured.
+route_gate_ns=-0.030
+slow_libs=$(liberty slow)
+[[ -n $slow_libs ]] || fail "no Liberty list for slow"
+rc=$("${orfs[@]}" print-SET_RC_TCL | sed -n "s/^SET_RC_TCL: //p")
+[[ -f $rc ]] || fail "no wire RC script of the platform"
+TIMING_STAGE=cts TIMING_RC=$rc TIMING_CORNER=slow TIMING_LIBS=$slow_libs TIMING_RESULTS=$results \
+  NOVRLM_SDC=$root/flow/constraint.sdc \
+  openroad -no_init -no_splash -threads 1 -exit "$root/flow/timing.tcl" > "$work/timing_cts_slow.log" 2>&1 \
+  || fail "clock tree timing failed, see $work/timing_cts_slow.log"
+cts_setup=$(sed -n 's/^setup_slack_slow_ns = //p' "$work/timing_cts_slow.log")
+[[ $cts_setup =~ ^-?[0-9]+(\.[0-9]+)?$ ]] || fail "no setup slack in $work/timing_cts_slow.log"
+echo "flow: setup slack at the slow corner after the clock tree, placement parasitics: $cts_setup ns"
+if awk -v slack="$cts_setup" -v gate="$route_gate_ns" 'BEGIN { exit !(slack < gate) }'; then
+  echo "flow: below the gate of $route_gate_ns ns, so the layout is not routed, and the figures below are the clock tree's at the slow corner"
+  grep -E '^[a-z_0-9]+ = -?[0-9]+(\.[0-9]+)?$' "$work/timing_cts_slow.log"
+  exit 0
+fi
+
+# Route and finish
+if ! "${orfs[@]}" >> "$work/flow.log" 2>&1; then
   tail -n 20 "$work/flow.log" >&2
   fail "ORFS failed, see $work/flow.log"
 fi
@@ -47,8 +84,7 @@ echo "route_violations = $count"
 
 # Time each corner in its own session
 for corner in slow fast; do
-  key=$(echo "$corner" | tr a-z A-Z)_LIB_FILES
-  libs=$("${orfs[@]}" "print-$key" | sed -n "s/^$key: //p")
+  libs=$(liberty "$corner")
   [[ -n $libs ]] || fail "no Liberty list for $corner"
   echo "flow: timing $corner"
   TIMING_CORNER=$corner TIMING_LIBS=$libs TIMING_RESULTS=$results NOVRLM_SDC=$root/flow/constraint.sdc \

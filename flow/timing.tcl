@@ -7,8 +7,15 @@ set results $::env(TIMING_RESULTS)
 foreach lib $::env(TIMING_LIBS) {
   read_liberty $lib
 }
-read_db $results/6_final.odb
-read_spef $results/6_final.spef
+# The clock tree's stage has no routes yet, so its wires are estimated from the placement
+if {[info exists ::env(TIMING_STAGE)] && $::env(TIMING_STAGE) eq "cts"} {
+  read_db $results/4_cts.odb
+  source $::env(TIMING_RC)
+  estimate_parasitics -placement
+} else {
+  read_db $results/6_final.odb
+  read_spef $results/6_final.spef
+}
 
 # Apply the constraints with the built tree
 set ::clock_tree_built 1

@@ -24,11 +24,16 @@ xleg_msb gate_msb zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 pad vdd vss 
 xleg_lsb gate_lsb zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 pad vdd vss sst_leg mult={mult}
 .ends driver_main
 
+* Tap-selectable slices 0 to 5 are six instances on their own tap inputs. A bench whose
+* tap inputs are static, with slices 0 to static_post - 1 on and the rest off, or all tied
+* to one node, may set static_post (0 to 6): the slices on tap0 are then one instance
+* with mult=static_post and those on tap5 another, which simulates the same as six
+* slices and saves about 400 devices of the lane's 1,800.
 .subckt driver mm mmb mp mpb lm lmb lp lpb
 + tap0 tap1 tap2 tap3 tap4 tap5
 + zu0 zu1 zu2 zu3 zu4 zd0 zd1 zd2 zd3 zd4
 + dm0 dm1 dm2 dm3 dm4 dm5 dl0 dl1 dl2 dl3 dl4 dl5
-+ iref txp txn vdd vss
++ iref txp txn vdd vss static_post=-1
 
 * Active-low pull-up trim enables
 xcode zu0 zu1 zu2 zu3 zu4 zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 vdd vss code_buffer
@@ -49,22 +54,31 @@ xsteer_gn_lsb steer_lsb_n gn_lsb vdd vss predriver mult=9
 xdac_msb iref dm0 dm1 dm2 dm3 dm4 dm5 gp_msb gn_msb txp txn vdd vss injection_dac mult=2
 xdac_lsb iref dl0 dl1 dl2 dl3 dl4 dl5 gp_lsb gn_lsb txp txn vdd vss injection_dac
 
-* txp slices 0 to 5, post copy inverted, and slices 6 to 15
+* Slices 0 to 5, the post copy inverted, and slices 6 to 15
+.if (static_post < 0)
 xslice_p0 tap0 mm mpb lm lpb zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txp vdd vss driver_slice
 xslice_p1 tap1 mm mpb lm lpb zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txp vdd vss driver_slice
 xslice_p2 tap2 mm mpb lm lpb zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txp vdd vss driver_slice
 xslice_p3 tap3 mm mpb lm lpb zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txp vdd vss driver_slice
 xslice_p4 tap4 mm mpb lm lpb zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txp vdd vss driver_slice
 xslice_p5 tap5 mm mpb lm lpb zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txp vdd vss driver_slice
-xmain_p mm lm zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txp vdd vss driver_main mult=10
-
-* txn slices on the complements
 xslice_n0 tap0 mmb mp lmb lp zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txn vdd vss driver_slice
 xslice_n1 tap1 mmb mp lmb lp zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txn vdd vss driver_slice
 xslice_n2 tap2 mmb mp lmb lp zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txn vdd vss driver_slice
 xslice_n3 tap3 mmb mp lmb lp zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txn vdd vss driver_slice
 xslice_n4 tap4 mmb mp lmb lp zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txn vdd vss driver_slice
 xslice_n5 tap5 mmb mp lmb lp zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txn vdd vss driver_slice
+.else
+.if (static_post > 0)
+xslice_first_p tap0 mm mpb lm lpb zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txp vdd vss driver_slice mult={static_post}
+xslice_first_n tap0 mmb mp lmb lp zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txn vdd vss driver_slice mult={static_post}
+.endif
+.if (static_post < 6)
+xslice_rest_p tap5 mm mpb lm lpb zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txp vdd vss driver_slice mult={6 - static_post}
+xslice_rest_n tap5 mmb mp lmb lp zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txn vdd vss driver_slice mult={6 - static_post}
+.endif
+.endif
+xmain_p mm lm zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txp vdd vss driver_main mult=10
 xmain_n mmb lmb zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txn vdd vss driver_main mult=10
 
 .ends driver

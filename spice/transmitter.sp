@@ -12,7 +12,7 @@
 + dac_lsb0 dac_lsb1 dac_lsb2 dac_lsb3 dac_lsb4 dac_lsb5
 + replica_state0 replica_state1 replica_swap replica_mode0 replica_mode1 comparator_clock enable
 + comparator_trim0 comparator_trim1 comparator_trim2 comparator_trim3 comparator_trim4 comparator_trim5
-+ decision valid rext txp txn vdd vss
++ decision valid rext txp txn vdd vss static_post=-1
 
 * Clock buffers
 xck4_0 ck4_0 c0 c0b vdd vss clock_buffer
@@ -32,11 +32,12 @@ xmux_lsb_main ls0 ls1 ls2 ls3 c0 c1 c2 c3 lm lmb vdd vss pulse_mux
 xmux_lsb_post ls0 ls1 ls2 ls3 c1 c2 c3 c0 lp lpb vdd vss pulse_mux
 
 * Output stage with injection
+* static_post as in spice/driver.sp, for a bench whose tap setting is static
 xdriver mm mmb mp mpb lm lmb lp lpb
 + tap_post0 tap_post1 tap_post2 tap_post3 tap_post4 tap_post5
 + zq_up0 zq_up1 zq_up2 zq_up3 zq_up4 zq_down0 zq_down1 zq_down2 zq_down3 zq_down4
 + dac_msb0 dac_msb1 dac_msb2 dac_msb3 dac_msb4 dac_msb5 dac_lsb0 dac_lsb1 dac_lsb2 dac_lsb3 dac_lsb4 dac_lsb5
-+ iref txp txn vdd vss driver
++ iref txp txn vdd vss driver static_post={static_post}
 
 * Replica, reference ladder and comparator
 xreplica zq_up0 zq_up1 zq_up2 zq_up3 zq_up4 zq_down0 zq_down1 zq_down2 zq_down3 zq_down4

@@ -80,3 +80,18 @@ def test_symbol_window_missing_end_fails(tmp_path):
 def test_project_constraints_hold_a_window():
     early, late = lane.symbol_window()
     assert 0 < early < late < 8 * lane.UI
+
+
+def test_transmitter_ports_leave_out_parameters():
+    ports = lane.transmitter_ports()
+    assert not any("=" in port for port in ports)
+    assert ports[-3:] == ["txn", "vdd", "vss"]
+    assert ports.count("tap_post0") == 1
+
+
+def test_grouped_slices_take_the_driver_supply(tmp_path):
+    lane.split_levels(tmp_path)
+    driver = (tmp_path / "split_driver.sp").read_text().splitlines()
+    grouped = [line for line in driver if line.startswith(("xslice_first", "xslice_rest"))]
+    assert len(grouped) == 4
+    assert all(" vdd_driver vss driver_slice mult=" in line for line in grouped)
