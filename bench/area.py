@@ -17,6 +17,7 @@ RESISTOR_OHM_SQUARE = 400.0
 RESISTOR_WIDTH_UM = 0.1
 CAPACITOR_F_UM2 = 20e-15
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+CONDITIONALS = (".if", ".elseif", ".else", ".endif")
 VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", re.I)
 
 
@@ -48,6 +49,28 @@ def number(text, params):
     if not match:
         raise AreaError(f"cannot read value {text!r}")
     return float(match.group(1)) * SUFFIXES.get((match.group(2) or "").lower(), 1.0)
+
+
+def condition(text, params):
+    """The truth of an .if expression of numbers, parameters and comparisons"""
+    tokens = re.findall(r"\d+\.?\d*(?:e[-+]?\d+)?(?:meg|[tgkmunpf])?|[A-Za-z_]\w*|&&|\|\||[<>=!]=|[-+*/()<>]|\S",
+                        text, re.I)
+    parts = []
+    for token in tokens:
+        if re.match(r"[A-Za-z_]", token):
+            if token not in params:
+                raise AreaError(f"unknown parameter {token} in {text}")
+            parts.append(repr(float(params[token])))
+        elif token in ("&&", "||"):
+            parts.append(" and " if token == "&&" else " or ")
+        elif token in ("<", ">", "<=", ">=", "==", "!=") or token in "+-*/()":
+            parts.append(token)
+        else:
+            parts.append(repr(number(token, params)))
+    try:
+        return bool(eval("".join(parts), {"__builtins__": {}}, {}))
+    except (SyntaxError, ZeroDivisionError):
+        raise AreaError(f"cannot evaluate the condition {text}") from None
 
 
 def logical_lines(text):
@@ -103,7 +126,7 @@ def parse(texts):
                 circuits[fields[1]] = current
             elif keyword.startswith(".ends"):
                 current = None
-            elif current is not None and not keyword.startswith("."):
+            elif current is not None and (keyword in CONDITIONALS or not keyword.startswith(".")):
                 current["items"].append(fields)
     return circuits
 
@@ -121,7 +144,29 @@ def tally(circuits, name, params, scale, totals, depth=0):
     local = {key: number(value, params) for key, value in circuit["params"].items()}
     local.update({key: value for key, value in params.items()})
     scope = {"rscale": 1.0, "cscale": 1.0, "cwire": 0.0, **local}
+
+    # Count only the branches of .if blocks that the parameters select
+    # Each level of the stack holds whether its branch is active and whether one was taken.
+    stack = []
     for fields in circuit["items"]:
+        keyword = fields[0].lower()
+        if keyword in CONDITIONALS:
+            expression = " ".join(fields[1:])
+            if keyword == ".if":
+                chosen = all(active for active, _ in stack) and condition(expression, scope)
+                stack.append((chosen, chosen))
+            elif not stack:
+                raise AreaError(f"{name}: {keyword} without .if")
+            elif keyword == ".endif":
+                stack.pop()
+            else:
+                _, taken = stack.pop()
+                outer = all(active for active, _ in stack)
+                chosen = outer and not taken and (keyword == ".else" or condition(expression, scope))
+                stack.append((chosen, taken or chosen))
+            continue
+        if not all(active for active, _ in stack):
+            continue
         kind = fields[0][0].lower()
         given = assignments(fields)
         count = scale * number(given.get("m", "1"), scope)
@@ -148,6 +193,8 @@ def tally(circuits, name, params, scale, totals, depth=0):
             tally(circuits, child, child_params, count, totals, depth + 1)
         else:
             raise AreaError(f"{name}: cannot size element {fields[0]}")
+    if stack:
+        raise AreaError(f"{name}: .if without .endif")
 
 
 def estimate(netlist, levels=None, top=TOP):

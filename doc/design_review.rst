@@ -192,7 +192,7 @@ The IP as it stood when every row of the specification was first met was read by
      - The whole CI run took 47 to 51 min on 8 cores and 323 CPU minutes. A machine of this kind may have only 2 cores, where the same work runs past the 120-minute limit of a CI run. The flow alone took 29 to 44 CPU min (the first iteration of detailed routing 10.5 CPU min with 804 violations on 2,600 cells, not from congestion) and runs twice.
      - high
      - A CPU budget for the whole CI run, printed by ``.ci/run``, that fits 2 cores in well under the limit.
-     - ``.ci/run`` prints its CPU minutes beside its wall time. The CI run of 2026-12-21, started 03:46 UTC on a clean clone, ended SIGNOFF PASS in 131 CPU minutes and 31.9 minutes of wall time on 8 cores, against 159 in the CI run of 2026-12-20, 23:03 UTC, and 323 before: about 66 minutes of wall time on 2 cores. The flow drives the router's passes itself (``flow/route_passes.tcl``) and takes 16 to 18 CPU minutes, and the serialiser fault reruns three decks. The flow's own aim of 8 CPU minutes is out of reach with the stock router on this logic, whose first routing pass alone takes 5 to 7.5 CPU minutes (doc/flow.rst, Run time); ``signoff/pending`` lists it as ``flow-cpu-time``. The CI run of 2026-12-21, 10:05 UTC, with the serialiser order deck on the driver's slices and its new rows, took 164 CPU minutes and 38.7 minutes of wall time, over the 150, on a machine that ran the unchanged benches 19 to 30% slower; ``signoff/pending`` lists it as ``ci-cpu-budget``.
+     - ``.ci/run`` prints its CPU minutes beside its wall time. The CI run of 2026-12-21, started 13:48 UTC on a clean clone of commit dacee26, ended SIGNOFF PASS in 79.6 CPU minutes and 15.6 minutes of wall time on 8 cores, against 142 to 164 for the same work on slower machines earlier that day and 323 before the first cuts: about 40 minutes of wall time on 2 cores. The flow drives the router's passes itself (``flow/route_passes.tcl``), the layout fault stops at the routing gate after the clock tree (2.1 minutes instead of a whole flow), and the lane and the driver decks group the driver's slices on a static tap setting. The logic flow alone still takes 11 to 18 CPU minutes against the plan's 8, listed in ``signoff/pending``.
    * - M12
      - Half-rate mode as planned counts training in word clocks, so at a 250 MHz word clock the 5.2 µs cold training becomes 10.4 µs, over the 10 µs row. The post-2 copy of a second tap, on clocks rotated two phases, reads stream 0 while it is relaunched, with only the serialiser's clock-to-output as hold margin.
      - medium

@@ -335,7 +335,7 @@ Schedules were compared on one placement (the global routing of a flow with the 
 
 On the flow's own run (``signoff sim signoff/novrlm.toml flow``, started 03:22 UTC) detailed routing took 770 CPU s with 557, 27 and 0 violations after its three passes, the whole bench 1,095 CPU s (18.3 minutes, user and system time from ``/usr/bin/time``), and the figures stayed within 1.1 ps of the earlier ones (hold at the slow corner 17.7 ps instead of 17.6 ps, at the fast corner 8.0 ps instead of 7.6 ps). The layout fault's flow, started beside it, took 1,047 CPU s and failed setup at the slow corner by 77.2 ps as before.
 
-The plan aims the whole flow at 8 CPU minutes, and it takes 16 to 18 (17.9 CPU minutes of ORFS steps in the CI run of 10:05 UTC, 15.6 in that of 03:46 UTC, and 18.3 for the whole bench at 03:22 UTC). What was tried and measured, besides the schedules above:
+The plan aims the whole flow at 8 CPU minutes, and it takes 11 to 18 on the machines seen (11.0 for the whole bench in ``signoff sim signoff/novrlm.toml flow`` started 2026-12-21 at 13:14 UTC, 10.9 minutes on one thread in the CI run of 13:48 UTC, 17.9 CPU minutes of ORFS steps in the CI run of 10:05 UTC on a slower machine, and 18.3 for the whole bench at 03:22 UTC). The layout fault no longer routes (the routing gate above), so the flow runs once in full in a CI run. What was tried and measured, besides the schedules above:
 
 .. list-table::
    :header-rows: 1

@@ -56,3 +56,34 @@ def test_garbled_value_fails(tmp_path):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(area.AreaError, match="missing"):
         estimate(tmp_path / "none.spice")
+
+
+def test_only_the_selected_branch_counts(tmp_path):
+    levels = tmp_path / "top.sp"
+    levels.write_text("* branches\n"
+                      ".subckt middle a b vdd vss copies=-1\n"
+                      ".if (copies < 0)\n"
+                      "xone a b vdd vss leaf\n"
+                      "xtwo a b vdd vss leaf\n"
+                      ".else\n"
+                      ".if (copies > 0)\n"
+                      "xgroup a b vdd vss leaf mult={copies}\n"
+                      ".endif\n"
+                      ".endif\n"
+                      ".ends middle\n"
+                      ".subckt top a b vdd vss\n"
+                      "x1 a b vdd vss middle\n"
+                      "x2 a b vdd vss middle copies=3\n"
+                      "x3 a b vdd vss middle copies=0\n"
+                      ".ends top\n")
+    totals = area.estimate(CASE / "cells.spice", levels=[str(levels)], top="top")
+    # Two single leaves, then one group of three, then none: five leaves of two transistors
+    assert totals["transistors"] == 10
+    assert totals["fins"] == 30
+
+
+def test_unclosed_branch_fails(tmp_path):
+    levels = tmp_path / "top.sp"
+    levels.write_text(".subckt top a b vdd vss\n.if (1 > 0)\nx1 a b vdd vss leaf\n.ends top\n")
+    with pytest.raises(area.AreaError, match="without .endif"):
+        area.estimate(CASE / "cells.spice", levels=[str(levels)], top="top")

@@ -22,16 +22,16 @@ Leaf cells are xschem schematics in `cells/`, and the levels above them (`spice/
 
 Every transistor figure below is from the schematic (transistors, no layout), simulated in ngspice 45 with the kit's BSIM-CMG models and a wire load of 0.15 fF on every leaf net. Figures marked model come from the real-number model around the RTL. At every corner the calibration stage characterises the blocks, writes the model's table and trains the real logic on it, and the blocks bench and the lane then run the transistor decks on the codes it finds (doc/blocks.rst). doc/datasheet.rst is the lane's datasheet, with every row of the specification at every corner.
 
-All figures in the first two tables come from one whole run, `signoff run signoff/novrlm.toml` in `bash .ci/run` on a clean clone of commit e75360d with an empty HOME, started on 2026-12-21 at 10:05 UTC (the CI run). It met every binding row of the specification at every corner, and all four faults were caught.
+All figures in the first two tables come from one whole run, `signoff run signoff/novrlm.toml` in `bash .ci/run` on a clean clone of commit dacee26 with an empty HOME, started on 2026-12-21 at 13:48 UTC (the CI run). It met every binding row of the specification at every corner, and all four faults were caught.
 
 | Figure | tt | ss | ff | Specification |
 |---|---|---|---|---|
 | PRBS7 bit errors, far end (schematic) | 0 | 0 | 0 | 0 |
 | Symbols compared after 16 of warm-up | 127 | 127 | 127 | at least 127 |
-| Smallest far-end eye height (schematic, mV) | 104.3 | 94.8 | 107.6 | at least 25 at ss |
+| Smallest far-end eye height (schematic, mV) | 104.4 | 94.8 | 107.6 | at least 25 at ss |
 | Narrowest far-end eye width (schematic, UI) | 0.594 | 0.586 | 0.590 | at least 0.30 at ss |
 | Narrowest width at 25 mV of opening (schematic, UI) | 0.508 | 0.493 | 0.508 | |
-| Model eye, and its difference from the schematic's | 103.1 mV, 1.1% | 98.5 mV, 3.9% | 107.9 mV, 0.3% | within 20% |
+| Model eye, and its difference from the schematic's | 103.1 mV, 1.2% | 98.5 mV, 3.9% | 107.9 mV, 0.3% | within 20% |
 | Energy per bit, clock buffers in, logic out (schematic, pJ) | 0.209 | 0.187 | 0.235 | at most 0.5 at tt |
 | Symbols change after ck2 in the lane (ps) | 31.25 | 146 (window's late end) | 16 (early end) | 16 to 146 |
 | Codes zq_up, zq_down, dac_msb, dac_lsb, trim (model) | 14, 13, 40, 43, 31 | 25, 23, 38, 43, 31 | 5, 4, 44, 43, 32 | found by the logic |
@@ -62,7 +62,7 @@ All figures in the first two tables come from one whole run, `signoff run signof
 | Replica mismatch, 8 seeds at tt, 20 mV between paired devices: impedance after trim | 48.0 to 51.8 ohm | 45 to 55 ohm (project rows) | the CI run (bench replica) |
 | Replica mismatch: worst RLM after trim, seeds ending on a flag | 0.910, 3 of 8 | at least 0.95 and none (stretch, missed) | the CI run (doc/mismatch.rst) |
 | Replica against main driver at the trained codes, worst corner | 5.5 mV at ss | at most 2.5 mV (stretch, missed) | the CI run |
-| Device area estimate of the transmitter | 2619 um2 | (reported) | the CI run |
+| Device area estimate of the transmitter | 2619 um2 | (reported) | `bench/area.py` on the leaf netlists of commit dacee26; the CI run printed 2904 um2, because the estimate then counted both branches of the driver's new slice groups (fixed in `bench/area.py` after it) |
 
 `make release` runs the same command with the release bars, which fail while any item stays open. The CI run ended `SIGNOFF PASS` (specification 59 of 59, faults 4 of 4), so no binding row stood open. The stretch rows that it missed gate nothing and are listed above.
 
@@ -76,32 +76,32 @@ A short run proves no low error rate: the lane compares 127 symbols (254 bits) a
 
 ### Run time
 
-`bash .ci/run` prints the CPU minutes of everything that it ran (user and system time, faults and OpenROAD's threads included) beside its wall time. The CI run printed "ci: wall time 2324 s (38 min), CPU time 9849 s (164 min)": 164 CPU minutes and 38.7 minutes of wall time on 8 cores. That is over the 150 CPU minutes that the project allows itself, and `signoff/pending` lists it as `ci-cpu-budget`. The CI run of 2026-12-21, 03:46 UTC, took 131. Two things moved it:
+`bash .ci/run` prints the CPU minutes of everything that it ran (user and system time, faults and OpenROAD's threads included) beside its wall time. The CI run printed "ci: wall time 936 s (15 min), CPU time 4774 s (79 min)": 79.6 CPU minutes and 15.6 minutes of wall time on 8 cores, against the 150 CPU minutes that the project allows itself. The same work printed 142 CPU minutes on a fresh machine and 164 on a loaded one before the two cuts below, and the benches that did not change ran about 1.7 times faster in this run than on that fresh machine (comparator deck 4.7 against 7.9 minutes, replica_levels 5.1 against 8.9), so absolute CPU time moves a lot between machines. The cuts:
 
-- The serialiser order deck now drives the driver's slices and runs twice at each corner (nominal, and the window's ends at 0.30 fF) and three times under its fault: 9 runs and 28.4 minutes, against 12 runs and 18.7 minutes on the lighter deck of the 03:46 run. The replica bench's seed 4 runs its impedance deck twice (doc/failures.rst).
-- Benches that did not change ran 19 to 30% longer than in the 03:46 run on this machine (comparator deck 8.6 against 6.7 minutes, replica_levels 10.8 against 8.3, flow 21.3 against 17.4, lane 45.1 against 36.9), so the same work costs more CPU time on the machine as it is now.
+- The flow stops before routing a layout whose setup slack at the slow corner is below -30 ps after the clock tree (doc/flow.rst). The layout fault's flow, which fails there at -75.3 ps, took 2.1 minutes instead of 14.4 to 16.7.
+- The driver groups its six tap-selectable slices into two instances with `mult` when its tap setting is static (`static_post` in `spice/driver.sp`), which removes about 400 of the lane's 1,807 devices. The lane's transient at tt took 384 CPU s instead of 489 s (`signoff sim signoff/novrlm.toml lane --corner tt`, runs of 13:10 and 13:23 UTC), its eye moved by 0.1 mV, and the order deck's figures did not move beyond 0.01 ps. The driver, de-emphasis and replica decks tie every tap input to one node and group the six slices into one instance.
 
 `python3 bench/run_times.py RUN` lists the wall time of each run in a signoff run folder. Runs on one thread read close to their CPU time, and the replica mismatch bench (two seeds at once) prints its own CPU time. From the CI run:
 
 | Part | Runs | Wall min |
 |---|---|---|
-| lane (calibration stage and transient) | 3 | 45.1 |
-| flow | 1 | 21.3 |
-| serialiser order deck, nominal and window runs | 6 | 20.1 |
-| flow under the layout fault | 1 | 16.7 |
-| replica mismatch bench, 8 seeds two at a time | 1 | 14.5 |
-| blocks bench | 3 | 11.2 |
-| replica_levels deck | 1 | 10.8 |
-| blocks bench under the rext fault | 3 | 9.8 |
-| comparator deck, three corners and two crossings | 5 | 8.6 |
-| serialiser order deck under its fault | 3 | 8.3 |
-| injection deck | 3 | 4.3 |
-| logic bench | 1 | 0.7 |
-| logic bench under its fault | 1 | 0.4 |
-| channel | 1 | 0.3 |
-| all runs | 33 | 172.2 |
+| lane (calibration stage and transient) | 3 | 20.9 |
+| serialiser order deck, nominal and window runs | 6 | 11.0 |
+| flow | 1 | 10.9 |
+| blocks bench under the rext fault | 3 | 7.1 |
+| serialiser order deck under its fault | 3 | 5.7 |
+| blocks bench | 3 | 5.5 |
+| replica mismatch bench, 8 seeds two at a time | 1 | 5.4 |
+| replica_levels deck | 1 | 5.1 |
+| comparator deck, three corners and two crossings | 5 | 4.7 |
+| flow under the layout fault, stopped before routing | 1 | 2.1 |
+| injection deck | 3 | 1.8 |
+| logic bench | 1 | 0.4 |
+| logic bench under its fault | 1 | 0.2 |
+| channel | 1 | 0.1 |
+| all runs | 33 | 80.9 |
 
-The lane simulates 10.8 ns (345 bits) at a largest step of 2 ps, which moved the eye at tt by 0.6 mV and its width by 0.0003 UI against 1 ps. In the CI run of 03:46 UTC its transient took 631, 617 and 627 s at tt, ss and ff (1.8 s a bit), and the calibration stage before it 110 to 120 s, wall times of runs on one thread beside the rest of CI (the CI run of 2026-12-20, 23:03 UTC, gave 563 to 600 s and 85 to 99 s). The trained-code decks run in the blocks bench only, so the lane runs just the decks that the model table and training need. Slices 6 to 15 of each pad are one instance with mult=10, which cut the transistor instances from 2,761 to 1,861 and the lane's CPU time by about 28%.
+The lane simulates 10.8 ns (345 bits) at a largest step of 2 ps, which moved the eye at tt by 0.6 mV and its width by 0.0003 UI against 1 ps. In the CI run its transient took 302, 291 and 319 CPU s at tt, ss and ff (about 0.9 s a bit), and the calibration stage before it 66 to 73 s. Slices 6 to 15 of each pad are one instance with mult=10, and slices 0 to 5 two instances on the lane's static tap setting, which leaves 1,407 transistor instances.
 
 ## Using it
 
@@ -143,4 +143,4 @@ You need ngspice 45, xschem, Icarus Verilog 13, Verilator 5, Yosys with read_sla
 
 ## Status
 
-The lane carries PRBS7 on transistors at every corner on the codes that the real logic finds in the model, the model takes its table from block runs at the same corner in the same run, and the logic goes through the stock OpenROAD flow with no violation and no negative slack at the slow and fast corners. Every binding row of the specification is met at its corners. The stretch rows that are missed (RLM and calibration flags under mismatch, replica against main driver at the trained codes) are printed and gate nothing, and `signoff/pending` lists what stays open. The design review and its coverage are in doc/design_review.rst, and the failures met while building are in doc/failures.rst. A whole CI run cost 131 CPU minutes on 2026-12-21 at 03:46 UTC and 164 in the CI run of 10:05 UTC, with the serialiser's new rows and on a machine that ran the unchanged benches 19 to 30% slower: over the 150 that leave a 2-core machine room to spare, and `signoff/pending` lists it. The logic flow takes about 16 to 18 CPU minutes against the 8 that were aimed at, which is out of reach with the stock router on this logic, and `signoff/pending` lists it (Run time, doc/flow.rst).
+The lane carries PRBS7 on transistors at every corner on the codes that the real logic finds in the model, the model takes its table from block runs at the same corner in the same run, and the logic goes through the stock OpenROAD flow with no violation and no negative slack at the slow and fast corners. Every binding row of the specification is met at its corners. The stretch rows that are missed (RLM and calibration flags under mismatch, replica against main driver at the trained codes) are printed and gate nothing, and `signoff/pending` lists what stays open. The design review and its coverage are in doc/design_review.rst, and the failures met while building are in doc/failures.rst. A whole CI run cost 79.6 CPU minutes in the CI run of 13:48 UTC, under the 150 that leave a 2-core machine room to spare; before the layout fault stopped at the routing gate and the driver grouped its slices, the same work took 142 to 164 on slower machines (Run time). The logic flow takes about 16 to 18 CPU minutes against the 8 that were aimed at, which is out of reach with the stock router on this logic, and `signoff/pending` lists it (Run time, doc/flow.rst).
