@@ -225,7 +225,8 @@ def characterise(folder, corner, netlist=None, levels=None, codes=None, channel=
 # Training in the model
 
 def train(folder, table):
-    """The real logic trained on the model with this table, and its wake from idle
+    """The real logic trained on the model with this table, its wake from idle, and the
+    logic bench's cases of residual offset and moved targets
 
     A calibration that ends on a flag leaves codes in place, as it would on the chip, so
     those codes are still returned. Figures of a failed case are left out.
@@ -236,9 +237,14 @@ def train(folder, table):
         binary = logic.compile_bench(work)
         trained = logic.simulate(binary, work, "train", table, ["+case=train", "+seed=1"])
         wake = logic.simulate(binary, work, "idle_wake", table, ["+case=idle_wake", "+seed=6"])
+        margins = [logic.simulate(binary, work, name, table, arguments) for name, arguments in logic.MARGIN_CASES]
         result = {name: int(trained.figure(name)) for name in CODE_NAMES + ("comparator_trim",)}
     except logic.BenchError as error:
         raise BlocksError(f"logic: {error}") from None
+    failed = [run.name for run in margins if not run.passed]
+    result["model_cases_failed"] = len(failed)
+    log(f"logic: {len(margins) - len(failed)} of {len(margins)} offset and target cases passed"
+        + (f", FAILED {', '.join(failed)}" if failed else ""))
     result["calibrated"] = int(trained.passed)
     if trained.passed:
         result.update({name: trained.figure(name) for name in ("train_us", "decisions", "model_eye_mv", "model_rlm",
@@ -275,7 +281,7 @@ def calibrate(corner):
         + (f" in {trained['train_us']:.2f} us" if trained["calibrated"] else ", calibration failed"))
     (folder / "codes.txt").write_text("".join(f"{name} {value}\n" for name, value in codes.items()))
 
-    figures = {"model_calibrated": trained["calibrated"]}
+    figures = {"model_calibrated": trained["calibrated"], "model_cases_failed": trained["model_cases_failed"]}
     # A failed case prints no model figure, so its rows read as not measured
     for name, key in (("model_train_us", "train_us"), ("model_wake_ns", "wake_ns"), ("model_eye_mv", "model_eye_mv"),
                       ("model_rlm", "model_rlm"), ("model_swing_vppd", "model_swing_vppd")):

@@ -19,7 +19,27 @@ OFFSET_MV = 20.0
 # An outer target of 0.7 V needs about 14 mA of injection, far beyond the DAC
 RANGE_TARGET_MV = 700.0
 FIGURE = re.compile(r"^figure (\w+) = (\S+)$")
-COLD_START = re.compile(r"^cold_start seed (\d+) +(calibrated|missed)\b")
+COLD_START = re.compile(r"^cold_start seed (\d+) +(calibrated|missed) after \S+ us\b")
+COLD_START_MISS = "tb: FAIL cold_start: missed"
+
+# Cases that move the trim's residual offset and the level targets
+# Each keeps the seed of the case that it varies (train 1, offset_plus 2, offset_minus 3).
+# Half a trim step is the most offset that the trim's null may leave, and 2 mV on a
+# target is about 0.5% of the outer level.
+MARGIN_CASES = [
+    ("half_step_plus", ["+case=offset", "+seed=2", "+comparator_offset_steps=0.5"]),
+    ("half_step_minus", ["+case=offset", "+seed=3", "+comparator_offset_steps=-0.5"]),
+    ("outer_plus", ["+case=target", "+seed=1", "+target_outer_shift_mv=2"]),
+    ("outer_minus", ["+case=target", "+seed=1", "+target_outer_shift_mv=-2"]),
+    ("inner_plus", ["+case=target", "+seed=1", "+target_inner_shift_mv=2"]),
+    ("inner_minus", ["+case=target", "+seed=1", "+target_inner_shift_mv=-2"]),
+]
+
+# Comparator noise at which the final checks need their majority of three
+# At 750 uV rms a single vote at a dac_lsb check point is wrong often enough to split the
+# votes. Seed 6 is a seed on which that happens with the majority right, so logic that
+# decides on one vote ends training on a failed check there.
+NOISE_CASE = ("noise", ["+case=noise", "+seed=6", "+noise_uv_rms=750"])
 
 
 class BenchError(Exception):
@@ -75,6 +95,40 @@ class Run:
         if name not in self.figures:
             raise BenchError(f"{self.name}: no figure {name}")
         return self.figures[name]
+
+
+def cold_start_result(run, seed):
+    """Whether a cold start calibrated, and whether it failed for any other reason
+
+    A start that misses is a listed miss, which its own figure counts, so only the other
+    failures of its run count as bench failures.
+    """
+    lines = [line.strip() for line in run.text.splitlines() if line.startswith("cold_start")]
+    if len(lines) != 1:
+        raise BenchError(f"{run.name}: {len(lines)} result lines, expected one")
+    match = COLD_START.match(lines[0])
+    if match is None:
+        raise BenchError(f"{run.name}: unreadable result line {lines[0]!r}")
+    if int(match.group(1)) != seed:
+        raise BenchError(f"{run.name}: result line of seed {match.group(1)}, expected {seed}")
+    calibrated = match.group(2) == "calibrated"
+    failed = [line for line in run.text.splitlines() if line.startswith("tb: FAIL")]
+    if not calibrated and not any(line.startswith(COLD_START_MISS) for line in failed) and run.passed:
+        raise BenchError(f"{run.name}: a missed start whose case passed")
+    other = [line for line in failed if not line.startswith(COLD_START_MISS)]
+    if calibrated and not run.passed and not other:
+        raise BenchError(f"{run.name}: a calibrated start whose case failed with no reason")
+    return calibrated, bool(other)
+
+
+def tally_cold_starts(starts):
+    """Seeds calibrated and missed, and the runs that failed for another reason, of (seed, run) pairs"""
+    calibrated, missed, failures = [], [], 0
+    for seed, run in starts:
+        good, other = cold_start_result(run, seed)
+        (calibrated if good else missed).append(seed)
+        failures += other
+    return calibrated, missed, failures
 
 
 def simulate(binary, folder, name, table, arguments):
@@ -171,38 +225,36 @@ def main(arguments=None):
         wake = simulate(binary, folder, "idle_wake", table, ["+case=idle_wake", "+seed=6"])
         runs.append(wake)
 
-        # Cold starts with comparator noise
-        calibrated, missed, rlm_values = 0, [], []
-        for seed in range(1, options.cold_starts + 1):
-            run = simulate(binary, folder, f"cold_start_{seed}", table, ["+case=cold_start", f"+seed={seed}"])
-            runs.append(run)
-            match = next((COLD_START.match(line) for line in run.text.splitlines() if COLD_START.match(line)), None)
-            if match is None:
-                raise BenchError(f"cold start {seed}: no result line")
-            if run.passed:
-                rlm_values.append(run.figure("model_rlm"))
-            if match.group(2) == "calibrated":
-                calibrated += 1
-            else:
-                missed.append(seed)
-        log(f"cold starts: {calibrated} of {options.cold_starts} calibrated"
-            + (f", missed seeds {', '.join(map(str, missed))}" if missed else ""))
+        # Residual offset, moved targets and a noisy comparator
+        for name, arguments in MARGIN_CASES + [NOISE_CASE]:
+            runs.append(simulate(binary, folder, name, table, arguments))
+        noise = runs[-1]
 
-        failures += sum(not run.passed for run in runs)
-        reset_unknowns = max(run.figure("reset_unknowns") for run in runs)
+        # Cold starts with comparator noise
+        starts = [(seed, simulate(binary, folder, f"cold_start_{seed}", table, ["+case=cold_start", f"+seed={seed}"]))
+                  for seed in range(1, options.cold_starts + 1)]
+        calibrated, missed, start_failures = tally_cold_starts(starts)
+        rlm_values = [run.figure("model_rlm") for seed, run in starts if seed in calibrated]
+        log(f"cold starts: {len(calibrated)} of {len(starts)} calibrated"
+            + (f", MISSED seeds {', '.join(map(str, missed))}" if missed else ""))
+
+        failures += start_failures + sum(not run.passed for run in runs)
+        reset_unknowns = max(run.figure("reset_unknowns") for run in runs + [run for _, run in starts])
         # Reset, each named run and the cold starts as one case
-        cases = 1 + len({run.name for run in runs if not run.name.startswith("cold_start_")}) + 1
+        cases = 1 + len({run.name for run in runs}) + 1
 
         figures = {"failures": failures, "cases": cases, "reset_unknowns": reset_unknowns,
-                   "cold_starts_calibrated": calibrated, "prbs_bits": compared}
+                   "cold_starts_calibrated": len(calibrated), "cold_starts_missed": len(missed),
+                   "prbs_bits": compared}
         if rlm_values:
             figures["cold_start_rlm_min"] = min(rlm_values)
         wanted = [(train, name, name) for name in ("train_us", "decisions", "zq_up", "zq_down", "dac_msb",
                                                    "dac_lsb", "comparator_trim", "model_swing_vppd", "model_rlm",
                                                    "model_zout_up_ohm", "model_zout_down_ohm",
-                                                   "model_eye_mv", "model_ber_log10_estimate")]
+                                                   "model_eye_mv", "model_ber_log10_estimate",
+                                                   "trim_residual_mv")]
         wanted += [(wake, "wake_ns", "wake_ns"), (plus, "comparator_trim", "trim_offset_plus"),
-                   (minus, "comparator_trim", "trim_offset_minus")]
+                   (minus, "comparator_trim", "trim_offset_minus"), (noise, "split_votes", "noise_split_votes")]
         # A failed case's figures are left out, because the failure count already holds it
         for run, name, printed in wanted:
             if run.passed:

@@ -6,7 +6,7 @@ Every transistor figure on this page is from the schematic (ASAP7 BSIM-CMG model
 Blocks stage
 ------------
 
-The blocks bench (``bench/blocks.py``) is what carries the logic's codes to the transistors. At the corner that signoff gives, it runs short block decks at the logic's reset codes (13, 13, 40, 43, trim 32), writes the model's parameter table from their figures, trains the real logic on that table in Icarus, and runs the driver, replica and de-emphasis decks again on the codes that the logic found. The lane bench runs only the calibration part of this stage (the short decks at the reset codes, the table and the training) and then the whole transistor lane on the trained codes. The decks on the trained codes run in the blocks bench alone. The two benches share no files.
+The blocks bench (``bench/blocks.py``) is what carries the logic's codes to the transistors. At the corner that signoff gives, it runs short block decks at the logic's reset codes (13, 13, 40, 43, trim 32), writes the model's parameter table from their figures, trains the real logic on that table in Icarus, and runs the driver, replica and de-emphasis decks again on the codes that the logic found. It also runs the logic bench's half-step and target cases on that table and prints how many failed (``model_cases_failed``, row ``model_cases``). The lane bench runs only the calibration part of this stage (the short decks at the reset codes, the table and the training) and then the whole transistor lane on the trained codes. The decks on the trained codes run in the blocks bench alone. The two benches share no files.
 
 .. list-table:: Short decks of the blocks stage
    :header-rows: 1

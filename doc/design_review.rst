@@ -172,12 +172,12 @@ The IP as it stood when every row of the specification was first met was read by
      - Without any mismatch, a level target 2 mV higher sends 2 of 6 cold starts to cal_range. The trim search rounds down and leaves −1.67 mV of offset, the swapped searches split by about 30 codes, and range is judged on the first pass, whose LSB search runs on a first-pass dac_msb of 45 and reaches 63.
      - high
      - Range judged on the final pass only with the earlier passes clamped, and the trim's last bit decided by a half-step test or a vote.
-     - Open. The sequencer's range check and trim search are still to change. The logic bench has no case with moved targets yet.
+     - Mended. Range is judged on the second level pass only, and a first-pass search on a rail keeps its code with no flag. After the first pass's dac_msb searches the loop tests the trim's last step: at the code that the search without swap found, with the trim one code up and the inputs swapped, a majority of three decides whether to go back down, which leaves at most half a trim step (0.11 mV of offset at tt, against 1.67 mV before). The logic bench's cases with the outer and inner targets moved by 2 mV each way and with half a trim step of offset each way pass, and the row ``model_cases`` runs them on each corner's own table (0 of 6 failed at tt, ss and ff in ``signoff sim`` runs of 2026-12-21, 14:11 to 14:16 UTC). Cold training takes 5.28 us.
    * - M8
      - A missed cold start fails nothing (the case passes and only a count is printed), and majority-of-three is never exercised. A copy that takes any one of three votes passes every case.
      - medium
      - A missed cold start is a listed miss with a figure that a row reads, and a case at high comparator noise needs the vote.
-     - Open. The logic bench's cold-start figure and a high-noise case are still to come. It prints the count of calibrated cold starts, which no row reads.
+     - Mended. A missed cold start fails its run and is listed by seed, and the row ``cold_starts_missed`` holds the count over 20 fixed seeds to at most 1 (0 in the bench run of 2026-12-21, 14:19 UTC). The noise case (750 uV rms, seed 6) needs the majority: ``tests/faults/logic_any_vote.patch``, which decides each check point on its last vote, fails ``logic_bench`` through that case alone. Over seeds 1 to 100 at that noise the real logic failed a check 4 times and the single-vote copy 11 times, so one random training cannot tell the two apart in general, and the case rests on its fixed seed. The testbench fails the case when no vote splits, so a change of timing that moves the noise draws shows as a failure and the seed is then chosen again.
    * - M9
      - The top pad's injection conductance is outside the zq trim, which runs with the injection off. 50 ∥ 627 Ω = 46.3 Ω at ss, and the row reads 46.1 Ω, 1.1 Ω above the limit, with mismatch run only at tt.
      - medium

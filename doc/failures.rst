@@ -151,7 +151,7 @@ Injection copies far apart under mismatch
    The rvt injection sources run deep in weak inversion, so 10 mV of threshold moves a bit's current by about 30%. Over the eight mismatch seeds the injection deck reads MSB to LSB ratios of 1.22 to 2.12 and main to replica ratios of 4.9 to 13.2, against 2 and 8. At two seeds the logic moves dac_msb from 40 to 21 to set the replica right, the main driver's inner level falls from 117.3 to 110.4 mV, and RLM after trim is 0.912, under the 0.95 target of the mismatch row. The trim cannot correct a replica that no longer copies the driver. It is not mended: sources nearer strong inversion, or degenerated, would hold the ratios at some cost in output resistance at ss.
 
 Level search on a rail after the offset null
-   The comparator's offset null leaves up to one trim step (about 1.6 mV) of offset, which is about 16 codes of the inner level search. Under mismatch the swapped search then reaches code 0 or 63, and the range flag is set in 3 of 8 seeds and 19 of 80 cold starts in the model. The defaults stay in place, as the flag intends, and the impedance is still calibrated. A finer comparator trim, or a range check on the average of the two searches, would remove it. It is not mended.
+   The offset null ended on the highest trim code whose decision was 0, so it left up to one trim step of offset (1.56 mV at tt). At tt its first decision, at code 32, sees only −0.11 mV, and a noisy 1 there left −1.67 mV on code 31. That much offset splits the level searches without and with swap by about 30 codes, and the range flag was judged on every pass, also on the first, whose searches start from the other DAC's default code. With the outer target 2 mV high the first pass averaged dac_msb to 45 and its swapped dac_lsb search reached 63, so 2 of 6 cold starts ended on cal_range without any mismatch. Under mismatch the same split set the flag in 3 of 8 seeds and 19 of 80 cold starts of the replica bench (doc/mismatch.rst, runs made before the fix). The range flag is now judged on the second level pass only, and a first-pass search keeps its rail code with no flag. After the first pass's dac_msb searches the loop tests the trim's last step with a majority of three decisions (doc/registers.rst, Trim half-step test), so the null leaves at most half a trim step plus the comparator input of one dac_msb code. The logic bench's cases with a level target moved by 2 mV either way and with half a trim step of offset either way pass at tt, and the blocks stage runs them on its own table at every corner (row ``model_cases``). Training takes 40 word cycles more (5.28 µs from reset). The replica mismatch bench has not been rerun with this sequencer.
 
 Replica load sized from single devices
    The first series transmission gates of the load (240 and 208 fins) were sized from single-device probes at fixed voltages and gave 409.9 and 396.8 ohm a side at tt, because the p half works at 0.37 to 0.55 V where the gate is weaker. At 300 and 196 fins the halves read 399.1 and 399.5 ohm. At ss the p half still reads 391 ohm.

@@ -251,6 +251,8 @@ The impedance holds, because the swapped searches remove the comparator's offset
 * The injection DAC's rvt sources run deep in weak inversion, so 10 mV moves a bit's current by about 30%. At code 42 the injection deck reads an MSB to LSB ratio between 1.22 and 2.12 instead of 2.00, and a main to replica ratio between 4.89 and 8.48 for the MSB cells and between 7.54 and 13.23 for the LSB cells instead of 8. At the reset codes the replica's levels then differ from the main driver's by up to 13.8 mV (seed 4). The trim sets the replica right and the main misses. At seeds 4 and 7 the replica's inner level is 13 mV off at the reset codes, the logic moves dac_msb from 40 to 21 to correct it, the main driver's inner level falls from 117.2 to 110.2 mV (seed 4) and from 117.3 to 110.4 mV (seed 7), and the trimmed RLM (0.910 and 0.912) is worse than the untrimmed one (0.948 and 0.949). At seed 3 the same happens with less (0.968 to 0.951).
 * The comparator's null leaves up to one trim step (1.56 mV) of offset, which is about 16 codes of the inner search (0.1 mV a code at the comparator). The swapped search then runs into code 63 or 0 and the loop sets its range flag, in 3 of the 8 train runs and in 19 of 80 cold starts. Every miss ended on the range flag. The nearer the injection mismatch puts the inner code to a rail, the more often this happens (seed 5, ideal dac_lsb 60, 1 of 10 cold starts).
 
+The sequencer has since changed for the second reason: it judges range on the second level pass only and tests the trim's last step with a majority of three (doc/design_review.rst, M7). The tables above predate that change.
+
 The first reason is a design limit of the injection cell and is not something the trim can correct, because main and replica injection no longer keep their ratio. Sources with more overdrive would lower the 30%, at a cost in headroom and output resistance at ss, which is why rvt sources were chosen. The second needs a finer comparator trim or a level search that widens its window by the residual offset.
 
 The comparator deck reports where the final decision flips. It first finds where the latch readout crosses zero, at a fixed readout time early in the regeneration, and then brackets the decision read 150 ps after valid within 20 uV at codes 0, 32 and 63. With the latch pairs offset the two trips differ by 2.8 to 6.8 mV over the seeds (``readout_error_mv``), because the latch's own offset keeps acting after the readout. Without mismatch they agree within 0.02 mV at tt, ss and ff in the blocks stage of the CI run of 23:03 UTC.

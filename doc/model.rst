@@ -102,7 +102,7 @@ It also prints ``MODEL WARNING`` when I_S at the top level exceeds 1 mA after tr
 Parameter table
 ---------------
 
-A table has one ``name value`` pair a line, and ``#`` starts a comment. You name it with ``+table=FILE``. The model stops with an error on a missing name, a name given twice or a value that is not a number. A few values can be overridden for a test case with plusargs (``+target_outer_mv``, ``+target_inner_mv``, ``+noise_uv_rms``).
+A table has one ``name value`` pair a line, and ``#`` starts a comment. You name it with ``+table=FILE``. The model stops with an error on a missing name, a name given twice or a value that is not a number. A few values can be overridden for a test case with plusargs. ``+target_outer_mv``, ``+target_inner_mv`` and ``+noise_uv_rms`` replace the table's value, ``+target_outer_shift_mv`` and ``+target_inner_shift_mv`` add to its targets, and ``+comparator_offset_mv`` and ``+comparator_offset_steps`` (in trim steps of the table) add to the comparator's offset.
 
 .. list-table:: Table fields
    :header-rows: 1
@@ -170,7 +170,7 @@ It then takes the newest ``run.log`` of each bench under ``build/signoff``, or t
 Logic bench
 -----------
 
-``bench/logic.py`` compiles ``rtl/``, ``model/`` and ``tb/`` with ``iverilog -g2012``, runs one simulation for each case below on ``model/tables/tt.txt``, and prints its figures as ``name = value``. It exits non-zero when the compile fails, a simulation ends early or a figure of a passing case is missing. Each run also counts output bits of the logic that are X or Z from the second clk_ser cycle after reset is asserted to its end (``reset_unknowns``).
+``bench/logic.py`` compiles ``rtl/``, ``model/`` and ``tb/`` with ``iverilog -g2012``, runs one simulation for each case below on ``model/tables/tt.txt``, and prints its figures as ``name = value``. It exits non-zero when the compile fails, a simulation ends early, a figure of a passing case is missing, or a cold start's result line is missing or unreadable. Each run also counts output bits of the logic that are X or Z from the second clk_ser cycle after reset is asserted to its end (``reset_unknowns``).
 
 .. list-table:: Cases
    :header-rows: 1
@@ -178,11 +178,17 @@ Logic bench
    * - Case
      - Passes when
    * - train
-     - ``cal_done`` with no flag, impedance codes within 1 of the ideal codes, dac_msb within 4, dac_lsb within 4 of its ideal for the trained dac_msb, trim within 2; then prints the link budget
+     - ``cal_done`` with no flag, impedance codes within 1 of the ideal codes, dac_msb within 4, dac_lsb within 4 of its ideal for the trained dac_msb, trim within 2 of the code nearest the null, and the comparator offset left by the trim within half a trim step plus the comparator input of one dac_msb code; then prints the link budget
    * - prbs
      - msb and lsb carry PRBS7 from its seed after training, equal bit for bit to the PRBS7 and Gray map of the lane's measurement code
    * - offset_plus, offset_minus
      - as train, with the comparator offset at +20 mV and −20 mV
+   * - half_step_plus, half_step_minus
+     - as train, with the comparator offset at +0.5 and −0.5 trim steps, where the null sits midway between two trim codes
+   * - outer_plus, outer_minus, inner_plus, inner_minus
+     - as train, with the outer or the inner level target moved by +2 mV or −2 mV
+   * - noise
+     - with 750 uV rms of comparator noise, training ends with ``cal_done`` and no flag, and at least one check point had three votes that disagree, so the majority decided it
    * - stuck
      - with ``valid`` never rising, training ends with ``cal_timeout``, without ``cal_done``, on the default codes
    * - range
@@ -190,9 +196,13 @@ Logic bench
    * - idle_wake
      - idle keeps every code, the replica off and no data, and data resumes after wake with the same codes
    * - cold starts
-     - 20 starts, seeds 1 to 20, with comparator noise at the table's rms; a start that misses is listed by seed
+     - 20 starts, seeds 1 to 20, with comparator noise at the table's rms, each held to the codes of train. A start that misses fails its run and is listed by seed, and ``cold_starts_missed`` counts the misses (project row ``cold_starts_missed``, at most 1)
    * - reset
      - no output bit of the logic is X or Z after reset
+
+Each case has its own seed of the comparator noise. The half-step and target cases keep the seed of the case that they vary (train 1, offset_plus 2, offset_minus 3). The noise case runs seed 6, on which the last of three votes at one check point is outvoted, so logic that decides a check point on a single vote fails it (fault ``tests/faults/logic_any_vote.patch``). Over seeds 1 to 100 at this noise, before the case was written, the logic ended 4 trainings on a failed check and that single-vote copy 11. The noise draws follow the comparator clock, so a change in the sequencer's timing moves them. The case then fails when no vote is split any more, and its seed must be chosen again.
+
+The blocks stage also runs the half-step and target cases on the corner's own table, at every corner, and prints how many failed as ``model_cases_failed`` (project row ``model_cases``, none).
 
 The ideal codes come from the same table. The impedance codes are those whose comparator input is nearest zero, and the injection codes solve both level conditions by turns as the loop does. Four codes of dac_msb move the outer level by about 1.5 mV (four MSB steps of 14.9 uA through the 25 ohm of the outer-level equation), under 0.01 of RLM.
 
@@ -204,32 +214,35 @@ To run it alone, or through the sign-off command::
 Results at tt
 -------------
 
-Two runs of the logic bench on the model are given below. The CI run of 2026-12-21, 03:46 UTC (``signoff run signoff/novrlm.toml`` in ``bash .ci/run``) ran it on the ``model/tables/tt.txt`` that was committed before it, which the blocks stage of the CI run of 2026-12-20, 23:03 UTC had written. The blocks stage of the CI run at tt wrote its own table, now committed as ``model/tables/tt.txt`` with the same values, and ``python3 bench/logic.py`` ran the same bench on it after the CI run (2026-12-21, 04:35 UTC). Each table's first lines name the block runs it was written from.
+Both columns below are runs of ``python3 bench/logic.py`` on the committed ``model/tables/tt.txt``, which the blocks stage of the CI run of 2026-12-21, 03:46 UTC wrote (its first lines name the block runs). The first ran on 2026-12-21 at 04:35 UTC with the sequencer before the trim's half-step test and the final-pass range check, when the bench had 9 cases. The second ran on 2026-12-21 at 14:09 UTC with the sequencer and bench described here. The CI run of 10:05 UTC named in the README also predates them.
 
 .. list-table:: Logic bench at tt (model)
    :header-rows: 1
 
    * - Figure
-     - Logic bench, table of the CI run of 23:03 UTC
-     - Logic bench, the CI run's own table
+     - Earlier sequencer, 04:35 UTC
+     - Half-step test, 14:09 UTC
    * - Cases, failures, unknown output bits after reset
      - 9, 0, 0
-     - 9, 0, 0
+     - 16, 0, 0
    * - Training from reset to ``cal_done``
      - 5.20 µs
-     - 5.20 µs
+     - 5.28 µs
    * - Decisions (offset, impedance, level)
      - 98 (6, 32, 60)
-     - 98 (6, 32, 60)
+     - 101 (6, 32, 63)
    * - Trained codes zq_up, zq_down, dac_msb, dac_lsb, trim
      - 14, 13, 40, 43, 31
-     - 14, 13, 40, 43, 31
+     - 14, 13, 39, 40, 32
+   * - Comparator offset left by the trim
+     - −1.67 mV
+     - −0.11 mV
    * - Trim with the comparator offset at +20 mV and −20 mV
      - 19 and 44
-     - 19 and 44
+     - 19 and 45
    * - Cold starts at 165 µV rms comparator noise reaching calibrated codes
      - 20 of 20 (seeds 1 to 20), smallest RLM 0.989
-     - 20 of 20 (seeds 1 to 20), smallest RLM 0.989
+     - 20 of 20 (seeds 1 to 20), smallest RLM 0.991
    * - Wake from idle to data
      - 7.5 ns
      - 7.5 ns
@@ -237,23 +250,50 @@ Two runs of the logic bench on the model are given below. The CI run of 2026-12-
      - 912, 0 wrong
      - 912, 0 wrong
 
-On either table the monitor prints one ``MODEL WARNING``, in cold start 12, where I_S at the top level reaches 1.008 mA.
+The earlier sequencer's trim 31 comes from the first decision of the null, at code 32, where the comparator sees −0.11 mV and its noise (165 µV rms) gives a 1 about once in four decisions. Its cold starts counted as calibrated then because no case checked the trim's residual offset. With the present bench the earlier sequencer fails train, offset_minus, idle_wake, the four target cases and the noise case, and misses 8 of the 20 cold starts (seeds 1, 6, 10, 13, 16, 18, 19 and 20, each on trim 31).
+
+.. list-table:: Half-step and target cases at tt, 14:09 UTC (model)
+   :header-rows: 1
+
+   * - Case
+     - Trained codes zq_up, zq_down, dac_msb, dac_lsb, trim
+     - Offset left by the trim (allowed)
+   * - half_step_plus
+     - 14, 13, 39, 40, 32
+     - +0.674 mV (0.960 mV)
+   * - half_step_minus
+     - 14, 13, 42, 46, 33
+     - +0.674 mV (0.959 mV)
+   * - outer_plus
+     - 14, 13, 40, 43, 32
+     - −0.108 mV (0.960 mV)
+   * - outer_minus
+     - 14, 13, 39, 40, 32
+     - −0.108 mV (0.960 mV)
+   * - inner_plus
+     - 14, 13, 44, 40, 32
+     - −0.108 mV (0.959 mV)
+   * - inner_minus
+     - 14, 13, 35, 43, 32
+     - −0.108 mV (0.961 mV)
+
+The noise case ended on ``cal_done`` with codes 14, 13, 49, 52 and trim 32 (model RLM 0.996), and two of its check points had split votes. The monitor prints two ``MODEL WARNING`` lines, for I_S at the top level of 1.000 mA in cold start 14 and 1.145 mA in the noise case.
 
 .. list-table:: Link budget at tt, trained codes, 4 post slices (model)
    :header-rows: 1
 
    * - Item
-     - Logic bench, table of the CI run of 23:03 UTC
-     - Logic bench, the CI run's own table
+     - Earlier sequencer, 04:35 UTC
+     - Half-step test, 14:09 UTC
    * - Swing at the pad, FFE off
      - 0.746 Vppd
-     - 0.746 Vppd
+     - 0.744 Vppd
    * - RLM at the pad, FFE off
      - 0.996
-     - 0.996
+     - 0.9999
    * - Single-ended impedance, pull-up and pull-down
      - 47.8 ohm and 50.4 ohm
-     - 47.8 ohm and 50.4 ohm
+     - 47.9 ohm and 50.4 ohm
    * - Main cursor with pads and channel, best phase (−15 ps)
      - 0.629 (−4.0 dB)
      - 0.629 (−4.0 dB)
@@ -262,14 +302,14 @@ On either table the monitor prints one ``MODEL WARNING``, in cold start 12, wher
      - main 0.75, post −0.25 of the SST part
    * - Smallest eye over 443 PRBS7 symbols
      - 103.1 mV
-     - 103.1 mV
+     - 103.2 mV
    * - Eye bound for any pattern
      - 63.9 mV
-     - 63.9 mV
+     - 64.0 mV
    * - Estimated bit error rate, 1 mV rms noise at the receiver and 0.01 UI rms jitter
      - 1e-145
-     - 1e-145
+     - 1e-142.5
 
-The two tt tables hold the same values (only their first line, which names the run, differs), and both columns give the same codes, decisions, swing, RLM and eye. The blocks stage's codes, training time and model eye are also in the tt column of doc/blocks.rst. ``python3 bench/logic.py`` runs every case on the committed table.
+The blocks stage at tt (``signoff sim signoff/novrlm.toml blocks --corner tt``, 2026-12-21, 14:11 UTC) wrote its own table from fresh block runs, trained the same codes (14, 13, 39, 40, trim 32) in 5.28 µs, and passed all six half-step and target cases.
 
 The bit error rate is an estimate from the model and proves nothing about the transistors, whose transient noise ngspice does not simulate. The training time, the wake time and the eye are figures of the model.

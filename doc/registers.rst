@@ -209,7 +209,7 @@ The sequencer runs on ``clk_word``. Training loads every code from DEFAULTS and 
      -
    * - 5
      - LEVEL
-     - two passes of: replica_mode 11 and state 11, 6-bit search of ``dac_msb`` against the outer target without and with swap, averaged, then state 10, the same for ``dac_lsb`` against the inner target
+     - two passes of: replica_mode 11 and state 11, 6-bit search of ``dac_msb`` against the outer target without and with swap, averaged, then state 10, the same for ``dac_lsb`` against the inner target. The first pass's ``dac_msb`` searches are followed by the trim's half-step test.
      - 2,048 cycles for states 5 and 6 together
    * - 6
      - LEVEL_CHECK
@@ -250,6 +250,17 @@ A search sets one bit a decision from the top bit down. With ``replica_swap`` se
 
 The average of the two searches of a code is rounded half up. The comparator trim is searched once, because swapping equal inputs changes nothing.
 
+A search of the first level pass that ends on a rail keeps its rail code and sets no flag, because that pass starts from the other DAC's default code. Only the impedance searches and the second level pass can set CAL_RANGE.
+
+Trim half-step test
+~~~~~~~~~~~~~~~~~~~
+
+The offset null ends on the highest trim code whose decision is 0, so it can leave up to one trim step of offset (1.56 mV at tt), and a noisy decision near the trip point can leave more. One trim step of offset moves each of the two ``dac_lsb`` searches, without and with swap, about 14 codes away from their average (0.11 mV of comparator input a code at tt), which is enough to run one of them onto a rail when a level target sits a little off its nominal value.
+
+The level loop therefore tests the trim's last step once, after the two ``dac_msb`` searches of the first pass. It sets ``dac_msb`` back to the code that the search without swap found, where the comparator input cancels the residual offset o. With ``replica_swap`` still set it raises ``comparator_trim`` by one, so the comparator sees 2o plus one trim step, and takes three decisions (16 cycles of settling, then repeated votes). If at least two of them are 1, the offset was under half a step and the trim goes back to its code. Otherwise the trim keeps the higher code. ``dac_msb`` then returns to the average of the two searches, which both ran on one trim, and the loop goes on with ``dac_lsb``.
+
+The test resolves half a step to within the comparator input of one ``dac_msb`` code (about 0.18 mV at tt), so the null leaves at most half a trim step plus that. It is skipped when the search without swap ended on a rail or the trim is already 63. A level loop that fails keeps the tested trim.
+
 Final checks
 ~~~~~~~~~~~~
 
@@ -271,7 +282,7 @@ A loop that fails puts its own codes back to their defaults and training goes on
      - CAL_TIMEOUT and the loop's FAILED bit
    * - a loop runs for 2,048 cycles
      - CAL_TIMEOUT and the loop's FAILED bit
-   * - a search ends at code 0 or at the largest code, or the average of two searches does
+   * - a search ends at code 0 or at the largest code, or the average of two searches does (in the level loop, on the second pass only)
      - CAL_RANGE and the loop's FAILED bit
    * - a final check does not see the decision change
      - CAL_TIMEOUT, CHECK_FAILED and the loop's FAILED bit
@@ -281,7 +292,7 @@ A loop that fails puts its own codes back to their defaults and training goes on
 Training time
 -------------
 
-With a working comparator a decision that follows a code change takes 24 cycles (the first of the offset null 23), and each repeated vote of a check takes 8 cycles. The counts below follow from the state machine and match the state times and the TRAINING_TIME and DECISIONS registers read in simulation.
+With a working comparator a decision that follows a code change takes 24 cycles (the first of the offset null 23), and each repeated vote of a check or of the half-step test takes 8 cycles. The counts below follow from the state machine and match the state times and the TRAINING_TIME and DECISIONS registers read in simulation.
 
 .. list-table::
    :header-rows: 1
@@ -302,16 +313,16 @@ With a working comparator a decision that follows a code change takes 24 cycles 
      - 32
      - 640
      - 1.28 µs
-   * - Levels, eight 6-bit searches, two checks of six votes
-     - 60
-     - 1,312
-     - 2.62 µs
+   * - Levels, eight 6-bit searches, a half-step test of three votes, two checks of six votes
+     - 63
+     - 1,352
+     - 2.70 µs
    * - Training (TRAINING_TIME)
-     - 98
-     - 2,595
-     - 5.19 µs
+     - 101
+     - 2,635
+     - 5.27 µs
 
-The specification's cold training row allows 10 µs. From the release of ``reset_n`` the sequencer reaches MISSION after 2,599 word cycles (5.20 µs). Because a loop never runs longer than 2,048 cycles, training ends within 500 + 3 × 2,048 = 6,644 cycles (13.3 µs) whatever the comparator does.
+The specification's cold training row allows 10 µs. From the release of ``reset_n`` the sequencer reaches MISSION after 2,639 word cycles (5.28 µs). Because a loop never runs longer than 2,048 cycles, training ends within 500 + 3 × 2,048 = 6,644 cycles (13.3 µs) whatever the comparator does.
 
 Idle and wake
 -------------

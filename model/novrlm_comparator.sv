@@ -14,7 +14,6 @@ module novrlm_comparator
   output logic       valid
 );
 
-  real offset_mv;
   real seen_mv;
   bit stuck;
   int seed;
@@ -23,7 +22,6 @@ module novrlm_comparator
   initial begin
     decision = 0;
     valid = 0;
-    if (!$value$plusargs("comparator_offset_mv=%f", offset_mv)) offset_mv = 0.0;
     stuck = $test$plusargs("comparator_stuck");
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
   end
@@ -34,7 +32,7 @@ module novrlm_comparator
   always @(posedge clock) begin
     if (enable === 1'b1 && loaded) begin
       noise_draw = $dist_normal(seed, 0, 1000000);
-      seen_mv = 1e3 * (plus - minus) + offset_mid_mv + offset_mv + trim_step_mv * ($itor(trim) - TRIM_MID)
+      seen_mv = 1e3 * (plus - minus) + offset_mid_mv + comparator_offset_mv + trim_step_mv * ($itor(trim) - TRIM_MID)
               + 1e-3 * noise_uv * noise_draw / 1e6;
       if (!stuck) begin
         #(resolve_ps);

@@ -24,6 +24,7 @@ package novrlm_model_pkg;
   real replica_outer_error_mv, replica_inner_error_mv, main_outer_error_mv, main_inner_error_mv;
   real settle_ns;
   real trim_step_mv, offset_mid_mv, resolve_ps, noise_uv;
+  real comparator_offset_mv;
   int pulse_first, pulse_count, pulse_phases;
   real pulse [0:PHASE_MAX-1][0:PULSE_MAX-1];
   real pulse_offset_ps [0:PHASE_MAX-1];
@@ -181,7 +182,12 @@ package novrlm_model_pkg;
       real value;
       if ($value$plusargs("target_outer_mv=%f", value)) target_outer_mv = value;
       if ($value$plusargs("target_inner_mv=%f", value)) target_inner_mv = value;
+      if ($value$plusargs("target_outer_shift_mv=%f", value)) target_outer_mv += value;
+      if ($value$plusargs("target_inner_shift_mv=%f", value)) target_inner_mv += value;
       if ($value$plusargs("noise_uv_rms=%f", value)) noise_uv = value;
+      comparator_offset_mv = 0.0;
+      if ($value$plusargs("comparator_offset_mv=%f", value)) comparator_offset_mv += value;
+      if ($value$plusargs("comparator_offset_steps=%f", value)) comparator_offset_mv += value * trim_step_mv;
     end
     loaded = 1;
   endtask

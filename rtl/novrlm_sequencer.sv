@@ -79,11 +79,13 @@ module novrlm_sequencer
   logic [10:0] loop_count;
   logic        request, request_next;
   logic        settle, settle_next;
+  logic        testing, testing_next;
 
   logic [2:0]  target, target_next;
   logic        item_swap, item_swap_next;
   logic        last_item, unused_last_next;
   logic        checking, training, training_next;
+  logic        final_pass, test_due;
   logic        narrow;
   logic [2:0]  top_bit;
   logic [5:0]  max_code;
@@ -99,7 +101,8 @@ module novrlm_sequencer
 
   logic        code_write, restore, begin_training, advance, fail;
   logic        timeout_set, range_set, check_set;
-  logic [5:0]  code_value;
+  logic        trim_write;
+  logic [5:0]  code_value, trim_value;
   logic [2:0]  loop_bit;
 
   // List the items of each loop
@@ -141,6 +144,20 @@ module novrlm_sequencer
   assign {target, item_swap, last_item} = plan(state, item);
   assign checking = state == IMPEDANCE_CHECK || state == LEVEL_CHECK;
   assign training = is_training(state);
+
+  // Judge range on the second level pass only
+  // The first pass starts from the default code of the other DAC, so a rail there says
+  // nothing about the trained codes.
+  assign final_pass = state != LEVEL || item[2];
+
+  // Test the trim's last step after the first pass's dac_msb searches
+  // At the code that the search without swap found, the comparator input cancels the
+  // residual offset o. Swapped, with the trim one code up, the comparator sees 2o plus
+  // one trim step, so its sign tells whether o is under half a step. Both searches of
+  // the pass run on one trim, so their average keeps no offset. The test is skipped
+  // when that search ended on a rail or the trim is at its top.
+  assign test_due = state == LEVEL && item == 3'd1 && comparator_trim != 6'd63
+                    && plain_msb != 6'd0 && plain_msb != 6'd63;
 
   // Look up range and polarity
   assign narrow = target == ZQ_UP || target == ZQ_DOWN;
@@ -214,10 +231,13 @@ module novrlm_sequencer
     vote_count_next = vote_count;
     check_high_next = check_high;
     low_ok_next = low_ok;
+    testing_next = testing;
     request_next = 1'b0;
     settle_next = 1'b0;
     code_write = 1'b0;
     code_value = current_code;
+    trim_write = 1'b0;
+    trim_value = comparator_trim;
     begin_training = 1'b0;
     advance = 1'b0;
     fail = 1'b0;
@@ -262,7 +282,23 @@ module novrlm_sequencer
           fail = 1'b1;
           timeout_set = 1'b1;
         end else if (done) begin
-          if (checking) begin
+          if (testing) begin
+            votes_next = votes_total;
+            vote_count_next = vote_count + 2'd1;
+            if (vote_count != 2'd2) begin
+              request_next = 1'b1;
+            end else begin
+              // Go back to the lower trim when most votes find o under half a step
+              testing_next = 1'b0;
+              code_write = 1'b1;
+              code_value = center;
+              if (votes_total >= 2'd2) begin
+                trim_write = 1'b1;
+                trim_value = comparator_trim - 6'd1;
+              end
+              advance = 1'b1;
+            end
+          end else if (checking) begin
             votes_next = votes_total;
             vote_count_next = vote_count + 2'd1;
             if (vote_count != 2'd2) begin
@@ -298,10 +334,20 @@ module novrlm_sequencer
             first_next = searched;
             code_write = 1'b1;
             code_value = item_swap ? average : searched;
-            if (searched == 6'd0 || searched == max_code
-                || (item_swap && (average == 6'd0 || average == max_code))) begin
+            if (final_pass && (searched == 6'd0 || searched == max_code
+                               || (item_swap && (average == 6'd0 || average == max_code)))) begin
               fail = 1'b1;
               range_set = 1'b1;
+            end else if (test_due) begin
+              center_next = average;
+              code_value = plain_msb;
+              trim_write = 1'b1;
+              trim_value = comparator_trim + 6'd1;
+              testing_next = 1'b1;
+              votes_next = '0;
+              vote_count_next = '0;
+              request_next = 1'b1;
+              settle_next = 1'b1;
             end else begin
               advance = 1'b1;
             end
@@ -350,6 +396,7 @@ module novrlm_sequencer
     if (fail) begin
       step_next = START;
       item_next = '0;
+      testing_next = 1'b0;
       case (state)
         OFFSET:                     state_next = IMPEDANCE;
         IMPEDANCE, IMPEDANCE_CHECK: state_next = LEVEL;
@@ -368,6 +415,7 @@ module novrlm_sequencer
       state <= RESET;
       item <= '0;
       step <= START;
+      testing <= 1'b0;
       bit_index <= '0;
       result <= '0;
       first <= '0;
@@ -382,6 +430,7 @@ module novrlm_sequencer
       state <= state_next;
       item <= item_next;
       step <= step_next;
+      testing <= testing_next;
       bit_index <= bit_index_next;
       result <= result_next;
       first <= first_next;
@@ -471,14 +520,16 @@ module novrlm_sequencer
           dac_lsb <= dac_lsb_default;
         end
       endcase
-    end else if (code_write) begin
-      case (target)
-        ZQ_UP:   zq_up <= code_value[4:0];
-        ZQ_DOWN: zq_down <= code_value[4:0];
-        DAC_MSB: dac_msb <= code_value;
-        DAC_LSB: dac_lsb <= code_value;
-        default: comparator_trim <= code_value;
-      endcase
+    end else begin
+      if (code_write)
+        case (target)
+          ZQ_UP:   zq_up <= code_value[4:0];
+          ZQ_DOWN: zq_down <= code_value[4:0];
+          DAC_MSB: dac_msb <= code_value;
+          DAC_LSB: dac_lsb <= code_value;
+          default: comparator_trim <= code_value;
+        endcase
+      if (trim_write) comparator_trim <= trim_value;
     end
 
   // Record flags and counts

@@ -238,8 +238,22 @@ module novrlm_tb;
     return best;
   endfunction
 
-  function automatic int ideal_trim(input real extra_mv);
-    return DEFAULT_TRIM - $rtoi($floor((offset_mid_mv + extra_mv) / trim_step_mv + 0.5));
+  function automatic int ideal_trim();
+    return DEFAULT_TRIM - $rtoi($floor((offset_mid_mv + comparator_offset_mv) / trim_step_mv + 0.5));
+  endfunction
+
+  // Comparator offset that the trim leaves, and what the half-step test allows
+  // The test reads the comparator at a dac_msb trip code, so it resolves half a trim
+  // step to within one dac_msb code of comparator input.
+  function automatic real residual_mv();
+    return offset_mid_mv + comparator_offset_mv + trim_step_mv * ($itor(comparator_trim) - DEFAULT_TRIM);
+  endfunction
+
+  function automatic real residual_limit_mv();
+    int next;
+    next = dac_msb < DAC_CODES - 1 ? dac_msb + 1 : dac_msb - 1;
+    return trim_step_mv / 2.0 + 1e3 * $abs(replica_difference(3, 3, zq_up, zq_down, next, dac_lsb)
+                                           - replica_difference(3, 3, zq_up, zq_down, dac_msb, dac_lsb));
   endfunction
 
   function automatic bit near(input int value, input int ideal, input int tolerance);
@@ -248,13 +262,13 @@ module novrlm_tb;
 
   // Compare the trained codes with the ideal ones
   // Returns the number of codes outside their tolerance and prints each.
-  task automatic check_codes(input real extra_mv, input bit dac_trained, output int misses);
+  task automatic check_codes(input bit dac_trained, output int misses);
     int up, down, msb_code, lsb_code, trim;
     up = ideal_zq_up();
     down = ideal_zq_down(zq_up);
     ideal_dac(zq_up, zq_down, msb_code, lsb_code);
     lsb_code = ideal_dac_lsb(zq_up, zq_down, dac_msb);
-    trim = ideal_trim(extra_mv);
+    trim = ideal_trim();
     misses = 0;
     $display("tb: codes zq_up %0d (ideal %0d), zq_down %0d (%0d), dac_msb %0d (%0d), dac_lsb %0d (%0d), trim %0d (%0d)",
              zq_up, up, zq_down, down, dac_msb, msb_code, dac_lsb, lsb_code, comparator_trim, trim);
@@ -264,6 +278,12 @@ module novrlm_tb;
     if (dac_trained && !near(dac_msb, msb_code, DAC_TOLERANCE)) misses++;
     if (dac_trained && !near(dac_lsb, lsb_code, DAC_TOLERANCE)) misses++;
     if (!dac_trained && (dac_msb != DEFAULT_DAC_MSB || dac_lsb != DEFAULT_DAC_LSB)) misses++;
+
+    // Check the residual offset where the half-step test ran
+    if (dac_trained) begin
+      $display("tb: comparator offset after trim %.3f mV, allowed %.3f mV", residual_mv(), residual_limit_mv());
+      if ($abs(residual_mv()) > residual_limit_mv()) misses++;
+    end
   endtask
 
   task automatic print_codes();
@@ -280,7 +300,7 @@ module novrlm_tb;
   endtask
 
   // Train from reset and check the result
-  task automatic trained_case(input real extra_mv);
+  task automatic trained_case();
     logic [31:0] status;
     int misses;
     wait_mission(status);
@@ -289,7 +309,8 @@ module novrlm_tb;
       fail($sformatf("flags done/timeout/range %b%b%b, expected 100", status[0], status[1], status[2]));
     figure("train_us", (done_at - released) / 1e6);
     print_codes();
-    check_codes(extra_mv, 1, misses);
+    figure("trim_residual_mv", residual_mv());
+    check_codes(1, misses);
     if (misses > 0) fail("trained codes outside the tolerance of the ideal codes");
   endtask
 
@@ -334,7 +355,7 @@ module novrlm_tb;
   task automatic run_train();
     real eye_mv, bound_mv, ber_log10;
     int compared, msb_code, lsb_code;
-    trained_case(0.0);
+    trained_case();
     if (failures > 0) return;
     ideal_dac(zq_up, zq_down, msb_code, lsb_code);
     // Only the full replica deck searches on transistors, so a table from the short deck has no trips
@@ -385,8 +406,27 @@ module novrlm_tb;
     $fclose(handle);
   endtask
 
-  task automatic run_offset(input real extra_mv);
-    trained_case(extra_mv);
+  // Final checks decided by majority
+  // A check point counts when its three votes disagree, so the majority, and not any
+  // single vote, decided it.
+  int split_votes = 0;
+
+  always @(negedge clk_word)
+    if (dut.sequencer.done && dut.sequencer.checking && dut.sequencer.vote_count == 2'd2
+        && dut.sequencer.votes_total != 2'd0 && dut.sequencer.votes_total != 2'd3)
+      split_votes++;
+
+  task automatic run_noise();
+    logic [31:0] status;
+    wait_mission(status);
+    if (failures > 0) return;
+    $display("tb: mission after %.2f us at %.0f uV rms, STATUS %h, %0d check points with split votes",
+             ($realtime - released) / 1e6, noise_uv, status, split_votes);
+    figure("split_votes", split_votes);
+    print_codes();
+    figure("model_rlm", rlm(model.level0, model.level1, model.level2, model.level3));
+    if (status[6:0] != 7'b0000001) fail($sformatf("STATUS %h, expected cal_done and no flag", status));
+    if (split_votes == 0) fail("no check point had split votes, so the case does not exercise the majority");
   endtask
 
   task automatic run_stuck();
@@ -409,7 +449,7 @@ module novrlm_tb;
     $display("tb: mission after %.2f us, STATUS %h", ($realtime - released) / 1e6, status);
     if (!cal_range) fail("cal_range not set");
     if (cal_done) fail("cal_done set");
-    check_codes(0.0, 0, misses);
+    check_codes(0, misses);
     if (misses > 0) fail("impedance codes not trained or injection codes not at their defaults");
   endtask
 
@@ -418,7 +458,7 @@ module novrlm_tb;
     logic [4:0] up, down;
     logic [5:0] msb_code, lsb_code, trim;
     realtime asked;
-    trained_case(0.0);
+    trained_case();
     if (failures > 0) return;
     {up, down, msb_code, lsb_code, trim} = {zq_up, zq_down, dac_msb, dac_lsb, comparator_trim};
 
@@ -453,13 +493,13 @@ module novrlm_tb;
     logic [31:0] status;
     int misses;
     wait_mission(status);
-    if (failures > 0) return;
-    misses = 99;
-    if (status[2:0] == 3'b001) check_codes(0.0, 1, misses);
+    misses = 1;
+    if (failures == 0 && status[2:0] == 3'b001) check_codes(1, misses);
     $display("cold_start seed %0d %s after %.2f us, flags done/timeout/range %b%b%b, RLM %.4f", seed,
              misses == 0 ? "calibrated" : "missed", ($realtime - released) / 1e6, status[0], status[1], status[2],
              rlm(model.level0, model.level1, model.level2, model.level3));
     figure("model_rlm", rlm(model.level0, model.level1, model.level2, model.level3));
+    if (misses > 0 && failures == 0) fail("missed: flags or codes outside the tolerance of the ideal codes");
   endtask
 
   task automatic run_prbs();
@@ -473,17 +513,16 @@ module novrlm_tb;
   // Run one case
   initial begin
     int seed;
-    real extra_mv;
     failures = 0;
     if (!$value$plusargs("case=%s", case_name)) $fatal(1, "tb: no +case=NAME");
     if (!$value$plusargs("dump=%s", dump_path)) dump_path = "";
     if (!$value$plusargs("budget=%s", budget_path)) budget_path = "";
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
-    if (!$value$plusargs("comparator_offset_mv=%f", extra_mv)) extra_mv = 0.0;
     $display("tb: case %s, table %s, seed %0d", case_name, table_path, seed);
     apply_reset();
     if (case_name == "train") run_train();
-    else if (case_name == "offset") run_offset(extra_mv);
+    else if (case_name == "offset" || case_name == "target") trained_case();
+    else if (case_name == "noise") run_noise();
     else if (case_name == "stuck") run_stuck();
     else if (case_name == "range") run_range();
     else if (case_name == "idle_wake") run_idle_wake();

@@ -1,4 +1,4 @@
-# Logic bench PRBS check tests
+# Logic bench PRBS and cold start tests
 
 import importlib.util
 import sys
@@ -67,3 +67,48 @@ def test_short_or_silent_data_fails():
         logic.prbs_mismatches(prbs_levels(100))
     with pytest.raises(logic.BenchError, match="no PRBS7 start"):
         logic.prbs_mismatches([0] * 300)
+
+
+# Cold start results
+
+STARTS = ROOT / "tests" / "cases" / "logic_cold_start"
+
+
+def start_run(case):
+    return logic.Run(case, (STARTS / case).read_text(), 0)
+
+
+def test_calibrated_start():
+    assert logic.cold_start_result(start_run("calibrated.log"), 3) == (True, False)
+
+
+def test_missed_start_is_a_miss_and_no_failure():
+    assert logic.cold_start_result(start_run("missed.log"), 4) == (False, False)
+
+
+@pytest.mark.parametrize("case, seed, calibrated", [("missed_unknowns.log", 5, False),
+                                                    ("calibrated_model_error.log", 6, True)])
+def test_other_failures_of_a_start_count(case, seed, calibrated):
+    assert logic.cold_start_result(start_run(case), seed) == (calibrated, True)
+
+
+def test_misses_are_counted_by_seed():
+    starts = [(3, start_run("calibrated.log")), (4, start_run("missed.log")), (5, start_run("missed_unknowns.log")),
+              (6, start_run("calibrated_model_error.log"))]
+    calibrated, missed, failures = logic.tally_cold_starts(starts)
+    print(f"test: calibrated {calibrated}, missed {missed}, {failures} failures")
+    assert (calibrated, missed, failures) == ([3, 6], [4, 5], 2)
+
+
+@pytest.mark.parametrize("case, match", [("garbled.log", "unreadable result line"),
+                                         ("no_result.log", "0 result lines"),
+                                         ("two_results.log", "2 result lines"),
+                                         ("missed_passed.log", "missed start whose case passed")])
+def test_broken_start_fails(case, match):
+    with pytest.raises(logic.BenchError, match=match):
+        logic.tally_cold_starts([(3 if "missed" not in case else 4, start_run(case))])
+
+
+def test_start_of_another_seed_fails():
+    with pytest.raises(logic.BenchError, match="seed 3, expected 4"):
+        logic.cold_start_result(start_run("calibrated.log"), 4)

@@ -130,7 +130,7 @@ You need ngspice 45, xschem, Icarus Verilog 13, Verilator 5, Yosys with read_sla
 
 | Bench | What it prints |
 |---|---|
-| blocks | the calibration stage and the trained-code decks: trained codes, swing, RLM before and after trim, impedance, de-emphasis, replica against main levels, training and wake time and the model's eye, and the area estimate |
+| blocks | the calibration stage and the trained-code decks: trained codes, swing, RLM before and after trim, impedance, de-emphasis, replica against main levels, training and wake time, the model's eye, the logic bench's half-step and target cases on the corner's table, and the area estimate |
 | lane | the calibration stage, then bit errors, compared symbols, eye height and width (also at 25 mV), energy per bit, latency and the model's agreement of the whole transistor lane with PRBS7 through pads and channel |
 | replica | the trim over eight fixed seeds with a 20 mV threshold offset between paired devices: each seed's codes, RLM and impedance, and the worst |
 | channel | insertion loss at 8 GHz, pulse error against S21, and the eye budget for post-tap settings 0 to 6 |
@@ -138,7 +138,7 @@ You need ngspice 45, xschem, Icarus Verilog 13, Verilator 5, Yosys with read_sla
 | injection_dac | DAC currents at five codes, MSB to LSB and main to replica ratios, output resistance, the largest current deviation 1 to 8 UI after a pad step, and code settling |
 | comparator | trim range and steps, offset at code 32, clock to valid with 1 mV, input noise (estimate), energy per decision and current with enable low, also at two crossings of the corners |
 | replica_levels | main and replica levels at the same codes, ladder targets, trip codes with decisions 16 codes apart and with the swap, the rext and pull-down nodes against the zq codes, and the disabled current |
-| logic | the logic bench on the model: failures, cases, outputs unknown after reset, training time, decisions, wake time, cold starts calibrated, trained codes and the model's link budget |
+| logic | the logic bench on the model: failures, cases, outputs unknown after reset, training time, decisions, wake time, cold starts calibrated and missed, trained codes, the trim's residual offset, split votes in the noise case and the model's link budget |
 | flow | the logic through the stock OpenROAD flow on asap7: routing violations, the derate, the symbol window and ck2's uncertainty, setup and hold slack at the slow and fast corners, the core area and the output window of msb and lsb after ck2 |
 
 ## Status
