@@ -25,26 +25,35 @@ class AreaError(Exception):
     pass
 
 
+OPERATORS = {"&&": " and ", "||": " or ", "<": "<", ">": ">", "<=": "<=", ">=": ">=", "==": "==", "!=": "!="}
+TOKEN = re.compile(r"\d+\.?\d*(?:e[-+]?\d+)?(?:meg|[tgkmunpf])?|[A-Za-z_]\w*|&&|\|\||[<>=!]=|[-+*/()<>]|\S", re.I)
+
+
+def evaluate(expression, params, text, comparisons=False):
+    """An expression of numbers and parameters, with comparisons and logic only where allowed"""
+    parts = []
+    for token in TOKEN.findall(expression):
+        if re.match(r"[A-Za-z_]", token):
+            if token not in params:
+                raise AreaError(f"unknown parameter {token} in {text}")
+            parts.append(repr(float(params[token])))
+        elif token in "+-*/()":
+            parts.append(token)
+        elif comparisons and token in OPERATORS:
+            parts.append(OPERATORS[token])
+        else:
+            parts.append(repr(number(token, params)))
+    try:
+        return eval("".join(parts), {"__builtins__": {}}, {})
+    except (SyntaxError, ZeroDivisionError):
+        raise AreaError(f"cannot evaluate {text}") from None
+
+
 def number(text, params):
     """A SPICE value or a braced expression of numbers and parameters"""
     text = text.strip()
     if text.startswith("{") and text.endswith("}"):
-        expression = text[1:-1]
-        tokens = re.findall(r"\d+\.?\d*(?:e[-+]?\d+)?(?:meg|[tgkmunpf])?|[A-Za-z_]\w*|[-+*/()]|\S", expression, re.I)
-        parts = []
-        for token in tokens:
-            if re.match(r"[A-Za-z_]", token):
-                if token not in params:
-                    raise AreaError(f"unknown parameter {token} in {text}")
-                parts.append(repr(float(params[token])))
-            elif token in "+-*/()":
-                parts.append(token)
-            else:
-                parts.append(repr(number(token, params)))
-        try:
-            return float(eval("".join(parts), {"__builtins__": {}}, {}))
-        except (SyntaxError, ZeroDivisionError):
-            raise AreaError(f"cannot evaluate {text}") from None
+        return float(evaluate(text[1:-1], params, text))
     match = VALUE.match(text)
     if not match:
         raise AreaError(f"cannot read value {text!r}")
@@ -53,24 +62,7 @@ def number(text, params):
 
 def condition(text, params):
     """The truth of an .if expression of numbers, parameters and comparisons"""
-    tokens = re.findall(r"\d+\.?\d*(?:e[-+]?\d+)?(?:meg|[tgkmunpf])?|[A-Za-z_]\w*|&&|\|\||[<>=!]=|[-+*/()<>]|\S",
-                        text, re.I)
-    parts = []
-    for token in tokens:
-        if re.match(r"[A-Za-z_]", token):
-            if token not in params:
-                raise AreaError(f"unknown parameter {token} in {text}")
-            parts.append(repr(float(params[token])))
-        elif token in ("&&", "||"):
-            parts.append(" and " if token == "&&" else " or ")
-        elif token in ("<", ">", "<=", ">=", "==", "!=") or token in "+-*/()":
-            parts.append(token)
-        else:
-            parts.append(repr(number(token, params)))
-    try:
-        return bool(eval("".join(parts), {"__builtins__": {}}, {}))
-    except (SyntaxError, ZeroDivisionError):
-        raise AreaError(f"cannot evaluate the condition {text}") from None
+    return bool(evaluate(text, params, text, comparisons=True))
 
 
 def logical_lines(text):
