@@ -167,7 +167,7 @@ The IP as it stood when every row of the specification was first met was read by
      - Under 20 mV between paired devices the injection sources (gm/Id 23 to 30 /V, weak inversion) move 1.6 to 1.8 times per pair, so the replica stops copying the driver. RLM after trim is 0.912 on two seeds (0.949 at the reset codes), and 3 of 8 seeds end on the range flag. At ss the top level leaves 118 mV across the source, so no sizing or degeneration reaches the gm/Id of 7 to 11 /V that RLM 0.95 needs.
      - high
      - The pairing between main and replica injection removed (for example the replica's injection taken from a switched segment of the main array during training, or the levels trimmed on the main driver), with the range fix of M7.
-     - Open. The replica's injection and the calibration scheme are still to change. The bench ``replica`` prints the fault at tt (stretch rows ``rlm_mismatch`` and ``replica_calibration_failures``, doc/mismatch.rst).
+     - Open. The change is planned and its plan reviewed (Review of the level-trim change, below), and it is still to be built. The bench ``replica`` prints the fault at tt (stretch rows ``rlm_mismatch`` and ``replica_calibration_failures``, doc/mismatch.rst).
    * - M7
      - Without any mismatch, a level target 2 mV higher sends 2 of 6 cold starts to cal_range. The trim search rounds down and leaves −1.67 mV of offset, the swapped searches split by about 30 codes, and range is judged on the first pass, whose LSB search runs on a first-pass dac_msb of 45 and reaches 63.
      - high
@@ -182,7 +182,7 @@ The IP as it stood when every row of the specification was first met was read by
      - The top pad's injection conductance is outside the zq trim, which runs with the injection off. 50 ∥ 627 Ω = 46.3 Ω at ss, and the row reads 46.1 Ω, 1.1 Ω above the limit, with mismatch run only at tt.
      - medium
      - The pull-up calibrated with the injection on at the top level, or the margin shown under mismatch at ss.
-     - Open. The pull-up calibration and the mismatch bench at ss are still to change. The row ``zout_low`` reads 46.1 Ω at ss without mismatch.
+     - Open. The pull-up calibration and the mismatch bench at ss are still to change. The row ``zout_low`` reads 46.1 Ω at ss without mismatch, and the mismatch bench at ss, run on a copy with the model table's guard relaxed, gave 46.7 to 51.2 Ω over 8 seeds (Review of the level-trim change, P4).
    * - M10
      - The PMOS-only injection lifts the high pad by 37.5 Ω·I_S but the differential by only 25 Ω·I_S, so the injection adds 7% of swing against the 28 to 30% of the reference design. Push-pull injection (PMOS into the high pad, an NMOS sink on the low pad) adds 50 Ω·I per side with no common-mode lift, about 0.80 Vppd at ss for about 0.04 pJ/b.
      - medium
@@ -198,3 +198,43 @@ The IP as it stood when every row of the specification was first met was read by
      - medium
      - Settling counted in time, not cycles, and the post-2 path retimed one phase later.
      - Open. The sequencer's settling counts and the serialiser's post-2 path are still to be built with those modes. The row ``cold_training`` runs in the full-rate mode only.
+
+Review of the level-trim change
+-------------------------------
+
+A switched segment of the main array in the replica would still pair that segment with the rest of the array, and 20 mV between them splits the ratio as before, so the plan for M6 keeps the 1/8 replica and its trim as the first level pass and adds a final pass that compares the main pads themselves with the reference ladder. As first written, that pass searched dac_msb and dac_lsb within 16 codes of the replica's codes against the ladder's absolute outer and inner targets, through new 2-fin transmission gates from txp and txn into 200 kohm averaging resistors, with a status bit ``pad_trim_missed`` when a pad search ended on its limit. A reviewer who had no part in the plan worked it through with the real driver, ladder, channel and comparator network at every corner, in decks of 2026-12-21 from 14:15 to 15:35 UTC on a scratch copy. The project's files were not changed by that work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 34 24
+
+   * - Failing case
+     - Severity
+     - Fix to the plan
+     - Test or run that must cover it
+   * - P1. The pad pass runs out of its window with no mismatch. Over the whole DAC range the outer level at ss moves only 21.7 mV (0.34 mV a code) and the inner 13.1 mV (0.21 mV a code), so 16 codes are 5.5 and 3.3 mV. The window must absorb the main level 3 sitting 5.4 mV above target at the replica's codes, 5.8 mV from the channel's 1.7 ohm a line, and 16.5 codes each way of the comparator's residual offset. On 100 ohm with ideal gates the searches end at dac_msb 13.6 and 33.0 and dac_lsb 35.7 and 2.5 at ss, outside 22 to 53 and 27 to 58. Under 20 mV of mismatch at ss, 7 of 8 seeds leave the window, and seeds 3, 4 and 7 need dac_lsb below 0. With dac_lsb clamped at 0 those seeds reach RLM 0.976 to 0.978, against 0.917 at the replica's codes, so the pads can correct what the replica cannot.
+     - high
+     - The pad pass trims the ratio of the levels, not their absolute values. The replica's passes keep setting dac_msb (the swing). In state 11 a new ladder-scale code, which moves every ladder tap in proportion, is searched until the outer taps match the pads' own outer level; in state 10 dac_lsb is then searched over its full 6-bit range, clamped to 0 and 63, against the inner taps at that scale. The channel's resistance and the impedance residual then move both sides of each comparison alike. The trim's half-step test of M7 keeps the swapped searches within a few codes, and the pad pass gets its own loop time-out, because with 6-bit searches the level loop's count would reach its 2,048-cycle limit exactly.
+     - Logic bench at the tt, ss and ff tables built on the lane's load, with cold starts; the mismatch bench at tt and ss printing each seed's pad searches and ``pad_trim_missed``; a row holding ``pad_trim_missed`` at 0 with the far end terminated.
+   * - P2. The gates read their own drop. Each 2-fin gate at a pad carries (pad - tap)/400 kohm, about 0.78 uA at ss, and drops 6.6 mV on txp and 4.2 mV on txn, so the network reads the outer level 10.8 mV low and the inner 5.3 mV low (about 32 dac_msb and 25 dac_lsb codes). The swap comes after the gates and does not remove it.
+     - medium
+     - The 200 kohm resistors stay on the pads and the select gates sit at the averaging nodes, where the replica path's gates carry no DC current. An off gate adds 0.045 fF at 8 GHz and the resistors 0.025% of load to the 200 fF pad.
+     - A deck of the pad network at ss that prints the averaging error at all four levels, held by a row to at most 0.5 mV.
+   * - P3. The range case loses its flag. If range is no longer judged on the replica passes, an outer target of 700 mV rails dac_msb at 63, the pad window runs past 63, and a pad miss only sets ``pad_trim_missed`` and ends with cal_done, so the logic bench's range case, which the specification requires, fails.
+     - high
+     - Range and checks are still judged on the replica's final pass (M7). After a pad miss the replica's codes stay only if that pass was in range and its checks passed; otherwise the defaults return and cal_range is set.
+     - The range case unchanged; a new case with the far end open (``pad_trim_missed``, cal_done, the replica's codes); a case with a replica code within 16 of a rail.
+   * - P4. The mismatch bench cannot run at ss today. At seed 4 the model table's guard stops it (main level 2 at 101.9 mV against the replica's 125.8 mV, more than 20% apart), so it exits with no figures. With the guard relaxed in a copy, ss gave RLM 0.917 (seed 4), 2 calibration failures (seeds 5 and 8) and 46.7 to 51.2 ohm.
+     - medium
+     - The table fits the main levels at the trained zq codes for a mismatch seed before the rows move to ss.
+     - The bench ``replica`` at ss in CI, with ``zout_mismatch_low`` and ``zout_mismatch_high`` at tt and ss.
+   * - P5. CPU time. Eight seeds at ss cost 645 CPU s, and a pad table of 128 operating points through the channel's 80 sections 88 CPU s at ss. Twenty-five tables a CI run (blocks, lane and the rext fault at three corners, 16 mismatch seeds) would bring the run to about 127 CPU minutes, 146 to 165 on slower machines.
+     - medium
+     - The pad table takes a few codes of each DAC and a linear fit, with the channel as its DC resistance (1.7 ohm a line) and the far-end termination: about 6 CPU s a table.
+     - ``.ci/run``'s CPU minutes and ``bench/run_times.py`` against the 150-minute budget.
+   * - P6. The model cannot reproduce the pass. It would not know the network's read error, the driver sweep lost 0 to 9% of its points to source stepping with the 1 Tohm shunt, and the testbench's ideal codes come from the replica, 9 to 31 codes from the pad codes.
+     - medium
+     - The table carries the network's read error for each state, each failed point is retried with the next shunt, and the ideal pad codes come from the pad table.
+     - Transistor rows that flip the real comparator through the pad network within 8 codes of the model's trip at tt and ss; the logic bench's train case within its tolerance.
+
+The reviewer found sound: cold training of about 6.5 us against the 10 us row; the comparator's input range, 0.26 to 0.41 V at the averaging nodes; the injection's headroom in the pad pass, 130 mV at ss; settling of the pads and the network well inside the 32 ns wait (a channel round trip of 1.6 ns, by calculation); and the pads' loading in mission. Not checked: a transient of the pad pass, mismatch at ff, M9's calibration with the injection on, the flow on the new logic and a lane on pad codes. A 20 mV offset between the main txp and txn legs moves RLM only to 0.995 at ss, and that pair joins the mismatch bench. The change is built after this review, with the fixes above in its plan.
