@@ -51,9 +51,6 @@ Code settling misread
 Leakage of unused bits
    Unused bits leaked 1.6 uA at ss with lvt sources. rvt sources bring this to 0.5 uA.
 
-Injection settling read at the supply
-   The settling row took each DAC's current at its supply, which does not see the charge that the nodes following the pad exchange with it (design review M5). Read at the DAC outputs with the SST legs on the pads, I_LSB was still up to 13.9 %, 10.1 % and 19.3 % off its DC value in the window at tt, ss and ff, where the supply had read 2.0 %, 1.9 % and 2.3 %. Most of it came from the code switches. A pad step carries the tail and the channel of every switch that is on, which kicks the switch gate (bit 5 by 0.17 V at tt), and the 1-fin inverter pulled the gate back with a time constant of about 180 ps, drawing that current out of the bit through the channel (26 uA of bit 5's 238 uA 1 UI after the step). The row now reads the output sense sources, and the gates of bits 3 to 5 take their inverters through 1.25 Mohm, 625 kohm and 312.5 kohm, so they follow the tail (bit 5 by 99 % above 300 MHz) for about 10 ns and draw almost nothing in the window. Bits 1 and 2 have inverters of 2 and 4 fins, which bring their gates back within the edge. The row then reads 3.66 %, 3.45 % and 3.98 %, the output resistance and the currents move by less than 0.3 %, the code step settles in 4.5 to 8.6 ns instead of 0.6 to 5.1 ns, and the area estimate grows by 164 um2. Stiff inverters on every bit left 9 to 12 %, because the pad then charges the whole channel. Switches moved to the source side or between source and stack settled to 4 to 5.5 %, but left the nodes of off bits floating: operating points failed at several codes, and at ss those nodes charged from the tail for hundreds of picoseconds. Smaller steering switches or stacks lowered the output resistance at the ss top level below 1657 ohm. Runs: the bench ``injection_dac`` at tt, ss and ff with the earlier cell (2026-12-21, 14:34 UTC with the supply sense, 16:33 to 16:35 UTC with the output sense) and with this cell (16:47 UTC), and probes of the earlier deck at tt in /tmp/m5/work for the gate kick.
-
 Serialiser and mux
 ------------------
 
