@@ -162,7 +162,7 @@ The IP as it stood when every row of the specification was first met was read by
      - The injection settling row senses current at the DAC supply. At the outputs, 1 UI after a pad step 3→1 or 1→3, I_LSB is 12 to 15% and I_MSB 6 to 10% off its DC value at tt and ss, while the row reads 1.9 to 2.2%. The charge of the tail and stack nodes reaches the pad but not the supply.
      - high
      - The row measures the output currents, and the cell is fixed at the cause (tail capacitance, cascode drains that follow the pad).
-     - Open. The injection DAC cell and the injection deck's current sense are still to change. The row ``injection_settling`` reads the supply current today.
+     - Open. The row ``injection_settling`` still reads the supply current. A deck that takes each DAC's current at its outputs, with the pads stepped by real SST legs, read 13.9, 10.1 and 19.3% on the present cell at tt, ss and ff (``signoff sim`` runs of 2026-12-21 from 16:33 UTC on a copy). Most of it comes from the code switches: a pad step moves the tail and the channel of every switch that is on, which kicks its gate, and the 1-fin inverter takes that charge back out of the bit over about 180 ps. Gates of bits 3 to 5 fed through 1.25 Mohm, 625 kohm and 312.5 kohm, with 2- and 4-fin inverters on bits 1 and 2, met the row at 3.66, 3.45 and 3.98% with the output resistance unchanged, but in the clean-clone CI run of 16:58 UTC (commit 609bf94) the order deck's operating point failed at ff and the replica mismatch bench's seed 3 aborted, so the change was taken back out (commit ec11b85).
    * - M6
      - Under 20 mV between paired devices the injection sources (gm/Id 23 to 30 /V, weak inversion) move 1.6 to 1.8 times per pair, so the replica stops copying the driver. RLM after trim is 0.912 on two seeds (0.949 at the reset codes), and 3 of 8 seeds end on the range flag. At ss the top level leaves 118 mV across the source, so no sizing or degeneration reaches the gm/Id of 7 to 11 /V that RLM 0.95 needs.
      - high
