@@ -204,3 +204,9 @@ Hold check on the word reset
 Injection just above 1 mA at ff
    At ff the logic trains dac_msb 44 and dac_lsb 43, and the model reports I_S of 1.002 mA, just above the 1 mA that the headroom budget allows (an earlier table gave 44 and 44, and 1.010 mA). The impedance rows still hold at ff (48.7 to 52.3 ohm), because ff has the most headroom. It is not mended. The level targets, not a code limit, set I_S.
 
+
+Injection settling read at the supply
+   The settling row took each injection DAC's current at its supply, where it read 1.9 to 2.3%. Taken at the DAC outputs, with the pads stepped by real SST legs, the same cell reads 13.9, 10.1 and 19.3% at tt, ss and ff: a pad step moves the tail and the channel of every code switch that is on, which kicks the switch's gate, and the 1-fin inverter takes that charge back out of the bit over about 180 ps. Gates of bits 3 to 5 fed through 1.25 Mohm, 625 kohm and 312.5 kohm met the row at the outputs (3.66, 3.45 and 3.98%), but in the clean-clone CI run of 2026-12-21, 16:58 UTC (commit 609bf94), the order deck's operating point failed at ff and a mismatch seed's replica deck aborted, so the change was reverted (commit ec11b85). The row still reads the supply current, and ``signoff/pending`` lists the output figure as unmet.
+
+Area estimate counting both branches
+   When the driver's slice groups were put under ``.if`` blocks, ``bench/area.py`` read every line of the subcircuit and counted the six separate slices and the grouped ones together, so the CI run of 2026-12-21, 13:48 UTC printed 2904 um2 instead of 2619. The estimate now evaluates ``.if``, ``.elseif``, ``.else`` and ``.endif`` with the instance's parameters, and tests hold it.
