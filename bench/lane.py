@@ -345,6 +345,7 @@ def main():
         log(f"eye closed ({eye.height * 1e3:.1f} mV), so no agreement is printed")
     else:
         figures["model_agreement_pct"] = measure.agreement_pct(block_figures["model_eye_mv"], eye.height * 1e3)
+        figures["model_error_pct"] = measure.model_error_pct(block_figures["model_eye_mv"], eye.height * 1e3)
     measure.print_figures(figures)
 
 

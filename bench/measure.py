@@ -439,13 +439,18 @@ def rlm(levels):
     return float(3 * steps.min() / (levels[-1] - levels[0]))
 
 
-def agreement_pct(model, schematic):
-    """Difference of the model's figure from the schematic's, as a share of the schematic's"""
+def model_error_pct(model, schematic):
+    """Model's figure less the schematic's, as a share of the schematic's (positive where the model reads high)"""
     if not schematic > 0:
         raise ValueError(f"schematic figure {schematic} must be positive")
     if not model == model:
         raise ValueError("model figure is not a number")
-    return 100.0 * abs(model - schematic) / schematic
+    return 100.0 * (model - schematic) / schematic
+
+
+def agreement_pct(model, schematic):
+    """Difference of the model's figure from the schematic's, as a share of the schematic's"""
+    return abs(model_error_pct(model, schematic))
 
 
 def print_figures(figures):

@@ -312,4 +312,6 @@ The noise case ended on ``cal_done`` with codes 14, 13, 49, 52 and trim 32 (mode
 
 The blocks stage at tt (``signoff sim signoff/novrlm.toml blocks --corner tt``, 2026-12-21, 14:11 UTC) wrote its own table from fresh block runs, trained the same codes (14, 13, 39, 40, trim 32) in 5.28 µs, and passed all six half-step and target cases.
 
+The lane prints the model's eye against the transistor lane's eye twice: ``model_agreement_pct``, the size of the difference that the row ``model_agreement`` holds to 20%, and ``model_error_pct``, the same difference with its sign (positive where the model reads high). In the clean-clone CI run of 2026-12-21, 17:41 UTC, the model read 103.2, 98.1 and 107.5 mV against the lane's 103.8, 94.3 and 107.2 mV at tt, ss and ff, that is −0.6%, +4.0% and +0.3%.
+
 The bit error rate is an estimate from the model and proves nothing about the transistors, whose transient noise ngspice does not simulate. The training time, the wake time and the eye are figures of the model.

@@ -486,3 +486,10 @@ def test_agreement_is_a_share_of_the_schematic():
 def test_agreement_refuses_bad_figures(model, schematic):
     with pytest.raises(ValueError):
         measure.agreement_pct(model, schematic)
+    with pytest.raises(ValueError):
+        measure.model_error_pct(model, schematic)
+
+
+def test_model_error_keeps_its_sign():
+    assert measure.model_error_pct(113.0, 100.0) == pytest.approx(13.0)
+    assert measure.model_error_pct(95.0, 100.0) == pytest.approx(-5.0)
