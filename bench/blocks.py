@@ -186,11 +186,13 @@ def channel_pulse(folder, corner):
     return work / channel_post.RESPONSE_FILE, work / channel_post.PULSE_FILE
 
 
-def characterise(folder, corner, netlist=None, levels=None, codes=None, channel=None):
+def characterise(folder, corner, netlist=None, levels=None, codes=None, channel=None, fit_zq=False):
     """Short block decks at the reset codes, and the model table written from them
 
     channel is the response and record of a channel run at this corner, which holds no
     transistor and so serves every netlist of one corner; without it the channel is run here.
+    With fit_zq the table fits the levels at the zq codes that the logic will train to,
+    read from the replica's own node tables, instead of at the reset codes.
     """
     folder = Path(folder)
     codes = codes or reset_codes()
@@ -205,21 +207,49 @@ def characterise(folder, corner, netlist=None, levels=None, codes=None, channel=
         "driver_zout": run_deck("driver_zout", DECKS["driver_zout"], folder, corner, code_params(codes), netlist,
                                 levels),
     }
-    response, record = channel or channel_pulse(folder, corner)
+    channel = channel or channel_pulse(folder, corner)
+    fit = None
+    if fit_zq:
+        try:
+            zq = make_table.ideal_zq_codes(figures["replica"], corner.vdd)
+        except make_table.TableError as error:
+            raise BlocksError(f"table: {error}") from None
+        if zq != (codes["zq_up"], codes["zq_down"]):
+            fit = fit_levels(folder, corner, codes, zq, netlist, levels)
+    return write_model_table(folder, corner, figures, codes, channel, fit), figures
+
+
+def fit_levels(folder, corner, codes, zq, netlist=None, levels=None):
+    """Levels of the main driver and the replica at the codes with zq_up and zq_down replaced"""
+    fit_codes = dict(codes, zq_up=zq[0], zq_down=zq[1])
+    name = f"replica_fit_{zq[0]}_{zq[1]}"
+    log(f"fitting the levels at zq_up {zq[0]}, zq_down {zq[1]}")
+    figures = run_deck(name, DECKS["replica"], folder, corner,
+                       {"part": 1, **code_params(fit_codes, "_code"), "trim_code": codes["comparator_trim"]},
+                       netlist, levels)
+    return figures, Path(folder) / name / "run.sp"
+
+
+def write_model_table(folder, corner, figures, codes, channel, fit=None):
+    """The model table from the block decks' figures, its levels fitted to fit where given"""
+    folder = Path(folder)
+    response, record = channel
     try:
         pulse = make_table.read_record(record, make_table.read_pulse(response))
         rows = make_table.build_table(figures, pulse, corner.vdd, codes, corner.rscale,
-                                      folder / "replica" / "run.sp")
+                                      folder / "replica" / "run.sp", fit)
     except make_table.TableError as error:
         raise BlocksError(f"table: {error}") from None
     stamp = datetime.datetime.now(datetime.timezone.utc)
     heading = [f"Model parameters at {corner.name}, written by bench/blocks.py through model/make_table.py "
                f"on {stamp:%Y-%m-%d %H:%M} UTC from the short block decks in {shown(folder)}:"]
     heading += [f"  {bench}: {shown(folder / bench / 'run.log')}" for bench in figures]
+    if fit is not None:
+        heading.append(f"  levels fitted from {shown(fit[1].parent / 'run.log')}")
     heading += [f"  channel: {shown(response)} and {shown(record)}", "Do not edit; rerun the bench."]
     table = folder / "table.txt"
     make_table.write_table(table, rows, heading)
-    return table, figures
+    return table
 
 
 # Training in the model

@@ -52,8 +52,30 @@ class Group:
 
 # Copy sst_leg for each place that takes its own shift
 LEG_VARIANTS = ("sst_leg_p_msb", "sst_leg_n_msb", "sst_leg_p_lsb", "sst_leg_n_lsb",
-                "sst_leg_rext", "sst_leg_copy", "sst_leg_down", "sst_leg_main")
+                "sst_leg_rext", "sst_leg_copy", "sst_leg_down", "sst_leg_main_p", "sst_leg_main_n")
 VARIANTS = {name: "sst_leg" for name in LEG_VARIANTS}
+
+# Copy these level subcircuits, which replace their base in the level's copy
+# The main driver's slices are copied once for each pad, so that txp and txn take
+# legs of their own.
+LEVEL_COPIES = {
+    "spice/driver.sp": {"driver_slice_p": "driver_slice", "driver_slice_n": "driver_slice",
+                        "driver_main_p": "driver_main", "driver_main_n": "driver_main"},
+}
+
+
+def pad_instances():
+    """The main driver's slices and legs moved to each pad's copies"""
+    instances = {}
+    for pad in "pn":
+        for cell in ("driver_slice", "driver_main"):
+            for leg in ("xleg_msb", "xleg_lsb"):
+                instances[(f"{cell}_{pad}", leg)] = f"sst_leg_main_{pad}"
+        for slice_name in [f"xslice_{pad}{index}" for index in range(6)] + [f"xslice_first_{pad}", f"xslice_rest_{pad}"]:
+            instances[("driver", slice_name)] = f"driver_slice_{pad}"
+        instances[("driver", f"xmain_{pad}")] = f"driver_main_{pad}"
+    return instances
+
 
 # Move these level instances to the copies, keyed by enclosing subcircuit
 LEVEL_INSTANCES = {
@@ -66,12 +88,7 @@ LEVEL_INSTANCES = {
         ("replica_driver", "xleg_down"): "sst_leg_down",
         ("replica_driver", "xleg_copy"): "sst_leg_copy",
     },
-    "spice/driver.sp": {
-        ("driver_slice", "xleg_msb"): "sst_leg_main",
-        ("driver_slice", "xleg_lsb"): "sst_leg_main",
-        ("driver_main", "xleg_msb"): "sst_leg_main",
-        ("driver_main", "xleg_lsb"): "sst_leg_main",
-    },
+    "spice/driver.sp": pad_instances(),
 }
 
 
@@ -114,7 +131,7 @@ def matched_groups():
                            f"M{index}", f"M{index + 12}"))
 
     # Pair the replica's level legs in a ring, p against n and MSB against LSB
-    # Set the rext and pull-down legs against the copy and the main legs
+    # Set the rext, pull-down and txn legs against the copy and the txp legs
     for index in range(1, 13):
         device = f"M{index}"
         groups.append(Group(f"replica level legs, {device}",
@@ -122,7 +139,8 @@ def matched_groups():
                              Site("sst_leg_p_lsb", device, -1), Site("sst_leg_n_lsb", device, 1))))
         groups.append(Group(f"impedance legs, {device}",
                             (Site("sst_leg_rext", device, 1), Site("sst_leg_copy", device, -1),
-                             Site("sst_leg_main", device, -1), Site("sst_leg_down", device, 1))))
+                             Site("sst_leg_main_p", device, -1), Site("sst_leg_main_n", device, 1),
+                             Site("sst_leg_down", device, 1))))
 
     # Pair the four injection cells in a ring, main MSB, main LSB, replica LSB, replica MSB
     for device in ["M3", "M4"] + [f"M{bit + 1}{part}" for bit in range(6) for part in range(3)]:
@@ -326,15 +344,49 @@ def statements(text):
     return groups
 
 
-def transform_level(text, instances, variants=VARIANTS):
+def copy_subcircuits(groups, copies):
+    """Statements with each copied subcircuit replaced by its copies, in the order given"""
+    found, result, block = set(), [], None
+    for group in groups:
+        words = group[0].split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() in copies.values():
+            block = [group]
+            continue
+        if block is None:
+            result.append(group)
+            continue
+        block.append(group)
+        if keyword != ".ends":
+            continue
+        base = block[0][0].split()[1].lower()
+        for name in [name for name, source in copies.items() if source == base]:
+            header = block[0][0].split(" ")
+            header[header.index(block[0][0].split()[1])] = name
+            ends = block[-1][0].split()
+            result.append([" ".join(header)] + block[0][1:])
+            result += [list(statement) for statement in block[1:-1]]
+            result.append([" ".join(ends[:1] + [name] * (len(ends) > 1))])
+        found.add(base)
+        block = None
+    if block is not None:
+        raise MismatchError(f"subcircuit {block[0][0].split()[1]} has no .ends")
+    missing = set(copies.values()) - found
+    if missing:
+        raise MismatchError(f"no subcircuit {', '.join(sorted(missing))} to copy")
+    return result
+
+
+def transform_level(text, instances, variants=VARIANTS, copies=None):
     """A level with the named instances moved to their variants, other lines kept as they are
 
-    Every instance of a base cell that has variants must be among them, so a leg
-    added later cannot stay without its shift.
+    Every instance of a base cell that has variants, or of a subcircuit that is copied,
+    must be among them, so a leg or slice added later cannot stay without its shift.
     """
     lines, scope, done = [], None, set()
-    bases = set(variants.values())
-    for group in statements(text):
+    copies = copies or {}
+    bases = set(variants.values()) | set(copies.values())
+    for group in copy_subcircuits(statements(text), copies):
         words = " ".join(line.lstrip("+") for line in group).split()
         keyword = words[0].lower() if words else ""
         if keyword == ".subckt":
@@ -342,7 +394,7 @@ def transform_level(text, instances, variants=VARIANTS):
         elif keyword == ".ends":
             scope = None
         elif keyword.startswith("x"):
-            cell = [word for word in words if "=" not in word][-1]
+            cell = re.sub(r"\s\w+\s*=\s*(\{[^}]*\}|\S+)", "", " ".join(words)).split()[-1]
             key = (scope, keyword)
             if key in instances:
                 if cell.lower() not in bases:
@@ -377,7 +429,7 @@ def write_seed(folder, seed, netlist_text, root=ROOT):
     levels = {}
     for level, instances in LEVEL_INSTANCES.items():
         copy = folder / Path(level).name
-        copy.write_text(transform_level((root / level).read_text(), instances))
+        copy.write_text(transform_level((root / level).read_text(), instances, copies=LEVEL_COPIES.get(level)))
         levels[level] = copy
     return netlist, levels
 
@@ -506,7 +558,7 @@ def load_blocks():
 
 
 def train_logic(binary, folder, table):
-    """Codes of the logic's train case on the table, and its cold starts with other noise seeds
+    """Codes of the logic's train case on the table
 
     A run whose loop ends on a flag still leaves codes in place (the defaults of the
     failed loop), and those are the codes the transistors are checked on.
@@ -517,8 +569,13 @@ def train_logic(binary, folder, table):
     run = logic.simulate(binary, work, "train", table, ["+case=train", "+seed=1"])
     result = {name: int(run.figure(name)) for name in CODE_NAMES}
     result["calibrated"] = int(run.passed)
+    return result
 
-    # Run cold starts, each with its own comparator noise
+
+def cold_starts(binary, folder, table):
+    """Cold starts on the table that calibrate, each with its own comparator noise"""
+    logic = load_blocks().logic
+    work = folder / "logic"
     calibrated = 0
     for seed in range(1, COLD_STARTS + 1):
         start = logic.simulate(binary, work, f"cold_start_{seed}", table, ["+case=cold_start", f"+seed={seed}"])
@@ -526,22 +583,47 @@ def train_logic(binary, folder, table):
         if match is None:
             raise MismatchError(f"{work}: cold start {seed} printed no result line")
         calibrated += match.group(2) == "calibrated"
-    result["cold_starts_calibrated"] = calibrated
-    return result
+    return calibrated
+
+
+def fitted_zq(table):
+    values = load_blocks().make_table.read_table(table)
+    return int(values["fit_zq_up"]), int(values["fit_zq_down"])
 
 
 def trim_seed(folder, seed, netlist_text, binary, channel):
-    """Characterise, train and check the main driver on one seed's netlist"""
+    """Characterise, train and check the main driver on one seed's netlist
+
+    The table fits the levels at the zq codes that the logic trains to. Those codes come
+    from the node tables alone, so a second training on a table fitted again at the
+    trained codes must find the same ones.
+    """
     blocks = load_blocks()
     netlist, levels = write_seed(folder, seed, netlist_text)
     try:
         corner = blocks.corner_from_environment()
-        table, figures = blocks.characterise(folder, corner, netlist=netlist, levels=levels, channel=channel)
+        codes = blocks.reset_codes()
+        table, figures = blocks.characterise(folder, corner, netlist=netlist, levels=levels, codes=codes,
+                                             channel=channel, fit_zq=True)
         untrimmed = blocks.driver_figures(figures["driver_zout"])
         result = train_logic(binary, folder, table)
+        trained = (result["zq_up"], result["zq_down"])
+        if trained != fitted_zq(table):
+            log(f"seed {seed}: trained zq codes {trained[0]}, {trained[1]}, not the fitted "
+                f"{'/'.join(map(str, fitted_zq(table)))}; fitting again and training again")
+            fit = blocks.fit_levels(folder, corner, codes, trained, netlist, levels)
+            table = blocks.write_model_table(folder, corner, figures, codes, channel, fit)
+            result = train_logic(binary, folder, table)
+            if (result["zq_up"], result["zq_down"]) != trained:
+                raise MismatchError(f"seed {seed}: the zq codes moved from {trained} to "
+                                    f"{(result['zq_up'], result['zq_down'])} when only the level fit changed")
+        result["cold_starts_calibrated"] = cold_starts(binary, folder, table)
         checked = blocks.check_codes(folder, corner, result, netlist=netlist, levels=levels)
-    except (blocks.BlocksError, blocks.logic.BenchError) as error:
+    except (blocks.BlocksError, blocks.logic.BenchError, blocks.make_table.TableError, KeyError) as error:
         raise MismatchError(f"seed {seed}: {error}") from None
+    values = blocks.make_table.read_table(table)
+    for name in ("fit_zq_up", "fit_zq_down", "fit_main_inner_mv", "fit_replica_inner_mv"):
+        result[name] = values[name]
     result.update({name: checked[name] for name in ("rlm", "zout_min_ohm", "zout_max_ohm", "swing_vppd")})
     result["rlm_untrimmed"] = untrimmed["rlm"]
     return result

@@ -167,7 +167,7 @@ The IP as it stood when every row of the specification was first met was read by
      - Under 20 mV between paired devices the injection sources (gm/Id 23 to 30 /V, weak inversion) move 1.6 to 1.8 times per pair, so the replica stops copying the driver. RLM after trim is 0.912 on two seeds (0.949 at the reset codes), and 3 of 8 seeds end on the range flag. At ss the top level leaves 118 mV across the source, so no sizing or degeneration reaches the gm/Id of 7 to 11 /V that RLM 0.95 needs.
      - high
      - The pairing between main and replica injection removed (for example the replica's injection taken from a switched segment of the main array during training, or the levels trimmed on the main driver), with the range fix of M7.
-     - Open. The change is planned and its plan reviewed (Review of the level-trim change, below), and it is still to be built. The bench ``replica`` prints the fault at tt (stretch rows ``rlm_mismatch`` and ``replica_calibration_failures``, doc/mismatch.rst).
+     - Open. The change is planned and its plan reviewed (Review of the level-trim change, below), and it is still to be built. The bench ``replica`` prints the fault at tt and ss (stretch rows ``rlm_mismatch``, ``rlm_mismatch_ss`` and ``replica_calibration_failures``, doc/mismatch.rst): worst trimmed RLM 0.909 at tt and 0.930 at ss, in the ``signoff sim`` runs of 2026-12-21 from 18:45 UTC.
    * - M7
      - Without any mismatch, a level target 2 mV higher sends 2 of 6 cold starts to cal_range. The trim search rounds down and leaves −1.67 mV of offset, the swapped searches split by about 30 codes, and range is judged on the first pass, whose LSB search runs on a first-pass dac_msb of 45 and reaches 63.
      - high
@@ -182,7 +182,7 @@ The IP as it stood when every row of the specification was first met was read by
      - The top pad's injection conductance is outside the zq trim, which runs with the injection off. 50 ∥ 627 Ω = 46.3 Ω at ss, and the row reads 46.1 Ω, 1.1 Ω above the limit, with mismatch run only at tt.
      - medium
      - The pull-up calibrated with the injection on at the top level, or the margin shown under mismatch at ss.
-     - Open. The pull-up calibration and the mismatch bench at ss are still to change. The row ``zout_low`` reads 46.1 Ω at ss without mismatch, and the mismatch bench at ss, run on a copy with the model table's guard relaxed, gave 46.7 to 51.2 Ω over 8 seeds (Review of the level-trim change, P4).
+     - Mended by the margin under mismatch at ss. The model table now fits each seed's levels at the zq codes that the logic trains to, with its guard unchanged (P4, doc/mismatch.rst), and the bench ``replica`` runs at tt and ss with ``zout_mismatch_low`` and ``zout_mismatch_high`` at both corners. At ss the 8 seeds read 46.16 to 51.18 Ω, lowest at seed 3, 1.16 Ω above the limit (``signoff sim signoff/novrlm.toml replica --corner ss``, started 2026-12-21 18:45 UTC on a work copy, not yet in CI). Without mismatch ``zout_low`` reads 46.48 Ω at ss. The pull-up is still calibrated with the injection off, so the margin stays about 1 Ω, and mismatch at ff is not run.
    * - M10
      - The PMOS-only injection lifts the high pad by 37.5 Ω·I_S but the differential by only 25 Ω·I_S, so the injection adds 7% of swing against the 28 to 30% of the reference design. Push-pull injection (PMOS into the high pad, an NMOS sink on the low pad) adds 50 Ω·I per side with no common-mode lift, about 0.80 Vppd at ss for about 0.04 pJ/b.
      - medium

@@ -142,10 +142,10 @@ A table has one ``name value`` pair a line, and ``#`` starts a comment. You name
      - replica bench, ``middle_mv``, ``target_outer_mv``, ``target_inner_mv``
    * - fit_zq_up, fit_zq_down, fit_dac_msb, fit_dac_lsb
      - code
-     - the replica deck's ``.param`` codes at the corner's rscale
+     - the replica deck's ``.param`` codes at the corner's rscale, or in the mismatch bench those of its ``replica_fit`` run at the trained zq codes (doc/mismatch.rst)
    * - fit_main_outer_mv, fit_main_inner_mv, fit_replica_outer_mv, fit_replica_inner_mv
      - mV
-     - replica bench, ``main_level3``, ``main_level2``, ``replica_level3``, ``replica_level2``
+     - replica bench or ``replica_fit`` run, ``main_level3``, ``main_level2``, ``replica_level3``, ``replica_level2``
    * - deck_trip_zq_up, deck_trip_zq_down, deck_trip_outer_code, deck_trip_inner_code
      - code
      - replica bench, its trip codes, printed beside the model's ideal codes and not used by the model

@@ -268,6 +268,36 @@ def replica_resistances(replica, vdd):
     return up, down, reference_code
 
 
+def ideal_zq_codes(replica, vdd):
+    """zq_up and zq_down that the logic's searches settle on, from the replica's node tables
+
+    These are the codes that the model's ideal search picks: the pull-up whose node
+    against rext and the pull-down whose node against the pull-up copy come nearest the
+    ladder's middle.
+    """
+    up, down, _ = replica_resistances(replica, vdd)
+    middle = 1e-3 * replica("middle_mv") if replica.has("middle_mv") else vdd / 2
+    zq_up = min(range(ZQ_CODES), key=lambda code: abs(vdd * REXT_OHM / (REXT_OHM + up[code]) - middle))
+    zq_down = min(range(ZQ_CODES), key=lambda code: abs(vdd * down[code] / (down[code] + up[zq_up]) - middle))
+    return zq_up, zq_down
+
+
+def check_levels(levels):
+    """Fail unless the levels are those of a driver and its replica
+
+    The replica's 1/8 legs and injection copy the main driver's, so at one set of codes
+    its levels stay within 20% of the main driver's. A wrong scale, a missing
+    injection cell or a pad read from the wrong node puts them far apart.
+    """
+    for level in (2, 3):
+        main, copy = levels(f"main_level{level}"), levels(f"replica_level{level}")
+        if main <= 0 or abs(copy - main) > 0.2 * main:
+            raise TableError(f"{levels.source}: main_level{level} = {main} mV and replica_level{level} = {copy} mV, "
+                             "not a driver and its replica")
+    for name in ("main_level0", "main_level1", "replica_level0", "replica_level1"):
+        levels(name)
+
+
 def replica_codes(deck, rscale):
     """Codes of the replica deck's level figures, from its .param lines"""
     return deck_codes(deck, rscale, "_code")
@@ -301,8 +331,12 @@ def deck_codes(deck, rscale, suffix):
     return codes
 
 
-def build_table(figures, pulse, vdd, codes, rscale=1.0, replica_deck=REPLICA_DECK):
-    """Table rows (name, value, origin) from the figures of the four benches"""
+def build_table(figures, pulse, vdd, codes, rscale=1.0, replica_deck=REPLICA_DECK, fit=None):
+    """Table rows (name, value, origin) from the figures of the four benches
+
+    fit is the figures and deck of a replica run whose levels the model fits, where they
+    are not those of the replica bench itself (for example at the trained zq codes).
+    """
     comparator, replica = figures["comparator"], figures["replica"]
     injection_figures, driver = figures["injection_dac"], figures["driver_zout"]
     rows = [("vdd", vdd, "corner supply"), ("rext_ohm", REXT_OHM, "off-chip resistor"),
@@ -344,18 +378,15 @@ def build_table(figures, pulse, vdd, codes, rscale=1.0, replica_deck=REPLICA_DEC
     rows.append(("target_inner_mv", replica("target_inner_mv"), "replica.target_inner_mv"))
     # Levels of the main driver and the replica at the deck's codes, in mV
     # The model fits its level errors to these at load time.
-    for level in (2, 3):
-        main, copy = replica(f"main_level{level}"), replica(f"replica_level{level}")
-        if main <= 0 or abs(copy - main) > 0.2 * main:
-            raise TableError(f"{replica.source}: main_level{level} = {main} mV and replica_level{level} = {copy} mV, "
-                             "not a driver and its replica")
-    fit_codes = replica_codes(replica_deck, rscale)
+    levels, levels_deck = fit or (replica, replica_deck)
+    check_levels(levels)
+    fit_codes = replica_codes(levels_deck, rscale)
     for name, code in fit_codes.items():
-        rows.append((f"fit_{name}", code, f"{shown(replica_deck)}, the codes of its level figures"))
-    rows.append(("fit_main_outer_mv", replica("main_level3"), "replica.main_level3"))
-    rows.append(("fit_main_inner_mv", replica("main_level2"), "replica.main_level2"))
-    rows.append(("fit_replica_outer_mv", replica("replica_level3"), "replica.replica_level3"))
-    rows.append(("fit_replica_inner_mv", replica("replica_level2"), "replica.replica_level2"))
+        rows.append((f"fit_{name}", code, f"{shown(levels_deck)}, the codes of its level figures"))
+    rows.append(("fit_main_outer_mv", levels("main_level3"), f"{levels.bench}.main_level3"))
+    rows.append(("fit_main_inner_mv", levels("main_level2"), f"{levels.bench}.main_level2"))
+    rows.append(("fit_replica_outer_mv", levels("replica_level3"), f"{levels.bench}.replica_level3"))
+    rows.append(("fit_replica_inner_mv", levels("replica_level2"), f"{levels.bench}.replica_level2"))
 
     # Trip codes the replica deck found on transistors, for comparison with the model's
     # The short replica deck of the blocks stage runs no searches
@@ -482,6 +513,20 @@ def write_table(path, rows, heading, notes=None):
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines) + "\n")
     log(f"wrote {path}, {len(rows)} values")
+
+
+def read_table(path):
+    """Values of a written table by name"""
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        try:
+            values[words[0]] = float(words[1])
+        except (IndexError, ValueError):
+            raise TableError(f"{path}: unreadable line {line!r}") from None
+    return values
 
 
 def main(arguments=None):

@@ -87,3 +87,31 @@ def test_environment_must_come_from_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(blocks.BlocksError, match="SIGNOFF_HEADER"):
         blocks.corner_from_environment()
+
+
+@pytest.mark.parametrize("predicted, fitted", [((13, 13), None), ((25, 23), "replica_fit_25_23")])
+def test_levels_fitted_at_the_predicted_zq_codes(monkeypatch, tmp_path, predicted, fitted):
+    runs, tables = [], []
+
+    def run_deck(name, deck, folder, corner, params=None, netlist=None, levels=None):
+        runs.append((name, params))
+        return name
+    monkeypatch.setattr(blocks, "run_deck", run_deck)
+    monkeypatch.setattr(blocks.make_table, "ideal_zq_codes", lambda replica, vdd: predicted)
+    monkeypatch.setattr(blocks, "write_model_table",
+                        lambda folder, corner, figures, codes, channel, fit: tables.append(fit) or "table")
+    corner = blocks.Corner("ss", 0.665, 1.2, Path("header"), Path("cells"), tmp_path)
+    codes = {"zq_up": 13, "zq_down": 13, "dac_msb": 40, "dac_lsb": 43, "comparator_trim": 32}
+    table, figures = blocks.characterise(tmp_path, corner, codes=codes, channel=("response", "record"), fit_zq=True)
+
+    # Run the four decks at the reset codes, and the levels alone at the predicted zq codes
+    assert [name for name, _ in runs[:4]] == ["comparator", "replica", "injection_dac", "driver_zout"]
+    assert runs[1][1]["zq_up_code"] == 13
+    if fitted is None:
+        assert len(runs) == 4 and tables == [None]
+    else:
+        name, params = runs[4]
+        assert name == fitted and params["part"] == 1
+        assert (params["zq_up_code"], params["zq_down_code"], params["dac_msb_code"]) == (25, 23, 40)
+        assert tables[0] == (fitted, tmp_path / fitted / "run.sp")
+    print(f"test: predicted zq codes {predicted}, level fit {fitted}")

@@ -2,6 +2,7 @@
 
 import importlib.util
 import os
+import re
 import shutil
 from pathlib import Path
 
@@ -208,3 +209,94 @@ def test_phases_from_the_record():
 def test_broken_record_fails(pulse, record, words):
     with pytest.raises(make_table.TableError, match=words):
         make_table.read_record(CASES / record, make_table.read_pulse(CASES / pulse))
+
+
+def case_figures(replica_text=None):
+    figures = {bench: make_table.read_figures(bench, CASES / f"{bench}.log") for bench in BENCHES}
+    if replica_text is not None:
+        path = Path(replica_text[0])
+        path.write_text(replica_text[1])
+        figures["replica"] = make_table.read_figures("replica", path)
+    return figures
+
+
+def fit_run(tmp_path, levels, codes=(25, 23, 40, 43)):
+    """A replica run at other codes, printing only its levels"""
+    log = tmp_path / "replica_fit.log"
+    log.write_text("".join(f"{name} = {value}\n" for name, value in levels.items()))
+    deck = tmp_path / "replica_fit.sp"
+    deck.write_text("Replica levels at other codes\n" + "".join(
+        f".param {name}_code = {code}\n" for name, code in zip(("zq_up", "zq_down", "dac_msb", "dac_lsb"), codes)))
+    return make_table.read_figures("replica_fit", log), deck
+
+
+def build(figures, fit=None):
+    pulse = make_table.read_pulse(CASES / "pulse.csv")
+    codes = make_table.driver_codes(CASES / "driver_codes.sp")
+    rows = make_table.build_table(figures, pulse, 0.70, codes, 1.0, CASES / "replica_codes.sp", fit)
+    return {name: value for name, value, _ in rows}, {name: origin for name, _, origin in rows}
+
+
+def test_ideal_zq_codes_from_the_node_tables(tmp_path):
+    # Pull-up node at the middle on code 13, pull-down nodes 354.5 and 345.6 mV on codes 6 and 7
+    replica = case_figures()["replica"]
+    assert make_table.ideal_zq_codes(replica, 0.70) == (13, 7)
+
+    # Move the middle to 366 mV: the pull-down is taken against pull-up 15 (code 6), not 13 (code 5)
+    moved = tmp_path / "replica.log"
+    moved.write_text((CASES / "replica.log").read_text() + "middle_mv = 366\n")
+    assert make_table.ideal_zq_codes(make_table.read_figures("replica", moved), 0.70) == (15, 6)
+
+
+SLOW_LEVELS = {"main_level0": -330.0, "main_level1": -101.9, "main_level2": 101.9, "main_level3": 330.0,
+               "replica_level0": -345.0, "replica_level1": -125.8, "replica_level2": 125.8, "replica_level3": 345.0}
+
+
+def test_levels_fitted_at_other_codes(tmp_path):
+    # Fail the reset codes' levels, 23% apart on the inner level
+    text = (CASES / "replica.log").read_text()
+    for name, value in SLOW_LEVELS.items():
+        text = re.sub(rf"^{name} = .*$", f"{name} = {value}", text, flags=re.M)
+    figures = case_figures((tmp_path / "replica.log", text))
+    with pytest.raises(make_table.TableError, match="not a driver and its replica"):
+        build(figures)
+
+    # Fit at the trained zq codes, where the main driver and the replica agree within 20%
+    fit = fit_run(tmp_path, {"main_level0": -372.0, "main_level1": -112.0, "main_level2": 112.0, "main_level3": 372.0,
+                             "replica_level0": -380.0, "replica_level1": -131.0, "replica_level2": 131.0,
+                             "replica_level3": 380.0})
+    table, origins = build(figures, fit)
+    assert [table[f"fit_{name}"] for name in ("zq_up", "zq_down", "dac_msb", "dac_lsb")] == [25, 23, 40, 43]
+    assert (table["fit_main_inner_mv"], table["fit_replica_inner_mv"]) == (112.0, 131.0)
+    assert (table["fit_main_outer_mv"], table["fit_replica_outer_mv"]) == (372.0, 380.0)
+    assert origins["fit_main_inner_mv"] == "replica_fit.main_level2"
+
+    # Keep the rest of the table on the replica bench's own figures
+    assert table["target_inner_mv"] == 123.0
+    assert table["replica_up_ohm_13"] == pytest.approx(400.0, rel=1e-6)
+    print("test: levels fitted at zq codes 25 and 23, guard held there")
+
+
+@pytest.mark.parametrize("name, value", [("main_level3", 0.0), ("replica_level2", 150.0), ("main_level2", -112.0)])
+def test_fit_that_is_not_a_driver_and_its_replica_fails(tmp_path, name, value):
+    levels = {"main_level0": -372.0, "main_level1": -112.0, "main_level2": 112.0, "main_level3": 372.0,
+              "replica_level0": -380.0, "replica_level1": -115.0, "replica_level2": 115.0, "replica_level3": 380.0}
+    levels[name] = value
+    with pytest.raises(make_table.TableError, match="not a driver and its replica"):
+        build(case_figures(), fit_run(tmp_path, levels))
+
+
+def test_fit_without_every_level_fails(tmp_path):
+    levels = {"main_level2": 112.0, "main_level3": 372.0, "replica_level2": 115.0, "replica_level3": 380.0}
+    with pytest.raises(make_table.TableError, match="printed no figure main_level0"):
+        build(case_figures(), fit_run(tmp_path, levels))
+
+
+def test_written_table_reads_back(tmp_path):
+    status, out = generate(tmp_path)
+    assert status == 0
+    assert make_table.read_table(out) == read_table(out)
+    broken = tmp_path / "broken.txt"
+    broken.write_text("# heading\nvdd 0.7\nfit_zq_up  # no value\n")
+    with pytest.raises(make_table.TableError, match="unreadable line"):
+        make_table.read_table(broken)

@@ -37,7 +37,9 @@ def test_shifts_land_on_their_devices():
     assert found[("sst_leg_p_msb", "M1", "")] == -found[("sst_leg_n_msb", "M1", "")]
     assert found[("sst_leg_p_msb", "M1", "")] == -found[("sst_leg_p_lsb", "M1", "")]
     assert found[("sst_leg_rext", "M3", "")] == -found[("sst_leg_copy", "M3", "")]
-    assert found[("sst_leg_rext", "M3", "")] == -found[("sst_leg_main", "M3", "")]
+    assert found[("sst_leg_rext", "M3", "")] == -found[("sst_leg_main_p", "M3", "")]
+    assert found[("sst_leg_main_p", "M3", "")] == -found[("sst_leg_main_n", "M3", "")]
+    assert found[("sst_leg_main_n", "M3", "")] == -found[("sst_leg_copy", "M3", "")]
     assert found[("replica_load", "M1", "")] == -found[("replica_load", "M13", "")]
     assert found[("injection_dac", "M50", "msb")] == -found[("injection_dac", "M50", "lsb")]
     assert found[("injection_dac", "M50", "msb")] == -found[("replica_injection_dac", "M50", "msb")]
@@ -69,7 +71,7 @@ def test_devices_and_variants_in_the_text():
 
     # Place every copy once, after its base
     names = [line.split()[1] for line in lines if line.startswith(".subckt")]
-    assert names[:9] == ["sst_leg"] + list(mismatch.LEG_VARIANTS)
+    assert names[:len(mismatch.LEG_VARIANTS) + 1] == ["sst_leg"] + list(mismatch.LEG_VARIANTS)
     assert len(names) == len(set(names))
 
 
@@ -114,14 +116,57 @@ def test_garbled_netlists_fail():
         print(f"test: garbled netlist '{name}' fails")
 
 
+def subcircuit_lines(text):
+    """Lines of each subcircuit of a level, by name"""
+    found, name = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == [".subckt"]:
+            name = words[1]
+            found[name] = []
+        elif words[:1] == [".ends"]:
+            name = None
+        elif name:
+            found[name].append(line)
+    return found
+
+
 def test_levels_move_to_their_variants():
     for level, instances in mismatch.LEVEL_INSTANCES.items():
         text = (ROOT / level).read_text()
-        copy = mismatch.transform_level(text, instances)
-        assert len(copy.splitlines()) == len(text.splitlines())
-        for (_, instance), variant in instances.items():
-            assert any(line.startswith(f"{instance} ") and f" {variant}" in line for line in copy.splitlines())
+        copies = mismatch.LEVEL_COPIES.get(level, {})
+        copy = mismatch.transform_level(text, instances, copies=copies)
+        cells = subcircuit_lines(copy)
+        for (scope, instance), variant in instances.items():
+            found = [line for line in cells[scope] if line.startswith(f"{instance} ")]
+            assert len(found) == 1 and f" {variant}" in found[0], (scope, instance)
         assert not any(line.startswith("x") and " sst_leg " in f"{line} " for line in copy.splitlines())
+
+        # Replace each copied subcircuit by its copies, which differ only in their legs
+        before = subcircuit_lines(text)
+        for name, base in copies.items():
+            assert base not in cells
+            pad = name.rsplit("_", 1)[1]
+            assert [line.replace(f"sst_leg_main_{pad}", "sst_leg") for line in cells[name]] == before[base]
+        extra = sum(len(before[base]) + 2 for base in copies.values()) - sum(len(before[base]) + 2 for base in set(copies.values()))
+        assert len(copy.splitlines()) == len(text.splitlines()) + extra
+        print(f"test: {level}, {len(instances)} instances moved, {len(copies)} subcircuits copied")
+
+    # Give every main leg a pad, and every slice of the driver a copy
+    driver = mismatch.LEVEL_INSTANCES["spice/driver.sp"]
+    assert sorted(variant for (scope, _), variant in driver.items() if scope == "driver").count("driver_slice_p") == 8
+    assert {variant for variant in driver.values() if variant.startswith("sst_leg")} == {"sst_leg_main_p", "sst_leg_main_n"}
+
+    # Fail a slice left on the base subcircuit
+    text = (ROOT / "spice/driver.sp").read_text()
+    spare = text.replace(".ends driver\n", "xslice_spare tap0 mm mpb lm lpb zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 "
+                                         "zd4 txp vdd vss driver_slice mult={6 - static_post}\n.ends driver\n")
+    assert spare != text
+    with pytest.raises(MismatchError, match="xslice_spare is a driver_slice with no variant"):
+        mismatch.transform_level(spare, driver, copies=mismatch.LEVEL_COPIES["spice/driver.sp"])
+    with pytest.raises(MismatchError, match="no subcircuit driver_main to copy"):
+        mismatch.transform_level(text.replace(".subckt driver_main ", ".subckt driver_mains "), driver,
+                                 copies=mismatch.LEVEL_COPIES["spice/driver.sp"])
 
     # Fail a leg with no copy, and a copy with no leg
     replica = (ROOT / "spice/replica.sp").read_text()
@@ -217,3 +262,74 @@ def test_bench_errors_exit_nonzero(monkeypatch, tmp_path, capsys):
     monkeypatch.delenv("SIGNOFF_NETLIST")
     assert mismatch.main(["--seeds", "3"]) == 1
     print("test: a deck error and a missing netlist both exit 1 with no figures")
+
+
+class FakeBlocks:
+    """The blocks functions that trim_seed calls, recording the level fits it asks for"""
+
+    def __init__(self, folder, predicted):
+        self.folder, self.predicted, self.fits = folder, predicted, []
+        self.BlocksError = type("BlocksError", (Exception,), {})
+        self.logic = type("logic", (), {"BenchError": type("BenchError", (Exception,), {})})
+        self.make_table = mismatch.load_blocks().make_table
+
+    def table(self, zq):
+        path = self.folder / f"table_{zq[0]}_{zq[1]}.txt"
+        path.write_text(f"fit_zq_up {zq[0]}\nfit_zq_down {zq[1]}\nfit_main_inner_mv 115\nfit_replica_inner_mv 120\n")
+        return path
+
+    def corner_from_environment(self):
+        return "corner"
+
+    def reset_codes(self):
+        return {"zq_up": 13, "zq_down": 13, "dac_msb": 40, "dac_lsb": 43, "comparator_trim": 32}
+
+    def characterise(self, folder, corner, netlist, levels, codes, channel, fit_zq):
+        assert fit_zq
+        return self.table(self.predicted), {"driver_zout": None}
+
+    def driver_figures(self, figures):
+        return {"rlm": 0.95}
+
+    def fit_levels(self, folder, corner, codes, zq, netlist, levels):
+        self.fits.append(zq)
+        return zq
+
+    def write_model_table(self, folder, corner, figures, codes, channel, fit):
+        return self.table(fit)
+
+    def check_codes(self, folder, corner, codes, netlist, levels):
+        return {"rlm": 0.96, "zout_min_ohm": 47.0, "zout_max_ohm": 51.0, "swing_vppd": 0.70}
+
+
+@pytest.mark.parametrize("predicted, trainings, fits", [((14, 13), [(14, 13)], []),
+                                                        ((14, 13), [(13, 12), (13, 12)], [(13, 12)])])
+def test_levels_fitted_at_the_trained_zq_codes(monkeypatch, tmp_path, predicted, trainings, fits):
+    fake = FakeBlocks(tmp_path, predicted)
+    codes = iter(trainings)
+    monkeypatch.setattr(mismatch, "load_blocks", lambda: fake)
+    monkeypatch.setattr(mismatch, "write_seed", lambda folder, seed, text: ("netlist", {}))
+    monkeypatch.setattr(mismatch, "cold_starts", lambda binary, folder, table: 9)
+
+    def train(binary, folder, table):
+        up, down = next(codes)
+        return {"zq_up": up, "zq_down": down, "dac_msb": 40, "dac_lsb": 43, "comparator_trim": 30, "calibrated": 1}
+    monkeypatch.setattr(mismatch, "train_logic", train)
+
+    result = mismatch.trim_seed(tmp_path, 1, "", "binary", ("response", "record"))
+    assert fake.fits == fits
+    assert (result["fit_zq_up"], result["fit_zq_down"]) == trainings[-1]
+    assert (result["zq_up"], result["zq_down"]) == trainings[-1]
+    assert result["cold_starts_calibrated"] == 9
+    print(f"test: fitted at {predicted}, trained {trainings}, fitted again at {fits}")
+
+
+def test_zq_codes_that_move_with_the_fit_fail(monkeypatch, tmp_path):
+    fake = FakeBlocks(tmp_path, (14, 13))
+    codes = iter([(13, 12), (14, 12)])
+    monkeypatch.setattr(mismatch, "load_blocks", lambda: fake)
+    monkeypatch.setattr(mismatch, "write_seed", lambda folder, seed, text: ("netlist", {}))
+    monkeypatch.setattr(mismatch, "train_logic", lambda binary, folder, table: dict(
+        zip(("zq_up", "zq_down"), next(codes)), dac_msb=40, dac_lsb=43, comparator_trim=30, calibrated=1))
+    with pytest.raises(MismatchError, match="zq codes moved"):
+        mismatch.trim_seed(tmp_path, 1, "", "binary", ("response", "record"))
