@@ -28,6 +28,7 @@ DECKS = {
     "driver_zout": ROOT / "bench" / "driver_zout.sp",
     "deemphasis": ROOT / "bench" / "deemphasis.sp",
     "channel": ROOT / "bench" / "channel_bench.sp",
+    "pad_network": ROOT / "bench" / "pad_network.sp",
 }
 CODE_NAMES = ("zq_up", "zq_down", "dac_msb", "dac_lsb")
 # An aborted transient can still exit 0, so the log is read too
@@ -38,7 +39,9 @@ LOG_MARKERS = ("aborted", "Timestep too small", "Error", "error:")
 # settings, and which shunt converges differs between them; these shunts give the same
 # figures to six digits (bench/driver_zout.sp).
 SOURCE_STEPPING_FAILED = "source stepping failed"
-OP_SHUNTS = {DECKS["driver_zout"]: (1e12, 1e10, 1e11)}
+# The pad network deck starts at 10 Gohm, which converged at every corner where 1 Tohm
+# failed at ff (2026-12-21), and gives the same figures to six digits at tt and ff.
+OP_SHUNTS = {DECKS["driver_zout"]: (1e12, 1e10, 1e11), DECKS["pad_network"]: (1e10, 1e12, 1e11)}
 
 
 class BlocksError(Exception):
@@ -206,6 +209,8 @@ def characterise(folder, corner, netlist=None, levels=None, codes=None, channel=
                                   levels),
         "driver_zout": run_deck("driver_zout", DECKS["driver_zout"], folder, corner, code_params(codes), netlist,
                                 levels),
+        "pad_network": run_deck("pad_network", DECKS["pad_network"], folder, corner,
+                                {"part": 1, **code_params(codes, "_code")}, netlist, levels),
     }
     channel = channel or channel_pulse(folder, corner)
     fit = None
@@ -268,7 +273,7 @@ def train(folder, table):
         trained = logic.simulate(binary, work, "train", table, ["+case=train", "+seed=1"])
         wake = logic.simulate(binary, work, "idle_wake", table, ["+case=idle_wake", "+seed=6"])
         margins = [logic.simulate(binary, work, name, table, arguments) for name, arguments in logic.MARGIN_CASES]
-        result = {name: int(trained.figure(name)) for name in CODE_NAMES + ("comparator_trim",)}
+        result = {name: int(trained.figure(name)) for name in CODE_NAMES + ("comparator_trim", "ladder_scale")}
     except logic.BenchError as error:
         raise BlocksError(f"logic: {error}") from None
     failed = [run.name for run in margins if not run.passed]
@@ -276,6 +281,9 @@ def train(folder, table):
     log(f"logic: {len(margins) - len(failed)} of {len(margins)} offset and target cases passed"
         + (f", FAILED {', '.join(failed)}" if failed else ""))
     result["calibrated"] = int(trained.passed)
+    # A run that stopped before its flags printed no figure, and the row then reads none
+    if "pad_trim_missed" in trained.figures:
+        result["pad_trim_missed"] = int(trained.figure("pad_trim_missed"))
     if trained.passed:
         result.update({name: trained.figure(name) for name in ("train_us", "decisions", "model_eye_mv", "model_rlm",
                                                                "model_swing_vppd")})
@@ -306,12 +314,14 @@ def calibrate(corner):
     folder = corner.folder
     table, characterised = characterise(folder, corner, codes=reset_codes())
     trained = train(folder, table)
-    codes = {name: trained[name] for name in CODE_NAMES + ("comparator_trim",)}
+    codes = {name: trained[name] for name in CODE_NAMES + ("comparator_trim", "ladder_scale")}
     log("trained codes " + ", ".join(f"{name} {value}" for name, value in codes.items())
         + (f" in {trained['train_us']:.2f} us" if trained["calibrated"] else ", calibration failed"))
     (folder / "codes.txt").write_text("".join(f"{name} {value}\n" for name, value in codes.items()))
 
     figures = {"model_calibrated": trained["calibrated"], "model_cases_failed": trained["model_cases_failed"]}
+    if "pad_trim_missed" in trained:
+        figures["pad_trim_missed"] = trained["pad_trim_missed"]
     # A failed case prints no model figure, so its rows read as not measured
     for name, key in (("model_train_us", "train_us"), ("model_wake_ns", "wake_ns"), ("model_eye_mv", "model_eye_mv"),
                       ("model_rlm", "model_rlm"), ("model_swing_vppd", "model_swing_vppd")):

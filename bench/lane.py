@@ -194,13 +194,14 @@ def lane_deck(vdd, codes, msb_words, lsb_words, stop, split_folder=None, delay=0
     # Static settings, the post tap at the logic's reset setting
     statics = {}
     statics.update({f"tap_post{index}": index < codes["post_slices"] for index in range(6)})
-    for name, width in [("zq_up", 5), ("zq_down", 5), ("dac_msb", 6), ("dac_lsb", 6), ("comparator_trim", 6)]:
+    for name, width in [("zq_up", 5), ("zq_down", 5), ("dac_msb", 6), ("dac_lsb", 6), ("comparator_trim", 6),
+                        ("ladder_scale", 6)]:
         statics.update({f"{name}{index}": bit for index, bit in enumerate(bits_of(codes[name], width))})
 
     # Calibration off in mission, as the logic leaves it after training
     statics.update({name: 0 for name in ["replica_state0", "replica_state1", "replica_swap",
                                          "replica_mode0", "replica_mode1", "comparator_clock",
-                                         "enable"]})
+                                         "enable", "level_source"]})
     lines += [static_source(name, name, level) for name, level in statics.items()]
     lines.append(f"Iref iref 0 {IREF}")
     lines.append("Rext rext 0 400")

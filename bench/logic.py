@@ -41,6 +41,15 @@ MARGIN_CASES = [
 # decides on one vote ends training on a failed check there.
 NOISE_CASE = ("noise", ["+case=noise", "+seed=6", "+noise_uv_rms=750"])
 
+# Pad pass cases
+# With the far end open the pads' outer level is far above any scaled tap, so the pad pass
+# must miss and keep the replica's codes. A replica inner level 7 mV high sends the
+# replica's dac_lsb within 16 codes of its top, while the pads need a code far below it.
+PAD_CASES = [
+    ("far_end_open", ["+case=far_end_open", "+seed=7", "+far_end_open"]),
+    ("replica_near_rail", ["+case=replica_near_rail", "+seed=8", "+replica_inner_shift_mv=7"]),
+]
+
 
 class BenchError(Exception):
     pass
@@ -229,6 +238,8 @@ def main(arguments=None):
         for name, arguments in MARGIN_CASES + [NOISE_CASE]:
             runs.append(simulate(binary, folder, name, table, arguments))
         noise = runs[-1]
+        far_end, near_rail = (simulate(binary, folder, name, table, arguments) for name, arguments in PAD_CASES)
+        runs += [far_end, near_rail]
 
         # Cold starts with comparator noise
         starts = [(seed, simulate(binary, folder, f"cold_start_{seed}", table, ["+case=cold_start", f"+seed={seed}"]))
@@ -252,9 +263,11 @@ def main(arguments=None):
                                                    "dac_lsb", "comparator_trim", "model_swing_vppd", "model_rlm",
                                                    "model_zout_up_ohm", "model_zout_down_ohm",
                                                    "model_eye_mv", "model_ber_log10_estimate",
-                                                   "trim_residual_mv")]
+                                                   "trim_residual_mv", "ladder_scale", "pad_trim_missed")]
         wanted += [(wake, "wake_ns", "wake_ns"), (plus, "comparator_trim", "trim_offset_plus"),
-                   (minus, "comparator_trim", "trim_offset_minus"), (noise, "split_votes", "noise_split_votes")]
+                   (minus, "comparator_trim", "trim_offset_minus"), (noise, "split_votes", "noise_split_votes"),
+                   (far_end, "pad_trim_missed", "far_end_pad_trim_missed"),
+                   (near_rail, "replica_dac_lsb", "near_rail_replica_dac_lsb")]
         # A failed case's figures are left out, because the failure count already holds it
         for run, name, printed in wanted:
             if run.passed:

@@ -12,9 +12,10 @@ import logic  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 COLUMNS = ["time_ns", "zq_up", "zq_down", "dac_msb", "dac_lsb", "comparator_trim", "replica_mode", "replica_state",
-           "replica_swap", "cal_enable", "cal_done", "cal_timeout", "cal_range"]
+           "replica_swap", "cal_enable", "cal_done", "cal_timeout", "cal_range", "ladder_scale", "level_source"]
 CODES = ["zq_up", "zq_down", "dac_msb", "dac_lsb", "comparator_trim"]
-LOOPS = {0: "settle, offset", 1: "pull-up", 2: "pull-down", 3: "levels"}
+# Loops by replica mode, and the pad pass as mode 11 with the pads as the level source
+LOOPS = {0: "settle, offset", 1: "pull-up", 2: "pull-down", 3: "levels", 7: "pads"}
 
 
 class TraceError(Exception):
@@ -59,16 +60,17 @@ def done_ns(rows):
 
 
 def loop_spans(rows, end_ns):
-    """Spans of the enabled replica in each mode, as (start, stop, mode)"""
+    """Spans of the enabled replica in each loop, as (start, stop, loop), loop 7 the pad pass"""
     spans = []
     for row, after in zip(rows, rows[1:] + [None]):
         stop = after["time_ns"] if after else end_ns
         if row["cal_enable"] != 1 or stop <= row["time_ns"]:
             continue
-        if spans and spans[-1][2] == row["replica_mode"] and spans[-1][1] == row["time_ns"]:
-            spans[-1] = (spans[-1][0], stop, row["replica_mode"])
+        loop = row["replica_mode"] + 4 * row["level_source"]
+        if spans and spans[-1][2] == loop and spans[-1][1] == row["time_ns"]:
+            spans[-1] = (spans[-1][0], stop, loop)
         else:
-            spans.append((row["time_ns"], stop, row["replica_mode"]))
+            spans.append((row["time_ns"], stop, loop))
     return spans
 
 
@@ -77,9 +79,9 @@ def plot(rows, path, caption):
     end_ns = done_ns(rows) + 200.0
     times = [row["time_ns"] / 1e3 for row in rows] + [end_ns / 1e3]
     figure, (upper, lower) = pyplot.subplots(2, 1, figsize=(6.5, 4.6), sharex=True)
-    for axes, names in ((upper, ["zq_up", "zq_down"]), (lower, ["dac_msb", "dac_lsb", "comparator_trim"])):
+    for axes, names in ((upper, ["zq_up", "zq_down"]), (lower, ["dac_msb", "dac_lsb", "comparator_trim", "ladder_scale"])):
         for start, stop, mode in loop_spans(rows, end_ns):
-            axes.axvspan(start / 1e3, stop / 1e3, color=f"C{mode + 5}", alpha=0.12, linewidth=0)
+            axes.axvspan(start / 1e3, stop / 1e3, color=f"C{mode % 5 + 5}", alpha=0.12, linewidth=0)
         for name in names:
             values = [row[name] for row in rows] + [rows[-1][name]]
             axes.step(times, values, where="post", label=name, linewidth=1)

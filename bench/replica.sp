@@ -6,6 +6,7 @@ Replica, comparator and main driver on one set of codes
 .param dac_msb_code = 40
 .param dac_lsb_code = 43
 .param trim_code = 32
+.param scale_code = 32
 
 * Parts to run
 * Part 1 gives the levels of the main driver and the replica, part 2 adds the node
@@ -229,8 +230,18 @@ vclock clock_source 0 pulse(0 {vdd} 4n 15p 15p 3.985n 8n)
 rclock clock_source clock 50
 
 * Replica as in the transmitter, with the driver's injection cells for the bias
+* The replica reads its own outputs, the ladder at its middle scale. Without the driver the
+* pads are held only by the termination, their capacitors and the pad arms.
+vsrc_level_source level_source 0 0
+vscale0 scale0 0 {bit(scale_code, 0)*vdd}
+vscale1 scale1 0 {bit(scale_code, 1)*vdd}
+vscale2 scale2 0 {bit(scale_code, 2)*vdd}
+vscale3 scale3 0 {bit(scale_code, 3)*vdd}
+vscale4 scale4 0 {bit(scale_code, 4)*vdd}
+vscale5 scale5 0 {bit(scale_code, 5)*vdd}
 xreplica zu0 zu1 zu2 zu3 zu4 zd0 zd1 zd2 zd3 zd4 dm0 dm1 dm2 dm3 dm4 dm5 dl0 dl1 dl2 dl3 dl4 dl5
-+ state0 state1 swap mode0 mode1 enable iref rext comparator_p comparator_n vdd_replica vss replica_driver
++ state0 state1 swap mode0 mode1 enable level_source scale0 scale1 scale2 scale3 scale4 scale5
++ iref rext txp txn comparator_p comparator_n vdd_replica vss replica_driver
 vsteer_off steer_off_source 0 {vdd}
 rsteer_off steer_off_source steer_off 50
 xbias_msb iref main_dm0 main_dm1 main_dm2 main_dm3 main_dm4 main_dm5 steer_off steer_off txp txn vdd vss

@@ -52,6 +52,18 @@ C {devices/ipin.sym} -500 880 0 0 {name=p23 lab=swap_n}
 C {devices/lab_pin.sym} -500 880 0 1 {name=l23 lab=swap_n}
 C {devices/ipin.sym} -500 920 0 0 {name=p24 lab=enable_n}
 C {devices/lab_pin.sym} -500 920 0 1 {name=l24 lab=enable_n}
+C {devices/ipin.sym} -500 1120 0 0 {name=p29 lab=txp}
+C {devices/lab_pin.sym} -500 1120 0 1 {name=l149 lab=txp}
+C {devices/ipin.sym} -500 1160 0 0 {name=p30 lab=txn}
+C {devices/lab_pin.sym} -500 1160 0 1 {name=l150 lab=txn}
+C {devices/ipin.sym} -500 1200 0 0 {name=p31 lab=select_pad_outer}
+C {devices/lab_pin.sym} -500 1200 0 1 {name=l151 lab=select_pad_outer}
+C {devices/ipin.sym} -500 1240 0 0 {name=p32 lab=select_pad_outer_n}
+C {devices/lab_pin.sym} -500 1240 0 1 {name=l152 lab=select_pad_outer_n}
+C {devices/ipin.sym} -500 1280 0 0 {name=p33 lab=select_pad_inner}
+C {devices/lab_pin.sym} -500 1280 0 1 {name=l153 lab=select_pad_inner}
+C {devices/ipin.sym} -500 1320 0 0 {name=p34 lab=select_pad_inner_n}
+C {devices/lab_pin.sym} -500 1320 0 1 {name=l154 lab=select_pad_inner_n}
 C {devices/opin.sym} -500 960 0 0 {name=p25 lab=comparator_p}
 C {devices/lab_pin.sym} -500 960 0 1 {name=l25 lab=comparator_p}
 C {devices/opin.sym} -500 1000 0 0 {name=p26 lab=comparator_n}
@@ -248,3 +260,83 @@ C {devices/lab_pin.sym} 940 1300 0 0 {name=l146 lab=swap_n}
 C {devices/lab_pin.sym} 980 1270 0 1 {name=l147 lab=comparator_p}
 C {devices/lab_pin.sym} 980 1300 0 1 {name=l148 lab=vdd}
 T {swapped} 1020 1230 0 0 0.2 0.2 {}
+C {devices/res.sym} 1280 1300 0 0 {name=R9 value="\{200k*rscale\}" m=1}
+C {devices/lab_pin.sym} 1280 1270 0 0 {name=l155 lab=txp}
+C {devices/lab_pin.sym} 1280 1330 0 0 {name=l156 lab=pad_outer_p}
+T {pad arm, always on the pad, matched pair} 1340 1230 0 0 0.2 0.2 {}
+C {devices/res.sym} 1600 1300 0 0 {name=R10 value="\{200k*rscale\}" m=1}
+C {devices/lab_pin.sym} 1600 1270 0 0 {name=l157 lab=outer_low}
+C {devices/lab_pin.sym} 1600 1330 0 0 {name=l158 lab=pad_outer_p}
+T {pad arm, always on the pad, matched pair} 1660 1230 0 0 0.2 0.2 {}
+C {devices/res.sym} 0 1560 0 0 {name=R11 value="\{200k*rscale\}" m=1}
+C {devices/lab_pin.sym} 0 1530 0 0 {name=l159 lab=txn}
+C {devices/lab_pin.sym} 0 1590 0 0 {name=l160 lab=pad_outer_n}
+T {pad arm, always on the pad, matched pair} 60 1490 0 0 0.2 0.2 {}
+C {devices/res.sym} 320 1560 0 0 {name=R12 value="\{200k*rscale\}" m=1}
+C {devices/lab_pin.sym} 320 1530 0 0 {name=l161 lab=outer_high}
+C {devices/lab_pin.sym} 320 1590 0 0 {name=l162 lab=pad_outer_n}
+T {pad arm, always on the pad, matched pair} 380 1490 0 0 0.2 0.2 {}
+C {devices/res.sym} 640 1560 0 0 {name=R13 value="\{200k*rscale\}" m=1}
+C {devices/lab_pin.sym} 640 1530 0 0 {name=l163 lab=txp}
+C {devices/lab_pin.sym} 640 1590 0 0 {name=l164 lab=pad_inner_p}
+T {pad arm, always on the pad, matched pair} 700 1490 0 0 0.2 0.2 {}
+C {devices/res.sym} 960 1560 0 0 {name=R14 value="\{200k*rscale\}" m=1}
+C {devices/lab_pin.sym} 960 1530 0 0 {name=l165 lab=inner_low}
+C {devices/lab_pin.sym} 960 1590 0 0 {name=l166 lab=pad_inner_p}
+T {pad arm, always on the pad, matched pair} 1020 1490 0 0 0.2 0.2 {}
+C {devices/res.sym} 1280 1560 0 0 {name=R15 value="\{200k*rscale\}" m=1}
+C {devices/lab_pin.sym} 1280 1530 0 0 {name=l167 lab=txn}
+C {devices/lab_pin.sym} 1280 1590 0 0 {name=l168 lab=pad_inner_n}
+T {pad arm, always on the pad, matched pair} 1340 1490 0 0 0.2 0.2 {}
+C {devices/res.sym} 1600 1560 0 0 {name=R16 value="\{200k*rscale\}" m=1}
+C {devices/lab_pin.sym} 1600 1530 0 0 {name=l169 lab=inner_high}
+C {devices/lab_pin.sym} 1600 1590 0 0 {name=l170 lab=pad_inner_n}
+T {pad arm, always on the pad, matched pair} 1660 1490 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 0 1820 0 0 {name=M27 model=nmos_rvt w=0 l=20n extra="nfin=2" m=1}
+C {devices/lab_pin.sym} 20 1850 0 1 {name=l171 lab=plus}
+C {devices/lab_pin.sym} -20 1820 0 0 {name=l172 lab=select_pad_outer}
+C {devices/lab_pin.sym} 20 1790 0 1 {name=l173 lab=pad_outer_p}
+C {devices/lab_pin.sym} 20 1820 0 1 {name=l174 lab=vss}
+T {rvt, at the averaging node so it carries no DC current} 60 1750 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 320 1820 0 0 {name=M28 model=pmos_rvt w=0 l=20n extra="nfin=2" m=1}
+C {devices/lab_pin.sym} 340 1850 0 1 {name=l175 lab=plus}
+C {devices/lab_pin.sym} 300 1820 0 0 {name=l176 lab=select_pad_outer_n}
+C {devices/lab_pin.sym} 340 1790 0 1 {name=l177 lab=pad_outer_p}
+C {devices/lab_pin.sym} 340 1820 0 1 {name=l178 lab=vdd}
+T {rvt, at the averaging node so it carries no DC current} 380 1750 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 640 1820 0 0 {name=M29 model=nmos_rvt w=0 l=20n extra="nfin=2" m=1}
+C {devices/lab_pin.sym} 660 1850 0 1 {name=l179 lab=plus}
+C {devices/lab_pin.sym} 620 1820 0 0 {name=l180 lab=select_pad_inner}
+C {devices/lab_pin.sym} 660 1790 0 1 {name=l181 lab=pad_inner_p}
+C {devices/lab_pin.sym} 660 1820 0 1 {name=l182 lab=vss}
+T {rvt, at the averaging node so it carries no DC current} 700 1750 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 960 1820 0 0 {name=M30 model=pmos_rvt w=0 l=20n extra="nfin=2" m=1}
+C {devices/lab_pin.sym} 980 1850 0 1 {name=l183 lab=plus}
+C {devices/lab_pin.sym} 940 1820 0 0 {name=l184 lab=select_pad_inner_n}
+C {devices/lab_pin.sym} 980 1790 0 1 {name=l185 lab=pad_inner_p}
+C {devices/lab_pin.sym} 980 1820 0 1 {name=l186 lab=vdd}
+T {rvt, at the averaging node so it carries no DC current} 1020 1750 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 1280 1820 0 0 {name=M31 model=nmos_rvt w=0 l=20n extra="nfin=2" m=1}
+C {devices/lab_pin.sym} 1300 1850 0 1 {name=l187 lab=minus}
+C {devices/lab_pin.sym} 1260 1820 0 0 {name=l188 lab=select_pad_outer}
+C {devices/lab_pin.sym} 1300 1790 0 1 {name=l189 lab=pad_outer_n}
+C {devices/lab_pin.sym} 1300 1820 0 1 {name=l190 lab=vss}
+T {rvt, at the averaging node so it carries no DC current} 1340 1750 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 1600 1820 0 0 {name=M32 model=pmos_rvt w=0 l=20n extra="nfin=2" m=1}
+C {devices/lab_pin.sym} 1620 1850 0 1 {name=l191 lab=minus}
+C {devices/lab_pin.sym} 1580 1820 0 0 {name=l192 lab=select_pad_outer_n}
+C {devices/lab_pin.sym} 1620 1790 0 1 {name=l193 lab=pad_outer_n}
+C {devices/lab_pin.sym} 1620 1820 0 1 {name=l194 lab=vdd}
+T {rvt, at the averaging node so it carries no DC current} 1660 1750 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 0 2080 0 0 {name=M33 model=nmos_rvt w=0 l=20n extra="nfin=2" m=1}
+C {devices/lab_pin.sym} 20 2110 0 1 {name=l195 lab=minus}
+C {devices/lab_pin.sym} -20 2080 0 0 {name=l196 lab=select_pad_inner}
+C {devices/lab_pin.sym} 20 2050 0 1 {name=l197 lab=pad_inner_n}
+C {devices/lab_pin.sym} 20 2080 0 1 {name=l198 lab=vss}
+T {rvt, at the averaging node so it carries no DC current} 60 2010 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 320 2080 0 0 {name=M34 model=pmos_rvt w=0 l=20n extra="nfin=2" m=1}
+C {devices/lab_pin.sym} 340 2110 0 1 {name=l199 lab=minus}
+C {devices/lab_pin.sym} 300 2080 0 0 {name=l200 lab=select_pad_inner_n}
+C {devices/lab_pin.sym} 340 2050 0 1 {name=l201 lab=pad_inner_n}
+C {devices/lab_pin.sym} 340 2080 0 1 {name=l202 lab=vdd}
+T {rvt, at the averaging node so it carries no DC current} 380 2010 0 0 0.2 0.2 {}

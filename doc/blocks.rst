@@ -1,7 +1,7 @@
 Block figures
 =============
 
-Every transistor figure on this page is from the schematic (ASAP7 BSIM-CMG models in ngspice 45, wire load {cwire*cscale} on every leaf net, no layout), and every model figure from the real-number model around the RTL. Each table names its run. The serialiser and mux section comes from the clean-clone CI run of 2026-12-21, started 10:05 UTC (``signoff run signoff/novrlm.toml`` in ``bash .ci/run`` on commit e75360d). The other tables come from the clean-clone CI run of 2026-12-21, started 03:46 UTC, on the serialiser, muxes and tap selects before they were changed for timing margin and pulse width; those changes move no figure of the other blocks except the de-emphasis (by at most 0.05 dB) and the area estimate (by 4 um² at ss), on bench runs of the blocks bench at ss before and after the tap select's change (2026-12-21). The whole results table of the CI run of 10:05 UTC is in doc/results.rst.
+Every transistor figure on this page is from the schematic (ASAP7 BSIM-CMG models in ngspice 45, wire load {cwire*cscale} on every leaf net, no layout), and every model figure from the real-number model around the RTL. Each table names its run. The serialiser and mux section comes from the clean-clone CI run of 2026-12-21, started 10:05 UTC (``signoff run signoff/novrlm.toml`` in ``bash .ci/run`` on commit e75360d). The tables of the blocks stage on the pad pass's codes and of the pad network name their own ``signoff sim`` runs. The other tables come from the clean-clone CI run of 2026-12-21, started 03:46 UTC, on the serialiser, muxes and tap selects before they were changed for timing margin and pulse width; those changes move no figure of the other blocks except the de-emphasis (by at most 0.05 dB) and the area estimate (by 4 um² at ss), on bench runs of the blocks bench at ss before and after the tap select's change (2026-12-21). The whole results table of the CI run of 10:05 UTC is in doc/results.rst.
 
 Blocks stage
 ------------
@@ -29,6 +29,9 @@ The blocks bench (``bench/blocks.py``) is what carries the logic's codes to the 
    * - ``bench/channel_bench.sp``
      - whole
      - the pulse response at 25 phases, near-end pads at the corner's cscale
+   * - ``bench/pad_network.sp``
+     - ``part = 1`` at the reset codes: pad levels 3 and 2 and their line against each DAC, the ladder's scale, and the comparator's input through the pad arms at levels 3 and 2
+     - the pad table
    * - ``bench/replica.sp``
      - ``part = 1`` at the trained codes
      - replica against main driver levels
@@ -37,6 +40,60 @@ The blocks bench (``bench/blocks.py``) is what carries the logic's codes to the 
      - de-emphasis with six post slices and with the post tap off
 
 You set the codes and the part of a deck with its own ``.param`` lines, which the stage rewrites in a copy. The same decks run whole as their own benches.
+
+The logic now ends training with a pad pass on the main pads (doc/registers.rst), so the trained dac_lsb is the pad pass's code, and the lane runs on it. The table below is from ``signoff sim signoff/novrlm.toml blocks`` at each corner, started 2026-12-21 at 18:54 UTC on this change (three runs at once on one machine). The older table after it is from the sequencer without the pad pass.
+
+.. list-table:: Blocks stage on the pad pass's codes (signoff sim runs of 18:54 UTC)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Trained codes zq_up, zq_down, dac_msb, dac_lsb, comparator trim, ladder scale (model)
+     - 14, 13, 40, 40, 32, 43
+     - 25, 22, 36, 35, 32, 42
+     - 5, 4, 41, 41, 32, 37
+   * - PAD_TRIM_MISSED, far end terminated (model)
+     - 0
+     - 0
+     - 0
+   * - Cold training (model)
+     - 7.90 us
+     - 7.90 us
+     - 7.90 us
+   * - Swing at the pad, FFE off (Vppd)
+     - 0.745
+     - 0.704
+     - 0.771
+   * - RLM after trim, and at the reset codes
+     - 0.9989, 0.9958
+     - 0.9960, 0.9962
+     - 0.9996, 0.9967
+   * - Single-ended impedance, either pad, any level, injection on (ohm)
+     - 47.8 to 50.4
+     - 46.7 to 50.8
+     - 48.9 to 52.3
+   * - De-emphasis, six post slices and post tap off (dB)
+     - 9.81, -0.58
+     - 9.76, -0.70
+     - 9.82, -0.54
+   * - Replica against main driver levels (mV)
+     - 3.19
+     - 3.75
+     - 3.14
+   * - Model eye, swing and RLM (model)
+     - 103.7 mV, 0.745 Vppd, 0.9987
+     - 98.2 mV, 0.703 Vppd, 0.9959
+     - 106.9 mV, 0.771 Vppd, 0.9991
+   * - CPU time of the stage, and of its pad network deck (s)
+     - 118, 22
+     - 109, 14
+     - 133, 21
+
+The lane on the same codes (``signoff sim signoff/novrlm.toml lane``, ss started 18:59 UTC, tt and ff 19:27 UTC) carried PRBS7 with no wrong bit in 127 compared symbols at every corner, with eyes of 103.9, 93.0 and 107.3 mV, widths of 0.592, 0.593 and 0.590 UI, and the model's eye within 0.2, 5.6 and 0.4% of the transistors' at tt, ss and ff.
+
+In the first run at ff the pad deck's first operating point failed source stepping with a 1 Tohm shunt, and the stage ran the deck again with 10 Gohm, which took 110 CPU s in all. The deck now starts at 10 Gohm, which converged at every corner and gave the same figures to six digits at tt and ff, and the ff column is the run of 19:06 UTC on that order.
 
 .. list-table:: Blocks stage on the trained codes (CI run of 03:46 UTC)
    :header-rows: 1
@@ -82,11 +139,41 @@ You set the codes and the part of a deck with its own ``.param`` lines, which th
      - 174
      - 190
 
-The stage writes its table to ``table.txt`` in its run folder. The three tables in ``model/tables/`` are those of the CI run of 03:46 UTC, which ``make model-tables`` copies from a whole run.
+The stage writes its table to ``table.txt`` in its run folder. The three tables in ``model/tables/`` are now those of the pad pass's blocks runs in the first table above, and ``make model-tables`` copies them from a whole run.
 
 The de-emphasis is the differential level at the centre of the first UI after a full-swing edge over the level at the centre of the last UI of the run, in dB, with the injection on at the trained codes. Each run is 4 UI long, so the last UI is read 3 UI after the edge, where the swing is within 0.7 mV of its value 7 UI after the edge. With the post tap off the first UI sits 0.5 to 0.6 dB below the settled level, because the pad's edge is still settling at the centre of the first UI, so the figure is negative. The rows hold it as printed, and the tap-on figure of the same deck shows the sign.
 
 At the trained codes the replica's levels sit 3.1 to 5.5 mV from the main driver's, more than the 2.5 mV target, because the replica's load follows the legs' residual trim error (doc/failures.rst). RLM after trim is still 0.9949 or better at every corner.
+
+Pad network
+-----------
+
+Each main pad reaches the comparator through averaging arms of its own, the same as the replica's: 200 kohm from txp and from the low tap to one averaging node, and 200 kohm from txn and from the high tap to the other, one pair for the outer taps and one for the inner taps (``cells/comparator_input.sch``, R9 to R16). The arms stay on the pads. The 2-fin rvt transmission gates that select them (M27 to M34) sit between the averaging nodes and the comparator's inputs, where no DC current flows, so they add no drop to the read. ``level_source`` moves the comparator from the replica's arms to the pads' arms in mode 11 (``cells/replica_control.sch``). In mission the ladder is off and floats, and the replica's outputs sit at vss, so each pad sees only its two arms into the ladder and the other networks, about 300 kohm at level 3 at tt (a one-off run of the deck's earlier form with the calibration blocks disabled, 2026-12-21), which is 0.02% of the 50 ohm termination, and the 0.15 fF wire load of the arm's node. The 200 fF pad does not see the gates at 8 GHz through 200 kohm.
+
+The reference ladder takes a 6-bit scale (``ladder_scale``). Each end of the string is a 1124 ohm resistor with six binary-weighted fingers of 163.84 kohm/2^N beside it, each switched by a PMOS at the top and an NMOS at the bottom of 2^N fins, so the finger's switch scales with it. More fingers draw more current through the string, so every tap moves in proportion about the middle. At code 32 the string is about the 4 kohm of the first ladder, and the ladder alone spans 370.5 mV at the outer taps at tt. The replica deck's outer target, read with every arm in place, moved from 369.6 mV to 368.8 mV at tt, because that deck runs the replica without the main driver, so its pads float on the pad arms instead of sitting at level 0 as they do in the replica's passes. The span runs from 0.912 to 1.071 of code 32's over codes 0 to 63, 0.25% a code on average (0.93 mV at the outer level).
+
+The pad network deck (``bench/pad_network.sp``) holds the main driver at each level with static data through 50 ohm, {200f*cscale} on each pad and the channel as its DC resistance, 1.7 ohm a line, into the far-end 100 ohm. Its first stage, the driver alone, gives levels 3 and 2 at the deck's codes and their slopes against dac_msb and dac_lsb from one DC sweep of a path variable that moves dac_msb 8 codes up and then dac_lsb 8 codes up (the pad table's line). A ladder alone then gives the span at each scale code. The last stage adds the replica (following the state), the ladder, both arm networks and the comparator with its clock low, with ``level_source`` high, and reads twice the comparator's input against the pads' level and the taps at the same operating point. The difference is the averaging error, which holds what the selects and their leakage add. The read error that the model takes is the same input against the pads' level and the replica bench's targets, so it also holds the extra load of the pad arms on the taps.
+
+.. list-table:: Pad network at ss, reset codes (signoff sim signoff/novrlm.toml pad_network --corner ss, 2026-12-21, 18:58 UTC)
+   :header-rows: 1
+
+   * - Level
+     - 3
+     - 2
+     - 1
+     - 0
+   * - Pads, and taps as the arms load them (mV)
+     - 328.0, 348.7
+     - 108.9, 116.2
+     - -109.0, 116.7
+     - -328.1, 351.0
+   * - Averaging error (mV)
+     - -0.425
+     - -0.476
+     - +0.327
+     - +1.976
+
+The row ``pad_average_error`` holds levels 3 and 2, the levels that the pad pass reads, to 0.5 mV at ss: 0.476 mV. At levels 1 and 0 the comparator's two inputs sit 0.2 to 0.4 V apart, and the leakage of the off selects and enable pull-downs into each input then differs, so the error grows to 2 mV there. Those levels are never read, and they are printed only. The arms load the taps by about 0.6% of each span (368.2 against 370.5 mV outer at tt), which the pad pass's ratio does not see and the model takes in its read error. The deck at ss takes about 15 CPU s.
 
 Serialiser and mux
 ------------------

@@ -162,11 +162,11 @@ The lane has two parts: the transmitter (transistors, ``spice/transmitter.sp``) 
      - out
      - ``clk_ser``
      - Gray-coded symbols, symbol 0 in bit 0
-   * - ``tap_post``, ``zq_up``, ``zq_down``, ``dac_msb``, ``dac_lsb``, ``comparator_trim``
+   * - ``tap_post``, ``zq_up``, ``zq_down``, ``dac_msb``, ``dac_lsb``, ``comparator_trim``, ``ladder_scale``
      - out
      - static
      - settings for the transmitter
-   * - ``replica_state``, ``replica_swap``, ``replica_mode``, ``comparator_clock``, ``cal_enable``
+   * - ``replica_state``, ``replica_swap``, ``replica_mode``, ``level_source``, ``comparator_clock``, ``cal_enable``
      - out
      - ``clk_word``
      - calibration control, ``comparator_clock`` at 125 MHz during training
@@ -232,7 +232,7 @@ Addresses are byte addresses of 32-bit registers on the register bus. Unused bit
      - RW
    * - 0x04
      - STATUS
-     - [0] CAL_DONE, [1] CAL_TIMEOUT, [2] CAL_RANGE, [3] CHECK_FAILED, [6:4] failed loops, [7] IDLE, [11:8] STATE
+     - [0] CAL_DONE, [1] CAL_TIMEOUT, [2] CAL_RANGE, [3] CHECK_FAILED, [6:4] failed loops, [7] IDLE, [11:8] STATE, [12] PAD_TRIM_MISSED
      - 0x0000_0000
      - RO
    * - 0x08
@@ -252,8 +252,8 @@ Addresses are byte addresses of 32-bit registers on the register bus. Unused bit
      - RW
    * - 0x14
      - TRIM
-     - [5:0] COMPARATOR_TRIM, as driven
-     - 32
+     - [5:0] COMPARATOR_TRIM, [13:8] LADDER_SCALE, as driven
+     - 0x0000_2020
      - RO
    * - 0x18
      - TRIM_DEFAULT
@@ -267,7 +267,7 @@ Addresses are byte addresses of 32-bit registers on the register bus. Unused bit
      - RO
    * - 0x20
      - DECISIONS
-     - [7:0] OFFSET, [15:8] IMPEDANCE, [23:16] LEVEL
+     - [7:0] OFFSET, [15:8] IMPEDANCE, [23:16] LEVEL, [31:24] PAD
      - 0
      - RO
    * - 0x24, 0x28
@@ -287,7 +287,7 @@ Modes
      - What the lane does
      - How you get there
    * - Training
-     - nulls the comparator offset, trims the pull-up and pull-down impedance, then the MSB and LSB injection, each search run with the comparator inputs swapped and the codes averaged, each ended by a check. The replica and comparator are powered only here.
+     - nulls the comparator offset, trims the pull-up and pull-down impedance, then the MSB and LSB injection on the replica, then the ratio of the main pads' levels, each search run with the comparator inputs swapped and the codes averaged, each ended by a check. The replica and comparator are powered only here, and in the pad pass the pads carry the level being read.
      - release ``reset_n``, or write CONTROL.TRAIN
    * - Mission
      - sends the source that DATA_SELECT picks, with the trained codes
@@ -299,7 +299,7 @@ Modes
      - returns to mission without training
      - clear CONTROL.IDLE
    * - Failed loop
-     - a loop that times out, ends a search on a rail or fails its check puts its own codes back to DEFAULTS and sets CAL_TIMEOUT or CAL_RANGE, and training goes on, so the lane can still send
+     - a loop that times out, ends a search on a rail or fails its check puts its own codes back to DEFAULTS and sets CAL_TIMEOUT or CAL_RANGE, and training goes on, so the lane can still send. A pad pass that fails keeps the replica's codes and sets PAD_TRIM_MISSED, and training ends with CAL_DONE (for example with the far end open).
      - read STATUS after ``cal_done`` would have risen
 
 Specification results
@@ -382,7 +382,7 @@ The lane compares 127 symbols (254 bits) a corner on transistors. That short run
 Training and wake
 -----------------
 
-After ``reset_n`` is released the sequencer waits 1 µs for the bias, nulls the comparator offset, trims the pull-up and pull-down impedance and then the MSB and LSB injection in two passes, and checks each code by stepping it each way. In the model every corner trains in 5.20 µs, against the 10 µs row, and the logic bench counts 98 decisions at tt. Idle keeps every code, so wake returns to data in 7.5 ns with no training. If a loop fails, its codes go back to DEFAULTS and the lane still sends. In the CI run the trained codes were:
+After ``reset_n`` is released the sequencer waits 1 µs for the bias, nulls the comparator offset, trims the pull-up and pull-down impedance and then the MSB and LSB injection in two passes on the replica, and checks each code by stepping it each way. A pad pass then trims the ratio of the main pads' own levels against the reference ladder, with a ladder scale and dac_lsb, so RLM does not rest on the replica's pairing with the main injection (doc/registers.rst, Pad pass). With the pad pass every corner trains in 7.90 µs in the model, against the 10 µs row, with 161 decisions at tt, and the pad pass's codes at tt, ss and ff were dac_msb 40, 36 and 41, dac_lsb 40, 35 and 41 and ladder scale 43, 42 and 37 (``signoff sim`` blocks runs of 2026-12-21, 18:54 UTC, RLM after trim 0.9989, 0.9960 and 0.9996 on transistors). The figures that follow in this section, and the training time in the tables above, are from the CI run, before the pad pass. In the model every corner trains in 5.20 µs, against the 10 µs row, and the logic bench counts 98 decisions at tt. Idle keeps every code, so wake returns to data in 7.5 ns with no training. If a loop fails, its codes go back to DEFAULTS and the lane still sends. In the CI run the trained codes were:
 
 .. list-table:: Trained codes (model)
    :header-rows: 1

@@ -111,6 +111,15 @@ Check step taken from a stale register
 Word-clock logic unknown after reset in Icarus
    With reset_n low from time zero and no falling edge, the word-domain reset synchroniser never produced a known value, because clk_word does not run during reset. The word reset is now made on clk_ser, held through two clk_word rising edges and released on a clk_word falling edge, and every output is known eight word clocks after release.
 
+Pad pass in one round
+   The pad pass first searched the ladder scale against the pads' outer level and then dac_lsb against the inner taps, once. The pads' outer level rises about 0.2 mV with each dac_lsb code, so when the replica's dac_lsb sat far from the pads' (the near-rail case, the replica at 45 to 59), the scale matched an outer level that the new dac_lsb then moved, and the scale's check 4 codes each way failed, which sent training to PAD_TRIM_MISSED (model, on the plan's table). The pass now runs both searches twice, and the second round leaves dac_lsb within 2 to 4 codes of the point where both conditions hold. Cold training takes 7.90 us instead of the 6.5 us planned.
+
+Held level in front of the data
+   In the pad pass every symbol holds the level being read. The first mission word followed the last held word straight into the 4:1 stage, so the logic bench's PRBS case found level 2 where it expected level 0 before the sequence's start. The first mission word after a pad pass now comes one word late, and the PRBS case waits for level 0 after training.
+
+Pad arms read away from their levels
+   Twice the comparator's input through the pad arms differs from the pads' level less the taps by 0.3 to 0.5 mV at levels 3 and 2, and by up to 2 mV at level 0, at tt and ss. The off selects and the enable pull-downs on each comparator input leak into the 100 kohm of the arms' node, and the plus input carries more of them (the rext and pull-down selects, both at vss in mode 11). At levels 3 and 2 the two inputs sit together and the error stays under the 0.5 mV of the row. At levels 1 and 0 they sit 0.2 to 0.4 V apart. Those levels are never read, so that is not mended.
+
 Comparator
 ----------
 

@@ -11,7 +11,7 @@ The model is real-number SystemVerilog around the unchanged RTL. It stands in fo
    * - ``model/novrlm_model_pkg.sv``
      - table reader, parameters and the shared equations (levels, injection, replica, tail probability)
    * - ``model/novrlm_replica.sv``
-     - comparator inputs against codes and mode, with code settling
+     - comparator inputs against codes, mode, level source and ladder scale, with code settling
    * - ``model/novrlm_comparator.sv``
      - offset, trim, input noise, resolve time, ``valid``
    * - ``model/novrlm_driver.sv``
@@ -63,7 +63,11 @@ Replica and comparator inputs
    * - 10, pull-down against the pull-up copy
      - VDD·R_down,replica/(R_down,replica + R_up,replica) − V_middle
    * - 11, levels
-     - (replica level − target)/2, target outer when replica_state[1] = replica_state[0], inner otherwise
+     - (replica level − s·target)/2, target outer when replica_state[1] = replica_state[0], inner otherwise
+   * - 11 with ``level_source`` high, pad pass
+     - (pad level − s·target + read error)/2, with the same targets
+
+Here s is the ladder's scale at ``ladder_scale`` (1 at code 32), from the table's ``ladder_scale_N``. The pad level is the main driver's level computed as above, but across the far-end termination and the channel's DC resistance (``pad_load_ohm``, 103.4 Ω), corrected by the pad table's line: at its codes the model's outer and inner pad levels are made equal to the table's, and the model's slope against each DAC is corrected to the table's slope. The read error is the table's figure for the outer or inner level, which carries the extra load of the pad arms on the taps and the selects' leakage at scale 32. Levels 1 and 0 are not read in the pad pass.
 
 ``replica_swap`` negates the difference. A change of any setting starts a first-order step towards the new difference with the time constant τ = t_1%/ln(100), where t_1% is the 1% settling time in the table. A decision taken before the replica has settled therefore sees an unsettled value.
 
@@ -95,6 +99,7 @@ The monitor prints ``MODEL ERROR`` and counts every failure, and the testbench f
 * the pull-down search does not begin before the pull-up search has ended;
 * no level search begins before the impedance loop has ended or failed, and the impedance codes do not change during it;
 * within one search phase (mode, state and swap) the searched code changes only after a fresh ``valid``, one whose evaluation began after the settings last changed and which rose at least two word clocks (the logic's synchroniser) before the change, apart from the first change of the phase, which loads the start code;
+* ``dac_msb`` does not change while the pads are read;
 * at ``cal_done`` no code sits on a rail unless ``cal_range`` is set.
 
 It also prints ``MODEL WARNING`` when I_S at the top level exceeds 1 mA after training, the headroom limit of the plan's swing budget.
@@ -102,7 +107,7 @@ It also prints ``MODEL WARNING`` when I_S at the top level exceeds 1 mA after tr
 Parameter table
 ---------------
 
-A table has one ``name value`` pair a line, and ``#`` starts a comment. You name it with ``+table=FILE``. The model stops with an error on a missing name, a name given twice or a value that is not a number. A few values can be overridden for a test case with plusargs. ``+target_outer_mv``, ``+target_inner_mv`` and ``+noise_uv_rms`` replace the table's value, ``+target_outer_shift_mv`` and ``+target_inner_shift_mv`` add to its targets, and ``+comparator_offset_mv`` and ``+comparator_offset_steps`` (in trim steps of the table) add to the comparator's offset.
+A table has one ``name value`` pair a line, and ``#`` starts a comment. You name it with ``+table=FILE``. The model stops with an error on a missing name, a name given twice or a value that is not a number. A few values can be overridden for a test case with plusargs. ``+target_outer_mv``, ``+target_inner_mv`` and ``+noise_uv_rms`` replace the table's value, ``+target_outer_shift_mv`` and ``+target_inner_shift_mv`` add to its targets, and ``+comparator_offset_mv`` and ``+comparator_offset_steps`` (in trim steps of the table) add to the comparator's offset. ``+replica_inner_shift_mv`` raises the replica's inner level, ``+pad_outer_shift_mv`` and ``+pad_inner_shift_mv`` raise the pads' levels, and ``+far_end_open`` puts 100 kΩ across the pads instead of the termination.
 
 .. list-table:: Table fields
    :header-rows: 1
@@ -152,6 +157,21 @@ A table has one ``name value`` pair a line, and ``#`` starts a comment. You name
    * - main_up_factor, main_down_factor
      - ratio
      - driver bench, ``zout_p3`` and ``zout_n0`` (injection taken out) and ``zout_p0`` and ``zout_n3``, over the replica's legs divided by 8 at the deck's codes
+   * - pad_load_ohm
+     - Ω
+     - pad network bench, the receiver plus twice the channel's DC resistance of one line (1.7 Ω)
+   * - pad_fit_zq_up, pad_fit_zq_down, pad_fit_dac_msb, pad_fit_dac_lsb, pad_fit_step
+     - code
+     - pad network bench, the codes of its line: the blocks stage's codes, then dac_msb and dac_lsb ``pad_fit_step`` codes up
+   * - pad_outer_mv, pad_inner_mv, pad_outer_per_msb_mv, pad_outer_per_lsb_mv, pad_inner_per_msb_mv, pad_inner_per_lsb_mv
+     - mV, mV a code
+     - pad network bench, levels 3 and 2 at the pads and their slopes against each DAC
+   * - pad_read_error_outer_mv, pad_read_error_inner_mv
+     - mV
+     - pad network bench, twice the comparator's input through the pad arms (``pad_read_mv_3`` and ``_2``) less the pad level plus the replica bench's target
+   * - ladder_scale_0 to _63
+     - ratio
+     - pad network bench, the ladder's outer span at each scale code over the span at code 32
    * - pulse_first_cursor, pulse_count, pulse_phases
      - cursor, count, count
      - the channel bench's pulse response, from its first nonzero cursor
@@ -159,7 +179,7 @@ A table has one ``name value`` pair a line, and ``#`` starts a comment. You name
      - ps, 1, 1
      - phase P's offset from the pulse response's phase, its cursor K (from the first), and the sum beyond the record; from the pulse response alone (one phase) or from the channel bench's ``channel_pulse.txt``
 
-``make_table.py`` writes each value with the figure it came from as a comment, and the runs it read in the first lines. It stops on a missing log, a missing or unreadable figure, a figure printed twice with two values, or a node voltage outside the supply. In normal use the calibration stage of the blocks and lane benches calls it at every corner on the figures of its own short decks and writes ``table.txt`` in its run folder (doc/blocks.rst), so the model that trains the logic for the lane at a corner takes its parameters from the lane's own block runs at that corner. ``make model-tables`` copies the three tables of the last whole sign-off run to ``model/tables/tt.txt``, ``ss.txt`` and ``ff.txt``, and the logic bench uses ``tt.txt``. The tables committed with this page come from the blocks bench of the clean-clone CI run of 2026-12-21, started 03:46 UTC. The model's trim is linear, so the table takes the comparator's mean step over all 64 codes.
+``make_table.py`` writes each value with the figure it came from as a comment, and the runs it read in the first lines. It stops on a missing log, a missing or unreadable figure, a figure printed twice with two values, or a node voltage outside the supply. In normal use the calibration stage of the blocks and lane benches calls it at every corner on the figures of its own short decks and writes ``table.txt`` in its run folder (doc/blocks.rst), so the model that trains the logic for the lane at a corner takes its parameters from the lane's own block runs at that corner. ``make model-tables`` copies the three tables of the last whole sign-off run to ``model/tables/tt.txt``, ``ss.txt`` and ``ff.txt``, and the logic bench uses ``tt.txt``. The tables committed with this page come from ``signoff sim signoff/novrlm.toml blocks`` runs of 2026-12-21 at tt and ss (18:54 UTC) and ff (19:06 UTC), the first with pad rows; no whole sign-off run has written tables since the pad pass. The model's trim is linear, so the table takes the comparator's mean step over all 64 codes.
 
 You can also run it by hand after the block benches have run at a corner::
 
@@ -178,7 +198,7 @@ Logic bench
    * - Case
      - Passes when
    * - train
-     - ``cal_done`` with no flag, impedance codes within 1 of the ideal codes, dac_msb within 4, dac_lsb within 4 of its ideal for the trained dac_msb, trim within 2 of the code nearest the null, and the comparator offset left by the trim within half a trim step plus the comparator input of one dac_msb code; then prints the link budget
+     - ``cal_done`` with no flag and no PAD_TRIM_MISSED, impedance codes within 1 of the ideal codes, dac_msb within 4 of the replica's ideal, dac_lsb within 4 and ``ladder_scale`` within 4 of the pad pass's ideal for the trained dac_msb, trim within 2 of the code nearest the null, and the comparator offset left by the trim within half a trim step plus the comparator input of one dac_msb code; then prints the link budget
    * - prbs
      - msb and lsb carry PRBS7 from its seed after training, equal bit for bit to the PRBS7 and Gray map of the lane's measurement code
    * - offset_plus, offset_minus
@@ -195,6 +215,10 @@ Logic bench
      - with an outer target of 700 mV, training ends with ``cal_range``, the impedance codes trained and the injection codes at their defaults
    * - idle_wake
      - idle keeps every code, the replica off and no data, and data resumes after wake with the same codes
+   * - far_end_open
+     - with the far end open, training ends with ``cal_done``, PAD_TRIM_MISSED and no other flag, on the replica's codes (dac_lsb within 4 of the replica's ideal, scale 32)
+   * - replica_near_rail
+     - with the replica's inner level 7 mV high, the replica's dac_lsb ends within 16 codes of 63 and the pad pass still trains as in train
    * - cold starts
      - 20 starts, seeds 1 to 20, with comparator noise at the table's rms, each held to the codes of train. A start that misses fails its run and is listed by seed, and ``cold_starts_missed`` counts the misses (project row ``cold_starts_missed``, at most 1)
    * - reset
@@ -204,7 +228,7 @@ Each case has its own seed of the comparator noise. The half-step and target cas
 
 The blocks stage also runs the half-step and target cases on the corner's own table, at every corner, and prints how many failed as ``model_cases_failed`` (project row ``model_cases``, none).
 
-The ideal codes come from the same table. The impedance codes are those whose comparator input is nearest zero, and the injection codes solve both level conditions by turns as the loop does. Four codes of dac_msb move the outer level by about 1.5 mV (four MSB steps of 14.9 uA through the 25 ohm of the outer-level equation), under 0.01 of RLM.
+The ideal codes come from the same table. The impedance codes are those whose comparator input is nearest zero, and the injection codes solve both level conditions by turns as the loop does. The pad pass's ideal, at the trained dac_msb, solves its two conditions by turns as well, which gives the point where both hold. Its ``ladder_scale`` is held to 4 codes, the step of its check, because its last search comes before the last dac_lsb search, which moves the pads' outer level by about 0.2 mV a code. The scale sets no mission level. Four codes of dac_msb move the outer level by about 1.5 mV (four MSB steps of 14.9 uA through the 25 ohm of the outer-level equation), under 0.01 of RLM.
 
 To run it alone, or through the sign-off command::
 
@@ -213,6 +237,8 @@ To run it alone, or through the sign-off command::
 
 Results at tt
 -------------
+
+With the pad pass, ``signoff sim signoff/novrlm.toml logic --corner tt`` on 2026-12-21 at 18:58 UTC, on the ``model/tables/tt.txt`` that the blocks bench wrote at 18:56 UTC from the present cells, passed 18 cases with no failure and no unknown output bit. Training took 7.90 µs and 161 decisions (6 offset, 32 impedance, 63 level, 60 pad) and ended on zq 14 and 13, dac_msb 40, dac_lsb 40, trim 32 and ladder scale 43, with model RLM 0.9987 and a 103.7 mV model eye. All 20 cold starts calibrated (smallest model RLM 0.9955). The far-end-open case set PAD_TRIM_MISSED and kept the replica's codes, and in the near-rail case the replica's dac_lsb ended at 49. The two columns below are from the sequencer before the pad pass.
 
 Both columns below are runs of ``python3 bench/logic.py`` on the committed ``model/tables/tt.txt``, which the blocks stage of the CI run of 2026-12-21, 03:46 UTC wrote (its first lines name the block runs). The first ran on 2026-12-21 at 04:35 UTC with the sequencer before the trim's half-step test and the final-pass range check, when the bench had 9 cases. The second ran on 2026-12-21 at 14:09 UTC with the sequencer and bench described here. The CI run of 10:05 UTC named in the README also predates them.
 

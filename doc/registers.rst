@@ -3,7 +3,7 @@ Lane logic
 
 The lane logic (``rtl/``, top ``novrlm_logic``) feeds the transmitter with Gray-coded symbols and trains its codes through the replica and comparator. It takes the 2 GHz ``clk_ser`` and divides it by four into the 500 MHz word clock ``clk_word``, on which the register bus, the data path and the sequencer run. Each word cycle a 64-bit word is chosen from PRBS7, PRBS31, the ``data_word`` input or a fixed pattern, and mapped to 32 symbols. The 4:1 stage loads that word on ``clk_ser`` and sends eight symbols a cycle.
 
-After reset the sequencer trains by itself, so you need no register write to reach calibrated codes from a cold start. It nulls the comparator offset, calibrates the impedance and then the levels, and the lane goes on to send data. You can read the codes, flags, training time and decision counts over the register bus, retrain, and put the lane in idle.
+After reset the sequencer trains by itself, so you need no register write to reach calibrated codes from a cold start. It nulls the comparator offset, calibrates the impedance, trims the levels on the replica and then trims their ratio on the main pads, and the lane goes on to send data. You can read the codes, flags, training time and decision counts over the register bus, retrain, and put the lane in idle.
 
 Ports
 -----
@@ -60,6 +60,14 @@ Ports
      - out
      - static
      - comparator offset trim
+   * - ``ladder_scale[5:0]``
+     - out
+     - static
+     - reference ladder scale, 32 until the pad pass and after a pad miss, the pad pass's code after it
+   * - ``level_source``
+     - out
+     - ``clk_word``
+     - high in the pad pass, when mode 11 reads the main pads instead of the replica
    * - ``replica_mode[1:0]``, ``replica_state[1:0]``, ``replica_swap``
      - out
      - ``clk_word``
@@ -86,7 +94,7 @@ Data path
 
 Bit 0 of a word is sent first, and symbol k takes bits 2k (first) and 2k+1 (second). The Gray map gives ``msb = first`` and ``lsb = first ^ second``, so the level index is 2·msb + lsb. PRBS7 is x^7 + x^6 + 1 and PRBS31 is x^31 + x^28 + 1. Each register shifts left and takes in the XOR of its two tapped bits (bits 6 and 5, and bits 30 and 27), which is also the bit sent. Both start from the all-ones seed (0x7F for PRBS7), which is the seed of the lane bench's ``prbs7``, so the first PRBS7 word after training is 0x70BE57344F143040.
 
-The generators are held at their seeds outside mission and start on the first mission word, after training and after every wake. ``msb`` and ``lsb`` are held at level 0 in every other state.
+The generators are held at their seeds outside mission and start on the first mission word, after training and after every wake. ``msb`` and ``lsb`` are held at level 0 in every other state, except in the pad pass, where every symbol carries the replica state of the decision in progress (level 3 for state 11, level 2 for state 10) and ``tap_post`` reads 0. The first mission word after a pad pass comes one word late, so that one word of level 0 follows the held level out of the 4:1 stage.
 
 The 4:1 stage loads a word when its 2-bit count is 0 and ``clk_word`` rose two ``clk_ser`` cycles earlier, so the word has two ``clk_ser`` cycles of setup and two of hold. The ``msb`` and ``lsb`` ports are driven straight from flops on ``clk_ser``. The serialiser needs them to change between 16 ps and 146 ps after ck2 at its pins, and the logic flow constrains that path at both corners, including the clock insertion delay and 10 ps of uncertainty on ck2 (doc/flow.rst, datasheet Clock budget).
 
@@ -113,7 +121,7 @@ A transfer has a setup phase (``psel`` high, ``penable`` low) and an access phas
      - Writing 1 to TRAIN starts training in mission or idle and reads back 0. DATA_SELECT is 0 for PRBS7, 1 for PRBS31, 2 for ``data_word`` and 3 for the fixed pattern.
    * - 0x04
      - STATUS
-     - [0] CAL_DONE, [1] CAL_TIMEOUT, [2] CAL_RANGE, [3] CHECK_FAILED, [4] OFFSET_FAILED, [5] IMPEDANCE_FAILED, [6] LEVEL_FAILED, [7] IDLE, [11:8] STATE
+     - [0] CAL_DONE, [1] CAL_TIMEOUT, [2] CAL_RANGE, [3] CHECK_FAILED, [4] OFFSET_FAILED, [5] IMPEDANCE_FAILED, [6] LEVEL_FAILED, [7] IDLE, [11:8] STATE, [12] PAD_TRIM_MISSED
      - 0x0000_0000
      - RO
      - Flags hold until the next training starts. STATE is numbered as in Sequencer.
@@ -137,10 +145,10 @@ A transfer has a setup phase (``psel`` high, ``penable`` low) and an access phas
      - codes loaded when training starts, and kept by a loop that fails
    * - 0x14
      - TRIM
-     - [5:0] COMPARATOR_TRIM
-     - 32
+     - [5:0] COMPARATOR_TRIM, [13:8] LADDER_SCALE
+     - 0x0000_2020
      - RO
-     - trim now driven
+     - trim and ladder scale now driven
    * - 0x18
      - TRIM_DEFAULT
      - [5:0] COMPARATOR_TRIM
@@ -155,7 +163,7 @@ A transfer has a setup phase (``psel`` high, ``penable`` low) and an access phas
      - ``clk_word`` cycles from the first cycle of SETTLE to the first cycle of MISSION
    * - 0x20
      - DECISIONS
-     - [7:0] OFFSET, [15:8] IMPEDANCE, [23:16] LEVEL
+     - [7:0] OFFSET, [15:8] IMPEDANCE, [23:16] LEVEL, [31:24] PAD
      - 0
      - RO
      - decisions taken in each loop of the last training, checks included
@@ -215,6 +223,14 @@ The sequencer runs on ``clk_word``. Training loads every code from DEFAULTS and 
      - LEVEL_CHECK
      - check of ``dac_msb`` (state 11) and ``dac_lsb`` (state 10), 16 codes each way
      -
+   * - 10
+     - PAD
+     - ``level_source`` high, replica_mode 11. Two rounds of: state 11, 6-bit search of ``ladder_scale`` against the pads' outer level without and with swap, averaged, then state 10, 6-bit search of ``dac_lsb`` against the inner taps at that scale, the same way. ``dac_msb`` is not touched.
+     - 2,048 cycles for states 10 and 11 together, counted from the start of PAD
+   * - 11
+     - PAD_CHECK
+     - check of ``ladder_scale`` (state 11, 4 codes each way) and ``dac_lsb`` (state 10, 16 codes each way)
+     -
    * - 7
      - MISSION
      - sends data, ``cal_enable`` low
@@ -245,12 +261,23 @@ A search sets one bit a decision from the top bit down. With ``replica_swap`` se
      - raise the code
    * - ``dac_msb`` (mode 11, state 11)
      - lower the code
-   * - ``dac_lsb`` (mode 11, state 10)
+   * - ``dac_lsb`` (mode 11, state 10, replica or pads)
+     - raise the code
+   * - ``ladder_scale`` (mode 11, state 11, pads)
      - raise the code
 
 The average of the two searches of a code is rounded half up. The comparator trim is searched once, because swapping equal inputs changes nothing.
 
-A search of the first level pass that ends on a rail keeps its rail code and sets no flag, because that pass starts from the other DAC's default code. Only the impedance searches and the second level pass can set CAL_RANGE.
+A search of the first level pass that ends on a rail keeps its rail code and sets no flag, because that pass starts from the other DAC's default code. Only the impedance searches and the second level pass can set CAL_RANGE. The pad pass treats its first round the same way.
+
+Pad pass
+~~~~~~~~
+
+The replica's passes set ``dac_msb``, and with it the swing, through the replica's pairing with the main injection cells, which mismatch can split (doc/mismatch.rst). The pad pass then trims the ratio of the main pads' own levels, so RLM no longer rests on that pairing. Each pad reaches the comparator's averaging nodes through its own 200 kohm arm, and ``level_source`` moves the comparator's selects from the replica's arms to the pads' arms. The replica keeps following the state, so its arms load the ladder as they do in its own passes.
+
+In state 11 the sequencer searches ``ladder_scale``, which moves every ladder tap in proportion about the middle, about 0.25% a code (0.91 to 1.07 of the middle code's span), until the outer taps match the pads' outer level. In state 10 it then searches ``dac_lsb`` over its whole range against the inner taps at that scale. The channel's resistance and the impedance residual move both sides of each comparison alike, so the pass trims the ratio of the inner to the outer level and leaves the swing to the replica. The pads' outer level moves about 0.2 mV with each ``dac_lsb`` code, so the pass runs both searches twice, and only its second round can end in a miss. Its searches run on the trim that the level loop's half-step test left.
+
+Range and checks are judged on the replica's second pass. A level loop that fails puts the defaults back and sets CAL_RANGE or CAL_TIMEOUT as before, and the pad pass does not run. A pad pass that fails (a search of its second round on a rail, a failed check or its own time-out) is a miss: ``dac_lsb`` goes back to the replica's code, ``ladder_scale`` to 32, PAD_TRIM_MISSED is set and training ends with CAL_DONE, because the replica's codes passed their own range and checks. A far end left open sends the scale search to 63 in this way.
 
 Trim half-step test
 ~~~~~~~~~~~~~~~~~~~
@@ -286,8 +313,10 @@ A loop that fails puts its own codes back to their defaults and training goes on
      - CAL_RANGE and the loop's FAILED bit
    * - a final check does not see the decision change
      - CAL_TIMEOUT, CHECK_FAILED and the loop's FAILED bit
+   * - any of the above in the pad pass
+     - PAD_TRIM_MISSED only, with the replica's ``dac_lsb`` back in place
 
-``cal_done`` is asserted on entry to MISSION when every loop passed, and stays asserted through idle and wake. A comparator whose ``valid`` never rises ends every loop with CAL_TIMEOUT. A comparator whose ``valid`` toggles but whose decision never changes ends every search on a rail, so it sets CAL_RANGE.
+``cal_done`` is asserted on entry to MISSION when every loop passed (a pad miss included), and stays asserted through idle and wake. A comparator whose ``valid`` never rises ends every loop with CAL_TIMEOUT. A comparator whose ``valid`` toggles but whose decision never changes ends every search on a rail, so it sets CAL_RANGE.
 
 Training time
 -------------
@@ -317,12 +346,16 @@ With a working comparator a decision that follows a code change takes 24 cycles 
      - 63
      - 1,352
      - 2.70 µs
+   * - Pad pass, eight 6-bit searches, two checks of six votes
+     - 60
+     - 1,311
+     - 2.62 µs
    * - Training (TRAINING_TIME)
-     - 101
-     - 2,635
-     - 5.27 µs
+     - 161
+     - 3,946
+     - 7.89 µs
 
-The specification's cold training row allows 10 µs. From the release of ``reset_n`` the sequencer reaches MISSION after 2,639 word cycles (5.28 µs). Because a loop never runs longer than 2,048 cycles, training ends within 500 + 3 × 2,048 = 6,644 cycles (13.3 µs) whatever the comparator does.
+The specification's cold training row allows 10 µs. From the release of ``reset_n`` the sequencer reaches MISSION after 3,950 word cycles (7.90 µs). Because a loop never runs longer than 2,048 cycles, training ends within 500 + 4 × 2,048 = 8,692 cycles (17.4 µs) whatever the comparator does.
 
 Idle and wake
 -------------

@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "novrlm.limits.toml"
 PULSE_CSV = ROOT / "doc" / "pulse_response.csv"
 DRIVER_DECK = ROOT / "bench" / "driver_zout.sp"
-BENCHES = ("comparator", "replica", "injection_dac", "driver_zout")
+BENCHES = ("comparator", "replica", "injection_dac", "driver_zout", "pad_network")
 ZQ_CODES = 32
 PULSE_MAX = 128
 UI_PS = 62.5
@@ -23,6 +23,8 @@ REXT_OHM = 400.0
 LOAD_OHM = 100.0
 REPLICA_SCALE = 8.0
 REPLICA_DECK = ROOT / "bench" / "replica.sp"
+SCALE_CODES = 64
+SCALE_MID = 32
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
@@ -332,7 +334,7 @@ def deck_codes(deck, rscale, suffix):
 
 
 def build_table(figures, pulse, vdd, codes, rscale=1.0, replica_deck=REPLICA_DECK, fit=None):
-    """Table rows (name, value, origin) from the figures of the four benches
+    """Table rows (name, value, origin) from the figures of the five benches
 
     fit is the figures and deck of a replica run whose levels the model fits, where they
     are not those of the replica bench itself (for example at the trained zq codes).
@@ -388,6 +390,9 @@ def build_table(figures, pulse, vdd, codes, rscale=1.0, replica_deck=REPLICA_DEC
     rows.append(("fit_replica_outer_mv", levels("replica_level3"), f"{levels.bench}.replica_level3"))
     rows.append(("fit_replica_inner_mv", levels("replica_level2"), f"{levels.bench}.replica_level2"))
 
+    # Main pads through the pad arms
+    rows += pad_rows(figures["pad_network"], replica)
+
     # Trip codes the replica deck found on transistors, for comparison with the model's
     # The short replica deck of the blocks stage runs no searches
     for name in ("trip_zq_up", "trip_zq_down", "trip_outer_code", "trip_inner_code"):
@@ -421,6 +426,35 @@ def build_table(figures, pulse, vdd, codes, rscale=1.0, replica_deck=REPLICA_DEC
     return rows
 
 
+def pad_rows(pad, replica):
+    """Pad table: levels at the pads and their line against each DAC, the arms' read and the ladder scale
+
+    The read error is the comparator's input, doubled, less the pads' level and plus the
+    replica deck's target, at the ladder's middle code.
+    """
+    rows = [("pad_load_ohm", pad("pad_load_ohm"), "pad_network.pad_load_ohm, receiver and the channel at DC")]
+    for name in ("zq_up", "zq_down", "dac_msb", "dac_lsb"):
+        rows.append((f"pad_fit_{name}", pad(f"pad_fit_{name}"), f"pad_network.pad_fit_{name}"))
+    rows.append(("pad_fit_step", pad("pad_fit_step"), "pad_network.pad_fit_step, codes between line points"))
+    for name in ("pad_outer_mv", "pad_inner_mv", "pad_outer_per_msb_mv", "pad_outer_per_lsb_mv",
+                 "pad_inner_per_msb_mv", "pad_inner_per_lsb_mv"):
+        rows.append((name, pad(name), f"pad_network.{name}"))
+    if pad("pad_outer_mv") <= pad("pad_inner_mv") or pad("pad_inner_mv") <= 0:
+        raise TableError(f"{pad.source}: pad levels {pad('pad_outer_mv')} and {pad('pad_inner_mv')} mV are not "
+                         "an outer and an inner level")
+    if pad("pad_inner_per_lsb_mv") >= 0 or pad("pad_outer_per_msb_mv") <= 0:
+        raise TableError(f"{pad.source}: the inner level must fall with dac_lsb and the outer rise with dac_msb")
+    for level, state, target in ((3, "outer", "target_outer_mv"), (2, "inner", "target_inner_mv")):
+        error = pad(f"pad_read_mv_{level}") - pad(f"pad_{state}_mv") + replica(target)
+        rows.append((f"pad_read_error_{state}_mv", error,
+                     f"pad_network.pad_read_mv_{level} less pad_{state}_mv plus replica.{target}"))
+    ratios = [pad(f"ladder_scale_{code}") for code in range(SCALE_CODES)]
+    if abs(ratios[SCALE_MID] - 1) > 1e-6 or any(later <= earlier for earlier, later in zip(ratios, ratios[1:])):
+        raise TableError(f"{pad.source}: ladder_scale_* must rise with the code and be 1 at code {SCALE_MID}")
+    rows += [(f"ladder_scale_{code}", ratio, f"pad_network.ladder_scale_{code}") for code, ratio in enumerate(ratios)]
+    return rows
+
+
 def benches_of(name):
     """Benches whose figures a table value comes from"""
     if name in ("trim_step_mv", "offset_mid_mv", "resolve_ps", "noise_uv_rms"):
@@ -430,6 +464,10 @@ def benches_of(name):
     if name.startswith(("replica_up_ohm", "replica_down_ohm", "fit_", "target_", "deck_")) \
             or name == "ladder_middle_mv":
         return {"replica"}
+    if name.startswith("pad_read_error"):
+        return {"pad_network", "replica"}
+    if name.startswith(("pad_", "ladder_scale_")):
+        return {"pad_network"}
     if name.startswith("main_"):
         return {"driver_zout", "replica", "injection_dac"}
     return set()
@@ -469,8 +507,22 @@ def plan_figures(vdd=0.70, deck=DRIVER_DECK):
     driver = {f"zout_{side}{level}": 50.0 for side in "pn" for level in range(4)}
     driver["zout_p3"] = driver["zout_n0"] = 1 / (1 / 50.0 + high)
     driver.update({"level0": -outer, "level1": -inner, "level2": inner, "level3": outer})
+
+    # Pads on the same levels through the channel, read without error, and the ladder's
+    # end resistors with their scale fingers
+    def span(code):
+        end = 1 / (1 / 1124.0 + code / 163840.0) + 30.0
+        return 1 / (2148.0 + 2 * end)
+
+    pad = {"pad_load_ohm": LOAD_OHM + 2 * 1.7, "pad_fit_step": 8, "pad_outer_mv": 1e3 * outer,
+           "pad_inner_mv": 1e3 * inner, "pad_read_mv_3": 0.0, "pad_read_mv_2": 0.0}
+    pad.update({f"pad_fit_{name}": code for name, code in codes.items()})
+    pad.update({"pad_outer_per_msb_mv": 50 * lsb_step * 1e-3, "pad_outer_per_lsb_mv": 25 * lsb_step * 1e-3,
+                "pad_inner_per_msb_mv": 50 * lsb_step * 1e-3, "pad_inner_per_lsb_mv": -25 * lsb_step * 1e-3})
+    pad.update({f"ladder_scale_{code}": span(code) / span(SCALE_MID) for code in range(SCALE_CODES)})
     return {bench: Figures(bench, "plan", values, {}) for bench, values in
-            (("comparator", comparator), ("replica", replica), ("injection_dac", injection), ("driver_zout", driver))}
+            (("comparator", comparator), ("replica", replica), ("injection_dac", injection), ("driver_zout", driver),
+             ("pad_network", pad))}
 
 
 PLAN_ASSUMED = {

@@ -16,6 +16,8 @@ module novrlm_model
   input  logic [5:0] dac_msb,
   input  logic [5:0] dac_lsb,
   input  logic [5:0] comparator_trim,
+  input  logic [5:0] ladder_scale,
+  input  logic       level_source,
   input  logic [1:0] replica_state,
   input  logic       replica_swap,
   input  logic [1:0] replica_mode,
@@ -34,8 +36,8 @@ module novrlm_model
   initial load_table();
 
   novrlm_replica replica (
-    .zq_up, .zq_down, .dac_msb, .dac_lsb, .replica_state, .replica_mode, .replica_swap, .enable,
-    .plus, .minus
+    .zq_up, .zq_down, .dac_msb, .dac_lsb, .ladder_scale, .level_source, .replica_state, .replica_mode,
+    .replica_swap, .enable, .plus, .minus
   );
 
   novrlm_comparator comparator (
@@ -53,8 +55,8 @@ module novrlm_model
   );
 
   novrlm_monitor monitor (
-    .reset_n, .zq_up, .zq_down, .dac_msb, .dac_lsb, .comparator_trim, .replica_state, .replica_mode,
-    .replica_swap, .comparator_clock, .enable, .valid, .cal_done, .cal_timeout, .cal_range
+    .reset_n, .zq_up, .zq_down, .dac_msb, .dac_lsb, .comparator_trim, .ladder_scale, .level_source, .replica_state,
+    .replica_mode, .replica_swap, .comparator_clock, .enable, .valid, .cal_done, .cal_timeout, .cal_range
   );
 
 endmodule

@@ -7,6 +7,8 @@ package novrlm_model_pkg;
   localparam int ZQ_CODES = 32;
   localparam int DAC_CODES = 64;
   localparam int TRIM_MID = 32;
+  localparam int SCALE_CODES = 64;
+  localparam int SCALE_MID = 32;
   localparam int PULSE_MAX = 128;
   localparam int PHASE_MAX = 32;
   localparam real UI_PS = 62.5;
@@ -23,6 +25,13 @@ package novrlm_model_pkg;
   real target_outer_mv, target_inner_mv;
   real replica_outer_error_mv, replica_inner_error_mv, main_outer_error_mv, main_inner_error_mv;
   real settle_ns;
+  real pad_load_ohm;
+  int pad_fit_zq_up, pad_fit_zq_down, pad_fit_msb, pad_fit_lsb;
+  real pad_outer_error_mv, pad_inner_error_mv;
+  real pad_outer_msb_mv, pad_outer_lsb_mv, pad_inner_msb_mv, pad_inner_lsb_mv;
+  real pad_read_outer_mv, pad_read_inner_mv;
+  real ladder_scale_ratio [0:SCALE_CODES-1];
+  bit far_end_open;
   real trim_step_mv, offset_mid_mv, resolve_ps, noise_uv;
   real comparator_offset_mv;
   int pulse_first, pulse_count, pulse_phases;
@@ -177,6 +186,47 @@ package novrlm_model_pkg;
                up, down, msb, lsb, main_outer_error_mv, main_inner_error_mv, replica_outer_error_mv, replica_inner_error_mv);
     end
 
+    // Fit the pad levels to the pad table's line
+    // The model's own level at the table's codes and its slope against each DAC are
+    // taken from main_pad_level() without a fit, and the table's line sets the
+    // difference.
+    pad_load_ohm = table_value("pad_load_ohm");
+    pad_read_outer_mv = table_value("pad_read_error_outer_mv");
+    pad_read_inner_mv = table_value("pad_read_error_inner_mv");
+    for (int code = 0; code < SCALE_CODES; code++) ladder_scale_ratio[code] = indexed("ladder_scale", code);
+    begin
+      int up, down, msb, lsb;
+      real step;
+      up = $rtoi(table_value("pad_fit_zq_up"));
+      down = $rtoi(table_value("pad_fit_zq_down"));
+      msb = $rtoi(table_value("pad_fit_dac_msb"));
+      lsb = $rtoi(table_value("pad_fit_dac_lsb"));
+      step = table_value("pad_fit_step");
+      pad_fit_zq_up = up;
+      pad_fit_zq_down = down;
+      pad_fit_msb = msb;
+      pad_fit_lsb = lsb;
+      pad_outer_error_mv = 0.0;
+      pad_inner_error_mv = 0.0;
+      pad_outer_msb_mv = 0.0;
+      pad_outer_lsb_mv = 0.0;
+      pad_inner_msb_mv = 0.0;
+      pad_inner_lsb_mv = 0.0;
+      pad_outer_error_mv = table_value("pad_outer_mv") - 1e3 * main_pad_level(3, up, down, msb, lsb);
+      pad_inner_error_mv = table_value("pad_inner_mv") - 1e3 * main_pad_level(2, up, down, msb, lsb);
+      pad_outer_msb_mv = table_value("pad_outer_per_msb_mv")
+                         - 1e3 * (main_pad_level(3, up, down, msb + $rtoi(step), lsb) - main_pad_level(3, up, down, msb, lsb)) / step;
+      pad_outer_lsb_mv = table_value("pad_outer_per_lsb_mv")
+                         - 1e3 * (main_pad_level(3, up, down, msb, lsb + $rtoi(step)) - main_pad_level(3, up, down, msb, lsb)) / step;
+      pad_inner_msb_mv = table_value("pad_inner_per_msb_mv")
+                         - 1e3 * (main_pad_level(2, up, down, msb + $rtoi(step), lsb) - main_pad_level(2, up, down, msb, lsb)) / step;
+      pad_inner_lsb_mv = table_value("pad_inner_per_lsb_mv")
+                         - 1e3 * (main_pad_level(2, up, down, msb, lsb + $rtoi(step)) - main_pad_level(2, up, down, msb, lsb)) / step;
+      $display("model: pad levels fitted at codes %0d/%0d/%0d/%0d: %.3f/%.3f mV, slopes corrected by %.4f/%.4f/%.4f/%.4f mV a code",
+               up, down, msb, lsb, pad_outer_error_mv, pad_inner_error_mv, pad_outer_msb_mv, pad_outer_lsb_mv,
+               pad_inner_msb_mv, pad_inner_lsb_mv);
+    end
+
     // Override single values for a bench case
     begin
       real value;
@@ -188,6 +238,10 @@ package novrlm_model_pkg;
       comparator_offset_mv = 0.0;
       if ($value$plusargs("comparator_offset_mv=%f", value)) comparator_offset_mv += value;
       if ($value$plusargs("comparator_offset_steps=%f", value)) comparator_offset_mv += value * trim_step_mv;
+      far_end_open = $test$plusargs("far_end_open");
+      if ($value$plusargs("replica_inner_shift_mv=%f", value)) replica_inner_error_mv += value;
+      if ($value$plusargs("pad_outer_shift_mv=%f", value)) pad_outer_error_mv += value;
+      if ($value$plusargs("pad_inner_shift_mv=%f", value)) pad_inner_error_mv += value;
     end
     loaded = 1;
   endtask
@@ -292,6 +346,28 @@ package novrlm_model_pkg;
                                across, dac_msb, dac_lsb, replica_scale, 1);
   endfunction
 
+  // Main driver level at the pads in the pad pass
+  // The pads see the far-end termination through the channel's DC resistance, and the
+  // table's line corrects the level and its slope against each DAC. A bench case with
+  // the far end open puts 100 kohm across instead, far above any termination.
+  function automatic real main_pad_level(input int level, input int zq_up, input int zq_down,
+                                         input int dac_msb, input int dac_lsb);
+    real level_v, error_mv;
+    level_v = pad_level(level[1], level[0], main_up_ohm(zq_up), main_down_ohm(zq_down),
+                        far_end_open ? 1e5 : pad_load_ohm, dac_msb, dac_lsb, 1.0, 1);
+    error_mv = 0.0;
+    if (level == 3 || level == 0)
+      error_mv = pad_outer_error_mv + pad_outer_msb_mv * (dac_msb - pad_fit_msb) + pad_outer_lsb_mv * (dac_lsb - pad_fit_lsb);
+    else
+      error_mv = pad_inner_error_mv + pad_inner_msb_mv * (dac_msb - pad_fit_msb) + pad_inner_lsb_mv * (dac_lsb - pad_fit_lsb);
+    return level_v + (level >= 2 ? 1e-3 : -1e-3) * error_mv;
+  endfunction
+
+  // Ladder taps at a scale code, outer or inner, in V
+  function automatic real ladder_target(input int state, input int scale);
+    return 1e-3 * ((state == 0 || state == 3) ? target_outer_mv : target_inner_mv) * ladder_scale_ratio[scale];
+  endfunction
+
   // Comparator input difference (plus minus minus) before the swap
   // Level mode averages each replica pad with a ladder tap, so the comparator sees
   // half of (replica level minus target). The replica deck reads its levels and
@@ -299,7 +375,16 @@ package novrlm_model_pkg;
   // its load.
   function automatic real replica_difference(input int mode, input int state, input int zq_up,
                                              input int zq_down, input int dac_msb, input int dac_lsb);
-    real node, target;
+    return level_difference(mode, state, zq_up, zq_down, dac_msb, dac_lsb, 0, SCALE_MID);
+  endfunction
+
+  // The same with the level source and the ladder scale
+  // From the pads the arms read the level less the taps with the table's read error,
+  // which holds the taps' extra load and the selects' leakage at the ladder's middle code.
+  function automatic real level_difference(input int mode, input int state, input int zq_up,
+                                           input int zq_down, input int dac_msb, input int dac_lsb,
+                                           input bit pads, input int scale);
+    real node, target, error;
     case (mode)
       0: return 0.0;
       1: begin
@@ -311,8 +396,10 @@ package novrlm_model_pkg;
         return node - middle_v;
       end
       default: begin
-        target = 1e-3 * ((state == 0 || state == 3) ? target_outer_mv : target_inner_mv);
-        return (replica_level(state, zq_up, zq_down, dac_msb, dac_lsb) - target) / 2.0;
+        target = ladder_target(state, scale);
+        if (!pads) return (replica_level(state, zq_up, zq_down, dac_msb, dac_lsb) - target) / 2.0;
+        error = 1e-3 * ((state == 0 || state == 3) ? pad_read_outer_mv : pad_read_inner_mv);
+        return (main_pad_level(state, zq_up, zq_down, dac_msb, dac_lsb) - target + error) / 2.0;
       end
     endcase
   endfunction

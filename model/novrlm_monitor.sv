@@ -11,6 +11,8 @@ module novrlm_monitor
   input  logic [5:0] dac_msb,
   input  logic [5:0] dac_lsb,
   input  logic [5:0] comparator_trim,
+  input  logic [5:0] ladder_scale,
+  input  logic       level_source,
   input  logic [1:0] replica_state,
   input  logic [1:0] replica_mode,
   input  logic       replica_swap,
@@ -33,12 +35,14 @@ module novrlm_monitor
   bit up_ended, down_seen, down_ended;
   logic [1:0] mode_before;
   int searched, searched_before;
-  logic [4:0] phase, phase_before;
+  logic [5:0] phase, phase_before;
   realtime evaluation_start, setting_changed, first_fresh;
   bit fresh_seen, fresh_at_change;
   bit enabled_before;
   bit started;
   logic [9:0] zq_before;
+  logic [5:0] msb_before;
+  bit source_before;
 
   task automatic fail(input string text);
     errors++;
@@ -80,16 +84,19 @@ module novrlm_monitor
     end
   end
 
-  always @(comparator_trim, zq_up, zq_down, dac_msb, dac_lsb, replica_state, replica_mode, replica_swap) begin
+  always @(comparator_trim, zq_up, zq_down, dac_msb, dac_lsb, ladder_scale, level_source, replica_state, replica_mode,
+           replica_swap) begin
     if ($realtime > setting_changed) fresh_at_change = fresh_seen && $realtime - first_fresh >= SYNCHRONISER_PS;
     fresh_seen = 0;
     setting_changed = $realtime;
   end
 
   // Hold every setting known while calibrating
-  always @(zq_up, zq_down, dac_msb, dac_lsb, comparator_trim, replica_state, replica_mode, replica_swap, comparator_clock) begin
+  always @(zq_up, zq_down, dac_msb, dac_lsb, comparator_trim, ladder_scale, level_source, replica_state, replica_mode,
+           replica_swap, comparator_clock) begin
     if (reset_n === 1'b1 && enable === 1'b1
-        && unknown({zq_up, zq_down, dac_msb, dac_lsb, comparator_trim, replica_state, replica_mode, replica_swap, comparator_clock}))
+        && unknown({zq_up, zq_down, dac_msb, dac_lsb, comparator_trim, ladder_scale, level_source, replica_state,
+                    replica_mode, replica_swap, comparator_clock}))
       fail("unknown calibration setting while the replica is enabled");
   end
 
@@ -100,7 +107,8 @@ module novrlm_monitor
     #(POLL_PS / 2);
     forever begin
       if (reset_n === 1'b1 && enable === 1'b1
-          && !unknown({comparator_trim, zq_up, zq_down, dac_msb, dac_lsb, replica_state, replica_mode, replica_swap}))
+          && !unknown({comparator_trim, zq_up, zq_down, dac_msb, dac_lsb, ladder_scale, level_source, replica_state,
+                       replica_mode, replica_swap}))
         check_settled();
       else
         enabled_before = 0;
@@ -131,12 +139,12 @@ module novrlm_monitor
     // Within one search phase (mode, state, swap) the searched code may change only
     // after a fresh valid result has passed the synchroniser. The first change of a
     // phase loads the start code and needs none.
-    phase = {mode, replica_state, replica_swap};
+    phase = {level_source, mode, replica_state, replica_swap};
     case (mode)
       2'b00: searched = comparator_trim;
       2'b01: searched = zq_up;
       2'b10: searched = zq_down;
-      default: searched = replica_state[0] ? dac_lsb : dac_msb;
+      default: searched = replica_state[0] ? dac_lsb : level_source ? ladder_scale : dac_msb;
     endcase
     if (!enabled_before || phase != phase_before) begin
       phase_before = phase;
@@ -145,13 +153,19 @@ module novrlm_monitor
     end
     else if (searched != searched_before) begin
       if (!fresh_at_change && started)
-        fail($sformatf("code changed from %0d to %0d in mode %b state %b swap %b with no fresh valid decision",
-                       searched_before, searched, mode, replica_state, replica_swap));
+        fail($sformatf("code changed from %0d to %0d in mode %b state %b swap %b source %b with no fresh valid decision",
+                       searched_before, searched, mode, replica_state, replica_swap, level_source));
       searched_before = searched;
       started = 1;
     end
 
+    // Hold dac_msb through the pad pass, which trims only the ratio
+    if (enabled_before && level_source && source_before && dac_msb != msb_before)
+      fail($sformatf("dac_msb changed from %0d to %0d while the pads were read", msb_before, dac_msb));
+
     mode_before = mode;
+    source_before = level_source;
+    msb_before = dac_msb;
     zq_before = {zq_up, zq_down};
     enabled_before = 1;
   endtask

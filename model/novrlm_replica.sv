@@ -1,4 +1,4 @@
-// Replica and comparator inputs
+// Replica, pads and comparator inputs
 
 `timescale 1ps/1fs
 
@@ -9,6 +9,8 @@ module novrlm_replica
   input  logic [4:0] zq_down,
   input  logic [5:0] dac_msb,
   input  logic [5:0] dac_lsb,
+  input  logic [5:0] ladder_scale,
+  input  logic       level_source,
   input  logic [1:0] replica_state,
   input  logic [1:0] replica_mode,
   input  logic       replica_swap,
@@ -29,12 +31,15 @@ module novrlm_replica
 
   // Retarget on every setting change
   // An unknown setting holds the old target; the monitor reports it.
-  always @(zq_up, zq_down, dac_msb, dac_lsb, replica_state, replica_mode, replica_swap, enable, loaded) begin
-    if (loaded && !unknown({zq_up, zq_down, dac_msb, dac_lsb, replica_state, replica_mode, replica_swap, enable})) begin
+  always @(zq_up, zq_down, dac_msb, dac_lsb, ladder_scale, level_source, replica_state, replica_mode, replica_swap,
+           enable, loaded) begin
+    if (loaded && !unknown({zq_up, zq_down, dac_msb, dac_lsb, ladder_scale, level_source, replica_state, replica_mode,
+                            replica_swap, enable})) begin
       start = settling($realtime);
       changed = $realtime;
       if (!enable) target = 0.0;
-      else target = replica_difference(replica_mode, replica_state, zq_up, zq_down, dac_msb, dac_lsb);
+      else target = level_difference(replica_mode, replica_state, zq_up, zq_down, dac_msb, dac_lsb, level_source,
+                                     ladder_scale);
       if (replica_swap) target = -target;
     end
   end

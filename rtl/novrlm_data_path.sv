@@ -4,6 +4,8 @@ module novrlm_data_path (
   input  logic        clk,
   input  logic        reset_n,
   input  logic        send,
+  input  logic        hold,
+  input  logic [1:0]  hold_state,
   input  logic [1:0]  select,
   input  logic [63:0] data_word,
   input  logic [63:0] pattern,
@@ -44,6 +46,7 @@ module novrlm_data_path (
     end
 
   // Register the symbols, level 0 while not sending
+  // In the pad pass every symbol holds the replica's state, so the pads sit at its level.
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       word_msb <= '0;
@@ -51,6 +54,9 @@ module novrlm_data_path (
     end else if (send) begin
       word_msb <= map_msb;
       word_lsb <= map_lsb;
+    end else if (hold) begin
+      word_msb <= {32{hold_state[1]}};
+      word_lsb <= {32{hold_state[0]}};
     end else begin
       word_msb <= '0;
       word_lsb <= '0;

@@ -8,6 +8,7 @@ package novrlm_defaults_pkg;
   localparam logic [5:0] RESET_DAC_MSB = 6'd40;
   localparam logic [5:0] RESET_DAC_LSB = 6'd43;
   localparam logic [5:0] RESET_TRIM = 6'd32;
+  localparam logic [5:0] RESET_LADDER_SCALE = 6'd32;
   localparam logic [2:0] RESET_POST_SLICES = 3'd4;
 
 endpackage

@@ -20,6 +20,8 @@ module novrlm_logic (
   output logic [5:0]  dac_msb,
   output logic [5:0]  dac_lsb,
   output logic [5:0]  comparator_trim,
+  output logic [5:0]  ladder_scale,
+  output logic        level_source,
   output logic [1:0]  replica_state,
   output logic        replica_swap,
   output logic [1:0]  replica_mode,
@@ -34,7 +36,8 @@ module novrlm_logic (
 
   logic        ser_reset_n, word_reset_n;
   logic [1:0]  phase;
-  logic        train_start, idle_request, check_failed, send;
+  logic        train_start, idle_request, check_failed, pad_trim_missed, send;
+  logic [5:0]  post_setting;
   logic [1:0]  data_select;
   logic [4:0]  zq_up_default, zq_down_default;
   logic [5:0]  dac_msb_default, dac_lsb_default, trim_default;
@@ -42,7 +45,7 @@ module novrlm_logic (
   logic [2:0]  failed_loops;
   logic [3:0]  state;
   logic [15:0] training_cycles;
-  logic [7:0]  offset_decisions, impedance_decisions, level_decisions;
+  logic [7:0]  offset_decisions, impedance_decisions, level_decisions, pad_decisions;
   logic [31:0] word_msb, word_lsb;
 
   // Divide the clock
@@ -54,12 +57,12 @@ module novrlm_logic (
   novrlm_registers registers (
     .clk(clk_word), .reset_n(word_reset_n),
     .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready,
-    .train_start, .idle_request, .data_select, .tap_post,
+    .train_start, .idle_request, .data_select, .tap_post(post_setting),
     .zq_up_default, .zq_down_default, .dac_msb_default, .dac_lsb_default, .trim_default,
     .pattern_low, .pattern_high,
-    .cal_done, .cal_timeout, .cal_range, .check_failed, .failed_loops, .state,
-    .zq_up, .zq_down, .dac_msb, .dac_lsb, .comparator_trim,
-    .training_cycles, .offset_decisions, .impedance_decisions, .level_decisions
+    .cal_done, .cal_timeout, .cal_range, .check_failed, .pad_trim_missed, .failed_loops, .state,
+    .zq_up, .zq_down, .dac_msb, .dac_lsb, .comparator_trim, .ladder_scale,
+    .training_cycles, .offset_decisions, .impedance_decisions, .level_decisions, .pad_decisions
   );
 
   // Sequence training and power states
@@ -68,16 +71,19 @@ module novrlm_logic (
     .train_start, .idle_request,
     .zq_up_default, .zq_down_default, .dac_msb_default, .dac_lsb_default, .trim_default,
     .decision, .valid,
-    .zq_up, .zq_down, .dac_msb, .dac_lsb, .comparator_trim,
+    .zq_up, .zq_down, .dac_msb, .dac_lsb, .comparator_trim, .ladder_scale, .level_source,
     .replica_state, .replica_swap, .replica_mode, .comparator_clock, .cal_enable,
-    .cal_done, .cal_timeout, .cal_range, .check_failed, .failed_loops, .state, .send,
-    .training_cycles, .offset_decisions, .impedance_decisions, .level_decisions
+    .cal_done, .cal_timeout, .cal_range, .check_failed, .pad_trim_missed, .failed_loops, .state, .send,
+    .training_cycles, .offset_decisions, .impedance_decisions, .level_decisions, .pad_decisions
   );
+
+  // Hold the post tap off while the pads are read
+  assign tap_post = level_source ? 6'd0 : post_setting;
 
   // Send the mission data
   novrlm_data_path data_path (
     .clk(clk_word), .reset_n(word_reset_n),
-    .send, .select(data_select), .data_word, .pattern({pattern_high, pattern_low}),
+    .send, .hold(level_source), .hold_state(replica_state), .select(data_select), .data_word, .pattern({pattern_high, pattern_low}),
     .word_msb, .word_lsb
   );
 

@@ -27,6 +27,7 @@ module novrlm_registers
   input  logic        cal_timeout,
   input  logic        cal_range,
   input  logic        check_failed,
+  input  logic        pad_trim_missed,
   input  logic [2:0]  failed_loops,
   input  logic [3:0]  state,
   input  logic [4:0]  zq_up,
@@ -34,10 +35,12 @@ module novrlm_registers
   input  logic [5:0]  dac_msb,
   input  logic [5:0]  dac_lsb,
   input  logic [5:0]  comparator_trim,
+  input  logic [5:0]  ladder_scale,
   input  logic [15:0] training_cycles,
   input  logic [7:0]  offset_decisions,
   input  logic [7:0]  impedance_decisions,
-  input  logic [7:0]  level_decisions
+  input  logic [7:0]  level_decisions,
+  input  logic [7:0]  pad_decisions
 );
 
   localparam logic [7:0] CONTROL = 8'h00;
@@ -108,16 +111,16 @@ module novrlm_registers
   always_comb
     case (paddr)
       CONTROL:       read_value = {26'd0, data_select, 2'd0, idle_request, 1'b0};
-      STATUS:        read_value = {20'd0, state, state == IDLE, failed_loops, check_failed,
+      STATUS:        read_value = {19'd0, pad_trim_missed, state, state == IDLE, failed_loops, check_failed,
                                    cal_range, cal_timeout, cal_done};
       TAP:           read_value = {29'd0, post_slices};
       CODES:         read_value = {2'd0, dac_lsb, 2'd0, dac_msb, 3'd0, zq_down, 3'd0, zq_up};
       DEFAULTS:      read_value = {2'd0, dac_lsb_default, 2'd0, dac_msb_default, 3'd0, zq_down_default,
                                    3'd0, zq_up_default};
-      TRIM:          read_value = {26'd0, comparator_trim};
+      TRIM:          read_value = {18'd0, ladder_scale, 2'd0, comparator_trim};
       TRIM_DEFAULT:  read_value = {26'd0, trim_default};
       TRAINING_TIME: read_value = {16'd0, training_cycles};
-      DECISIONS:     read_value = {8'd0, level_decisions, impedance_decisions, offset_decisions};
+      DECISIONS:     read_value = {pad_decisions, level_decisions, impedance_decisions, offset_decisions};
       PATTERN_LOW:   read_value = pattern_low;
       PATTERN_HIGH:  read_value = pattern_high;
       default:       read_value = '0;

@@ -19,6 +19,8 @@ module novrlm_sequencer
   output logic [5:0]  dac_msb,
   output logic [5:0]  dac_lsb,
   output logic [5:0]  comparator_trim,
+  output logic [5:0]  ladder_scale,
+  output logic        level_source,
   output logic [1:0]  replica_state,
   output logic        replica_swap,
   output logic [1:0]  replica_mode,
@@ -28,19 +30,24 @@ module novrlm_sequencer
   output logic        cal_timeout,
   output logic        cal_range,
   output logic        check_failed,
+  output logic        pad_trim_missed,
   output logic [2:0]  failed_loops,
   output logic [3:0]  state,
   output logic        send,
   output logic [15:0] training_cycles,
   output logic [7:0]  offset_decisions,
   output logic [7:0]  impedance_decisions,
-  output logic [7:0]  level_decisions
+  output logic [7:0]  level_decisions,
+  output logic [7:0]  pad_decisions
 );
 
   localparam int BIAS_CYCLES = 500;
   localparam int LOOP_CYCLES = 2048;
   localparam int ZQ_CHECK_STEP = 2;
   localparam int DAC_CHECK_STEP = 16;
+  // Four scale codes move the outer taps by about 3.7 mV, as far as 16 dac_lsb codes
+  // move the inner level.
+  localparam int SCALE_CHECK_STEP = 4;
 
   localparam logic [3:0] RESET = 4'd0;
   localparam logic [3:0] SETTLE = 4'd1;
@@ -52,12 +59,15 @@ module novrlm_sequencer
   localparam logic [3:0] MISSION = 4'd7;
   localparam logic [3:0] IDLE = 4'd8;
   localparam logic [3:0] WAKE = 4'd9;
+  localparam logic [3:0] PAD = 4'd10;
+  localparam logic [3:0] PAD_CHECK = 4'd11;
 
   localparam logic [2:0] TRIM = 3'd0;
   localparam logic [2:0] ZQ_UP = 3'd1;
   localparam logic [2:0] ZQ_DOWN = 3'd2;
   localparam logic [2:0] DAC_MSB = 3'd3;
   localparam logic [2:0] DAC_LSB = 3'd4;
+  localparam logic [2:0] SCALE = 3'd5;
 
   localparam logic START = 1'b0;
   localparam logic DECIDE = 1'b1;
@@ -70,7 +80,8 @@ module novrlm_sequencer
   logic [5:0]  first, first_next;
   logic [5:0]  center, center_next;
   logic [4:0]  plain_up, plain_down;
-  logic [5:0]  plain_msb, plain_lsb, plain_code;
+  logic [5:0]  plain_msb, plain_lsb, plain_scale, plain_code;
+  logic [5:0]  replica_lsb;
   logic [1:0]  votes, votes_next;
   logic [1:0]  vote_count, vote_count_next;
   logic        check_high, check_high_next;
@@ -101,6 +112,7 @@ module novrlm_sequencer
 
   logic        code_write, restore, begin_training, advance, fail;
   logic        timeout_set, range_set, check_set;
+  logic        pad_pass, pad_miss;
   logic        trim_write;
   logic [5:0]  code_value, trim_value;
   logic [2:0]  loop_bit;
@@ -132,23 +144,34 @@ module novrlm_sequencer
         to = at_item[0] ? DAC_LSB : DAC_MSB;
         last = at_item == 3'd1;
       end
+      PAD: begin
+        to = at_item[1] ? DAC_LSB : SCALE;
+        swap = at_item[0];
+        last = at_item == 3'd7;
+      end
+      PAD_CHECK: begin
+        to = at_item[0] ? DAC_LSB : SCALE;
+        last = at_item == 3'd1;
+      end
       default: ;
     endcase
     return {to, swap, last};
   endfunction
 
   function automatic logic is_training(input logic [3:0] at_state);
-    return at_state >= SETTLE && at_state <= LEVEL_CHECK;
+    return (at_state >= SETTLE && at_state <= LEVEL_CHECK) || at_state == PAD || at_state == PAD_CHECK;
   endfunction
 
   assign {target, item_swap, last_item} = plan(state, item);
-  assign checking = state == IMPEDANCE_CHECK || state == LEVEL_CHECK;
+  assign checking = state == IMPEDANCE_CHECK || state == LEVEL_CHECK || state == PAD_CHECK;
+  assign pad_pass = state == PAD || state == PAD_CHECK;
   assign training = is_training(state);
 
-  // Judge range on the second level pass only
+  // Judge range on the second level pass and the second pad round only
   // The first pass starts from the default code of the other DAC, so a rail there says
-  // nothing about the trained codes.
-  assign final_pass = state != LEVEL || item[2];
+  // nothing about the trained codes. The pads' outer level moves with dac_lsb, so the
+  // pad pass also searches the scale and dac_lsb twice.
+  assign final_pass = (state != LEVEL && state != PAD) || item[2];
 
   // Test the trim's last step after the first pass's dac_msb searches
   // At the code that the search without swap found, the comparator input cancels the
@@ -163,7 +186,7 @@ module novrlm_sequencer
   assign narrow = target == ZQ_UP || target == ZQ_DOWN;
   assign top_bit = narrow ? 3'd4 : 3'd5;
   assign max_code = narrow ? 6'd31 : 6'd63;
-  assign check_step = narrow ? 6'(ZQ_CHECK_STEP) : 6'(DAC_CHECK_STEP);
+  assign check_step = narrow ? 6'(ZQ_CHECK_STEP) : target == SCALE ? 6'(SCALE_CHECK_STEP) : 6'(DAC_CHECK_STEP);
   assign lower_on_one = target == TRIM || target == ZQ_UP || target == DAC_MSB;
 
   always_comb
@@ -172,6 +195,7 @@ module novrlm_sequencer
       ZQ_DOWN: current_code = {1'b0, zq_down};
       DAC_MSB: current_code = dac_msb;
       DAC_LSB: current_code = dac_lsb;
+      SCALE:   current_code = ladder_scale;
       default: current_code = comparator_trim;
     endcase
 
@@ -204,6 +228,7 @@ module novrlm_sequencer
       ZQ_UP:   plain_code = {1'b0, plain_up};
       ZQ_DOWN: plain_code = {1'b0, plain_down};
       DAC_MSB: plain_code = plain_msb;
+      SCALE:   plain_code = plain_scale;
       default: plain_code = plain_lsb;
     endcase
 
@@ -214,7 +239,7 @@ module novrlm_sequencer
   always_comb
     case (state)
       IMPEDANCE, IMPEDANCE_CHECK: loop_bit = 3'b010;
-      LEVEL, LEVEL_CHECK:         loop_bit = 3'b100;
+      LEVEL, LEVEL_CHECK, PAD, PAD_CHECK: loop_bit = 3'b100;
       default:                    loop_bit = 3'b001;
     endcase
 
@@ -258,7 +283,7 @@ module novrlm_sequencer
           step_next = START;
         end
 
-      OFFSET, IMPEDANCE, IMPEDANCE_CHECK, LEVEL, LEVEL_CHECK:
+      OFFSET, IMPEDANCE, IMPEDANCE_CHECK, LEVEL, LEVEL_CHECK, PAD, PAD_CHECK:
         if (loop_count == 11'(LOOP_CYCLES - 1)) begin
           fail = 1'b1;
           timeout_set = 1'b1;
@@ -387,12 +412,15 @@ module novrlm_sequencer
           IMPEDANCE:       state_next = IMPEDANCE_CHECK;
           IMPEDANCE_CHECK: state_next = LEVEL;
           LEVEL:           state_next = LEVEL_CHECK;
+          LEVEL_CHECK:     state_next = PAD;
+          PAD:             state_next = PAD_CHECK;
           default:         state_next = MISSION;
         endcase
       end
     end
 
     // Leave a failed loop on its defaults
+    // A failed pad pass is a miss, which keeps the replica's codes and sets no loop flag.
     if (fail) begin
       step_next = START;
       item_next = '0;
@@ -405,7 +433,8 @@ module novrlm_sequencer
     end
   end
 
-  assign restore = fail;
+  assign pad_miss = fail && pad_pass;
+  assign restore = fail && !pad_pass;
   assign {target_next, item_swap_next, unused_last_next} = plan(state_next, item_next);
   assign training_next = is_training(state_next);
 
@@ -450,7 +479,9 @@ module novrlm_sequencer
       loop_count <= '0;
     end else begin
       bias_count <= state == SETTLE ? bias_count + 9'd1 : 9'd0;
-      if (state_next != state && (state_next == OFFSET || state_next == IMPEDANCE || state_next == LEVEL))
+      // The pad pass counts on its own, because the level loop uses most of its count
+      if (state_next != state && (state_next == OFFSET || state_next == IMPEDANCE || state_next == LEVEL
+                                  || state_next == PAD))
         loop_count <= '0;
       else if (training)
         loop_count <= loop_count + 11'd1;
@@ -462,17 +493,22 @@ module novrlm_sequencer
       replica_mode <= 2'b00;
       replica_state <= 2'b00;
       replica_swap <= 1'b0;
+      level_source <= 1'b0;
       cal_enable <= 1'b0;
       send <= 1'b0;
     end else begin
       cal_enable <= training_next;
-      send <= state_next == MISSION;
+      // Send one word of level 0 after the pad pass, so the held level leaves the pipeline
+      // before the data
+      send <= state_next == MISSION && !level_source;
+      level_source <= state_next == PAD || state_next == PAD_CHECK;
       replica_swap <= item_swap_next;
       case (training_next ? target_next : TRIM)
         ZQ_UP:   {replica_mode, replica_state} <= 4'b01_00;
         ZQ_DOWN: {replica_mode, replica_state} <= 4'b10_00;
         DAC_MSB: {replica_mode, replica_state} <= 4'b11_11;
         DAC_LSB: {replica_mode, replica_state} <= 4'b11_10;
+        SCALE:   {replica_mode, replica_state} <= 4'b11_11;
         default: {replica_mode, replica_state} <= 4'b00_00;
       endcase
     end
@@ -484,12 +520,14 @@ module novrlm_sequencer
       plain_down <= '0;
       plain_msb <= '0;
       plain_lsb <= '0;
+      plain_scale <= '0;
     end else if (code_write && step == DECIDE && !checking && bit_index == 3'd0 && !item_swap) begin
       case (target)
         ZQ_UP:   plain_up <= searched[4:0];
         ZQ_DOWN: plain_down <= searched[4:0];
         DAC_MSB: plain_msb <= searched;
         DAC_LSB: plain_lsb <= searched;
+        SCALE:   plain_scale <= searched;
         default: ;
       endcase
     end
@@ -502,12 +540,18 @@ module novrlm_sequencer
       dac_msb <= RESET_DAC_MSB;
       dac_lsb <= RESET_DAC_LSB;
       comparator_trim <= RESET_TRIM;
+      ladder_scale <= RESET_LADDER_SCALE;
+      replica_lsb <= RESET_DAC_LSB;
     end else if (begin_training) begin
       zq_up <= zq_up_default;
       zq_down <= zq_down_default;
       dac_msb <= dac_msb_default;
       dac_lsb <= dac_lsb_default;
       comparator_trim <= trim_default;
+      ladder_scale <= RESET_LADDER_SCALE;
+    end else if (pad_miss) begin
+      dac_lsb <= replica_lsb;
+      ladder_scale <= RESET_LADDER_SCALE;
     end else if (restore) begin
       case (loop_bit)
         3'b001: comparator_trim <= trim_default;
@@ -527,9 +571,13 @@ module novrlm_sequencer
           ZQ_DOWN: zq_down <= code_value[4:0];
           DAC_MSB: dac_msb <= code_value;
           DAC_LSB: dac_lsb <= code_value;
+          SCALE:   ladder_scale <= code_value;
           default: comparator_trim <= code_value;
         endcase
       if (trim_write) comparator_trim <= trim_value;
+      // Keep the replica's dac_lsb for a pad miss
+      if (state == LEVEL_CHECK && state_next == PAD)
+        replica_lsb <= code_write && target == DAC_LSB ? code_value : dac_lsb;
     end
 
   // Record flags and counts
@@ -539,31 +587,38 @@ module novrlm_sequencer
       cal_timeout <= 1'b0;
       cal_range <= 1'b0;
       check_failed <= 1'b0;
+      pad_trim_missed <= 1'b0;
       failed_loops <= '0;
       training_cycles <= '0;
       offset_decisions <= '0;
       impedance_decisions <= '0;
       level_decisions <= '0;
+      pad_decisions <= '0;
     end else if (begin_training) begin
       cal_done <= 1'b0;
       cal_timeout <= 1'b0;
       cal_range <= 1'b0;
       check_failed <= 1'b0;
+      pad_trim_missed <= 1'b0;
       failed_loops <= '0;
       training_cycles <= '0;
       offset_decisions <= '0;
       impedance_decisions <= '0;
       level_decisions <= '0;
+      pad_decisions <= '0;
     end else begin
-      if (timeout_set) cal_timeout <= 1'b1;
-      if (range_set) cal_range <= 1'b1;
-      if (check_set) check_failed <= 1'b1;
-      if (fail) failed_loops <= failed_loops | loop_bit;
+      if (timeout_set && !pad_pass) cal_timeout <= 1'b1;
+      if (range_set && !pad_pass) cal_range <= 1'b1;
+      if (check_set && !pad_pass) check_failed <= 1'b1;
+      if (pad_miss) pad_trim_missed <= 1'b1;
+      if (restore) failed_loops <= failed_loops | loop_bit;
       if (training && state_next == MISSION)
-        cal_done <= (failed_loops | (fail ? loop_bit : 3'b000)) == 3'b000;
+        cal_done <= (failed_loops | (restore ? loop_bit : 3'b000)) == 3'b000;
       if (training && training_cycles != 16'hFFFF)
         training_cycles <= training_cycles + 16'd1;
-      if (done && training)
+      if (done && pad_pass)
+        pad_decisions <= pad_decisions + {7'd0, pad_decisions != 8'hFF};
+      else if (done && training)
         case (loop_bit)
           3'b001:  offset_decisions <= offset_decisions + {7'd0, offset_decisions != 8'hFF};
           3'b010:  impedance_decisions <= impedance_decisions + {7'd0, impedance_decisions != 8'hFF};

@@ -11,6 +11,7 @@
 + dac_msb0 dac_msb1 dac_msb2 dac_msb3 dac_msb4 dac_msb5
 + dac_lsb0 dac_lsb1 dac_lsb2 dac_lsb3 dac_lsb4 dac_lsb5
 + replica_state0 replica_state1 replica_swap replica_mode0 replica_mode1 comparator_clock enable
++ level_source ladder_scale0 ladder_scale1 ladder_scale2 ladder_scale3 ladder_scale4 ladder_scale5
 + comparator_trim0 comparator_trim1 comparator_trim2 comparator_trim3 comparator_trim4 comparator_trim5
 + decision valid rext txp txn vdd vss static_post=-1
 
@@ -43,7 +44,8 @@ xdriver mm mmb mp mpb lm lmb lp lpb
 xreplica zq_up0 zq_up1 zq_up2 zq_up3 zq_up4 zq_down0 zq_down1 zq_down2 zq_down3 zq_down4
 + dac_msb0 dac_msb1 dac_msb2 dac_msb3 dac_msb4 dac_msb5 dac_lsb0 dac_lsb1 dac_lsb2 dac_lsb3 dac_lsb4 dac_lsb5
 + replica_state0 replica_state1 replica_swap replica_mode0 replica_mode1 enable
-+ iref rext comparator_p comparator_n vdd vss replica_driver
++ level_source ladder_scale0 ladder_scale1 ladder_scale2 ladder_scale3 ladder_scale4 ladder_scale5
++ iref rext txp txn comparator_p comparator_n vdd vss replica_driver
 xcomparator comparator_p comparator_n comparator_clock enable
 + comparator_trim0 comparator_trim1 comparator_trim2 comparator_trim3 comparator_trim4 comparator_trim5
 + decision valid vdd vss strongarm_comparator

@@ -13,11 +13,17 @@ module novrlm_tb;
   // code moves it by two.
   localparam int DAC_TOLERANCE = 4;
   localparam int TRIM_TOLERANCE = 2;
+  // A ladder-scale code moves the outer taps by about 0.25%, 0.9 mV at the outer level.
+  // The scale sets no mission level, and its last search comes before the last dac_lsb
+  // search, whose change moves the pads' outer level by about 0.2 mV a code, so it is
+  // held to the check's own step.
+  localparam int SCALE_TOLERANCE = 4;
   localparam int CAPTURE_WORDS = 16;
 
   // Registers
   localparam logic [7:0] CONTROL = 8'h00;
   localparam logic [7:0] STATUS = 8'h04;
+  localparam logic [7:0] TRIM = 8'h14;
   localparam logic [7:0] DECISIONS = 8'h20;
   localparam logic [3:0] STATE_MISSION = 4'd7;
   localparam logic [3:0] STATE_IDLE = 4'd8;
@@ -28,6 +34,7 @@ module novrlm_tb;
   localparam int DEFAULT_DAC_MSB = novrlm_defaults_pkg::RESET_DAC_MSB;
   localparam int DEFAULT_DAC_LSB = novrlm_defaults_pkg::RESET_DAC_LSB;
   localparam int DEFAULT_TRIM = novrlm_defaults_pkg::RESET_TRIM;
+  localparam int DEFAULT_SCALE = novrlm_defaults_pkg::RESET_LADDER_SCALE;
 
   logic        clk_ser = 1'b0;
   logic        reset_n = 1'b0;
@@ -41,7 +48,8 @@ module novrlm_tb;
   logic [7:0]  msb, lsb;
   logic [5:0]  tap_post;
   logic [4:0]  zq_up, zq_down;
-  logic [5:0]  dac_msb, dac_lsb, comparator_trim;
+  logic [5:0]  dac_msb, dac_lsb, comparator_trim, ladder_scale;
+  logic        level_source;
   logic [1:0]  replica_state, replica_mode;
   logic        replica_swap, comparator_clock, cal_enable;
   logic        decision, valid;
@@ -53,13 +61,13 @@ module novrlm_tb;
   novrlm_logic dut (
     .clk_ser, .reset_n, .clk_word, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready,
     .data_word, .msb, .lsb, .tap_post, .zq_up, .zq_down, .dac_msb, .dac_lsb, .comparator_trim,
-    .replica_state, .replica_swap, .replica_mode, .comparator_clock, .cal_enable,
+    .ladder_scale, .level_source, .replica_state, .replica_swap, .replica_mode, .comparator_clock, .cal_enable,
     .decision, .valid, .cal_done, .cal_timeout, .cal_range
   );
 
   novrlm_model model (
     .clk_ser, .reset_n, .collect, .msb, .lsb, .tap_post, .zq_up, .zq_down, .dac_msb, .dac_lsb,
-    .comparator_trim, .replica_state, .replica_swap, .replica_mode, .comparator_clock,
+    .comparator_trim, .ladder_scale, .level_source, .replica_state, .replica_swap, .replica_mode, .comparator_clock,
     .enable(cal_enable), .cal_done, .cal_timeout, .cal_range, .decision, .valid
   );
 
@@ -122,7 +130,8 @@ module novrlm_tb;
 
   function automatic logic [127:0] outputs();
     return {clk_word, prdata, pready, msb, lsb, tap_post, zq_up, zq_down, dac_msb, dac_lsb, comparator_trim,
-            replica_state, replica_swap, replica_mode, comparator_clock, cal_enable, cal_done, cal_timeout, cal_range};
+            ladder_scale, level_source, replica_state, replica_swap, replica_mode, comparator_clock, cal_enable,
+            cal_done, cal_timeout, cal_range};
   endfunction
 
   always @(negedge clk_ser) begin
@@ -150,18 +159,18 @@ module novrlm_tb;
     if ($value$plusargs("trace=%s", trace_path)) begin
       trace_handle = $fopen(trace_path, "w");
       if (trace_handle == 0) $fatal(1, "tb: cannot write %s", trace_path);
-      $fdisplay(trace_handle, "time_ns zq_up zq_down dac_msb dac_lsb comparator_trim replica_mode replica_state replica_swap cal_enable cal_done cal_timeout cal_range");
+      $fdisplay(trace_handle, "time_ns zq_up zq_down dac_msb dac_lsb comparator_trim replica_mode replica_state replica_swap cal_enable cal_done cal_timeout cal_range ladder_scale level_source");
     end
   end
 
   function automatic void trace_codes();
-    $fdisplay(trace_handle, "%.3f %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", ($realtime - released) / 1e3,
+    $fdisplay(trace_handle, "%.3f %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", ($realtime - released) / 1e3,
               zq_up, zq_down, dac_msb, dac_lsb, comparator_trim, replica_mode, replica_state, replica_swap,
-              cal_enable, cal_done, cal_timeout, cal_range);
+              cal_enable, cal_done, cal_timeout, cal_range, ladder_scale, level_source);
   endfunction
 
   always @(zq_up, zq_down, dac_msb, dac_lsb, comparator_trim, replica_mode, replica_state, replica_swap,
-           cal_enable, cal_done, cal_timeout, cal_range)
+           cal_enable, cal_done, cal_timeout, cal_range, ladder_scale, level_source)
     if (trace_handle != 0 && reset_n === 1'b1) trace_codes();
 
   task automatic apply_reset();
@@ -238,6 +247,36 @@ module novrlm_tb;
     return best;
   endfunction
 
+  // Solve the pad pass's two conditions by turns at the trained dac_msb
+  task automatic ideal_pad(input int up, input int down, input int msb_code, output int best_scale,
+                           output int best_lsb);
+    real error, best_error;
+    best_scale = DEFAULT_SCALE;
+    best_lsb = DEFAULT_DAC_LSB;
+    // Each pass leaves about half of the last one's distance, so eight passes settle on a code
+    for (int pass = 0; pass < 8; pass++) begin
+      best_error = 1e9;
+      for (int code = 0; code < SCALE_CODES; code++) begin
+        error = $abs(level_difference(3, 3, up, down, msb_code, best_lsb, 1, code));
+        if (error < best_error) begin
+          best_error = error;
+          best_scale = code;
+        end
+      end
+      best_lsb = ideal_pad_lsb(up, down, msb_code, best_scale);
+    end
+  endtask
+
+  function automatic int ideal_pad_lsb(input int up, input int down, input int msb_code, input int scale);
+    int best;
+    best = 0;
+    for (int code = 1; code < DAC_CODES; code++)
+      if ($abs(level_difference(3, 2, up, down, msb_code, code, 1, scale))
+          < $abs(level_difference(3, 2, up, down, msb_code, best, 1, scale)))
+        best = code;
+    return best;
+  endfunction
+
   function automatic int ideal_trim();
     return DEFAULT_TRIM - $rtoi($floor((offset_mid_mv + comparator_offset_mv) / trim_step_mv + 0.5));
   endfunction
@@ -261,23 +300,33 @@ module novrlm_tb;
   endfunction
 
   // Compare the trained codes with the ideal ones
-  // Returns the number of codes outside their tolerance and prints each.
-  task automatic check_codes(input bit dac_trained, output int misses);
-    int up, down, msb_code, lsb_code, trim;
+  // Returns the number of codes outside their tolerance and prints each. With pads set,
+  // dac_lsb and the ladder scale are held to the pad pass's ideal at the trained dac_msb,
+  // where both of its conditions hold, otherwise dac_lsb to the replica's and the scale to
+  // its middle.
+  task automatic check_codes(input bit dac_trained, input bit pads, output int misses);
+    int up, down, msb_code, lsb_code, trim, scale;
     up = ideal_zq_up();
     down = ideal_zq_down(zq_up);
     ideal_dac(zq_up, zq_down, msb_code, lsb_code);
-    lsb_code = ideal_dac_lsb(zq_up, zq_down, dac_msb);
+    if (pads) begin
+      ideal_pad(zq_up, zq_down, dac_msb, scale, lsb_code);
+    end else begin
+      lsb_code = ideal_dac_lsb(zq_up, zq_down, dac_msb);
+      scale = DEFAULT_SCALE;
+    end
     trim = ideal_trim();
     misses = 0;
-    $display("tb: codes zq_up %0d (ideal %0d), zq_down %0d (%0d), dac_msb %0d (%0d), dac_lsb %0d (%0d), trim %0d (%0d)",
-             zq_up, up, zq_down, down, dac_msb, msb_code, dac_lsb, lsb_code, comparator_trim, trim);
+    $display("tb: codes zq_up %0d (ideal %0d), zq_down %0d (%0d), dac_msb %0d (%0d), dac_lsb %0d (%0d), trim %0d (%0d), scale %0d (%0d)",
+             zq_up, up, zq_down, down, dac_msb, msb_code, dac_lsb, lsb_code, comparator_trim, trim, ladder_scale, scale);
     if (!near(zq_up, up, ZQ_TOLERANCE)) misses++;
     if (!near(zq_down, down, ZQ_TOLERANCE)) misses++;
     if (!near(comparator_trim, trim, TRIM_TOLERANCE)) misses++;
     if (dac_trained && !near(dac_msb, msb_code, DAC_TOLERANCE)) misses++;
     if (dac_trained && !near(dac_lsb, lsb_code, DAC_TOLERANCE)) misses++;
-    if (!dac_trained && (dac_msb != DEFAULT_DAC_MSB || dac_lsb != DEFAULT_DAC_LSB)) misses++;
+    if (dac_trained && !near(ladder_scale, scale, pads ? SCALE_TOLERANCE : 0)) misses++;
+    if (!dac_trained && (dac_msb != DEFAULT_DAC_MSB || dac_lsb != DEFAULT_DAC_LSB || ladder_scale != DEFAULT_SCALE))
+      misses++;
 
     // Check the residual offset where the half-step test ran
     if (dac_trained) begin
@@ -294,9 +343,10 @@ module novrlm_tb;
     figure("dac_msb", dac_msb);
     figure("dac_lsb", dac_lsb);
     figure("comparator_trim", comparator_trim);
-    figure("decisions", counts[7:0] + counts[15:8] + counts[23:16]);
-    $display("tb: decisions %0d offset, %0d impedance, %0d level; %0d comparator evaluations with valid",
-             counts[7:0], counts[15:8], counts[23:16], model.monitor.decisions);
+    figure("ladder_scale", ladder_scale);
+    figure("decisions", counts[7:0] + counts[15:8] + counts[23:16] + counts[31:24]);
+    $display("tb: decisions %0d offset, %0d impedance, %0d level, %0d pad; %0d comparator evaluations with valid",
+             counts[7:0], counts[15:8], counts[23:16], counts[31:24], model.monitor.decisions);
   endtask
 
   // Train from reset and check the result
@@ -307,10 +357,12 @@ module novrlm_tb;
     if (failures > 0) return;
     if (status[2:0] != 3'b001)
       fail($sformatf("flags done/timeout/range %b%b%b, expected 100", status[0], status[1], status[2]));
+    figure("pad_trim_missed", status[12]);
+    if (status[12]) fail("pad_trim_missed set with the far end terminated");
     figure("train_us", (done_at - released) / 1e6);
     print_codes();
     figure("trim_residual_mv", residual_mv());
-    check_codes(1, misses);
+    check_codes(1, 1, misses);
     if (misses > 0) fail("trained codes outside the tolerance of the ideal codes");
   endtask
 
@@ -366,6 +418,11 @@ module novrlm_tb;
                ideal_zq_up(), ideal_zq_down(zq_up), msb_code, lsb_code);
     else
       $display("tb: model ideal codes %0d, %0d, %0d, %0d", ideal_zq_up(), ideal_zq_down(zq_up), msb_code, lsb_code);
+    begin
+      int scale_code, pad_lsb;
+      ideal_pad(zq_up, zq_down, dac_msb, scale_code, pad_lsb);
+      $display("tb: model ideal pad codes, scale %0d and dac_lsb %0d at dac_msb %0d", scale_code, pad_lsb, dac_msb);
+    end
     collect = 1'b1;
     repeat (4 * CAPTURE_WORDS) @(posedge clk_ser);
     collect = 1'b0;
@@ -449,8 +506,9 @@ module novrlm_tb;
     $display("tb: mission after %.2f us, STATUS %h", ($realtime - released) / 1e6, status);
     if (!cal_range) fail("cal_range not set");
     if (cal_done) fail("cal_done set");
-    check_codes(0, misses);
+    check_codes(0, 0, misses);
     if (misses > 0) fail("impedance codes not trained or injection codes not at their defaults");
+    if (status[12]) fail("pad_trim_missed set, although the pad pass never ran");
   endtask
 
   task automatic run_idle_wake();
@@ -494,18 +552,51 @@ module novrlm_tb;
     int misses;
     wait_mission(status);
     misses = 1;
-    if (failures == 0 && status[2:0] == 3'b001) check_codes(1, misses);
-    $display("cold_start seed %0d %s after %.2f us, flags done/timeout/range %b%b%b, RLM %.4f", seed,
+    if (failures == 0 && status[2:0] == 3'b001 && !status[12]) check_codes(1, 1, misses);
+    $display("cold_start seed %0d %s after %.2f us, flags done/timeout/range/pad %b%b%b%b, RLM %.4f", seed,
              misses == 0 ? "calibrated" : "missed", ($realtime - released) / 1e6, status[0], status[1], status[2],
+             status[12],
              rlm(model.level0, model.level1, model.level2, model.level3));
     figure("model_rlm", rlm(model.level0, model.level1, model.level2, model.level3));
     if (misses > 0 && failures == 0) fail("missed: flags or codes outside the tolerance of the ideal codes");
+  endtask
+
+  // Far end open: the scale search runs into its top code, and the replica's codes stay
+  task automatic run_far_end_open();
+    logic [31:0] status;
+    int misses;
+    wait_mission(status);
+    if (failures > 0) return;
+    $display("tb: mission after %.2f us, STATUS %h, scale %0d", ($realtime - released) / 1e6, status, ladder_scale);
+    figure("pad_trim_missed", status[12]);
+    if (!status[12]) fail("pad_trim_missed not set");
+    if (status[2:0] != 3'b001) fail($sformatf("flags done/timeout/range %b%b%b, expected 100", status[0], status[1], status[2]));
+    check_codes(1, 0, misses);
+    if (misses > 0) fail("codes are not the replica's");
+  endtask
+
+  // Replica's dac_lsb within 16 codes of its top, while the pads need a code far from it
+  task automatic run_replica_near_rail();
+    logic [31:0] status;
+    int misses;
+    wait_mission(status);
+    if (failures > 0) return;
+    $display("tb: mission after %.2f us, STATUS %h, replica dac_lsb %0d, pad dac_lsb %0d",
+             ($realtime - released) / 1e6, status, dut.sequencer.replica_lsb, dac_lsb);
+    figure("replica_dac_lsb", dut.sequencer.replica_lsb);
+    if (dut.sequencer.replica_lsb < DAC_CODES - 16) fail("the replica's dac_lsb is not within 16 codes of its top");
+    if (status[2:0] != 3'b001 || status[12])
+      fail($sformatf("flags done/timeout/range/pad %b%b%b%b, expected 1000", status[0], status[1], status[2], status[12]));
+    check_codes(1, 1, misses);
+    if (misses > 0) fail("pad codes outside the tolerance of the ideal codes");
   endtask
 
   task automatic run_prbs();
     int groups;
     wait (cal_enable === 1'b1);
     wait (cal_enable === 1'b0);
+    // Skip the pad pass's last level, which the pipeline still holds
+    wait (msb === 8'h00 && lsb === 8'h00);
     capture(CAPTURE_WORDS, groups);
     check_prbs_recurrence(4 * CAPTURE_WORDS);
   endtask
@@ -528,6 +619,8 @@ module novrlm_tb;
     else if (case_name == "idle_wake") run_idle_wake();
     else if (case_name == "cold_start") run_cold_start(seed);
     else if (case_name == "prbs") run_prbs();
+    else if (case_name == "far_end_open") run_far_end_open();
+    else if (case_name == "replica_near_rail") run_replica_near_rail();
     else fail("unknown case");
     finish_case();
   end

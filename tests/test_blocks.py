@@ -104,13 +104,13 @@ def test_levels_fitted_at_the_predicted_zq_codes(monkeypatch, tmp_path, predicte
     codes = {"zq_up": 13, "zq_down": 13, "dac_msb": 40, "dac_lsb": 43, "comparator_trim": 32}
     table, figures = blocks.characterise(tmp_path, corner, codes=codes, channel=("response", "record"), fit_zq=True)
 
-    # Run the four decks at the reset codes, and the levels alone at the predicted zq codes
-    assert [name for name, _ in runs[:4]] == ["comparator", "replica", "injection_dac", "driver_zout"]
+    # Run the five decks at the reset codes, and the levels alone at the predicted zq codes
+    assert [name for name, _ in runs[:5]] == ["comparator", "replica", "injection_dac", "driver_zout", "pad_network"]
     assert runs[1][1]["zq_up_code"] == 13
     if fitted is None:
-        assert len(runs) == 4 and tables == [None]
+        assert len(runs) == 5 and tables == [None]
     else:
-        name, params = runs[4]
+        name, params = runs[5]
         assert name == fitted and params["part"] == 1
         assert (params["zq_up_code"], params["zq_down_code"], params["dac_msb_code"]) == (25, 23, 40)
         assert tables[0] == (fitted, tmp_path / fitted / "run.sp")

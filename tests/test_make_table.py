@@ -10,7 +10,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "model_table"
-BENCHES = ("comparator", "replica", "injection_dac", "driver_zout")
+BENCHES = ("comparator", "replica", "injection_dac", "driver_zout", "pad_network")
 
 spec = importlib.util.spec_from_file_location("make_table", ROOT / "model" / "make_table.py")
 make_table = importlib.util.module_from_spec(spec)
@@ -75,6 +75,14 @@ def test_known_answers(tmp_path):
     assert table["fit_replica_outer_mv"] == 372.0
     assert table["fit_replica_inner_mv"] == 122.0
 
+    # Pad table: its line as printed, the read error against the replica's targets
+    assert [table[f"pad_fit_{name}"] for name in ("zq_up", "zq_down", "dac_msb", "dac_lsb")] == [13, 12, 40, 43]
+    assert table["pad_load_ohm"] == 103.4
+    assert table["pad_inner_per_lsb_mv"] == -0.21
+    assert table["pad_read_error_outer_mv"] == pytest.approx(-0.5, abs=1e-9)
+    assert table["pad_read_error_inner_mv"] == pytest.approx(-0.5, abs=1e-9)
+    assert table["ladder_scale_0"] == pytest.approx(0.92, rel=1e-9)
+    assert table["ladder_scale_32"] == 1.0
 
     # Pulse from the first nonzero cursor, in order
     assert table["pulse_first_cursor"] == -1
@@ -94,6 +102,13 @@ def test_broken_comparator_log_fails(tmp_path, capsys, case, words):
     status, out = generate(tmp_path, comparator=case)
     assert status == 1
     assert words in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_flat_ladder_scale_fails(tmp_path, capsys):
+    status, out = generate(tmp_path, pad_network="pad_network_flat.log")
+    assert status == 1
+    assert "ladder_scale_* must rise with the code" in capsys.readouterr().err
     assert not out.exists()
 
 

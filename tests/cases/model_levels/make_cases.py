@@ -18,6 +18,14 @@ def main():
               "trim_step_mv": 1.5, "offset_mid_mv": 0, "resolve_ps": 150, "noise_uv_rms": 0,
               "pulse_first_cursor": 0, "pulse_count": 2, "pulse_phases": 1, "pulse_offset_ps_0": 0,
               "pulse_0_0": 0.75, "pulse_0_1": 0.1, "pulse_tail_0": 0}
+    # Pads on the same closed forms, the ladder's scale 0.25% a code
+    # Current into one pad moves the level by 25 ohm times the current.
+    values.update({"pad_load_ohm": 100, "pad_fit_zq_up": 13, "pad_fit_zq_down": 13, "pad_fit_dac_msb": 40,
+                   "pad_fit_dac_lsb": 43, "pad_fit_step": 8, "pad_outer_mv": 380.75, "pad_inner_mv": 125.916666667,
+                   "pad_outer_per_msb_mv": 0.5, "pad_outer_per_lsb_mv": 0.25, "pad_inner_per_msb_mv": 0.5,
+                   "pad_inner_per_lsb_mv": -0.25, "pad_read_error_outer_mv": 0, "pad_read_error_inner_mv": 0})
+    for code in range(64):
+        values[f"ladder_scale_{code}"] = round(1 + 0.0025 * (code - 32), 6)
     # Legs of 50 ohm at code 13, 200 ohm of replica at code 31
     for code in range(32):
         values[f"replica_up_ohm_{code}"] = 200 if code == 31 else 400

@@ -1,6 +1,6 @@
 # novrlm
 
-novrlm is one 16 GBd PAM4 transmitter lane (32 Gb/s) for the electrical port of a network switch die, on the ASAP7 predictive FinFET kit at 0.70 V ±5% and 0 to 105 °C. It is a quarter-rate, mostly source-series-terminated (SST) driver. Switched PMOS currents proportional to the MSB and LSB are injected into the pads to raise the swing, and a 1/8-scale replica with a StrongARM comparator trims them so that the four levels stay equally spaced. The design follows "A 45 Gb/s PAM-4 Transmitter Delivering 1.3 Vppd Output Swing with 1 V Supply in 28 nm CMOS FDSOI" (ISSCC 2016, section "Proposed Swing-Enhanced PAM-4 TX"), and its 4:1 mux follows "A 40-to-64 Gb/s NRZ Transmitter with Supply-Regulated Front-End in 16 nm FinFET" (ISSCC 2016, section "Transmitter Front-End 4:1 MUX").
+novrlm is one 16 GBd PAM4 transmitter lane (32 Gb/s) for the electrical port of a network switch die, on the ASAP7 predictive FinFET kit at 0.70 V ±5% and 0 to 105 °C. It is a quarter-rate, mostly source-series-terminated (SST) driver. Switched PMOS currents proportional to the MSB and LSB are injected into the pads to raise the swing, and a 1/8-scale replica with a StrongARM comparator trims them so that the four levels stay equally spaced. A last pass then reads the main pads themselves through the same comparator and trims the ratio of their levels against a scaled reference ladder (doc/registers.rst, Pad pass). The design follows "A 45 Gb/s PAM-4 Transmitter Delivering 1.3 Vppd Output Swing with 1 V Supply in 28 nm CMOS FDSOI" (ISSCC 2016, section "Proposed Swing-Enhanced PAM-4 TX"), and its 4:1 mux follows "A 40-to-64 Gb/s NRZ Transmitter with Supply-Regulated Front-End in 16 nm FinFET" (ISSCC 2016, section "Transmitter Front-End 4:1 MUX").
 
 ```
  logic (rtl/): registers, PRBS7/PRBS31, Gray map, 64-bit word @ 500 MHz, sequencer, 4:1 stage
@@ -12,7 +12,7 @@ novrlm is one 16 GBd PAM4 transmitter lane (32 Gb/s) for the electrical port of 
        per pad: slices 0 to 5 (tap_select, predriver, 3 x sst_leg) and slices 6 to 15 on main data only
                                                        |
  iref --> injection_dac x2 (steered by main data) ---> txp / txn --> pad --> channel --> pad --> 100 ohm
-      \-> replica_driver (1/8 legs, 1/8 injection, zq-coded load, ladder, input select) --> strongarm_comparator
+      \-> replica_driver (1/8 legs, 1/8 injection, zq-coded load, scaled ladder, input select, pad arms on txp/txn) --> strongarm_comparator
                                     rext (off-chip 400 ohm)
 ```
 
@@ -138,6 +138,7 @@ You need ngspice 45, xschem, Icarus Verilog 13, Verilator 5, Yosys with read_sla
 | injection_dac | DAC currents at five codes, MSB to LSB and main to replica ratios, output resistance, the largest current deviation 1 to 8 UI after a pad step, and code settling |
 | comparator | trim range and steps, offset at code 32, clock to valid with 1 mV, input noise (estimate), energy per decision and current with enable low, also at two crossings of the corners |
 | replica_levels | main and replica levels at the same codes, ladder targets, trip codes with decisions 16 codes apart and with the swap, the rext and pull-down nodes against the zq codes, and the disabled current |
+| pad_network | the main pads' levels 3 and 2 through the channel at DC and their line against each DAC, the ladder's scale at every code, and the comparator's input through the pad arms at all four levels with its averaging error |
 | logic | the logic bench on the model: failures, cases, outputs unknown after reset, training time, decisions, wake time, cold starts calibrated and missed, trained codes, the trim's residual offset, split votes in the noise case and the model's link budget |
 | flow | the logic through the stock OpenROAD flow on asap7: routing violations, the derate, the symbol window and ck2's uncertainty, setup and hold slack at the slow and fast corners, the core area and the output window of msb and lsb after ck2 |
 
