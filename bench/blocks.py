@@ -259,9 +259,9 @@ def write_model_table(folder, corner, figures, codes, channel, fit=None):
 
 # Training in the model
 
-def train(folder, table):
-    """The real logic trained on the model with this table, its wake from idle, and the
-    logic bench's cases of residual offset and moved targets
+def train(folder, table, margins=True):
+    """The real logic trained on the model with this table, its wake from idle, and with
+    margins the logic bench's cases of residual offset and moved targets
 
     A calibration that ends on a flag leaves codes in place, as it would on the chip, so
     those codes are still returned. Figures of a failed case are left out.
@@ -272,14 +272,16 @@ def train(folder, table):
         binary = logic.compile_bench(work)
         trained = logic.simulate(binary, work, "train", table, ["+case=train", "+seed=1"])
         wake = logic.simulate(binary, work, "idle_wake", table, ["+case=idle_wake", "+seed=6"])
-        margins = [logic.simulate(binary, work, name, table, arguments) for name, arguments in logic.MARGIN_CASES]
+        cases = [logic.simulate(binary, work, name, table, arguments)
+                 for name, arguments in (logic.MARGIN_CASES if margins else ())]
         result = {name: int(trained.figure(name)) for name in CODE_NAMES + ("comparator_trim", "ladder_scale")}
     except logic.BenchError as error:
         raise BlocksError(f"logic: {error}") from None
-    failed = [run.name for run in margins if not run.passed]
-    result["model_cases_failed"] = len(failed)
-    log(f"logic: {len(margins) - len(failed)} of {len(margins)} offset and target cases passed"
-        + (f", FAILED {', '.join(failed)}" if failed else ""))
+    if margins:
+        failed = [run.name for run in cases if not run.passed]
+        result["model_cases_failed"] = len(failed)
+        log(f"logic: {len(cases) - len(failed)} of {len(cases)} offset and target cases passed"
+            + (f", FAILED {', '.join(failed)}" if failed else ""))
     result["calibrated"] = int(trained.passed)
     # A run that stopped before its flags printed no figure, and the row then reads none
     if "pad_trim_missed" in trained.figures:
@@ -309,17 +311,19 @@ def check_codes(folder, corner, codes, netlist=None, levels=None, name="driver_t
     return driver_figures(run_deck(name, DECKS["driver_zout"], folder, corner, code_params(codes), netlist, levels))
 
 
-def calibrate(corner):
+def calibrate(corner, margins=True):
     """Block decks at the reset codes, the model table, and the logic trained on it"""
     folder = corner.folder
     table, characterised = characterise(folder, corner, codes=reset_codes())
-    trained = train(folder, table)
+    trained = train(folder, table, margins)
     codes = {name: trained[name] for name in CODE_NAMES + ("comparator_trim", "ladder_scale")}
     log("trained codes " + ", ".join(f"{name} {value}" for name, value in codes.items())
         + (f" in {trained['train_us']:.2f} us" if trained["calibrated"] else ", calibration failed"))
     (folder / "codes.txt").write_text("".join(f"{name} {value}\n" for name, value in codes.items()))
 
-    figures = {"model_calibrated": trained["calibrated"], "model_cases_failed": trained["model_cases_failed"]}
+    figures = {"model_calibrated": trained["calibrated"]}
+    if margins:
+        figures["model_cases_failed"] = trained["model_cases_failed"]
     if "pad_trim_missed" in trained:
         figures["pad_trim_missed"] = trained["pad_trim_missed"]
     # A failed case prints no model figure, so its rows read as not measured

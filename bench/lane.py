@@ -281,7 +281,8 @@ def main():
         corner = blocks.corner_from_environment()
         corner.folder.mkdir(parents=True, exist_ok=True)
         started = blocks.child_seconds()
-        block_figures, codes, _ = blocks.calibrate(corner)
+        # The offset and target cases belong to the blocks bench, whose row reads them
+        block_figures, codes, _ = blocks.calibrate(corner, margins=False)
         block_figures["calibration_cpu_s"] = blocks.child_seconds() - started
     except (blocks.BlocksError, OSError) as error:
         raise SystemExit(f"lane: calibration stage failed, {error}")
