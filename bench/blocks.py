@@ -34,14 +34,16 @@ CODE_NAMES = ("zq_up", "zq_down", "dac_msb", "dac_lsb")
 # An aborted transient can still exit 0, so the log is read too
 LOG_MARKERS = ("aborted", "Timestep too small", "Error", "error:")
 
-# Operating-point shunts of the driver impedance deck, tried in turn
+# Operating-point shunts of the decks that solve the driver by source stepping, tried in turn
+# (0 is none)
 # Source stepping on the driver with its injection cells fails at one level for a few
-# settings, and which shunt converges differs between them; these shunts give the same
-# figures to six digits (bench/driver_zout.sp).
+# settings, and which shunt converges differs between them; these shunts move no figure
+# by more than one count in its sixth digit (bench/driver_zout.sp, bench/replica.sp).
 SOURCE_STEPPING_FAILED = "source stepping failed"
 # The pad network deck starts at 10 Gohm, which converged at every corner where 1 Tohm
 # failed at ff (2026-12-21), and gives the same figures to six digits at tt and ff.
-OP_SHUNTS = {DECKS["driver_zout"]: (1e12, 1e10, 1e11), DECKS["pad_network"]: (1e10, 1e12, 1e11)}
+OP_SHUNTS = {DECKS["driver_zout"]: (1e12, 1e10, 1e11), DECKS["pad_network"]: (1e10, 1e12, 1e11),
+             DECKS["replica"]: (0, 1e12, 1e10)}
 
 
 class BlocksError(Exception):
@@ -133,7 +135,8 @@ def run_deck(name, deck, folder, corner, params=None, netlist=None, levels=None)
                 raise
             kept = work / f"run_shunt_{shunt:g}.log"
             (work / "run.log").rename(kept)
-            log(f"{name}: source stepping failed with a {shunt:g} ohm shunt ({shown(kept)}), "
+            tried = f"with a {shunt:g} ohm shunt" if shunt else "without a shunt"
+            log(f"{name}: source stepping failed {tried} ({shown(kept)}), "
                 f"running again with {shunts[attempt + 1]:g} ohm")
     log(f"{name}: {child_seconds() - started:.0f} CPU s, {shown(work / 'run.log')}")
     try:

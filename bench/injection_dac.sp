@@ -1,21 +1,21 @@
 injection DAC testbench
 
-* Step, codes and replica setting, changed from the control block
-.param level_from=3 level_to=3 code_msb=40 code_lsb=43 code_step=0 replica_enable=1
+* Step, codes, replica setting and pad drive, changed from the control block
+* With legs=0 each pad is a level through 50 ohm, and with legs=1 the SST legs drive it.
+.param level_from=3 level_to=3 code_msb=40 code_lsb=43 code_step=0 replica_enable=1 legs=0
 
-* Data edge, and the pad edge one steering chain later, as the legs switch in the lane
-.param t_data=25p chain=25p
-.param t_pad={t_data + chain}
-
-* Windows of the level steps, 1 to 8 UI after the pad edge, and the steering swap
-.csparam window_start = {t_pad + 62.5p}
-.csparam window_end = {t_pad + 500p}
+* Data edge, steering swap, and the end of a level step
+.param t_data=25p
 .csparam swap_start = {t_data}
 .csparam swap_end = {t_data + 150p}
+.csparam step_end = {t_data + 650p}
+.csparam ui = 62.5p
 
-* Lane codes, the logic's reset values
+* Lane codes and the legs' zq codes, the logic's reset values
 .csparam lane_msb = 40
 .csparam lane_lsb = 43
+.param zq_up = 13
+.param zq_down = 13
 
 * Parts to run
 * Part 1 gives the currents, ratios, top output resistance and code settling, and
@@ -39,15 +39,44 @@ injection DAC testbench
 vsupply vdd 0 {vdd}
 vground vss 0 0
 
-* Supply of each DAC through its own sense source
+* Supply of each DAC through its own zero-volt source
+* Keep them: without them the code step takes about 40 Newton iterations a time point
+* instead of 2 and runs 50 times as long at tt.
 vsupply_msb vdd vdd_msb 0
 vsupply_lsb vdd vdd_lsb 0
 
-* SST levels at the pads through 50 ohm, 15 ps edges
-vsource_p source_p 0 pwl(0 {pad_of(level_from)} {t_pad} {pad_of(level_from)} {t_pad + 15p} {pad_of(level_to)})
-vsource_n source_n 0 pwl(0 {vdd - pad_of(level_from)} {t_pad} {vdd - pad_of(level_from)} {t_pad + 15p} {vdd - pad_of(level_to)})
+* Pads, each driven by a level through 50 ohm or by 16 slices of SST legs on main data
+.include $ROOT/spice/driver.sp
+.if (legs < 0.5)
+vsource_p source_p 0 {pad_of(level_to)}
+vsource_n source_n 0 {vdd - pad_of(level_to)}
 rsource_p source_p txp 50
 rsource_n source_n txn 50
+.else
+vzu0 code_zu0 0 {bit(zq_up, 0)*vdd}
+vzu1 code_zu1 0 {bit(zq_up, 1)*vdd}
+vzu2 code_zu2 0 {bit(zq_up, 2)*vdd}
+vzu3 code_zu3 0 {bit(zq_up, 3)*vdd}
+vzu4 code_zu4 0 {bit(zq_up, 4)*vdd}
+vzd0 code_zd0 0 {bit(zq_down, 0)*vdd}
+vzd1 code_zd1 0 {bit(zq_down, 1)*vdd}
+vzd2 code_zd2 0 {bit(zq_down, 2)*vdd}
+vzd3 code_zd3 0 {bit(zq_down, 3)*vdd}
+vzd4 code_zd4 0 {bit(zq_down, 4)*vdd}
+rzu0 code_zu0 zu0 50
+rzu1 code_zu1 zu1 50
+rzu2 code_zu2 zu2 50
+rzu3 code_zu3 zu3 50
+rzu4 code_zu4 zu4 50
+rzd0 code_zd0 zd0 50
+rzd1 code_zd1 zd1 50
+rzd2 code_zd2 zd2 50
+rzd3 code_zd3 zd3 50
+rzd4 code_zd4 zd4 50
+xcode zu0 zu1 zu2 zu3 zu4 zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 vdd vss code_buffer
+xlegs_p mm lm zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txp vdd vss driver_main mult=16
+xlegs_n mmb lmb zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 txn vdd vss driver_main mult=16
+.endif
 cpad_p txp 0 {200f*cscale}
 cpad_n txn 0 {200f*cscale}
 rterm txp txn 100
@@ -57,7 +86,7 @@ itest 0 txp_test dc 0
 vtest txp_test txp 0
 itest_n 0 txn dc 0
 
-* Main data through 50 ohm, 15 ps edges
+* Main data through 50 ohm, 15 ps edges, to the steering and the legs
 vmm data_mm 0 pwl(0 {vdd*msb_of(level_from)} {t_data} {vdd*msb_of(level_from)} {t_data + 15p} {vdd*msb_of(level_to)})
 vmmb data_mmb 0 pwl(0 {vdd - vdd*msb_of(level_from)} {t_data} {vdd - vdd*msb_of(level_from)} {t_data + 15p} {vdd - vdd*msb_of(level_to)})
 vlm data_lm 0 pwl(0 {vdd*lsb_of(level_from)} {t_data} {vdd*lsb_of(level_from)} {t_data + 15p} {vdd*lsb_of(level_to)})
@@ -67,7 +96,7 @@ rmmb data_mmb mmb 50
 rlm data_lm lm 50
 rlmb data_lmb lmb 50
 
-* Steering chain as in the driver
+* Steering chain as in the driver, in step with the legs
 xsteer_p vss mm vss lm vss steer_msb_p steer_lsb_p vdd vss tap_select mult=4
 xsteer_n vss mmb vss lmb vss steer_msb_n steer_lsb_n vdd vss tap_select mult=4
 xsteer_gp_msb steer_msb_p gp_msb vdd vss predriver mult=17
@@ -237,11 +266,24 @@ if run_part > 1
   echo "replica_off_ua = $&replica_off_ua"
   alterparam replica_enable=1
 
-  * Level steps that move the tail, at the lane codes, and I_S at level 3
-  * Each current is taken at its DAC's supply, so the charge of the DAC's own output
-  * capacitance, which follows the pad, is not counted as a bias error.
+  * I_S at level 3 and the lane codes
   alterparam code_msb=$&lane_msb
   alterparam code_lsb=$&lane_lsb
+  reset
+  tran 1p 1p 0 1p
+  let i_msb_ua = 1e6*(i(vmsb_p)[0] + i(vmsb_n)[0])
+  let i_lsb_ua = 1e6*(i(vlsb_p)[0] + i(vlsb_n)[0])
+  let i_s_ua = i_msb_ua + i_lsb_ua
+  echo "i_msb_ua = $&i_msb_ua"
+  echo "i_lsb_ua = $&i_lsb_ua"
+  echo "i_s_ua = $&i_s_ua"
+
+  * Level steps that move the tail, with the SST legs on the pads
+  * Each DAC's current is the sum of its two output sense sources, so the charge of
+  * every node that follows the pad counts against the operating point at the new
+  * level. The window runs from 1 to 8 UI after the pads' difference crosses the
+  * middle of its step.
+  alterparam legs=1
   set worst_msb = 0
   set worst_lsb = 0
   foreach step 31 13 03 30
@@ -250,34 +292,50 @@ if run_part > 1
     set from_value = $&from
     set to_value = $&to
     echo measuring the step from level $from_value to level $to_value
+
+    * Operating point at the new level, cleared first so that a failed run shows
+    set msb_dc_value = 0
+    set lsb_dc_value = 0
+    set pad_to_value = 0
     alterparam level_from=$to_value
     alterparam level_to=$to_value
     reset
     tran 1p 1p 0 1p
-    let msb_dc = i(vsupply_msb)[0]
-    let lsb_dc = i(vsupply_lsb)[0]
-    let msb_out = i(vmsb_p)[0] + i(vmsb_n)[0]
-    let lsb_out = i(vlsb_p)[0] + i(vlsb_n)[0]
+    let msb_dc = i(vmsb_p)[0] + i(vmsb_n)[0]
+    let lsb_dc = i(vlsb_p)[0] + i(vlsb_n)[0]
+    let pad_to = v(txp)[0] - v(txn)[0]
     set msb_dc_value = $&msb_dc
     set lsb_dc_value = $&lsb_dc
-    set msb_out_value = $&msb_out
-    set lsb_out_value = $&lsb_out
-    if $step = 13
-      let i_msb_ua = 1e6*msb_out
-      let i_lsb_ua = 1e6*lsb_out
-      let i_s_ua = i_msb_ua + i_lsb_ua
-      echo "i_msb_ua = $&i_msb_ua"
-      echo "i_lsb_ua = $&i_lsb_ua"
-      echo "i_s_ua = $&i_s_ua"
-    end
+    set pad_to_value = $&pad_to
+
+    * Step, and its pad edge where the pads' difference crosses the middle of its step
     alterparam level_from=$from_value
     alterparam level_to=$to_value
     reset
-    tran 0.5p $&window_end
-    let msb_error = 100*abs(i(vsupply_msb) - $msb_dc_value)/$msb_out_value
-    let lsb_error = 100*abs(i(vsupply_lsb) - $lsb_dc_value)/$lsb_out_value
+    tran 0.5p $&step_end
+    let step_stop = 0
+    let pad_edge = 0
+    let msb_worst = 1e3
+    let lsb_worst = 1e3
+    let step_stop = time[length(time) - 1]
+    let pad_difference = v(txp) - v(txn)
+    let pad_middle = (pad_difference[0] + $pad_to_value)/2
+    meas tran pad_edge when pad_difference=$&pad_middle cross=1
+    let window_start = pad_edge + ui
+    let window_end = pad_edge + 8*ui
+
+    * Worst deviation in the window
+    * A measure outside the run reads 0, so a window that the run does not cover, a
+    * missing edge or a missing operating point sets the result far off instead.
+    let msb_error = 100*abs(i(vmsb_p) + i(vmsb_n) - $msb_dc_value)/$msb_dc_value
+    let lsb_error = 100*abs(i(vlsb_p) + i(vlsb_n) - $lsb_dc_value)/$lsb_dc_value
     meas tran msb_worst max msb_error from=$&window_start to=$&window_end
     meas tran lsb_worst max lsb_error from=$&window_start to=$&window_end
+    if $msb_dc_value = 0 or $lsb_dc_value = 0 or pad_edge lt swap_start or window_end gt step_stop
+      echo "the step from level $from_value to level $to_value did not run through its window"
+      let msb_worst = 1e3
+      let lsb_worst = 1e3
+    end
     echo "settle_msb_pct_$step = $&msb_worst"
     echo "settle_lsb_pct_$step = $&lsb_worst"
     if msb_worst > $worst_msb
@@ -309,6 +367,7 @@ end
 * current still outside the band at the end gives no point and reads far beyond the
 * 32 ns that a calibration decision allows.
 echo measuring the code step
+alterparam legs=0
 alterparam code_msb=42
 alterparam code_lsb=42
 alterparam code_step=1

@@ -19,6 +19,12 @@ Replica, comparator and main driver on one set of codes
 .csparam dac_msb_start = {dac_msb_code}
 .csparam dac_lsb_start = {dac_lsb_code}
 .csparam trim_start = {trim_code}
+
+* Shunt from every node to ground for the main driver's levels, 0 for none (see the
+* levels below)
+.param op_shunt = 0
+.csparam op_shunt_ohm = {op_shunt}
+
 .func bit(code, i) {floor(code/2**i) - 2*floor(code/2**(i+1))}
 .func code_ramp(x, i) {bit(floor(x), i) + (bit(floor(x) + 1, i) - bit(floor(x), i))*(x - floor(x))}
 
@@ -116,6 +122,22 @@ xdriver mm mmb mp mpb lm lmb lp lpb
 + main_zu0 main_zu1 main_zu2 main_zu3 main_zu4 main_zd0 main_zd1 main_zd2 main_zd3 main_zd4
 + main_dm0 main_dm1 main_dm2 main_dm3 main_dm4 main_dm5 main_dl0 main_dl1 main_dl2 main_dl3 main_dl4 main_dl5
 + iref txp txn vdd vss driver static_post=6
+
+* Start the DACs' code inverters and switch gates at their code levels
+* With the gates of bits 3 to 5 behind their resistors, source stepping failed on a
+* mismatch seed with singular pivots on those gates. A nodeset only seeds the first
+* iterations and is released before the solution, and every node here is static at
+* the level it is set to.
+.nodeset v(xdriver.xdac_msb.d0_b)={vdd*(1 - bit(dac_msb_code, 0))} v(xdriver.xdac_msb.d1_b)={vdd*(1 - bit(dac_msb_code, 1))}
++ v(xdriver.xdac_msb.d2_b)={vdd*(1 - bit(dac_msb_code, 2))} v(xdriver.xdac_msb.d3_b)={vdd*(1 - bit(dac_msb_code, 3))}
++ v(xdriver.xdac_msb.d4_b)={vdd*(1 - bit(dac_msb_code, 4))} v(xdriver.xdac_msb.d5_b)={vdd*(1 - bit(dac_msb_code, 5))}
++ v(xdriver.xdac_msb.gate3)={vdd*(1 - bit(dac_msb_code, 3))} v(xdriver.xdac_msb.gate4)={vdd*(1 - bit(dac_msb_code, 4))}
++ v(xdriver.xdac_msb.gate5)={vdd*(1 - bit(dac_msb_code, 5))}
+.nodeset v(xdriver.xdac_lsb.d0_b)={vdd*(1 - bit(dac_lsb_code, 0))} v(xdriver.xdac_lsb.d1_b)={vdd*(1 - bit(dac_lsb_code, 1))}
++ v(xdriver.xdac_lsb.d2_b)={vdd*(1 - bit(dac_lsb_code, 2))} v(xdriver.xdac_lsb.d3_b)={vdd*(1 - bit(dac_lsb_code, 3))}
++ v(xdriver.xdac_lsb.d4_b)={vdd*(1 - bit(dac_lsb_code, 4))} v(xdriver.xdac_lsb.d5_b)={vdd*(1 - bit(dac_lsb_code, 5))}
++ v(xdriver.xdac_lsb.gate3)={vdd*(1 - bit(dac_lsb_code, 3))} v(xdriver.xdac_lsb.gate4)={vdd*(1 - bit(dac_lsb_code, 4))}
++ v(xdriver.xdac_lsb.gate5)={vdd*(1 - bit(dac_lsb_code, 5))}
 .endif
 cpad_p txp 0 {200f*cscale}
 cpad_n txn 0 {200f*cscale}
@@ -352,8 +374,16 @@ let swapped = 0
 * fails to converge from one level to the next, while source stepping from zero
 * reaches each of them. The levels skip plain Newton and gmin stepping and go to
 * source stepping straight away, which took a quarter of the time at tt.
+* Source stepping still fails at one level for a few settings (supply or mismatch seed),
+* and whether it converges changes with a shunt, so bench/blocks.py runs this deck again
+* with op_shunt from every node to ground when source stepping fails. 1 Tohm and 10 Gohm
+* move a level by at most one count in its sixth digit.
 echo replica: main driver levels
-option noopiter gminsteps=0
+if op_shunt_ohm gt 0
+  option noopiter gminsteps=0 rshunt=$&op_shunt_ohm
+else
+  option noopiter gminsteps=0
+end
 let code = 0
 while code < 4
   let hold[1] = code

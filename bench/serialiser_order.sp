@@ -236,6 +236,25 @@ xdriver msb_main msb_mainb msb_post msb_postb lsb_main lsb_mainb lsb_post lsb_po
 + zu0 zu1 zu2 zu3 zu4 zd0 zd1 zd2 zd3 zd4 dm0 dm1 dm2 dm3 dm4 dm5 dl0 dl1 dl2 dl3 dl4 dl5
 + iref txp txn vdd_drv vss driver static_post={post_slices}
 
+* Start the DACs' code inverters and switch gates at their code levels, and allow 200
+* iterations a gmin or source step instead of 50
+* With the gates of bits 3 to 5 behind their resistors, source stepping failed at ff with
+* singular pivots on those gates, and with the nodesets alone it failed at ss under the
+* serialiser fault. A nodeset only seeds the first iterations and is released before the
+* solution, every node here is static at the level it is set to, and the iteration limit
+* changes no tolerance.
+.options itl2=200
+.nodeset v(xdriver.xdac_msb.d0_b)={vdd*(1 - bit(dac_msb, 0))} v(xdriver.xdac_msb.d1_b)={vdd*(1 - bit(dac_msb, 1))}
++ v(xdriver.xdac_msb.d2_b)={vdd*(1 - bit(dac_msb, 2))} v(xdriver.xdac_msb.d3_b)={vdd*(1 - bit(dac_msb, 3))}
++ v(xdriver.xdac_msb.d4_b)={vdd*(1 - bit(dac_msb, 4))} v(xdriver.xdac_msb.d5_b)={vdd*(1 - bit(dac_msb, 5))}
++ v(xdriver.xdac_msb.gate3)={vdd*(1 - bit(dac_msb, 3))} v(xdriver.xdac_msb.gate4)={vdd*(1 - bit(dac_msb, 4))}
++ v(xdriver.xdac_msb.gate5)={vdd*(1 - bit(dac_msb, 5))}
+.nodeset v(xdriver.xdac_lsb.d0_b)={vdd*(1 - bit(dac_lsb, 0))} v(xdriver.xdac_lsb.d1_b)={vdd*(1 - bit(dac_lsb, 1))}
++ v(xdriver.xdac_lsb.d2_b)={vdd*(1 - bit(dac_lsb, 2))} v(xdriver.xdac_lsb.d3_b)={vdd*(1 - bit(dac_lsb, 3))}
++ v(xdriver.xdac_lsb.d4_b)={vdd*(1 - bit(dac_lsb, 4))} v(xdriver.xdac_lsb.d5_b)={vdd*(1 - bit(dac_lsb, 5))}
++ v(xdriver.xdac_lsb.gate3)={vdd*(1 - bit(dac_lsb, 3))} v(xdriver.xdac_lsb.gate4)={vdd*(1 - bit(dac_lsb, 4))}
++ v(xdriver.xdac_lsb.gate5)={vdd*(1 - bit(dac_lsb, 5))}
+
 * pads and floating termination, so the legs' gates see the pads move
 cpad_p txp 0 {200f*cscale}
 cpad_n txn 0 {200f*cscale}

@@ -92,13 +92,13 @@ C {devices/lab_pin.sym} 920 570 0 1 {name=l31 lab=vdd}
 C {devices/lab_pin.sym} 920 630 0 1 {name=l32 lab=d0_b}
 C {devices/lab_pin.sym} 880 600 0 0 {name=l33 lab=d0}
 C {devices/lab_pin.sym} 920 600 0 1 {name=l34 lab=vdd}
-T {1 fin: static} 980 580 0 0 0.2 0.2 {}
+T {1 fin: one inverter fin for 16 switch fins, as bits 1 and 2} 980 580 0 0 0.2 0.2 {}
 C {devices/nmos4.sym} 900 800 0 0 {name=M14 model=nmos_lvt w=0 l=20n extra="nfin=1" m="\{mult\}"}
 C {devices/lab_pin.sym} 920 770 0 1 {name=l35 lab=d0_b}
 C {devices/lab_pin.sym} 920 830 0 1 {name=l36 lab=vss}
 C {devices/lab_pin.sym} 880 800 0 0 {name=l37 lab=d0}
 C {devices/lab_pin.sym} 920 800 0 1 {name=l38 lab=vss}
-T {1 fin: static} 980 780 0 0 0.2 0.2 {}
+T {1 fin: as M13} 980 780 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 1600 0 0 0 {name=M20 model=pmos_rvt w=0 l=20n extra="nfin=32" m="\{2*mult\}"}
 C {devices/lab_pin.sym} 1620 -30 0 1 {name=l39 lab=vdd}
 C {devices/lab_pin.sym} 1620 30 0 1 {name=l40 lab=inner1}
@@ -122,18 +122,19 @@ C {devices/lab_pin.sym} 1580 400 0 0 {name=l49 lab=d1_b}
 C {devices/lab_pin.sym} 1620 400 0 1 {name=l50 lab=vdd}
 T {16 rvt fins a unit: 7 mV at ss, code 42,
 and 0.3 uA off at code 0} 1680 380 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 1600 600 0 0 {name=M23 model=pmos_lvt w=0 l=20n extra="nfin=1" m="\{mult\}"}
+C {devices/pmos4.sym} 1600 600 0 0 {name=M23 model=pmos_lvt w=0 l=20n extra="nfin=2" m="\{mult\}"}
 C {devices/lab_pin.sym} 1620 570 0 1 {name=l51 lab=vdd}
 C {devices/lab_pin.sym} 1620 630 0 1 {name=l52 lab=d1_b}
 C {devices/lab_pin.sym} 1580 600 0 0 {name=l53 lab=d1}
 C {devices/lab_pin.sym} 1620 600 0 1 {name=l54 lab=vdd}
-T {1 fin: static} 1680 580 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 1600 800 0 0 {name=M24 model=nmos_lvt w=0 l=20n extra="nfin=1" m="\{mult\}"}
+T {2 fins: the switch gate recovers
+from a pad step within the edge} 1680 580 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 1600 800 0 0 {name=M24 model=nmos_lvt w=0 l=20n extra="nfin=2" m="\{mult\}"}
 C {devices/lab_pin.sym} 1620 770 0 1 {name=l55 lab=d1_b}
 C {devices/lab_pin.sym} 1620 830 0 1 {name=l56 lab=vss}
 C {devices/lab_pin.sym} 1580 800 0 0 {name=l57 lab=d1}
 C {devices/lab_pin.sym} 1620 800 0 1 {name=l58 lab=vss}
-T {1 fin: static} 1680 780 0 0 0.2 0.2 {}
+T {2 fins: as M23} 1680 780 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 2300 0 0 0 {name=M30 model=pmos_rvt w=0 l=20n extra="nfin=32" m="\{4*mult\}"}
 C {devices/lab_pin.sym} 2320 -30 0 1 {name=l59 lab=vdd}
 C {devices/lab_pin.sym} 2320 30 0 1 {name=l60 lab=inner2}
@@ -157,18 +158,19 @@ C {devices/lab_pin.sym} 2280 400 0 0 {name=l69 lab=d2_b}
 C {devices/lab_pin.sym} 2320 400 0 1 {name=l70 lab=vdd}
 T {16 rvt fins a unit: 7 mV at ss, code 42,
 and 0.3 uA off at code 0} 2380 380 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 2300 600 0 0 {name=M33 model=pmos_lvt w=0 l=20n extra="nfin=1" m="\{mult\}"}
+C {devices/pmos4.sym} 2300 600 0 0 {name=M33 model=pmos_lvt w=0 l=20n extra="nfin=4" m="\{mult\}"}
 C {devices/lab_pin.sym} 2320 570 0 1 {name=l71 lab=vdd}
 C {devices/lab_pin.sym} 2320 630 0 1 {name=l72 lab=d2_b}
 C {devices/lab_pin.sym} 2280 600 0 0 {name=l73 lab=d2}
 C {devices/lab_pin.sym} 2320 600 0 1 {name=l74 lab=vdd}
-T {1 fin: static} 2380 580 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 2300 800 0 0 {name=M34 model=nmos_lvt w=0 l=20n extra="nfin=1" m="\{mult\}"}
+T {4 fins: the switch gate recovers
+from a pad step within the edge} 2380 580 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 2300 800 0 0 {name=M34 model=nmos_lvt w=0 l=20n extra="nfin=4" m="\{mult\}"}
 C {devices/lab_pin.sym} 2320 770 0 1 {name=l75 lab=d2_b}
 C {devices/lab_pin.sym} 2320 830 0 1 {name=l76 lab=vss}
 C {devices/lab_pin.sym} 2280 800 0 0 {name=l77 lab=d2}
 C {devices/lab_pin.sym} 2320 800 0 1 {name=l78 lab=vss}
-T {1 fin: static} 2380 780 0 0 0.2 0.2 {}
+T {4 fins: as M33} 2380 780 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 3000 0 0 0 {name=M40 model=pmos_rvt w=0 l=20n extra="nfin=32" m="\{8*mult\}"}
 C {devices/lab_pin.sym} 3020 -30 0 1 {name=l79 lab=vdd}
 C {devices/lab_pin.sym} 3020 30 0 1 {name=l80 lab=inner3}
@@ -188,7 +190,7 @@ node fast after a pad step} 3080 180 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 3000 400 0 0 {name=M42 model=pmos_rvt w=0 l=20n extra="nfin=16" m="\{8*mult\}"}
 C {devices/lab_pin.sym} 3020 370 0 1 {name=l87 lab=stack3}
 C {devices/lab_pin.sym} 3020 430 0 1 {name=l88 lab=tail}
-C {devices/lab_pin.sym} 2980 400 0 0 {name=l89 lab=d3_b}
+C {devices/lab_pin.sym} 2980 400 0 0 {name=l89 lab=gate3}
 C {devices/lab_pin.sym} 3020 400 0 1 {name=l90 lab=vdd}
 T {16 rvt fins a unit: 7 mV at ss, code 42,
 and 0.3 uA off at code 0} 3080 380 0 0 0.2 0.2 {}
@@ -197,13 +199,13 @@ C {devices/lab_pin.sym} 3020 570 0 1 {name=l91 lab=vdd}
 C {devices/lab_pin.sym} 3020 630 0 1 {name=l92 lab=d3_b}
 C {devices/lab_pin.sym} 2980 600 0 0 {name=l93 lab=d3}
 C {devices/lab_pin.sym} 3020 600 0 1 {name=l94 lab=vdd}
-T {1 fin: static} 3080 580 0 0 0.2 0.2 {}
+T {1 fin: R40 sets the gate's speed} 3080 580 0 0 0.2 0.2 {}
 C {devices/nmos4.sym} 3000 800 0 0 {name=M44 model=nmos_lvt w=0 l=20n extra="nfin=1" m="\{mult\}"}
 C {devices/lab_pin.sym} 3020 770 0 1 {name=l95 lab=d3_b}
 C {devices/lab_pin.sym} 3020 830 0 1 {name=l96 lab=vss}
 C {devices/lab_pin.sym} 2980 800 0 0 {name=l97 lab=d3}
 C {devices/lab_pin.sym} 3020 800 0 1 {name=l98 lab=vss}
-T {1 fin: static} 3080 780 0 0 0.2 0.2 {}
+T {1 fin: as M43} 3080 780 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 3700 0 0 0 {name=M50 model=pmos_rvt w=0 l=20n extra="nfin=32" m="\{16*mult\}"}
 C {devices/lab_pin.sym} 3720 -30 0 1 {name=l99 lab=vdd}
 C {devices/lab_pin.sym} 3720 30 0 1 {name=l100 lab=inner4}
@@ -223,7 +225,7 @@ node fast after a pad step} 3780 180 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 3700 400 0 0 {name=M52 model=pmos_rvt w=0 l=20n extra="nfin=16" m="\{16*mult\}"}
 C {devices/lab_pin.sym} 3720 370 0 1 {name=l107 lab=stack4}
 C {devices/lab_pin.sym} 3720 430 0 1 {name=l108 lab=tail}
-C {devices/lab_pin.sym} 3680 400 0 0 {name=l109 lab=d4_b}
+C {devices/lab_pin.sym} 3680 400 0 0 {name=l109 lab=gate4}
 C {devices/lab_pin.sym} 3720 400 0 1 {name=l110 lab=vdd}
 T {16 rvt fins a unit: 7 mV at ss, code 42,
 and 0.3 uA off at code 0} 3780 380 0 0 0.2 0.2 {}
@@ -232,13 +234,13 @@ C {devices/lab_pin.sym} 3720 570 0 1 {name=l111 lab=vdd}
 C {devices/lab_pin.sym} 3720 630 0 1 {name=l112 lab=d4_b}
 C {devices/lab_pin.sym} 3680 600 0 0 {name=l113 lab=d4}
 C {devices/lab_pin.sym} 3720 600 0 1 {name=l114 lab=vdd}
-T {1 fin: static} 3780 580 0 0 0.2 0.2 {}
+T {1 fin: R50 sets the gate's speed} 3780 580 0 0 0.2 0.2 {}
 C {devices/nmos4.sym} 3700 800 0 0 {name=M54 model=nmos_lvt w=0 l=20n extra="nfin=1" m="\{mult\}"}
 C {devices/lab_pin.sym} 3720 770 0 1 {name=l115 lab=d4_b}
 C {devices/lab_pin.sym} 3720 830 0 1 {name=l116 lab=vss}
 C {devices/lab_pin.sym} 3680 800 0 0 {name=l117 lab=d4}
 C {devices/lab_pin.sym} 3720 800 0 1 {name=l118 lab=vss}
-T {1 fin: static} 3780 780 0 0 0.2 0.2 {}
+T {1 fin: as M53} 3780 780 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 4400 0 0 0 {name=M60 model=pmos_rvt w=0 l=20n extra="nfin=32" m="\{32*mult\}"}
 C {devices/lab_pin.sym} 4420 -30 0 1 {name=l119 lab=vdd}
 C {devices/lab_pin.sym} 4420 30 0 1 {name=l120 lab=inner5}
@@ -258,7 +260,7 @@ node fast after a pad step} 4480 180 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 4400 400 0 0 {name=M62 model=pmos_rvt w=0 l=20n extra="nfin=16" m="\{32*mult\}"}
 C {devices/lab_pin.sym} 4420 370 0 1 {name=l127 lab=stack5}
 C {devices/lab_pin.sym} 4420 430 0 1 {name=l128 lab=tail}
-C {devices/lab_pin.sym} 4380 400 0 0 {name=l129 lab=d5_b}
+C {devices/lab_pin.sym} 4380 400 0 0 {name=l129 lab=gate5}
 C {devices/lab_pin.sym} 4420 400 0 1 {name=l130 lab=vdd}
 T {16 rvt fins a unit: 7 mV at ss, code 42,
 and 0.3 uA off at code 0} 4480 380 0 0 0.2 0.2 {}
@@ -267,10 +269,24 @@ C {devices/lab_pin.sym} 4420 570 0 1 {name=l131 lab=vdd}
 C {devices/lab_pin.sym} 4420 630 0 1 {name=l132 lab=d5_b}
 C {devices/lab_pin.sym} 4380 600 0 0 {name=l133 lab=d5}
 C {devices/lab_pin.sym} 4420 600 0 1 {name=l134 lab=vdd}
-T {1 fin: static} 4480 580 0 0 0.2 0.2 {}
+T {1 fin: R60 sets the gate's speed} 4480 580 0 0 0.2 0.2 {}
 C {devices/nmos4.sym} 4400 800 0 0 {name=M64 model=nmos_lvt w=0 l=20n extra="nfin=1" m="\{mult\}"}
 C {devices/lab_pin.sym} 4420 770 0 1 {name=l135 lab=d5_b}
 C {devices/lab_pin.sym} 4420 830 0 1 {name=l136 lab=vss}
 C {devices/lab_pin.sym} 4380 800 0 0 {name=l137 lab=d5}
 C {devices/lab_pin.sym} 4420 800 0 1 {name=l138 lab=vss}
-T {1 fin: static} 4480 780 0 0 0.2 0.2 {}
+T {1 fin: as M63} 4480 780 0 0 0.2 0.2 {}
+C {devices/res.sym} 3000 1000 0 0 {name=R40 value="\{1250k*rscale\}" m="\{mult\}"}
+C {devices/lab_pin.sym} 3000 970 0 0 {name=l200 lab=d3_b}
+C {devices/lab_pin.sym} 3000 1030 0 0 {name=l201 lab=gate3}
+T {1.25 Mohm: about 10 ns with the switch gate, so the gate
+rides on the tail through a pad step instead of taking
+the bit current to charge the channel under it} 3060 980 0 0 0.2 0.2 {}
+C {devices/res.sym} 3700 1000 0 0 {name=R50 value="\{625k*rscale\}" m="\{mult\}"}
+C {devices/lab_pin.sym} 3700 970 0 0 {name=l202 lab=d4_b}
+C {devices/lab_pin.sym} 3700 1030 0 0 {name=l203 lab=gate4}
+T {625 kohm: as R40, for twice the gate} 3760 980 0 0 0.2 0.2 {}
+C {devices/res.sym} 4400 1000 0 0 {name=R60 value="\{312.5k*rscale\}" m="\{mult\}"}
+C {devices/lab_pin.sym} 4400 970 0 0 {name=l204 lab=d5_b}
+C {devices/lab_pin.sym} 4400 1030 0 0 {name=l205 lab=gate5}
+T {312.5 kohm: as R40, for four times the gate} 4460 980 0 0 0.2 0.2 {}

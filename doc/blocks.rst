@@ -211,7 +211,9 @@ The driver deck holds static data at each level with FFE off, {200f*cscale} on e
 Injection DAC
 -------------
 
-Every bit of a DAC is a 32-fin rvt source and a 32-fin rvt stack whose gates sit on the iref node, which is the diode of the cell and a decoupling capacitor of 10 pF a unit cell. Each bit is switched at its drain by a 16-fin rvt PMOS driven from its own inverter, so no gate node is ever switched and the pad cannot kick one. The deck steers between two pads that are driven through 50 ohm from sources stepping between the SST levels with 15 ps edges, with 100 ohm between the pads and {200f*cscale} on each, and the steering gates come from the real tap select and predriver chain. The replica's copy is the same cell at one eighth of every device, on the same iref node. Run: the CI run of 23:03 UTC.
+Every bit of a DAC is a 32-fin rvt source and a 32-fin rvt stack whose gates sit on the iref node, which is the diode of the cell and a decoupling capacitor of 10 pF a unit cell. Each bit is switched at its drain by a 16-fin rvt PMOS driven from its own inverter, so no gate of a source is ever switched and the pad cannot kick one. The channel of a switch that is on follows the tail, and so the pad. The switches of bits 3 to 5 therefore take their gates from their inverters through 1.25 Mohm, 625 kohm and 312.5 kohm, about 10 ns with the gate, so that a switch gate rides on the tail through a level step and the bit's current is not spent on charging the channel. Bits 0 to 2 have inverters of 1, 2 and 4 fins, which bring their smaller gates back within the pad's edge. The replica's copy has the same bits at one eighth of every source, stack and switch, on the same iref node. Its switch gates are driven by their enable gates without resistors, because its outputs do not follow a pad, and the resistors carry no DC current, so the copy ratio is kept. The order deck and the replica deck, which solve the whole driver, start every code inverter output and switch gate of both DACs at its code level with a ``.nodeset``, because source stepping failed on them once the gates sat behind resistors. The order deck also allows 200 iterations a gmin or source step, and the replica deck runs again with a shunt when source stepping fails (doc/failures.rst).
+
+The deck takes the currents, ratios and output resistance with each pad driven through 50 ohm from an SST level, with 100 ohm between the pads and {200f*cscale} on each, and the steering gates come from the real tap select and predriver chain. For the level steps the pads are driven instead by 16 slices of SST legs a side on main data at the reset zq codes (13, 13), so the pad edges come from the same data edges as the steering. A DAC's current is the sum of its two output sense sources, and its deviation from the operating point at the new level is read from 1 UI to 8 UI after the pads' difference crosses the middle of its step. The supply of a DAC does not see the charge that its tail, stack nodes and switch channels exchange with the pad, so the current is read at the outputs. Runs: bench ``injection_dac`` at tt, ss and ff, started on 2026-12-21 at 18:58, 19:01 and 19:02 UTC.
 
 .. list-table::
    :header-rows: 1
@@ -237,25 +239,31 @@ Every bit of a DAC is a 32-fin rvt source and a 32-fin rvt stack whose gates sit
      - 0.908
      - 0.919
    * - Output resistance at code 42, top level (ohm)
-     - 3394
+     - 3399
      - 1657
      - 4255
-   * - Largest deviation from DC, 1 to 8 UI after a level step, I_MSB and I_LSB (%)
-     - 1.58, 1.92
-     - 1.45, 1.94
-     - 2.01, 2.20
+   * - Largest deviation at the outputs from DC, 1 to 8 UI after a level step, I_MSB and I_LSB (%)
+     - 2.57, 3.66
+     - 2.19, 3.45
+     - 2.86, 3.98
+   * - Worst step for I_LSB
+     - 1 to 3
+     - 1 to 3
+     - 1 to 3
    * - Code step 10 to 42, settling to 1% of the step against the operating point at code 42 (ns)
-     - 0.59
-     - 0.67
-     - 5.10
+     - 4.52
+     - 8.62
+     - 3.04
    * - Gate charge of one LSB unit's steering switch per volt (fF)
-     - 12.7
-     - 11.6
-     - 14.5
+     - 12.6
+     - 11.4
+     - 14.9
    * - Replica copy current with enable low (uA)
      - 0.003
      - 0.128
      - 0.001
+
+The code step is slower than with plain inverters (0.59, 0.67 and 5.10 ns), because bit 5's gate now follows its inverter through 312.5 kohm, and it stays far inside the 32 ns that a calibration decision allows.
 
 Comparator
 ----------

@@ -162,7 +162,7 @@ The IP as it stood when every row of the specification was first met was read by
      - The injection settling row senses current at the DAC supply. At the outputs, 1 UI after a pad step 3→1 or 1→3, I_LSB is 12 to 15% and I_MSB 6 to 10% off its DC value at tt and ss, while the row reads 1.9 to 2.2%. The charge of the tail and stack nodes reaches the pad but not the supply.
      - high
      - The row measures the output currents, and the cell is fixed at the cause (tail capacitance, cascode drains that follow the pad).
-     - Open. The row ``injection_settling`` still reads the supply current. A deck that takes each DAC's current at its outputs, with the pads stepped by real SST legs, read 13.9, 10.1 and 19.3% on the present cell at tt, ss and ff (``signoff sim`` runs of 2026-12-21 from 16:33 UTC on a copy). Most of it comes from the code switches: a pad step moves the tail and the channel of every switch that is on, which kicks its gate, and the 1-fin inverter takes that charge back out of the bit over about 180 ps. Gates of bits 3 to 5 fed through 1.25 Mohm, 625 kohm and 312.5 kohm, with 2- and 4-fin inverters on bits 1 and 2, met the row at 3.66, 3.45 and 3.98% with the output resistance unchanged, but in the clean-clone CI run of 16:58 UTC (commit 609bf94) the order deck's operating point failed at ff and the replica mismatch bench's seed 3 aborted, so the change was taken back out (commit ec11b85).
+     - Mended. The injection deck takes each DAC's current at its two outputs, with the pads stepped by 16 slices of real SST legs a side, where the old cell read 13.9, 10.1 and 19.3% at tt, ss and ff. Most of it came from the code switches: a pad step moves the tail and the channel of every switch that is on, which kicks its gate, and the 1-fin inverter took that charge back out of the bit over about 180 ps. The gates of bits 3 to 5 now reach their switches through 1.25 Mohm, 625 kohm and 312.5 kohm (about 10 ns with the gate of a switch that is on), and bits 1 and 2 have 2- and 4-fin inverters. ``injection_settling`` reads 3.66, 3.45 and 3.98% at tt, ss and ff, the output resistance at the ss top level stays 1657 ohm, and code settling takes 3.0 to 8.6 ns against 32. This cell failed the order deck's operating point at ff and a mismatch seed's replica deck in the CI run of 16:58 UTC (commit 609bf94) and was taken out. The order and replica decks now start the DACs' code inverters and switch gates at their code levels with nodesets, the order deck allows 200 iterations a gmin or source step, and ``bench/blocks.py`` runs the replica deck again with a shunt when source stepping fails (doc/failures.rst). Every other row holds as on main. Runs (``signoff sim`` on a copy, 2026-12-21, UTC): ``injection_dac`` at tt, ss and ff from 18:58, ``serialiser_order`` at tt, ss and ff with the window points from 19:25, ``blocks`` at tt, ss and ff from 19:05, ``replica_levels`` at tt at 19:05, ``replica`` at tt at 19:11 and ``lane`` at ss at 19:18, where no wrong symbol was sent and the eye was 94.6 mV.
    * - M6
      - Under 20 mV between paired devices the injection sources (gm/Id 23 to 30 /V, weak inversion) move 1.6 to 1.8 times per pair, so the replica stops copying the driver. RLM after trim is 0.912 on two seeds (0.949 at the reset codes), and 3 of 8 seeds end on the range flag. At ss the top level leaves 118 mV across the source, so no sizing or degeneration reaches the gm/Id of 7 to 11 /V that RLM 0.95 needs.
      - high

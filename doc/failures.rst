@@ -51,6 +51,14 @@ Code settling misread
 Leakage of unused bits
    Unused bits leaked 1.6 uA at ss with lvt sources. rvt sources bring this to 0.5 uA.
 
+Injection settling read at the supply
+   The settling row took each DAC's current at its supply, which does not see the charge that the nodes following the pad exchange with it (design review M5). Read at the DAC outputs with the SST legs on the pads, I_LSB was still up to 13.9 %, 10.1 % and 19.3 % off its DC value in the window at tt, ss and ff, where the supply had read 2.0 %, 1.9 % and 2.3 %. Most of it came from the code switches. A pad step carries the tail and the channel of every switch that is on, which kicks the switch gate (bit 5 by 0.17 V at tt), and the 1-fin inverter pulled the gate back with a time constant of about 180 ps, drawing that current out of the bit through the channel (26 uA of bit 5's 238 uA 1 UI after the step). The row now reads the output sense sources, and the gates of bits 3 to 5 take their inverters through 1.25 Mohm, 625 kohm and 312.5 kohm, so they follow the tail (bit 5 by 99 % above 300 MHz) with a time constant of about 10 ns (9.6 ns for an on switch of bit 3 at tt) and draw almost nothing in the window. Bits 1 and 2 have inverters of 2 and 4 fins, which bring their gates back within the edge. The row then reads 3.66 %, 3.45 % and 3.98 %, the output resistance and the currents move by less than 0.3 %, the code step settles in 3.0 to 8.6 ns instead of 0.6 to 5.1 ns, and the area estimate grows by 164 um2. Stiff inverters on every bit left 9 to 12 %, because the pad then charges the whole channel. Switches moved to the source side or between source and stack settled to 4 to 5.5 %, but left the nodes of off bits floating: operating points failed at several codes, and at ss those nodes charged from the tail for hundreds of picoseconds. Smaller steering switches or stacks lowered the output resistance at the ss top level below 1657 ohm. Runs: the bench ``injection_dac`` at tt, ss and ff with the earlier cell (2026-12-21, 14:34 UTC with the supply sense, 16:33 to 16:35 UTC with the output sense) and with this cell (16:47 UTC, and again at 18:58, 19:01 and 19:02 UTC), and probes of the earlier deck at tt in /tmp/m5/work for the gate kick.
+
+Operating points lost to the gate resistors
+   The resistors first went into CI on commit 609bf94 (run of 2026-12-21, 16:58 UTC). There the order deck's operating point failed at ff, at both of its points, and the replica deck of mismatch seed 3 aborted at tt on the main driver's level 3, so the change was reverted (commit ec11b85). Both decks reach the driver's operating point only by source stepping: gmin stepping already failed on the order deck at ff with the earlier cell, and the replica deck skips it. Whether source stepping gets through depends on rounding along its path, and a supply moved by 0.1 mV can turn it either way. On the order deck at ff it failed at 4 of 13 supplies from 0.7335 to 0.7365 V. On the replica deck's driver levels at tt it failed at 9 of 246 settings (seeds 1 to 6, supplies from 0.698 to 0.702 V), against none with the earlier cell. The solver's singular-pivot warnings named the new gate nodes most often, above all ``gate4`` of the LSB DAC, an off bit at code 43 whose stack node is held only by leakage, and the switch on ``gate3`` of the MSB DAC.
+
+   Both decks now set a ``.nodeset`` on every code inverter output and switch gate of both DACs, at the level its code gives it. A nodeset only seeds the first iterations of a solve and is released before the solution, and these nodes are static, so it changes the solver's path and not the circuit. With it the order deck converged at all 13 supplies at ff and the replica levels failed at 1 of the 246 settings, but the order deck then failed at ss under the serialiser fault, which converged without it. Which aid converges differs from point to point, as with the shunts of the impedance deck: the nodesets with 1 Tohm from every node failed the order deck at ss, 200 iterations a gmin or source step alone failed it at ff, and the nodesets with 200 iterations converged at all nine points that CI runs (tt, ss and ff, each nominal, with the window, and under the fault) and at the 36 supplies 0.2 and 0.5 mV either side of them. The order deck is a deck bench and cannot run again, so it carries the nodesets and ``itl2=200``, and a later change to the driver or the serialiser needs these nine operating points checked again. The replica deck takes a shunt for the driver levels as the impedance deck does, none at first, and ``bench/blocks.py`` runs it again with 1 Tohm and then 10 Gohm when source stepping fails. Every replica setting that failed with the nodesets converged with the next shunt, and 1 Tohm and 10 Gohm move a level by at most one count in its sixth digit. A 1 Tohm shunt without the nodesets did not help (10 of 246). Runs: operating points of the CI decks by hand in /tmp/m5conv (2026-12-21, 18:28 to 19:38 UTC), and the benches listed under design review M5.
+
 Serialiser and mux
 ------------------
 
@@ -213,9 +221,6 @@ Hold check on the word reset
 Injection just above 1 mA at ff
    At ff the logic trains dac_msb 44 and dac_lsb 43, and the model reports I_S of 1.002 mA, just above the 1 mA that the headroom budget allows (an earlier table gave 44 and 44, and 1.010 mA). The impedance rows still hold at ff (48.7 to 52.3 ohm), because ff has the most headroom. It is not mended. The level targets, not a code limit, set I_S.
 
-
-Injection settling read at the supply
-   The settling row took each injection DAC's current at its supply, where it read 1.9 to 2.3%. Taken at the DAC outputs, with the pads stepped by real SST legs, the same cell reads 13.9, 10.1 and 19.3% at tt, ss and ff: a pad step moves the tail and the channel of every code switch that is on, which kicks the switch's gate, and the 1-fin inverter takes that charge back out of the bit over about 180 ps. Gates of bits 3 to 5 fed through 1.25 Mohm, 625 kohm and 312.5 kohm met the row at the outputs (3.66, 3.45 and 3.98%), but in the clean-clone CI run of 2026-12-21, 16:58 UTC (commit 609bf94), the order deck's operating point failed at ff and a mismatch seed's replica deck aborted, so the change was reverted (commit ec11b85). The row still reads the supply current, and ``signoff/pending`` lists the output figure as unmet.
 
 Area estimate counting both branches
    When the driver's slice groups were put under ``.if`` blocks, ``bench/area.py`` read every line of the subcircuit and counted the six separate slices and the grouped ones together, so the CI run of 2026-12-21, 13:48 UTC printed 2904 um2 instead of 2619. The estimate now evaluates ``.if``, ``.elseif``, ``.else`` and ``.endif`` with the instance's parameters, and tests hold it.

@@ -53,6 +53,15 @@ def test_render_refuses_a_doubled_level(tmp_path):
         blocks.render(deck, "header", "cells", levels={"spice/driver.sp": "/seed/driver.sp"})
 
 
+def test_every_shunted_deck_takes_its_shunt():
+    for deck, shunts in blocks.OP_SHUNTS.items():
+        for shunt in shunts:
+            text = blocks.render(deck, "header", "cells", params={"op_shunt": f"{shunt:g}"})
+            assert f".param op_shunt = {shunt:g}" in text
+            assert "rshunt=$&op_shunt_ohm" in text
+    assert blocks.OP_SHUNTS[blocks.DECKS["replica"]][0] == 0
+
+
 def test_reset_codes_from_the_package():
     codes = blocks.reset_codes()
     assert codes == {"zq_up": 13, "zq_down": 13, "dac_msb": 40, "dac_lsb": 43, "comparator_trim": 32,
