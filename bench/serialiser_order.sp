@@ -269,6 +269,9 @@ rterm txp txn 100
 run
 
 * refuse a transient that stopped early
+* It reads 0 until the time vector proves otherwise, so a transient that left no
+* vector counts every symbol as wrong.
+let transient_complete = 0
 let stop_time = time[length(time) - 1]
 let transient_complete = stop_time ge 5092e-12
 echo "transient_complete = $&transient_complete"
