@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SEEDS = (1, 2, 3, 4, 5, 6, 7, 8)
 OFFSET_MV = 20.0
 FET_MODELS = {"nmos_lvt", "nmos_rvt", "nmos_slvt", "nmos_sram", "pmos_lvt", "pmos_rvt", "pmos_slvt", "pmos_sram"}
-PROOF_MODELS = ("nmos_slvt", "nmos_lvt", "pmos_lvt", "pmos_rvt", "pmos_slvt")
+PROOF_MODELS = ("nmos_slvt", "nmos_lvt", "nmos_rvt", "pmos_lvt", "pmos_rvt", "pmos_slvt")
 PROOF_TOLERANCE_MV = 0.05
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 class MismatchError(Exception):
@@ -122,8 +122,18 @@ def matched_groups():
                                 ("inner average switch, n", "M9", "M15"), ("inner average switch, p", "M10", "M16"),
                                 ("enable pull-down", "M17", "M18"),
                                 ("swap straight, n", "M19", "M21"), ("swap straight, p", "M20", "M22"),
-                                ("swap crossed, n", "M23", "M25"), ("swap crossed, p", "M24", "M26")]:
+                                ("swap crossed, n", "M23", "M25"), ("swap crossed, p", "M24", "M26"),
+                                ("pad outer select, n", "M27", "M31"), ("pad outer select, p", "M28", "M32"),
+                                ("pad inner select, n", "M29", "M33"), ("pad inner select, p", "M30", "M34")]:
         groups.append(pair(f"input network {name}", network, first, second))
+
+    # Pair the ladder's top and bottom switches, bit by bit, and its enable switches
+    # Each pair is a PMOS at the top of the string against an NMOS at the bottom, so the
+    # draw makes one end of the string stronger and the other weaker.
+    ladder = "reference_ladder"
+    groups.append(pair("reference ladder enable switches", ladder, "M3", "M4"))
+    for bit in range(6):
+        groups.append(pair(f"reference ladder scale switches, bit {bit}", ladder, f"M{17 + 2 * bit}", f"M{18 + 2 * bit}"))
 
     # Pair the replica load halves
     for index in range(1, 13):
@@ -548,7 +558,11 @@ def worst_case(results):
 # Trim one seed
 
 CODE_NAMES = ("zq_up", "zq_down", "dac_msb", "dac_lsb", "comparator_trim")
+PAD_NAMES = ("ladder_scale", "pad_trim_missed")
+PAD_SEARCHES = 8
 COLD_STARTS = 10
+IDEAL_CODES = re.compile(r"^tb: codes .*, dac_lsb \d+ \((\d+)\), .*, scale \d+ \((\d+)\)\s*$")
+COLD_START_FLAGS = re.compile(r"flags done/timeout/range/pad ([01]{4})\b")
 
 
 def load_blocks():
@@ -557,33 +571,103 @@ def load_blocks():
     return blocks
 
 
+def read_trace(path):
+    """The logic's code trace as rows of integers, one row a time step as it settled
+
+    Several outputs can change on one edge and each change writes a row, so only the
+    last row of each time step is kept.
+    """
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MismatchError(f"no code trace: {error}") from None
+    if not lines:
+        raise MismatchError(f"{path}: empty code trace")
+    names = lines[0].split()
+    rows = {}
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise MismatchError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
+        try:
+            rows[fields[0]] = dict(zip(names[1:], map(int, fields[1:])))
+        except ValueError:
+            raise MismatchError(f"{path}:{number}: unreadable row {line!r}") from None
+    return list(rows.values())
+
+
+def pad_pass(rows):
+    """dac_lsb as the replica's passes left it, and the code that each pad search left
+
+    Each run of one replica state and swap setting in the pad pass is one search, state 11
+    on the ladder scale and state 10 on dac_lsb. A search writes its result on the edge
+    that starts the next one, so its code is read from the next run's first row: the trip
+    code after a search without swap, and the average of the two after the swapped one.
+    The two rounds take eight searches, and the checks that follow are not listed. Where
+    the pad pass never ran, the replica's dac_lsb is the final one.
+    """
+    pad = [row for row in rows if row["level_source"] == 1]
+    if not pad:
+        return {"pad_pass_ran": 0, "replica_dac_lsb": rows[-1]["dac_lsb"], "pad_searches": ()}
+    runs = []
+    for row in pad:
+        key = (row["replica_state"], row["replica_swap"])
+        if not runs or runs[-1][0] != key:
+            runs.append((key, []))
+        runs[-1][1].append(row)
+    searches = []
+    for index, ((state, swap), run) in enumerate(runs[:PAD_SEARCHES]):
+        code = "ladder_scale" if state == 3 else "dac_lsb"
+        last = runs[index + 1][1][0] if index + 1 < len(runs) else run[-1]
+        searches.append((("scale" if state == 3 else "dac_lsb") + (" average" if swap else ""), last[code]))
+    return {"pad_pass_ran": 1, "replica_dac_lsb": pad[0]["dac_lsb"], "pad_searches": tuple(searches)}
+
+
+def ideal_pad_codes(text):
+    """The model's ideal dac_lsb and ladder scale, as the train case printed them"""
+    match = next(filter(None, map(IDEAL_CODES.match, text.splitlines())), None)
+    if match is None:
+        raise MismatchError("the train case printed no ideal codes")
+    return {"ideal_dac_lsb": int(match.group(1)), "ideal_ladder_scale": int(match.group(2))}
+
+
 def train_logic(binary, folder, table):
-    """Codes of the logic's train case on the table
+    """Codes of the logic's train case on the table, with its pad pass
 
     A run whose loop ends on a flag still leaves codes in place (the defaults of the
-    failed loop), and those are the codes the transistors are checked on.
+    failed loop), and those are the codes the transistors are checked on. A pad miss
+    leaves the replica's codes and fails the case.
     """
     logic = load_blocks().logic
     work = folder / "logic"
     work.mkdir(parents=True, exist_ok=True)
-    run = logic.simulate(binary, work, "train", table, ["+case=train", "+seed=1"])
-    result = {name: int(run.figure(name)) for name in CODE_NAMES}
+    trace = work / "train_trace.txt"
+    run = logic.simulate(binary, work, "train", table, ["+case=train", "+seed=1", f"+trace={trace}"])
+    result = {name: int(run.figure(name)) for name in CODE_NAMES + PAD_NAMES}
     result["calibrated"] = int(run.passed)
+    # A failed case stops before the model's figures, so its RLM is left out
+    if "model_rlm" in run.figures:
+        result["model_rlm"] = run.figures["model_rlm"]
+    result.update(pad_pass(read_trace(trace)))
+    result.update(ideal_pad_codes(run.text))
     return result
 
 
 def cold_starts(binary, folder, table):
-    """Cold starts on the table that calibrate, each with its own comparator noise"""
+    """Cold starts on the table that calibrate, and those that ended on a pad miss"""
     logic = load_blocks().logic
     work = folder / "logic"
-    calibrated = 0
+    calibrated = pad_missed = 0
     for seed in range(1, COLD_STARTS + 1):
         start = logic.simulate(binary, work, f"cold_start_{seed}", table, ["+case=cold_start", f"+seed={seed}"])
-        match = next(filter(None, map(logic.COLD_START.match, start.text.splitlines())), None)
-        if match is None:
-            raise MismatchError(f"{work}: cold start {seed} printed no result line")
+        lines = start.text.splitlines()
+        match = next(filter(None, map(logic.COLD_START.match, lines)), None)
+        flags = next(filter(None, map(COLD_START_FLAGS.search, lines)), None)
+        if match is None or flags is None:
+            raise MismatchError(f"{work}: cold start {seed} printed no result line with its flags")
         calibrated += match.group(2) == "calibrated"
-    return calibrated
+        pad_missed += flags.group(1)[3] == "1"
+    return calibrated, pad_missed
 
 
 def fitted_zq(table):
@@ -617,7 +701,7 @@ def trim_seed(folder, seed, netlist_text, binary, channel):
             if (result["zq_up"], result["zq_down"]) != trained:
                 raise MismatchError(f"seed {seed}: the zq codes moved from {trained} to "
                                     f"{(result['zq_up'], result['zq_down'])} when only the level fit changed")
-        result["cold_starts_calibrated"] = cold_starts(binary, folder, table)
+        result["cold_starts_calibrated"], result["cold_starts_pad_missed"] = cold_starts(binary, folder, table)
         checked = blocks.check_codes(folder, corner, result, netlist=netlist, levels=levels)
     except (blocks.BlocksError, blocks.logic.BenchError, blocks.make_table.TableError, KeyError) as error:
         raise MismatchError(f"seed {seed}: {error}") from None
@@ -629,11 +713,23 @@ def trim_seed(folder, seed, netlist_text, binary, channel):
     return result
 
 
+def pad_summary(result):
+    """The pad pass in words, for the log"""
+    if not result["pad_pass_ran"]:
+        return "pad pass did not run"
+    text = (f"pad pass from dac_lsb {result['replica_dac_lsb']} to ladder_scale {result['ladder_scale']} "
+            f"dac_lsb {result['dac_lsb']} (model's ideal {result['ideal_ladder_scale']}, {result['ideal_dac_lsb']})")
+    if result["pad_trim_missed"]:
+        text += ", PAD MISS"
+    return text + "; searches ended " + ", ".join(f"{name} {code}" for name, code in result["pad_searches"])
+
+
 def report(seed, result):
     log(f"seed {seed}: codes " + " ".join(f"{name} {result[name]:g}" for name in CODE_NAMES)
-        + f"{'' if result['calibrated'] else ' (calibration failed)'}, RLM {result['rlm']:.4f} "
-        f"(untrimmed {result['rlm_untrimmed']:.4f}), zout {result['zout_min_ohm']:.2f} to "
-        f"{result['zout_max_ohm']:.2f} ohm, {result['cold_starts_calibrated']} of {COLD_STARTS} cold starts calibrated")
+        + f"{'' if result['calibrated'] else ' (calibration failed)'}, {pad_summary(result)}, "
+        f"RLM {result['rlm']:.4f} (untrimmed {result['rlm_untrimmed']:.4f}), zout {result['zout_min_ohm']:.2f} to "
+        f"{result['zout_max_ohm']:.2f} ohm, {result['cold_starts_calibrated']} of {COLD_STARTS} cold starts "
+        f"calibrated, {result['cold_starts_pad_missed']} ended on a pad miss")
 
 
 def trim_seeds(folder, seeds, netlist_text, jobs):
@@ -709,12 +805,14 @@ def main(arguments=None):
     # Print each seed's figures, then the worst
     for seed, result in results.items():
         for name, value in result.items():
-            print(f"seed{seed}_{name} = {value:.6g}")
+            if isinstance(value, (int, float)):
+                print(f"seed{seed}_{name} = {value:.6g}")
     for name, (value, seed) in worst.items():
         log(f"{name} {value:.6g} at seed {seed}")
         print(f"{name} = {value:.6g}")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"calibration_failures = {sum(not result['calibrated'] for result in results.values())}")
+    print(f"pad_trim_missed = {sum(result['pad_trim_missed'] for result in results.values())}")
     print(f"cold_starts_calibrated_min = {min(result['cold_starts_calibrated'] for result in results.values())}")
     print(f"threshold_proof_error = {proof_error:.4g}")
     print(f"seeds = {len(results)}")

@@ -167,7 +167,7 @@ The IP as it stood when every row of the specification was first met was read by
      - Under 20 mV between paired devices the injection sources (gm/Id 23 to 30 /V, weak inversion) move 1.6 to 1.8 times per pair, so the replica stops copying the driver. RLM after trim is 0.912 on two seeds (0.949 at the reset codes), and 3 of 8 seeds end on the range flag. At ss the top level leaves 118 mV across the source, so no sizing or degeneration reaches the gm/Id of 7 to 11 /V that RLM 0.95 needs.
      - high
      - The pairing between main and replica injection removed (for example the replica's injection taken from a switched segment of the main array during training, or the levels trimmed on the main driver), with the range fix of M7.
-     - Built. The logic ends training with a pad pass that trims the ratio of the main pads' own levels through pad arms of 200 kohm, with a ladder scale in place of the absolute targets and dac_lsb searched over its whole range (doc/registers.rst, Pad pass, and doc/blocks.rst, Pad network). The blocks stage trains it at every corner (RLM after trim 0.9989, 0.9960 and 0.9996 at tt, ss and ff, ``pad_trim_missed`` 0, ``signoff sim`` runs of 2026-12-21 from 18:54 UTC), and the range fix of M7 stays. The replica mismatch bench trains with the pad pass, because it calls the blocks stage. At tt, unchanged and with none of the new devices paired yet, it gave a worst RLM after trim of 0.967 (seed 3, 0.912 before), no seed ending on a flag and 48.1 to 50.5 ohm (``signoff sim signoff/novrlm.toml replica --corner tt``, 2026-12-21, 19:15 UTC, 879 CPU s). It has not run at ss (coverage of P1 to P6 below).
+     - Built. The logic ends training with a pad pass that trims the ratio of the main pads' own levels through pad arms of 200 kohm, with a ladder scale in place of the absolute targets and dac_lsb searched over its whole range (doc/registers.rst, Pad pass, and doc/blocks.rst, Pad network). The blocks stage trains it at every corner (RLM after trim 0.9989, 0.9960 and 0.9996 at tt, ss and ff, ``pad_trim_missed`` 0, ``signoff sim`` runs of 2026-12-21 from 18:54 UTC), and the range fix of M7 stays. The replica mismatch bench trains with the pad pass, because it calls the blocks stage, and it now offsets the pad selects and the ladder's switches too. Its worst RLM after trim is 0.962 at tt and 0.975 at ss, at seed 3 (0.909 and 0.930 at seeds 7 and 4 before the pad pass), no seed ends on a flag or a pad miss, and the impedance reads 47.96 to 50.47 ohm at tt and 46.52 to 51.00 ohm at ss (``signoff sim signoff/novrlm.toml replica``, 2026-12-21, 19:57 UTC at tt and 20:05 UTC at ss, doc/mismatch.rst).
    * - M7
      - Without any mismatch, a level target 2 mV higher sends 2 of 6 cold starts to cal_range. The trim search rounds down and leaves −1.67 mV of offset, the swapped searches split by about 30 codes, and range is judged on the first pass, whose LSB search runs on a first-pass dac_msb of 45 and reaches 63.
      - high
@@ -247,16 +247,16 @@ Coverage as built
    * - Case
      - How the built change covers it
    * - P1
-     - The pad pass searches ``ladder_scale`` (6 bits, 0.912 to 1.071 of the middle code's span) against the pads' outer level and then dac_lsb over 0 to 63 against the inner taps, twice, because the pads' outer level moves about 0.2 mV with each dac_lsb code and one round left dac_lsb up to 7 codes from the point where both conditions hold (doc/failures.rst). The logic bench's train case and the blocks stage at tt, ss and ff train on tables built on the lane's load with 20 cold starts at tt (20 of 20), and the row ``pad_trim_missed`` holds the blocks stage's training at 0 with the far end terminated. The mismatch bench at tt gave RLM 0.967 to 0.9996 over its 8 seeds on the pad pass's codes (seeds 4 and 7, 0.948 and 0.949 at the reset codes, reached 0.9996 and 0.9990), with the new devices not yet paired. It prints no pad search or ``pad_trim_missed`` of its own, and it has not run at ss.
+     - The pad pass searches ``ladder_scale`` (6 bits, 0.912 to 1.071 of the middle code's span) against the pads' outer level and then dac_lsb over 0 to 63 against the inner taps, twice, because the pads' outer level moves about 0.2 mV with each dac_lsb code and one round left dac_lsb up to 7 codes from the point where both conditions hold (doc/failures.rst). The logic bench's train case and the blocks stage at tt, ss and ff train on tables built on the lane's load with 20 cold starts at tt (20 of 20), and the row ``pad_trim_missed`` holds the blocks stage's training at 0 with the far end terminated. The mismatch bench, with the pad selects and the ladder's switches offset, prints each seed's pad pass and ``pad_trim_missed``. Over its 8 seeds RLM after trim is 0.962 to 0.9986 at tt and 0.975 to 0.9990 at ss, and no train case ends on a pad miss. Cold starts do, 3 of 80 at tt and 6 of 80 at ss, all at the scale check after the second round where dac_lsb moved 25 codes or more from the replica's (doc/mismatch.rst, runs of 2026-12-21, 19:57 and 20:05 UTC).
    * - P2
      - The arms stay on the pads and the selects sit at the averaging nodes. The row ``pad_average_error`` holds levels 3 and 2 of the pad network deck at ss to 0.5 mV (0.476 mV, 2026-12-21, 18:58 UTC). Levels 1 and 0, which the pass never reads, read 0.33 and 1.98 mV there from the selects' leakage and are printed only (doc/blocks.rst, Pad network). The fault ``tests/faults/pad_select_swapped.patch`` moves the figure to 233 mV.
    * - P3
      - Range and checks are judged on the replica's second pass. A failed level loop puts the defaults back with CAL_RANGE and skips the pad pass, and a pad miss keeps the replica's codes with PAD_TRIM_MISSED and CAL_DONE. The range case is unchanged, and the logic bench has a far-end-open case and a case whose replica dac_lsb ends within 16 codes of 63 (49 at tt).
    * - P4
-     - Not built here. The mismatch bench and its rows at ss are being changed separately.
+     - The model table fits each seed's levels at its trained zq codes (M9), and the bench ``replica`` holds ``zout_mismatch_low`` and ``zout_mismatch_high`` at tt and ss. On the pad pass's codes it reads 47.96 to 50.47 ohm at tt and 46.52 to 51.00 ohm at ss (``signoff sim`` runs of 2026-12-21, 19:57 and 20:05 UTC). No CI run has run it on the pad pass yet.
    * - P5
      - The pad table is part of the pad network deck in the blocks stage: two operating points and one DC sweep for the line, a ladder sweep and two operating points through the arms. It took 22, 14 and 21 CPU s at tt, ss and ff in the blocks stage, against the 6 s aimed at. No whole CI run has been made on the change.
    * - P6
-     - The table carries the read error of each state and the line's slopes, the pad deck retries a failed operating point with the next shunt, and the testbench's ideal pad codes come from the pad table through the model. The transistor rows that flip the real comparator through the pad arms within 8 codes of the model's trip are not built: a transient of the driver, replica and comparator together did not reach its operating point with the deck's settings, and with ``optran`` it ran but every decision read 0, which was not resolved. At DC, the pad network deck at the trained codes read the pads less the taps as +0.06 and +0.12 mV at levels 3 and 2 at tt, and +0.03 and +0.66 mV at ss (scratch runs of 2026-12-21, about 19:15 UTC), so the transistors' balance sits within 1 code of the pad pass's codes at tt and 3 dac_lsb codes at ss.
+     - The table carries the read error of each state and the line's slopes, the pad deck retries a failed operating point with the next shunt, and the testbench's ideal pad codes come from the pad table through the model. The transistor rows that flip the real comparator through the pad arms within 8 codes of the model's trip are not built: a transient of the driver, replica and comparator together did not reach its operating point with the deck's settings, and with ``optran`` it ran but every decision read 0, which was not resolved. At DC, the pad network deck at the trained codes read the pads less the taps as +0.06 and +0.12 mV at levels 3 and 2 at tt, and +0.03 and +0.66 mV at ss (scratch runs of 2026-12-21, about 19:15 UTC), so the transistors' balance sits within 1 code of the pad pass's codes at tt and 3 dac_lsb codes at ss. Under mismatch the pad table's straight line is the limit: at seed 3 of the mismatch bench, tt, it sends dac_lsb to 34, where RLM ends at 0.962, while the driver deck on the same netlist reads 0.9997 at dac_lsb 22 (doc/mismatch.rst).
 
 The reviewer found sound: cold training of about 6.5 us against the 10 us row; the comparator's input range, 0.26 to 0.41 V at the averaging nodes; the injection's headroom in the pad pass, 130 mV at ss; settling of the pads and the network well inside the 32 ns wait (a channel round trip of 1.6 ns, by calculation); and the pads' loading in mission. Not checked: a transient of the pad pass, mismatch at ff, M9's calibration with the injection on, the flow on the new logic and a lane on pad codes. A 20 mV offset between the main txp and txn legs moves RLM only to 0.995 at ss, and that pair joins the mismatch bench. The change is built after this review, with the fixes above in its plan.

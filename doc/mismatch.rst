@@ -1,9 +1,9 @@
 Replica mismatch
 ================
 
-The level and impedance trims work only as well as the devices they rely on are matched. The replica must copy the main driver at one eighth of its size, the comparator must decide near zero, and the MSB injection cell must carry twice the LSB cell's current. The replica bench puts a threshold offset of 20 mV between every pair of matched devices, runs the whole trim for each of 8 fixed seeds, and measures the main driver on the codes that the logic finds. It runs at tt and ss. The impedance over the seeds must stay between 45 and 55 ohm at both corners (rows ``zout_mismatch_low`` and ``zout_mismatch_high``), because the impedance codes come from the same replica and comparator. The trimmed RLM (at least 0.95) and the number of seeds whose calibration ends on a flag (``replica_calibration_failures``, none) are stretch rows, printed only. The RLM row is ``rlm_mismatch`` at tt and ``rlm_mismatch_ss`` at ss, because the locked row names tt alone. The bench does not run at ff.
+The level and impedance trims work only as well as the devices they rely on are matched. The replica must copy the main driver at one eighth of its size, the comparator must decide near zero, and the MSB injection cell must carry twice the LSB cell's current. The pad pass at the end of training (doc/registers.rst, Pad pass) reads the main pads through their own arms and select gates against the reference ladder at a trimmed scale, so those gates and the ladder's switches must match too. The replica bench puts a threshold offset of 20 mV between every pair of matched devices, runs the whole trim for each of 8 fixed seeds, and measures the main driver on the codes that the logic finds. It runs at tt and ss. The impedance over the seeds must stay between 45 and 55 ohm at both corners (rows ``zout_mismatch_low`` and ``zout_mismatch_high``), because the impedance codes come from the same replica and comparator. The trimmed RLM (at least 0.95) and the number of seeds whose calibration ends on a flag (``replica_calibration_failures``, none) are stretch rows, printed only. The RLM row is ``rlm_mismatch`` at tt and ``rlm_mismatch_ss`` at ss, because the locked row names tt alone. The bench does not run at ff.
 
-Each seed runs the trim as the blocks bench does. Short block decks (comparator, replica, injection DAC and driver) characterise the mismatched blocks into a model parameter table, the real logic trains on the model in Icarus, and the codes that the logic leaves go back to the transistor driver deck (``bench/driver_zout.sp``) for the levels, RLM and impedance at the pad. The logic runs its train case (comparator noise seed 1) and ten cold starts (noise seeds 1 to 10), and not the idle and wake case. The channel holds no transistor, so the bench runs it once at the corner, and every seed's table takes the same pulse. The model sees the mismatch only through its table: the replica's node tables against rext and against the pull-up copy, the replica's and the main driver's levels at the fitted codes (below), the comparator's offset, and the injection DAC's line and ratios. The RLM and impedance that the bench reports are measured on transistors.
+Each seed runs the trim as the blocks bench does. Short block decks (comparator, replica, injection DAC and driver) characterise the mismatched blocks into a model parameter table, the real logic trains on the model in Icarus, and the codes that the logic leaves go back to the transistor driver deck (``bench/driver_zout.sp``) for the levels, RLM and impedance at the pad. The logic runs its train case (comparator noise seed 1) and ten cold starts (noise seeds 1 to 10), and not the idle and wake case. The channel holds no transistor, so the bench runs it once at the corner, and every seed's table takes the same pulse. The model sees the mismatch only through its table: the replica's node tables against rext and against the pull-up copy, the replica's and the main driver's levels at the fitted codes (below), the comparator's offset, the injection DAC's line and ratios, and the pad table of the pad network deck (the pads' levels 3 and 2 and their line against each DAC, the ladder's span at every scale code and the read error through the pad arms). The RLM and impedance that the bench reports are measured on transistors.
 
 Level fit at the trained impedance codes
 ----------------------------------------
@@ -24,7 +24,7 @@ No product file is changed. For each seed N the bench writes into ``$SIGNOFF_DIR
 
 The blocks functions take them through their ``netlist`` and ``levels`` arguments. Every ``sst_leg`` instance in the two levels, and every instance of a copied subcircuit, must move to a copy, so a leg or slice added later fails the bench instead of running without an offset. The MSB injection cell is the LSB cell's subcircuit at ``mult=2``, and the injection deck instantiates both directly, so each shifted DAC device carries ``delvtrand={mult > 1.5 ? MSB : LSB}``.
 
-Every run starts with one operating point on the corner's models that proves the parameter (``proof/threshold_proof.log``). For each of nmos_slvt, nmos_lvt, pmos_lvt, pmos_rvt and pmos_slvt it reads the threshold at rest and with +10 and -10 mV set, and the current of a +10 mV device whose gate is moved 10 mV further from its source, which must equal the resting current. A cell at ``mult=2`` and ``mult=1`` checks the choice by mult. The bench stops if any error is above 0.05 mV or 0.05%. At tt and ss, in the runs of the results below, every threshold moved by the set amount with the set sign, and every moved device carried the resting current to six digits.
+Every run starts with one operating point on the corner's models that proves the parameter (``proof/threshold_proof.log``). For each of nmos_slvt, nmos_lvt, nmos_rvt, pmos_lvt, pmos_rvt and pmos_slvt it reads the threshold at rest and with +10 and -10 mV set, and the current of a +10 mV device whose gate is moved 10 mV further from its source, which must equal the resting current. A cell at ``mult=2`` and ``mult=1`` checks the choice by mult. The bench stops if any error is above 0.05 mV or 0.05%. At tt and ss, in the runs of the results below, every threshold moved by the set amount with the set sign, and every moved device carried the resting current to six digits.
 
 .. list-table:: Threshold at tt, drain at 50 mV from the source (mV)
    :header-rows: 1
@@ -41,6 +41,10 @@ Every run starts with one operating point on the corner's models that proves the
      - 291.807
      - 301.807
      - 281.807
+   * - nmos_rvt
+     - 356.825
+     - 366.825
+     - 346.825
    * - pmos_lvt
      - -266.159
      - -276.159
@@ -72,6 +76,12 @@ Pairs that carry the offset
    * - Input network
      - ``M11`` against ``M1``, ``M3`` and ``M5`` (and ``M12`` against ``M2``, ``M4``, ``M6``), the averaging switches ``M7``/``M13``, ``M8``/``M14``, ``M9``/``M15``, ``M10``/``M16``, the enable pull-downs ``M17``/``M18``, the swap switches ``M19``/``M21``, ``M20``/``M22``, ``M23``/``M25``, ``M24``/``M26``
      - the matched paths to the comparator's two inputs. They carry no DC current, so an offset here must not move the codes.
+   * - Pad selects
+     - ``M27`` against ``M31`` and ``M28`` against ``M32`` (outer), ``M29`` against ``M33`` and ``M30`` against ``M34`` (inner), each an n or p device of a plus select against the same device of the minus select
+     - the pad pass's paths from the pads' averaging nodes to the comparator's two inputs, which also carry no DC current
+   * - Ladder switches
+     - each bit's top finger switch against its bottom one, ``M17`` against ``M18`` up to ``M27`` against ``M28``, and the enable switches ``M3`` against ``M4``
+     - the drops at the two ends of the string, which set the taps' symmetry about the middle and the span at each scale code
    * - Replica load halves
      - p half ``M1`` to ``M12`` against n half ``M13`` to ``M24``
      - sets the replica's differential level and its symmetry
@@ -88,28 +98,39 @@ Pairs that carry the offset
      - ``M1`` and ``M2`` of the main MSB cell against the main LSB cell
      - the two mirror references on the shared iref node
 
-The 72 groups hold 248 shifted devices. The main txp and txn legs must be 20 mV apart, so they cannot both sit opposite the rext leg: the txn legs take the shift of the rext and pull-down legs, and the txp legs that of the copy. Note that the four injection cells form a closed ring of pairs (main MSB, main LSB, replica LSB, replica MSB), so the only way to keep every pair 20 mV apart puts the replica's MSB to LSB ratio in error opposite to the main's, device by device. This is the hardest arrangement for the trim, because the replica is trimmed right and the main then carries both errors. The seeds decide only which bits and devices take which sign.
+The 83 groups hold 270 shifted devices. The main txp and txn legs must be 20 mV apart, so they cannot both sit opposite the rext leg: the txn legs take the shift of the rext and pull-down legs, and the txp legs that of the copy. Note that the four injection cells form a closed ring of pairs (main MSB, main LSB, replica LSB, replica MSB), so the only way to keep every pair 20 mV apart puts the replica's MSB to LSB ratio in error opposite to the main's, device by device. This is the hardest arrangement for the trim, because the replica is trimmed right and the main then carries both errors. The seeds decide only which bits and devices take which sign.
+
+Each ladder pair is a PMOS at the top of the string against an NMOS at the bottom. No layout matches devices of opposite types, so such a pair stands for an independent offset on each device, drawn so that one end of the string is weakened while the other is strengthened. The finger switches of one string (1 to 32 fins) would be laid out as one ratioed array, but each of them already sits in its bit's pair, and a device can be in one group only. No other pair of the new circuits is drawn. The pad selects and the replica's averaging switches (``M7`` to ``M16``) meet at the same comparator inputs, but they are never on together, and each pass compares its own plus path against its own minus path, which the pairs above already offset.
 
 These carry no offset:
 
-* resistors and capacitors, because the specification's mismatch is a threshold offset;
-* rail-to-rail logic (code buffers, replica control, predrivers, tap selects, serialiser, muxes, and the comparator's reset switches, SR latch and trim switches);
-* the reference ladder, whose taps are resistors and whose two enable switches are of opposite types.
+* resistors and capacitors, because the specification's mismatch is a threshold offset. The kit's resistors are ideal elements with no mismatch parameter, so the pad arms (``R9`` to ``R16`` of ``comparator_input``) and the ladder's string and fingers are exact, and no resistor pair is drawn;
+* rail-to-rail logic (code buffers, replica control with its ``level_source`` decode, predrivers, tap selects, serialiser, muxes, the ladder's enable and scale inverters ``M1``, ``M2`` and ``M5`` to ``M16``, and the comparator's reset switches, SR latch and trim switches).
 
 To add a pair, add a group to ``matched_groups()`` in ``bench/replica_mismatch.py``. A leg at a new place takes a variant in ``LEG_VARIANTS`` and an entry in ``LEVEL_INSTANCES``, and a level subcircuit whose copies must differ by place is listed in ``LEVEL_COPIES``. Adding a group changes no other group's signs.
 
 Running the bench
 -----------------
 
-The bench is the command ``python3 bench/replica_mismatch.py --jobs 2`` of bench ``replica``, run at tt and ss. It reads ``$SIGNOFF_NETLIST`` and ``$SIGNOFF_HEADER`` and writes each seed into ``$SIGNOFF_DIR/seedN``. While you work you can run it with ``signoff sim signoff/novrlm.toml replica --corner ss --out DIR``, one corner at a time. ``--seeds 1,2`` runs some seeds only, ``--jobs 2`` trims two seeds at once, and ``--write-only`` writes the seed netlists and levels and stops. An error in any deck, in the logic bench or in reading a figure stops the bench with exit code 1 and no figures. A seed whose calibration ends on a flag is a result: its codes are those the logic left, and it counts in ``calibration_failures``.
+The bench is the command ``python3 bench/replica_mismatch.py --jobs 2`` of bench ``replica``, run at tt and ss. It reads ``$SIGNOFF_NETLIST`` and ``$SIGNOFF_HEADER`` and writes each seed into ``$SIGNOFF_DIR/seedN``. While you work you can run it with ``signoff sim signoff/novrlm.toml replica --corner ss --out DIR``, one corner at a time. ``--seeds 1,2`` runs some seeds only, ``--jobs 2`` trims two seeds at once, and ``--write-only`` writes the seed netlists and levels and stops. An error in any deck, in the logic bench or in reading a figure stops the bench with exit code 1 and no figures. A seed whose calibration ends on a flag or a pad miss is a result: its codes are those the logic left, and it counts in ``calibration_failures``.
+
+The train case writes its code trace to ``seedN/logic/train_trace.txt``. The bench reads the replica's dac_lsb from it where the pad pass starts, and lists in each seed's log line the code that each of the pad pass's eight searches left: the trip code after a search without swap, and the average of the two after the swapped one. The checks after the last search are not listed. A cold start keeps no trace, so a cold start that ends on a pad miss is counted and can be run again by hand with ``+trace=FILE`` on the seed's ``table.txt``.
 
 .. list-table:: Figures
    :header-rows: 1
 
    * - Figure
      - Meaning
-   * - ``seedN_zq_up``, ``seedN_zq_down``, ``seedN_dac_msb``, ``seedN_dac_lsb``, ``seedN_comparator_trim``
-     - codes that the logic trained on seed N's table
+   * - ``seedN_zq_up``, ``seedN_zq_down``, ``seedN_dac_msb``, ``seedN_dac_lsb``, ``seedN_comparator_trim``, ``seedN_ladder_scale``
+     - codes that the logic trained on seed N's table, dac_lsb and the scale after the pad pass
+   * - ``seedN_replica_dac_lsb``, ``seedN_pad_pass_ran``
+     - dac_lsb that the replica's passes left, and 1 when the pad pass ran (it does not after a failed level loop)
+   * - ``seedN_pad_trim_missed``
+     - 1 when the pad pass missed, so that dac_lsb is the replica's and the scale 32
+   * - ``seedN_ideal_ladder_scale``, ``seedN_ideal_dac_lsb``
+     - the model's ideal pad codes at the trained dac_msb, which the train case holds the logic to within 4 codes
+   * - ``seedN_model_rlm``
+     - the model's RLM on the trained codes, printed only when the train case passed
    * - ``seedN_rlm``, ``seedN_swing_vppd``
      - RLM and swing of the main driver at the pad on those codes, FFE off
    * - ``seedN_zout_min_ohm``, ``seedN_zout_max_ohm``
@@ -119,13 +140,13 @@ The bench is the command ``python3 bench/replica_mismatch.py --jobs 2`` of bench
    * - ``seedN_fit_zq_up``, ``seedN_fit_zq_down``, ``seedN_fit_main_inner_mv``, ``seedN_fit_replica_inner_mv``
      - zq codes of the table's level fit, and the inner levels of the main driver and the replica there
    * - ``seedN_calibrated``
-     - 1 when the train case ended with ``cal_done`` and codes within its tolerance of the model's ideal codes
-   * - ``seedN_cold_starts_calibrated``
-     - cold starts (comparator noise seeds 1 to 10) that calibrated on seed N's table
+     - 1 when the train case ended with ``cal_done``, no pad miss, and codes within its tolerance of the model's ideal codes
+   * - ``seedN_cold_starts_calibrated``, ``seedN_cold_starts_pad_missed``
+     - cold starts (comparator noise seeds 1 to 10) that calibrated on seed N's table, and those that ended on a pad miss
    * - ``rlm_mismatch``
      - lowest ``seedN_rlm`` over the seeds, seeds whose calibration ended on a flag included
-   * - ``calibration_failures``, ``cold_starts_calibrated_min``
-     - seeds whose train case did not calibrate, and the fewest calibrated cold starts of any seed
+   * - ``calibration_failures``, ``pad_trim_missed``, ``cold_starts_calibrated_min``
+     - seeds whose train case did not calibrate, seeds whose train case ended on a pad miss, and the fewest calibrated cold starts of any seed
    * - ``zout_mismatch_min_ohm``, ``zout_mismatch_max_ohm``
      - lowest and highest impedance over the seeds
    * - ``threshold_proof_error``, ``seeds``, ``cpu_s``
@@ -134,195 +155,249 @@ The bench is the command ``python3 bench/replica_mismatch.py --jobs 2`` of bench
 Results
 -------
 
-The figures below come from two runs of the bench alone on this version, ``signoff sim signoff/novrlm.toml replica --corner tt`` started 2026-12-21 18:51 UTC and ``signoff sim signoff/novrlm.toml replica --corner ss`` started 18:45 UTC. All eight seeds ran through every deck at both corners. The comparator offset is the deck's ``offset_mid_mv`` at code 32, the offset that the trim must null. The RLM at the reset codes is taken with every code at reset, so at ss it also carries zq codes 13 and 13.
+The figures below come from two runs of the bench alone on this version, one after the other: ``signoff sim signoff/novrlm.toml replica --corner tt`` started 2026-12-21 at 19:57 UTC, and ``signoff sim signoff/novrlm.toml replica --corner ss`` started at 20:05 UTC. All eight seeds ran through every deck at both corners, and the threshold proof held within 1e-13 mV at both. Earlier runs of the same pairs at tt (19:38 UTC, without the model's RLM and the nmos_rvt proof) and at ss (19:47 UTC, without the model's RLM) gave the same codes and figures. The comparator offset is the deck's ``offset_mid_mv`` at code 32, the offset that the trim must null. The RLM at the reset codes is taken with every code at reset, so at ss it also carries zq codes 13 and 13. The model's ideal pad codes are the ladder scale and dac_lsb at the trained dac_msb.
 
-.. list-table:: Trim with a 20 mV offset between paired devices, tt, schematic
+.. list-table:: Trim and pad pass with a 20 mV offset between paired devices, tt, schematic
    :header-rows: 1
 
    * - Seed
      - zq_up, zq_down
-     - dac_msb, dac_lsb
-     - comparator_trim
-     - Comparator offset (mV)
+     - dac_msb
+     - comparator_trim (comparator offset, mV)
+     - Replica's dac_lsb
+     - Pad pass: ladder_scale, dac_lsb
+     - Model's ideal pad codes
+     - Pad miss
      - Calibrated
      - RLM at reset codes
-     - RLM after trim
+     - RLM after trim, and the model's
      - Impedance (ohm)
-     - Cold starts calibrated
+     - Cold starts calibrated, and pad misses
    * - 1
-     - 13, 12
-     - 39, 42
-     - 24
-     - +12.33
+     - 14, 13
+     - 39
+     - 24 (+12.33)
+     - 43
+     - 38, 37
+     - 38, 38
+     - no
      - yes
      - 0.9889
-     - 0.9920
-     - 49.36 to 51.76
-     - 10 of 10
+     - 0.9963, 0.9995
+     - 48.33 to 50.47
+     - 10 of 10, 0
    * - 2
      - 14, 13
-     - 43, 44
-     - 40
-     - -12.58
+     - 44
+     - 40 (-12.58)
+     - 47
+     - 39, 43
+     - 40, 42
+     - no
      - yes
      - 0.9957
-     - 0.9994
+     - 0.9978, 0.9992
      - 47.96 to 50.47
-     - 10 of 10
+     - 10 of 10, 0
    * - 3
      - 14, 13
-     - 28, 43
-     - 50
-     - -27.65
+     - 27
+     - 50 (-27.65)
+     - 43
+     - 37, 34
+     - 38, 33
+     - no
      - yes
      - 0.9681
-     - 0.9484
-     - 48.00 to 50.47
-     - 10 of 10
+     - 0.9621, 0.9656
+     - 48.21 to 50.47
+     - 10 of 10, 0
    * - 4
-     - 13, 12
-     - 21, 45
-     - 14
-     - +27.67
+     - 14, 13
+     - 18
+     - 14 (+27.67)
+     - 43
+     - 25, 13
+     - 27, 11
+     - no
      - yes
      - 0.9481
-     - 0.9102
-     - 49.40 to 51.76
-     - 10 of 10
+     - 0.9986, 0.9995
+     - 49.13 to 50.47
+     - 8 of 10, 2
    * - 5
      - 14, 13
-     - 28, 46
-     - 50
-     - -27.92
+     - 26
+     - 50 (-27.92)
+     - 44
+     - 27, 11
+     - 28, 9
+     - no
      - yes
      - 0.9618
-     - 0.9497
-     - 48.16 to 50.47
-     - 10 of 10
+     - 0.9848, 0.9918
+     - 48.96 to 50.47
+     - 10 of 10, 0
    * - 6
-     - 13, 12
-     - 44, 43
-     - 24
-     - +12.09
+     - 14, 13
+     - 44
+     - 24 (+12.09)
+     - 46
+     - 42, 44
+     - 42, 45
+     - no
      - yes
      - 0.9969
-     - 0.9962
-     - 49.15 to 51.76
-     - 10 of 10
+     - 0.9961, 0.9984
+     - 47.99 to 50.47
+     - 10 of 10, 0
    * - 7
-     - 13, 12
-     - 19, 43
-     - 14
-     - +27.67
+     - 14, 13
+     - 20
+     - 14 (+27.67)
+     - 44
+     - 27, 14
+     - 29, 13
+     - no
      - yes
      - 0.9488
-     - 0.9090
-     - 49.54 to 51.76
-     - 10 of 10
+     - 0.9984, 0.9988
+     - 49.05 to 50.47
+     - 9 of 10, 1
    * - 8
      - 14, 13
-     - 30, 46
-     - 40
-     - -12.58
+     - 26
+     - 40 (-12.58)
+     - 44
+     - 30, 27
+     - 31, 26
+     - no
      - yes
      - 0.9628
-     - 0.9398
-     - 48.27 to 50.48
-     - 10 of 10
+     - 0.9828, 0.9788
+     - 48.78 to 50.47
+     - 10 of 10, 0
 
-.. list-table:: Trim with a 20 mV offset between paired devices, ss, schematic
+.. list-table:: Trim and pad pass with a 20 mV offset between paired devices, ss, schematic
    :header-rows: 1
 
    * - Seed
      - zq_up, zq_down
-     - dac_msb, dac_lsb
-     - comparator_trim
-     - Comparator offset (mV)
+     - dac_msb
+     - comparator_trim (comparator offset, mV)
+     - Replica's dac_lsb
+     - Pad pass: ladder_scale, dac_lsb
+     - Model's ideal pad codes
+     - Pad miss
      - Calibrated
      - RLM at reset codes
-     - RLM after trim
+     - RLM after trim, and the model's
      - Impedance (ohm)
-     - Cold starts calibrated
+     - Cold starts calibrated, and pad misses
    * - 1
-     - 24, 22
-     - 39, 43
-     - 25
-     - +11.01
+     - 25, 22
+     - 39
+     - 25 (+11.01)
+     - 46
+     - 40, 39
+     - 41, 38
+     - no
      - yes
      - 0.9910
-     - 0.9959
-     - 47.23 to 51.18
-     - 10 of 10
+     - 0.9955, 0.9990
+     - 46.65 to 50.92
+     - 10 of 10, 0
    * - 2
-     - 25, 23
-     - 41, 46
-     - 39
-     - -11.18
+     - 25, 22
+     - 37
+     - 39 (-11.18)
+     - 42
+     - 39, 39
+     - 40, 38
+     - no
      - yes
      - 0.9931
-     - 0.9930
-     - 46.41 to 50.22
-     - 10 of 10
+     - 0.9988, 0.9962
+     - 46.98 to 50.86
+     - 10 of 10, 0
    * - 3
-     - 25, 23
-     - 31, 45
-     - 50
-     - -28.98
+     - 25, 22
+     - 29
+     - 50 (-28.98)
+     - 43
+     - 39, 34
+     - 40, 33
+     - no
      - yes
      - 0.9696
-     - 0.9584
-     - 46.16 to 50.23
-     - 10 of 10
+     - 0.9746, 0.9787
+     - 46.78 to 50.90
+     - 10 of 10, 0
    * - 4
-     - 25, 23
-     - 26, 45
-     - 14
-     - +30.24
+     - 25, 22
+     - 24
+     - 14 (+30.24)
+     - 44
+     - 30, 18
+     - 32, 16
+     - no
      - yes
      - 0.9504
-     - 0.9297
-     - 46.82 to 50.24
-     - 10 of 10
+     - 0.9990, 0.9946
+     - 48.29 to 51.00
+     - 7 of 10, 3
    * - 5
-     - 25, 23
-     - 31, 45
-     - 50
-     - -30.41
+     - 25, 22
+     - 30
+     - 50 (-30.41)
+     - 45
+     - 31, 18
+     - 33, 17
+     - no
      - yes
      - 0.9624
-     - 0.9629
-     - 46.73 to 50.17
-     - 10 of 10
+     - 0.9837, 0.9907
+     - 48.00 to 50.94
+     - 9 of 10, 1
    * - 6
-     - 24, 22
-     - 40, 42
-     - 26
-     - +9.59
+     - 25, 22
+     - 40
+     - 26 (+9.59)
+     - 43
+     - 43, 41
+     - 43, 41
+     - no
      - yes
      - 0.9996
-     - 0.9975
-     - 47.36 to 51.13
-     - 10 of 10
+     - 0.9968, 0.9967
+     - 46.52 to 50.87
+     - 9 of 10, 0
    * - 7
-     - 25, 23
-     - 26, 45
-     - 14
-     - +30.24
+     - 25, 22
+     - 24
+     - 14 (+30.24)
+     - 44
+     - 30, 19
+     - 32, 18
+     - no
      - yes
      - 0.9510
-     - 0.9303
-     - 46.84 to 50.13
-     - 10 of 10
+     - 0.9970, 0.9950
+     - 48.28 to 50.88
+     - 8 of 10, 2
    * - 8
-     - 25, 23
-     - 31, 46
-     - 39
-     - -11.18
+     - 25, 22
+     - 29
+     - 39 (-11.18)
+     - 45
+     - 33, 29
+     - 34, 27
+     - no
      - yes
      - 0.9625
-     - 0.9489
-     - 46.85 to 50.28
-     - 10 of 10
+     - 0.9870, 0.9865
+     - 47.79 to 50.98
+     - 10 of 10, 0
 
 .. list-table:: Rows
    :header-rows: 1
@@ -334,90 +409,80 @@ The figures below come from two runs of the bench alone on this version, ``signo
      - Result
    * - ``zout_mismatch_low``
      - 47.96 ohm (seed 2)
-     - 46.16 ohm (seed 3)
+     - 46.52 ohm (seed 6)
      - at least 45 ohm
      - met at both
    * - ``zout_mismatch_high``
-     - 51.76 ohm (seed 7)
-     - 51.18 ohm (seed 1)
+     - 50.47 ohm (seed 8)
+     - 51.00 ohm (seed 4)
      - at most 55 ohm
      - met at both
    * - ``rlm_mismatch`` at tt, ``rlm_mismatch_ss`` at ss (stretch)
-     - 0.9090 (seed 7)
-     - 0.9297 (seed 4)
+     - 0.9621 (seed 3)
+     - 0.9746 (seed 3)
      - at least 0.95
-     - missed at both
+     - met at both
    * - ``replica_calibration_failures`` (stretch)
      - 0
      - 0
      - at most 0
      - met at both
 
-The level fit of each seed's table is shown below. At ss the main driver and the replica, both at the reset codes, are up to 23.6% apart on the inner level (seed 4), which the guard refuses. At the fitted codes they are at most 7.4% apart at ss and 12.2% at tt (seed 4 at both).
+No train case ended on a pad miss or on a flag at either corner, so ``pad_trim_missed`` reads 0 at both.
 
-.. list-table:: Inner levels of the main driver and the replica for the level fit (mV), DACs at 40 and 43
+Pad pass under mismatch
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The replica's trim alone does not hold the levels. The injection DAC's rvt sources run deep in weak inversion, so 10 mV moves a bit's current by about 30%. At code 42 the injection deck reads an MSB to LSB ratio between 1.21 and 2.12 instead of 2.00 at tt, and a main to replica ratio between 4.89 and 8.48 for the MSB cells and between 7.54 and 13.24 for the LSB cells instead of 8. The replica is then trimmed right and the main driver misses: before the pad pass, seeds 4 and 7 ended at RLM 0.910 and 0.909 at tt and 0.930 at ss, worse than at the reset codes (runs of 18:51 and 18:45 UTC). The pad pass trims the ratio of the main pads' own levels instead. At seeds 4 and 7 it moves dac_lsb from the replica's 43 and 44 to 13 and 14 at tt (18 and 19 at ss), and RLM ends at 0.9986 and 0.9984 at tt and 0.9990 and 0.9970 at ss. Both RLM rows are now met, and seed 3 is the worst at both corners.
+
+The new pairs hardly move the pass. The ladder alone spans 0.91183 to 0.91185 of the span at code 32 at scale code 0 and 1.07080 to 1.07082 at code 63 over the seeds at tt (0.91279 to 0.91281 and 1.07010 to 1.07012 at ss), so the ladder's switch pairs move the scale by less than a hundredth of a code. The pad network deck's averaging error at levels 3 and 2 reads -0.30 to -0.39 mV at tt and -0.36 to -0.55 mV at ss over the seeds. Note that at ss seeds 1, 2 and 8 read -0.539, -0.550 and -0.526 mV, beyond the 0.5 mV that row ``pad_average_error`` holds on the deck without mismatch (0.476 mV). That row is not a row of this bench, and which pairs add the difference was not separated.
+
+Seeds 3, 5 and 8 end 0.013 to 0.038 below an RLM of 1 at both corners. At seeds 3 and 8 the model sends the pad pass to codes where the transistors' pads do not meet the taps. The model's RLM on the trained codes agrees with the transistors' (0.9656 against 0.9621 at seed 3, tt), but its pad table carries the pads' levels as a straight line through the reset codes and the points 8 codes above them (doc/blocks.rst, Pad network). With every DAC bit offset on its own sign the DAC's steps are no longer equal, so the line misses the levels 9 to 16 codes below the reset codes. At seed 3, tt, the pad network deck on the seed's netlist at the trained codes (14, 13, 27, 34, scale 37, run by hand after the bench runs) reads the pads' inner level 4.1 mV below the inner taps and the outer level 1.7 mV above the outer taps, so the real comparator would carry the dac_lsb search further down. The driver deck on the same netlist at dac_msb 27 gives RLM 0.9785, 0.9930 and 0.9997 at dac_lsb 10, 16 and 22. At seed 8, tt, the same deck reads the pads 2.2 mV above the outer taps and 1.5 mV below the inner ones at the trained codes, and the driver deck gives RLM 0.9925 and 0.9918 at dac_lsb 15 and 21 against 0.9828 at 27. Seed 5 was not read on transistors. A pad table with more points, or a line taken about the replica's trained codes, would remove this. It was not changed here.
+
+Cold starts that miss
+~~~~~~~~~~~~~~~~~~~~~
+
+Cold starts end on a pad miss only at seeds whose pad pass moves dac_lsb 25 codes or more from the replica's: 2 of 10 at seed 4 and 1 at seed 7 at tt (moved by 30 codes), and 3 at seed 4, 1 at seed 5 and 2 at seed 7 at ss (25 to 27 codes). Seed 5 at tt, moved by 33 codes, had none. Each of them was run again by hand with ``+trace`` on its seed's table, and each fails the same step. No search of the second round ends on a rail. The miss is the scale check after the last search (state 11, decided without swap). The second round searches the scale at the first round's dac_lsb, and its dac_lsb search then moves dac_lsb by another 11 to 13 codes. The pads' outer level moves 0.23 to 0.24 mV a dac_lsb code, so the outer trip moves by 2.5 to 3.1 mV, about 3 scale codes (0.87 mV a code at ss and 0.93 mV at tt). The check tests 4 scale codes either side of the stale trip, so its high point sits only about one code above the moved trip, and the comparator's noise in a cold start can turn the majority there. By these slopes each round leaves about 0.3 of the scale error of the round before, so two rounds are not enough where dac_lsb must move 25 codes or more. In the train cases at tt the first round's dac_lsb search ends at or next to its bottom rail at seeds 4, 5 and 7 (0, 1 and 1), which the first round allows without a flag. A fix belongs to the sequencer, for example a third round or the scale searched again after the last dac_lsb search. Neither was made here.
+
+One cold start at ss (seed 6, noise seed 8) missed with no flag. Its second dac_lsb searches ended 8 codes apart (44 without swap, and 48 on average), and dac_lsb 48 lies 5 codes from the model's ideal 43, one more than the tolerance, with the model's RLM at 0.995.
+
+Level fit and impedance
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Each seed's table fits the levels at the zq codes that the logic trains to, 14 and 13 at tt and 25 and 22 at ss at every seed. At the reset codes, in the runs of 18:45 UTC, the main driver and the replica were up to 23.6% apart on the inner level at ss (seed 4), which the guard refuses. At the fitted codes they are at most 8.1% apart at ss and 10.5% at tt (seed 4 at both).
+
+.. list-table:: Inner levels of the main driver and the replica at the fitted codes (mV), DACs at 40 and 43
    :header-rows: 1
 
    * - Seed
-     - tt, fit codes
-     - tt, main and replica at the fit codes
-     - ss, reset codes 13 and 13
-     - ss, fit codes
-     - ss, main and replica at the fit codes
+     - tt, main and replica
+     - ss, main and replica
    * - 1
-     - 13, 12
-     - 120.5, 123.4
-     - 105.6, 119.2
-     - 24, 22
-     - 116.5, 117.5
+     - 121.9, 123.2
+     - 116.9, 117.4
    * - 2
-     - 14, 13
      - 122.4, 122.3
-     - 105.4, 118.8
-     - 25, 23
-     - 117.2, 117.0
+     - 116.6, 117.1
    * - 3
-     - 14, 13
      - 120.5, 127.6
-     - 104.2, 123.4
-     - 25, 23
-     - 116.4, 120.7
+     - 115.8, 120.8
    * - 4
-     - 13, 12
-     - 116.3, 130.5
-     - 101.8, 125.8
-     - 25, 23
-     - 114.2, 122.7
+     - 117.7, 130.1
+     - 113.6, 122.8
    * - 5
-     - 14, 13
      - 118.2, 127.1
-     - 102.0, 123.1
-     - 25, 23
-     - 114.0, 120.5
+     - 113.4, 120.5
    * - 6
-     - 13, 12
-     - 121.6, 122.1
-     - 106.6, 118.0
-     - 24, 22
-     - 117.4, 116.5
+     - 123.0, 122.0
+     - 117.8, 116.5
    * - 7
-     - 13, 12
-     - 116.7, 130.4
-     - 102.4, 125.6
-     - 25, 23
-     - 114.7, 122.5
+     - 118.2, 130.0
+     - 114.1, 122.6
    * - 8
-     - 14, 13
      - 118.5, 127.1
-     - 102.3, 123.2
-     - 25, 23
-     - 114.4, 120.6
+     - 113.8, 120.6
 
-The impedance holds at both corners, because the swapped searches remove the comparator's offset (up to 30.4 mV at ss) and the switches set only a small part of a leg's resistance. At ss the lowest impedance is 46.16 ohm, 1.16 ohm above the limit. Without mismatch ``zout_low`` reads 46.48 ohm at ss, so mismatch costs about 0.3 ohm there. The margin is small because the pull-up is trimmed with the injection off, and the top pad's injection cells then lower its impedance (doc/design_review.rst, M9).
-
-The levels do not hold. The injection DAC's rvt sources run deep in weak inversion, so 10 mV moves a bit's current by about 30%. At code 42 the injection deck reads an MSB to LSB ratio between 1.21 and 2.12 instead of 2.00 at tt, and a main to replica ratio between 4.89 and 8.48 for the MSB cells and between 7.54 and 13.24 for the LSB cells instead of 8. At the reset codes the replica's levels then differ from the main driver's by up to 14.0 mV at tt (seed 7). The trim sets the replica right and the main misses. At seeds 4 and 7 the logic moves dac_msb from 40 to 21 and 19 to correct the replica's inner level, the main driver's inner level falls from 117.2 to 110.2 mV and from 117.6 to 110.1 mV, and the trimmed RLM (0.910 and 0.909) is worse than the untrimmed one (0.948 and 0.949). The same seeds give 0.930 at ss, where dac_msb ends at 26. This is a design limit of the injection cell that the replica trim cannot correct, because main and replica injection no longer keep their ratio. Sources with more overdrive would lower the 30%, at a cost in headroom and output resistance at ss, which is why rvt sources were chosen. The final level pass on the main pads (doc/design_review.rst, M6) is meant to remove it.
-
-Every train run and every cold start calibrated at both corners. In the CI run of 2026-12-21, 03:46 UTC, before the sequencer judged range on the second level pass only and tested the trim's last step with a majority of three (doc/design_review.rst, M7), 3 of the 8 train runs and 19 of 80 cold starts at tt ended on the range flag.
+The impedance holds at both corners, because the swapped searches remove the comparator's offset (up to 30.4 mV at ss) and the switches set only a small part of a leg's resistance. At ss the lowest impedance is 46.52 ohm at seed 6, 1.52 ohm above the limit, against 46.16 ohm at seed 3 before the pad pass. The lowest impedance comes with the highest dac_lsb (41 at seed 6), because the pull-up is trimmed with the injection off and the top pad's injection cells then lower its impedance (doc/design_review.rst, M9). The pad pass lowers dac_lsb at most seeds, which raises that margin. Without mismatch ``zout_low`` reads 46.48 ohm at ss.
 
 The comparator deck reports where the final decision flips. It first finds where the latch readout crosses zero, at a fixed readout time early in the regeneration, and then brackets the decision read 150 ps after valid within 20 uV at codes 0, 32 and 63. With the latch pairs offset the two trips differ by 2.8 to 6.8 mV over the seeds (``readout_error_mv``), because the latch's own offset keeps acting after the readout. Without mismatch they agree within 0.02 mV at tt, ss and ff in the blocks stage of the CI run of 23:03 UTC.
 
@@ -426,6 +491,6 @@ The driver deck solves each level by source stepping with 1 Tohm from every node
 Cost
 ----
 
-With ``--jobs 2`` the eight seeds took 648 CPU s and 5.6 minutes of wall time at tt, and 647 CPU s and 5.5 minutes at ss, in the runs of the results. The run at ss adds about 11 CPU minutes to a CI run, which by that estimate moves from the 85 to 96 CPU minutes of the recent CI runs to about 96 to 107, against the 150 allowed. No CI run has measured it yet. A seed costs one more part 1 of the replica deck and one more train case where the logic ends on other zq codes than the fit's, which happened at 7 of 8 seeds at tt and 2 of 8 at ss. In the CI run of 03:46 UTC the bench took 927 CPU s and 8.9 minutes at tt on a busier machine.
+With ``--jobs 2`` the eight seeds took 886 CPU s and 469 s of wall time at tt, and 845 CPU s and 435 s at ss, in the runs of the results. The earlier runs of 19:38 and 19:47 UTC took 998 and 785 CPU s. Before the pad pass the bench took 648 and 647 CPU s, so the pad network deck and the longer training add about 3 to 4 CPU minutes a corner, or about 7 to a CI run that runs both corners. No CI run has measured it yet. A seed costs one more part 1 of the replica deck and one more train case where the logic ends on other zq codes than the fit's, which happened at 0 of 8 seeds at tt and 3 of 8 at ss.
 
 Per-deck times are not given. The blocks script times a deck by the CPU time of the process's children, and with ``--jobs 2`` the two seeds run as threads of one process, so each deck's time also counts the other seed's decks. The channel runs once for all seeds at each corner.

@@ -45,10 +45,19 @@ def test_shifts_land_on_their_devices():
     assert found[("injection_dac", "M50", "msb")] == -found[("replica_injection_dac", "M50", "msb")]
     assert found[("injection_dac", "M50", "lsb")] == -found[("replica_injection_dac", "M50", "lsb")]
 
+    # Check the pad selects, plus against minus, and the ladder's ends, bit by bit
+    for first, second in [("M27", "M31"), ("M28", "M32"), ("M29", "M33"), ("M30", "M34")]:
+        assert found[("comparator_input", first, "")] == -found[("comparator_input", second, "")]
+        assert abs(found[("comparator_input", first, "")]) == pytest.approx(10.0, abs=1e-9)
+    for first, second in [("M3", "M4")] + [(f"M{17 + 2 * bit}", f"M{18 + 2 * bit}") for bit in range(6)]:
+        assert found[("reference_ladder", first, "")] == -found[("reference_ladder", second, "")]
+
     # Check untouched devices and the base leg
     assert not any(cell == "sst_leg" for cell, _, _ in found)
     assert ("strongarm_comparator", "MGP1", "") not in found
     assert ("injection_dac", "M13", "msb") not in found
+    assert not any(cell == "reference_ladder" and device in {f"M{index}" for index in (1, 2, *range(5, 17))}
+                   for cell, device, _ in found)
 
 
 def test_devices_and_variants_in_the_text():
@@ -92,6 +101,23 @@ def test_every_pair_is_twenty_millivolts_apart():
     positive = sum(sign > 0 for row in signs for sign in row)
     assert 0.35 < positive / (len(signs) * len(groups)) < 0.65
     print(f"test: {len(groups)} groups, {positive} of {len(signs) * len(groups)} signs positive")
+
+
+def test_pad_pass_devices_are_grouped():
+    groups = {group.name: group for group in mismatch.matched_groups()}
+    pad = {name: group for name, group in groups.items() if "pad" in name}
+    ladder = {name: group for name, group in groups.items() if name.startswith("reference ladder")}
+    assert len(pad) == 4 and len(ladder) == 7
+    assert sorted((site.device, site.side) for group in pad.values() for site in group.sites) == sorted(
+        [(f"M{index}", 1) for index in range(27, 31)] + [(f"M{index}", -1) for index in range(31, 35)])
+
+    # Pair each top finger switch with the bottom switch of its bit, and nothing else in the ladder
+    for bit in range(6):
+        sites = ladder[f"reference ladder scale switches, bit {bit}"].sites
+        assert [(site.device, site.side) for site in sites] == [(f"M{17 + 2 * bit}", 1), (f"M{18 + 2 * bit}", -1)]
+    assert [site.device for site in ladder["reference ladder enable switches"].sites] == ["M3", "M4"]
+    devices = sum(len(group.sites) for group in groups.values())
+    print(f"test: {len(pad)} pad select pairs and {len(ladder)} ladder pairs, {len(groups)} groups, {devices} devices")
 
 
 def test_garbled_netlists_fail():
@@ -218,10 +244,13 @@ def test_worst_case_in_both_orders():
         mismatch.worst_case({1: first, 2: dict(second, rlm=float("nan"))})
 
 
-def seed_result(rlm, calibrated):
+def seed_result(rlm, calibrated, pad_missed=0):
     result = {name: 20 for name in mismatch.CODE_NAMES}
-    result.update({"calibrated": calibrated, "cold_starts_calibrated": 7, "rlm": rlm, "zout_min_ohm": 48.5,
-                   "zout_max_ohm": 51.5, "swing_vppd": 0.74, "rlm_untrimmed": 0.96})
+    result.update({"calibrated": calibrated, "cold_starts_calibrated": 7, "cold_starts_pad_missed": 0, "rlm": rlm,
+                   "zout_min_ohm": 48.5, "zout_max_ohm": 51.5, "swing_vppd": 0.74, "rlm_untrimmed": 0.96,
+                   "ladder_scale": 32 if pad_missed else 44, "pad_trim_missed": pad_missed, "pad_pass_ran": 1,
+                   "replica_dac_lsb": 20, "ideal_ladder_scale": 44, "ideal_dac_lsb": 31,
+                   "pad_searches": (("scale", 63 if pad_missed else 44), ("scale average", 63 if pad_missed else 45))})
     return result
 
 
@@ -246,6 +275,123 @@ def test_flagged_calibration_is_a_result(monkeypatch, tmp_path, capsys):
     assert "rlm_mismatch = 0.93" in printed
     assert "calibration_failures = 1" in printed
     print("test: a seed that ends on a flag is printed and counted, exit 0")
+
+
+def test_pad_miss_is_printed_per_seed(monkeypatch, tmp_path, capsys):
+    bench_environment(monkeypatch, tmp_path)
+    results = {1: seed_result(0.99, 1), 2: seed_result(0.95, 0, pad_missed=1)}
+    monkeypatch.setattr(mismatch, "trim_seeds", lambda folder, seeds, text, jobs: results)
+    assert mismatch.main(["--seeds", "1,2"]) == 0
+    printed = capsys.readouterr().out.splitlines()
+    for line in ["seed1_ladder_scale = 44", "seed1_pad_trim_missed = 0", "seed1_replica_dac_lsb = 20",
+                 "seed2_ladder_scale = 32", "seed2_pad_trim_missed = 1", "pad_trim_missed = 1",
+                 "calibration_failures = 1"]:
+        assert line in printed, line
+    assert not any(line.startswith("seed2_pad_searches") for line in printed)
+
+    # Name the miss and the end of each search in the seed's log line
+    mismatch.report(2, results[2])
+    logged = capsys.readouterr().err
+    assert "pad pass from dac_lsb 20 to ladder_scale 32 dac_lsb 20" in logged
+    assert "PAD MISS; searches ended scale 63, scale average 63" in logged
+    print("test: a pad miss is printed per seed, counted, and logged with the end of each search")
+
+
+TRACE_HEADER = ("time_ns zq_up zq_down dac_msb dac_lsb comparator_trim replica_mode replica_state replica_swap "
+                "cal_enable cal_done cal_timeout cal_range ladder_scale level_source")
+
+
+def trace_row(time_ns, dac_lsb, scale, level_source):
+    return f"{time_ns} 14 13 40 {dac_lsb} 32 3 3 0 1 0 0 0 {scale} {level_source}"
+
+
+def test_pad_pass_read_from_the_trace(tmp_path):
+    # Keep the last row of a time step, where two outputs changed on one edge
+    trace = tmp_path / "trace.txt"
+    trace.write_text("\n".join([TRACE_HEADER, trace_row("0.000", 43, 32, 0), trace_row("5000.000", 38, 32, 0),
+                                trace_row("5100.000", 38, 32, 1), trace_row("5100.000", 36, 32, 1),
+                                trace_row("5200.000", 36, 40, 1), trace_row("6400.000", 29, 44, 1),
+                                trace_row("6500.000", 29, 44, 0), trace_row("6500.000", 36, 32, 0)]) + "\n")
+    rows = mismatch.read_trace(trace)
+    assert len(rows) == 6
+    assert mismatch.pad_pass(rows) == {"pad_pass_ran": 1, "replica_dac_lsb": 36, "pad_searches": (("scale", 44),)}
+
+    # Read each search's result on the first row of the next, and list no check
+    def pad_row(state, swap, scale, lsb):
+        return dict(rows[0], level_source=1, replica_state=state, replica_swap=swap, ladder_scale=scale, dac_lsb=lsb)
+    searches = [pad_row(3, 0, 32, 40), pad_row(3, 0, 48, 40), pad_row(3, 1, 47, 40), pad_row(3, 1, 63, 40),
+                pad_row(2, 0, 55, 40), pad_row(2, 0, 1, 40), pad_row(2, 1, 55, 0), pad_row(2, 1, 1, 40)]
+    assert mismatch.pad_pass(searches)["pad_searches"] == (("scale", 47), ("scale average", 55),
+                                                           ("dac_lsb", 0), ("dac_lsb average", 40))
+    checks = searches * 2 + [pad_row(3, 0, 55, 40), pad_row(3, 0, 51, 40), pad_row(2, 0, 55, 24)]
+    assert len(mismatch.pad_pass(checks)["pad_searches"]) == 8
+
+    # Take the final dac_lsb where no pad pass ran
+    trace.write_text("\n".join([TRACE_HEADER, trace_row("0.000", 43, 32, 0), trace_row("900.000", 43, 32, 0)]) + "\n")
+    assert mismatch.pad_pass(mismatch.read_trace(trace)) == {"pad_pass_ran": 0, "replica_dac_lsb": 43,
+                                                             "pad_searches": ()}
+
+    # Fail a missing, empty or garbled trace
+    for text in (None, "", TRACE_HEADER + "\n1.0 14 13\n", TRACE_HEADER + "\n" + trace_row("1.0", "x", 32, 0)):
+        if text is not None:
+            trace.write_text(text)
+        with pytest.raises(MismatchError):
+            mismatch.read_trace(tmp_path / "missing.txt" if text is None else trace)
+    print("test: the pad pass's codes come from the settled trace, and a bad trace fails")
+
+
+def test_ideal_pad_codes_read():
+    text = ("tb: flags done/timeout/range 100\n"
+            "tb: codes zq_up 14 (ideal 14), zq_down 13 (13), dac_msb 40 (40), dac_lsb 40 (41), trim 32 (32), scale 43 (43)\n")
+    assert mismatch.ideal_pad_codes(text) == {"ideal_dac_lsb": 41, "ideal_ladder_scale": 43}
+    with pytest.raises(MismatchError):
+        mismatch.ideal_pad_codes("tb: codes zq_up 14 (ideal 14)\n")
+
+
+class FakeLogic:
+    """The logic module's simulate, answering each case with a fixed text and trace"""
+
+    def __init__(self, texts, trace=None):
+        self.texts, self.trace = texts, trace
+
+    def simulate(self, binary, work, name, table, arguments):
+        for argument in arguments:
+            if argument.startswith("+trace="):
+                Path(argument[len("+trace="):]).write_text(self.trace)
+        logic = mismatch.load_blocks().logic
+        return logic.Run(name, self.texts[name], 0)
+
+
+def test_train_and_cold_starts_read_the_pad_pass(monkeypatch, tmp_path):
+    train = ("figure pad_trim_missed = 1\nfigure zq_up = 14\nfigure zq_down = 13\nfigure dac_msb = 21\n"
+             "figure dac_lsb = 45\nfigure comparator_trim = 14\nfigure ladder_scale = 32\n"
+             "tb: codes zq_up 14 (ideal 14), zq_down 13 (13), dac_msb 21 (21), dac_lsb 45 (2), trim 14 (14), scale 32 (60)\n"
+             "tb: FAIL train: pad_trim_missed set with the far end terminated\ntb: end\n")
+    trace = "\n".join([TRACE_HEADER, trace_row("1.0", 45, 32, 1), trace_row("2.0", 0, 63, 1),
+                       trace_row("3.0", 45, 32, 0)]) + "\n"
+    texts = {"train": train}
+    for seed in range(1, mismatch.COLD_STARTS + 1):
+        flags = "1001" if seed in (2, 5) else "1000"
+        verdict = "missed" if seed in (2, 5, 7) else "calibrated"
+        texts[f"cold_start_{seed}"] = (f"cold_start seed {seed} {verdict} after 7.90 us, flags done/timeout/range/pad "
+                                       f"{flags}, RLM 0.9900\ntb: end\n")
+    fake = FakeLogic(texts, trace)
+    monkeypatch.setattr(mismatch, "load_blocks", lambda real=mismatch.load_blocks(): type(
+        "blocks", (), {"logic": type("logic", (), {"simulate": fake.simulate, "COLD_START": real.logic.COLD_START,
+                                                    "Run": real.logic.Run})})())
+
+    result = mismatch.train_logic("binary", tmp_path, tmp_path / "table.txt")
+    assert result["calibrated"] == 0 and result["pad_trim_missed"] == 1 and result["ladder_scale"] == 32
+    assert result["replica_dac_lsb"] == 45 and result["pad_searches"] == (("scale", 63),)
+    assert (result["ideal_ladder_scale"], result["ideal_dac_lsb"]) == (60, 2)
+    assert "model_rlm" not in result
+    assert mismatch.cold_starts("binary", tmp_path, tmp_path / "table.txt") == (7, 2)
+
+    # Fail a cold start whose line carries no flags
+    texts["cold_start_4"] = "cold_start seed 4 calibrated after 7.90 us\ntb: end\n"
+    with pytest.raises(MismatchError):
+        mismatch.cold_starts("binary", tmp_path, tmp_path / "table.txt")
+    print("test: the train case gives the pad pass's codes, and cold starts count their pad misses")
 
 
 def test_bench_errors_exit_nonzero(monkeypatch, tmp_path, capsys):
@@ -309,7 +455,7 @@ def test_levels_fitted_at_the_trained_zq_codes(monkeypatch, tmp_path, predicted,
     codes = iter(trainings)
     monkeypatch.setattr(mismatch, "load_blocks", lambda: fake)
     monkeypatch.setattr(mismatch, "write_seed", lambda folder, seed, text: ("netlist", {}))
-    monkeypatch.setattr(mismatch, "cold_starts", lambda binary, folder, table: 9)
+    monkeypatch.setattr(mismatch, "cold_starts", lambda binary, folder, table: (9, 0))
 
     def train(binary, folder, table):
         up, down = next(codes)

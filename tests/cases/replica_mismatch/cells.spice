@@ -150,7 +150,56 @@ NM24 down_network zd_n4 down_finger4 vdd pmos_lvt l=20n nfin=128 m=1
 R12 down_finger4 centre {781.2*rscale} m=1
 .ends replica_load
 
-.subckt comparator_input replica_p replica_n outer_high outer_low inner_high inner_low middle rext down_node select_null select_null_n select_up select_up_n select_down select_down_n select_outer select_outer_n select_inner select_inner_n select_middle select_middle_n swap swap_n enable_n comparator_p comparator_n vdd vss
+.subckt reference_ladder enable scale0 scale1 scale2 scale3 scale4 scale5 outer_high inner_high middle inner_low outer_low vdd vss
+NM1 enable_n enable vdd vdd pmos_lvt l=20n nfin=1 m=1
+NM2 enable_n enable vss vss nmos_lvt l=20n nfin=1 m=1
+NM3 top enable_n vdd vdd pmos_lvt l=20n nfin=256 m=1
+R1 top outer_high {1124*rscale} m=1
+R2 outer_high inner_high {716.0*rscale} m=1
+R3 inner_high middle {358.0*rscale} m=1
+R4 middle inner_low {358.0*rscale} m=1
+R5 inner_low outer_low {716.0*rscale} m=1
+R6 outer_low bottom {1124*rscale} m=1
+NM4 bottom enable vss vss nmos_lvt l=20n nfin=192 m=1
+NM5 scale_n0 scale0 vdd vdd pmos_lvt l=20n nfin=1 m=1
+NM6 scale_n0 scale0 vss vss nmos_lvt l=20n nfin=1 m=1
+NM7 scale_n1 scale1 vdd vdd pmos_lvt l=20n nfin=1 m=1
+NM8 scale_n1 scale1 vss vss nmos_lvt l=20n nfin=1 m=1
+NM9 scale_n2 scale2 vdd vdd pmos_lvt l=20n nfin=1 m=1
+NM10 scale_n2 scale2 vss vss nmos_lvt l=20n nfin=1 m=1
+NM11 scale_n3 scale3 vdd vdd pmos_lvt l=20n nfin=1 m=1
+NM12 scale_n3 scale3 vss vss nmos_lvt l=20n nfin=1 m=1
+NM13 scale_n4 scale4 vdd vdd pmos_lvt l=20n nfin=1 m=1
+NM14 scale_n4 scale4 vss vss nmos_lvt l=20n nfin=1 m=1
+NM15 scale_n5 scale5 vdd vdd pmos_lvt l=20n nfin=1 m=1
+NM16 scale_n5 scale5 vss vss nmos_lvt l=20n nfin=1 m=1
+NM17 finger_top0 scale_n0 top vdd pmos_lvt l=20n nfin=1 m=1
+R7 finger_top0 outer_high {163.84k*rscale} m=1
+NM18 finger_bottom0 scale0 bottom vss nmos_lvt l=20n nfin=1 m=1
+R8 outer_low finger_bottom0 {163.84k*rscale} m=1
+NM19 finger_top1 scale_n1 top vdd pmos_lvt l=20n nfin=2 m=1
+R9 finger_top1 outer_high {81.92k*rscale} m=1
+NM20 finger_bottom1 scale1 bottom vss nmos_lvt l=20n nfin=2 m=1
+R10 outer_low finger_bottom1 {81.92k*rscale} m=1
+NM21 finger_top2 scale_n2 top vdd pmos_lvt l=20n nfin=4 m=1
+R11 finger_top2 outer_high {40.96k*rscale} m=1
+NM22 finger_bottom2 scale2 bottom vss nmos_lvt l=20n nfin=4 m=1
+R12 outer_low finger_bottom2 {40.96k*rscale} m=1
+NM23 finger_top3 scale_n3 top vdd pmos_lvt l=20n nfin=8 m=1
+R13 finger_top3 outer_high {20.48k*rscale} m=1
+NM24 finger_bottom3 scale3 bottom vss nmos_lvt l=20n nfin=8 m=1
+R14 outer_low finger_bottom3 {20.48k*rscale} m=1
+NM25 finger_top4 scale_n4 top vdd pmos_lvt l=20n nfin=16 m=1
+R15 finger_top4 outer_high {10.24k*rscale} m=1
+NM26 finger_bottom4 scale4 bottom vss nmos_lvt l=20n nfin=16 m=1
+R16 outer_low finger_bottom4 {10.24k*rscale} m=1
+NM27 finger_top5 scale_n5 top vdd pmos_lvt l=20n nfin=32 m=1
+R17 finger_top5 outer_high {5.12k*rscale} m=1
+NM28 finger_bottom5 scale5 bottom vss nmos_lvt l=20n nfin=32 m=1
+R18 outer_low finger_bottom5 {5.12k*rscale} m=1
+.ends reference_ladder
+
+.subckt comparator_input replica_p replica_n outer_high outer_low inner_high inner_low middle rext down_node select_null select_null_n select_up select_up_n select_down select_down_n select_outer select_outer_n select_inner select_inner_n select_middle select_middle_n swap swap_n enable_n txp txn select_pad_outer select_pad_outer_n select_pad_inner select_pad_inner_n comparator_p comparator_n vdd vss
 R1 replica_p average_outer_p {200k*rscale} m=1
 R2 outer_low average_outer_p {200k*rscale} m=1
 R3 replica_n average_outer_n {200k*rscale} m=1
@@ -185,6 +234,22 @@ NM23 plus swap comparator_n vss nmos_lvt l=20n nfin=4 m=1
 NM24 plus swap_n comparator_n vdd pmos_lvt l=20n nfin=4 m=1
 NM25 minus swap comparator_p vss nmos_lvt l=20n nfin=4 m=1
 NM26 minus swap_n comparator_p vdd pmos_lvt l=20n nfin=4 m=1
+R9 txp pad_outer_p {200k*rscale} m=1
+R10 outer_low pad_outer_p {200k*rscale} m=1
+R11 txn pad_outer_n {200k*rscale} m=1
+R12 outer_high pad_outer_n {200k*rscale} m=1
+R13 txp pad_inner_p {200k*rscale} m=1
+R14 inner_low pad_inner_p {200k*rscale} m=1
+R15 txn pad_inner_n {200k*rscale} m=1
+R16 inner_high pad_inner_n {200k*rscale} m=1
+NM27 pad_outer_p select_pad_outer plus vss nmos_rvt l=20n nfin=2 m=1
+NM28 plus select_pad_outer_n pad_outer_p vdd pmos_rvt l=20n nfin=2 m=1
+NM29 pad_inner_p select_pad_inner plus vss nmos_rvt l=20n nfin=2 m=1
+NM30 plus select_pad_inner_n pad_inner_p vdd pmos_rvt l=20n nfin=2 m=1
+NM31 pad_outer_n select_pad_outer minus vss nmos_rvt l=20n nfin=2 m=1
+NM32 minus select_pad_outer_n pad_outer_n vdd pmos_rvt l=20n nfin=2 m=1
+NM33 pad_inner_n select_pad_inner minus vss nmos_rvt l=20n nfin=2 m=1
+NM34 minus select_pad_inner_n pad_inner_n vdd pmos_rvt l=20n nfin=2 m=1
 .ends comparator_input
 
 .subckt strongarm_comparator inp inn clock enable trim0 trim1 trim2 trim3 trim4 trim5 decision valid vdd vss

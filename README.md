@@ -132,7 +132,7 @@ You need ngspice 45, xschem, Icarus Verilog 13, Verilator 5, Yosys with read_sla
 |---|---|
 | blocks | the calibration stage and the trained-code decks: trained codes, swing, RLM before and after trim, impedance, de-emphasis, replica against main levels, training and wake time, the model's eye, the logic bench's half-step and target cases on the corner's table, and the area estimate |
 | lane | the calibration stage, then bit errors, compared symbols, eye height and width (also at 25 mV), energy per bit, latency and the model's agreement of the whole transistor lane with PRBS7 through pads and channel |
-| replica | the trim over eight fixed seeds with a 20 mV threshold offset between paired devices: each seed's codes, RLM and impedance, and the worst |
+| replica | the trim over eight fixed seeds with a 20 mV threshold offset between paired devices: each seed's codes with its pad pass (ladder scale, the replica's and the pads' dac_lsb, pad miss), RLM and impedance, and the worst |
 | channel | insertion loss at 8 GHz, pulse error against S21, and the eye budget for post-tap settings 0 to 6 |
 | serialiser_order | symbol order at the four mux outputs for eight distinct symbols into the driver's slices, the least setup margin at every retiming flop, the largest held-node excursion, the narrowest and widest isolated pulses at the mux outputs and leg gates, out-to-outb skew, and latency; nominal, and with the words alternating between the window's ends, ck2 skewed and 0.30 fF |
 | injection_dac | DAC currents at five codes, MSB to LSB and main to replica ratios, output resistance, the largest current deviation 1 to 8 UI after a pad step, and code settling |
