@@ -4,6 +4,7 @@
 import contextlib
 import dataclasses
 import datetime
+import math
 import os
 import re
 import resource
@@ -29,6 +30,7 @@ DECKS = {
     "deemphasis": ROOT / "bench" / "deemphasis.sp",
     "channel": ROOT / "bench" / "channel_bench.sp",
     "pad_network": ROOT / "bench" / "pad_network.sp",
+    "pad_trip": ROOT / "bench" / "pad_trip.sp",
 }
 CODE_NAMES = ("zq_up", "zq_down", "dac_msb", "dac_lsb")
 # An aborted transient can still exit 0, so the log is read too
@@ -43,7 +45,20 @@ SOURCE_STEPPING_FAILED = "source stepping failed"
 # The pad network deck starts at 10 Gohm, which converged at every corner where 1 Tohm
 # failed at ff (2026-12-21), and gives the same figures to six digits at tt and ff.
 OP_SHUNTS = {DECKS["driver_zout"]: (1e12, 1e10, 1e11), DECKS["pad_network"]: (1e10, 1e12, 1e11),
-             DECKS["replica"]: (0, 1e12, 1e10)}
+             DECKS["replica"]: (0, 1e12, 1e10),
+             DECKS["pad_trip"]: (1e10, 1e12, 1e11)}
+
+# Pad pass searches on transistors, in the deck's order: the ladder scale at level 3 and
+# dac_lsb at level 2, each without and with swap
+PAD_SEARCHES = ("scale", "scale_swap", "lsb", "lsb_swap")
+PAD_TRIP_CORNERS = ("tt", "ss")
+# Runs of the trip deck before a search that has not closed is given up
+PAD_TRIP_RUNS = 4
+# First step and resolution of the pads' level that turns a decision over (V). The first
+# step is about the move that the comparator's kick needs, and the resolution about half
+# a dac_lsb code and a tenth of a scale code.
+PAD_TURN_STEP = 2.5e-3
+PAD_TURN_RESOLUTION = 0.1e-3
 
 
 class BlocksError(Exception):
@@ -149,9 +164,11 @@ def run_ngspice(name, deck, logfile):
     """ngspice in batch on one deck in its own folder, failing on an error in its log
 
     An aborted transient can still exit 0, so the log is read as well as the exit code.
+    ngspice's notes go to stderr unbuffered, so its stdout is line-buffered to keep a
+    note from landing inside a figure's line.
     """
     with open(logfile, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", Path(deck).name], cwd=Path(deck).parent,
+        result = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", Path(deck).name], cwd=Path(deck).parent,
                                 stdout=handle, stderr=subprocess.STDOUT)
     output = Path(logfile).read_text(errors="replace")
     for marker in LOG_MARKERS:
@@ -292,6 +309,8 @@ def train(folder, table, margins=True):
     if trained.passed:
         result.update({name: trained.figure(name) for name in ("train_us", "decisions", "model_eye_mv", "model_rlm",
                                                                "model_swing_vppd")})
+        result.update({f"model_pad_trip_{name}": int(trained.figure(f"model_pad_trip_{name}"))
+                       for name in PAD_SEARCHES})
     else:
         log(f"logic: training failed, its codes stay as the logic left them, see {work / 'train.log'}")
     if wake.passed:
@@ -335,7 +354,118 @@ def calibrate(corner, margins=True):
         if key in trained:
             figures[name] = trained[key]
     figures.update({f"trained_{name}": value for name, value in codes.items()})
+    figures.update({f"pad_trip_{name}_model": trained[f"model_pad_trip_{name}"] for name in PAD_SEARCHES
+                    if f"model_pad_trip_{name}" in trained})
     return figures, codes, characterised
+
+
+def search_trip(raises, swapped):
+    """Trip of one search from its decisions so far, or the codes to decide next
+
+    raises maps each decided code to whether its decision, with the swap undone, asks for
+    a higher code. The decisions must fall once with the code, as the sequencer's search
+    assumes. The trip is the highest code that asks for a higher one next to a code that
+    asks for a lower one, or a rail. Returns (trip, None), or (None, codes) with the next
+    codes to decide.
+    """
+    decided = sorted(raises)
+    order = [raises[code] for code in decided]
+    if order != sorted(order, reverse=True):
+        raise BlocksError(f"pad_trip: decisions {'with' if swapped else 'without'} swap do not fall once with the "
+                          f"code: " + ", ".join(f"{code} {int(raises[code])}" for code in decided))
+    higher = [code for code in decided if raises[code]]
+    lower = [code for code in decided if not raises[code]]
+    if higher and lower and lower[0] == higher[-1] + 1:
+        return higher[-1], None
+    if not higher and lower[0] == 0:
+        return 0, None
+    if not lower and higher[-1] == 63:
+        return 63, None
+    if higher and lower:
+        return None, [higher[-1] + 1] if lower[0] == higher[-1] + 2 else [higher[-1] + 1, higher[-1] + 2]
+    if higher:
+        return None, [code for code in (higher[-1] + 1, higher[-1] + 2) if code <= 63]
+    return None, [code for code in (lower[0] - 2, lower[0] - 1) if code >= 0]
+
+
+def pad_trips(folder, corner, codes, model_trips, pad):
+    """Transistor trip of each pad pass search at the trained codes, against the model's
+
+    The first run of bench/pad_trip.sp decides the model's trip of every search and
+    estimates how far the pads' level must move to turn that decision over. The input's
+    step a code from the pad network deck (pad) then gives the code where the decision
+    changes, and later runs decide the codes around it until two adjacent codes decide
+    apart.
+    """
+    began = child_seconds()
+    try:
+        lsb_step = pad("pad_inner_per_lsb_mv") / 2
+        taps = pad("pad_taps_mv_3")
+        ratios = [pad(f"ladder_scale_{code}") for code in range(64)]
+    except make_table.TableError as error:
+        raise BlocksError(str(error)) from None
+    windows = {index: [model_trips[name]] for index, name in enumerate(PAD_SEARCHES)}
+    raises = {index: {} for index in windows}
+    trips = {}
+    for attempt in range(PAD_TRIP_RUNS):
+        if not windows:
+            break
+        params = {"zq_up_code": codes["zq_up"], "zq_down_code": codes["zq_down"], "dac_msb_code": codes["dac_msb"],
+                  "dac_lsb_code": codes["dac_lsb"], "scale_code": codes["ladder_scale"],
+                  "trim_code": codes["comparator_trim"]}
+        for index in range(len(PAD_SEARCHES)):
+            window = windows.get(index, [])
+            params[f"low_{index}"] = window[0] if window else 0
+            params[f"count_{index}"] = len(window)
+            params[f"bracket_{index}"] = int(attempt == 0)
+        params.update({"bracket_step": PAD_TURN_STEP, "bracket_resolution": PAD_TURN_RESOLUTION})
+        figures = run_deck(f"pad_trip_{attempt}", DECKS["pad_trip"], folder, corner, params)
+        following = {}
+        try:
+            for index, window in windows.items():
+                name = PAD_SEARCHES[index]
+                swapped = index % 2 == 1
+                for code in window:
+                    raises[index][code] = bool(figures(f"pad_trip_decision_{index}_{code}")) != swapped
+                trip, after = search_trip(raises[index], swapped)
+                if trip is not None:
+                    trips[name] = trip
+                    continue
+
+                # Code where the input has moved by the turn, on the input's step a code
+                # The pads' level reaches the comparator at half its change, whichever the swap.
+                if attempt == 0:
+                    code = window[0]
+                    upper = min(code + 1, 63)
+                    step = lsb_step if index > 1 else -taps * (ratios[upper] - ratios[upper - 1]) / 2
+                    turn = figures(f"pad_trip_turn_mv_{index}") / 2
+                    change = code + turn / step
+                    log(f"pad_trip: {name} turns over {turn:+.3f} mV of input from code {code}, "
+                        f"{step:+.4f} mV a code, near code {change:.2f}")
+                    # The latch's early difference puts the turn a few % further out than
+                    # the final decision does, so a quarter code is added each way.
+                    margin = 1e3 * PAD_TURN_RESOLUTION / 4 / abs(step) + 0.25
+                    first = min(max(math.floor(change - margin), 0), 62)
+                    after = list(range(first, min(max(math.floor(change + margin) + 1, first + 1), 63) + 1))
+                after = [code for code in after if code not in raises[index]]
+                if not after:
+                    raise BlocksError(f"pad_trip: {name} has nothing left to decide")
+                following[index] = after
+        except make_table.TableError as error:
+            raise BlocksError(str(error)) from None
+        windows = {index: list(range(min(after), max(after) + 1)) for index, after in following.items()}
+
+    result = {}
+    for name in PAD_SEARCHES:
+        if name in trips:
+            result[f"pad_trip_{name}"] = trips[name]
+        log(f"pad_trip: {name} trips at {trips.get(name, 'no code')} on transistors, {model_trips[name]} in the model")
+    for group in ("scale", "lsb"):
+        names = (group, f"{group}_swap")
+        if all(name in trips for name in names):
+            result[f"pad_trip_{group}_codes"] = max(abs(trips[name] - model_trips[name]) for name in names)
+    result["pad_trip_cpu_s"] = child_seconds() - began
+    return result
 
 
 def blocks(corner):
@@ -362,6 +492,19 @@ def blocks(corner):
         "replica_level_error_mv": replica("level_error_max_mv"),
         "area_estimate_um2": area.estimate_um2(corner.netlist),
     })
+
+    # Pad pass trips on transistors against the model's
+    # A deck that fails leaves its rows unmeasured, and the other figures still print.
+    model_trips = {name: figures[f"pad_trip_{name}_model"] for name in PAD_SEARCHES
+                   if f"pad_trip_{name}_model" in figures}
+    if corner.name in PAD_TRIP_CORNERS:
+        if len(model_trips) == len(PAD_SEARCHES):
+            try:
+                figures.update(pad_trips(folder, corner, codes, model_trips, characterised["pad_network"]))
+            except BlocksError as error:
+                log(f"pad_trip: {error}")
+        else:
+            log("pad_trip: not run, training printed no model trips")
     figures["blocks_cpu_s"] = child_seconds() - began
     return figures, codes
 

@@ -38,6 +38,9 @@ The blocks bench (``bench/blocks.py``) is what carries the logic's codes to the 
    * - ``bench/deemphasis.sp``
      - at the trained codes
      - de-emphasis with six post slices and with the post tap off
+   * - ``bench/pad_trip.sp``
+     - at the trained codes and trim, tt and ss only, one to four runs
+     - the code at which the comparator's decision changes in each search of the pad pass, against the model's trip
 
 You set the codes and the part of a deck with its own ``.param`` lines, which the stage rewrites in a copy. The same decks run whole as their own benches.
 
@@ -174,6 +177,50 @@ The pad network deck (``bench/pad_network.sp``) holds the main driver at each le
      - +1.976
 
 The row ``pad_average_error`` holds levels 3 and 2, the levels that the pad pass reads, to 0.5 mV at ss: 0.476 mV. At levels 1 and 0 the comparator's two inputs sit 0.2 to 0.4 V apart, and the leakage of the off selects and enable pull-downs into each input then differs, so the error grows to 2 mV there. Those levels are never read, and they are printed only. The arms load the taps by about 0.6% of each span (368.2 against 370.5 mV outer at tt), which the pad pass's ratio does not see and the model takes in its read error. The deck at ss takes about 15 CPU s.
+
+Pad pass trips
+~~~~~~~~~~~~~~
+
+The trip deck (``bench/pad_trip.sp``) finds the code at which the real comparator decides the other way in each of the pad pass's four searches, at the codes and trim that the logic trained to. In state 11 it moves ``ladder_scale`` with the main driver at level 3 and the trained dac_lsb, and in state 10 it moves dac_lsb at level 2 on the trained scale, each without and with ``replica_swap``. A search's trip is the highest code whose decision, with the swap undone, asks for a higher code next to a code that asks for a lower one. That is where the sequencer's search ends when the decisions fall once with the code. The model's trip is the same search run on the model at the same codes and trim, without noise, on the table that the blocks stage wrote at that corner. The logic testbench's train case prints it (``model_pad_trip_scale``, ``_scale_swap``, ``_lsb`` and ``_lsb_swap``), and the blocks bench runs the deck at tt and ss and prints both trips. The rows ``pad_trip_scale`` and ``pad_trip_lsb`` hold the larger distance of each pair to 8 codes.
+
+Each run of the deck is one ngspice run on one thread, in two stages. The first holds the main driver at the state's static level through 50 ohm, with {200f*cscale} on each pad, 1.7 ohm a line of channel and the far-end 100 ohm as in the pad table, and adds the replica in mode 11 following the state, the ladder, the arms, the selects and the comparator with its clock low. It takes one operating point at each code. The second stage keeps the input network (``comparator_input``), the replica's control (``replica_control``) and the comparator on its trained trim, holds the far ends of the arms (pads, ladder taps, replica outputs, rext and the pull-down node) at the first stage's voltages for that code, and clocks the comparator once through 50 ohm with 15 ps edges. The decision is read when ``valid`` rises. The far ends sit at a few kohm or less behind the 200 kohm arms, so the comparator's kick at the clock edge hardly moves them, while everything that the kick passes through (averaging nodes, selects, swap and the comparator's inputs) is the drawn circuit. Every code and trim bit comes from its own source through 50 ohm, as the logic drives it.
+
+A transient of the whole network with the comparator clocked costs about 8 CPU s a decision, so the deck narrows each search first. At the model's trip it reads the difference of the comparator's latch nodes when it reaches 20 mV, early in the regeneration where it is still nearly linear in the input. It then moves the pads' level by secant steps, starting at 2.5 mV, until that difference at the same time crosses zero, to within 0.1 mV. Half of that move, over the input's step a code from the pad network deck, estimates the code where the decision changes, and the next run decides the codes around it, a quarter code and the resolution either side. A search that has not closed then walks on, two codes a run, for at most four runs. Only full decisions at fixed codes make a trip, and the estimate only chooses which codes are decided.
+
+The deck was checked against the whole network. A transient of driver, replica, ladder, arms and comparator together, with the comparator clocked once at 0.1 ns and a largest step of 2 ps, reached its operating point from source stepping with the 10 Gohm shunt and decided the same as the deck at both codes of every trip at tt and ss, 16 decisions (scratch runs of the deck's first stage with the clock running, 2026-12-21 from 19:59 UTC). An earlier form of the second stage drove the comparator alone through 100 kohm from each code's input voltages, as the comparator deck does. It put every trip within 3 codes of the model's, but the whole network decided 1 at every dac_lsb code from 40 to 50 at tt, where that form had decided 0 at 41 already, so it was replaced.
+
+.. list-table:: Pad pass trips on the trained codes (signoff sim signoff/novrlm.toml blocks, tt and ss, started 2026-12-21 20:12 UTC)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+   * - Trained codes dac_msb, dac_lsb, ladder scale, trim (model)
+     - 40, 40, 43, 32
+     - 36, 35, 42, 32
+   * - Ladder-scale trip without and with swap, transistors
+     - 45, 45
+     - 44, 44
+   * - Ladder-scale trip without and with swap, model
+     - 42, 43
+     - 41, 42
+   * - dac_lsb trip without and with swap, transistors
+     - 50, 52
+     - 46, 48
+   * - dac_lsb trip without and with swap, model
+     - 39, 41
+     - 35, 37
+   * - Move of the comparator's input at which the latch's early difference crosses zero at the model's trip: scale, scale swapped, dac_lsb, dac_lsb swapped (mV)
+     - -1.53, -1.37, -1.23, -1.30
+     - -1.37, -1.15, -1.29, -1.27
+   * - ``pad_trip_scale``, ``pad_trip_lsb`` (codes, at most 8)
+     - 3, 11
+     - 3, 11
+   * - CPU time of the trip deck, two runs (s)
+     - 35
+     - 33
+
+The transistors trip 2 to 3 scale codes and 11 dac_lsb codes above the model, with and without swap alike, so ``pad_trip_lsb`` fails at both corners and the average of the two searches keeps the shift. The cause is the comparator's kick through the input network. At the clock edge the input pair pulls both inputs down by about 45 mV, and they recover through the arms over a few hundred ps. The ``plus`` node carries the selects of the null, up and down inputs (M1 to M6) besides those it shares with ``minus``, which has only the middle select (M11, M12) in their place. The two nodes therefore move apart, ``plus`` about 1.7 mV above ``minus`` at the peak (whole network at tt, level 2, dac_lsb 45). The swap follows ``plus`` and ``minus``, so the pads read higher than they are whichever the swap, and the decision at the model's trip turns over only when the input falls a further 1.2 to 1.5 mV. The comparator deck drives its inputs from ideal sources through 100 kohm and finds 0.1 mV of offset at code 32, and that is all the model's table holds. The trip deck took 35 and 33 CPU s at tt and ss, with both corners running at once on a shared machine, and it adds about that much to each blocks run at those corners, including the blocks runs under the rext fault.
 
 Serialiser and mux
 ------------------

@@ -198,7 +198,7 @@ Logic bench
    * - Case
      - Passes when
    * - train
-     - ``cal_done`` with no flag and no PAD_TRIM_MISSED, impedance codes within 1 of the ideal codes, dac_msb within 4 of the replica's ideal, dac_lsb within 4 and ``ladder_scale`` within 4 of the pad pass's ideal for the trained dac_msb, trim within 2 of the code nearest the null, and the comparator offset left by the trim within half a trim step plus the comparator input of one dac_msb code; then prints the link budget
+     - ``cal_done`` with no flag and no PAD_TRIM_MISSED, impedance codes within 1 of the ideal codes, dac_msb within 4 of the replica's ideal, dac_lsb within 4 and ``ladder_scale`` within 4 of the pad pass's ideal for the trained dac_msb, trim within 2 of the code nearest the null, and the comparator offset left by the trim within half a trim step plus the comparator input of one dac_msb code; then prints the link budget and the code on which each of the pad pass's four searches ends in the model at the trained codes and trim without noise (``model_pad_trip_scale``, ``_scale_swap``, ``_lsb``, ``_lsb_swap``), which the blocks bench holds against the transistors (doc/blocks.rst, Pad pass trips)
    * - prbs
      - msb and lsb carry PRBS7 from its seed after training, equal bit for bit to the PRBS7 and Gray map of the lane's measurement code
    * - offset_plus, offset_minus

@@ -295,6 +295,24 @@ module novrlm_tb;
                                            - replica_difference(3, 3, zq_up, zq_down, dac_msb, dac_lsb));
   endfunction
 
+  // Code that a search of the pad pass ends on in the model at the trained codes and trim
+  // It searches bit by bit from the top as the sequencer does, with the swap undone and
+  // the comparator's noise left out. State 11 moves the ladder scale, state 10 dac_lsb.
+  function automatic int pad_trip(input int state, input bit swap);
+    int result, trial;
+    real seen_mv;
+    result = 0;
+    for (int position = 5; position >= 0; position--) begin
+      trial = result | (1 << position);
+      seen_mv = 1e3 * level_difference(3, state, zq_up, zq_down, dac_msb, state == 3 ? dac_lsb : trial, 1,
+                                       state == 3 ? trial : ladder_scale);
+      if (swap) seen_mv = -seen_mv;
+      seen_mv += residual_mv();
+      if ((seen_mv > 0.0) ^ swap) result = trial;
+    end
+    return result;
+  endfunction
+
   function automatic bit near(input int value, input int ideal, input int tolerance);
     return value >= ideal - tolerance && value <= ideal + tolerance;
   endfunction
@@ -423,6 +441,10 @@ module novrlm_tb;
       ideal_pad(zq_up, zq_down, dac_msb, scale_code, pad_lsb);
       $display("tb: model ideal pad codes, scale %0d and dac_lsb %0d at dac_msb %0d", scale_code, pad_lsb, dac_msb);
     end
+    figure("model_pad_trip_scale", pad_trip(3, 0));
+    figure("model_pad_trip_scale_swap", pad_trip(3, 1));
+    figure("model_pad_trip_lsb", pad_trip(2, 0));
+    figure("model_pad_trip_lsb_swap", pad_trip(2, 1));
     collect = 1'b1;
     repeat (4 * CAPTURE_WORDS) @(posedge clk_ser);
     collect = 1'b0;

@@ -124,3 +124,28 @@ def test_levels_fitted_at_the_predicted_zq_codes(monkeypatch, tmp_path, predicte
         assert (params["zq_up_code"], params["zq_down_code"], params["dac_msb_code"]) == (25, 23, 40)
         assert tables[0] == (fitted, tmp_path / fitted / "run.sp")
     print(f"test: predicted zq codes {predicted}, level fit {fitted}")
+
+
+def test_search_trip_is_the_last_code_that_asks_for_more():
+    raises = {40: True, 41: True, 52: True, 53: False}
+    assert blocks.search_trip(raises, swapped=False) == (52, None)
+
+
+@pytest.mark.parametrize("raises, after", [({40: True, 41: True}, [42, 43]), ({40: False, 41: False}, [38, 39]),
+                                           ({40: True, 43: False}, [41, 42]), ({40: True, 42: False}, [41])])
+def test_search_trip_names_the_codes_to_decide_next(raises, after):
+    trip, codes = blocks.search_trip(raises, swapped=False)
+    print(f"test: decisions {raises}, next codes {codes}")
+    assert trip is None and codes == after
+
+
+@pytest.mark.parametrize("raises, trip", [({0: False, 1: False}, 0), ({62: True, 63: True}, 63)])
+def test_search_trip_ends_on_a_rail(raises, trip):
+    assert blocks.search_trip(raises, swapped=True) == (trip, None)
+
+
+@pytest.mark.parametrize("raises", [{40: False, 41: True}, {40: True, 41: False, 42: True, 43: False},
+                                    {30: False, 52: True}])
+def test_search_trip_refuses_decisions_that_do_not_fall_once(raises):
+    with pytest.raises(blocks.BlocksError, match="do not fall once"):
+        blocks.search_trip(raises, swapped=False)

@@ -130,7 +130,7 @@ You need ngspice 45, xschem, Icarus Verilog 13, Verilator 5, Yosys with read_sla
 
 | Bench | What it prints |
 |---|---|
-| blocks | the calibration stage and the trained-code decks: trained codes, swing, RLM before and after trim, impedance, de-emphasis, replica against main levels, training and wake time, the model's eye, the logic bench's half-step and target cases on the corner's table, and the area estimate |
+| blocks | the calibration stage and the trained-code decks: trained codes, swing, RLM before and after trim, impedance, de-emphasis, replica against main levels, training and wake time, the model's eye, the logic bench's half-step and target cases on the corner's table, the pad pass's trip codes on transistors against the model's at tt and ss, and the area estimate |
 | lane | the calibration stage, then bit errors, compared symbols, eye height and width (also at 25 mV), energy per bit, latency and the model's agreement of the whole transistor lane with PRBS7 through pads and channel |
 | replica | the trim over eight fixed seeds with a 20 mV threshold offset between paired devices: each seed's codes with its pad pass (ladder scale, the replica's and the pads' dac_lsb, pad miss), RLM and impedance, and the worst |
 | channel | insertion loss at 8 GHz, pulse error against S21, and the eye budget for post-tap settings 0 to 6 |
@@ -144,4 +144,4 @@ You need ngspice 45, xschem, Icarus Verilog 13, Verilator 5, Yosys with read_sla
 
 ## Status
 
-The lane carries PRBS7 on transistors at every corner on the codes that the real logic finds in the model, the model takes its table from block runs at the same corner in the same run, and the logic goes through the stock OpenROAD flow with no violation and no negative slack at the slow and fast corners. Every binding row of the specification is met at its corners. The stretch rows that are missed (RLM and calibration flags under mismatch, replica against main driver at the trained codes) are printed and gate nothing, and `signoff/pending` lists what stays open. The design review and its coverage are in doc/design_review.rst, and the failures met while building are in doc/failures.rst. A whole CI run cost 79.6 CPU minutes in the quiet CI run of 13:48 UTC and 94 in the CI run of 16:35 UTC beside other work, under the 150 that leave a 2-core machine room to spare; before the layout fault stopped at the routing gate and the driver grouped its slices, the same work took 142 to 164 on slower machines (Run time). The logic flow takes about 16 to 18 CPU minutes against the 8 that were aimed at, which is out of reach with the stock router on this logic, and `signoff/pending` lists it (Run time, doc/flow.rst).
+The lane carries PRBS7 on transistors at every corner on the codes that the real logic finds in the model, the model takes its table from block runs at the same corner in the same run, and the logic goes through the stock OpenROAD flow with no violation and no negative slack at the slow and fast corners. Every binding row of the specification is met at its corners. The stretch rows that are missed (RLM and calibration flags under mismatch, replica against main driver at the trained codes) are printed and gate nothing, and `signoff/pending` lists what stays open. The pad pass's rows `pad_trip_scale` and `pad_trip_lsb`, added after the CI run, hold the code at which the transistors' comparator turns over in each of its searches to 8 codes of the model's: the scale searches are 3 codes apart at tt and ss, and the dac_lsb searches 11, because the comparator's kick at the clock edge reaches its two input nodes unequally, so `pad_trip_lsb` is listed in `signoff/pending` (doc/blocks.rst, Pad pass trips). The design review and its coverage are in doc/design_review.rst, and the failures met while building are in doc/failures.rst. A whole CI run cost 79.6 CPU minutes in the quiet CI run of 13:48 UTC and 94 in the CI run of 16:35 UTC beside other work, under the 150 that leave a 2-core machine room to spare; before the layout fault stopped at the routing gate and the driver grouped its slices, the same work took 142 to 164 on slower machines (Run time). The logic flow takes about 16 to 18 CPU minutes against the 8 that were aimed at, which is out of reach with the stock router on this logic, and `signoff/pending` lists it (Run time, doc/flow.rst).
