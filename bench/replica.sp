@@ -553,8 +553,9 @@ if run_part > 2
   * The input is linear in both codes, so three more operating points give its planes at
   * levels 3 and 2 around the deck's codes. The inner search starts where the inner
   * plane crosses the comparator's own threshold, which the outer search finds. That
-  * threshold was -0.83 mV at tt, worth 8 dac_lsb codes, so the balance of the DC
-  * inputs alone would miss the inner trip.
+  * threshold was -0.83 mV at tt, worth 8 dac_lsb codes, before the comparator's input
+  * nodes were balanced (0.11 mV since), so the balance of the DC inputs alone can miss
+  * the inner trip.
   echo replica: comparator input against the DAC codes
   reset
   option sparse rshunt=1e9 noopiter gminsteps=0

@@ -340,3 +340,27 @@ C {devices/lab_pin.sym} 300 2080 0 0 {name=l200 lab=select_pad_inner_n}
 C {devices/lab_pin.sym} 340 2050 0 1 {name=l201 lab=pad_inner_n}
 C {devices/lab_pin.sym} 340 2080 0 1 {name=l202 lab=vdd}
 T {rvt, at the averaging node so it carries no DC current} 380 2010 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 0 2340 0 0 {name=M35 model=nmos_rvt w=0 l=20n extra="nfin=2" m=1}
+C {devices/lab_pin.sym} 20 2370 0 1 {name=l203 lab=minus}
+C {devices/lab_pin.sym} -20 2340 0 0 {name=l204 lab=vss}
+C {devices/lab_pin.sym} 20 2310 0 1 {name=l205 lab=rext}
+C {devices/lab_pin.sym} 20 2340 0 1 {name=l206 lab=vss}
+T {held off, 2-fin rvt as M3, so minus takes the kick on the capacitance and leakage of plus} 60 2270 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 320 2340 0 0 {name=M36 model=pmos_rvt w=0 l=20n extra="nfin=2" m=1}
+C {devices/lab_pin.sym} 340 2370 0 1 {name=l207 lab=rext}
+C {devices/lab_pin.sym} 300 2340 0 0 {name=l208 lab=vdd}
+C {devices/lab_pin.sym} 340 2310 0 1 {name=l209 lab=minus}
+C {devices/lab_pin.sym} 340 2340 0 1 {name=l210 lab=vdd}
+T {held off, 2-fin rvt as M4} 380 2270 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 640 2340 0 0 {name=M37 model=nmos_rvt w=0 l=20n extra="nfin=2" m=1}
+C {devices/lab_pin.sym} 660 2370 0 1 {name=l211 lab=minus}
+C {devices/lab_pin.sym} 620 2340 0 0 {name=l212 lab=vss}
+C {devices/lab_pin.sym} 660 2310 0 1 {name=l213 lab=down_node}
+C {devices/lab_pin.sym} 660 2340 0 1 {name=l214 lab=vss}
+T {held off, 2-fin rvt as M5} 700 2270 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 960 2340 0 0 {name=M38 model=pmos_rvt w=0 l=20n extra="nfin=2" m=1}
+C {devices/lab_pin.sym} 980 2370 0 1 {name=l215 lab=down_node}
+C {devices/lab_pin.sym} 940 2340 0 0 {name=l216 lab=vdd}
+C {devices/lab_pin.sym} 980 2310 0 1 {name=l217 lab=minus}
+C {devices/lab_pin.sym} 980 2340 0 1 {name=l218 lab=vdd}
+T {held off, 2-fin rvt as M6} 1020 2270 0 0 0.2 0.2 {}

@@ -151,13 +151,13 @@ At the trained codes the replica's levels sit 3.1 to 5.5 mV from the main driver
 Pad network
 -----------
 
-Each main pad reaches the comparator through averaging arms of its own, the same as the replica's: 200 kohm from txp and from the low tap to one averaging node, and 200 kohm from txn and from the high tap to the other, one pair for the outer taps and one for the inner taps (``cells/comparator_input.sch``, R9 to R16). The arms stay on the pads. The 2-fin rvt transmission gates that select them (M27 to M34) sit between the averaging nodes and the comparator's inputs, where no DC current flows, so they add no drop to the read. ``level_source`` moves the comparator from the replica's arms to the pads' arms in mode 11 (``cells/replica_control.sch``). In mission the ladder is off and floats, and the replica's outputs sit at vss, so each pad sees only its two arms into the ladder and the other networks, about 300 kohm at level 3 at tt (a one-off run of the deck's earlier form with the calibration blocks disabled, 2026-12-21), which is 0.02% of the 50 ohm termination, and the 0.15 fF wire load of the arm's node. The 200 fF pad does not see the gates at 8 GHz through 200 kohm.
+Each main pad reaches the comparator through averaging arms of its own, the same as the replica's: 200 kohm from txp and from the low tap to one averaging node, and 200 kohm from txn and from the high tap to the other, one pair for the outer taps and one for the inner taps (``cells/comparator_input.sch``, R9 to R16). The arms stay on the pads. The 2-fin rvt transmission gates that select them (M27 to M34) sit between the averaging nodes and the comparator's inputs, where no DC current flows, so they add no drop to the read. The comparator's two input nodes carry the same devices: ``plus`` has the selects of the null, up and down inputs (M1 to M6) where ``minus`` has the middle select (M11, M12), so ``minus`` also carries two transmission gates held off (M35 to M38) on rext and the pull-down node, the same 2-fin rvt devices as M3 to M6. Both nodes then take the comparator's kick on the same capacitance and see the same leakage from every off input (Pad pass trips). ``level_source`` moves the comparator from the replica's arms to the pads' arms in mode 11 (``cells/replica_control.sch``). In mission the ladder is off and floats, and the replica's outputs sit at vss, so each pad sees only its two arms into the ladder and the other networks, about 300 kohm at level 3 at tt (a one-off run of the deck's earlier form with the calibration blocks disabled, 2026-12-21), which is 0.02% of the 50 ohm termination, and the 0.15 fF wire load of the arm's node. The 200 fF pad does not see the gates at 8 GHz through 200 kohm.
 
 The reference ladder takes a 6-bit scale (``ladder_scale``). Each end of the string is a 1124 ohm resistor with six binary-weighted fingers of 163.84 kohm/2^N beside it, each switched by a PMOS at the top and an NMOS at the bottom of 2^N fins, so the finger's switch scales with it. More fingers draw more current through the string, so every tap moves in proportion about the middle. At code 32 the string is about the 4 kohm of the first ladder, and the ladder alone spans 370.5 mV at the outer taps at tt. The replica deck's outer target, read with every arm in place, moved from 369.6 mV to 368.8 mV at tt, because that deck runs the replica without the main driver, so its pads float on the pad arms instead of sitting at level 0 as they do in the replica's passes. The span runs from 0.912 to 1.071 of code 32's over codes 0 to 63, 0.25% a code on average (0.93 mV at the outer level).
 
 The pad network deck (``bench/pad_network.sp``) holds the main driver at each level with static data through 50 ohm, {200f*cscale} on each pad and the channel as its DC resistance, 1.7 ohm a line, into the far-end 100 ohm. Its first stage, the driver alone, gives levels 3 and 2 at the deck's codes and their slopes against dac_msb and dac_lsb from one DC sweep of a path variable that moves dac_msb 8 codes up and then dac_lsb 8 codes up (the pad table's line). A ladder alone then gives the span at each scale code. The last stage adds the replica (following the state), the ladder, both arm networks and the comparator with its clock low, with ``level_source`` high, and reads twice the comparator's input against the pads' level and the taps at the same operating point. The difference is the averaging error, which holds what the selects and their leakage add. The read error that the model takes is the same input against the pads' level and the replica bench's targets, so it also holds the extra load of the pad arms on the taps.
 
-.. list-table:: Pad network at ss, reset codes (signoff sim signoff/novrlm.toml pad_network --corner ss, 2026-12-21, 18:58 UTC)
+.. list-table:: Pad network at ss, reset codes (signoff sim signoff/novrlm.toml pad_network --corner ss, 2026-12-21, 20:26 UTC)
    :header-rows: 1
 
    * - Level
@@ -171,12 +171,12 @@ The pad network deck (``bench/pad_network.sp``) holds the main driver at each le
      - -109.0, 116.7
      - -328.1, 351.0
    * - Averaging error (mV)
-     - -0.425
-     - -0.476
-     - +0.327
-     - +1.976
+     - +0.084
+     - +0.029
+     - +0.898
+     - +2.665
 
-The row ``pad_average_error`` holds levels 3 and 2, the levels that the pad pass reads, to 0.5 mV at ss: 0.476 mV. At levels 1 and 0 the comparator's two inputs sit 0.2 to 0.4 V apart, and the leakage of the off selects and enable pull-downs into each input then differs, so the error grows to 2 mV there. Those levels are never read, and they are printed only. The arms load the taps by about 0.6% of each span (368.2 against 370.5 mV outer at tt), which the pad pass's ratio does not see and the model takes in its read error. The deck at ss takes about 15 CPU s.
+The row ``pad_average_error`` holds levels 3 and 2, the levels that the pad pass reads, to 0.5 mV at ss: 0.084 mV. Before the selects held off on ``minus`` were added, it read -0.425 and -0.476 mV, because the off selects of rext and the pull-down node, both near 0 V in mode 11, leaked out of ``plus`` only (run of 18:58 UTC). At levels 1 and 0 the comparator's two inputs sit 0.2 to 0.4 V apart, and the leakage of the off selects and enable pull-downs into each input then differs, so the error grows to 2.7 mV there. Those levels are never read, and they are printed only. The arms load the taps by about 0.6% of each span (368.2 against 370.5 mV outer at tt), which the pad pass's ratio does not see and the model takes in its read error. The deck at ss takes about 15 CPU s.
 
 Pad pass trips
 ~~~~~~~~~~~~~~
@@ -187,40 +187,75 @@ Each run of the deck is one ngspice run on one thread, in two stages. The first 
 
 A transient of the whole network with the comparator clocked costs about 8 CPU s a decision, so the deck narrows each search first. At the model's trip it reads the difference of the comparator's latch nodes when it reaches 20 mV, early in the regeneration where it is still nearly linear in the input. It then moves the pads' level by secant steps, starting at 2.5 mV, until that difference at the same time crosses zero, to within 0.1 mV. Half of that move, over the input's step a code from the pad network deck, estimates the code where the decision changes, and the next run decides the codes around it, a quarter code and the resolution either side. A search that has not closed then walks on, two codes a run, for at most four runs. Only full decisions at fixed codes make a trip, and the estimate only chooses which codes are decided.
 
-The deck was checked against the whole network. A transient of driver, replica, ladder, arms and comparator together, with the comparator clocked once at 0.1 ns and a largest step of 2 ps, reached its operating point from source stepping with the 10 Gohm shunt and decided the same as the deck at both codes of every trip at tt and ss, 16 decisions (scratch runs of the deck's first stage with the clock running, 2026-12-21 from 19:59 UTC). An earlier form of the second stage drove the comparator alone through 100 kohm from each code's input voltages, as the comparator deck does. It put every trip within 3 codes of the model's, but the whole network decided 1 at every dac_lsb code from 40 to 50 at tt, where that form had decided 0 at 41 already, so it was replaced.
+The deck was checked against the whole network. A transient of driver, replica, ladder, arms and comparator together, with the comparator clocked once at 0.1 ns and a largest step of 2 ps, reached its operating point from source stepping with the 10 Gohm shunt and decided the same as the deck at both codes of every trip at tt and ss, 16 decisions (scratch runs of the deck's first stage with the clock running, 2026-12-21 from 19:59 UTC, before M35 to M38 were added, and not repeated since). An earlier form of the second stage drove the comparator alone through 100 kohm from each code's input voltages, as the comparator deck does. It put every trip within 3 codes of the model's, but the whole network decided 1 at every dac_lsb code from 40 to 50 at tt, where that form had decided 0 at 41 already, so it was replaced.
 
-.. list-table:: Pad pass trips on the trained codes (signoff sim signoff/novrlm.toml blocks, tt and ss, started 2026-12-21 20:12 UTC)
+.. list-table:: Pad pass trips on the trained codes (signoff sim signoff/novrlm.toml blocks, tt and ss, started 2026-12-21 20:21 UTC)
    :header-rows: 1
 
    * - Figure
      - tt
      - ss
    * - Trained codes dac_msb, dac_lsb, ladder scale, trim (model)
-     - 40, 40, 43, 32
-     - 36, 35, 42, 32
+     - 40, 40, 44, 32
+     - 36, 35, 43, 32
    * - Ladder-scale trip without and with swap, transistors
-     - 45, 45
-     - 44, 44
+     - 43, 43
+     - 42, 42
    * - Ladder-scale trip without and with swap, model
-     - 42, 43
-     - 41, 42
+     - 43, 43
+     - 42, 42
    * - dac_lsb trip without and with swap, transistors
-     - 50, 52
-     - 46, 48
+     - 39, 41
+     - 38, 39
    * - dac_lsb trip without and with swap, model
      - 39, 41
-     - 35, 37
+     - 36, 38
    * - Move of the comparator's input at which the latch's early difference crosses zero at the model's trip: scale, scale swapped, dac_lsb, dac_lsb swapped (mV)
-     - -1.53, -1.37, -1.23, -1.30
-     - -1.37, -1.15, -1.29, -1.27
+     - -0.07, -0.32, -0.06, -0.09
+     - -0.17, -0.35, -0.25, -0.22
    * - ``pad_trip_scale``, ``pad_trip_lsb`` (codes, at most 8)
-     - 3, 11
-     - 3, 11
+     - 0, 0
+     - 0, 2
    * - CPU time of the trip deck, two runs (s)
-     - 35
-     - 33
+     - 38
+     - 41
 
-The transistors trip 2 to 3 scale codes and 11 dac_lsb codes above the model, with and without swap alike, so ``pad_trip_lsb`` fails at both corners and the average of the two searches keeps the shift. The cause is the comparator's kick through the input network. At the clock edge the input pair pulls both inputs down by about 45 mV, and they recover through the arms over a few hundred ps. The ``plus`` node carries the selects of the null, up and down inputs (M1 to M6) besides those it shares with ``minus``, which has only the middle select (M11, M12) in their place. The two nodes therefore move apart, ``plus`` about 1.7 mV above ``minus`` at the peak (whole network at tt, level 2, dac_lsb 45). The swap follows ``plus`` and ``minus``, so the pads read higher than they are whichever the swap, and the decision at the model's trip turns over only when the input falls a further 1.2 to 1.5 mV. The comparator deck drives its inputs from ideal sources through 100 kohm and finds 0.1 mV of offset at code 32, and that is all the model's table holds. The trip deck took 35 and 33 CPU s at tt and ss, with both corners running at once on a shared machine, and it adds about that much to each blocks run at those corners, including the blocks runs under the rext fault.
+The transistors trip on the model's codes, or up to 2 dac_lsb codes above them at ss. The input moves in the table are the rest of the comparator's offset through the network, at most 0.35 mV. They include the half code by which the model's trip, the highest code that still asks for a higher one, sits below the point where the decision turns. The trained scale is one code higher than before the change (44 and 43 against 43 and 42), because the read error in the model's table moved by about +0.32 mV at tt with the leakage into the two inputs balanced (``pad_read_error_outer_mv`` from 0.209 to 0.526 mV, ``pad_read_error_inner_mv`` from -0.230 to 0.089 mV, blocks runs at tt of 20:17 and 20:21 UTC).
+
+The comparator's kick at the clock edge is what the input network must absorb. When the tail turns on, the input pair pulls both of its gates down by about 45 mV, and they recover through the arms over a few hundred ps, so the decision is made while the inputs are still displaced. Each input node sits behind about 100 kohm, so the split between ``plus`` and ``minus`` during the kick follows their capacitance alone. The swap sits between these nodes and the comparator, so an unequal split is an offset that the swap and the average of the two searches cannot remove.
+
+Before M35 to M38 were added, ``plus`` carried two more transmission gates than ``minus`` and ended the kick about 1.7 mV above it. The scale searches then tripped 2 to 3 codes and the dac_lsb searches 11 codes above the model's at tt and ss (blocks runs of 20:12 UTC, and a blocks run at tt at 20:17 UTC gave the same trips), which failed ``pad_trip_lsb``. The offset null did not take it out, for two reasons. In mode 00 each input reaches the middle tap, a few kohm, through one select, so the split of the kick peaks nearly as high but drains back within about 10 ps and averages to nothing over the integration, while behind the 100 kohm averaging nodes it holds for hundreds of ps (table below). And the trained trim comes from the model, whose offset is read from the comparator deck with equal ideal sources behind 100 kohm and holds only 0.1 mV at code 32. The replica's level passes read through the averaging nodes too and carried the split: the replica deck's comparator threshold through the arms at trim 32 was -0.77 mV at tt, and it is +0.11 mV with M35 to M38, the comparator deck's 0.1 mV (Replica).
+
+.. list-table:: Input nodes through the kick at tt, state 10, dac_lsb 45, one decision of the trip deck with the nodes probed (scratch runs, 2026-12-21 20:21 to 20:23 UTC)
+   :header-rows: 1
+
+   * - ``plus`` less ``minus`` (mV)
+     - Before the clock edge
+     - 26 ps after it, the kick's low
+     - 58 ps after it
+     - Mean over the integration, less its value before the edge
+   * - Pads through the averaging nodes, before M35 to M38
+     - -0.33
+     - +1.97
+     - +1.01
+     - +0.67
+   * - Pads through the averaging nodes, with M35 to M38
+     - -0.31
+     - -0.32
+     - -0.23
+     - +0.07
+   * - Mode 00, both inputs on the middle tap, before M35 to M38
+     - 0.00
+     - +1.52
+     - -0.19
+     - +0.00
+   * - Mode 00, with M35 to M38
+     - 0.00
+     - -0.02
+     - +0.02
+     - +0.00
+
+The trip deck took 38 and 41 CPU s at tt and ss, with both corners running at once on a shared machine, and it adds about that much to each blocks run at those corners, including the blocks runs under the rext fault.
 
 Serialiser and mux
 ------------------
@@ -401,5 +436,7 @@ The replica has six unit legs a side (four on M, two on L) on the same zq codes 
      - yes, yes, yes
    * - Supply current of replica, ladder and comparator with enable low (uA)
      - 0.57
+
+With M35 to M38 the comparator's threshold through the arms, which the outer search finds, moved from -0.77 to +0.11 mV at tt, and the trip codes at the deck's codes from 32 to 36 (dac_msb) and from 35 to 36 (dac_lsb, predicted and found). Every other figure of the deck moved by 0.001 mV or less, and every row still holds (bench ``replica_levels`` at tt, runs started 2026-12-21 20:30 UTC before and 20:26 UTC after).
 
 The blocks stage runs the deck's DC part at every corner on the trained codes (table above). At ss the load's p half reads 384 ohm there, which is the largest part of the 5.5 mV level error.

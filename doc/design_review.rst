@@ -257,6 +257,6 @@ Coverage as built
    * - P5
      - The pad table is part of the pad network deck in the blocks stage: two operating points and one DC sweep for the line, a ladder sweep and two operating points through the arms. It took 22, 14 and 21 CPU s at tt, ss and ff in the blocks stage, against the 6 s aimed at. No whole CI run has been made on the change.
    * - P6
-     - The table carries the read error of each state and the line's slopes, the pad deck retries a failed operating point with the next shunt, and the testbench's ideal pad codes come from the pad table through the model. The trip deck (``bench/pad_trip.sp``, doc/blocks.rst, Pad pass trips) runs in the blocks bench at tt and ss: an operating point of the whole pad network at each code, then the input network, the replica's control and the comparator on its trained trim, clocked once, with the arms' far ends at those voltages. The whole network clocked in one transient decided the same at both codes of every trip (16 decisions, scratch runs of 2026-12-21 from 19:59 UTC). On the blocks runs of 20:12 UTC the scale searches trip at 45 and 45 against the model's 42 and 43 at tt, and at 44 and 44 against 41 and 42 at ss, so ``pad_trip_scale`` reads 3 codes. The dac_lsb searches trip at 50 and 52 against 39 and 41 at tt, and at 46 and 48 against 35 and 37 at ss, so ``pad_trip_lsb`` reads 11 codes at both corners and fails. The comparator's kick at the clock edge leaves the ``plus`` node, which carries two more selects than ``minus``, about 1.7 mV above it whichever the swap, and the model's offset, from the comparator driven by ideal sources, holds none of it. Open: the row is listed in ``signoff/pending``. Not tried here: selects held off on ``minus`` to balance the two nodes, or the comparator's offset taken through the input network into the table. The trip deck took 35 and 33 CPU s at tt and ss, under the 60 aimed at. The earlier DC check at the trained codes (pads less taps +0.06 and +0.12 mV at tt, +0.03 and +0.66 mV at ss) holds, but a DC balance does not show the kick.
+     - The table carries the read error of each state and the line's slopes, the pad deck retries a failed operating point with the next shunt, and the testbench's ideal pad codes come from the pad table through the model. The trip deck (``bench/pad_trip.sp``, doc/blocks.rst, Pad pass trips) runs in the blocks bench at tt and ss: an operating point of the whole pad network at each code, then the input network, the replica's control and the comparator on its trained trim, clocked once, with the arms' far ends at those voltages. The whole network clocked in one transient decided the same at both codes of every trip (16 decisions, scratch runs of 2026-12-21 from 19:59 UTC). On the blocks runs of 20:12 UTC the scale searches tripped 2 to 3 codes and the dac_lsb searches 11 codes above the model's at tt and ss, because the comparator's kick at the clock edge left the ``plus`` node, which carried two more selects than ``minus``, about 1.7 mV above it whichever the swap. The offset null could not see it, since in mode 00 the split drains into the middle tap within about 10 ps, and the model's offset, from the comparator driven by ideal sources, held none of it. ``minus`` now carries two transmission gates held off (M35 to M38, on rext and the pull-down node like M3 to M6), so both nodes take the kick on the same capacitance. On ``signoff sim`` blocks runs started at 2026-12-21 20:21 UTC the scale searches trip at 43 and 43 against the model's 43 and 43 at tt, and at 42 and 42 against 42 and 42 at ss, and the dac_lsb searches at 39 and 41 against 39 and 41 at tt, and at 38 and 39 against 36 and 38 at ss, so ``pad_trip_scale`` reads 0 codes at both corners and ``pad_trip_lsb`` 0 at tt and 2 at ss. The blocks runs at tt, ss and ff (20:21 and 20:27 UTC) meet every binding row with ``pad_trim_missed`` 0, and the stretch row ``replica_level_error_trained`` stays missed as before (3.19, 3.75 and 3.14 mV), and ``pad_average_error`` (bench pad_network at ss, 20:26 UTC) fell from 0.476 to 0.084 mV, because the leakage of the off selects is now balanced as well. The replica's passes carried the split as well: the replica deck's comparator threshold through the arms at tt moved from -0.77 to +0.11 mV, and its trips from 32 to 36 (dac_msb) and 35 to 36 (dac_lsb), with every row of bench ``replica_levels`` held (runs started 20:30 and 20:26 UTC). The trip deck took 38 and 41 CPU s at tt and ss. The check against the whole network clocked in one transient was not repeated with M35 to M38. The earlier DC check at the trained codes (pads less taps +0.06 and +0.12 mV at tt, +0.03 and +0.66 mV at ss) holds, but a DC balance does not show the kick.
 
 The reviewer found sound: cold training of about 6.5 us against the 10 us row; the comparator's input range, 0.26 to 0.41 V at the averaging nodes; the injection's headroom in the pad pass, 130 mV at ss; settling of the pads and the network well inside the 32 ns wait (a channel round trip of 1.6 ns, by calculation); and the pads' loading in mission. Not checked: a transient of the pad pass, mismatch at ff, M9's calibration with the injection on, the flow on the new logic and a lane on pad codes. A 20 mV offset between the main txp and txn legs moves RLM only to 0.995 at ss, and that pair joins the mismatch bench. The change is built after this review, with the fixes above in its plan.

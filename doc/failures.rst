@@ -158,6 +158,9 @@ Trim range short when slow and cold
 No balanced operating point for the noise analysis
    With the clock held high the whole cell's operating point does not converge with Sparse, KLU, a nodeset or a DC sweep of the clock. The noise figure is therefore an estimate from a copy of one input device at the start of integration, and the latch's own noise is left out.
 
+Kick split by unequal input nodes
+   Through the pad network the transistors' comparator tripped 11 dac_lsb codes above the model's at tt and ss, with and without swap, and failed ``pad_trip_lsb``. At the clock edge the input pair pulls both inputs down by about 45 mV, and ``plus``, which carried the null, up and down selects where ``minus`` carries only the middle select, has more capacitance, so it ended the kick about 1.7 mV above ``minus``. Behind the 100 kohm averaging nodes that split holds through the integration, and since it follows ``plus`` and ``minus`` the swap keeps its sign. The offset null did not see it, because in mode 00 both inputs sit on the middle tap through one select each and the split drains within about 10 ps. Two 2-fin rvt transmission gates held off on ``minus`` (M35 to M38, on rext and the pull-down node like M3 to M6) now balance the nodes, and the trips sit 0 codes from the model's at tt and at most 2 at ss (doc/blocks.rst, Pad pass trips).
+
 Replica
 -------
 

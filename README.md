@@ -144,4 +144,4 @@ You need ngspice 45, xschem, Icarus Verilog 13, Verilator 5, Yosys with read_sla
 
 ## Status
 
-The lane carries PRBS7 on transistors at every corner on the codes that the real logic finds in the model, the model takes its table from block runs at the same corner in the same run, and the logic goes through the stock OpenROAD flow with no violation and no negative slack at the slow and fast corners. Every binding row of the specification is met at its corners. The stretch rows that are missed (RLM and calibration flags under mismatch, replica against main driver at the trained codes) are printed and gate nothing, and `signoff/pending` lists what stays open. The pad pass's rows `pad_trip_scale` and `pad_trip_lsb`, added after the CI run, hold the code at which the transistors' comparator turns over in each of its searches to 8 codes of the model's: the scale searches are 3 codes apart at tt and ss, and the dac_lsb searches 11, because the comparator's kick at the clock edge reaches its two input nodes unequally, so `pad_trip_lsb` is listed in `signoff/pending` (doc/blocks.rst, Pad pass trips). The design review and its coverage are in doc/design_review.rst, and the failures met while building are in doc/failures.rst. A whole CI run cost 79.6 CPU minutes in the quiet CI run of 13:48 UTC and 94 in the CI run of 16:35 UTC beside other work, under the 150 that leave a 2-core machine room to spare; before the layout fault stopped at the routing gate and the driver grouped its slices, the same work took 142 to 164 on slower machines (Run time). The logic flow takes about 16 to 18 CPU minutes against the 8 that were aimed at, which is out of reach with the stock router on this logic, and `signoff/pending` lists it (Run time, doc/flow.rst).
+The lane carries PRBS7 on transistors at every corner on the codes that the real logic finds in the model, the model takes its table from block runs at the same corner in the same run, and the logic goes through the stock OpenROAD flow with no violation and no negative slack at the slow and fast corners. Every binding row of the specification is met at its corners. The stretch rows that are missed (RLM and calibration flags under mismatch, replica against main driver at the trained codes) are printed and gate nothing, and `signoff/pending` lists what stays open. The pad pass's rows `pad_trip_scale` and `pad_trip_lsb`, added after the CI run, hold the code at which the transistors' comparator turns over in each of its searches to 8 codes of the model's. With the comparator's two input nodes balanced, so that its kick at the clock edge reaches them equally, the scale searches trip on the model's codes at tt and ss and the dac_lsb searches within 2 codes (doc/blocks.rst, Pad pass trips). The design review and its coverage are in doc/design_review.rst, and the failures met while building are in doc/failures.rst. A whole CI run cost 79.6 CPU minutes in the quiet CI run of 13:48 UTC and 94 in the CI run of 16:35 UTC beside other work, under the 150 that leave a 2-core machine room to spare; before the layout fault stopped at the routing gate and the driver grouped its slices, the same work took 142 to 164 on slower machines (Run time). The logic flow takes about 16 to 18 CPU minutes against the 8 that were aimed at, which is out of reach with the stock router on this logic, and `signoff/pending` lists it (Run time, doc/flow.rst).
