@@ -110,15 +110,16 @@ def matched_groups():
                pair("comparator latch, n pair", comparator, "MXP", "MXN"),
                pair("comparator latch, p pair", comparator, "MYP", "MYN")]
 
-    # Set the minus select against each plus select, then pair the matched paths
+    # Pair each plus select with its mirror on minus: the middle select, and the off
+    # selects that balance rext and the pull-down node
     network = "comparator_input"
-    groups.append(Group("input network middle switch, n, against the plus selects",
-                        (Site(network, "M11", 1), Site(network, "M1", -1), Site(network, "M3", -1),
-                         Site(network, "M5", -1))))
-    groups.append(Group("input network middle switch, p, against the plus selects",
-                        (Site(network, "M12", 1), Site(network, "M2", -1), Site(network, "M4", -1),
-                         Site(network, "M6", -1))))
-    for name, first, second in [("outer average switch, n", "M7", "M13"), ("outer average switch, p", "M8", "M14"),
+    for name, first, second in [("null against middle select, n", "M1", "M11"),
+                                ("null against middle select, p", "M2", "M12"),
+                                ("rext select against its balance, n", "M3", "M35"),
+                                ("rext select against its balance, p", "M4", "M36"),
+                                ("pull-down select against its balance, n", "M5", "M37"),
+                                ("pull-down select against its balance, p", "M6", "M38"),
+                                ("outer average switch, n", "M7", "M13"), ("outer average switch, p", "M8", "M14"),
                                 ("inner average switch, n", "M9", "M15"), ("inner average switch, p", "M10", "M16"),
                                 ("enable pull-down", "M17", "M18"),
                                 ("swap straight, n", "M19", "M21"), ("swap straight, p", "M20", "M22"),

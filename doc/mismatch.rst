@@ -74,7 +74,7 @@ Pairs that carry the offset
      - ``MXP`` against ``MXN``, ``MYP`` against ``MYN``
      - adds to the offset through the regeneration
    * - Input network
-     - ``M11`` against ``M1``, ``M3`` and ``M5`` (and ``M12`` against ``M2``, ``M4``, ``M6``), the averaging switches ``M7``/``M13``, ``M8``/``M14``, ``M9``/``M15``, ``M10``/``M16``, the enable pull-downs ``M17``/``M18``, the swap switches ``M19``/``M21``, ``M20``/``M22``, ``M23``/``M25``, ``M24``/``M26``
+     - each plus select against its mirror on minus: ``M1``/``M11`` and ``M2``/``M12`` (null against middle), ``M3``/``M35`` and ``M4``/``M36`` (rext against its off balance), ``M5``/``M37`` and ``M6``/``M38`` (pull-down node against its off balance), the averaging switches ``M7``/``M13``, ``M8``/``M14``, ``M9``/``M15``, ``M10``/``M16``, the enable pull-downs ``M17``/``M18``, the swap switches ``M19``/``M21``, ``M20``/``M22``, ``M23``/``M25``, ``M24``/``M26``
      - the matched paths to the comparator's two inputs. They carry no DC current, so an offset here must not move the codes.
    * - Pad selects
      - ``M27`` against ``M31`` and ``M28`` against ``M32`` (outer), ``M29`` against ``M33`` and ``M30`` against ``M34`` (inner), each an n or p device of a plus select against the same device of the minus select

@@ -250,6 +250,10 @@ NM31 pad_outer_n select_pad_outer minus vss nmos_rvt l=20n nfin=2 m=1
 NM32 minus select_pad_outer_n pad_outer_n vdd pmos_rvt l=20n nfin=2 m=1
 NM33 pad_inner_n select_pad_inner minus vss nmos_rvt l=20n nfin=2 m=1
 NM34 minus select_pad_inner_n pad_inner_n vdd pmos_rvt l=20n nfin=2 m=1
+NM35 rext vss minus vss nmos_rvt l=20n nfin=2 m=1
+NM36 rext vdd minus vdd pmos_rvt l=20n nfin=2 m=1
+NM37 down_node vss minus vss nmos_rvt l=20n nfin=2 m=1
+NM38 down_node vdd minus vdd pmos_rvt l=20n nfin=2 m=1
 .ends comparator_input
 
 .subckt strongarm_comparator inp inn clock enable trim0 trim1 trim2 trim3 trim4 trim5 decision valid vdd vss
