@@ -560,7 +560,7 @@ def worst_case(results):
 
 CODE_NAMES = ("zq_up", "zq_down", "dac_msb", "dac_lsb", "comparator_trim")
 PAD_NAMES = ("ladder_scale", "pad_trim_missed")
-PAD_SEARCHES = 8
+PAD_SEARCHES = 10
 COLD_STARTS = 10
 IDEAL_CODES = re.compile(r"^tb: codes .*, dac_lsb \d+ \((\d+)\), .*, scale \d+ \((\d+)\)\s*$")
 COLD_START_FLAGS = re.compile(r"flags done/timeout/range/pad ([01]{4})\b")
@@ -604,8 +604,9 @@ def pad_pass(rows):
     on the ladder scale and state 10 on dac_lsb. A search writes its result on the edge
     that starts the next one, so its code is read from the next run's first row: the trip
     code after a search without swap, and the average of the two after the swapped one.
-    The two rounds take eight searches, and the checks that follow are not listed. Where
-    the pad pass never ran, the replica's dac_lsb is the final one.
+    The three rounds take ten searches, the first round's two without swap, and the checks
+    that follow are not listed. Where the pad pass never ran, the replica's dac_lsb is the
+    final one.
     """
     pad = [row for row in rows if row["level_source"] == 1]
     if not pad:

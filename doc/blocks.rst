@@ -44,9 +44,9 @@ The blocks bench (``bench/blocks.py``) is what carries the logic's codes to the 
 
 You set the codes and the part of a deck with its own ``.param`` lines, which the stage rewrites in a copy. The same decks run whole as their own benches.
 
-The logic now ends training with a pad pass on the main pads (doc/registers.rst), so the trained dac_lsb is the pad pass's code, and the lane runs on it. The table below is from ``signoff sim signoff/novrlm.toml blocks`` at each corner, started 2026-12-21 at 18:54 UTC on this change (three runs at once on one machine). The older table after it is from the sequencer without the pad pass.
+The logic now ends training with a pad pass on the main pads (doc/registers.rst), so the trained dac_lsb is the pad pass's code, and the lane runs on it. The table below is from ``signoff sim signoff/novrlm.toml blocks`` at each corner, started 2026-12-21 at 20:40 UTC with the pad pass in three rounds (three runs at once on one machine, beside other work). The older table after it is from the sequencer without the pad pass.
 
-.. list-table:: Blocks stage on the pad pass's codes (signoff sim runs of 18:54 UTC)
+.. list-table:: Blocks stage on the pad pass's codes (signoff sim runs of 20:40 UTC)
    :header-rows: 1
 
    * - Figure
@@ -54,49 +54,49 @@ The logic now ends training with a pad pass on the main pads (doc/registers.rst)
      - ss
      - ff
    * - Trained codes zq_up, zq_down, dac_msb, dac_lsb, comparator trim, ladder scale (model)
-     - 14, 13, 40, 40, 32, 43
-     - 25, 22, 36, 35, 32, 42
-     - 5, 4, 41, 41, 32, 37
+     - 14, 13, 40, 41, 32, 43
+     - 25, 22, 36, 36, 32, 42
+     - 5, 4, 41, 40, 32, 37
    * - PAD_TRIM_MISSED, far end terminated (model)
      - 0
      - 0
      - 0
    * - Cold training (model)
-     - 7.90 us
-     - 7.90 us
-     - 7.90 us
+     - 8.48 us
+     - 8.48 us
+     - 8.48 us
    * - Swing at the pad, FFE off (Vppd)
      - 0.745
      - 0.704
-     - 0.771
+     - 0.770
    * - RLM after trim, and at the reset codes
-     - 0.9989, 0.9958
-     - 0.9960, 0.9962
-     - 0.9996, 0.9967
+     - 0.9999, 0.9958
+     - 0.9972, 0.9962
+     - 0.9985, 0.9967
    * - Single-ended impedance, either pad, any level, injection on (ohm)
      - 47.8 to 50.4
-     - 46.7 to 50.8
+     - 46.6 to 50.8
      - 48.9 to 52.3
    * - De-emphasis, six post slices and post tap off (dB)
-     - 9.81, -0.58
-     - 9.76, -0.70
-     - 9.82, -0.54
+     - 9.85, -0.59
+     - 9.77, -0.72
+     - 9.91, -0.55
    * - Replica against main driver levels (mV)
      - 3.19
      - 3.75
      - 3.14
    * - Model eye, swing and RLM (model)
-     - 103.7 mV, 0.745 Vppd, 0.9987
-     - 98.2 mV, 0.703 Vppd, 0.9959
-     - 106.9 mV, 0.771 Vppd, 0.9991
+     - 103.5 mV, 0.745 Vppd, 0.9999
+     - 98.5 mV, 0.703 Vppd, 0.9973
+     - 106.5 mV, 0.770 Vppd, 0.9980
    * - CPU time of the stage, and of its pad network deck (s)
-     - 118, 22
-     - 109, 14
-     - 133, 21
+     - 104, 21
+     - 83, 10
+     - 166, 21
 
-The lane on the same codes (``signoff sim signoff/novrlm.toml lane``, ss started 18:59 UTC, tt and ff 19:27 UTC) carried PRBS7 with no wrong bit in 127 compared symbols at every corner, with eyes of 103.9, 93.0 and 107.3 mV, widths of 0.592, 0.593 and 0.590 UI, and the model's eye within 0.2, 5.6 and 0.4% of the transistors' at tt, ss and ff.
+With the pad pass in two rounds, the runs of 18:54 UTC (ff of 19:06 UTC) trained to dac_lsb 40, 35 and 41 at tt, ss and ff in 7.90 us, with RLM after trim of 0.9989, 0.9960 and 0.9996. The lane on those codes (``signoff sim signoff/novrlm.toml lane``, ss started 18:59 UTC, tt and ff 19:27 UTC) carried PRBS7 with no wrong bit in 127 compared symbols at every corner, with eyes of 103.9, 93.0 and 107.3 mV, widths of 0.592, 0.593 and 0.590 UI, and the model's eye within 0.2, 5.6 and 0.4% of the transistors' at tt, ss and ff. The lane has not been run on the codes of three rounds.
 
-In the first run at ff the pad deck's first operating point failed source stepping with a 1 Tohm shunt, and the stage ran the deck again with 10 Gohm, which took 110 CPU s in all. The deck now starts at 10 Gohm, which converged at every corner and gave the same figures to six digits at tt and ff, and the ff column is the run of 19:06 UTC on that order.
+In the first run at ff the pad deck's first operating point failed source stepping with a 1 Tohm shunt, and the stage ran the deck again with 10 Gohm, which took 110 CPU s in all. The deck now starts at 10 Gohm, which converged at every corner and gave the same figures to six digits at tt and ff.
 
 .. list-table:: Blocks stage on the trained codes (CI run of 03:46 UTC)
    :header-rows: 1

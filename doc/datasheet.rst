@@ -287,7 +287,7 @@ Modes
      - What the lane does
      - How you get there
    * - Training
-     - nulls the comparator offset, trims the pull-up and pull-down impedance, then the MSB and LSB injection on the replica, then the ratio of the main pads' levels, each search run with the comparator inputs swapped and the codes averaged, each ended by a check. The replica and comparator are powered only here, and in the pad pass the pads carry the level being read.
+     - nulls the comparator offset, trims the pull-up and pull-down impedance, then the MSB and LSB injection on the replica, then the ratio of the main pads' levels, each search run with the comparator inputs swapped and the codes averaged (except the pad pass's first round), each ended by a check. The replica and comparator are powered only here, and in the pad pass the pads carry the level being read.
      - release ``reset_n``, or write CONTROL.TRAIN
    * - Mission
      - sends the source that DATA_SELECT picks, with the trained codes
@@ -382,7 +382,7 @@ The lane compares 127 symbols (254 bits) a corner on transistors. That short run
 Training and wake
 -----------------
 
-After ``reset_n`` is released the sequencer waits 1 µs for the bias, nulls the comparator offset, trims the pull-up and pull-down impedance and then the MSB and LSB injection in two passes on the replica, and checks each code by stepping it each way. A pad pass then trims the ratio of the main pads' own levels against the reference ladder, with a ladder scale and dac_lsb, so RLM does not rest on the replica's pairing with the main injection (doc/registers.rst, Pad pass). With the pad pass every corner trains in 7.90 µs in the model, against the 10 µs row, with 161 decisions at tt, and the pad pass's codes at tt, ss and ff were dac_msb 40, 36 and 41, dac_lsb 40, 35 and 41 and ladder scale 43, 42 and 37 (``signoff sim`` blocks runs of 2026-12-21, 18:54 UTC, RLM after trim 0.9989, 0.9960 and 0.9996 on transistors). The figures that follow in this section, and the training time in the tables above, are from the CI run, before the pad pass. In the model every corner trains in 5.20 µs, against the 10 µs row, and the logic bench counts 98 decisions at tt. Idle keeps every code, so wake returns to data in 7.5 ns with no training. If a loop fails, its codes go back to DEFAULTS and the lane still sends. In the CI run the trained codes were:
+After ``reset_n`` is released the sequencer waits 1 µs for the bias, nulls the comparator offset, trims the pull-up and pull-down impedance and then the MSB and LSB injection in two passes on the replica, and checks each code by stepping it each way. A pad pass then trims the ratio of the main pads' own levels against the reference ladder, with a ladder scale and dac_lsb, so RLM does not rest on the replica's pairing with the main injection (doc/registers.rst, Pad pass). The pad pass runs three rounds of its two searches, and every corner trains in 8.48 µs in the model, against the 10 µs row, with 173 decisions. The pad pass's codes at tt, ss and ff were dac_msb 40, 36 and 41, dac_lsb 41, 36 and 40 and ladder scale 43, 42 and 37, with RLM after trim of 0.9999, 0.9972 and 0.9985 on transistors (``signoff sim`` blocks runs of 2026-12-21, 20:40 UTC). With two rounds, the blocks runs of 18:54 UTC had trained in 7.90 µs to dac_lsb 40, 35 and 41. The figures that follow in this section, and the training time in the tables above, are from the CI run, before the pad pass. In the model every corner trains in 5.20 µs, against the 10 µs row, and the logic bench counts 98 decisions at tt. Idle keeps every code, so wake returns to data in 7.5 ns with no training. If a loop fails, its codes go back to DEFAULTS and the lane still sends. In the CI run the trained codes were:
 
 .. list-table:: Trained codes (model)
    :header-rows: 1

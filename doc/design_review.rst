@@ -167,7 +167,7 @@ The IP as it stood when every row of the specification was first met was read by
      - Under 20 mV between paired devices the injection sources (gm/Id 23 to 30 /V, weak inversion) move 1.6 to 1.8 times per pair, so the replica stops copying the driver. RLM after trim is 0.912 on two seeds (0.949 at the reset codes), and 3 of 8 seeds end on the range flag. At ss the top level leaves 118 mV across the source, so no sizing or degeneration reaches the gm/Id of 7 to 11 /V that RLM 0.95 needs.
      - high
      - The pairing between main and replica injection removed (for example the replica's injection taken from a switched segment of the main array during training, or the levels trimmed on the main driver), with the range fix of M7.
-     - Built. The logic ends training with a pad pass that trims the ratio of the main pads' own levels through pad arms of 200 kohm, with a ladder scale in place of the absolute targets and dac_lsb searched over its whole range (doc/registers.rst, Pad pass, and doc/blocks.rst, Pad network). The blocks stage trains it at every corner (RLM after trim 0.9989, 0.9960 and 0.9996 at tt, ss and ff, ``pad_trim_missed`` 0, ``signoff sim`` runs of 2026-12-21 from 18:54 UTC), and the range fix of M7 stays. The replica mismatch bench trains with the pad pass, because it calls the blocks stage, and it now offsets the pad selects and the ladder's switches too. Its worst RLM after trim is 0.962 at tt and 0.975 at ss, at seed 3 (0.909 and 0.930 at seeds 7 and 4 before the pad pass), no seed ends on a flag or a pad miss, and the impedance reads 47.96 to 50.47 ohm at tt and 46.52 to 51.00 ohm at ss (``signoff sim signoff/novrlm.toml replica``, 2026-12-21, 19:57 UTC at tt and 20:05 UTC at ss, doc/mismatch.rst).
+     - Built. The logic ends training with a pad pass that trims the ratio of the main pads' own levels through pad arms of 200 kohm, with a ladder scale in place of the absolute targets and dac_lsb searched over its whole range (doc/registers.rst, Pad pass, and doc/blocks.rst, Pad network). The blocks stage trains it at every corner (RLM after trim 0.9999, 0.9972 and 0.9985 at tt, ss and ff with three pad rounds, ``pad_trim_missed`` 0, ``signoff sim`` runs of 2026-12-21, 20:40 UTC), and the range fix of M7 stays. The replica mismatch bench trains with the pad pass, because it calls the blocks stage, and it now offsets the pad selects and the ladder's switches too. With the pad pass in three rounds its worst RLM after trim is 0.966 at tt and 0.979 at ss, at seed 3 (0.909 and 0.930 at seeds 7 and 4 before the pad pass), no seed ends on a flag or a pad miss, every cold start calibrates (80 of 80 at each corner), and the impedance reads 47.96 to 50.47 ohm at tt and 46.57 to 51.01 ohm at ss (``signoff sim signoff/novrlm.toml replica``, 2026-12-21, 20:21 UTC at tt and 20:31 UTC at ss, doc/mismatch.rst). With two rounds, 3 of 80 cold starts at tt and 6 of 80 at ss had ended on a pad miss (runs of 19:57 and 20:05 UTC).
    * - M7
      - Without any mismatch, a level target 2 mV higher sends 2 of 6 cold starts to cal_range. The trim search rounds down and leaves −1.67 mV of offset, the swapped searches split by about 30 codes, and range is judged on the first pass, whose LSB search runs on a first-pass dac_msb of 45 and reaches 63.
      - high
@@ -247,7 +247,7 @@ Coverage as built
    * - Case
      - How the built change covers it
    * - P1
-     - The pad pass searches ``ladder_scale`` (6 bits, 0.912 to 1.071 of the middle code's span) against the pads' outer level and then dac_lsb over 0 to 63 against the inner taps, twice, because the pads' outer level moves about 0.2 mV with each dac_lsb code and one round left dac_lsb up to 7 codes from the point where both conditions hold (doc/failures.rst). The logic bench's train case and the blocks stage at tt, ss and ff train on tables built on the lane's load with 20 cold starts at tt (20 of 20), and the row ``pad_trim_missed`` holds the blocks stage's training at 0 with the far end terminated. The mismatch bench, with the pad selects and the ladder's switches offset, prints each seed's pad pass and ``pad_trim_missed``. Over its 8 seeds RLM after trim is 0.962 to 0.9986 at tt and 0.975 to 0.9990 at ss, and no train case ends on a pad miss. Cold starts do, 3 of 80 at tt and 6 of 80 at ss, all at the scale check after the second round where dac_lsb moved 25 codes or more from the replica's (doc/mismatch.rst, runs of 2026-12-21, 19:57 and 20:05 UTC).
+     - The pad pass searches ``ladder_scale`` (6 bits, 0.912 to 1.071 of the middle code's span) against the pads' outer level and then dac_lsb over 0 to 63 against the inner taps, in three rounds, because the pads' outer level moves about 0.2 mV with each dac_lsb code, and each round leaves about 0.3 of the error of the round before (doc/failures.rst). The logic bench's train case and the blocks stage at tt, ss and ff train on tables built on the lane's load with 20 cold starts at tt (20 of 20), and the row ``pad_trim_missed`` holds the blocks stage's training at 0 with the far end terminated. The mismatch bench, with the pad selects and the ladder's switches offset, prints each seed's pad pass and ``pad_trim_missed``. Over its 8 seeds RLM after trim is 0.966 to 0.9977 at tt and 0.979 to 0.9988 at ss, and neither a train case nor any of the 80 cold starts at each corner ends on a pad miss (doc/mismatch.rst, runs of 2026-12-21, 20:21 and 20:31 UTC). With two rounds, 3 of 80 cold starts at tt and 6 of 80 at ss had ended on a pad miss at the scale check, where dac_lsb moved 25 codes or more from the replica's.
    * - P2
      - The arms stay on the pads and the selects sit at the averaging nodes. The row ``pad_average_error`` holds levels 3 and 2 of the pad network deck at ss to 0.5 mV (0.476 mV, 2026-12-21, 18:58 UTC). Levels 1 and 0, which the pass never reads, read 0.33 and 1.98 mV there from the selects' leakage and are printed only (doc/blocks.rst, Pad network). The fault ``tests/faults/pad_select_swapped.patch`` moves the figure to 233 mV.
    * - P3

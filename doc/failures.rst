@@ -122,6 +122,9 @@ Word-clock logic unknown after reset in Icarus
 Pad pass in one round
    The pad pass first searched the ladder scale against the pads' outer level and then dac_lsb against the inner taps, once. The pads' outer level rises about 0.2 mV with each dac_lsb code, so when the replica's dac_lsb sat far from the pads' (the near-rail case, the replica at 45 to 59), the scale matched an outer level that the new dac_lsb then moved, and the scale's check 4 codes each way failed, which sent training to PAD_TRIM_MISSED (model, on the plan's table). The pass now runs both searches twice, and the second round leaves dac_lsb within 2 to 4 codes of the point where both conditions hold. Cold training takes 7.90 us instead of the 6.5 us planned.
 
+Pad pass in two rounds
+   With two rounds, cold starts in the replica mismatch bench ended on a pad miss where the pads need a dac_lsb 25 codes or more from the replica's (3 of 80 at tt and 6 of 80 at ss, runs of 2026-12-21, 19:57 and 20:05 UTC). The second round's dac_lsb search moved dac_lsb another 11 to 13 codes after the scale's last search, which moved the scale's trip by about 3 codes, so the scale check's high point sat one code above the trip and comparator noise turned its majority. Each round leaves about 0.3 of the error of the round before, so the pass now runs three rounds, the first without swap. The same bench then calibrated every cold start at both corners with no pad miss (runs of 20:21 and 20:31 UTC), and cold training takes 8.48 us.
+
 Held level in front of the data
    In the pad pass every symbol holds the level being read. The first mission word followed the last held word straight into the 4:1 stage, so the logic bench's PRBS case found level 2 where it expected level 0 before the sequence's start. The first mission word after a pad pass now comes one word late, and the PRBS case waits for level 0 after training.
 

@@ -22,7 +22,7 @@ No product file is changed. For each seed N the bench writes into ``$SIGNOFF_DIR
 * ``cells_mismatch.spice``, a copy of ``$SIGNOFF_NETLIST`` with the shifts and nine renamed copies of ``sst_leg`` (``sst_leg_p_msb``, ``sst_leg_n_msb``, ``sst_leg_p_lsb``, ``sst_leg_n_lsb``, ``sst_leg_rext``, ``sst_leg_copy``, ``sst_leg_down``, ``sst_leg_main_p`` and ``sst_leg_main_n``), each with its own shifts;
 * ``replica.sp`` and ``driver.sp``, copies of ``spice/replica.sp`` and ``spice/driver.sp`` whose legs use those copies. In the driver's copy, ``driver_slice`` and ``driver_main`` are replaced by one copy for each pad (``driver_slice_p``, ``driver_slice_n``, ``driver_main_p`` and ``driver_main_n``), so that the txp and txn legs take their own shifts.
 
-The blocks functions take them through their ``netlist`` and ``levels`` arguments. Every ``sst_leg`` instance in the two levels, and every instance of a copied subcircuit, must move to a copy, so a leg or slice added later fails the bench instead of running without an offset. The MSB injection cell is the LSB cell's subcircuit at ``mult=2``, and the injection deck instantiates both directly, so each shifted DAC device carries ``delvtrand={mult > 1.5 ? MSB : LSB}``.
+The blocks functions take them through their ``netlist`` and ``levels`` arguments. The injection deck alone keeps the product ``spice/driver.sp``, because ngspice resolves the subcircuits of its leg branch (``driver_main``) even when that branch is off, and the copy no longer holds them. The bench runs only its part 1, which drives the pads through 50 ohm, so no leg of it is simulated. Every ``sst_leg`` instance in the two levels, and every instance of a copied subcircuit, must move to a copy, so a leg or slice added later fails the bench instead of running without an offset. The MSB injection cell is the LSB cell's subcircuit at ``mult=2``, and the injection deck instantiates both directly, so each shifted DAC device carries ``delvtrand={mult > 1.5 ? MSB : LSB}``.
 
 Every run starts with one operating point on the corner's models that proves the parameter (``proof/threshold_proof.log``). For each of nmos_slvt, nmos_lvt, nmos_rvt, pmos_lvt, pmos_rvt and pmos_slvt it reads the threshold at rest and with +10 and -10 mV set, and the current of a +10 mV device whose gate is moved 10 mV further from its source, which must equal the resting current. A cell at ``mult=2`` and ``mult=1`` checks the choice by mult. The bench stops if any error is above 0.05 mV or 0.05%. At tt and ss, in the runs of the results below, every threshold moved by the set amount with the set sign, and every moved device carried the resting current to six digits.
 
@@ -114,7 +114,7 @@ Running the bench
 
 The bench is the command ``python3 bench/replica_mismatch.py --jobs 2`` of bench ``replica``, run at tt and ss. It reads ``$SIGNOFF_NETLIST`` and ``$SIGNOFF_HEADER`` and writes each seed into ``$SIGNOFF_DIR/seedN``. While you work you can run it with ``signoff sim signoff/novrlm.toml replica --corner ss --out DIR``, one corner at a time. ``--seeds 1,2`` runs some seeds only, ``--jobs 2`` trims two seeds at once, and ``--write-only`` writes the seed netlists and levels and stops. An error in any deck, in the logic bench or in reading a figure stops the bench with exit code 1 and no figures. A seed whose calibration ends on a flag or a pad miss is a result: its codes are those the logic left, and it counts in ``calibration_failures``.
 
-The train case writes its code trace to ``seedN/logic/train_trace.txt``. The bench reads the replica's dac_lsb from it where the pad pass starts, and lists in each seed's log line the code that each of the pad pass's eight searches left: the trip code after a search without swap, and the average of the two after the swapped one. The checks after the last search are not listed. A cold start keeps no trace, so a cold start that ends on a pad miss is counted and can be run again by hand with ``+trace=FILE`` on the seed's ``table.txt``.
+The train case writes its code trace to ``seedN/logic/train_trace.txt``. The bench reads the replica's dac_lsb from it where the pad pass starts, and lists in each seed's log line the code that each of the pad pass's ten searches left: the trip code after a search without swap, and the average of the two after the swapped one. The checks after the last search are not listed. A cold start keeps no trace, so a cold start that ends on a pad miss is counted and can be run again by hand with ``+trace=FILE`` on the seed's ``table.txt``.
 
 .. list-table:: Figures
    :header-rows: 1
@@ -155,7 +155,7 @@ The train case writes its code trace to ``seedN/logic/train_trace.txt``. The ben
 Results
 -------
 
-The figures below come from two runs of the bench alone on this version, one after the other: ``signoff sim signoff/novrlm.toml replica --corner tt`` started 2026-12-21 at 19:57 UTC, and ``signoff sim signoff/novrlm.toml replica --corner ss`` started at 20:05 UTC. All eight seeds ran through every deck at both corners, and the threshold proof held within 1e-13 mV at both. Earlier runs of the same pairs at tt (19:38 UTC, without the model's RLM and the nmos_rvt proof) and at ss (19:47 UTC, without the model's RLM) gave the same codes and figures. The comparator offset is the deck's ``offset_mid_mv`` at code 32, the offset that the trim must null. The RLM at the reset codes is taken with every code at reset, so at ss it also carries zq codes 13 and 13. The model's ideal pad codes are the ladder scale and dac_lsb at the trained dac_msb.
+The figures below come from two runs of the bench alone on this version, with the pad pass in three rounds: ``signoff sim signoff/novrlm.toml replica --corner tt`` started 2026-12-21 at 20:21 UTC, and ``signoff sim signoff/novrlm.toml replica --corner ss`` started at 20:31 UTC. All eight seeds ran through every deck at both corners, and the threshold proof held within 1e-13 mV at both. The runs of 19:57 and 20:05 UTC, with the pad pass in two rounds, found the same zq codes, dac_msb, trims and replica's dac_lsb at every seed, and they are quoted below where the pad pass changed a figure. The comparator offset is the deck's ``offset_mid_mv`` at code 32, the offset that the trim must null. The RLM at the reset codes is taken with every code at reset, so at ss it also carries zq codes 13 and 13. The model's ideal pad codes are the ladder scale and dac_lsb at the trained dac_msb.
 
 .. list-table:: Trim and pad pass with a 20 mV offset between paired devices, tt, schematic
    :header-rows: 1
@@ -178,104 +178,104 @@ The figures below come from two runs of the bench alone on this version, one aft
      - 39
      - 24 (+12.33)
      - 43
-     - 38, 37
+     - 38, 36
      - 38, 38
      - no
      - yes
      - 0.9889
-     - 0.9963, 0.9995
-     - 48.33 to 50.47
+     - 0.9954, 0.9992
+     - 48.34 to 50.47
      - 10 of 10, 0
    * - 2
      - 14, 13
      - 44
      - 40 (-12.58)
      - 47
-     - 39, 43
+     - 40, 41
      - 40, 42
      - no
      - yes
      - 0.9957
-     - 0.9978, 0.9992
-     - 47.96 to 50.47
+     - 0.9963, 0.9971
+     - 47.99 to 50.47
      - 10 of 10, 0
    * - 3
      - 14, 13
      - 27
      - 50 (-27.65)
      - 43
-     - 37, 34
+     - 39, 32
      - 38, 33
      - no
      - yes
      - 0.9681
-     - 0.9621, 0.9656
-     - 48.21 to 50.47
+     - 0.9664, 0.9714
+     - 48.26 to 50.47
      - 10 of 10, 0
    * - 4
      - 14, 13
      - 18
      - 14 (+27.67)
      - 43
-     - 25, 13
+     - 28, 10
      - 27, 11
      - no
      - yes
      - 0.9481
-     - 0.9986, 0.9995
-     - 49.13 to 50.47
-     - 8 of 10, 2
+     - 0.9977, 0.9953
+     - 49.16 to 50.47
+     - 10 of 10, 0
    * - 5
      - 14, 13
      - 26
      - 50 (-27.92)
      - 44
-     - 27, 11
+     - 28, 8
      - 28, 9
      - no
      - yes
      - 0.9618
-     - 0.9848, 0.9918
-     - 48.96 to 50.47
+     - 0.9812, 0.9880
+     - 49.01 to 50.47
      - 10 of 10, 0
    * - 6
      - 14, 13
      - 44
      - 24 (+12.09)
      - 46
-     - 42, 44
+     - 42, 45
      - 42, 45
      - no
      - yes
      - 0.9969
-     - 0.9961, 0.9984
-     - 47.99 to 50.47
+     - 0.9974, 0.9994
+     - 47.96 to 50.47
      - 10 of 10, 0
    * - 7
      - 14, 13
      - 20
      - 14 (+27.67)
      - 44
-     - 27, 14
+     - 29, 12
      - 29, 13
      - no
      - yes
      - 0.9488
-     - 0.9984, 0.9988
-     - 49.05 to 50.47
-     - 9 of 10, 1
+     - 0.9961, 0.9956
+     - 49.08 to 50.47
+     - 10 of 10, 0
    * - 8
      - 14, 13
      - 26
      - 40 (-12.58)
      - 44
-     - 30, 27
+     - 32, 25
      - 31, 26
      - no
      - yes
      - 0.9628
-     - 0.9828, 0.9788
-     - 48.78 to 50.47
+     - 0.9866, 0.9840
+     - 48.81 to 50.47
      - 10 of 10, 0
 
 .. list-table:: Trim and pad pass with a 20 mV offset between paired devices, ss, schematic
@@ -299,13 +299,13 @@ The figures below come from two runs of the bench alone on this version, one aft
      - 39
      - 25 (+11.01)
      - 46
-     - 40, 39
+     - 41, 37
      - 41, 38
      - no
      - yes
      - 0.9910
-     - 0.9955, 0.9990
-     - 46.65 to 50.92
+     - 0.9934, 0.9964
+     - 46.72 to 50.94
      - 10 of 10, 0
    * - 2
      - 25, 22
@@ -325,78 +325,78 @@ The figures below come from two runs of the bench alone on this version, one aft
      - 29
      - 50 (-28.98)
      - 43
-     - 39, 34
+     - 40, 32
      - 40, 33
      - no
      - yes
      - 0.9696
-     - 0.9746, 0.9787
-     - 46.78 to 50.90
+     - 0.9791, 0.9852
+     - 46.87 to 50.91
      - 10 of 10, 0
    * - 4
      - 25, 22
      - 24
      - 14 (+30.24)
      - 44
-     - 30, 18
+     - 32, 16
      - 32, 16
      - no
      - yes
      - 0.9504
-     - 0.9990, 0.9946
-     - 48.29 to 51.00
-     - 7 of 10, 3
+     - 0.9974, 0.9909
+     - 48.37 to 51.01
+     - 10 of 10, 0
    * - 5
      - 25, 22
      - 30
      - 50 (-30.41)
      - 45
-     - 31, 18
+     - 34, 15
      - 33, 17
      - no
      - yes
      - 0.9624
-     - 0.9837, 0.9907
-     - 48.00 to 50.94
-     - 9 of 10, 1
+     - 0.9794, 0.9861
+     - 48.11 to 50.93
+     - 10 of 10, 0
    * - 6
      - 25, 22
      - 40
      - 26 (+9.59)
      - 43
-     - 43, 41
+     - 43, 40
      - 43, 41
      - no
      - yes
      - 0.9996
-     - 0.9968, 0.9967
-     - 46.52 to 50.87
-     - 9 of 10, 0
+     - 0.9955, 0.9955
+     - 46.57 to 50.87
+     - 10 of 10, 0
    * - 7
      - 25, 22
      - 24
      - 14 (+30.24)
      - 44
-     - 30, 19
+     - 33, 16
      - 32, 18
      - no
      - yes
      - 0.9510
-     - 0.9970, 0.9950
-     - 48.28 to 50.88
-     - 8 of 10, 2
+     - 0.9964, 0.9896
+     - 48.38 to 50.90
+     - 10 of 10, 0
    * - 8
      - 25, 22
      - 29
      - 39 (-11.18)
      - 45
-     - 33, 29
+     - 34, 25
      - 34, 27
      - no
      - yes
      - 0.9625
-     - 0.9870, 0.9865
-     - 47.79 to 50.98
+     - 0.9975, 0.9987
+     - 47.95 to 51.00
      - 10 of 10, 0
 
 .. list-table:: Rows
@@ -408,18 +408,18 @@ The figures below come from two runs of the bench alone on this version, one aft
      - Limit
      - Result
    * - ``zout_mismatch_low``
-     - 47.96 ohm (seed 2)
-     - 46.52 ohm (seed 6)
+     - 47.96 ohm (seed 6)
+     - 46.57 ohm (seed 6)
      - at least 45 ohm
      - met at both
    * - ``zout_mismatch_high``
      - 50.47 ohm (seed 8)
-     - 51.00 ohm (seed 4)
+     - 51.01 ohm (seed 4)
      - at most 55 ohm
      - met at both
    * - ``rlm_mismatch`` at tt, ``rlm_mismatch_ss`` at ss (stretch)
-     - 0.9621 (seed 3)
-     - 0.9746 (seed 3)
+     - 0.9664 (seed 3)
+     - 0.9791 (seed 3)
      - at least 0.95
      - met at both
    * - ``replica_calibration_failures`` (stretch)
@@ -428,23 +428,23 @@ The figures below come from two runs of the bench alone on this version, one aft
      - at most 0
      - met at both
 
-No train case ended on a pad miss or on a flag at either corner, so ``pad_trim_missed`` reads 0 at both.
+No train case ended on a pad miss or on a flag at either corner, so ``pad_trim_missed`` reads 0 at both, and every seed calibrated all 10 of its cold starts at both corners.
 
 Pad pass under mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The replica's trim alone does not hold the levels. The injection DAC's rvt sources run deep in weak inversion, so 10 mV moves a bit's current by about 30%. At code 42 the injection deck reads an MSB to LSB ratio between 1.21 and 2.12 instead of 2.00 at tt, and a main to replica ratio between 4.89 and 8.48 for the MSB cells and between 7.54 and 13.24 for the LSB cells instead of 8. The replica is then trimmed right and the main driver misses: before the pad pass, seeds 4 and 7 ended at RLM 0.910 and 0.909 at tt and 0.930 at ss, worse than at the reset codes (runs of 18:51 and 18:45 UTC). The pad pass trims the ratio of the main pads' own levels instead. At seeds 4 and 7 it moves dac_lsb from the replica's 43 and 44 to 13 and 14 at tt (18 and 19 at ss), and RLM ends at 0.9986 and 0.9984 at tt and 0.9990 and 0.9970 at ss. Both RLM rows are now met, and seed 3 is the worst at both corners.
+The replica's trim alone does not hold the levels. The injection DAC's rvt sources run deep in weak inversion, so 10 mV moves a bit's current by about 30%. At code 42 the injection deck reads an MSB to LSB ratio between 1.21 and 2.12 instead of 2.00 at tt, and a main to replica ratio between 4.89 and 8.48 for the MSB cells and between 7.54 and 13.24 for the LSB cells instead of 8. The replica is then trimmed right and the main driver misses: before the pad pass, seeds 4 and 7 ended at RLM 0.910 and 0.909 at tt and 0.930 at ss, worse than at the reset codes (runs of 18:51 and 18:45 UTC). The pad pass trims the ratio of the main pads' own levels instead. At seeds 4 and 7 it moves dac_lsb from the replica's 43 and 44 to 10 and 12 at tt (16 at both at ss), and RLM ends at 0.9977 and 0.9961 at tt and 0.9974 and 0.9964 at ss. Both RLM rows are met, and seed 3 is the worst at both corners. With two rounds these seeds ended 2 or 3 dac_lsb codes higher, with an RLM 0.0006 to 0.0023 higher on transistors. Both lie within 2 codes of the model's ideal pad codes.
 
 The new pairs hardly move the pass. The ladder alone spans 0.91183 to 0.91185 of the span at code 32 at scale code 0 and 1.07080 to 1.07082 at code 63 over the seeds at tt (0.91279 to 0.91281 and 1.07010 to 1.07012 at ss), so the ladder's switch pairs move the scale by less than a hundredth of a code. The pad network deck's averaging error at levels 3 and 2 reads -0.30 to -0.39 mV at tt and -0.36 to -0.55 mV at ss over the seeds. Note that at ss seeds 1, 2 and 8 read -0.539, -0.550 and -0.526 mV, beyond the 0.5 mV that row ``pad_average_error`` holds on the deck without mismatch (0.476 mV). That row is not a row of this bench, and which pairs add the difference was not separated.
 
-Seeds 3, 5 and 8 end 0.013 to 0.038 below an RLM of 1 at both corners. At seeds 3 and 8 the model sends the pad pass to codes where the transistors' pads do not meet the taps. The model's RLM on the trained codes agrees with the transistors' (0.9656 against 0.9621 at seed 3, tt), but its pad table carries the pads' levels as a straight line through the reset codes and the points 8 codes above them (doc/blocks.rst, Pad network). With every DAC bit offset on its own sign the DAC's steps are no longer equal, so the line misses the levels 9 to 16 codes below the reset codes. At seed 3, tt, the pad network deck on the seed's netlist at the trained codes (14, 13, 27, 34, scale 37, run by hand after the bench runs) reads the pads' inner level 4.1 mV below the inner taps and the outer level 1.7 mV above the outer taps, so the real comparator would carry the dac_lsb search further down. The driver deck on the same netlist at dac_msb 27 gives RLM 0.9785, 0.9930 and 0.9997 at dac_lsb 10, 16 and 22. At seed 8, tt, the same deck reads the pads 2.2 mV above the outer taps and 1.5 mV below the inner ones at the trained codes, and the driver deck gives RLM 0.9925 and 0.9918 at dac_lsb 15 and 21 against 0.9828 at 27. Seed 5 was not read on transistors. A pad table with more points, or a line taken about the replica's trained codes, would remove this. It was not changed here.
+Seeds 3, 5 and 8 at tt and seeds 3 and 5 at ss end 0.013 to 0.034 below an RLM of 1. At seeds 3 and 8 the model sends the pad pass to codes where the transistors' pads do not meet the taps. The model's RLM on the trained codes agrees with the transistors' (0.9714 against 0.9664 at seed 3, tt), but its pad table carries the pads' levels as a straight line through the reset codes and the points 8 codes above them (doc/blocks.rst, Pad network). With every DAC bit offset on its own sign the DAC's steps are no longer equal, so the line misses the levels 9 to 16 codes below the reset codes. At seed 3, tt, the pad network deck on the seed's netlist at the codes of the two-round pass (14, 13, 27, 34, scale 37, run by hand after the runs of 19:57 UTC) reads the pads' inner level 4.1 mV below the inner taps and the outer level 1.7 mV above the outer taps, so the real comparator would carry the dac_lsb search further down. The driver deck on the same netlist at dac_msb 27 gives RLM 0.9785, 0.9930 and 0.9997 at dac_lsb 10, 16 and 22. At seed 8, tt, the same deck reads the pads 2.2 mV above the outer taps and 1.5 mV below the inner ones at that pass's codes, and the driver deck gives RLM 0.9925 and 0.9918 at dac_lsb 15 and 21 against 0.9828 at 27. Seed 5 was not read on transistors. A pad table with more points, or a line taken about the replica's trained codes, would remove this. It was not changed here.
 
-Cold starts that miss
-~~~~~~~~~~~~~~~~~~~~~
+Cold starts
+~~~~~~~~~~~
 
-Cold starts end on a pad miss only at seeds whose pad pass moves dac_lsb 25 codes or more from the replica's: 2 of 10 at seed 4 and 1 at seed 7 at tt (moved by 30 codes), and 3 at seed 4, 1 at seed 5 and 2 at seed 7 at ss (25 to 27 codes). Seed 5 at tt, moved by 33 codes, had none. Each of them was run again by hand with ``+trace`` on its seed's table, and each fails the same step. No search of the second round ends on a rail. The miss is the scale check after the last search (state 11, decided without swap). The second round searches the scale at the first round's dac_lsb, and its dac_lsb search then moves dac_lsb by another 11 to 13 codes. The pads' outer level moves 0.23 to 0.24 mV a dac_lsb code, so the outer trip moves by 2.5 to 3.1 mV, about 3 scale codes (0.87 mV a code at ss and 0.93 mV at tt). The check tests 4 scale codes either side of the stale trip, so its high point sits only about one code above the moved trip, and the comparator's noise in a cold start can turn the majority there. By these slopes each round leaves about 0.3 of the scale error of the round before, so two rounds are not enough where dac_lsb must move 25 codes or more. In the train cases at tt the first round's dac_lsb search ends at or next to its bottom rail at seeds 4, 5 and 7 (0, 1 and 1), which the first round allows without a flag. A fix belongs to the sequencer, for example a third round or the scale searched again after the last dac_lsb search. Neither was made here.
+With the pad pass in two rounds (runs of 19:57 and 20:05 UTC), cold starts ended on a pad miss only at seeds whose pad pass moves dac_lsb 25 codes or more from the replica's: 2 of 10 at seed 4 and 1 at seed 7 at tt, and 3 at seed 4, 1 at seed 5 and 2 at seed 7 at ss. Each of them, run again by hand with ``+trace`` on its seed's table, failed the scale check after the last search (state 11, decided without swap), and no search of the second round ended on a rail. In the train cases at tt the first round's dac_lsb search ended at or next to its bottom rail at seeds 4, 5 and 7 (0, 1 and 1), the second round searched the scale at that dac_lsb, and its dac_lsb search then moved dac_lsb by another 11 to 13 codes. The pads' outer level moves 0.23 to 0.24 mV a dac_lsb code, so the outer trip moved by 2.5 to 3.1 mV, about 3 scale codes (0.87 mV a code at ss and 0.93 mV at tt). The check's high point then sat only about one code above the moved trip, and the comparator's noise in a cold start could turn the majority there. One more cold start at ss (seed 6, noise seed 8) ended with no flag on dac_lsb 48, 5 codes from the model's ideal 43, after its last dac_lsb searches ended 8 codes apart.
 
-One cold start at ss (seed 6, noise seed 8) missed with no flag. Its second dac_lsb searches ended 8 codes apart (44 without swap, and 48 on average), and dac_lsb 48 lies 5 codes from the model's ideal 43, one more than the tolerance, with the model's RLM at 0.995.
+Each round leaves about 0.3 of the scale error of the round before, so the pass now runs three rounds, the first without swap (doc/registers.rst, Pad pass). In the runs of the results every cold start calibrated with no pad miss, 80 of 80 at tt and 80 of 80 at ss, seed 6 at ss included. In the train cases at seeds 4, 5 and 7 at tt the second round's dac_lsb search still moved dac_lsb by 9 to 14 codes, but the third round's moved it by only 2 to 4 (14 to 10, 10 to 8 and 16 to 12 on average), which moves the outer trip by about one scale code, well inside the check's 4-code step. Training takes 8.48 us instead of 7.90 us.
 
 Level fit and impedance
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -491,6 +491,6 @@ The driver deck solves each level by source stepping with 1 Tohm from every node
 Cost
 ----
 
-With ``--jobs 2`` the eight seeds took 886 CPU s and 469 s of wall time at tt, and 845 CPU s and 435 s at ss, in the runs of the results. The earlier runs of 19:38 and 19:47 UTC took 998 and 785 CPU s. Before the pad pass the bench took 648 and 647 CPU s, so the pad network deck and the longer training add about 3 to 4 CPU minutes a corner, or about 7 to a CI run that runs both corners. No CI run has measured it yet. A seed costs one more part 1 of the replica deck and one more train case where the logic ends on other zq codes than the fit's, which happened at 0 of 8 seeds at tt and 3 of 8 at ss.
+With ``--jobs 2`` the eight seeds took 1110 CPU s and 601 s of wall time at tt, and 709 CPU s and 369 s at ss, in the runs of the results, with other work running on the machine. The runs of 19:57 and 20:05 UTC, with two pad rounds, took 886 and 845 CPU s, and the earlier runs of 19:38 and 19:47 UTC 998 and 785 CPU s. The third round lengthens each logic run by about 7%, a few CPU seconds a seed, so the spread between these runs comes from the machine. Before the pad pass the bench took 648 and 647 CPU s, so the pad network deck and the longer training add about 3 to 4 CPU minutes a corner, or about 7 to a CI run that runs both corners. No CI run has measured it yet. A seed costs one more part 1 of the replica deck and one more train case where the logic ends on other zq codes than the fit's, which happened at 0 of 8 seeds at tt and 3 of 8 at ss.
 
 Per-deck times are not given. The blocks script times a deck by the CPU time of the process's children, and with ``--jobs 2`` the two seeds run as threads of one process, so each deck's time also counts the other seed's decks. The channel runs once for all seeds at each corner.

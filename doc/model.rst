@@ -238,7 +238,11 @@ To run it alone, or through the sign-off command::
 Results at tt
 -------------
 
-With the pad pass, ``signoff sim signoff/novrlm.toml logic --corner tt`` on 2026-12-21 at 18:58 UTC, on the ``model/tables/tt.txt`` that the blocks bench wrote at 18:56 UTC from the present cells, passed 18 cases with no failure and no unknown output bit. Training took 7.90 µs and 161 decisions (6 offset, 32 impedance, 63 level, 60 pad) and ended on zq 14 and 13, dac_msb 40, dac_lsb 40, trim 32 and ladder scale 43, with model RLM 0.9987 and a 103.7 mV model eye. All 20 cold starts calibrated (smallest model RLM 0.9955). The far-end-open case set PAD_TRIM_MISSED and kept the replica's codes, and in the near-rail case the replica's dac_lsb ended at 49. The two columns below are from the sequencer before the pad pass.
+With the pad pass in three rounds, ``signoff sim signoff/novrlm.toml logic --corner tt`` on 2026-12-21 at 20:18 UTC, on the ``model/tables/tt.txt`` that the blocks bench wrote at 18:56 UTC from the present cells, passed 18 cases with no failure and no unknown output bit. Training took 8.48 µs and 173 decisions (6 offset, 32 impedance, 63 level, 72 pad) and ended on zq 14 and 13, dac_msb 40, dac_lsb 41, trim 32 and ladder scale 43, the model's ideal pad codes for that dac_msb, with model RLM 0.9999 and a 103.5 mV model eye. All 20 cold starts calibrated (smallest model RLM 0.9953). The far-end-open case set PAD_TRIM_MISSED and kept the replica's codes, in the near-rail case the replica's dac_lsb ended at 49, and the noise case still split the votes at two check points. With the pad pass in two rounds (18:58 UTC) training took 7.90 µs and 161 decisions and ended on dac_lsb 40, with model RLM 0.9987.
+
+The logic bench run the same way on the committed ``ss.txt`` and ``ff.txt`` (``python3 bench/logic.py --table``, 20:19 and 20:20 UTC) also passed 18 cases with 20 of 20 cold starts. Training took 8.48 µs and 173 decisions at both, and ended on dac_msb 36 and 41, dac_lsb 36 and 40 and ladder scale 42 and 37, and the noise case split the votes at three and at one check point.
+
+The two columns below are from the sequencer before the pad pass.
 
 Both columns below are runs of ``python3 bench/logic.py`` on the committed ``model/tables/tt.txt``, which the blocks stage of the CI run of 2026-12-21, 03:46 UTC wrote (its first lines name the block runs). The first ran on 2026-12-21 at 04:35 UTC with the sequencer before the trim's half-step test and the final-pass range check, when the bench had 9 cases. The second ran on 2026-12-21 at 14:09 UTC with the sequencer and bench described here. The CI run of 10:05 UTC named in the README also predates them.
 

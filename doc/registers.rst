@@ -225,7 +225,7 @@ The sequencer runs on ``clk_word``. Training loads every code from DEFAULTS and 
      -
    * - 10
      - PAD
-     - ``level_source`` high, replica_mode 11. Two rounds of: state 11, 6-bit search of ``ladder_scale`` against the pads' outer level without and with swap, averaged, then state 10, 6-bit search of ``dac_lsb`` against the inner taps at that scale, the same way. ``dac_msb`` is not touched.
+     - ``level_source`` high, replica_mode 11. Three rounds of: state 11, 6-bit search of ``ladder_scale`` against the pads' outer level, then state 10, 6-bit search of ``dac_lsb`` against the inner taps at that scale. The first round searches each code once without swap, and the second and third search each code without and with swap and take the average. ``dac_msb`` is not touched.
      - 2,048 cycles for states 10 and 11 together, counted from the start of PAD
    * - 11
      - PAD_CHECK
@@ -268,16 +268,16 @@ A search sets one bit a decision from the top bit down. With ``replica_swap`` se
 
 The average of the two searches of a code is rounded half up. The comparator trim is searched once, because swapping equal inputs changes nothing.
 
-A search of the first level pass that ends on a rail keeps its rail code and sets no flag, because that pass starts from the other DAC's default code. Only the impedance searches and the second level pass can set CAL_RANGE. The pad pass treats its first round the same way.
+A search of the first level pass that ends on a rail keeps its rail code and sets no flag, because that pass starts from the other DAC's default code. Only the impedance searches and the second level pass can set CAL_RANGE. The pad pass treats its first two rounds the same way.
 
 Pad pass
 ~~~~~~~~
 
 The replica's passes set ``dac_msb``, and with it the swing, through the replica's pairing with the main injection cells, which mismatch can split (doc/mismatch.rst). The pad pass then trims the ratio of the main pads' own levels, so RLM no longer rests on that pairing. Each pad reaches the comparator's averaging nodes through its own 200 kohm arm, and ``level_source`` moves the comparator's selects from the replica's arms to the pads' arms. The replica keeps following the state, so its arms load the ladder as they do in its own passes.
 
-In state 11 the sequencer searches ``ladder_scale``, which moves every ladder tap in proportion about the middle, about 0.25% a code (0.91 to 1.07 of the middle code's span), until the outer taps match the pads' outer level. In state 10 it then searches ``dac_lsb`` over its whole range against the inner taps at that scale. The channel's resistance and the impedance residual move both sides of each comparison alike, so the pass trims the ratio of the inner to the outer level and leaves the swing to the replica. The pads' outer level moves about 0.2 mV with each ``dac_lsb`` code, so the pass runs both searches twice, and only its second round can end in a miss. Its searches run on the trim that the level loop's half-step test left.
+In state 11 the sequencer searches ``ladder_scale``, which moves every ladder tap in proportion about the middle, about 0.25% a code (0.91 to 1.07 of the middle code's span), until the outer taps match the pads' outer level. In state 10 it then searches ``dac_lsb`` over its whole range against the inner taps at that scale. The channel's resistance and the impedance residual move both sides of each comparison alike, so the pass trims the ratio of the inner to the outer level and leaves the swing to the replica. The two searches pull on each other. The pads' outer level moves about 0.2 mV with each ``dac_lsb`` code, which moves the outer trip by about 0.25 scale codes, and one scale code moves the inner taps by about 1.2 ``dac_lsb`` codes. Each round therefore leaves about 0.3 of the error of the round before, and the pass runs three rounds. Where the pads need a ``dac_lsb`` 25 codes or more from the replica's, two rounds left the scale about 3 codes from its trip, only one code inside the scale check's step, and comparator noise then failed that check in some cold starts (doc/mismatch.rst). After three rounds the scale sits within about one code of its trip. The first round only brings both codes near, so it searches each code once without swap, and the averaged searches of the two later rounds remove the residual offset that it leaves. Only the third round can end in a miss. The searches run on the trim that the level loop's half-step test left.
 
-Range and checks are judged on the replica's second pass. A level loop that fails puts the defaults back and sets CAL_RANGE or CAL_TIMEOUT as before, and the pad pass does not run. A pad pass that fails (a search of its second round on a rail, a failed check or its own time-out) is a miss: ``dac_lsb`` goes back to the replica's code, ``ladder_scale`` to 32, PAD_TRIM_MISSED is set and training ends with CAL_DONE, because the replica's codes passed their own range and checks. A far end left open sends the scale search to 63 in this way.
+Range and checks are judged on the replica's second pass. A level loop that fails puts the defaults back and sets CAL_RANGE or CAL_TIMEOUT as before, and the pad pass does not run. A pad pass that fails (a search of its third round on a rail, a failed check or its own time-out) is a miss: ``dac_lsb`` goes back to the replica's code, ``ladder_scale`` to 32, PAD_TRIM_MISSED is set and training ends with CAL_DONE, because the replica's codes passed their own range and checks. A far end left open sends the scale search to 63 in this way.
 
 Trim half-step test
 ~~~~~~~~~~~~~~~~~~~
@@ -346,16 +346,16 @@ With a working comparator a decision that follows a code change takes 24 cycles 
      - 63
      - 1,352
      - 2.70 µs
-   * - Pad pass, eight 6-bit searches, two checks of six votes
-     - 60
-     - 1,311
-     - 2.62 µs
+   * - Pad pass, ten 6-bit searches, two checks of six votes
+     - 72
+     - 1,599
+     - 3.20 µs
    * - Training (TRAINING_TIME)
-     - 161
-     - 3,946
-     - 7.89 µs
+     - 173
+     - 4,234
+     - 8.47 µs
 
-The specification's cold training row allows 10 µs. From the release of ``reset_n`` the sequencer reaches MISSION after 3,950 word cycles (7.90 µs). Because a loop never runs longer than 2,048 cycles, training ends within 500 + 4 × 2,048 = 8,692 cycles (17.4 µs) whatever the comparator does.
+The specification's cold training row allows 10 µs. From the release of ``reset_n`` the sequencer reaches MISSION after 4,238 word cycles (8.48 µs). Because a loop never runs longer than 2,048 cycles, training ends within 500 + 4 × 2,048 = 8,692 cycles (17.4 µs) whatever the comparator does.
 
 Idle and wake
 -------------

@@ -48,6 +48,14 @@ module novrlm_sequencer
   // Four scale codes move the outer taps by about 3.7 mV, as far as 16 dac_lsb codes
   // move the inner level.
   localparam int SCALE_CHECK_STEP = 4;
+  // A scale code moves the inner taps by about 1.2 dac_lsb codes and a dac_lsb code moves
+  // the outer trip by about 0.25 scale codes, so each pad round leaves about 0.3 of the
+  // last round's error. Where dac_lsb must move 30 codes from the replica's, the scale is
+  // still about 3 codes off after two rounds, which leaves the 4-code scale check one code
+  // of margin against comparator noise, and under one code off after three. The first round only brings both codes near, so it
+  // searches without swap and keeps training under 9 us.
+  localparam int PAD_ROUNDS = 3;
+  localparam int PAD_ITEMS = 2 + 4 * (PAD_ROUNDS - 1);
 
   localparam logic [3:0] RESET = 4'd0;
   localparam logic [3:0] SETTLE = 4'd1;
@@ -73,7 +81,7 @@ module novrlm_sequencer
   localparam logic DECIDE = 1'b1;
 
   logic [3:0]  state_next;
-  logic [2:0]  item, item_next;
+  logic [3:0]  item, item_next;
   logic        step, step_next;
   logic [2:0]  bit_index, bit_index_next;
   logic [5:0]  result, result_next;
@@ -118,10 +126,11 @@ module novrlm_sequencer
   logic [2:0]  loop_bit;
 
   // List the items of each loop
-  function automatic logic [4:0] plan(input logic [3:0] at_state, input logic [2:0] at_item);
+  function automatic logic [4:0] plan(input logic [3:0] at_state, input logic [3:0] at_item);
     logic [2:0] to;
     logic       swap;
     logic       last;
+    logic [1:0] pad_item;
     to = TRIM;
     swap = 1'b0;
     last = 1'b1;
@@ -129,29 +138,31 @@ module novrlm_sequencer
       IMPEDANCE: begin
         to = at_item[1] ? ZQ_DOWN : ZQ_UP;
         swap = at_item[0];
-        last = at_item == 3'd3;
+        last = at_item == 4'd3;
       end
       IMPEDANCE_CHECK: begin
         to = at_item[0] ? ZQ_DOWN : ZQ_UP;
-        last = at_item == 3'd1;
+        last = at_item == 4'd1;
       end
       LEVEL: begin
         to = at_item[1] ? DAC_LSB : DAC_MSB;
         swap = at_item[0];
-        last = at_item == 3'd7;
+        last = at_item == 4'd7;
       end
       LEVEL_CHECK: begin
         to = at_item[0] ? DAC_LSB : DAC_MSB;
-        last = at_item == 3'd1;
+        last = at_item == 4'd1;
       end
       PAD: begin
-        to = at_item[1] ? DAC_LSB : SCALE;
-        swap = at_item[0];
-        last = at_item == 3'd7;
+        // Items 0 and 1 are the first round's searches, without swap
+        pad_item = at_item[1:0] - 2'd2;
+        to = (at_item < 4'd2 ? at_item[0] : pad_item[1]) ? DAC_LSB : SCALE;
+        swap = at_item >= 4'd2 && pad_item[0];
+        last = at_item == 4'(PAD_ITEMS - 1);
       end
       PAD_CHECK: begin
         to = at_item[0] ? DAC_LSB : SCALE;
-        last = at_item == 3'd1;
+        last = at_item == 4'd1;
       end
       default: ;
     endcase
@@ -167,11 +178,10 @@ module novrlm_sequencer
   assign pad_pass = state == PAD || state == PAD_CHECK;
   assign training = is_training(state);
 
-  // Judge range on the second level pass and the second pad round only
-  // The first pass starts from the default code of the other DAC, so a rail there says
-  // nothing about the trained codes. The pads' outer level moves with dac_lsb, so the
-  // pad pass also searches the scale and dac_lsb twice.
-  assign final_pass = (state != LEVEL && state != PAD) || item[2];
+  // Judge range on the second level pass and the last pad round only
+  // An earlier pass starts from a code of the other DAC that is not yet trained, so a rail
+  // there says nothing about the trained codes.
+  assign final_pass = state == LEVEL ? item[2] : state == PAD ? item >= 4'(PAD_ITEMS - 4) : 1'b1;
 
   // Test the trim's last step after the first pass's dac_msb searches
   // At the code that the search without swap found, the comparator input cancels the
@@ -179,7 +189,7 @@ module novrlm_sequencer
   // one trim step, so its sign tells whether o is under half a step. Both searches of
   // the pass run on one trim, so their average keeps no offset. The test is skipped
   // when that search ended on a rail or the trim is at its top.
-  assign test_due = state == LEVEL && item == 3'd1 && comparator_trim != 6'd63
+  assign test_due = state == LEVEL && item == 4'd1 && comparator_trim != 6'd63
                     && plain_msb != 6'd0 && plain_msb != 6'd63;
 
   // Look up range and polarity
@@ -404,7 +414,7 @@ module novrlm_sequencer
     if (advance) begin
       step_next = START;
       if (!last_item) begin
-        item_next = item + 3'd1;
+        item_next = item + 4'd1;
       end else begin
         item_next = '0;
         case (state)

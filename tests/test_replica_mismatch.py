@@ -323,8 +323,12 @@ def test_pad_pass_read_from_the_trace(tmp_path):
                 pad_row(2, 0, 55, 40), pad_row(2, 0, 1, 40), pad_row(2, 1, 55, 0), pad_row(2, 1, 1, 40)]
     assert mismatch.pad_pass(searches)["pad_searches"] == (("scale", 47), ("scale average", 55),
                                                            ("dac_lsb", 0), ("dac_lsb average", 40))
-    checks = searches * 2 + [pad_row(3, 0, 55, 40), pad_row(3, 0, 51, 40), pad_row(2, 0, 55, 24)]
-    assert len(mismatch.pad_pass(checks)["pad_searches"]) == 8
+    # A first round without swap, two full rounds, then the checks
+    first_round = [pad_row(3, 0, 32, 43), pad_row(3, 0, 40, 43), pad_row(2, 0, 40, 43), pad_row(2, 0, 40, 12)]
+    checks = first_round + searches * 2 + [pad_row(3, 0, 55, 40), pad_row(3, 0, 51, 40), pad_row(2, 0, 55, 24)]
+    listed = mismatch.pad_pass(checks)["pad_searches"]
+    assert len(listed) == 10
+    assert listed[:3] == (("scale", 40), ("dac_lsb", 40), ("scale", 47))
 
     # Take the final dac_lsb where no pad pass ran
     trace.write_text("\n".join([TRACE_HEADER, trace_row("0.000", 43, 32, 0), trace_row("900.000", 43, 32, 0)]) + "\n")
