@@ -197,7 +197,7 @@ The IP as it stood when every row of the specification was first met was read by
      - Half-rate mode as planned counts training in word clocks, so at a 250 MHz word clock the 5.2 µs cold training becomes 10.4 µs, over the 10 µs row. The post-2 copy of a second tap, on clocks rotated two phases, reads stream 0 while it is relaunched, with only the serialiser's clock-to-output as hold margin.
      - medium
      - Settling counted in time, not cycles, and the post-2 path retimed one phase later.
-     - Open. The sequencer's settling counts and the serialiser's post-2 path are still to be built with those modes. The row ``cold_training`` runs in the full-rate mode only.
+     - Open. The sequencer's settling counts and the serialiser's post-2 path are still to be built with those modes. The row ``cold_training`` runs in the full-rate mode only. With the pad pass of M6, full-rate training takes 8.48 us in 4,238 word clocks, so counted in word clocks it would take about 17 us at half rate, and the pad pass's own 2,048-cycle time-out would also double in time.
 
 Review of the level-trim change
 -------------------------------
