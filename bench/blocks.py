@@ -220,17 +220,13 @@ def characterise(folder, corner, netlist=None, levels=None, codes=None, channel=
     folder = Path(folder)
     codes = codes or reset_codes()
     log(f"characterising at {corner.name}, codes " + "/".join(str(codes[name]) for name in CODE_NAMES))
-    # Keep the main driver's own level in the injection deck
-    # Part 1 drives the pads through 50 ohm, and ngspice still resolves the subcircuits of the
-    # deck's inactive leg branch, which the mismatch bench's per-pad driver copy no longer holds.
-    injection_levels = {level: path for level, path in (levels or {}).items() if level != "spice/driver.sp"}
     figures = {
         "comparator": run_deck("comparator", DECKS["comparator"], folder, corner, {"part": 1}, netlist, levels),
         "replica": run_deck("replica", DECKS["replica"], folder, corner,
                             {"part": 2, **code_params(codes, "_code"), "trim_code": codes["comparator_trim"]},
                             netlist, levels),
         "injection_dac": run_deck("injection_dac", DECKS["injection_dac"], folder, corner, {"part": 1}, netlist,
-                                  injection_levels),
+                                  levels),
         "driver_zout": run_deck("driver_zout", DECKS["driver_zout"], folder, corner, code_params(codes), netlist,
                                 levels),
         "pad_network": run_deck("pad_network", DECKS["pad_network"], folder, corner,

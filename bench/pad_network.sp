@@ -7,9 +7,6 @@ Main pads through the pad arms, ladder scale and pad table
 .param dac_lsb_code = 43
 .param scale_code = 32
 
-* DAC codes either side of the reset codes for the pad table's line
-.param fit_step = 8
-
 * Shunt from every node to ground for the driver's operating points, as in
 * bench/driver_zout.sp. 1 Tohm failed source stepping at ff on the reset codes.
 .param op_shunt = 1e10
@@ -19,12 +16,16 @@ Main pads through the pad arms, ladder scale and pad table
 .csparam up_center = {zq_up_code}
 .csparam down_center = {zq_down_code}
 .csparam lsb_center = {dac_lsb_code}
-.csparam step_codes = {fit_step}
 
 * Part 1 gives the pad table, part 2 adds levels 1 and 0 through the arms.
 .param part = 2
 .csparam run_part = {part}
 .csparam last_level = {part > 1 ? 0 : 2}
+
+* Path step of the bit sweep, a whole fraction of 1
+* Steps of 0.25 and 0.5 lost the sweep at tt partway through a flip (2026-12-21).
+.param bit_step = 0.125
+.csparam path_step = {bit_step}
 
 * Name cwire, so that a row can run the deck at the doubled wire load
 .param wire_load = {cwire}
@@ -74,25 +75,25 @@ vzd1 zd1_source 0 {bit(zq_down_code, 1)*vdd}
 vzd2 zd2_source 0 {bit(zq_down_code, 2)*vdd}
 vzd3 zd3_source 0 {bit(zq_down_code, 3)*vdd}
 vzd4 zd4_source 0 {bit(zq_down_code, 4)*vdd}
-* The DAC codes follow a path variable for the pad table's sweep: from 0 to 1 dac_msb
-* moves fit_step codes up, from 1 to 2 dac_lsb does. Source stepping scales the path with
-* the supply, so it is read against vdd. Each bit moves linearly between integer codes.
+* The DAC codes follow a path variable for the pad table's bit weights: at path N from 1
+* to 6 bit N-1 of dac_lsb is flipped from the deck's code, and at N from 7 to 12 bit N-7 of
+* dac_msb is. Each bit moves linearly between its states. Source stepping scales the path
+* with the supply, so it is read against vdd.
 vpath path 0 0
 .func path_now() {v(path)*{vdd}/max(v(vdd), 1e-3)}
-.func msb_path(p) {dac_msb_code + fit_step*min(max(p, 0), 1)}
-.func lsb_path(p) {dac_lsb_code + fit_step*min(max(p - 1, 0), 1)}
-bdm0 dm0_source 0 v=v(vdd)*code_ramp(msb_path(path_now()), 0)
-bdm1 dm1_source 0 v=v(vdd)*code_ramp(msb_path(path_now()), 1)
-bdm2 dm2_source 0 v=v(vdd)*code_ramp(msb_path(path_now()), 2)
-bdm3 dm3_source 0 v=v(vdd)*code_ramp(msb_path(path_now()), 3)
-bdm4 dm4_source 0 v=v(vdd)*code_ramp(msb_path(path_now()), 4)
-bdm5 dm5_source 0 v=v(vdd)*code_ramp(msb_path(path_now()), 5)
-bdl0 dl0_source 0 v=v(vdd)*code_ramp(lsb_path(path_now()), 0)
-bdl1 dl1_source 0 v=v(vdd)*code_ramp(lsb_path(path_now()), 1)
-bdl2 dl2_source 0 v=v(vdd)*code_ramp(lsb_path(path_now()), 2)
-bdl3 dl3_source 0 v=v(vdd)*code_ramp(lsb_path(path_now()), 3)
-bdl4 dl4_source 0 v=v(vdd)*code_ramp(lsb_path(path_now()), 4)
-bdl5 dl5_source 0 v=v(vdd)*code_ramp(lsb_path(path_now()), 5)
+.func flipped(code, i, n) {bit(code, i) + (1 - 2*bit(code, i))*max(1 - abs(path_now() - n), 0)}
+bdm0 dm0_source 0 v=v(vdd)*flipped(dac_msb_code, 0, 7)
+bdm1 dm1_source 0 v=v(vdd)*flipped(dac_msb_code, 1, 8)
+bdm2 dm2_source 0 v=v(vdd)*flipped(dac_msb_code, 2, 9)
+bdm3 dm3_source 0 v=v(vdd)*flipped(dac_msb_code, 3, 10)
+bdm4 dm4_source 0 v=v(vdd)*flipped(dac_msb_code, 4, 11)
+bdm5 dm5_source 0 v=v(vdd)*flipped(dac_msb_code, 5, 12)
+bdl0 dl0_source 0 v=v(vdd)*flipped(dac_lsb_code, 0, 1)
+bdl1 dl1_source 0 v=v(vdd)*flipped(dac_lsb_code, 1, 2)
+bdl2 dl2_source 0 v=v(vdd)*flipped(dac_lsb_code, 2, 3)
+bdl3 dl3_source 0 v=v(vdd)*flipped(dac_lsb_code, 3, 4)
+bdl4 dl4_source 0 v=v(vdd)*flipped(dac_lsb_code, 4, 5)
+bdl5 dl5_source 0 v=v(vdd)*flipped(dac_lsb_code, 5, 6)
 rzu0 zu0_source zu0 50
 rzu1 zu1_source zu1 50
 rzu2 zu2_source zu2 50
@@ -208,32 +209,44 @@ compose weights values 1 2 4 8 16 32
 
 * Pad levels for the table
 * One operating point from source stepping at each level, then a DC sweep along the
-* path, which reads the reset codes, dac_msb fit_step codes up, and both up.
-echo pad_network: pad levels for the table
+* path. A binary DAC under mismatch is the sum of its bits, so the table takes each bit's
+* weight, the level with the bit set less the level with it clear, the other bits at the
+* deck's code.
+echo pad_network: pad levels and bit weights for the table
 echo pad_load_ohm = $&pad_load
 echo pad_fit_zq_up = $&up_center
 echo pad_fit_zq_down = $&down_center
 echo pad_fit_dac_msb = $&msb_center
 echo pad_fit_dac_lsb = $&lsb_center
-echo pad_fit_step = $&step_codes
 option noopiter gminsteps=0 rshunt=$&op_shunt_ohm
 while level_now > 1
   let hold[1] = level_now
   alter @vlevel[pwl] = hold
-  dc vpath 0 2 0.02
+  dc vpath 0 12 $&path_step
+  if length(v(txp)) lt 12/path_step + 1
+    echo pad_network: the bit sweep at level $&level_now ended early, no bit weights
+    destroy all
+    let level_now = level_now - 1
+    continue
+  end
   let center_mv = 1000*(v(txp)[0] - v(txn)[0])
-  let msb_mv = 1000*(v(txp)[50] - v(txn)[50])
-  let both_mv = 1000*(v(txp)[100] - v(txn)[100])
-  let per_msb = (msb_mv - center_mv)/step_codes
-  let per_lsb = (both_mv - msb_mv)/step_codes
   if level_now = 3
-    echo pad_outer_mv = $&center_mv
-    echo pad_outer_per_msb_mv = $&per_msb
-    echo pad_outer_per_lsb_mv = $&per_lsb
+    set state = outer
   else
-    echo pad_inner_mv = $&center_mv
-    echo pad_inner_per_msb_mv = $&per_msb
-    echo pad_inner_per_lsb_mv = $&per_lsb
+    set state = inner
+  end
+  echo pad_{$state}_mv = $&center_mv
+  let bit = 0
+  while bit < 6
+    let lsb_set = floor(lsb_center/weights[bit]) - 2*floor(lsb_center/(2*weights[bit]))
+    let msb_set = floor(msb_center/weights[bit]) - 2*floor(msb_center/(2*weights[bit]))
+    let lsb_point = (bit + 1)/path_step
+    let msb_point = (bit + 7)/path_step
+    let lsb_weight = (1 - 2*lsb_set)*(1000*(v(txp)[lsb_point] - v(txn)[lsb_point]) - center_mv)
+    let msb_weight = (1 - 2*msb_set)*(1000*(v(txp)[msb_point] - v(txn)[msb_point]) - center_mv)
+    echo pad_{$state}_lsb_bit_mv_$&bit = $&lsb_weight
+    echo pad_{$state}_msb_bit_mv_$&bit = $&msb_weight
+    let bit = bit + 1
   end
   destroy all
   let level_now = level_now - 1

@@ -58,9 +58,12 @@ VARIANTS = {name: "sst_leg" for name in LEG_VARIANTS}
 # Copy these level subcircuits, which replace their base in the level's copy
 # The main driver's slices are copied once for each pad, so that txp and txn take
 # legs of their own.
+# The injection deck steps both pads with driver_main itself, so that cell is kept beside
+# its copies, with the p pad's legs.
 LEVEL_COPIES = {
     "spice/driver.sp": {"driver_slice_p": "driver_slice", "driver_slice_n": "driver_slice",
-                        "driver_main_p": "driver_main", "driver_main_n": "driver_main"},
+                        "driver_main_p": "driver_main", "driver_main_n": "driver_main",
+                        "driver_main": "driver_main"},
 }
 
 
@@ -74,6 +77,8 @@ def pad_instances():
         for slice_name in [f"xslice_{pad}{index}" for index in range(6)] + [f"xslice_first_{pad}", f"xslice_rest_{pad}"]:
             instances[("driver", slice_name)] = f"driver_slice_{pad}"
         instances[("driver", f"xmain_{pad}")] = f"driver_main_{pad}"
+    for leg in ("xleg_msb", "xleg_lsb"):
+        instances[("driver_main", leg)] = "sst_leg_main_p"
     return instances
 
 

@@ -155,7 +155,7 @@ Each main pad reaches the comparator through averaging arms of its own, the same
 
 The reference ladder takes a 6-bit scale (``ladder_scale``). Each end of the string is a 1124 ohm resistor with six binary-weighted fingers of 163.84 kohm/2^N beside it, each switched by a PMOS at the top and an NMOS at the bottom of 2^N fins, so the finger's switch scales with it. More fingers draw more current through the string, so every tap moves in proportion about the middle. At code 32 the string is about the 4 kohm of the first ladder, and the ladder alone spans 370.5 mV at the outer taps at tt. The replica deck's outer target, read with every arm in place, moved from 369.6 mV to 368.8 mV at tt, because that deck runs the replica without the main driver, so its pads float on the pad arms instead of sitting at level 0 as they do in the replica's passes. The span runs from 0.912 to 1.071 of code 32's over codes 0 to 63, 0.25% a code on average (0.93 mV at the outer level).
 
-The pad network deck (``bench/pad_network.sp``) holds the main driver at each level with static data through 50 ohm, {200f*cscale} on each pad and the channel as its DC resistance, 1.7 ohm a line, into the far-end 100 ohm. Its first stage, the driver alone, gives levels 3 and 2 at the deck's codes and their slopes against dac_msb and dac_lsb from one DC sweep of a path variable that moves dac_msb 8 codes up and then dac_lsb 8 codes up (the pad table's line). A ladder alone then gives the span at each scale code. The last stage adds the replica (following the state), the ladder, both arm networks and the comparator with its clock low, with ``level_source`` high, and reads twice the comparator's input against the pads' level and the taps at the same operating point. The difference is the averaging error, which holds what the selects and their leakage add. The read error that the model takes is the same input against the pads' level and the replica bench's targets, so it also holds the extra load of the pad arms on the taps.
+The pad network deck (``bench/pad_network.sp``) holds the main driver at each level with static data through 50 ohm, {200f*cscale} on each pad and the channel as its DC resistance, 1.7 ohm a line, into the far-end 100 ohm. Its first stage, the driver alone, gives levels 3 and 2 at the deck's codes and the weight of every bit of both DACs on them. A binary DAC under mismatch is the sum of its bits' currents, and its steps are not equal, so a line through two codes misses the levels far from them. A bit's weight is the level with the bit set less the level with it clear, the other bits at the deck's codes. One DC sweep of a path variable flips each bit of dac_lsb and then of dac_msb in turn and back, each in 8 steps, 97 points in all. Steps of a quarter and a half of a flip lost the sweep at tt (at dac_msb bit 5 and dac_lsb bit 4), where the DC sweep's Newton iteration and then source stepping failed from the previous point. A ladder alone then gives the span at each scale code. The last stage adds the replica (following the state), the ladder, both arm networks and the comparator with its clock low, with ``level_source`` high, and reads twice the comparator's input against the pads' level and the taps at the same operating point. The difference is the averaging error, which holds what the selects and their leakage add. The read error that the model takes is the same input against the pads' level and the replica bench's targets, so it also holds the extra load of the pad arms on the taps.
 
 .. list-table:: Pad network at ss, reset codes (signoff sim signoff/novrlm.toml pad_network --corner ss, 2026-12-21, 20:26 UTC)
    :header-rows: 1
@@ -256,6 +256,32 @@ Before M35 to M38 were added, ``plus`` carried two more transmission gates than 
      - +0.00
 
 The trip deck took 38 and 41 CPU s at tt and ss, with both corners running at once on a shared machine, and it adds about that much to each blocks run at those corners, including the blocks runs under the rext fault.
+
+.. list-table:: Bit weights on the pads' levels at the reset codes (mV), same runs
+   :header-rows: 1
+
+   * - Level, DAC
+     - Bits 0 to 5 at tt
+     - Bits 0 to 5 at ss
+     - Bits 0 to 5 at ff
+   * - 3, dac_msb
+     - 0.370, 0.739, 1.476, 2.983, 5.831, 12.146
+     - 0.395, 0.788, 1.569, 3.213, 6.098, 13.340
+     - 0.324, 0.648, 1.295, 2.609, 5.137, 10.577
+   * - 3, dac_lsb
+     - 0.185, 0.370, 0.738, 1.486, 2.930, 6.015
+     - 0.197, 0.395, 0.784, 1.593, 3.081, 6.544
+     - 0.162, 0.325, 0.647, 1.301, 2.577, 5.250
+   * - 2, dac_msb
+     - 0.405, 0.811, 1.620, 3.255, 6.451, 13.136
+     - 0.451, 0.901, 1.800, 3.621, 7.155, 14.645
+     - 0.359, 0.718, 1.435, 2.882, 5.716, 11.628
+   * - 2, dac_lsb
+     - -0.212, -0.425, -0.848, -1.702, -3.384, -6.844
+     - -0.233, -0.466, -0.931, -1.868, -3.712, -7.517
+     - -0.192, -0.384, -0.766, -1.537, -3.058, -6.180
+
+Without mismatch each bit weighs 1.90 to 2.19 times the bit below it. Under mismatch the steps differ far more (doc/mismatch.rst).
 
 Serialiser and mux
 ------------------

@@ -20,7 +20,7 @@ The offset is applied through the BSIM-CMG instance parameter DELVTRAND. A posit
 No product file is changed. For each seed N the bench writes into ``$SIGNOFF_DIR/seedN``:
 
 * ``cells_mismatch.spice``, a copy of ``$SIGNOFF_NETLIST`` with the shifts and nine renamed copies of ``sst_leg`` (``sst_leg_p_msb``, ``sst_leg_n_msb``, ``sst_leg_p_lsb``, ``sst_leg_n_lsb``, ``sst_leg_rext``, ``sst_leg_copy``, ``sst_leg_down``, ``sst_leg_main_p`` and ``sst_leg_main_n``), each with its own shifts;
-* ``replica.sp`` and ``driver.sp``, copies of ``spice/replica.sp`` and ``spice/driver.sp`` whose legs use those copies. In the driver's copy, ``driver_slice`` and ``driver_main`` are replaced by one copy for each pad (``driver_slice_p``, ``driver_slice_n``, ``driver_main_p`` and ``driver_main_n``), so that the txp and txn legs take their own shifts.
+* ``replica.sp`` and ``driver.sp``, copies of ``spice/replica.sp`` and ``spice/driver.sp`` whose legs use those copies. In the driver's copy, ``driver_slice`` and ``driver_main`` are replaced by one copy for each pad (``driver_slice_p``, ``driver_slice_n``, ``driver_main_p`` and ``driver_main_n``), so that the txp and txn legs take their own shifts. ``driver_main`` itself is kept too, with the txp legs' shift, because the injection deck steps both pads with it (``xlegs_p`` and ``xlegs_n``). Without it the injection deck stopped on an unknown subcircuit at the first seed (run of 2026-12-21, 20:21 UTC).
 
 The blocks functions take them through their ``netlist`` and ``levels`` arguments. The injection deck alone keeps the product ``spice/driver.sp``, because ngspice resolves the subcircuits of its leg branch (``driver_main``) even when that branch is off, and the copy no longer holds them. The bench runs only its part 1, which drives the pads through 50 ohm, so no leg of it is simulated. Every ``sst_leg`` instance in the two levels, and every instance of a copied subcircuit, must move to a copy, so a leg or slice added later fails the bench instead of running without an offset. The MSB injection cell is the LSB cell's subcircuit at ``mult=2``, and the injection deck instantiates both directly, so each shifted DAC device carries ``delvtrand={mult > 1.5 ? MSB : LSB}``.
 
@@ -181,7 +181,6 @@ The figures below come from two runs of the bench alone on this version, with th
      - 38, 36
      - 38, 38
      - no
-     - yes
      - 0.9889
      - 0.9954, 0.9992
      - 48.34 to 50.47
@@ -312,13 +311,13 @@ The figures below come from two runs of the bench alone on this version, with th
      - 37
      - 39 (-11.18)
      - 42
-     - 39, 39
-     - 40, 38
+     - 39, 35
+     - 39, 35
      - no
      - yes
      - 0.9931
-     - 0.9988, 0.9962
-     - 46.98 to 50.86
+     - 0.9954, 0.9968
+     - 47.14 to 50.87
      - 10 of 10, 0
    * - 3
      - 25, 22
@@ -423,10 +422,10 @@ The figures below come from two runs of the bench alone on this version, with th
      - at least 0.95
      - met at both
    * - ``replica_calibration_failures`` (stretch)
-     - 0
+     - 1 (seed 1)
      - 0
      - at most 0
-     - met at both
+     - missed at tt
 
 No train case ended on a pad miss or on a flag at either corner, so ``pad_trim_missed`` reads 0 at both, and every seed calibrated all 10 of its cold starts at both corners.
 

@@ -67,7 +67,7 @@ Replica and comparator inputs
    * - 11 with ``level_source`` high, pad pass
      - (pad level − s·target + read error)/2, with the same targets
 
-Here s is the ladder's scale at ``ladder_scale`` (1 at code 32), from the table's ``ladder_scale_N``. The pad level is the main driver's level computed as above, but across the far-end termination and the channel's DC resistance (``pad_load_ohm``, 103.4 Ω), corrected by the pad table's line: at its codes the model's outer and inner pad levels are made equal to the table's, and the model's slope against each DAC is corrected to the table's slope. The read error is the table's figure for the outer or inner level, which carries the extra load of the pad arms on the taps and the selects' leakage at scale 32. Levels 1 and 0 are not read in the pad pass.
+Here s is the ladder's scale at ``ladder_scale`` (1 at code 32), from the table's ``ladder_scale_N``. The pad level is the main driver's level computed as above, but across the far-end termination and the channel's DC resistance (``pad_load_ohm``, 103.4 Ω), corrected by the pad table. At the table's codes the model's outer and inner pad levels are made equal to the table's. The weight of every bit of both DACs, the level with the bit set less the level with it clear and the other bits at the table's codes, is then corrected to the table's weight, and at any other code the corrections of the bits that differ from the table's codes are added. A binary DAC under mismatch is the sum of its bits, so this follows unequal steps that a line through two codes would miss. The read error is the table's figure for the outer or inner level, which carries the extra load of the pad arms on the taps and the selects' leakage at scale 32. Levels 1 and 0 are not read in the pad pass.
 
 ``replica_swap`` negates the difference. A change of any setting starts a first-order step towards the new difference with the time constant τ = t_1%/ln(100), where t_1% is the 1% settling time in the table. A decision taken before the replica has settled therefore sees an unsettled value.
 
@@ -160,12 +160,15 @@ A table has one ``name value`` pair a line, and ``#`` starts a comment. You name
    * - pad_load_ohm
      - Ω
      - pad network bench, the receiver plus twice the channel's DC resistance of one line (1.7 Ω)
-   * - pad_fit_zq_up, pad_fit_zq_down, pad_fit_dac_msb, pad_fit_dac_lsb, pad_fit_step
+   * - pad_fit_zq_up, pad_fit_zq_down, pad_fit_dac_msb, pad_fit_dac_lsb
      - code
-     - pad network bench, the codes of its line: the blocks stage's codes, then dac_msb and dac_lsb ``pad_fit_step`` codes up
-   * - pad_outer_mv, pad_inner_mv, pad_outer_per_msb_mv, pad_outer_per_lsb_mv, pad_inner_per_msb_mv, pad_inner_per_lsb_mv
-     - mV, mV a code
-     - pad network bench, levels 3 and 2 at the pads and their slopes against each DAC
+     - pad network bench, the codes of its levels and bit weights, the blocks stage's codes
+   * - pad_outer_mv, pad_inner_mv
+     - mV
+     - pad network bench, levels 3 and 2 at the pads
+   * - pad_outer_msb_bit_mv_B, pad_outer_lsb_bit_mv_B, pad_inner_msb_bit_mv_B, pad_inner_lsb_bit_mv_B
+     - mV
+     - pad network bench, the weight of bit B (0 to 5) of dac_msb or dac_lsb on level 3 or 2, the level with the bit set less the level with it clear
    * - pad_read_error_outer_mv, pad_read_error_inner_mv
      - mV
      - pad network bench, twice the comparator's input through the pad arms (``pad_read_mv_3`` and ``_2``) less the pad level plus the replica bench's target
@@ -179,7 +182,7 @@ A table has one ``name value`` pair a line, and ``#`` starts a comment. You name
      - ps, 1, 1
      - phase P's offset from the pulse response's phase, its cursor K (from the first), and the sum beyond the record; from the pulse response alone (one phase) or from the channel bench's ``channel_pulse.txt``
 
-``make_table.py`` writes each value with the figure it came from as a comment, and the runs it read in the first lines. It stops on a missing log, a missing or unreadable figure, a figure printed twice with two values, or a node voltage outside the supply. In normal use the calibration stage of the blocks and lane benches calls it at every corner on the figures of its own short decks and writes ``table.txt`` in its run folder (doc/blocks.rst), so the model that trains the logic for the lane at a corner takes its parameters from the lane's own block runs at that corner. ``make model-tables`` copies the three tables of the last whole sign-off run to ``model/tables/tt.txt``, ``ss.txt`` and ``ff.txt``, and the logic bench uses ``tt.txt``. The tables committed with this page come from ``signoff sim signoff/novrlm.toml blocks`` runs of 2026-12-21 at tt and ss (18:54 UTC) and ff (19:06 UTC), the first with pad rows; no whole sign-off run has written tables since the pad pass. The model's trim is linear, so the table takes the comparator's mean step over all 64 codes.
+``make_table.py`` writes each value with the figure it came from as a comment, and the runs it read in the first lines. It stops on a missing log, a missing or unreadable figure, a figure printed twice with two values, or a node voltage outside the supply. In normal use the calibration stage of the blocks and lane benches calls it at every corner on the figures of its own short decks and writes ``table.txt`` in its run folder (doc/blocks.rst), so the model that trains the logic for the lane at a corner takes its parameters from the lane's own block runs at that corner. ``make model-tables`` copies the three tables of the last whole sign-off run to ``model/tables/tt.txt``, ``ss.txt`` and ``ff.txt``, and the logic bench uses ``tt.txt``. The tables committed with this page come from ``signoff sim signoff/novrlm.toml blocks`` runs of 2026-12-21 at tt (started 20:21 UTC), ss (20:25 UTC) and ff (20:28 UTC), the first with the pad table's bit weights, whose run folders were under /tmp and are not kept with the project. No whole sign-off run has written tables since the pad pass. The model's trim is linear, so the table takes the comparator's mean step over all 64 codes.
 
 You can also run it by hand after the block benches have run at a corner::
 

@@ -16,6 +16,7 @@ PULSE_CSV = ROOT / "doc" / "pulse_response.csv"
 DRIVER_DECK = ROOT / "bench" / "driver_zout.sp"
 BENCHES = ("comparator", "replica", "injection_dac", "driver_zout", "pad_network")
 ZQ_CODES = 32
+DAC_BITS = 6
 PULSE_MAX = 128
 UI_PS = 62.5
 PHASE_OFFSETS_PS = [-30.0 + 2.5 * index for index in range(25)]
@@ -427,23 +428,35 @@ def build_table(figures, pulse, vdd, codes, rscale=1.0, replica_deck=REPLICA_DEC
 
 
 def pad_rows(pad, replica):
-    """Pad table: levels at the pads and their line against each DAC, the arms' read and the ladder scale
+    """Pad table: levels at the pads and each DAC bit's weight on them, the arms' read and the ladder scale
 
-    The read error is the comparator's input, doubled, less the pads' level and plus the
-    replica deck's target, at the ladder's middle code.
+    A bit's weight is the level with the bit set less the level with it clear, the other
+    bits at the deck's codes. The read error is the comparator's input, doubled, less the
+    pads' level and plus the replica deck's target, at the ladder's middle code.
     """
     rows = [("pad_load_ohm", pad("pad_load_ohm"), "pad_network.pad_load_ohm, receiver and the channel at DC")]
     for name in ("zq_up", "zq_down", "dac_msb", "dac_lsb"):
         rows.append((f"pad_fit_{name}", pad(f"pad_fit_{name}"), f"pad_network.pad_fit_{name}"))
-    rows.append(("pad_fit_step", pad("pad_fit_step"), "pad_network.pad_fit_step, codes between line points"))
-    for name in ("pad_outer_mv", "pad_inner_mv", "pad_outer_per_msb_mv", "pad_outer_per_lsb_mv",
-                 "pad_inner_per_msb_mv", "pad_inner_per_lsb_mv"):
+    for name in ("pad_outer_mv", "pad_inner_mv"):
         rows.append((name, pad(name), f"pad_network.{name}"))
     if pad("pad_outer_mv") <= pad("pad_inner_mv") or pad("pad_inner_mv") <= 0:
         raise TableError(f"{pad.source}: pad levels {pad('pad_outer_mv')} and {pad('pad_inner_mv')} mV are not "
                          "an outer and an inner level")
-    if pad("pad_inner_per_lsb_mv") >= 0 or pad("pad_outer_per_msb_mv") <= 0:
-        raise TableError(f"{pad.source}: the inner level must fall with dac_lsb and the outer rise with dac_msb")
+    weights = {}
+    for state in ("outer", "inner"):
+        for dac in ("msb", "lsb"):
+            name = f"pad_{state}_{dac}_bit_mv"
+            weights[state, dac] = [pad(f"{name}_{bit}") for bit in range(DAC_BITS)]
+            rows += [(f"{name}_{bit}", weight, f"pad_network.{name}_{bit}")
+                     for bit, weight in enumerate(weights[state, dac])]
+    # Check the bits' signs
+    # Every bit of dac_msb raises both levels, every bit of dac_lsb raises the outer and
+    # lowers the inner one.
+    signs = {("outer", "msb"): 1, ("inner", "msb"): 1, ("outer", "lsb"): 1, ("inner", "lsb"): -1}
+    for (state, dac), sign in signs.items():
+        if any(sign * weight <= 0 for weight in weights[state, dac]):
+            raise TableError(f"{pad.source}: pad_{state}_{dac}_bit_mv_* must all be "
+                             f"{'positive' if sign > 0 else 'negative'}: {weights[state, dac]}")
     for level, state, target in ((3, "outer", "target_outer_mv"), (2, "inner", "target_inner_mv")):
         error = pad(f"pad_read_mv_{level}") - pad(f"pad_{state}_mv") + replica(target)
         rows.append((f"pad_read_error_{state}_mv", error,
@@ -514,11 +527,13 @@ def plan_figures(vdd=0.70, deck=DRIVER_DECK):
         end = 1 / (1 / 1124.0 + code / 163840.0) + 30.0
         return 1 / (2148.0 + 2 * end)
 
-    pad = {"pad_load_ohm": LOAD_OHM + 2 * 1.7, "pad_fit_step": 8, "pad_outer_mv": 1e3 * outer,
-           "pad_inner_mv": 1e3 * inner, "pad_read_mv_3": 0.0, "pad_read_mv_2": 0.0}
+    pad = {"pad_load_ohm": LOAD_OHM + 2 * 1.7, "pad_outer_mv": 1e3 * outer, "pad_inner_mv": 1e3 * inner,
+           "pad_read_mv_3": 0.0, "pad_read_mv_2": 0.0}
     pad.update({f"pad_fit_{name}": code for name, code in codes.items()})
-    pad.update({"pad_outer_per_msb_mv": 50 * lsb_step * 1e-3, "pad_outer_per_lsb_mv": 25 * lsb_step * 1e-3,
-                "pad_inner_per_msb_mv": 50 * lsb_step * 1e-3, "pad_inner_per_lsb_mv": -25 * lsb_step * 1e-3})
+    for bit in range(DAC_BITS):
+        weight = 2 ** bit * lsb_step * 1e-3
+        pad.update({f"pad_outer_msb_bit_mv_{bit}": 50 * weight, f"pad_outer_lsb_bit_mv_{bit}": 25 * weight,
+                    f"pad_inner_msb_bit_mv_{bit}": 50 * weight, f"pad_inner_lsb_bit_mv_{bit}": -25 * weight})
     pad.update({f"ladder_scale_{code}": span(code) / span(SCALE_MID) for code in range(SCALE_CODES)})
     return {bench: Figures(bench, "plan", values, {}) for bench, values in
             (("comparator", comparator), ("replica", replica), ("injection_dac", injection), ("driver_zout", driver),

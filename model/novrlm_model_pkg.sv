@@ -6,6 +6,7 @@ package novrlm_model_pkg;
 
   localparam int ZQ_CODES = 32;
   localparam int DAC_CODES = 64;
+  localparam int DAC_BITS = 6;
   localparam int TRIM_MID = 32;
   localparam int SCALE_CODES = 64;
   localparam int SCALE_MID = 32;
@@ -28,7 +29,10 @@ package novrlm_model_pkg;
   real pad_load_ohm;
   int pad_fit_zq_up, pad_fit_zq_down, pad_fit_msb, pad_fit_lsb;
   real pad_outer_error_mv, pad_inner_error_mv;
-  real pad_outer_msb_mv, pad_outer_lsb_mv, pad_inner_msb_mv, pad_inner_lsb_mv;
+  real pad_outer_msb_mv [0:DAC_BITS-1];
+  real pad_outer_lsb_mv [0:DAC_BITS-1];
+  real pad_inner_msb_mv [0:DAC_BITS-1];
+  real pad_inner_lsb_mv [0:DAC_BITS-1];
   real pad_read_outer_mv, pad_read_inner_mv;
   real ladder_scale_ratio [0:SCALE_CODES-1];
   bit far_end_open;
@@ -186,45 +190,61 @@ package novrlm_model_pkg;
                up, down, msb, lsb, main_outer_error_mv, main_inner_error_mv, replica_outer_error_mv, replica_inner_error_mv);
     end
 
-    // Fit the pad levels to the pad table's line
-    // The model's own level at the table's codes and its slope against each DAC are
-    // taken from main_pad_level() without a fit, and the table's line sets the
-    // difference.
+    // Fit the pad levels to the pad table
+    // At the table's codes the model's outer and inner levels are set to the table's, and
+    // the weight of every DAC bit, flipped from those codes, to the table's weight. The
+    // model's own levels and weights come from main_pad_level() before any correction.
     pad_load_ohm = table_value("pad_load_ohm");
     pad_read_outer_mv = table_value("pad_read_error_outer_mv");
     pad_read_inner_mv = table_value("pad_read_error_inner_mv");
     for (int code = 0; code < SCALE_CODES; code++) ladder_scale_ratio[code] = indexed("ladder_scale", code);
     begin
       int up, down, msb, lsb;
-      real step;
       up = $rtoi(table_value("pad_fit_zq_up"));
       down = $rtoi(table_value("pad_fit_zq_down"));
       msb = $rtoi(table_value("pad_fit_dac_msb"));
       lsb = $rtoi(table_value("pad_fit_dac_lsb"));
-      step = table_value("pad_fit_step");
       pad_fit_zq_up = up;
       pad_fit_zq_down = down;
       pad_fit_msb = msb;
       pad_fit_lsb = lsb;
       pad_outer_error_mv = 0.0;
       pad_inner_error_mv = 0.0;
-      pad_outer_msb_mv = 0.0;
-      pad_outer_lsb_mv = 0.0;
-      pad_inner_msb_mv = 0.0;
-      pad_inner_lsb_mv = 0.0;
+      for (int index = 0; index < DAC_BITS; index++) begin
+        pad_outer_msb_mv[index] = 0.0;
+        pad_outer_lsb_mv[index] = 0.0;
+        pad_inner_msb_mv[index] = 0.0;
+        pad_inner_lsb_mv[index] = 0.0;
+      end
+
+      // Correct each bit's weight
+      // The corrections are stored only after every model weight is read, so that each
+      // weight is the model's own.
+      begin
+        real outer_msb [0:DAC_BITS-1];
+        real outer_lsb [0:DAC_BITS-1];
+        real inner_msb [0:DAC_BITS-1];
+        real inner_lsb [0:DAC_BITS-1];
+        for (int index = 0; index < DAC_BITS; index++) begin
+          outer_msb[index] = indexed("pad_outer_msb_bit_mv", index) - pad_bit_mv(3, up, down, msb, lsb, 1, index);
+          outer_lsb[index] = indexed("pad_outer_lsb_bit_mv", index) - pad_bit_mv(3, up, down, msb, lsb, 0, index);
+          inner_msb[index] = indexed("pad_inner_msb_bit_mv", index) - pad_bit_mv(2, up, down, msb, lsb, 1, index);
+          inner_lsb[index] = indexed("pad_inner_lsb_bit_mv", index) - pad_bit_mv(2, up, down, msb, lsb, 0, index);
+        end
+        for (int index = 0; index < DAC_BITS; index++) begin
+          pad_outer_msb_mv[index] = outer_msb[index];
+          pad_outer_lsb_mv[index] = outer_lsb[index];
+          pad_inner_msb_mv[index] = inner_msb[index];
+          pad_inner_lsb_mv[index] = inner_lsb[index];
+        end
+      end
+
+      // Set the levels at the table's codes
       pad_outer_error_mv = table_value("pad_outer_mv") - 1e3 * main_pad_level(3, up, down, msb, lsb);
       pad_inner_error_mv = table_value("pad_inner_mv") - 1e3 * main_pad_level(2, up, down, msb, lsb);
-      pad_outer_msb_mv = table_value("pad_outer_per_msb_mv")
-                         - 1e3 * (main_pad_level(3, up, down, msb + $rtoi(step), lsb) - main_pad_level(3, up, down, msb, lsb)) / step;
-      pad_outer_lsb_mv = table_value("pad_outer_per_lsb_mv")
-                         - 1e3 * (main_pad_level(3, up, down, msb, lsb + $rtoi(step)) - main_pad_level(3, up, down, msb, lsb)) / step;
-      pad_inner_msb_mv = table_value("pad_inner_per_msb_mv")
-                         - 1e3 * (main_pad_level(2, up, down, msb + $rtoi(step), lsb) - main_pad_level(2, up, down, msb, lsb)) / step;
-      pad_inner_lsb_mv = table_value("pad_inner_per_lsb_mv")
-                         - 1e3 * (main_pad_level(2, up, down, msb, lsb + $rtoi(step)) - main_pad_level(2, up, down, msb, lsb)) / step;
-      $display("model: pad levels fitted at codes %0d/%0d/%0d/%0d: %.3f/%.3f mV, slopes corrected by %.4f/%.4f/%.4f/%.4f mV a code",
-               up, down, msb, lsb, pad_outer_error_mv, pad_inner_error_mv, pad_outer_msb_mv, pad_outer_lsb_mv,
-               pad_inner_msb_mv, pad_inner_lsb_mv);
+      $display("model: pad levels fitted at codes %0d/%0d/%0d/%0d: %.3f/%.3f mV, inner weights of dac_lsb bits 0 to 5 corrected by %.3f/%.3f/%.3f/%.3f/%.3f/%.3f mV",
+               up, down, msb, lsb, pad_outer_error_mv, pad_inner_error_mv, pad_inner_lsb_mv[0], pad_inner_lsb_mv[1],
+               pad_inner_lsb_mv[2], pad_inner_lsb_mv[3], pad_inner_lsb_mv[4], pad_inner_lsb_mv[5]);
     end
 
     // Override single values for a bench case
@@ -348,19 +368,37 @@ package novrlm_model_pkg;
 
   // Main driver level at the pads in the pad pass
   // The pads see the far-end termination through the channel's DC resistance, and the
-  // table's line corrects the level and its slope against each DAC. A bench case with
+  // pad table corrects the level at its codes and the weight of each DAC bit. A bench case with
   // the far end open puts 100 kohm across instead, far above any termination.
   function automatic real main_pad_level(input int level, input int zq_up, input int zq_down,
                                          input int dac_msb, input int dac_lsb);
     real level_v, error_mv;
     level_v = pad_level(level[1], level[0], main_up_ohm(zq_up), main_down_ohm(zq_down),
                         far_end_open ? 1e5 : pad_load_ohm, dac_msb, dac_lsb, 1.0, 1);
-    error_mv = 0.0;
-    if (level == 3 || level == 0)
-      error_mv = pad_outer_error_mv + pad_outer_msb_mv * (dac_msb - pad_fit_msb) + pad_outer_lsb_mv * (dac_lsb - pad_fit_lsb);
-    else
-      error_mv = pad_inner_error_mv + pad_inner_msb_mv * (dac_msb - pad_fit_msb) + pad_inner_lsb_mv * (dac_lsb - pad_fit_lsb);
+    error_mv = (level == 3 || level == 0) ? pad_outer_error_mv : pad_inner_error_mv;
+    for (int index = 0; index < DAC_BITS; index++) begin
+      int msb_change, lsb_change;
+      msb_change = ((dac_msb >> index) & 1) - ((pad_fit_msb >> index) & 1);
+      lsb_change = ((dac_lsb >> index) & 1) - ((pad_fit_lsb >> index) & 1);
+      if (level == 3 || level == 0)
+        error_mv += pad_outer_msb_mv[index] * msb_change + pad_outer_lsb_mv[index] * lsb_change;
+      else
+        error_mv += pad_inner_msb_mv[index] * msb_change + pad_inner_lsb_mv[index] * lsb_change;
+    end
     return level_v + (level >= 2 ? 1e-3 : -1e-3) * error_mv;
+  endfunction
+
+  // Weight of one DAC bit on a pad level in mV, the level with the bit set less the level
+  // with it clear, the other bits at the given codes
+  function automatic real pad_bit_mv(input int level, input int zq_up, input int zq_down,
+                                     input int dac_msb, input int dac_lsb, input bit on_msb, input int index);
+    int mask;
+    mask = 1 << index;
+    if (on_msb)
+      return 1e3 * (main_pad_level(level, zq_up, zq_down, dac_msb | mask, dac_lsb)
+                    - main_pad_level(level, zq_up, zq_down, dac_msb & ~mask, dac_lsb));
+    return 1e3 * (main_pad_level(level, zq_up, zq_down, dac_msb, dac_lsb | mask)
+                  - main_pad_level(level, zq_up, zq_down, dac_msb, dac_lsb & ~mask));
   endfunction
 
   // Ladder taps at a scale code, outer or inner, in V

@@ -248,8 +248,10 @@ module novrlm_tb;
   endfunction
 
   // Solve the pad pass's two conditions by turns at the trained dac_msb
-  task automatic ideal_pad(input int up, input int down, input int msb_code, output int best_scale,
-                           output int best_lsb);
+  // Under mismatch a dac_lsb bit can weigh less than the bits below it, so the inner
+  // difference can cross zero more than once; the crossing nearest toward is taken.
+  task automatic ideal_pad(input int up, input int down, input int msb_code, input int toward,
+                           output int best_scale, output int best_lsb);
     real error, best_error;
     best_scale = DEFAULT_SCALE;
     best_lsb = DEFAULT_DAC_LSB;
@@ -263,12 +265,28 @@ module novrlm_tb;
           best_scale = code;
         end
       end
-      best_lsb = ideal_pad_lsb(up, down, msb_code, best_scale);
+      best_lsb = ideal_pad_lsb(up, down, msb_code, best_scale, toward);
     end
   endtask
 
-  function automatic int ideal_pad_lsb(input int up, input int down, input int msb_code, input int scale);
-    int best;
+  function automatic int ideal_pad_lsb(input int up, input int down, input int msb_code, input int scale,
+                                       input int toward);
+    int best, best_distance;
+    real here, above;
+
+    // Take the nearer code of the crossing nearest toward
+    best = -1;
+    best_distance = DAC_CODES;
+    for (int code = 0; code < DAC_CODES - 1; code++) begin
+      here = level_difference(3, 2, up, down, msb_code, code, 1, scale);
+      above = level_difference(3, 2, up, down, msb_code, code + 1, 1, scale);
+      if ((here <= 0.0) == (above <= 0.0)) continue;
+      if ($abs(above) < $abs(here)) code_nearer(code + 1, toward, best, best_distance);
+      else code_nearer(code, toward, best, best_distance);
+    end
+    if (best >= 0) return best;
+
+    // Without a crossing the search ends on the rail nearest zero
     best = 0;
     for (int code = 1; code < DAC_CODES; code++)
       if ($abs(level_difference(3, 2, up, down, msb_code, code, 1, scale))
@@ -276,6 +294,15 @@ module novrlm_tb;
         best = code;
     return best;
   endfunction
+
+  task automatic code_nearer(input int code, input int toward, inout int best, inout int best_distance);
+    int distance;
+    distance = code > toward ? code - toward : toward - code;
+    if (distance < best_distance) begin
+      best = code;
+      best_distance = distance;
+    end
+  endtask
 
   function automatic int ideal_trim();
     return DEFAULT_TRIM - $rtoi($floor((offset_mid_mv + comparator_offset_mv) / trim_step_mv + 0.5));
@@ -328,7 +355,7 @@ module novrlm_tb;
     down = ideal_zq_down(zq_up);
     ideal_dac(zq_up, zq_down, msb_code, lsb_code);
     if (pads) begin
-      ideal_pad(zq_up, zq_down, dac_msb, scale, lsb_code);
+      ideal_pad(zq_up, zq_down, dac_msb, dac_lsb, scale, lsb_code);
     end else begin
       lsb_code = ideal_dac_lsb(zq_up, zq_down, dac_msb);
       scale = DEFAULT_SCALE;
@@ -438,7 +465,7 @@ module novrlm_tb;
       $display("tb: model ideal codes %0d, %0d, %0d, %0d", ideal_zq_up(), ideal_zq_down(zq_up), msb_code, lsb_code);
     begin
       int scale_code, pad_lsb;
-      ideal_pad(zq_up, zq_down, dac_msb, scale_code, pad_lsb);
+      ideal_pad(zq_up, zq_down, dac_msb, dac_lsb, scale_code, pad_lsb);
       $display("tb: model ideal pad codes, scale %0d and dac_lsb %0d at dac_msb %0d", scale_code, pad_lsb, dac_msb);
     end
     figure("model_pad_trip_scale", pad_trip(3, 0));

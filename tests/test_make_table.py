@@ -75,10 +75,13 @@ def test_known_answers(tmp_path):
     assert table["fit_replica_outer_mv"] == 372.0
     assert table["fit_replica_inner_mv"] == 122.0
 
-    # Pad table: its line as printed, the read error against the replica's targets
+    # Pad table: its bit weights as printed, the read error against the replica's targets
     assert [table[f"pad_fit_{name}"] for name in ("zq_up", "zq_down", "dac_msb", "dac_lsb")] == [13, 12, 40, 43]
     assert table["pad_load_ohm"] == 103.4
-    assert table["pad_inner_per_lsb_mv"] == -0.21
+    assert table["pad_inner_lsb_bit_mv_0"] == -0.21
+    assert table["pad_inner_lsb_bit_mv_4"] == pytest.approx(-0.21 * 16 * 1.1, rel=1e-6)
+    assert table["pad_outer_msb_bit_mv_5"] == pytest.approx(0.37 * 32, rel=1e-6)
+    assert "pad_fit_step" not in table
     assert table["pad_read_error_outer_mv"] == pytest.approx(-0.5, abs=1e-9)
     assert table["pad_read_error_inner_mv"] == pytest.approx(-0.5, abs=1e-9)
     assert table["ladder_scale_0"] == pytest.approx(0.92, rel=1e-9)
@@ -109,6 +112,13 @@ def test_flat_ladder_scale_fails(tmp_path, capsys):
     status, out = generate(tmp_path, pad_network="pad_network_flat.log")
     assert status == 1
     assert "ladder_scale_* must rise with the code" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_pad_bit_of_wrong_sign_fails(tmp_path, capsys):
+    status, out = generate(tmp_path, pad_network="pad_network_sign.log")
+    assert status == 1
+    assert "pad_inner_lsb_bit_mv_* must all be negative" in capsys.readouterr().err
     assert not out.exists()
 
 

@@ -153,3 +153,30 @@ def test_channel_eye_and_error_rate(tmp_path, slices, hand_mv):
     assert values["bound_mv"] == pytest.approx(hand_mv, abs=1e-6)
     assert values["compared"] == compared
     assert values["ber_log10"] == pytest.approx(ber_log10, abs=0.01)
+
+
+def pad_inner(msb_code, lsb_code):
+    return (VDD / 3 + 50 * STEP * (2 * msb_code - lsb_code)) / 2
+
+
+def test_pad_levels_match_closed_form(ideal):
+    assert ideal["pad_inner_fit"] == pytest.approx(pad_inner(MSB_CODE, LSB_CODE), abs=1e-9)
+    assert ideal["pad_inner_lsb_bit4"] == pytest.approx(pad_inner(MSB_CODE, LSB_CODE + 16), abs=1e-9)
+    assert ideal["pad_outer_msb_bit0"] == pytest.approx((VDD + 50 * STEP * (2 * (MSB_CODE + 1) + LSB_CODE)) / 2,
+                                                        abs=1e-9)
+
+
+def test_pad_bit_weight_moves_only_its_bit(tmp_path):
+    # dac_lsb bit 4 weighs 1 mV more on the inner level, dac_msb bit 0 0.2 mV more on the outer
+    table = tmp_path / "bits.txt"
+    text = (CASE / "ideal.txt").read_text()
+    text = text.replace("pad_inner_lsb_bit_mv_4 -4.0", "pad_inner_lsb_bit_mv_4 -5.0")
+    text = text.replace("pad_outer_msb_bit_mv_0 0.5", "pad_outer_msb_bit_mv_0 0.7")
+    table.write_text(text)
+    status, values, output = run_check(tmp_path, table)
+    assert status == 0, output
+    assert values["pad_inner_fit"] == pytest.approx(pad_inner(MSB_CODE, LSB_CODE), abs=1e-9)
+    assert values["pad_inner_lsb_bit4"] == pytest.approx(pad_inner(MSB_CODE, LSB_CODE + 16) - 1e-3, abs=1e-9)
+    assert values["pad_inner_lsb_bit0"] == pytest.approx(pad_inner(MSB_CODE, LSB_CODE - 1), abs=1e-9)
+    assert values["pad_outer_msb_bit0"] == pytest.approx((VDD + 50 * STEP * (2 * (MSB_CODE + 1) + LSB_CODE)) / 2
+                                                         + 0.2e-3, abs=1e-9)

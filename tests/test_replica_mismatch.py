@@ -169,10 +169,12 @@ def test_levels_move_to_their_variants():
         assert not any(line.startswith("x") and " sst_leg " in f"{line} " for line in copy.splitlines())
 
         # Replace each copied subcircuit by its copies, which differ only in their legs
+        # A copy named as its base keeps the base, with the p pad's legs.
         before = subcircuit_lines(text)
+        kept = {base for name, base in copies.items() if name == base}
         for name, base in copies.items():
-            assert base not in cells
-            pad = name.rsplit("_", 1)[1]
+            assert base in kept or base not in cells
+            pad = "p" if name == base else name.rsplit("_", 1)[1]
             assert [line.replace(f"sst_leg_main_{pad}", "sst_leg") for line in cells[name]] == before[base]
         extra = sum(len(before[base]) + 2 for base in copies.values()) - sum(len(before[base]) + 2 for base in set(copies.values()))
         assert len(copy.splitlines()) == len(text.splitlines()) + extra

@@ -21,9 +21,11 @@ def main():
     # Pads on the same closed forms, the ladder's scale 0.25% a code
     # Current into one pad moves the level by 25 ohm times the current.
     values.update({"pad_load_ohm": 100, "pad_fit_zq_up": 13, "pad_fit_zq_down": 13, "pad_fit_dac_msb": 40,
-                   "pad_fit_dac_lsb": 43, "pad_fit_step": 8, "pad_outer_mv": 380.75, "pad_inner_mv": 125.916666667,
-                   "pad_outer_per_msb_mv": 0.5, "pad_outer_per_lsb_mv": 0.25, "pad_inner_per_msb_mv": 0.5,
-                   "pad_inner_per_lsb_mv": -0.25, "pad_read_error_outer_mv": 0, "pad_read_error_inner_mv": 0})
+                   "pad_fit_dac_lsb": 43, "pad_outer_mv": 380.75, "pad_inner_mv": 125.916666667,
+                   "pad_read_error_outer_mv": 0, "pad_read_error_inner_mv": 0})
+    for bit in range(6):
+        values.update({f"pad_outer_msb_bit_mv_{bit}": 0.5 * 2 ** bit, f"pad_outer_lsb_bit_mv_{bit}": 0.25 * 2 ** bit,
+                       f"pad_inner_msb_bit_mv_{bit}": 0.5 * 2 ** bit, f"pad_inner_lsb_bit_mv_{bit}": -0.25 * 2 ** bit})
     for code in range(64):
         values[f"ladder_scale_{code}"] = round(1 + 0.0025 * (code - 32), 6)
     # Legs of 50 ohm at code 13, 200 ohm of replica at code 31

@@ -58,17 +58,24 @@ def main():
     driver.update({"level0": -0.37, "level1": -0.123, "level2": 0.123, "level3": 0.37})
     write("driver_zout.log", driver)
 
-    # Pads through the channel at DC, a line against each DAC, the arms' read 0.5 mV under
-    # the pads less the replica's targets, and a ladder scale of 0.25% a code
+    # Pads through the channel at DC, each DAC bit's weight with bit 4 of dac_lsb 10% heavy,
+    # the arms' read 0.5 mV under the pads less the replica's targets, and a ladder scale of
+    # 0.25% a code
     pad = {"pad_load_ohm": 103.4, "pad_fit_zq_up": 13, "pad_fit_zq_down": 12, "pad_fit_dac_msb": 40,
-           "pad_fit_dac_lsb": 43, "pad_fit_step": 8, "pad_outer_mv": 376.0, "pad_inner_mv": 125.0,
-           "pad_outer_per_msb_mv": 0.37, "pad_outer_per_lsb_mv": 0.18, "pad_inner_per_msb_mv": 0.4,
-           "pad_inner_per_lsb_mv": -0.21, "pad_read_mv_3": 376.0 - 370.0 - 0.5, "pad_read_mv_2": 125.0 - 123.0 - 0.5}
+           "pad_fit_dac_lsb": 43, "pad_outer_mv": 376.0, "pad_inner_mv": 125.0,
+           "pad_read_mv_3": 376.0 - 370.0 - 0.5, "pad_read_mv_2": 125.0 - 123.0 - 0.5}
+    for bit in range(6):
+        heavy = 1.1 if bit == 4 else 1.0
+        pad.update({f"pad_outer_msb_bit_mv_{bit}": 0.37 * 2 ** bit, f"pad_outer_lsb_bit_mv_{bit}": 0.18 * 2 ** bit * heavy,
+                    f"pad_inner_msb_bit_mv_{bit}": 0.4 * 2 ** bit, f"pad_inner_lsb_bit_mv_{bit}": -0.21 * 2 ** bit * heavy})
     pad.update({f"ladder_scale_{code}": 1 + 0.0025 * (code - 32) for code in range(64)})
     write("pad_network.log", pad)
     scale = dict(pad)
     scale["ladder_scale_40"] = scale["ladder_scale_39"]
     write("pad_network_flat.log", scale)
+    sign = dict(pad)
+    sign["pad_inner_lsb_bit_mv_0"] = 0.01
+    write("pad_network_sign.log", sign)
 
     # Broken logs
     broken = dict(comparator)

@@ -138,7 +138,7 @@ You need ngspice 45, xschem, Icarus Verilog 13, Verilator 5, Yosys with read_sla
 | injection_dac | DAC currents at five codes, MSB to LSB and main to replica ratios, output resistance, the largest current deviation 1 to 8 UI after a pad step, and code settling |
 | comparator | trim range and steps, offset at code 32, clock to valid with 1 mV, input noise (estimate), energy per decision and current with enable low, also at two crossings of the corners |
 | replica_levels | main and replica levels at the same codes, ladder targets, trip codes with decisions 16 codes apart and with the swap, the rext and pull-down nodes against the zq codes, and the disabled current |
-| pad_network | the main pads' levels 3 and 2 through the channel at DC and their line against each DAC, the ladder's scale at every code, and the comparator's input through the pad arms at all four levels with its averaging error |
+| pad_network | the main pads' levels 3 and 2 through the channel at DC and the weight of every bit of both DACs on them, the ladder's scale at every code, and the comparator's input through the pad arms at all four levels with its averaging error |
 | logic | the logic bench on the model: failures, cases, outputs unknown after reset, training time, decisions, wake time, cold starts calibrated and missed, trained codes, the trim's residual offset, split votes in the noise case and the model's link budget |
 | flow | the logic through the stock OpenROAD flow on asap7: routing violations, the derate, the symbol window and ck2's uncertainty, setup and hold slack at the slow and fast corners, the core area and the output window of msb and lsb after ck2 |
 
