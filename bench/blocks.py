@@ -399,7 +399,8 @@ def pad_trips(folder, corner, codes, model_trips, pad):
     """
     began = child_seconds()
     try:
-        lsb_step = pad("pad_inner_per_lsb_mv") / 2
+        # Mean step a dac_lsb code, from the sum of the bits' weights on the inner level
+        lsb_step = sum(pad(f"pad_inner_lsb_bit_mv_{bit}") for bit in range(6)) / 63 / 2
         taps = pad("pad_taps_mv_3")
         ratios = [pad(f"ladder_scale_{code}") for code in range(64)]
     except make_table.TableError as error:
