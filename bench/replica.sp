@@ -375,13 +375,17 @@ let swapped = 0
 * reaches each of them. The levels skip plain Newton and gmin stepping and go to
 * source stepping straight away, which took a quarter of the time at tt.
 * Source stepping still fails at one level for a few settings (supply or mismatch seed),
-* and whether it converges changes with a shunt, so bench/blocks.py runs this deck again
-* with op_shunt from every node to ground when source stepping fails. 1 Tohm and 10 Gohm
-* move a level by at most one count in its sixth digit.
+* so bench/blocks.py runs this deck again with op_shunt from every node to ground when
+* it does. That run keeps ngspice's whole sequence of Newton, gmin and source stepping
+* at every operating point of the deck, which converged where source stepping alone
+* failed with any shunt (mismatch seed 7 at tt, 2026-12-21). 1 Tohm and 10 Gohm move a
+* level by at most one count in its sixth digit.
 echo replica: main driver levels
 if op_shunt_ohm gt 0
-  option noopiter gminsteps=0 rshunt=$&op_shunt_ohm
+  set stepping = ""
+  option rshunt=$&op_shunt_ohm
 else
+  set stepping = ( noopiter gminsteps=0 )
   option noopiter gminsteps=0
 end
 let code = 0
@@ -409,7 +413,7 @@ echo main_level3 = $&main_level3
 echo replica: replica levels
 alterparam stage = 2
 reset
-option sparse rshunt=1e9 noopiter gminsteps=0
+option sparse rshunt=1e9 $stepping
 let code = 0
 while code < 4
   let hold[1] = code
@@ -476,7 +480,7 @@ if run_part > 1
   echo replica: rext node against zq_up
   alterparam zq_sweep = 1
   reset
-  option sparse rshunt=1e9 noopiter gminsteps=0
+  option sparse rshunt=1e9 $stepping
   alter @vsrc_mode1[pwl] = low_setting
   dc vzq_up 0 31.05 0.05
   let code = 0
@@ -496,7 +500,7 @@ if run_part > 1
   * Pull-down against the pull-up copy at the code nearest rext, mode 10
   echo replica: pull-down node against zq_down
   reset
-  option sparse rshunt=1e9 noopiter gminsteps=0
+  option sparse rshunt=1e9 $stepping
   alter @vsrc_mode0[pwl] = low_setting
   alter @vzq_up[dc] = trip_zq_up
   dc vzq_down 0 31.05 0.05
@@ -527,7 +531,7 @@ if run_part > 2
   echo replica: averaging network
   alterparam zq_sweep = 0
   reset
-  option sparse rshunt=1e9 noopiter gminsteps=0
+  option sparse rshunt=1e9 $stepping
   alter @r.xreplica.xinput.r1[resistance] = 1e9
   alter @r.xreplica.xinput.r2[resistance] = 1e9
   alter @r.xreplica.xinput.r3[resistance] = 1e9
@@ -558,7 +562,7 @@ if run_part > 2
   * the inner trip.
   echo replica: comparator input against the DAC codes
   reset
-  option sparse rshunt=1e9 noopiter gminsteps=0
+  option sparse rshunt=1e9 $stepping
   let msb_other = dac_msb_start - 8
   if msb_other < 0
     let msb_other = dac_msb_start + 8
@@ -603,7 +607,7 @@ if run_part > 2
   echo replica: disabled
   alterparam stage = 3
   reset
-  option sparse rshunt=1e9 noopiter gminsteps=0
+  option sparse rshunt=1e9 $stepping
   alter @vsrc_enable[pwl] = low_setting
   op
   let comparator_off_ua = -1e6*i(vsupply_comparator)
