@@ -3,7 +3,7 @@ novrlm transmitter lane
 
 novrlm is one 16 GBd PAM4 transmitter lane (32 Gb/s) on the ASAP7 predictive FinFET kit, for 0.70 V ±5% and 0 to 105 °C. A quarter-rate serialiser and four pulse muxes drive a mostly source-series-terminated (SST) output stage of 16 slices a pad. PMOS currents steered by the MSB and LSB are injected into the pads to raise the swing, and a 1/8-scale replica with a StrongARM comparator trims them so that the four levels stay equally spaced. The lane logic trains the output impedance and the levels by itself after reset, and sends PRBS7, PRBS31, a fixed pattern or your data.
 
-Every figure on this page names its view. Schematic figures are ngspice 45 simulations of the transistors with the kit's BSIM-CMG models and 0.15 fF of wire load on every leaf net, with no layout. Model figures come from the real-number SystemVerilog model around the RTL, on parameter tables that the block benches write at the same corner. Routed-logic figures come from the kit's stock OpenROAD flow. Unless a section names another run, the figures come from one whole run, ``signoff run signoff/novrlm.toml`` in ``bash .ci/run`` on a clean clone of commit e75360d, the design as committed with this page, started on 2026-12-21 at 10:05 UTC (the CI run).
+Every figure on this page names its view. Schematic figures are ngspice 45 simulations of the transistors with the kit's BSIM-CMG models and 0.15 fF of wire load on every leaf net, with no layout. Model figures come from the real-number SystemVerilog model around the RTL, on parameter tables that the block benches write at the same corner. Routed-logic figures come from the kit's stock OpenROAD flow. Unless a section names another run, the figures come from one whole run, ``signoff run signoff/novrlm.toml`` in ``bash .ci/run`` on a clean clone of commit eb86578, started on 2026-12-21 at 21:06 UTC (the CI run). Figures of sections that name an earlier run were not made again on this design.
 
 Key figures
 -----------
@@ -38,42 +38,42 @@ Key figures
      - 0.590 UI
      - at least 0.30 UI at ss
    * - Swing at the pad, FFE off (schematic)
-     - 0.746 Vppd
-     - 0.711 Vppd
-     - 0.774 Vppd
+     - 0.745 Vppd
+     - 0.704 Vppd
+     - 0.771 Vppd
      - at least 0.50 Vppd at ss
    * - RLM after training (schematic)
-     - 0.996
-     - 0.995
-     - 0.998
+     - 0.9999
+     - 0.997
+     - 0.997
      - at least 0.95
    * - Output impedance, both pads, every level (schematic)
-     - 47.7 to 50.4 Ω
-     - 46.1 to 50.2 Ω
-     - 48.7 to 52.3 Ω
+     - 47.8 to 50.4 Ω
+     - 46.6 to 50.8 Ω
+     - 48.8 to 52.3 Ω
      - 45 to 55 Ω
    * - De-emphasis, six post slices (schematic)
+     - 9.85 dB
      - 9.77 dB
-     - 9.64 dB
-     - 9.73 dB
+     - 9.87 dB
      - 0 to at least 7 dB at ss
    * - Energy per bit, clock buffers in, logic out (schematic)
      - 0.209 pJ
-     - 0.187 pJ
+     - 0.185 pJ
      - 0.235 pJ
      - at most 0.5 pJ at tt
    * - Training from reset, and wake from idle (model)
-     - 5.20 µs, 7.5 ns
-     - 5.20 µs, 7.5 ns
-     - 5.20 µs, 7.5 ns
+     - 8.48 µs, 7.5 ns
+     - 8.48 µs, 7.5 ns
+     - 8.48 µs, 7.5 ns
      - at most 10 µs (100 ns stretch)
    * - Model eye against the transistors' (model and schematic)
-     - 1.1%
-     - 3.9%
-     - 0.3%
+     - 1.0% (model low)
+     - 5.2% (model high)
+     - 1.5% (model low)
      - within 20%
    * - Routed logic: violations, worst setup and hold slack at the slow and fast corners with 5% derate
-     - 0, 11.6 ps, 19.7 ps, 60.6 ps, 10.1 ps (ck2 with 10 ps of uncertainty)
+     - 0, 12.0 ps, 19.8 ps, 60.9 ps, 9.5 ps (ck2 with 10 ps of uncertainty)
      -
      -
      - 0 violations, no negative slack
@@ -382,9 +382,9 @@ The lane compares 127 symbols (254 bits) a corner on transistors. That short run
 Training and wake
 -----------------
 
-After ``reset_n`` is released the sequencer waits 1 µs for the bias, nulls the comparator offset, trims the pull-up and pull-down impedance and then the MSB and LSB injection in two passes on the replica, and checks each code by stepping it each way. A pad pass then trims the ratio of the main pads' own levels against the reference ladder, with a ladder scale and dac_lsb, so RLM does not rest on the replica's pairing with the main injection (doc/registers.rst, Pad pass). The pad pass runs three rounds of its two searches, and every corner trains in 8.48 µs in the model, against the 10 µs row, with 173 decisions. The pad pass's codes at tt, ss and ff were dac_msb 40, 36 and 41, dac_lsb 41, 36 and 40 and ladder scale 43, 42 and 37, with RLM after trim of 0.9999, 0.9972 and 0.9985 on transistors (``signoff sim`` blocks runs of 2026-12-21, 20:40 UTC). With two rounds, the blocks runs of 18:54 UTC had trained in 7.90 µs to dac_lsb 40, 35 and 41. The figures that follow in this section, and the training time in the tables above, are from the CI run, before the pad pass. In the model every corner trains in 5.20 µs, against the 10 µs row, and the logic bench counts 98 decisions at tt. Idle keeps every code, so wake returns to data in 7.5 ns with no training. If a loop fails, its codes go back to DEFAULTS and the lane still sends. In the CI run the trained codes were:
+After ``reset_n`` is released the sequencer waits 1 µs for the bias, nulls the comparator offset, trims the pull-up and pull-down impedance and then the MSB and LSB injection in two passes on the replica, and checks each code by stepping it each way. A pad pass then trims the ratio of the main pads' own levels against the reference ladder, with a ladder scale and dac_lsb, so RLM does not rest on the replica's pairing with the main injection (doc/registers.rst, Pad pass). The pad pass runs three rounds of its two searches, and every corner trains in 8.48 µs in the model, against the 10 µs row, with 173 decisions. In the CI run the pad pass ended on ladder scale 43, 43 and 37 and dac_lsb 41, 36 and 43 at tt, ss and ff, with RLM after trim of 0.9999, 0.9972 and 0.9966 on transistors, and the logic bench counted 173 decisions at tt. With two rounds, the blocks runs of 18:54 UTC had trained in 7.90 µs to dac_lsb 40, 35 and 41. Idle keeps every code, so wake returns to data in 7.5 ns with no training. If a loop fails, its codes go back to DEFAULTS and the lane still sends. In the CI run the trained codes were:
 
-.. list-table:: Trained codes (model)
+.. list-table:: Trained codes (model, CI run)
    :header-rows: 1
 
    * - Corner
@@ -393,32 +393,37 @@ After ``reset_n`` is released the sequencer waits 1 µs for the bias, nulls the 
      - dac_msb
      - dac_lsb
      - comparator_trim
+     - ladder_scale
    * - tt
      - 14
      - 13
      - 40
+     - 41
+     - 32
      - 43
-     - 31
    * - ss
      - 25
-     - 23
-     - 38
+     - 22
+     - 36
+     - 36
+     - 32
      - 43
-     - 31
    * - ff
      - 5
      - 4
-     - 44
+     - 41
      - 43
      - 32
+     - 37
    * - reset (DEFAULTS, TRIM_DEFAULT)
      - 13
      - 13
      - 40
      - 43
      - 32
+     - 32
 
-With eight fixed seeds of a 20 mV threshold offset between paired devices (bench ``replica`` of the CI run, at tt), the trained impedance stays between 48.0 and 51.8 Ω, but the worst RLM is 0.910 and 3 of the 8 seeds end training on a flag (both stretch rows, missed). doc/mismatch.rst gives each seed.
+With eight fixed seeds of a 20 mV threshold offset between paired devices (bench ``replica`` of the CI run, at tt and ss), the trained impedance stays between 47.9 and 50.5 Ω at tt and 46.4 and 51.0 Ω at ss, the worst RLM after the pad pass is 0.997 at tt and 0.993 at ss, and no seed ends training on a flag. At ss 4 of the 80 cold starts end off the model's ideal dac_lsb, with model RLM 0.992 to 0.995. doc/mismatch.rst gives each seed.
 
 .. figure:: training_tt.png
 

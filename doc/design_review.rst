@@ -167,12 +167,12 @@ The IP as it stood when every row of the specification was first met was read by
      - Under 20 mV between paired devices the injection sources (gm/Id 23 to 30 /V, weak inversion) move 1.6 to 1.8 times per pair, so the replica stops copying the driver. RLM after trim is 0.912 on two seeds (0.949 at the reset codes), and 3 of 8 seeds end on the range flag. At ss the top level leaves 118 mV across the source, so no sizing or degeneration reaches the gm/Id of 7 to 11 /V that RLM 0.95 needs.
      - high
      - The pairing between main and replica injection removed (for example the replica's injection taken from a switched segment of the main array during training, or the levels trimmed on the main driver), with the range fix of M7.
-     - Built. The logic ends training with a pad pass that trims the ratio of the main pads' own levels through pad arms of 200 kohm, with a ladder scale in place of the absolute targets and dac_lsb searched over its whole range (doc/registers.rst, Pad pass, and doc/blocks.rst, Pad network). The blocks stage trains it at every corner (RLM after trim 0.9999, 0.9972 and 0.9985 at tt, ss and ff with three pad rounds, ``pad_trim_missed`` 0, ``signoff sim`` runs of 2026-12-21, 20:40 UTC), and the range fix of M7 stays. The replica mismatch bench trains with the pad pass, because it calls the blocks stage, and it now offsets the pad selects and the ladder's switches too. With the pad pass in three rounds its worst RLM after trim is 0.966 at tt and 0.979 at ss, at seed 3 (0.909 and 0.930 at seeds 7 and 4 before the pad pass), no seed ends on a flag or a pad miss, every cold start calibrates (80 of 80 at each corner), and the impedance reads 47.96 to 50.47 ohm at tt and 46.57 to 51.01 ohm at ss (``signoff sim signoff/novrlm.toml replica``, 2026-12-21, 20:21 UTC at tt and 20:31 UTC at ss, doc/mismatch.rst). With two rounds, 3 of 80 cold starts at tt and 6 of 80 at ss had ended on a pad miss (runs of 19:57 and 20:05 UTC).
+     - Mended. The logic ends training with a pad pass that trims the ratio of the main pads' own levels through pad arms of 200 kohm, with a ladder scale in place of the absolute targets and dac_lsb searched over its whole range, in three rounds (doc/registers.rst, Pad pass, and doc/blocks.rst, Pad network). The model's pad levels are the sum of each DAC bit's weight from the pad network deck, and the comparator's input nodes carry the same selects, so its kick does not split them. In the clean-clone CI run of 2026-12-21, 21:06 UTC (commit eb86578), the blocks stage trains it at every corner (RLM after trim 0.9999, 0.9972 and 0.9966 at tt, ss and ff, ``pad_trim_missed`` 0), the transistors' trips through the pad arms lie 0 codes from the model's at tt and 1 (scale) and 2 (dac_lsb) at ss (``pad_trip_scale``, ``pad_trip_lsb``), and the replica mismatch bench, which offsets the pad selects, the balance selects and the ladder's switches too, gives a worst RLM after trim of 0.997 at tt and 0.993 at ss (0.912 and 0.930 before the pad pass), no seed on a flag or a pad miss, and 47.89 to 50.47 ohm at tt and 46.43 to 51.01 ohm at ss (doc/mismatch.rst). Under that mismatch 4 of 80 cold starts at ss end off the model's ideal dac_lsb, with model RLM 0.992 to 0.995, where a DAC bit weighs less than the bits below it (doc/mismatch.rst, Cold starts). Training takes 8.48 us.
    * - M7
      - Without any mismatch, a level target 2 mV higher sends 2 of 6 cold starts to cal_range. The trim search rounds down and leaves −1.67 mV of offset, the swapped searches split by about 30 codes, and range is judged on the first pass, whose LSB search runs on a first-pass dac_msb of 45 and reaches 63.
      - high
      - Range judged on the final pass only with the earlier passes clamped, and the trim's last bit decided by a half-step test or a vote.
-     - Mended. Range is judged on the second level pass only, and a first-pass search on a rail keeps its code with no flag. After the first pass's dac_msb searches the loop tests the trim's last step: at the code that the search without swap found, with the trim one code up and the inputs swapped, a majority of three decides whether to go back down, which leaves at most half a trim step (0.11 mV of offset at tt, against 1.67 mV before). The logic bench's cases with the outer and inner targets moved by 2 mV each way and with half a trim step of offset each way pass, and the row ``model_cases`` runs them on each corner's own table (0 of 6 failed at tt, ss and ff in ``signoff sim`` runs of 2026-12-21, 14:11 to 14:16 UTC). Cold training takes 5.28 us.
+     - Mended. Range is judged on the second level pass only, and a first-pass search on a rail keeps its code with no flag. After the first pass's dac_msb searches the loop tests the trim's last step: at the code that the search without swap found, with the trim one code up and the inputs swapped, a majority of three decides whether to go back down, which leaves at most half a trim step (0.11 mV of offset at tt, against 1.67 mV before). The logic bench's cases with the outer and inner targets moved by 2 mV each way and with half a trim step of offset each way pass, and the row ``model_cases`` runs them on each corner's own table (0 of 6 failed at tt, ss and ff in ``signoff sim`` runs of 2026-12-21, 14:11 to 14:16 UTC). Cold training took 5.28 us then, and takes 8.48 us with the pad pass of M6.
    * - M8
      - A missed cold start fails nothing (the case passes and only a count is printed), and majority-of-three is never exercised. A copy that takes any one of three votes passes every case.
      - medium
@@ -182,7 +182,7 @@ The IP as it stood when every row of the specification was first met was read by
      - The top pad's injection conductance is outside the zq trim, which runs with the injection off. 50 ∥ 627 Ω = 46.3 Ω at ss, and the row reads 46.1 Ω, 1.1 Ω above the limit, with mismatch run only at tt.
      - medium
      - The pull-up calibrated with the injection on at the top level, or the margin shown under mismatch at ss.
-     - Mended by the margin under mismatch at ss. The model table now fits each seed's levels at the zq codes that the logic trains to, with its guard unchanged (P4, doc/mismatch.rst), and the bench ``replica`` runs at tt and ss with ``zout_mismatch_low`` and ``zout_mismatch_high`` at both corners. At ss the 8 seeds read 46.16 to 51.18 Ω, lowest at seed 3, 1.16 Ω above the limit (``signoff sim signoff/novrlm.toml replica --corner ss``, started 2026-12-21 18:45 UTC on a work copy, not yet in CI). Without mismatch ``zout_low`` reads 46.48 Ω at ss. The pull-up is still calibrated with the injection off, so the margin stays about 1 Ω, and mismatch at ff is not run.
+     - Mended by the margin under mismatch at ss. The model table fits each seed's levels at the zq codes that the logic trains to, with its guard unchanged (P4, doc/mismatch.rst), and the bench ``replica`` runs at tt and ss with ``zout_mismatch_low`` and ``zout_mismatch_high`` at both corners. In the CI run of 2026-12-21, 21:06 UTC, the 8 seeds read 46.43 to 51.01 ohm at ss, 1.43 ohm above the lower limit, and ``zout_low`` without mismatch reads 46.62 ohm at ss. The pull-up is still calibrated with the injection off, so the margin stays about 1.5 ohm, and mismatch at ff, where the impedance is highest (52.27 ohm without mismatch), is not run.
    * - M10
      - The PMOS-only injection lifts the high pad by 37.5 Ω·I_S but the differential by only 25 Ω·I_S, so the injection adds 7% of swing against the 28 to 30% of the reference design. Push-pull injection (PMOS into the high pad, an NMOS sink on the low pad) adds 50 Ω·I per side with no common-mode lift, about 0.80 Vppd at ss for about 0.04 pJ/b.
      - medium
@@ -247,16 +247,16 @@ Coverage as built
    * - Case
      - How the built change covers it
    * - P1
-     - The pad pass searches ``ladder_scale`` (6 bits, 0.912 to 1.071 of the middle code's span) against the pads' outer level and then dac_lsb over 0 to 63 against the inner taps, in three rounds, because the pads' outer level moves about 0.2 mV with each dac_lsb code, and each round leaves about 0.3 of the error of the round before (doc/failures.rst). The logic bench's train case and the blocks stage at tt, ss and ff train on tables built on the lane's load with 20 cold starts at tt (20 of 20), and the row ``pad_trim_missed`` holds the blocks stage's training at 0 with the far end terminated. The mismatch bench, with the pad selects and the ladder's switches offset, prints each seed's pad pass and ``pad_trim_missed``. Over its 8 seeds RLM after trim is 0.966 to 0.9977 at tt and 0.979 to 0.9988 at ss, and neither a train case nor any of the 80 cold starts at each corner ends on a pad miss (doc/mismatch.rst, runs of 2026-12-21, 20:21 and 20:31 UTC). With two rounds, 3 of 80 cold starts at tt and 6 of 80 at ss had ended on a pad miss at the scale check, where dac_lsb moved 25 codes or more from the replica's.
+     - The pad pass searches ``ladder_scale`` (6 bits, 0.912 to 1.071 of the middle code's span) against the pads' outer level and then dac_lsb over 0 to 63 against the inner taps, in three rounds, because the pads' outer level moves about 0.2 mV with each dac_lsb code, and each round leaves about 0.3 of the error of the round before (doc/failures.rst). The logic bench's train case and the blocks stage at tt, ss and ff train on tables built on the lane's load with 20 cold starts at tt (20 of 20), and the row ``pad_trim_missed`` holds the blocks stage's training at 0 with the far end terminated. The mismatch bench, with the pad selects and the ladder's switches offset, prints each seed's pad pass and ``pad_trim_missed``. In the CI run of 2026-12-21, 21:06 UTC, RLM after trim is 0.997 to 0.9997 at tt and 0.993 to 0.9992 at ss over its 8 seeds, and neither a train case nor a cold start ends on a pad miss (doc/mismatch.rst).
    * - P2
-     - The arms stay on the pads and the selects sit at the averaging nodes. The row ``pad_average_error`` holds levels 3 and 2 of the pad network deck at ss to 0.5 mV (0.476 mV, 2026-12-21, 18:58 UTC). Levels 1 and 0, which the pass never reads, read 0.33 and 1.98 mV there from the selects' leakage and are printed only (doc/blocks.rst, Pad network). The fault ``tests/faults/pad_select_swapped.patch`` moves the figure to 233 mV.
+     - The arms stay on the pads and the selects sit at the averaging nodes. The row ``pad_average_error`` holds levels 3 and 2 of the pad network deck at ss to 0.5 mV: 0.476 mV at first (2026-12-21, 18:58 UTC), and 0.084 mV in the CI run of 21:06 UTC since the comparator's input nodes carry the same selects. Levels 1 and 0, which the pass never reads, are printed only (doc/blocks.rst, Pad network). The fault ``tests/faults/pad_select_swapped.patch`` moves the figure to 233 mV.
    * - P3
      - Range and checks are judged on the replica's second pass. A failed level loop puts the defaults back with CAL_RANGE and skips the pad pass, and a pad miss keeps the replica's codes with PAD_TRIM_MISSED and CAL_DONE. The range case is unchanged, and the logic bench has a far-end-open case and a case whose replica dac_lsb ends within 16 codes of 63 (49 at tt).
    * - P4
-     - The model table fits each seed's levels at its trained zq codes (M9), and the bench ``replica`` holds ``zout_mismatch_low`` and ``zout_mismatch_high`` at tt and ss. On the pad pass's codes it reads 47.96 to 50.47 ohm at tt and 46.52 to 51.00 ohm at ss (``signoff sim`` runs of 2026-12-21, 19:57 and 20:05 UTC). No CI run has run it on the pad pass yet.
+     - The model table fits each seed's levels at its trained zq codes (M9), and the bench ``replica`` holds ``zout_mismatch_low`` and ``zout_mismatch_high`` at tt and ss. On the pad pass's codes it reads 47.89 to 50.47 ohm at tt and 46.43 to 51.01 ohm at ss in the CI run of 2026-12-21, 21:06 UTC.
    * - P5
-     - The pad table is part of the pad network deck in the blocks stage: two operating points and one DC sweep for the line, a ladder sweep and two operating points through the arms. It took 22, 14 and 21 CPU s at tt, ss and ff in the blocks stage, against the 6 s aimed at. No whole CI run has been made on the change.
+     - The pad table is the first part of the pad network deck in the blocks stage: one DC sweep a level that flips each DAC bit from the reset codes, a ladder sweep and the operating points through the arms. It took 11 to 15 CPU s a table (doc/blocks.rst, Pad network), against the 6 s aimed at, and the whole CI run of 21:06 UTC took 71 CPU minutes.
    * - P6
-     - The table carries the read error of each state and the line's slopes, the pad deck retries a failed operating point with the next shunt, and the testbench's ideal pad codes come from the pad table through the model. The trip deck (``bench/pad_trip.sp``, doc/blocks.rst, Pad pass trips) runs in the blocks bench at tt and ss: an operating point of the whole pad network at each code, then the input network, the replica's control and the comparator on its trained trim, clocked once, with the arms' far ends at those voltages. The whole network clocked in one transient decided the same at both codes of every trip (16 decisions, scratch runs of 2026-12-21 from 19:59 UTC). On the blocks runs of 20:12 UTC the scale searches tripped 2 to 3 codes and the dac_lsb searches 11 codes above the model's at tt and ss, because the comparator's kick at the clock edge left the ``plus`` node, which carried two more selects than ``minus``, about 1.7 mV above it whichever the swap. The offset null could not see it, since in mode 00 the split drains into the middle tap within about 10 ps, and the model's offset, from the comparator driven by ideal sources, held none of it. ``minus`` now carries two transmission gates held off (M35 to M38, on rext and the pull-down node like M3 to M6), so both nodes take the kick on the same capacitance. On ``signoff sim`` blocks runs started at 2026-12-21 20:21 UTC the scale searches trip at 43 and 43 against the model's 43 and 43 at tt, and at 42 and 42 against 42 and 42 at ss, and the dac_lsb searches at 39 and 41 against 39 and 41 at tt, and at 38 and 39 against 36 and 38 at ss, so ``pad_trip_scale`` reads 0 codes at both corners and ``pad_trip_lsb`` 0 at tt and 2 at ss. The blocks runs at tt, ss and ff (20:21 and 20:27 UTC) meet every binding row with ``pad_trim_missed`` 0, and the stretch row ``replica_level_error_trained`` stays missed as before (3.19, 3.75 and 3.14 mV), and ``pad_average_error`` (bench pad_network at ss, 20:26 UTC) fell from 0.476 to 0.084 mV, because the leakage of the off selects is now balanced as well. The replica's passes carried the split as well: the replica deck's comparator threshold through the arms at tt moved from -0.77 to +0.11 mV, and its trips from 32 to 36 (dac_msb) and 35 to 36 (dac_lsb), with every row of bench ``replica_levels`` held (runs started 20:30 and 20:26 UTC). The trip deck took 38 and 41 CPU s at tt and ss. The check against the whole network clocked in one transient was not repeated with M35 to M38. The earlier DC check at the trained codes (pads less taps +0.06 and +0.12 mV at tt, +0.03 and +0.66 mV at ss) holds, but a DC balance does not show the kick.
+     - The table carries the read error of each state and the line's slopes, the pad deck retries a failed operating point with the next shunt, and the testbench's ideal pad codes come from the pad table through the model. The trip deck (``bench/pad_trip.sp``, doc/blocks.rst, Pad pass trips) runs in the blocks bench at tt and ss: an operating point of the whole pad network at each code, then the input network, the replica's control and the comparator on its trained trim, clocked once, with the arms' far ends at those voltages. The whole network clocked in one transient decided the same at both codes of every trip (16 decisions, scratch runs of 2026-12-21 from 19:59 UTC). On the blocks runs of 20:12 UTC the scale searches tripped 2 to 3 codes and the dac_lsb searches 11 codes above the model's at tt and ss, because the comparator's kick at the clock edge left the ``plus`` node, which carried two more selects than ``minus``, about 1.7 mV above it whichever the swap. The offset null could not see it, since in mode 00 the split drains into the middle tap within about 10 ps, and the model's offset, from the comparator driven by ideal sources, held none of it. ``minus`` now carries two transmission gates held off (M35 to M38, on rext and the pull-down node like M3 to M6), so both nodes take the kick on the same capacitance. On ``signoff sim`` blocks runs started at 2026-12-21 20:21 UTC the scale searches trip at 43 and 43 against the model's 43 and 43 at tt, and at 42 and 42 against 42 and 42 at ss, and the dac_lsb searches at 39 and 41 against 39 and 41 at tt, and at 38 and 39 against 36 and 38 at ss, so ``pad_trip_scale`` reads 0 codes at both corners and ``pad_trip_lsb`` 0 at tt and 2 at ss. The blocks runs at tt, ss and ff (20:21 and 20:27 UTC) meet every binding row with ``pad_trim_missed`` 0, and the stretch row ``replica_level_error_trained`` stays missed as before (3.19, 3.75 and 3.14 mV), and ``pad_average_error`` (bench pad_network at ss, 20:26 UTC) fell from 0.476 to 0.084 mV, because the leakage of the off selects is now balanced as well. The replica's passes carried the split as well: the replica deck's comparator threshold through the arms at tt moved from -0.77 to +0.11 mV, and its trips from 32 to 36 (dac_msb) and 35 to 36 (dac_lsb), with every row of bench ``replica_levels`` held (runs started 20:30 and 20:26 UTC). The trip deck took 38 and 41 CPU s at tt and ss. The check against the whole network clocked in one transient was not repeated with M35 to M38. The earlier DC check at the trained codes (pads less taps +0.06 and +0.12 mV at tt, +0.03 and +0.66 mV at ss) holds, but a DC balance does not show the kick. In the CI run of 21:06 UTC, with the model's pad levels from each bit's weight, the trips lie 0 and 0 codes from the model's at tt and 1 and 2 at ss.
 
 The reviewer found sound: cold training of about 6.5 us against the 10 us row; the comparator's input range, 0.26 to 0.41 V at the averaging nodes; the injection's headroom in the pad pass, 130 mV at ss; settling of the pads and the network well inside the 32 ns wait (a channel round trip of 1.6 ns, by calculation); and the pads' loading in mission. Not checked: a transient of the pad pass, mismatch at ff, M9's calibration with the injection on, the flow on the new logic and a lane on pad codes. A 20 mV offset between the main txp and txn legs moves RLM only to 0.995 at ss, and that pair joins the mismatch bench. The change is built after this review, with the fixes above in its plan.

@@ -59,6 +59,8 @@ Operating points lost to the gate resistors
 
    Both decks now set a ``.nodeset`` on every code inverter output and switch gate of both DACs, at the level its code gives it. A nodeset only seeds the first iterations of a solve and is released before the solution, and these nodes are static, so it changes the solver's path and not the circuit. With it the order deck converged at all 13 supplies at ff and the replica levels failed at 1 of the 246 settings, but the order deck then failed at ss under the serialiser fault, which converged without it. Which aid converges differs from point to point, as with the shunts of the impedance deck: the nodesets with 1 Tohm from every node failed the order deck at ss, 200 iterations a gmin or source step alone failed it at ff, and the nodesets with 200 iterations converged at all nine points that CI runs (tt, ss and ff, each nominal, with the window, and under the fault) and at the 36 supplies 0.2 and 0.5 mV either side of them. The order deck is a deck bench and cannot run again, so it carries the nodesets and ``itl2=200``, and a later change to the driver or the serialiser needs these nine operating points checked again. The replica deck takes a shunt for the driver levels as the impedance deck does, none at first, and ``bench/blocks.py`` runs it again with 1 Tohm and then 10 Gohm when source stepping fails. Every replica setting that failed with the nodesets converged with the next shunt, and 1 Tohm and 10 Gohm move a level by at most one count in its sixth digit. A 1 Tohm shunt without the nodesets did not help (10 of 246). Runs: operating points of the CI decks by hand in /tmp/m5conv (2026-12-21, 18:28 to 19:38 UTC), and the benches listed under design review M5.
 
+   With the pad arms, the balance selects and the per-pad driver copies of the mismatch bench, the replica deck of seed 7 at tt failed again, at main level 2 with no shunt and at the replica's level 2 with 1 Tohm and 10 Gohm, and 100 Gohm, 1 Gohm and 10 Tohm failed as well (runs on the seed's deck, 2026-12-21 from 20:57 UTC). The run that follows a failed source stepping now keeps ngspice's whole sequence of Newton iteration, gmin stepping and source stepping at every operating point of the deck, with the shunt, and only the first run goes straight to source stepping. On seed 7 that run converged with 1 Tohm and with 10 Gohm and gave the same levels to the printed digit as a run without shunts that kept the whole sequence.
+
 Serialiser and mux
 ------------------
 

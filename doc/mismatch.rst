@@ -155,7 +155,7 @@ The train case writes its code trace to ``seedN/logic/train_trace.txt``. The ben
 Results
 -------
 
-The figures below come from two runs of the bench alone on this version, with the pad pass in three rounds: ``signoff sim signoff/novrlm.toml replica --corner tt`` started 2026-12-21 at 20:21 UTC, and ``signoff sim signoff/novrlm.toml replica --corner ss`` started at 20:31 UTC. All eight seeds ran through every deck at both corners, and the threshold proof held within 1e-13 mV at both. The runs of 19:57 and 20:05 UTC, with the pad pass in two rounds, found the same zq codes, dac_msb, trims and replica's dac_lsb at every seed, and they are quoted below where the pad pass changed a figure. The comparator offset is the deck's ``offset_mid_mv`` at code 32, the offset that the trim must null. The RLM at the reset codes is taken with every code at reset, so at ss it also carries zq codes 13 and 13. The model's ideal pad codes are the ladder scale and dac_lsb at the trained dac_msb.
+The figures below come from the clean-clone CI run of 2026-12-21, started 21:06 UTC on commit eb86578 (``signoff run`` in ``bash .ci/run``), which ran the bench at tt and ss. All eight seeds ran through every deck at both corners, and the threshold proof held within 1e-13 mV at both. The pad pass runs three rounds, the model's pad levels are the sum of each DAC bit's own weight from the pad network deck on the seed's netlist, and the comparator's two input nodes carry the same selects (doc/blocks.rst, Pad network and Pad pass trips).
 
 .. list-table:: Trim and pad pass with a 20 mV offset between paired devices, tt, schematic
    :header-rows: 1
@@ -163,7 +163,7 @@ The figures below come from two runs of the bench alone on this version, with th
    * - Seed
      - zq_up, zq_down
      - dac_msb
-     - comparator_trim (comparator offset, mV)
+     - comparator_trim
      - Replica's dac_lsb
      - Pad pass: ladder_scale, dac_lsb
      - Model's ideal pad codes
@@ -176,48 +176,49 @@ The figures below come from two runs of the bench alone on this version, with th
    * - 1
      - 14, 13
      - 39
-     - 24 (+12.33)
+     - 24
      - 43
-     - 38, 36
-     - 38, 38
+     - 39, 39
+     - 40, 39
      - no
+     - yes
      - 0.9889
-     - 0.9954, 0.9992
-     - 48.34 to 50.47
+     - 0.9982, 0.9951
+     - 48.29 to 50.47
      - 10 of 10, 0
    * - 2
      - 14, 13
      - 44
-     - 40 (-12.58)
+     - 40
      - 47
-     - 40, 41
-     - 40, 42
+     - 41, 44
+     - 42, 43
      - no
      - yes
      - 0.9957
-     - 0.9963, 0.9971
-     - 47.99 to 50.47
+     - 0.9991, 0.9996
+     - 47.94 to 50.47
      - 10 of 10, 0
    * - 3
      - 14, 13
      - 27
-     - 50 (-27.65)
+     - 50
      - 43
-     - 39, 32
-     - 38, 33
+     - 35, 22
+     - 35, 25
      - no
      - yes
      - 0.9681
-     - 0.9664, 0.9714
-     - 48.26 to 50.47
+     - 0.9997, 0.9997
+     - 48.57 to 50.47
      - 10 of 10, 0
    * - 4
      - 14, 13
      - 18
-     - 14 (+27.67)
+     - 14
      - 43
-     - 28, 10
-     - 27, 11
+     - 29, 10
+     - 28, 12
      - no
      - yes
      - 0.9481
@@ -227,55 +228,56 @@ The figures below come from two runs of the bench alone on this version, with th
    * - 5
      - 14, 13
      - 26
-     - 50 (-27.92)
+     - 50
      - 44
-     - 28, 8
-     - 28, 9
+     - 32, 24
+     - 32, 25
      - no
      - yes
      - 0.9618
-     - 0.9812, 0.9880
-     - 49.01 to 50.47
+     - 0.9970, 0.9832
+     - 48.84 to 50.47
      - 10 of 10, 0
    * - 6
      - 14, 13
      - 44
-     - 24 (+12.09)
+     - 24
      - 46
-     - 42, 45
-     - 42, 45
+     - 43, 48
+     - 44, 47
      - no
      - yes
      - 0.9969
-     - 0.9974, 0.9994
-     - 47.96 to 50.47
+     - 0.9989, 0.9954
+     - 47.89 to 50.47
      - 10 of 10, 0
    * - 7
      - 14, 13
      - 20
-     - 14 (+27.67)
+     - 14
      - 44
-     - 29, 12
-     - 29, 13
+     - 30, 14
+     - 29, 15
      - no
      - yes
      - 0.9488
-     - 0.9961, 0.9956
-     - 49.08 to 50.47
+     - 0.9984, 0.9988
+     - 49.05 to 50.47
      - 10 of 10, 0
    * - 8
      - 14, 13
      - 26
-     - 40 (-12.58)
+     - 40
      - 44
-     - 32, 25
-     - 31, 26
+     - 31, 17
+     - 30, 19
      - no
      - yes
      - 0.9628
-     - 0.9866, 0.9840
-     - 48.81 to 50.47
+     - 0.9985, 0.9974
+     - 48.90 to 50.47
      - 10 of 10, 0
+
 
 .. list-table:: Trim and pad pass with a 20 mV offset between paired devices, ss, schematic
    :header-rows: 1
@@ -283,7 +285,7 @@ The figures below come from two runs of the bench alone on this version, with th
    * - Seed
      - zq_up, zq_down
      - dac_msb
-     - comparator_trim (comparator offset, mV)
+     - comparator_trim
      - Replica's dac_lsb
      - Pad pass: ladder_scale, dac_lsb
      - Model's ideal pad codes
@@ -296,49 +298,49 @@ The figures below come from two runs of the bench alone on this version, with th
    * - 1
      - 25, 22
      - 39
-     - 25 (+11.01)
+     - 25
      - 46
-     - 41, 37
-     - 41, 38
+     - 43, 40
+     - 43, 40
      - no
      - yes
      - 0.9910
-     - 0.9934, 0.9964
-     - 46.72 to 50.94
-     - 10 of 10, 0
+     - 0.9986, 0.9994
+     - 46.49 to 50.92
+     - 9 of 10, 0
    * - 2
      - 25, 22
      - 37
-     - 39 (-11.18)
+     - 39
      - 42
-     - 39, 35
-     - 39, 35
+     - 40, 37
+     - 40, 36
      - no
      - yes
      - 0.9931
-     - 0.9954, 0.9968
-     - 47.14 to 50.87
+     - 0.9979, 0.9993
+     - 47.04 to 50.86
      - 10 of 10, 0
    * - 3
      - 25, 22
      - 29
-     - 50 (-28.98)
+     - 50
      - 43
-     - 40, 32
-     - 40, 33
+     - 37, 27
+     - 38, 30
      - no
      - yes
      - 0.9696
-     - 0.9791, 0.9852
-     - 46.87 to 50.91
-     - 10 of 10, 0
+     - 0.9983, 0.9991
+     - 47.36 to 50.96
+     - 9 of 10, 0
    * - 4
      - 25, 22
      - 24
-     - 14 (+30.24)
+     - 14
      - 44
-     - 32, 16
-     - 32, 16
+     - 33, 16
+     - 32, 18
      - no
      - yes
      - 0.9504
@@ -348,55 +350,56 @@ The figures below come from two runs of the bench alone on this version, with th
    * - 5
      - 25, 22
      - 30
-     - 50 (-30.41)
+     - 50
      - 45
-     - 34, 15
-     - 33, 17
+     - 38, 28
+     - 37, 31
      - no
      - yes
      - 0.9624
-     - 0.9794, 0.9861
-     - 48.11 to 50.93
-     - 10 of 10, 0
+     - 0.9930, 0.9884
+     - 47.75 to 50.89
+     - 8 of 10, 0
    * - 6
      - 25, 22
      - 40
-     - 26 (+9.59)
+     - 26
      - 43
-     - 43, 40
-     - 43, 41
+     - 43, 43
+     - 44, 42
      - no
      - yes
      - 0.9996
-     - 0.9955, 0.9955
-     - 46.57 to 50.87
+     - 0.9988, 0.9991
+     - 46.43 to 50.87
      - 10 of 10, 0
    * - 7
      - 25, 22
      - 24
-     - 14 (+30.24)
+     - 14
      - 44
-     - 33, 16
-     - 32, 18
+     - 33, 19
+     - 33, 20
      - no
      - yes
      - 0.9510
-     - 0.9964, 0.9896
-     - 48.38 to 50.90
+     - 0.9970, 0.9950
+     - 48.28 to 50.88
      - 10 of 10, 0
    * - 8
      - 25, 22
      - 29
-     - 39 (-11.18)
+     - 39
      - 45
-     - 34, 25
-     - 34, 27
+     - 34, 23
+     - 34, 24
      - no
      - yes
      - 0.9625
-     - 0.9975, 0.9987
-     - 47.95 to 51.00
+     - 0.9992, 0.9976
+     - 47.98 to 51.00
      - 10 of 10, 0
+
 
 .. list-table:: Rows
    :header-rows: 1
@@ -405,45 +408,40 @@ The figures below come from two runs of the bench alone on this version, with th
      - tt
      - ss
      - Limit
-     - Result
    * - ``zout_mismatch_low``
-     - 47.96 ohm (seed 6)
-     - 46.57 ohm (seed 6)
+     - 47.89 ohm
+     - 46.43 ohm
      - at least 45 ohm
-     - met at both
    * - ``zout_mismatch_high``
-     - 50.47 ohm (seed 8)
-     - 51.01 ohm (seed 4)
+     - 50.47 ohm
+     - 51.01 ohm
      - at most 55 ohm
-     - met at both
    * - ``rlm_mismatch`` at tt, ``rlm_mismatch_ss`` at ss (stretch)
-     - 0.9664 (seed 3)
-     - 0.9791 (seed 3)
-     - at least 0.95
-     - met at both
+     - 0.9970 (seed 5)
+     - 0.9930 (seed 5)
+     - at least 0.95, met
    * - ``replica_calibration_failures`` (stretch)
-     - 1 (seed 1)
      - 0
-     - at most 0
-     - missed at tt
+     - 0
+     - none, met
 
-No train case ended on a pad miss or on a flag at either corner, so ``pad_trim_missed`` reads 0 at both, and every seed calibrated all 10 of its cold starts at both corners.
+No train case ended on a pad miss or on a flag at either corner, so ``pad_trim_missed`` reads 0 at both. Every cold start calibrated at tt (80 of 80). At ss 76 of 80 did (Cold starts, below).
 
 Pad pass under mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The replica's trim alone does not hold the levels. The injection DAC's rvt sources run deep in weak inversion, so 10 mV moves a bit's current by about 30%. At code 42 the injection deck reads an MSB to LSB ratio between 1.21 and 2.12 instead of 2.00 at tt, and a main to replica ratio between 4.89 and 8.48 for the MSB cells and between 7.54 and 13.24 for the LSB cells instead of 8. The replica is then trimmed right and the main driver misses: before the pad pass, seeds 4 and 7 ended at RLM 0.910 and 0.909 at tt and 0.930 at ss, worse than at the reset codes (runs of 18:51 and 18:45 UTC). The pad pass trims the ratio of the main pads' own levels instead. At seeds 4 and 7 it moves dac_lsb from the replica's 43 and 44 to 10 and 12 at tt (16 at both at ss), and RLM ends at 0.9977 and 0.9961 at tt and 0.9974 and 0.9964 at ss. Both RLM rows are met, and seed 3 is the worst at both corners. With two rounds these seeds ended 2 or 3 dac_lsb codes higher, with an RLM 0.0006 to 0.0023 higher on transistors. Both lie within 2 codes of the model's ideal pad codes.
+The replica's trim alone does not hold the levels. The injection DAC's rvt sources run deep in weak inversion, so 10 mV moves a bit's current by about 30%. At code 42 the injection deck reads an MSB to LSB ratio between 1.21 and 2.12 instead of 2.00 at tt, and a main to replica ratio between 4.89 and 8.48 for the MSB cells and between 7.54 and 13.24 for the LSB cells instead of 8. The replica is then trimmed right and the main driver misses: before the pad pass, seeds 4 and 7 ended at RLM 0.910 and 0.909 at tt and 0.930 at ss, worse than at the reset codes (``signoff sim`` runs of 18:51 and 18:45 UTC). The pad pass trims the ratio of the main pads' own levels instead, and at tt it moves dac_lsb 20 to 33 codes from the replica's at seeds 3, 4, 5, 7 and 8.
 
-The new pairs hardly move the pass. The ladder alone spans 0.91183 to 0.91185 of the span at code 32 at scale code 0 and 1.07080 to 1.07082 at code 63 over the seeds at tt (0.91279 to 0.91281 and 1.07010 to 1.07012 at ss), so the ladder's switch pairs move the scale by less than a hundredth of a code. The pad network deck's averaging error at levels 3 and 2 reads -0.30 to -0.39 mV at tt and -0.36 to -0.55 mV at ss over the seeds. Note that at ss seeds 1, 2 and 8 read -0.539, -0.550 and -0.526 mV, beyond the 0.5 mV that row ``pad_average_error`` holds on the deck without mismatch (0.476 mV). That row is not a row of this bench, and which pairs add the difference was not separated.
+The same offsets make each DAC bit weigh what its own source gives, so the DAC's steps are not equal and a bit can weigh less than the bits below it. At seed 1 at ss, dac_lsb bit 5 moves the pads' inner level by 6.67 mV against 7.70 mV for bits 0 to 4 together, so the level steps back at code 32. With the pad table as a straight line through the reset codes and points 8 codes above them, the model had sent the pad pass 9 to 16 codes from where the transistors' pads meet the taps at seeds 3 and 8 (worst RLM 0.962 at tt in the ``signoff sim`` run of 20:21 UTC). The pad network deck now flips each bit from the reset codes and the table carries each bit's weight, and the worst trimmed RLM is 0.997 at tt and 0.993 at ss.
 
-Seeds 3, 5 and 8 at tt and seeds 3 and 5 at ss end 0.013 to 0.034 below an RLM of 1. At seeds 3 and 8 the model sends the pad pass to codes where the transistors' pads do not meet the taps. The model's RLM on the trained codes agrees with the transistors' (0.9714 against 0.9664 at seed 3, tt), but its pad table carries the pads' levels as a straight line through the reset codes and the points 8 codes above them (doc/blocks.rst, Pad network). With every DAC bit offset on its own sign the DAC's steps are no longer equal, so the line misses the levels 9 to 16 codes below the reset codes. At seed 3, tt, the pad network deck on the seed's netlist at the codes of the two-round pass (14, 13, 27, 34, scale 37, run by hand after the runs of 19:57 UTC) reads the pads' inner level 4.1 mV below the inner taps and the outer level 1.7 mV above the outer taps, so the real comparator would carry the dac_lsb search further down. The driver deck on the same netlist at dac_msb 27 gives RLM 0.9785, 0.9930 and 0.9997 at dac_lsb 10, 16 and 22. At seed 8, tt, the same deck reads the pads 2.2 mV above the outer taps and 1.5 mV below the inner ones at that pass's codes, and the driver deck gives RLM 0.9925 and 0.9918 at dac_lsb 15 and 21 against 0.9828 at 27. Seed 5 was not read on transistors. A pad table with more points, or a line taken about the replica's trained codes, would remove this. It was not changed here.
+The new pairs hardly move the pass. The ladder's switch pairs move the scale by less than a hundredth of a code over the seeds, and the pad network deck's averaging error at levels 3 and 2 stays within the row's 0.5 mV at every seed now that the comparator's input nodes are balanced (0.084 mV at ss without mismatch).
 
 Cold starts
 ~~~~~~~~~~~
 
-With the pad pass in two rounds (runs of 19:57 and 20:05 UTC), cold starts ended on a pad miss only at seeds whose pad pass moves dac_lsb 25 codes or more from the replica's: 2 of 10 at seed 4 and 1 at seed 7 at tt, and 3 at seed 4, 1 at seed 5 and 2 at seed 7 at ss. Each of them, run again by hand with ``+trace`` on its seed's table, failed the scale check after the last search (state 11, decided without swap), and no search of the second round ended on a rail. In the train cases at tt the first round's dac_lsb search ended at or next to its bottom rail at seeds 4, 5 and 7 (0, 1 and 1), the second round searched the scale at that dac_lsb, and its dac_lsb search then moved dac_lsb by another 11 to 13 codes. The pads' outer level moves 0.23 to 0.24 mV a dac_lsb code, so the outer trip moved by 2.5 to 3.1 mV, about 3 scale codes (0.87 mV a code at ss and 0.93 mV at tt). The check's high point then sat only about one code above the moved trip, and the comparator's noise in a cold start could turn the majority there. One more cold start at ss (seed 6, noise seed 8) ended with no flag on dac_lsb 48, 5 codes from the model's ideal 43, after its last dac_lsb searches ended 8 codes apart.
+Each seed trains ten more times with comparator noise seeds 1 to 10. At ss four of these 80 cold starts ended with every flag right but dac_lsb more than 4 codes from the model's ideal at the dac_msb that they trained: seed 1 (noise seed 7, dac_lsb 32 against 39), seed 3 (noise seed 4, 24 against 30) and seed 5 (noise seeds 2 and 4, 26 and 25 against 31). Their model RLM is 0.9924 to 0.9951. These seeds' bit weights step back or jump at the codes in between (seed 1's bit 5 above), so the two swapped searches can end on different sides of such a step, and their average is not a crossing. The codes and each seed's bit weights were read from the run, and the searches of these four cold starts were not traced. The testbench takes the crossing nearest the trained code as the ideal (doc/model.rst), so a code on another crossing counts as calibrated and one between crossings as missed. No row holds the cold starts of this bench, and they are listed here as misses.
 
-Each round leaves about 0.3 of the scale error of the round before, so the pass now runs three rounds, the first without swap (doc/registers.rst, Pad pass). In the runs of the results every cold start calibrated with no pad miss, 80 of 80 at tt and 80 of 80 at ss, seed 6 at ss included. In the train cases at seeds 4, 5 and 7 at tt the second round's dac_lsb search still moved dac_lsb by 9 to 14 codes, but the third round's moved it by only 2 to 4 (14 to 10, 10 to 8 and 16 to 12 on average), which moves the outer trip by about one scale code, well inside the check's 4-code step. Training takes 8.48 us instead of 7.90 us.
+With the pad pass in two rounds, cold starts had ended on a pad miss (the scale check after the last search) at the seeds whose pad pass moves dac_lsb 25 codes or more, 3 of 80 at tt and 6 of 80 at ss (runs of 19:57 and 20:05 UTC). Each round leaves about 0.3 of the scale error of the round before, so the pass runs three rounds, the first without swap (doc/registers.rst, Pad pass), and no cold start has ended on a pad miss since.
 
 Level fit and impedance
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -481,7 +479,7 @@ Each seed's table fits the levels at the zq codes that the logic trains to, 14 a
      - 118.5, 127.1
      - 113.8, 120.6
 
-The impedance holds at both corners, because the swapped searches remove the comparator's offset (up to 30.4 mV at ss) and the switches set only a small part of a leg's resistance. At ss the lowest impedance is 46.52 ohm at seed 6, 1.52 ohm above the limit, against 46.16 ohm at seed 3 before the pad pass. The lowest impedance comes with the highest dac_lsb (41 at seed 6), because the pull-up is trimmed with the injection off and the top pad's injection cells then lower its impedance (doc/design_review.rst, M9). The pad pass lowers dac_lsb at most seeds, which raises that margin. Without mismatch ``zout_low`` reads 46.48 ohm at ss.
+The impedance holds at both corners, because the swapped searches remove the comparator's offset (up to 30.4 mV at ss) and the switches set only a small part of a leg's resistance. At ss the lowest impedance is 46.43 ohm, 1.43 ohm above the limit. The lowest impedance comes with a high dac_lsb, because the pull-up is trimmed with the injection off and the top pad's injection cells then lower its impedance (doc/design_review.rst, M9). Without mismatch ``zout_low`` reads 46.62 ohm at ss in the CI run.
 
 The comparator deck reports where the final decision flips. It first finds where the latch readout crosses zero, at a fixed readout time early in the regeneration, and then brackets the decision read 150 ps after valid within 20 uV at codes 0, 32 and 63. With the latch pairs offset the two trips differ by 2.8 to 6.8 mV over the seeds (``readout_error_mv``), because the latch's own offset keeps acting after the readout. Without mismatch they agree within 0.02 mV at tt, ss and ff in the blocks stage of the CI run of 23:03 UTC.
 
@@ -490,6 +488,6 @@ The driver deck solves each level by source stepping with 1 Tohm from every node
 Cost
 ----
 
-With ``--jobs 2`` the eight seeds took 1110 CPU s and 601 s of wall time at tt, and 709 CPU s and 369 s at ss, in the runs of the results, with other work running on the machine. The runs of 19:57 and 20:05 UTC, with two pad rounds, took 886 and 845 CPU s, and the earlier runs of 19:38 and 19:47 UTC 998 and 785 CPU s. The third round lengthens each logic run by about 7%, a few CPU seconds a seed, so the spread between these runs comes from the machine. Before the pad pass the bench took 648 and 647 CPU s, so the pad network deck and the longer training add about 3 to 4 CPU minutes a corner, or about 7 to a CI run that runs both corners. No CI run has measured it yet. A seed costs one more part 1 of the replica deck and one more train case where the logic ends on other zq codes than the fit's, which happened at 0 of 8 seeds at tt and 3 of 8 at ss.
+With ``--jobs 2`` the eight seeds took 727 CPU s at tt and 467 CPU s at ss in the CI run, on a quiet machine, and 13.3 minutes of wall time for both corners. Work runs of the same bench beside other work took 709 to 1110 CPU s a corner, so the machine sets most of the spread. Before the pad pass the bench took 648 and 647 CPU s. A seed costs one more part 1 of the replica deck and one more train case where the logic ends on other zq codes than the fit's.
 
 Per-deck times are not given. The blocks script times a deck by the CPU time of the process's children, and with ``--jobs 2`` the two seeds run as threads of one process, so each deck's time also counts the other seed's decks. The channel runs once for all seeds at each corner.

@@ -22,51 +22,54 @@ Leaf cells are xschem schematics in `cells/`, and the levels above them (`spice/
 
 Every transistor figure below is from the schematic (transistors, no layout), simulated in ngspice 45 with the kit's BSIM-CMG models and a wire load of 0.15 fF on every leaf net. Figures marked model come from the real-number model around the RTL. At every corner the calibration stage characterises the blocks, writes the model's table and trains the real logic on it, and the blocks bench and the lane then run the transistor decks on the codes it finds (doc/blocks.rst). doc/datasheet.rst is the lane's datasheet, with every row of the specification at every corner.
 
-All figures in the first two tables come from one whole run, `signoff run signoff/novrlm.toml` in `bash .ci/run` on a clean clone of commit 5fa6fbb with an empty HOME, started on 2026-12-21 at 16:35 UTC (the CI run). It met every binding row of the specification at every corner, and all five faults were caught.
+All figures in the first two tables come from one whole run, `signoff run signoff/novrlm.toml` in `bash .ci/run` on a clean clone of commit eb86578 with an empty HOME, started on 2026-12-21 at 21:06 UTC (the CI run). It met every binding row of the specification at every corner, and all six faults were caught.
 
 | Figure | tt | ss | ff | Specification |
 |---|---|---|---|---|
 | PRBS7 bit errors, far end (schematic) | 0 | 0 | 0 | 0 |
 | Symbols compared after 16 of warm-up | 127 | 127 | 127 | at least 127 |
-| Smallest far-end eye height (schematic, mV) | 103.8 | 94.3 | 107.2 | at least 25 at ss |
-| Narrowest far-end eye width (schematic, UI) | 0.593 | 0.587 | 0.590 | at least 0.30 at ss |
-| Narrowest width at 25 mV of opening (schematic, UI) | 0.507 | 0.494 | 0.508 | |
-| Model eye, and its difference from the schematic's | 103.2 mV, 0.6% | 98.1 mV, 4.0% | 107.5 mV, 0.3% | within 20% |
-| Energy per bit, clock buffers in, logic out (schematic, pJ) | 0.209 | 0.187 | 0.235 | at most 0.5 at tt |
+| Smallest far-end eye height (schematic, mV) | 104.6 | 93.6 | 108.4 | at least 25 at ss |
+| Narrowest far-end eye width (schematic, UI) | 0.593 | 0.592 | 0.591 | at least 0.30 at ss |
+| Narrowest width at 25 mV of opening (schematic, UI) | 0.508 | 0.498 | 0.510 | |
+| Model eye, and its difference from the schematic's (positive where the model reads high) | 103.5 mV, -1.0% | 98.5 mV, +5.2% | 106.7 mV, -1.5% | within 20% |
+| Energy per bit, clock buffers in, logic out (schematic, pJ) | 0.209 | 0.185 | 0.235 | at most 0.5 at tt |
 | Symbols change after ck2 in the lane (ps) | 31.25 | 146 (window's late end) | 16 (early end) | 16 to 146 |
-| Codes zq_up, zq_down, dac_msb, dac_lsb, trim (model) | 14, 13, 39, 40, 32 | 25, 23, 36, 40, 32 | 5, 4, 43, 42, 32 | found by the logic |
-| Cold training and wake from idle (model) | 5.28 us, 7.5 ns | 5.28 us, 7.5 ns | 5.28 us, 7.5 ns | at most 10 us and 100 ns |
-| Swing at the pad, FFE off (schematic, Vppd) | 0.744 | 0.709 | 0.773 | at least 0.50 at ss |
-| RLM after trim, and at the reset codes (schematic) | 1.000, 0.996 | 0.997, 0.996 | 0.999, 0.997 | at least 0.95 (0.97 stretch) |
-| Single-ended impedance, all levels, injection on (schematic, ohm) | 47.9 to 50.4 | 46.5 to 50.2 | 48.8 to 52.3 | 45 to 55 |
-| De-emphasis, six post slices and tap off (schematic, dB) | 9.82, -0.59 | 9.73, -0.66 | 9.76, -0.55 | 0 to at least 7 at ss |
+| Codes zq_up, zq_down, dac_msb, dac_lsb, trim, ladder scale (model) | 14, 13, 40, 41, 32, 43 | 25, 22, 36, 36, 32, 43 | 5, 4, 41, 43, 32, 37 | found by the logic |
+| Cold training and wake from idle (model) | 8.48 us, 7.5 ns | 8.48 us, 7.5 ns | 8.48 us, 7.5 ns | at most 10 us and 100 ns |
+| Swing at the pad, FFE off (schematic, Vppd) | 0.745 | 0.704 | 0.771 | at least 0.50 at ss |
+| RLM after trim, and at the reset codes (schematic) | 1.000, 0.996 | 0.997, 0.996 | 0.997, 0.997 | at least 0.95 (0.97 stretch) |
+| Single-ended impedance, all levels, injection on (schematic, ohm) | 47.8 to 50.4 | 46.6 to 50.8 | 48.8 to 52.3 | 45 to 55 |
+| De-emphasis, six post slices and tap off (schematic, dB) | 9.85, -0.59 | 9.77, -0.72 | 9.87, -0.55 | 0 to at least 7 at ss |
 | Latency, first symbol to far end (UI) | 14.8 | 15.2 | 14.6 | |
 
 | Figure | Value | Specification | Run |
 |---|---|---|---|
 | Routed logic: routing violations, derate | 0, 5% | 0, at least 5% | the CI run (bench flow) |
-| Routed logic: worst setup and hold slack, slow corner, ck2 uncertainty 10 ps | 11.1 ps, 17.8 ps | no negative slack | the CI run |
-| Routed logic: worst setup and hold slack, fast corner, ck2 uncertainty 10 ps | 60.3 ps, 8.8 ps | no negative slack | the CI run |
-| Routed logic: msb and lsb change after ck2, earliest at fast and latest at slow | 63.9 ps, 124.9 ps | 26 ps to 136 ps (the window 16 to 146 ps less 10 ps of uncertainty) | the CI run |
-| Routed logic core area | 1204 um2 | (reported) | the CI run |
+| Routed logic: worst setup and hold slack, slow corner, ck2 uncertainty 10 ps | 12.0 ps, 19.8 ps | no negative slack | the CI run |
+| Routed logic: worst setup and hold slack, fast corner, ck2 uncertainty 10 ps | 60.9 ps, 9.5 ps | no negative slack | the CI run |
+| Routed logic: msb and lsb change after ck2, earliest at fast and latest at slow | 63.6 ps, 124.0 ps | 26 ps to 136 ps (the window 16 to 146 ps less 10 ps of uncertainty) | the CI run |
+| Routed logic core area | 1299 um2 | (reported) | the CI run |
 | Channel loss at 8 GHz, pulse against S21 | 6.000 dB, 0.024% | 5.7 to 6.3 dB, at most 5% | the CI run |
 | Channel return loss 0.1 to 20 GHz, one line at 100 MHz | 26.4 dB, 54.7 ohm | (stretch rows, 25 dB, 45 to 55 ohm) | the CI run |
 | Serialiser order, symbols 31 ps after ck2, and alternating between the window's ends with ck2 6 ps off and 0.30 fF | 0 wrong at every corner | (project rows serialiser_order and serialiser_window) | the CI run |
 | Serialiser: least setup margin at a retiming flop, nominal and window | 46.1 ps, 24.6 ps at ss (worst corner) | at least 10 ps (project rows) | the CI run |
 | Serialiser: largest held-node excursion, nominal and window | 14.3%, 21.1% of VDD at ss | at most 33% (project rows) | the CI run |
 | Isolated pulses at the mux outputs and the leg gates, every corner, 0.15 and 0.30 fF | 57.6 to 65.3 ps and 56.8 to 65.8 ps | 56.5 to 68.5 ps (project rows) | the CI run |
-| Injection, largest deviation 1 to 8 UI after a level step, at each DAC's supply, tt/ss/ff | 1.96, 1.86, 2.25% | at most 5% (project row) | the CI run; taken at the DAC outputs it reads 13.9, 10.1 and 19.3% (doc/design_review.rst, M5, still open) |
+| Injection, largest deviation 1 to 8 UI after a level step, at each DAC's outputs, tt/ss/ff | 3.66, 3.45, 3.98% | at most 5% (project row) | the CI run |
 | Comparator trim range, tt and least at any corner or crossing | 50.1/48.5 mV, 41.6 mV at ss and 0 C | at least 40 mV each way (project rows) | the CI run |
 | Replica against main driver at the reset codes, tt | 0.96 mV | at most 2.5 mV (project row) | the CI run |
-| Logic bench failures, cases, outputs unknown after reset, cold starts missed of 20 | 0, 16, 0, 0 | 0, at least 5, 0, at most 1 | the CI run (model) |
-| Replica mismatch, 8 seeds at tt, 20 mV between paired devices: impedance after trim | 48.0 to 51.8 ohm | 45 to 55 ohm (project rows) | the CI run (bench replica) |
-| Replica mismatch: worst RLM after trim, seeds ending on a flag | 0.912, 0 of 8 | at least 0.95 and none (stretch, missed) | the CI run (doc/mismatch.rst) |
-| Replica against main driver at the trained codes, worst corner | 5.4 mV at ss | at most 2.5 mV (stretch, missed) | the CI run |
-| Device area estimate of the transmitter | 2619 um2 | (reported) | the CI run |
+| Logic bench failures, cases, outputs unknown after reset, cold starts missed of 20 | 0, 18, 0, 0 | 0, at least 5, 0, at most 1 | the CI run (model) |
+| Replica mismatch, 8 seeds, 20 mV between paired devices: impedance after trim, tt and ss | 47.9 to 50.5 ohm, 46.4 to 51.0 ohm | 45 to 55 ohm (project rows) | the CI run (bench replica) |
+| Replica mismatch: worst RLM after trim, seeds ending on a flag, tt and ss | 0.997 and 0.993, 0 of 8 at each | at least 0.95 and none (stretch rows) | the CI run (doc/mismatch.rst) |
+| Replica against main driver at the trained codes, worst corner | 3.75 mV at ss | at most 2.5 mV (stretch, missed) | the CI run |
+| Pad pass: averaging error through the pad arms at ss, levels 3 and 2 | 0.084 mV | at most 0.5 mV (project row) | the CI run |
+| Pad pass: transistor trips against the model's, scale and dac_lsb, tt and ss | 0 and 0 codes, 1 and 2 codes | at most 8 codes (project rows) | the CI run |
+| Pad pass missed with the far end terminated, every corner | 0 | 0 (project row) | the CI run (model) |
+| Device area estimate of the transmitter | 2840 um2 | (reported) | the CI run |
 
-`make release` runs the same command with the release bars, which fail while any item stays open. The CI run ended `SIGNOFF PASS` (specification 59 of 59, faults 4 of 4), so no binding row stood open. The stretch rows that it missed gate nothing and are listed above.
+`make release` runs the same command with the release bars, which fail while any item stays open. The CI run ended `SIGNOFF PASS` (specification 65 of 65, faults 6 of 6), so no binding row stood open. The stretch rows that it missed gate nothing and are listed above.
 
-The logic bench in the CI run trained on the committed model tables, which the CI run of 2026-12-21, 03:46 UTC, wrote before the muxes and tap selects were balanced, and found 14, 13, 40, 43, trim 31 at tt, the lane's codes. The lane and blocks benches train on the tables of their own block runs at every corner, which gave the same codes at every corner in the CI run. The CI run's own tables were not copied to `model/tables/`.
+The logic bench in the CI run trained on the committed model tables, which `signoff sim` runs of the blocks bench wrote at 20:21 to 20:28 UTC on 2026-12-21 before the comparator's input nodes were balanced, and found the lane's codes at tt. The lane and blocks benches train on the tables of their own block runs at every corner. The tables in `model/tables/` are now those that the CI run's blocks bench wrote (tt, ss and ff), and the logic bench on them gives 0 failures and no missed cold start at each (`python3 bench/logic.py --table`, 2026-12-21, 21:27 UTC), with 14, 13, 40, 41, trim 32 and scale 43 at tt.
 
 In `make energy-split` (2026-12-20, 13:12 UTC, the same transistors and codes as the CI run) the energy splits at tt into 77.5% for the driver slices (pre-drivers, tap select and the SST legs into the line), 16.3% for the injection DACs and their steering, 4.5% for the muxes, 1.1% for the local clock buffers and 0.6% for the serialiser (`make energy-split`, doc/datasheet.rst).
 
@@ -76,32 +79,32 @@ A short run proves no low error rate: the lane compares 127 symbols (254 bits) a
 
 ### Run time
 
-`bash .ci/run` prints the CPU minutes of everything that it ran (user and system time, faults and OpenROAD's threads included) beside its wall time, against the 150 CPU minutes that the project allows itself. The CI run printed "ci: wall time 1358 s (22 min), CPU time 5641 s (94 min)", with other benches running beside it on the same machine. The clean-clone CI run of 13:48 UTC on commit dacee26, on a quiet machine and before the logic bench's new cases and the fifth fault, printed "ci: wall time 936 s (15 min), CPU time 4774 s (79 min)". The same work printed 142 CPU minutes on a fresh machine and 164 on a loaded one before the two cuts below, and the benches that did not change ran about 1.7 times faster in this run than on that fresh machine (comparator deck 4.7 against 7.9 minutes, replica_levels 5.1 against 8.9), so absolute CPU time moves a lot between machines. The cuts:
+`bash .ci/run` prints the CPU minutes of everything that it ran (user and system time, faults and OpenROAD's threads included) beside its wall time, against the 150 CPU minutes that the project allows itself. The CI run printed "ci: wall time 844 s (14 min), CPU time 4283 s (71 min)" on a quiet machine, with the replica mismatch bench at tt and ss, the pad network and trip decks and a sixth fault added since the quiet CI run of 13:48 UTC on commit dacee26, which printed "ci: wall time 936 s (15 min), CPU time 4774 s (79 min)". The runs of 16:35 and 17:18 UTC, with other work beside them, printed 94 and 96 CPU minutes. The same work printed 142 CPU minutes on a fresh machine and 164 on a loaded one before the two cuts below, and the benches that did not change ran about 1.7 times faster at 13:48 UTC than on that fresh machine (comparator deck 4.7 against 7.9 minutes, replica_levels 5.1 against 8.9), so absolute CPU time moves a lot between machines. The cuts:
 
 - The flow stops before routing a layout whose setup slack at the slow corner is below -30 ps after the clock tree (doc/flow.rst). The layout fault's flow, which fails there at -75.3 ps, took 2.1 minutes instead of 14.4 to 16.7.
 - The driver groups its six tap-selectable slices into two instances with `mult` when its tap setting is static (`static_post` in `spice/driver.sp`), which removes about 400 of the lane's 1,807 devices. The lane's transient at tt took 384 CPU s instead of 489 s (`signoff sim signoff/novrlm.toml lane --corner tt`, runs of 13:10 and 13:23 UTC), its eye moved by 0.1 mV, and the order deck's figures did not move beyond 0.01 ps. The driver, de-emphasis and replica decks tie every tap input to one node and group the six slices into one instance.
 
-`python3 bench/run_times.py RUN` lists the wall time of each run in a signoff run folder. Runs on one thread read close to their CPU time, and the replica mismatch bench (two seeds at once) prints its own CPU time. From the quiet CI run of 13:48 UTC:
+`python3 bench/run_times.py RUN` lists the wall time of each run in a signoff run folder. Runs on one thread read close to their CPU time, and the replica mismatch bench (two seeds at once) prints its own CPU time. From the CI run:
 
 | Part | Runs | Wall min |
 |---|---|---|
-| lane (calibration stage and transient) | 3 | 20.9 |
-| serialiser order deck, nominal and window runs | 6 | 11.0 |
-| flow | 1 | 10.9 |
+| lane (calibration stage and transient) | 3 | 15.2 |
+| replica mismatch bench at tt and ss, 8 seeds two at a time | 2 | 13.3 |
+| flow | 1 | 9.3 |
+| serialiser order deck, nominal and window runs | 6 | 7.6 |
 | blocks bench under the rext fault | 3 | 7.1 |
-| serialiser order deck under its fault | 3 | 5.7 |
-| blocks bench | 3 | 5.5 |
-| replica mismatch bench, 8 seeds two at a time | 1 | 5.4 |
-| replica_levels deck | 1 | 5.1 |
-| comparator deck, three corners and two crossings | 5 | 4.7 |
-| flow under the layout fault, stopped before routing | 1 | 2.1 |
-| injection deck | 3 | 1.8 |
-| logic bench | 1 | 0.4 |
-| logic bench under its fault | 1 | 0.2 |
+| blocks bench | 3 | 5.3 |
+| serialiser order deck under its fault | 3 | 5.1 |
+| replica_levels deck | 1 | 3.9 |
+| comparator deck, three corners and two crossings | 5 | 3.2 |
+| injection deck | 3 | 2.4 |
+| flow under the layout fault, stopped before routing | 1 | 1.4 |
+| logic bench and its two faults | 3 | 1.3 |
+| pad network deck and its fault | 2 | 0.3 |
 | channel | 1 | 0.1 |
-| all runs | 33 | 80.9 |
+| all runs | 37 | 75.6 |
 
-The lane simulates 10.8 ns (345 bits) at a largest step of 2 ps, which moved the eye at tt by 0.6 mV and its width by 0.0003 UI against 1 ps. In the quiet CI run of 13:48 UTC its transient took 302, 291 and 319 CPU s at tt, ss and ff (about 0.9 s a bit), and the calibration stage before it 66 to 73 s. Slices 6 to 15 of each pad are one instance with mult=10, and slices 0 to 5 two instances on the lane's static tap setting, which leaves 1,407 transistor instances.
+The lane simulates 10.8 ns (345 bits) at a largest step of 2 ps, which moved the eye at tt by 0.6 mV and its width by 0.0003 UI against 1 ps. In the CI run its transient took 198, 196 and 208 CPU s at tt, ss and ff (about 0.6 s a bit), and the calibration stage before it, without the offset and target cases that only the blocks bench runs, 45 to 88 s. Slices 6 to 15 of each pad are one instance with mult=10, and slices 0 to 5 two instances on the lane's static tap setting, which leaves 1,407 transistor instances.
 
 ## Using it
 
@@ -144,4 +147,4 @@ You need ngspice 45, xschem, Icarus Verilog 13, Verilator 5, Yosys with read_sla
 
 ## Status
 
-The lane carries PRBS7 on transistors at every corner on the codes that the real logic finds in the model, the model takes its table from block runs at the same corner in the same run, and the logic goes through the stock OpenROAD flow with no violation and no negative slack at the slow and fast corners. Every binding row of the specification is met at its corners. The stretch rows that are missed (RLM and calibration flags under mismatch, replica against main driver at the trained codes) are printed and gate nothing, and `signoff/pending` lists what stays open. The pad pass's rows `pad_trip_scale` and `pad_trip_lsb`, added after the CI run, hold the code at which the transistors' comparator turns over in each of its searches to 8 codes of the model's. With the comparator's two input nodes balanced, so that its kick at the clock edge reaches them equally, the scale searches trip on the model's codes at tt and ss and the dac_lsb searches within 2 codes (doc/blocks.rst, Pad pass trips). The design review and its coverage are in doc/design_review.rst, and the failures met while building are in doc/failures.rst. A whole CI run cost 79.6 CPU minutes in the quiet CI run of 13:48 UTC and 94 in the CI run of 16:35 UTC beside other work, under the 150 that leave a 2-core machine room to spare; before the layout fault stopped at the routing gate and the driver grouped its slices, the same work took 142 to 164 on slower machines (Run time). The logic flow takes about 16 to 18 CPU minutes against the 8 that were aimed at, which is out of reach with the stock router on this logic, and `signoff/pending` lists it (Run time, doc/flow.rst).
+The lane carries PRBS7 on transistors at every corner on the codes that the real logic finds in the model, the model takes its table from block runs at the same corner in the same run, and the logic goes through the stock OpenROAD flow with no violation and no negative slack at the slow and fast corners. Every binding row of the specification is met at its corners. Training ends with a pad pass that trims the ratio of the main pads' own levels against the reference ladder, so the trimmed RLM no longer rests on the replica's injection matching the main driver's: with 20 mV between paired devices the worst seed reads 0.997 at tt and 0.993 at ss, against 0.912 before the pad pass (doc/mismatch.rst). Under that mismatch 4 of 80 cold starts at ss end off the model's ideal dac_lsb, because a DAC bit can then weigh less than the bits below it and the swapped searches may end on different crossings (doc/mismatch.rst, Cold starts); every train case and every cold start at tt calibrates. The stretch row that is missed (replica against main driver at the trained codes) is printed and gates nothing, and `signoff/pending` lists what stays open. The design review and its coverage are in doc/design_review.rst, and the failures met while building are in doc/failures.rst. The CI run cost 71 CPU minutes, under the 150 that leave a 2-core machine room to spare (Run time). The logic flow takes about 9 to 18 CPU minutes against the 8 that were aimed at, which is out of reach with the stock router on this logic, and `signoff/pending` lists it (Run time, doc/flow.rst).
