@@ -290,8 +290,45 @@ The serialiser order deck sends words whose eight positions carry distinct codes
 
 The nominal run has the words changing 31 ps after an exact ck2 on the corner's wire load. The window run has every wire load doubled to 0.30 fF and the words alternating between the window's ends: each even word 16 ps after a ck2 edge that is 6 ps early against the ck4 phases, each odd word 146 ps after one that is 6 ps late, so every late word is followed by an early one (datasheet, Clock budget). Run: the CI run of 2026-12-21, 10:05 UTC, bench ``serialiser_order``.
 
-.. list-table::
+.. list-table:: Order deck, nominal run (schematic, CI run of 2026-12-21, 21:06 UTC)
    :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Wrong symbols at the four mux outputs (256 compared)
+     - 0
+     - 0
+     - 0
+   * - Latency, ck2 edge to the first symbol at the mux (ps)
+     - 299.7
+     - 314.2
+     - 291.8
+   * - Least setup margin at a retiming flop (ps)
+     - 50.6
+     - 46.1
+     - 53.3
+   * - Largest held-node move from its rail (% of VDD)
+     - 13.2
+     - 14.3
+     - 10.8
+   * - Isolated pulse at the mux outputs, narrowest and widest (ps)
+     - 59.8, 64.5
+     - 58.7, 65.1
+     - 59.9, 64.3
+   * - Isolated pulse at the leg gates, narrowest and widest (ps)
+     - 59.5, 64.8
+     - 58.3, 64.9
+     - 59.6, 64.8
+   * - Mux output against its complement, worst edge (ps)
+     - 1.6
+     - 2.0
+     - 1.5
+   * - Spacing error of the buffered ck4 phases (ps)
+     - 0.63
+     - 0.87
+     - 0.52
 
 In the window run the least setup margin is stream 0's at tt and ff (32.9 and 34.4 ps), which retimes symbol 0 on ck4_3 and so sets the window's late end, and stream 1's at ss (24.6 ps), whose select, ck2 resampled by ck4_2, also opens latch b of three streams and so switches slowly. The largest held-node excursion is a flop's master that is still finishing its change as its clock rises (msb0 at tt and ff, lsb1 at ss). Latch b of streams 1 to 3 closes on ck2 resampled by ck4_2, two UI before the next word, so the early end is no race. Before the change the window was 16 ps to 131 ps with no skew and latch b closed on ck2 itself: at ss the held node then swung to 42% of VDD, 54% at 0.30 fF, and stream 2 sent 12 wrong symbols in 384 at 0.30 fF (doc/failures.rst). On an earlier order deck a run at tt with the change at 0 ps gave 48 wrong symbols and one at 181 ps gave 184; those decks are not run on the present serialiser.
 
