@@ -227,7 +227,7 @@ Hold check on the word reset
    The hold check of ``word_reset_n`` from ``clk_ser`` into the word domain was made at the same edge and missed by 184 ps at the fast corner. That reset changes two ``clk_ser`` cycles away from every ``clk_word`` edge, so the SDC moves its hold check one cycle, as it does for the word into the output stage.
 
 Injection just above 1 mA at ff
-   At ff the logic trains dac_msb 44 and dac_lsb 43, and the model reports I_S of 1.002 mA, just above the 1 mA that the headroom budget allows (an earlier table gave 44 and 44, and 1.010 mA). The impedance rows still hold at ff (48.7 to 52.3 ohm), because ff has the most headroom. It is not mended. The level targets, not a code limit, set I_S.
+   At ff the logic trained dac_msb 44 and dac_lsb 43, and the model reported I_S of 1.002 mA, just above the 1 mA that the headroom budget allows (an earlier table gave 44 and 44, and 1.010 mA). With the pad pass, the train case at ff ends on dac_msb 41 and dac_lsb 43 with no warning, but the idle and wake case (noise seed 6) warns 1.002 mA and the cases with the targets 2 mV higher warn up to 1.025 mA (blocks stage of the CI run of 2026-12-21, 21:06 UTC). The impedance rows still hold at ff (48.8 to 52.3 ohm), because ff has the most headroom. It is not mended. The level targets, not a code limit, set I_S.
 
 
 Area estimate counting both branches
