@@ -197,7 +197,7 @@ The IP as it stood when every row of the specification was first met was read by
      - Half-rate mode as planned counts training in word clocks, so at a 250 MHz word clock the 5.2 µs cold training becomes 10.4 µs, over the 10 µs row. The post-2 copy of a second tap, on clocks rotated two phases, reads stream 0 while it is relaunched, with only the serialiser's clock-to-output as hold margin.
      - medium
      - Settling counted in time, not cycles, and the post-2 path retimed one phase later.
-     - Open. The sequencer's settling counts and the serialiser's post-2 path are still to be built with those modes. The row ``cold_training`` runs in the full-rate mode only. With the pad pass of M6, full-rate training takes 8.48 us in 4,238 word clocks, so counted in word clocks it would take about 17 us at half rate, and the pad pass's own 2,048-cycle time-out would also double in time.
+     - Open. The sequencer's settling counts and the serialiser's post-2 path are still to be built with those modes. The row ``cold_training`` runs in the full-rate mode only. With the pad pass of M6, full-rate training takes 8.48 us in 4,238 word clocks, so counted in word clocks it would take about 17 us at half rate, and the pad pass's own 2,048-cycle time-out would also double in time. The second tap's plan is reviewed and fixed (Review of the second post tap, below): the post-2 muxes read the streams directly on clock buffers of their own, and no stream is read while it changes at any corner in the reviewer's order decks. It is still to be built.
 
 Review of the level-trim change
 -------------------------------
@@ -260,3 +260,59 @@ Coverage as built
      - The table carries the read error of each state and the line's slopes, the pad deck retries a failed operating point with the next shunt, and the testbench's ideal pad codes come from the pad table through the model. The trip deck (``bench/pad_trip.sp``, doc/blocks.rst, Pad pass trips) runs in the blocks bench at tt and ss: an operating point of the whole pad network at each code, then the input network, the replica's control and the comparator on its trained trim, clocked once, with the arms' far ends at those voltages. The whole network clocked in one transient decided the same at both codes of every trip (16 decisions, scratch runs of 2026-12-21 from 19:59 UTC). On the blocks runs of 20:12 UTC the scale searches tripped 2 to 3 codes and the dac_lsb searches 11 codes above the model's at tt and ss, because the comparator's kick at the clock edge left the ``plus`` node, which carried two more selects than ``minus``, about 1.7 mV above it whichever the swap. The offset null could not see it, since in mode 00 the split drains into the middle tap within about 10 ps, and the model's offset, from the comparator driven by ideal sources, held none of it. ``minus`` now carries two transmission gates held off (M35 to M38, on rext and the pull-down node like M3 to M6), so both nodes take the kick on the same capacitance. On ``signoff sim`` blocks runs started at 2026-12-21 20:21 UTC the scale searches trip at 43 and 43 against the model's 43 and 43 at tt, and at 42 and 42 against 42 and 42 at ss, and the dac_lsb searches at 39 and 41 against 39 and 41 at tt, and at 38 and 39 against 36 and 38 at ss, so ``pad_trip_scale`` reads 0 codes at both corners and ``pad_trip_lsb`` 0 at tt and 2 at ss. The blocks runs at tt, ss and ff (20:21 and 20:27 UTC) meet every binding row with ``pad_trim_missed`` 0, and the stretch row ``replica_level_error_trained`` stays missed as before (3.19, 3.75 and 3.14 mV), and ``pad_average_error`` (bench pad_network at ss, 20:26 UTC) fell from 0.476 to 0.084 mV, because the leakage of the off selects is now balanced as well. The replica's passes carried the split as well: the replica deck's comparator threshold through the arms at tt moved from -0.77 to +0.11 mV, and its trips from 32 to 36 (dac_msb) and 35 to 36 (dac_lsb), with every row of bench ``replica_levels`` held (runs started 20:30 and 20:26 UTC). The trip deck took 38 and 41 CPU s at tt and ss. The check against the whole network clocked in one transient was not repeated with M35 to M38. The earlier DC check at the trained codes (pads less taps +0.06 and +0.12 mV at tt, +0.03 and +0.66 mV at ss) holds, but a DC balance does not show the kick. In the CI run of 21:06 UTC, with the model's pad levels from each bit's weight, the trips lie 0 and 0 codes from the model's at tt and 1 and 2 at ss.
 
 The reviewer found sound: cold training of about 6.5 us against the 10 us row; the comparator's input range, 0.26 to 0.41 V at the averaging nodes; the injection's headroom in the pad pass, 130 mV at ss; settling of the pads and the network well inside the 32 ns wait (a channel round trip of 1.6 ns, by calculation); and the pads' loading in mission. Not checked: a transient of the pad pass, mismatch at ff, M9's calibration with the injection on, the flow on the new logic and a lane on pad codes. A 20 mV offset between the main txp and txn legs moves RLM only to 0.995 at ss, and that pair joins the mismatch bench. The change is built after this review, with the fixes above in its plan.
+
+Review of the second post tap
+-----------------------------
+
+The second post tap (later work in the specification, review M12) is planned as follows. Slices 14 and 15 of each pad become eight quarter segments, each with two MSB legs and one LSB leg at a quarter of the unit leg's conductance (data devices of 8 and 6 fins, branches of four times the resistance, trim enables of a quarter of the fins and 1 fin for bits 0 and 1) and a static three-way tap select (main, inverted post-1, inverted post-2). Two more pulse muxes on the phases rotated by two UI carry post-2. Post-1 takes 0 to 6 coarse slices and 0 to 8 quarters, post-2 0 to 8 quarters (steps of 1/64 of the driver), register fields hold the counts, the pad pass forces every segment to main, the model's FIR and link budget take both taps, and the lane runs the setting that the model chooses at each corner. As first written the plan also put eight retiming latches ahead of the post-2 muxes, shared the ck4 clock buffers, left the quarter segments' predriver open and named the select an AOI222. A reviewer who had no part in the plan worked it through at ss and ff with 0.30 fF, in scratch decks of 2026-12-21 from 21:29 to 21:39 UTC on a copy of the project (quarter legs against unit legs over the zq codes, the select and predriver chain, the order deck with post-2 muxes with and without latches and buffers, and the eye against the weights from the committed model tables). The project's files were not changed by that work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 34 24
+
+   * - Failing case
+     - Severity
+     - Fix to the plan
+     - Test or row that must cover it
+   * - F1. The post-2 muxes (and latches) load the shared ck4 buffers, whose phases move 2.2 to 3.3 ps later, rising edges more than falling ones. At ss with 0.30 fF and the window's ends the narrowest mux pulse falls from 57.61 to 56.13 ps with the muxes and 55.61 ps with the latches, and the narrowest leg-gate pulse from 56.85 to 55.29 and 54.75 ps, against 56.5 ps.
+     - high
+     - The post-2 muxes get four clock buffers of their own. With them the pulses return to 57.64 and 56.86 ps.
+     - The mux-pulse and leg-pulse rows at 0.15 and 0.30 fF, with the post-2 outputs and the quarter segments' gates added to ``bench/serialiser_post.py``.
+   * - F2. Lighter-loaded post-2 buffers put post-2's edges 6.5 to 14.5 ps early against main plus 2 UI (post-1 is 0.5 to 6.9 ps early today).
+     - medium
+     - The post-2 buffers carry the main buffers' load (sized or with a dummy load).
+     - An order-deck row for the post-1 and post-2 edge offsets against main.
+   * - F3. The quarter segments' predriver was not named. A quarter-sized predriver reaches the leg gate 5.7 to 6.5 ps after the coarse main path (40.7 and 39.3 ps at ss) and narrows an isolated pulse by about 2 ps, to about 54.6 to 55.0 ps. Today's predriver on a quarter segment arrives 3.1 to 3.4 ps early and keeps the pulse within 0.3 ps.
+     - high
+     - The quarter segments use a predriver whose delay matches the coarse path within about 1 ps at ss.
+     - The leg-pulse rows with the quarter gates, and a gate-skew row (quarter against coarse) at ss and ff.
+   * - F4. An AOI222 select with three series PMOS gives a post-1 pulse of 57.3 ps at the quarter gate against 62.2 ps on the coarse path, with rise and fall 6.2 ps apart.
+     - high
+     - The select is three tristate branches built as today's two-branch select, which stay within 0.5 ps.
+     - As F3.
+   * - F5. Two enabled branches of a tristate select fight (a crowbar current and a leg gate at mid-rail), and the plan names no decode for the select code that enables two.
+     - medium
+     - A one-hot decode a segment, with every other code on main; the pad pass forces main.
+     - Logic bench cases for every segment's select after reset, in the pad pass and with counts above 8; the new outputs among the static outputs of ``flow/constraint.sdc``.
+   * - F6. Two fine fields clamped to a sum of 8 but written separately give a setting that depends on the order of writes. The coarse field is a 3-bit count decoded to a thermometer, not a 6-bit thermometer.
+     - low
+     - Both fine counts in one register, with the clamp rule stated and the clamped value read back.
+     - A logic case that writes 5 and 5 in both orders.
+   * - F7. CPU: the order deck at ss took 57 s today, 91 to 94 s with the latches, and the lane gains about 340 to 510 of its 1,407 devices. Estimated, not run: 12 to 17 more CPU minutes a CI run.
+     - medium
+     - No latches (F8), de-emphasis at the ends of each tap's range and one step, and the fault aimed at a short deck.
+     - ``.ci/run``'s CPU minutes against 150.
+   * - F8. The latches are not needed. On the raw streams the data change 38.5 to 41.7 ps after the post-2 window closes at ss and 18.9 ps at ff with 0.15 fF (20.9 ps with 0.30 fF), and no post-2 symbol was wrong in any variant. A latch clocked one phase either side of c_k repeats the race.
+     - medium
+     - The post-2 muxes read the four streams directly, on their own buffers.
+     - A row for the time from the post-2 window's close to the stream's change, at least 10 ps at ff with 0.15 fF, and the post-2 order rows at every corner and at 0.30 fF.
+   * - F9. The eye gain is smaller than first stated. At ss with the injection on, the worst-case eye is 67.8 mV with whole slices (today), 70.8 mV for the best single tap in 1/64 steps, 75.9 mV in the plan's steps (post-1 12/64, post-2 1/64) and 80.4 mV with free weights. Leaving the injection out of the choice costs 1.6 mV.
+     - low
+     - The link budget keeps the injection in its choice, and the datasheet quotes about 8 mV over today's setting and 5 mV over the best single tap.
+     - The model's chosen setting at each corner and the lane's eye on it.
+   * - F10. The quarter legs add 2.7 fF a pad at 0.15 fF of wire load and 5.4 fF at 0.30 fF, 1 to 2.5% of the 200 fF pad.
+     - low
+     - The pad's capacitance budget states it.
+     - The driver deck's impedance and the lane's eye.
+
+The reviewer found sound: four quarter legs match one unit leg within 0.22% at the codes that ss, tt and ff train to and 0.68% at worst (code 3, from the 1-fin enables of bits 0 and 1), at most 0.085% at the pad, with monotonic trim steps; a quarter segment keeps MSB to LSB at exactly 2 to 1; the new selects move the mux outputs by about 2 ps; the tap ranges cover the best weights; and reset keeps today's setting. Not checked: the lane, the driver and de-emphasis decks, energy and area, the logic and its flow, mismatch on the quarter legs, gate timing at tt and 0.15 fF, and the order deck with the quarter segments inside the driver. The change is to be built after this review, with the fixes above in its plan: post-2 muxes on the raw streams with four clock buffers of their own loaded like the main ones, no retiming latches, quarter segments with a predriver matched to the coarse path and a three-branch tristate select behind a one-hot decode, both fine counts in one register.
