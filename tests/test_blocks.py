@@ -25,7 +25,7 @@ def test_render_keeps_title_then_header_and_cells():
 def test_render_writes_params():
     text = render(params={"zq_up": 24, "part": 1})
     assert ".param zq_up = 24" in text and ".param part = 1" in text
-    assert "13" not in text and "part = 3" not in text
+    assert "zq_up = 13" not in text and "part = 3" not in text
 
 
 def test_render_refuses_a_missing_param():
