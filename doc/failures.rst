@@ -127,6 +127,9 @@ Pad pass in one round
 Pad pass in two rounds
    With two rounds, cold starts in the replica mismatch bench ended on a pad miss where the pads need a dac_lsb 25 codes or more from the replica's (3 of 80 at tt and 6 of 80 at ss, runs of 2026-12-21, 19:57 and 20:05 UTC). The second round's dac_lsb search moved dac_lsb another 11 to 13 codes after the scale's last search, which moved the scale's trip by about 3 codes, so the scale check's high point sat one code above the trip and comparator noise turned its majority. Each round leaves about 0.3 of the error of the round before, so the pass now runs three rounds, the first without swap. The same bench then calibrated every cold start at both corners with no pad miss (runs of 20:21 and 20:31 UTC), and cold training takes 8.48 us.
 
+Pad levels as a straight line
+   The model first carried the pads' levels as a straight line through the reset codes and points 8 codes above them. Under 20 mV between paired devices each DAC bit weighs what its own source gives, and a bit can weigh less than the bits below it, so the line missed the levels 9 to 16 codes below the reset codes. The model then sent the pad pass of seed 3 at tt to dac_lsb 34, where the transistors' inner level sat 4.1 mV below the inner taps (RLM 0.962), while dac_lsb 22 gave 0.9997 on the driver deck. The pad network deck now flips each bit from the reset codes, the table carries each bit's weight, and the model sums them. The worst seed then read 0.997 at tt and 0.993 at ss in the CI run of 2026-12-21, 21:06 UTC. The testbench's ideal dac_lsb is now the crossing nearest the trained code, because a level that steps back crosses the taps more than once.
+
 Held level in front of the data
    In the pad pass every symbol holds the level being read. The first mission word followed the last held word straight into the 4:1 stage, so the logic bench's PRBS case found level 2 where it expected level 0 before the sequence's start. The first mission word after a pad pass now comes one word late, and the PRBS case waits for level 0 after training.
 

@@ -52,8 +52,9 @@ module novrlm_sequencer
   // the outer trip by about 0.25 scale codes, so each pad round leaves about 0.3 of the
   // last round's error. Where dac_lsb must move 30 codes from the replica's, the scale is
   // still about 3 codes off after two rounds, which leaves the 4-code scale check one code
-  // of margin against comparator noise, and under one code off after three. The first round only brings both codes near, so it
-  // searches without swap and keeps training under 9 us.
+  // of margin against comparator noise, and under one code off after three. The first
+  // round only brings both codes near, so it searches without swap and keeps training
+  // under 9 us.
   localparam int PAD_ROUNDS = 3;
   localparam int PAD_ITEMS = 2 + 4 * (PAD_ROUNDS - 1);
 
