@@ -50,6 +50,15 @@ PAD_CASES = [
     ("replica_near_rail", ["+case=replica_near_rail", "+seed=8", "+replica_inner_shift_mv=7"]),
 ]
 
+# Post tap select cases
+# The pad pass case sets every quarter segment away from main before training, so a select
+# that the pad pass leaves on shows. The FINE_TAP case writes every pair of its two fields.
+SELECT_CASES = [
+    ("select_reset", ["+case=select_reset", "+seed=1"]),
+    ("select_pad_pass", ["+case=select_pad_pass", "+seed=1"]),
+    ("fine_tap", ["+case=fine_tap", "+seed=1"]),
+]
+
 
 class BenchError(Exception):
     pass
@@ -241,6 +250,10 @@ def main(arguments=None):
         far_end, near_rail = (simulate(binary, folder, name, table, arguments) for name, arguments in PAD_CASES)
         runs += [far_end, near_rail]
 
+        # Post tap selects and FINE_TAP
+        selects = [simulate(binary, folder, name, table, arguments) for name, arguments in SELECT_CASES]
+        runs += selects
+
         # Cold starts with comparator noise
         starts = [(seed, simulate(binary, folder, f"cold_start_{seed}", table, ["+case=cold_start", f"+seed={seed}"]))
                   for seed in range(1, options.cold_starts + 1)]
@@ -256,7 +269,7 @@ def main(arguments=None):
 
         figures = {"failures": failures, "cases": cases, "reset_unknowns": reset_unknowns,
                    "cold_starts_calibrated": len(calibrated), "cold_starts_missed": len(missed),
-                   "prbs_bits": compared}
+                   "prbs_bits": compared, "select_cases_failed": sum(not run.passed for run in selects)}
         if rlm_values:
             figures["cold_start_rlm_min"] = min(rlm_values)
         wanted = [(train, name, name) for name in ("train_us", "decisions", "zq_up", "zq_down", "dac_msb",

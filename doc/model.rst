@@ -17,7 +17,7 @@ The model is real-number SystemVerilog around the unchanged RTL. It stands in fo
    * - ``model/novrlm_driver.sv``
      - main driver levels and leg impedance against the codes
    * - ``model/novrlm_channel.sv``
-     - FIR channel with the post tap, eye and estimated bit error rate
+     - FIR channel with both post taps, eye and estimated bit error rate
    * - ``model/novrlm_monitor.sv``
      - assertions on the codes and the sequencer's order
    * - ``model/novrlm_model.sv``
@@ -80,11 +80,11 @@ where n is a Gaussian draw at the table's rms noise from the seeded ``$dist_norm
 Channel and link budget
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The channel is an FIR of the UI-spaced pulse response of driver, pads and channel (the channel bench's pulse response, normalised so that a matched load without channel sees 1). With k of 16 slices on the post tap, the level sent in UI n is
+The channel is an FIR of the UI-spaced pulse response of driver, pads and channel (the channel bench's pulse response, normalised so that a matched load without channel sees 1). With k slices (1/16 of the driver each) and q1 quarter segments (1/64 each) on post-1 and q2 quarter segments on post-2, the weights are w1 = k/16 + q1/64 and w2 = q2/64, and the level sent in UI n is
 
-   x(n) = (16 − k)/16 · SST(n) + INJ(n) − k/16 · SST(n − 1)
+   x(n) = (1 − w1 − w2) · SST(n) + INJ(n) − w1 · SST(n − 1) − w2 · SST(n − 2)
 
-where SST is the level with the injection off and INJ the injection's part, because the injection follows main data only. The received sample at the main cursor is Σ h_j·x(n − j).
+where SST is the level with the injection off and INJ the injection's part, because the injection follows main data only. The model counts q1 and q2 from the select lines as the segments decode them, so lines 11 count as main. The received sample at the main cursor is Σ h_j·x(n − j).
 
 The table can hold the pulse at several sampling phases. The channel bench's pulse response file holds the phase that is best with the post tap off, and with four post slices the best phase is about 15 ps earlier, so ``make_table.py`` takes 25 phases from −30 to +30 ps around it out of the channel bench's 0.5 ps record. The model computes the eye at every phase and keeps the widest, as the lane does with its waveform. The eye is the smallest opening between adjacent levels over the compared PRBS7 symbols. The bound for any pattern subtracts, for every cursor but the main one, the spread of that cursor's contribution over the four levels, and the record's tail as one-signed.
 
@@ -224,8 +224,18 @@ Logic bench
      - with the replica's inner level 7 mV high, the replica's dac_lsb ends within 16 codes of 63 and the pad pass still trains as in train
    * - cold starts
      - 20 starts, seeds 1 to 20, with comparator noise at the table's rms, each held to the codes of train. A start that misses fails its run and is listed by seed, and ``cold_starts_missed`` counts the misses (project row ``cold_starts_missed``, at most 1)
+   * - select_reset
+     - after reset TAP reads 4 and FINE_TAP 0, ``tap_post`` drives 4 slices and every quarter segment is on main. Through training into mission every select stays at that setting outside the pad pass and low in it, and training ends as in train.
+   * - select_pad_pass
+     - TAP 6 and FINE_TAP 3 and 5 are written before training, which takes every slice and segment off main. Every ``clk_word`` cycle of the pad pass finds ``tap_post``, ``post1_quarter`` and ``post2_quarter`` low, every other cycle finds the written setting, and training ends as in train.
+   * - fine_tap
+     - in mission, FINE_TAP with both fields at 5 reads back 5 and 3 after either field was written alone, 3 and 8 reads 3 and 5, 9 and 0 reads 8 and 0, and 0 and 12 reads 0 and 8. All 256 pairs of the two fields, with the unused bits set, read back the clamped counts and drive the segment layout. TAP written with 7 reads 6 and leaves FINE_TAP as it was.
    * - reset
      - no output bit of the logic is X or Z after reset
+
+The three select cases are counted as ``select_cases_failed`` (project row ``post_tap_selects``, none).
+
+The train case takes the post tap setting of its link budget from ``+post_slices``, ``+post1_quarters`` and ``+post2_quarters``. It writes TAP and FINE_TAP after training, before the symbols are collected, and a count that is not given keeps its reset value. A setting that the registers would clamp fails the case. The budget file (``+budget=FILE``) records the counts that the logic drove as ``post_slices``, ``post1_quarters`` and ``post2_quarters``. The writes take eight word cycles, so the collected symbols start 64 symbols later than without the plusargs. On ``model/tables/tt.txt`` at 4 slices this moved the error-rate estimate from 1e−143.25 to 1e−143.30 and left the eye at 103.51 mV.
 
 Each case has its own seed of the comparator noise. The half-step and target cases keep the seed of the case that they vary (train 1, offset_plus 2, offset_minus 3). The noise case runs seed 6, on which the last of three votes at one check point is outvoted, so logic that decides a check point on a single vote fails it (fault ``tests/faults/logic_any_vote.patch``). Over seeds 1 to 100 at this noise, before the case was written, the logic ended 4 trainings on a failed check and that single-vote copy 11. The noise draws follow the comparator clock, so a change in the sequencer's timing moves them. The case then fails when no vote is split any more, and its seed must be chosen again.
 

@@ -48,6 +48,10 @@ Ports
      - out
      - static
      - post-tap slices as a thermometer
+   * - ``post1_quarter[7:0]``, ``post2_quarter[7:0]``
+     - out
+     - static
+     - select lines of the eight quarter segments. Segment k takes post-1 (lines 10) for k < POST1_QUARTERS, post-2 (lines 01) for k ≥ 8 − POST2_QUARTERS and main (lines 00) otherwise.
    * - ``zq_up[4:0]``, ``zq_down[4:0]``
      - out
      - static
@@ -94,7 +98,7 @@ Data path
 
 Bit 0 of a word is sent first, and symbol k takes bits 2k (first) and 2k+1 (second). The Gray map gives ``msb = first`` and ``lsb = first ^ second``, so the level index is 2·msb + lsb. PRBS7 is x^7 + x^6 + 1 and PRBS31 is x^31 + x^28 + 1. Each register shifts left and takes in the XOR of its two tapped bits (bits 6 and 5, and bits 30 and 27), which is also the bit sent. Both start from the all-ones seed (0x7F for PRBS7), which is the seed of the lane bench's ``prbs7``, so the first PRBS7 word after training is 0x70BE57344F143040.
 
-The generators are held at their seeds outside mission and start on the first mission word, after training and after every wake. ``msb`` and ``lsb`` are held at level 0 in every other state, except in the pad pass, where every symbol carries the replica state of the decision in progress (level 3 for state 11, level 2 for state 10) and ``tap_post`` reads 0. The first mission word after a pad pass comes one word late, so that one word of level 0 follows the held level out of the 4:1 stage.
+The generators are held at their seeds outside mission and start on the first mission word, after training and after every wake. ``msb`` and ``lsb`` are held at level 0 in every other state, except in the pad pass, where every symbol carries the replica state of the decision in progress (level 3 for state 11, level 2 for state 10) and ``tap_post``, ``post1_quarter`` and ``post2_quarter`` read 0, so every slice and segment is on main. The first mission word after a pad pass comes one word late, so that one word of level 0 follows the held level out of the 4:1 stage.
 
 The 4:1 stage loads a word when its 2-bit count is 0 and ``clk_word`` rose two ``clk_ser`` cycles earlier, so the word has two ``clk_ser`` cycles of setup and two of hold. The ``msb`` and ``lsb`` ports are driven straight from flops on ``clk_ser``. The serialiser needs them to change between 16 ps and 146 ps after ck2 at its pins, and the logic flow constrains that path at both corners, including the clock insertion delay and 10 ps of uncertainty on ck2 (doc/flow.rst, datasheet Clock budget).
 
@@ -179,6 +183,12 @@ A transfer has a setup phase (``psel`` high, ``penable`` low) and an access phas
      - 0
      - RW
      -
+   * - 0x2C
+     - FINE_TAP
+     - [3:0] POST1_QUARTERS, [11:8] POST2_QUARTERS
+     - 0x0000_0000
+     - RW
+     - quarter segments on post-1 and post-2, each 1/64 of the driver. Both counts are taken from one write. POST1_QUARTERS above 8 gives 8, and POST2_QUARTERS is then limited to 8 − POST1_QUARTERS. The register reads back the clamped counts.
 
 The reset value of DEFAULTS is zq_up 13, zq_down 13, dac_msb 40 and dac_lsb 43, which are the typical corner's codes.
 

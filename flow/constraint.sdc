@@ -93,6 +93,6 @@ set_false_path -hold -from $async_inputs
 # Static outputs
 # Codes, flags and the comparator strobe set the analog blocks, which do not sample them on
 # a clock of this block. They keep a bound of one word cycle and no hold check.
-set static_outputs [get_ports {tap_post[*] zq_up[*] zq_down[*] dac_msb[*] dac_lsb[*] comparator_trim[*] ladder_scale[*] level_source replica_state[*] replica_swap replica_mode[*] comparator_clock cal_enable cal_done cal_timeout cal_range}]
+set static_outputs [get_ports {tap_post[*] post1_quarter[*] post2_quarter[*] zq_up[*] zq_down[*] dac_msb[*] dac_lsb[*] comparator_trim[*] ladder_scale[*] level_source replica_state[*] replica_swap replica_mode[*] comparator_clock cal_enable cal_done cal_timeout cal_range}]
 set_max_delay $word_period -ignore_clock_latency -to $static_outputs
 set_false_path -hold -to $static_outputs

@@ -10,6 +10,8 @@ module novrlm_channel
   input  logic [7:0] msb,
   input  logic [7:0] lsb,
   input  logic [5:0] tap_post,
+  input  logic [7:0] post1_quarter,
+  input  logic [7:0] post2_quarter,
   input  real        level0, level1, level2, level3,
   input  real        sst0, sst1, sst2, sst3
 );
@@ -60,6 +62,9 @@ module novrlm_channel
     endcase
   endfunction
 
+  // Count the post tap settings
+  // Each quarter segment decodes its two select lines as its cell does: 10 is post-1,
+  // 01 is post-2, and 00 and 11 are main.
   function automatic int post_slices();
     int count;
     count = 0;
@@ -67,13 +72,28 @@ module novrlm_channel
     return count;
   endfunction
 
+  function automatic int post1_quarters();
+    int count;
+    count = 0;
+    for (int segment = 0; segment < 8; segment++) count += post1_quarter[segment] && !post2_quarter[segment];
+    return count;
+  endfunction
+
+  function automatic int post2_quarters();
+    int count;
+    count = 0;
+    for (int segment = 0; segment < 8; segment++) count += post2_quarter[segment] && !post1_quarter[segment];
+    return count;
+  endfunction
+
   // Level sent in one UI, FFE applied
-  // The post tap takes k of the 16 slices from the SST part of the previous symbol;
-  // the injection follows the main data only.
-  function automatic real sent_level(input int index, input int slices);
+  // Post-1 and post-2 subtract w1 and w2 of the SST part of the last two symbols. The
+  // injection follows the main data only.
+  function automatic real sent_level(input int index, input real w1, input real w2);
     real value;
-    value = (16.0 - slices) / 16.0 * sst_level(sent[index]) + (full_level(sent[index]) - sst_level(sent[index]));
-    if (index > 0) value -= slices / 16.0 * sst_level(sent[index - 1]);
+    value = (1.0 - w1 - w2) * sst_level(sent[index]) + (full_level(sent[index]) - sst_level(sent[index]));
+    if (index > 0) value -= w1 * sst_level(sent[index - 1]);
+    if (index > 1) value -= w2 * sst_level(sent[index - 2]);
     return value;
   endfunction
 
@@ -84,10 +104,12 @@ module novrlm_channel
     return (k >= 0 && k < pulse_count) ? pulse[phase][k] : 0.0;
   endfunction
 
-  function automatic real contribution(input int phase, input int level, input int cursor, input int slices);
+  function automatic real contribution(input int phase, input int level, input int cursor, input real w1,
+                                       input real w2);
     real main_part;
-    main_part = (16.0 - slices) / 16.0 * sst_level(level) + (full_level(level) - sst_level(level));
-    return cursor_weight(phase, cursor) * main_part - cursor_weight(phase, cursor - 1) * slices / 16.0 * sst_level(level);
+    main_part = (1.0 - w1 - w2) * sst_level(level) + (full_level(level) - sst_level(level));
+    return cursor_weight(phase, cursor) * main_part - cursor_weight(phase, cursor - 1) * w1 * sst_level(level)
+           - cursor_weight(phase, cursor - 2) * w2 * sst_level(level);
   endfunction
 
   // Smallest opening between adjacent levels at one phase
@@ -117,13 +139,17 @@ module novrlm_channel
   // Every phase of the table is tried and the one with the widest eye is kept, as
   // the lane does with its transistor waveform.
   task automatic report(output real eye_mv, output real bound_mv, output real ber_log10, output int compared);
-    int slices, first, last, level, best;
-    real received, slope, sigma, ber, g_max, g_min, g, opening, eye;
+    int slices, quarters1, quarters2, first, last, level, best;
+    real w1, w2, received, slope, sigma, ber, g_max, g_min, g, opening, eye;
     real mean [0:3];
     int count [0:3];
     real swing;
 
     slices = post_slices();
+    quarters1 = post1_quarters();
+    quarters2 = post2_quarters();
+    w1 = slices / 16.0 + quarters1 / 64.0;
+    w2 = quarters2 / 64.0;
     first = pulse_count + pulse_first + 1;
     last = symbols + pulse_first - 1;
     compared = last - first;
@@ -135,6 +161,10 @@ module novrlm_channel
       return;
     end
     if (unknown_symbols > 0) $display("MODEL ERROR: %0d unknown symbols reached the channel", unknown_symbols);
+    if (unknown({tap_post, post1_quarter, post2_quarter})) begin
+      $display("MODEL ERROR: post tap selects unknown (%b, %b, %b)", tap_post, post1_quarter, post2_quarter);
+      return;
+    end
     for (level = 0; level < 4; level++) count[level] = 0;
     for (int n = first; n < last; n++) count[sent[n]]++;
     for (level = 0; level < 4; level++)
@@ -144,7 +174,7 @@ module novrlm_channel
       end
 
     // Find the widest eye over the phases
-    for (int n = 0; n < symbols; n++) sent_value[n] = sent_level(n, slices);
+    for (int n = 0; n < symbols; n++) sent_value[n] = sent_level(n, w1, w2);
     best = 0;
     eye_mv = -1e9;
     for (int phase = 0; phase < pulse_phases; phase++) begin
@@ -184,13 +214,13 @@ module novrlm_channel
     // Bound the eye for any pattern, tail taken as one-signed
     bound_mv = 1e9;
     for (level = 0; level < 3; level++) begin
-      opening = contribution(best, level + 1, 0, slices) - contribution(best, level, 0, slices);
-      for (int cursor = pulse_first; cursor <= pulse_first + pulse_count; cursor++) begin
+      opening = contribution(best, level + 1, 0, w1, w2) - contribution(best, level, 0, w1, w2);
+      for (int cursor = pulse_first; cursor <= pulse_first + pulse_count + 1; cursor++) begin
         if (cursor == 0) continue;
         g_max = -1e9;
         g_min = 1e9;
         for (int s = 0; s < 4; s++) begin
-          g = contribution(best, s, cursor, slices);
+          g = contribution(best, s, cursor, w1, w2);
           if (g > g_max) g_max = g;
           if (g < g_min) g_min = g;
         end
@@ -206,8 +236,8 @@ module novrlm_channel
     $display("budget: RLM %.4f at the pad, FFE off", rlm(level0, level1, level2, level3));
     $display("budget: main cursor %.4f (%.2f dB with pads and channel) at %.1f ps from the table's own phase",
              cursor_weight(best, 0), 20.0 * $log10(cursor_weight(best, 0)), pulse_offset_ps[best]);
-    $display("budget: FFE %0d of 16 slices on the post tap (main %.4f, post -%.4f of the SST part)",
-             slices, (16.0 - slices) / 16.0, slices / 16.0);
+    $display("budget: FFE %0d slices and %0d quarters on post-1, %0d quarters on post-2 (main %.4f, post-1 -%.4f, post-2 -%.4f of the SST part)",
+             slices, quarters1, quarters2, 1.0 - w1 - w2, w1, w2);
     $display("budget: %0d symbols compared, smallest eye %.2f mV, bound for any pattern %.2f mV", compared, eye_mv, bound_mv);
     $display("budget: estimated BER 1e%.1f with %.1f mV rms noise at the receiver and %.2f UI rms jitter",
              ber_log10, NOISE_MV, JITTER_UI);

@@ -11,6 +11,8 @@ module novrlm_model
   input  logic [7:0] msb,
   input  logic [7:0] lsb,
   input  logic [5:0] tap_post,
+  input  logic [7:0] post1_quarter,
+  input  logic [7:0] post2_quarter,
   input  logic [4:0] zq_up,
   input  logic [4:0] zq_down,
   input  logic [5:0] dac_msb,
@@ -50,7 +52,7 @@ module novrlm_model
   );
 
   novrlm_channel channel (
-    .clk_ser, .collect, .msb, .lsb, .tap_post,
+    .clk_ser, .collect, .msb, .lsb, .tap_post, .post1_quarter, .post2_quarter,
     .level0, .level1, .level2, .level3, .sst0, .sst1, .sst2, .sst3
   );
 

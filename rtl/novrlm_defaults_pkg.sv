@@ -10,5 +10,7 @@ package novrlm_defaults_pkg;
   localparam logic [5:0] RESET_TRIM = 6'd32;
   localparam logic [5:0] RESET_LADDER_SCALE = 6'd32;
   localparam logic [2:0] RESET_POST_SLICES = 3'd4;
+  localparam logic [3:0] RESET_POST1_QUARTERS = 4'd0;
+  localparam logic [3:0] RESET_POST2_QUARTERS = 4'd0;
 
 endpackage

@@ -15,6 +15,8 @@ module novrlm_logic (
   output logic [7:0]  msb,
   output logic [7:0]  lsb,
   output logic [5:0]  tap_post,
+  output logic [7:0]  post1_quarter,
+  output logic [7:0]  post2_quarter,
   output logic [4:0]  zq_up,
   output logic [4:0]  zq_down,
   output logic [5:0]  dac_msb,
@@ -38,6 +40,7 @@ module novrlm_logic (
   logic [1:0]  phase;
   logic        train_start, idle_request, check_failed, pad_trim_missed, send;
   logic [5:0]  post_setting;
+  logic [7:0]  post1_setting, post2_setting;
   logic [1:0]  data_select;
   logic [4:0]  zq_up_default, zq_down_default;
   logic [5:0]  dac_msb_default, dac_lsb_default, trim_default;
@@ -58,6 +61,7 @@ module novrlm_logic (
     .clk(clk_word), .reset_n(word_reset_n),
     .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready,
     .train_start, .idle_request, .data_select, .tap_post(post_setting),
+    .post1_quarter(post1_setting), .post2_quarter(post2_setting),
     .zq_up_default, .zq_down_default, .dac_msb_default, .dac_lsb_default, .trim_default,
     .pattern_low, .pattern_high,
     .cal_done, .cal_timeout, .cal_range, .check_failed, .pad_trim_missed, .failed_loops, .state,
@@ -77,8 +81,10 @@ module novrlm_logic (
     .training_cycles, .offset_decisions, .impedance_decisions, .level_decisions, .pad_decisions
   );
 
-  // Hold the post tap off while the pads are read
+  // Hold both post taps off while the pads are read
   assign tap_post = level_source ? 6'd0 : post_setting;
+  assign post1_quarter = level_source ? 8'd0 : post1_setting;
+  assign post2_quarter = level_source ? 8'd0 : post2_setting;
 
   // Send the mission data
   novrlm_data_path data_path (

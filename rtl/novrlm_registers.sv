@@ -16,6 +16,8 @@ module novrlm_registers
   output logic        idle_request,
   output logic [1:0]  data_select,
   output logic [5:0]  tap_post,
+  output logic [7:0]  post1_quarter,
+  output logic [7:0]  post2_quarter,
   output logic [4:0]  zq_up_default,
   output logic [4:0]  zq_down_default,
   output logic [5:0]  dac_msb_default,
@@ -54,16 +56,24 @@ module novrlm_registers
   localparam logic [7:0] DECISIONS = 8'h20;
   localparam logic [7:0] PATTERN_LOW = 8'h24;
   localparam logic [7:0] PATTERN_HIGH = 8'h28;
+  localparam logic [7:0] FINE_TAP = 8'h2C;
 
   localparam logic [3:0] IDLE = 4'd8;
   localparam int MAX_POST_SLICES = 6;
+  localparam int QUARTERS = 8;
 
   logic [2:0]  post_slices;
+  logic [3:0]  post1_quarters, post2_quarters, post1_written, post2_written;
   logic        write;
   logic [31:0] read_value;
 
   assign pready = 1'b1;
   assign write = psel && penable && pwrite;
+
+  // Clamp both fine counts of one FINE_TAP write
+  // Post-1 is clamped to the eight segments first, and post-2 to the segments left over.
+  assign post1_written = pwdata[3:0] > 4'(QUARTERS) ? 4'(QUARTERS) : pwdata[3:0];
+  assign post2_written = pwdata[11:8] > 4'(QUARTERS) - post1_written ? 4'(QUARTERS) - post1_written : pwdata[11:8];
 
   // Write registers
   always_ff @(posedge clk or negedge reset_n)
@@ -72,6 +82,8 @@ module novrlm_registers
       idle_request <= 1'b0;
       data_select <= 2'd0;
       post_slices <= RESET_POST_SLICES;
+      post1_quarters <= RESET_POST1_QUARTERS;
+      post2_quarters <= RESET_POST2_QUARTERS;
       zq_up_default <= RESET_ZQ_UP;
       zq_down_default <= RESET_ZQ_DOWN;
       dac_msb_default <= RESET_DAC_MSB;
@@ -98,6 +110,10 @@ module novrlm_registers
           TRIM_DEFAULT: trim_default <= pwdata[5:0];
           PATTERN_LOW:  pattern_low <= pwdata;
           PATTERN_HIGH: pattern_high <= pwdata;
+          FINE_TAP: begin
+            post1_quarters <= post1_written;
+            post2_quarters <= post2_written;
+          end
           default: ;
         endcase
     end
@@ -106,6 +122,13 @@ module novrlm_registers
   always_comb
     for (int slice = 0; slice < 6; slice++)
       tap_post[slice] = 3'(slice) < post_slices;
+
+  // Decode the quarter segments, post-1 from segment 0 up and post-2 from segment 7 down
+  always_comb
+    for (int segment = 0; segment < QUARTERS; segment++) begin
+      post1_quarter[segment] = 4'(segment) < post1_quarters;
+      post2_quarter[segment] = 4'(segment) >= 4'(QUARTERS) - post2_quarters;
+    end
 
   // Read registers
   always_comb
@@ -123,6 +146,7 @@ module novrlm_registers
       DECISIONS:     read_value = {pad_decisions, level_decisions, impedance_decisions, offset_decisions};
       PATTERN_LOW:   read_value = pattern_low;
       PATTERN_HIGH:  read_value = pattern_high;
+      FINE_TAP:      read_value = {20'd0, post2_quarters, 4'd0, post1_quarters};
       default:       read_value = '0;
     endcase
 

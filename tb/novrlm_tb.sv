@@ -23,8 +23,10 @@ module novrlm_tb;
   // Registers
   localparam logic [7:0] CONTROL = 8'h00;
   localparam logic [7:0] STATUS = 8'h04;
+  localparam logic [7:0] TAP = 8'h08;
   localparam logic [7:0] TRIM = 8'h14;
   localparam logic [7:0] DECISIONS = 8'h20;
+  localparam logic [7:0] FINE_TAP = 8'h2C;
   localparam logic [3:0] STATE_MISSION = 4'd7;
   localparam logic [3:0] STATE_IDLE = 4'd8;
 
@@ -35,6 +37,9 @@ module novrlm_tb;
   localparam int DEFAULT_DAC_LSB = novrlm_defaults_pkg::RESET_DAC_LSB;
   localparam int DEFAULT_TRIM = novrlm_defaults_pkg::RESET_TRIM;
   localparam int DEFAULT_SCALE = novrlm_defaults_pkg::RESET_LADDER_SCALE;
+  localparam int DEFAULT_POST_SLICES = novrlm_defaults_pkg::RESET_POST_SLICES;
+  localparam int DEFAULT_POST1_QUARTERS = novrlm_defaults_pkg::RESET_POST1_QUARTERS;
+  localparam int DEFAULT_POST2_QUARTERS = novrlm_defaults_pkg::RESET_POST2_QUARTERS;
 
   logic        clk_ser = 1'b0;
   logic        reset_n = 1'b0;
@@ -47,6 +52,7 @@ module novrlm_tb;
   logic [63:0] data_word = '0;
   logic [7:0]  msb, lsb;
   logic [5:0]  tap_post;
+  logic [7:0]  post1_quarter, post2_quarter;
   logic [4:0]  zq_up, zq_down;
   logic [5:0]  dac_msb, dac_lsb, comparator_trim, ladder_scale;
   logic        level_source;
@@ -60,15 +66,15 @@ module novrlm_tb;
 
   novrlm_logic dut (
     .clk_ser, .reset_n, .clk_word, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready,
-    .data_word, .msb, .lsb, .tap_post, .zq_up, .zq_down, .dac_msb, .dac_lsb, .comparator_trim,
-    .ladder_scale, .level_source, .replica_state, .replica_swap, .replica_mode, .comparator_clock, .cal_enable,
-    .decision, .valid, .cal_done, .cal_timeout, .cal_range
+    .data_word, .msb, .lsb, .tap_post, .post1_quarter, .post2_quarter, .zq_up, .zq_down, .dac_msb, .dac_lsb,
+    .comparator_trim, .ladder_scale, .level_source, .replica_state, .replica_swap, .replica_mode, .comparator_clock,
+    .cal_enable, .decision, .valid, .cal_done, .cal_timeout, .cal_range
   );
 
   novrlm_model model (
-    .clk_ser, .reset_n, .collect, .msb, .lsb, .tap_post, .zq_up, .zq_down, .dac_msb, .dac_lsb,
-    .comparator_trim, .ladder_scale, .level_source, .replica_state, .replica_swap, .replica_mode, .comparator_clock,
-    .enable(cal_enable), .cal_done, .cal_timeout, .cal_range, .decision, .valid
+    .clk_ser, .reset_n, .collect, .msb, .lsb, .tap_post, .post1_quarter, .post2_quarter, .zq_up, .zq_down,
+    .dac_msb, .dac_lsb, .comparator_trim, .ladder_scale, .level_source, .replica_state, .replica_swap, .replica_mode,
+    .comparator_clock, .enable(cal_enable), .cal_done, .cal_timeout, .cal_range, .decision, .valid
   );
 
   // Time of calibration
@@ -129,9 +135,9 @@ module novrlm_tb;
   bit watching = 0;
 
   function automatic logic [127:0] outputs();
-    return {clk_word, prdata, pready, msb, lsb, tap_post, zq_up, zq_down, dac_msb, dac_lsb, comparator_trim,
-            ladder_scale, level_source, replica_state, replica_swap, replica_mode, comparator_clock, cal_enable,
-            cal_done, cal_timeout, cal_range};
+    return {clk_word, prdata, pready, msb, lsb, tap_post, post1_quarter, post2_quarter, zq_up, zq_down, dac_msb,
+            dac_lsb, comparator_trim, ladder_scale, level_source, replica_state, replica_swap, replica_mode,
+            comparator_clock, cal_enable, cal_done, cal_timeout, cal_range};
   endfunction
 
   always @(negedge clk_ser) begin
@@ -394,16 +400,87 @@ module novrlm_tb;
              counts[7:0], counts[15:8], counts[23:16], counts[31:24], model.monitor.decisions);
   endtask
 
+  // Check the flags of a training that ends on the pad codes
+  task automatic check_calibrated(input logic [31:0] status);
+    if (status[2:0] != 3'b001 || status[12])
+      fail($sformatf("flags done/timeout/range/pad %b%b%b%b, expected 1000", status[0], status[1], status[2],
+                     status[12]));
+  endtask
+
+  // Post tap selects
+  // A segment reads 1 on post-1 (lines 10), 2 on post-2 (01) and m on main (00). Both
+  // lines high read !, because the cell decodes 11 as main but the logic must not drive it.
+  function automatic string segment_map(input logic [7:0] post1_lines, input logic [7:0] post2_lines);
+    string map;
+    map = "";
+    for (int segment = 0; segment < 8; segment++)
+      case ({post1_lines[segment], post2_lines[segment]})
+        2'b10:   map = {map, "1"};
+        2'b01:   map = {map, "2"};
+        2'b00:   map = {map, "m"};
+        2'b11:   map = {map, "!"};
+        default: map = {map, "x"};
+      endcase
+    return map;
+  endfunction
+
+  function automatic string segment_layout(input int post1, input int post2);
+    logic [7:0] post1_lines, post2_lines;
+    for (int segment = 0; segment < 8; segment++) begin
+      post1_lines[segment] = segment < post1;
+      post2_lines[segment] = segment >= 8 - post2;
+    end
+    return segment_map(post1_lines, post2_lines);
+  endfunction
+
+  task automatic check_selects(input int slices, input int post1, input int post2, input string when);
+    string seen, wanted;
+    seen = segment_map(post1_quarter, post2_quarter);
+    wanted = segment_layout(post1, post2);
+    if (seen != wanted || tap_post !== 6'((1 << slices) - 1))
+      fail($sformatf("%s: tap_post %b and segments %s, expected %b and %s", when, tap_post, seen,
+                     6'((1 << slices) - 1), wanted));
+  endtask
+
+  function automatic int driven_quarters(input logic [1:0] select);
+    int count;
+    count = 0;
+    for (int segment = 0; segment < 8; segment++) count += {post1_quarter[segment], post2_quarter[segment]} === select;
+    return count;
+  endfunction
+
+  // Write TAP and FINE_TAP from +post_slices, +post1_quarters and +post2_quarters
+  // An absent count keeps its reset value. A setting that the registers would clamp fails.
+  task automatic set_post_taps();
+    int slices, post1, post2;
+    bit asked;
+    slices = DEFAULT_POST_SLICES;
+    post1 = DEFAULT_POST1_QUARTERS;
+    post2 = DEFAULT_POST2_QUARTERS;
+    asked = $value$plusargs("post_slices=%d", slices);
+    asked |= $value$plusargs("post1_quarters=%d", post1);
+    asked |= $value$plusargs("post2_quarters=%d", post2);
+    if (!asked) return;
+    if (slices < 0 || slices > 6 || post1 < 0 || post2 < 0 || post1 + post2 > 8) begin
+      fail($sformatf("post tap setting %0d slices, %0d and %0d quarters is out of range", slices, post1, post2));
+      return;
+    end
+    write_register(TAP, 32'(slices));
+    write_register(FINE_TAP, {20'd0, 4'(post2), 4'd0, 4'(post1)});
+    repeat (2) @(posedge clk_word);
+    $display("tb: post taps set to %0d slices, %0d post-1 and %0d post-2 quarters, segments %s", slices, post1, post2,
+             segment_map(post1_quarter, post2_quarter));
+    check_selects(slices, post1, post2, "post tap setting from the plusargs");
+  endtask
+
   // Train from reset and check the result
   task automatic trained_case();
     logic [31:0] status;
     int misses;
     wait_mission(status);
     if (failures > 0) return;
-    if (status[2:0] != 3'b001)
-      fail($sformatf("flags done/timeout/range %b%b%b, expected 100", status[0], status[1], status[2]));
+    check_calibrated(status);
     figure("pad_trim_missed", status[12]);
-    if (status[12]) fail("pad_trim_missed set with the far end terminated");
     figure("train_us", (done_at - released) / 1e6);
     print_codes();
     figure("trim_residual_mv", residual_mv());
@@ -472,6 +549,11 @@ module novrlm_tb;
     figure("model_pad_trip_scale_swap", pad_trip(3, 1));
     figure("model_pad_trip_lsb", pad_trip(2, 0));
     figure("model_pad_trip_lsb_swap", pad_trip(2, 1));
+    set_post_taps();
+    if (failures > 0) return;
+    figure("post_slices", $countones(tap_post));
+    figure("post1_quarters", driven_quarters(2'b10));
+    figure("post2_quarters", driven_quarters(2'b01));
     collect = 1'b1;
     repeat (4 * CAPTURE_WORDS) @(posedge clk_ser);
     collect = 1'b0;
@@ -502,6 +584,8 @@ module novrlm_tb;
     $fdisplay(handle, "table %s", table_path);
     $fdisplay(handle, "codes %0d %0d %0d %0d %0d", zq_up, zq_down, dac_msb, dac_lsb, comparator_trim);
     $fdisplay(handle, "post_slices %0d", slices);
+    $fdisplay(handle, "post1_quarters %0d", driven_quarters(2'b10));
+    $fdisplay(handle, "post2_quarters %0d", driven_quarters(2'b01));
     $fdisplay(handle, "levels %.9f %.9f %.9f %.9f", model.level0, model.level1, model.level2, model.level3);
     $fdisplay(handle, "sst %.9f %.9f %.9f %.9f", model.sst0, model.sst1, model.sst2, model.sst3);
     $fdisplay(handle, "figures %.6f %.6f %.6f %0d", eye_mv, bound_mv, ber_log10, compared);
@@ -634,10 +718,118 @@ module novrlm_tb;
              ($realtime - released) / 1e6, status, dut.sequencer.replica_lsb, dac_lsb);
     figure("replica_dac_lsb", dut.sequencer.replica_lsb);
     if (dut.sequencer.replica_lsb < DAC_CODES - 16) fail("the replica's dac_lsb is not within 16 codes of its top");
-    if (status[2:0] != 3'b001 || status[12])
-      fail($sformatf("flags done/timeout/range/pad %b%b%b%b, expected 1000", status[0], status[1], status[2], status[12]));
+    check_calibrated(status);
     check_codes(1, 1, misses);
     if (misses > 0) fail("pad codes outside the tolerance of the ideal codes");
+  endtask
+
+  // Select watch
+  // While armed, the selects are checked on every falling edge of clk_word: all low in
+  // the pad pass and the held setting otherwise. The first failure disarms it.
+  bit select_watch = 0;
+  int held_slices, held_post1, held_post2;
+  int pad_cycles = 0;
+
+  always @(negedge clk_word)
+    if (select_watch) begin
+      if (level_source === 1'b1) begin
+        pad_cycles++;
+        check_selects(0, 0, 0, "in the pad pass");
+      end else begin
+        check_selects(held_slices, held_post1, held_post2, "outside the pad pass");
+      end
+      if (failures > 0) select_watch = 0;
+    end
+
+  // Watch the selects through training into mission
+  task automatic watch_selects(input int slices, input int post1, input int post2);
+    logic [31:0] status;
+    held_slices = slices;
+    held_post1 = post1;
+    held_post2 = post2;
+    select_watch = 1;
+    wait_mission(status);
+    select_watch = 0;
+    if (failures > 0) return;
+    check_calibrated(status);
+    figure("pad_pass_cycles", pad_cycles);
+    $display("tb: mission after %.2f us, %0d clk_word cycles in the pad pass, segments %s",
+             ($realtime - released) / 1e6, pad_cycles, segment_map(post1_quarter, post2_quarter));
+    if (pad_cycles == 0) fail("no pad pass seen, so the case does not exercise it");
+  endtask
+
+  task automatic run_select_reset();
+    logic [31:0] tap, fine;
+    read_register(TAP, tap);
+    read_register(FINE_TAP, fine);
+    $display("tb: after reset TAP %h, FINE_TAP %h, tap_post %b, segments %s", tap, fine, tap_post,
+             segment_map(post1_quarter, post2_quarter));
+    check_selects(DEFAULT_POST_SLICES, DEFAULT_POST1_QUARTERS, DEFAULT_POST2_QUARTERS, "after reset");
+    // Reset keeps the weights of the coarse tap alone
+    if (segment_map(post1_quarter, post2_quarter) != "mmmmmmmm") fail("a quarter segment is off main after reset");
+    if (tap !== 32'(DEFAULT_POST_SLICES) || fine !== 32'(DEFAULT_POST2_QUARTERS << 8 | DEFAULT_POST1_QUARTERS))
+      fail("TAP or FINE_TAP does not read its reset value");
+    watch_selects(DEFAULT_POST_SLICES, DEFAULT_POST1_QUARTERS, DEFAULT_POST2_QUARTERS);
+  endtask
+
+  // Set every segment away from main, so that a select left on in the pad pass shows
+  task automatic run_select_pad_pass();
+    write_register(TAP, 32'd6);
+    write_register(FINE_TAP, 32'h0000_0503);
+    @(negedge clk_word);
+    $display("tb: before the pad pass tap_post %b, segments %s", tap_post, segment_map(post1_quarter, post2_quarter));
+    check_selects(6, 3, 5, "after the writes");
+    watch_selects(6, 3, 5);
+  endtask
+
+  // Write FINE_TAP and check its clamped counts as read back and as driven
+  task automatic write_fine_tap(input logic [31:0] value, input int slices, input bit show);
+    int post1, post2;
+    logic [31:0] seen;
+    post1 = value[3:0] > 8 ? 8 : value[3:0];
+    post2 = value[11:8] > 8 - post1 ? 8 - post1 : value[11:8];
+    write_register(FINE_TAP, value);
+    read_register(FINE_TAP, seen);
+    if (show) $display("tb: FINE_TAP %h reads %h, segments %s", value, seen, segment_map(post1_quarter, post2_quarter));
+    if (seen !== 32'(post2 << 8 | post1))
+      fail($sformatf("FINE_TAP %h reads %h, expected %0d and %0d quarters", value, seen, post1, post2));
+    check_selects(slices, post1, post2, $sformatf("FINE_TAP %h", value));
+  endtask
+
+  // Clamp, read-back and segment layout of FINE_TAP in mission
+  // Both fields at 5 give 5 and 3 whatever the register held before. Each field above 8
+  // clamps on its own bound.
+  task automatic run_fine_tap();
+    logic [31:0] status, seen;
+    wait_mission(status);
+    if (failures > 0) return;
+    check_calibrated(status);
+
+    // Both fields at 5, after each field alone
+    write_fine_tap(32'h0000_0500, DEFAULT_POST_SLICES, 1);
+    write_fine_tap(32'h0000_0505, DEFAULT_POST_SLICES, 1);
+    write_fine_tap(32'h0000_0005, DEFAULT_POST_SLICES, 1);
+    write_fine_tap(32'h0000_0505, DEFAULT_POST_SLICES, 1);
+
+    // Clamp of each field
+    write_fine_tap(32'h0000_0803, DEFAULT_POST_SLICES, 1);
+    write_fine_tap(32'h0000_0009, DEFAULT_POST_SLICES, 1);
+    write_fine_tap(32'h0000_0C00, DEFAULT_POST_SLICES, 1);
+    write_fine_tap(32'h0000_0F0F, DEFAULT_POST_SLICES, 1);
+
+    // Every pair of fields, unused bits set
+    for (int post1 = 0; post1 < 16; post1++)
+      for (int post2 = 0; post2 < 16; post2++)
+        if (failures == 0) write_fine_tap({20'hF_FFFF, 4'(post2), 4'hF, 4'(post1)}, DEFAULT_POST_SLICES, 0);
+    $display("tb: 256 field pairs written");
+
+    // TAP beside FINE_TAP
+    write_register(TAP, 32'd7);
+    read_register(TAP, seen);
+    $display("tb: TAP 7 reads %h, tap_post %b, segments %s", seen, tap_post, segment_map(post1_quarter, post2_quarter));
+    if (seen !== 32'd6) fail($sformatf("TAP 7 reads %h, expected 6", seen));
+    check_selects(6, 8, 0, "TAP 7");
+    write_fine_tap(32'h0000_0201, 6, 1);
   endtask
 
   task automatic run_prbs();
@@ -670,6 +862,9 @@ module novrlm_tb;
     else if (case_name == "prbs") run_prbs();
     else if (case_name == "far_end_open") run_far_end_open();
     else if (case_name == "replica_near_rail") run_replica_near_rail();
+    else if (case_name == "select_reset") run_select_reset();
+    else if (case_name == "select_pad_pass") run_select_pad_pass();
+    else if (case_name == "fine_tap") run_fine_tap();
     else fail("unknown case");
     finish_case();
   end

@@ -100,27 +100,30 @@ def test_garbled_table_value_stops(tmp_path):
 
 # Channel
 
-def channel_run(tmp_path, slices):
+def channel_run(tmp_path, slices, post1=0, post2=0, lines=()):
     binary = tmp_path / "channel.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(binary), "-s", "channel_tb",
-                    str(ROOT / "model" / "novrlm_model_pkg.sv"), str(ROOT / "model" / "novrlm_channel.sv"),
-                    str(CASE / "channel_tb.sv")], check=True)
-    result = subprocess.run(["vvp", "-n", str(binary), f"+table={CASE / 'ideal.txt'}", f"+slices={slices}"],
+    if not binary.is_file():
+        subprocess.run(["iverilog", "-g2012", "-o", str(binary), "-s", "channel_tb",
+                        str(ROOT / "model" / "novrlm_model_pkg.sv"), str(ROOT / "model" / "novrlm_channel.sv"),
+                        str(CASE / "channel_tb.sv")], check=True)
+    result = subprocess.run(["vvp", "-n", str(binary), f"+table={CASE / 'ideal.txt'}", f"+slices={slices}",
+                             f"+post1_quarters={post1}", f"+post2_quarters={post2}", *lines],
                             capture_output=True, text=True, check=True)
     print(result.stdout)
     return {name: float(value) for name, value in
             (line.split(" = ") for line in result.stdout.splitlines() if " = " in line)}
 
 
-def expected_channel(slices, symbols=640, pulse=(0.75, 0.1)):
+def expected_channel(slices, symbols=640, pulse=(0.75, 0.1), post1=0, post2=0):
     import math
     sys.path.insert(0, str(ROOT / "bench"))
     import measure
     full = {0: -0.3, 1: -0.1, 2: 0.1, 3: 0.3}
     sent = measure.gray_levels(measure.prbs7(2 * symbols))
     sst = [5 / 6 * full[level] for level in sent]
-    tx = [(16 - slices) / 16 * sst[n] + full[sent[n]] / 6 - (slices / 16 * sst[n - 1] if n else 0.0)
-          for n in range(symbols)]
+    w1, w2 = slices / 16 + post1 / 64, post2 / 64
+    tx = [(1 - w1 - w2) * sst[n] + full[sent[n]] / 6 - (w1 * sst[n - 1] if n > 0 else 0.0)
+          - (w2 * sst[n - 2] if n > 1 else 0.0) for n in range(symbols)]
     first, last = len(pulse) + 1, symbols - 1
     received = {n: sum(pulse[k] * tx[n - k] for k in range(len(pulse))) for n in range(first, last)}
     eye = min(min(received[n] for n in received if sent[n] == level + 1)
@@ -180,3 +183,60 @@ def test_pad_bit_weight_moves_only_its_bit(tmp_path):
     assert values["pad_inner_lsb_bit0"] == pytest.approx(pad_inner(MSB_CODE, LSB_CODE - 1), abs=1e-9)
     assert values["pad_outer_msb_bit0"] == pytest.approx((VDD + 50 * STEP * (2 * (MSB_CODE + 1) + LSB_CODE)) / 2
                                                          + 0.2e-3, abs=1e-9)
+
+
+# Second post tap
+
+def expected_bound(slices, post1, post2, pulse=(0.75, 0.1)):
+    """Smallest opening for any pattern: the main cursor's step less every other cursor's spread"""
+    full = [-0.3, -0.1, 0.1, 0.3]
+    sst = [5 / 6 * level for level in full]
+    w1, w2 = slices / 16 + post1 / 64, post2 / 64
+    taps = dict(enumerate(pulse))
+
+    def contribution(level, cursor):
+        main = (1 - w1 - w2) * sst[level] + full[level] - sst[level]
+        return (taps.get(cursor, 0.0) * main - taps.get(cursor - 1, 0.0) * w1 * sst[level]
+                - taps.get(cursor - 2, 0.0) * w2 * sst[level])
+
+    spread = sum(max(contribution(level, cursor) for level in range(4))
+                 - min(contribution(level, cursor) for level in range(4)) for cursor in range(1, len(pulse) + 2))
+    return 1e3 * min(contribution(level + 1, 0) - contribution(level, 0) - spread for level in range(3))
+
+
+@pytest.mark.parametrize("slices, post1", [(0, 0), (4, 0), (3, 4), (2, 8)])
+def test_post2_off_keeps_the_eye(tmp_path, slices, post1):
+    # Post-1 of 16 slices or 64 quarters is the same weight, and post-2 at 0 adds nothing
+    reference = channel_run(tmp_path, slices + post1 // 4)
+    values = channel_run(tmp_path, slices, post1, 0)
+    assert values == reference
+
+
+@pytest.mark.parametrize("slices, post1, post2", [(4, 0, 4), (3, 2, 3), (0, 0, 8), (6, 8, 0), (2, 5, 3)])
+def test_post2_follows_the_fir(tmp_path, slices, post1, post2):
+    values = channel_run(tmp_path, slices, post1, post2)
+    eye_mv, ber_log10, compared = expected_channel(slices, post1=post1, post2=post2)
+    print(f"test: {slices} slices, {post1} and {post2} quarters: eye {eye_mv:.6f} mV, model {values['eye_mv']:.6f} mV")
+    assert values["eye_mv"] == pytest.approx(eye_mv, abs=1e-6)
+    assert values["bound_mv"] == pytest.approx(expected_bound(slices, post1, post2), abs=1e-6)
+    assert values["compared"] == compared
+    assert values["ber_log10"] == pytest.approx(ber_log10, abs=0.01)
+
+
+def test_post2_by_hand(tmp_path):
+    # Post-2 of 8 quarters alone: a level sends full - sst/8 in its own UI and -sst/8 two UI
+    # later. One level step opens 0.75 x 0.179167 = 134.375 mV at the main cursor, and the
+    # spreads of cursors 1 to 3 take 53.75, 46.875 and 6.25 mV of it.
+    values = channel_run(tmp_path, 0, 0, 8)
+    assert expected_bound(0, 0, 8) == pytest.approx(27.5, abs=1e-9)
+    assert values["bound_mv"] == pytest.approx(27.5, abs=1e-6)
+    assert values["eye_mv"] >= values["bound_mv"] - 1e-9
+
+
+def test_both_select_lines_high_is_main(tmp_path):
+    # The segment's cell decodes 11 as main, so every segment with both lines high adds no tap
+    reference = channel_run(tmp_path, 4)
+    values = channel_run(tmp_path, 4, lines=("+post1_lines=ff", "+post2_lines=ff"))
+    assert values == reference
+    mixed = channel_run(tmp_path, 4, lines=("+post1_lines=0f", "+post2_lines=3c"))
+    assert mixed == channel_run(tmp_path, 4, 2, 2)
