@@ -111,6 +111,15 @@ release: setup cells
 energy-split: setup cells
 	NOVRLM_SUPPLY_SPLIT=1 signoff sim $(CONFIG) lane --corner tt --out build/signoff/energy_split
 
+# Lane at ss on the best single-tap and two-tap FFE settings, for the datasheet; not run in CI
+.PHONY: ffe-compare ffe-choice
+ffe-compare: setup cells
+	python3 bench/ffe_compare.py --config $(CONFIG) --out doc/ffe_compare.txt
+
+# FFE setting chosen on each committed model table, and the eye against the post-2 weight
+ffe-choice:
+	python3 bench/link_budget.py --choose --tables model/tables
+
 # Logic layout flow alone, in build/flow
 .PHONY: flow layout-doc
 flow: setup

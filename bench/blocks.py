@@ -17,6 +17,7 @@ sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "model"))
 import area  # noqa: E402
 import channel_post  # noqa: E402
+import link_budget  # noqa: E402
 import logic  # noqa: E402
 import make_table  # noqa: E402
 import measure  # noqa: E402
@@ -44,7 +45,9 @@ LOG_MARKERS = ("aborted", "Timestep too small", "Error", "error:")
 SOURCE_STEPPING_FAILED = "source stepping failed"
 # The pad network deck starts at 10 Gohm, which converged at every corner where 1 Tohm
 # failed at ff (2026-12-21), and gives the same figures to six digits at tt and ff.
-OP_SHUNTS = {DECKS["driver_zout"]: (1e12, 1e10, 1e11), DECKS["pad_network"]: (1e10, 1e12, 1e11),
+# The driver deck starts at 1 Gohm, the only one of the three that solved every level at
+# its three tap settings at tt (reset codes), and it moves the impedance by 0.1 mohm.
+OP_SHUNTS = {DECKS["driver_zout"]: (1e9, 1e10, 1e12), DECKS["pad_network"]: (1e10, 1e12, 1e11),
              DECKS["replica"]: (0, 1e12, 1e10),
              DECKS["pad_trip"]: (1e10, 1e12, 1e11)}
 
@@ -220,6 +223,8 @@ def characterise(folder, corner, netlist=None, levels=None, codes=None, channel=
     folder = Path(folder)
     codes = codes or reset_codes()
     log(f"characterising at {corner.name}, codes " + "/".join(str(codes[name]) for name in CODE_NAMES))
+
+    # Run the driver deck with every tap off alone, the only setting the table reads
     figures = {
         "comparator": run_deck("comparator", DECKS["comparator"], folder, corner, {"part": 1}, netlist, levels),
         "replica": run_deck("replica", DECKS["replica"], folder, corner,
@@ -227,8 +232,8 @@ def characterise(folder, corner, netlist=None, levels=None, codes=None, channel=
                             netlist, levels),
         "injection_dac": run_deck("injection_dac", DECKS["injection_dac"], folder, corner, {"part": 1}, netlist,
                                   levels),
-        "driver_zout": run_deck("driver_zout", DECKS["driver_zout"], folder, corner, code_params(codes), netlist,
-                                levels),
+        "driver_zout": run_deck("driver_zout", DECKS["driver_zout"], folder, corner,
+                                {**code_params(codes), "tap_settings": 1}, netlist, levels),
         "pad_network": run_deck("pad_network", DECKS["pad_network"], folder, corner,
                                 {"part": 1, **code_params(codes, "_code")}, netlist, levels),
     }
@@ -279,18 +284,36 @@ def write_model_table(folder, corner, figures, codes, channel, fit=None):
 
 # Training in the model
 
-def train(folder, table, margins=True):
+def choose_ffe(table, candidates=None):
+    """The FFE setting with the widest worst-case eye on the table, among candidates if given"""
+    try:
+        choice = link_budget.choose_setting(link_budget.read_table(table), candidates=candidates)
+    except link_budget.BudgetError as error:
+        raise BlocksError(f"ffe: {error}") from None
+    log(f"ffe: {choice.setting.text()}, worst-case eye {1e3 * choice.eye_v:.2f} mV on the table")
+    return choice
+
+
+def ffe_figures(choice):
+    setting = choice.setting
+    return {"ffe_post_slices": setting.post_slices, "ffe_post1_quarters": setting.post1_quarters,
+            "ffe_post2_quarters": setting.post2_quarters, "ffe_eye_mv": 1e3 * choice.eye_v}
+
+
+def train(folder, table, margins=True, setting=None):
     """The real logic trained on the model with this table, its wake from idle, and with
     margins the logic bench's cases of residual offset and moved targets
 
-    A calibration that ends on a flag leaves codes in place, as it would on the chip, so
-    those codes are still returned. Figures of a failed case are left out.
+    The train case runs its mission eye on the FFE setting given, and every other case
+    on the reset setting. A calibration that ends on a flag leaves codes in place, as it
+    would on the chip, so those codes are still returned. Figures of a failed case are left out.
     """
     work = Path(folder) / "logic"
     work.mkdir(parents=True, exist_ok=True)
     try:
         binary = logic.compile_bench(work)
-        trained = logic.simulate(binary, work, "train", table, ["+case=train", "+seed=1"])
+        trained = logic.simulate(binary, work, "train", table,
+                                 ["+case=train", "+seed=1"] + (setting.plusargs() if setting else []))
         wake = logic.simulate(binary, work, "idle_wake", table, ["+case=idle_wake", "+seed=6"])
         cases = [logic.simulate(binary, work, name, table, arguments)
                  for name, arguments in (logic.MARGIN_CASES if margins else ())]
@@ -333,15 +356,19 @@ def check_codes(folder, corner, codes, netlist=None, levels=None, name="driver_t
     return driver_figures(run_deck(name, DECKS["driver_zout"], folder, corner, code_params(codes), netlist, levels))
 
 
-def calibrate(corner, margins=True):
-    """Block decks at the reset codes, the model table, and the logic trained on it"""
+def calibrate(corner, margins=True, candidates=None):
+    """Block decks at the reset codes, the model table, the FFE setting chosen on it, and the
+    logic trained on it
+
+    candidates narrows the FFE settings that the choice takes from.
+    """
     folder = corner.folder
     table, characterised = characterise(folder, corner, codes=reset_codes())
-    trained = train(folder, table, margins)
+    choice = choose_ffe(table, candidates)
+    trained = train(folder, table, margins, choice.setting)
     codes = {name: trained[name] for name in CODE_NAMES + ("comparator_trim", "ladder_scale")}
     log("trained codes " + ", ".join(f"{name} {value}" for name, value in codes.items())
         + (f" in {trained['train_us']:.2f} us" if trained["calibrated"] else ", calibration failed"))
-    (folder / "codes.txt").write_text("".join(f"{name} {value}\n" for name, value in codes.items()))
 
     figures = {"model_calibrated": trained["calibrated"]}
     if margins:
@@ -356,6 +383,12 @@ def calibrate(corner, margins=True):
     figures.update({f"trained_{name}": value for name, value in codes.items()})
     figures.update({f"pad_trip_{name}_model": trained[f"model_pad_trip_{name}"] for name in PAD_SEARCHES
                     if f"model_pad_trip_{name}" in trained})
+
+    # FFE setting of the mission eye
+    figures.update(ffe_figures(choice))
+    codes.update(post_slices=choice.setting.post_slices, post1_quarters=choice.setting.post1_quarters,
+                 post2_quarters=choice.setting.post2_quarters)
+    (folder / "codes.txt").write_text("".join(f"{name} {value}\n" for name, value in codes.items()))
     return figures, codes, characterised
 
 
@@ -490,6 +523,8 @@ def blocks(corner):
         "zout_max_ohm": after["zout_max_ohm"],
         "deemph_max_db": emphasis("deemph_max_db"),
         "deemph_off_db": emphasis("deemph_off_db"),
+        "deemph_post2_max_db": emphasis("deemph_post2_max_db"),
+        "deemph_post2_step_db": emphasis("deemph_post2_step_db"),
         "replica_level_error_mv": replica("level_error_max_mv"),
         "area_estimate_um2": area.estimate_um2(corner.netlist),
     })

@@ -8,6 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blocks  # noqa: E402
+import link_budget  # noqa: E402
 import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -41,16 +42,21 @@ LEVELS = ["spice/serialiser.sp", "spice/driver.sp", "spice/replica.sp", "spice/t
           "bench/channel.sp"]
 
 # Supply groups of the energy split, by instance name in the transmitter and the driver
-# The driver's own instance is split inside it, so it takes no supply at the top.
+# The driver's own instance is split inside it, so it takes no supply at the top. The
+# longest prefix that matches wins, so the post-2 muxes and their clock buffers take
+# their own group.
 SUPPLY_GROUPS = {
     "spice/transmitter.sp": ("transmitter", [("xck", "clock"), ("xserialiser", "serialiser"),
                                              ("xmux", "mux"), ("xdriver", None),
-                                             ("xreplica", "calibration"), ("xcomparator", "calibration")]),
+                                             ("xreplica", "calibration"), ("xcomparator", "calibration"),
+                                             ("xck4_post2", "post2"), ("xmux_msb_post2", "post2"),
+                                             ("xmux_lsb_post2", "post2"), ("xmux_post2", "post2")]),
     "spice/driver.sp": ("driver", [("xcode", "driver"), ("xslice", "driver"), ("xmain", "driver"),
-                                   ("xsteer", "injection"), ("xdac", "injection")]),
+                                   ("xquarter", "driver"), ("xsteer", "injection"), ("xdac", "injection")]),
 }
-SUPPLIES = {"clock": "xtx", "serialiser": "xtx", "mux": "xtx", "calibration": "xtx",
+SUPPLIES = {"clock": "xtx", "serialiser": "xtx", "mux": "xtx", "post2": "xtx", "calibration": "xtx",
             "driver": "xtx.xdriver", "injection": "xtx.xdriver"}
+FFE_VARIABLE = "NOVRLM_FFE"
 
 
 def log(text):
@@ -81,6 +87,34 @@ def clock_source(name, node, vdd, period, delay):
         f"V{name} {node}_src 0 pulse(0 {vdd} {delay:.4e} {EDGE:.4e} {EDGE:.4e} {width:.4e} {period:.4e})",
         f"R{name} {node}_src {node} {SOURCE_OHM}",
     ]
+
+
+def quarter_selects(post1_quarters, post2_quarters):
+    """Select lines of the eight quarter segments: post-1 from the first, post-2 from the last"""
+    selects = {}
+    for segment in range(link_budget.QUARTERS):
+        selects[f"post1_quarter{segment}"] = segment < post1_quarters
+        selects[f"post2_quarter{segment}"] = segment >= link_budget.QUARTERS - post2_quarters
+    return selects
+
+
+def ffe_candidates(text):
+    """Settings that NOVRLM_FFE leaves to the choice: every one when unset, those without
+    post-2 for "single", those with it for "two", or the one given as
+    slices,post1_quarters,post2_quarters"""
+    if text is None or not text.strip():
+        return None
+    if text.strip() in ("single", "two"):
+        two = text.strip() == "two"
+        return [setting for setting in link_budget.settings() if (setting.post2_quarters > 0) == two]
+    try:
+        counts = [int(word) for word in text.split(",")]
+        if len(counts) != 3:
+            raise ValueError("three counts needed")
+        return [link_budget.check_setting(link_budget.Setting(*counts))]
+    except (ValueError, link_budget.BudgetError) as error:
+        raise SystemExit(f"lane: {FFE_VARIABLE}={text!r} is not 'single', 'two' or "
+                         f"slices,post1_quarters,post2_quarters ({error})") from None
 
 
 def data_source(name, node, vdd, values, first_change):
@@ -116,10 +150,12 @@ def split_supplies(text, subckt, groups):
             out += [f"Vsupply_{name} vdd_{name} 0 {{vdd}}" for name in used]
             inside = False
         elif inside and line[:1].lower() == "x":
-            matches = [name for prefix, name in groups if words[0].startswith(prefix)]
+            matches = [(len(prefix), name) for prefix, name in groups if words[0].startswith(prefix)]
+            longest = max((length for length, _ in matches), default=0)
+            matches = {name for length, name in matches if length == longest}
             if len(matches) != 1:
                 raise SystemExit(f"lane: instance {words[0]} of {subckt} has no single supply group")
-            group = matches[0]
+            group = matches.pop()
             if group and group not in used:
                 used.append(group)
         elif inside and not line.startswith("+"):
@@ -144,6 +180,13 @@ def split_levels(folder):
         else:
             paths.append(ROOT / level)
     return paths
+
+
+def split_groups():
+    """Supply groups that the transmitter and the driver hold, in the order of SUPPLIES"""
+    texts = "".join(split_supplies((ROOT / level).read_text(), subckt, groups)
+                    for level, (subckt, groups) in SUPPLY_GROUPS.items())
+    return [group for group in SUPPLIES if f"Vsupply_{group} " in texts]
 
 
 def supply_vector(group):
@@ -191,9 +234,10 @@ def lane_deck(vdd, codes, msb_words, lsb_words, stop, split_folder=None, delay=0
         lines += data_source(f"lsb{position}", f"lsb{position}", vdd,
                              [word[position] for word in lsb_words], first_change)
 
-    # Static settings, the post tap at the logic's reset setting
+    # Static settings, the FFE as the logic drives it
     statics = {}
     statics.update({f"tap_post{index}": index < codes["post_slices"] for index in range(6)})
+    statics.update(quarter_selects(codes["post1_quarters"], codes["post2_quarters"]))
     for name, width in [("zq_up", 5), ("zq_down", 5), ("dac_msb", 6), ("dac_lsb", 6), ("comparator_trim", 6),
                         ("ladder_scale", 6)]:
         statics.update({f"{name}{index}": bit for index, bit in enumerate(bits_of(codes[name], width))})
@@ -207,8 +251,10 @@ def lane_deck(vdd, codes, msb_words, lsb_words, stop, split_folder=None, delay=0
     lines.append("Rext rext 0 400")
 
     # Transmitter on nodes named as its ports, the logic's inputs on decision and valid
-    # The tap inputs are static and thermometer-coded, so the driver groups its slices.
-    lines.append("xtx " + " ".join(transmitter_ports()) + f" transmitter static_post={codes['post_slices']}")
+    # The tap inputs are static and follow the segment layout, so the driver groups its
+    # slices and quarter segments.
+    lines.append("xtx " + " ".join(transmitter_ports()) + f" transmitter static_post={codes['post_slices']}"
+                 f" static_post1_quarters={codes['post1_quarters']} static_post2_quarters={codes['post2_quarters']}")
     lines += [f"Cdecision decision 0 {LOGIC_INPUT_FARAD}", f"Cvalid valid 0 {LOGIC_INPUT_FARAD}"]
 
     # Pads, channel and receiver
@@ -257,7 +303,7 @@ def sent_symbols():
 
 def lane_vectors(split=False):
     vectors = ["v(rxp)", "v(rxn)", "v(txp)", "v(txn)", "i(vip)"]
-    return vectors + ([supply_vector(group) for group in SUPPLIES] if split else [])
+    return vectors + ([supply_vector(group) for group in split_groups()] if split else [])
 
 
 def far_end_eye(datafile, stop, split=False):
@@ -281,12 +327,14 @@ def main():
         corner = blocks.corner_from_environment()
         corner.folder.mkdir(parents=True, exist_ok=True)
         started = blocks.child_seconds()
+        candidates = ffe_candidates(os.environ.get(FFE_VARIABLE))
+        if candidates is not None:
+            log(f"{FFE_VARIABLE}={os.environ[FFE_VARIABLE]}: choosing from {len(candidates)} FFE settings")
         # The offset and target cases belong to the blocks bench, whose row reads them
-        block_figures, codes, _ = blocks.calibrate(corner, margins=False)
+        block_figures, codes, _ = blocks.calibrate(corner, margins=False, candidates=candidates)
         block_figures["calibration_cpu_s"] = blocks.child_seconds() - started
     except (blocks.BlocksError, OSError) as error:
         raise SystemExit(f"lane: calibration stage failed, {error}")
-    codes["post_slices"] = blocks.reset_codes()["post_slices"]
     folder = corner.folder
     log(f"corner {corner.name}, trained codes " + ", ".join(f"{name} {value}" for name, value in codes.items()))
 
@@ -316,7 +364,7 @@ def main():
 
     # Energy over the window in which the compared symbols leave the transmitter
     window = FIRST_SYMBOL + WARMUP_SYMBOLS * UI
-    supplies = ["i(vip)"] + ([supply_vector(group) for group in SUPPLIES] if split else [])
+    supplies = ["i(vip)"] + ([supply_vector(group) for group in split_groups()] if split else [])
     energy = measure.energy_pj(waves["time"], sum(waves[name] for name in supplies), corner.vdd, window,
                                window + COMPARED_SYMBOLS * UI, 2 * COMPARED_SYMBOLS)
     blocks_energy = {}
@@ -324,7 +372,7 @@ def main():
         blocks_energy = {f"energy_{group}_pj": measure.supply_energy_pj(
                              waves["time"], -waves[supply_vector(group)], corner.vdd, window,
                              window + COMPARED_SYMBOLS * UI, 2 * COMPARED_SYMBOLS)
-                         for group in SUPPLIES}
+                         for group in split_groups()}
         log("energy split " + ", ".join(f"{name} {value:.4f}" for name, value in blocks_energy.items()) + " pJ/b")
 
     figures = dict(block_figures)

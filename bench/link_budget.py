@@ -28,6 +28,13 @@ SMALLEST_LOG10 = -30.0
 PLOT_FLOOR_LOG10 = -40.0
 REQUIRED = ("vdd", "pulse_first_cursor", "pulse_count", "pulse_phases")
 
+# FFE ranges: coarse post-1 slices of 1/16, quarter segments of 1/64 shared by both taps
+COARSE_MAX = 6
+QUARTERS = 8
+RESET_SLICES = 4
+# Eyes closer than this are taken as equal, so that rounding never picks a larger weight
+TIE_V = 1e-6
+
 
 class BudgetError(Exception):
     pass
@@ -183,6 +190,8 @@ def channel_loss_db(table, root=ROOT):
 class Trained:
     codes: tuple
     slices: int
+    post1_quarters: int
+    post2_quarters: int
     levels: tuple
     sst: tuple
     eye_mv: float
@@ -206,7 +215,8 @@ def read_budget(path):
         if parts[0] in fields:
             raise BudgetError(f"{path}:{number}: {parts[0]} given twice")
         fields[parts[0]] = parts[1:]
-    wanted = {"codes": 5, "post_slices": 1, "levels": 4, "sst": 4, "figures": 4, "train_us": 1}
+    wanted = {"codes": 5, "post_slices": 1, "post1_quarters": 1, "post2_quarters": 1, "levels": 4, "sst": 4,
+              "figures": 4, "train_us": 1}
     try:
         for name, size in wanted.items():
             if len(fields.get(name, [])) != size:
@@ -216,6 +226,7 @@ def read_budget(path):
             raise BudgetError(f"{path}: symbols line garbled")
         figures = [float(value) for value in fields["figures"]]
         return Trained(tuple(int(value) for value in fields["codes"]), int(fields["post_slices"][0]),
+                       int(fields["post1_quarters"][0]), int(fields["post2_quarters"][0]),
                        tuple(float(value) for value in fields["levels"]), tuple(float(value) for value in fields["sst"]),
                        figures[0], figures[1], figures[2], int(figures[3]), float(fields["train_us"][0]), symbols[1:])
     except ValueError as error:
@@ -224,13 +235,21 @@ def read_budget(path):
 
 # Channel equations of the model
 
-def sent_values(symbols, levels, sst, slices):
-    """Level sent in each UI, with k of 16 slices on the post tap and the injection on main data only"""
+def tap_weights(slices, post1_quarters=0, post2_quarters=0):
+    """Post-1 and post-2 weights as shares of the SST part"""
+    return (4 * slices + post1_quarters) / (4 * SLICES), post2_quarters / (4 * SLICES)
+
+
+def sent_values(symbols, levels, sst, slices, post1_quarters=0, post2_quarters=0):
+    """Level sent in each UI, both post taps taken from the SST part and the injection on main data only"""
+    post1, post2 = tap_weights(slices, post1_quarters, post2_quarters)
     values = []
     for index, level in enumerate(symbols):
-        value = (SLICES - slices) / SLICES * sst[level] + (levels[level] - sst[level])
+        value = (1.0 - post1 - post2) * sst[level] + (levels[level] - sst[level])
         if index > 0:
-            value -= slices / SLICES * sst[symbols[index - 1]]
+            value -= post1 * sst[symbols[index - 1]]
+        if index > 1:
+            value -= post2 * sst[symbols[index - 2]]
         values.append(value)
     return np.array(values)
 
@@ -286,9 +305,10 @@ def worst_ber_log10(eye_v, sigma_v):
     return math.log10(0.75) + log10_q(eye_v / (2.0 * sigma_v))
 
 
-def equalised(pulse, first, tail, weight):
-    """Pulse of the full swing with a post tap of the given weight: main cursor and residual ISI"""
-    shaped = (1.0 - weight) * np.append(pulse, 0.0) - weight * np.insert(pulse, 0, 0.0)
+def equalised(pulse, first, tail, weight, weight2=0.0):
+    """Pulse of the full swing with post taps of the given weights: main cursor and residual ISI"""
+    shaped = ((1.0 - weight - weight2) * np.append(pulse, [0.0, 0.0]) - weight * np.concatenate([[0.0], pulse, [0.0]])
+              - weight2 * np.insert(pulse, 0, [0.0, 0.0]))
     main = shaped[-first]
     residual = np.sum(np.abs(shaped)) - abs(main) + abs(tail)
     return main, residual
@@ -301,6 +321,213 @@ def phase_for(table, offset_ps):
         if abs(shift - round(shift)) < 1e-9:
             return table.pulses[phase], table.first - round(shift)
     raise BudgetError(f"{table.path}: no phase at {offset_ps} ps modulo one UI")
+
+
+# Levels of the model
+
+LEVEL_NAMES = ("vdd", "rext_ohm", "load_ohm", "replica_scale", "ladder_middle_mv", "main_up_factor",
+               "main_down_factor", "injection_zero_ua", "injection_step_ua", "injection_ratio", "injection_rout_ohm",
+               "injection_pad_v", "target_outer_mv", "target_inner_mv", "fit_zq_up", "fit_zq_down", "fit_dac_msb",
+               "fit_dac_lsb", "fit_main_outer_mv", "fit_main_inner_mv")
+ZQ_CODES = 32
+DAC_CODES = 64
+
+
+class DriverModel:
+    """The model's main driver levels from a table, as model/novrlm_model_pkg.sv computes them"""
+
+    def __init__(self, table):
+        names = list(LEVEL_NAMES) + [f"replica_{side}_ohm_{code}" for side in ("up", "down")
+                                     for code in range(ZQ_CODES)]
+        missing = [name for name in names if name not in table.values]
+        if missing:
+            raise BudgetError(f"{table.path}: no {missing[0]}, which the driver's levels need")
+        self.values = table.values
+        self.up = [table.values[f"replica_up_ohm_{code}"] for code in range(ZQ_CODES)]
+        self.down = [table.values[f"replica_down_ohm_{code}"] for code in range(ZQ_CODES)]
+        self.fit_codes = tuple(int(table.values[f"fit_{name}"]) for name in ("zq_up", "zq_down", "dac_msb", "dac_lsb"))
+
+        # Fit the level errors at the table's codes, from none
+        self.outer_error = 0.0
+        self.inner_error = 0.0
+        self.outer_error = 1e-3 * self.values["fit_main_outer_mv"] - self.level(3, self.fit_codes, True)
+        self.inner_error = 1e-3 * self.values["fit_main_inner_mv"] - self.level(2, self.fit_codes, True)
+
+    def injection_a(self, code, is_msb, pad_v):
+        values = self.values
+        current = 1e-6 * (values["injection_zero_ua"] + values["injection_step_ua"] * code)
+        if is_msb:
+            current *= values["injection_ratio"]
+        reference = 1e-6 * (values["injection_zero_ua"] + 42 * values["injection_step_ua"])
+        current *= 1.0 - (pad_v - values["injection_pad_v"]) / (values["injection_rout_ohm"] * reference)
+        return max(current, 0.0)
+
+    def level(self, level, codes, injection_on):
+        """Differential level into the bench receiver, with the table's fitted error on the full level"""
+        zq_up, zq_down, dac_msb, dac_lsb = codes
+        values = self.values
+        vdd = values["vdd"]
+        up_ohm = values["main_up_factor"] * self.up[zq_up] / values["replica_scale"]
+        down_ohm = values["main_down_factor"] * self.down[zq_down] / values["replica_scale"]
+        msb, lsb = level >> 1, level & 1
+
+        # Thevenin source of each pad, then the injection iterated on the pad voltages
+        share_p = (2 * msb + lsb) / 3.0
+        share_n = 1.0 - share_p
+        conductance_p = share_p / up_ohm + share_n / down_ohm
+        conductance_n = share_n / up_ohm + share_p / down_ohm
+        source_p = vdd * (share_p / up_ohm) / conductance_p
+        source_n = vdd * (share_n / up_ohm) / conductance_n
+        load = 1.0 / values["load_ohm"]
+        pad_p, pad_n = 0.75 * vdd, 0.25 * vdd
+        for _ in range(8):
+            current_p = current_n = 0.0
+            if injection_on:
+                for is_msb, bit, code in ((True, msb, dac_msb), (False, lsb, dac_lsb)):
+                    current = self.injection_a(code, is_msb, pad_p if bit else pad_n)
+                    if bit:
+                        current_p += current
+                    else:
+                        current_n += current
+            a11, a22 = conductance_p + load, conductance_n + load
+            b1, b2 = conductance_p * source_p + current_p, conductance_n * source_n + current_n
+            determinant = a11 * a22 - load * load
+            pad_p = (b1 * a22 + load * b2) / determinant
+            pad_n = (a11 * b2 + load * b1) / determinant
+        error = {3: self.outer_error, 2: self.inner_error, 1: -self.inner_error, 0: -self.outer_error}[level]
+        return pad_p - pad_n + (error if injection_on else 0.0)
+
+    def trained_codes(self):
+        """zq codes against rext as the logic trains them, then the DAC codes nearest the targets
+
+        The logic trains the DACs on the replica and trims the pads' levels onto the
+        targets, so the main driver's levels at the codes nearest the targets stand in
+        for the trained levels without running the logic.
+        """
+        values = self.values
+        vdd, rext, middle = values["vdd"], values["rext_ohm"], 1e-3 * values["ladder_middle_mv"]
+        zq_up = min(range(ZQ_CODES), key=lambda code: abs(vdd * rext / (rext + self.up[code]) - middle))
+        zq_down = min(range(ZQ_CODES),
+                      key=lambda code: abs(vdd * self.down[code] / (self.down[code] + self.up[zq_up]) - middle))
+        outer, inner = 1e-3 * values["target_outer_mv"], 1e-3 * values["target_inner_mv"]
+        dac_msb, dac_lsb = self.fit_codes[2:]
+        for _ in range(4):
+            dac_msb = min(range(DAC_CODES),
+                          key=lambda code: abs(self.level(3, (zq_up, zq_down, code, dac_lsb), True) - outer))
+            dac_lsb = min(range(DAC_CODES),
+                          key=lambda code: abs(self.level(2, (zq_up, zq_down, dac_msb, code), True) - inner))
+        return zq_up, zq_down, dac_msb, dac_lsb
+
+
+def table_levels(table):
+    """Full and SST levels of the model at the codes that meet the table's targets"""
+    model = DriverModel(table)
+    codes = model.trained_codes()
+    levels = tuple(model.level(level, codes, True) for level in range(4))
+    sst = tuple(model.level(level, codes, False) for level in range(4))
+    return levels, sst, codes
+
+
+# FFE setting
+
+@dataclasses.dataclass(frozen=True)
+class Setting:
+    post_slices: int
+    post1_quarters: int
+    post2_quarters: int
+
+    @property
+    def weights(self):
+        return tap_weights(self.post_slices, self.post1_quarters, self.post2_quarters)
+
+    def plusargs(self):
+        return [f"+post_slices={self.post_slices}", f"+post1_quarters={self.post1_quarters}",
+                f"+post2_quarters={self.post2_quarters}"]
+
+    def text(self):
+        post1 = 4 * self.post_slices + self.post1_quarters
+        return (f"post_slices {self.post_slices}, post1_quarters {self.post1_quarters}, "
+                f"post2_quarters {self.post2_quarters} (post-1 {post1}/64, post-2 {self.post2_quarters}/64)")
+
+
+def check_setting(setting):
+    if not (0 <= setting.post_slices <= COARSE_MAX and 0 <= setting.post1_quarters <= QUARTERS
+            and 0 <= setting.post2_quarters <= QUARTERS):
+        raise BudgetError(f"{setting}: counts outside 0 to {COARSE_MAX} slices and 0 to {QUARTERS} quarters")
+    if setting.post1_quarters + setting.post2_quarters > QUARTERS:
+        raise BudgetError(f"{setting}: {setting.post1_quarters + setting.post2_quarters} quarters, "
+                          f"more than the {QUARTERS} segments")
+    return setting
+
+
+def settings():
+    """Every setting the driver can take"""
+    return [Setting(slices, post1, post2) for slices in range(COARSE_MAX + 1) for post1 in range(QUARTERS + 1)
+            for post2 in range(QUARTERS + 1 - post1)]
+
+
+def worst_case_eye(pulse, first, tail, levels, sst, post1, post2):
+    """Smallest opening between adjacent levels over any pattern, at one phase
+
+    Each symbol adds pulse[k] times its main value and takes off the post taps'
+    share of its SST level one and two cursors later. The tail beyond the record is
+    taken as one-signed and scaled by the FIR's settled value of each level.
+    """
+    pulse = np.asarray(pulse, dtype=float)
+    full, sst = np.asarray(levels, dtype=float), np.asarray(sst, dtype=float)
+    cursor = -first
+    if not 0 <= cursor < len(pulse):
+        raise BudgetError(f"the main cursor is outside the {len(pulse)} cursors from {first}")
+    main = full - (post1 + post2) * sst
+    delayed = post1 * np.concatenate([[0.0], pulse, [0.0]]) + post2 * np.concatenate([[0.0, 0.0], pulse])
+    contributions = np.outer(np.append(pulse, [0.0, 0.0]), main) - np.outer(delayed, sst)
+    spread = contributions.max(axis=1) - contributions.min(axis=1)
+    settled = full - 2.0 * (post1 + post2) * sst
+    distortion = spread.sum() - spread[cursor] + abs(tail) * (settled.max() - settled.min())
+    return float(np.min(np.diff(contributions[cursor])) - distortion)
+
+
+@dataclasses.dataclass
+class Choice:
+    setting: Setting
+    eye_v: float
+    offset_ps: float
+
+
+def setting_eye(table, setting, levels, sst):
+    """Worst-case eye of one setting at the table's best phase"""
+    post1, post2 = setting.weights
+    eyes = [worst_case_eye(pulse, table.first, tail, levels, sst, post1, post2)
+            for pulse, tail in zip(table.pulses, table.tails)]
+    best = max(range(len(eyes)), key=lambda phase: (eyes[phase], -phase))
+    return Choice(setting, eyes[best], table.offsets[best])
+
+
+def best_of(choices):
+    """The widest eye, ties to the smaller total weight, then the smaller post-2, then coarse slices first"""
+    widest = max(choice.eye_v for choice in choices)
+    return min((choice for choice in choices if choice.eye_v >= widest - TIE_V),
+               key=lambda choice: (4 * choice.setting.post_slices + choice.setting.post1_quarters
+                                   + choice.setting.post2_quarters, choice.setting.post2_quarters,
+                                   choice.setting.post1_quarters))
+
+
+def choose_setting(table, levels=None, sst=None, candidates=None):
+    """The FFE setting with the widest worst-case eye on the table, levels from the table unless given"""
+    if levels is None or sst is None:
+        levels, sst, _ = table_levels(table)
+    candidates = settings() if candidates is None else candidates
+    if not candidates:
+        raise BudgetError("no FFE setting to choose from")
+    return best_of([setting_eye(table, setting, levels, sst) for setting in candidates])
+
+
+def post2_sweep(table, levels=None, sst=None):
+    """Best setting at each post-2 count, post-1 chosen again at each"""
+    if levels is None or sst is None:
+        levels, sst, _ = table_levels(table)
+    return [choose_setting(table, levels, sst, [setting for setting in settings() if setting.post2_quarters == post2])
+            for post2 in range(QUARTERS + 1)]
 
 
 # One corner
@@ -317,7 +544,9 @@ class Corner:
     h0: float = 0.0
     main_after: float = 0.0
     residual: float = 0.0
-    post_weight: float = 0.0
+    post1_weight: float = 0.0
+    post2_weight: float = 0.0
+    choice: Choice = None
 
 
 def rlm(levels):
@@ -326,7 +555,8 @@ def rlm(levels):
 
 
 def evaluate(name, table, trained, loss_db):
-    values = sent_values(trained.symbols, trained.levels, trained.sst, trained.slices)
+    values = sent_values(trained.symbols, trained.levels, trained.sst, trained.slices, trained.post1_quarters,
+                         trained.post2_quarters)
     count = len(table.pulses[0])
     start = count + table.first + 1
     stop = len(trained.symbols) + table.first - 1
@@ -362,9 +592,11 @@ def evaluate(name, table, trained, loss_db):
     # Budget from the channel's cursors
     swing = trained.levels[3] - trained.levels[0]
     sst_share = (trained.sst[3] - trained.sst[0]) / swing
-    corner.post_weight = sst_share * trained.slices / SLICES
+    post1, post2 = tap_weights(trained.slices, trained.post1_quarters, trained.post2_quarters)
+    corner.post1_weight, corner.post2_weight = sst_share * post1, sst_share * post2
     corner.h0 = table.pulses[best][-table.first]
-    corner.main_after, corner.residual = equalised(table.pulses[best], table.first, table.tails[best], corner.post_weight)
+    corner.main_after, corner.residual = equalised(table.pulses[best], table.first, table.tails[best],
+                                                   corner.post1_weight, corner.post2_weight)
     corner.formula_eye_v = swing * (corner.main_after / 3.0 - corner.residual)
     return corner
 
@@ -408,10 +640,14 @@ def corner_rows(corner):
         ("Channel loss at 8 GHz", f"{corner.loss_db:.2f} dB"),
         (f"Main cursor h0 with pads and channel, best phase ({table.offsets[corner.best]:+.1f} ps)",
          f"{corner.h0:.3f} ({20 * math.log10(corner.h0):.1f} dB)"),
-        ("FFE", f"{trained.slices} of 16 slices on the post tap, post tap {corner.post_weight:.3f} of the swing"),
-        ("Main cursor and residual ISI after the post tap", f"{corner.main_after:.3f} and {corner.residual:.3f}"),
-        ("Eye from swing × (h0/3 − Σ|hk|) after the post tap", f"{1e3 * corner.formula_eye_v:.1f} mV"),
+        ("FFE", f"post-1 {trained.slices} slices of 1/16 and {trained.post1_quarters} quarters of 1/64, post-2 "
+                f"{trained.post2_quarters} quarters, taps {corner.post1_weight:.3f} and {corner.post2_weight:.3f} "
+                f"of the swing"),
+        ("Main cursor and residual ISI after the post taps", f"{corner.main_after:.3f} and {corner.residual:.3f}"),
+        ("Eye from swing × (h0/3 − Σ|hk|) after the post taps", f"{1e3 * corner.formula_eye_v:.1f} mV"),
         ("Eye bound for any pattern (model)", f"{trained.bound_mv:.1f} mV"),
+        *([("Worst-case eye of the setting chosen on the table, levels from the table",
+            f"{1e3 * corner.choice.eye_v:.1f} mV at {corner.choice.offset_ps:+.1f} ps")] if corner.choice else []),
         (f"Smallest eye over {trained.compared} PRBS7 symbols (model)", f"{trained.eye_mv:.1f} mV"),
         ("Noise and jitter assumed", f"{1e3 * NOISE_V:.0f} mV rms at the receiver, {JITTER_UI:.2f} UI rms"),
         ("Largest total noise over the symbols", f"{1e3 * centre.sigma_v:.3f} mV rms"),
@@ -430,7 +666,23 @@ def list_table(title, rows):
     return "\n".join(lines)
 
 
-def document(corners, tables_shown, plot_name):
+def sweep_table(sweeps):
+    """Worst-case eye against the post-2 count at each corner, as a list-table"""
+    names = list(sweeps)
+    lines = [".. list-table:: Worst-case eye against the post-2 weight, post-1 chosen again at each step (model)",
+             "   :header-rows: 1", "", "   * - Post-2 weight"]
+    for name in names:
+        lines += [f"     - Post-1 at {name}", f"     - Eye at {name}"]
+    for post2 in range(QUARTERS + 1):
+        lines.append(f"   * - {post2}/64")
+        for name in names:
+            choice = sweeps[name][post2]
+            lines += [f"     - {4 * choice.setting.post_slices + choice.setting.post1_quarters}/64",
+                      f"     - {1e3 * choice.eye_v:.1f} mV"]
+    return "\n".join(lines)
+
+
+def document(corners, tables_shown, plot_name, sweeps=None):
     parts = [f".. Generated by bench/link_budget.py (make link-budget) from {tables_shown}. Do not edit."]
     parts += [f".. The {corner.name} table was written from {corner.table.run}." for corner in corners]
     parts += [
@@ -456,9 +708,9 @@ def document(corners, tables_shown, plot_name):
         "The swing and RLM are those of the model's driver into the 100 Ω receiver without the channel. The channel "
         "loss is the channel bench's own figure (``loss_db``) from the run that the table's pulse response came from, "
         "and the script stops if that run's pulse response no longer matches the table. The main cursor h0 includes "
-        "both pads. For the eye formula the post tap is scaled by the SST share of the swing, because the injection "
+        "both pads. For the eye formula the post taps are scaled by the SST share of the swing, because the injection "
         "follows main data only and is never de-emphasised. The residual ISI is the sum of the magnitudes of every "
-        "cursor but the main one after the post tap, with the record's tail counted as one-signed.",
+        "cursor but the main one after the post taps, with the record's tail counted as one-signed.",
         "",
         "Error-rate estimate",
         "-------------------",
@@ -476,6 +728,22 @@ def document(corners, tables_shown, plot_name):
         "thresholds midway between the level means. "
         f"An estimate below 1e{SMALLEST_LOG10:.0f} is given only as that bound.",
     ]
+    if sweeps:
+        parts += [
+            "",
+            "FFE setting",
+            "-----------",
+            "",
+            f"The logic testbench trains with the FFE setting that gives the widest worst-case eye on the corner's "
+            f"table. Post-1 takes 0 to {COARSE_MAX} slices of 1/16 and quarters of 1/64, post-2 takes quarters, and "
+            f"the two taps share {QUARTERS} quarters. For each setting the eye is the smallest opening between adjacent "
+            f"levels over any pattern (peak distortion) at the table's best phase. The levels are the model's at the "
+            f"codes that meet the table's targets, with the injection on main data only, and the record's tail is "
+            f"counted as one-signed at the settled value of each level. Eyes within {1e6 * TIE_V:.0f} µV are equal, "
+            f"and the smaller weights are then taken.",
+            "",
+            sweep_table(sweeps),
+        ]
     if plot_name:
         tt = next((corner for corner in corners if corner.name == "tt"), None)
         if tt is not None:
@@ -530,6 +798,35 @@ def shown(path):
     return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
+def choices_report(name, table):
+    """Chosen setting, best single tap and reset setting of one table, and its post-2 sweep"""
+    levels, sst, codes = table_levels(table)
+    chosen = choose_setting(table, levels, sst)
+    sweep = post2_sweep(table, levels, sst)
+    reset = setting_eye(table, Setting(RESET_SLICES, 0, 0), levels, sst)
+    log(f"{name}: levels at codes {'/'.join(str(code) for code in codes)}, "
+        f"{', '.join(f'{1e3 * value:.1f}' for value in levels)} mV, SST part "
+        f"{', '.join(f'{1e3 * value:.1f}' for value in sst)} mV")
+    return chosen, sweep, reset
+
+
+def choose_main(options):
+    """Chosen setting of each table and the eye against the post-2 weight, without the logic"""
+    sweeps = {}
+    for name in options.corners:
+        table = read_table(Path(options.tables) / f"{name}.txt")
+        log(f"{name}: table {shown(table.path)} ({table.run})")
+        chosen, sweep, reset = choices_report(name, table)
+        sweeps[name] = sweep
+        print(f"{name}: chosen {chosen.setting.text()}, worst-case eye {1e3 * chosen.eye_v:.1f} mV "
+              f"at {chosen.offset_ps:+.1f} ps")
+        print(f"{name}: best single tap {sweep[0].setting.text()}, {1e3 * sweep[0].eye_v:.1f} mV; "
+              f"reset setting {1e3 * reset.eye_v:.1f} mV")
+    print()
+    print(sweep_table(sweeps))
+    return 0
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Link budget and bathtub from the model")
     parser.add_argument("--tables", default=str(ROOT / "model" / "tables"))
@@ -537,7 +834,16 @@ def main(arguments=None):
     parser.add_argument("--out", default=str(ROOT / "doc" / "link_budget.rst"))
     parser.add_argument("--plot", help="bathtub PNG at tt")
     parser.add_argument("--work", default=str(ROOT / "build" / "link_budget"))
+    parser.add_argument("--choose", action="store_true",
+                        help="print the FFE setting chosen on each table and the eye against post-2, and stop")
     options = parser.parse_args(arguments)
+
+    if options.choose:
+        try:
+            return choose_main(options)
+        except BudgetError as error:
+            log(f"error: {error}")
+            return 1
 
     try:
         folder = Path(options.work).resolve()
@@ -546,17 +852,27 @@ def main(arguments=None):
         if options.plot:
             pyplot_module()
         binary = logic.compile_bench(folder)
-        corners = []
+        corners, sweeps = [], {}
         for name, table in tables.items():
             log(f"{name}: table {shown(table.path)} ({table.run})")
             loss = channel_loss_db(table)
+
+            # Train on the setting chosen from the table
+            chosen, sweeps[name], _ = choices_report(name, table)
+            log(f"{name}: chosen {chosen.setting.text()}, worst-case eye {1e3 * chosen.eye_v:.2f} mV")
             budget_path = folder / f"budget_{name}.txt"
             budget_path.unlink(missing_ok=True)
             run = logic.simulate(binary, folder, f"train_{name}", table.path.resolve(),
-                                 ["+case=train", "+seed=1", f"+budget={budget_path}"])
+                                 ["+case=train", "+seed=1", f"+budget={budget_path}"] + chosen.setting.plusargs())
             if not run.passed:
                 raise BudgetError(f"{name}: the train case failed, see {folder / ('train_' + name + '.log')}")
-            corners.append(evaluate(name, table, read_budget(budget_path), loss))
+            trained = read_budget(budget_path)
+            driven = Setting(trained.slices, trained.post1_quarters, trained.post2_quarters)
+            if driven != chosen.setting:
+                raise BudgetError(f"{name}: the testbench drove {driven.text()}, not the chosen {chosen.setting.text()}")
+            corner = evaluate(name, table, trained, loss)
+            corner.choice = chosen
+            corners.append(corner)
 
         # Write the page and the bathtub
         plot_name = None
@@ -568,7 +884,7 @@ def main(arguments=None):
             plot_name = os.path.relpath(Path(options.plot).resolve(), Path(options.out).resolve().parent)
             log(f"wrote {options.plot}")
         tables_shown = ", ".join(shown(table.path) for table in tables.values())
-        Path(options.out).write_text(document(corners, tables_shown, plot_name))
+        Path(options.out).write_text(document(corners, tables_shown, plot_name, sweeps))
         log(f"wrote {options.out}")
     except (BudgetError, logic.BenchError, OSError) as error:
         log(f"error: {error}")

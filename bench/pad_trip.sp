@@ -127,10 +127,22 @@ rmm msb_source mm 50
 rmmb msbb_source mmb 50
 rlm lsb_source lm 50
 rlmb lsbb_source lmb 50
-vpost_msb mp 0 0
-vpost_msbb mpb 0 {vdd}
-vpost_lsb lp 0 0
-vpost_lsbb lpb 0 {vdd}
+vpost_msb mp_source 0 0
+vpost_msbb mpb_source 0 {vdd}
+vpost_lsb lp_source 0 0
+vpost_lsbb lpb_source 0 {vdd}
+vpost2_msb mq_source 0 0
+vpost2_msbb mqb_source 0 {vdd}
+vpost2_lsb lq_source 0 0
+vpost2_lsbb lqb_source 0 {vdd}
+rpost_msb mp_source mp 50
+rpost_msbb mpb_source mpb 50
+rpost_lsb lp_source lp 50
+rpost_lsbb lpb_source lpb 50
+rpost2_msb mq_source mq 50
+rpost2_msbb mqb_source mqb 50
+rpost2_lsb lq_source lq 50
+rpost2_lsbb lqb_source lqb 50
 vtaps taps 0 0
 
 * Codes, one source a bit through 50 ohm
@@ -192,9 +204,10 @@ rsc4 sc4_source scale4 50
 rsc5 sc5_source scale5 50
 iref_sink iref 0 50u
 
-* Main driver, every tap input on one node
-xdriver mm mmb mp mpb lm lmb lp lpb
+* Main driver, every tap input and quarter select line on one node
+xdriver mm mmb mp mpb mq mqb lm lmb lp lpb lq lqb
 + taps taps taps taps taps taps
++ taps taps taps taps taps taps taps taps taps taps taps taps taps taps taps taps
 + zu0 zu1 zu2 zu3 zu4 zd0 zd1 zd2 zd3 zd4 dm0 dm1 dm2 dm3 dm4 dm5 dl0 dl1 dl2 dl3 dl4 dl5
 + iref txp txn vdd vss driver static_post=6
 

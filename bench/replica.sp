@@ -54,10 +54,22 @@ rmm msb_source mm 50
 rmmb msbb_source mmb 50
 rlm lsb_source lm 50
 rlmb lsbb_source lmb 50
-vpost_msb mp 0 0
-vpost_msbb mpb 0 {vdd}
-vpost_lsb lp 0 0
-vpost_lsbb lpb 0 {vdd}
+vpost_msb mp_source 0 0
+vpost_msbb mpb_source 0 {vdd}
+vpost_lsb lp_source 0 0
+vpost_lsbb lpb_source 0 {vdd}
+vpost2_msb mq_source 0 0
+vpost2_msbb mqb_source 0 {vdd}
+vpost2_lsb lq_source 0 0
+vpost2_lsbb lqb_source 0 {vdd}
+rpost_msb mp_source mp 50
+rpost_msbb mpb_source mpb 50
+rpost_lsb lp_source lp 50
+rpost_lsbb lpb_source lpb 50
+rpost2_msb mq_source mq 50
+rpost2_msbb mqb_source mqb 50
+rpost2_lsb lq_source lq 50
+rpost2_lsbb lqb_source lqb 50
 vtaps taps 0 0
 
 * Main driver, pads and termination as in the lane
@@ -116,9 +128,11 @@ rmain_dl3 main_dl3_source main_dl3 50
 rmain_dl4 main_dl4_source main_dl4 50
 rmain_dl5 main_dl5_source main_dl5 50
 .if (stage == 1)
-* Every tap input on one node, so the six selectable slices are one instance
-xdriver mm mmb mp mpb lm lmb lp lpb
+* Every tap input and quarter select line on one node, so the six selectable slices are
+* one instance and the eight quarter segments another
+xdriver mm mmb mp mpb mq mqb lm lmb lp lpb lq lqb
 + taps taps taps taps taps taps
++ taps taps taps taps taps taps taps taps taps taps taps taps taps taps taps taps
 + main_zu0 main_zu1 main_zu2 main_zu3 main_zu4 main_zd0 main_zd1 main_zd2 main_zd3 main_zd4
 + main_dm0 main_dm1 main_dm2 main_dm3 main_dm4 main_dm5 main_dl0 main_dl1 main_dl2 main_dl3 main_dl4 main_dl5
 + iref txp txn vdd vss driver static_post=6

@@ -146,11 +146,24 @@ xbuf_ck2 ck2 ck2_buf ck2b vdd_clk vss clock_buffer
 xser msb0 msb1 msb2 msb3 msb4 msb5 msb6 msb7 lsb0 lsb1 lsb2 lsb3 lsb4 lsb5 lsb6 lsb7
 + ck2_buf ck2b c0 c1 c2 c3 ms0 ms1 ms2 ms3 ls0 ls1 ls2 ls3 vdd_ser vss serialiser
 
+* post-2 clock buffers and their dummy load, as in spice/transmitter.sp
+xbuf_post2_0 ck4_0 c0_post2 c0_post2b vdd_clk vss clock_buffer
+xbuf_post2_1 ck4_1 c1_post2 c1_post2b vdd_clk vss clock_buffer
+xbuf_post2_2 ck4_2 c2_post2 c2_post2b vdd_clk vss clock_buffer
+xbuf_post2_3 ck4_3 c3_post2 c3_post2b vdd_clk vss clock_buffer
+xbuf_post2_load0 vss vss vss vss c0_post2 c1_post2 c2_post2 c3_post2 load0 load0b vdd_clk vss pulse_mux
+xbuf_post2_load1 vss vss vss vss c1_post2 c2_post2 c3_post2 c0_post2 load1 load1b vdd_clk vss pulse_mux
+xbuf_post2_load2 vss vss vss vss c0_post2 c1_post2 c2_post2 c3_post2 load2 load2b vdd_clk vss pulse_mux
+
 * main and post muxes, the post windows one UI later
 xmsb_main ms0 ms1 ms2 ms3 c0 c1 c2 c3 msb_main msb_mainb vdd_mux vss pulse_mux
 xmsb_post ms0 ms1 ms2 ms3 c1 c2 c3 c0 msb_post msb_postb vdd_mux vss pulse_mux
 xlsb_main ls0 ls1 ls2 ls3 c0 c1 c2 c3 lsb_main lsb_mainb vdd_mux vss pulse_mux
 xlsb_post ls0 ls1 ls2 ls3 c1 c2 c3 c0 lsb_post lsb_postb vdd_mux vss pulse_mux
+
+* post-2 muxes, two UI later, on the streams themselves
+xmsb_post2 ms0 ms1 ms2 ms3 c2_post2 c3_post2 c0_post2 c1_post2 msb_post2 msb_post2b vdd_mux vss pulse_mux
+xlsb_post2 ls0 ls1 ls2 ls3 c2_post2 c3_post2 c0_post2 c1_post2 lsb_post2 lsb_post2b vdd_mux vss pulse_mux
 
 * Routes from the muxes to the driver
 * Each mux output runs past the slices that it feeds on one side of the driver, one wire
@@ -163,12 +176,22 @@ cr_lsb_main lsb_main 0 {8*cwire*cscale}
 cr_lsb_mainb lsb_mainb 0 {8*cwire*cscale}
 cr_lsb_post lsb_post 0 {8*cwire*cscale}
 cr_lsb_postb lsb_postb 0 {8*cwire*cscale}
+cr_msb_post2 msb_post2 0 {8*cwire*cscale}
+cr_msb_post2b msb_post2b 0 {8*cwire*cscale}
+cr_lsb_post2 lsb_post2 0 {8*cwire*cscale}
+cr_lsb_post2b lsb_post2b 0 {8*cwire*cscale}
+
+* dummy load on the post-2 outputs, as in spice/transmitter.sp
+xpost2_load_p vdd_mux vss msb_post2b vss lsb_post2b post2_load_p_msb post2_load_p_lsb vdd_mux vss tap_select mult=6
+xpost2_load_n vdd_mux vss msb_post2 vss lsb_post2 post2_load_n_msb post2_load_n_lsb vdd_mux vss tap_select mult=6
 
 * The next stage: the driver of spice/driver.sp
-* Codes at the logic's reset values and the post tap on slices 0 to 3 as at reset, with the
-* injection on, so every mux output drives the tap selects, predrivers and legs that it
-* drives in the lane. The tap setting is static, so the driver groups the slices that share
-* it (static_post), which keeps this deck near the cost of the serialiser alone.
+* Codes at the logic's reset values, with the injection on. The post tap takes slices 0 to 3
+* as at reset, and of the eight quarter segments two take post-1 and two post-2, so that
+* every mux output drives the selects, predrivers and legs that it drives in the lane. The
+* tap setting is static, so the driver groups the slices and segments that share it
+* (static_post and the quarter counts), which keeps this deck near the cost of the
+* serialiser alone.
 .param zq_up = 13
 .param zq_down = 13
 .param dac_msb = 40
@@ -186,6 +209,42 @@ vtap4 tap4_src 0 {(post_slices > 4)*vdd}
 rtap4 tap4_src tap4 50
 vtap5 tap5_src 0 {(post_slices > 5)*vdd}
 rtap5 tap5_src tap5 50
+
+* segment k takes post-1 below post1_quarters and post-2 from 8 - post2_quarters
+.param post1_quarters = 2
+.param post2_quarters = 2
+vpost1_quarter0 post1_quarter0_src 0 {(post1_quarters > 0)*vdd}
+rpost1_quarter0 post1_quarter0_src post1_quarter0 50
+vpost1_quarter1 post1_quarter1_src 0 {(post1_quarters > 1)*vdd}
+rpost1_quarter1 post1_quarter1_src post1_quarter1 50
+vpost1_quarter2 post1_quarter2_src 0 {(post1_quarters > 2)*vdd}
+rpost1_quarter2 post1_quarter2_src post1_quarter2 50
+vpost1_quarter3 post1_quarter3_src 0 {(post1_quarters > 3)*vdd}
+rpost1_quarter3 post1_quarter3_src post1_quarter3 50
+vpost1_quarter4 post1_quarter4_src 0 {(post1_quarters > 4)*vdd}
+rpost1_quarter4 post1_quarter4_src post1_quarter4 50
+vpost1_quarter5 post1_quarter5_src 0 {(post1_quarters > 5)*vdd}
+rpost1_quarter5 post1_quarter5_src post1_quarter5 50
+vpost1_quarter6 post1_quarter6_src 0 {(post1_quarters > 6)*vdd}
+rpost1_quarter6 post1_quarter6_src post1_quarter6 50
+vpost1_quarter7 post1_quarter7_src 0 {(post1_quarters > 7)*vdd}
+rpost1_quarter7 post1_quarter7_src post1_quarter7 50
+vpost2_quarter0 post2_quarter0_src 0 {(post2_quarters > 7)*vdd}
+rpost2_quarter0 post2_quarter0_src post2_quarter0 50
+vpost2_quarter1 post2_quarter1_src 0 {(post2_quarters > 6)*vdd}
+rpost2_quarter1 post2_quarter1_src post2_quarter1 50
+vpost2_quarter2 post2_quarter2_src 0 {(post2_quarters > 5)*vdd}
+rpost2_quarter2 post2_quarter2_src post2_quarter2 50
+vpost2_quarter3 post2_quarter3_src 0 {(post2_quarters > 4)*vdd}
+rpost2_quarter3 post2_quarter3_src post2_quarter3 50
+vpost2_quarter4 post2_quarter4_src 0 {(post2_quarters > 3)*vdd}
+rpost2_quarter4 post2_quarter4_src post2_quarter4 50
+vpost2_quarter5 post2_quarter5_src 0 {(post2_quarters > 2)*vdd}
+rpost2_quarter5 post2_quarter5_src post2_quarter5 50
+vpost2_quarter6 post2_quarter6_src 0 {(post2_quarters > 1)*vdd}
+rpost2_quarter6 post2_quarter6_src post2_quarter6 50
+vpost2_quarter7 post2_quarter7_src 0 {(post2_quarters > 0)*vdd}
+rpost2_quarter7 post2_quarter7_src post2_quarter7 50
 vzu0 zu0_src 0 {bit(zq_up, 0)*vdd}
 rzu0 zu0_src zu0 50
 vzu1 zu1_src 0 {bit(zq_up, 1)*vdd}
@@ -231,10 +290,14 @@ rdl4 dl4_src dl4 50
 vdl5 dl5_src 0 {bit(dac_lsb, 5)*vdd}
 rdl5 dl5_src dl5 50
 iref_sink iref 0 50u
-xdriver msb_main msb_mainb msb_post msb_postb lsb_main lsb_mainb lsb_post lsb_postb
+xdriver msb_main msb_mainb msb_post msb_postb msb_post2 msb_post2b
++ lsb_main lsb_mainb lsb_post lsb_postb lsb_post2 lsb_post2b
 + tap0 tap1 tap2 tap3 tap4 tap5
++ post1_quarter0 post1_quarter1 post1_quarter2 post1_quarter3 post1_quarter4 post1_quarter5 post1_quarter6 post1_quarter7
++ post2_quarter0 post2_quarter1 post2_quarter2 post2_quarter3 post2_quarter4 post2_quarter5 post2_quarter6 post2_quarter7
 + zu0 zu1 zu2 zu3 zu4 zd0 zd1 zd2 zd3 zd4 dm0 dm1 dm2 dm3 dm4 dm5 dl0 dl1 dl2 dl3 dl4 dl5
 + iref txp txn vdd_drv vss driver static_post={post_slices}
++ static_post1_quarters={post1_quarters} static_post2_quarters={post2_quarters}
 
 * Start the DACs' code inverters and switch gates at their code levels, and allow 200
 * iterations a gmin or source step instead of 50
@@ -278,8 +341,9 @@ echo "transient_complete = $&transient_complete"
 let half = v(vdd_mux)[0] / 2
 let supply = v(vdd_mux)[0]
 
-* nodes for bench/serialiser_post.py: clocks at the flops, every flop's master and slave,
-* every latch b, the mux outputs and the leg gates of every slice group
+* nodes for bench/serialiser_post.py: clocks at the flops and the post-2 muxes, every flop's
+* master and slave, every latch b, the streams, the mux outputs and the leg gates of every
+* slice group and quarter group
 set wr_singlescale
 set wr_vecnames
 wrdata serialiser_nodes.txt v(vdd_mux) v(ck2) v(c0) v(c1) v(c2) v(c3) v(xser.ck2d)
@@ -288,9 +352,13 @@ wrdata serialiser_nodes.txt v(vdd_mux) v(ck2) v(c0) v(c1) v(c2) v(c3) v(xser.ck2
 + v(xser.xmsb1.m1) v(xser.xmsb1.s1) v(xser.xmsb1.lb) v(xser.xlsb1.m1) v(xser.xlsb1.s1) v(xser.xlsb1.lb)
 + v(xser.xmsb2.m1) v(xser.xmsb2.s1) v(xser.xmsb2.lb) v(xser.xlsb2.m1) v(xser.xlsb2.s1) v(xser.xlsb2.lb)
 + v(xser.xmsb3.m1) v(xser.xmsb3.s1) v(xser.xmsb3.lb) v(xser.xlsb3.m1) v(xser.xlsb3.s1) v(xser.xlsb3.lb)
++ v(c0_post2) v(c1_post2) v(c2_post2) v(c3_post2) v(ms0) v(ms1) v(ms2) v(ms3) v(ls0) v(ls1) v(ls2) v(ls3)
 + v(msb_main) v(msb_mainb) v(msb_post) v(msb_postb) v(lsb_main) v(lsb_mainb) v(lsb_post) v(lsb_postb)
++ v(msb_post2) v(msb_post2b) v(lsb_post2) v(lsb_post2b)
 + v(xdriver.xslice_first_p.gate_msb) v(xdriver.xslice_first_p.gate_lsb) v(xdriver.xslice_rest_p.gate_msb) v(xdriver.xslice_rest_p.gate_lsb) v(xdriver.xmain_p.gate_msb) v(xdriver.xmain_p.gate_lsb)
 + v(xdriver.xslice_first_n.gate_msb) v(xdriver.xslice_first_n.gate_lsb) v(xdriver.xslice_rest_n.gate_msb) v(xdriver.xslice_rest_n.gate_lsb) v(xdriver.xmain_n.gate_msb) v(xdriver.xmain_n.gate_lsb)
++ v(xdriver.xquarter_post1_p.gate_msb) v(xdriver.xquarter_post1_p.gate_lsb) v(xdriver.xquarter_post2_p.gate_msb) v(xdriver.xquarter_post2_p.gate_lsb) v(xdriver.xquarter_main_p.gate_msb) v(xdriver.xquarter_main_p.gate_lsb)
++ v(xdriver.xquarter_post1_n.gate_msb) v(xdriver.xquarter_post1_n.gate_lsb) v(xdriver.xquarter_post2_n.gate_msb) v(xdriver.xquarter_post2_n.gate_lsb) v(xdriver.xquarter_main_n.gate_msb) v(xdriver.xquarter_main_n.gate_lsb)
 
 * latency from the ck2 edge of W1 to its first symbol
 echo measuring latency
@@ -325,7 +393,8 @@ meas tran i_mux avg i(vmux) from=2850p to=4850p
 let mux_mw = -i_mux * supply * 1e3
 echo "mux_mw = $&mux_mw"
 
-* sample every UI centre, main from 4 UI and post from 5 UI after each ck2 edge
+* sample every UI centre, main from 4 UI, post from 5 UI and post-2 from 6 UI after each
+* ck2 edge
 * The samples count from W1's first symbol, which the ck4 phases time, so a skewed ck2 does
 * not move them.
 echo checking symbol order
@@ -334,7 +403,7 @@ set delay = "$&delay"
 set half = "$&half"
 set complete = "$&transient_complete"
 * linearize starts a new plot, so carry the scalars across in variables
-linearize v(msb_main) v(msb_post) v(lsb_main) v(lsb_post)
+linearize v(msb_main) v(msb_post) v(msb_post2) v(lsb_main) v(lsb_post) v(lsb_post2)
 let delay = $delay
 let half = $half
 let transient_complete = $complete
@@ -342,10 +411,13 @@ compose expect_msb values 1 0 0 0 0 0 0 0 0 1 0 1 0 1 0 1 0 0 1 1 0 0 1 1 0 0 0 
 compose expect_lsb values 0 1 0 0 1 1 0 0 1 0 1 0 1 0 1 0 1 1 0 0 1 1 0 0 1 1 1 1 0 0 0 0 0 0 0 1 1 0 0 0 0 0 1 1 0 0 1 0 1 1 1 1 1 1 0 0 0 1 0 1 0 1 1 0
 let lag_main = 0
 let lag_post = 1
+let lag_post2 = 2
 let order_errors = 0
+let post2_order_errors = 0
+let post2_compared = 0
 let symbols_compared = 0
 foreach stream msb lsb
-  foreach tap main post
+  foreach tap main post post2
     let expected = expect_{$stream}
     let lag = lag_{$tap}
     let errors = 0
@@ -359,11 +431,15 @@ foreach stream msb lsb
     echo "{$stream}_{$tap}_errors = $&errors"
     let order_errors = order_errors + errors
     let symbols_compared = symbols_compared + n
+    let post2_order_errors = post2_order_errors + (lag eq lag_post2) * errors
+    let post2_compared = post2_compared + (lag eq lag_post2) * n
   end
 end
 let order_errors = order_errors + (1 - transient_complete) * symbols_compared
+let post2_order_errors = post2_order_errors + (1 - transient_complete) * post2_compared
 echo "symbols_compared = $&symbols_compared"
 echo "order_errors = $&order_errors"
+echo "post2_order_errors = $&post2_order_errors"
 .endc
 
 .end

@@ -1,4 +1,5 @@
-# Serialiser order deck, post script: retiming margins, held nodes, pulse widths and skews
+# Serialiser order deck, post script: retiming margins, held nodes, pulse widths, skews and
+# the post taps' timing
 #
 # Reads serialiser_nodes.txt, which bench/serialiser_order.sp writes in its run folder, and
 # prints figures as "name = value". Every figure is the worst case over every edge after the
@@ -35,10 +36,28 @@ FLOPS = {
 # Latch b holds while ck2l is low in streams 1 to 3
 LATCHES = ["msb1", "lsb1", "msb2", "lsb2", "msb3", "lsb3"]
 
-MUX_OUTPUTS = ["msb_main", "msb_post", "lsb_main", "lsb_post"]
+MUX_OUTPUTS = ["msb_main", "msb_post", "msb_post2", "lsb_main", "lsb_post", "lsb_post2"]
 
-LEG_GATES = [f"xdriver.x{group}_{side}.gate_{bit}" for group in ["slice_first", "slice_rest", "main"]
+# Post taps: the suffix of their mux outputs and their lag in UI behind main
+POST_TAPS = {"post1": ("post", 1), "post2": ("post2", 2)}
+
+# Slice groups: coarse slices on post-1 and on main, main-only slices, and the quarter
+# segments grouped by tap
+COARSE_GROUPS = ["slice_first", "slice_rest", "main"]
+QUARTER_GROUPS = ["quarter_post1", "quarter_post2", "quarter_main"]
+LEG_GATES = [f"xdriver.x{group}_{side}.gate_{bit}" for group in COARSE_GROUPS + QUARTER_GROUPS
              for side in "pn" for bit in ["msb", "lsb"]]
+
+# Each quarter group and the coarse groups that carry the same tap. Post-2 has no coarse
+# slices.
+QUARTER_PAIRS = {"quarter_post1": ["slice_first"], "quarter_main": ["slice_rest", "main"]}
+
+# Stream k changes on the rising edge of c(k-1), which is also where the post-2 window of
+# stream k closes: c(k+1) of the post-2 buffers falls two UI after it rose.
+POST2_CLOSE = {f"{bit}{k}": f"c{(k + 1) % 4}_post2" for bit in ["ms", "ls"] for k in range(4)}
+
+# The first word reaches the streams from about 790 ps, before it leaves the muxes.
+STREAM_FIRST_EDGE = FIRST_EDGE - 2 * UI
 
 
 class NodesError(Exception):
@@ -184,6 +203,64 @@ def skews(time, out, outb, half):
     return worst
 
 
+def matched_offsets(main_edges, main_sense, edges, sense, shift):
+    """Offset of the partner of each main edge, the edge of the same sense nearest to it plus
+    shift
+
+    An edge with no partner within half a UI gets half a UI, the least that its offset can be.
+    """
+    offsets = []
+    for edge, direction in zip(main_edges, main_sense):
+        target = edge + shift
+        partners = edges[sense == direction]
+        nearest = partners[np.argmin(np.abs(partners - target))] if len(partners) else None
+        if nearest is None or abs(nearest - target) > UI / 2:
+            offsets.append(UI / 2)
+        else:
+            offsets.append(nearest - target)
+    return offsets
+
+
+def edge_offsets(time, main, tap, lag, half):
+    """Offset of every tap edge from its main edge plus lag UI, over every main edge whose
+    partner falls inside the record"""
+    main_edges, main_sense = crossings(time, main, half)
+    keep = (main_edges > FIRST_EDGE) & (main_edges + (lag + 0.5) * UI < time[-1])
+    edges, sense = crossings(time, tap, half)
+    if not keep.any():
+        raise NodesError("a main output has no edge after the first word")
+    return matched_offsets(main_edges[keep], main_sense[keep], edges, sense, lag * UI)
+
+
+def gate_skews(time, coarse, quarter, half):
+    """Quarter gate less coarse gate of the same tap, every coarse edge after the first word"""
+    coarse_edges, coarse_sense = crossings(time, coarse, half)
+    keep = (coarse_edges > FIRST_EDGE) & (coarse_edges + UI / 2 < time[-1])
+    edges, sense = crossings(time, quarter, half)
+    if not keep.any():
+        raise NodesError("a coarse leg gate has no edge after the first word")
+    return matched_offsets(coarse_edges[keep], coarse_sense[keep], edges, sense, 0.0)
+
+
+def post2_hold_margins(columns, half, streams=None):
+    """Time from the close of each post-2 window to the change of the stream it read
+
+    Each change of a stream is paired with the nearest closing edge of its window, so a
+    change that comes before the close reads as a negative margin.
+    """
+    time = columns["time"]
+    margins = {}
+    for stream, clock in (streams or POST2_CLOSE).items():
+        edges, sense = crossings(time, node(columns, clock), half)
+        closes = edges[sense < 0]
+        changes, _ = crossings(time, node(columns, stream), half)
+        changes = changes[changes > STREAM_FIRST_EDGE]
+        if not len(changes) or not len(closes):
+            raise NodesError(f"stream {stream} or its post-2 clock {clock} never switched")
+        margins[stream] = min(change - closes[np.argmin(np.abs(closes - change))] for change in changes)
+    return margins
+
+
 def post(folder):
     columns = read_nodes(folder / NODES_FILE)
     time = columns["time"]
@@ -223,6 +300,35 @@ def post(folder):
         raise NodesError("no leg gate carried an isolated pulse")
     figures["leg_pulse_min_ps"] = min(gate_widths) * 1e12
     figures["leg_pulse_max_ps"] = max(gate_widths) * 1e12
+
+    # post taps against main at the mux outputs
+    for tap, (output, lag) in POST_TAPS.items():
+        offsets = []
+        for bit in ["msb", "lsb"]:
+            for suffix in ["", "b"]:
+                offsets += edge_offsets(time, node(columns, f"{bit}_main{suffix}"),
+                                        node(columns, f"{bit}_{output}{suffix}"), lag, half)
+        figures[f"{tap}_offset_min_ps"] = min(offsets) * 1e12
+        figures[f"{tap}_offset_max_ps"] = max(offsets) * 1e12
+        figures[f"{tap}_offset_ps"] = max(abs(offset) for offset in offsets) * 1e12
+
+    # quarter gates against coarse gates of the same tap
+    skews_all = []
+    for quarter, coarse_groups in QUARTER_PAIRS.items():
+        for coarse in coarse_groups:
+            for side in "pn":
+                for bit in ["msb", "lsb"]:
+                    skews_all += gate_skews(time, node(columns, f"xdriver.x{coarse}_{side}.gate_{bit}"),
+                                            node(columns, f"xdriver.x{quarter}_{side}.gate_{bit}"), half)
+    figures["quarter_skew_min_ps"] = min(skews_all) * 1e12
+    figures["quarter_skew_max_ps"] = max(skews_all) * 1e12
+    figures["quarter_skew_ps"] = max(abs(skew) for skew in skews_all) * 1e12
+
+    # post-2 windows against the streams they read
+    hold = post2_hold_margins(columns, half)
+    for stream, margin in hold.items():
+        figures[f"post2_hold_{stream}_ps"] = margin * 1e12
+    figures["post2_hold_margin_ps"] = min(hold.values()) * 1e12
 
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")

@@ -6,7 +6,7 @@ Every transistor figure on this page is from the schematic (ASAP7 BSIM-CMG model
 Blocks stage
 ------------
 
-The blocks bench (``bench/blocks.py``) is what carries the logic's codes to the transistors. At the corner that signoff gives, it runs short block decks at the logic's reset codes (13, 13, 40, 43, trim 32), writes the model's parameter table from their figures, trains the real logic on that table in Icarus, and runs the driver, replica and de-emphasis decks again on the codes that the logic found. It also runs the logic bench's half-step and target cases on that table and prints how many failed (``model_cases_failed``, row ``model_cases``). The lane bench runs only the calibration part of this stage (the short decks at the reset codes, the table and the training) and then the whole transistor lane on the trained codes. The decks on the trained codes run in the blocks bench alone. The two benches share no files.
+The blocks bench (``bench/blocks.py``) is what carries the logic's codes to the transistors. At the corner that signoff gives, it runs short block decks at the logic's reset codes (13, 13, 40, 43, trim 32), writes the model's parameter table from their figures, trains the real logic on that table in Icarus, and runs the driver, replica and de-emphasis decks again on the codes that the logic found. It also runs the logic bench's half-step and target cases on that table and prints how many failed (``model_cases_failed``, row ``model_cases``). Before training, the stage chooses the FFE setting on the table, as the one with the widest worst-case eye (``bench/link_budget.py``, doc/link_budget.rst), and the train case runs its mission eye on it. The other logic cases stay on the reset setting. The stage prints the setting and its eye on the table as ``ffe_post_slices``, ``ffe_post1_quarters``, ``ffe_post2_quarters`` and ``ffe_eye_mv``. The lane bench runs only the calibration part of this stage (the short decks at the reset codes, the table, the FFE choice and the training) and then the whole transistor lane on the trained codes, with the transmitter's taps held at the chosen setting. ``NOVRLM_FFE`` narrows the lane's choice to the settings without post-2 (``single``) or with it (``two``), or sets it (``3,0,1`` for post_slices, post1_quarters and post2_quarters). The decks on the trained codes run in the blocks bench alone. The two benches share no files.
 
 .. list-table:: Short decks of the blocks stage
    :header-rows: 1
@@ -24,7 +24,7 @@ The blocks bench (``bench/blocks.py``) is what carries the logic's codes to the 
      - ``part = 1``: currents at five codes, ratios, output resistance, code settling
      - the DAC line, ratios and settling
    * - ``bench/driver_zout.sp``
-     - at the reset codes, then at the trained codes
+     - at the reset codes with FFE off (``tap_settings = 1``), then at the trained codes with FFE off and both post taps at their largest
      - main driver against replica, RLM before trim, then swing, RLM and impedance after trim
    * - ``bench/channel_bench.sp``
      - whole
@@ -37,7 +37,7 @@ The blocks bench (``bench/blocks.py``) is what carries the logic's codes to the 
      - replica against main driver levels
    * - ``bench/deemphasis.sp``
      - at the trained codes
-     - de-emphasis with six post slices and with the post tap off
+     - de-emphasis with post-1 at its largest and every tap off, and with post-2 at its largest and one step
    * - ``bench/pad_trip.sp``
      - at the trained codes and trim, tt and ss only, one to four runs
      - the code at which the comparator's decision changes in each search of the pad pass, against the model's trip
@@ -144,7 +144,9 @@ In the first run at ff the pad deck's first operating point failed source steppi
 
 The stage writes its table to ``table.txt`` in its run folder. The three tables in ``model/tables/`` are now those of the pad pass's blocks runs in the first table above, and ``make model-tables`` copies them from a whole run.
 
-The de-emphasis is the differential level at the centre of the first UI after a full-swing edge over the level at the centre of the last UI of the run, in dB, with the injection on at the trained codes. Each run is 4 UI long, so the last UI is read 3 UI after the edge, where the swing is within 0.7 mV of its value 7 UI after the edge. With the post tap off the first UI sits 0.5 to 0.6 dB below the settled level, because the pad's edge is still settling at the centre of the first UI, so the figure is negative. The rows hold it as printed, and the tap-on figure of the same deck shows the sign.
+The de-emphasis is the differential level at the centre of the first UI after a full-swing edge over the level at the centre of the last UI of the run, in dB, with the injection on at the trained codes. Each run is 4 UI long, so the last UI is read 3 UI after the edge, where the swing is within 0.7 mV of its value 7 UI after the edge. With the post tap off the first UI sits 0.5 to 1.1 dB below the settled level, because the pad's edge is still settling at the centre of the first UI, so the figure is negative. The rows hold it as printed, and the tap-on figure of the same deck shows the sign.
+
+Post-2 holds the first two UI after an edge at the full swing, so its figures (``deemph_post2_max_db`` with all eight quarter segments on post-2, ``deemph_post2_step_db`` with one) read the second UI against the last. The deck reaches its four settings in one transient, each changed in the middle of a run that is not measured: post-1 at its largest (six slices and eight quarter segments), every tap off, post-2 at its largest and post-2 one step. Its quarter segments are two instances, seven on segment 0's select lines and one on segment 7's. Note that with all eight quarter segments on post-1 the SST part's settled level is zero, so ``deemph_max_db`` reads the injection alone against the full first UI (about 20 dB at ss).
 
 At the trained codes the replica's levels sit 3.1 to 5.5 mV from the main driver's, more than the 2.5 mV target, because the replica's load follows the legs' residual trim error (doc/failures.rst). RLM after trim is still 0.9949 or better at every corner.
 
@@ -335,7 +337,7 @@ In the window run the least setup margin is stream 0's at tt and ff (32.9 and 34
 Driver
 ------
 
-The driver deck holds static data at each level with FFE off, {200f*cscale} on each pad, a floating 100 ohm between the pads and the injection cells attached and on. Each level is one small-signal solve at 1 MHz whose operating point gives the level, with a test current into each pad in quadrature, so both pads' impedance comes from one solve less the current that flows into the 100 ohm. A DC sweep from one level to the next does not converge with the injection cells. Each side has six slices with a tap select (0 to 5) and one main-only group of ten slices as one instance with mult=10, which keeps a tap select held on main data so that its legs switch with the others. The table gives the deck at the logic's reset codes, as the blocks stage runs it before training.
+The driver deck holds static data at each level with FFE off, {200f*cscale} on each pad, a floating 100 ohm between the pads and the injection cells attached and on. Each level is one small-signal solve at 1 MHz whose operating point gives the level, with a test current into each pad in quadrature, so both pads' impedance comes from one solve less the current that flows into the 100 ohm. A DC sweep from one level to the next does not converge with the injection cells. Each side has six slices with a tap select (0 to 5), one main-only group of eight slices as one instance with mult=8, which keeps a tap select held on main data so that its legs switch with the others, and its eight quarter segments as one instance on segment 0's select lines. The deck solves each level with FFE off, then with post-1 at its largest (six slices and eight quarter segments) and with post-2 at its largest (eight quarter segments), with the post data following main data, so that the legs on a post tap pull against main. ``zout_min_ohm`` and ``zout_max_ohm`` are the extremes over every setting run, and ``zout_off_min_ohm``, ``zout_post1_min_ohm`` and ``zout_post2_min_ohm`` (and their maxima) give each setting alone. The table gives the deck at the logic's reset codes, as the blocks stage runs it before training, with FFE off alone.
 
 .. list-table:: Driver at the reset codes 13, 13, 40, 43 (CI run of 03:46 UTC, blocks stage)
    :header-rows: 1

@@ -149,3 +149,56 @@ def test_search_trip_ends_on_a_rail(raises, trip):
 def test_search_trip_refuses_decisions_that_do_not_fall_once(raises):
     with pytest.raises(blocks.BlocksError, match="do not fall once"):
         blocks.search_trip(raises, swapped=False)
+
+
+# FFE setting of the train case
+
+TRAINED = {"zq_up": 25, "zq_down": 22, "dac_msb": 36, "dac_lsb": 36, "comparator_trim": 32, "ladder_scale": 42,
+           "train_us": 5.2, "decisions": 900, "model_eye_mv": 98.5, "model_rlm": 0.997, "model_swing_vppd": 0.703,
+           "pad_trim_missed": 0, "wake_ns": 7.5, **{f"model_pad_trip_{name}": 40 for name in blocks.PAD_SEARCHES}}
+
+
+def fake_logic(monkeypatch, calls):
+    def simulate(binary, folder, name, table, arguments):
+        calls.append((name, arguments))
+        text = "".join(f"figure {key} = {value}\n" for key, value in TRAINED.items())
+        return blocks.logic.Run(name, text + f"tb: case {name} passed\ntb: end\n", 0)
+    monkeypatch.setattr(blocks.logic, "compile_bench", lambda folder: folder / "tb.vvp")
+    monkeypatch.setattr(blocks.logic, "simulate", simulate)
+    monkeypatch.setattr(blocks, "characterise",
+                        lambda folder, corner, codes=None: (ROOT / "tests" / "cases" / "ffe_choice" / "ss.txt", {}))
+
+
+@pytest.mark.parametrize("candidates, counts", [(None, (3, 0, 1)), ("single", (3, 2, 0))])
+def test_train_case_alone_runs_the_chosen_setting(monkeypatch, tmp_path, candidates, counts):
+    calls = []
+    fake_logic(monkeypatch, calls)
+    if candidates == "single":
+        candidates = [setting for setting in blocks.link_budget.settings() if setting.post2_quarters == 0]
+    corner = blocks.Corner("ss", 0.665, 1.2, Path("header"), Path("cells"), tmp_path)
+    figures, codes, _ = blocks.calibrate(corner, candidates=candidates)
+
+    # Plusargs on the train case only, the margin cases and the wake on the reset setting
+    plusargs = [f"+post_slices={counts[0]}", f"+post1_quarters={counts[1]}", f"+post2_quarters={counts[2]}"]
+    assert calls[0] == ("train", ["+case=train", "+seed=1"] + plusargs)
+    assert len(calls) == 2 + len(blocks.logic.MARGIN_CASES)
+    assert not any(argument.startswith("+post") for _, arguments in calls[1:] for argument in arguments)
+
+    assert (figures["ffe_post_slices"], figures["ffe_post1_quarters"], figures["ffe_post2_quarters"]) == counts
+    assert (codes["post_slices"], codes["post1_quarters"], codes["post2_quarters"]) == counts
+    assert figures["ffe_eye_mv"] == pytest.approx({(3, 0, 1): 75.98, (3, 2, 0): 67.56}[counts], abs=0.01)
+    assert "trained_post_slices" not in figures
+    assert "post2_quarters " + str(counts[2]) in (tmp_path / "codes.txt").read_text()
+    print(f"test: chose {counts}, {figures['ffe_eye_mv']:.2f} mV on the table")
+
+
+def test_chooser_failure_fails_the_stage(monkeypatch, tmp_path):
+    calls = []
+    fake_logic(monkeypatch, calls)
+    table = tmp_path / "table.txt"
+    table.write_text("vdd 0.7\n")
+    monkeypatch.setattr(blocks, "characterise", lambda folder, corner, codes=None: (table, {}))
+    corner = blocks.Corner("ss", 0.665, 1.2, Path("header"), Path("cells"), tmp_path)
+    with pytest.raises(blocks.BlocksError, match="ffe"):
+        blocks.calibrate(corner)
+    assert calls == []

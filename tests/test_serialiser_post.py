@@ -95,3 +95,85 @@ def test_read_nodes_names_columns_without_v(tmp_path):
     assert set(columns) == {"time", "xser.ck2d", "c0"}
     with pytest.raises(post.NodesError):
         post.node(columns, "c1")
+
+
+CASE = Path(__file__).resolve().parent / "cases" / "serialiser_post2" / "serialiser_nodes.txt"
+
+
+@pytest.fixture
+def case_columns():
+    return post.read_nodes(CASE)
+
+
+def test_post2_hold_margin_takes_the_closest_change_after_the_first_word(case_columns):
+    # ms0 changes 30, 25, 12 and 30 ps after the close of its window, and 2.5 ps after a
+    # close before the first word, which is left out
+    margins = post.post2_hold_margins(case_columns, VDD / 2, {"ms0": "c1_post2"})
+    assert margins["ms0"] == pytest.approx(12e-12, abs=0.05e-12)
+
+
+def test_post2_hold_margin_is_negative_for_a_change_before_the_close():
+    time = np.arange(0, 2.5e-9, STEP)
+    clock = ramp_wave(time, sorted([62.5e-12 + 250e-12 * n for n in range(10)]
+                                   + [187.5e-12 + 250e-12 * n for n in range(10)]))
+    stream = ramp_wave(time, [1187.5e-12 - 5e-12, 1437.5e-12 + 40e-12])
+    margins = post.post2_hold_margins({"time": time, "clk": clock, "stream": stream}, VDD / 2,
+                                      {"stream": "clk"})
+    assert margins["stream"] == pytest.approx(-5e-12, abs=0.1e-12)
+
+
+def test_post2_hold_margin_refuses_a_stream_that_never_changes():
+    time = np.arange(0, 2e-9, STEP)
+    columns = {"time": time, "clk": ramp_wave(time, [1000e-12, 1125e-12]), "stream": np.zeros_like(time)}
+    with pytest.raises(post.NodesError):
+        post.post2_hold_margins(columns, VDD / 2, {"stream": "clk"})
+
+
+def test_edge_offsets_pair_every_main_edge_with_the_post_edge_two_ui_later(case_columns):
+    offsets = post.edge_offsets(case_columns["time"], case_columns["msb_main"],
+                                case_columns["msb_post2"], 2, VDD / 2)
+    assert offsets == pytest.approx([-4e-12, -6e-12, -3e-12, -2e-12, -5e-12, -1e-12], abs=0.05e-12)
+
+
+def test_edge_offsets_give_half_a_ui_to_a_missing_edge():
+    time = np.arange(0, 3e-9, STEP)
+    main = ramp_wave(time, [1000e-12, 1062.5e-12, 1250e-12, 1312.5e-12])
+    # the post-2 copy one UI early, as on the post-1 phases
+    early = ramp_wave(time, [1062.5e-12, 1125e-12, 1312.5e-12, 1375e-12])
+    offsets = post.edge_offsets(time, main, early, 2, VDD / 2)
+    assert max(abs(offset) for offset in offsets) >= UI / 2
+
+
+def test_gate_skew_compares_edges_of_the_same_sense(case_columns):
+    skews = post.gate_skews(case_columns["time"], case_columns["xdriver.xslice_first_p.gate_msb"],
+                            case_columns["xdriver.xquarter_post1_p.gate_msb"], VDD / 2)
+    assert skews == pytest.approx([0.5e-12, -1.2e-12, 0.8e-12, 0.3e-12], abs=0.05e-12)
+
+
+def test_lists_carry_the_post2_outputs_and_quarter_gates():
+    assert {"msb_post2", "lsb_post2"} <= set(post.MUX_OUTPUTS)
+    for group in post.QUARTER_GROUPS:
+        assert f"xdriver.x{group}_p.gate_msb" in post.LEG_GATES
+        assert f"xdriver.x{group}_n.gate_lsb" in post.LEG_GATES
+
+
+def mux_lines(path, prefix):
+    """Inputs and clocks of every pulse_mux and clock_buffer instance, by name less prefix"""
+    found = {}
+    for line in (Path(__file__).resolve().parent.parent / path).read_text().splitlines():
+        words = line.split()
+        if words and words[-1] in ("pulse_mux", "clock_buffer") and words[0].startswith(prefix):
+            found[words[0][len(prefix):]] = words[1:9] if words[-1] == "pulse_mux" else words[1:4]
+    return found
+
+
+def test_order_deck_copies_the_transmitters_post2_path():
+    # the order deck builds its own copy of these instances, so the two must not drift apart
+    transmitter = mux_lines("spice/transmitter.sp", "x")
+    deck = mux_lines("bench/serialiser_order.sp", "x")
+    pairs = {"mux_msb_post2": "msb_post2", "mux_lsb_post2": "lsb_post2",
+             "mux_msb_post": "msb_post", "mux_msb_main": "msb_main"}
+    pairs.update({f"ck4_post2_{k}": f"buf_post2_{k}" for k in range(4)})
+    pairs.update({f"ck4_post2_load{k}": f"buf_post2_load{k}" for k in range(3)})
+    for name, copy in pairs.items():
+        assert transmitter[name] == deck[copy], name

@@ -121,6 +121,8 @@ You need ngspice 45, xschem, Icarus Verilog 13, Verilator 5, Yosys with read_sla
 | `make crossed-corners` | runs the short block benches at the crossings of the corners' ranges (doc/crossed_corners.rst) |
 | `make flow` | runs the logic's OpenROAD flow and its slow and fast timing into `build/flow` (about 25 minutes on one thread, or 15 with `FLOW_CORES=2`, doc/flow.rst) |
 | `make energy-split` | runs the lane at tt with one supply source a block group, and prints the energy of each |
+| `make ffe-choice` | prints the FFE setting chosen on each committed model table and the worst-case eye against the post-2 weight |
+| `make ffe-compare` | runs the lane at ss on the best single-tap and the best two-tap FFE setting (`NOVRLM_FFE=single` and `two`) and writes both eyes to doc/ffe_compare.txt (two lane runs at once on two cores, not run in CI) |
 | `make model-tables`, `make link-budget`, `make training-doc`, `make eye-doc`, `make layout-doc`, `make datasheet-tables` | after a whole signoff run: copy its model tables, then rewrite the link budget and bathtub, the training trace, the eye picture, the routed-logic picture and the results table of the datasheet |
 | `make release` | `signoff run signoff/novrlm.toml --release`, which fails while any item stays open |
 | `make channel-doc` | reruns the channel bench and rewrites doc/channel.rst and its plot |
@@ -133,8 +135,8 @@ You need ngspice 45, xschem, Icarus Verilog 13, Verilator 5, Yosys with read_sla
 
 | Bench | What it prints |
 |---|---|
-| blocks | the calibration stage and the trained-code decks: trained codes, swing, RLM before and after trim, impedance, de-emphasis, replica against main levels, training and wake time, the model's eye, the logic bench's half-step and target cases on the corner's table, the pad pass's trip codes on transistors against the model's at tt and ss, and the area estimate |
-| lane | the calibration stage, then bit errors, compared symbols, eye height and width (also at 25 mV), energy per bit, latency and the model's agreement of the whole transistor lane with PRBS7 through pads and channel |
+| blocks | the calibration stage and the trained-code decks: trained codes, the FFE setting chosen on the corner's table and its worst-case eye there, swing, RLM before and after trim, impedance, de-emphasis, replica against main levels, training and wake time, the model's eye, the logic bench's half-step and target cases on the corner's table, the pad pass's trip codes on transistors against the model's at tt and ss, and the area estimate |
+| lane | the calibration stage and its FFE setting, then bit errors, compared symbols, eye height and width (also at 25 mV), energy per bit, latency and the model's agreement of the whole transistor lane with PRBS7 through pads and channel |
 | replica | the trim over eight fixed seeds with a 20 mV threshold offset between paired devices: each seed's codes with its pad pass (ladder scale, the replica's and the pads' dac_lsb, pad miss), RLM and impedance, and the worst |
 | channel | insertion loss at 8 GHz, pulse error against S21, and the eye budget for post-tap settings 0 to 6 |
 | serialiser_order | symbol order at the four mux outputs for eight distinct symbols into the driver's slices, the least setup margin at every retiming flop, the largest held-node excursion, the narrowest and widest isolated pulses at the mux outputs and leg gates, out-to-outb skew, and latency; nominal, and with the words alternating between the window's ends, ck2 skewed and 0.30 fF |
