@@ -32,9 +32,9 @@ C {devices/lab_pin.sym} -20 260 0 0 {name=l14 lab=mid}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l15 lab=vdd}
 C {devices/lab_pin.sym} 20 260 0 1 {name=l16 lab=vdd}
 T {drives the leg gates, sized for the edge at ss} 60 190 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 320 260 0 0 {name=M4 model=nmos_lvt w=0 l=20n extra="nfin=6" m="\{mult\}"}
+C {devices/nmos4.sym} 320 260 0 0 {name=M4 model=nmos_lvt w=0 l=20n extra="nfin=7" m="\{mult\}"}
 C {devices/lab_pin.sym} 340 230 0 1 {name=l17 lab=out}
 C {devices/lab_pin.sym} 300 260 0 0 {name=l18 lab=mid}
 C {devices/lab_pin.sym} 340 290 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 340 260 0 1 {name=l20 lab=vss}
-T {drives the leg gates, sized for the edge at ss} 380 190 0 0 0.2 0.2 {}
+T {pulls the leg gates down a little ahead of the pull-up, to keep an isolated 0 wide at ss} 380 190 0 0 0.2 0.2 {}

@@ -154,3 +154,15 @@ C {devices/res.sym} 1600 780 0 0 {name=R12 value="\{18.75k*rscale\}" m="\{mult\}
 C {devices/lab_pin.sym} 1600 750 0 0 {name=l85 lab=pad}
 C {devices/lab_pin.sym} 1600 810 0 0 {name=l86 lab=down4}
 T {bit 4, 300k / 2^4} 1660 710 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 0 1040 0 0 {name=M13 model=pmos_lvt w=0 l=20n extra="nfin=20" m="\{mult\}"}
+C {devices/lab_pin.sym} 20 1070 0 1 {name=l87 lab=vdd}
+C {devices/lab_pin.sym} -20 1040 0 0 {name=l88 lab=gate}
+C {devices/lab_pin.sym} 20 1010 0 1 {name=l89 lab=vdd}
+C {devices/lab_pin.sym} 20 1040 0 1 {name=l90 lab=vdd}
+T {dummy gate load on its own rail, so the predriver drives about a unit leg's gate} 60 970 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 320 1040 0 0 {name=M14 model=nmos_lvt w=0 l=20n extra="nfin=15" m="\{mult\}"}
+C {devices/lab_pin.sym} 340 1010 0 1 {name=l91 lab=vss}
+C {devices/lab_pin.sym} 300 1040 0 0 {name=l92 lab=gate}
+C {devices/lab_pin.sym} 340 1070 0 1 {name=l93 lab=vss}
+C {devices/lab_pin.sym} 340 1040 0 1 {name=l94 lab=vss}
+T {dummy gate load on its own rail, so the predriver drives about a unit leg's gate} 380 970 0 0 0.2 0.2 {}

@@ -107,7 +107,10 @@ The lane has two parts: the transmitter (transistors, ``spice/transmitter.sp``) 
      - 50 µA reference current into the pin
    * - ``tap_post[5:0]``
      - in
-     - post-tap slices, thermometer coded
+     - coarse post-1 slices, thermometer coded
+   * - ``post1_quarter[7:0]``, ``post2_quarter[7:0]``
+     - in
+     - select lines of the eight quarter segments, decoded in each segment (10 post-1, 01 post-2, 00 and 11 main)
    * - ``zq_up[4:0]``, ``zq_down[4:0]``
      - in
      - pull-up and pull-down impedance codes
@@ -162,7 +165,7 @@ The lane has two parts: the transmitter (transistors, ``spice/transmitter.sp``) 
      - out
      - ``clk_ser``
      - Gray-coded symbols, symbol 0 in bit 0
-   * - ``tap_post``, ``zq_up``, ``zq_down``, ``dac_msb``, ``dac_lsb``, ``comparator_trim``, ``ladder_scale``
+   * - ``tap_post``, ``post1_quarter``, ``post2_quarter``, ``zq_up``, ``zq_down``, ``dac_msb``, ``dac_lsb``, ``comparator_trim``, ``ladder_scale``
      - out
      - static
      - settings for the transmitter
@@ -237,7 +240,7 @@ Addresses are byte addresses of 32-bit registers on the register bus. Unused bit
      - RO
    * - 0x08
      - TAP
-     - [2:0] POST_SLICES, 0 to 6
+     - [2:0] POST_SLICES, coarse post-1 slices, 0 to 6
      - 4
      - RW
    * - 0x0C
@@ -273,6 +276,11 @@ Addresses are byte addresses of 32-bit registers on the register bus. Unused bit
    * - 0x24, 0x28
      - PATTERN_LOW, PATTERN_HIGH
      - the fixed 64-bit pattern
+     - 0
+     - RW
+   * - 0x2C
+     - FINE_TAP
+     - [3:0] POST1_QUARTERS, [11:8] POST2_QUARTERS, each 0 to 8 with their sum at most 8, written together and read back clamped
      - 0
      - RW
 

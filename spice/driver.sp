@@ -25,10 +25,11 @@ xleg_lsb gate_lsb zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 pad vdd vss 
 .ends driver_main
 
 * Quarter segment: slices 14 and 15 cut in four, each on main, post-1 or post-2
-* The predrivers are the coarse slices' own. With a quarter of the load they would switch
-* about 3 ps early, so the select's branches are sized to bring the quarter gates within
-* about 1 ps of the coarse ones at ss. A group of segments on one pair of select lines is
-* one instance with mult.
+* The select's branches and the predrivers are the coarse slices' own, and each quarter leg
+* carries a dummy gate load on its rails, so the quarter gates keep the coarse gates' edges
+* at every corner and wire load. The dummy is a little under three quarters of a unit leg
+* to make up for the select's third branch. A group of segments on one pair of select lines
+* is one instance with mult.
 .subckt driver_quarter post1 post2 main_msb post1_msb post2_msb main_lsb post1_lsb post2_lsb
 + zu_n0 zu_n1 zu_n2 zu_n3 zu_n4 zd0 zd1 zd2 zd3 zd4 pad vdd vss mult=1
 xselect post1 post2 main_msb post1_msb post2_msb main_lsb post1_lsb post2_lsb select_msb select_lsb vdd vss segment_select mult={mult}
