@@ -30,6 +30,15 @@ Driver deck operating point lost again after the tap select grew
 Main-only slices switching early
    Slices 6 to 15 were first made main-only with no tap select, their predrivers driven from the complement of main data. Their legs then switched one gate ahead of slices 0 to 5, so the post tap landed off its UI: in the lane the eye width fell from 0.519 to 0.457 UI at tt and from 0.498 to 0.402 UI at ss, with 13 mV less height at ss. Each side's main-only group, one instance with mult=10, now keeps a tap select held on main data, and the lane reads 0.532 UI at tt and 0.514 UI at ss.
 
+Quarter gates off the coarse gates
+   The first quarter segments used the coarse slices' predriver on a quarter of its gate load, with the segment select's branches made smaller to slow them back. In the order deck at ss with 0.30 fF the narrowest isolated pulse at a quarter LSB gate was 53.7 ps, the widest 68.9 ps, and the quarter gates lay up to 3.0 ps from the coarse gates of the same tap (runs of 2026-12-21 from 23:46 UTC), because the small branches gave unequal rise and fall and their enable lines bounced under the data edges. Each quarter leg now carries a dummy gate load of 20 p and 15 n fins on its own rails, the select takes the coarse select's sizes with wider enables, and the quarter gates lie within 0.9 ps of the coarse ones at every corner (runs of 2026-12-22 from 00:31 UTC).
+
+Coarse gates narrowed by the segment selects
+   Eight segment selects on each mux output in place of the two main-only slices slowed the mux edges, and the isolated 0 at the coarse main gates fell from 56.85 to 56.03 ps at ss with 0.30 fF, under the 56.5 ps row. The predriver's output NMOS went from 6 to 7 fins, which moves about 1.2 ps from isolated 1s to isolated 0s at every leg gate, and the narrowest leg pulse is now 57.0 ps there.
+
+Driver deck operating point lost on the quarter segments
+   With the quarter segments in the driver, source stepping failed on every one of the three shunts at tt (2026-12-21, 22:49 UTC). A 1 Gohm shunt solves every level at tt, ss and ff and at the trained codes and moves the impedance by 0.1 mohm, so the list is now 1 Gohm, 10 Gohm and 1 Tohm.
+
 Injection
 ---------
 
@@ -87,6 +96,9 @@ Mux pulses distorted on their real load
 
 Tap select and predriver widened the pulses
    Between a mux output and the leg gates it drives, the tap select and predriver added their own distortion: at ss an isolated pulse came out 10 ps narrower or 8 ps wider at a leg gate than at the mux (21 and 15 ps with 0.30 fF). The tap select's PMOS stack made its output rise 2.7 to 4.4 ps slower than it fell, and its 1-fin tap inverter let the tap node bounce 50 to 115 mV through the enable gates, which slowed one edge on the post slices and the other on the main slices. The data PMOS is now 1.5 times the NMOS, the enable devices next to the output are wider than the data devices (they are static, so they load no mux), and the tap inverter has 5 fins; the predriver is unchanged. The chain then adds at most 1.4 ps at ss and 3.5 ps at ss with 0.30 fF, and the tap select's input capacitance grew by 15 to 19% (bench runs of 2026-12-21 in /tmp/tap_runs; the CI run gives the rows).
+
+Post-2 edges early on their own buffers
+   With four clock buffers of its own, the post-2 path landed 15 ps ahead of main plus two UI, because its buffers drove two muxes where the main ones drive four and its outputs fed only the quarter segments. Three idle muxes on the post-2 buffers and the post inputs of six coarse selects on each post-2 output (a ``tap_select`` with ``mult=6``) bring it to 7.7 ps early at ss with 0.30 fF, against 6.7 ps for post-1.
 
 Channel and benches
 -------------------
