@@ -640,9 +640,9 @@ def corner_rows(corner):
         ("Channel loss at 8 GHz", f"{corner.loss_db:.2f} dB"),
         (f"Main cursor h0 with pads and channel, best phase ({table.offsets[corner.best]:+.1f} ps)",
          f"{corner.h0:.3f} ({20 * math.log10(corner.h0):.1f} dB)"),
-        ("FFE", f"post-1 {trained.slices} slices of 1/16 and {trained.post1_quarters} quarters of 1/64, post-2 "
-                f"{trained.post2_quarters} quarters, taps {corner.post1_weight:.3f} and {corner.post2_weight:.3f} "
-                f"of the swing"),
+        ("FFE", f"post-1 {4 * trained.slices + trained.post1_quarters}/64 ({trained.slices} slices and "
+                f"{trained.post1_quarters} quarters), post-2 {trained.post2_quarters}/64, taps "
+                f"{corner.post1_weight:.3f} and {corner.post2_weight:.3f} of the swing"),
         ("Main cursor and residual ISI after the post taps", f"{corner.main_after:.3f} and {corner.residual:.3f}"),
         ("Eye from swing × (h0/3 − Σ|hk|) after the post taps", f"{1e3 * corner.formula_eye_v:.1f} mV"),
         ("Eye bound for any pattern (model)", f"{trained.bound_mv:.1f} mV"),

@@ -182,7 +182,7 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
     try:
         rows = rows_of(options.config)
-        command = ["signoff", "sim", str(Path(options.config).relative_to(ROOT)), *BENCHES, "--at", DOUBLED,
+        command = ["signoff", "sim", str(Path(options.config).resolve().relative_to(ROOT)), *BENCHES, "--at", DOUBLED,
                    "-j", options.cores, "--out", str(Path(options.doubled).relative_to(ROOT))]
         if not options.no_run:
             log(" ".join(command))
@@ -207,7 +207,7 @@ def main(arguments=None):
         if not lines:
             raise WireLoadError("no row of the blocks or lane benches in either run")
         write(options.out, lines,
-              f"`signoff run {Path(options.config).relative_to(ROOT)}` ({stamp(base_values)})", doubled_run)
+              f"`signoff run {Path(options.config).resolve().relative_to(ROOT)}` ({stamp(base_values)})", doubled_run)
     except (WireLoadError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
         log(f"error: {error}")
         return 1

@@ -1,7 +1,7 @@
 Block figures
 =============
 
-Every transistor figure on this page is from the schematic (ASAP7 BSIM-CMG models in ngspice 45, wire load {cwire*cscale} on every leaf net, no layout), and every model figure from the real-number model around the RTL. Each table names its run. The serialiser and mux section comes from the clean-clone CI run of 2026-12-21, started 10:05 UTC (``signoff run signoff/novrlm.toml`` in ``bash .ci/run`` on commit e75360d). The tables of the blocks stage on the pad pass's codes and of the pad network name their own ``signoff sim`` runs. The other tables come from the clean-clone CI run of 2026-12-21, started 03:46 UTC, on the serialiser, muxes and tap selects before they were changed for timing margin and pulse width; those changes move no figure of the other blocks except the de-emphasis (by at most 0.05 dB) and the area estimate (by 4 um² at ss), on bench runs of the blocks bench at ss before and after the tap select's change (2026-12-21). The whole results table of the CI run of 10:05 UTC is in doc/results.rst.
+Every transistor figure on this page is from the schematic (ASAP7 BSIM-CMG models in ngspice 45, wire load {cwire*cscale} on every leaf net, no layout), and every model figure from the real-number model around the RTL. Each table names its run. The serialiser and mux section and the table of the blocks stage on the trained codes come from the clean-clone CI run of 2026-12-22, started 00:48 UTC (``signoff run signoff/novrlm.toml`` in ``bash .ci/run`` on commit 60abbe1), unless a paragraph names another run. The tables of the pad network name their own ``signoff sim`` runs. The tables of the driver at the reset codes, the comparator and the replica come from the clean-clone CI run of 2026-12-21, started 03:46 UTC, before the muxes and tap selects were changed for timing margin, before the quarter segments and the post-2 path were added and before the predriver's pull-down gained a fin; they were not made again on this design. The whole results table of the CI run of 00:48 UTC is in doc/results.rst.
 
 Blocks stage
 ------------
@@ -98,57 +98,65 @@ With the pad pass in two rounds, the runs of 18:54 UTC (ff of 19:06 UTC) trained
 
 In the first run at ff the pad deck's first operating point failed source stepping with a 1 Tohm shunt, and the stage ran the deck again with 10 Gohm, which took 110 CPU s in all. The deck now starts at 10 Gohm, which converged at every corner and gave the same figures to six digits at tt and ff.
 
-.. list-table:: Blocks stage on the trained codes (CI run of 03:46 UTC)
+.. list-table:: Blocks stage on the trained codes (CI run of 2026-12-22, 00:48 UTC, commit 60abbe1)
    :header-rows: 1
 
    * - Figure
      - tt
      - ss
      - ff
-   * - Trained codes zq_up, zq_down, dac_msb, dac_lsb, comparator trim (model)
-     - 14, 13, 40, 43, 31
-     - 25, 23, 38, 43, 31
-     - 5, 4, 44, 43, 32
+   * - Trained codes zq_up, zq_down, dac_msb, dac_lsb, comparator trim, ladder scale (model)
+     - 14, 13, 40, 41, 32, 43
+     - 25, 22, 36, 36, 32, 43
+     - 5, 4, 41, 43, 32, 37
+   * - FFE setting chosen on the table, and its worst-case eye there (model)
+     - 12/64 and 1/64, 81.4 mV
+     - 12/64 and 1/64, 76.1 mV
+     - 12/64 and 1/64, 87.1 mV
    * - Cold training and wake (model, us and ns)
-     - 5.20, 7.5
-     - 5.20, 7.5
-     - 5.20, 7.5
+     - 8.48, 7.5
+     - 8.48, 7.5
+     - 8.48, 7.5
    * - Swing at the pad, FFE off (Vppd)
-     - 0.746
-     - 0.711
-     - 0.774
+     - 0.745
+     - 0.704
+     - 0.772
    * - RLM after trim, and at the reset codes
-     - 0.996, 0.996
-     - 0.995, 0.996
-     - 0.998, 0.997
-   * - Single-ended impedance, either pad, any level, injection on (ohm)
-     - 47.7 to 50.4
-     - 46.1 to 50.2
-     - 48.7 to 52.3
-   * - De-emphasis, six post slices and post tap off (dB)
-     - 9.78, -0.55
-     - 9.63, -0.62
-     - 9.74, -0.52
+     - 1.000, 0.996
+     - 0.997, 0.996
+     - 0.997, 0.997
+   * - Single-ended impedance, either pad, any level, FFE off and each tap at its largest, injection on (ohm)
+     - 47.8 to 50.4
+     - 46.6 to 50.9
+     - 48.8 to 52.3
+   * - De-emphasis, post-1 at its largest and taps off (dB)
+     - 22.85, -0.76
+     - 23.07, -0.91
+     - 22.75, -0.71
+   * - De-emphasis, post-2 at eight quarters and at one (dB)
+     - 2.28, 0.24
+     - 2.27, 0.23
+     - 2.29, 0.24
    * - Replica against main driver levels (mV)
-     - 3.21
-     - 5.48
-     - 3.12
-   * - Model eye, swing and RLM (model)
-     - 103.1 mV, 0.746 Vppd, 0.996
-     - 98.5 mV, 0.711 Vppd, 0.992
-     - 107.9 mV, 0.774 Vppd, 0.998
+     - 3.23
+     - 3.78
+     - 3.11
+   * - Model eye on the chosen FFE, swing and RLM (model)
+     - 119.8 mV, 0.745 Vppd, 1.000
+     - 112.4 mV, 0.703 Vppd, 0.997
+     - 124.5 mV, 0.772 Vppd, 0.997
    * - CPU time of the stage (s)
-     - 172
-     - 174
-     - 190
+     - 159
+     - 143
+     - 128
 
-The stage writes its table to ``table.txt`` in its run folder. The three tables in ``model/tables/`` are now those of the pad pass's blocks runs in the first table above, and ``make model-tables`` copies them from a whole run.
+The stage writes its table to ``table.txt`` in its run folder. The three tables in ``model/tables/`` are those of the CI run in the table above, and ``make model-tables`` copies them from a whole run.
 
 The de-emphasis is the differential level at the centre of the first UI after a full-swing edge over the level at the centre of the last UI of the run, in dB, with the injection on at the trained codes. Each run is 4 UI long, so the last UI is read 3 UI after the edge, where the swing is within 0.7 mV of its value 7 UI after the edge. With the post tap off the first UI sits 0.5 to 1.1 dB below the settled level, because the pad's edge is still settling at the centre of the first UI, so the figure is negative. The rows hold it as printed, and the tap-on figure of the same deck shows the sign.
 
 Post-2 holds the first two UI after an edge at the full swing, so its figures (``deemph_post2_max_db`` with all eight quarter segments on post-2, ``deemph_post2_step_db`` with one) read the second UI against the last. The deck reaches its four settings in one transient, each changed in the middle of a run that is not measured: post-1 at its largest (six slices and eight quarter segments), every tap off, post-2 at its largest and post-2 one step. Its quarter segments are two instances, seven on segment 0's select lines and one on segment 7's. Note that with all eight quarter segments on post-1 the SST part's settled level is zero, so ``deemph_max_db`` reads the injection alone against the full first UI (about 20 dB at ss).
 
-At the trained codes the replica's levels sit 3.1 to 5.5 mV from the main driver's, more than the 2.5 mV target, because the replica's load follows the legs' residual trim error (doc/failures.rst). RLM after trim is still 0.9949 or better at every corner.
+At the trained codes the replica's levels sit 3.1 to 3.8 mV from the main driver's, more than the 2.5 mV target, because the replica's load follows the legs' residual trim error (doc/failures.rst). RLM after trim is still 0.997 or better at every corner, because the pad pass trims the main pads' own levels.
 
 Pad network
 -----------
@@ -288,49 +296,75 @@ Without mismatch each bit weighs 1.90 to 2.19 times the bit below it. Under mism
 Serialiser and mux
 ------------------
 
-The serialiser order deck sends words whose eight positions carry distinct codes over several words, and checks the symbol at the centre of every UI at the four mux outputs (MSB and LSB, main and post), 64 symbols at each. The transient runs 5.1 ns with a largest time step of 2 ps. The bench clocks and the RTL symbols come through 50 ohm with 15 ps edges. Each mux output drives its real next stage, the driver of ``spice/driver.sp`` with its slices grouped by tap setting (``static_post=4``: one instance with ``mult`` for the four slices on post data, the two on main data and the ten main-only slices of each pad), the steering selects, predrivers and injection cells, at the logic's reset codes through 50 ohm, into pads with 200 fF and 100 ohm between them, plus a route of eight wire loads. A post script (``bench/serialiser_post.py``) reads every edge after the first word: the least setup margin at the master of every retiming flop (clock edge less the master's last change), the largest move of every held node from its rail (masters while their clock is high, slaves while it is low, latch b while it is closed), the narrowest and widest isolated 0 and 1 on both outputs of every mux and at every leg gate, and the worst skew of out against outb.
+The serialiser order deck sends words whose eight positions carry distinct codes over several words, and checks the symbol at the centre of every UI at the six mux outputs (MSB and LSB, main, post-1 and post-2), 64 symbols at each. The transient runs 5.1 ns with a largest time step of 2 ps. The bench clocks and the RTL symbols come through 50 ohm with 15 ps edges. Each mux output drives its real next stage, the driver of ``spice/driver.sp`` with its slices grouped by tap setting (``static_post=4``: one instance with ``mult`` for the four slices on post-1 data, the two on main data and the eight main-only slices of each pad, and the quarter segments in three groups, two on post-1, two on post-2 and four on main), the steering selects, predrivers and injection cells, at the logic's reset codes through 50 ohm, into pads with 200 fF and 100 ohm between them, plus a route of eight wire loads. A post script (``bench/serialiser_post.py``) reads every edge after the first word: the least setup margin at the master of every retiming flop (clock edge less the master's last change), the largest move of every held node from its rail (masters while their clock is high, slaves while it is low, latch b while it is closed), the narrowest and widest isolated 0 and 1 on both outputs of every mux and at every leg gate, the worst skew of out against outb, the time from each post-2 window's close (the falling edge of the phase after the one that opened it) to the next change of the stream it read, the worst offset of every post-1 and post-2 edge from the main edge one and two UI before it, and the worst skew of a quarter segment's leg gate against the coarse slice's gate on the same tap.
 
-The nominal run has the words changing 31 ps after an exact ck2 on the corner's wire load. The window run has every wire load doubled to 0.30 fF and the words alternating between the window's ends: each even word 16 ps after a ck2 edge that is 6 ps early against the ck4 phases, each odd word 146 ps after one that is 6 ps late, so every late word is followed by an early one (datasheet, Clock budget). Run: the CI run of 2026-12-21, 10:05 UTC, bench ``serialiser_order``.
+The nominal run has the words changing 31 ps after an exact ck2 on the corner's wire load. The window run has every wire load doubled to 0.30 fF and the words alternating between the window's ends: each even word 16 ps after a ck2 edge that is 6 ps early against the ck4 phases, each odd word 146 ps after one that is 6 ps late, so every late word is followed by an early one (datasheet, Clock budget). Run: bench ``serialiser_order`` of the CI run.
 
-.. list-table:: Order deck, nominal run (schematic, CI run of 2026-12-21, 21:06 UTC)
+.. list-table:: Order deck, nominal run and window run at 0.30 fF (schematic, CI run)
    :header-rows: 1
 
    * - Figure
      - tt
      - ss
      - ff
-   * - Wrong symbols at the four mux outputs (256 compared)
-     - 0
-     - 0
-     - 0
+   * - Wrong symbols at the six mux outputs (384 compared), nominal and window
+     - 0, 0
+     - 0, 0
+     - 0, 0
    * - Latency, ck2 edge to the first symbol at the mux (ps)
-     - 299.7
-     - 314.2
-     - 291.8
-   * - Least setup margin at a retiming flop (ps)
-     - 50.6
-     - 46.1
-     - 53.3
-   * - Largest held-node move from its rail (% of VDD)
-     - 13.2
-     - 14.3
-     - 10.8
-   * - Isolated pulse at the mux outputs, narrowest and widest (ps)
-     - 59.8, 64.5
-     - 58.7, 65.1
-     - 59.9, 64.3
-   * - Isolated pulse at the leg gates, narrowest and widest (ps)
-     - 59.5, 64.8
-     - 58.3, 64.9
-     - 59.6, 64.8
-   * - Mux output against its complement, worst edge (ps)
-     - 1.6
-     - 2.0
-     - 1.5
+     - 300.9
+     - 315.9
+     - 292.8
+   * - Least setup margin at a retiming flop (ps), nominal and window
+     - 50.7, 33.0
+     - 46.2, 24.6
+     - 53.5, 34.5
+   * - Largest held-node move from its rail (% of VDD), nominal and window
+     - 13.3, 16.7
+     - 14.3, 21.2
+     - 10.8, 14.8
+   * - Isolated pulse at the mux outputs, narrowest and widest (ps), nominal
+     - 59.4, 64.8
+     - 58.3, 65.2
+     - 59.7, 64.6
+   * - Isolated pulse at the mux outputs, narrowest and widest (ps), window
+     - 58.8, 65.3
+     - 57.0, 65.9
+     - 59.3, 64.9
+   * - Isolated pulse at the leg gates, narrowest and widest (ps), nominal
+     - 59.9, 64.4
+     - 57.6, 65.2
+     - 60.1, 64.3
+   * - Isolated pulse at the leg gates, narrowest and widest (ps), window
+     - 59.2, 64.9
+     - 57.0, 65.6
+     - 59.8, 64.8
+   * - Mux output against its complement, worst edge (ps), nominal and window
+     - 2.3, 2.9
+     - 2.8, 3.8
+     - 1.9, 2.2
+   * - Post-2 window's close to its stream's change, least (ps), nominal and window
+     - 21.1, 26.7
+     - 28.9, 37.8
+     - 17.1, 20.7
+   * - Post-1 edges early against main plus one UI, worst (ps), nominal and window
+     - 4.4, 5.0
+     - 5.7, 6.6
+     - 3.7, 4.1
+   * - Post-2 edges early against main plus two UI, worst (ps), nominal and window
+     - 5.0, 5.7
+     - 6.3, 7.7
+     - 4.2, 4.8
+   * - Quarter gate against the coarse gate of the same tap, worst (ps), nominal and window
+     - 0.61, 0.64
+     - 0.87, 0.87
+     - 0.44, 0.44
    * - Spacing error of the buffered ck4 phases (ps)
      - 0.63
-     - 0.87
+     - 0.86
      - 0.52
+
+The post-2 muxes read the streams directly, on four clock buffers of their own that carry three idle muxes, and each post-2 output carries the post inputs of six coarse selects, so that the post-2 path sees the loads of the post-1 path. A post-2 window closes on the clock edge that relaunches the stream it reads, so the stream's own clock-to-output is its hold margin. The quarter segments use the coarse slices' predriver and select sizes, with a dummy gate load on each quarter leg that makes up most of the rest of a unit leg's gate, so their gates switch with the coarse gates.
 
 In the window run the least setup margin is stream 0's at tt and ff (32.9 and 34.4 ps), which retimes symbol 0 on ck4_3 and so sets the window's late end, and stream 1's at ss (24.6 ps), whose select, ck2 resampled by ck4_2, also opens latch b of three streams and so switches slowly. The largest held-node excursion is a flop's master that is still finishing its change as its clock rises (msb0 at tt and ff, lsb1 at ss). Latch b of streams 1 to 3 closes on ck2 resampled by ck4_2, two UI before the next word, so the early end is no race. Before the change the window was 16 ps to 131 ps with no skew and latch b closed on ck2 itself: at ss the held node then swung to 42% of VDD, 54% at 0.30 fF, and stream 2 sent 12 wrong symbols in 384 at 0.30 fF (doc/failures.rst). On an earlier order deck a run at tt with the change at 0 ps gave 48 wrong symbols and one at 181 ps gave 184; those decks are not run on the present serialiser.
 

@@ -1,9 +1,9 @@
 novrlm transmitter lane
 =======================
 
-novrlm is one 16 GBd PAM4 transmitter lane (32 Gb/s) on the ASAP7 predictive FinFET kit, for 0.70 V ±5% and 0 to 105 °C. A quarter-rate serialiser and four pulse muxes drive a mostly source-series-terminated (SST) output stage of 16 slices a pad. PMOS currents steered by the MSB and LSB are injected into the pads to raise the swing, and a 1/8-scale replica with a StrongARM comparator trims them so that the four levels stay equally spaced. The lane logic trains the output impedance and the levels by itself after reset, and sends PRBS7, PRBS31, a fixed pattern or your data.
+novrlm is one 16 GBd PAM4 transmitter lane (32 Gb/s) on the ASAP7 predictive FinFET kit, for 0.70 V ±5% and 0 to 105 °C. A quarter-rate serialiser and six pulse muxes drive a mostly source-series-terminated (SST) output stage of 16 slices a pad, two of them cut into quarter segments, with a three-tap FFE (main, post-1 and post-2). PMOS currents steered by the MSB and LSB are injected into the pads to raise the swing, and a 1/8-scale replica with a StrongARM comparator trims them so that the four levels stay equally spaced. The lane logic trains the output impedance and the levels by itself after reset, and sends PRBS7, PRBS31, a fixed pattern or your data.
 
-Every figure on this page names its view. Schematic figures are ngspice 45 simulations of the transistors with the kit's BSIM-CMG models and 0.15 fF of wire load on every leaf net, with no layout. Model figures come from the real-number SystemVerilog model around the RTL, on parameter tables that the block benches write at the same corner. Routed-logic figures come from the kit's stock OpenROAD flow. Unless a section names another run, the figures come from one whole run, ``signoff run signoff/novrlm.toml`` in ``bash .ci/run`` on a clean clone of commit eb86578, started on 2026-12-21 at 21:06 UTC (the CI run). Figures of sections that name an earlier run were not made again on this design.
+Every figure on this page names its view. Schematic figures are ngspice 45 simulations of the transistors with the kit's BSIM-CMG models and 0.15 fF of wire load on every leaf net, with no layout. Model figures come from the real-number SystemVerilog model around the RTL, on parameter tables that the block benches write at the same corner. Routed-logic figures come from the kit's stock OpenROAD flow. Unless a section names another run, the figures come from one whole run, ``signoff run signoff/novrlm.toml`` in ``bash .ci/run`` on a clean clone of commit 60abbe1, started on 2026-12-22 at 00:48 UTC (the CI run). Figures of sections that name an earlier run were not made again on this design.
 
 Key figures
 -----------
@@ -27,40 +27,50 @@ Key figures
      - 0
      - 0
      - 0
-   * - Smallest far-end eye after the 6 dB channel (schematic)
-     - 104.3 mV
-     - 94.8 mV
-     - 107.6 mV
+   * - Smallest far-end eye after the 6 dB channel, FFE as chosen below (schematic)
+     - 110.4 mV
+     - 97.3 mV
+     - 116.4 mV
      - at least 25 mV at ss
    * - Narrowest far-end eye (schematic)
-     - 0.594 UI
-     - 0.586 UI
-     - 0.590 UI
+     - 0.562 UI
+     - 0.542 UI
+     - 0.569 UI
      - at least 0.30 UI at ss
    * - Swing at the pad, FFE off (schematic)
      - 0.745 Vppd
      - 0.704 Vppd
-     - 0.771 Vppd
+     - 0.772 Vppd
      - at least 0.50 Vppd at ss
    * - RLM after training (schematic)
      - 0.9999
      - 0.997
      - 0.997
      - at least 0.95
-   * - Output impedance, both pads, every level (schematic)
+   * - Output impedance, both pads, every level, FFE off and each tap at its largest (schematic)
      - 47.8 to 50.4 Ω
-     - 46.6 to 50.8 Ω
+     - 46.6 to 50.9 Ω
      - 48.8 to 52.3 Ω
      - 45 to 55 Ω
-   * - De-emphasis, six post slices (schematic)
-     - 9.85 dB
-     - 9.77 dB
-     - 9.87 dB
+   * - FFE setting chosen on the corner's model table (model)
+     - post-1 12/64, post-2 1/64
+     - post-1 12/64, post-2 1/64
+     - post-1 12/64, post-2 1/64
+     -
+   * - De-emphasis, post-1 at its largest, 6 slices and 8 quarters (schematic)
+     - 22.8 dB
+     - 23.1 dB
+     - 22.7 dB
      - 0 to at least 7 dB at ss
+   * - De-emphasis, post-2 at 8 quarters and at one (schematic)
+     - 2.28 dB, 0.24 dB
+     - 2.27 dB, 0.23 dB
+     - 2.29 dB, 0.24 dB
+     -
    * - Energy per bit, clock buffers in, logic out (schematic)
-     - 0.209 pJ
-     - 0.185 pJ
-     - 0.235 pJ
+     - 0.231 pJ
+     - 0.204 pJ
+     - 0.262 pJ
      - at most 0.5 pJ at tt
    * - Training from reset, and wake from idle (model)
      - 8.48 µs, 7.5 ns
@@ -68,12 +78,12 @@ Key figures
      - 8.48 µs, 7.5 ns
      - at most 10 µs (100 ns stretch)
    * - Model eye against the transistors' (model and schematic)
-     - 1.0% (model low)
-     - 5.2% (model high)
-     - 1.5% (model low)
+     - 8.5% (model high)
+     - 15.5% (model high)
+     - 7.0% (model high)
      - within 20%
    * - Routed logic: violations, worst setup and hold slack at the slow and fast corners with 5% derate
-     - 0, 12.0 ps, 19.8 ps, 60.9 ps, 9.5 ps (ck2 with 10 ps of uncertainty)
+     - 0, 10.5 ps, 18.9 ps, 59.8 ps, 9.4 ps (ck2 with 10 ps of uncertainty)
      -
      -
      - 0 violations, no negative slack
@@ -317,12 +327,169 @@ The table holds every row of the specification and of the project at every corne
 
 .. include:: results.rst
 
+FFE
+---
+
+The driver's FFE has three taps: main, post-1 and post-2. Each pad has 16 slices of two MSB legs and one LSB leg. Slices 0 to 5 each take main or inverted post-1 data, slices 6 to 13 take main data only, and slices 14 and 15 are cut into eight quarter segments at a quarter of a slice's conductance, each taking main, inverted post-1 or inverted post-2 data. Every slice and segment drives the pad in every setting, so the output impedance does not change with the setting, and each quarter segment keeps the 2 to 1 ratio of its MSB and LSB legs. A tap's weight below is its share of the SST part of the swing. The injection follows main data only and is never de-emphasised. The settings are static, and the pad pass of training puts every slice and segment on main.
+
+.. list-table:: FFE taps
+   :header-rows: 1
+   :widths: 12 22 14 36 16
+
+   * - Tap
+     - Step
+     - Range
+     - Register field
+     - Reset
+   * - Post-1
+     - 1/16 (slice) and 1/64 (quarter)
+     - 0 to 0.5
+     - TAP.POST_SLICES, 0 to 6, and FINE_TAP.POST1_QUARTERS, 0 to 8
+     - 4/16
+   * - Post-2
+     - 1/64 (quarter)
+     - 0 to 0.125
+     - FINE_TAP.POST2_QUARTERS, 0 to 8 less POST1_QUARTERS
+     - 0
+   * - Main
+     - 1/64
+     - 0.5 to 1
+     - the slices and segments on neither post tap
+     - 12/16
+
+The post-2 data come from two more pulse muxes on the ``ck4`` phases rotated by two UI. They read the serialiser's streams directly, on four clock buffers of their own that carry three idle muxes so that their edges match the main buffers'. A post-2 window closes on the clock edge that relaunches the stream it reads, and the stream changes 17.1 ps after that edge at ff and 28.9 ps after it at ss (row ``post2_hold_margin``, at least 10 ps). Post-1 and post-2 edges land at most 7.7 ps ahead of main plus one and two UI, and the quarter segments' leg gates within 0.9 ps of the coarse slices' gates, at every corner with 0.30 fF of wire load (doc/blocks.rst).
+
+The blocks and lane benches choose the setting with the widest worst-case eye on the corner's own model table, with the injection on (doc/link_budget.rst, FFE setting), train the logic with it and run the transistor lane on it. The choice is the same at every corner. To use it, write TAP with 3 and FINE_TAP with 0x100 after training.
+
+.. list-table:: Chosen FFE setting and its eye (CI run)
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Corner
+     - Setting
+     - Worst-case eye on the table (model)
+     - PRBS7 eye (model)
+     - PRBS7 eye at the far end (schematic)
+   * - tt
+     - post-1 12/64, post-2 1/64
+     - 81.4 mV
+     - 119.8 mV
+     - 110.4 mV
+   * - ss
+     - post-1 12/64, post-2 1/64
+     - 76.1 mV
+     - 112.4 mV
+     - 97.3 mV
+   * - ff
+     - post-1 12/64, post-2 1/64
+     - 87.1 mV
+     - 124.5 mV
+     - 116.4 mV
+
+On the tables of the CI run, the best single tap (post-1 14/64) gives a worst-case eye of 72.4, 67.7 and 77.6 mV at tt, ss and ff, and the reset setting 66.6, 63.3 and 70.3 mV. ``make ffe-choice`` prints the table below.
+
+.. list-table:: Worst-case eye against the post-2 weight, post-1 chosen again at each step (model)
+   :header-rows: 1
+
+   * - Post-2 weight
+     - Post-1 at tt
+     - Eye at tt
+     - Post-1 at ss
+     - Eye at ss
+     - Post-1 at ff
+     - Eye at ff
+   * - 0/64
+     - 14/64
+     - 72.4 mV
+     - 14/64
+     - 67.7 mV
+     - 14/64
+     - 77.6 mV
+   * - 1/64
+     - 12/64
+     - 81.4 mV
+     - 12/64
+     - 76.1 mV
+     - 12/64
+     - 87.1 mV
+   * - 2/64
+     - 11/64
+     - 78.6 mV
+     - 11/64
+     - 73.2 mV
+     - 11/64
+     - 84.4 mV
+   * - 3/64
+     - 11/64
+     - 73.2 mV
+     - 11/64
+     - 68.8 mV
+     - 11/64
+     - 77.8 mV
+   * - 4/64
+     - 10/64
+     - 67.3 mV
+     - 10/64
+     - 62.4 mV
+     - 10/64
+     - 72.8 mV
+   * - 5/64
+     - 10/64
+     - 61.4 mV
+     - 10/64
+     - 57.5 mV
+     - 10/64
+     - 65.7 mV
+   * - 6/64
+     - 10/64
+     - 53.1 mV
+     - 10/64
+     - 49.6 mV
+     - 10/64
+     - 57.0 mV
+   * - 7/64
+     - 9/64
+     - 44.7 mV
+     - 9/64
+     - 40.9 mV
+     - 9/64
+     - 49.0 mV
+   * - 8/64
+     - 8/64
+     - 30.9 mV
+     - 8/64
+     - 27.7 mV
+     - 8/64
+     - 34.8 mV
+
+``make ffe-compare`` runs the transistor lane at ss on the best single-tap and the best two-tap setting (2026-12-22, started 00:48 UTC, on commit 74297d2, whose circuits are those of the CI run; doc/ffe_compare.txt). On transistors the second tap gains less than the model gives it, and the cause has not been traced.
+
+.. list-table:: Lane at ss on one and two post taps (ffe-compare)
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Setting
+     - Worst-case eye on the table (model)
+     - PRBS7 eye (model)
+     - PRBS7 eye at the far end (schematic)
+     - Narrowest far-end eye (schematic)
+   * - Post-1 14/64
+     - 67.7 mV
+     - 104.6 mV
+     - 94.6 mV
+     - 0.567 UI
+   * - Post-1 12/64, post-2 1/64
+     - 76.1 mV
+     - 112.4 mV
+     - 97.3 mV
+     - 0.542 UI
+
 Link budget and error rate
 --------------------------
 
-The budget below is the model's, at the codes that the logic trains on each corner's table. The swing and RLM are the model driver's into 100 Ω, the channel's main cursor h0 includes both pads, and the eye formula takes the post tap at its share of the swing, because the injection follows main data only and is never de-emphasised. doc/link_budget.rst gives each corner in full with its table's run, and ``make link-budget`` rebuilds it.
+The budget below is the model's, at the codes that the logic trains on each corner's table and the FFE setting chosen on it (FFE, below). The swing and RLM are the model driver's into 100 Ω, the channel's main cursor h0 includes both pads, and the eye formula takes the post taps at their share of the swing, because the injection follows main data only and is never de-emphasised. doc/link_budget.rst gives each corner in full with its table's run, and ``make link-budget`` rebuilds it from the tables of the CI run.
 
-.. list-table:: Link budget (model, four post slices)
+.. list-table:: Link budget (model, post-1 12/64 and post-2 1/64)
    :header-rows: 1
    :widths: 46 18 18 18
 
@@ -331,51 +498,51 @@ The budget below is the model's, at the codes that the logic trains on each corn
      - ss
      - ff
    * - Swing at the pad, FFE off
-     - 0.746 Vppd
-     - 0.711 Vppd
-     - 0.774 Vppd
+     - 0.745 Vppd
+     - 0.703 Vppd
+     - 0.772 Vppd
    * - RLM at the pad
-     - 0.996
-     - 0.992
-     - 0.998
+     - 1.000
+     - 0.997
+     - 0.997
    * - Channel loss at 8 GHz, pads excluded
      - 6.00 dB
      - 6.00 dB
      - 6.00 dB
    * - Main cursor h0 with pads and channel
-     - 0.629
-     - 0.628
-     - 0.630
-   * - Main cursor and residual ISI after the post tap
-     - 0.482, 0.074
-     - 0.482, 0.072
-     - 0.482, 0.074
+     - 0.673
+     - 0.673
+     - 0.674
+   * - Main cursor and residual ISI after the post taps
+     - 0.545, 0.075
+     - 0.545, 0.077
+     - 0.545, 0.074
    * - Eye from swing × (h0/3 − Σ|hk|)
-     - 64.5 mV
-     - 62.8 mV
-     - 66.8 mV
+     - 79.2 mV
+     - 73.4 mV
+     - 83.4 mV
    * - Smallest eye over 443 PRBS7 symbols
-     - 103.1 mV
-     - 98.5 mV
-     - 107.9 mV
+     - 119.8 mV
+     - 112.4 mV
+     - 124.5 mV
    * - Largest total noise, 1 mV rms at the receiver and 0.01 UI rms of jitter
-     - 2.10 mV rms
-     - 2.02 mV rms
-     - 2.17 mV rms
+     - 2.28 mV rms
+     - 2.18 mV rms
+     - 2.35 mV rms
    * - Estimated BER at the best phase, worst-case inner eye
      - below 1e-30
      - below 1e-30
      - below 1e-30
    * - Eye width at an estimated BER of 1e-12
-     - 0.49 UI
-     - 0.48 UI
-     - 0.50 UI
+     - 0.51 UI
+     - 0.51 UI
+     - 0.52 UI
 
 Every error rate here is an estimate. It assumes Gaussian noise of 1 mV rms at the receiver and Gaussian jitter of 0.01 UI rms, and leaves out crosstalk, supply noise, the receiver and the transistors' own noise. The worst-case figure puts every symbol on the inner edge of the smallest eye with the largest noise of any symbol, 0.75·Q(eye/2σ).
 
 .. figure:: bathtub_tt.png
 
-   Estimated bit error rate against sampling phase at tt (model, 1 mV rms of noise and 0.01 UI rms of jitter assumed). Drawn by ``make link-budget`` from ``model/tables/tt.txt``, the committed table, which the blocks bench of the CI run of 2026-12-21, 03:46 UTC, wrote before the muxes and tap selects were balanced; this CI run's tables were not copied in.
+   Estimated bit error rate against sampling phase at tt (model, 1 mV rms of noise and 0.01 UI rms of jitter assumed). Drawn by ``make link-budget`` from ``model/tables/tt.txt``, which the blocks bench of the CI run wrote.
 
 .. figure:: eye_tt.png
 
@@ -431,7 +598,7 @@ After ``reset_n`` is released the sequencer waits 1 µs for the bias, nulls the 
      - 32
      - 32
 
-With eight fixed seeds of a 20 mV threshold offset between paired devices (bench ``replica`` of the CI run, at tt and ss), the trained impedance stays between 47.9 and 50.5 Ω at tt and 46.4 and 51.0 Ω at ss, the worst RLM after the pad pass is 0.997 at tt and 0.993 at ss, and no seed ends training on a flag. At ss 4 of the 80 cold starts end off the model's ideal dac_lsb, with model RLM 0.992 to 0.995. doc/mismatch.rst gives each seed.
+With eight fixed seeds of a 20 mV threshold offset between paired devices (bench ``replica`` of the CI run, at tt and ss), the trained impedance stays between 47.9 and 50.5 Ω at tt and 46.4 and 51.0 Ω at ss, the worst RLM after the pad pass is 0.996 at tt and 0.993 at ss, and no seed ends training on a flag. The bench offsets the coarse slices' legs but none of the quarter segments' devices. At ss 4 of the 80 cold starts end off the model's ideal dac_lsb, with model RLM 0.992 to 0.995. doc/mismatch.rst gives each seed.
 
 .. figure:: training_tt.png
 
@@ -450,11 +617,11 @@ Energy is the IP's own supply energy over the 127 compared PRBS7 symbols of the 
      - ss
      - ff
    * - Energy per bit
-     - 0.209 pJ
-     - 0.187 pJ
-     - 0.235 pJ
+     - 0.231 pJ
+     - 0.204 pJ
+     - 0.262 pJ
 
-The split between blocks comes from ``make energy-split``, which runs the lane at tt with one supply source a block group (``NOVRLM_SUPPLY_SPLIT=1 signoff sim signoff/novrlm.toml lane --corner tt --out build/signoff/energy_split``, 2026-12-20, 13:12 to 13:41 UTC, on the same codes as the CI run but on the serialiser, muxes and tap selects before they were changed for timing margin; it was not run again). Its total, 0.2067 pJ/b, is 1.3% under the CI run's 0.2094 pJ/b.
+The split between blocks comes from ``make energy-split``, which runs the lane at tt with one supply source a block group (``NOVRLM_SUPPLY_SPLIT=1 signoff sim signoff/novrlm.toml lane --corner tt --out build/signoff/energy_split``, 2026-12-22, started 00:48 UTC, on the circuits and codes of the CI run, with the FFE at post-1 12/64 and post-2 1/64). Its total, 0.2310 pJ/b, is the CI run's figure. The second post tap costs 0.0085 pJ/b in its muxes, clock buffers and their matching loads, and the quarter segments' dummy gate loads, their wider selects and the predriver's extra fin together added 0.0062 pJ/b (lanes at tt before and after that change, 2026-12-22, started 00:37 UTC).
 
 .. list-table:: Energy split at tt (schematic)
    :header-rows: 1
@@ -462,26 +629,29 @@ The split between blocks comes from ``make energy-split``, which runs the lane a
    * - Block group
      - pJ/b
      - Share
-   * - Driver slices: pre-drivers, tap select and SST legs into the line, code buffers
-     - 0.1602
-     - 77.5%
+   * - Driver slices and quarter segments: pre-drivers, tap selects and SST legs into the line, code buffers
+     - 0.1733
+     - 75.0%
    * - Injection DACs and their steering pre-drivers
-     - 0.0337
-     - 16.3%
-   * - Four pulse muxes
-     - 0.0094
-     - 4.5%
-   * - Local clock buffers (five)
-     - 0.0023
-     - 1.1%
+     - 0.0340
+     - 14.7%
+   * - Four pulse muxes of main and post-1
+     - 0.0113
+     - 4.9%
+   * - Post-2: two pulse muxes, four clock buffers, three idle muxes and the output loads that match post-1's
+     - 0.0085
+     - 3.7%
+   * - Local clock buffers of main and post-1 (five)
+     - 0.0024
+     - 1.0%
    * - Serialiser
-     - 0.0012
-     - 0.6%
+     - 0.0015
+     - 0.7%
    * - Replica, ladder and comparator, off
      - 0.00001
      - 0.0%
    * - Total
-     - 0.2067
+     - 0.2310
      - 100%
 
 Area
@@ -495,13 +665,13 @@ Area
      - Area
      - Source
    * - Transmitter devices (fins and resistor estimate)
-     - 2619 µm²
+     - 4208 µm²
      - ``bench/area.py`` on the netlists, blocks bench of the CI run
    * - Lane logic, routed core
-     - 1185 µm²
+     - 1335 µm²
      - bench ``flow`` of the CI run (ORFS asap7, 35% utilisation)
 
-The transmitter figure is an estimate from device sizes, because no block is drawn. The logic is built from the kit's super-low-threshold standard cells and routed with no violation. Its routed core and the timing at both corners are in doc/flow.rst.
+The transmitter figure is an estimate from device sizes, because no block is drawn. The quarter segments raised it from 2840 to 4208 µm², most of it resistor area: a quarter leg's branches have four times the resistance of a unit leg's at the same width, and each pad has 24 quarter legs in place of 6 unit legs. Their leg wire loads add 2.7 fF to each pad at 0.15 fF a net (5.4 fF at 0.30 fF), about 1.4% of the 200 fF pad. The logic is built from the kit's super-low-threshold standard cells and routed with no violation. Its routed core and the timing at both corners are in doc/flow.rst.
 
 .. figure:: logic_layout.png
 

@@ -197,7 +197,7 @@ The IP as it stood when every row of the specification was first met was read by
      - Half-rate mode as planned counts training in word clocks, so at a 250 MHz word clock the 5.2 µs cold training becomes 10.4 µs, over the 10 µs row. The post-2 copy of a second tap, on clocks rotated two phases, reads stream 0 while it is relaunched, with only the serialiser's clock-to-output as hold margin.
      - medium
      - Settling counted in time, not cycles, and the post-2 path retimed one phase later.
-     - Open. The sequencer's settling counts and the serialiser's post-2 path are still to be built with those modes. The row ``cold_training`` runs in the full-rate mode only. With the pad pass of M6, full-rate training takes 8.48 us in 4,238 word clocks, so counted in word clocks it would take about 17 us at half rate, and the pad pass's own 2,048-cycle time-out would also double in time. The second tap's plan is reviewed and fixed (Review of the second post tap, below): the post-2 muxes read the streams directly on clock buffers of their own, and no stream is read while it changes at any corner in the reviewer's order decks. It is still to be built.
+     - Open. The sequencer's settling counts and the serialiser's post-2 path are still to be built with those modes. The row ``cold_training`` runs in the full-rate mode only. With the pad pass of M6, full-rate training takes 8.48 us in 4,238 word clocks, so counted in word clocks it would take about 17 us at half rate, and the pad pass's own 2,048-cycle time-out would also double in time. The second tap is built (Review of the second post tap, below): the post-2 muxes read the streams directly on clock buffers of their own, and the rows ``serialiser_post2_order``, ``serialiser_post2_window``, ``post2_hold_margin`` and ``post2_hold_margin_window`` hold its order and its margin at every corner and at 0.30 fF. In the CI run of 2026-12-22, 00:48 UTC, each post-2 stream changed at least 17.1 ps after the window that read it closed (ff), and no post-2 symbol was wrong. The half-rate part is still open.
 
 Review of the level-trim change
 -------------------------------
@@ -316,3 +316,36 @@ The second post tap (later work in the specification, review M12) is planned as 
      - The driver deck's impedance and the lane's eye.
 
 The reviewer found sound: four quarter legs match one unit leg within 0.22% at the codes that ss, tt and ff train to and 0.68% at worst (code 3, from the 1-fin enables of bits 0 and 1), at most 0.085% at the pad, with monotonic trim steps; a quarter segment keeps MSB to LSB at exactly 2 to 1; the new selects move the mux outputs by about 2 ps; the tap ranges cover the best weights; and reset keeps today's setting. Not checked: the lane, the driver and de-emphasis decks, energy and area, the logic and its flow, mismatch on the quarter legs, gate timing at tt and 0.15 fF, and the order deck with the quarter segments inside the driver. The change is to be built after this review, with the fixes above in its plan: post-2 muxes on the raw streams with four clock buffers of their own loaded like the main ones, no retiming latches, quarter segments with a predriver matched to the coarse path and a three-branch tristate select behind a one-hot decode, both fine counts in one register.
+
+
+Coverage as built
+~~~~~~~~~~~~~~~~~
+
+The figures below come from the CI run of 2026-12-22, started 00:48 UTC on a clean clone of commit 60abbe1, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 92
+
+   * - Case
+     - How the built change covers it
+   * - F1
+     - The post-2 muxes run on four clock buffers of their own (``xck4_post2_0`` to ``xck4_post2_3``). The order deck's pulse rows read all six muxes and the leg gates of every slice group and quarter group. The narrowest mux pulse is 57.02 ps and the narrowest leg pulse 57.01 ps at ss with 0.30 fF (rows ``mux_pulse_narrowest_wire`` and ``leg_pulse_narrowest_wire``, at least 56.5 ps). As first built, the quarter segments' LSB gates gave 53.7 ps there and the coarse main gates 56.0 ps (doc/failures.rst, Quarter gates off the coarse gates, and Coarse gates narrowed by the segment selects).
+   * - F2
+     - The post-2 buffers carry three idle muxes and each post-2 output the post inputs of six coarse selects, so they carry what the main buffers and the post-1 outputs carry. The rows ``post1_edge_offset`` and ``post2_edge_offset`` hold every post edge within 9 ps of main plus one or two UI at every corner, with their ``_window`` rows at 0.30 fF: post-1 lands at most 6.65 ps and post-2 7.68 ps early, both at ss with 0.30 fF.
+   * - F3
+     - The quarter segments use the coarse slices' predriver, and each quarter leg carries a dummy gate load of 20 p and 15 n fins on its own rails, a little under the other three quarters of a unit leg's gate, so the predriver drives the load it drives on a unit leg. The rows ``quarter_gate_skew`` and ``quarter_gate_skew_window`` hold each quarter gate within 2 ps of the coarse gate of the same tap: at most 0.87 ps at ss. The dummies, the wider selects and the predriver's extra fin cost 0.0062 pJ/b at tt.
+   * - F4
+     - ``cells/segment_select.sch`` is three tristate branches at the coarse select's sizes, as F3's rows show.
+   * - F5
+     - The one-hot decode sits in each segment's select: lines 10 take post-1, 01 post-2, and 00 and 11 main, and each branch's enable waits for the others' to turn off. The logic drives every line low in the pad pass. The logic bench's cases ``select_reset``, ``select_pad_pass`` and ``fine_tap`` check every segment's lines after reset, through every pad-pass cycle and for every written pair of counts, and the new ports are static outputs in ``flow/constraint.sdc`` (row ``post_tap_selects``).
+   * - F6
+     - Both fine counts are in FINE_TAP (0x2C), taken from one write: POST1_QUARTERS is clamped to 8 and POST2_QUARTERS to 8 less POST1_QUARTERS, and the register reads back the clamped counts. The case ``fine_tap`` writes {5, 5}, {3, 8}, {9, 0} and every other pair. TAP stays a 3-bit count clamped at 6.
+   * - F7
+     - No latches. The de-emphasis deck measures post-1 at its largest and off and post-2 at eight quarters and at one, in one transient. The post-2 fault is aimed at the order deck's post-2 row. The CI run took 101 CPU minutes (72 before the change), with three more lanes running beside it: the order deck 955 s of its runs' wall time against 502 s before, its two faults 655 and 652 s, the three lanes 1,883 s against 996 s and the blocks bench 619 s against 301 s (``bench/run_times.py``).
+   * - F8
+     - The post-2 muxes read the four streams directly. Row ``post2_hold_margin`` (at least 10 ps) reads, at every edge, the time from each post-2 window's close to the change of the stream it read: 21.1, 28.9 and 17.1 ps at tt, ss and ff, and 26.7, 37.8 and 20.7 ps with 0.30 fF. The post-2 order rows read 0 wrong symbols at every corner.
+   * - F9
+     - The link budget chooses the setting on each corner's table with the injection on (doc/link_budget.rst, FFE setting). It chooses post-1 12/64 and post-2 1/64 at every corner: 76.1 mV of worst-case eye at ss on the table, against 67.7 mV for the best single tap and 63.3 mV for the reset setting. The transistor lane at ss gives 97.3 mV on the chosen setting and 94.6 mV on the best single tap (``make ffe-compare``, doc/ffe_compare.txt), so the second tap gains less on transistors than in the model, and the model's agreement at ss moved from 5.2% to 15.5% (row ``model_agreement``, at most 20%). The cause was not traced.
+   * - F10
+     - The datasheet's Area section states the quarter legs' wire load on the pad. The driver deck's impedance rows now take the worst over FFE off and each tap at its largest: 46.61 to 50.93 ohm at ss.

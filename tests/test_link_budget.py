@@ -290,7 +290,7 @@ def test_evaluate_takes_both_taps(tmp_path):
     corner = link_budget.evaluate("tt", table, trained_on(table, setting=(3, 0, 1)), 6.0)
     share = (0.34 + 0.34) / 0.72
     assert corner.post1_weight == pytest.approx(share * 12 / 64) and corner.post2_weight == pytest.approx(share / 64)
-    assert "post-2 1 quarters" in dict(link_budget.corner_rows(corner))["FFE"]
+    assert "post-1 12/64 (3 slices and 0 quarters), post-2 1/64" in dict(link_budget.corner_rows(corner))["FFE"]
     levels, sst = (-0.36, -0.12, 0.12, 0.36), (-0.34, -0.113, 0.113, 0.34)
     corner.choice = link_budget.choose_setting(table, levels, sst)
     page = link_budget.document([corner], "tt.txt", None, {"tt": link_budget.post2_sweep(table, levels, sst)})
