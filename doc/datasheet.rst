@@ -680,7 +680,7 @@ The transmitter figure is an estimate from device sizes, because no block is dra
 Doubled wire load
 -----------------
 
-Every leaf net carries 0.15 fF of wire load. The table below gives every row that the blocks and lane benches judge at 0.15 fF and with every wire load doubled to 0.30 fF (``make wire-load``; its 0.30 fF runs, ``signoff sim signoff/novrlm.toml blocks lane --at cwire=0.3e-15 -j 6``, 2026-12-21, 08:23 to 08:32 UTC, on the transistors of the CI run at commit 1b6ae47, whose impedance deck then had only the first of its node shunts, 1 Tohm, which converged on every setting of that run). With the doubled load the lane carries PRBS7 with no error at every corner, the symbols changing 146 ps after ck2 at ss and 16 ps at ff, with 87.3, 99.4 and 104.9 mV of eye at ss, tt and ff. Every binding row of the blocks stage keeps its margin at every corner. Before the serialiser's latch a was removed, the lane at ss sent 5 wrong bits with the doubled load (doc/failures.rst). The order deck's own rows run at 0.30 fF as well (Specification results, rows ending in ``_window`` and ``_wire``).
+Every leaf net carries 0.15 fF of wire load. The table below gives every row that the blocks and lane benches judge at 0.15 fF and with every wire load doubled to 0.30 fF (``make wire-load``; its 0.30 fF runs, ``signoff sim signoff/novrlm.toml blocks lane --at cwire=0.3e-15 -j 6``, 2026-12-22, 01:10 to 01:16 UTC, on the transistors of the CI run). With the doubled load the lane carries PRBS7 with no error at every corner, the symbols changing 146 ps after ck2 at ss and 16 ps at ff, with 74.0, 95.9 and 105.3 mV of eye at ss, tt and ff, and every binding row of the blocks stage keeps its margin at every corner. The doubled load costs more eye than it did before the second post tap: 23.3 mV at ss against 7.5 mV in the runs of 2026-12-21, 08:32 UTC (87.3 mV then). The model's eye does not see the wire load, so its agreement at 0.30 fF reads 24.8, 51.9 and 18.4% at tt, ss and ff, over the 20% that the row holds at 0.15 fF. At ss with 0.30 fF, the lane gave 81.1 mV on the reset setting (post-1 16/64) and 80.1 mV on the best single tap (14/64) against 74.0 mV on the chosen setting (``NOVRLM_FFE=4,0,0`` and ``3,2,0``, ``signoff sim signoff/novrlm.toml lane --corner ss --at cwire=0.3e-15``, 2026-12-22, started 01:23 UTC). So with doubled wire load the setting that the model chooses is not the transistors' best, and the quarter segments on main cost about 6 mV against the earlier driver. The cause has not been traced. The post-1 and post-2 edges land 6.6 and 7.7 ps ahead of main at ss with 0.30 fF (order deck), and the settling of the first UI after an edge (``deemphasis_off``) moves from -0.91 to -1.58 dB there, against -0.67 to -1.16 dB before. Before the serialiser's latch a was removed, the lane at ss sent 5 wrong bits with the doubled load (doc/failures.rst). The order deck's own rows run at 0.30 fF as well (Specification results, rows ending in ``_window`` and ``_wire``).
 
 .. include:: wire_load.rst
    :start-line: 7

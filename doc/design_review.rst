@@ -349,3 +349,5 @@ The figures below come from the CI run of 2026-12-22, started 00:48 UTC on a cle
      - The link budget chooses the setting on each corner's table with the injection on (doc/link_budget.rst, FFE setting). It chooses post-1 12/64 and post-2 1/64 at every corner: 76.1 mV of worst-case eye at ss on the table, against 67.7 mV for the best single tap and 63.3 mV for the reset setting. The transistor lane at ss gives 97.3 mV on the chosen setting and 94.6 mV on the best single tap (``make ffe-compare``, doc/ffe_compare.txt), so the second tap gains less on transistors than in the model, and the model's agreement at ss moved from 5.2% to 15.5% (row ``model_agreement``, at most 20%). The cause was not traced.
    * - F10
      - The datasheet's Area section states the quarter legs' wire load on the pad. The driver deck's impedance rows now take the worst over FFE off and each tap at its largest: 46.61 to 50.93 ohm at ss.
+
+Found on the built tap and not yet mended: with every wire load doubled to 0.30 fF, the lane at ss gives 74.0 mV of eye on the chosen setting, 80.1 mV on the best single tap and 81.1 mV on the reset setting, against 87.3 mV on the driver before the quarter segments (doc/datasheet.rst, Doubled wire load). The model's choice, which does not see the wire load, is then not the transistors' best, and the post edges land 6.6 and 7.7 ps ahead of main there. The cause has not been traced, and no row covers the lane's eye at 0.30 fF against the setting.

@@ -75,7 +75,7 @@ The logic bench in the CI run trained on the committed model tables of the CI ru
 
 In `make energy-split` (2026-12-22, 00:48 UTC, the circuits and codes of the CI run) the energy splits at tt into 75.0% for the driver slices and quarter segments (pre-drivers, tap selects and the SST legs into the line), 14.7% for the injection DACs and their steering, 4.9% for the muxes of main and post-1, 3.7% for the post-2 muxes with their clock buffers and matching loads, 1.0% for the other local clock buffers and 0.7% for the serialiser (doc/datasheet.rst, Energy).
 
-WIRE_LOAD_PARAGRAPH
+With every wire load doubled to 0.30 fF (`make wire-load`, doc/wire_load.rst, 0.30 fF runs of 2026-12-22, 01:10 to 01:16 UTC), the lane carries PRBS7 with no error at every corner, with 74.0, 95.9 and 105.3 mV of eye at ss, tt and ff, and every binding row of the blocks stage keeps a margin at every corner. The doubled load now costs 23.3 mV of eye at ss, against 7.5 mV before the second post tap, and there the chosen FFE setting gives less eye than the reset setting (74.0 against 81.1 mV); the model, which does not see the wire load, then reads 51.9% high at ss (doc/datasheet.rst, Doubled wire load). The serialiser order deck's window rows run at 0.30 fF in CI.
 
 A short run proves no low error rate: the lane compares 127 symbols (254 bits) at each corner, and ngspice's devices are silent in transient, so no error rate is claimed from the transistors. The model's bit error rate is an estimate that assumes 1 mV rms of noise at the receiver and 0.01 UI rms of jitter (doc/link_budget.rst).
 
