@@ -462,7 +462,7 @@ On the tables of the CI run, the best single tap (post-1 14/64) gives a worst-ca
      - 8/64
      - 34.8 mV
 
-``make ffe-compare`` runs the transistor lane at ss on the best single-tap and the best two-tap setting (2026-12-22, started 00:48 UTC, on commit 74297d2, whose circuits are those of the CI run; doc/ffe_compare.txt). On transistors the second tap gains less than the model gives it, and the cause has not been traced.
+``make ffe-compare`` runs the transistor lane at ss on the best single-tap and the best two-tap setting (2026-12-22, started 00:48 UTC, on commit 74297d2, whose circuits are those of the CI run; doc/ffe_compare.txt). On transistors the chosen setting gains less than the model gives it.
 
 .. list-table:: Lane at ss on one and two post taps (ffe-compare)
    :header-rows: 1
@@ -483,6 +483,50 @@ On the tables of the CI run, the best single tap (post-1 14/64) gives a worst-ca
      - 112.4 mV
      - 97.3 mV
      - 0.542 UI
+
+The second tap itself is not the cause. Lane runs at ss on more settings (``NOVRLM_FFE``, ``signoff sim signoff/novrlm.toml lane --corner ss``, 2026-12-22, started 01:12 to 01:30 UTC, on commit 7b25465, whose circuits are those of the CI run) and a least-squares fit of a linear channel to each far-end waveform show that one quarter on post-2 adds 7.6 mV of eye on transistors, against 4.7 mV in the model, and that each tap's step moves the far-end response as the model says within 2 to 4%. The difference lies in the response with no tap moved: at every setting the transistors put about 5.5 mV a level step more on the first post cursor than the model, and about 6.5 mV less on the main cursor. Probes of each driver group's pad current put about 45% of that on the quarter segments, which deliver 33% of their charge after their own UI against 16% for the coarse slices, and about 55% on the injection DACs (22%), whose steering gates switch on time. The model takes one pulse response for the whole driver, from an ideal source with 15 ps edges, so it asks for 2/64 too little post-1. Cutting post-1 from 16/64 to 12/64 costs the transistors 3.9 mV where the model gains 9.2 mV.
+
+.. list-table:: Lane at ss on more FFE settings (schematic, with the model's eye of the same run)
+   :header-rows: 1
+   :widths: 30 20 20 15 15
+
+   * - Post-1, post-2
+     - PRBS7 eye (model)
+     - PRBS7 eye at the far end (schematic)
+     - Narrowest eye (schematic)
+     - Model high by
+   * - 16/64, 0 (reset)
+     - 98.5 mV
+     - 93.6 mV
+     - 0.583 UI
+     - 5.2%
+   * - 12/64, 0
+     - 107.7 mV
+     - 89.7 mV
+     - 0.525 UI
+     - 20.0%
+   * - 12/64, 1/64 (chosen)
+     - 112.4 mV
+     - 97.3 mV
+     - 0.542 UI
+     - 15.5%
+   * - 13/64, 1/64
+     - 109.0 mV
+     - 101.1 mV
+     - 0.556 UI
+     - 7.9%
+   * - 14/64, 1/64
+     - 103.4 mV
+     - 102.1 mV
+     - 0.563 UI
+     - 1.3%
+   * - 13/64, 2/64
+     - 102.1 mV
+     - 101.7 mV
+     - 0.552 UI
+     - 0.5%
+
+A model that gives the quarter segments and the injection their own pulse responses, measured on transistors at each corner, would choose about 14/64 and 1/64, or 13/64 and 2/64, about 4.7 mV more eye at ss than the present choice. Faster quarter legs, whose internal nodes carry the same wire load as a unit leg's behind four times the resistance, and a faster injection DAC would bring the transistors nearer the model. Neither is built yet.
 
 Link budget and error rate
 --------------------------
@@ -680,7 +724,7 @@ The transmitter figure is an estimate from device sizes, because no block is dra
 Doubled wire load
 -----------------
 
-Every leaf net carries 0.15 fF of wire load. The table below gives every row that the blocks and lane benches judge at 0.15 fF and with every wire load doubled to 0.30 fF (``make wire-load``; its 0.30 fF runs, ``signoff sim signoff/novrlm.toml blocks lane --at cwire=0.3e-15 -j 6``, 2026-12-22, 01:10 to 01:16 UTC, on the transistors of the CI run). With the doubled load the lane carries PRBS7 with no error at every corner, the symbols changing 146 ps after ck2 at ss and 16 ps at ff, with 74.0, 95.9 and 105.3 mV of eye at ss, tt and ff, and every binding row of the blocks stage keeps its margin at every corner. The doubled load costs more eye than it did before the second post tap: 23.3 mV at ss against 7.5 mV in the runs of 2026-12-21, 08:32 UTC (87.3 mV then). The model's eye does not see the wire load, so its agreement at 0.30 fF reads 24.8, 51.9 and 18.4% at tt, ss and ff, over the 20% that the row holds at 0.15 fF. At ss with 0.30 fF, the lane gave 81.1 mV on the reset setting (post-1 16/64) and 80.1 mV on the best single tap (14/64) against 74.0 mV on the chosen setting (``NOVRLM_FFE=4,0,0`` and ``3,2,0``, ``signoff sim signoff/novrlm.toml lane --corner ss --at cwire=0.3e-15``, 2026-12-22, started 01:23 UTC). So with doubled wire load the setting that the model chooses is not the transistors' best, and the quarter segments on main cost about 6 mV against the earlier driver. The cause has not been traced. The post-1 and post-2 edges land 6.6 and 7.7 ps ahead of main at ss with 0.30 fF (order deck), and the settling of the first UI after an edge (``deemphasis_off``) moves from -0.91 to -1.58 dB there, against -0.67 to -1.16 dB before. Before the serialiser's latch a was removed, the lane at ss sent 5 wrong bits with the doubled load (doc/failures.rst). The order deck's own rows run at 0.30 fF as well (Specification results, rows ending in ``_window`` and ``_wire``).
+Every leaf net carries 0.15 fF of wire load. The table below gives every row that the blocks and lane benches judge at 0.15 fF and with every wire load doubled to 0.30 fF (``make wire-load``; its 0.30 fF runs, ``signoff sim signoff/novrlm.toml blocks lane --at cwire=0.3e-15 -j 6``, 2026-12-22, 01:10 to 01:16 UTC, on the transistors of the CI run). With the doubled load the lane carries PRBS7 with no error at every corner, the symbols changing 146 ps after ck2 at ss and 16 ps at ff, with 74.0, 95.9 and 105.3 mV of eye at ss, tt and ff, and every binding row of the blocks stage keeps its margin at every corner. The doubled load costs more eye than it did before the second post tap: 23.3 mV at ss against 7.5 mV in the runs of 2026-12-21, 08:32 UTC (87.3 mV then). The model's eye does not see the wire load, so its agreement at 0.30 fF reads 24.8, 51.9 and 18.4% at tt, ss and ff, over the 20% that the row holds at 0.15 fF. At ss with 0.30 fF, the lane gave 81.1 mV on the reset setting (post-1 16/64) and 80.1 mV on the best single tap (14/64) against 74.0 mV on the chosen setting (``NOVRLM_FFE=4,0,0`` and ``3,2,0``, ``signoff sim signoff/novrlm.toml lane --corner ss --at cwire=0.3e-15``, 2026-12-22, started 01:23 UTC). So with doubled wire load the setting that the model chooses is not the transistors' best, and the quarter segments on main cost about 6 mV against the earlier driver. At 0.15 fF the quarter segments already deliver a third of their charge after their own UI (FFE, above), and their internal nodes carry the same wire load as a unit leg's behind four times the resistance, so the doubled load slows them most; the split at 0.30 fF has not been measured. The post-1 and post-2 edges land 6.6 and 7.7 ps ahead of main at ss with 0.30 fF (order deck), and the settling of the first UI after an edge (``deemphasis_off``) moves from -0.91 to -1.58 dB there, against -0.67 to -1.16 dB before. Before the serialiser's latch a was removed, the lane at ss sent 5 wrong bits with the doubled load (doc/failures.rst). The order deck's own rows run at 0.30 fF as well (Specification results, rows ending in ``_window`` and ``_wire``).
 
 .. include:: wire_load.rst
    :start-line: 7

@@ -346,8 +346,8 @@ The figures below come from the CI run of 2026-12-22, started 00:48 UTC on a cle
    * - F8
      - The post-2 muxes read the four streams directly. Row ``post2_hold_margin`` (at least 10 ps) reads, at every edge, the time from each post-2 window's close to the change of the stream it read: 21.1, 28.9 and 17.1 ps at tt, ss and ff, and 26.7, 37.8 and 20.7 ps with 0.30 fF. The post-2 order rows read 0 wrong symbols at every corner.
    * - F9
-     - The link budget chooses the setting on each corner's table with the injection on (doc/link_budget.rst, FFE setting). It chooses post-1 12/64 and post-2 1/64 at every corner: 76.1 mV of worst-case eye at ss on the table, against 67.7 mV for the best single tap and 63.3 mV for the reset setting. The transistor lane at ss gives 97.3 mV on the chosen setting and 94.6 mV on the best single tap (``make ffe-compare``, doc/ffe_compare.txt), so the second tap gains less on transistors than in the model, and the model's agreement at ss moved from 5.2% to 15.5% (row ``model_agreement``, at most 20%). The cause was not traced.
+     - The link budget chooses the setting on each corner's table with the injection on (doc/link_budget.rst, FFE setting). It chooses post-1 12/64 and post-2 1/64 at every corner: 76.1 mV of worst-case eye at ss on the table, against 67.7 mV for the best single tap and 63.3 mV for the reset setting. The transistor lane at ss gives 97.3 mV on the chosen setting and 94.6 mV on the best single tap (``make ffe-compare``, doc/ffe_compare.txt), so the chosen setting gains less on transistors than in the model, and the model's agreement at ss moved from 5.2% to 15.5% (row ``model_agreement``, at most 20%). Lane runs on seven settings at ss with a linear channel fitted to each far-end waveform (2026-12-22, from 01:12 UTC) show that one post-2 quarter adds 7.6 mV on transistors, and that the transistors carry about 5.5 mV a level step more first-post-cursor ISI than the model at every setting, from the quarter segments' and the injection DACs' slower charge, so the model asks for 2/64 too little post-1. Post-1 14/64 with post-2 1/64 gives 102.1 mV at ss (doc/datasheet.rst, FFE). A model with the quarter segments' and the injection's own pulse responses is still to be built.
    * - F10
      - The datasheet's Area section states the quarter legs' wire load on the pad. The driver deck's impedance rows now take the worst over FFE off and each tap at its largest: 46.61 to 50.93 ohm at ss.
 
-Found on the built tap and not yet mended: with every wire load doubled to 0.30 fF, the lane at ss gives 74.0 mV of eye on the chosen setting, 80.1 mV on the best single tap and 81.1 mV on the reset setting, against 87.3 mV on the driver before the quarter segments (doc/datasheet.rst, Doubled wire load). The model's choice, which does not see the wire load, is then not the transistors' best, and the post edges land 6.6 and 7.7 ps ahead of main there. The cause has not been traced, and no row covers the lane's eye at 0.30 fF against the setting.
+Found on the built tap and not yet mended: with every wire load doubled to 0.30 fF, the lane at ss gives 74.0 mV of eye on the chosen setting, 80.1 mV on the best single tap and 81.1 mV on the reset setting, against 87.3 mV on the driver before the quarter segments (doc/datasheet.rst, Doubled wire load). The model's choice, which does not see the wire load, is then not the transistors' best, and the post edges land 6.6 and 7.7 ps ahead of main there. The quarter segments deliver a third of their charge after their own UI already at 0.15 fF, and their internal nodes carry a unit leg's wire load behind four times the resistance, so the doubled load slows them most; the split at 0.30 fF has not been measured, and no row covers the lane's eye at 0.30 fF against the setting.

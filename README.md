@@ -89,7 +89,7 @@ The driver's FFE has three taps, each a static setting of the register block. Sl
 | Post-2 | 1/64 (quarter) | 0 to 0.125 | FINE_TAP.POST2_QUARTERS [11:8], 0 to 8 less POST1_QUARTERS | 0 |
 | Main | 1/64 | 0.5 to 1 | the rest | 12/16 |
 
-The blocks and lane benches choose the setting with the widest worst-case eye on the corner's model table (`make ffe-choice`). On the CI run's tables that is post-1 12/64 and post-2 1/64 at every corner (TAP 3, FINE_TAP 0x100), with 81.4, 76.1 and 87.1 mV of worst-case eye on the tables at tt, ss and ff, against 72.4, 67.7 and 77.6 mV for the best single tap (post-1 14/64) and 66.6, 63.3 and 70.3 mV for the reset setting. On transistors at ss the gain is smaller: 97.3 mV of far-end PRBS7 eye on the chosen setting against 94.6 mV on the best single tap (`make ffe-compare`, 2026-12-22 00:48 UTC, doc/ffe_compare.txt), where the model gives 112.4 and 104.6 mV. The post-2 path (two pulse muxes, four clock buffers and their matching loads) costs 0.0085 pJ/b at tt.
+The blocks and lane benches choose the setting with the widest worst-case eye on the corner's model table (`make ffe-choice`). On the CI run's tables that is post-1 12/64 and post-2 1/64 at every corner (TAP 3, FINE_TAP 0x100), with 81.4, 76.1 and 87.1 mV of worst-case eye on the tables at tt, ss and ff, against 72.4, 67.7 and 77.6 mV for the best single tap (post-1 14/64) and 66.6, 63.3 and 70.3 mV for the reset setting. On transistors at ss the gain is smaller: 97.3 mV of far-end PRBS7 eye on the chosen setting against 94.6 mV on the best single tap (`make ffe-compare`, 2026-12-22 00:48 UTC, doc/ffe_compare.txt), where the model gives 112.4 and 104.6 mV. Lane runs on more settings show that one quarter on post-2 adds 7.6 mV on transistors, and that the transistors carry about 5.5 mV a level step more first-post-cursor ISI than the model, from the quarter segments' and the injection DACs' slower charge, so the model asks for too little post-1: post-1 14/64 with post-2 1/64 gives 102.1 mV at ss (doc/datasheet.rst, FFE). The post-2 path (two pulse muxes, four clock buffers and their matching loads) costs 0.0085 pJ/b at tt.
 
 ### Run time
 
@@ -163,4 +163,4 @@ You need ngspice 45, xschem, Icarus Verilog 13, Verilator 5, Yosys with read_sla
 
 ## Status
 
-The lane carries PRBS7 on transistors at every corner on the codes that the real logic finds in the model, the model takes its table from block runs at the same corner in the same run, and the logic goes through the stock OpenROAD flow with no violation and no negative slack at the slow and fast corners. Every binding row of the specification is met at its corners. The driver runs a three-tap FFE in steps of 1/64 on the setting chosen from each corner's model table. Training ends with a pad pass that trims the ratio of the main pads' own levels against the reference ladder, so the trimmed RLM no longer rests on the replica's injection matching the main driver's: with 20 mV between paired devices the worst seed reads 0.996 at tt and 0.993 at ss, against 0.912 before the pad pass (doc/mismatch.rst). Under that mismatch 4 of 80 cold starts at ss end off the model's ideal dac_lsb, because a DAC bit can then weigh less than the bits below it and the swapped searches may end on different crossings (doc/mismatch.rst, Cold starts); every train case and every cold start at tt calibrates. The stretch row that is missed (replica against main driver at the trained codes) is printed and gates nothing, and `signoff/pending` lists what stays open. The design review and its coverage are in doc/design_review.rst, and the failures met while building are in doc/failures.rst. The CI run cost 101 CPU minutes with other work beside it, under the 150 that leave a 2-core machine room to spare (Run time). On transistors the second post tap gains 2.7 mV of eye at ss where the model gives 7.8 mV, and the model's agreement at ss is 15.5% against the 20% row, and that difference has not been traced. The logic flow takes about 9 to 18 CPU minutes against the 8 that were aimed at, which is out of reach with the stock router on this logic, and `signoff/pending` lists it (Run time, doc/flow.rst).
+The lane carries PRBS7 on transistors at every corner on the codes that the real logic finds in the model, the model takes its table from block runs at the same corner in the same run, and the logic goes through the stock OpenROAD flow with no violation and no negative slack at the slow and fast corners. Every binding row of the specification is met at its corners. The driver runs a three-tap FFE in steps of 1/64 on the setting chosen from each corner's model table. Training ends with a pad pass that trims the ratio of the main pads' own levels against the reference ladder, so the trimmed RLM no longer rests on the replica's injection matching the main driver's: with 20 mV between paired devices the worst seed reads 0.996 at tt and 0.993 at ss, against 0.912 before the pad pass (doc/mismatch.rst). Under that mismatch 4 of 80 cold starts at ss end off the model's ideal dac_lsb, because a DAC bit can then weigh less than the bits below it and the swapped searches may end on different crossings (doc/mismatch.rst, Cold starts); every train case and every cold start at tt calibrates. The stretch row that is missed (replica against main driver at the trained codes) is printed and gates nothing, and `signoff/pending` lists what stays open. The design review and its coverage are in doc/design_review.rst, and the failures met while building are in doc/failures.rst. The CI run cost 101 CPU minutes with other work beside it, under the 150 that leave a 2-core machine room to spare (Run time). On transistors the chosen FFE gains 2.7 mV of eye at ss over the best single tap where the model gives 7.8 mV, and the model's agreement at ss is 15.5% against the 20% row, because the model's single pulse response misses the slower charge of the quarter segments and the injection DACs (doc/datasheet.rst, FFE). The logic flow takes about 9 to 18 CPU minutes against the 8 that were aimed at, which is out of reach with the stock router on this logic, and `signoff/pending` lists it (Run time, doc/flow.rst).
