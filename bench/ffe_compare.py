@@ -4,17 +4,18 @@
 import argparse
 import datetime
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+import make_table  # noqa: E402
+
 CORNER = "ss"
 VARIANTS = (("single", "best single tap"), ("two", "best two taps"))
 FIGURES = ("ffe_post_slices", "ffe_post1_quarters", "ffe_post2_quarters", "ffe_eye_mv", "model_eye_mv",
            "eye_height_mv", "eye_width_ui", "bit_errors", "energy_pj")
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
 class CompareError(Exception):
@@ -27,21 +28,11 @@ def log(text):
 
 def read_figures(path):
     """Figures a lane run printed, every one of FIGURES required"""
-    path = Path(path)
-    if not path.is_file():
-        raise CompareError(f"no lane output {path}")
-    figures = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise CompareError(f"{path}: unreadable figure line {line!r}") from None
-    missing = [name for name in FIGURES if name not in figures]
-    if missing:
-        raise CompareError(f"{path}: no {', '.join(missing)}")
-    return figures
+    try:
+        figures = make_table.read_figures("lane", path)
+        return {name: figures(name) for name in FIGURES}
+    except make_table.TableError as error:
+        raise CompareError(str(error)) from None
 
 
 def commit():

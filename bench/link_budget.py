@@ -13,7 +13,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import logic  # noqa: E402
+import make_table  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss", "ff")
@@ -406,9 +408,7 @@ class DriverModel:
         """
         values = self.values
         vdd, rext, middle = values["vdd"], values["rext_ohm"], 1e-3 * values["ladder_middle_mv"]
-        zq_up = min(range(ZQ_CODES), key=lambda code: abs(vdd * rext / (rext + self.up[code]) - middle))
-        zq_down = min(range(ZQ_CODES),
-                      key=lambda code: abs(vdd * self.down[code] / (self.down[code] + self.up[zq_up]) - middle))
+        zq_up, zq_down = make_table.nearest_zq_codes(self.up, self.down, rext, middle, vdd)
         outer, inner = 1e-3 * values["target_outer_mv"], 1e-3 * values["target_inner_mv"]
         dac_msb, dac_lsb = self.fit_codes[2:]
         for _ in range(4):

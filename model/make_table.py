@@ -280,8 +280,13 @@ def ideal_zq_codes(replica, vdd):
     """
     up, down, _ = replica_resistances(replica, vdd)
     middle = 1e-3 * replica("middle_mv") if replica.has("middle_mv") else vdd / 2
-    zq_up = min(range(ZQ_CODES), key=lambda code: abs(vdd * REXT_OHM / (REXT_OHM + up[code]) - middle))
-    zq_down = min(range(ZQ_CODES), key=lambda code: abs(vdd * down[code] / (down[code] + up[zq_up]) - middle))
+    return nearest_zq_codes(up, down, REXT_OHM, middle, vdd)
+
+
+def nearest_zq_codes(up, down, rext, middle, vdd):
+    """The pull-up whose node against rext, then the pull-down whose node against that pull-up, nearest the middle"""
+    zq_up = min(range(len(up)), key=lambda code: abs(vdd * rext / (rext + up[code]) - middle))
+    zq_down = min(range(len(down)), key=lambda code: abs(vdd * down[code] / (down[code] + up[zq_up]) - middle))
     return zq_up, zq_down
 
 
