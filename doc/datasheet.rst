@@ -357,7 +357,7 @@ The driver's FFE has three taps: main, post-1 and post-2. Each pad has 16 slices
      - the slices and segments on neither post tap
      - 12/16
 
-The post-2 data come from two more pulse muxes on the ``ck4`` phases rotated by two UI. They read the serialiser's streams directly, on four clock buffers of their own that carry three idle muxes so that their edges match the main buffers'. A post-2 window closes on the clock edge that relaunches the stream it reads, and the stream changes 17.1 ps after that edge at ff and 28.9 ps after it at ss (row ``post2_hold_margin``, at least 10 ps). Post-1 and post-2 edges land at most 7.7 ps ahead of main plus one and two UI, and the quarter segments' leg gates within 0.9 ps of the coarse slices' gates, at every corner with 0.30 fF of wire load (doc/blocks.rst).
+The post-2 data come from two more pulse muxes on the ``ck4`` phases rotated by two UI. They read the serialiser's streams directly, on four clock buffers of their own that carry three idle muxes so that their edges match the main buffers'. A post-2 window closes on the clock edge that relaunches the stream it reads, and the stream changes 17.1 ps after that edge at ff and 28.9 ps after it at ss (row ``post2_hold_margin``, at least 10 ps). Post-1 and post-2 edges land at most 7.7 ps ahead of main plus one and two UI, and the leg gates of the quarter segments on main and post-1 within 0.9 ps of the coarse slices' gates on the same tap (the post-2 segments have no coarse twin, and the post-2 offset and the leg-pulse rows hold them), at every corner with 0.30 fF of wire load (doc/blocks.rst).
 
 The blocks and lane benches choose the setting with the widest worst-case eye on the corner's own model table, with the injection on (doc/link_budget.rst, FFE setting), train the logic with it and run the transistor lane on it. The choice is the same at every corner. To use it, write TAP with 3 and FINE_TAP with 0x100 after training.
 

@@ -334,7 +334,7 @@ The figures below come from the CI run of 2026-12-22, started 00:48 UTC on a cle
    * - F2
      - The post-2 buffers carry three idle muxes and each post-2 output the post inputs of six coarse selects, so they carry what the main buffers and the post-1 outputs carry. The rows ``post1_edge_offset`` and ``post2_edge_offset`` hold every post edge within 9 ps of main plus one or two UI at every corner, with their ``_window`` rows at 0.30 fF: post-1 lands at most 6.65 ps and post-2 7.68 ps early, both at ss with 0.30 fF.
    * - F3
-     - The quarter segments use the coarse slices' predriver, and each quarter leg carries a dummy gate load of 20 p and 15 n fins on its own rails, a little under the other three quarters of a unit leg's gate, so the predriver drives the load it drives on a unit leg. The rows ``quarter_gate_skew`` and ``quarter_gate_skew_window`` hold each quarter gate within 2 ps of the coarse gate of the same tap: at most 0.87 ps at ss. The dummies, the wider selects and the predriver's extra fin cost 0.0062 pJ/b at tt.
+     - The quarter segments use the coarse slices' predriver, and each quarter leg carries a dummy gate load of 20 p and 15 n fins on its own rails, a little under the other three quarters of a unit leg's gate, so the predriver drives the load it drives on a unit leg. The rows ``quarter_gate_skew`` and ``quarter_gate_skew_window`` hold each quarter gate on main or post-1 within 2 ps of the coarse gate of the same tap: at most 0.87 ps at ss. The post-2 segments have no coarse gate to compare with; the post-2 offset and the leg-pulse rows hold them. The dummies, the wider selects and the predriver's extra fin cost 0.0062 pJ/b at tt.
    * - F4
      - ``cells/segment_select.sch`` is three tristate branches at the coarse select's sizes, as F3's rows show.
    * - F5

@@ -31,7 +31,7 @@ Main-only slices switching early
    Slices 6 to 15 were first made main-only with no tap select, their predrivers driven from the complement of main data. Their legs then switched one gate ahead of slices 0 to 5, so the post tap landed off its UI: in the lane the eye width fell from 0.519 to 0.457 UI at tt and from 0.498 to 0.402 UI at ss, with 13 mV less height at ss. Each side's main-only group, one instance with mult=10, now keeps a tap select held on main data, and the lane reads 0.532 UI at tt and 0.514 UI at ss.
 
 Quarter gates off the coarse gates
-   The first quarter segments used the coarse slices' predriver on a quarter of its gate load, with the segment select's branches made smaller to slow them back. In the order deck at ss with 0.30 fF the narrowest isolated pulse at a quarter LSB gate was 53.7 ps, the widest 68.9 ps, and the quarter gates lay up to 3.0 ps from the coarse gates of the same tap (runs of 2026-12-21 from 23:46 UTC), because the small branches gave unequal rise and fall and their enable lines bounced under the data edges. Each quarter leg now carries a dummy gate load of 20 p and 15 n fins on its own rails, the select takes the coarse select's sizes with wider enables, and the quarter gates lie within 0.9 ps of the coarse ones at every corner (runs of 2026-12-22 from 00:31 UTC).
+   The first quarter segments used the coarse slices' predriver on a quarter of its gate load, with the segment select's branches made smaller to slow them back. In the order deck at ss with 0.30 fF the narrowest isolated pulse at a quarter LSB gate was 53.7 ps, the widest 68.9 ps, and the quarter gates lay up to 3.0 ps from the coarse gates of the same tap (runs of 2026-12-21 from 23:46 UTC), because the small branches gave unequal rise and fall and their enable lines bounced under the data edges. Each quarter leg now carries a dummy gate load of 20 p and 15 n fins on its own rails, the select takes the coarse select's sizes with wider enables, and the quarter gates on main and post-1 lie within 0.9 ps of the coarse ones at every corner (runs of 2026-12-22 from 00:31 UTC).
 
 Coarse gates narrowed by the segment selects
    Eight segment selects on each mux output in place of the two main-only slices slowed the mux edges, and the isolated 0 at the coarse main gates fell from 56.85 to 56.03 ps at ss with 0.30 fF, under the 56.5 ps row. The predriver's output NMOS went from 6 to 7 fins, which moves about 1.2 ps from isolated 1s to isolated 0s at every leg gate, and the narrowest leg pulse is now 57.0 ps there.
