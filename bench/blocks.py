@@ -32,6 +32,7 @@ DECKS = {
     "channel": ROOT / "bench" / "channel_bench.sp",
     "pad_network": ROOT / "bench" / "pad_network.sp",
     "pad_trip": ROOT / "bench" / "pad_trip.sp",
+    "input_noise": ROOT / "bench" / "input_noise.sp",
 }
 CODE_NAMES = ("zq_up", "zq_down", "dac_msb", "dac_lsb")
 # An aborted transient can still exit 0, so the log is read too
@@ -237,6 +238,10 @@ def characterise(folder, corner, netlist=None, levels=None, codes=None, channel=
         "pad_network": run_deck("pad_network", DECKS["pad_network"], folder, corner,
                                 {"part": 1, **code_params(codes, "_code")}, netlist, levels),
     }
+    # Run the input noise deck on the comparator's integration time and the pads' levels
+    figures["input_noise"] = run_deck("input_noise", DECKS["input_noise"], folder, corner,
+                                      input_noise_params(codes, figures["comparator"], figures["pad_network"]),
+                                      netlist, levels)
     channel = channel or channel_pulse(folder, corner)
     fit = None
     if fit_zq:
@@ -247,6 +252,23 @@ def characterise(folder, corner, netlist=None, levels=None, codes=None, channel=
         if zq != (codes["zq_up"], codes["zq_down"]):
             fit = fit_levels(folder, corner, codes, zq, netlist, levels)
     return write_model_table(folder, corner, figures, codes, channel, fit), figures
+
+
+def input_noise_params(codes, comparator, pad):
+    """Settings of the input noise deck: the codes, the comparator's integration time and
+    the pads' single-ended levels 3 and 2 from the pad network deck"""
+    params = {**code_params(codes, "_code"), "trim_code": codes["comparator_trim"]}
+    if "ladder_scale" in codes:
+        params["scale_code"] = codes["ladder_scale"]
+    try:
+        integration = comparator("integration_ps")
+        params.update({f"pad_{side}{level}_mv": pad(f"pad_{side}_mv_{level}") for side in "pn" for level in (3, 2)})
+    except make_table.TableError as error:
+        raise BlocksError(str(error)) from None
+    if not integration > 0:
+        raise BlocksError(f"comparator: integration_ps = {integration}, which gives no noise bandwidth")
+    params["integration_ps"] = integration
+    return params
 
 
 def fit_levels(folder, corner, codes, zq, netlist=None, levels=None):
@@ -302,11 +324,12 @@ def ffe_figures(choice):
 
 def train(folder, table, margins=True, setting=None):
     """The real logic trained on the model with this table, its wake from idle, and with
-    margins the logic bench's cases of residual offset and moved targets
+    margins the logic bench's cases of residual offset and moved targets and its cold starts
 
     The train case runs its mission eye on the FFE setting given, and every other case
     on the reset setting. A calibration that ends on a flag leaves codes in place, as it
     would on the chip, so those codes are still returned. Figures of a failed case are left out.
+    A cold start that calibrates but fails its run for another reason counts as missed.
     """
     work = Path(folder) / "logic"
     work.mkdir(parents=True, exist_ok=True)
@@ -317,6 +340,10 @@ def train(folder, table, margins=True, setting=None):
         wake = logic.simulate(binary, work, "idle_wake", table, ["+case=idle_wake", "+seed=6"])
         cases = [logic.simulate(binary, work, name, table, arguments)
                  for name, arguments in (logic.MARGIN_CASES if margins else ())]
+        starts = [(seed, logic.simulate(binary, work, f"cold_start_{seed}", table,
+                                        ["+case=cold_start", f"+seed={seed}"]))
+                  for seed in (range(1, logic.COLD_STARTS + 1) if margins else ())]
+        missed = [seed for seed, run in starts if logic.cold_start_result(run, seed) != (True, False)]
         result = {name: int(trained.figure(name)) for name in CODE_NAMES + ("comparator_trim", "ladder_scale")}
     except logic.BenchError as error:
         raise BlocksError(f"logic: {error}") from None
@@ -325,6 +352,9 @@ def train(folder, table, margins=True, setting=None):
         result["model_cases_failed"] = len(failed)
         log(f"logic: {len(cases) - len(failed)} of {len(cases)} offset and target cases passed"
             + (f", FAILED {', '.join(failed)}" if failed else ""))
+        result["cold_starts_missed"] = len(missed)
+        log(f"logic: {len(starts) - len(missed)} of {len(starts)} cold starts calibrated"
+            + (f", MISSED seeds {', '.join(map(str, missed))}" if missed else ""))
     result["calibrated"] = int(trained.passed)
     # A run that stopped before its flags printed no figure, and the row then reads none
     if "pad_trim_missed" in trained.figures:
@@ -373,6 +403,7 @@ def calibrate(corner, margins=True, candidates=None):
     figures = {"model_calibrated": trained["calibrated"]}
     if margins:
         figures["model_cases_failed"] = trained["model_cases_failed"]
+        figures["cold_starts_missed"] = trained["cold_starts_missed"]
     if "pad_trim_missed" in trained:
         figures["pad_trim_missed"] = trained["pad_trim_missed"]
     # A failed case prints no model figure, so its rows read as not measured

@@ -309,6 +309,8 @@ while level_now ge last_level
   op
   let read_mv = 2000*(v(comparator_p) - v(comparator_n))
   let pad_mv = 1000*(v(txp) - v(txn))
+  let pad_p_mv = 1000*v(txp)
+  let pad_n_mv = 1000*v(txn)
   if level_now = 3 | level_now = 0
     let taps_mv = 1000*(v(xreplica.outer_high) - v(xreplica.outer_low))
   else
@@ -323,6 +325,8 @@ while level_now ge last_level
   end
   echo pad_read_mv_$&level_now = $&read_mv
   echo pad_level_mv_$&level_now = $&pad_mv
+  echo pad_p_mv_$&level_now = $&pad_p_mv
+  echo pad_n_mv_$&level_now = $&pad_n_mv
   echo pad_taps_mv_$&level_now = $&taps_mv
   echo pad_average_error_mv_$&level_now = $&average_error
   let level_now = level_now - 1

@@ -14,7 +14,9 @@ ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "novrlm.limits.toml"
 PULSE_CSV = ROOT / "doc" / "pulse_response.csv"
 DRIVER_DECK = ROOT / "bench" / "driver_zout.sp"
-BENCHES = ("comparator", "replica", "injection_dac", "driver_zout", "pad_network")
+BENCHES = ("comparator", "replica", "injection_dac", "driver_zout", "pad_network", "input_noise")
+# Comparisons of the sequencer, each with its own network at the comparator's inputs
+INPUT_KINDS = ("offset", "zq_up", "zq_down", "level_outer", "level_inner", "pad_outer", "pad_inner")
 ZQ_CODES = 32
 DAC_BITS = 6
 PULSE_MAX = 128
@@ -340,7 +342,7 @@ def deck_codes(deck, rscale, suffix):
 
 
 def build_table(figures, pulse, vdd, codes, rscale=1.0, replica_deck=REPLICA_DECK, fit=None):
-    """Table rows (name, value, origin) from the figures of the five benches
+    """Table rows (name, value, origin) from the figures of the six benches
 
     fit is the figures and deck of a replica run whose levels the model fits, where they
     are not those of the replica bench itself (for example at the trained zq codes).
@@ -355,9 +357,12 @@ def build_table(figures, pulse, vdd, codes, rscale=1.0, replica_deck=REPLICA_DEC
     rows.append(("trim_step_mv", comparator("trim_step_mean_mv"), "comparator.trim_step_mean_mv"))
     rows.append(("offset_mid_mv", comparator("offset_mid_mv"), "comparator.offset_mid_mv"))
     rows.append(("resolve_ps", comparator("resolve_ps"), "comparator.resolve_ps"))
-    rows.append(("noise_uv_rms", comparator("noise_uv_rms"), "comparator.noise_uv_rms"))
+    rows.append(("noise_uv_rms", comparator("noise_uv_rms"), "comparator.noise_uv_rms, its own input pair"))
     if comparator("trim_step_mean_mv") <= 0:
         raise TableError(f"{comparator.source}: trim_step_mean_mv must be positive")
+
+    # Input network's noise at the comparator, one pair of rows a comparison
+    rows += input_noise_rows(figures["input_noise"])
 
     # Injection
     zero, step, worst, points = fit_injection(injection_figures)
@@ -432,6 +437,17 @@ def build_table(figures, pulse, vdd, codes, rscale=1.0, replica_deck=REPLICA_DEC
     return rows
 
 
+def input_noise_rows(noise):
+    """Differential rms noise and correlation time at the comparator's inputs for each comparison"""
+    rows = []
+    for kind in INPUT_KINDS:
+        for name in (f"input_noise_{kind}_uv_rms", f"input_tau_{kind}_ns"):
+            if noise(name) <= 0:
+                raise TableError(f"{noise.source}: {name} = {noise(name)} must be positive")
+            rows.append((name, noise(name), f"input_noise.{name}"))
+    return rows
+
+
 def pad_rows(pad, replica):
     """Pad table: levels at the pads and each DAC bit's weight on them, the arms' read and the ladder scale
 
@@ -477,6 +493,8 @@ def benches_of(name):
     """Benches whose figures a table value comes from"""
     if name in ("trim_step_mv", "offset_mid_mv", "resolve_ps", "noise_uv_rms"):
         return {"comparator"}
+    if name.startswith(("input_noise_", "input_tau_")):
+        return {"input_noise"}
     if name.startswith("injection_") or name == "settle_ns":
         return {"injection_dac"}
     if name.startswith(("replica_up_ohm", "replica_down_ohm", "fit_", "target_", "deck_")) \
@@ -540,9 +558,16 @@ def plan_figures(vdd=0.70, deck=DRIVER_DECK):
         pad.update({f"pad_outer_msb_bit_mv_{bit}": 50 * weight, f"pad_outer_lsb_bit_mv_{bit}": 25 * weight,
                     f"pad_inner_msb_bit_mv_{bit}": 50 * weight, f"pad_inner_lsb_bit_mv_{bit}": -25 * weight})
     pad.update({f"ladder_scale_{code}": span(code) / span(SCALE_MID) for code in range(SCALE_CODES)})
+
+    # Input network, 100 kohm arms on the level and pad nodes, selects alone on the others
+    noise = {}
+    for kind in INPUT_KINDS:
+        averaged = kind.startswith(("level_", "pad_"))
+        noise[f"input_noise_{kind}_uv_rms"] = 1700.0 if averaged else 700.0
+        noise[f"input_tau_{kind}_ns"] = 0.15 if averaged else 0.165
     return {bench: Figures(bench, "plan", values, {}) for bench, values in
             (("comparator", comparator), ("replica", replica), ("injection_dac", injection), ("driver_zout", driver),
-             ("pad_network", pad))}
+             ("pad_network", pad), ("input_noise", noise))}
 
 
 PLAN_ASSUMED = {
@@ -555,6 +580,12 @@ PLAN_ASSUMED = {
     "target_outer_mv": "plan: outer level at I_S = 0.95 mA",
     "target_inner_mv": "plan: inner level at I_S = 0.95 mA, equal spacing",
 }
+PLAN_ASSUMED.update({f"input_noise_{kind}_uv_rms": "assumed, 100 kohm Thevenin with about 1.5 fF"
+                     if kind.startswith(("level_", "pad_")) else "assumed, the selects' own noise"
+                     for kind in INPUT_KINDS})
+PLAN_ASSUMED.update({f"input_tau_{kind}_ns": "assumed, 100 kohm with about 1.5 fF"
+                     if kind.startswith(("level_", "pad_")) else "assumed, white noise up to 1/(2 t_int) at 330 ps"
+                     for kind in INPUT_KINDS})
 
 
 # Output

@@ -43,7 +43,8 @@ module novrlm_model
   );
 
   novrlm_comparator comparator (
-    .plus, .minus, .clock(comparator_clock), .enable, .trim(comparator_trim), .decision, .valid
+    .plus, .minus, .clock(comparator_clock), .enable, .trim(comparator_trim), .replica_mode, .replica_state,
+    .level_source, .decision, .valid
   );
 
   novrlm_driver driver (

@@ -14,6 +14,16 @@ package novrlm_model_pkg;
   localparam int PHASE_MAX = 32;
   localparam real UI_PS = 62.5;
 
+  // Kinds of comparison, each with its own input network
+  localparam int KINDS = 7;
+  localparam int OFFSET_KIND = 0;
+  localparam int ZQ_UP_KIND = 1;
+  localparam int ZQ_DOWN_KIND = 2;
+  localparam int LEVEL_OUTER_KIND = 3;
+  localparam int LEVEL_INNER_KIND = 4;
+  localparam int PAD_OUTER_KIND = 5;
+  localparam int PAD_INNER_KIND = 6;
+
   // Table values
   string table_path = "";
   bit loaded = 0;
@@ -37,6 +47,8 @@ package novrlm_model_pkg;
   real ladder_scale_ratio [0:SCALE_CODES-1];
   bit far_end_open;
   real trim_step_mv, offset_mid_mv, resolve_ps, noise_uv;
+  real input_noise_uv [0:KINDS-1];
+  real input_tau_ns [0:KINDS-1];
   real comparator_offset_mv;
   int pulse_first, pulse_count, pulse_phases;
   real pulse [0:PHASE_MAX-1][0:PULSE_MAX-1];
@@ -47,6 +59,32 @@ package novrlm_model_pkg;
   // Icarus gives 1 for $isunknown of a concatenation, so the XOR reduction is used.
   function automatic bit unknown(input logic [127:0] bits);
     return (^bits) === 1'bx;
+  endfunction
+
+  // Table name of each kind
+  function automatic string kind_name(input int kind);
+    case (kind)
+      OFFSET_KIND:      return "offset";
+      ZQ_UP_KIND:       return "zq_up";
+      ZQ_DOWN_KIND:     return "zq_down";
+      LEVEL_OUTER_KIND: return "level_outer";
+      LEVEL_INNER_KIND: return "level_inner";
+      PAD_OUTER_KIND:   return "pad_outer";
+      default:          return "pad_inner";
+    endcase
+  endfunction
+
+  // Kind of comparison that the replica settings select
+  // Level mode compares an outer level where both state bits agree, as ladder_target reads them.
+  function automatic int input_kind(input logic [1:0] mode, input logic [1:0] state, input logic source);
+    bit outer;
+    outer = state[1] == state[0];
+    case (mode)
+      2'b00:   return OFFSET_KIND;
+      2'b01:   return ZQ_UP_KIND;
+      2'b10:   return ZQ_DOWN_KIND;
+      default: return source ? (outer ? PAD_OUTER_KIND : PAD_INNER_KIND) : (outer ? LEVEL_OUTER_KIND : LEVEL_INNER_KIND);
+    endcase
   endfunction
 
   // Table lines
@@ -163,6 +201,13 @@ package novrlm_model_pkg;
     offset_mid_mv = table_value("offset_mid_mv");
     resolve_ps = table_value("resolve_ps");
     noise_uv = table_value("noise_uv_rms");
+    for (int kind = 0; kind < KINDS; kind++) begin
+      input_noise_uv[kind] = table_value({"input_noise_", kind_name(kind), "_uv_rms"});
+      input_tau_ns[kind] = table_value({"input_tau_", kind_name(kind), "_ns"});
+      if (input_noise_uv[kind] < 0.0 || !(input_tau_ns[kind] > 0.0))
+        $fatal(1, "model: table '%s' gives the %s input network %g uV rms and %g ns", table_path, kind_name(kind),
+               input_noise_uv[kind], input_tau_ns[kind]);
+    end
     pulse_first = $rtoi(table_value("pulse_first_cursor"));
     pulse_count = $rtoi(table_value("pulse_count"));
     pulse_phases = $rtoi(table_value("pulse_phases"));
@@ -254,7 +299,13 @@ package novrlm_model_pkg;
       if ($value$plusargs("target_inner_mv=%f", value)) target_inner_mv = value;
       if ($value$plusargs("target_outer_shift_mv=%f", value)) target_outer_mv += value;
       if ($value$plusargs("target_inner_shift_mv=%f", value)) target_inner_mv += value;
-      if ($value$plusargs("noise_uv_rms=%f", value)) noise_uv = value;
+      if ($value$plusargs("input_noise_scale=%f", value))
+        for (int kind = 0; kind < KINDS; kind++) input_noise_uv[kind] *= value;
+      // White noise alone on every decision
+      if ($value$plusargs("noise_uv_rms=%f", value)) begin
+        noise_uv = value;
+        for (int kind = 0; kind < KINDS; kind++) input_noise_uv[kind] = 0.0;
+      end
       comparator_offset_mv = 0.0;
       if ($value$plusargs("comparator_offset_mv=%f", value)) comparator_offset_mv += value;
       if ($value$plusargs("comparator_offset_steps=%f", value)) comparator_offset_mv += value * trim_step_mv;

@@ -21,22 +21,42 @@ module novrlm_replica
 
   localparam real UPDATE_PS = 250.0;
 
-  real target, start, difference;
+  real target, start, start_seen, difference;
   realtime changed;
-  real tau_ps;
+  real settle_tau_ps, network_tau_ps;
+  bit ready = 0;
 
-  function automatic real settling(input realtime now);
-    return target + (start - target) * $exp(-(now - changed) / tau_ps);
+  // Replica output, a first-order step from start towards the target
+  function automatic real settled(input realtime now);
+    return target + (start - target) * $exp(-(now - changed) / settle_tau_ps);
+  endfunction
+
+  // Comparator input, the replica output through the input network's first-order lag
+  // With a = settle_tau_ps and b = network_tau_ps, from start_seen at the change,
+  //   seen(t) = target + (start_seen - target) e^(-t/b) + (start - target) a (e^(-t/a) - e^(-t/b)) / (a - b).
+  // Equal time constants take the limit of the last term, (start - target) (t/a) e^(-t/a).
+  function automatic real seen(input realtime now);
+    real elapsed, a, b, coupling;
+    elapsed = now - changed;
+    a = settle_tau_ps;
+    b = network_tau_ps;
+    if ($abs(a - b) > 1e-6 * a) coupling = a * ($exp(-elapsed / a) - $exp(-elapsed / b)) / (a - b);
+    else coupling = elapsed / a * $exp(-elapsed / a);
+    return target + (start_seen - target) * $exp(-elapsed / b) + (start - target) * coupling;
   endfunction
 
   // Retarget on every setting change
-  // An unknown setting holds the old target; the monitor reports it.
+  // Both lags carry on from where they are, and the comparator input then follows through
+  // the network of the newly selected kind. An unknown setting holds the old target; the
+  // monitor reports it.
   always @(zq_up, zq_down, dac_msb, dac_lsb, ladder_scale, level_source, replica_state, replica_mode, replica_swap,
-           enable, loaded) begin
-    if (loaded && !unknown({zq_up, zq_down, dac_msb, dac_lsb, ladder_scale, level_source, replica_state, replica_mode,
+           enable, ready) begin
+    if (ready && !unknown({zq_up, zq_down, dac_msb, dac_lsb, ladder_scale, level_source, replica_state, replica_mode,
                             replica_swap, enable})) begin
-      start = settling($realtime);
+      start = settled($realtime);
+      start_seen = seen($realtime);
       changed = $realtime;
+      network_tau_ps = 1e3 * input_tau_ns[input_kind(replica_mode, replica_state, level_source)];
       if (!enable) target = 0.0;
       else target = level_difference(replica_mode, replica_state, zq_up, zq_down, dac_msb, dac_lsb, level_source,
                                      ladder_scale);
@@ -44,16 +64,20 @@ module novrlm_replica
     end
   end
 
-  // Follow the target with the settling time constant
-  // The table gives the 1% settling time, which is 4.6 time constants.
+  // Follow the target through both lags
+  // The table gives the replica's 1% settling time, which is 4.6 time constants. Retargeting
+  // waits for ready, so that no setting at load time meets a time constant of zero.
   initial begin
     wait (loaded);
-    tau_ps = 1e3 * settle_ns / $ln(100.0);
+    settle_tau_ps = 1e3 * settle_ns / $ln(100.0);
+    network_tau_ps = 1e3 * input_tau_ns[OFFSET_KIND];
     target = 0.0;
     start = 0.0;
+    start_seen = 0.0;
     changed = 0;
+    ready = 1;
     forever begin
-      difference = settling($realtime);
+      difference = seen($realtime);
       plus = vdd / 2.0 + difference / 2.0;
       minus = vdd / 2.0 - difference / 2.0;
       #(UPDATE_PS);

@@ -686,10 +686,9 @@ module novrlm_tb;
     wait_mission(status);
     misses = 1;
     if (failures == 0 && status[2:0] == 3'b001 && !status[12]) check_codes(1, 1, misses);
-    $display("cold_start seed %0d %s after %.2f us, flags done/timeout/range/pad %b%b%b%b, RLM %.4f", seed,
+    $display("cold_start seed %0d %s after %.2f us, flags done/timeout/range/pad %b%b%b%b, RLM %.4f, STATUS %h", seed,
              misses == 0 ? "calibrated" : "missed", ($realtime - released) / 1e6, status[0], status[1], status[2],
-             status[12],
-             rlm(model.level0, model.level1, model.level2, model.level3));
+             status[12], rlm(model.level0, model.level1, model.level2, model.level3), status);
     figure("model_rlm", rlm(model.level0, model.level1, model.level2, model.level3));
     if (misses > 0 && failures == 0) fail("missed: flags or codes outside the tolerance of the ideal codes");
   endtask

@@ -98,13 +98,18 @@ def test_environment_must_come_from_signoff(monkeypatch):
         blocks.corner_from_environment()
 
 
+# Figures of the comparator and pad network decks that the input noise deck takes
+PRINTED = {"integration_ps": 312.5, "pad_p_mv_3": 561.3, "pad_n_mv_3": 183.9, "pad_p_mv_2": 436.4,
+           "pad_n_mv_2": 311.1}
+
+
 @pytest.mark.parametrize("predicted, fitted", [((13, 13), None), ((25, 23), "replica_fit_25_23")])
 def test_levels_fitted_at_the_predicted_zq_codes(monkeypatch, tmp_path, predicted, fitted):
     runs, tables = [], []
 
     def run_deck(name, deck, folder, corner, params=None, netlist=None, levels=None):
         runs.append((name, params))
-        return name
+        return Printed(PRINTED) if name in ("comparator", "pad_network") else name
     monkeypatch.setattr(blocks, "run_deck", run_deck)
     monkeypatch.setattr(blocks.make_table, "ideal_zq_codes", lambda replica, vdd: predicted)
     monkeypatch.setattr(blocks, "write_model_table",
@@ -113,17 +118,44 @@ def test_levels_fitted_at_the_predicted_zq_codes(monkeypatch, tmp_path, predicte
     codes = {"zq_up": 13, "zq_down": 13, "dac_msb": 40, "dac_lsb": 43, "comparator_trim": 32}
     table, figures = blocks.characterise(tmp_path, corner, codes=codes, channel=("response", "record"), fit_zq=True)
 
-    # Run the five decks at the reset codes, and the levels alone at the predicted zq codes
-    assert [name for name, _ in runs[:5]] == ["comparator", "replica", "injection_dac", "driver_zout", "pad_network"]
+    # Run the six decks at the reset codes, and the levels alone at the predicted zq codes
+    assert [name for name, _ in runs[:6]] == ["comparator", "replica", "injection_dac", "driver_zout", "pad_network",
+                                              "input_noise"]
     assert runs[1][1]["zq_up_code"] == 13
+    assert runs[5][1]["integration_ps"] == 312.5 and runs[5][1]["pad_p2_mv"] == 436.4
     if fitted is None:
-        assert len(runs) == 5 and tables == [None]
+        assert len(runs) == 6 and tables == [None]
     else:
-        name, params = runs[5]
+        name, params = runs[6]
         assert name == fitted and params["part"] == 1
         assert (params["zq_up_code"], params["zq_down_code"], params["dac_msb_code"]) == (25, 23, 40)
         assert tables[0] == (fitted, tmp_path / fitted / "run.sp")
     print(f"test: predicted zq codes {predicted}, level fit {fitted}")
+
+
+def test_input_noise_takes_the_integration_time_and_pad_levels():
+    codes = {"zq_up": 13, "zq_down": 12, "dac_msb": 40, "dac_lsb": 43, "comparator_trim": 31}
+    params = blocks.input_noise_params(codes, Printed(PRINTED), Printed(PRINTED))
+    assert params["integration_ps"] == 312.5
+    assert (params["pad_p3_mv"], params["pad_n3_mv"], params["pad_p2_mv"], params["pad_n2_mv"]) == (561.3, 183.9,
+                                                                                                  436.4, 311.1)
+    assert (params["zq_down_code"], params["trim_code"]) == (12, 31) and "scale_code" not in params
+    text = blocks.render(blocks.DECKS["input_noise"], "header", "cells", params)
+    assert ".param integration_ps = 312.5" in text and ".param pad_n2_mv = 311.1" in text
+    print("test: input noise deck rendered at 312.5 ps")
+
+
+@pytest.mark.parametrize("figures, words", [({**PRINTED, "integration_ps": 0.0}, "no noise bandwidth"),
+                                            ({"integration_ps": 330.0}, "pad_p_mv_3")])
+def test_input_noise_without_its_figures_fails(figures, words):
+    codes = {"zq_up": 13, "zq_down": 13, "dac_msb": 40, "dac_lsb": 43, "comparator_trim": 32}
+
+    def printed(name):
+        if name not in figures:
+            raise blocks.make_table.TableError(f"log: printed no figure {name}")
+        return figures[name]
+    with pytest.raises(blocks.BlocksError, match=words):
+        blocks.input_noise_params(codes, printed, printed)
 
 
 def test_search_trip_is_the_last_code_that_asks_for_more():
@@ -158,11 +190,24 @@ TRAINED = {"zq_up": 25, "zq_down": 22, "dac_msb": 36, "dac_lsb": 36, "comparator
            "pad_trim_missed": 0, "wake_ns": 7.5, **{f"model_pad_trip_{name}": 40 for name in blocks.PAD_SEARCHES}}
 
 
-def fake_logic(monkeypatch, calls):
+def fake_logic(monkeypatch, calls, missed=(), errors=()):
+    """Every case passes, but cold starts of the seeds in missed miss and those in errors
+    calibrate with a model error"""
     def simulate(binary, folder, name, table, arguments):
         calls.append((name, arguments))
         text = "".join(f"figure {key} = {value}\n" for key, value in TRAINED.items())
-        return blocks.logic.Run(name, text + f"tb: case {name} passed\ntb: end\n", 0)
+        verdict = "passed"
+        if name.startswith("cold_start_"):
+            seed = int(name.rsplit("_", 1)[1])
+            result = "missed" if seed in missed else "calibrated"
+            text += f"cold_start seed {seed} {result} after 9.00 us, flags done/timeout/range/pad 1000\n"
+            if seed in missed:
+                text += "tb: FAIL cold_start: missed: flags or codes outside the tolerance of the ideal codes\n"
+            if seed in errors:
+                text += "tb: FAIL cold_start: 1 model assertions failed\n"
+            if seed in missed or seed in errors:
+                verdict = "failed"
+        return blocks.logic.Run(name, text + f"tb: case {name} {verdict}\ntb: end\n", 0)
     monkeypatch.setattr(blocks.logic, "compile_bench", lambda folder: folder / "tb.vvp")
     monkeypatch.setattr(blocks.logic, "simulate", simulate)
     monkeypatch.setattr(blocks, "characterise",
@@ -181,15 +226,36 @@ def test_train_case_alone_runs_the_chosen_setting(monkeypatch, tmp_path, candida
     # Plusargs on the train case only, the margin cases and the wake on the reset setting
     plusargs = [f"+post_slices={counts[0]}", f"+post1_quarters={counts[1]}", f"+post2_quarters={counts[2]}"]
     assert calls[0] == ("train", ["+case=train", "+seed=1"] + plusargs)
-    assert len(calls) == 2 + len(blocks.logic.MARGIN_CASES)
+    assert len(calls) == 2 + len(blocks.logic.MARGIN_CASES) + blocks.logic.COLD_STARTS
     assert not any(argument.startswith("+post") for _, arguments in calls[1:] for argument in arguments)
 
     assert (figures["ffe_post_slices"], figures["ffe_post1_quarters"], figures["ffe_post2_quarters"]) == counts
     assert (codes["post_slices"], codes["post1_quarters"], codes["post2_quarters"]) == counts
     assert figures["ffe_eye_mv"] == pytest.approx({(3, 0, 1): 75.98, (3, 2, 0): 67.56}[counts], abs=0.01)
     assert "trained_post_slices" not in figures
+    assert figures["cold_starts_missed"] == 0
     assert "post2_quarters " + str(counts[2]) in (tmp_path / "codes.txt").read_text()
     print(f"test: chose {counts}, {figures['ffe_eye_mv']:.2f} mV on the table")
+
+
+def test_cold_starts_count_misses_and_other_failures(monkeypatch, tmp_path):
+    calls = []
+    fake_logic(monkeypatch, calls, missed=(3, 17), errors=(5,))
+    corner = blocks.Corner("tt", 0.7, 1.0, Path("header"), Path("cells"), tmp_path)
+    figures, _, _ = blocks.calibrate(corner)
+    seeds = [arguments for name, arguments in calls if name.startswith("cold_start_")]
+    print(f"test: {len(seeds)} cold starts, {figures['cold_starts_missed']} missed")
+    assert seeds == [["+case=cold_start", f"+seed={seed}"] for seed in range(1, 21)]
+    assert figures["cold_starts_missed"] == 3
+
+
+def test_lane_runs_no_cold_starts(monkeypatch, tmp_path):
+    calls = []
+    fake_logic(monkeypatch, calls)
+    corner = blocks.Corner("tt", 0.7, 1.0, Path("header"), Path("cells"), tmp_path)
+    figures, _, _ = blocks.calibrate(corner, margins=False)
+    assert [name for name, _ in calls] == ["train", "idle_wake"]
+    assert "cold_starts_missed" not in figures
 
 
 def test_chooser_failure_fails_the_stage(monkeypatch, tmp_path):

@@ -10,7 +10,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "model_table"
-BENCHES = ("comparator", "replica", "injection_dac", "driver_zout", "pad_network")
+BENCHES = ("comparator", "replica", "injection_dac", "driver_zout", "pad_network", "input_noise")
 
 spec = importlib.util.spec_from_file_location("make_table", ROOT / "model" / "make_table.py")
 make_table = importlib.util.module_from_spec(spec)
@@ -69,6 +69,12 @@ def test_known_answers(tmp_path):
     assert table["offset_mid_mv"] == -3.0
     assert table["noise_uv_rms"] == 250.0
 
+    # Input network, each comparison on its own row, none taken for another
+    kinds = ("offset", "zq_up", "zq_down", "level_outer", "level_inner", "pad_outer", "pad_inner")
+    assert [table[f"input_noise_{kind}_uv_rms"] for kind in kinds] == [700.0 + 100.0 * index for index in range(7)]
+    assert [table[f"input_tau_{kind}_ns"] for kind in kinds] == pytest.approx([0.15 + 0.01 * index for index in range(7)])
+    assert "input_noise_bandwidth_ghz" not in table
+
     # Levels to fit, at the replica deck's codes for rscale 1
     assert [table[f"fit_{name}"] for name in ("zq_up", "zq_down", "dac_msb", "dac_lsb")] == [13, 12, 40, 43]
     assert table["fit_main_outer_mv"] == 370.0
@@ -106,6 +112,20 @@ def test_broken_comparator_log_fails(tmp_path, capsys, case, words):
     assert status == 1
     assert words in capsys.readouterr().err
     assert not out.exists()
+
+
+@pytest.mark.parametrize("case, words", [
+    ("input_noise_missing.log", "printed no figure input_tau_pad_inner_ns"),
+    ("input_noise_garbled.log", "input_noise_level_outer_uv_rms is not a number ('-nan')"),
+    ("input_noise_negative.log", "input_tau_zq_down_ns = -0.1 must be positive"),
+    ("no_such.log", "no log for bench input_noise"),
+])
+def test_broken_input_noise_log_fails(tmp_path, capsys, case, words):
+    status, out = generate(tmp_path, input_noise=case)
+    assert status == 1
+    assert words in capsys.readouterr().err
+    assert not out.exists()
+    print(f"test: {case} refused")
 
 
 def test_flat_ladder_scale_fails(tmp_path, capsys):
@@ -207,6 +227,9 @@ def test_plan_table(tmp_path):
     assert table["main_up_factor"] == pytest.approx(1.0, rel=1e-6)
     assert table["main_down_factor"] == pytest.approx(1.0, rel=1e-6)
     assert table["injection_step_ua"] == pytest.approx(500 / 63, rel=1e-6)
+    assert table["input_noise_level_outer_uv_rms"] == 1700.0 and table["input_noise_offset_uv_rms"] == 700.0
+    assert table["input_tau_pad_inner_ns"] == 0.15
+    assert "assumed" in next(line for line in out.read_text().splitlines() if line.startswith("input_tau_offset_ns "))
 
 
 def test_phases_from_the_record():

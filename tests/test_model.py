@@ -1,5 +1,6 @@
 # Model equation tests
 
+import math
 import shutil
 import sys
 import subprocess
@@ -81,13 +82,22 @@ def test_fitted_level_error_moves_the_replica(tmp_path):
     assert values["outer"] == pytest.approx(0.38075, abs=1e-9)
 
 
-def test_missing_table_value_stops(tmp_path):
+@pytest.mark.parametrize("name", ["settle_ns", "input_noise_pad_inner_uv_rms", "input_tau_offset_ns"])
+def test_missing_table_value_stops(tmp_path, name):
     table = tmp_path / "broken.txt"
     table.write_text("\n".join(line for line in (CASE / "ideal.txt").read_text().splitlines()
-                               if not line.startswith("settle_ns")) + "\n")
+                               if not line.startswith(name + " ")) + "\n")
     status, _, text = run_check(tmp_path, table)
     assert status != 0
-    assert "has no settle_ns" in text
+    assert f"has no {name}" in text
+
+
+def test_network_time_constant_of_zero_stops(tmp_path):
+    table = tmp_path / "zero.txt"
+    table.write_text((CASE / "ideal.txt").read_text().replace("input_tau_pad_outer_ns 8", "input_tau_pad_outer_ns 0"))
+    status, _, text = run_check(tmp_path, table)
+    assert status != 0
+    assert "pad_outer input network" in text
 
 
 def test_garbled_table_value_stops(tmp_path):
@@ -96,6 +106,116 @@ def test_garbled_table_value_stops(tmp_path):
     status, _, text = run_check(tmp_path, table)
     assert status != 0
     assert "no number for settle_ns" in text
+
+
+# Comparator input
+
+def input_run(tmp_path, *plusargs):
+    binary = tmp_path / "input.vvp"
+    if not binary.is_file():
+        subprocess.run(["iverilog", "-g2012", "-o", str(binary), "-s", "input_tb",
+                        *(str(ROOT / "model" / name) for name in ("novrlm_model_pkg.sv", "novrlm_replica.sv",
+                                                                   "novrlm_comparator.sv")),
+                        str(CASE / "input_tb.sv")], check=True)
+    result = subprocess.run(["vvp", "-n", str(binary), f"+table={CASE / 'ideal.txt'}", *plusargs],
+                            capture_output=True, text=True, check=True)
+    values, strobes = {}, {}
+    for line in result.stdout.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            values[name] = float(value)
+        elif line.startswith(("steady ", "level_outer ", "pad_outer ")):
+            kind, network, own = line.split()
+            strobes.setdefault(kind, []).append((float(network), float(own)))
+    return values, strobes
+
+
+def table_values():
+    return {name: float(value) for name, value in
+            (line.split() for line in (CASE / "ideal.txt").read_text().splitlines() if not line.startswith("#"))}
+
+
+def correlation(samples, lag=1):
+    mean = sum(samples) / len(samples)
+    variance = sum((value - mean) ** 2 for value in samples) / len(samples)
+    return sum((samples[k] - mean) * (samples[k + lag] - mean) for k in range(len(samples) - lag)) / len(samples) / variance
+
+
+def rms(samples):
+    return (sum(value * value for value in samples) / len(samples)) ** 0.5
+
+
+@pytest.fixture(scope="module")
+def inputs(tmp_path_factory):
+    return input_run(tmp_path_factory.mktemp("input"))
+
+
+def two_lags(start, target, settle_ns, network_ns, time_ns, step_ns=5e-4):
+    """The comparator input from Runge-Kutta steps of both lags in series"""
+    def slope(first, second):
+        return (target - first) / settle_ns, (first - second) / network_ns
+    first = second = start
+    for _ in range(round(time_ns / step_ns)):
+        k1 = slope(first, second)
+        k2 = slope(first + step_ns / 2 * k1[0], second + step_ns / 2 * k1[1])
+        k3 = slope(first + step_ns / 2 * k2[0], second + step_ns / 2 * k2[1])
+        k4 = slope(first + step_ns * k3[0], second + step_ns * k3[1])
+        first += step_ns / 6 * (k1[0] + 2 * k2[0] + 2 * k3[0] + k4[0])
+        second += step_ns / 6 * (k1[1] + 2 * k2[1] + 2 * k3[1] + k4[1])
+    return second
+
+
+@pytest.mark.parametrize("name, kind", [("outer", "level_outer"), ("inner", "level_inner")])
+def test_comparator_input_follows_both_lags(inputs, name, kind):
+    # The inner step changes the kind, and its network has the replica's own time constant
+    values, _ = inputs
+    table = table_values()
+    settle_ns = table["settle_ns"] / math.log(100)
+    network_ns = table[f"input_tau_{kind}_ns"]
+    start, target = values[f"{name}_start"], values[f"{name}_target"]
+    assert abs(target - start) > 4e-4
+    for sample in (1, 2, 5, 10, 20, 40, 80):
+        expected = two_lags(start, target, settle_ns, network_ns, 0.25 * sample)
+        print(f"test: {name} at {0.25 * sample:.2f} ns: {1e3 * values[f'{name}_{sample}']:.6f} mV, "
+              f"expected {1e3 * expected:.6f} mV")
+        assert values[f"{name}_{sample}"] == pytest.approx(expected, abs=1e-9)
+
+
+def test_network_noise_is_first_order(inputs):
+    # 20,000 strobes 4 ns apart on a network of 300 uV and 5 ns: rho = exp(-0.8)
+    _, strobes = inputs
+    network = [value for value, _ in strobes["steady"]]
+    print(f"test: {rms(network):.1f} uV rms, correlation {correlation(network):.4f} at 4 ns, "
+          f"{correlation(network, 2):.4f} at 8 ns")
+    assert rms(network) == pytest.approx(300, rel=0.04)
+    assert correlation(network) == pytest.approx(math.exp(-0.8), abs=0.03)
+    assert correlation(network, 2) == pytest.approx(math.exp(-1.6), abs=0.03)
+    assert all(own == 0 for _, own in strobes["steady"])
+
+
+def test_change_of_kind_starts_afresh(inputs):
+    # Strobes 8 ns apart on one kind with the other kind between them are uncorrelated
+    _, strobes = inputs
+    for kind, sigma in (("level_outer", 300), ("pad_outer", 200)):
+        network = [value for value, _ in strobes[kind]]
+        print(f"test: {kind} {rms(network):.1f} uV rms, correlation {correlation(network):.4f} at 8 ns")
+        assert rms(network) == pytest.approx(sigma, rel=0.04)
+        assert abs(correlation(network)) < 0.03
+
+
+def test_white_noise_plusarg_replaces_the_network(tmp_path):
+    _, strobes = input_run(tmp_path, "+noise_uv_rms=500")
+    own = [value for _, value in strobes["steady"]]
+    print(f"test: own noise {rms(own):.1f} uV rms, correlation {correlation(own):.4f}")
+    assert rms(own) == pytest.approx(500, rel=0.04)
+    assert abs(correlation(own)) < 0.03
+    assert all(network == 0 for kind in strobes for network, _ in strobes[kind])
+
+
+def test_noise_scale_multiplies_the_network(tmp_path):
+    _, strobes = input_run(tmp_path, "+input_noise_scale=1.3")
+    network = [value for value, _ in strobes["steady"]]
+    assert rms(network) == pytest.approx(390, rel=0.04)
 
 
 # Channel

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Parameter table of an ideal driver for the model tests"""
 
+import math
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -28,6 +29,12 @@ def main():
                        f"pad_inner_msb_bit_mv_{bit}": 0.5 * 2 ** bit, f"pad_inner_lsb_bit_mv_{bit}": -0.25 * 2 ** bit})
     for code in range(64):
         values[f"ladder_scale_{code}"] = round(1 + 0.0025 * (code - 32), 6)
+    # Input networks of each kind of comparison
+    # The level_inner network has the replica's own settling time constant, 10 ns / ln(100).
+    networks = {"offset": (100, 0.5), "zq_up": (100, 0.5), "zq_down": (100, 0.5), "level_outer": (300, 5),
+                "level_inner": (300, round(10 / math.log(100), 9)), "pad_outer": (200, 8), "pad_inner": (200, 8)}
+    for kind, (noise_uv, tau_ns) in networks.items():
+        values.update({f"input_noise_{kind}_uv_rms": noise_uv, f"input_tau_{kind}_ns": tau_ns})
     # Legs of 50 ohm at code 13, 200 ohm of replica at code 31
     for code in range(32):
         values[f"replica_up_ohm_{code}"] = 200 if code == 31 else 400

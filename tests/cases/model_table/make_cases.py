@@ -77,6 +77,23 @@ def main():
     sign["pad_inner_lsb_bit_mv_0"] = 0.01
     write("pad_network_sign.log", sign)
 
+    # Input network, each comparison with its own noise and correlation time
+    kinds = ("offset", "zq_up", "zq_down", "level_outer", "level_inner", "pad_outer", "pad_inner")
+    noise = {}
+    for index, kind in enumerate(kinds):
+        noise[f"input_noise_{kind}_uv_rms"] = 700.0 + 100.0 * index
+        noise[f"input_tau_{kind}_ns"] = 0.15 + 0.01 * index
+    noise["input_noise_bandwidth_ghz"] = 1.5
+    write("input_noise.log", noise)
+    missing = dict(noise)
+    del missing["input_tau_pad_inner_ns"]
+    write("input_noise_missing.log", missing)
+    write("input_noise_garbled.log", {key: value for key, value in noise.items() if key != "input_noise_level_outer_uv_rms"},
+          "input_noise_level_outer_uv_rms = -nan\n")
+    negative = dict(noise)
+    negative["input_tau_zq_down_ns"] = -0.1
+    write("input_noise_negative.log", negative)
+
     # Broken logs
     broken = dict(comparator)
     del broken["noise_uv_rms"]
