@@ -25,12 +25,14 @@ StrongARM comparator testbench
 .param max_step = 2p
 .csparam step_limit = {max_step}
 
-* Set the input network's impedance and common mode
-* rsource is the Thevenin resistance of two 200 kohm averaging arms.
-.param rsource = 100k
+* Set the common mode and the settling gap
+* The resolve runs hold the clock low for gap after their first decision, so that
+* the step through the input network's filter has settled before the second.
 .param vcm = {vdd/2}
+.param gap = 80n
 .csparam supply = {vdd}
 .csparam common = {vcm}
+.csparam resolve_gap = {gap}
 
 * Find each run's operating point by source stepping alone
 * Every run of the searches starts from its own operating point. Plain Newton
@@ -43,25 +45,34 @@ vsupply vdd 0 {vdd}
 vground vss 0 0
 vbench vdd_bench 0 {vdd}
 
-* Drive the inputs through the averaging network
-* Each input is the mean of a replica node and a ladder tap through two
-* resistors of 2*rsource, so the replica sources carry the test differential.
-* A step at 4.6 ns, in the first reset phase, moves from the previous input.
+* Drive the inputs through the comparator's input network
+* Each input is the mean of a replica node and an outer ladder tap through the
+* outer arms, the outer selects, the swap and the filter at the comparator, so the
+* replica sources carry the test differential. Every other network input sits at
+* the common mode. A step at 4.6 ns, in the first reset phase, moves from the
+* previous input.
 vrep_p rep_p_dc 0 dc {vcm}
 vstep_p rep_p_src rep_p_dc pwl(0 0 4.6n 0 4.615n 0)
 rrep_p rep_p_src rep_p 50
-ravg_rep_p rep_p inp {2*rsource*rscale} noisy=0
 vtap_p tap_p_src 0 dc {vcm}
 rtap_p tap_p_src tap_p 50
-ravg_tap_p tap_p inp {2*rsource*rscale} noisy=0
-
 vrep_n rep_n_dc 0 dc {vcm}
 vstep_n rep_n_src rep_n_dc pwl(0 0 4.6n 0 4.615n 0)
 rrep_n rep_n_src rep_n 50
-ravg_rep_n rep_n inn {2*rsource*rscale} noisy=0
 vtap_n tap_n_src 0 dc {vcm}
 rtap_n tap_n_src tap_n 50
-ravg_tap_n tap_n inn {2*rsource*rscale} noisy=0
+vcommon common_src 0 dc {vcm}
+rcommon common_src common 50
+
+* Hold the outer selects on and every other select off, without swap
+vselect_on select_on_src 0 dc {vdd}
+rselect_on select_on_src select_on 50
+vselect_off select_off_src 0 dc 0
+rselect_off select_off_src select_off 50
+xinput rep_p rep_n tap_n tap_p common common common common common
++ select_off select_on select_off select_on select_off select_on select_on select_off select_off select_on
++ select_off select_on select_off select_on select_off
++ common common select_off select_on select_off select_on inp inn vdd vss comparator_input
 
 * Drive the clock at 125 MHz through 50 ohm, rising at 0.1 ns and 8.1 ns
 vclock clock_src 0 dc 0 pulse(0 {vdd} 0.1n 15p 15p 3.985n 8n)
@@ -474,14 +485,17 @@ let centre = trip[32]
 let readout_centre = early[32]
 
 * Resolve 1 mV beyond the trip point of code 32
-* The first decision is taken 20 mV on the other side, so the SR latch flips.
-* Delays run from the clock pin to valid and from decision to valid, all at
-* half the supply. Both parts read the input error just before the second edge
-* (kickback and the step, settled through the averaging network). Part 2 runs on
+* The first decision is taken 2 mV on the other side, so the SR latch flips, and
+* the clock then stays low for the gap while the step settles through the input
+* network's filter. Delays run from the clock pin to valid and from decision to
+* valid, all at half the supply. Both parts read the input error just before the
+* second edge (kickback and the step, settled through the input network). Part 2 runs on
 * to the end of the second clock period, for the energy of that period with the
 * second decision in it and to check that decision holds and valid is low late
 * in the reset phase. Part 1 stops 1.5 times the first decision's settling time
 * after the second edge.
+let resolve_edge = edge + resolve_gap
+alter @vclock[pulse] = [ 0 $&supply 0.1n 15p 15p 3.985n $&resolve_gap ]
 let sign = 1
 let resolve_ps = 0
 let energy_fj = 0
@@ -496,27 +510,27 @@ while sign gt -2
   let down = common - target
   alter vrep_p dc = $&up
   alter vrep_n dc = $&down
-  let jump = -sign*0.021
+  let jump = -sign*0.003
   let jump_n = -jump
   alter @vstep_p[pwl] = [ 0 $&jump 4.6n $&jump 4.615n 0 ]
   alter @vstep_n[pwl] = [ 0 $&jump_n 4.6n $&jump_n 4.615n 0 ]
-  let period_end = second_edge + 8n - 0.1n
-  let start = second_edge - 0.1n
-  let before = second_edge - 20p
+  let period_end = resolve_edge + 8n - 0.1n
+  let start = resolve_edge - 0.1n
+  let before = resolve_edge - 20p
   let held = period_end - 0.1n
   if run_part gt 1
     let stop = period_end + 50p
-    let late = second_edge + 3.8n
+    let late = resolve_edge + 3.8n
   else
-    let stop = second_edge + 1.5*(settled_time - edge)
+    let stop = resolve_edge + 1.5*(settled_time - edge)
     let late = stop - 10p
   end
   tran 2p $&stop 0 $&step_limit
   meas tran t_clock when v(clock)=$&half rise=2
-  meas tran t_valid when v(valid)=$&half rise=1 td=$&second_edge
-  meas tran t_decision when v(decision)=$&half cross=1 td=$&second_edge
+  meas tran t_valid when v(valid)=$&half rise=1 td=$&resolve_edge
+  meas tran t_decision when v(decision)=$&half cross=1 td=$&resolve_edge
   let middle = (v(xdut.dp) + v(xdut.dn))/2
-  meas tran t_middle when middle=$&half fall=1 td=$&second_edge
+  meas tran t_middle when middle=$&half fall=1 td=$&resolve_edge
   meas tran answer find v(decision) at=$&late
   let input_error = v(inp) - v(inn) - target
   meas tran error_before find input_error at=$&before
@@ -553,6 +567,7 @@ while sign gt -2
   end
   let sign = sign - 2
 end
+alter @vclock[pulse] = [ 0 $&supply 0.1n 15p 15p 3.985n 8n ]
 let resolve_errors = wrong
 let integration_ps = 1e12*t_int
 print resolve_errors kickback_uv integration_ps

@@ -178,6 +178,7 @@ set num_threads=1
 let high = supply
 let failed = 0
 let sweep_end = 1.1*bandwidth
+compose shunts values 1e9 1e10 1e12
 
 * Settings of each comparison, in the order of the kinds below
 * Outside the pad pass the data path sends level 0, so the pads sit at level 3 mirrored.
@@ -219,14 +220,29 @@ foreach kind offset zq_up zq_down level_outer level_inner pad_outer pad_inner
 
   * Run the noise analysis at the operating point
   * A decade sweep ends on its last point below the stop frequency, so the sweep runs
-  * on past the bandwidth and the integral is interpolated at the bandwidth.
-  noise v(comparator_p, comparator_n) iprobe dec 50 $&low_frequency $&sweep_end
+  * on past the bandwidth and the integral is interpolated at the bandwidth. Where
+  * source stepping fails, the analysis runs again with the next shunt, which moves no
+  * figure but gives the floating nodes another DC path (pad_inner at ff failed on
+  * 1 Gohm).
+  let attempt = 0
+  let ran = 0
+  while attempt lt 3 and ran eq 0
+    let shunt = shunts[attempt]
+    option rshunt=$&shunt
+    noise v(comparator_p, comparator_n) iprobe dec 50 $&low_frequency $&sweep_end
 
-  * Check that it ended
-  * A run that failed leaves the const plot current. The spectrum is the plot before
-  * the integrated noise.
-  strcmp unchanged $curplot const
-  if $unchanged = 0
+    * A run that failed leaves the const plot current
+    strcmp same $curplot const
+    let ran = $same ne 0
+    if ran eq 0
+      echo "input_noise: $kind found no operating point on the shunt of $&shunt ohm"
+    end
+    let attempt = attempt + 1
+  end
+  option rshunt=1e9
+
+  * Read the spectrum, the plot before the integrated noise
+  if ran eq 0
     echo "input_noise: the noise analysis of $kind did not run"
     let failed = failed + 1
   else

@@ -334,7 +334,7 @@ let inner_lsb_slope = 0
 compose weights values 1 2 4 8 16 32
 let inner_steps = 12
 let slots = 6 + 2 + inner_steps + 2 + 1
-let slot_time = 8n
+let slot_time = 24n
 let first_change = 5n
 let stop_time = first_change + slots*slot_time
 let edge = 15p
@@ -630,9 +630,10 @@ if run_part > 2
   echo comparator_off_ua = $&comparator_off_ua
 
   * Decisions of the clocked comparator
-  * Each slot holds one setting for one comparator cycle. The setting changes 1 ns after
+  * Each slot holds one setting for three comparator cycles. The setting changes 1 ns after
   * a rising clock edge, when the previous decision is latched, and the decision of the
-  * next edge is read once valid has risen. The sources are rewritten from the slot on
+  * third edge is read once valid has risen, so that the input network's filter (about
+  * 9 ns at tt) has settled to within a tenth of the step. The sources are rewritten from the slot on
   * while the transient is stopped, so every change keeps its 15 ps edge. The trim
   * stays at the deck's code. In phases 0 to 4 the slots search dac_msb at state 11,
   * read 8 codes below and above its trip, step dac_lsb at state 10 from the predicted

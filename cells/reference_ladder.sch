@@ -44,42 +44,42 @@ C {devices/lab_pin.sym} 300 0 0 0 {name=l14 lab=enable}
 C {devices/lab_pin.sym} 340 -30 0 1 {name=l15 lab=enable_n}
 C {devices/lab_pin.sym} 340 0 0 1 {name=l16 lab=vss}
 T {static inverter} 380 -70 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 640 0 0 0 {name=M3 model=pmos_lvt w=0 l=20n extra="nfin=256" m=1}
+C {devices/pmos4.sym} 640 0 0 0 {name=M3 model=pmos_lvt w=0 l=20n extra="nfin=1024" m=1}
 C {devices/lab_pin.sym} 660 30 0 1 {name=l17 lab=top}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l18 lab=enable_n}
 C {devices/lab_pin.sym} 660 -30 0 1 {name=l19 lab=vdd}
 C {devices/lab_pin.sym} 660 0 0 1 {name=l20 lab=vdd}
-T {about 30 ohm, 0.75% of the string} 700 -70 0 0 0.2 0.2 {}
-C {devices/res.sym} 960 0 0 0 {name=R1 value="\{1124*rscale\}" m=1}
+T {about 7.5 ohm, 0.75% of the string} 700 -70 0 0 0.2 0.2 {}
+C {devices/res.sym} 960 0 0 0 {name=R1 value="\{281*rscale\}" m=1}
 C {devices/lab_pin.sym} 960 -30 0 0 {name=l21 lab=top}
 C {devices/lab_pin.sym} 960 30 0 0 {name=l22 lab=outer_high}
 T {end base, (1 - k)/2 of the string at scale 32 with the fingers, k = 0.537} 1020 -70 0 0 0.2 0.2 {}
-C {devices/res.sym} 1280 0 0 0 {name=R2 value="\{716.0*rscale\}" m=1}
+C {devices/res.sym} 1280 0 0 0 {name=R2 value="\{179.0*rscale\}" m=1}
 C {devices/lab_pin.sym} 1280 -30 0 0 {name=l23 lab=outer_high}
 C {devices/lab_pin.sym} 1280 30 0 0 {name=l24 lab=inner_high}
 T {k/3 of the string} 1340 -70 0 0 0.2 0.2 {}
-C {devices/res.sym} 1600 0 0 0 {name=R3 value="\{358.0*rscale\}" m=1}
+C {devices/res.sym} 1600 0 0 0 {name=R3 value="\{89.5*rscale\}" m=1}
 C {devices/lab_pin.sym} 1600 -30 0 0 {name=l25 lab=inner_high}
 C {devices/lab_pin.sym} 1600 30 0 0 {name=l26 lab=middle}
 T {k/6 of the string} 1660 -70 0 0 0.2 0.2 {}
-C {devices/res.sym} 0 260 0 0 {name=R4 value="\{358.0*rscale\}" m=1}
+C {devices/res.sym} 0 260 0 0 {name=R4 value="\{89.5*rscale\}" m=1}
 C {devices/lab_pin.sym} 0 230 0 0 {name=l27 lab=middle}
 C {devices/lab_pin.sym} 0 290 0 0 {name=l28 lab=inner_low}
 T {k/6 of the string} 60 190 0 0 0.2 0.2 {}
-C {devices/res.sym} 320 260 0 0 {name=R5 value="\{716.0*rscale\}" m=1}
+C {devices/res.sym} 320 260 0 0 {name=R5 value="\{179.0*rscale\}" m=1}
 C {devices/lab_pin.sym} 320 230 0 0 {name=l29 lab=inner_low}
 C {devices/lab_pin.sym} 320 290 0 0 {name=l30 lab=outer_low}
 T {k/3 of the string} 380 190 0 0 0.2 0.2 {}
-C {devices/res.sym} 640 260 0 0 {name=R6 value="\{1124*rscale\}" m=1}
+C {devices/res.sym} 640 260 0 0 {name=R6 value="\{281*rscale\}" m=1}
 C {devices/lab_pin.sym} 640 230 0 0 {name=l31 lab=outer_low}
 C {devices/lab_pin.sym} 640 290 0 0 {name=l32 lab=bottom}
 T {(1 - k)/2 of the string} 700 190 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 960 260 0 0 {name=M4 model=nmos_lvt w=0 l=20n extra="nfin=192" m=1}
+C {devices/nmos4.sym} 960 260 0 0 {name=M4 model=nmos_lvt w=0 l=20n extra="nfin=768" m=1}
 C {devices/lab_pin.sym} 980 290 0 1 {name=l33 lab=vss}
 C {devices/lab_pin.sym} 940 260 0 0 {name=l34 lab=enable}
 C {devices/lab_pin.sym} 980 230 0 1 {name=l35 lab=bottom}
 C {devices/lab_pin.sym} 980 260 0 1 {name=l36 lab=vss}
-T {about 30 ohm, matches the top switch} 1020 190 0 0 0.2 0.2 {}
+T {about 7.5 ohm, matches the top switch} 1020 190 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 1280 260 0 0 {name=M5 model=pmos_lvt w=0 l=20n extra="nfin=1" m=1}
 C {devices/lab_pin.sym} 1300 290 0 1 {name=l43 lab=scale_n0}
 C {devices/lab_pin.sym} 1260 260 0 0 {name=l44 lab=scale0}
@@ -152,123 +152,123 @@ C {devices/lab_pin.sym} 940 780 0 0 {name=l88 lab=scale5}
 C {devices/lab_pin.sym} 980 750 0 1 {name=l89 lab=scale_n5}
 C {devices/lab_pin.sym} 980 780 0 1 {name=l90 lab=vss}
 T {static inverter} 1020 710 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 1280 780 0 0 {name=M17 model=pmos_lvt w=0 l=20n extra="nfin=1" m=1}
+C {devices/pmos4.sym} 1280 780 0 0 {name=M17 model=pmos_lvt w=0 l=20n extra="nfin=4" m=1}
 C {devices/lab_pin.sym} 1300 810 0 1 {name=l91 lab=finger_top0}
 C {devices/lab_pin.sym} 1260 780 0 0 {name=l92 lab=scale_n0}
 C {devices/lab_pin.sym} 1300 750 0 1 {name=l93 lab=top}
 C {devices/lab_pin.sym} 1300 780 0 1 {name=l94 lab=vdd}
 T {scale bit 0, fins follow the finger's weight} 1340 710 0 0 0.2 0.2 {}
-C {devices/res.sym} 1600 780 0 0 {name=R7 value="\{163.84k*rscale\}" m=1}
+C {devices/res.sym} 1600 780 0 0 {name=R7 value="\{40.96k*rscale\}" m=1}
 C {devices/lab_pin.sym} 1600 750 0 0 {name=l95 lab=finger_top0}
 C {devices/lab_pin.sym} 1600 810 0 0 {name=l96 lab=outer_high}
-T {scale finger 0, 163.84k/1} 1660 710 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 0 1040 0 0 {name=M18 model=nmos_lvt w=0 l=20n extra="nfin=1" m=1}
+T {scale finger 0, 40.96k/1} 1660 710 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 0 1040 0 0 {name=M18 model=nmos_lvt w=0 l=20n extra="nfin=4" m=1}
 C {devices/lab_pin.sym} 20 1070 0 1 {name=l97 lab=bottom}
 C {devices/lab_pin.sym} -20 1040 0 0 {name=l98 lab=scale0}
 C {devices/lab_pin.sym} 20 1010 0 1 {name=l99 lab=finger_bottom0}
 C {devices/lab_pin.sym} 20 1040 0 1 {name=l100 lab=vss}
 T {scale bit 0, fins follow the finger's weight} 60 970 0 0 0.2 0.2 {}
-C {devices/res.sym} 320 1040 0 0 {name=R8 value="\{163.84k*rscale\}" m=1}
+C {devices/res.sym} 320 1040 0 0 {name=R8 value="\{40.96k*rscale\}" m=1}
 C {devices/lab_pin.sym} 320 1010 0 0 {name=l101 lab=outer_low}
 C {devices/lab_pin.sym} 320 1070 0 0 {name=l102 lab=finger_bottom0}
-T {scale finger 0, 163.84k/1} 380 970 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 640 1040 0 0 {name=M19 model=pmos_lvt w=0 l=20n extra="nfin=2" m=1}
+T {scale finger 0, 40.96k/1} 380 970 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 640 1040 0 0 {name=M19 model=pmos_lvt w=0 l=20n extra="nfin=8" m=1}
 C {devices/lab_pin.sym} 660 1070 0 1 {name=l103 lab=finger_top1}
 C {devices/lab_pin.sym} 620 1040 0 0 {name=l104 lab=scale_n1}
 C {devices/lab_pin.sym} 660 1010 0 1 {name=l105 lab=top}
 C {devices/lab_pin.sym} 660 1040 0 1 {name=l106 lab=vdd}
 T {scale bit 1, fins follow the finger's weight} 700 970 0 0 0.2 0.2 {}
-C {devices/res.sym} 960 1040 0 0 {name=R9 value="\{81.92k*rscale\}" m=1}
+C {devices/res.sym} 960 1040 0 0 {name=R9 value="\{20.48k*rscale\}" m=1}
 C {devices/lab_pin.sym} 960 1010 0 0 {name=l107 lab=finger_top1}
 C {devices/lab_pin.sym} 960 1070 0 0 {name=l108 lab=outer_high}
-T {scale finger 1, 163.84k/2} 1020 970 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 1280 1040 0 0 {name=M20 model=nmos_lvt w=0 l=20n extra="nfin=2" m=1}
+T {scale finger 1, 40.96k/2} 1020 970 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 1280 1040 0 0 {name=M20 model=nmos_lvt w=0 l=20n extra="nfin=8" m=1}
 C {devices/lab_pin.sym} 1300 1070 0 1 {name=l109 lab=bottom}
 C {devices/lab_pin.sym} 1260 1040 0 0 {name=l110 lab=scale1}
 C {devices/lab_pin.sym} 1300 1010 0 1 {name=l111 lab=finger_bottom1}
 C {devices/lab_pin.sym} 1300 1040 0 1 {name=l112 lab=vss}
 T {scale bit 1, fins follow the finger's weight} 1340 970 0 0 0.2 0.2 {}
-C {devices/res.sym} 1600 1040 0 0 {name=R10 value="\{81.92k*rscale\}" m=1}
+C {devices/res.sym} 1600 1040 0 0 {name=R10 value="\{20.48k*rscale\}" m=1}
 C {devices/lab_pin.sym} 1600 1010 0 0 {name=l113 lab=outer_low}
 C {devices/lab_pin.sym} 1600 1070 0 0 {name=l114 lab=finger_bottom1}
-T {scale finger 1, 163.84k/2} 1660 970 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 0 1300 0 0 {name=M21 model=pmos_lvt w=0 l=20n extra="nfin=4" m=1}
+T {scale finger 1, 40.96k/2} 1660 970 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 0 1300 0 0 {name=M21 model=pmos_lvt w=0 l=20n extra="nfin=16" m=1}
 C {devices/lab_pin.sym} 20 1330 0 1 {name=l115 lab=finger_top2}
 C {devices/lab_pin.sym} -20 1300 0 0 {name=l116 lab=scale_n2}
 C {devices/lab_pin.sym} 20 1270 0 1 {name=l117 lab=top}
 C {devices/lab_pin.sym} 20 1300 0 1 {name=l118 lab=vdd}
 T {scale bit 2, fins follow the finger's weight} 60 1230 0 0 0.2 0.2 {}
-C {devices/res.sym} 320 1300 0 0 {name=R11 value="\{40.96k*rscale\}" m=1}
+C {devices/res.sym} 320 1300 0 0 {name=R11 value="\{10.24k*rscale\}" m=1}
 C {devices/lab_pin.sym} 320 1270 0 0 {name=l119 lab=finger_top2}
 C {devices/lab_pin.sym} 320 1330 0 0 {name=l120 lab=outer_high}
-T {scale finger 2, 163.84k/4} 380 1230 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 640 1300 0 0 {name=M22 model=nmos_lvt w=0 l=20n extra="nfin=4" m=1}
+T {scale finger 2, 40.96k/4} 380 1230 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 640 1300 0 0 {name=M22 model=nmos_lvt w=0 l=20n extra="nfin=16" m=1}
 C {devices/lab_pin.sym} 660 1330 0 1 {name=l121 lab=bottom}
 C {devices/lab_pin.sym} 620 1300 0 0 {name=l122 lab=scale2}
 C {devices/lab_pin.sym} 660 1270 0 1 {name=l123 lab=finger_bottom2}
 C {devices/lab_pin.sym} 660 1300 0 1 {name=l124 lab=vss}
 T {scale bit 2, fins follow the finger's weight} 700 1230 0 0 0.2 0.2 {}
-C {devices/res.sym} 960 1300 0 0 {name=R12 value="\{40.96k*rscale\}" m=1}
+C {devices/res.sym} 960 1300 0 0 {name=R12 value="\{10.24k*rscale\}" m=1}
 C {devices/lab_pin.sym} 960 1270 0 0 {name=l125 lab=outer_low}
 C {devices/lab_pin.sym} 960 1330 0 0 {name=l126 lab=finger_bottom2}
-T {scale finger 2, 163.84k/4} 1020 1230 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 1280 1300 0 0 {name=M23 model=pmos_lvt w=0 l=20n extra="nfin=8" m=1}
+T {scale finger 2, 40.96k/4} 1020 1230 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 1280 1300 0 0 {name=M23 model=pmos_lvt w=0 l=20n extra="nfin=32" m=1}
 C {devices/lab_pin.sym} 1300 1330 0 1 {name=l127 lab=finger_top3}
 C {devices/lab_pin.sym} 1260 1300 0 0 {name=l128 lab=scale_n3}
 C {devices/lab_pin.sym} 1300 1270 0 1 {name=l129 lab=top}
 C {devices/lab_pin.sym} 1300 1300 0 1 {name=l130 lab=vdd}
 T {scale bit 3, fins follow the finger's weight} 1340 1230 0 0 0.2 0.2 {}
-C {devices/res.sym} 1600 1300 0 0 {name=R13 value="\{20.48k*rscale\}" m=1}
+C {devices/res.sym} 1600 1300 0 0 {name=R13 value="\{5.12k*rscale\}" m=1}
 C {devices/lab_pin.sym} 1600 1270 0 0 {name=l131 lab=finger_top3}
 C {devices/lab_pin.sym} 1600 1330 0 0 {name=l132 lab=outer_high}
-T {scale finger 3, 163.84k/8} 1660 1230 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 0 1560 0 0 {name=M24 model=nmos_lvt w=0 l=20n extra="nfin=8" m=1}
+T {scale finger 3, 40.96k/8} 1660 1230 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 0 1560 0 0 {name=M24 model=nmos_lvt w=0 l=20n extra="nfin=32" m=1}
 C {devices/lab_pin.sym} 20 1590 0 1 {name=l133 lab=bottom}
 C {devices/lab_pin.sym} -20 1560 0 0 {name=l134 lab=scale3}
 C {devices/lab_pin.sym} 20 1530 0 1 {name=l135 lab=finger_bottom3}
 C {devices/lab_pin.sym} 20 1560 0 1 {name=l136 lab=vss}
 T {scale bit 3, fins follow the finger's weight} 60 1490 0 0 0.2 0.2 {}
-C {devices/res.sym} 320 1560 0 0 {name=R14 value="\{20.48k*rscale\}" m=1}
+C {devices/res.sym} 320 1560 0 0 {name=R14 value="\{5.12k*rscale\}" m=1}
 C {devices/lab_pin.sym} 320 1530 0 0 {name=l137 lab=outer_low}
 C {devices/lab_pin.sym} 320 1590 0 0 {name=l138 lab=finger_bottom3}
-T {scale finger 3, 163.84k/8} 380 1490 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 640 1560 0 0 {name=M25 model=pmos_lvt w=0 l=20n extra="nfin=16" m=1}
+T {scale finger 3, 40.96k/8} 380 1490 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 640 1560 0 0 {name=M25 model=pmos_lvt w=0 l=20n extra="nfin=64" m=1}
 C {devices/lab_pin.sym} 660 1590 0 1 {name=l139 lab=finger_top4}
 C {devices/lab_pin.sym} 620 1560 0 0 {name=l140 lab=scale_n4}
 C {devices/lab_pin.sym} 660 1530 0 1 {name=l141 lab=top}
 C {devices/lab_pin.sym} 660 1560 0 1 {name=l142 lab=vdd}
 T {scale bit 4, fins follow the finger's weight} 700 1490 0 0 0.2 0.2 {}
-C {devices/res.sym} 960 1560 0 0 {name=R15 value="\{10.24k*rscale\}" m=1}
+C {devices/res.sym} 960 1560 0 0 {name=R15 value="\{2.56k*rscale\}" m=1}
 C {devices/lab_pin.sym} 960 1530 0 0 {name=l143 lab=finger_top4}
 C {devices/lab_pin.sym} 960 1590 0 0 {name=l144 lab=outer_high}
-T {scale finger 4, 163.84k/16} 1020 1490 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 1280 1560 0 0 {name=M26 model=nmos_lvt w=0 l=20n extra="nfin=16" m=1}
+T {scale finger 4, 40.96k/16} 1020 1490 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 1280 1560 0 0 {name=M26 model=nmos_lvt w=0 l=20n extra="nfin=64" m=1}
 C {devices/lab_pin.sym} 1300 1590 0 1 {name=l145 lab=bottom}
 C {devices/lab_pin.sym} 1260 1560 0 0 {name=l146 lab=scale4}
 C {devices/lab_pin.sym} 1300 1530 0 1 {name=l147 lab=finger_bottom4}
 C {devices/lab_pin.sym} 1300 1560 0 1 {name=l148 lab=vss}
 T {scale bit 4, fins follow the finger's weight} 1340 1490 0 0 0.2 0.2 {}
-C {devices/res.sym} 1600 1560 0 0 {name=R16 value="\{10.24k*rscale\}" m=1}
+C {devices/res.sym} 1600 1560 0 0 {name=R16 value="\{2.56k*rscale\}" m=1}
 C {devices/lab_pin.sym} 1600 1530 0 0 {name=l149 lab=outer_low}
 C {devices/lab_pin.sym} 1600 1590 0 0 {name=l150 lab=finger_bottom4}
-T {scale finger 4, 163.84k/16} 1660 1490 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 0 1820 0 0 {name=M27 model=pmos_lvt w=0 l=20n extra="nfin=32" m=1}
+T {scale finger 4, 40.96k/16} 1660 1490 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 0 1820 0 0 {name=M27 model=pmos_lvt w=0 l=20n extra="nfin=128" m=1}
 C {devices/lab_pin.sym} 20 1850 0 1 {name=l151 lab=finger_top5}
 C {devices/lab_pin.sym} -20 1820 0 0 {name=l152 lab=scale_n5}
 C {devices/lab_pin.sym} 20 1790 0 1 {name=l153 lab=top}
 C {devices/lab_pin.sym} 20 1820 0 1 {name=l154 lab=vdd}
 T {scale bit 5, fins follow the finger's weight} 60 1750 0 0 0.2 0.2 {}
-C {devices/res.sym} 320 1820 0 0 {name=R17 value="\{5.12k*rscale\}" m=1}
+C {devices/res.sym} 320 1820 0 0 {name=R17 value="\{1.28k*rscale\}" m=1}
 C {devices/lab_pin.sym} 320 1790 0 0 {name=l155 lab=finger_top5}
 C {devices/lab_pin.sym} 320 1850 0 0 {name=l156 lab=outer_high}
-T {scale finger 5, 163.84k/32} 380 1750 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 640 1820 0 0 {name=M28 model=nmos_lvt w=0 l=20n extra="nfin=32" m=1}
+T {scale finger 5, 40.96k/32} 380 1750 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 640 1820 0 0 {name=M28 model=nmos_lvt w=0 l=20n extra="nfin=128" m=1}
 C {devices/lab_pin.sym} 660 1850 0 1 {name=l157 lab=bottom}
 C {devices/lab_pin.sym} 620 1820 0 0 {name=l158 lab=scale5}
 C {devices/lab_pin.sym} 660 1790 0 1 {name=l159 lab=finger_bottom5}
 C {devices/lab_pin.sym} 660 1820 0 1 {name=l160 lab=vss}
 T {scale bit 5, fins follow the finger's weight} 700 1750 0 0 0.2 0.2 {}
-C {devices/res.sym} 960 1820 0 0 {name=R18 value="\{5.12k*rscale\}" m=1}
+C {devices/res.sym} 960 1820 0 0 {name=R18 value="\{1.28k*rscale\}" m=1}
 C {devices/lab_pin.sym} 960 1790 0 0 {name=l161 lab=outer_low}
 C {devices/lab_pin.sym} 960 1850 0 0 {name=l162 lab=finger_bottom5}
-T {scale finger 5, 163.84k/32} 1020 1750 0 0 0.2 0.2 {}
+T {scale finger 5, 40.96k/32} 1020 1750 0 0 0.2 0.2 {}
