@@ -113,6 +113,7 @@ module novrlm_sequencer
   logic        lower_on_one;
   logic [5:0]  current_code;
   logic        done, timeout, decided, lower, raise;
+  logic        voting, vote_again, chosen_raise;
   logic [1:0]  votes_total;
   logic [5:0]  searched;
   logic [5:0]  average;
@@ -227,7 +228,16 @@ module novrlm_sequencer
   assign raise = !lower;
   assign votes_total = votes + {1'b0, raise};
 
-  assign searched = raise ? result | (6'd1 << bit_index) : result;
+  // Vote at the last two bits of every level and pad search
+  // A majority of three decisions sets each of these bits, because near the null the input
+  // network's noise turns single decisions often enough to miss a cold start. The third
+  // decision is taken only when the first two disagree, since it cannot outvote a pair.
+  // The trim's null and the 5-bit impedance searches decide once.
+  assign voting = (state == LEVEL || state == PAD) && !testing && bit_index <= 3'd1;
+  assign vote_again = voting && (vote_count == 2'd0 || (vote_count == 2'd1 && votes_total == 2'd1));
+  assign chosen_raise = voting ? votes_total >= 2'd2 : raise;
+
+  assign searched = chosen_raise ? result | (6'd1 << bit_index) : result;
   // Average the two searches, rounding half up
   assign average = (first >> 1) + (searched >> 1) + {5'd0, first[0] | searched[0]};
 
@@ -309,6 +319,8 @@ module novrlm_sequencer
             bit_index_next = top_bit;
             result_next = '0;
             code_value = 6'd1 << top_bit;
+            votes_next = '0;
+            vote_count_next = '0;
           end
           code_write = 1'b1;
           request_next = 1'b1;
@@ -359,9 +371,16 @@ module novrlm_sequencer
                 check_set = 1'b1;
               end
             end
+          end else if (vote_again) begin
+            // Decide again at the same code
+            votes_next = votes_total;
+            vote_count_next = vote_count + 2'd1;
+            request_next = 1'b1;
           end else if (bit_index != 3'd0) begin
             bit_index_next = bit_index - 3'd1;
             result_next = searched;
+            votes_next = '0;
+            vote_count_next = '0;
             code_write = 1'b1;
             code_value = searched | (6'd1 << (bit_index - 3'd1));
             request_next = 1'b1;
