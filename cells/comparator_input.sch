@@ -75,7 +75,7 @@ C {devices/lab_pin.sym} -500 1080 0 1 {name=l28 lab=vss}
 C {devices/res.sym} 0 0 0 0 {name=R1 value="\{75k*rscale\}" m=1}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l29 lab=replica_p}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l30 lab=average_outer_p}
-T {matched pair, 75k against about 0.7k of source} 60 -70 0 0 0.2 0.2 {}
+T {matched pair, 75k: low enough to settle the filter in a decision's wait, high enough to move the replica's levels under 2 mV} 60 -70 0 0 0.2 0.2 {}
 C {devices/res.sym} 320 0 0 0 {name=R2 value="\{75k*rscale\}" m=1}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l31 lab=outer_low}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l32 lab=average_outer_p}
@@ -364,11 +364,11 @@ C {devices/lab_pin.sym} 940 2340 0 0 {name=l216 lab=vdd}
 C {devices/lab_pin.sym} 980 2310 0 1 {name=l217 lab=minus}
 C {devices/lab_pin.sym} 980 2340 0 1 {name=l218 lab=vdd}
 T {held off, 4-fin rvt as M6} 1020 2270 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2000 1000 0 0 {name=CFP m=1 value="\{200f*cscale\}"}
+C {devices/capa.sym} 2000 1000 0 0 {name=CFP m=1 value="\{150f*cscale\}"}
 C {devices/lab_pin.sym} 2000 970 0 1 {name=l219 lab=comparator_p}
 C {devices/lab_pin.sym} 2000 1030 0 1 {name=l220 lab=vss}
-T {filter at the comparator, after the selects and the swap, so their channel noise is filtered too} 2090 990 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2000 1200 0 0 {name=CFN m=1 value="\{200f*cscale\}"}
+T {150 fF at the comparator, after the selects and the swap so their noise is filtered too: 0.23 mV of kT/C, about 9 ns with the arms at ss} 2090 990 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2000 1200 0 0 {name=CFN m=1 value="\{150f*cscale\}"}
 C {devices/lab_pin.sym} 2000 1170 0 1 {name=l221 lab=comparator_n}
 C {devices/lab_pin.sym} 2000 1230 0 1 {name=l222 lab=vss}
 T {matches CFP} 2090 1190 0 0 0.2 0.2 {}

@@ -53,7 +53,7 @@ T {about 7.5 ohm, 0.75% of the string} 700 -70 0 0 0.2 0.2 {}
 C {devices/res.sym} 960 0 0 0 {name=R1 value="\{281*rscale\}" m=1}
 C {devices/lab_pin.sym} 960 -30 0 0 {name=l21 lab=top}
 C {devices/lab_pin.sym} 960 30 0 0 {name=l22 lab=outer_high}
-T {end base, (1 - k)/2 of the string at scale 32 with the fingers, k = 0.537} 1020 -70 0 0 0.2 0.2 {}
+T {end base, (1 - k)/2 of a 1.1k string, stiff against the arms' currents, at scale 32 with the fingers, k = 0.537} 1020 -70 0 0 0.2 0.2 {}
 C {devices/res.sym} 1280 0 0 0 {name=R2 value="\{179.0*rscale\}" m=1}
 C {devices/lab_pin.sym} 1280 -30 0 0 {name=l23 lab=outer_high}
 C {devices/lab_pin.sym} 1280 30 0 0 {name=l24 lab=inner_high}
