@@ -25,14 +25,10 @@ StrongARM comparator testbench
 .param max_step = 2p
 .csparam step_limit = {max_step}
 
-* Set the common mode and the settling gap
-* The resolve runs hold the clock low for gap after their first decision, so that
-* the step through the input network's filter has settled before the second.
+* Set the common mode
 .param vcm = {vdd/2}
-.param gap = 80n
 .csparam supply = {vdd}
 .csparam common = {vcm}
-.csparam resolve_gap = {gap}
 
 * Find each run's operating point by source stepping alone
 * Every run of the searches starts from its own operating point. Plain Newton
@@ -49,15 +45,12 @@ vbench vdd_bench 0 {vdd}
 * Each input is the mean of a replica node and an outer ladder tap through the
 * outer arms, the outer selects, the swap and the filter at the comparator, so the
 * replica sources carry the test differential. Every other network input sits at
-* the common mode. A step at 4.6 ns, in the first reset phase, moves from the
-* previous input.
-vrep_p rep_p_dc 0 dc {vcm}
-vstep_p rep_p_src rep_p_dc pwl(0 0 4.6n 0 4.615n 0)
+* the common mode.
+vrep_p rep_p_src 0 dc {vcm}
 rrep_p rep_p_src rep_p 50
 vtap_p tap_p_src 0 dc {vcm}
 rtap_p tap_p_src tap_p 50
-vrep_n rep_n_dc 0 dc {vcm}
-vstep_n rep_n_src rep_n_dc pwl(0 0 4.6n 0 4.615n 0)
+vrep_n rep_n_src 0 dc {vcm}
 rrep_n rep_n_src rep_n 50
 vtap_n tap_n_src 0 dc {vcm}
 rtap_n tap_n_src tap_n 50
@@ -79,20 +72,28 @@ vclock clock_src 0 dc 0 pulse(0 {vdd} 0.1n 15p 15p 3.985n 8n)
 rclock clock_src clock 50
 
 * Drive enable and the trim bits through 50 ohm, code 32
+* A step at 4.6 ns, in the first reset phase, moves the trim from the code of the
+* first decision.
 venable enable_src 0 dc {vdd} pwl(0 {vdd} 1u {vdd})
 renable enable_src enable 50
 vtrim0 trim0_src 0 dc 0
-rtrim0 trim0_src trim0 50
+vtrim_step0 trim0_step trim0_src pwl(0 0 4.6n 0 4.615n 0)
+rtrim0 trim0_step trim0 50
 vtrim1 trim1_src 0 dc 0
-rtrim1 trim1_src trim1 50
+vtrim_step1 trim1_step trim1_src pwl(0 0 4.6n 0 4.615n 0)
+rtrim1 trim1_step trim1 50
 vtrim2 trim2_src 0 dc 0
-rtrim2 trim2_src trim2 50
+vtrim_step2 trim2_step trim2_src pwl(0 0 4.6n 0 4.615n 0)
+rtrim2 trim2_step trim2 50
 vtrim3 trim3_src 0 dc 0
-rtrim3 trim3_src trim3 50
+vtrim_step3 trim3_step trim3_src pwl(0 0 4.6n 0 4.615n 0)
+rtrim3 trim3_step trim3 50
 vtrim4 trim4_src 0 dc 0
-rtrim4 trim4_src trim4 50
+vtrim_step4 trim4_step trim4_src pwl(0 0 4.6n 0 4.615n 0)
+rtrim4 trim4_step trim4 50
 vtrim5 trim5_src 0 dc {vdd}
-rtrim5 trim5_src trim5 50
+vtrim_step5 trim5_step trim5_src pwl(0 0 4.6n 0 4.615n 0)
+rtrim5 trim5_step trim5 50
 
 xdut inp inn clock enable trim0 trim1 trim2 trim3 trim4 trim5 decision valid vdd vss
 + strongarm_comparator
@@ -485,17 +486,16 @@ let centre = trip[32]
 let readout_centre = early[32]
 
 * Resolve 1 mV beyond the trip point of code 32
-* The first decision is taken 2 mV on the other side, so the SR latch flips, and
-* the clock then stays low for the gap while the step settles through the input
-* network's filter. Delays run from the clock pin to valid and from decision to
-* valid, all at half the supply. Both parts read the input error just before the
-* second edge (kickback and the step, settled through the input network). Part 2 runs on
+* The input stays 1 mV beyond the trip, and the first decision is taken at trim code
+* 0 or 63, so the SR latch flips. The trim steps to code 32 in the first reset phase,
+* because a step of the input would not settle through the input network's filter
+* within one clock period. Delays run from the clock pin to valid and from decision
+* to valid, all at half the supply. Both parts read the input error just before the
+* second edge (the first decision's kick, through the input network). Part 2 runs on
 * to the end of the second clock period, for the energy of that period with the
 * second decision in it and to check that decision holds and valid is low late
 * in the reset phase. Part 1 stops 1.5 times the first decision's settling time
 * after the second edge.
-let resolve_edge = edge + resolve_gap
-alter @vclock[pulse] = [ 0 $&supply 0.1n 15p 15p 3.985n $&resolve_gap ]
 let sign = 1
 let resolve_ps = 0
 let energy_fj = 0
@@ -510,27 +510,44 @@ while sign gt -2
   let down = common - target
   alter vrep_p dc = $&up
   alter vrep_n dc = $&down
-  let jump = -sign*0.003
-  let jump_n = -jump
-  alter @vstep_p[pwl] = [ 0 $&jump 4.6n $&jump 4.615n 0 ]
-  alter @vstep_n[pwl] = [ 0 $&jump_n 4.6n $&jump_n 4.615n 0 ]
-  let period_end = resolve_edge + 8n - 0.1n
-  let start = resolve_edge - 0.1n
-  let before = resolve_edge - 20p
+  if sign gt 0
+    let first_level = 0
+    let low_step = 0
+    let top_step = supply
+  else
+    let first_level = supply
+    let low_step = -supply
+    let top_step = 0
+  end
+  alter vtrim0 dc = $&first_level
+  alter vtrim1 dc = $&first_level
+  alter vtrim2 dc = $&first_level
+  alter vtrim3 dc = $&first_level
+  alter vtrim4 dc = $&first_level
+  alter vtrim5 dc = $&first_level
+  alter @vtrim_step0[pwl] = [ 0 0 4.6n 0 4.615n $&low_step ]
+  alter @vtrim_step1[pwl] = [ 0 0 4.6n 0 4.615n $&low_step ]
+  alter @vtrim_step2[pwl] = [ 0 0 4.6n 0 4.615n $&low_step ]
+  alter @vtrim_step3[pwl] = [ 0 0 4.6n 0 4.615n $&low_step ]
+  alter @vtrim_step4[pwl] = [ 0 0 4.6n 0 4.615n $&low_step ]
+  alter @vtrim_step5[pwl] = [ 0 0 4.6n 0 4.615n $&top_step ]
+  let period_end = second_edge + 8n - 0.1n
+  let start = second_edge - 0.1n
+  let before = second_edge - 20p
   let held = period_end - 0.1n
   if run_part gt 1
     let stop = period_end + 50p
-    let late = resolve_edge + 3.8n
+    let late = second_edge + 3.8n
   else
-    let stop = resolve_edge + 1.5*(settled_time - edge)
+    let stop = second_edge + 1.5*(settled_time - edge)
     let late = stop - 10p
   end
   tran 2p $&stop 0 $&step_limit
   meas tran t_clock when v(clock)=$&half rise=2
-  meas tran t_valid when v(valid)=$&half rise=1 td=$&resolve_edge
-  meas tran t_decision when v(decision)=$&half cross=1 td=$&resolve_edge
+  meas tran t_valid when v(valid)=$&half rise=1 td=$&second_edge
+  meas tran t_decision when v(decision)=$&half cross=1 td=$&second_edge
   let middle = (v(xdut.dp) + v(xdut.dn))/2
-  meas tran t_middle when middle=$&half fall=1 td=$&resolve_edge
+  meas tran t_middle when middle=$&half fall=1 td=$&second_edge
   meas tran answer find v(decision) at=$&late
   let input_error = v(inp) - v(inn) - target
   meas tran error_before find input_error at=$&before
@@ -567,7 +584,18 @@ while sign gt -2
   end
   let sign = sign - 2
 end
-alter @vclock[pulse] = [ 0 $&supply 0.1n 15p 15p 3.985n 8n ]
+alter @vtrim_step0[pwl] = [ 0 0 4.6n 0 4.615n 0 ]
+alter @vtrim_step1[pwl] = [ 0 0 4.6n 0 4.615n 0 ]
+alter @vtrim_step2[pwl] = [ 0 0 4.6n 0 4.615n 0 ]
+alter @vtrim_step3[pwl] = [ 0 0 4.6n 0 4.615n 0 ]
+alter @vtrim_step4[pwl] = [ 0 0 4.6n 0 4.615n 0 ]
+alter @vtrim_step5[pwl] = [ 0 0 4.6n 0 4.615n 0 ]
+alter vtrim0 dc = 0
+alter vtrim1 dc = 0
+alter vtrim2 dc = 0
+alter vtrim3 dc = 0
+alter vtrim4 dc = 0
+alter vtrim5 dc = $&supply
 let resolve_errors = wrong
 let integration_ps = 1e12*t_int
 print resolve_errors kickback_uv integration_ps
@@ -583,8 +611,6 @@ end
 * Decide equal inputs at codes 0 and 63
 * Each is the first decision of its run, read when the searches read theirs.
 if run_part gt 1
-  alter @vstep_p[pwl] = [ 0 0 4.6n 0 4.615n 0 ]
-  alter @vstep_n[pwl] = [ 0 0 4.6n 0 4.615n 0 ]
   alter vrep_p dc = $&common
   alter vrep_n dc = $&common
   alter vtrim5 dc = 0

@@ -37,10 +37,10 @@ MARGIN_CASES = [
 
 # Comparator noise at which the final checks need their majority of three
 # At 750 uV rms of white noise, with no input network noise, a single vote at a dac_lsb
-# check point is wrong often enough to split the votes. Seed 31 is a seed on which that
+# check point is wrong often enough to split the votes. Seed 29 is a seed on which that
 # happens with the majority right, so logic that decides on one vote ends training on a
 # failed check there.
-NOISE_CASE = ("noise", ["+case=noise", "+seed=31", "+noise_uv_rms=750"])
+NOISE_CASE = ("noise", ["+case=noise", "+seed=29", "+noise_uv_rms=750"])
 
 # Pad pass cases
 # With the far end open the pads' outer level is far above any scaled tap, so the pad pass
