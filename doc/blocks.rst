@@ -6,7 +6,7 @@ Every transistor figure on this page is from the schematic (ASAP7 BSIM-CMG model
 Blocks stage
 ------------
 
-The blocks bench (``bench/blocks.py``) is what carries the logic's codes to the transistors. At the corner that signoff gives, it runs short block decks at the logic's reset codes (13, 13, 40, 43, trim 32), writes the model's parameter table from their figures, trains the real logic on that table in Icarus, and runs the driver, replica and de-emphasis decks again on the codes that the logic found. It also runs the logic bench's half-step and target cases on that table and prints how many failed (``model_cases_failed``, row ``model_cases``). Before training, the stage chooses the FFE setting on the table, as the one with the widest worst-case eye (``bench/link_budget.py``, doc/link_budget.rst), and the train case runs its mission eye on it. The other logic cases stay on the reset setting. The stage prints the setting and its eye on the table as ``ffe_post_slices``, ``ffe_post1_quarters``, ``ffe_post2_quarters`` and ``ffe_eye_mv``. The lane bench runs only the calibration part of this stage (the short decks at the reset codes, the table, the FFE choice and the training) and then the whole transistor lane on the trained codes, with the transmitter's taps held at the chosen setting. ``NOVRLM_FFE`` narrows the lane's choice to the settings without post-2 (``single``) or with it (``two``), or sets it (``3,0,1`` for post_slices, post1_quarters and post2_quarters). The decks on the trained codes run in the blocks bench alone. The two benches share no files.
+The blocks bench (``bench/blocks.py``) is what carries the logic's codes to the transistors. At the corner that signoff gives, it runs short block decks at the logic's reset codes (13, 13, 40, 43, trim 32), writes the model's parameter table from their figures, trains the real logic on that table in Icarus, and runs the driver, replica and de-emphasis decks again on the codes that the logic found. It also runs the logic bench's half-step and target cases and its 20 cold starts (seeds 1 to 20) on that table, and prints how many cases failed (``model_cases_failed``, row ``model_cases``) and how many starts missed (``cold_starts_missed``). Before training, the stage chooses the FFE setting on the table, as the one with the widest worst-case eye (``bench/link_budget.py``, doc/link_budget.rst), and the train case runs its mission eye on it. The other logic cases stay on the reset setting. The stage prints the setting and its eye on the table as ``ffe_post_slices``, ``ffe_post1_quarters``, ``ffe_post2_quarters`` and ``ffe_eye_mv``. The lane bench runs only the calibration part of this stage (the short decks at the reset codes, the table, the FFE choice and the training) and then the whole transistor lane on the trained codes, with the transmitter's taps held at the chosen setting. ``NOVRLM_FFE`` narrows the lane's choice to the settings without post-2 (``single``) or with it (``two``), or sets it (``3,0,1`` for post_slices, post1_quarters and post2_quarters). The decks on the trained codes run in the blocks bench alone. The two benches share no files.
 
 .. list-table:: Short decks of the blocks stage
    :header-rows: 1
@@ -32,6 +32,9 @@ The blocks bench (``bench/blocks.py``) is what carries the logic's codes to the 
    * - ``bench/pad_network.sp``
      - ``part = 1`` at the reset codes: pad levels 3 and 2 and their line against each DAC, the ladder's scale, and the comparator's input through the pad arms at levels 3 and 2
      - the pad table
+   * - ``bench/input_noise.sp``
+     - whole, at the reset codes, with the comparator's integration time and the pad voltages of the decks above
+     - the input network's noise and time constant for each kind of comparison
    * - ``bench/replica.sp``
      - ``part = 1`` at the trained codes
      - replica against main driver levels
@@ -161,9 +164,9 @@ At the trained codes the replica's levels sit 3.1 to 3.8 mV from the main driver
 Pad network
 -----------
 
-Each main pad reaches the comparator through averaging arms of its own, the same as the replica's: 200 kohm from txp and from the low tap to one averaging node, and 200 kohm from txn and from the high tap to the other, one pair for the outer taps and one for the inner taps (``cells/comparator_input.sch``, R9 to R16). The arms stay on the pads. The 2-fin rvt transmission gates that select them (M27 to M34) sit between the averaging nodes and the comparator's inputs, where no DC current flows, so they add no drop to the read. The comparator's two input nodes carry the same devices: ``plus`` has the selects of the null, up and down inputs (M1 to M6) where ``minus`` has the middle select (M11, M12), so ``minus`` also carries two transmission gates held off (M35 to M38) on rext and the pull-down node, the same 2-fin rvt devices as M3 to M6. Both nodes then take the comparator's kick on the same capacitance and see the same leakage from every off input (Pad pass trips). ``level_source`` moves the comparator from the replica's arms to the pads' arms in mode 11 (``cells/replica_control.sch``). In mission the ladder is off and floats, and the replica's outputs sit at vss, so each pad sees only its two arms into the ladder and the other networks, about 300 kohm at level 3 at tt (a one-off run of the deck's earlier form with the calibration blocks disabled, 2026-12-21), which is 0.02% of the 50 ohm termination, and the 0.15 fF wire load of the arm's node. The 200 fF pad does not see the gates at 8 GHz through 200 kohm.
+Each main pad reaches the comparator through averaging arms of its own, the same as the replica's: 75 kohm from txp and from the low tap to one averaging node, and 75 kohm from txn and from the high tap to the other, one pair for the outer taps and one for the inner taps (``cells/comparator_input.sch``, R9 to R16). The arms stay on the pads. The 4-fin rvt transmission gates that select them (M27 to M34) sit between the averaging nodes and the comparator's inputs, where no DC current flows, so they add no drop to the read. The comparator's two input nodes carry the same devices: ``plus`` has the selects of the null, up and down inputs (M1 to M6) where ``minus`` has the middle select (M11, M12), so ``minus`` also carries two transmission gates held off (M35 to M38) on rext and the pull-down node, the same 4-fin rvt devices as M3 to M6. Both nodes then take the comparator's kick on the same capacitance and see the same leakage from every off input (Pad pass trips). ``level_source`` moves the comparator from the replica's arms to the pads' arms in mode 11 (``cells/replica_control.sch``). In mission the ladder is off and floats, and the replica's outputs sit at vss, so each pad sees only its two arms into the ladder and the other networks. With 200 kohm arms that was about 300 kohm at level 3 at tt (a one-off run of the deck's earlier form with the calibration blocks disabled, 2026-12-21), and with 75 kohm arms it is estimated at about 110 kohm by the arms' ratio, not measured, which is 0.05% of the 50 ohm termination. The 200 fF pad does not see the gates or the filter capacitors at 8 GHz through 75 kohm and an open select.
 
-The reference ladder takes a 6-bit scale (``ladder_scale``). Each end of the string is a 1124 ohm resistor with six binary-weighted fingers of 163.84 kohm/2^N beside it, each switched by a PMOS at the top and an NMOS at the bottom of 2^N fins, so the finger's switch scales with it. More fingers draw more current through the string, so every tap moves in proportion about the middle. At code 32 the string is about the 4 kohm of the first ladder, and the ladder alone spans 370.5 mV at the outer taps at tt. The replica deck's outer target, read with every arm in place, moved from 369.6 mV to 368.8 mV at tt, because that deck runs the replica without the main driver, so its pads float on the pad arms instead of sitting at level 0 as they do in the replica's passes. The span runs from 0.912 to 1.071 of code 32's over codes 0 to 63, 0.25% a code on average (0.93 mV at the outer level).
+The reference ladder takes a 6-bit scale (``ladder_scale``). Each end of the string is a 281 ohm resistor with six binary-weighted fingers of 40.96 kohm/2^N beside it, each switched by a PMOS at the top and an NMOS at the bottom of 4·2^N fins, so the finger's switch scales with it. More fingers draw more current through the string, so every tap moves in proportion about the middle. At code 32 the string is about 1.1 kohm, a quarter of the first ladder, so the currents of the 75 kohm arms move the taps no further than the 200 kohm arms moved the first ladder's. The replica deck's outer target is read with every arm in place and the pads floating on the pad arms, because that deck runs the replica without the main driver, where in the replica's passes the pads sit at level 0. The span runs from 0.912 to 1.071 of code 32's over codes 0 to 63, 0.25% a code on average (blocks run at tt of 2026-12-22, 23:58 UTC).
 
 The pad network deck (``bench/pad_network.sp``) holds the main driver at each level with static data through 50 ohm, {200f*cscale} on each pad and the channel as its DC resistance, 1.7 ohm a line, into the far-end 100 ohm. Its first stage, the driver alone, gives levels 3 and 2 at the deck's codes and the weight of every bit of both DACs on them. A binary DAC under mismatch is the sum of its bits' currents, and its steps are not equal, so a line through two codes misses the levels far from them. A bit's weight is the level with the bit set less the level with it clear, the other bits at the deck's codes. One DC sweep of a path variable flips each bit of dac_lsb and then of dac_msb in turn and back, each in 8 steps, 97 points in all. Steps of a quarter and a half of a flip lost the sweep at tt (at dac_msb bit 5 and dac_lsb bit 4), where the DC sweep's Newton iteration and then source stepping failed from the previous point. A ladder alone then gives the span at each scale code. The last stage adds the replica (following the state), the ladder, both arm networks and the comparator with its clock low, with ``level_source`` high, and reads twice the comparator's input against the pads' level and the taps at the same operating point. The difference is the averaging error, which holds what the selects and their leakage add. The read error that the model takes is the same input against the pads' level and the replica bench's targets, so it also holds the extra load of the pad arms on the taps.
 
@@ -232,7 +235,7 @@ The deck was checked against the whole network. A transient of driver, replica, 
 
 The transistors trip on the model's codes, or up to 2 dac_lsb codes above them at ss. The input moves in the table are the rest of the comparator's offset through the network, at most 0.35 mV. They include the half code by which the model's trip, the highest code that still asks for a higher one, sits below the point where the decision turns. The trained scale is one code higher than before the change (44 and 43 against 43 and 42), because the read error in the model's table moved by about +0.32 mV at tt with the leakage into the two inputs balanced (``pad_read_error_outer_mv`` from 0.209 to 0.526 mV, ``pad_read_error_inner_mv`` from -0.230 to 0.089 mV, blocks runs at tt of 20:17 and 20:21 UTC).
 
-The comparator's kick at the clock edge is what the input network must absorb. When the tail turns on, the input pair pulls both of its gates down by about 45 mV, and they recover through the arms over a few hundred ps, so the decision is made while the inputs are still displaced. Each input node sits behind about 100 kohm, so the split between ``plus`` and ``minus`` during the kick follows their capacitance alone. The swap sits between these nodes and the comparator, so an unequal split is an offset that the swap and the average of the two searches cannot remove.
+The comparator's kick at the clock edge is what the input network must absorb. Before the 150 fF filters were placed at the comparator's inputs, each input node carried about 1 fF behind 100 kohm: when the tail turned on, the input pair pulled both of its gates down by about 45 mV, they recovered through the arms over a few hundred ps, and the split between ``plus`` and ``minus`` during the kick followed their capacitance alone. The figures in this part are from that network. The filters now take the kick's charge on 150 fF a side, and the held-off gates M35 to M38 still balance the leakage of the two nodes. The swap sits between these nodes and the comparator, so an unequal split is an offset that the swap and the average of the two searches cannot remove.
 
 Before M35 to M38 were added, ``plus`` carried two more transmission gates than ``minus`` and ended the kick about 1.7 mV above it. The scale searches then tripped 2 to 3 codes and the dac_lsb searches 11 codes above the model's at tt and ss (blocks runs of 20:12 UTC, and a blocks run at tt at 20:17 UTC gave the same trips), which failed ``pad_trip_lsb``. The offset null did not take it out, for two reasons. In mode 00 each input reaches the middle tap, a few kohm, through one select, so the split of the kick peaks nearly as high but drains back within about 10 ps and averages to nothing over the integration, while behind the 100 kohm averaging nodes it holds for hundreds of ps (table below). And the trained trim comes from the model, whose offset is read from the comparator deck with equal ideal sources behind 100 kohm and holds only 0.1 mV at code 32. The replica's level passes read through the averaging nodes too and carried the split: the replica deck's comparator threshold through the arms at trim 32 was -0.77 mV at tt, and it is +0.11 mV with M35 to M38, the comparator deck's 0.1 mV (Replica).
 
@@ -449,9 +452,9 @@ The code step is slower than with plain inverters (0.59, 0.67 and 5.10 ns), beca
 Comparator
 ----------
 
-The comparator is a StrongARM latch with an NMOS slvt input pair of 16 fins a side and an SR latch behind it. Its offset trim is a set of binary-weighted capacitors of 0.6 fF a unit that PMOS switches put on one integrating node or the other, beside 28 fF fixed on each node, so both inputs carry the same gates at every code. ``valid`` rises once the decision pin agrees with the latch, and a disabled comparator ignores its clock and clears its latch, so ``decision`` is 0 while ``enable`` is low. The deck drives each input through a 100 kohm Thevenin source, as the replica's 200 kohm averaging arms do, the clock through 50 ohm at 125 MHz, and loads ``decision`` and ``valid`` with the logic's synchroniser inputs. Its largest time step is 2 ps. At every code the trip search takes Newton steps on the latch readout early in the regeneration, with the slope carried over from the code before. The trim range and the offset come from the final decision, read 150 ps after ``valid`` and bracketed within 20 uV at codes 0, 32 and 63, because a latch offset makes the readout's trip wrong on the mismatch seeds. The largest and smallest trim steps come from the readout's trips, which lay within 0.015 mV of the final decision's at tt, ff and ff at 0.665 V and 105 C (final decision bracketed within 2 uV at every code). When a final trip at code 0, 32 or 63 lies more than 0.1 mV from its readout trip, the deck brackets the final decision at every code and takes the steps from those trips. Two crossings of the corners' ranges are rows of their own: slow transistors at 0 C, where the trim reaches least, and fast transistors at 0.665 V and 105 C, where its step is largest.
+The comparator is a StrongARM latch with an NMOS slvt input pair of 16 fins a side and an SR latch behind it. Its offset trim is a set of binary-weighted capacitors of 0.6 fF a unit that PMOS switches put on one integrating node or the other, beside 28 fF fixed on each node, so both inputs carry the same gates at every code. ``valid`` rises once the decision pin agrees with the latch, and a disabled comparator ignores its clock and clears its latch, so ``decision`` is 0 while ``enable`` is low. The deck drives the comparator through the input network cell itself (``cells/comparator_input.sch``) on its outer selects without swap: each input is the mean of a replica source and an outer tap source, both through 50 ohm, over the 75 kohm arms, a select and the swap, into the 150 fF filter at the comparator's input. The clock runs through 50 ohm at 125 MHz, and ``decision`` and ``valid`` load the logic's synchroniser inputs. The resolution runs keep the input 1 mV beyond the trip of code 32 and take their first decision at trim code 0 or 63, so the SR latch flips, then step the trim to 32 in the reset phase, because a step of the input would not settle through the filter within one clock period. Its largest time step is 2 ps. At every code the trip search takes Newton steps on the latch readout early in the regeneration, with the slope carried over from the code before. The trim range and the offset come from the final decision, read 150 ps after ``valid`` and bracketed within 20 uV at codes 0, 32 and 63, because a latch offset makes the readout's trip wrong on the mismatch seeds. The largest and smallest trim steps come from the readout's trips, which lay within 0.015 mV of the final decision's at tt, ff and ff at 0.665 V and 105 C (final decision bracketed within 2 uV at every code). When a final trip at code 0, 32 or 63 lies more than 0.1 mV from its readout trip, the deck brackets the final decision at every code and takes the steps from those trips. Two crossings of the corners' ranges are rows of their own: slow transistors at 0 C, where the trim reaches least, and fast transistors at 0.665 V and 105 C, where its step is largest.
 
-.. list-table:: Comparator (CI run of 03:46 UTC)
+.. list-table:: Comparator through the input network (clean-clone CI run of 2026-12-23, 01:08 UTC)
    :header-rows: 1
 
    * - Figure
@@ -461,54 +464,105 @@ The comparator is a StrongARM latch with an NMOS slvt input pair of 16 fins a si
      - ss at 0 C
      - ff at 0.665 V, 105 C
    * - Trim range from code 32, down and up (mV)
-     - 50.09, 48.49
-     - 52.87, 51.24
-     - 51.99, 50.47
-     - 43.00, 41.61
-     - 56.12, 54.63
+     - 51.91, 50.31
+     - 54.35, 52.71
+     - 53.53, 52.02
+     - 44.84, 43.40
+     - 56.99, 55.55
    * - Largest and smallest trim step (mV)
-     - 1.690, 1.427
-     - 1.782, 1.506
-     - 1.757, 1.409
-     - 1.455, 1.263
-     - 1.902, 1.442
+     - 1.745, 1.465
+     - 1.830, 1.542
+     - 1.801, 1.409
+     - 1.511, 1.316
+     - 1.931, 1.422
    * - Offset at code 32 without mismatch (mV)
-     - -0.108
-     - -0.091
-     - -0.236
-     - -0.048
-     - -0.315
+     - -0.137
+     - -0.105
+     - -0.287
+     - -0.056
+     - -0.383
    * - Clock to valid with 1 mV beyond the trip point (ps)
-     - 558
-     - 773
-     - 403
-     - 807
-     - 448
-   * - Input noise, estimate (uV rms)
-     - 165
-     - 183
-     - 167
-     - 136
-     - 205
+     - 478
+     - 684
+     - 337
+     - 705
+     - 387
+   * - Own input noise, estimate (uV rms)
+     - 181
+     - 200
+     - 187
+     - 149
+     - 229
+   * - Integration time t_int (ps)
+     - 288
+     - 410
+     - 201
+     - 441
+     - 223
    * - Energy per decision (fJ)
      - 59.1
-     - 60.6
-     - 60.0
+     - 60.7
+     - 59.9
      - 56.3
-     - 53.2
+     - 53.1
    * - Supply current with enable low (nA)
-     - 77
-     - 817
-     - 27
+     - 78
+     - 818
+     - 28
      - 234
-     - 486
+     - 487
 
-The noise is an estimate. It comes from a .noise run of one input device at the start of integration, doubled for the pair and integrated up to 1/(2 t_int), because the whole cell's balanced operating point with the clock held high does not converge. The latch's own noise is left out. The logic's final checks take a majority of three decisions, and the logic bench's 20 cold starts with this noise in the model all calibrate.
+The comparator's own noise is an estimate. It comes from a .noise run of one input device at the start of integration, doubled for the pair and integrated up to 1/(2 t_int), because the whole cell's balanced operating point with the clock held high does not converge. The latch's own noise is left out. The input network's noise is measured apart for each kind of comparison (Input network, below), and the model adds the two.
+
+Input network
+-------------
+
+The comparator's inputs are the nodes ``comparator_p`` and ``comparator_n`` of ``cells/comparator_input.sch``. In the level and pad comparisons each reaches an averaging node between two 75 kohm arms through a 4-fin select and an 8-fin swap, and in the offset null and the impedance comparisons it reaches the ladder's middle, rext or the pull-down node through a select. A 150 fF capacitor on each input, after the selects and the swap, filters the arms' and the switches' thermal noise to about kT/C, and its time constant with the arms must settle within the 32 ns that a decision waits.
+
+The input network deck (``bench/input_noise.sp``) runs a .noise of the replica, the ladder, the arms, the selects and the swap, with the comparator enabled and its clock low on the inputs, at the reset codes, for each kind of comparison: the offset null, ``zq_up``, ``zq_down``, the replica's outer and inner levels, and the pads at levels 3 and 2. The pads stand on sources at the pad network deck's voltages through the driver's 50 ohm beside half the termination, with the 200 fF pad, because the driver's operating point does not converge under Sparse, which .noise needs. The output noise of ``comparator_p`` less ``comparator_n`` is integrated from 100 kHz to 1/(2 t_int) with the comparator deck's t_int, and each kind's correlation time is S(f_low)/(4σ²), the time constant of a first-order spectrum with that noise. The model adds each kind's noise to the comparator's own, and its comparator inputs follow the replica with that time constant (doc/model.rst).
+
+.. list-table:: Input network at the reset codes (blocks stage of the CI run of 2026-12-23, 01:08 UTC, and blocks runs at the crossings of 00:09 and 00:12 UTC)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - ss at 0 C
+     - ff at 105 C
+   * - Level and pad comparisons, noise (uV rms) and time constant (ns)
+     - 231, 6.6
+     - 248, 8.9
+     - 233, 4.7
+     - 210, 9.4
+     - 275, 4.6
+   * - Offset null and impedance comparisons, noise (uV rms) and time constant (ns)
+     - 228, 0.8 to 0.9
+     - 241 to 242, 1.2 to 1.3
+     - 233 to 235, 0.5
+     - 205 to 206, 1.6 to 1.8
+     - 274 to 275, 0.5
+   * - Comparator's own noise, estimate (uV rms)
+     - 181
+     - 200
+     - 187
+     - 149
+     - 241
+   * - Cold starts of seeds 1 to 20 calibrated (model)
+     - 20
+     - 20
+     - 20
+     - 20
+     - 20
+
+The crossings ran as ``signoff sim signoff/novrlm.toml blocks --corner ss --at temp=0`` and ``--corner ff --at temp=105``, at 0.665 V and 0.735 V. At ff and 105 C the half-step case ``half_step_minus`` ended with dac_lsb 5 codes from its ideal, the only case of the blocks stage that failed at either crossing. Over seeds 1 to 400 on the tt, ss and ff tables of blocks runs of the same circuit (2026-12-22, from 23:55 UTC), 4, 5 and 4 cold starts missed, each with dac_msb or dac_lsb 5 or 6 codes from the ideal except one at ss that ended on a flag, and over seeds 1 to 200 on the crossings' tables 1 at ss and 0 C and 8 at ff and 105 C (5 with codes off, 1 pad miss, 1 failed check and 1 range flag), where the noise is highest.
+
+With the 200 kohm arms and no filter the same deck gave 1702, 1894 and 1626 uV rms with time constants of 0.31, 0.39 and 0.25 ns on the level and pad comparisons at tt, ss and ff (blocks runs of 2026-12-22 from 22:03 UTC), and no cold start of 20 calibrated at any corner in the model at that noise (doc/failures.rst).
 
 Replica
 -------
 
-The replica has six unit legs a side (four on M, two on L) on the same zq codes as the driver, the 1/8 injection copies on the same DAC codes, and a floating load of 400 ohm a side built from one sixth of a leg's resistors, transmission-gate fingers on the zq codes and a series transmission gate in place of the data device, so that the load follows rext after calibration. A 4 kohm ladder from vdd to vss gives the outer target pair at 0.537 VDD, the inner pair at a third of it and the middle for the impedance modes. Each replica output is averaged with a ladder tap through matched 200 kohm arms before the swap and the comparator. The rext path is its own six-leg group, pulled up only in the pull-up mode, and the pull-down mode sets six pull-down legs against a copy of six pull-up legs. In part 3 the comparator stays at the deck's trim code (32, the reset code), and no offset null is run. The dac_msb search is bit by bit, and the dac_lsb search starts at a code predicted from three operating points and steps one code at a time until the decision changes. Run: the CI run of 03:46 UTC, bench ``replica_levels`` at the reset codes.
+The replica has six unit legs a side (four on M, two on L) on the same zq codes as the driver, the 1/8 injection copies on the same DAC codes, and a floating load of 400 ohm a side built from one sixth of a leg's resistors, transmission-gate fingers on the zq codes and a series transmission gate in place of the data device, so that the load follows rext after calibration. A 1.1 kohm ladder from vdd to vss gives the outer target pair at 0.537 VDD, the inner pair at a third of it and the middle for the impedance modes. Each replica output is averaged with a ladder tap through matched 75 kohm arms before the selects, the swap and the 150 fF filter at the comparator (Input network). The rext path is its own six-leg group, pulled up only in the pull-up mode, and the pull-down mode sets six pull-down legs against a copy of six pull-up legs. In part 3 the comparator stays at the deck's trim code (32, the reset code), and no offset null is run. The dac_msb search is bit by bit, and the dac_lsb search starts at a code predicted from three operating points and steps one code at a time until the decision changes. Run: the CI run of 2026-12-23, 01:08 UTC, bench ``replica_levels`` at the reset codes. Its clocked comparator holds each setting for three clock cycles, so that the filter settles between settings.
 
 .. list-table::
    :header-rows: 1
@@ -518,24 +572,24 @@ The replica has six unit legs a side (four on M, two on L) on the same zq codes 
    * - Main driver levels 0 to 3 (mV)
      - -371.3, -123.2, 123.2, 371.3
    * - Replica levels 0 to 3 (mV)
-     - -371.8, -124.1, 123.3, 370.3
+     - -371.6, -124.3, 122.7, 369.3
    * - Largest replica error (mV)
-     - 0.96
+     - 1.99
    * - Load, p and n half (ohm)
      - 399.1, 399.5
    * - Outer and inner targets (mV)
-     - 369.6, 123.2
+     - 369.4, 123.1
    * - Averaging error at the outer and inner level (mV)
-     - -0.54, -0.015
+     - 0.85, 0.74
    * - Trip codes zq_up, zq_down
-     - 13, 13
-   * - Trip codes dac_msb (dac_lsb 43), dac_lsb (dac_msb 34)
-     - 34, 38
+     - 13, 12
+   * - Trip codes dac_msb and dac_lsb of the deck's searches
+     - 40, 40
    * - Decision flips 16 codes apart, outer, inner, and with the swap
      - yes, yes, yes
    * - Supply current of replica, ladder and comparator with enable low (uA)
-     - 0.57
+     - 0.73
 
-With M35 to M38 the comparator's threshold through the arms, which the outer search finds, moved from -0.77 to +0.11 mV at tt, and the trip codes at the deck's codes from 32 to 36 (dac_msb) and from 35 to 36 (dac_lsb, predicted and found). Every other figure of the deck moved by 0.001 mV or less, and every row still holds (bench ``replica_levels`` at tt, runs started 2026-12-21 20:30 UTC before and 20:26 UTC after).
+On the network before the filter, M35 to M38 moved the comparator's threshold through the arms, which the outer search finds, from -0.77 to +0.11 mV at tt, and the trip codes at the deck's codes from 32 to 36 (dac_msb) and from 35 to 36 (dac_lsb, predicted and found). Every other figure of the deck moved by 0.001 mV or less, and every row still holds (bench ``replica_levels`` at tt, runs started 2026-12-21 20:30 UTC before and 20:26 UTC after).
 
-The blocks stage runs the deck's DC part at every corner on the trained codes (table above). At ss the load's p half reads 384 ohm there, which is the largest part of the 5.5 mV level error.
+The blocks stage runs the deck's DC part at every corner on the trained codes (table above). At ss the load's p half reads 384 ohm there (a run before the filter), which is the largest part of the level error, 4.56 mV in the CI run of 01:08 UTC against 2.66 mV at tt, where the replica's arms add about 1 mV by the reset-code table above (stretch row ``replica_level_error_trained``).

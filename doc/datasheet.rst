@@ -3,7 +3,7 @@ novrlm transmitter lane
 
 novrlm is one 16 GBd PAM4 transmitter lane (32 Gb/s) on the ASAP7 predictive FinFET kit, for 0.70 V ±5% and 0 to 105 °C. A quarter-rate serialiser and six pulse muxes drive a mostly source-series-terminated (SST) output stage of 16 slices a pad, two of them cut into quarter segments, with a three-tap FFE (main, post-1 and post-2). PMOS currents steered by the MSB and LSB are injected into the pads to raise the swing, and a 1/8-scale replica with a StrongARM comparator trims them so that the four levels stay equally spaced. The lane logic trains the output impedance and the levels by itself after reset, and sends PRBS7, PRBS31, a fixed pattern or your data.
 
-Every figure on this page names its view. Schematic figures are ngspice 45 simulations of the transistors with the kit's BSIM-CMG models and 0.15 fF of wire load on every leaf net, with no layout. Model figures come from the real-number SystemVerilog model around the RTL, on parameter tables that the block benches write at the same corner. Routed-logic figures come from the kit's stock OpenROAD flow. Unless a section names another run, the figures come from one whole run, ``signoff run signoff/novrlm.toml`` in ``bash .ci/run`` on a clean clone of commit 60abbe1, started on 2026-12-22 at 00:48 UTC (the CI run). Figures of sections that name an earlier run were not made again on this design.
+Every figure on this page names its view. Schematic figures are ngspice 45 simulations of the transistors with the kit's BSIM-CMG models and 0.15 fF of wire load on every leaf net, with no layout. Model figures come from the real-number SystemVerilog model around the RTL, on parameter tables that the block benches write at the same corner. Routed-logic figures come from the kit's stock OpenROAD flow. Unless a section names another run, the figures come from one whole run, ``signoff run signoff/novrlm.toml`` in ``bash .ci/run`` on a clean clone of commit e65978d, started on 2026-12-23 at 01:08 UTC (the CI run). Figures of sections that name an earlier run were not made again on this design. Every earlier run named here predates the present comparator input network and reference ladder (Training and wake), except the run that wrote the committed model tables (2026-12-23, 00:16 UTC).
 
 Key figures
 -----------
@@ -28,29 +28,29 @@ Key figures
      - 0
      - 0
    * - Smallest far-end eye after the 6 dB channel, FFE as chosen below (schematic)
-     - 110.4 mV
-     - 97.3 mV
-     - 116.4 mV
+     - 108.4 mV
+     - 96.9 mV
+     - 117.6 mV
      - at least 25 mV at ss
    * - Narrowest far-end eye (schematic)
-     - 0.562 UI
+     - 0.560 UI
      - 0.542 UI
      - 0.569 UI
      - at least 0.30 UI at ss
    * - Swing at the pad, FFE off (schematic)
-     - 0.745 Vppd
+     - 0.738 Vppd
      - 0.704 Vppd
-     - 0.772 Vppd
+     - 0.781 Vppd
      - at least 0.50 Vppd at ss
    * - RLM after training (schematic)
-     - 0.9999
-     - 0.997
+     - 1.0000
+     - 0.998
      - 0.997
      - at least 0.95
    * - Output impedance, both pads, every level, FFE off and each tap at its largest (schematic)
-     - 47.8 to 50.4 Ω
+     - 48.9 to 51.7 Ω
      - 46.6 to 50.9 Ω
-     - 48.8 to 52.3 Ω
+     - 48.7 to 50.6 Ω
      - 45 to 55 Ω
    * - FFE setting chosen on the corner's model table (model)
      - post-1 12/64, post-2 1/64
@@ -58,32 +58,32 @@ Key figures
      - post-1 12/64, post-2 1/64
      -
    * - De-emphasis, post-1 at its largest, 6 slices and 8 quarters (schematic)
-     - 22.8 dB
-     - 23.1 dB
-     - 22.7 dB
+     - 22.4 dB
+     - 23.0 dB
+     - 22.3 dB
      - 0 to at least 7 dB at ss
    * - De-emphasis, post-2 at 8 quarters and at one (schematic)
-     - 2.28 dB, 0.24 dB
      - 2.27 dB, 0.23 dB
-     - 2.29 dB, 0.24 dB
+     - 2.27 dB, 0.23 dB
+     - 2.28 dB, 0.24 dB
      -
    * - Energy per bit, clock buffers in, logic out (schematic)
-     - 0.231 pJ
+     - 0.228 pJ
      - 0.204 pJ
-     - 0.262 pJ
+     - 0.265 pJ
      - at most 0.5 pJ at tt
    * - Training from reset, and wake from idle (model)
-     - 8.48 µs, 7.5 ns
-     - 8.48 µs, 7.5 ns
-     - 8.48 µs, 7.5 ns
+     - 9.16 µs, 7.5 ns
+     - 9.23 µs, 7.5 ns
+     - 9.21 µs, 7.5 ns
      - at most 10 µs (100 ns stretch)
    * - Model eye against the transistors' (model and schematic)
-     - 8.5% (model high)
-     - 15.5% (model high)
-     - 7.0% (model high)
+     - 9.5% (model high)
+     - 16.3% (model high)
+     - 7.3% (model high)
      - within 20%
    * - Routed logic: violations, worst setup and hold slack at the slow and fast corners with 5% derate
-     - 0, 10.5 ps, 18.9 ps, 59.8 ps, 9.4 ps (ck2 with 10 ps of uncertainty)
+     - 0, 10.8 ps, 19.7 ps, 59.9 ps, 7.7 ps (ck2 with 10 ps of uncertainty)
      -
      -
      - 0 violations, no negative slack
@@ -372,21 +372,21 @@ The blocks and lane benches choose the setting with the widest worst-case eye on
      - PRBS7 eye at the far end (schematic)
    * - tt
      - post-1 12/64, post-2 1/64
-     - 81.4 mV
-     - 119.8 mV
-     - 110.4 mV
+     - 82.2 mV
+     - 118.7 mV
+     - 108.4 mV
    * - ss
      - post-1 12/64, post-2 1/64
-     - 76.1 mV
-     - 112.4 mV
-     - 97.3 mV
+     - 76.0 mV
+     - 112.7 mV
+     - 96.9 mV
    * - ff
      - post-1 12/64, post-2 1/64
-     - 87.1 mV
-     - 124.5 mV
-     - 116.4 mV
+     - 87.0 mV
+     - 126.2 mV
+     - 117.6 mV
 
-On the tables of the CI run, the best single tap (post-1 14/64) gives a worst-case eye of 72.4, 67.7 and 77.6 mV at tt, ss and ff, and the reset setting 66.6, 63.3 and 70.3 mV. ``make ffe-choice`` prints the table below.
+On the tables of the CI run, the best single tap (post-1 14/64) gives a worst-case eye of 73.3, 67.6 and 77.5 mV at tt, ss and ff, and the reset setting 66.1, 63.6 and 70.6 mV. ``make ffe-choice`` prints the table below, here on the tables of the CI run.
 
 .. list-table:: Worst-case eye against the post-2 weight, post-1 chosen again at each step (model)
    :header-rows: 1
@@ -400,69 +400,69 @@ On the tables of the CI run, the best single tap (post-1 14/64) gives a worst-ca
      - Eye at ff
    * - 0/64
      - 14/64
-     - 72.4 mV
+     - 73.3 mV
      - 14/64
-     - 67.7 mV
+     - 67.6 mV
      - 14/64
-     - 77.6 mV
+     - 77.5 mV
    * - 1/64
      - 12/64
-     - 81.4 mV
+     - 82.2 mV
      - 12/64
-     - 76.1 mV
+     - 76.0 mV
      - 12/64
-     - 87.1 mV
+     - 87.0 mV
    * - 2/64
      - 11/64
-     - 78.6 mV
+     - 79.1 mV
      - 11/64
-     - 73.2 mV
+     - 73.3 mV
      - 11/64
      - 84.4 mV
    * - 3/64
      - 11/64
-     - 73.2 mV
+     - 72.8 mV
      - 11/64
-     - 68.8 mV
+     - 69.0 mV
      - 11/64
-     - 77.8 mV
+     - 78.1 mV
    * - 4/64
      - 10/64
-     - 67.3 mV
+     - 67.7 mV
      - 10/64
      - 62.4 mV
      - 10/64
      - 72.8 mV
    * - 5/64
      - 10/64
-     - 61.4 mV
+     - 61.0 mV
      - 10/64
-     - 57.5 mV
+     - 57.7 mV
      - 10/64
-     - 65.7 mV
+     - 66.0 mV
    * - 6/64
      - 10/64
-     - 53.1 mV
+     - 52.4 mV
      - 10/64
-     - 49.6 mV
+     - 50.0 mV
      - 10/64
-     - 57.0 mV
+     - 57.4 mV
    * - 7/64
      - 9/64
-     - 44.7 mV
+     - 44.3 mV
      - 9/64
-     - 40.9 mV
+     - 41.0 mV
      - 9/64
-     - 49.0 mV
+     - 49.3 mV
    * - 8/64
      - 8/64
      - 30.9 mV
      - 8/64
-     - 27.7 mV
+     - 27.8 mV
      - 8/64
-     - 34.8 mV
+     - 34.9 mV
 
-``make ffe-compare`` runs the transistor lane at ss on the best single-tap and the best two-tap setting (2026-12-22, started 00:48 UTC, on commit 74297d2, whose circuits are those of the CI run; doc/ffe_compare.txt). On transistors the chosen setting gains less than the model gives it.
+``make ffe-compare`` runs the transistor lane at ss on the best single-tap and the best two-tap setting (2026-12-22, started 00:48 UTC, on commit 74297d2, whose circuits were those of the CI run of that time, before the input network change; doc/ffe_compare.txt). It was not run again on the present circuit. On transistors the chosen setting gained less than the model gave it.
 
 .. list-table:: Lane at ss on one and two post taps (ffe-compare)
    :header-rows: 1
@@ -484,7 +484,7 @@ On the tables of the CI run, the best single tap (post-1 14/64) gives a worst-ca
      - 97.3 mV
      - 0.542 UI
 
-The second tap itself is not the cause. Lane runs at ss on more settings (``NOVRLM_FFE``, ``signoff sim signoff/novrlm.toml lane --corner ss``, 2026-12-22, started 01:12 to 01:30 UTC, on commit 7b25465, whose circuits are those of the CI run) and a least-squares fit of a linear channel to each far-end waveform show that one quarter on post-2 adds 7.6 mV of eye on transistors, against 4.7 mV in the model, and that each tap's step moves the far-end response as the model says within 2 to 4%. The difference lies in the response with no tap moved: at every setting the transistors put about 5.5 mV a level step more on the first post cursor than the model, and about 6.5 mV less on the main cursor. Probes of each driver group's pad current put about 45% of that on the quarter segments, which deliver 33% of their charge after their own UI against 16% for the coarse slices, and about 55% on the injection DACs (22%), whose steering gates switch on time. The model takes one pulse response for the whole driver, from an ideal source with 15 ps edges, so it asks for 2/64 too little post-1. Cutting post-1 from 16/64 to 12/64 costs the transistors 3.9 mV where the model gains 9.2 mV.
+The second tap itself is not the cause. Lane runs at ss on more settings (``NOVRLM_FFE``, ``signoff sim signoff/novrlm.toml lane --corner ss``, 2026-12-22, started 01:12 to 01:30 UTC, on commit 7b25465, before the input network change) and a least-squares fit of a linear channel to each far-end waveform show that one quarter on post-2 adds 7.6 mV of eye on transistors, against 4.7 mV in the model, and that each tap's step moves the far-end response as the model says within 2 to 4%. The difference lies in the response with no tap moved: at every setting the transistors put about 5.5 mV a level step more on the first post cursor than the model, and about 6.5 mV less on the main cursor. Probes of each driver group's pad current put about 45% of that on the quarter segments, which deliver 33% of their charge after their own UI against 16% for the coarse slices, and about 55% on the injection DACs (22%), whose steering gates switch on time. The model takes one pulse response for the whole driver, from an ideal source with 15 ps edges, so it asks for 2/64 too little post-1. Cutting post-1 from 16/64 to 12/64 costs the transistors 3.9 mV where the model gains 9.2 mV.
 
 .. list-table:: Lane at ss on more FFE settings (schematic, with the model's eye of the same run)
    :header-rows: 1
@@ -531,7 +531,7 @@ A model that gives the quarter segments and the injection their own pulse respon
 Link budget and error rate
 --------------------------
 
-The budget below is the model's, at the codes that the logic trains on each corner's table and the FFE setting chosen on it (FFE, below). The swing and RLM are the model driver's into 100 Ω, the channel's main cursor h0 includes both pads, and the eye formula takes the post taps at their share of the swing, because the injection follows main data only and is never de-emphasised. doc/link_budget.rst gives each corner in full with its table's run, and ``make link-budget`` rebuilds it from the tables of the CI run.
+The budget below is the model's, at the codes that the logic trains on each corner's table and the FFE setting chosen on it (FFE, below). The swing and RLM are the model driver's into 100 Ω, the channel's main cursor h0 includes both pads, and the eye formula takes the post taps at their share of the swing, because the injection follows main data only and is never de-emphasised. doc/link_budget.rst gives each corner in full with its table's run, and ``make link-budget`` rebuilds it from the committed tables, which the blocks stage of the clean-clone CI run of 2026-12-23, 00:16 UTC (commit b19152c) wrote. The logic trains to the same codes on them as on the tables of the CI run at every corner.
 
 .. list-table:: Link budget (model, post-1 12/64 and post-2 1/64)
    :header-rows: 1
@@ -542,13 +542,13 @@ The budget below is the model's, at the codes that the logic trains on each corn
      - ss
      - ff
    * - Swing at the pad, FFE off
-     - 0.745 Vppd
-     - 0.703 Vppd
-     - 0.772 Vppd
+     - 0.738 Vppd
+     - 0.704 Vppd
+     - 0.781 Vppd
    * - RLM at the pad
      - 1.000
-     - 0.997
-     - 0.997
+     - 0.999
+     - 0.998
    * - Channel loss at 8 GHz, pads excluded
      - 6.00 dB
      - 6.00 dB
@@ -558,21 +558,21 @@ The budget below is the model's, at the codes that the logic trains on each corn
      - 0.673
      - 0.674
    * - Main cursor and residual ISI after the post taps
-     - 0.545, 0.075
+     - 0.545, 0.076
      - 0.545, 0.077
-     - 0.545, 0.074
+     - 0.546, 0.075
    * - Eye from swing × (h0/3 − Σ|hk|)
-     - 79.2 mV
+     - 78.1 mV
      - 73.4 mV
-     - 83.4 mV
+     - 83.8 mV
    * - Smallest eye over 443 PRBS7 symbols
-     - 119.8 mV
-     - 112.4 mV
-     - 124.5 mV
+     - 118.7 mV
+     - 112.7 mV
+     - 126.2 mV
    * - Largest total noise, 1 mV rms at the receiver and 0.01 UI rms of jitter
-     - 2.28 mV rms
-     - 2.18 mV rms
-     - 2.35 mV rms
+     - 2.266 mV rms
+     - 2.179 mV rms
+     - 2.375 mV rms
    * - Estimated BER at the best phase, worst-case inner eye
      - below 1e-30
      - below 1e-30
@@ -586,7 +586,7 @@ Every error rate here is an estimate. It assumes Gaussian noise of 1 mV rms at t
 
 .. figure:: bathtub_tt.png
 
-   Estimated bit error rate against sampling phase at tt (model, 1 mV rms of noise and 0.01 UI rms of jitter assumed). Drawn by ``make link-budget`` from ``model/tables/tt.txt``, which the blocks bench of the CI run wrote.
+   Estimated bit error rate against sampling phase at tt (model, 1 mV rms of noise and 0.01 UI rms of jitter assumed). Drawn by ``make link-budget`` from ``model/tables/tt.txt``, which the blocks stage of the clean-clone CI run of 2026-12-23, 00:16 UTC wrote.
 
 .. figure:: eye_tt.png
 
@@ -601,7 +601,11 @@ The lane compares 127 symbols (254 bits) a corner on transistors. That short run
 Training and wake
 -----------------
 
-After ``reset_n`` is released the sequencer waits 1 µs for the bias, nulls the comparator offset, trims the pull-up and pull-down impedance and then the MSB and LSB injection in two passes on the replica, and checks each code by stepping it each way. A pad pass then trims the ratio of the main pads' own levels against the reference ladder, with a ladder scale and dac_lsb, so RLM does not rest on the replica's pairing with the main injection (doc/registers.rst, Pad pass). The pad pass runs three rounds of its two searches, and every corner trains in 8.48 µs in the model, against the 10 µs row, with 173 decisions. In the CI run the pad pass ended on ladder scale 43, 43 and 37 and dac_lsb 41, 36 and 43 at tt, ss and ff, with RLM after trim of 0.9999, 0.9972 and 0.9966 on transistors, and the logic bench counted 173 decisions at tt. With two rounds, the blocks runs of 18:54 UTC had trained in 7.90 µs to dac_lsb 40, 35 and 41. Idle keeps every code, so wake returns to data in 7.5 ns with no training. If a loop fails, its codes go back to DEFAULTS and the lane still sends. In the CI run the trained codes were:
+After ``reset_n`` is released the sequencer waits 1 µs for the bias, nulls the comparator offset, trims the pull-up and pull-down impedance and then the MSB and LSB injection in two passes on the replica, and checks each code by stepping it each way. A pad pass then trims the ratio of the main pads' own levels against the reference ladder, with a ladder scale and dac_lsb, so RLM does not rest on the replica's pairing with the main injection (doc/registers.rst, Pad pass). The pad pass runs three rounds of its two searches. Bits 1 and 0 of every 6-bit level and pad search are set by a majority of three decisions at the same code, and the third decision is taken only when the first two disagree. Training therefore takes 209 to 245 decisions and 9.05 to 9.63 µs from reset, depending on the votes, against the 10 µs row (doc/registers.rst, Training time). In the CI run the model trained in 9.16, 9.23 and 9.21 µs with 216, 220 and 219 decisions at tt, ss and ff. Before the votes every corner trained in 8.48 µs with 173 decisions (CI run of 2026-12-22, 00:48 UTC). In the CI run the pad pass ended on ladder scale 38, 42 and 41 and dac_lsb 42, 37 and 46 at tt, ss and ff, with RLM after trim of 1.0000, 0.9983 and 0.9971 on transistors. With two rounds, the blocks runs of 18:54 UTC had trained in 7.90 µs to dac_lsb 40, 35 and 41.
+
+One dac_lsb code moves a pad comparison by only about 0.11 mV at tt (trip deck of the CI run), so noise at the comparator can decide the last bits of a search. The comparator sees the thermal noise of its input network (the replica or the pads, the ladder, the averaging arms, the selects and the swap) as well as its own, and the model adds the two on every decision. In the CI run the input network deck puts 231, 248 and 233 µV rms on the level and pad comparisons at tt, ss and ff, beside the comparator's own estimate of 181, 200 and 187 µV rms. With both, 20 of 20 cold starts calibrate on each corner's table in the blocks bench of the CI run, and 20 of 20 in its logic bench at tt.
+
+Idle keeps every code, so wake returns to data in 7.5 ns with no training. If a loop fails, its codes go back to DEFAULTS and the lane still sends. In the CI run the trained codes were:
 
 .. list-table:: Trained codes (model, CI run)
    :header-rows: 1
@@ -614,26 +618,26 @@ After ``reset_n`` is released the sequencer waits 1 µs for the bias, nulls the 
      - comparator_trim
      - ladder_scale
    * - tt
-     - 14
      - 13
-     - 40
+     - 12
      - 41
+     - 42
      - 32
-     - 43
+     - 38
    * - ss
      - 25
      - 22
      - 36
-     - 36
+     - 37
      - 32
-     - 43
+     - 42
    * - ff
      - 5
-     - 4
-     - 41
-     - 43
+     - 5
+     - 44
+     - 46
      - 32
-     - 37
+     - 41
    * - reset (DEFAULTS, TRIM_DEFAULT)
      - 13
      - 13
@@ -642,11 +646,11 @@ After ``reset_n`` is released the sequencer waits 1 µs for the bias, nulls the 
      - 32
      - 32
 
-With eight fixed seeds of a 20 mV threshold offset between paired devices (bench ``replica`` of the CI run, at tt and ss), the trained impedance stays between 47.9 and 50.5 Ω at tt and 46.4 and 51.0 Ω at ss, the worst RLM after the pad pass is 0.996 at tt and 0.993 at ss, and no seed ends training on a flag. The bench offsets the coarse slices' legs but none of the quarter segments' devices. At ss 4 of the 80 cold starts end off the model's ideal dac_lsb, with model RLM 0.992 to 0.995. doc/mismatch.rst gives each seed.
+With eight fixed seeds of a 20 mV threshold offset between paired devices (bench ``replica`` of the CI run, at tt and ss), the trained impedance stays between 47.8 and 51.8 Ω at tt and 46.4 and 51.0 Ω at ss. The worst RLM after the pad pass is 0.990 at tt and 0.994 at ss (seed 7 at both). At ss seed 5 ends training with CAL_TIMEOUT and its injection codes back at DEFAULTS, so its pad pass does not run and its RLM is 0.972. The stretch row of seeds that end on a flag counts it as a miss. The bench offsets the coarse slices' legs but none of the quarter segments' devices. Each seed also trains ten cold starts, and 75 of 80 calibrate at tt and 73 of 80 at ss, one at ss ending on a pad miss. These misses were not traced. Before the input network change, 4 of the 80 cold starts at ss ended off the model's ideal dac_lsb, with model RLM 0.992 to 0.995. doc/mismatch.rst gives each seed of the earlier runs.
 
 .. figure:: training_tt.png
 
-   Codes against time during a cold start at tt (RTL on the model). Drawn by ``make training-doc`` from a cold start of the logic bench (case cold_start, seed 1) on ``model/tables/tt.txt`` of the CI run of 2026-12-21, 03:46 UTC. The shaded bands are the loops.
+   Codes against time during a cold start at tt (RTL on the model). Drawn by ``make training-doc`` from a cold start of the logic bench (case cold_start, seed 1) on ``model/tables/tt.txt``, which the blocks stage of the clean-clone CI run of 2026-12-23, 00:16 UTC wrote. It ends on the CI run's codes at tt in 9.16 µs. The shaded bands are the loops.
 
 Energy
 ------
@@ -661,13 +665,13 @@ Energy is the IP's own supply energy over the 127 compared PRBS7 symbols of the 
      - ss
      - ff
    * - Energy per bit
-     - 0.231 pJ
+     - 0.228 pJ
      - 0.204 pJ
-     - 0.262 pJ
+     - 0.265 pJ
 
-The split between blocks comes from ``make energy-split``, which runs the lane at tt with one supply source a block group (``NOVRLM_SUPPLY_SPLIT=1 signoff sim signoff/novrlm.toml lane --corner tt --out build/signoff/energy_split``, 2026-12-22, started 00:48 UTC, on the circuits and codes of the CI run, with the FFE at post-1 12/64 and post-2 1/64). Its total, 0.2310 pJ/b, is the CI run's figure. The second post tap costs 0.0085 pJ/b in its muxes, clock buffers and their matching loads, and the quarter segments' dummy gate loads, their wider selects and the predriver's extra fin together added 0.0062 pJ/b (lanes at tt before and after that change, 2026-12-22, started 00:37 UTC).
+The split between blocks comes from ``make energy-split``, which runs the lane at tt with one supply source a block group (``NOVRLM_SUPPLY_SPLIT=1 signoff sim signoff/novrlm.toml lane --corner tt --out build/signoff/energy_split``, 2026-12-22, started 00:48 UTC, on the circuits and codes of the CI run of that time, with the FFE at post-1 12/64 and post-2 1/64). Its total, 0.2310 pJ/b, was that run's figure. It was made before the input network change and not repeated, and the CI run gives 0.228 pJ/b at tt. The second post tap costs 0.0085 pJ/b in its muxes, clock buffers and their matching loads, and the quarter segments' dummy gate loads, their wider selects and the predriver's extra fin together added 0.0062 pJ/b (lanes at tt before and after that change, 2026-12-22, started 00:37 UTC).
 
-.. list-table:: Energy split at tt (schematic)
+.. list-table:: Energy split at tt (schematic, 2026-12-22, before the input network change)
    :header-rows: 1
 
    * - Block group
@@ -709,13 +713,13 @@ Area
      - Area
      - Source
    * - Transmitter devices (fins and resistor estimate)
-     - 4208 µm²
+     - 4166 µm²
      - ``bench/area.py`` on the netlists, blocks bench of the CI run
    * - Lane logic, routed core
-     - 1335 µm²
+     - 1321 µm²
      - bench ``flow`` of the CI run (ORFS asap7, 35% utilisation)
 
-The transmitter figure is an estimate from device sizes, because no block is drawn. The quarter segments raised it from 2840 to 4208 µm², most of it resistor area: a quarter leg's branches have four times the resistance of a unit leg's at the same width, and each pad has 24 quarter legs in place of 6 unit legs. Their leg wire loads add 2.7 fF to each pad at 0.15 fF a net (5.4 fF at 0.30 fF), about 1.4% of the 200 fF pad. The logic is built from the kit's super-low-threshold standard cells and routed with no violation. Its routed core and the timing at both corners are in doc/flow.rst.
+The transmitter figure is an estimate from device sizes, because no block is drawn. The quarter segments raised it from 2840 to 4208 µm² before the input network change, most of it resistor area: a quarter leg's branches have four times the resistance of a unit leg's at the same width, and each pad has 24 quarter legs in place of 6 unit legs. With the present input network and ladder it reads 4166 µm² in the CI run. Their leg wire loads add 2.7 fF to each pad at 0.15 fF a net (5.4 fF at 0.30 fF), about 1.4% of the 200 fF pad. The logic is built from the kit's super-low-threshold standard cells and routed with no violation. Its routed core and the timing at both corners are in doc/flow.rst.
 
 .. figure:: logic_layout.png
 
@@ -724,7 +728,7 @@ The transmitter figure is an estimate from device sizes, because no block is dra
 Doubled wire load
 -----------------
 
-Every leaf net carries 0.15 fF of wire load. The table below gives every row that the blocks and lane benches judge at 0.15 fF and with every wire load doubled to 0.30 fF (``make wire-load``; its 0.30 fF runs, ``signoff sim signoff/novrlm.toml blocks lane --at cwire=0.3e-15 -j 6``, 2026-12-22, 01:10 to 01:16 UTC, on the transistors of the CI run). With the doubled load the lane carries PRBS7 with no error at every corner, the symbols changing 146 ps after ck2 at ss and 16 ps at ff, with 74.0, 95.9 and 105.3 mV of eye at ss, tt and ff, and every binding row of the blocks stage keeps its margin at every corner. The doubled load costs more eye than it did before the second post tap: 23.3 mV at ss against 7.5 mV in the runs of 2026-12-21, 08:32 UTC (87.3 mV then). The model's eye does not see the wire load, so its agreement at 0.30 fF reads 24.8, 51.9 and 18.4% at tt, ss and ff, over the 20% that the row holds at 0.15 fF. At ss with 0.30 fF, the lane gave 81.1 mV on the reset setting (post-1 16/64) and 80.1 mV on the best single tap (14/64) against 74.0 mV on the chosen setting (``NOVRLM_FFE=4,0,0`` and ``3,2,0``, ``signoff sim signoff/novrlm.toml lane --corner ss --at cwire=0.3e-15``, 2026-12-22, started 01:23 UTC). So with doubled wire load the setting that the model chooses is not the transistors' best, and the quarter segments on main cost about 6 mV against the earlier driver. At 0.15 fF the quarter segments already deliver a third of their charge after their own UI (FFE, above), and their internal nodes carry the same wire load as a unit leg's behind four times the resistance, so the doubled load slows them most; the split at 0.30 fF has not been measured. The post-1 and post-2 edges land 6.6 and 7.7 ps ahead of main at ss with 0.30 fF (order deck), and the settling of the first UI after an edge (``deemphasis_off``) moves from -0.91 to -1.58 dB there, against -0.67 to -1.16 dB before. Before the serialiser's latch a was removed, the lane at ss sent 5 wrong bits with the doubled load (doc/failures.rst). The order deck's own rows run at 0.30 fF as well (Specification results, rows ending in ``_window`` and ``_wire``).
+Every leaf net carries 0.15 fF of wire load. The table below gives every row that the blocks and lane benches judge at 0.15 fF and with every wire load doubled to 0.30 fF (``make wire-load``; its 0.30 fF runs, ``signoff sim signoff/novrlm.toml blocks lane --at cwire=0.3e-15 -j 6``, 2026-12-22, 01:10 to 01:16 UTC, on the transistors of the CI run of 2026-12-22, 00:48 UTC, before the input network change). These runs were not repeated on the present circuit. With the doubled load the lane carries PRBS7 with no error at every corner, the symbols changing 146 ps after ck2 at ss and 16 ps at ff, with 74.0, 95.9 and 105.3 mV of eye at ss, tt and ff, and every binding row of the blocks stage keeps its margin at every corner. The doubled load costs more eye than it did before the second post tap: 23.3 mV at ss against 7.5 mV in the runs of 2026-12-21, 08:32 UTC (87.3 mV then). The model's eye does not see the wire load, so its agreement at 0.30 fF reads 24.8, 51.9 and 18.4% at tt, ss and ff, over the 20% that the row holds at 0.15 fF. At ss with 0.30 fF, the lane gave 81.1 mV on the reset setting (post-1 16/64) and 80.1 mV on the best single tap (14/64) against 74.0 mV on the chosen setting (``NOVRLM_FFE=4,0,0`` and ``3,2,0``, ``signoff sim signoff/novrlm.toml lane --corner ss --at cwire=0.3e-15``, 2026-12-22, started 01:23 UTC). So with doubled wire load the setting that the model chooses is not the transistors' best, and the quarter segments on main cost about 6 mV against the earlier driver. At 0.15 fF the quarter segments already deliver a third of their charge after their own UI (FFE, above), and their internal nodes carry the same wire load as a unit leg's behind four times the resistance, so the doubled load slows them most; the split at 0.30 fF has not been measured. The post-1 and post-2 edges land 6.6 and 7.7 ps ahead of main at ss with 0.30 fF (order deck), and the settling of the first UI after an edge (``deemphasis_off``) moves from -0.91 to -1.58 dB there, against -0.67 to -1.16 dB before. Before the serialiser's latch a was removed, the lane at ss sent 5 wrong bits with the doubled load (doc/failures.rst). The order deck's own rows run at 0.30 fF as well (Specification results, rows ending in ``_window`` and ``_wire``).
 
 .. include:: wire_load.rst
    :start-line: 7

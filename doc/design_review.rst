@@ -177,7 +177,7 @@ The IP as it stood when every row of the specification was first met was read by
      - A missed cold start fails nothing (the case passes and only a count is printed), and majority-of-three is never exercised. A copy that takes any one of three votes passes every case.
      - medium
      - A missed cold start is a listed miss with a figure that a row reads, and a case at high comparator noise needs the vote.
-     - Mended. A missed cold start fails its run and is listed by seed, and the row ``cold_starts_missed`` holds the count over 20 fixed seeds to at most 1 (0 in the bench run of 2026-12-21, 14:19 UTC). The noise case (750 uV rms, seed 6) needs the majority: ``tests/faults/logic_any_vote.patch``, which decides each check point on its last vote, fails ``logic_bench`` through that case alone. Over seeds 1 to 100 at that noise the real logic failed a check 4 times and the single-vote copy 11 times, so one random training cannot tell the two apart in general, and the case rests on its fixed seed. The testbench fails the case when no vote splits, so a change of timing that moves the noise draws shows as a failure and the seed is then chosen again.
+     - Mended. A missed cold start fails its run and is listed by seed, and the row ``cold_starts_missed`` holds the count over 20 fixed seeds to at most 1 (0 in the bench run of 2026-12-21, 14:19 UTC). The noise case (750 uV rms, now seed 29) needs the majority: ``tests/faults/logic_any_vote.patch``, which decides each check point on its last vote, fails ``logic_bench`` through that case alone. Over seeds 1 to 100 at that noise the real logic failed a check 4 times and the single-vote copy 11 times, so one random training cannot tell the two apart in general, and the case rests on its fixed seed. The testbench fails the case when no vote splits, so a change of timing that moves the noise draws shows as a failure and the seed is then chosen again.
    * - M9
      - The top pad's injection conductance is outside the zq trim, which runs with the injection off. 50 ∥ 627 Ω = 46.3 Ω at ss, and the row reads 46.1 Ω, 1.1 Ω above the limit, with mismatch run only at tt.
      - medium
@@ -198,6 +198,11 @@ The IP as it stood when every row of the specification was first met was read by
      - medium
      - Settling counted in time, not cycles, and the post-2 path retimed one phase later.
      - Open. The sequencer's settling counts and the serialiser's post-2 path are still to be built with those modes. The row ``cold_training`` runs in the full-rate mode only. With the pad pass of M6, full-rate training takes 8.48 us in 4,238 word clocks, so counted in word clocks it would take about 17 us at half rate, and the pad pass's own 2,048-cycle time-out would also double in time. The second tap is built (Review of the second post tap, below): the post-2 muxes read the streams directly on clock buffers of their own, and the rows ``serialiser_post2_order``, ``serialiser_post2_window``, ``post2_hold_margin`` and ``post2_hold_margin_window`` hold its order and its margin at every corner and at 0.30 fF. In the CI run of 2026-12-22, 00:48 UTC, each post-2 stream changed at least 17.1 ps after the window that read it closed (ff), and no post-2 symbol was wrong. The half-rate part is still open.
+   * - M13
+     - Level and pad comparisons sat on 100 kohm with 1 fF, 1.7 mV rms of noise, and no cold start calibrated at it.
+     - high
+     - 150 fF filters, 75 kohm arms, stiffer ladder, votes.
+     - Rows ``cold_starts_missed`` and ``cold_starts_corner``.
 
 Review of the level-trim change
 -------------------------------

@@ -167,7 +167,7 @@ Transient time step
    With a largest step of 3.5 ps or more, a Newton iterate at a clock edge or at the latch's decision turns to NaN in the BSIM-CMG devices, and the transient then aborts however far the step is cut. At ff, 17 of 195 short runs through a decision aborted at 4 ps, 7 of 104 at 3.5 ps, and none of 195 at 3 ps or 2 ps. Gear integration, more iterations, tighter tolerances, gmin and rshunt did not remove it. The trip searches stop before the latch output flips, so a whole ff run at 4 ps could still pass. The deck uses 2 ps.
 
 Bench source weaker than the input network
-   The comparator deck drove its inputs through 20 kohm, while the replica's 200 kohm averaging arms give 100 kohm. At 100 kohm the resolution time is 13% longer (537 ps at tt, 743 ps at ss) and the trim range 1.6 mV smaller, so the deck now drives through 100 kohm.
+   The comparator deck drove its inputs through 20 kohm, while the replica's 200 kohm averaging arms give 100 kohm. At 100 kohm the resolution time was 13% longer (537 ps at tt, 743 ps at ss) and the trim range 1.6 mV smaller, so the deck now drives its inputs through the input network cell itself.
 
 Trip point missed with the latch offset
    With an offset only on the latch pairs, the trip found from a latch readout at a fixed time missed the final decision by 2.8 to 6.8 mV on the mismatch seeds, because the latch's own offset keeps acting after the readout. The check 1 mV past that trip then decided wrong and the run was void. The deck now brackets the decision read 150 ps after ``valid`` to within 20 uV, starting from the readout's trip. Without mismatch the two agree within 0.04 mV at every corner.
@@ -180,6 +180,9 @@ No balanced operating point for the noise analysis
 
 Kick split by unequal input nodes
    Through the pad network the transistors' comparator tripped 11 dac_lsb codes above the model's at tt and ss, with and without swap, and failed ``pad_trip_lsb``. At the clock edge the input pair pulls both inputs down by about 45 mV, and ``plus``, which carried the null, up and down selects where ``minus`` carries only the middle select, has more capacitance, so it ended the kick about 1.7 mV above ``minus``. Behind the 100 kohm averaging nodes that split holds through the integration, and since it follows ``plus`` and ``minus`` the swap keeps its sign. The offset null did not see it, because in mode 00 both inputs sit on the middle tap through one select each and the split drains within about 10 ps. Two 2-fin rvt transmission gates held off on ``minus`` (M35 to M38, on rext and the pull-down node like M3 to M6) now balance the nodes, and the trips sit 0 codes from the model's at tt and at most 2 at ss (doc/blocks.rst, Pad pass trips).
+
+Input network noise left out of the model
+   The model's comparator carried only the comparator's own noise (165 µV rms at tt), because the comparator deck marks its averaging resistors noiseless and counts one input device. Each level and pad comparison sat on 100 kohm with about 1 fF, which a .noise of the replica, ladder, arms, selects and swap put at 1.70, 1.89 and 1.63 mV rms at tt, ss and ff. With that noise in the model, 0 of 20 cold starts calibrated at any corner: one dac_lsb code moves the comparison by about 0.1 mV, so the searches ended codes off and the 16-code checks failed. The input network deck (``bench/input_noise.sp``) now gives each kind of comparison its noise and time constant, and the cold starts run at it. The fix is a 150 fF capacitor on each comparator input after the swap, arms of 75 kohm, selects and swap of twice the fins and a ladder of a quarter the resistance, with a majority of three at the last two bits of each level and pad search. At 200 fF the filter's 11.8 ns at ss left the pad pass's dac_lsb searches biased low and missed 2 of the 20 cold starts there, so the capacitor is 150 fF.
 
 Replica
 -------

@@ -155,6 +155,8 @@ The train case writes its code trace to ``seedN/logic/train_trace.txt``. The ben
 Results
 -------
 
+In the clean-clone CI run of 2026-12-23, started 01:08 UTC on commit e65978d, the model carries the input network's noise (doc/blocks.rst, Input network), and every seed trains at it. The impedance stayed between 45 and 55 ohm on every seed at tt and ss, and the worst trimmed RLM was 0.990 at tt and 0.972 at ss. At ss seed 5's train case (noise seed 1) ended on CAL_TIMEOUT in the level loop after 77 of its decisions. That seed's ideal dac_msb and dac_lsb are 33 and 32, where the searches' first decisions sit at their trips. The loop kept its default codes, the pad pass did not run, and the stretch row ``replica_calibration_failures`` reads 1 at ss. RLM on those default codes is 0.972. Nine of that seed's ten cold starts calibrated, and at tt every seed's train case calibrated. The tables below are from the earlier run, before the input network was mended and its noise modelled.
+
 The figures below come from the clean-clone CI run of 2026-12-21, started 21:06 UTC on commit eb86578 (``signoff run`` in ``bash .ci/run``), which ran the bench at tt and ss. All eight seeds ran through every deck at both corners, and the threshold proof held within 1e-13 mV at both. The pad pass runs three rounds, the model's pad levels are the sum of each DAC bit's own weight from the pad network deck on the seed's netlist, and the comparator's two input nodes carry the same selects (doc/blocks.rst, Pad network and Pad pass trips).
 
 .. list-table:: Trim and pad pass with a 20 mV offset between paired devices, tt, schematic

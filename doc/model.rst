@@ -11,9 +11,9 @@ The model is real-number SystemVerilog around the unchanged RTL. It stands in fo
    * - ``model/novrlm_model_pkg.sv``
      - table reader, parameters and the shared equations (levels, injection, replica, tail probability)
    * - ``model/novrlm_replica.sv``
-     - comparator inputs against codes, mode, level source and ladder scale, with code settling
+     - comparator inputs against codes, mode, level source and ladder scale, with code settling and the input network's lag
    * - ``model/novrlm_comparator.sv``
-     - offset, trim, input noise, resolve time, ``valid``
+     - offset, trim, own noise and input network noise, resolve time, ``valid``
    * - ``model/novrlm_driver.sv``
      - main driver levels and leg impedance against the codes
    * - ``model/novrlm_channel.sv``
@@ -69,13 +69,75 @@ Replica and comparator inputs
 
 Here s is the ladder's scale at ``ladder_scale`` (1 at code 32), from the table's ``ladder_scale_N``. The pad level is the main driver's level computed as above, but across the far-end termination and the channel's DC resistance (``pad_load_ohm``, 103.4 Ω), corrected by the pad table. At the table's codes the model's outer and inner pad levels are made equal to the table's. The weight of every bit of both DACs, the level with the bit set less the level with it clear and the other bits at the table's codes, is then corrected to the table's weight, and at any other code the corrections of the bits that differ from the table's codes are added. A binary DAC under mismatch is the sum of its bits, so this follows unequal steps that a line through two codes would miss. The read error is the table's figure for the outer or inner level, which carries the extra load of the pad arms on the taps and the selects' leakage at scale 32. Levels 1 and 0 are not read in the pad pass.
 
-``replica_swap`` negates the difference. A change of any setting starts a first-order step towards the new difference with the time constant τ = t_1%/ln(100), where t_1% is the 1% settling time in the table. A decision taken before the replica has settled therefore sees an unsettled value.
+``replica_swap`` negates the difference. The comparator's inputs sit on averaging nodes of the input network, and each kind of comparison reaches them through its own arms. The replica settings select the kind:
+
+.. list-table:: Kinds of comparison
+   :header-rows: 1
+
+   * - Kind
+     - replica_mode
+     - replica_state
+     - level_source
+     - Used by
+   * - offset
+     - 00
+     -
+     -
+     - offset null
+   * - zq_up
+     - 01
+     -
+     -
+     - ``zq_up`` searches and check
+   * - zq_down
+     - 10
+     -
+     -
+     - ``zq_down`` searches and check
+   * - level_outer
+     - 11
+     - 11
+     - 0
+     - ``dac_msb`` searches and check, trim half-step test
+   * - level_inner
+     - 11
+     - 10
+     - 0
+     - ``dac_lsb`` searches and check of the replica's passes
+   * - pad_outer
+     - 11
+     - 11
+     - 1
+     - ``ladder_scale`` searches and check
+   * - pad_inner
+     - 11
+     - 10
+     - 1
+     - ``dac_lsb`` searches and check of the pad pass
+
+States 00 and 01 count as outer and inner, as they do for the targets.
+
+The difference d above is the target of two first-order lags in series. The replica's output x follows d with τ_s = t_1%/ln(100), where t_1% is the 1% settling time in the table (``settle_ns``), and the comparator input y follows x with the kind's time constant τ_n (``input_tau_KIND_ns``):
+
+   dx/dt = (d − x)/τ_s,   dy/dt = (x − y)/τ_n
+
+A change of any setting restarts both from the values they have at that moment, x_0 and y_0, towards the new d, with the τ_n of the kind now selected. With t the time since the change, the model evaluates
+
+   y(t) = d + (y_0 − d)·e^(−t/τ_n) + (x_0 − d)·τ_s·(e^(−t/τ_s) − e^(−t/τ_n))/(τ_s − τ_n)
+
+and its limit (x_0 − d)·(t/τ_s)·e^(−t/τ_s) for the last term where the two time constants are equal. The comparator inputs are vdd/2 ± y/2, updated every 250 ps. A decision taken before both lags have settled therefore sees an unsettled value.
 
 The comparator evaluates on the rising ``comparator_clock`` while ``enable`` is set. It takes
 
-   v = (plus − minus) + offset + trim_step·(trim − 32) + n
+   v = (plus − minus) + offset + trim_step·(trim − 32) + n_c + n_k
 
-where n is a Gaussian draw at the table's rms noise from the seeded ``$dist_normal``, and sets ``decision`` to v > 0 and raises ``valid`` one resolve time later, unless the clock or ``enable`` has fallen by then. ``valid`` falls with the clock. With ``enable`` low, ``decision`` and ``valid`` are low.
+and sets ``decision`` to v > 0 and raises ``valid`` one resolve time later, unless the clock or ``enable`` has fallen by then. ``valid`` falls with the clock. With ``enable`` low, ``decision`` and ``valid`` are low.
+
+The comparator's own noise n_c is a fresh Gaussian draw at every strobe with the table's ``noise_uv_rms``. The input network's noise n_k is that of the kind selected at the strobe, differential at the comparator inputs with rms σ_k (``input_noise_KIND_uv_rms``), and first order in time:
+
+   n_k = ρ·n_(k−1) + √(1 − ρ²)·σ_k·w_k,   ρ = e^(−Δt/τ_n)
+
+where w_k is a unit Gaussian draw and Δt the time since the last strobe. Every strobe counts, also those whose result the logic does not take. A strobe of another kind than the last starts the process afresh (ρ = 0). Both draws come from the seeded ``$dist_normal`` of ``+seed``, n_c first, and a kind whose σ_k is zero takes no second draw.
 
 Channel and link budget
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -107,7 +169,7 @@ It also prints ``MODEL WARNING`` when I_S at the top level exceeds 1 mA after tr
 Parameter table
 ---------------
 
-A table has one ``name value`` pair a line, and ``#`` starts a comment. You name it with ``+table=FILE``. The model stops with an error on a missing name, a name given twice or a value that is not a number. A few values can be overridden for a test case with plusargs. ``+target_outer_mv``, ``+target_inner_mv`` and ``+noise_uv_rms`` replace the table's value, ``+target_outer_shift_mv`` and ``+target_inner_shift_mv`` add to its targets, and ``+comparator_offset_mv`` and ``+comparator_offset_steps`` (in trim steps of the table) add to the comparator's offset. ``+replica_inner_shift_mv`` raises the replica's inner level, ``+pad_outer_shift_mv`` and ``+pad_inner_shift_mv`` raise the pads' levels, and ``+far_end_open`` puts 100 kΩ across the pads instead of the termination.
+A table has one ``name value`` pair a line, and ``#`` starts a comment. You name it with ``+table=FILE``. The model stops with an error on a missing name, a name given twice or a value that is not a number, and on an input network whose noise is negative or whose time constant is not positive. A few values can be overridden for a test case with plusargs. ``+noise_uv_rms=X`` puts X µV rms of white noise on every decision and no input network noise, whatever the table gives. The networks' lags stay. ``+input_noise_scale=F`` multiplies the noise of every input network by F, for sweeps. ``+target_outer_mv`` and ``+target_inner_mv`` replace the table's value, ``+target_outer_shift_mv`` and ``+target_inner_shift_mv`` add to its targets, and ``+comparator_offset_mv`` and ``+comparator_offset_steps`` (in trim steps of the table) add to the comparator's offset. ``+replica_inner_shift_mv`` raises the replica's inner level, ``+pad_outer_shift_mv`` and ``+pad_inner_shift_mv`` raise the pads' levels, and ``+far_end_open`` puts 100 kΩ across the pads instead of the termination.
 
 .. list-table:: Table fields
    :header-rows: 1
@@ -124,6 +186,9 @@ A table has one ``name value`` pair a line, and ``#`` starts a comment. You name
    * - trim_step_mv, offset_mid_mv, resolve_ps, noise_uv_rms
      - mV, mV, ps, µV
      - comparator bench part 1, ``trim_step_mean_mv`` and the figures of the other names
+   * - input_noise_KIND_uv_rms, input_tau_KIND_ns
+     - µV, ns
+     - the comparator input network's noise at each corner, differential rms at the comparator inputs and its first-order correlation time, for each KIND of the table of kinds (offset, zq_up, zq_down, level_outer, level_inner, pad_outer, pad_inner)
    * - injection_zero_ua, injection_step_ua
      - µA
      - injection bench, a line fitted through ``i_code*_ua``
@@ -211,7 +276,7 @@ Logic bench
    * - outer_plus, outer_minus, inner_plus, inner_minus
      - as train, with the outer or the inner level target moved by +2 mV or −2 mV
    * - noise
-     - with 750 uV rms of comparator noise, training ends with ``cal_done`` and no flag, and at least one check point had three votes that disagree, so the majority decided it
+     - with 750 uV rms of white comparator noise and no input network noise (``+noise_uv_rms=750``), training ends with ``cal_done`` and no flag, and at least one check point had three votes that disagree, so the majority decided it
    * - stuck
      - with ``valid`` never rising, training ends with ``cal_timeout``, without ``cal_done``, on the default codes
    * - range
@@ -223,7 +288,7 @@ Logic bench
    * - replica_near_rail
      - with the replica's inner level 7 mV high, the replica's dac_lsb ends within 16 codes of 63 and the pad pass still trains as in train
    * - cold starts
-     - 20 starts, seeds 1 to 20, with comparator noise at the table's rms, each held to the codes of train. A start that misses fails its run and is listed by seed, and ``cold_starts_missed`` counts the misses (project row ``cold_starts_missed``, at most 1)
+     - 20 starts, seeds 1 to 20, with the table's comparator noise and input network noise of each kind, each held to the codes of train. A start that misses fails its run and is listed by seed, and ``cold_starts_missed`` counts the misses (project row ``cold_starts_missed``, at most 1)
    * - select_reset
      - after reset TAP reads 4 and FINE_TAP 0, ``tap_post`` drives 4 slices and every quarter segment is on main. Through training into mission every select stays at that setting outside the pad pass and low in it, and training ends as in train.
    * - select_pad_pass
@@ -237,9 +302,11 @@ The three select cases are counted as ``select_cases_failed`` (project row ``pos
 
 The train case takes the post tap setting of its link budget from ``+post_slices``, ``+post1_quarters`` and ``+post2_quarters``. It writes TAP and FINE_TAP after training, before the symbols are collected, and a count that is not given keeps its reset value. A setting that the registers would clamp fails the case. The budget file (``+budget=FILE``) records the counts that the logic drove as ``post_slices``, ``post1_quarters`` and ``post2_quarters``. The writes take eight word cycles, so the collected symbols start 64 symbols later than without the plusargs. On ``model/tables/tt.txt`` at 4 slices this moved the error-rate estimate from 1e−143.25 to 1e−143.30 and left the eye at 103.51 mV.
 
-Each case has its own seed of the comparator noise. The half-step and target cases keep the seed of the case that they vary (train 1, offset_plus 2, offset_minus 3). The noise case runs seed 6, on which the last of three votes at one check point is outvoted, so logic that decides a check point on a single vote fails it (fault ``tests/faults/logic_any_vote.patch``). Over seeds 1 to 100 at this noise, before the case was written, the logic ended 4 trainings on a failed check and that single-vote copy 11. The noise draws follow the comparator clock, so a change in the sequencer's timing moves them. The case then fails when no vote is split any more, and its seed must be chosen again.
+Every case runs with the table's comparator noise and input network noise unless it sets ``+noise_uv_rms``. Each case has its own seed of the noise. The half-step and target cases keep the seed of the case that they vary (train 1, offset_plus 2, offset_minus 3). The noise case runs seed 29, on which the last of three votes at a check point is outvoted, so logic that decides a check point on its last vote alone fails it (fault ``tests/faults/logic_any_vote.patch``). The noise draws follow the comparator clock, and the input network's lag moves them too, so a change in the sequencer's timing or in the tt table moves them. The case then fails when no vote is split any more, and its seed must be chosen again: run the case and the fault's copy over seeds 1 to 100 and take a seed on which the case passes with split votes and the copy fails.
 
-The blocks stage also runs the half-step and target cases on the corner's own table, at every corner, and prints how many failed as ``model_cases_failed`` (project row ``model_cases``, none).
+The seed was last chosen on the tables that the CI run of 2026-12-23, 00:16 UTC wrote, with the votes at bits 1 and 0 of the level and pad searches. On that run's tt table seed 31, chosen before on scratch tables, split votes but the single-vote copy passed as well, and the fault went uncaught. Seeds 6, 19, 24, 29, 37, 69 and 97 passed with split votes and failed the copy on the tt table, and seed 29 also on the ff table. The bench runs the case on the tt table only.
+
+The blocks stage also runs the half-step and target cases and the 20 cold starts on the corner's own table, at every corner, and prints how many cases failed as ``model_cases_failed`` (project row ``model_cases``, none) and how many starts missed as ``cold_starts_missed``. There a start that calibrates but fails its run for another reason, such as a model assertion, counts as missed.
 
 The ideal codes come from the same table. The impedance codes are those whose comparator input is nearest zero, and the injection codes solve both level conditions by turns as the loop does. The pad pass's ideal, at the trained dac_msb, solves its two conditions by turns as well, which gives the point where both hold. Its ``ladder_scale`` is held to 4 codes, the step of its check, because its last search comes before the last dac_lsb search, which moves the pads' outer level by about 0.2 mV a code. The scale sets no mission level. Four codes of dac_msb move the outer level by about 1.5 mV (four MSB steps of 14.9 uA through the 25 ohm of the outer-level equation), under 0.01 of RLM.
 
@@ -250,6 +317,44 @@ To run it alone, or through the sign-off command::
 
 Results at tt
 -------------
+
+In the clean-clone CI run of 2026-12-23, 01:08 UTC (commit e65978d), the logic bench on the committed ``model/tables/tt.txt``, which the blocks stage of the CI run of 00:16 UTC wrote, passed all 21 cases with no failure and no unknown output bit, and 20 of 20 cold starts calibrated. Training took 9.16 µs and 216 decisions (6 offset, 32 impedance, 82 level and 96 pad) and ended on zq 13 and 12, dac_msb 41, dac_lsb 42, trim 32 and ladder scale 38, with model RLM 0.9999 and a 102.9 mV model eye. The noise case split the votes at two check points. The blocks stage of the same run calibrated 20 of 20 cold starts on each corner's own table (doc/blocks.rst, Input network, has the noise and the longer runs).
+
+Before the input network was mended, tables from blocks runs of 2026-12-22 from 22:03 UTC carried 1702, 1894 and 1626 µV rms on the level and pad comparisons at tt, ss and ff. On them ``python3 bench/logic.py --table`` calibrated 0 of 20 cold starts at every corner. At tt 10 ended on ``cal_done`` with PAD_TRIM_MISSED, 2 on ``cal_done`` off the ideal codes, 6 on CAL_TIMEOUT with CHECK_FAILED and 2 on CAL_RANGE, and 15 cases failed in all.
+
+The votes at bits 1 and 0 were weighed on scratch copies of the earlier committed tables with the fourteen input network keys added by hand: set A with the unmended network (1,710, 1,940 and 1,610 µV rms with 0.15 ns on the level and pad kinds at tt, ss and ff, 700 µV rms with 0.05 ns on the others) and set B with a mended one (200, 215 and 200 µV rms with 7.5, 9.9 and 5.4 ns, 150 µV rms with 0.5 ns on the others).
+
+.. list-table:: Cold starts of seeds 1 to 100 calibrated on scratch tables, without and with the votes (model)
+   :header-rows: 1
+
+   * - Tables
+     - Network noise
+     - tt
+     - ss
+     - ff
+     - Misses with the votes
+   * - set A
+     - as given
+     - 5 and 3
+     - 2 and 3
+     - 4 and 8
+     - failed level check 132, pad miss 87, codes off the ideal 56, level range 11
+   * - set B
+     - as given
+     - 99 and 97
+     - 98 and 99
+     - 100 and 100
+     - dac_msb off 3, dac_lsb off 1
+   * - set B
+     - 1.3 times (``+input_noise_scale=1.3``)
+     - 94 and 95
+     - 92 and 96
+     - 98 and 100
+     - dac_msb off 5, dac_lsb off 4
+
+The misses with the votes are summed over the three corners, and a start whose codes miss is counted once under its first code. At 1.3 times the noise, more seeds give 382 and 387 of 400 at tt (seeds 1 to 400), 921 and 954 of 1,000 at ss and 982 and 988 of 1,000 at ff (seeds 1 to 1,000), without and with the votes. A majority that always takes all three decisions gave 394, 942 and 992 of the same seeds, and training then took 9.63 µs at every table.
+
+The runs in the paragraphs below were made before the input network was modelled and before the votes.
 
 With the pad pass in three rounds, ``signoff sim signoff/novrlm.toml logic --corner tt`` on 2026-12-21 at 20:18 UTC, on the ``model/tables/tt.txt`` that the blocks bench wrote at 18:56 UTC from the present cells, passed 18 cases with no failure and no unknown output bit. Training took 8.48 µs and 173 decisions (6 offset, 32 impedance, 63 level, 72 pad) and ended on zq 14 and 13, dac_msb 40, dac_lsb 41, trim 32 and ladder scale 43, the model's ideal pad codes for that dac_msb, with model RLM 0.9999 and a 103.5 mV model eye. All 20 cold starts calibrated (smallest model RLM 0.9953). The far-end-open case set PAD_TRIM_MISSED and kept the replica's codes, in the near-rail case the replica's dac_lsb ended at 49, and the noise case still split the votes at two check points. With the pad pass in two rounds (18:58 UTC) training took 7.90 µs and 161 decisions and ended on dac_lsb 40, with model RLM 0.9987.
 

@@ -278,6 +278,8 @@ A search sets one bit a decision from the top bit down. With ``replica_swap`` se
 
 The average of the two searches of a code is rounded half up. The comparator trim is searched once, because swapping equal inputs changes nothing.
 
+Near its trip point a search sees a comparator input of a few tenths of a millivolt a code, which the input network's noise at the comparator's averaging nodes can turn. Bits 1 and 0 of every 6-bit search of the level loop and the pad pass (``dac_msb``, ``dac_lsb`` and ``ladder_scale``) are therefore set by a majority of three decisions at the same code, each inverted for the swap as above. A third decision is taken only when the first two disagree, because it cannot outvote two that agree. The higher bits, the offset null and the 5-bit impedance searches take one decision a bit.
+
 A search of the first level pass that ends on a rail keeps its rail code and sets no flag, because that pass starts from the other DAC's default code. Only the impedance searches and the second level pass can set CAL_RANGE. The pad pass treats its first two rounds the same way.
 
 Pad pass
@@ -331,7 +333,7 @@ A loop that fails puts its own codes back to their defaults and training goes on
 Training time
 -------------
 
-With a working comparator a decision that follows a code change takes 24 cycles (the first of the offset null 23), and each repeated vote of a check or of the half-step test takes 8 cycles. The counts below follow from the state machine and match the state times and the TRAINING_TIME and DECISIONS registers read in simulation.
+With a working comparator a decision that follows a code change takes 24 cycles (the first of the offset null 23), and each repeated vote of a search, a check or the half-step test takes 8 cycles. Each of the 36 voted bits (18 searches of two bits) takes one or two repeated votes, so the level loop and the pad pass take a range of decisions and cycles, the first figure where every pair agrees and the second where every pair splits. The counts below follow from the state machine and match the state times and the DECISIONS register read in simulation. TRAINING_TIME reads one cycle more than the sum of the steps (4,523 in a training where every pair agreed).
 
 .. list-table::
    :header-rows: 1
@@ -352,20 +354,20 @@ With a working comparator a decision that follows a code change takes 24 cycles 
      - 32
      - 640
      - 1.28 µs
-   * - Levels, eight 6-bit searches, a half-step test of three votes, two checks of six votes
-     - 63
-     - 1,352
-     - 2.70 µs
-   * - Pad pass, ten 6-bit searches, two checks of six votes
-     - 72
-     - 1,599
-     - 3.20 µs
+   * - Levels, eight 6-bit searches with votes at two bits, a half-step test of three votes, two checks of six votes
+     - 79 to 95
+     - 1,480 to 1,608
+     - 2.96 to 3.22 µs
+   * - Pad pass, ten 6-bit searches with votes at two bits, two checks of six votes
+     - 92 to 112
+     - 1,759 to 1,919
+     - 3.52 to 3.84 µs
    * - Training (TRAINING_TIME)
-     - 173
-     - 4,234
-     - 8.47 µs
+     - 209 to 245
+     - 4,522 to 4,810
+     - 9.04 to 9.62 µs
 
-The specification's cold training row allows 10 µs. From the release of ``reset_n`` the sequencer reaches MISSION after 4,238 word cycles (8.48 µs). Because a loop never runs longer than 2,048 cycles, training ends within 500 + 4 × 2,048 = 8,692 cycles (17.4 µs) whatever the comparator does.
+The specification's cold training row allows 10 µs. From the release of ``reset_n`` the sequencer reaches MISSION after 4,526 to 4,814 word cycles (9.05 to 9.63 µs). Because a loop never runs longer than 2,048 cycles, training ends within 500 + 4 × 2,048 = 8,692 cycles (17.4 µs) whatever the comparator does.
 
 Idle and wake
 -------------
