@@ -14,6 +14,17 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss", "ff"]
 STRETCH = re.compile(r"^stretch row (\w+), (met|missed|measured|not measured)\b")
 
+# What a row's figure measures, where its quantity alone can be read another way.
+# A note is printed under the table for the rows of it that the table holds.
+ROW_NOTES = [
+    (("eye_width", "eye_width_every_corner"),
+     "the width of an eye is the span of sampling phases, around that eye's best phase, over which "
+     "its lowest sample of the upper level stays above its highest sample of the lower level, "
+     "so the threshold is free at each phase (bench/measure.py), and the figure is the narrowest "
+     "of the three eyes. It is not the opening at a fixed slicer threshold, which is never wider and which "
+     "the lane does not measure."),
+]
+
 
 class TableError(Exception):
     pass
@@ -139,6 +150,12 @@ def build(config, run_folder):
                  "; ".join(other), status]
         lines.append("   " + ", ".join('"' + str(cell).replace('"', '""') + '"' for cell in cells))
     log(f"{len(lines) - 12} rows from {values_path}")
+    names = {row["name"] for row in read_rows(config)}
+    for rows, note in ROW_NOTES:
+        present = [name for name in rows if name in names]
+        if present:
+            named = " and ".join(f"``{name}``" for name in present)
+            lines += ["", f"Row{'s' if len(present) > 1 else ''} {named}: {note}"]
     return "\n".join(lines) + "\n"
 
 

@@ -32,7 +32,7 @@ Key figures
      - 96.9 mV
      - 117.6 mV
      - at least 25 mV at ss
-   * - Narrowest far-end eye (schematic)
+   * - Narrowest far-end eye width, threshold free at each phase (schematic)
      - 0.560 UI
      - 0.542 UI
      - 0.569 UI
@@ -87,6 +87,8 @@ Key figures
      -
      -
      - 0 violations, no negative slack
+
+Every far-end eye width on this page from the transistor lane (schematic) is the span of sampling phases, around that eye's best phase, over which its lowest sample of the upper level stays above its highest sample of the lower level, so the threshold is free at each phase, and it is given for the narrowest of the three eyes. It is not the opening at a fixed slicer threshold, which is never wider and which the lane does not measure. The model's eye width at an estimated BER of 1e-12 (Link budget) also puts the threshold at the centre of the eye at each phase.
 
 Ports
 -----

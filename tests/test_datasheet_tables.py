@@ -86,3 +86,20 @@ def test_garbled_values_fail(tmp_path):
     config, run = make_run(tmp_path, [], [], values="row,where,value,unit\neye_height,tt,abc,mV\n")
     with pytest.raises(datasheet_tables.TableError):
         datasheet_tables.build(config, run)
+
+
+def test_eye_width_note_under_table(tmp_path):
+    values = VALUES + "setup_slow,ss,0.01,ns,routed\n"
+    config, run = make_run(tmp_path, [{"name": "eye_height", "status": "pass", "text": ""},
+                                      {"name": "setup_slow", "status": "pass", "text": ""}],
+                           ["stretch row wake, met on the schematic"], values=values)
+    assert "threshold is free" not in datasheet_tables.build(config, run)
+    config.write_text(CONFIG + '\n[[spec]]\nname = "eye_width"\nfigure = "lane.eye_width_ui"\n'
+                      'min = 0.3\nunit = "UI"\nabout = "schematic: narrowest eye"\n')
+    (run / "spec" / "values.csv").write_text(values + "eye_width,ss,0.54,UI,schematic\n")
+    report = json.loads((run / "report.json").read_text())
+    report["checks"]["spec"]["items"].append({"name": "eye_width", "status": "pass", "text": ""})
+    (run / "report.json").write_text(json.dumps(report))
+    text = datasheet_tables.build(config, run)
+    assert text.splitlines()[-1].startswith("Row ``eye_width``: the width of an eye is the span")
+    assert "never wider" in text

@@ -30,8 +30,8 @@ All figures in the first two tables come from one whole run, `signoff run signof
 | PRBS7 bit errors, far end (schematic) | 0 | 0 | 0 | 0 |
 | Symbols compared after 16 of warm-up | 127 | 127 | 127 | at least 127 |
 | Smallest far-end eye height (schematic, mV) | 108.4 | 96.9 | 117.6 | at least 25 at ss |
-| Narrowest far-end eye width (schematic, UI) | 0.560 | 0.542 | 0.569 | at least 0.30 at ss |
-| Narrowest width at 25 mV of opening (schematic, UI) | 0.475 | 0.452 | 0.490 | |
+| Narrowest far-end eye width, threshold free at each phase (schematic, UI) | 0.560 | 0.542 | 0.569 | at least 0.30 at ss |
+| Narrowest width at 25 mV of opening, threshold free at each phase (schematic, UI) | 0.475 | 0.452 | 0.490 | |
 | Model eye, and its difference from the schematic's (positive where the model reads high) | 118.7 mV, +9.5% | 112.7 mV, +16.3% | 126.2 mV, +7.3% | within 20% |
 | Energy per bit, clock buffers in, logic out (schematic, pJ) | 0.228 | 0.204 | 0.265 | at most 0.5 at tt |
 | Symbols change after ck2 in the lane (ps) | 31.25 | 146 (window's late end) | 16 (early end) | 16 to 146 |
@@ -46,6 +46,8 @@ All figures in the first two tables come from one whole run, `signoff run signof
 | De-emphasis, post-1 at its largest (6 slices and 8 quarters) and taps off (schematic, dB) | 22.4, -0.81 | 23.0, -0.91 | 22.3, -0.69 | 0 to at least 7 at ss |
 | De-emphasis, post-2 at 8 quarters and at one (schematic, dB) | 2.27, 0.23 | 2.27, 0.23 | 2.28, 0.24 | |
 | Latency, first symbol to far end (UI) | 15.0 | 15.4 | 14.8 | |
+
+An eye's width in this table is the span of sampling phases, around that eye's best phase, over which its lowest sample of the upper level stays above its highest sample of the lower level (by more than 25 mV in the second width row), so the threshold is free at each phase; each row gives the narrowest of the three eyes. It is not the opening at a fixed slicer threshold, which is never wider and which the lane does not measure.
 
 | Figure | Value | Specification | Run |
 |---|---|---|---|
