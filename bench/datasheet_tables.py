@@ -130,7 +130,8 @@ def build(config, run_folder):
         "   :widths: 14, 34, 8, 8, 5, 7, 7, 7, 14, 16",
         "",
     ]
-    for row in read_rows(config):
+    rows = read_rows(config)
+    for row in rows:
         name = row["name"]
         about = row.get("about", "")
         view, _, quantity = about.partition(": ")
@@ -150,9 +151,9 @@ def build(config, run_folder):
                  "; ".join(other), status]
         lines.append("   " + ", ".join('"' + str(cell).replace('"', '""') + '"' for cell in cells))
     log(f"{len(lines) - 12} rows from {values_path}")
-    names = {row["name"] for row in read_rows(config)}
-    for rows, note in ROW_NOTES:
-        present = [name for name in rows if name in names]
+    names = {row["name"] for row in rows}
+    for noted, note in ROW_NOTES:
+        present = [name for name in noted if name in names]
         if present:
             named = " and ".join(f"``{name}``" for name in present)
             lines += ["", f"Row{'s' if len(present) > 1 else ''} {named}: {note}"]
